@@ -1,0 +1,45 @@
+# Tekmel
+
+CORNER ?= tt
+PYTHON ?= python3
+BLOCKS = bias vic delay_cell delay_line vic_line combiner pfd cp window outbuf
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup main loop loop-behavioural tables unit signoff test clean $(addprefix bench-,$(BLOCKS))
+
+# Run the closed loop at one corner
+main: setup loop
+
+loop:
+	$(PYTHON) -m tekmel.loop --corner $(CORNER)
+
+loop-behavioural:
+	$(PYTHON) -m tekmel.loop --corner $(CORNER) --behavioural all --out build/loop-behavioural/$(CORNER)
+
+# Regenerate the device tables
+tables:
+	$(PYTHON) tables/make_tables.py --out build/tables
+
+# Run one block bench
+$(addprefix bench-,$(BLOCKS)): bench-%:
+	$(PYTHON) -m tekmel.bench benches/$*.sp --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+# Sign every configuration off, then show what stays open
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open rows (signoff/pending):"
+	@cat signoff/pending
+
+test: setup unit signoff
+
+setup:
+	bash tools/setup.sh
+
+clean:
+	rm -rf build
