@@ -1,0 +1,201 @@
+* Tekmel edge combiner
+*
+* Floorplan
+*   Eight slices in a row at 7 um pitch, slice j = set NAND, reset NOR, latch j.
+*   A dummy slice sits at the tap 16 end, 63 um of row width in all.
+*   Tap stubs are 4 um long into every slice, sb and r run 3 um inside the slice.
+*   The OR tree sits under the row as a binary H: qb to level 1 is 8 um, level 1
+*   to level 2 is 14 um, level 2 to level 3 is 28 um, all branches of a level equal.
+*   The last NAND sits at the tree root and ck runs 20 um to the output buffer.
+*
+* Set gate, low while a and b are high
+.subckt combiner_set a b y vdd vss
+XMNA y a x vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; Pelgrom 3.9/sqrt(1.8) = 2.9 mV, long for matching on a slow tap edge
+XMNB x b vss vss sg13_lv_nmos w=4.8u l=0.375u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; gate area of MNA for equal tap load, shorter so the stack stays strong
+XMPA y a vdd vdd sg13_lv_pmos w=1.6u l=0.52u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; Pelgrom 2.2/sqrt(0.83) = 2.4 mV, weaker than the stack so NMOS sets the threshold
+XMPB y b vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u ; gate area of MPA, short so sb returns high before the reset
+Cw_x x vss 0.1f
+.ends combiner_set
+
+* Reset gate, high while a and b are low
+.subckt combiner_reset a b y vdd vss
+XMPA y a x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets only the falling edge of ck, small for tap load
+XMPB x b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MPA for equal tap load
+XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds r low, minimum practical
+XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as MNA
+Cw_x x vss 0.1f
+.ends combiner_reset
+
+* Latch, set by sb low, cleared by r high
+* The tree takes qb, so that set and reset each reach it through three gates.
+.subckt combiner_latch sb r qb vdd vss
+* invert the reset
+XMNR rb r vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; drives 3 fF, duty path only
+XMPR rb r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x NMOS for mid-rail threshold
+* set side, q = not(sb and qb)
+XMPS q sb vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; rising q on a set, L 0.2u halves the length-mismatch share, sigma Vt 3.2 mV
+XMPQ q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds q high, not timing
+XMNQ q qb y vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; clears q after a reset, 2 in series
+XMNS y sb vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MNQ, releases q on a set
+* output side, qb = not(rb and q)
+XMPB qb rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; raises qb on a reset, drives 12 fF
+XMPF qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds qb high, not timing
+XMNF qb q z vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drops qb on a set, sigma Vt 5.0 mV
+XMNB z rb vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MNF, on during a set
+Cw_rb rb vss 0.6f
+Cw_q q vss 0.6f
+Cw_y y vss 0.1f
+Cw_z z vss 0.1f
+.ends combiner_latch
+
+* Tree level 1, symmetric NAND
+.subckt combiner_nand1 a b y vdd vss
+* swap the stack order in the second leg so that a and b see the same gate
+XMPA y a vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; rising output starts ck rising, sigma Vt 3.2 mV, L 0.2u against length mismatch
+XMPB y b vdd vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; same as MPA
+XMN1A y a x1 vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; two legs of two, falling edge only
+XMN1B x1 b vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
+XMN2B y b x2 vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
+XMN2A x2 a vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
+Cw_x1 x1 vss 0.1f
+Cw_x2 x2 vss 0.1f
+.ends combiner_nand1
+
+* Tree level 2, symmetric NOR
+.subckt combiner_nor2 a b y vdd vss
+* swap the stack order in the second leg so that a and b see the same gate
+XMP1A x1 a vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; two legs of two, rising edge only
+XMP1B y b x1 vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same as MP1A
+XMP2B x2 b vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same as MP1A
+XMP2A y a x2 vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same as MP1A
+XMNA y a vss vss sg13_lv_nmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; falling output carries ck rising, sigma Vt 5.6 mV, L 0.2u against length mismatch
+XMNB y b vss vss sg13_lv_nmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; same as MNA
+Cw_x1 x1 vss 0.1f
+Cw_x2 x2 vss 0.1f
+.ends combiner_nor2
+
+* Tree level 3, symmetric NAND, drives ck
+.subckt combiner_nand3 a b y vdd vss
+* swap the stack order in the second leg so that a and b see the same gate
+XMPA y a vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; rising ck into 14 fF, sigma Vt 2.0 mV, L 0.2u against length mismatch
+XMPB y b vdd vdd sg13_lv_pmos w=6u l=0.2u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; same as MPA
+XMN1A y a x1 vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; two legs of two, falling ck
+XMN1B x1 b vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
+XMN2B y b x2 vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
+XMN2A x2 a vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
+Cw_x1 x1 vss 0.1f
+Cw_x2 x2 vss 0.1f
+.ends combiner_nand3
+
+.subckt combiner tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd vss
+
+* slice 0
+Xset0 tap0 tap1 sb0 vdd vss combiner_set
+Xreset0 tap1 tap2 r0 vdd vss combiner_reset
+Xlatch0 sb0 r0 qb0 vdd vss combiner_latch
+
+* slice 1
+Xset1 tap2 tap3 sb1 vdd vss combiner_set
+Xreset1 tap3 tap4 r1 vdd vss combiner_reset
+Xlatch1 sb1 r1 qb1 vdd vss combiner_latch
+
+* slice 2
+Xset2 tap4 tap5 sb2 vdd vss combiner_set
+Xreset2 tap5 tap6 r2 vdd vss combiner_reset
+Xlatch2 sb2 r2 qb2 vdd vss combiner_latch
+
+* slice 3
+Xset3 tap6 tap7 sb3 vdd vss combiner_set
+Xreset3 tap7 tap8 r3 vdd vss combiner_reset
+Xlatch3 sb3 r3 qb3 vdd vss combiner_latch
+
+* slice 4
+Xset4 tap8 tap9 sb4 vdd vss combiner_set
+Xreset4 tap9 tap10 r4 vdd vss combiner_reset
+Xlatch4 sb4 r4 qb4 vdd vss combiner_latch
+
+* slice 5
+Xset5 tap10 tap11 sb5 vdd vss combiner_set
+Xreset5 tap11 tap12 r5 vdd vss combiner_reset
+Xlatch5 sb5 r5 qb5 vdd vss combiner_latch
+
+* slice 6
+Xset6 tap12 tap13 sb6 vdd vss combiner_set
+Xreset6 tap13 tap14 r6 vdd vss combiner_reset
+Xlatch6 sb6 r6 qb6 vdd vss combiner_latch
+
+* slice 7
+Xset7 tap14 tap15 sb7 vdd vss combiner_set
+Xreset7 tap15 tap16 r7 vdd vss combiner_reset
+Xlatch7 sb7 r7 qb7 vdd vss combiner_latch
+
+* Load tap 16 and tap 0 like the others
+* The dummy slice gives tap 16 its NAND input and tap 0 its NOR input, in the same stack places.
+Xset_dummy tap16 vdd sb_dummy vdd vss combiner_set
+Xreset_dummy vss tap0 r_dummy vdd vss combiner_reset
+Xlatch_dummy sb_dummy r_dummy qb_dummy vdd vss combiner_latch
+Xtree_dummy qb_dummy vdd n_dummy vdd vss combiner_nand1
+
+* Merge the latches
+Xlevel1_0 qb0 qb1 n1_0 vdd vss combiner_nand1
+Xlevel1_1 qb2 qb3 n1_1 vdd vss combiner_nand1
+Xlevel1_2 qb4 qb5 n1_2 vdd vss combiner_nand1
+Xlevel1_3 qb6 qb7 n1_3 vdd vss combiner_nand1
+Xlevel2_0 n1_0 n1_1 n2_0 vdd vss combiner_nor2
+Xlevel2_1 n1_2 n1_3 n2_1 vdd vss combiner_nor2
+Xlevel3 n2_0 n2_1 ck vdd vss combiner_nand3
+
+* Wires
+Cw_tap0 tap0 vss 0.8f
+Cw_tap1 tap1 vss 0.8f
+Cw_tap2 tap2 vss 0.8f
+Cw_tap3 tap3 vss 0.8f
+Cw_tap4 tap4 vss 0.8f
+Cw_tap5 tap5 vss 0.8f
+Cw_tap6 tap6 vss 0.8f
+Cw_tap7 tap7 vss 0.8f
+Cw_tap8 tap8 vss 0.8f
+Cw_tap9 tap9 vss 0.8f
+Cw_tap10 tap10 vss 0.8f
+Cw_tap11 tap11 vss 0.8f
+Cw_tap12 tap12 vss 0.8f
+Cw_tap13 tap13 vss 0.8f
+Cw_tap14 tap14 vss 0.8f
+Cw_tap15 tap15 vss 0.8f
+Cw_tap16 tap16 vss 0.8f
+Cw_sb0 sb0 vss 0.6f
+Cw_r0 r0 vss 0.6f
+Cw_qb0 qb0 vss 1.6f
+Cw_sb1 sb1 vss 0.6f
+Cw_r1 r1 vss 0.6f
+Cw_qb1 qb1 vss 1.6f
+Cw_sb2 sb2 vss 0.6f
+Cw_r2 r2 vss 0.6f
+Cw_qb2 qb2 vss 1.6f
+Cw_sb3 sb3 vss 0.6f
+Cw_r3 r3 vss 0.6f
+Cw_qb3 qb3 vss 1.6f
+Cw_sb4 sb4 vss 0.6f
+Cw_r4 r4 vss 0.6f
+Cw_qb4 qb4 vss 1.6f
+Cw_sb5 sb5 vss 0.6f
+Cw_r5 r5 vss 0.6f
+Cw_qb5 qb5 vss 1.6f
+Cw_sb6 sb6 vss 0.6f
+Cw_r6 r6 vss 0.6f
+Cw_qb6 qb6 vss 1.6f
+Cw_sb7 sb7 vss 0.6f
+Cw_r7 r7 vss 0.6f
+Cw_qb7 qb7 vss 1.6f
+Cw_sb_dummy sb_dummy vss 0.6f
+Cw_r_dummy r_dummy vss 0.6f
+Cw_qb_dummy qb_dummy vss 1.6f
+Cw_n_dummy n_dummy vss 0.4f
+Cw_n1_0 n1_0 vss 2.8f
+Cw_n1_1 n1_1 vss 2.8f
+Cw_n1_2 n1_2 vss 2.8f
+Cw_n1_3 n1_3 vss 2.8f
+Cw_n2_0 n2_0 vss 5.6f
+Cw_n2_1 n2_1 vss 5.6f
+Cw_ck ck vss 4f
+.ends combiner
