@@ -77,7 +77,15 @@ def prepare(folder, corner, cells=None):
     return folder
 
 
-def run_deck(deck, folder, timeout=1800):
+def failures(log, measures_may_fail=False):
+    """Error lines of an ngspice log, less the measures that a search expects to miss"""
+    lines = [line for line in log.splitlines() if re.match(r"^\s*(Error|ERROR)\b", line)]
+    if measures_may_fail:
+        lines = [line for line in lines if not re.match(r"^\s*Error: measure\b", line)]
+    return lines
+
+
+def run_deck(deck, folder, timeout=1800, measures_may_fail=False):
     """Run one deck in batch mode and return its figures"""
     deck = Path(deck)
     target = Path(folder) / deck.name
@@ -89,7 +97,7 @@ def run_deck(deck, folder, timeout=1800):
     )
     log = proc.stdout + proc.stderr
     (Path(folder) / "ngspice.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", log, re.M):
+    if proc.returncode != 0 or failures(log, measures_may_fail):
         raise RuntimeError(f"ngspice failed on {deck.name}, see {folder}/ngspice.log")
     figures = {}
     for line in log.splitlines():

@@ -1,9 +1,11 @@
 """Closed-loop bench"""
 
 import argparse
+import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,7 @@ LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbu
 F_REF = 62.5e6
 CYCLES = 40
 DELAY_ERROR = 0.3e-9
-SWEEP_POINTS = (0.30, 0.34, 0.38, 0.42, 0.46, 0.50)
+SWEEP_WORKERS = 4
 WINDOW = (0.32, 0.46)
 
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
@@ -75,25 +77,11 @@ def loads():
     ])
 
 
-def sweep_deck(setup):
-    """Tap 0 to tap 16 delay against vc for every band, one reference edge"""
-    steps = []
-    for band in range(4):
-        steps.append(f"alter vtrim1 dc = {setup.vdd if band >= 2 else 0}")
-        steps.append(f"alter vtrim0 dc = {setup.vdd if band % 2 else 0}")
-        for share in SWEEP_POINTS:
-            point = setup.vdd * share
-            steps += [
-                f"alter vvc dc = {point:.4f}",
-                "tran 20p 60n",
-                "let delay = -1",
-                f"meas tran delay trig v(xcore.tap0) val={setup.vdd / 2} rise=1 "
-                f"targ v(xcore.tap16) val={setup.vdd / 2} rise=1",
-                f'echo "sweep {band} {point:.4f} $&delay"',
-                "destroy all",
-            ]
-    steps = "\n".join(steps)
-    return f"""tekmel delay sweep
+def delay_deck(setup, band, vc, stop):
+    """Tap 0 to tap 16 delay at one band and vc, one reference edge"""
+    trim1 = setup.vdd if band >= 2 else 0
+    trim0 = setup.vdd if band % 2 else 0
+    return f"""tekmel delay point
 {setup.includes()}
 .option method=trap
 vsupply vdd 0 {setup.vdd}
@@ -104,53 +92,69 @@ vpre pre 0 0
 vtrack track 0 0
 ven fclk_en 0 {setup.vdd}
 vbias bias_en 0 {setup.vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
-vvc vc 0 {setup.vdd * 0.4}
+vtrim1 trim1 0 {trim1}
+vtrim0 trim0 0 {trim0}
+vvc vc 0 {vc:.5f}
 xcore {CORE_PINS} tekmel_core
 {loads()}
 .control
-{steps}
+tran 20p {stop:.4e}
+let delay = -1
+meas tran delay trig v(xcore.tap0) val={setup.vdd / 2} rise=1 targ v(xcore.tap16) val={setup.vdd / 2} rise=1
+echo "delay_point = $&delay"
 .endc
 .end
 """
 
 
-def parse_sweep(log):
-    table = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "sweep":
-            band, vc, delay = int(words[1]), float(words[2]), float(words[3])
-            table.setdefault(band, []).append((vc, delay))
-    if len(table) != 4:
-        raise RuntimeError(f"delay sweep gave {len(table)} bands of 4")
-    return table
+def delays(setup, points, stop):
+    """Run delay points side by side, one ngspice process and folder each"""
+    def one(point):
+        band, vc = point
+        folder = setup.folder / f"delay_b{band}_{vc * 1e3:.0f}mv"
+        folder.mkdir(parents=True, exist_ok=True)
+        bench.write_spiceinit(folder)
+        deck = folder / "delay.sp"
+        deck.write_text(delay_deck(setup, band, vc, stop))
+        figures, _ = bench.run_deck(deck, folder, timeout=1800, measures_may_fail=True)
+        if "delay_point" not in figures:
+            raise RuntimeError(f"no delay printed at band {band}, vc {vc:.3f} V")
+        value = figures["delay_point"]
+        return value if value > 0 else float("nan")
+
+    with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
+        results = list(pool.map(one, points))
+    for (band, vc), delay in zip(points, results):
+        print(f"band {band}, vc {vc:.4f} V: {delay * 1e9:.3f} ns", flush=True)
+    return results
 
 
-def choose_preset(table, vdd, period):
-    """Band whose lock point sits deepest in the window, vc for the delay error"""
-    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
+def choose_preset(setup, period):
+    """Band nearest the period at the window centre, then vc for lock and for the delay error"""
+    low, high = (share * setup.vdd for share in WINDOW)
     centre = 0.5 * (low + high)
-    best = None
-    for band, rows in sorted(table.items()):
-        rows = [(vc, delay) for vc, delay in rows if delay > 0]
-        if len(rows) < 2:
-            continue
-        vcs = np.array([vc for vc, _ in rows])
-        delays = np.array([delay for _, delay in rows])
-        if np.any(np.diff(delays) >= 0) or not delays.min() < period < delays.max():
-            continue
-        order = np.argsort(delays)
-        lock = float(np.interp(period, delays[order], vcs[order]))
-        preset = float(np.interp(period + DELAY_ERROR, delays[order], vcs[order]))
-        slope = float(np.polyfit(vcs, delays, 1)[0])
-        score = abs(lock - centre)
-        if low < lock < high and (best is None or score < best[0]):
-            best = (score, band, lock, preset, slope)
-    if best is None:
-        raise RuntimeError("no band locks the reference with vc inside the window")
-    return best[1:]
+    first = delays(setup, [(band, centre) for band in range(4)], stop=60e-9)
+    valid = [(abs(math.log(d / period)), band) for band, d in enumerate(first) if d == d]
+    if not valid:
+        raise RuntimeError("no band gave a delay at the window centre")
+    band = min(valid)[1]
+
+    # Bracket the lock point inside the chosen band
+    step = 0.04 * setup.vdd
+    side = delays(setup, [(band, centre - step), (band, centre + step)],
+                  stop=2e-9 + 1.6 * first[band])
+    vcs = np.array([centre - step, centre, centre + step])
+    values = np.array([side[0], first[band], side[1]])
+    if np.isnan(values).any() or np.any(np.diff(values) >= 0):
+        raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
+    order = np.argsort(values)
+    lock = float(np.interp(period, values[order], vcs[order], left=np.nan, right=np.nan))
+    preset = float(np.interp(period + DELAY_ERROR, values[order], vcs[order],
+                             left=np.nan, right=np.nan))
+    if not low < lock < high or preset != preset:
+        raise RuntimeError(f"band {band} does not lock {period * 1e9:.2f} ns inside the window")
+    slope = float(np.polyfit(vcs, values, 1)[0])
+    return band, lock, preset, slope
 
 
 def loop_deck(setup, band, preset):
@@ -177,18 +181,19 @@ xcore {CORE_PINS} tekmel_core
 .control
 set filetype=binary
 save v(xcore.tap0) v(xcore.tap16) v(far) v(vc) i(vsupply)
-tran 10p {stop:.6e}
+tran 20p {stop:.6e} 0 20p
 write loop.raw
 .endc
 .end
 """
 
 
-def run(setup, name, text):
+def run(setup, name, text, measures_may_fail=False):
     deck = setup.folder / name
     deck.write_text(text)
     started = time.time()
-    _, log = bench.run_deck(deck, setup.folder, timeout=3000)
+    _, log = bench.run_deck(deck, setup.folder, timeout=3000,
+                            measures_may_fail=measures_may_fail)
     print(f"{name} done in {time.time() - started:.0f} s", flush=True)
     return log
 
@@ -226,13 +231,8 @@ def main():
         setup = standalone(args.corner, folder, set(names))
     print(f"loop bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
 
-    # Sweep the line for band and preset
-    log = run(setup, "sweep.sp", sweep_deck(setup))
-    table = parse_sweep(log)
-    for band, rows in sorted(table.items()):
-        text = ", ".join(f"{vc:.3f} V {delay * 1e9:.2f} ns" for vc, delay in rows)
-        print(f"band {band}: {text}", flush=True)
-    band, lock, preset, slope = choose_preset(table, setup.vdd, 1 / F_REF)
+    # Find the band and the preset
+    band, lock, preset, slope = choose_preset(setup, 1 / F_REF)
     print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
           f"slope {slope * 1e9:.2f} ns/V", flush=True)
 

@@ -19,3 +19,37 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Hysteresis read high on a fast ramp.** A 30 mV/µs ramp read 16 to 21 mV of hysteresis against 9 mV static. The off side of the latch fell to 0.05 V and climbed back slowly through a high-impedance node loaded by large load gates (w=3u l=4u). The loads are now w=1.5u l=2u, the same W/L with a quarter of the capacitance, and the bench ramps at 5 mV/µs near the thresholds, close to the pump's slew of 5 to 12 mV/µs into 2 pF.
 
 **Control-section values in ngspice.** `{vdd}` is not expanded inside `.control`, a measured value is lost once the next analysis makes a new plot, and a trigger asked for a falling crossing that did not exist. The benches read the supply from `v(vdd)` and trigger on the first falling crossing.
+
+## Delay line and VIC
+
+**Reference edge into cell 1.** A sharp reference edge gave cell 1 a faster input ramp than the line's own, which moved the next cell's delay by about 140 ps. Two starved shaping cells now sit ahead of cell 1, so tap 0 sees a line-shaped edge and still rises on the falling reference.
+
+**Tap 16 load.** An unloaded dummy cell 18 slowed tap 16 by about 50 ps through the Miller charge of its switching pair. The dummy output is now loaded like a tap, by a cell 19 and PFD-sized inputs, which brought tap 0 and tap 16 within 3.4 ps at tt on the bench's stand-in loads.
+
+**Soft VIC knee.** The output of a five-transistor OTA stops near 0.8 V, so the forcing PMOS never turned off below V0. It leaked 1.6 µA there and G_u·R_u was 0.82 at V_lo. A PMOS follower output stage now pulls the forcing gates to vdd.
+
+**VIC op-amps at the slow corner.** The follower needed 0.6 V of VSG and the 1u/1u mirror masters were weak, so the floor op-amp saturated 37 mV short of V0 and the linear op-amp tracked vc with a slope of 0.87. The masters are now 2u/1u units, the follower is w=8u at 10 µA, and the OTA devices are longer (pair l=1u, loads l=2u).
+
+**Band legs inside the op-amp loops.** The band legs first hung on the op-amp-driven gates, about 1 to 2 pF. They now sink from the cells' PMOS diodes, fed by a passive NMOS sum diode, outside the op-amp loops.
+
+**Delay law steeper than 1/I.** The line's delay goes as I^-1.3, not as 1/I, which breaks the hand rules for the start and overlap margins. The band 1/2 overlap came out at 1.8 % and D_1(0) failed the start rule, both at the worst trip points.
+
+**Bias-line kicks.** Switching kicks on vbn and vbp make each cell slower than the one before, by 1.7 to 3.5 % from cell 4 to cell 16 with bench diodes, which spreads the eight output periods. Stiffer diodes and decoupling reduce it (1.3 % with 20 pF).
+
+## Combiner and output buffer
+
+**ck duty of 74 %.** The latch lets a set override a reset, and the set NAND's second-input PMOS was long and weak, so the set returned high about 630 ps after the odd tap and held the latch past its reset. A short, wide PMOS of the same gate area (so the tap load is unchanged) and a shorter bottom NMOS brought the duty to 57 %.
+
+**ck duty of 57 %.** The reset path went through three gates against two on the set side. The tree now takes the latch's inverted output, so set and reset each reach the tree through three gates. The duty is 44.7 to 52.6 % over corners and crossings.
+
+**Slow far-end edge.** With a 60u/120u last stage the far-end rise was 155 ps at the slow corner. The last stage is now 72u/144u with a 14u first driver, which gives 141 ps at slow and 2.2 mW at fast.
+
+**Combiner skew under mismatch.** The first version spread the eight rising edges by 7.7 to 15.3 ps with the kit's mismatch models on, because the kit's length mismatch is 1.5 % of current at minimum length. The latch and tree timing devices now use L = 0.2 µm, which gave about 3.3 ps sigma an edge on three seeds at tt, for 170 ps more latency.
+
+**Output buffer bench run time.** A 2 ps `.tran` step capped the internal step and a control loop walked 55,000 points, so the bench took 9 minutes. The bench now uses a 10 ps step and counts crossings with vector operations.
+
+## PFD and charge pump
+
+**PFD reset polarity.** The reset came out as armed AND NOT both set, so the detector was reset only while armed. The NAND output is now the active-high reset.
+
+**PFD reset pulse of 670 ps.** A NAND, a long-channel delay chain and a buffer gave about 60 ps a stage at tt. The reset is now one complex gate on the flops' internal nodes, three stages in the loop, which gives 145 ps at tt.
