@@ -19,13 +19,13 @@ xpump icp_in icp_in 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.6
 
 * read the cell current with a starving NMOS and a starving PMOS at mid-rail drains
 vsn sn_meas 0 0.3
-xsn sn_meas vbn 0 0 sg13_lv_nmos w=6u l=3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xsn sn_meas vbn 0 0 sg13_lv_nmos w=12u l=3u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 vsp sp_meas vdd -0.3
-xsp sp_meas vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xsp sp_meas vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 
 * measure R_u on a replica of its geometry
 vru ru_top 0 0.5
-xru ru_top 0 0 rppd w=1u l=115u
+xru ru_top 0 0 rppd w=1u l=101u
 
 .control
 op

@@ -12,128 +12,200 @@ ibias vdd nbias 5u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 xvic vc trim1 trim0 nbias vbn vbp icp_ref vdd 0 vic
-xpump icp_ref icp_ref 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* drive ref through a source resistance
+* take Icp into a stand-in pump diode
+vicp icp_ref icp_in 0
+xpump icp_in icp_in 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* drive one falling reference edge through a source resistance
 vref src 0 pulse({vdd} 0 1n 100p 100p 200n 400n)
 rref src ref 200
 
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd 0 delay_line
 
-* load taps 0 and 16 with the PFD inputs
-xpn0 pfd0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpp0 pfd0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpn16 pfd16 tap16 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpp16 pfd16 tap16 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* load the taps with the combiner, its output buffer and the spine
+xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd 0 combiner
+xbuf ck vdd fclk fmon vdd 0 outbuf
+cnear fclk 0 1p
+rspine fclk far 50
+cfar far 0 1p
+cfmon fmon 0 5f
 
-* load every tap with one NAND and one NOR input of the combiner
-xan0 nand0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap0 nand0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon0 nor0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop0 nor0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan1 nand1 tap1 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap1 nand1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon1 nor1 tap1 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop1 nor1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan2 nand2 tap2 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap2 nand2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon2 nor2 tap2 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop2 nor2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan3 nand3 tap3 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap3 nand3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon3 nor3 tap3 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop3 nor3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan4 nand4 tap4 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap4 nand4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon4 nor4 tap4 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop4 nor4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan5 nand5 tap5 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap5 nand5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon5 nor5 tap5 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop5 nor5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan6 nand6 tap6 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap6 nand6 tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon6 nor6 tap6 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop6 nor6 tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan7 nand7 tap7 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap7 nand7 tap7 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon7 nor7 tap7 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop7 nor7 tap7 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan8 nand8 tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap8 nand8 tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon8 nor8 tap8 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop8 nor8 tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan9 nand9 tap9 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap9 nand9 tap9 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon9 nor9 tap9 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop9 nor9 tap9 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan10 nand10 tap10 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap10 nand10 tap10 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon10 nor10 tap10 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop10 nor10 tap10 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan11 nand11 tap11 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap11 nand11 tap11 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon11 nor11 tap11 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop11 nor11 tap11 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan12 nand12 tap12 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap12 nand12 tap12 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon12 nor12 tap12 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop12 nor12 tap12 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan13 nand13 tap13 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap13 nand13 tap13 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon13 nor13 tap13 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop13 nor13 tap13 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan14 nand14 tap14 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap14 nand14 tap14 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon14 nor14 tap14 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop14 nor14 tap14 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan15 nand15 tap15 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap15 nand15 tap15 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon15 nor15 tap15 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop15 nor15 tap15 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xan16 nand16 tap16 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xap16 nand16 tap16 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xon16 nor16 tap16 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xop16 nor16 tap16 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* load taps 0 and 16 with the PFD, held disarmed
+xpfd tap0 tap16 0 up upb dn dnb vdd 0 pfd
+cup up 0 5f
+cupb upb 0 5f
+cdn dn 0 5f
+cdnb dnb 0 5f
 
 .control
+* Keep every result in the constants plot, which each transient plot can read
 op
-let vsup = v(vdd)
+let vdd_op = v(vdd)
+set tp = $curplot
+setplot const
+let vsup = {$tp}.vdd_op
+destroy $tp
 let half = vsup/2
-set vsup = "$&vsup"
+let vc_lo_w = 0.32*vsup + 0.02
+let vc_hi_w = 0.46*vsup - 0.02
 set half = "$&half"
+echo "vc_lo_w = $&vc_lo_w"
+echo "vc_hi_w = $&vc_hi_w"
+let vcs = vector(4)
+let vcs[0] = vsup
+let vcs[1] = vc_hi_w
+let vcs[2] = vc_lo_w
+let vcs[3] = 0
+let d_all = vector(16)
+let loopcap = 2p
 
-* time one reference edge through the line at each band and vc
+* time one edge at vc = VDD, vc_hi_w, vc_lo_w and 0 in every band
+* Each run stops a little after the expected tap 16 edge, estimated from the
+* previous, shorter delay of the same band.
 foreach b 0 1 2 3
-  if $b = 0
-    alter vt1 dc = 0
-    alter vt0 dc = 0
-  end
-  if $b = 1
-    alter vt1 dc = 0
-    alter vt0 dc = $vsup
-  end
-  if $b = 2
-    alter vt1 dc = $vsup
-    alter vt0 dc = 0
-  end
-  if $b = 3
-    alter vt1 dc = $vsup
-    alter vt0 dc = $vsup
-  end
-  foreach p 000 025 032 034 039 044 046 100
-    let x = $vsup*$p/100
-    set vcval = "$&x"
-    alter vc dc = $vcval
-    tran 20p 90n
-    meas tran d trig v(tap0) val=$half rise=1 targ v(tap16) val=$half rise=1
-    if d > 0
-      let d_ns = d*1e9
-      echo "d_b{$b}_{$p}_ns = $&d_ns"
-    else
-      echo "no tap16 edge at band $b vc fraction $p"
+  let t1 = floor($b/2)*vsup
+  let t0 = ($b - 2*floor($b/2))*vsup
+  alter vt1 dc = $&t1
+  alter vt0 dc = $&t0
+  let tstop = 40n
+  foreach p 0 1 2 3
+    let x = vcs[$p]
+    alter vc dc = $&x
+    let dval = 0
+    foreach attempt 1 2
+      if dval = 0
+        tran 20p $&tstop
+        meas tran d trig v(tap0) val=$half rise=1 targ v(tap16) val=$half rise=1
+        let found = 0
+        if length(d) > 0
+          let found = d
+        end
+        set tp = $curplot
+        setplot const
+        let dval = {$tp}.found
+        destroy $tp
+        if dval = 0
+          let tstop = 2*tstop
+        end
+      end
     end
-    unlet d
+    let d_all[4*$b + $p] = dval
+    if dval > 0
+      let x = dval*1e9
+      echo "band $b point $p delay $&x ns"
+      if $p = 0
+        let tstop = 5n + 4*dval
+      else
+        let tstop = 5n + 1.6*dval
+      end
+    else
+      echo "no tap 16 edge in band $b at vc point $p"
+    end
+  end
+end
+
+* report the table in named rows
+foreach b 0 1 2 3
+  let x = d_all[4*$b + 0]*1e9
+  echo "d_b{$b}_vdd_ns = $&x"
+  let x = d_all[4*$b + 1]*1e9
+  echo "d_b{$b}_hi_ns = $&x"
+  let x = d_all[4*$b + 2]*1e9
+  echo "d_b{$b}_lo_ns = $&x"
+  let x = d_all[4*$b + 3]*1e9
+  echo "d_b{$b}_0_ns = $&x"
+end
+
+* check the range rules at the worst trip points
+let tstart = vector(4)
+let tstart[3] = 16n
+foreach b 0 1 2
+  let x = d_all[4*($b + 1) + 2]
+  let tstart[$b] = 16n
+  if x > 16n
+    let tstart[$b] = x
+  end
+end
+let start_min_ratio = 0
+let start_max_ratio = 0
+let overlap_pct = 100
+foreach b 0 1 2 3
+  let x = d_all[4*$b + 0]/tstart[$b]
+  if x > start_min_ratio
+    let start_min_ratio = x
+  end
+  let x = d_all[4*$b + 3]/(2*tstart[$b])
+  if x > start_max_ratio
+    let start_max_ratio = x
+  end
+end
+foreach b 0 1 2
+  let x = 100*(d_all[4*($b + 1) + 2] - d_all[4*$b + 1])/d_all[4*$b + 1]
+  if x < overlap_pct
+    let overlap_pct = x
+  end
+end
+echo "start_min_ratio = $&start_min_ratio"
+echo "start_max_ratio = $&start_max_ratio"
+echo "overlap_pct = $&overlap_pct"
+
+* find the band that locks each reference and the vc there
+* The search steps down from band 3 and stops at the first band whose slow
+* edge reaches the period. Inside the window D^(-1.25) is nearly linear in vc.
+foreach target 16 25
+  let period = $target*1e-9
+  let lock_band = -1
+  foreach b 0 1 2 3
+    if d_all[4*$b + 2] >= period
+      let lock_band = $b
+    end
+  end
+  if lock_band < 0
+    echo "no band reaches $target ns"
+  else
+    let d_hi = d_all[4*lock_band + 1]
+    let d_lo = d_all[4*lock_band + 2]
+    if d_hi > period
+      echo "no band holds $target ns inside the window"
+    end
+    let y_hi = d_hi^(-1.25)
+    let y_lo = d_lo^(-1.25)
+    let y_t = period^(-1.25)
+    let vc_lock = vc_lo_w + (vc_hi_w - vc_lo_w)*(y_t - y_lo)/(y_hi - y_lo)
+    echo "lock_band_{$target}ns = $&lock_band"
+    echo "vc_lock_{$target}ns = $&vc_lock"
+
+    * measure the local slope 10 mV either side
+    let t1 = floor(lock_band/2)*vsup
+    let t0 = (lock_band - 2*floor(lock_band/2))*vsup
+    alter vt1 dc = $&t1
+    alter vt0 dc = $&t0
+    let tstop = 5n + 1.3*period
+    let slope_d = vector(2)
+    let slope_i = vector(2)
+    foreach side 0 1
+      let x = vc_lock - 0.01 + 0.02*$side
+      alter vc dc = $&x
+      tran 20p $&tstop
+      meas tran d trig v(tap0) val=$half rise=1 targ v(tap16) val=$half rise=1
+      meas tran icp find i(vicp) at=1n
+      set tp = $curplot
+      setplot const
+      let slope_d[$side] = {$tp}.d
+      let slope_i[$side] = {$tp}.icp
+      destroy $tp
+    end
+    let slope = (slope_d[0] - slope_d[1])/0.02
+    let icp = (slope_i[0] + slope_i[1])/2
+    let beta = icp*slope/loopcap
+    let x = (slope_d[0] + slope_d[1])/2*1e9
+    echo "d_lock_{$target}ns = $&x"
+    let x = slope*1e9
+    echo "slope_{$target}ns_ns_per_v = $&x"
+    let x = icp*1e6
+    echo "icp_lock_{$target}ns_ua = $&x"
+    echo "beta_{$target}ns = $&beta"
   end
 end
 .endc

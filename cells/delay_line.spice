@@ -2,9 +2,10 @@
 
 * Floorplan
 * Two shaping cells, the seventeen cells and the dummy cells 18 and 19 stand in
-* one row at an 8 um pitch, each with its dummy inverters beside it. A tap runs
-* 8 um to the next cell and its dummy, so every tap and every shaping or dummy
-* output wire is 10 um. The combiner taps the same wires from outside the line.
+* one row at a 16 um pitch, each with its dummy inverters beside it. A tap runs
+* 16 um to the next cell and its dummy, so every tap and every shaping or dummy
+* output wire is 18 um. The combiner taps the same wires from outside the line,
+* and the load copies for the shaping and dummy outputs sit under those cells.
 
 .subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd vss
 
@@ -103,75 +104,38 @@ xdn15 dd15 tap15 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xdp15 dd15 tap15 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * same as the PFD input PMOS
 
-* tap-like loads on shaping and dummy outputs
-xlpre1_n0 lpre10 pre1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre1_p0 lpre10 pre1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xlpre1_n1 lpre11 pre1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre1_p1 lpre11 pre1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xlpre1_n2 lpre12 pre1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre1_p2 lpre12 pre1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xlpre2_n0 lpre20 pre2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre2_p0 lpre20 pre2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xlpre2_n1 lpre21 pre2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre2_p1 lpre21 pre2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xlpre2_n2 lpre22 pre2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xlpre2_p2 lpre22 pre2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xldummy_out_n0 ldummy_out0 dummy_out vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xldummy_out_p0 ldummy_out0 dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xldummy_out_n1 ldummy_out1 dummy_out vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xldummy_out_p1 ldummy_out1 dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
-xldummy_out_n2 ldummy_out2 dummy_out vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* stands for a PFD, NAND or NOR input NMOS
-xldummy_out_p2 ldummy_out2 dummy_out vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* stands for a PFD, NAND or NOR input PMOS
+* Load the shaping and dummy outputs like a tap
+* Cell 1 must see the same input edge as cell 17, so pre2 carries the load of
+* an odd tap and pre1 that of an even tap. Odd taps drive the wide second
+* inputs of the combiner gates, whose overlap capacitance slows the edge.
+* With a PFD-sized load on pre2 cell 1 ran 390 ps faster than cell 17, and
+* with the copy of an even tap still 100 ps faster.
+xlpre1 pre1 vdd vss delay_line_even
+xlpre2 pre2 vdd vss delay_line_odd
+xldummy dummy_out vdd vss delay_line_odd
 
 * wire loads
-Cw_tap0 tap0 vss 2f
-Cw_tap1 tap1 vss 2f
-Cw_tap2 tap2 vss 2f
-Cw_tap3 tap3 vss 2f
-Cw_tap4 tap4 vss 2f
-Cw_tap5 tap5 vss 2f
-Cw_tap6 tap6 vss 2f
-Cw_tap7 tap7 vss 2f
-Cw_tap8 tap8 vss 2f
-Cw_tap9 tap9 vss 2f
-Cw_tap10 tap10 vss 2f
-Cw_tap11 tap11 vss 2f
-Cw_tap12 tap12 vss 2f
-Cw_tap13 tap13 vss 2f
-Cw_tap14 tap14 vss 2f
-Cw_tap15 tap15 vss 2f
-Cw_tap16 tap16 vss 2f
-Cw_pre1 pre1 vss 2f
-Cw_pre2 pre2 vss 2f
-Cw_dummy_out dummy_out vss 2f
+Cw_tap0 tap0 vss 3.6f
+Cw_tap1 tap1 vss 3.6f
+Cw_tap2 tap2 vss 3.6f
+Cw_tap3 tap3 vss 3.6f
+Cw_tap4 tap4 vss 3.6f
+Cw_tap5 tap5 vss 3.6f
+Cw_tap6 tap6 vss 3.6f
+Cw_tap7 tap7 vss 3.6f
+Cw_tap8 tap8 vss 3.6f
+Cw_tap9 tap9 vss 3.6f
+Cw_tap10 tap10 vss 3.6f
+Cw_tap11 tap11 vss 3.6f
+Cw_tap12 tap12 vss 3.6f
+Cw_tap13 tap13 vss 3.6f
+Cw_tap14 tap14 vss 3.6f
+Cw_tap15 tap15 vss 3.6f
+Cw_tap16 tap16 vss 3.6f
+Cw_pre1 pre1 vss 3.6f
+Cw_pre2 pre2 vss 3.6f
+Cw_dummy_out dummy_out vss 3.6f
 Cw_dummy_end dummy_end vss 0.4f
-Cw_lpre10 lpre10 vss 0.2f
-Cw_lpre11 lpre11 vss 0.2f
-Cw_lpre12 lpre12 vss 0.2f
-Cw_lpre20 lpre20 vss 0.2f
-Cw_lpre21 lpre21 vss 0.2f
-Cw_lpre22 lpre22 vss 0.2f
-Cw_ldummy_out0 ldummy_out0 vss 0.2f
-Cw_ldummy_out1 ldummy_out1 vss 0.2f
-Cw_ldummy_out2 ldummy_out2 vss 0.2f
 Cw_dd1 dd1 vss 0.2f
 Cw_dd2 dd2 vss 0.2f
 Cw_dd3 dd3 vss 0.2f
@@ -189,3 +153,55 @@ Cw_dd14 dd14 vss 0.2f
 Cw_dd15 dd15 vss 0.2f
 
 .ends delay_line
+
+* Even tap, first set input and second reset input, plus a PFD input
+.subckt delay_line_even a vdd vss
+xsn sb a x vss sg13_lv_nmos w=2.4u l=0.75u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* combiner set input device
+xsnb x vdd vss vss sg13_lv_nmos w=4.8u l=0.375u ad=1.632p as=1.632p pd=10.28u ps=10.28u
+* combiner set partner, held on
+xsp sb a vdd vdd sg13_lv_pmos w=1.6u l=0.52u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* combiner set input device
+xrpa r vss y vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* combiner reset partner, held on
+xrp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* combiner reset input device
+xrn r a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* combiner reset input device
+xpn pb a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as the PFD input NMOS
+xpp pb a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* same as the PFD input PMOS
+Cw_a a vss 0.8f
+Cw_sb sb vss 0.6f
+Cw_r r vss 0.6f
+Cw_pb pb vss 0.2f
+Cw_x x vss 0.1f
+Cw_y y vss 0.1f
+.ends delay_line_even
+
+* Odd tap, second set input and first reset input, plus a PFD input
+.subckt delay_line_odd a vdd vss
+xsna sb vdd x vss sg13_lv_nmos w=2.4u l=0.75u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* combiner set partner, held on
+xsn x a vss vss sg13_lv_nmos w=4.8u l=0.375u ad=1.632p as=1.632p pd=10.28u ps=10.28u
+* combiner set input device
+xsp sb a vdd vdd sg13_lv_pmos w=6.4u l=0.13u ad=2.176p as=2.176p pd=13.48u ps=13.48u
+* combiner set input device
+xrp r a y vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* combiner reset input device
+xrpb y vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* combiner reset partner, held on
+xrn r a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* combiner reset input device
+xpn pb a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* same as the PFD input NMOS
+xpp pb a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* same as the PFD input PMOS
+Cw_a a vss 0.8f
+Cw_sb sb vss 0.6f
+Cw_r r vss 0.6f
+Cw_pb pb vss 0.2f
+Cw_x x vss 0.1f
+Cw_y y vss 0.1f
+.ends delay_line_odd

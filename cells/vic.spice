@@ -30,9 +30,9 @@ xbp pb pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * branch L forces vc across R_u above V0
 xml sl gate_l vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* mirror unit 2u/1u, eight units, 1 to 4 uA each in the window, VSG under 0.55 V at slow
-xru sl s0 vss rppd w=1u l=115u
-* R_u 30 kohm sets G_u, loop beta 0.35 at 62.5 MHz at tt with C = 2 pF
+* mirror unit 2u/1u, eight units, 1.5 to 2.3 uA each in the window, VSG under 0.55 V at slow
+xru sl s0 vss rppd w=1u l=101u
+* R_u 26 kohm sets G_u, loop beta 0.25 at 62.5 MHz at tt with C = 2 pF
 xm0 s0 gate_0 vss vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 * sinks up to 45 uA with vdsat under 0.2 V at S0 = V0
 xkeep s0 pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -42,8 +42,8 @@ xkeep s0 pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * branch F forces V0 across R_f
 xmf sf gate_f vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * mirror unit 2u/1u, eight units, about 1.2 uA each
-xrf sf vss vss rppd w=1u l=124.6u
-* R_f = 13/12 R_u gives I_f = 0.231 VDD / R_u
+xrf sf vss vss rppd w=1u l=126.2u
+* R_f = 1.25 R_u gives I_f = 0.2 VDD / R_u, 9.1 uA at tt, keeps Icp above 10 uA at V_lo when slow
 
 * op-amps
 xoal gate_l comp_l sl vc pb vdd vss vic_opamp_follow
@@ -84,40 +84,43 @@ xsum nsum nsum vss vss sg13_lv_nmos w=1u l=1u m=8 ad=0.34p as=0.34p pd=2.68u ps=
 
 * band legs
 * Each leg sinks m_b*I_u from each of the four vbp diodes, so its weight is
-* 4*8*m_b units. Only the decoded leg conducts. Weights 18, 22, 28 and 35 give
-* m_b = 0.56, 0.69, 0.88 and 1.09, steps of 1.22, 1.27 and 1.25. The legs hang
-* on a passive diode so that their gate load stays out of the op-amp loops.
-xb0 leg0 nsum vss vss sg13_lv_nmos w=1u l=1u m=18 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 4*8*m_b units. Only the decoded leg conducts. Weights 21, 26, 32 and 41 give
+* m_b = 0.66, 0.81, 1.00 and 1.28 by count, steps of 1.24, 1.23 and 1.28. The
+* legs sit at the drain voltage of vbp, well above that of the sum diode, so
+* the lower bands gain more and m_b reads 0.75, 0.92, 1.12 and 1.40 at V_lo at
+* tt. The legs hang on a passive diode so that their gate load stays out of the
+* op-amp loops.
+xb0 leg0 nsum vss vss sg13_lv_nmos w=1u l=1u m=21 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * band 0 weight
-xs0a vbp trim1b mid0 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xs0b mid0 trim0b leg0 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xb1 leg1 nsum vss vss sg13_lv_nmos w=1u l=1u m=22 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs0a vbp trim1b mid0 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xs0b mid0 trim0b leg0 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xb1 leg1 nsum vss vss sg13_lv_nmos w=1u l=1u m=26 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * band 1 weight
-xs1a vbp trim1b mid1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xs1b mid1 trim0 leg1 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xb2 leg2 nsum vss vss sg13_lv_nmos w=1u l=1u m=28 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs1a vbp trim1b mid1 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xs1b mid1 trim0 leg1 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xb2 leg2 nsum vss vss sg13_lv_nmos w=1u l=1u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * band 2 weight
-xs2a vbp trim1 mid2 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xs2b mid2 trim0b leg2 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xb3 leg3 nsum vss vss sg13_lv_nmos w=1u l=1u m=35 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs2a vbp trim1 mid2 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xs2b mid2 trim0b leg2 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xb3 leg3 nsum vss vss sg13_lv_nmos w=1u l=1u m=41 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * band 3 weight
-xs3a vbp trim1 mid3 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
-xs3b mid3 trim0 leg3 vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* sized for about 30 mV at 100 uA
+xs3a vbp trim1 mid3 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
+xs3b mid3 trim0 leg3 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* wide for a small drop at the 110 uA of band 3 at V_hi
 
 * starving bias diodes
-xdp vbp vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=4 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xdp vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 * four copies of the cells' starving PMOS, four times the gm against the line's kicks
-xcp vbn vbp vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=4 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+xcp vbn vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 * starving PMOS geometry, carries the vbp current into the NMOS diodes
-xdn vbn vbn vss vss sg13_lv_nmos w=6u l=3u ng=2 m=4 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xdn vbn vbn vss vss sg13_lv_nmos w=12u l=3u ng=4 m=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 * four copies of the cells' starving NMOS
 
 * wire loads

@@ -18,6 +18,8 @@ LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbu
 F_REF = 62.5e6
 CYCLES = 40
 DELAY_ERROR = 0.3e-9
+WARMUP = 5
+FIRST_EDGE = 4e-9
 SWEEP_WORKERS = 4
 WINDOW = (0.32, 0.46)
 
@@ -157,18 +159,24 @@ def choose_preset(setup, period):
     return band, lock, preset, slope
 
 
+def arm_time():
+    """Raise run half a period before the first counted tap 0 edge"""
+    return FIRST_EDGE + (WARMUP - 0.5) / F_REF
+
+
 def loop_deck(setup, band, preset):
     period = 1 / F_REF
-    stop = 4e-9 + (CYCLES + 1.5) * period
+    arm = arm_time()
+    stop = FIRST_EDGE + (WARMUP + CYCLES + 1.5) * period
     trim1 = setup.vdd if band >= 2 else 0
     trim0 = setup.vdd if band % 2 else 0
     return f"""tekmel closed loop
 {setup.includes()}
 .option method=trap
 vsupply vdd 0 {setup.vdd}
-vsource src 0 pulse({setup.vdd} 0 4n 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
+vsource src 0 pulse({setup.vdd} 0 {FIRST_EDGE:.3e} 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
 rsource src ref 100
-vrun run 0 pwl(0 0 1n 0 1.1n {setup.vdd})
+vrun run 0 pwl(0 0 {arm:.6e} 0 {arm + 0.1e-9:.6e} {setup.vdd})
 vpre pre 0 0
 vtrack track 0 {setup.vdd}
 ven fclk_en 0 {setup.vdd}
@@ -202,7 +210,10 @@ def figures(setup, raw):
     data = rawfile.read(raw)
     t = data["time"]
     half = setup.vdd / 2
+
+    # Count cycles from the first tap 0 edge after run rises
     tap0 = measure.crossings(t, data["v(xcore.tap0)"], half, "rise")
+    tap0 = tap0[tap0 > arm_time()]
     tap16 = measure.crossings(t, data["v(xcore.tap16)"], half, "rise")
     rise = measure.crossings(t, data["v(far)"], half, "rise")
     fall = measure.crossings(t, data["v(far)"], half, "fall")

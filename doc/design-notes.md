@@ -53,3 +53,19 @@ Each entry is a failure met while designing, with its cause and the fix.
 **PFD reset polarity.** The reset came out as armed AND NOT both set, so the detector was reset only while armed. The NAND output is now the active-high reset.
 
 **PFD reset pulse of 670 ps.** A NAND, a long-channel delay chain and a buffer gave about 60 ps a stage at tt. The reset is now one complex gate on the flops' internal nodes, three stages in the loop, which gives 145 ps at tt.
+
+## Delay path with the real tap loads
+
+**Stand-in tap loads.** The first cut was sized with small stand-in loads, but the real combiner and PFD put about 32 fF on every tap. With them 16 ns needed 30 µA a cell, twice the design current, and in the loop the fastest band gave 28.9 ns at the window centre at tt, so no band could lock 62.5 MHz. The band currents were sized again from delay-against-current sweeps with the real loads at each corner, and the benches now load the line with the real combiner, output buffer and PFD.
+
+**Cell 1 faster than cell 17.** The second shaping cell carried only a PFD-sized load, which made cell 1 392 ps faster than cell 17. The shaping outputs now carry copies of the combiner's set and reset inputs and a PFD input, the even copy on the first and the odd copy on the second. The match is +3.1 ps at tt, -7.2 ps at slow and +10.7 ps at fast. The copies' partner inputs are held static, which may explain the drift with corner.
+
+**Kicks on the shared bias lines.** Each switching cell kicks its starving gates through its drain charge. On shared lines the eight output periods spread by 82 ps. Adding 2 pF on each line only brought that to 64 ps, because the line's own gates are already about 7.5 pF, and four times stiffer diodes gave 48 ps. Each starving gate now sits behind its own 30 kΩ rppd, which gives 17.5 ps at tt. A 60 kΩ resistor gave 5.2 ps but adds a gate time constant of about 40 ns, close to the loop bandwidth, so it was not adopted.
+
+**Hidden corner compensation.** On shared lines the kicks had slowed the whole line by about 22 %, most at the fast corner, and that was why the first cut's corners nearly coincided. With the gate resistors both 62.5 MHz at slow and 40 MHz at fast fell out of range. Doubling both starving widths cut the slow corner's delay at 20 µA by 15 % through less headroom loss, and new band weights (21/26/32/41) brought all three corners back inside the range rules.
+
+**Delay law with the real load.** With the real load the delay goes as I^-0.55 to I^-1.0, not I^-1.3, so R_u = 40 kΩ would have given β near 0.17. R_u is 26 kΩ, which gives β = 0.247 at tt. β at 40 MHz is about 1.8 times that at 62.5 MHz, so the fast corner at 40 MHz reaches about 5.3 MHz of bandwidth.
+
+**VIC legs and channel-length modulation.** The band legs sit at the drain voltage of the vbp diodes, so m_b read 4 to 14 % above the device count, more in the lower bands. The weights were set from the VIC bench's measured currents.
+
+**Lost vectors in the range bench.** Vectors vanished after each transient, and a stale value was reused when a measure failed (band 0 at fast read 5.52 ns at every point). The bench keeps its results in the constants plot under separate names.
