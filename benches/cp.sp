@@ -1,0 +1,97 @@
+Charge pump bench: current match, leakage, switch charge at lock and precharge
+.include header.spice
+.include cells.spice
+
+* Supply and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ipb pbias 0 5u
+Xpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* Stand in for the VIC mirror with ideal sources
+Iua vdd icpa 15u
+Iub vdd icpb 15u
+Iuc vdd icpc 15u
+
+* Hold vc and read the pump currents
+Vvc vcx 0 0.46
+Va vca vcx 0
+Vb vcx vcb 0
+Vl vcl vcx 0
+Xa vdd vss vss vdd vss icpa pbias vca vdd vss cp
+Xb vss vdd vdd vss vss icpb pbias vcb vdd vss cp
+Xl vss vdd vss vdd vss icpc pbias vcl vdd vss cp
+
+* Drive a pump from the PFD at zero phase error
+* Tap-like edges, 0 to 100 % in 1 ns (0.8 ns from 10 to 90 %) behind 200 ohm, 16 ns period.
+Vrun run 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+Vr sr 0 pulse(0 {vdd} 3n 1n 1n 7n 16n)
+Rr1 sr ref1 200
+Vf sf 0 pulse(0 {vdd} 3n 1n 1n 7n 16n)
+Rf1 sf fb1 200
+Iu1 vdd icp1 10u
+Xpfd1 ref1 fb1 run up1 upb1 dn1 dnb1 vdd vss pfd
+Xcp1 up1 upb1 dn1 dnb1 vss icp1 pbias vc1 vdd vss cp
+Vq1 vc1 vq1 0
+Xc1 vq1 vss cap_cmim w=36.5u l=36.5u
+
+* Precharge a second loop capacitor from 0.3 V
+Vpre pre 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+Iup vdd icpp 15u
+Xp vss vdd vss vdd pre icpp pbias vcp vdd vss cp
+Xcp vcp vss cap_cmim w=36.5u l=36.5u
+.ic v(vq1)=0.46 v(vcp)=0.3
+
+.control
+set noaskquit
+option method=trap
+
+* Run the PFD into the loop capacitor, 2 cycles of settling and 20 measured cycles
+* The charge is the integral of the capacitor current over whole cycles, taken between pulses.
+tran 2p 358n
+echo "progress: transient done"
+let qc1 = integ(i(vq1))
+meas tran q1a find qc1 at=34.5n
+meas tran q1b find qc1 at=354.5n
+let q1 = (q1b - q1a)/20*1e18
+let spe1 = q1*1e-18/10e-6*1e12
+echo "net_charge_ac = $&q1"
+echo "offset_ps = $&spe1"
+meas tran vca find v(vc1) at=34.5n
+meas tran vcb find v(vc1) at=354.5n
+let drift = (vcb - vca)*1e6
+echo "vc_drift_uv = $&drift"
+
+* Time the precharge
+let vtop = maximum(v(vdd)) - 0.02
+meas tran tpre when v(vcp)=$&vtop rise=1
+let tpre_ns = (tpre - 1n)*1e9
+echo "precharge_ns = $&tpre_ns"
+
+* Sweep vc over the tracking window at three pump currents
+foreach iu 10u 15u 25u
+  alter Iua dc=$iu
+  alter Iub dc=$iu
+  alter Iuc dc=$iu
+  dc Vvc 0.33 0.62 0.029
+  let mm = 100*(i(va) - i(vb))/i(vb)
+  let mmax = maximum(abs(mm))
+  let lmax = maximum(abs(i(vl)))*1e9
+  echo "progress: corner supply, Icp $iu, mismatch in % from vc 0.33 to 0.62: $&mm"
+  echo "mismatch_max_pct_$iu = $&mmax"
+  echo "leak_max_na_$iu = $&lmax"
+end
+
+* Repeat at 1.14 V
+alter Vdd dc=1.14
+foreach iu 10u 15u 25u
+  alter Iua dc=$iu
+  alter Iub dc=$iu
+  dc Vvc 0.33 0.62 0.029
+  let mm = 100*(i(va) - i(vb))/i(vb)
+  let mmax = maximum(abs(mm))
+  echo "progress: 1.14 V, Icp $iu, mismatch in % from vc 0.33 to 0.62: $&mm"
+  echo "mismatch_max_pct_114_$iu = $&mmax"
+end
+.endc
+.end

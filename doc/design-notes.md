@@ -69,3 +69,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 **VIC legs and channel-length modulation.** The band legs sit at the drain voltage of the vbp diodes, so m_b read 4 to 14 % above the device count, more in the lower bands. The weights were set from the VIC bench's measured currents.
 
 **Lost vectors in the range bench.** Vectors vanished after each transient, and a stale value was reused when a measure failed (band 0 at fast read 5.52 ns at every point). The bench keeps its results in the constants plot under separate names.
+
+**Break-before-make steering.** In the first pump up/upb and dn/dnb crossed at mid-rail, where both switches of a pair are off, so the source and sink drains moved and about 1 fC a cycle went into vc, a static offset near -63 ps. The final drivers are now skewed (the UP pair with a strong pull-down and a weak pull-up, the DN pair the mirror image) so that the closing switch conducts before the other opens. The net charge is now +23, -33 and +68 aC at 10 µA at tt, slow and fast.
+
+**Feedback side faster.** The fb dummy flop was held clear and loaded its clock less than the arm flop loads the reference clock, the fb clock wire was half as long, and the reset pull-up had the two flop nodes in fixed stack positions, so dn was 14 to 23 ps wider than up. The dummy is now a copy of the arm flop on runb, the wires are equal, and the pull-up is two stacks in opposite order.
+
+**Starved replica loop.** A fixed 5 µA bias into the correction diode forced the replica amplifier to hold a large input offset, so the replica node sat 60 to 100 mV off vc and the currents differed by 5 to 6 % at 10 µA at slow. That diode is now fed from a PMOS on pctrl, so its current scales with Icp. The worst mismatch over the window is now 1 %.
+
+**Pump leakage at 125 °C.** Drain leakage of the precharge stack and gate leakage of large op-amp inputs on vc gave 0.83 nA at slow. The middle node of the precharge stack is now held at the dump node while off, the precharge switches are 1 µm wide and the op-amp inputs are 5 µm by 0.5 µm, which gives 0.235 nA.
+
+**Rejected steering variants.** Cross-coupled NOR and NAND overlap drivers left up at 0.43 V inside a 150 ps pulse (-1.9 fC). All-NMOS steering starved the UP switch by body effect above vc = 0.5 V at 1.14 V, and at 8 µm its gate feed-through added +930 aC. 2 µm NMOS switches with the PMOS design gave +400 aC.
+
+**Time step in the pump bench.** A 50 ps maximum step read +58 aC of net charge against -66 aC at 2 ps, so the pump bench keeps a 2 ps step.
