@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
 F_REF = 62.5e6
 CYCLES = 40
-DELAY_ERROR = 0.3e-9
-WARMUP = 5
+DELAY_ERROR = -0.3e-9
+WARMUP = 8
 FIRST_EDGE = 4e-9
 SWEEP_WORKERS = 4
 WINDOW = (0.32, 0.46)
@@ -79,15 +79,16 @@ def loads():
     ])
 
 
-def delay_deck(setup, band, vc, stop):
-    """Tap 0 to tap 16 delay at one band and vc, one reference edge"""
+def delay_deck(setup, band, vc, stop, edge):
+    """Tap 0 to tap 16 delay of one reference edge at one band and vc"""
+    period = 1 / F_REF
     trim1 = setup.vdd if band >= 2 else 0
     trim0 = setup.vdd if band % 2 else 0
     return f"""tekmel delay point
 {setup.includes()}
 .option method=trap
 vsupply vdd 0 {setup.vdd}
-vsource src 0 pwl(0 {setup.vdd} 2n {setup.vdd} 2.15n 0)
+vsource src 0 pulse({setup.vdd} 0 {FIRST_EDGE:.3e} 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
 rsource src ref 100
 vrun run 0 0
 vpre pre 0 0
@@ -102,22 +103,22 @@ xcore {CORE_PINS} tekmel_core
 .control
 tran 20p {stop:.4e}
 let delay = -1
-meas tran delay trig v(xcore.tap0) val={setup.vdd / 2} rise=1 targ v(xcore.tap16) val={setup.vdd / 2} rise=1
+meas tran delay trig v(xcore.tap0) val={setup.vdd / 2} rise={edge} targ v(xcore.tap16) val={setup.vdd / 2} rise={edge}
 echo "delay_point = $&delay"
 .endc
 .end
 """
 
 
-def delays(setup, points, stop):
+def delays(setup, points, stop, edge=1):
     """Run delay points side by side, one ngspice process and folder each"""
     def one(point):
         band, vc = point
-        folder = setup.folder / f"delay_b{band}_{vc * 1e3:.0f}mv"
+        folder = setup.folder / f"delay_b{band}_{vc * 1e3:.0f}mv_e{edge}"
         folder.mkdir(parents=True, exist_ok=True)
         bench.write_spiceinit(folder)
         deck = folder / "delay.sp"
-        deck.write_text(delay_deck(setup, band, vc, stop))
+        deck.write_text(delay_deck(setup, band, vc, stop, edge))
         figures, _ = bench.run_deck(deck, folder, timeout=1800, measures_may_fail=True)
         if "delay_point" not in figures:
             raise RuntimeError(f"no delay printed at band {band}, vc {vc:.3f} V")
@@ -141,12 +142,16 @@ def choose_preset(setup, period):
         raise RuntimeError("no band gave a delay at the window centre")
     band = min(valid)[1]
 
-    # Bracket the lock point inside the chosen band
-    step = 0.04 * setup.vdd
-    side = delays(setup, [(band, centre - step), (band, centre + step)],
-                  stop=2e-9 + 1.6 * first[band])
+    # Bracket the lock point in the periodic state of the chosen band
+    # The first edge runs through a line whose bias lines have not yet seen the kicks of
+    # a running line, so the preset comes from the edge after the warm-up instead.
+    step = 0.06 * setup.vdd
+    edge = WARMUP + 1
+    stop = FIRST_EDGE + WARMUP / F_REF + 1.6 * first[band]
+    side = delays(setup, [(band, centre - step), (band, centre), (band, centre + step)],
+                  stop=stop, edge=edge)
     vcs = np.array([centre - step, centre, centre + step])
-    values = np.array([side[0], first[band], side[1]])
+    values = np.array(side)
     if np.isnan(values).any() or np.any(np.diff(values) >= 0):
         raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
     order = np.argsort(values)
