@@ -79,24 +79,29 @@ def loads():
     ])
 
 
-def delay_deck(setup, band, vc, stop, edge):
-    """Tap 0 to tap 16 delay of one reference edge at one band and vc"""
+def sources(setup, band, run, track):
+    """Supply, reference behind its source impedance, and the core's controls"""
     period = 1 / F_REF
     trim1 = setup.vdd if band >= 2 else 0
     trim0 = setup.vdd if band % 2 else 0
-    return f"""tekmel delay point
-{setup.includes()}
-.option method=trap
-vsupply vdd 0 {setup.vdd}
+    return f"""vsupply vdd 0 {setup.vdd}
 vsource src 0 pulse({setup.vdd} 0 {FIRST_EDGE:.3e} 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
 rsource src ref 100
-vrun run 0 0
+vrun run 0 {run}
 vpre pre 0 0
-vtrack track 0 0
+vtrack track 0 {track}
 ven fclk_en 0 {setup.vdd}
 vbias bias_en 0 {setup.vdd}
 vtrim1 trim1 0 {trim1}
-vtrim0 trim0 0 {trim0}
+vtrim0 trim0 0 {trim0}"""
+
+
+def delay_deck(setup, band, vc, stop, edge):
+    """Tap 0 to tap 16 delay of one reference edge at one band and vc"""
+    return f"""tekmel delay point
+{setup.includes()}
+.option method=trap
+{sources(setup, band, run=0, track=0)}
 vvc vc 0 {vc:.5f}
 xcore {CORE_PINS} tekmel_core
 {loads()}
@@ -170,24 +175,13 @@ def arm_time():
 
 
 def loop_deck(setup, band, preset):
-    period = 1 / F_REF
     arm = arm_time()
-    stop = FIRST_EDGE + (WARMUP + CYCLES + 1.5) * period
-    trim1 = setup.vdd if band >= 2 else 0
-    trim0 = setup.vdd if band % 2 else 0
+    stop = FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF
+    run = f"pwl(0 0 {arm:.6e} 0 {arm + 0.1e-9:.6e} {setup.vdd})"
     return f"""tekmel closed loop
 {setup.includes()}
 .option method=trap
-vsupply vdd 0 {setup.vdd}
-vsource src 0 pulse({setup.vdd} 0 {FIRST_EDGE:.3e} 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
-rsource src ref 100
-vrun run 0 pwl(0 0 {arm:.6e} 0 {arm + 0.1e-9:.6e} {setup.vdd})
-vpre pre 0 0
-vtrack track 0 {setup.vdd}
-ven fclk_en 0 {setup.vdd}
-vbias bias_en 0 {setup.vdd}
-vtrim1 trim1 0 {trim1}
-vtrim0 trim0 0 {trim0}
+{sources(setup, band, run=run, track=setup.vdd)}
 xcore {CORE_PINS} tekmel_core
 {loads()}
 .ic v(vc)={preset:.5f}

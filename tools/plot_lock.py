@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tekmel import measure, rawfile  # noqa: E402
+from tekmel import loop, measure, rawfile  # noqa: E402
 
 
 def main():
@@ -27,8 +27,9 @@ def main():
     t = data["time"]
     half = args.vdd / 2
     tap0 = measure.crossings(t, data["v(xcore.tap0)"], half, "rise")
+    tap0 = tap0[tap0 > loop.arm_time()]
     tap16 = measure.crossings(t, data["v(xcore.tap16)"], half, "rise")
-    errors = measure.phase_errors(tap0[:41], tap16)
+    errors = measure.phase_errors(tap0[:loop.CYCLES + 1], tap16)
     fit = measure.fit_decay(errors)
     cycles = np.arange(errors.size)
 

@@ -24,7 +24,37 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 Each figure names the run that made it and the view it comes from. Only the schematic exists so far: no block is drawn, and the loop model is not built. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+The table holds the figures of the one run of the loop bench at tt that the sign-off run repeats (`signoff run signoff/tekmel.toml`, bench loop, corner tt), all from the schematic, and the block figures of their own benches. The closed transistor loop does not lock yet: it rings, so `locked` is 0 and the lock rows stand in `signoff/pending`. The loop's figures below are measured on that ringing response and are printed as they came out.
+
+| Row | Limit | Figure | Run | View |
+|---|---|---|---|---|
+| Lock at typical (`loop.locked`) | 1 | 0, fit residual 46 ps rms | loop, tt | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 ps | loop, tt | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 ps (26.8 ps raw) | loop, tt | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 2.91 mW | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | SPUR_SLOW | loop, slow | schematic |
+| Model agreement, lock time, bandwidth | | not measured: the model is not built | | |
+| Output range, band overlap, start delays | | not measured by a sign-off bench: the range bench is not built | | |
+| Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
+| Logic bench, reset test, flow | | not measured: the logic is not built | | |
+
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named:
+
+| Block | Figure |
+|---|---|
+| Delay path (`benches/vic_line.sp`, single edge) | 62.5 MHz in band 2 at tt and fast, band 3 at slow; 40 MHz in band 0 at tt and fast, band 1 at slow; smallest band overlap 3.1 % (slow) at the worst trip points |
+| VIC (`benches/vic.sp`) | I_u at V_lo 12.3 µA (tt), 10.3 µA (slow), 14.8 µA (fast); G_u·R_u 0.958 to 1.016 at the window ends |
+| Delay line (`benches/delay_line.sp`) | spread of the eight periods 17.5 ps (tt), 9.9 ps (slow), 20.0 ps (fast); tap 0 against tap 16 +3.1 ps (tt), -7.2 ps (slow), +10.7 ps (fast) |
+| PFD (`benches/pfd.sp`) | reset pulse 144/138 ps (tt), 202/195 ps (slow), 104/99 ps (fast), up/dn |
+| Charge pump (`benches/cp.sp`) | net charge +23 aC (tt), -33 aC (slow), +68 aC (fast) at 10 µA; mismatch ≤ 1 % over 0.33 to 0.62 V; leakage 0.24 nA at slow |
+| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period at every corner |
+| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise 114 ps (tt), 141 ps (slow); 1.96 mW with the spine at 500 MHz |
+| Bias (`benches/bias.sp`) | 4.95 µA (tt), 3.17 to 8.01 µA over corners and crossings; settles in 100 to 124 ns |
+| Window (`benches/window.sp`) | trip points 0.4558 to 0.4653 VDD and 0.3157 to 0.3250 VDD at tt; hysteresis 6.4 to 11.3 mV |
+
+![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
+
+The plot is made by `tools/plot_lock.py` from the loop bench's run folder.
 
 ## Getting started
 
@@ -66,7 +96,9 @@ The bias lines follow one convention. nbias is the gate voltage at which an sg13
 
 ## Loop bench
 
-The loop bench runs the whole transistor core at a 62.5 MHz reference for 40 reference cycles. It first measures the tap 0 to tap 16 delay of every band at the window centre, picks the band nearest one reference period, and brackets the lock point with two more runs. It then presets vc for a delay error of +0.3 ns, raises run 1 ns into the run so that the shot pulse arms the PFD on the next tap 0 edge, and simulates the loop. The reference comes from a pulse source with 150 ps edges behind 100 Ω, and the spine is a π of 1 pF, 50 Ω and 1 pF.
+The loop bench runs the whole transistor core at a 62.5 MHz reference. It first times the tap 0 to tap 16 delay of every band at the window centre on the first edge through a quiet line, picks the band nearest one reference period, and times three points of that band on the ninth edge of a running line. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge. The reference comes from a pulse source with 150 ps edges behind 100 Ω, and the spine is a π of 1 pF, 50 Ω and 1 pF.
+
+The warm-up and the sign of the error both matter. A running line is about a nanosecond slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so the preset is taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for.
 
 The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles. The code is in `tekmel/measure.py`, with its tests in `tests/test_measure.py`.
 
