@@ -29,10 +29,11 @@ The table holds the figures of the one run of the loop bench at tt that the sign
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 0, fit residual 46 ps rms | loop, tt | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 ps | loop, tt | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 ps (26.8 ps raw) | loop, tt | schematic |
+| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast (residual 46, 38, 53 ps rms) | loop, each corner | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 ps (tt), 24.5 ps (slow), 4.8 ps (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 ps (tt, 26.8 ps raw), 27.2 ps (slow), 61.6 ps (fast) | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 2.91 mW | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | SPUR_SLOW | loop, slow | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -46.1 dBc | loop, slow | schematic |
 | Model agreement, lock time, bandwidth | | not measured: the model is not built | | |
 | Output range, band overlap, start delays | | not measured by a sign-off bench: the range bench is not built | | |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
@@ -62,8 +63,8 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | RUN_TIME_LOOP |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | RUN_TIME_CI |
+| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | about 20 minutes (5 for the delay points, 15 for the loop) |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | about 28 minutes, almost all of it the loop bench at three corners side by side |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -71,7 +72,7 @@ Other targets: `make loop CORNER=slow` runs the loop at another corner (tt, slow
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
