@@ -54,7 +54,7 @@ def from_signoff():
 
 def standalone(corner, folder, behavioural):
     """Schematic views, or behavioural ones for the blocks named"""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     bench.prepare(folder, corner, cells=[])
     views = []
     for leaf in LEAVES:
