@@ -15,3 +15,5 @@ Each attempt is one run of the loop bench at tt (62.5 MHz, 40 cycles), on the vi
 | 9 | First-cut delay cell, line and VIC (shared bias lines, no gate resistors, band legs scaled by 1.9), reworked PFD and pump, 3 pF loop capacitor, bench as in 6 | locked = 0, residual 4.2 ps, spe 12.9 ps, dj 96 ps, spur -25 dBc, β 0.35 | Much closer: -313 ps settles with a 6 ps overshoot (to +16.9 ps against a final +11.1 ps) instead of ringing. The shared lines have less lag than the gate resistors, but their kicks spread the output periods by 96 ps. |
 
 The next attempt must take the lag out of the path from vc to the cells: a faster VIC output and bias isolation that filters the 62.5 MHz kicks without a pole below about 30 MHz, or a cell whose starving gates see no kick at all.
+
+Attempt 9 shows that with little lag between vc and the cells the loop comes within a few picoseconds of the lock rule, so the kicks must be kept off the starving gates by a means that adds no pole near the loop bandwidth.
