@@ -8,6 +8,16 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Decay fit ran to a drift.** On a settled sequence with only 0.3 ps of noise, the fit of e_n = s + A(1 - β)^n once went to β = 1e-4 and gave s = -63 ps, because a very small β cannot be told from a linear drift. The fit now has a floor of β = 0.02. At that floor the cycle-30 tail alone fails the lock rule, and the loop's β is near 0.1 at the lowest allowed bandwidth.
 
+**Loop bench too slow.** The first loop bench swept 24 delay points on the whole core one after the other, about 70 s each, before a loop transient of about 14 minutes. The delay points now run as separate ngspice processes side by side, four at most, and only the band nearest the period is bracketed.
+
+**First edge faster than a running line.** A quiet line is about 1.2 ns faster on its first edge than the same line once its cells' kicks have moved the starving gates, so a preset taken from the first edge started the loop more than a nanosecond off. The bench now lets the reference run eight cycles with run low and takes the preset on the ninth edge.
+
+**Shot pulse and a long start delay.** With the delay 0.3 ns longer than the period and the line running, the shot pulse swallowed a reference edge while the feedback edge of the cycle before was still in flight, so the PFD set DN for a whole period and paired every later edge wrongly. The bench now starts 0.3 ns short of the period, the case that the shot pulse is built for.
+
+**Loop rings with gate resistors.** With the 30 kΩ gate resistors and the slower VIC, the loop at tt rang (-306, +128, -52, +41 ps) and a 3 pF loop capacitor still overshot by 26 %. The resistors and the starving gates form a 20 ns filter in the path from vc to the delay, which is too close to a loop of β near 0.3. Not fixed. The first-cut shared lines with a 3 pF capacitor settled with a 6 ps overshoot but spread the output periods by 96 ps.
+
+**Reference pulse dies in the line.** At low cell currents the kicks of the leading edge speed the line up for the trailing edge 8 ns behind it, which catches up, and the pulse is gone by tap 15. With 10 kΩ gate resistors or none this happened inside band 2's window at tt. Not fixed. The loop bench's band choice treats such a point as missing.
+
 ## Bias
 
 **Bias settled too slowly.** The first version drove the 0.5 pF of consumer gates straight from its core diodes. With a core loop gain near 0.6 the slow mode had a time constant of about 50 ns, and the start-up kick overshot to four times the final current, so settling took 290 to 480 ns over corners. The output diodes now sit in their own mirror branches, which leaves about 10 fF on the core nodes. Settling is now 100 to 124 ns at every corner and crossing, for 10 µA more supply current.
