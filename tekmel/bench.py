@@ -79,7 +79,8 @@ def prepare(folder, corner, cells=None):
 
 def failures(log, measures_may_fail=False):
     """Error lines of an ngspice log, less the measures that a search expects to miss"""
-    lines = [line for line in log.splitlines() if re.match(r"^\s*(Error|ERROR)\b", line)]
+    lines = [line for line in log.splitlines()
+             if re.match(r"^\s*(Error|ERROR)\b", line) or re.search(r"Timestep too small|simulation\(s\) aborted", line)]
     if measures_may_fail:
         lines = [line for line in lines if not re.match(r"^\s*Error: measure\b", line)]
     return lines

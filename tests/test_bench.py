@@ -1,0 +1,21 @@
+"""Bench runner log checks"""
+
+from tekmel import bench
+
+
+def test_measure_miss_passes_only_when_expected():
+    log = "delay_point = -1\nError: measure  delay  trig(TARG) : out of interval\n"
+    assert bench.failures(log) != []
+    assert bench.failures(log, measures_may_fail=True) == []
+
+
+def test_aborted_transient_fails_even_with_expected_misses():
+    print("aborted transient")
+    log = ("doAnalyses: TRAN:  Timestep too small; time = 1.32e-07\n"
+           "tran simulation(s) aborted\n"
+           "Error: measure  delay  trig(TRIG) : out of interval\n")
+    assert len(bench.failures(log, measures_may_fail=True)) == 2
+
+
+def test_clean_log_passes():
+    assert bench.failures("delay_point = 1.6e-08\nNote: done\n") == []
