@@ -21,7 +21,12 @@ DELAY_ERROR = -0.3e-9
 WARMUP = 8
 FIRST_EDGE = 4e-9
 SWEEP_WORKERS = 4
+LOGIC_OHMS = 2000
+LOGIC_LOAD = "2f"
+LOGIC_EDGE = 100e-12
+MAX_STEP = "10p"
 WINDOW = (0.32, 0.46)
+MAX_DELAY_PERIODS = 3
 
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
              "vc_high vc_low vc vdd 0")
@@ -80,20 +85,33 @@ def loads():
 
 
 def sources(setup, band, run, track):
-    """Supply, reference behind its source impedance, and the core's controls"""
+    """Supply, reference behind its source impedance, and the logic's stand-ins"""
     period = 1 / F_REF
-    trim1 = setup.vdd if band >= 2 else 0
-    trim0 = setup.vdd if band % 2 else 0
-    return f"""vsupply vdd 0 {setup.vdd}
-vsource src 0 pulse({setup.vdd} 0 {FIRST_EDGE:.3e} 150p 150p {period / 2 - 150e-12:.6e} {period:.6e})
-rsource src ref 100
-vrun run 0 {run}
-vpre pre 0 0
-vtrack track 0 {track}
-ven fclk_en 0 {setup.vdd}
-vbias bias_en 0 {setup.vdd}
-vtrim1 trim1 0 {trim1}
-vtrim0 trim0 0 {trim0}"""
+    vdd = setup.vdd
+    trim1 = vdd if band >= 2 else 0
+    trim0 = vdd if band % 2 else 0
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"vsource src 0 pulse({vdd} 0 {FIRST_EDGE:.3e} 150p 150p "
+        f"{period / 2 - 150e-12:.6e} {period:.6e})",
+        "rsource src ref 100",
+    ]
+
+    # Drive each control like a logic output, with real edges behind its own resistance
+    controls = [("run", run), ("pre", 0), ("track", track), ("fclk_en", vdd),
+                ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0)]
+    for name, value in controls:
+        lines.append(f"v{name} {name}_drv 0 {value}")
+        lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")
+        lines.append(f"c{name} {name} 0 {LOGIC_LOAD}")
+    return "\n".join(lines)
+
+
+def ramp(value, at, vdd):
+    """A logic edge from low to high at the given time"""
+    if value:
+        return f"pwl(0 0 {at:.6e} 0 {at + LOGIC_EDGE:.6e} {vdd})"
+    return "0"
 
 
 def delay_deck(setup, band, vc, stop, edge):
@@ -115,7 +133,7 @@ echo "delay_point = $&delay"
 """
 
 
-def delays(setup, points, stop, edge=1):
+def delays(setup, points, stop, edge):
     """Run delay points side by side, one ngspice process and folder each"""
     def one(point):
         band, vc = point
@@ -125,15 +143,16 @@ def delays(setup, points, stop, edge=1):
         deck = folder / "delay.sp"
         deck.write_text(delay_deck(setup, band, vc, stop, edge))
         figures, _ = bench.run_deck(deck, folder, timeout=1800, measures_may_fail=True)
-        if "delay_point" not in figures:
-            raise RuntimeError(f"no delay printed at band {band}, vc {vc:.3f} V")
-        value = figures["delay_point"]
-        return value if value > 0 else float("nan")
+        return figures.get("delay_point", -1)
 
     with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
         results = list(pool.map(one, points))
+
+    # A point without a delay means the edge died in the line or never arrived
     for (band, vc), delay in zip(points, results):
-        print(f"band {band}, vc {vc:.4f} V: {delay * 1e9:.3f} ns", flush=True)
+        if not delay > 0:
+            raise RuntimeError(f"no delay on edge {edge} at band {band}, vc {vc:.4f} V")
+        print(f"band {band}, vc {vc:.4f} V, edge {edge}: {delay * 1e9:.3f} ns", flush=True)
     return results
 
 
@@ -141,32 +160,37 @@ def choose_preset(setup, period):
     """Band nearest the period at the window centre, then vc for lock and for the delay error"""
     low, high = (share * setup.vdd for share in WINDOW)
     centre = 0.5 * (low + high)
-    first = delays(setup, [(band, centre) for band in range(4)], stop=60e-9)
-    valid = [(abs(math.log(d / period)), band) for band, d in enumerate(first) if d == d]
-    if not valid:
-        raise RuntimeError("no band gave a delay at the window centre")
-    band = min(valid)[1]
 
-    # Bracket the lock point in the periodic state of the chosen band
-    # The first edge runs through a line whose bias lines have not yet seen the kicks of
-    # a running line, so the preset comes from the edge after the warm-up instead.
-    step = 0.06 * setup.vdd
+    # Time every band on a running line, on the edge after the warm-up
+    # The first edge through a quiet line runs faster than a running line, so
+    # band and preset both come from the edge after the warm-up.
     edge = WARMUP + 1
-    stop = FIRST_EDGE + WARMUP / F_REF + 1.6 * first[band]
-    side = delays(setup, [(band, centre - step), (band, centre), (band, centre + step)],
-                  stop=stop, edge=edge)
+    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS) * period
+    first = delays(setup, [(band, centre) for band in range(4)], stop=stop, edge=edge)
+    band = min((abs(math.log(d / period)), band) for band, d in enumerate(first))[1]
+
+    # Bracket the lock point of the chosen band
+    step = 0.06 * setup.vdd
+    side = delays(setup, [(band, centre - step), (band, centre + step)], stop=stop, edge=edge)
     vcs = np.array([centre - step, centre, centre + step])
-    values = np.array(side)
-    if np.isnan(values).any() or np.any(np.diff(values) >= 0):
+    values = np.array([side[0], first[band], side[1]])
+    if np.any(np.diff(values) >= 0):
         raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
-    order = np.argsort(values)
-    lock = float(np.interp(period, values[order], vcs[order], left=np.nan, right=np.nan))
-    preset = float(np.interp(period + DELAY_ERROR, values[order], vcs[order],
-                             left=np.nan, right=np.nan))
+    lock, preset = preset_points(vcs, values, period)
     if not low < lock < high or preset != preset:
         raise RuntimeError(f"band {band} does not lock {period * 1e9:.2f} ns inside the window")
     slope = float(np.polyfit(vcs, values, 1)[0])
     return band, lock, preset, slope
+
+
+def preset_points(vcs, delays_s, period):
+    """vc at which the delay equals the period, and vc for the start's delay error"""
+    order = np.argsort(delays_s)
+    x = np.asarray(delays_s)[order]
+    y = np.asarray(vcs)[order]
+    lock = float(np.interp(period, x, y, left=np.nan, right=np.nan))
+    preset = float(np.interp(period + DELAY_ERROR, x, y, left=np.nan, right=np.nan))
+    return lock, preset
 
 
 def arm_time():
@@ -177,7 +201,7 @@ def arm_time():
 def loop_deck(setup, band, preset):
     arm = arm_time()
     stop = FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF
-    run = f"pwl(0 0 {arm:.6e} 0 {arm + 0.1e-9:.6e} {setup.vdd})"
+    run = ramp(1, arm, setup.vdd)
     return f"""tekmel closed loop
 {setup.includes()}
 .option method=trap
@@ -188,7 +212,7 @@ xcore {CORE_PINS} tekmel_core
 .control
 set filetype=binary
 save v(xcore.tap0) v(xcore.tap16) v(far) v(vc) i(vsupply)
-tran 20p {stop:.6e} 0 20p
+tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
 write loop.raw
 .endc
 .end

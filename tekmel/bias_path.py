@@ -1,0 +1,155 @@
+"""Bias-path bench"""
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tekmel import bench, loop, measure, rawfile
+
+PS = 1e-12
+STEP_V = 0.010
+STEP_EDGE = loop.WARMUP + 1
+FINAL_EDGES = (5, 9)
+SETTLED_CYCLES = 3
+TAPS = 17
+
+
+def edge_delays(t_tap0, t_tap16):
+    """Tap 0 to tap 16 delay of each edge, pairing the k-th rises of a line that starts quiet"""
+    t_tap0 = measure._checked_edges(t_tap0, "tap 0 edges")
+    t_tap16 = measure._checked_edges(t_tap16, "tap 16 edges")
+    count = min(t_tap0.size, t_tap16.size)
+    if count == 0:
+        raise ValueError("no edge reached tap 16")
+    delays = t_tap16[:count] - t_tap0[:count]
+    if np.any(delays <= 0):
+        raise ValueError("a tap 16 edge comes before its tap 0 edge")
+    return delays
+
+
+def step_shares(plain, stepped, first, final_edges=FINAL_EDGES):
+    """Share of the final delay change carried by each edge from the first one after the step"""
+    plain = np.asarray(plain, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    last = first + final_edges[1]
+    if plain.size <= last or stepped.size <= last:
+        raise ValueError(f"need {last + 1} edges in both runs, have {plain.size} and {stepped.size}")
+    change = stepped[:last + 1] - plain[:last + 1]
+    final = float(np.mean(change[first + final_edges[0]:last + 1]))
+    if abs(final) < 0.1 * PS:
+        raise ValueError(f"the step moved the delay by only {final / PS:.3g} ps")
+    return change[first:] / final, final
+
+
+def pair_spread(rises, edge):
+    """Spread of the eight tap-pair delays (tap 2j to tap 2j + 2) of one edge"""
+    if len(rises) != TAPS:
+        raise ValueError(f"need the rises of {TAPS} taps, have {len(rises)}")
+    times = []
+    for tap, edges in enumerate(rises):
+        if len(edges) <= edge:
+            raise ValueError(f"tap {tap} has no rise for edge {edge}")
+        times.append(edges[edge])
+    even = np.array(times[0::2])
+    pairs = np.diff(even)
+    if np.any(pairs <= 0):
+        raise ValueError(f"edge {edge} does not run down the line in order")
+    return float(np.ptp(pairs)), pairs
+
+
+def deck(setup, band, vc, step_at):
+    stop = loop.FIRST_EDGE + (STEP_EDGE + FINAL_EDGES[1] + 1 + loop.MAX_DELAY_PERIODS) / loop.F_REF
+    if step_at is None:
+        source = f"{vc:.5f}"
+    else:
+        source = f"pwl(0 {vc:.5f} {step_at:.6e} {vc:.5f} {step_at + 20e-12:.6e} {vc + STEP_V:.5f})"
+    probes = " ".join(f"v(xcore.tap{n})" for n in range(TAPS))
+    return f"""tekmel bias path
+{setup.includes()}
+.option method=trap
+{loop.sources(setup, band, run=0, track=0)}
+vvc vc 0 {source}
+xcore {loop.CORE_PINS} tekmel_core
+{loop.loads()}
+.control
+set filetype=binary
+save {probes}
+tran {loop.MAX_STEP} {stop:.6e} 0 {loop.MAX_STEP}
+write line.raw
+.endc
+.end
+"""
+
+
+def simulate(setup, name, text):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.write_spiceinit(folder)
+    path = folder / "bias_path.sp"
+    path.write_text(text)
+    bench.run_deck(path, folder, timeout=3600)
+    data = rawfile.read(folder / "line.raw")
+    half = setup.vdd / 2
+    return [measure.crossings(data["time"], data[f"v(xcore.tap{n})"], half, "rise")
+            for n in range(TAPS)]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="bias-path bench")
+    parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--band", type=int, default=None)
+    parser.add_argument("--vc", type=float, default=None, help="lock point, found when not given")
+    args = parser.parse_args()
+
+    if "SIGNOFF_DIR" in os.environ:
+        setup = loop.from_signoff()
+    else:
+        folder = args.out or loop.ROOT / "build" / "bias_path" / args.corner
+        setup = loop.standalone(args.corner, folder, set())
+    print(f"bias-path bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
+
+    # Find the lock point on a running line
+    period = 1 / loop.F_REF
+    if args.band is None or args.vc is None:
+        band, vc, _, _ = loop.choose_preset(setup, period)
+    else:
+        band, vc = args.band, args.vc
+    print(f"band {band}, lock point {vc:.4f} V", flush=True)
+
+    # Step vc where tap 0 crosses on the step edge, with and without the step
+    # Tap 0 follows the falling reference by three cell delays, a sixteenth of a
+    # period each at lock.
+    step_at = loop.FIRST_EDGE + STEP_EDGE * period + 3 * period / 16
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plain, stepped = pool.map(lambda job: simulate(setup, *job), [
+            ("plain", deck(setup, band, vc, None)),
+            ("stepped", deck(setup, band, vc, step_at))])
+
+    # Compare the two runs edge by edge
+    d_plain = edge_delays(plain[0], plain[-1])
+    d_step = edge_delays(stepped[0], stepped[-1])
+    shares, final = step_shares(d_plain, d_step, STEP_EDGE)
+    offset = step_at - plain[0][STEP_EDGE]
+    spreads = [pair_spread(plain, STEP_EDGE - n)[0] for n in range(1, SETTLED_CYCLES + 1)]
+    running = d_plain[STEP_EDGE - 1]
+
+    print(f"band = {band}")
+    print(f"vc_lock_v = {vc:.4f}")
+    print(f"step_after_tap0_ps = {offset / PS:.1f}")
+    print(f"delay_change_ps = {final / PS:.2f}")
+    for n, share in enumerate(shares[:4]):
+        print(f"edge {n + 1} after the step carries {100 * share:.1f} %")
+    print(f"first_edge_pct = {100 * shares[0]:.2f}")
+    print(f"second_edge_pct = {100 * shares[1]:.2f}")
+    print(f"pair_spread_ps = {max(spreads):.2f}")
+    print(f"running_delay_ns = {running * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""Bias-path bench measurements"""
+
+import numpy as np
+import pytest
+
+from tekmel import bias_path
+
+NS = 1e-9
+PS = 1e-12
+
+
+def test_delays_pair_the_same_edge():
+    t0 = np.array([4.0, 20.0, 36.0]) * NS
+    t16 = t0 + np.array([15.5, 16.0, 16.25]) * NS
+    print("delays of three edges")
+    assert bias_path.edge_delays(t0, t16) == pytest.approx(np.array([15.5, 16.0, 16.25]) * NS)
+
+
+def test_swapped_taps_fail():
+    t0 = np.array([4.0, 20.0]) * NS
+    with pytest.raises(ValueError):
+        bias_path.edge_delays(t0 + 16 * NS, t0)
+
+
+def test_no_edge_at_tap16_fails():
+    with pytest.raises(ValueError):
+        bias_path.edge_delays([4 * NS], [])
+
+
+def test_shares_of_a_known_lag():
+    # A one-pole lag that leaves 30 % of the change to each later edge
+    first = 9
+    plain = np.full(20, 16.0 * NS)
+    change = np.zeros(20)
+    change[first:] = -40 * PS * (1 - 0.3 ** np.arange(1, 20 - first + 1))
+    shares, final = bias_path.step_shares(plain, plain + change, first)
+    print(f"shares {shares[:3]}")
+    assert final == pytest.approx(-40 * PS, rel=1e-3)
+    assert shares[0] == pytest.approx(0.70, abs=1e-3)
+    assert shares[1] == pytest.approx(0.91, abs=1e-3)
+
+
+def test_shares_keep_their_sign_with_a_falling_step():
+    first = 9
+    plain = np.full(20, 16.0 * NS)
+    stepped = plain.copy()
+    stepped[first:] += 25 * PS
+    stepped[first] -= 5 * PS
+    shares, final = bias_path.step_shares(plain, stepped, first)
+    assert final == pytest.approx(25 * PS)
+    assert shares[0] == pytest.approx(0.8)
+
+
+def test_step_without_effect_fails():
+    plain = np.full(20, 16.0 * NS)
+    with pytest.raises(ValueError):
+        bias_path.step_shares(plain, plain, 9)
+
+
+def test_short_runs_fail():
+    with pytest.raises(ValueError):
+        bias_path.step_shares(np.ones(10), np.ones(10), 9)
+
+
+def line(pairs):
+    """Rises of 17 taps for two edges, odd taps halfway between"""
+    even = np.concatenate([[0.0], np.cumsum(pairs)])
+    taps = []
+    for n in range(17):
+        t = even[n // 2] if n % 2 == 0 else 0.5 * (even[n // 2] + even[n // 2 + 1])
+        taps.append(np.array([t, t + 16 * NS]) + 4 * NS)
+    return taps
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_spread_in_both_orders(order):
+    pairs = np.full(8, 2 * NS)
+    pairs[2] += 7 * PS
+    pairs[5] -= 3 * PS
+    spread, found = bias_path.pair_spread(line(pairs[::order]), 1)
+    print(f"spread {spread / PS:.2f} ps")
+    assert spread == pytest.approx(10 * PS, abs=1e-3 * PS)
+    assert found == pytest.approx(pairs[::order])
+
+
+def test_pair_spread_needs_every_tap():
+    with pytest.raises(ValueError):
+        bias_path.pair_spread(line(np.full(8, 2 * NS))[:16], 0)
+
+
+def test_pair_spread_needs_the_edge():
+    with pytest.raises(ValueError):
+        bias_path.pair_spread(line(np.full(8, 2 * NS)), 2)
+
+
+def test_pair_spread_rejects_an_edge_out_of_order():
+    taps = line(np.full(8, 2 * NS))
+    taps[4], taps[6] = taps[6], taps[4]
+    with pytest.raises(ValueError):
+        bias_path.pair_spread(taps, 0)
