@@ -230,21 +230,25 @@ def run(setup, name, text, measures_may_fail=False):
 
 
 def figures(setup, raw):
-    data = rawfile.read(raw)
-    t = data["time"]
-    half = setup.vdd / 2
+    return figures_of(rawfile.read(raw), setup.vdd)
 
-    # Count cycles from the first tap 0 edge after run rises
+
+def figures_of(data, vdd):
+    """Loop figures from the saved traces, counted from the first tap 0 edge after run rises"""
+    t = data["time"]
+    half = vdd / 2
     tap0 = measure.crossings(t, data["v(xcore.tap0)"], half, "rise")
     tap0 = tap0[tap0 > arm_time()]
     tap16 = measure.crossings(t, data["v(xcore.tap16)"], half, "rise")
+
+    # Take the output at the spine's far end, where the fabric sees it
     rise = measure.crossings(t, data["v(far)"], half, "rise")
     fall = measure.crossings(t, data["v(far)"], half, "fall")
-    result = measure.loop_figures(tap0, tap16, rise, n_cycles=CYCLES, t_out_fall=fall)
+    result = measure.loop_figures(tap0, tap16, rise, n_cycles=CYCLES, t_out_fall=fall,
+                                  start_error=DELAY_ERROR)
 
     settled = tap0[CYCLES - 10:CYCLES + 1]
-    result["power_mw"] = measure.power_mw(t, data["i(vsupply)"], setup.vdd,
-                                          settled[0], settled[-1])
+    result["power_mw"] = measure.power_mw(t, data["i(vsupply)"], vdd, settled[0], settled[-1])
     return result
 
 

@@ -308,7 +308,7 @@ def power_mw(t, i_supply, vdd, t_start, t_end):
 
 
 def loop_figures(t_tap0, t_tap16, t_out_rise, n_cycles=40, first=5, last=39,
-                 t_out_fall=None, settled=10):
+                 t_out_fall=None, settled=10, start_error=None):
     """Figures of the loop bench from the rising edges of tap 0, tap 16 and the output"""
     t_tap0 = _checked_edges(t_tap0, "tap 0 edges")
     t_tap16 = _checked_edges(t_tap16, "tap 16 edges")
@@ -322,6 +322,10 @@ def loop_figures(t_tap0, t_tap16, t_out_rise, n_cycles=40, first=5, last=39,
 
     # Fit the phase error
     e = phase_errors(t_tap0[:n_cycles + 1], t_tap16)
+    if start_error is not None and not (np.sign(e[0]) == np.sign(start_error)
+                                        and abs(e[0]) > abs(start_error) / 3):
+        raise ValueError(f"first error {e[0] / PS:.1f} ps does not match the start of "
+                         f"{start_error / PS:.1f} ps, so the taps may be swapped")
     fit = fit_decay(e, first, last)
     tail30 = float(fit.tail(30))
 

@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 import pytest
 
 from tekmel import loop
@@ -44,3 +46,64 @@ def test_delay_point_held_open_and_timed_on_its_edge():
 
 def test_preset_is_short_of_the_period():
     assert loop.DELAY_ERROR < 0
+
+
+def test_preset_lies_on_the_fast_side_of_lock():
+    # Delay falls by 20 ns/V through 16 ns at 0.5 V
+    vcs = np.array([0.4, 0.5, 0.6])
+    delays = 16e-9 - 20e-9 * (vcs - 0.5)
+    lock, preset = loop.preset_points(vcs, delays, 16e-9)
+    print(f"lock {lock:.4f} V, preset {preset:.4f} V")
+    assert lock == pytest.approx(0.5)
+    assert preset == pytest.approx(0.5 - loop.DELAY_ERROR / 20e-9)
+    assert preset > lock
+
+
+def test_preset_outside_the_points_is_nan():
+    vcs = np.array([0.4, 0.5, 0.6])
+    lock, preset = loop.preset_points(vcs, 30e-9 - 1e-9 * vcs, 16e-9)
+    assert np.isnan(lock) and np.isnan(preset)
+
+
+@pytest.mark.parametrize("printed", [{"delay_point": -1.0}, {}])
+def test_failed_delay_measure_fails_the_bench(monkeypatch, tmp_path, printed):
+    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(loop.bench, "run_deck", lambda *args, **kwargs: (printed, ""))
+    here = loop.Setup(tmp_path, "header.spice", "leaves.spice", [], 1.2, "tt")
+    with pytest.raises(RuntimeError, match="no delay"):
+        loop.delays(here, [(2, 0.45), (3, 0.45)], stop=200e-9, edge=9)
+
+
+def traces(far_drops_edge):
+    """Saved traces of an ideal locked loop, with the far end's edges taken from a list"""
+    period = 1 / loop.F_REF
+    step = 5e-12
+    t = np.arange(0, loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES + 2) * period, step)
+    tap0 = loop.FIRST_EDGE + 1e-9 + period * np.arange(loop.WARMUP + loop.CYCLES + 2)
+    error = -300e-12 * 0.75 ** np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None)
+
+    def square(rises, width):
+        # Linear 40 ps edges, so that interpolated crossings are exact
+        corners = np.sort(np.concatenate([rises, rises + 40e-12, rises + width, rises + width + 40e-12]))
+        levels = np.tile([0.0, 1.2, 1.2, 0.0], rises.size)
+        return np.interp(t, corners, levels, left=0.0, right=0.0)
+
+    out = np.concatenate([tap0[n] + 1.3e-9 + np.arange(8) * period / 8 for n in range(tap0.size)])
+    far = out[np.arange(out.size) != 8 * (loop.WARMUP + 20) + 3] if far_drops_edge else out
+    return {
+        "time": t,
+        "v(xcore.tap0)": square(tap0, period / 2),
+        "v(xcore.tap16)": square(tap0 + period + error, period / 2),
+        "v(fclk)": square(out, period / 16),
+        "v(far)": square(far, period / 16),
+        "i(vsupply)": np.full(t.size, -2e-3),
+    }
+
+
+def test_figures_come_from_the_far_end():
+    locked = loop.figures_of(traces(False), 1.2)
+    assert locked["locked"] == 1
+    assert locked["power_mw"] == pytest.approx(2.4)
+    dropped = loop.figures_of(traces(True), 1.2)
+    print(f"far end missing an edge: locked {dropped['locked']}")
+    assert dropped["locked"] == 0

@@ -406,3 +406,56 @@ def test_loop_figures_missing_feedback_raises():
     t_tap0, t_tap16, rises, _ = synthetic_loop(4 * PS, 300 * PS, 0.25)
     with pytest.raises(ValueError, match="no feedback edge"):
         loop_figures(t_tap0, np.delete(t_tap16, 12), rises)
+
+
+# sidebands of unequal size
+
+def sampled_sidebands(rises, falls, period, points=1 << 18):
+    """Sidebands of the 8th harmonic from an FFT of the sampled 0/1 wave"""
+    t = (np.arange(points) + 0.5) * period / points
+    wave = np.zeros(points)
+    for rise, fall in zip(np.sort(np.asarray(rises) % period), np.sort(np.asarray(falls) % period)):
+        if fall > rise:
+            wave[(t >= rise) & (t < fall)] = 1
+        else:
+            wave[(t >= rise) | (t < fall)] = 1
+    spectrum = np.abs(np.fft.rfft(wave))
+    return [20 * math.log10(spectrum[k] / spectrum[8]) for k in (7, 9)]
+
+
+def lopsided_pattern(quarter):
+    """A 30 % duty wave whose falls are modulated a quarter period after its rises"""
+    k = np.arange(8)
+    rises = k * T_REF / 8 + 40 * PS * np.sin(2 * np.pi * k / 8)
+    falls = (k + 0.3) * T_REF / 8 - 40 * PS * np.sin(2 * np.pi * k / 8 + quarter * np.pi / 2)
+    return rises, falls
+
+
+@pytest.mark.parametrize("quarter", [1, -1])
+def test_spur_takes_the_larger_of_unequal_sidebands(quarter):
+    rises, falls = lopsided_pattern(quarter)
+    lower, upper = sampled_sidebands(rises, falls, T_REF)
+    print(f"lower {lower:.2f} dBc, upper {upper:.2f} dBc")
+    assert abs(lower - upper) > 10
+    assert spur_dbc(rises, falls, T_REF) == pytest.approx(max(lower, upper), abs=0.1)
+
+
+# start and wiring of the loop bench
+
+def test_loop_figures_accept_the_start_they_were_given():
+    t_tap0, t_tap16, rises, _ = synthetic_loop(4 * PS, -300 * PS, 0.25)
+    figures = loop_figures(t_tap0, t_tap16, rises, start_error=-300 * PS)
+    assert figures["locked"] == 1
+    assert figures["amplitude_ps"] == pytest.approx(-300, abs=0.5)
+
+
+def test_loop_figures_catch_swapped_taps():
+    t_tap0, t_tap16, rises, _ = synthetic_loop(4 * PS, -300 * PS, 0.25, cycles=43)
+    with pytest.raises(ValueError, match="swapped"):
+        loop_figures(t_tap16, t_tap0, rises, start_error=-300 * PS)
+
+
+def test_loop_figures_catch_a_start_of_the_wrong_sign():
+    t_tap0, t_tap16, rises, _ = synthetic_loop(4 * PS, 300 * PS, 0.25)
+    with pytest.raises(ValueError, match="swapped"):
+        loop_figures(t_tap0, t_tap16, rises, start_error=-300 * PS)

@@ -1,6 +1,7 @@
 """Raw file reader tests"""
 
 import math
+import functools
 import shutil
 import subprocess
 from pathlib import Path
@@ -50,7 +51,13 @@ c1 b 0 1p
 .end
 """
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def needs_ngspice(test):
+    """Fail, never skip, where ngspice is missing"""
+    @functools.wraps(test)
+    def checked(*args, **kwargs):
+        assert shutil.which("ngspice"), "ngspice is not on PATH"
+        return test(*args, **kwargs)
+    return checked
 
 
 def run_ngspice(folder, deck, *options):
