@@ -146,7 +146,7 @@ def main():
         print(f"edge {n + 1} after the step carries {100 * share:.1f} %")
     print(f"first_edge_pct = {100 * shares[0]:.2f}")
     print(f"second_edge_pct = {100 * shares[1]:.2f}")
-    print(f"pair_spread_ps = {max(spreads):.2f}")
+    print(f"pair_spread_ps = {max(spreads) / PS:.2f}")
     print(f"running_delay_ns = {running * 1e9:.4f}")
     return 0
 
