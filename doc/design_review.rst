@@ -109,3 +109,104 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - Run the mismatch bench at 40 and 62.5 MHz in the band that the search selects and print
        the worst; set the cell and path sigma budgets from the 40 MHz case.
      - Planned: the mismatch bench (pending row ``mismatch_40mhz``).
+
+The first transistor loop rang instead of locking. Its netlists were read, and the path from vc
+to the delay was simulated on a running line. The plan was then changed and reviewed once more.
+Rows F1 to F8 are the faults found in the first-cut circuits, rows B1 to B6 those found in the
+changed plan, and the rows that follow them record changes to the plan made in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - After a 10 mV step of vc on a running line at tt, 62.5 MHz, band 2, the delay change
+       reaches 7, 36, 57 and 71 % of its final value on the first four edges, about 47 ns of
+       lag, and the loop rings.
+     - Serious
+     - The bias path's budgets: 4 ns in all, first edge at least 75 %, second at least 97 %.
+     - ``tekmel/bias_path.py`` at tt, slow and fast (it read 5.3, 33.9, 58.3 and 74.1 % on
+       the first cut at tt), and lock at every corner in sign-off.
+   * - F2
+     - Gate resistors give each cell's kick a memory of about 21 ns, the trailing reference
+       edge crosses the line 3.6 ns faster than the leading one, and at low current the pulse
+       dies.
+     - Serious
+     - No gate resistors. The bias lines are made stiff or the cells are steered.
+     - The bias-path bench's tap-pair spread, and the range bench on a running line, which
+       fails when a pulse dies.
+   * - F3
+     - The Miller capacitor of the VIC's op-amp to the R_u node puts a doublet near 6 MHz,
+       and I_u overshoots by 63 %.
+     - Serious
+     - Tails of tens of µA and compensation with no doublet, so a small step settles in 2 ns.
+     - ``benches/vic.sp`` step response and the bias-path bench.
+   * - F4
+     - The sum diode drives the gates of every band leg, used or not.
+     - Serious
+     - The legs are switched at their gates, so the sum diode drives only the leg in use.
+     - The bias-path bench in the band of the lock point, the range bench in every band.
+   * - F5
+     - The cell's switching NMOS has about 5.4 mV of sigma Vt, about 1 % of a cell delay, so
+       the period sigma is 12 to 13 ps against 11.
+     - Serious
+     - Cell delay sigma at most 0.4 % at 40 MHz with the switching pair included.
+     - Pelgrom figures beside the devices of ``cells/delay_cell.spice``. Planned: the
+       mismatch bench at 40 and 62.5 MHz.
+   * - F6
+     - Range and β figures were taken on a single edge through a quiet line, 6.8 % faster than
+       a running line.
+     - Serious
+     - Every delay is timed on an edge after a warm-up, with the pump's own current.
+     - The range bench, the model bench, and the loop bench's band choice.
+   * - F7
+     - The kick pattern alone spreads the eight tap-pair delays by 12.6 ps with perfect
+       matching.
+     - Serious
+     - As F2.
+     - The bias-path bench's tap-pair spread (15.6 ps on the first cut at tt).
+   * - F8
+     - The loop bench chose its band from first edges, measured jitter with a 20 ps step and
+       read a failed delay measure as a missing band.
+     - Serious
+     - Running-line delays, a 10 ps maximum step over the whole loop transient, and a failed
+       measure fails the bench.
+     - ``tests/test_loop.py`` (a failed delay measure raises) and the loop deck's step.
+   * - B1
+     - With 2 pF and β = 0.18 at slow, Icp at V_lo is 6.1 µA against 10 µA.
+     - Serious
+     - C = 3 pF and the higher floor current of B5, about 12 µA.
+     - ``benches/cp.sp`` Icp at V_lo at every corner, and spe_ps.
+   * - B2
+     - One bias line's pole took the whole lag budget, and a vbn mirrored from vbp doubles it.
+     - Serious
+     - VIC 1 ns, each line 2.5 ns, the two lines driven side by side.
+     - The bias-path bench's first-edge share.
+   * - B3
+     - Steered cells still leave saturation once a cycle, so steering reduces the kick but does
+       not remove it.
+     - Minor
+     - Both ways are measured on the same bench.
+     - ``doc/attempts/bias_path_stiff.md`` and ``doc/attempts/bias_path_steered.md``.
+   * - B4
+     - The blocks table kept the 0.5 % and 2 mV mismatch budget, which passes all twenty samples
+       only 11 % of the time.
+     - Serious
+     - Cell sigma 0.4 % and rising-path sigma 4 ps.
+     - Planned: the mismatch bench.
+   * - B5
+     - The first-cut floor current and the I^-1.3 law break start_max_delay at slow (2.27
+       periods, band ratio 2.01).
+     - Serious
+     - I_f about 1.4·(V_hi - V0)/R_u.
+     - The range bench at every corner.
+   * - B6
+     - A 4 ns lag lifts the bandwidth at β = 0.45 and 40 MHz to 4.28 MHz.
+     - Minor
+     - β at most 0.27 at 62.5 MHz, spread ±18 %.
+     - The model bench's bw_max_mhz.
