@@ -1,0 +1,567 @@
+"""Control logic against the loop model"""
+
+import dataclasses
+import heapq
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+from cocotb.types import Logic
+
+from model import tekmel_model
+
+PARAMS = tekmel_model.nominal()
+
+RESET_CYCLES = 3
+SYNC_CYCLES = 3
+BIAS_CYCLES = 40
+LOCK_TIME_S = 10e-6
+ADDR_CONTROL, ADDR_BAND, ADDR_ADVANCE, ADDR_STATUS = 0, 1, 4, 5
+FORCE = 0x80
+OUTPUTS = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "lock", "cal_fail", "reg_rdata")
+
+
+@dataclasses.dataclass
+class Sample:
+    n: int
+    time_ps: int
+    bias_en: int
+    pre: int
+    run: int
+    track: int
+    fclk_en: int
+    trim: int
+    lock: int
+    cal_fail: int
+    reg_rdata: int
+    vc: float = 0.0
+    vc_high: bool = False
+    vc_low: bool = False
+    rises: int = 0
+
+
+def level(handle):
+    """Integer value of a signal, None while any bit is unknown"""
+    value = handle.value
+    if not value.is_resolvable:
+        return None
+    return int(value) if isinstance(value, Logic) else value.to_unsigned()
+
+
+def period_ps(seconds):
+    """Reference period on the 8 ps grid, so that snapped output edges fall on whole picoseconds"""
+    return int(round(seconds * 1e12 / 8)) * 8
+
+
+class Harness:
+    """Closes the loop between tekmel_ctrl and the sampled loop model, one reference cycle a step"""
+
+    def __init__(self, dut, period, params=PARAMS, fmon="plain", vc0=0.3):
+        self.dut = dut
+        self.params = params
+        self.period = period
+        self.loop = tekmel_model.Loop(params, 1e12 / period, vc0, 0.0, seed=0)
+        self.fmon_mode = fmon
+        self.fmon_muted = False
+        self.samples = []
+        self.violations = []
+        self.writes = []
+        self.read_addr = ADDR_STATUS
+        self.events = []
+        self.order = 0
+        self.last_rise = None
+        self.rise_count = 0
+        self.shift = None
+        self.wraps_on_edge = 0
+        self.release_cycle = None
+        now = int(get_sim_time("ps"))
+        self.edge = now + 1000 - now % 1000
+
+    # Stimulus
+    def write(self, addr, data):
+        self.writes.append((addr, data))
+
+    def set_period(self, period):
+        """Move the reference to a new period from the next cycle on"""
+        self.period = period
+        self.loop.period = period * 1e-12
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.ref_clk.value = 0
+        dut.fmon.value = 0
+        dut.vc_high.value = Logic("X")
+        dut.vc_low.value = Logic("X")
+        dut.reg_addr.value = self.read_addr
+        dut.reg_wdata.value = 0
+        dut.reg_wr.value = 0
+        await Timer(self.edge - int(get_sim_time("ps")), unit="ps")
+        await self.run(RESET_CYCLES)
+        self.release_cycle = len(self.samples)
+        dut.rst_n.value = 1
+
+        # Wait out the reset synchroniser, so that register writes land
+        await self.run(SYNC_CYCLES)
+
+    async def run(self, cycles, until=None):
+        """Run whole reference cycles, or until a sample meets the condition"""
+        for _ in range(cycles):
+            await self._cycle()
+            if until is not None and until(self.samples[-1]):
+                return True
+        return False
+
+    # One reference cycle
+    async def _cycle(self):
+        dut = self.dut
+        edge = self.edge
+        period = self.period
+
+        # Raise ref_clk together with any fmon edge due at the same instant
+        dut.ref_clk.value = 1
+        self._apply_due(edge)
+        await Timer(1, unit="ps")
+
+        sample = self._read(edge)
+        self._check(sample)
+        self._drive_registers()
+
+        # Advance the model by one cycle with the controls just registered
+        controls = [0 if sample.pre is None else sample.pre,
+                    0 if sample.run is None else sample.run,
+                    0 if sample.track is None else sample.track,
+                    3 if sample.trim is None else sample.trim]
+        result = self.loop.cycle(*controls)
+        sample.vc = result.vc
+        sample.vc_high = bool(result.vc_high)
+        sample.vc_low = bool(result.vc_low)
+
+        # The comparator has no bias until bias_en rises
+        if sample.bias_en == 1:
+            dut.vc_high.value = int(bool(result.vc_high))
+            dut.vc_low.value = int(bool(result.vc_low))
+        else:
+            dut.vc_high.value = Logic("X")
+            dut.vc_low.value = Logic("X")
+
+        # Present this cycle's fmon edges one period late, so that an edge at the reference
+        # edge itself can be driven in the same time step as ref_clk
+        sample.rises = self._schedule(result, edge + period)
+
+        # Walk the fmon edges and the falling ref_clk edge up to the next reference edge
+        now = edge + 1
+        fall = edge + period // 2
+        next_edge = edge + period
+        while True:
+            due = [next_edge]
+            if self.events:
+                due.append(self.events[0][0])
+            if fall is not None:
+                due.append(fall)
+            t = min(due)
+            if t >= next_edge:
+                break
+            if t > now:
+                await Timer(t - now, unit="ps")
+                now = t
+            if fall is not None and t >= fall:
+                dut.ref_clk.value = 0
+                fall = None
+            self._apply_due(t)
+        if next_edge > now:
+            await Timer(next_edge - now, unit="ps")
+        self.edge = next_edge
+
+    def _read(self, edge):
+        values = {name: level(getattr(self.dut, name)) for name in OUTPUTS}
+        sample = Sample(n=len(self.samples), time_ps=edge, **values)
+        self.samples.append(sample)
+        return sample
+
+    def _check(self, sample):
+        """Outputs known, and fclk_en low for two cycles before pre rises or trim moves"""
+        unknown = [name for name in OUTPUTS if getattr(sample, name) is None]
+        if unknown:
+            self.violations.append(f"cycle {sample.n}: unknown {', '.join(unknown)}")
+            return
+        if sample.pre and sample.fclk_en:
+            self.violations.append(f"cycle {sample.n}: pre and fclk_en both high")
+        if len(self.samples) < 3:
+            return
+        before, earlier = self.samples[-2], self.samples[-3]
+        moved = (sample.pre and not before.pre) or sample.trim != before.trim
+        if moved and (before.fclk_en or earlier.fclk_en):
+            self.violations.append(f"cycle {sample.n}: pre or trim moved within two cycles "
+                                   f"of fclk_en")
+
+    def _drive_registers(self):
+        dut = self.dut
+        if self.writes:
+            addr, data = self.writes.pop(0)
+            dut.reg_addr.value = addr
+            dut.reg_wdata.value = data
+            dut.reg_wr.value = 1
+        else:
+            dut.reg_addr.value = self.read_addr
+            dut.reg_wr.value = 0
+
+    # fmon edges
+    def _schedule(self, result, origin):
+        rises = sorted(int(round(t * 1e12)) for t in result.out_rise_s)
+        if self.fmon_mode == "snap":
+            rises = self._snap(result, rises)
+        times = []
+        for offset in rises:
+            self.rise_count += 1
+            if self.fmon_muted:
+                continue
+            if self.fmon_mode == "half" and self.rise_count % 2:
+                continue
+            t = origin + offset
+            if self.last_rise is not None and t <= self.last_rise + 1:
+                continue
+            times.append(t)
+
+        # Close the pulse of the last rise before the first new one
+        half = self.period // 16
+        if self.last_rise is not None:
+            gap = (times[0] - self.last_rise) // 2 if times else half
+            self._push(self.last_rise + max(1, min(half, gap)), 0)
+            self.last_rise = None
+        for k, t in enumerate(times):
+            self._push(t, 1)
+            if k + 1 < len(times):
+                self._push(t + max(1, min(half, (times[k + 1] - t) // 2)), 0)
+        if times:
+            self.last_rise = times[-1]
+        return len(times)
+
+    def _snap(self, result, rises):
+        """Put the edges on exact eighths of the period, the divider's wrap on the reference edge"""
+        grid = self.period // 8
+        if self.shift is None:
+            settled = len(rises) == 8 and abs(result.error_s) < 20e-12
+            if not settled:
+                return rises
+            pending = sum(1 for _, _, value in self.events if value == 1)
+            divider = level(self.dut.divider)
+            slots = [int(round(offset / grid)) for offset in rises]
+            wrap = (7 - divider - pending) % 8
+            self.shift = (-slots[wrap]) % 8
+        return [(int(round(offset / grid)) + self.shift) * grid for offset in rises]
+
+    def _push(self, t, value):
+        heapq.heappush(self.events, (t, self.order, value))
+        self.order += 1
+
+    def _apply_due(self, t):
+        while self.events and self.events[0][0] <= t:
+            time, _, value = heapq.heappop(self.events)
+            if value == 1 and time == self.edge and level(self.dut.divider) == 7:
+                self.wraps_on_edge += 1
+            self.dut.fmon.value = value
+
+    # Figures of a run
+    def first(self, condition, start=0):
+        for sample in self.samples[start:]:
+            if condition(sample):
+                return sample
+        return None
+
+    def lock_rises(self):
+        return sum(1 for a, b in zip(self.samples, self.samples[1:]) if b.lock and not a.lock)
+
+    def seconds(self, cycles):
+        return cycles * self.period * 1e-12
+
+
+def band_delay(band, vc, params=PARAMS):
+    return params.band_delay(band, vc)
+
+
+def report(dut, harness, name):
+    dut._log.info("%s: %d cycles, lock rose %d times, %d violations", name,
+                  len(harness.samples), harness.lock_rises(), len(harness.violations))
+    for line in harness.violations[:10]:
+        dut._log.error(line)
+
+
+def assert_clean(harness):
+    assert not harness.violations, f"{len(harness.violations)} violations, first: {harness.violations[0]}"
+
+
+def assert_locks(harness, band=None):
+    release = harness.release_cycle
+    locked = harness.first(lambda s: s.lock == 1, release)
+    assert locked is not None, "never locked"
+    lock_time = harness.seconds(locked.n - release)
+    assert lock_time <= LOCK_TIME_S, f"locked after {lock_time * 1e6:.2f} us"
+    assert locked.fclk_en == 1 and locked.track == 1, "lock without fclk_en and track"
+    if band is not None:
+        assert locked.trim == band, f"locked in band {locked.trim}, expected {band}"
+    return locked
+
+
+def assert_fails(harness, band=None):
+    release = harness.release_cycle
+    failed = harness.first(lambda s: s.cal_fail == 1, release)
+    assert failed is not None, "cal_fail never rose"
+    assert harness.first(lambda s: s.lock == 1, release) is None, "locked before cal_fail"
+    assert harness.first(lambda s: s.fclk_en == 1, release) is None, "fclk_en rose"
+    tail = harness.samples[failed.n:]
+    assert all(s.cal_fail == 1 and s.pre == 0 and s.run == 0 for s in tail), "left cal_fail"
+    if band is not None:
+        assert failed.trim == band, f"cal_fail in band {failed.trim}, expected {band}"
+    return failed
+
+
+def assert_held(harness, cycles):
+    tail = harness.samples[-cycles:]
+    assert all(s.lock == 1 and s.fclk_en == 1 for s in tail), f"lock not held over the last {cycles} cycles"
+
+
+@cocotb.test()
+async def exact_lock(dut):
+    """62.5 MHz, every output edge on an exact eighth, the divided edge on the ref_clk edge"""
+    harness = Harness(dut, 16000, fmon="snap")
+    await harness.start()
+    await harness.run(1600)
+    report(dut, harness, "exact_lock")
+    dut._log.info("divider wraps on the reference edge: %d", harness.wraps_on_edge)
+
+    assert_locks(harness)
+    assert harness.shift is not None, "the output never settled onto the grid"
+    assert harness.wraps_on_edge >= 500, f"only {harness.wraps_on_edge} wraps on the reference edge"
+    assert_held(harness, 1000)
+    assert harness.lock_rises() == 1
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def lock_40mhz(dut):
+    """40 MHz from wake-up, band search from band 3"""
+    period = 25000
+    expected = max(b for b in range(4) if PARAMS.lock_vc(b, period * 1e-12) is not None
+                   and PARAMS.v_lo < PARAMS.lock_vc(b, period * 1e-12) < PARAMS.v_hi)
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(800)
+    report(dut, harness, "lock_40mhz")
+
+    assert_locks(harness, band=expected)
+    bands = [s.trim for s in harness.samples[harness.release_cycle:] if s.pre]
+    assert bands == sorted(bands, reverse=True), f"search stepped to a faster band: {bands}"
+    assert_held(harness, 300)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def second_harmonic(dut):
+    """fmon at half the rate, as on a lock at two periods: must never lock"""
+    harness = Harness(dut, 16000, fmon="half")
+    harness.read_addr = ADDR_ADVANCE
+    await harness.start()
+    await harness.run(1200)
+    report(dut, harness, "second_harmonic")
+
+    assert_fails(harness)
+    advances = {s.reg_rdata for s in harness.samples[-20:]}
+    assert advances <= {7, 8, 9}, f"last Gray advance {sorted(advances)}, expected 8"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def band_edge(dut):
+    """Reference a few ps above band 2's delay at V_lo: must settle, not toggle lock"""
+    period = period_ps(band_delay(2, PARAMS.v_lo)) + 8
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(3000)
+    report(dut, harness, "band_edge")
+
+    assert_locks(harness)
+    rises = harness.lock_rises()
+    assert rises <= 2, f"lock rose {rises} times"
+    assert_held(harness, 1500)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def band_below_edge(dut):
+    """Reference beyond band 2's delay at V_lo less hysteresis: band 1 must take it"""
+    period = period_ps(band_delay(2, PARAMS.v_lo - PARAMS.hyst_v - 0.01))
+    assert PARAMS.lock_vc(1, period * 1e-12) > PARAMS.v_lo, "band 1 does not cover the case"
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(3000)
+    report(dut, harness, "band_below_edge")
+
+    assert_locks(harness, band=1)
+    assert harness.lock_rises() <= 2
+    assert_held(harness, 1500)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def forced_high(dut):
+    """Forced band 0 at 62.5 MHz settles above V_hi: cal_fail after 64 cycles"""
+    period = 16000
+    lock_vc = PARAMS.lock_vc(0, period * 1e-12)
+    assert lock_vc is not None and lock_vc > PARAMS.v_hi + 0.02, \
+        f"band 0 locks at {lock_vc} V, not above V_hi"
+    harness = Harness(dut, period)
+    await harness.start()
+    harness.write(ADDR_BAND, FORCE | 0)
+    await harness.run(400)
+    report(dut, harness, "forced_high")
+
+    failed = assert_fails(harness, band=0)
+    trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
+    assert trial is not None, "the trial never started"
+    assert failed.n - trial.n <= 70, f"cal_fail {failed.n - trial.n} cycles into the trial"
+    assert failed.vc > PARAMS.v_hi, f"vc {failed.vc:.3f} V at cal_fail"
+    assert all(s.trim == 0 for s in harness.samples if s.pre), "left the forced band"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def forced_low(dut):
+    """Forced band 3 at 40 MHz runs below V_lo: cal_fail at once"""
+    period = 25000
+    lock_vc = PARAMS.lock_vc(3, period * 1e-12)
+    assert lock_vc is None or lock_vc < PARAMS.v_lo - PARAMS.hyst_v - 0.02, \
+        f"band 3 locks at {lock_vc} V, inside the window"
+    harness = Harness(dut, period)
+    await harness.start()
+    harness.write(ADDR_BAND, FORCE | 3)
+    await harness.run(400)
+    report(dut, harness, "forced_low")
+
+    failed = assert_fails(harness, band=3)
+    assert failed.vc < PARAMS.v_lo, f"vc {failed.vc:.3f} V at cal_fail"
+    assert all(s.trim == 3 for s in harness.samples if s.pre), "left the forced band"
+    assert_clean(harness)
+
+
+def slow_line(params):
+    """The nominal line with a fixed delay added to every band, so that band 3 at VDD is
+    slower than a reference that it holds at two periods, as the slow corner is"""
+    v_mid = 0.5 * (params.v_lo + params.v_hi)
+    fastest = params.band_delay(3, params.vdd)
+    middle = params.band_delay(3, v_mid)
+    period = (middle - fastest) / 0.9
+    added = max(0.0, 1.1 * period - fastest)
+    data = params.to_json()
+    for band in data["delay"]:
+        band["delay_s"] = [d + added for d in band["delay_s"]]
+    return tekmel_model.Params.from_json(data), period_ps((middle + added) / 2), added
+
+
+@cocotb.test()
+async def too_fast(dut):
+    """Reference faster than every band: the loop settles in the window at two periods, the trial
+    must time out into cal_fail"""
+    params, period, added = slow_line(PARAMS)
+    dut._log.info("line delay raised by %.2f ns, period %.3f ns", added * 1e9, period * 1e-3)
+    harness = Harness(dut, period, params=params)
+    harness.read_addr = ADDR_ADVANCE
+    await harness.start()
+    await harness.run(600)
+    report(dut, harness, "too_fast")
+
+    failed = assert_fails(harness, band=3)
+    trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
+    settled = harness.samples[trial.n + 64:failed.n - 2]
+    assert settled and all(not s.vc_high and not s.vc_low for s in settled), \
+        "the loop did not settle inside the window"
+    assert 120 <= failed.n - trial.n <= 140, f"cal_fail {failed.n - trial.n} cycles into the trial"
+    advances = {s.reg_rdata for s in harness.samples[failed.n - 10:failed.n]}
+    assert advances <= {7, 8, 9}, f"Gray advance {sorted(advances)}, expected 8"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def too_slow(dut):
+    """Reference slower than every band: each band fails through vc_low, then cal_fail; a restart
+    runs the search again"""
+    period = period_ps(1.15 * band_delay(0, PARAMS.v_lo - PARAMS.hyst_v))
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(600)
+    report(dut, harness, "too_slow")
+
+    failed = assert_fails(harness, band=0)
+    bands = []
+    for s in harness.samples[harness.release_cycle:failed.n]:
+        if s.pre and (not bands or bands[-1] != s.trim):
+            bands.append(s.trim)
+    assert bands == [3, 2, 1, 0], f"searched bands {bands}"
+
+    harness.write(ADDR_CONTROL, 0x03)
+    restart = len(harness.samples)
+    await harness.run(600)
+    again = harness.first(lambda s: s.cal_fail == 0, restart)
+    assert again is not None, "restart did not clear cal_fail"
+    assert harness.first(lambda s: s.cal_fail == 1, again.n) is not None, "no cal_fail after restart"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def loss_count(dut):
+    """Locked at 62.5 MHz, fmon stops: lost through the count, fclk_en closes first, band 3 next"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(1000)
+    locked = assert_locks(harness)
+
+    harness.fmon_muted = True
+    mute = len(harness.samples)
+    await harness.run(40)
+    harness.fmon_muted = False
+    await harness.run(1200)
+    report(dut, harness, "loss_count")
+
+    closed = harness.first(lambda s: s.fclk_en == 0, mute)
+    assert closed is not None and closed.n - mute <= 40, "lock held with fmon stopped"
+    moved = harness.first(lambda s: s.pre == 1 or s.trim != locked.trim, closed.n)
+    assert moved is not None, "no new trial after the loss"
+    assert moved.n - closed.n == 2, f"pre or trim moved {moved.n - closed.n} cycles after fclk_en"
+    assert moved.trim == 3, f"restarted in band {moved.trim}, expected 3"
+    assert harness.first(lambda s: s.lock == 1, moved.n) is not None, "did not lock again"
+    assert_held(harness, 300)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def loss_window(dut):
+    """Locked at 62.5 MHz, the reference slows below the tracking window: lost through vc_low,
+    fclk_en closes first, the search resumes at the next slower band"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(1000)
+    locked = assert_locks(harness)
+    assert locked.trim > 0, "locked in band 0, nothing slower to resume at"
+
+    band = locked.trim
+    lost = band_delay(band, PARAMS.v_lo - PARAMS.track_v - PARAMS.hyst_v)
+    held = band_delay(band - 1, PARAMS.v_lo)
+    assert lost < held, f"no reference leaves band {band} and stays inside band {band - 1}"
+    period = period_ps(0.5 * (lost + held))
+    harness.set_period(period)
+    step = len(harness.samples)
+    await harness.run(1500)
+    report(dut, harness, "loss_window")
+
+    closed = harness.first(lambda s: s.fclk_en == 0, step)
+    assert closed is not None, "lock held after the reference step"
+    assert harness.samples[closed.n - 1].vc_low or harness.samples[closed.n - 2].vc_low, \
+        "lost without vc_low"
+    moved = harness.first(lambda s: s.pre == 1 or s.trim != locked.trim, closed.n)
+    assert moved is not None, "no new trial after the loss"
+    assert moved.n - closed.n == 2, f"pre or trim moved {moved.n - closed.n} cycles after fclk_en"
+    assert moved.trim == locked.trim - 1, f"resumed in band {moved.trim}, expected {locked.trim - 1}"
+    relock = harness.first(lambda s: s.lock == 1, moved.n)
+    assert relock is not None and relock.trim == locked.trim - 1, "did not lock in the slower band"
+    assert_held(harness, 300)
+    assert_clean(harness)
