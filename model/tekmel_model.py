@@ -1,0 +1,500 @@
+"""Sampled loop model"""
+
+import heapq
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tekmel import measure
+
+PS = 1e-12
+BANDS = 4
+TAPS = 16
+NOMINAL = Path(__file__).resolve().parent / "nominal_tt.json"
+
+# Longest stretch over which a pump current is taken as constant
+PUMP_STEP_S = 0.5e-9
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def lag_weights(shares):
+    """FIR weights on the settled delay that give each edge's delay"""
+    shares = [float(x) for x in shares]
+    if not shares:
+        raise ValueError("no lag shares")
+    weights = [shares[0]] + [shares[i] - shares[i - 1] for i in range(1, len(shares))]
+    weights.append(1.0 - shares[-1])
+    return np.array(weights)
+
+
+def _curve(vc, values, name, vdd, falling=False):
+    vc = np.asarray(vc, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if vc.ndim != 1 or vc.size < 2 or vc.shape != values.shape:
+        raise ParamsError(f"{name}: vc and values must be two or more matching points")
+    if not np.all(np.isfinite(vc)) or not np.all(np.isfinite(values)):
+        raise ParamsError(f"{name}: holds a value that is not finite")
+    if np.any(np.diff(vc) <= 0):
+        raise ParamsError(f"{name}: vc is not strictly rising")
+    if vc[0] > 1e-3 or vc[-1] < vdd - 1e-3:
+        raise ParamsError(f"{name}: covers {vc[0]:.3f} to {vc[-1]:.3f} V, not 0 V to VDD")
+    if falling and np.any(np.diff(values) >= 0):
+        raise ParamsError(f"{name}: delay does not fall with vc")
+    return vc, values
+
+
+@dataclass
+class Params:
+    delay: list
+    icp_vc: np.ndarray
+    icp_up: np.ndarray
+    icp_dn: np.ndarray
+    leak_a: float
+    cap_f: float
+    reset_s: float
+    v_lo: float
+    v_hi: float
+    hyst_v: float
+    track_v: float
+    v0: float
+    vdd: float
+    lag: list
+    header: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Refuse a parameter set that the loop cannot run on"""
+        for name in ("leak_a", "cap_f", "reset_s", "v_lo", "v_hi", "hyst_v", "track_v",
+                     "v0", "vdd"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ParamsError(f"{name} is not a finite number: {value!r}")
+        if not 0.5 < self.vdd < 2.0:
+            raise ParamsError(f"vdd of {self.vdd} V is not a supply of this process")
+        if not self.cap_f > 0 or not self.reset_s >= 0:
+            raise ParamsError("cap_f must be positive and reset_s not negative")
+        if not 0 <= self.v0 < self.v_lo < self.v_hi < self.vdd:
+            raise ParamsError(f"levels out of order: v0 {self.v0}, v_lo {self.v_lo}, "
+                              f"v_hi {self.v_hi}, vdd {self.vdd}")
+        if self.hyst_v < 0 or self.track_v < 0:
+            raise ParamsError("hyst_v and track_v must not be negative")
+        if len(self.delay) != BANDS:
+            raise ParamsError(f"delay holds {len(self.delay)} bands, not {BANDS}")
+        self.delay = [_curve(vc, d, f"band {b} delay", self.vdd, falling=True)
+                      for b, (vc, d) in enumerate(self.delay)]
+        for b, (_, d) in enumerate(self.delay):
+            if np.any(d <= 0) or np.any(d > 1e-6):
+                raise ParamsError(f"band {b} delay outside 0 to 1 us")
+        self.icp_vc, self.icp_up = _curve(self.icp_vc, self.icp_up, "icp_up", self.vdd)
+        _, self.icp_dn = _curve(self.icp_vc, self.icp_dn, "icp_dn", self.vdd)
+        if np.any(self.icp_up < 0) or np.any(self.icp_dn < 0):
+            raise ParamsError("pump currents must not be negative")
+        lag = [float(x) for x in self.lag]
+        if not lag or any(not 0 <= x <= 1.2 for x in lag):
+            raise ParamsError(f"lag shares must lie in 0 to 1.2: {self.lag}")
+        self.lag = lag
+
+    def band_delay(self, band, vc):
+        vc_points, d = self.delay[band]
+        return float(np.interp(vc, vc_points, d))
+
+    def delay_slope(self, band, vc, step=5e-3):
+        """dD/dvc from the delay curve, s/V"""
+        return (self.band_delay(band, vc + step) - self.band_delay(band, vc - step)) / (2 * step)
+
+    def icp(self, vc):
+        return (float(np.interp(vc, self.icp_vc, self.icp_up)),
+                float(np.interp(vc, self.icp_vc, self.icp_dn)))
+
+    def lock_vc(self, band, period):
+        """vc at which the band's delay equals the period, or None outside 0 V to VDD"""
+        vc_points, d = self.delay[band]
+        if not d[-1] <= period <= d[0]:
+            return None
+        return float(np.interp(period, d[::-1], vc_points[::-1]))
+
+    def lag_weights(self):
+        return lag_weights(self.lag)
+
+    def to_json(self):
+        return {
+            "header": self.header,
+            "delay": [{"vc": vc.tolist(), "delay_s": d.tolist()} for vc, d in self.delay],
+            "icp_vc": self.icp_vc.tolist(),
+            "icp_up": self.icp_up.tolist(),
+            "icp_dn": self.icp_dn.tolist(),
+            "leak_a": self.leak_a,
+            "cap_f": self.cap_f,
+            "reset_s": self.reset_s,
+            "v_lo": self.v_lo,
+            "v_hi": self.v_hi,
+            "hyst_v": self.hyst_v,
+            "track_v": self.track_v,
+            "v0": self.v0,
+            "vdd": self.vdd,
+            "lag": self.lag,
+            "extra": self.extra,
+        }
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(self.to_json(), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, data):
+        if not isinstance(data, dict):
+            raise ParamsError("parameters must be a JSON object")
+        known = {"header", "delay", "icp_vc", "icp_up", "icp_dn", "leak_a", "cap_f", "reset_s",
+                 "v_lo", "v_hi", "hyst_v", "track_v", "v0", "vdd", "lag", "extra"}
+        unknown = set(data) - known
+        missing = known - set(data) - {"header", "extra"}
+        if unknown or missing:
+            raise ParamsError(f"unknown fields {sorted(unknown)}, missing fields {sorted(missing)}")
+        try:
+            delay = [(band["vc"], band["delay_s"]) for band in data["delay"]]
+        except (TypeError, KeyError) as error:
+            raise ParamsError(f"bad delay table: {error}") from None
+        fields = {key: data[key] for key in known - {"delay"} if key in data}
+        return cls(delay=delay, **fields)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise ParamsError(f"{path}: no such parameter file") from None
+        except json.JSONDecodeError as error:
+            raise ParamsError(f"{path}: not JSON ({error})") from None
+        return cls.from_json(data)
+
+
+def nominal():
+    """Parameters of the typical corner, as last generated by the model bench"""
+    return Params.load(NOMINAL)
+
+
+@dataclass
+class Cycle:
+    vc: float
+    vc_high: bool
+    vc_low: bool
+    error_s: float
+    out_rise_s: list
+    delay_s: float = 0.0
+
+
+class Loop:
+    """Sampled loop, one step a reference period, with tap 0 taken as the reference edge"""
+
+    def __init__(self, params, f_ref, vc0, phase0_s, seed=0):
+        self.p = params
+        self.period = 1.0 / f_ref
+        self.vc = min(max(float(vc0), 0.0), params.vdd)
+        self.phase0 = float(phase0_s)
+        self.rng = np.random.default_rng(seed)
+        self.weights = params.lag_weights()
+        self.time = 0.0
+        self.n = 0
+
+        # PFD state
+        self.armed = False
+        self.shot = False
+        self.up = False
+        self.dn = False
+        self.reset_end = None
+
+        # Line state: settled delays of past launches, edges still in flight
+        self.settled = []
+        self.edges = []
+        self.arrivals = []
+
+        # Comparator latches power up either way inside the hysteresis
+        self.high = bool(self.rng.integers(2))
+        self.low = bool(self.rng.integers(2))
+        self._compare(track=False)
+
+    # Window comparator
+    def thresholds(self, track):
+        widen = self.p.track_v if track else 0.0
+        return self.p.v_lo - widen, self.p.v_hi + widen
+
+    def _compare(self, track):
+        low, high = self.thresholds(track)
+        hyst = self.p.hyst_v
+        if self.vc > high:
+            self.high = True
+        elif self.vc < high - hyst:
+            self.high = False
+        if self.vc < low - hyst:
+            self.low = True
+        elif self.vc > low:
+            self.low = False
+
+    # Charge pump and leakage
+    def _pump(self, t_from, t_to):
+        p = self.p
+        t = t_from
+        while t < t_to:
+            step = min(PUMP_STEP_S, t_to - t)
+            i_up, i_dn = p.icp(self.vc)
+            current = p.leak_a + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
+            self.vc = min(max(self.vc + current * step / p.cap_f, 0.0), p.vdd)
+            t += step
+
+    # Phase detector
+    def _ref_edge(self, t):
+        if not self.armed:
+            return
+        if self.shot:
+            self.shot = False
+            return
+        if self.reset_end is not None:
+            return
+        self.up = True
+        if self.dn:
+            self.reset_end = t + self.p.reset_s
+
+    def _fb_edge(self, t):
+        if not self.armed or self.shot or self.reset_end is not None:
+            return
+        self.dn = True
+        if self.up:
+            self.reset_end = t + self.p.reset_s
+
+    def _launch(self, band, t_edge):
+        """Delay of the edge that entered the line at t_edge, through the bias-path lag"""
+        self.settled.append(self.p.band_delay(band, self.vc))
+        if len(self.settled) == 1:
+            self.settled *= len(self.weights)
+        del self.settled[:-len(self.weights)]
+        history = np.array(self.settled[::-1])
+        delay = float(np.dot(self.weights, history))
+        self.edges.append((t_edge, delay))
+        heapq.heappush(self.arrivals, t_edge + delay)
+        return delay
+
+    def _fill_line(self, band):
+        """Edges launched before the first cycle at the starting vc, shifted by phase0"""
+        delay = self.p.band_delay(band, self.vc)
+        for k in range(1, int(delay / self.period) + 3):
+            t_edge = -k * self.period + self.phase0
+            self.edges.append((t_edge, delay))
+            if t_edge + delay >= 0:
+                heapq.heappush(self.arrivals, t_edge + delay)
+
+    def cycle(self, pre, run, track, trim):
+        band = int(trim)
+        if not 0 <= band < BANDS:
+            raise ValueError(f"trim {trim!r} is not a band")
+        if self.n == 0:
+            self._fill_line(band)
+        start = self.time
+        end = start + self.period
+        deadline = start + 0.5 * self.period
+
+        # Arm on the rise of run, so the shot pulse swallows this cycle's tap 0 edge
+        if run and not self.armed:
+            self.armed = True
+            self.shot = True
+        if not run:
+            self.armed = False
+            self.shot = False
+            self.up = self.dn = False
+            self.reset_end = None
+        if pre:
+            self.vc = self.p.vdd
+
+        # Walk the events of the period in time order
+        t = start
+        self._ref_edge(t)
+        delay = None
+        while True:
+            if delay is None and (not (self.up or self.dn) or t >= deadline):
+                delay = self._launch(band, start)
+            candidates = [end]
+            if self.arrivals:
+                candidates.append(self.arrivals[0])
+            if self.reset_end is not None:
+                candidates.append(self.reset_end)
+            if delay is None:
+                candidates.append(deadline)
+            t_next = max(min(candidates), t)
+            if t_next >= end:
+                break
+            if not pre:
+                self._pump(t, t_next)
+            t = t_next
+            if self.reset_end is not None and t >= self.reset_end:
+                self.up = self.dn = False
+                self.reset_end = None
+            while self.arrivals and self.arrivals[0] <= t:
+                heapq.heappop(self.arrivals)
+                self._fb_edge(t)
+        if not pre:
+            self._pump(t, end)
+        else:
+            self.vc = self.p.vdd
+
+        # Output edges and comparator at the end of the period
+        rises = self._output_rises(start, end)
+        self._compare(track)
+        self.time = end
+        self.n += 1
+        return Cycle(vc=self.vc, vc_high=self.high, vc_low=self.low,
+                     error_s=delay - self.period, out_rise_s=rises, delay_s=delay)
+
+    def _output_rises(self, start, end):
+        """Rising edges of the combiner: high from each even tap to the next odd tap"""
+        pulses = []
+        for t_edge, delay in self.edges:
+            cell = delay / TAPS
+            for j in range(TAPS // 2):
+                rise = t_edge + 2 * j * cell
+                pulses.append((rise, rise + cell))
+        self.edges = [(t_edge, delay) for t_edge, delay in self.edges if t_edge + delay > end]
+        pulses.sort()
+
+        # Merge pulses that overlap, since the merge tree cannot make two rises of them
+        rises = []
+        high_until = -math.inf
+        for rise, fall in pulses:
+            if rise > high_until and start <= rise < end:
+                rises.append(rise - start)
+            high_until = max(high_until, fall)
+        return rises
+
+
+def periods_spanned(cycle, period):
+    """Reference periods that the line's delay spans: 1 at lock, 2 or more on a harmonic"""
+    return int(round(cycle.delay_s / period))
+
+
+# Closed-loop transfer
+def _transfer(w, beta, weights):
+    z = np.exp(1j * np.asarray(w, dtype=float))
+    lag = sum(weight * z ** -i for i, weight in enumerate(weights))
+    return np.abs(beta * lag / (z - 1 + beta * lag))
+
+
+def bandwidth_hz(beta, f_ref, lag=None):
+    """Exact 3 dB point of beta L(z) / (z - 1 + beta L(z)), L = 1 without lag"""
+    if not beta > 0 or not f_ref > 0:
+        raise ValueError(f"beta {beta!r} and f_ref {f_ref!r} must be positive")
+    level = 1 / math.sqrt(2)
+    if lag is None:
+        a = 1 - beta
+        cos_w = (1 + a * a - 2 * beta * beta) / (2 * a) if a != 0 else -2.0
+        if cos_w < -1:
+            return math.inf
+        return math.acos(min(cos_w, 1.0)) * f_ref / (2 * math.pi)
+
+    # Find the first fall below 3 dB, then bisect
+    weights = lag_weights(lag)
+    grid = np.linspace(1e-6, math.pi, 20000)
+    below = np.flatnonzero(_transfer(grid, beta, weights) < level)
+    if below.size == 0:
+        return math.inf
+    k = int(below[0])
+    low, high = grid[max(k - 1, 0)], grid[k]
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        if _transfer(mid, beta, weights) < level:
+            high = mid
+        else:
+            low = mid
+    return 0.5 * (low + high) * f_ref / (2 * math.pi)
+
+
+def loop_beta(params, band, f_ref, pump="mean"):
+    """beta = Icp |dD/dvc| / C at the band's lock point, or None if the band cannot reach it"""
+    vc = params.lock_vc(band, 1.0 / f_ref)
+    if vc is None:
+        return None, None
+    i_up, i_dn = params.icp(vc)
+    icp = {"mean": 0.5 * (i_up + i_dn), "up": i_up, "dn": i_dn,
+           "min": min(i_up, i_dn), "max": max(i_up, i_dn)}[pump]
+    return icp * abs(params.delay_slope(band, vc)) / params.cap_f, vc
+
+
+# Phase-step response
+def step_response(params, band, f_ref, e0_s, cycles):
+    """Phase error e_n of a start e0 from lock, the PFD armed on the first counted edge"""
+    period = 1.0 / f_ref
+    vc = params.lock_vc(band, period + e0_s)
+    if vc is None:
+        raise ValueError(f"band {band} cannot start {e0_s / PS:.0f} ps off a {period * 1e9:.3f} ns period")
+    loop = Loop(params, f_ref, vc, 0.0)
+    return np.array([loop.cycle(pre=False, run=True, track=True, trim=band).error_s
+                     for _ in range(cycles)])
+
+
+def step_error_pct(e_model, e_transistor, s_transistor, threshold=20 * PS):
+    """Larger of the beta mismatch and the worst point-wise difference over the first error, in %"""
+    e_model = np.asarray(e_model, dtype=float)
+    e_transistor = np.asarray(e_transistor, dtype=float)
+    if e_model.ndim != 1 or e_model.shape != e_transistor.shape or e_model.size < 10:
+        raise ValueError("model and transistor responses must be ten or more matching cycles")
+    if not np.all(np.isfinite(e_model)) or not np.all(np.isfinite(e_transistor)):
+        raise ValueError("a response holds a value that is not finite")
+    if not math.isfinite(s_transistor):
+        raise ValueError("static error of the transistor loop is not finite")
+
+    # Compare the decays about each loop's own static error
+    s_model = measure.fit_decay(e_model, first=5, last=e_model.size - 1).s
+    deviations = []
+    betas = []
+    for e, s in ((e_model, s_model), (e_transistor, s_transistor)):
+        deviation = e - s
+        n = np.flatnonzero(np.abs(deviation) > threshold)
+        if n.size < 2:
+            raise ValueError("fewer than two cycles outside the threshold")
+        betas.append(measure._fit(n, e[n], s=s)[2])
+        deviations.append(deviation)
+    first = abs(deviations[1][0])
+    beta_part = 100 * abs(betas[0] / betas[1] - 1)
+    point_part = 100 * float(np.max(np.abs(deviations[0] - deviations[1]))) / first
+    return max(beta_part, point_part)
+
+
+def compare_with_transistor(params, band, f_ref, e_transistor, s_transistor):
+    """step_error_pct of the model started from the transistor loop's first error"""
+    e_transistor = np.asarray(e_transistor, dtype=float)
+    e_model = step_response(params, band, f_ref, float(e_transistor[0]), e_transistor.size)
+    return step_error_pct(e_model, e_transistor, s_transistor), e_model
+
+
+def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150 * PS,
+              leak_a=0.0, header="near the lock point"):
+    """Parameters from the loop bench's subset, the band's delay line extended over 0 V to VDD
+
+    Only the band's own curve is known, so every band gets it, and the window takes the
+    ladder's design fractions. The result serves step_response, not a start.
+    """
+    vc_points = np.asarray(vc_points, dtype=float)
+    delay_points = np.asarray(delay_points, dtype=float)
+    order = np.argsort(vc_points)
+    vc_points, delay_points = vc_points[order], delay_points[order]
+    if vc_points.size < 2 or np.any(np.diff(delay_points) >= 0):
+        raise ParamsError("the delay points must fall with vc")
+    slope, offset = np.polyfit(vc_points, delay_points, 1)
+    grid = np.linspace(0, vdd, 25)
+    line = offset + slope * grid
+    inside = (grid > vc_points[0]) & (grid < vc_points[-1])
+    line[inside] = np.interp(grid[inside], vc_points, delay_points)
+    if np.any(line <= 0):
+        raise ParamsError("the delay line extended to VDD goes negative")
+    delay = [(grid, line.copy()) for _ in range(BANDS)]
+    icp = np.full_like(grid, float(icp_a))
+    return Params(delay=delay, icp_vc=grid, icp_up=icp, icp_dn=icp.copy(), leak_a=leak_a,
+                  cap_f=cap_f, reset_s=reset_s, v_lo=0.32 * vdd, v_hi=0.46 * vdd,
+                  hyst_v=0.01, track_v=0.04, v0=0.25 * vdd, vdd=vdd, lag=list(lag),
+                  header=header)

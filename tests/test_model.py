@@ -1,0 +1,217 @@
+"""Loop model"""
+
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import tekmel_model as tm
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+PS = 1e-12
+
+
+def linear_params(slope=-12.5e-9, at_vdd=10e-9, icp=15e-6, cap=3e-12, lag=(1.0,),
+                  icp_dn=None, leak=0.0):
+    """Straight delay lines, one band 1.25 times slower than the next"""
+    vc = np.linspace(0, VDD, 25)
+    delay = [(vc, 1.25 ** (3 - band) * (at_vdd + slope * (vc - VDD))) for band in range(4)]
+    up = np.full(vc.size, icp)
+    dn = np.full(vc.size, icp if icp_dn is None else icp_dn)
+    return tm.Params(delay=delay, icp_vc=vc, icp_up=up, icp_dn=dn, leak_a=leak, cap_f=cap,
+                     reset_s=150 * PS, v_lo=0.39, v_hi=0.56, hyst_v=0.01, track_v=0.04,
+                     v0=0.3, vdd=VDD, lag=list(lag), header="test")
+
+
+def run(loop, cycles, band, run_high=True, pre=False, track=False):
+    return [loop.cycle(pre=pre, run=run_high, track=track, trim=band) for _ in range(cycles)]
+
+
+def test_bandwidth_is_the_exact_3db_point():
+    beta, f_ref = 0.22, 62.5e6
+    f = tm.bandwidth_hz(beta, f_ref)
+    print(f"beta {beta}: {f / 1e6:.4f} MHz")
+    z = cmath.exp(2j * math.pi * f / f_ref)
+    assert abs(beta / (z - 1 + beta)) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert f == pytest.approx(2.484e6, rel=1e-3)
+
+    # Not the first-order estimate beta f / 2 pi, which reads lower
+    assert f > 1.1 * beta * f_ref / (2 * math.pi)
+
+
+def test_bandwidth_rises_with_beta_and_with_lag():
+    low = tm.bandwidth_hz(0.18, 62.5e6)
+    high = tm.bandwidth_hz(0.28, 62.5e6)
+    assert low == pytest.approx(1.98e6, rel=5e-3)
+    assert high == pytest.approx(3.30e6, rel=5e-3)
+    assert tm.bandwidth_hz(0.22, 62.5e6, lag=[1.0]) == pytest.approx(tm.bandwidth_hz(0.22, 62.5e6))
+    lagged = tm.bandwidth_hz(0.45, 40e6, lag=[0.755, 0.995])
+    print(f"beta 0.45 at 40 MHz with lag: {lagged / 1e6:.3f} MHz")
+    assert lagged > tm.bandwidth_hz(0.45, 40e6)
+
+
+def test_bandwidth_refuses_nonsense():
+    with pytest.raises(ValueError):
+        tm.bandwidth_hz(0, 62.5e6)
+    with pytest.raises(ValueError):
+        tm.bandwidth_hz(0.2, -1)
+
+
+def test_zero_lag_gives_a_pure_exponential():
+    params = linear_params()
+    beta = 15e-6 * 12.5e-9 / 3e-12
+    e0 = -300 * PS
+    e = tm.step_response(params, 3, 1 / 16e-9, e0, 40)
+    print(f"beta {beta:.4f}, e = {e[:4] / PS} ps")
+    expected = e0 * (1 - beta) ** np.arange(40)
+    assert np.allclose(e, expected, rtol=1e-9, atol=1e-18)
+
+
+def test_pump_mismatch_leaves_the_right_static_error():
+    # Up 10 % weak: reset overlap pulls vc down, so feedback settles late by about 0.1 reset
+    params = linear_params(icp=13.5e-6, icp_dn=15e-6)
+    e = tm.step_response(params, 2, 1 / 16e-9, -300 * PS, 200)
+    expected = (13.5e-6 - 15e-6) * 150 * PS / 13.5e-6
+    print(f"static error {e[-1] / PS:.3f} ps, expected {-expected / PS:.3f} ps")
+    assert e[-1] == pytest.approx(-expected, rel=1e-3)
+
+
+def test_lag_slows_the_first_correction():
+    plain = tm.step_response(linear_params(), 2, 1 / 16e-9, -300 * PS, 10)
+    lagged = tm.step_response(linear_params(lag=(0.5, 1.0)), 2, 1 / 16e-9, -300 * PS, 10)
+    correction = [plain[0] - plain[1], lagged[0] - lagged[1]]
+    assert correction[1] == pytest.approx(0.5 * correction[0], rel=1e-9)
+
+
+def test_delay_between_one_and_two_periods_locks_on_the_harmonic():
+    params = linear_params()
+    period = 15e-9
+    start = params.band_delay(0, VDD)
+    assert period < start < 2 * period
+    loop = tm.Loop(params, 1 / period, VDD, 0.0)
+    cycles = run(loop, 400, band=0)
+    last = cycles[-1]
+    print(f"start {start / period:.3f} periods, end {last.delay_s / period:.4f} periods, "
+          f"{len(last.out_rise_s)} output rises")
+    assert tm.periods_spanned(last, period) == 2
+    assert abs(last.error_s - period) < 1 * PS
+    assert len(last.out_rise_s) == 4
+
+
+def test_delay_below_one_period_locks_on_the_fundamental():
+    params = linear_params()
+    period = 25e-9
+    loop = tm.Loop(params, 1 / period, VDD, 0.0)
+    cycles = run(loop, 400, band=2)
+    last = cycles[-1]
+    assert tm.periods_spanned(last, period) == 1
+    assert abs(last.error_s) < 1 * PS
+    assert len(last.out_rise_s) == 8
+    assert last.out_rise_s[0] == pytest.approx(0, abs=1 * PS)
+    assert np.allclose(np.diff(last.out_rise_s), period / 8, atol=1 * PS)
+
+
+def test_late_start_swallows_the_wrong_edge():
+    # A delay a little over the period at release pairs feedback with the reference after next
+    params = linear_params()
+    period = 16e-9
+    vc = params.lock_vc(2, period + 300 * PS)
+    loop = tm.Loop(params, 1 / period, vc, 0.0)
+    first = run(loop, 3, band=2)
+    assert first[1].delay_s > first[0].delay_s
+
+
+def test_precharge_and_window_comparator():
+    params = linear_params()
+    loop = tm.Loop(params, 1 / 20e-9, 0.1, 0.0)
+    first = loop.cycle(pre=False, run=False, track=False, trim=1)
+    assert first.vc_low and not first.vc_high
+    charged = loop.cycle(pre=True, run=False, track=False, trim=1)
+    assert charged.vc == VDD and charged.vc_high and not charged.vc_low
+
+
+def test_hysteresis_holds_the_comparator():
+    params = linear_params()
+    loop = tm.Loop(params, 1 / 20e-9, 0.60, 0.0)
+    assert loop.cycle(pre=False, run=False, track=False, trim=1).vc_high
+    for vc, high in ((0.555, True), (0.545, False), (0.555, False), (0.565, True)):
+        loop.vc = vc
+        assert loop.cycle(pre=False, run=False, track=False, trim=1).vc_high == high, vc
+
+    # Track widens the window, so 0.58 V is inside it
+    loop.vc = 0.58
+    assert not loop.cycle(pre=False, run=False, track=True, trim=1).vc_high
+
+
+def test_leakage_moves_vc_with_its_sign():
+    params = linear_params(leak=1e-9)
+    loop = tm.Loop(params, 1 / 20e-9, 0.5, 0.0)
+    run(loop, 100, band=1, run_high=False)
+    assert loop.vc == pytest.approx(0.5 + 1e-9 * 100 * 20e-9 / 3e-12, rel=1e-9)
+
+
+def decay(beta, cycles=40, e0=-300 * PS, s=2 * PS):
+    return s + (e0 - s) * (1 - beta) ** np.arange(cycles)
+
+
+@pytest.mark.parametrize("ratio, fails", [(1.3, True), (1 / 1.3, True), (1.1, False), (1 / 1.1, False)])
+def test_step_error_catches_a_wrong_beta(ratio, fails):
+    transistor = decay(0.2)
+    model = decay(0.2 * ratio, s=-1 * PS)
+    figure = tm.step_error_pct(model, transistor, 2 * PS)
+    print(f"beta ratio {ratio:.3f}: step error {figure:.2f} %")
+    assert (figure > 20) == fails
+
+
+def test_step_error_of_equal_responses_is_zero():
+    e = decay(0.22)
+    assert tm.step_error_pct(e, e, 2 * PS) == pytest.approx(0, abs=0.5)
+
+
+def test_step_error_refuses_bad_responses():
+    with pytest.raises(ValueError):
+        tm.step_error_pct(decay(0.2), decay(0.2)[:30], 2 * PS)
+    broken = decay(0.2)
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        tm.step_error_pct(broken, decay(0.2), 2 * PS)
+
+
+def test_compare_with_transistor_from_the_lock_subset():
+    params = tm.near_lock(2, [0.40, 0.47, 0.54], [16.875e-9, 16.0e-9, 15.125e-9], 15e-6,
+                          3e-12, [1.0], VDD, reset_s=0.0)
+    beta = 15e-6 * 12.5e-9 / 3e-12
+    transistor = decay(beta, e0=-300 * PS, s=0.0)
+    figure, model = tm.compare_with_transistor(params, 2, 62.5e6, transistor, 0.0)
+    print(f"step error {figure:.3f} %")
+    assert figure < 1
+    assert model[0] == pytest.approx(-300 * PS, abs=1e-15)
+
+
+def test_parameters_survive_a_round_trip(tmp_path):
+    params = linear_params(lag=(0.8, 0.98))
+    path = tmp_path / "params.json"
+    params.save(path)
+    again = tm.Params.load(path)
+    assert again.lag == [0.8, 0.98]
+    assert again.band_delay(1, 0.5) == params.band_delay(1, 0.5)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(tm.ParamsError):
+        tm.Params.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("name", ["params_truncated.json", "params_rising_delay.json"])
+def test_garbled_parameter_file_fails(name):
+    with pytest.raises(tm.ParamsError):
+        tm.Params.load(CASES / name)
+
+
+def test_nominal_parameters_load_and_say_where_they_come_from():
+    params = tm.nominal()
+    assert "generated by" in params.header
+    assert params.v0 < params.v_lo < params.v_hi < params.vdd
