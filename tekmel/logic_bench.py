@@ -90,11 +90,12 @@ def need_tools(*names):
         raise BenchError(f"not on PATH: {', '.join(missing)}")
 
 
-def run_reset(folder):
+def run_reset(folder, rtl=RTL):
     need_tools("iverilog", "vvp")
+    folder = Path(folder)
     image = folder / "reset_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(RTL), str(RESET_TB)],
+        ["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), str(rtl), str(RESET_TB)],
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{compile_run.stderr}")

@@ -272,17 +272,34 @@ class Harness:
     def lock_rises(self):
         return sum(1 for a, b in zip(self.samples, self.samples[1:]) if b.lock and not a.lock)
 
-    def seconds(self, cycles):
-        return cycles * self.period * 1e-12
+    def since_release(self, sample):
+        return (sample.time_ps - self.samples[self.release_cycle].time_ps) * 1e-12
 
 
 def band_delay(band, vc, params=PARAMS):
     return params.band_delay(band, vc)
 
 
+def trials(harness):
+    """Band of every precharge, in order"""
+    bands = []
+    for before, sample in zip(harness.samples, harness.samples[1:]):
+        if sample.pre and not before.pre:
+            bands.append(sample.trim)
+    return bands
+
+
 def report(dut, harness, name):
-    dut._log.info("%s: %d cycles, lock rose %d times, %d violations", name,
-                  len(harness.samples), harness.lock_rises(), len(harness.violations))
+    release = harness.release_cycle
+    dut._log.info("%s: %d cycles, trials in bands %s, lock rose %d times, %d violations", name,
+                  len(harness.samples), trials(harness), harness.lock_rises(),
+                  len(harness.violations))
+    for label, condition in (("lock", lambda s: s.lock == 1), ("cal_fail", lambda s: s.cal_fail == 1)):
+        sample = harness.first(condition, release)
+        if sample is not None:
+            dut._log.info("%s: %s at cycle %d (%.2f us), band %d, vc %.3f V", name, label,
+                          sample.n - release, harness.since_release(sample) * 1e6,
+                          sample.trim, sample.vc)
     for line in harness.violations[:10]:
         dut._log.error(line)
 
@@ -295,7 +312,7 @@ def assert_locks(harness, band=None):
     release = harness.release_cycle
     locked = harness.first(lambda s: s.lock == 1, release)
     assert locked is not None, "never locked"
-    lock_time = harness.seconds(locked.n - release)
+    lock_time = harness.since_release(locked)
     assert lock_time <= LOCK_TIME_S, f"locked after {lock_time * 1e6:.2f} us"
     assert locked.fclk_en == 1 and locked.track == 1, "lock without fclk_en and track"
     if band is not None:
