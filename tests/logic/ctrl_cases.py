@@ -306,6 +306,10 @@ def report(dut, harness, name):
 
 def assert_clean(harness):
     assert not harness.violations, f"{len(harness.violations)} violations, first: {harness.violations[0]}"
+    biased = harness.first(lambda s: s.bias_en == 1, harness.release_cycle)
+    charged = harness.first(lambda s: s.pre == 1, harness.release_cycle)
+    assert biased is not None and charged is not None, "no bias wait and precharge"
+    assert charged.n - biased.n == BIAS_CYCLES, f"bias wait of {charged.n - biased.n} cycles"
 
 
 def assert_locks(harness, band=None):
@@ -458,6 +462,25 @@ async def forced_low(dut):
     failed = assert_fails(harness, band=3)
     assert failed.vc < PARAMS.v_lo, f"vc {failed.vc:.3f} V at cal_fail"
     assert all(s.trim == 3 for s in harness.samples if s.pre), "left the forced band"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def above_band3(dut):
+    """Reference faster than band 3 holds in its window: vc stays above V_hi, cal_fail after
+    64 cycles of the first trial"""
+    period = period_ps(band_delay(3, 0.5 * (PARAMS.v_hi + PARAMS.vdd)))
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(400)
+    report(dut, harness, "above_band3")
+
+    failed = assert_fails(harness, band=3)
+    trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
+    assert trial is not None, "the trial never started"
+    assert 64 <= failed.n - trial.n <= 70, f"cal_fail {failed.n - trial.n} cycles into the trial"
+    assert failed.vc > PARAMS.v_hi, f"vc {failed.vc:.3f} V at cal_fail"
+    assert trials(harness) == [3], f"trials in bands {trials(harness)}"
     assert_clean(harness)
 
 
