@@ -16,7 +16,8 @@ RESET_CYCLES = 3
 SYNC_CYCLES = 3
 BIAS_CYCLES = 40
 LOCK_TIME_S = 10e-6
-ADDR_CONTROL, ADDR_BAND, ADDR_ADVANCE, ADDR_STATUS = 0, 1, 4, 5
+ADDR_CONTROL, ADDR_BAND, ADDR_LOCK_COUNT, ADDR_TIMEOUT, ADDR_ADVANCE, ADDR_STATUS = range(6)
+STATE_LOCKED = 4
 FORCE = 0x80
 OUTPUTS = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "lock", "cal_fail", "reg_rdata")
 
@@ -80,6 +81,14 @@ class Harness:
     # Stimulus
     def write(self, addr, data):
         self.writes.append((addr, data))
+
+    async def read(self, addr):
+        """Register value, one cycle after its address"""
+        while self.writes:
+            await self.run(1)
+        self.read_addr = addr
+        await self.run(2)
+        return self.samples[-1].reg_rdata
 
     def set_period(self, period):
         """Move the reference to a new period from the next cycle on"""
@@ -374,6 +383,35 @@ async def lock_40mhz(dut):
     bands = [s.trim for s in harness.samples[harness.release_cycle:] if s.pre]
     assert bands == sorted(bands, reverse=True), f"search stepped to a faster band: {bands}"
     assert_held(harness, 300)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, read-back, a longer lock count, and the status of a locked loop"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    resets = [await harness.read(addr) for addr in range(8)]
+    assert resets == [0x01, 0x00, 32, 128, 0, 0x1C, 0, 0], f"reset values {resets}"
+
+    written = {ADDR_BAND: FORCE | 2, ADDR_LOCK_COUNT: 48, ADDR_TIMEOUT: 200}
+    for addr, data in written.items():
+        harness.write(addr, data)
+    for addr, data in written.items():
+        value = await harness.read(addr)
+        assert value == data, f"register {addr} reads {value:#04x}, written {data:#04x}"
+    harness.write(ADDR_BAND, 0)
+
+    await harness.run(600)
+    report(dut, harness, "registers")
+    locked = assert_locks(harness)
+    trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
+    assert locked.n - trial.n >= 48, f"locked {locked.n - trial.n} cycles into the trial"
+    status = await harness.read(ADDR_STATUS)
+    expected = STATE_LOCKED << 4 | locked.trim << 2 | 0x01
+    assert status == expected, f"status {status:#04x}, expected {expected:#04x}"
+    advance = await harness.read(ADDR_ADVANCE)
+    assert 15 <= advance <= 17, f"advance {advance} at lock"
     assert_clean(harness)
 
 
