@@ -38,7 +38,6 @@ class Sample:
     vc: float = 0.0
     vc_high: bool = False
     vc_low: bool = False
-    rises: int = 0
 
 
 def level(handle):
@@ -59,7 +58,6 @@ class Harness:
 
     def __init__(self, dut, period, params=PARAMS, fmon="plain", vc0=0.3):
         self.dut = dut
-        self.params = params
         self.period = period
         self.loop = tekmel_model.Loop(params, 1e12 / period, vc0, 0.0, seed=0)
         self.fmon_mode = fmon
@@ -113,13 +111,9 @@ class Harness:
         # Wait out the reset synchroniser, so that register writes land
         await self.run(SYNC_CYCLES)
 
-    async def run(self, cycles, until=None):
-        """Run whole reference cycles, or until a sample meets the condition"""
+    async def run(self, cycles):
         for _ in range(cycles):
             await self._cycle()
-            if until is not None and until(self.samples[-1]):
-                return True
-        return False
 
     # One reference cycle
     async def _cycle(self):
@@ -156,7 +150,7 @@ class Harness:
 
         # Present this cycle's fmon edges one period late, so that an edge at the reference
         # edge itself can be driven in the same time step as ref_clk
-        sample.rises = self._schedule(result, edge + period)
+        self._schedule(result, edge + period)
 
         # Walk the fmon edges and the falling ref_clk edge up to the next reference edge
         now = edge + 1
@@ -244,7 +238,6 @@ class Harness:
                 self._push(t + max(1, min(half, (times[k + 1] - t) // 2)), 0)
         if times:
             self.last_rise = times[-1]
-        return len(times)
 
     def _snap(self, result, rises):
         """Put the edges on exact eighths of the period, the divider's wrap on the reference edge"""
