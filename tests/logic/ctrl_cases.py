@@ -409,6 +409,38 @@ async def registers(dut):
 
 
 @cocotb.test()
+async def disable_locked(dut):
+    """Enable cleared while locked: fclk_en closes, bias_en falls two cycles later; enable set
+    again wakes the loop up as after reset"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(300)
+    locked = assert_locks(harness)
+
+    harness.write(ADDR_CONTROL, 0x00)
+    disabled = len(harness.samples)
+    await harness.run(20)
+    closed = harness.first(lambda s: s.fclk_en == 0, disabled)
+    off = harness.first(lambda s: s.bias_en == 0, disabled)
+    assert closed is not None and off is not None, "still running after disable"
+    assert off.n - closed.n == 2, f"bias_en fell {off.n - closed.n} cycles after fclk_en"
+    assert all(s.trim == locked.trim and not s.pre for s in harness.samples[disabled:]), \
+        "pre or trim moved while disabled"
+
+    harness.write(ADDR_CONTROL, 0x01)
+    enabled = len(harness.samples)
+    await harness.run(400)
+    report(dut, harness, "disable_locked")
+    biased = harness.first(lambda s: s.bias_en == 1, enabled)
+    charged = harness.first(lambda s: s.pre == 1, enabled)
+    assert biased is not None and charged is not None, "no wake-up after enable"
+    assert charged.n - biased.n == BIAS_CYCLES, f"bias wait of {charged.n - biased.n} cycles"
+    assert charged.trim == 3, f"search started in band {charged.trim}"
+    assert harness.first(lambda s: s.lock == 1, charged.n) is not None, "did not lock again"
+    assert_clean(harness)
+
+
+@cocotb.test()
 async def second_harmonic(dut):
     """fmon at half the rate, as on a lock at two periods: must never lock"""
     harness = Harness(dut, 16000, fmon="half")

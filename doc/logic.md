@@ -85,6 +85,7 @@ The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop 
 | exact_lock | 62.5 MHz, output edges on exact eighths of the period, the divider's wrap on the ref_clk edge | Lock, held for the last 1,000 cycles |
 | lock_40mhz | 40 MHz | Lock in the slowest band that holds it inside the window, bands searched downwards only, within 10 µs |
 | registers | 62.5 MHz, lock count 48 written during the bias wait | Reset values, read-back of every writable register, lock no earlier than 48 cycles into the trial, status of a locked loop, advance 16 ± 1 |
+| disable_locked | 62.5 MHz, enable cleared after lock and set again | fclk_en falls two cycles before bias_en, pre and trim hold, then a full wake-up from band 3 and lock |
 | second_harmonic | 62.5 MHz, every second output edge dropped | No lock, cal_fail by time-out, advance 8 |
 | band_edge | 8 ps above band 2's delay at V_lo | Lock rises at most twice and is held for the last 1,500 cycles |
 | band_below_edge | band 2's delay 10 mV below its falling low trip point | Lock in band 1 |
