@@ -489,42 +489,45 @@ async def band_below_edge(dut):
 
 @cocotb.test()
 async def forced_high(dut):
-    """Forced band 0 at 62.5 MHz settles above V_hi: cal_fail after 64 cycles"""
+    """62.5 MHz forced into a slow band that holds it only above V_hi: cal_fail after 64 cycles"""
     period = 16000
-    lock_vc = PARAMS.lock_vc(0, period * 1e-12)
-    assert lock_vc is not None and lock_vc > PARAMS.v_hi + 0.02, \
-        f"band 0 locks at {lock_vc} V, not above V_hi"
+    above = [b for b in range(4) if (PARAMS.lock_vc(b, period * 1e-12) or 0) > PARAMS.v_hi + 0.02]
+    assert above, "no band holds 62.5 MHz above V_hi"
+    band = min(above)
     harness = Harness(dut, period)
     await harness.start()
-    harness.write(ADDR_BAND, FORCE | 0)
+    harness.write(ADDR_BAND, FORCE | band)
     await harness.run(400)
     report(dut, harness, "forced_high")
 
-    failed = assert_fails(harness, band=0)
+    failed = assert_fails(harness, band=band)
     trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
     assert trial is not None, "the trial never started"
-    assert failed.n - trial.n <= 70, f"cal_fail {failed.n - trial.n} cycles into the trial"
+    assert 64 <= failed.n - trial.n <= 70, f"cal_fail {failed.n - trial.n} cycles into the trial"
     assert failed.vc > PARAMS.v_hi, f"vc {failed.vc:.3f} V at cal_fail"
-    assert all(s.trim == 0 for s in harness.samples if s.pre), "left the forced band"
+    assert trials(harness) == [band], f"trials in bands {trials(harness)}"
     assert_clean(harness)
 
 
 @cocotb.test()
 async def forced_low(dut):
-    """Forced band 3 at 40 MHz runs below V_lo: cal_fail at once"""
+    """40 MHz forced into a fast band that holds it only below V_lo: cal_fail through vc_low"""
     period = 25000
-    lock_vc = PARAMS.lock_vc(3, period * 1e-12)
-    assert lock_vc is None or lock_vc < PARAMS.v_lo - PARAMS.hyst_v - 0.02, \
-        f"band 3 locks at {lock_vc} V, inside the window"
+    below = [b for b in range(4) if (PARAMS.lock_vc(b, period * 1e-12) or 0)
+             < PARAMS.v_lo - PARAMS.hyst_v - 0.02]
+    assert below, "no band holds 40 MHz below V_lo"
+    band = max(below)
     harness = Harness(dut, period)
     await harness.start()
-    harness.write(ADDR_BAND, FORCE | 3)
+    harness.write(ADDR_BAND, FORCE | band)
     await harness.run(400)
     report(dut, harness, "forced_low")
 
-    failed = assert_fails(harness, band=3)
+    failed = assert_fails(harness, band=band)
+    trial = harness.first(lambda s: s.run == 1, harness.release_cycle)
+    assert failed.n - trial.n < 64, f"cal_fail {failed.n - trial.n} cycles into the trial"
     assert failed.vc < PARAMS.v_lo, f"vc {failed.vc:.3f} V at cal_fail"
-    assert all(s.trim == 3 for s in harness.samples if s.pre), "left the forced band"
+    assert trials(harness) == [band], f"trials in bands {trials(harness)}"
     assert_clean(harness)
 
 

@@ -89,8 +89,8 @@ The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop 
 | second_harmonic | 62.5 MHz, every second output edge dropped | No lock, cal_fail by time-out, advance 8 |
 | band_edge | 8 ps above band 2's delay at V_lo | Lock rises at most twice and is held for the last 1,500 cycles |
 | band_below_edge | band 2's delay 10 mV below its falling low trip point | Lock in band 1 |
-| forced_high | 62.5 MHz in forced band 0 | cal_fail in trial cycle 64 with vc above V_hi |
-| forced_low | 40 MHz in forced band 3 | cal_fail through vc_low |
+| forced_high | 62.5 MHz in the slowest band that holds it only above V_hi (band 0 at typical) | cal_fail in trial cycle 64 with vc above V_hi |
+| forced_low | 40 MHz in the fastest band that holds it only below V_lo (band 3 at typical) | cal_fail through vc_low before trial cycle 64 |
 | above_band3 | faster than band 3 holds inside its window | cal_fail in trial cycle 64 with vc above V_hi |
 | too_fast | twice the period inside band 3's window, band 3 slower than one period at VDD | vc settles inside the window, advance 8, cal_fail by time-out |
 | too_slow | slower than band 0 holds | Trials in bands 3, 2, 1 and 0, then cal_fail; a restart clears it and fails again |
