@@ -156,7 +156,7 @@ def main():
         return 1
 
     for name in failed:
-        print(f"failed case: {name}")
+        print(f"failed case: {name} (see {folder / 'cases.log'})")
     print(f"failures = {len(failed)}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
