@@ -8,7 +8,7 @@ async def first_case(dut):
     pass
 
 
-async def helper(dut):
+async def settle(dut):
     pass
 
 
