@@ -44,7 +44,7 @@ def _curve(vc, values, name, vdd, falling=False):
         raise ParamsError(f"{name}: vc is not strictly rising")
     if vc[0] > 1e-3 or vc[-1] < vdd - 1e-3:
         raise ParamsError(f"{name}: covers {vc[0]:.3f} to {vc[-1]:.3f} V, not 0 V to VDD")
-    if falling and np.any(np.diff(values) >= 0):
+    if falling and (np.any(np.diff(values) > 0) or values[-1] >= values[0]):
         raise ParamsError(f"{name}: delay does not fall with vc")
     return vc, values
 
