@@ -1,0 +1,60 @@
+# Loop model
+
+The loop model (`model/tekmel_model.py`) is a sampled loop with one step a reference period. It keeps the phase-frequency detector's edge pairing, so a start with the delay between one and two periods drives the line to two periods and locks on the harmonic, as the transistor loop would. Tap 0 stands for the reference edge. Cell 1's delay only shifts every time by the same amount, and the detector's reference input is tap 0 itself.
+
+## How a cycle is computed
+
+Each reference period launches one edge into the line. Its tap 0 to tap 16 delay is the band's delay curve D_b(vc), taken when the detector's pulse pair that starts at that tap 0 edge has finished (or half a period later at most), and filtered through the bias-path lag. The lag is given as the shares of a vc step's final delay change that the first, second and later edges after the step carry, so each edge's delay is a weighted sum of the settled delays of the last few launches.
+
+The detector is event driven. A tap 0 edge sets UP and a tap 16 edge sets DN, and when both are set they stay on together for the reset pulse and then clear. An edge that arrives while the reset is running is lost. The rise of run arms the shot pulse, which swallows the next tap 0 edge, so the first edge that the detector sees is a feedback edge. While run is low the detector is held in reset. The pump integrates Icp_up(vc) and Icp_dn(vc) on the loop capacitor in steps of 0.5 ns at most, together with the signed leakage, and vc is clamped to the rails. While pre is high vc is held at VDD.
+
+The window comparator is sampled at the end of each period. vc_high is asserted above V_hi and released below V_hi less the hysteresis. vc_low is asserted below V_lo less the hysteresis and released above V_lo. While track is high both trip points move out by track_v.
+
+The output rises at every even tap and falls at the next odd tap. Pulses that overlap are merged, because the merge tree cannot make two rising edges out of them. At lock this gives eight rising edges a period, and on the second harmonic four, which is what the logic's edge count sees.
+
+## Interface
+
+| Name | Use |
+|---|---|
+| `Params` | One corner's parameters, with `load`, `save` and a check on every field |
+| `nominal()` | The typical-corner parameters in `model/nominal_tt.json`, for benches without a corner |
+| `Loop(params, f_ref, vc0, phase0_s, seed)` | The loop. `phase0_s` shifts the edges already in the line at the start, and `seed` sets the comparator's power-up state inside its hysteresis |
+| `Loop.cycle(pre, run, track, trim)` | One reference period. Returns `vc`, `vc_high`, `vc_low`, `error_s` (t(tap 16) - t(next tap 0)), `out_rise_s` (relative to this period's tap 0 edge) and `delay_s` |
+| `bandwidth_hz(beta, f_ref, lag)` | Exact 3 dB point of beta·L(z)/(z - 1 + beta·L(z)), with L = 1 when no lag is given |
+| `step_response(params, band, f_ref, e0_s, cycles)` | Phase errors of a start e0 from lock, armed as the loop bench arms the transistor loop |
+| `step_error_pct(e_model, e_transistor, s_transistor)` | Agreement of the two step responses |
+| `compare_with_transistor(params, band, f_ref, e, s)` | The model started from the transistor loop's first error, then `step_error_pct` |
+| `near_lock(...)` | Parameters from the loop bench's own lock-point figures (band, delays near lock, Icp, C, lag) |
+
+`step_error_pct` compares each response about its own static error, because the static phase error has its own row. It is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference between the two over all cycles as a share of the transistor loop's first error.
+
+## Model bench
+
+`python3 -m tekmel.model_bench` measures one corner's blocks and then runs the model. Under `signoff` it reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Standalone it takes `--corner` and `--out`, and `--save` also writes the parameters to a file of your choice. `model/nominal_tt.json` is made that way at the typical corner.
+
+| Run | What it gives |
+|---|---|
+| Delay staircase, one transient a band | D_b(vc) on a running line. vc steps through ten levels from VDD to 0 V, five reference periods each (eight below the knee). The first two edges after a step are left out, and the last two kept must agree within 1 % of the step. The reference period of band b is 16 ns·(25/16)^((3 - b)/3) |
+| Bias-path step, two transients | The shares of a 10 mV step carried by the edges after it, band 3 at 62.5 MHz and the window centre, with and without the step so that the line's own drift cancels |
+| Pump | Icp_up and Icp_dn against vc from the VIC's icp_ref, DC |
+| Control node | Leakage of vc in the idle core (DC), and the capacitance that a 10 µA step sees |
+| Detector | Pump gate widths at zero phase error, taken as the reset pulse |
+| Window | Rising trip points, hysteresis and the track widening, with slow ramps |
+
+Every run is a transistor simulation of the corner. A failed measure, an edge lost in the line, a level that has not settled or a delay that rises with vc stops the bench with a non-zero exit. The simulator runs four processes side by side at most.
+
+The model part then prints the rows below.
+
+| Figure | Meaning |
+|---|---|
+| `lock_time_us` | Worst lock time from wake-up over 200 fixed-seed starts, band search included. A start that never locks counts as 1,200 reference periods |
+| `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
+| `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. The smaller pump side gives the minimum and the larger the maximum |
+
+The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
+
+You can rerun the model part alone on saved parameters with `--params FILE`.
+
+## Options for a slow bias path
+
+The staircase assumes that the bias path follows vc within a few nanoseconds. A path that lags by tens of nanoseconds fails the settling check. For such cells you can measure every level from its own operating point with `--chunk 1`, and give more periods to each level and to the bias-path step with `--hold`, `--slow-hold`, `--settle` and `--lag-after`. Signoff runs the defaults.
