@@ -23,6 +23,49 @@ class ParamsError(ValueError):
     pass
 
 
+def monotone_slopes(x, y):
+    """Knot slopes of a shape-preserving cubic (Fritsch and Carlson)"""
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    slopes = np.zeros_like(y)
+    for k in range(1, y.size - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1 = 2 * h[k] + h[k - 1]
+            w2 = h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    slopes[0] = delta[0]
+    slopes[-1] = delta[-1]
+    if y.size > 2:
+        for end, inner, step in ((0, 0, 1), (-1, -1, -1)):
+            h0, h1 = (h[0], h[1]) if step == 1 else (h[-1], h[-2])
+            d0, d1 = (delta[0], delta[1]) if step == 1 else (delta[-1], delta[-2])
+            slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+            if slope * d0 <= 0:
+                slope = 0.0
+            elif d0 * d1 <= 0 and abs(slope) > abs(3 * d0):
+                slope = 3 * d0
+            slopes[end] = slope
+    return slopes
+
+
+def monotone_cubic(x, y, slopes, at):
+    """Value and slope of the cubic at one point, held flat beyond the ends"""
+    if at <= x[0]:
+        return float(y[0]), 0.0
+    if at >= x[-1]:
+        return float(y[-1]), 0.0
+    k = int(np.searchsorted(x, at)) - 1
+    h = x[k + 1] - x[k]
+    t = (at - x[k]) / h
+    h00, h10, h01, h11 = (2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t,
+                          -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2)
+    value = h00 * y[k] + h10 * h * slopes[k] + h01 * y[k + 1] + h11 * h * slopes[k + 1]
+    d00, d10, d01, d11 = (6 * t ** 2 - 6 * t, 3 * t ** 2 - 4 * t + 1,
+                          -6 * t ** 2 + 6 * t, 3 * t ** 2 - 2 * t)
+    slope = (d00 * y[k] + d10 * h * slopes[k] + d01 * y[k + 1] + d11 * h * slopes[k + 1]) / h
+    return float(value), float(slope)
+
+
 def lag_weights(shares):
     """FIR weights on the settled delay that give each edge's delay"""
     shares = [float(x) for x in shares]
@@ -94,6 +137,7 @@ class Params:
         for b, (_, d) in enumerate(self.delay):
             if np.any(d <= 0) or np.any(d > 1e-6):
                 raise ParamsError(f"band {b} delay outside 0 to 1 us")
+        self._slopes = [monotone_slopes(vc, d) for vc, d in self.delay]
         self.icp_vc, self.icp_up = _curve(self.icp_vc, self.icp_up, "icp_up", self.vdd)
         _, self.icp_dn = _curve(self.icp_vc, self.icp_dn, "icp_dn", self.vdd)
         if np.any(self.icp_up < 0) or np.any(self.icp_dn < 0):
@@ -105,11 +149,12 @@ class Params:
 
     def band_delay(self, band, vc):
         vc_points, d = self.delay[band]
-        return float(np.interp(vc, vc_points, d))
+        return monotone_cubic(vc_points, d, self._slopes[band], vc)[0]
 
-    def delay_slope(self, band, vc, step=5e-3):
+    def delay_slope(self, band, vc):
         """dD/dvc from the delay curve, s/V"""
-        return (self.band_delay(band, vc + step) - self.band_delay(band, vc - step)) / (2 * step)
+        vc_points, d = self.delay[band]
+        return monotone_cubic(vc_points, d, self._slopes[band], vc)[1]
 
     def icp(self, vc):
         return (float(np.interp(vc, self.icp_vc, self.icp_up)),
@@ -120,7 +165,14 @@ class Params:
         vc_points, d = self.delay[band]
         if not d[-1] <= period <= d[0]:
             return None
-        return float(np.interp(period, d[::-1], vc_points[::-1]))
+        low, high = float(vc_points[0]), float(vc_points[-1])
+        for _ in range(60):
+            mid = 0.5 * (low + high)
+            if self.band_delay(band, mid) > period:
+                low = mid
+            else:
+                high = mid
+        return 0.5 * (low + high)
 
     def lag_weights(self):
         return lag_weights(self.lag)
