@@ -24,13 +24,17 @@ WORKERS = 4
 FIRST_EDGE = 4e-9
 LOGIC_OHMS = 2000
 LOGIC_LOAD = "2f"
-STEPS_PER_CYCLE = 50
+
+# Cap the time step at a hundredth of the reference period. At a fiftieth the
+# first-cut line stopped on a time step too small at the reference input.
+STEPS_PER_CYCLE = 100
 
 # Staircase of vc, as fractions of VDD, slowest level last
 LEVELS = (1.0, 0.6, 0.49, 0.45, 0.41, 0.37, 0.33, 0.29, 0.25, 0.0)
 SETTLE_EDGES = 2
 HOLD = 5
 SLOW_HOLD = 8
+WARMUP = 3
 SLOW_BELOW = 0.27
 SETTLED_PCT = 1.0
 WARMUP_PCT = 0.1
@@ -42,8 +46,8 @@ LAG_PERIOD = 16e-9
 LAG_STEP_V = 0.010
 LAG_WARMUP = 6
 LAG_AFTER = 10
-LAG_SHARES = 4
 LAG_FINAL = 4
+LAG_WHOLE = 0.995
 
 # Window and knee as fractions of VDD, from the rppd ladders
 WINDOW = (0.32, 0.46)
@@ -72,6 +76,7 @@ class Setup:
         self.hold = HOLD
         self.slow_hold = SLOW_HOLD
         self.settle = SETTLE_EDGES
+        self.warmup = WARMUP
         self.chunk = len(LEVELS)
         self.lag_after = LAG_AFTER
         self.workers = WORKERS
@@ -132,13 +137,17 @@ def reference(vdd, period):
 
 
 # Delay staircase
-def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD):
+def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup=WARMUP):
     """Level start times, holds and values; each step lands just ahead of a tap 0 edge"""
     schedule = []
     cycle = 0
     fast_hold = hold
-    for share in levels:
+    for index, share in enumerate(levels):
         hold = slow_hold if share < SLOW_BELOW else fast_hold
+
+        # The line starts quiet, so the first level also carries the warm-up
+        if index == 0:
+            hold += warmup
         start = FIRST_EDGE + cycle * period + 0.12 * period
         schedule.append((start, hold, share * vdd))
         cycle += hold
@@ -147,7 +156,8 @@ def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD):
 
 
 def staircase_deck(setup, band, period, levels):
-    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold)
+    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
+                               setup.warmup)
     points = [f"0 {schedule[0][2]:.5f}"]
     for (start, _, value), (_, _, before) in zip(schedule[1:], schedule[:-1]):
         points.append(f"{start - 50e-12:.6e} {before:.5f} {start:.6e} {value:.5f}")
@@ -259,7 +269,7 @@ def lag_step_time():
     return FIRST_EDGE + LAG_WARMUP * LAG_PERIOD + 0.08 * LAG_PERIOD
 
 
-def lag_shares(t_tap0, plain, stepped, at, after, shares=LAG_SHARES, final=LAG_FINAL):
+def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
     """Share of the final delay change carried by each edge from the first after the step"""
     first = int(np.searchsorted(t_tap0, at))
     last = first + after
@@ -273,7 +283,13 @@ def lag_shares(t_tap0, plain, stepped, at, after, shares=LAG_SHARES, final=LAG_F
     if np.ptp(settled) > SETTLED_PCT / 100 * abs(total) + 0.5 * PS:
         raise RuntimeError(f"the delay change still moves over the last {final} edges: "
                            f"{np.round(settled / PS, 2)} ps")
-    return change[first:first + shares] / total, t_tap0[first] - at, total
+
+    # Keep the edges up to the first that carries the whole change
+    shares = change[first:last - final] / total
+    whole = np.flatnonzero(shares >= LAG_WHOLE)
+    if whole.size:
+        shares = shares[:whole[0] + 1]
+    return shares, t_tap0[first] - at, total
 
 
 def monotonic(vc, delay, band):
@@ -492,7 +508,8 @@ def delay_chunk(setup, band, index, levels):
     period = band_period(band)
     folder, _ = simulate(setup, f"stair_b{band}_{index}", staircase_deck(setup, band, period, levels))
     t_tap0, delays = line_edges(folder, setup.vdd, period)
-    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold)
+    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
+                               setup.warmup)
     found = level_delays(t_tap0, delays, schedule, stop, setup.settle)
     for vc, delay, edges, _, _ in found:
         print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
@@ -739,6 +756,8 @@ def main():
                         help="cycles at the levels below the knee, where the delay is longest")
     parser.add_argument("--settle", type=int, default=SETTLE_EDGES,
                         help="edges after a step that are left out of the level's delay")
+    parser.add_argument("--warmup", type=int, default=WARMUP,
+                        help="cycles added to the first level of each transient")
     parser.add_argument("--chunk", type=int, default=None,
                         help="levels in one transient; 1 starts every level from its operating point")
     parser.add_argument("--lag-after", type=int, default=LAG_AFTER,
@@ -762,6 +781,7 @@ def main():
             setup.levels = tuple(float(x) for x in args.levels.split(","))
         setup.chunk = args.chunk or len(setup.levels)
         setup.lag_after = args.lag_after
+        setup.warmup = args.warmup
         setup.workers = min(max(args.workers, 1), WORKERS)
         print(f"model bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
         bands, blocks, lag = measure_corner(setup)

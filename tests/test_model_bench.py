@@ -46,7 +46,7 @@ def test_edge_delays_refuse_a_lost_or_extra_edge():
 def staircase_edges(period, values, hold=5, slow_hold=8, settle_from=None):
     """Edges of a staircase whose levels take the given delays, settling after one edge"""
     levels = [0.8, 0.2]
-    schedule, stop = mb.staircase(1.2, period, levels, hold, slow_hold)
+    schedule, stop = mb.staircase(1.2, period, levels, hold, slow_hold, warmup=0)
     t_tap0 = mb.FIRST_EDGE + (np.arange(int((stop - mb.FIRST_EDGE) / period)) + 0.2) * period
     delays = np.empty_like(t_tap0)
     for k, t in enumerate(t_tap0):
@@ -89,10 +89,10 @@ def test_a_level_still_moving_fails_the_settling_check():
 
 def test_staircase_steps_land_after_each_reference_edge():
     period = 20 * NS
-    schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8)
+    schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8, warmup=3)
     starts = [start for start, _, _ in schedule]
     assert starts[0] == pytest.approx(mb.FIRST_EDGE + 0.12 * period)
-    assert np.allclose(np.diff(starts), [5 * period, 5 * period])
+    assert np.allclose(np.diff(starts), [8 * period, 5 * period])
     assert stop == pytest.approx(starts[-1] + 8 * period)
     assert [vc for *_, vc in schedule] == pytest.approx([1.2, 0.6, 0.0])
 
@@ -109,9 +109,22 @@ def test_lag_shares_recover_a_known_step_response(sign):
     stepped = plain + sign * 300 * PS * response
     shares, offset, change = mb.lag_shares(t_tap0, plain, stepped, mb.lag_step_time(), 12)
     print(f"shares {shares}, offset {offset / PS:.0f} ps")
-    assert np.allclose(shares, [0.8, 0.97, 0.995, 1.0])
+    assert np.allclose(shares, [0.8, 0.97, 0.995])
     assert change == pytest.approx(sign * 300 * PS)
     assert offset > 0
+
+
+def test_slow_lag_keeps_every_edge_until_the_change_is_whole():
+    count = mb.LAG_WARMUP + 24
+    t_tap0 = mb.FIRST_EDGE + (np.arange(count) + 0.15) * mb.LAG_PERIOD
+    plain = np.full(count, 16 * NS)
+    response = 1 - 0.6 ** np.clip(np.arange(count) - mb.LAG_WARMUP + 1, 0, None)
+    shares, _, _ = mb.lag_shares(t_tap0, plain, plain + 300 * PS * response,
+                                 mb.lag_step_time(), 22)
+    print(np.round(shares, 4))
+    assert shares[0] == pytest.approx(0.4, rel=1e-3)
+    assert shares[1] == pytest.approx(0.64, rel=1e-3)
+    assert 0.995 <= shares[-1] and shares[-2] < 0.995
 
 
 def test_lag_shares_fail_when_the_change_has_not_settled():
