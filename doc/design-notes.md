@@ -91,3 +91,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Rejected steering variants.** Cross-coupled NOR and NAND overlap drivers left up at 0.43 V inside a 150 ps pulse (-1.9 fC). All-NMOS steering starved the UP switch by body effect above vc = 0.5 V at 1.14 V, and at 8 µm its gate feed-through added +930 aC. 2 µm NMOS switches with the PMOS design gave +400 aC.
 
 **Time step in the pump bench.** A 50 ps maximum step read +58 aC of net charge against -66 aC at 2 ps, so the pump bench keeps a 2 ps step.
+
+## Logic
+
+**Register writes lost after reset.** Writes made right after the reset was released were lost, because the reset synchroniser holds the logic in reset for two more reference edges, and the forced-band cases at first searched from band 3 and locked. The bench now waits three cycles before its first write, and `doc/logic.md` states that writes are ignored for two cycles after reset.
+
+**No fast-reference case at typical.** With typical parameters band 3 at VDD is 3.19 ns, faster than any reference, so the detector never pairs across two periods and the trial time-out could not be exercised. The `too_fast` case adds 7.55 ns to every band, as the slow corner does, so band 3 at VDD is 10.7 ns against a 9.76 ns period. vc then settles inside the window with a Gray advance of 8, and the time-out raises cal_fail.
+
+**A one-flop Gray sample passes simulation.** In Icarus a Gray count sampled by one flop only shifts the count by a cycle, and every case passed on that version, so it cannot serve as the planted logic fault. The fault is a gate wait shortened to one cycle instead. The two-flop synchroniser is left to the flow's constraints.
