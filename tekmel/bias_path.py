@@ -18,17 +18,30 @@ SETTLED_CYCLES = 3
 TAPS = 17
 
 
-def edge_delays(t_tap0, t_tap16):
-    """Tap 0 to tap 16 delay of each edge, pairing the k-th rises of a line that starts quiet"""
-    t_tap0 = measure._checked_edges(t_tap0, "tap 0 edges")
-    t_tap16 = measure._checked_edges(t_tap16, "tap 16 edges")
-    count = min(t_tap0.size, t_tap16.size)
-    if count == 0:
-        raise ValueError("no edge reached tap 16")
-    delays = t_tap16[:count] - t_tap0[:count]
-    if np.any(delays <= 0):
-        raise ValueError("a tap 16 edge comes before its tap 0 edge")
-    return delays
+def follow_edge(rises, start):
+    """Rise of every even tap for the edge that reaches tap 0 at start
+
+    Each even tap's rise is the first one after the even tap before it, so a
+    glitch on one tap while the line starts up cannot shift the pairing.
+    """
+    if len(rises) != TAPS:
+        raise ValueError(f"need the rises of {TAPS} taps, have {len(rises)}")
+    times = [start]
+    for tap in range(2, TAPS, 2):
+        edges = measure._checked_edges(rises[tap], f"tap {tap} rises")
+        later = edges[edges > times[-1]]
+        if later.size == 0:
+            raise ValueError(f"the edge from {start:.6g} s never reaches tap {tap}")
+        times.append(float(later[0]))
+    return np.array(times)
+
+
+def edge_delays(rises, count):
+    """Tap 0 to tap 16 delay of the first count edges"""
+    tap0 = measure._checked_edges(rises[0], "tap 0 rises")
+    if tap0.size < count:
+        raise ValueError(f"{tap0.size} edges at tap 0, {count} needed")
+    return np.array([follow_edge(rises, start)[-1] - start for start in tap0[:count]])
 
 
 def step_shares(plain, stepped, first, final_edges=FINAL_EDGES):
@@ -47,17 +60,10 @@ def step_shares(plain, stepped, first, final_edges=FINAL_EDGES):
 
 def pair_spread(rises, edge):
     """Spread of the eight tap-pair delays (tap 2j to tap 2j + 2) of one edge"""
-    if len(rises) != TAPS:
-        raise ValueError(f"need the rises of {TAPS} taps, have {len(rises)}")
-    times = []
-    for tap, edges in enumerate(rises):
-        if len(edges) <= edge:
-            raise ValueError(f"tap {tap} has no rise for edge {edge}")
-        times.append(edges[edge])
-    even = np.array(times[0::2])
-    pairs = np.diff(even)
-    if np.any(pairs <= 0):
-        raise ValueError(f"edge {edge} does not run down the line in order")
+    tap0 = measure._checked_edges(rises[0], "tap 0 rises")
+    if tap0.size <= edge:
+        raise ValueError(f"tap 0 has no rise for edge {edge}")
+    pairs = np.diff(follow_edge(rises, tap0[edge]))
     return float(np.ptp(pairs)), pairs
 
 
@@ -131,8 +137,9 @@ def main():
             ("stepped", deck(setup, band, vc, step_at))])
 
     # Compare the two runs edge by edge
-    d_plain = edge_delays(plain[0], plain[-1])
-    d_step = edge_delays(stepped[0], stepped[-1])
+    count = STEP_EDGE + FINAL_EDGES[1] + 1
+    d_plain = edge_delays(plain, count)
+    d_step = edge_delays(stepped, count)
     shares, final = step_shares(d_plain, d_step, STEP_EDGE)
     offset = step_at - plain[0][STEP_EDGE]
     spreads = [pair_spread(plain, STEP_EDGE - n)[0] for n in range(1, SETTLED_CYCLES + 1)]

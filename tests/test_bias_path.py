@@ -9,24 +9,6 @@ NS = 1e-9
 PS = 1e-12
 
 
-def test_delays_pair_the_same_edge():
-    t0 = np.array([4.0, 20.0, 36.0]) * NS
-    t16 = t0 + np.array([15.5, 16.0, 16.25]) * NS
-    print("delays of three edges")
-    assert bias_path.edge_delays(t0, t16) == pytest.approx(np.array([15.5, 16.0, 16.25]) * NS)
-
-
-def test_swapped_taps_fail():
-    t0 = np.array([4.0, 20.0]) * NS
-    with pytest.raises(ValueError):
-        bias_path.edge_delays(t0 + 16 * NS, t0)
-
-
-def test_no_edge_at_tap16_fails():
-    with pytest.raises(ValueError):
-        bias_path.edge_delays([4 * NS], [])
-
-
 def test_shares_of_a_known_lag():
     # A one-pole lag that leaves 30 % of the change to each later edge
     first = 9
@@ -93,8 +75,34 @@ def test_pair_spread_needs_the_edge():
         bias_path.pair_spread(line(np.full(8, 2 * NS)), 2)
 
 
-def test_pair_spread_rejects_an_edge_out_of_order():
+def test_pair_spread_with_two_taps_swapped_fails():
     taps = line(np.full(8, 2 * NS))
     taps[4], taps[6] = taps[6], taps[4]
     with pytest.raises(ValueError):
-        bias_path.pair_spread(taps, 0)
+        bias_path.pair_spread(taps, 1)
+
+
+def test_delays_of_a_line_with_known_pairs():
+    pairs = np.full(8, 2 * NS) + np.arange(8) * PS
+    delays = bias_path.edge_delays(line(pairs), 2)
+    print(f"delays {delays / NS}")
+    assert delays == pytest.approx(np.full(2, pairs.sum()), abs=1e-3 * PS)
+
+
+def test_delays_survive_a_glitch_at_start():
+    taps = line(np.full(8, 2 * NS))
+    taps[8] = np.concatenate([[0.1 * NS], taps[8]])
+    delays = bias_path.edge_delays(taps, 2)
+    assert delays == pytest.approx(np.full(2, 16 * NS), abs=1e-3 * PS)
+
+
+def test_delays_with_a_dead_edge_fail():
+    taps = line(np.full(8, 2 * NS))
+    taps[12] = taps[12][:1]
+    with pytest.raises(ValueError, match="never reaches tap 12"):
+        bias_path.edge_delays(taps, 2)
+
+
+def test_delays_need_enough_edges():
+    with pytest.raises(ValueError):
+        bias_path.edge_delays(line(np.full(8, 2 * NS)), 3)
