@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tekmel import bench, loop, measure, rawfile
-from tekmel.range_figures import BANDS, range_figures, running_delay, trip_points
+from tekmel.range_figures import BANDS, first_delay, range_figures, running_delay, trip_points
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,15 +20,17 @@ FIRST_EDGE = 4e-9
 EDGE_TIME = 150e-12
 SOURCE_OHMS = 100
 STEPS_PER_CYCLE = 50
-MAX_STEP = 20e-12
+MAX_STEP = 100e-12
 
-# Reference periods of the first run at each point: the ends of the reference
-# range for the window ends, twice the shortest period for the floor current
-GUESS_PERIOD = {"vdd": 16e-9, "hi": 16e-9, "lo": 25e-9, "zero": 32e-9}
+# Time the first edge through a quiet line, then run the line at that period
+# and at the running delay found. A first guess of the period well short of the
+# delay kills the pulse at low current, where the trailing edge crosses the line
+# faster than the leading one.
+QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
 GUESS_EDGES = 3
-GUESS_FLIGHT = 2.5
 TIMED_EDGES = 6
-ROUNDS = 3
+FLIGHT = 1.5
+RUNS = 4
 PERIOD_TOLERANCE = 0.03
 
 # Window levels that the ramp is centred on, as shares of VDD
@@ -38,6 +40,14 @@ RAMP_SLOPE = 4e3
 RAMP_STEP = 25e-9
 
 POINT_NAMES = {"vdd": "VDD", "hi": "V_hi'", "lo": "V_lo'", "zero": "0 V"}
+
+
+@dataclass
+class Run:
+    period: float
+    edges: int
+    delay: float
+    drift: float
 
 
 @dataclass
@@ -125,10 +135,15 @@ def time_step(period):
 
 
 def delay_deck(setup, band, vc, period, stop):
-    """Running line at one band and vc, reference at the given period"""
-    reference = (f"pulse({setup.vdd} 0 {FIRST_EDGE:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} "
-                 f"{period / 2 - EDGE_TIME:.6e} {period:.6e})")
-    step = time_step(period)
+    """Line at one band and vc, with a reference at the given period or one edge alone"""
+    if period is None:
+        reference = (f"pwl(0 {setup.vdd} {FIRST_EDGE:.4e} {setup.vdd} "
+                     f"{FIRST_EDGE + EDGE_TIME:.4e} 0)")
+        step = MAX_STEP
+    else:
+        reference = (f"pulse({setup.vdd} 0 {FIRST_EDGE:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} "
+                     f"{period / 2 - EDGE_TIME:.6e} {period:.6e})")
+        step = time_step(period)
     return f"""tekmel range point
 {setup.includes()}
 .option method=trap
@@ -193,10 +208,13 @@ def measure_trips(runner, setup):
     return trips
 
 
-def measure_point(runner, setup, point, period, edges, flight):
+def measure_point(runner, setup, point, period, edges):
     """Run one point once and time its rising edge number edges"""
     folder = setup.folder / point.folder_name
-    stop = FIRST_EDGE + (edges - 1 + flight) * period + 2e-9
+    if period is None:
+        stop = FIRST_EDGE + QUIET_STOP[point.name]
+    else:
+        stop = FIRST_EDGE + (edges - 1 + FLIGHT) * period + 2e-9
     started = time.time()
     runner.run(folder, "point.sp", delay_deck(setup, point.band, point.vc, period, stop))
     data = rawfile.read(folder / "point.raw")
@@ -204,12 +222,17 @@ def measure_point(runner, setup, point, period, edges, flight):
     tap0 = measure.crossings(data["time"], data["v(xcore.tap0)"], half, "rise")
     tap16 = measure.crossings(data["time"], data["v(xcore.tap16)"], half, "rise")
     try:
-        delay, each = running_delay(tap0, tap16, period, edges)
+        if period is None:
+            delay, drift = first_delay(tap0, tap16), float("nan")
+            reference = "one edge"
+        else:
+            delay, each = running_delay(tap0, tap16, period, edges)
+            drift = each[-1] - each[-2]
+            reference = f"period {period * 1e9:.3f} ns"
     except ValueError as error:
-        raise RuntimeError(f"{point.label}, reference period {period * 1e9:.3f} ns: {error}") from None
-    drift = each[-1] - each[-2]
-    point.runs.append((period, delay, drift))
-    print(f"{point.label} ({point.vc:.4f} V), run {len(point.runs)}: period {period * 1e9:.3f} ns,"
+        raise RuntimeError(f"{point.label}, run {len(point.runs) + 1}: {error}") from None
+    point.runs.append(Run(period, edges, delay, drift))
+    print(f"{point.label} ({point.vc:.4f} V), run {len(point.runs)}: {reference},"
           f" delay {delay * 1e9:.3f} ns on edge {edges}, last edge {drift * 1e12:+.1f} ps,"
           f" {time.time() - started:.0f} s", flush=True)
     return point
@@ -218,20 +241,22 @@ def measure_point(runner, setup, point, period, edges, flight):
 def next_run(point):
     """Period and edge count of the point's next run, or None when it is done"""
     if not point.runs:
-        return GUESS_PERIOD[point.name], GUESS_EDGES, GUESS_FLIGHT
-    period, delay, _ = point.runs[-1]
-    if len(point.runs) >= 2 and abs(period / delay - 1) <= PERIOD_TOLERANCE:
+        return None, 1
+    last = point.runs[-1]
+    if len(point.runs) == 1:
+        return last.delay, GUESS_EDGES
+    if last.edges == TIMED_EDGES and abs(last.period / last.delay - 1) <= PERIOD_TOLERANCE:
         return None
-    if len(point.runs) >= ROUNDS:
-        raise RuntimeError(f"{point.label}: the period ({period * 1e9:.3f} ns) is still not near"
-                           f" the delay ({delay * 1e9:.3f} ns) after {ROUNDS} runs")
-    return delay, TIMED_EDGES, 1.5
+    if len(point.runs) >= RUNS:
+        raise RuntimeError(f"{point.label}: the period ({last.period * 1e9:.3f} ns) is still not"
+                           f" near the delay ({last.delay * 1e9:.3f} ns) after {RUNS} runs")
+    return last.delay, TIMED_EDGES
 
 
 def sweep(setup, workers=WORKERS):
     """Trip points, then every band at four values of vc, side by side"""
     runner = Runner()
-    points = {(band, name): Point(band, name) for band in BANDS for name in GUESS_PERIOD}
+    points = {(band, name): Point(band, name) for band in BANDS for name in QUIET_STOP}
     for band in BANDS:
         points[band, "vdd"].vc = setup.vdd
         points[band, "zero"].vc = 0.0
@@ -279,7 +304,7 @@ def sweep(setup, workers=WORKERS):
 
 def report(setup, trips, points):
     low, high = trips.worst()
-    delays = {key: point.runs[-1][1] for key, point in points.items()}
+    delays = {key: point.runs[-1].delay for key, point in points.items()}
     figures = range_figures(delays)
 
     print(f"v_lo_rise_v = {trips.lo_rise:.5f}")
@@ -291,10 +316,10 @@ def report(setup, trips, points):
     print(f"v_lo_worst_v = {low:.5f}")
     print(f"v_hi_worst_v = {high:.5f}")
     for (band, name), point in sorted(points.items()):
-        period, delay, _ = point.runs[-1]
-        print(f"d_b{band}_{name}_ns = {delay * 1e9:.4f}")
-        print(f"period_b{band}_{name}_ns = {period * 1e9:.4f}")
-    drift = max(abs(point.runs[-1][2]) for point in points.values())
+        last = point.runs[-1]
+        print(f"d_b{band}_{name}_ns = {last.delay * 1e9:.4f}")
+        print(f"period_b{band}_{name}_ns = {last.period * 1e9:.4f}")
+    drift = max(abs(point.runs[-1].drift) for point in points.values())
     print(f"last_edge_drift_ps = {drift * 1e12:.2f}")
     for key in ("fout_low_mhz", "fout_high_mhz", "overlap_pct", "start_min_ratio",
                 "start_max_ratio"):

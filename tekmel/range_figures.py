@@ -89,6 +89,19 @@ def trip_points(t, vc, vc_high, vc_low, vdd):
     return trips
 
 
+def first_delay(t_tap0, t_tap16):
+    """Tap 0 to tap 16 delay of a single edge through a quiet line"""
+    t_tap0 = np.asarray(t_tap0, dtype=float)
+    t_tap16 = np.asarray(t_tap16, dtype=float)
+    if t_tap0.shape != (1,) or t_tap16.shape != (1,):
+        raise ValueError(f"{t_tap0.size} tap 0 and {t_tap16.size} tap 16 rising edges,"
+                         " one each expected")
+    delay = float(t_tap16[0] - t_tap0[0])
+    if not delay > 0:
+        raise ValueError(f"tap 16 rises {-delay:.4g} s before tap 0")
+    return delay
+
+
 def running_delay(t_tap0, t_tap16, period, edge):
     """Tap 0 to tap 16 delay of rising edge number edge (from 1), pairing edges by count
 

@@ -7,7 +7,7 @@ import pytest
 
 from tekmel import range_bench
 from tekmel.range_figures import (
-    TripPoints, overlaps_pct, range_figures, running_delay, start_periods, trip_points,
+    TripPoints, first_delay, overlaps_pct, range_figures, running_delay, start_periods, trip_points,
 )
 
 NS = 1e-9
@@ -249,25 +249,45 @@ def test_delay_deck_sets_band_vc_and_period(band, trim1, trim0):
     assert step <= 20e-9 / 50
 
 
-def test_run_plan_guess_then_delay_then_done():
+def test_run_plan_quiet_edge_then_guess_then_timed():
     point = range_bench.Point(1, "lo", 0.41)
-    period, edges, _ = range_bench.next_run(point)
-    assert period == range_bench.GUESS_PERIOD["lo"]
-    point.runs.append((period, 22e-9, 1e-12))
-    period, edges, _ = range_bench.next_run(point)
-    assert period == 22e-9 and edges == range_bench.TIMED_EDGES
-    point.runs.append((22e-9, 22.3e-9, 1e-12))
+    assert range_bench.next_run(point) == (None, 1)
+    point.runs.append(range_bench.Run(None, 1, 21e-9, float("nan")))
+    assert range_bench.next_run(point) == (21e-9, range_bench.GUESS_EDGES)
+    point.runs.append(range_bench.Run(21e-9, range_bench.GUESS_EDGES, 22e-9, 1e-12))
+    assert range_bench.next_run(point) == (22e-9, range_bench.TIMED_EDGES)
+    point.runs.append(range_bench.Run(22e-9, range_bench.TIMED_EDGES, 22.3e-9, 1e-12))
     assert range_bench.next_run(point) is None
 
 
 def test_run_plan_repeats_once_then_fails():
+    timed = range_bench.TIMED_EDGES
     point = range_bench.Point(0, "zero", 0.0)
-    point.runs += [(32e-9, 40e-9, 0.0), (40e-9, 44e-9, 0.0)]
-    period, _, _ = range_bench.next_run(point)
-    assert period == 44e-9
-    point.runs.append((44e-9, 48e-9, 0.0))
+    point.runs += [range_bench.Run(None, 1, 38e-9, 0.0),
+                   range_bench.Run(38e-9, range_bench.GUESS_EDGES, 40e-9, 0.0),
+                   range_bench.Run(40e-9, timed, 44e-9, 0.0)]
+    assert range_bench.next_run(point) == (44e-9, timed)
+    point.runs.append(range_bench.Run(44e-9, timed, 48e-9, 0.0))
     with pytest.raises(RuntimeError, match="not near"):
         range_bench.next_run(point)
+
+
+def test_quiet_run_has_one_reference_edge():
+    deck = range_bench.delay_deck(bench_setup(), 2, 0.5, None, 80e-9)
+    source = next(line for line in deck.splitlines() if line.startswith("vsource"))
+    assert "pwl(" in source and "pulse" not in source
+    levels = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()[1::2]]
+    assert levels == [VDD, VDD, 0.0]
+
+
+def test_first_delay_known_answer_and_bad_counts():
+    assert first_delay([11e-9], [52e-9]) == pytest.approx(41e-9)
+    with pytest.raises(ValueError):
+        first_delay([11e-9], [])
+    with pytest.raises(ValueError):
+        first_delay([11e-9], [52e-9, 60e-9])
+    with pytest.raises(ValueError):
+        first_delay([52e-9], [11e-9])
 
 
 def test_failed_simulation_fails_the_run(tmp_path):
