@@ -20,6 +20,10 @@ FIRST_EDGE = 4e-9
 EDGE_TIME = 150e-12
 SOURCE_OHMS = 100
 STEPS_PER_CYCLE = 50
+
+# Cap the step at 100 ps. In band 0 at 0 V a 20 ps cap read the settled delay
+# within 10 ps of this one in 2.4 times the run time, and 800 ps (a fiftieth
+# of the period) aborted on a combiner latch node.
 MAX_STEP = 100e-12
 
 # Time the first edge through a quiet line, then run the line at that period
@@ -73,6 +77,8 @@ class Runner:
         self.processes = set()
         self.lock = threading.Lock()
         self.stopping = False
+        self.runs = 0
+        self.seconds = 0.0
 
     def run(self, folder, name, text):
         folder = Path(folder)
@@ -85,11 +91,14 @@ class Runner:
             process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, text=True,
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             self.processes.add(process)
+        started = time.time()
         try:
             log, _ = process.communicate()
         finally:
             with self.lock:
                 self.processes.discard(process)
+                self.runs += 1
+                self.seconds += time.time() - started
         (folder / "ngspice.log").write_text(log)
         if process.returncode != 0 or bench.failures(log):
             raise RuntimeError(f"ngspice failed on {name}, see {folder / 'ngspice.log'}")
@@ -232,9 +241,10 @@ def measure_point(runner, setup, point, period, edges):
     except ValueError as error:
         raise RuntimeError(f"{point.label}, run {len(point.runs) + 1}: {error}") from None
     point.runs.append(Run(period, edges, delay, drift))
+    change = "" if period is None else f", {drift * 1e12:+.1f} ps against the edge before"
     print(f"{point.label} ({point.vc:.4f} V), run {len(point.runs)}: {reference},"
-          f" delay {delay * 1e9:.3f} ns on edge {edges}, last edge {drift * 1e12:+.1f} ps,"
-          f" {time.time() - started:.0f} s", flush=True)
+          f" delay {delay * 1e9:.3f} ns on edge {edges}{change}, {time.time() - started:.0f} s",
+          flush=True)
     return point
 
 
@@ -299,6 +309,7 @@ def sweep(setup, workers=WORKERS):
         raise
     finally:
         pool.shutdown(wait=True)
+    print(f"{runner.runs} ngspice runs took {runner.seconds:.0f} s in all", flush=True)
     return trips, points
 
 
@@ -320,7 +331,7 @@ def report(setup, trips, points):
         print(f"d_b{band}_{name}_ns = {last.delay * 1e9:.4f}")
         print(f"period_b{band}_{name}_ns = {last.period * 1e9:.4f}")
     drift = max(abs(point.runs[-1].drift) for point in points.values())
-    print(f"last_edge_drift_ps = {drift * 1e12:.2f}")
+    print(f"last_edge_change_ps = {drift * 1e12:.2f}")
     for key in ("fout_low_mhz", "fout_high_mhz", "overlap_pct", "start_min_ratio",
                 "start_max_ratio"):
         print(f"{key} = {figures[key]:.6g}")
