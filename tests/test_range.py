@@ -296,3 +296,39 @@ def test_failed_simulation_fails_the_run(tmp_path):
     deck = "broken deck\nx1 a 0 no_such_subckt\n.tran 1n 10n\n.end\n"
     with pytest.raises(RuntimeError, match="ngspice failed"):
         runner.run(tmp_path, "broken.sp", deck)
+
+
+def test_report_prints_every_row_as_a_figure(capsys):
+    delays = plain_bands()
+    points = {}
+    for (band, name), delay in delays.items():
+        point = range_bench.Point(band, name, 0.5)
+        point.runs.append(range_bench.Run(delay * 0.99, range_bench.TIMED_EDGES, delay, 2e-12))
+        points[band, name] = point
+    trips = TripPoints(lo_rise=0.390, lo_fall=0.380, hi_rise=0.560, hi_fall=0.548)
+    range_bench.report(bench_setup(), trips, points)
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        match = range_bench.bench.FIGURE.match(line)
+        assert match, f"line {line!r} is not a figure"
+        figures[match.group(1)] = float(match.group(2))
+    print(figures)
+    assert figures["fout_low_mhz"] == pytest.approx(266.667, abs=1e-3)
+    assert figures["fout_high_mhz"] == pytest.approx(727.273, abs=1e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 / 24, abs=1e-4)
+    assert figures["start_min_ratio"] == pytest.approx(16.5 / 24, abs=1e-5)
+    assert figures["start_max_ratio"] == pytest.approx(1.75, abs=1e-5)
+    assert figures["v_lo_worst_v"] == pytest.approx(0.405)
+    assert figures["d_b2_lo_ns"] == pytest.approx(19)
+
+
+def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(FileNotFoundError):
+        range_bench.setup_from_signoff()
