@@ -226,6 +226,8 @@ def measure_point(runner, setup, point, period, edges):
         stop = FIRST_EDGE + (edges - 1 + FLIGHT) * period + 2e-9
     started = time.time()
     runner.run(folder, "point.sp", delay_deck(setup, point.band, point.vc, period, stop))
+
+    # Time the rising edges of tap 0 and tap 16
     data = rawfile.read(folder / "point.raw")
     half = setup.vdd / 2
     tap0 = measure.crossings(data["time"], data["v(xcore.tap0)"], half, "rise")
@@ -279,6 +281,7 @@ def sweep(setup, workers=WORKERS):
         if plan is not None:
             pending[pool.submit(measure_point, runner, setup, point, *plan)] = point
 
+    # Queue the trip points first, because the window points wait for them
     trips = None
     try:
         pending[pool.submit(measure_trips, runner, setup)] = None
@@ -347,6 +350,7 @@ def main():
     if not 1 <= args.workers <= WORKERS:
         parser.error(f"--workers must be 1 to {WORKERS}")
 
+    # Take the corner from sign-off, or make it here
     if "SIGNOFF_DIR" in os.environ:
         setup = setup_from_signoff()
     else:

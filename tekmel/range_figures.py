@@ -121,7 +121,7 @@ def running_delay(t_tap0, t_tap16, period, edge):
         if np.any(np.diff(times) <= 0):
             raise ValueError(f"{name} edges are not increasing")
 
-    # Check that tap 0 follows the reference edge for edge
+    # Check that tap 0 follows every reference edge
     if t_tap0.size < edge:
         raise ValueError(f"{t_tap0.size} tap 0 edges, edge {edge} is timed")
     spacing = np.diff(t_tap0[:edge])
@@ -154,13 +154,13 @@ def _checked_delays(delays):
                 raise ValueError(f"delay {value!r} of band {band} at {point} is not a positive time")
             table[band, point] = float(value)
 
-    # The window must span some range, and the ends must sit outside it
+    # Check that the delay rises as vc falls
     for band in BANDS:
         d = [table[band, point] for point in POINTS]
         if not d[0] <= d[1] < d[2] <= d[3]:
             raise ValueError(f"band {band} delays at vdd, hi, lo and zero are not rising: {d}")
 
-    # Band 3 is the fastest
+    # Check that band 3 is the fastest
     for band in BANDS[:-1]:
         for point in POINTS:
             if not table[band + 1, point] < table[band, point]:
