@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_cell delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -23,6 +23,13 @@ tables:
 # Run one block bench
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	$(PYTHON) -m tekmel.bench benches/$*.sp --corner $(CORNER)
+
+# Run the range and bias-path benches at one corner
+range:
+	$(PYTHON) -m tekmel.range_bench --corner $(CORNER)
+
+bias-path:
+	$(PYTHON) -m tekmel.bias_path --corner $(CORNER)
 
 # Run the logic bench and check the RTL
 logic:
