@@ -18,6 +18,14 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Reference pulse dies in the line.** At low cell currents the kicks of the leading edge speed the line up for the trailing edge 8 ns behind it, which catches up, and the pulse is gone by tap 15. With 10 kΩ gate resistors or none this happened inside band 2's window at tt. Not fixed. The loop bench's band choice treats such a point as missing.
 
+## Range bench
+
+**A guessed period killed the pulse.** The first range bench ran each point at a fixed guess of the period first (32 ns at vc = 0 V). In band 0 at 0 V at tt, where the delay is about 45 ns, tap 16 never crossed VDD/2, because the trailing edge crosses the line faster than the leading one. The first guess now comes from one quiet-line edge, 2 to 5 % short of the running delay.
+
+**A coarse time step aborted.** In band 0 at 0 V with a 40 ns period, an 800 ps maximum step (a fiftieth of the period) stopped with "timestep too small" on a combiner latch node. The step is now the smaller of period/50 and 100 ps, which gave the same delay within 10 ps of a 20 ps step in 42 % of the run time.
+
+**Slow trip deck at fast.** The comparator's trip deck took 437 s at the fast corner against 179 s at tt, with twice the time steps between 0.40 and 0.55 V at -40 °C. The comparator outputs switched cleanly. The node that keeps the solver busy was not found.
+
 ## Bias
 
 **Bias settled too slowly.** The first version drove the 0.5 pF of consumer gates straight from its core diodes. With a core loop gain near 0.6 the slow mode had a time constant of about 50 ns, and the start-up kick overshot to four times the final current, so settling took 290 to 480 ns over corners. The output diodes now sit in their own mirror branches, which leaves about 10 fF on the core nodes. Settling is now 100 to 124 ns at every corner and crossing, for 10 µA more supply current.
