@@ -20,7 +20,7 @@ CYCLES = 40
 DELAY_ERROR = -0.3e-9
 WARMUP = 8
 FIRST_EDGE = 4e-9
-SWEEP_WORKERS = 4
+SWEEP_WORKERS = 3
 LOGIC_OHMS = 2000
 LOGIC_LOAD = "2f"
 LOGIC_EDGE = 100e-12
@@ -157,30 +157,30 @@ def delays(setup, points, stop, edge):
 
 
 def choose_preset(setup, period):
-    """Band nearest the period at the window centre, then vc for lock and for the delay error"""
+    """Band as the logic's search finds it, then vc for lock and for the delay error"""
     low, high = (share * setup.vdd for share in WINDOW)
-    centre = 0.5 * (low + high)
+    vcs = np.array([low, 0.5 * (low + high), high])
 
-    # Time every band on a running line, on the edge after the warm-up
-    # The first edge through a quiet line runs faster than a running line, so
-    # band and preset both come from the edge after the warm-up.
+    # Step down from the fastest band, as the search does, until the window holds the period
+    # Every delay is timed on the edge after the warm-up, because the first edge
+    # through a quiet line runs faster than a running line. A band slower than the
+    # one chosen is never run, so its pulse cannot fail a search that never reaches it.
     edge = WARMUP + 1
     stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS) * period
-    first = delays(setup, [(band, centre) for band in range(4)], stop=stop, edge=edge)
-    band = min((abs(math.log(d / period)), band) for band, d in enumerate(first))[1]
-
-    # Bracket the lock point of the chosen band
-    step = 0.06 * setup.vdd
-    side = delays(setup, [(band, centre - step), (band, centre + step)], stop=stop, edge=edge)
-    vcs = np.array([centre - step, centre, centre + step])
-    values = np.array([side[0], first[band], side[1]])
-    if np.any(np.diff(values) >= 0):
-        raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
-    lock, preset = preset_points(vcs, values, period)
-    if not low < lock < high or preset != preset:
-        raise RuntimeError(f"band {band} does not lock {period * 1e9:.2f} ns inside the window")
-    slope = float(np.polyfit(vcs, values, 1)[0])
-    return band, lock, preset, slope
+    for band in range(3, -1, -1):
+        values = np.array(delays(setup, [(band, vc) for vc in vcs], stop=stop, edge=edge))
+        if np.any(np.diff(values) >= 0):
+            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
+        if values[0] < period:
+            continue
+        if values[-1] > period:
+            raise RuntimeError(f"{period * 1e9:.2f} ns falls between band {band} and band {band + 1}")
+        lock, preset = preset_points(vcs, values, period)
+        if preset != preset:
+            raise RuntimeError(f"band {band} has no preset for {DELAY_ERROR * 1e9:+.1f} ns")
+        slope = float(np.polyfit(vcs, values, 1)[0])
+        return band, lock, preset, slope
+    raise RuntimeError(f"no band reaches {period * 1e9:.2f} ns inside the window")
 
 
 def preset_points(vcs, delays_s, period):

@@ -107,3 +107,38 @@ def test_figures_come_from_the_far_end():
     dropped = loop.figures_of(traces(True), 1.2)
     print(f"far end missing an edge: locked {dropped['locked']}")
     assert dropped["locked"] == 0
+
+
+def fake_line(monkeypatch, table):
+    """Delays of a made-up line by band, falling linearly across the window"""
+    asked = []
+
+    def delays(setup, points, stop, edge):
+        asked.extend(band for band, _ in points)
+        return [table[band] - 20e-9 * (vc - 0.468) for band, vc in points]
+
+    monkeypatch.setattr(loop, "delays", delays)
+    return asked
+
+
+def test_search_steps_down_from_band_3(monkeypatch):
+    asked = fake_line(monkeypatch, {3: 13e-9, 2: 16.3e-9, 1: 20e-9, 0: 25e-9})
+    band, lock, preset, slope = loop.choose_preset(setup(), 16e-9)
+    print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
+    assert band == 2
+    assert set(asked) == {3, 2}
+    assert lock == pytest.approx(0.468 + 0.3e-9 / 20e-9, abs=1e-6)
+    assert preset > lock
+    assert slope == pytest.approx(-20e-9)
+
+
+def test_search_stops_at_a_gap_between_bands(monkeypatch):
+    fake_line(monkeypatch, {3: 13e-9, 2: 18e-9, 1: 22e-9, 0: 27e-9})
+    with pytest.raises(RuntimeError, match="between band 2 and band 3"):
+        loop.choose_preset(setup(), 16e-9)
+
+
+def test_search_fails_below_every_band(monkeypatch):
+    fake_line(monkeypatch, {3: 5e-9, 2: 6e-9, 1: 7e-9, 0: 8e-9})
+    with pytest.raises(RuntimeError, match="no band"):
+        loop.choose_preset(setup(), 16e-9)
