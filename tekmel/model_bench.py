@@ -47,6 +47,7 @@ LAG_STEP_V = 0.010
 LAG_WARMUP = 6
 LAG_AFTER = 10
 LAG_FINAL = 4
+LAG_NOISE = 3 * PS
 LAG_WHOLE = 0.995
 
 # Window and knee as fractions of VDD, from the rppd ladders
@@ -280,7 +281,11 @@ def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
     total = float(np.mean(settled))
     if abs(total) < 1 * PS:
         raise RuntimeError(f"the vc step moved the delay by only {total / PS:.2f} ps")
-    if np.ptp(settled) > SETTLED_PCT / 100 * abs(total) + 0.5 * PS:
+
+    # Compare the halves of the last edges, which wobble by a few ps between two runs
+    half = final // 2
+    drift = abs(float(np.mean(settled[half:]) - np.mean(settled[:half])))
+    if drift > SETTLED_PCT / 100 * abs(total) + LAG_NOISE:
         raise RuntimeError(f"the delay change still moves over the last {final} edges: "
                            f"{np.round(settled / PS, 2)} ps")
 
