@@ -61,7 +61,7 @@ F_LOW = 40e6
 F_HIGH = 62.5e6
 THRESHOLD_MOVE = 0.010
 SLOW_EDGE_MARGIN = 5 * PS
-SEED = 20261220
+SEED = 1
 
 
 class Setup:
@@ -186,8 +186,10 @@ def edge_delays(t_tap0, t_tap16, period):
     """Tap 0 to tap 16 delay of each edge, the k-th rises paired on a line that starts quiet"""
     t_tap0 = np.asarray(t_tap0, dtype=float)
     t_tap16 = np.asarray(t_tap16, dtype=float)
-    if t_tap0.size == 0 or t_tap16.size == 0:
-        raise ValueError("no edge reached tap 0 or tap 16")
+    if t_tap0.size == 0:
+        raise ValueError("no edge reached tap 0")
+    if t_tap16.size == 0:
+        raise ValueError(f"{t_tap0.size} edges at tap 0 and none at tap 16: the edges die in the line")
     if t_tap16.size > t_tap0.size:
         raise ValueError(f"{t_tap16.size} tap 16 edges for {t_tap0.size} tap 0 edges")
     count = t_tap16.size
