@@ -45,8 +45,8 @@ LAG_BAND = 3
 LAG_PERIOD = 16e-9
 LAG_STEP_V = 0.010
 LAG_WARMUP = 6
-LAG_AFTER = 10
-LAG_FINAL = 4
+LAG_AFTER = 12
+LAG_FINAL = 6
 LAG_NOISE = 3 * PS
 LAG_WHOLE = 0.995
 
@@ -284,10 +284,14 @@ def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
     if abs(total) < 1 * PS:
         raise RuntimeError(f"the vc step moved the delay by only {total / PS:.2f} ps")
 
-    # Compare the halves of the last edges, which wobble by a few ps between two runs
-    half = final // 2
-    drift = abs(float(np.mean(settled[half:]) - np.mean(settled[:half])))
-    if drift > SETTLED_PCT / 100 * abs(total) + LAG_NOISE:
+    # Judge the trend of the last edges against its own uncertainty, since a running
+    # line wobbles by several ps from edge to edge and the two runs do not wobble alike
+    n = np.arange(final, dtype=float)
+    slope, offset = np.polyfit(n, settled, 1)
+    residual = settled - (offset + slope * n)
+    error = math.sqrt(float(np.sum(residual ** 2)) / (final - 2) / float(np.sum((n - n.mean()) ** 2)))
+    span = final - 1
+    if abs(slope) * span > SETTLED_PCT / 100 * abs(total) + max(3 * error * span, LAG_NOISE):
         raise RuntimeError(f"the delay change still moves over the last {final} edges: "
                            f"{np.round(settled / PS, 2)} ps")
 
