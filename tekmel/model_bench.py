@@ -495,9 +495,36 @@ def simulate(setup, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     started = time.time()
-    figures, _ = bench.run_deck(deck, folder, timeout=5400)
+    try:
+        figures, _ = bench.run_deck(deck, folder, timeout=5400)
+    except RuntimeError:
+        # Retry a transient that stopped on a collapsed time step, once, with a quarter of
+        # the step cap. Any other failure, or a second one, stops the bench.
+        log = (folder / "ngspice.log").read_text()
+        finer = finer_steps(text)
+        if "Timestep too small" not in log or finer is None:
+            raise
+        print(f"{name}: time step too small, rerun with a quarter of the step cap", flush=True)
+        (folder / "ngspice_first.log").write_text(log)
+        deck.write_text(finer)
+        figures, _ = bench.run_deck(deck, folder, timeout=5400)
     print(f"{name} done in {time.time() - started:.0f} s", flush=True)
     return folder, figures
+
+
+def finer_steps(text):
+    """The same deck with a quarter of its transient step cap"""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) == 5 and tokens[0] == "tran":
+            try:
+                step = float(tokens[1]) / 4
+            except ValueError:
+                return None
+            lines[index] = f"tran {step:.4e} {tokens[2]} 0 {step:.4e}"
+            return "\n".join(lines) + "\n"
+    return None
 
 
 def need(figures, name, deck):

@@ -220,3 +220,11 @@ def test_loss_through_vc_low_resumes_one_band_slower():
     print(f"fclk_en low from cycle {gated[0]}, pre or trim from cycle {moved[0]}")
     assert moved[0] - gated[0] == sequencer.GATE_WAIT
     assert states[-1].trim == 1
+
+
+def test_finer_steps_quarter_the_step_cap_only():
+    deck = "title\ntran 2.5000e-10 4.0e-07 0 2.5000e-10\n.end\n"
+    finer = mb.finer_steps(deck)
+    assert "tran 6.2500e-11 4.0e-07 0 6.2500e-11" in finer
+    assert mb.finer_steps("title\ntran 2p 45n\n.end\n") is None
+    assert mb.finer_steps("title\ntran 1n 94u 0 10n\n.end\n") is None
