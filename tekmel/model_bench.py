@@ -36,6 +36,7 @@ HOLD = 5
 SLOW_HOLD = 8
 WARMUP = 3
 SLOW_BELOW = 0.27
+LARGE_STEP = 0.2
 SETTLED_PCT = 1.0
 WARMUP_PCT = 0.1
 FLAT_PCT = 0.2
@@ -145,6 +146,10 @@ def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup
     fast_hold = hold
     for index, share in enumerate(levels):
         hold = slow_hold if share < SLOW_BELOW else fast_hold
+
+        # A large step of vc slews the bias path for several edges, so it gets the long hold
+        if index and abs(share - levels[index - 1]) > LARGE_STEP:
+            hold = slow_hold
 
         # The line starts quiet, so the first level also carries the warm-up
         if index == 0:

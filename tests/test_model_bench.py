@@ -92,7 +92,7 @@ def test_staircase_steps_land_after_each_reference_edge():
     schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8, warmup=3)
     starts = [start for start, _, _ in schedule]
     assert starts[0] == pytest.approx(mb.FIRST_EDGE + 0.12 * period)
-    assert np.allclose(np.diff(starts), [8 * period, 5 * period])
+    assert np.allclose(np.diff(starts), [8 * period, 8 * period])
     assert stop == pytest.approx(starts[-1] + 8 * period)
     assert [vc for *_, vc in schedule] == pytest.approx([1.2, 0.6, 0.0])
 
@@ -228,3 +228,9 @@ def test_finer_steps_quarter_the_step_cap_only():
     assert "tran 6.2500e-11 4.0e-07 0 6.2500e-11" in finer
     assert mb.finer_steps("title\ntran 2p 45n\n.end\n") is None
     assert mb.finer_steps("title\ntran 1n 94u 0 10n\n.end\n") is None
+
+
+def test_large_steps_get_the_long_hold():
+    schedule, _ = mb.staircase(1.2, 20 * NS, (1.0, 0.6, 0.49, 0.45), hold=5, slow_hold=8, warmup=0)
+    holds = [hold for _, hold, _ in schedule]
+    assert holds == [5, 8, 5, 5]
