@@ -36,6 +36,7 @@ HOLD = 5
 SLOW_HOLD = 8
 WARMUP = 3
 SLOW_BELOW = 0.27
+LARGE_STEP = 0.2
 SETTLED_PCT = 1.0
 WARMUP_PCT = 0.1
 FLAT_PCT = 0.2
@@ -45,8 +46,9 @@ LAG_BAND = 3
 LAG_PERIOD = 16e-9
 LAG_STEP_V = 0.010
 LAG_WARMUP = 6
-LAG_AFTER = 10
-LAG_FINAL = 4
+LAG_AFTER = 12
+LAG_FINAL = 6
+LAG_NOISE = 3 * PS
 LAG_WHOLE = 0.995
 
 # Window and knee as fractions of VDD, from the rppd ladders
@@ -60,7 +62,7 @@ F_LOW = 40e6
 F_HIGH = 62.5e6
 THRESHOLD_MOVE = 0.010
 SLOW_EDGE_MARGIN = 5 * PS
-SEED = 20261220
+SEED = 1
 
 
 class Setup:
@@ -145,6 +147,10 @@ def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup
     for index, share in enumerate(levels):
         hold = slow_hold if share < SLOW_BELOW else fast_hold
 
+        # A large step of vc slews the bias path for several edges, so it gets the long hold
+        if index and abs(share - levels[index - 1]) > LARGE_STEP:
+            hold = slow_hold
+
         # The line starts quiet, so the first level also carries the warm-up
         if index == 0:
             hold += warmup
@@ -185,8 +191,10 @@ def edge_delays(t_tap0, t_tap16, period):
     """Tap 0 to tap 16 delay of each edge, the k-th rises paired on a line that starts quiet"""
     t_tap0 = np.asarray(t_tap0, dtype=float)
     t_tap16 = np.asarray(t_tap16, dtype=float)
-    if t_tap0.size == 0 or t_tap16.size == 0:
-        raise ValueError("no edge reached tap 0 or tap 16")
+    if t_tap0.size == 0:
+        raise ValueError("no edge reached tap 0")
+    if t_tap16.size == 0:
+        raise ValueError(f"{t_tap0.size} edges at tap 0 and none at tap 16: the edges die in the line")
     if t_tap16.size > t_tap0.size:
         raise ValueError(f"{t_tap16.size} tap 16 edges for {t_tap0.size} tap 0 edges")
     count = t_tap16.size
@@ -280,7 +288,15 @@ def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
     total = float(np.mean(settled))
     if abs(total) < 1 * PS:
         raise RuntimeError(f"the vc step moved the delay by only {total / PS:.2f} ps")
-    if np.ptp(settled) > SETTLED_PCT / 100 * abs(total) + 0.5 * PS:
+
+    # Judge the trend of the last edges against its own uncertainty, since a running
+    # line wobbles by several ps from edge to edge and the two runs do not wobble alike
+    n = np.arange(final, dtype=float)
+    slope, offset = np.polyfit(n, settled, 1)
+    residual = settled - (offset + slope * n)
+    error = math.sqrt(float(np.sum(residual ** 2)) / (final - 2) / float(np.sum((n - n.mean()) ** 2)))
+    span = final - 1
+    if abs(slope) * span > SETTLED_PCT / 100 * abs(total) + max(3 * error * span, LAG_NOISE):
         raise RuntimeError(f"the delay change still moves over the last {final} edges: "
                            f"{np.round(settled / PS, 2)} ps")
 
@@ -484,9 +500,36 @@ def simulate(setup, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     started = time.time()
-    figures, _ = bench.run_deck(deck, folder, timeout=5400)
+    try:
+        figures, _ = bench.run_deck(deck, folder, timeout=5400)
+    except RuntimeError:
+        # Retry a transient that stopped on a collapsed time step, once, with a quarter of
+        # the step cap. Any other failure, or a second one, stops the bench.
+        log = (folder / "ngspice.log").read_text()
+        finer = finer_steps(text)
+        if "Timestep too small" not in log or finer is None:
+            raise
+        print(f"{name}: time step too small, rerun with a quarter of the step cap", flush=True)
+        (folder / "ngspice_first.log").write_text(log)
+        deck.write_text(finer)
+        figures, _ = bench.run_deck(deck, folder, timeout=5400)
     print(f"{name} done in {time.time() - started:.0f} s", flush=True)
     return folder, figures
+
+
+def finer_steps(text):
+    """The same deck with a quarter of its transient step cap"""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if len(tokens) == 5 and tokens[0] == "tran":
+            try:
+                step = float(tokens[1]) / 4
+            except ValueError:
+                return None
+            lines[index] = f"tran {step:.4e} {tokens[2]} 0 {step:.4e}"
+            return "\n".join(lines) + "\n"
+    return None
 
 
 def need(figures, name, deck):
@@ -680,11 +723,11 @@ def measure_corner(setup):
         for index in range(0, len(setup.levels), setup.chunk):
             chunks.append((band, index, setup.levels[index:index + setup.chunk]))
 
-    # Longest runs first, so the small decks fill the gaps
+    # Start the bias-path and block runs first, so that their failures show early
     with ThreadPoolExecutor(max_workers=setup.workers) as pool:
-        delay_jobs = [pool.submit(delay_chunk, setup, *chunk) for chunk in chunks]
         lag_jobs = [pool.submit(lag_run, setup, stepped) for stepped in (False, True)]
         block_job = pool.submit(small_decks, setup)
+        delay_jobs = [pool.submit(delay_chunk, setup, *chunk) for chunk in chunks]
 
         # Stop at the first failure rather than after every run
         jobs = delay_jobs + lag_jobs + [block_job]
@@ -785,8 +828,9 @@ def main():
         setup.workers = min(max(args.workers, 1), WORKERS)
         print(f"model bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
         bands, blocks, lag = measure_corner(setup)
-        header = (f"generated by python3 -m tekmel.model_bench --corner {setup.corner} from the "
-                  f"corner's schematic block simulations")
+        command = " ".join(["python3 -m tekmel.model_bench"] + sys.argv[1:])
+        header = (f"generated by {command} from the {setup.corner} corner's schematic block "
+                  f"simulations")
         params = build_params(setup, bands, blocks, lag, header)
         params.save(setup.folder / "params.json")
         if args.save:

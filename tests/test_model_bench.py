@@ -92,7 +92,7 @@ def test_staircase_steps_land_after_each_reference_edge():
     schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8, warmup=3)
     starts = [start for start, _, _ in schedule]
     assert starts[0] == pytest.approx(mb.FIRST_EDGE + 0.12 * period)
-    assert np.allclose(np.diff(starts), [8 * period, 5 * period])
+    assert np.allclose(np.diff(starts), [8 * period, 8 * period])
     assert stop == pytest.approx(starts[-1] + 8 * period)
     assert [vc for *_, vc in schedule] == pytest.approx([1.2, 0.6, 0.0])
 
@@ -220,3 +220,17 @@ def test_loss_through_vc_low_resumes_one_band_slower():
     print(f"fclk_en low from cycle {gated[0]}, pre or trim from cycle {moved[0]}")
     assert moved[0] - gated[0] == sequencer.GATE_WAIT
     assert states[-1].trim == 1
+
+
+def test_finer_steps_quarter_the_step_cap_only():
+    deck = "title\ntran 2.5000e-10 4.0e-07 0 2.5000e-10\n.end\n"
+    finer = mb.finer_steps(deck)
+    assert "tran 6.2500e-11 4.0e-07 0 6.2500e-11" in finer
+    assert mb.finer_steps("title\ntran 2p 45n\n.end\n") is None
+    assert mb.finer_steps("title\ntran 1n 94u 0 10n\n.end\n") is None
+
+
+def test_large_steps_get_the_long_hold():
+    schedule, _ = mb.staircase(1.2, 20 * NS, (1.0, 0.6, 0.49, 0.45), hold=5, slow_hold=8, warmup=0)
+    holds = [hold for _, hold, _ in schedule]
+    assert holds == [5, 8, 5, 5]
