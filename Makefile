@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_cell delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -30,6 +30,13 @@ range:
 
 bias-path:
 	$(PYTHON) -m tekmel.bias_path --corner $(CORNER)
+
+# Run the model bench at one corner, or remake the typical parameters
+model:
+	$(PYTHON) -m tekmel.model_bench --corner $(CORNER)
+
+nominal:
+	$(PYTHON) -m tekmel.model_bench --corner tt --out build/model/tt --save model/nominal_tt.json
 
 # Run the logic bench and check the RTL
 logic:
