@@ -107,3 +107,43 @@ Each entry is a failure met while designing, with its cause and the fix.
 **No fast-reference case at typical.** With typical parameters band 3 at VDD is 3.19 ns, faster than any reference, so the detector never pairs across two periods and the trial time-out could not be exercised. The `too_fast` case adds 7.55 ns to every band, as the slow corner does, so band 3 at VDD is 10.7 ns against a 9.76 ns period. vc then settles inside the window with a Gray advance of 8, and the time-out raises cal_fail.
 
 **A one-flop Gray sample passes simulation.** In Icarus a Gray count sampled by one flop only shifts the count by a cycle, and every case passed on that version, so it cannot serve as the planted logic fault. The fault is a gate wait shortened to one cycle instead. The two-flop synchroniser is left to the flow's constraints.
+
+## Bias path, stiff lines
+
+**Starving NMOS in weak inversion.** The first cut's 12u/3u starving NMOS sat at about 0.35 V on vbn, near gm/ID 25 rather than the 10 that its comment assumed, so its current sigma was about 1.6 % instead of 0.65 %. The stiff-line cell runs both starving devices in strong inversion, the NMOS at 10u/10u (0.24 %) and the PMOS at 8u/2u (0.34 %).
+
+**Switching pair against tap load.** A switching pair large enough for the 0.4 % budget (5u/1u and 4u/0.5u) gave 6 ns edges against the 8 ns reference pulse at 13 to 24 µA a cell, and no edge reached tap 4. The pair went back to 2u/0.26u. Not fixed. Meeting the budget needs more cell current and band weights sized again for it.
+
+**Follower-driven mirror gates.** At 18 µA the VIC's PMOS follower left too little VSG, so op-amp F stopped 100 mV short of V0 and I_f came out at 12 µA instead of 18 µA. Each op-amp now drives an NMOS transconductor into a PMOS diode that is the master of every copy.
+
+**Two loops on R_u.** Op-amp 0 holding the bottom of R_u while op-amp L forced its top made the two loops oscillate together at 120 to 220 MHz. R_u now goes to ground, and the knee comes from two op-amps on one master diode, so the top of R_u follows the larger of vc and V0.
+
+**Line-driver oscillation.** The first line drivers oscillated near 85 MHz. A resting starving gate sits behind its own channel resistance, so above about 25 MHz the line looks resistive, and the loop gain stayed near 5 dB up to 300 MHz. 20 pF of decoupling on vbn and 10 pF on vbp keep the line capacitive through the crossover.
+
+**Kicks with stiff drivers.** With those drivers the settled tap pairs still run from 2007 to 2076 ps at tt (68.7 ps of spread), fast at the ends of the line and slow in the middle, which is the kick pattern. Not fixed.
+
+## Bias path, steered cells
+
+**Dump drop put the starving PMOS in triode.** With 2 µm dump switches and the P dump rail at 0.9 V, the starving PMOS's drain sat at 1.01 V while dumping, leaving it 0.19 V. The dump switches are now 6 µm (P) and 3 µm (N), with the rails at about 0.8 V and 0.4 V.
+
+**Steering still spreads the periods.** With eight-copy diode drivers the kicks of a steered line spread the eight periods by 35.7 ps, 18.5 ps in the core at tt. With ideal bias lines, ripple on the dump rails (23 mV and 40 mV) still gives 11.4 ps. The first-cut starved cell without gate resistors on the same drivers gives 146 ps. Steering cuts the spread about fourfold at about four times the cell current, but diode drivers do not reach 8 ps. This is why the steered way was not kept.
+
+**Weak delay law leaves β low.** The steered line's effective exponent of 0.46 gives β = 0.097 at tt with R_u = 26 kΩ and 3 pF. Reaching 0.22 needs R_u/k of about 11 kΩ and so about 39 µA of pump current. Not fixed, because the steered way was not kept.
+
+**Faster VIC op-amps saturated.** With 20 µA tails and a 40 µA PMOS follower whose bulk was on vdd, the follower needed about 0.7 V of VSG and the op-amp output fell to 0.08 V. Shunt compensation without Miller splitting rang for more than 60 ns. The pole at the R_u node, near 90 MHz, bounds this forcing loop.
+
+**Corner spread of the cell current.** Because I_u follows rppd, the cell current at a fixed vc is 1.57 times higher at fast than at slow, and the in-window range of about 2.5:1 cannot cover both 40 MHz at fast and 62.5 MHz at slow with the steered line's weak law.
+
+## Model bench
+
+**First-cut line creeps after start-up.** A running first-cut line kept changing for about ten edges (band 0 at 0.468 V: 25.22 ns on the first edge, 26.87 ns on the ninth, still moving 35 ps an edge), and a 10 mV step needed about 15 edges to settle. The bench checks that each level has settled and stops otherwise.
+
+**Time step collapse at the reference input.** A step cap of a fiftieth of a long period stopped with "timestep too small" at node ref. The cap is now a hundredth of the period, with one retry at a quarter of it.
+
+**Edge-to-edge wobble.** A steered line wobbled by ±7 ps from edge to edge, and two runs of the same step did not wobble alike, so a per-edge settling test of a 100 ps step could not pass. The final change is now the mean of six edges, and its trend is judged against its own standard error.
+
+## Bias-path bench
+
+**Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.
+
+**Start-up glitch shifted the pairing.** The first bench paired the k-th rises of tap 0 and tap 16. On the stiff-line cells tap 16 crossed mid-rail twice, 0.1 ns apart, while the line started, and every later edge was paired wrongly. The bench now follows each edge down the even taps, taking at each the first rise after the tap before it.
