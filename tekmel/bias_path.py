@@ -67,7 +67,13 @@ def pair_spread(rises, edge):
     return float(np.ptp(pairs)), pairs
 
 
-def deck(setup, band, vc, step_at):
+def step_time():
+    """Where tap 0 crosses on the step edge, three cell delays after the falling reference"""
+    period = 1 / loop.F_REF
+    return loop.FIRST_EDGE + STEP_EDGE * period + 3 * period / 16
+
+
+def deck(setup, band, vc, step_at, step=None):
     stop = loop.FIRST_EDGE + (STEP_EDGE + FINAL_EDGES[1] + 1 + loop.MAX_DELAY_PERIODS) / loop.F_REF
     if step_at is None:
         source = f"{vc:.5f}"
@@ -84,7 +90,7 @@ xcore {loop.CORE_PINS} tekmel_core
 .control
 set filetype=binary
 save {probes}
-tran {loop.MAX_STEP} {stop:.6e} 0 {loop.MAX_STEP}
+tran {step or loop.MAX_STEP} {stop:.6e} 0 {step or loop.MAX_STEP}
 write line.raw
 .endc
 .end
@@ -122,15 +128,13 @@ def main():
     # Find the lock point on a running line
     period = 1 / loop.F_REF
     if args.band is None or args.vc is None:
-        band, vc, _, _ = loop.choose_preset(setup, period)
+        band, vc = loop.choose_preset(setup, period)[:2]
     else:
         band, vc = args.band, args.vc
     print(f"band {band}, lock point {vc:.4f} V", flush=True)
 
     # Step vc where tap 0 crosses on the step edge, with and without the step
-    # Tap 0 follows the falling reference by three cell delays, a sixteenth of a
-    # period each at lock.
-    step_at = loop.FIRST_EDGE + STEP_EDGE * period + 3 * period / 16
+    step_at = step_time()
     with ThreadPoolExecutor(max_workers=2) as pool:
         plain, stepped = pool.map(lambda job: simulate(setup, *job), [
             ("plain", deck(setup, band, vc, None)),

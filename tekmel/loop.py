@@ -25,6 +25,7 @@ LOGIC_OHMS = 2000
 LOGIC_LOAD = "2f"
 LOGIC_EDGE = 100e-12
 MAX_STEP = "10p"
+LAG_STEP = "20p"
 WINDOW = (0.32, 0.46)
 MAX_DELAY_PERIODS = 3
 
@@ -179,7 +180,7 @@ def choose_preset(setup, period):
         if preset != preset:
             raise RuntimeError(f"band {band} has no preset for {DELAY_ERROR * 1e9:+.1f} ns")
         slope = float(np.polyfit(vcs, values, 1)[0])
-        return band, lock, preset, slope
+        return band, lock, preset, slope, (vcs, values)
     raise RuntimeError(f"no band reaches {period * 1e9:.2f} ns inside the window")
 
 
@@ -252,6 +253,49 @@ def figures_of(data, vdd):
     return result
 
 
+def agreement_runs(setup, band, lock):
+    """Pump current, loop capacitance and the bias path's step at the lock point"""
+    from tekmel import bias_path, model_bench
+
+    blocks = model_bench.Setup(setup.folder / "model", setup.header, setup.leaves,
+                               setup.vdd, setup.corner)
+    folder, _ = model_bench.simulate(blocks, "pump", model_bench.pump_deck(blocks))
+    pump = model_bench.read_table(folder / "pump.txt", 2)
+    icp = 0.5 * (np.interp(lock, pump[:, 0], pump[:, 1]) + np.interp(lock, pump[:, 0], pump[:, 2]))
+    _, printed = model_bench.simulate(blocks, "cap", model_bench.cap_deck(blocks))
+    cap = model_bench.need(printed, "loop_cap", "cap")
+
+    # Step vc on a running line at the lock point, with a coarser step than the loop's
+    at = bias_path.step_time()
+    plain = bias_path.simulate(setup, "lag_plain", bias_path.deck(setup, band, lock, None, LAG_STEP))
+    stepped = bias_path.simulate(setup, "lag_step", bias_path.deck(setup, band, lock, at, LAG_STEP))
+    count = bias_path.STEP_EDGE + bias_path.FINAL_EDGES[1] + 1
+    shares, change = bias_path.step_shares(bias_path.edge_delays(plain, count),
+                                           bias_path.edge_delays(stepped, count),
+                                           bias_path.STEP_EDGE)
+    lag = [float(min(max(x, 0.0), 1.2)) for x in shares[:6]]
+    print(f"near lock: Icp {icp * 1e6:.2f} uA, loop capacitance {cap * 1e12:.3f} pF, "
+          f"bias path {', '.join(f'{100 * x:.1f} %' for x in lag)} of {change * 1e12:.1f} ps",
+          flush=True)
+    return icp, cap, lag
+
+
+def agreement(setup, band, points, runs, result):
+    """The model started from the transistor loop's first error, compared with it"""
+    from model import tekmel_model
+
+    icp, cap, lag = runs
+    vcs, values = points
+    params = tekmel_model.near_lock(band, vcs, values, icp, cap, lag, setup.vdd,
+                                    header=f"loop bench at {setup.corner}")
+    e = np.asarray(result["errors_ps"]) * 1e-12
+    pct, e_model = tekmel_model.compare_with_transistor(params, band, F_REF, e, result["s_ps"] * 1e-12)
+    print("cycle  transistor  model (ps)")
+    for n in range(0, e.size, 5):
+        print(f"{n:5d}  {e[n] * 1e12:10.1f}  {e_model[n] * 1e12:10.1f}")
+    return pct
+
+
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))
@@ -270,12 +314,15 @@ def main():
     print(f"loop bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
 
     # Find the band and the preset
-    band, lock, preset, slope = choose_preset(setup, 1 / F_REF)
+    band, lock, preset, slope, points = choose_preset(setup, 1 / F_REF)
     print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
           f"slope {slope * 1e9:.2f} ns/V", flush=True)
 
-    # Run the loop
-    run(setup, "loop.sp", loop_deck(setup, band, preset))
+    # Run the loop, and beside it the block figures that the model needs
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        model_job = pool.submit(agreement_runs, setup, band, lock)
+        run(setup, "loop.sp", loop_deck(setup, band, preset))
+        runs = model_job.result()
     result = figures(setup, setup.folder / "loop.raw")
 
     print(f"band = {band}")
@@ -285,6 +332,12 @@ def main():
                 "beta", "residual_ps", "tail30_ps"):
         if key in result:
             print(f"{key} = {result[key]:.6g}")
+
+    # Compare with the model; a comparison that cannot be made prints no figure
+    try:
+        print(f"step_error_pct = {agreement(setup, band, points, runs, result):.4g}")
+    except ValueError as error:
+        print(f"no step_error_pct: {error}")
     return 0
 
 

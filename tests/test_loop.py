@@ -123,7 +123,7 @@ def fake_line(monkeypatch, table):
 
 def test_search_steps_down_from_band_3(monkeypatch):
     asked = fake_line(monkeypatch, {3: 13e-9, 2: 16.3e-9, 1: 20e-9, 0: 25e-9})
-    band, lock, preset, slope = loop.choose_preset(setup(), 16e-9)
+    band, lock, preset, slope, _ = loop.choose_preset(setup(), 16e-9)
     print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
     assert band == 2
     assert set(asked) == {3, 2}
@@ -142,3 +142,17 @@ def test_search_fails_below_every_band(monkeypatch):
     fake_line(monkeypatch, {3: 5e-9, 2: 6e-9, 1: 7e-9, 0: 8e-9})
     with pytest.raises(RuntimeError, match="no band"):
         loop.choose_preset(setup(), 16e-9)
+
+
+@pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.3, False)])
+def test_agreement_with_a_first_order_loop(scale, agrees):
+    # Delay falls by 20 ns/V, so 15 uA into 3 pF gives beta = 0.1 ... times the scale
+    vcs = np.array([0.384, 0.468, 0.552])
+    values = 16e-9 - 20e-9 * (vcs - 0.468)
+    beta = 15e-6 * 20e-9 / 3e-12 * scale
+    s = 4e-12
+    e = s + (-300e-12 - s) * (1 - beta) ** np.arange(40)
+    result = {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
+    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0]), result)
+    print(f"beta {beta:.3f}: step_error_pct {pct:.1f}")
+    assert (pct < 20) == agrees
