@@ -176,10 +176,24 @@ def choose_preset(setup, period):
             continue
         if values[-1] > period:
             raise RuntimeError(f"{period * 1e9:.2f} ns falls between band {band} and band {band + 1}")
+
+        # Refine inside the interval that holds the period, where the curve may bend
+        # A running line slows sharply once its delay nears the period, so a
+        # straight line across a third of the window misplaces the preset.
+        side = int(np.searchsorted(-values, -period)) - 1
+        inner = np.linspace(vcs[side], vcs[side + 1], 4)[1:3]
+        more = delays(setup, [(band, vc) for vc in inner], stop=stop, edge=edge)
+        vcs = np.concatenate([vcs, inner])
+        values = np.concatenate([values, more])
+        order = np.argsort(vcs)
+        vcs, values = vcs[order], values[order]
+        if np.any(np.diff(values) >= 0):
+            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
         lock, preset = preset_points(vcs, values, period)
         if preset != preset:
             raise RuntimeError(f"band {band} has no preset for {DELAY_ERROR * 1e9:+.1f} ns")
-        slope = float(np.polyfit(vcs, values, 1)[0])
+        near = slice(max(side, 0), side + 4)
+        slope = float(np.polyfit(vcs[near], values[near], 1)[0])
         return band, lock, preset, slope, (vcs, values)
     raise RuntimeError(f"no band reaches {period * 1e9:.2f} ns inside the window")
 
