@@ -33,52 +33,51 @@ xbn pb nbias vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbp pb pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pbias geometry, so each w=4u l=2u copy carries 5 uA
 
-* branch L forces vc across R_u above V0
+* branch L forces the larger of vc and V0 across R_u
 xml sl gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* eight 1u/0.5u units, VSG near 0.52 V at 18 uA, 4 um2 of gate
-xru sl s0 vss rppd w=1u l=75.4u
+* two 2u/0.26u units, VSG near 0.55 V at 28 uA, 1 um2 of gate
+xru sl vss vss rppd w=1u l=75.4u
 * R_u 19.4 kohm, loop beta 0.22 at 62.5 MHz at tt with C = 3 pF
-xm0 s0 gate_0 vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* sinks 5 to 20 uA at a VGS near the OTA load's, vdsat under 0.2 V at S0 = V0
-xkeep s0 pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Keep 5 uA flowing in the sink so that S0 stays at V0 when vc is below V0.
-* The keeper feeds S0 from above, so it adds nothing to the current of ML.
 
-* branch F forces V0 across R_f
+* branch F adds the rest of the floor current
 xmf sf gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* eight 1u/0.5u units
-xrf sf vss vss rppd w=1u l=64.1u
-* R_f = 0.85 R_u gives I_f = 1.4 (V_hi - V0) / R_u, 18 uA at tt
+* two 2u/0.26u units
+xrf sf vss vss rppd w=0.5u l=213u
+* R_f = 5.66 R_u, so that V0/R_u + V0/R_f = I_f = 1.4 (V_hi - V0) / R_u, 18 uA at tt
 
 * op-amps
 xoal comp_l vc sl pb vdd vss vic_opamp
-xoa0 gate_0 s0 v0 pb vdd vss vic_opamp
+xoa0 comp_0 v0 sl pb vdd vss vic_opamp
 xoaf comp_f v0 sf pb vdd vss vic_opamp
 
 * Turn the op-amp outputs into mirror-gate currents
-* The masters' gates are diode nodes, fast at any current, and go to vdd when
-* the op-amp turns the transconductor off below V0. An OTA driving the gates
-* directly, or through a PMOS follower, could not reach the 0.52 V of VSG that
-* 18 uA needs.
-xtl gate_l comp_l vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* VGS near the OTA load's at 10 uA, so the OTA output sits at its balance point
-xdl gate_l gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* master diode, the same eight units as ML
-xtf gate_f comp_f vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Two transconductors share the master diode of ML, so whichever op-amp asks
+* for more current holds sl, at vc above V0 and at V0 below it. The other runs
+* into its rail and turns its transconductor off. One resistor and no sink node
+* make the knee, so there is no second loop on R_u to fight loop L. The master
+* gates are diode nodes, fast at any current, which an OTA output or a PMOS
+* follower could not be at the 0.55 V of VSG that 28 uA needs.
+xtl gate_l comp_l vss vss sg13_lv_nmos w=2u l=0.5u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* VGS near the OTA load's at 14 uA, so the OTA output sits at its balance point
+xt0 gate_l comp_0 vss vss sg13_lv_nmos w=2u l=0.5u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * as xtl
+xdl gate_l gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* master diode, the same units as ML
+xtf gate_f comp_f vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* VGS near the OTA load's at 2.7 uA
 xdf gate_f gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* master diode, the same eight units as MF
+* master diode, the same units as MF
 
 * Compensate at the first-stage outputs
 * Each capacitor sets the dominant pole of its loop at a node that carries no
 * signal current, so the loop has no doublet. The first cut's Miller capacitors
 * to the resistor nodes made one near 6 MHz and a 63 % overshoot of I_u.
-xccl comp_l vss cap_cmim w=18u l=18u
-* 0.5 pF
-xcc0 gate_0 vss cap_cmim w=18u l=18u
-* 0.5 pF
-xccf comp_f vss cap_cmim w=18u l=18u
-* 0.5 pF
+xccl comp_l vss cap_cmim w=26u l=26u
+* 1 pF, loop L near 60 MHz; 0.5 pF overshot a small step by 46 %
+xcc0 comp_0 vss cap_cmim w=26u l=26u
+* 1 pF
+xccf comp_f vss cap_cmim w=26u l=26u
+* 1 pF, branch F is static
 
 * untrimmed copy out of icp_ref
 xicl icp_ref gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -131,11 +130,10 @@ Cw_dn dn vss 1f
 Cw_dp dp vss 1f
 Cw_gate_l gate_l vss 4f
 Cw_gate_f gate_f vss 4f
-Cw_gate_0 gate_0 vss 1f
+Cw_comp_0 comp_0 vss 1f
 Cw_comp_l comp_l vss 1f
 Cw_comp_f comp_f vss 1f
 Cw_sl sl vss 2f
-Cw_s0 s0 vss 2f
 Cw_sf sf vss 2f
 Cw_v0 v0 vss 4f
 Cw_vref vref vss 6f
