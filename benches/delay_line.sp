@@ -14,7 +14,7 @@ ibn vdd vbn {4*ib}
 xbn vbn vbn 0 0 sg13_lv_nmos w=10u l=10u m=4 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 cbn vbn 0 20p
 ibp vbp 0 {4*ib}
-xbp vbp vbp vdd vdd sg13_lv_pmos w=7u l=3u ng=2 m=4 ad=0.67p as=1.33p pd=4.3u ps=8.6u
+xbp vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=4 ad=0.76p as=1.52p pd=4.76u ps=9.52u
 cbp vbp vdd 10p
 
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd 0 delay_line

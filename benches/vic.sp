@@ -25,7 +25,7 @@ xline vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vbn vbp vdd 
 vsn sn_meas 0 0.3
 xsn sn_meas vbn 0 0 sg13_lv_nmos w=10u l=10u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 vsp sp_meas vdd -0.3
-xsp sp_meas vbp vdd vdd sg13_lv_pmos w=7u l=3u ng=2 ad=0.67p as=1.33p pd=4.3u ps=8.6u
+xsp sp_meas vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=0.76p as=1.52p pd=4.76u ps=9.52u
 
 * measure R_u on a replica of its geometry
 vru ru_top 0 0.5

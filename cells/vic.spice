@@ -283,7 +283,7 @@ xdec line vss cap_cmim w=115u l=115u
 
 * vbp driver
 .subckt vic_drive_p d vref line nbias vdd vss
-xmr d line vdd vdd sg13_lv_pmos w=7u l=3u ng=2 m=2 ad=0.67p as=1.33p pd=4.3u ps=8.6u
+xmr d line vdd vdd sg13_lv_pmos w=8u l=2u ng=2 m=2 ad=0.76p as=1.52p pd=4.76u ps=9.52u
 * two copies of the cells' starving PMOS
 xrd d vref vss rppd w=0.5u l=30u
 * R_D about 15 kohm
