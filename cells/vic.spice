@@ -98,8 +98,10 @@ xdec trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss vic_decode
 
 * vbn band legs, PMOS copies of ML and MF into the vbn driver
 * Each leg's gates are switched, so the op-amp outputs drive only the leg in
-* use. Widths are 8 um times m_b for the PMOS legs and 2 um times m_b for the
-* NMOS legs, m_b being the cell current over I_u.
+* use. m_b is the cell current over I_u, and each driver's master is two cell
+* copies. The PMOS legs are 8 um times m_b against the 4 um of ML, 14 % wider
+* because they read low at their smaller VSD, and the NMOS legs 4 um times m_b
+* against the 2 um of the sum diode.
 xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=3.76u
 * m_b 0.41, band 0
 xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=4.56u
@@ -124,8 +126,8 @@ xdrn dn vref vbn nbias vdd vss vic_drive_n
 xdrp dp vref vbp nbias vdd vss vic_drive_p
 
 * wire loads
-Cw_vbn vbn vss 4f
-Cw_vbp vbp vss 4f
+Cw_vbn vbn vss 20f
+Cw_vbp vbp vss 20f
 Cw_dn dn vss 1f
 Cw_dp dp vss 1f
 Cw_gate_l gate_l vss 4f

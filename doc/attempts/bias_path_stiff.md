@@ -45,6 +45,23 @@ The cell's delay σ is estimated from the kit's coefficients (A_Vt 3.9 mV·µm a
 
 Both miss the 0.4 % budget, because of the switching pair. A pair large enough (about 5 µm² for the NMOS) stopped the line at the band currents (attempt 7), so meeting both needs a larger cell current and the band weights sized again for it.
 
+## VIC figures
+
+From `benches/vic.sp`, with the quiet line on the bias lines. The small step is 10 mV of vc at 0.39 VDD in band 2, and the read-out devices copy the cells' starving geometry.
+
+| Figure | tt | slow |
+|---|---|---|
+| I_u at V_lo (Icp, k = 1) | 22.5 µA | 19.1 µA |
+| I_u at V_hi | 31.6 µA | 26.6 µA |
+| I_f (vc = 0) | 18.3 µA | 15.4 µA |
+| G_u·R_u at V_lo and V_hi | 1.03, 1.08 | 1.01, 1.05 |
+| m_b, bands 0 to 3, at V_lo | 0.43, 0.51, 0.62, 0.78 | 0.44, 0.52, 0.62, 0.76 |
+| I_u after the small step: t63, 2 % settling, overshoot | 1.7 ns, 7.3 ns, 15 % | 2.9 ns, 11.7 ns, 4.7 % |
+| vbp read-out current: t63, 2 %, overshoot | 4.8 ns, 11.7 ns, 19 % | 8.3 ns, 20.9 ns, 4.3 % |
+| vbn read-out current: t63, 2 %, overshoot | 6.7 ns, 26.9 ns, 39 % | 11.5 ns, 33.4 ns, 0.2 % |
+
+None of these meets the 2 ns settling of the VIC loops or the 1 ns and 2.5 ns of the lag budget. G_u·R_u reads 8 % high at V_hi at tt, over the 5 % rule, because the 0.26 µm mirror units copy with different drain voltages.
+
 ## Not run
 
 The slow and fast corners of the bias-path bench were not run, and neither was the closed loop, because the tt figures miss two of the three budgets and each bias-path run takes about 18 minutes. The loop bench's band search would also stop at band 0, whose reference pulse dies in the line at 62.5 MHz at the window centre.
