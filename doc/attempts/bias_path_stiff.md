@@ -17,7 +17,7 @@ Each bias line is driven by its own loop. A master of the cell geometry hangs on
 Every attempt ran at tt. Block and scratch figures come from decks of the VIC and the line with the real combiner, output buffer and PFD loads, and the bias-path figures from `python3 -m tekmel.bias_path --corner tt`.
 
 | Attempt | Change | Figures | Kept or dropped |
-|---|---|---|---|---|
+|---|---|---|---|
 | 1 | First-cut cell without its gate resistors, VIC with PMOS followers, both lines driven by an amplifier around a master of the cell geometry | The lock search found no tap 16 edge in bands 0 and 1 at the window centre. The running line let the pulse die by tap 8, with cell delays near 1.5 ns and 3 ns edges. | Dropped. The PMOS followers could not give the masters their 0.52 V of VSG, so op-amp F stopped 100 mV short of V0 and I_f came out at 12 µA instead of 18 µA. The cell's NMOS also sat in weak inversion (vbn 0.35 V), near gm/ID 25, which puts its current σ near 1.6 %. |
 | 2 | Cell sized for matching: NMOS 10u/10u, PMOS 7u/3u, switching pair 5u/1u and 4u/0.5u; line drivers with gain 16 and R_D of 20 kΩ | vbn oscillated near 85 MHz with a 0.15 V swing, and no edge reached tap 8 | Dropped, see attempts 3 and 5 |
 | 3 | Driver loop gain measured with an AC break at the amplifier input | 32 dB at 1 MHz, but the gain stayed near 5 dB from 30 to 300 MHz and the phase passed -180° at 180 MHz | The resting starving devices put their gate capacitance behind their channel resistance, so above about 25 MHz the line looks resistive. A 20 pF decoupling capacitor on vbn and 10 pF on vbp keep the line capacitive through the crossover. Kept. |
@@ -50,7 +50,7 @@ Both miss the 0.4 % budget, because of the switching pair. A pair large enough (
 From `benches/vic.sp`, with the quiet line on the bias lines. The small step is 10 mV of vc at 0.39 VDD in band 2, and the read-out devices copy the cells' starving geometry.
 
 | Figure | tt | slow | fast |
-|---|---|---|
+|---|---|---|---|
 | I_u at V_lo (Icp, k = 1) | 22.5 µA | 19.1 µA | 26.6 µA |
 | I_u at V_hi | 31.6 µA | 26.6 µA | 37.5 µA |
 | I_f (vc = 0) | 18.3 µA | 15.4 µA | 21.8 µA |
