@@ -4,7 +4,7 @@ This record covers the delay path built as plain starved inverters on stiff bias
 
 ## Design
 
-The cell is a plain starved inverter. Its starving devices are sized for matching rather than for headroom: the NMOS is a 10 µm square and the PMOS 7 µm by 3 µm, so both run near gm/ID 6 at the 40 MHz lock current, and the switching pair is long enough to bring its threshold mismatch on the tap edge under 2 mV.
+The cell is a plain starved inverter. Its starving devices are sized for matching rather than for headroom: the NMOS is a 10 µm square and the PMOS 8 µm by 2 µm, so both run near gm/ID 6 at the 40 MHz lock current instead of in weak inversion. The switching pair keeps the first cut's 2u/0.26u, because a pair large enough for the mismatch budget stopped the line (attempt 7).
 
 The VIC forces vc across R_u and V0 across R_f with PMOS-input op-amps. Each op-amp drives an NMOS transconductor into a PMOS diode, and the diode is the master of every copy, so the master gates are low-impedance nodes at any current. The op-amps are compensated by a grounded capacitor at their first-stage output, which carries no signal current, so no doublet appears inside the loop.
 
