@@ -45,6 +45,10 @@ The cell's delay σ is estimated from the kit's coefficients (A_Vt 3.9 mV·µm a
 
 Both miss the 0.4 % budget, because of the switching pair. A pair large enough (about 5 µm² for the NMOS) stopped the line at the band currents (attempt 7), so meeting both needs a larger cell current and the band weights sized again for it.
 
+## Loop sizing
+
+The loop capacitor is 3 pF of cap_cmim in `cells/tekmel_core.spice`. R_u is 19.4 kΩ and R_f = 5.66 R_u, which give I_f = 18.3 µA against 1.4 (V_hi - V0)/R_u = 18.2 µA at tt. The 10 mV step of attempt 9 moved the running delay by 298 ps, so |dD/dvc| is 29.8 ns/V in band 1 at vc = 0.498 V, where I_u is 28.7 µA by the VIC bench's law. That gives β = 28.7 µA × 29.8 ns/V / 3 pF = 0.285 at tt, above the 0.22 design point and the 0.27 ceiling. R_u would have to grow by about 1.3 times, with R_f and every band leg scaled with it. β at slow and fast was not measured.
+
 ## VIC figures
 
 From `benches/vic.sp`, with the quiet line on the bias lines. The small step is 10 mV of vc at 0.39 VDD in band 2, and the read-out devices copy the cells' starving geometry.
