@@ -66,6 +66,19 @@ From `benches/vic.sp`, with the quiet line on the bias lines. The small step is 
 
 The vbn driver rings at fast (89 % overshoot) and is overdamped at slow, because its loop gain follows the master's gm over corners. None of these meets the 2 ns settling of the VIC loops or the 1 ns and 2.5 ns of the lag budget. G_u·R_u reads 8 % high at V_hi at tt and 10 % at fast, over the 5 % rule, because the 0.26 µm mirror units copy with different drain voltages.
 
+## Band delays
+
+From `benches/vic_line.sp` at tt: one edge through a quiet line, tap 0 to tap 16, at vc = VDD, V_hi - 20 mV, V_lo + 20 mV and 0 V. A running line is slower by several percent. The bench then stopped with an ngspice error after this table, in its range-rule and lock-point part, which was not looked into.
+
+| Band | VDD | V_hi - 20 mV | V_lo + 20 mV | 0 V |
+|---|---|---|---|---|
+| 0 | 7.29 ns | 19.67 ns | 25.81 ns | 39.08 ns |
+| 1 | 6.91 ns | 15.85 ns | 20.41 ns | 27.34 ns |
+| 2 | 6.60 ns | 12.92 ns | 16.34 ns | 21.01 ns |
+| 3 | 6.32 ns | 10.37 ns | 12.70 ns | 15.95 ns |
+
+Band 3 does not reach 16 ns at V_lo, so the fastest band starts too fast, and the overlaps at these points are 3 %, 3 % and 2 %. Band 0 at 0 V is 1.51 times D_1 at V_lo, under the limit of 2.
+
 ## Not run
 
 The slow and fast corners of the bias-path bench were not run, and neither was the closed loop, because the tt figures miss two of the three budgets and each bias-path run takes about 18 minutes. The loop bench's band search would also stop at band 0, whose reference pulse dies in the line at 62.5 MHz at the window centre.
