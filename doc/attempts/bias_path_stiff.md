@@ -77,7 +77,7 @@ From `benches/vic_line.sp` at tt: one edge through a quiet line, tap 0 to tap 16
 | 2 | 6.60 ns | 12.92 ns | 16.34 ns | 21.01 ns |
 | 3 | 6.32 ns | 10.37 ns | 12.70 ns | 15.95 ns |
 
-Band 3 does not reach 16 ns at V_lo, so the fastest band starts too fast, and the overlaps at these points are 3 %, 3 % and 2 %. Band 0 at 0 V is 1.51 times D_1 at V_lo, under the limit of 2.
+Band 3 does not reach 16 ns at V_lo + 20 mV, so it serves no reference in range. The overlaps at these points are 3.8 % (bands 0 and 1) and 3.1 % (1 and 2), and bands 2 and 3 leave a 1.7 % gap. D_0 at 0 V is 1.91 times D_1 at V_lo + 20 mV, under the limit of 2, and every delay at VDD is under 16 ns.
 
 ## Not run
 
