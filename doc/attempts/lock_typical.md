@@ -13,6 +13,7 @@ Each attempt is one run of the loop bench at tt (62.5 MHz, 40 cycles), on the vi
 | 7 | As 6 with a 3 pF loop capacitor | locked = 0, residual 28 ps, spe 17 ps, dj 15 ps, spur -42 dBc | Lower gain, still 26 % overshoot (+80 ps after -306 ps), so the lag is long against the loop, not a matter of gain alone. The lock rule's tail at cycle 30 then also needs β near 0.2, which leaves no room. |
 | 8 | As 6 and 7 with 10 kΩ gate resistors | no figures: band 0's delay point stopped with a time step too small | At low cell current the trailing edge of the 8 ns reference pulse catches the leading edge, because the leading edge's kicks speed the line up for the edge behind it. The pulse dies inside the line (tap 15 stuck), and with less gate isolation this happens at higher currents too. |
 | 9 | First-cut delay cell, line and VIC (shared bias lines, no gate resistors, band legs scaled by 1.9), reworked PFD and pump, 3 pF loop capacitor, bench as in 6 | locked = 0, residual 4.2 ps, spe 12.9 ps, dj 96 ps, spur -25 dBc, β 0.35 | Much closer: -313 ps settles with a 6 ps overshoot (to +16.9 ps against a final +11.1 ps) instead of ringing. The shared lines have less lag than the gate resistors, but their kicks spread the output periods by 96 ps. |
+| 10 | First-cut cell with its gate resistors removed, first-cut VIC, 3 pF loop capacitor; band chosen by stepping down from band 3 on a running line | no figures: band 3's delay point at V_lo lost its edge, and the one at the window centre stopped with a time step too small on vc's source | The first-cut cell without gate resistors lets the reference pulse die at the low end of band 3's window at 62.5 MHz (design notes, Reference pulse dies in the line). The bench now fails on such a point instead of skipping the band. |
 
 The next attempt must take the lag out of the path from vc to the cells: a faster VIC output and bias isolation that filters the 62.5 MHz kicks without a pole below about 30 MHz, or a cell whose starving gates see no kick at all.
 
