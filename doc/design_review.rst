@@ -20,7 +20,7 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - Serious
      - A 4-bit Gray counter on fmon/8, sampled every reference cycle, must advance 16 ± 1 in
        16 cycles (8 at the second harmonic).
-     - Planned: logic bench cases at exact lock and at the second harmonic.
+     - Logic bench (``tekmel/logic_bench.py``) cases ``exact_lock`` and ``second_harmonic``.
    * - R2
      - At the slow corner a 1 ns start still leaves 5 to 15 ps of error at cycle 30, which
        biases the static phase error and inflates the jitter.
@@ -34,8 +34,9 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
        transistors'.
      - Serious
      - The agreement figure also takes 100·|β_model/β_transistor - 1|.
-     - ``tests/test_measure.py`` (β ratio 1.3 fails, 1.1 passes). The model comparison in the
-       loop bench is planned.
+     - ``tests/test_measure.py`` and ``tests/test_loop.py`` (β ratio 1.3 fails, 1.1 passes),
+       and step_error_pct of the loop bench, which runs the model from its own lock-point
+       figures.
    * - R4
      - With 1 % cell sigma one sample in twenty exceeds 60 ps of mismatch jitter.
      - Serious
@@ -47,14 +48,16 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - Serious
      - A loss through vc_low resumes at the next slower band; only vc_high or a wrong count
        restarts at band 3.
-     - Planned: a logic bench case and model starts at that period.
+     - Logic bench cases ``band_edge`` and ``loss_window``, and the model bench's starts at
+       that period.
    * - R6
      - Comparator offset and hysteresis move the trip points outside the range figures, so an
        in-range reference can fail calibration.
      - Serious
      - Range figures at the worst trip points, a 64-cycle time-out, and cal_fail for any band
        still above V_hi at the time-out.
-     - Planned: the range bench and model starts with thresholds moved by ±10 mV.
+     - The range bench (``tekmel/range_bench.py``) at the worst trip points, and the model
+       bench's starts with thresholds moved by ±10 mV.
    * - R7
      - A threshold-based VIC law drifts with temperature, so a part locked cold loses lock hot.
      - Serious
@@ -80,28 +83,29 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - A forced slow band at 62.5 MHz pumps against VDD for ever without cal_fail.
      - Minor
      - The V_hi time-out applies to every band.
-     - Planned: a logic bench case.
+     - Logic bench case ``forced_high``.
    * - R12
      - A 32-cycle bias wait left 12 ns of margin at 62.5 MHz.
      - Minor
      - 40 cycles of bias wait.
-     - ``benches/bias.sp`` prints the settling time. The logic's wait is planned.
+     - ``benches/bias.sp`` prints the settling time, and every logic bench case checks the
+       40-cycle wait.
    * - S1
      - After loss of lock at 400 MHz, the precharge speeds the line up towards 900 MHz while
        fclk_en is still set, so the fabric sees a clock far above 500 MHz.
      - Serious
      - On loss of lock, clear fclk_en first and wait two reference cycles before trim or pre
        changes.
-     - Planned: a logic bench case that checks this order (pending row
-       ``logic_fclk_gate_order``).
+     - Logic bench cases ``loss_count``, ``loss_window`` and ``disable_locked``, and a check
+       in every case. The planted fault ``tests/faults/logic_gate_wait.patch`` shortens the
+       wait to one cycle and the bench catches it.
    * - S2
      - At the slow corner a 110 MHz reference settles on two periods inside band 3's window, so
        neither comparator trips and the trial never ends without cal_fail.
      - Serious
      - Raise cal_fail when a trial has not locked within 128 cycles, whatever the window shows,
        and when a forced band shows vc_low.
-     - Planned: logic bench cases at the harmonic and with a fast reference (pending row
-       ``logic_trial_timeout``).
+     - Logic bench cases ``too_fast``, ``second_harmonic`` and ``forced_low``.
    * - S3
      - Mismatch jitter is worse at 40 MHz, where a cell delay is 1.5625 ns, but the mismatch
        bench runs only at 62.5 MHz.
@@ -210,3 +214,20 @@ changed plan, and the rows that follow them record changes to the plan made in t
      - Minor
      - β at most 0.27 at 62.5 MHz, spread ±18 %.
      - The model bench's bw_max_mhz.
+   * - D1
+     - The window levels of the plan (V0, V_lo and V_hi) left the PMOS-input op-amps without
+       common-mode range at 1.14 V.
+     - Serious
+     - V0 = 0.25·VDD, V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track
+       is high.
+     - ``benches/window.sp`` and the range bench, which take the trip points as measured.
+   * - D2
+     - The first cut put a 30 kΩ rppd in front of every starving gate against the bias-line
+       kicks, a change to the plan made in the design. It cut the spread of the eight periods
+       from 82 to 17.5 ps but added the lag of F1 and F2.
+     - Serious
+     - The plan now forbids gate resistors. Both repairs of the Bias path section were built
+       without them, and neither met its budgets, so the first-cut cell with its resistors
+       stays in the design until one does.
+     - ``doc/attempts/bias_path_stiff.md``, ``doc/attempts/bias_path_steered.md`` and
+       ``doc/attempts/lock_typical.md``. lock_typical stays in ``signoff/pending``.
