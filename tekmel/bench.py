@@ -88,7 +88,7 @@ def failures(log, measures_may_fail=False):
     return lines
 
 
-def run_deck(deck, folder, timeout=1800, measures_may_fail=False):
+def run_deck(deck, folder, measures_may_fail=False):
     """Run one deck in batch mode and return its figures"""
     deck = Path(deck)
     target = Path(folder) / deck.name
@@ -96,7 +96,7 @@ def run_deck(deck, folder, timeout=1800, measures_may_fail=False):
         target.write_text(deck.read_text())
     proc = subprocess.run(
         ["ngspice", "-b", target.name],
-        cwd=folder, capture_output=True, text=True, timeout=timeout,
+        cwd=folder, capture_output=True, text=True,
     )
     log = proc.stdout + proc.stderr
     (Path(folder) / "ngspice.log").write_text(log)

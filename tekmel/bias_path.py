@@ -103,7 +103,7 @@ def simulate(setup, name, text):
     bench.write_spiceinit(folder)
     path = folder / "bias_path.sp"
     path.write_text(text)
-    bench.run_deck(path, folder, timeout=3600)
+    bench.run_deck(path, folder)
     data = rawfile.read(folder / "line.raw")
     half = setup.vdd / 2
     return [measure.crossings(data["time"], data[f"v(xcore.tap{n})"], half, "rise")

@@ -99,8 +99,7 @@ def run_reset(folder, rtl=RTL):
         capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed on the reset test:\n{compile_run.stderr}")
-    sim = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True,
-                         timeout=600)
+    sim = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     log = sim.stdout + sim.stderr
     (folder / "reset.log").write_text(log)
     if sim.returncode != 0:

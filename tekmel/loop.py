@@ -143,7 +143,7 @@ def delays(setup, points, stop, edge):
         bench.write_spiceinit(folder)
         deck = folder / "delay.sp"
         deck.write_text(delay_deck(setup, band, vc, stop, edge))
-        figures, _ = bench.run_deck(deck, folder, timeout=1800, measures_may_fail=True)
+        figures, _ = bench.run_deck(deck, folder, measures_may_fail=True)
         return figures.get("delay_point", -1)
 
     with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
@@ -238,7 +238,7 @@ def run(setup, name, text, measures_may_fail=False):
     deck = setup.folder / name
     deck.write_text(text)
     started = time.time()
-    _, log = bench.run_deck(deck, setup.folder, timeout=3000,
+    _, log = bench.run_deck(deck, setup.folder,
                             measures_may_fail=measures_may_fail)
     print(f"{name} done in {time.time() - started:.0f} s", flush=True)
     return log

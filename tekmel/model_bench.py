@@ -501,7 +501,7 @@ def simulate(setup, name, text):
     deck.write_text(text)
     started = time.time()
     try:
-        figures, _ = bench.run_deck(deck, folder, timeout=5400)
+        figures, _ = bench.run_deck(deck, folder)
     except RuntimeError:
         # Retry a transient that stopped on a collapsed time step, once, with a quarter of
         # the step cap. Any other failure, or a second one, stops the bench.
@@ -512,7 +512,7 @@ def simulate(setup, name, text):
         print(f"{name}: time step too small, rerun with a quarter of the step cap", flush=True)
         (folder / "ngspice_first.log").write_text(log)
         deck.write_text(finer)
-        figures, _ = bench.run_deck(deck, folder, timeout=5400)
+        figures, _ = bench.run_deck(deck, folder)
     print(f"{name} done in {time.time() - started:.0f} s", flush=True)
     return folder, figures
 
