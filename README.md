@@ -90,6 +90,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Window comparator | `cells/window.spice` | vc, track, nbias, vc_high, vc_low, vdd, vss |
 | Output buffer | `cells/outbuf.spice` | ck, fclk_en, fclk, fmon, vdd, vss |
 | Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, bias_en, vc_high, vc_low, vc, vdd, vss |
+| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], lock, cal_fail |
 
 The two-bit trim bus is split into the scalar ports trim1 and trim0 because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest.
 
@@ -97,18 +98,46 @@ The bias lines follow one convention. nbias is the gate voltage at which an sg13
 
 ## Loop bench
 
-The loop bench runs the whole transistor core at a 62.5 MHz reference. It first times the tap 0 to tap 16 delay of every band at the window centre on the first edge through a quiet line, picks the band nearest one reference period, and times three points of that band on the ninth edge of a running line. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge. The reference comes from a pulse source with 150 ps edges behind 100 Ω, and the spine is a π of 1 pF, 50 Ω and 1 pF.
+The loop bench runs the whole transistor core at a 62.5 MHz reference. It chooses the band as the logic's search does: starting at band 3, it times the tap 0 to tap 16 delay at V_lo, the window centre and V_hi on the ninth edge of a running line, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points inside the interval that brackets it, because a running line's delay bends sharply as it nears the period. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge, and the whole transient runs with a 10 ps maximum step. A delay point that gives no edge at tap 16 fails the bench, so a pulse that dies in the line shows.
 
-The warm-up and the sign of the error both matter. A running line is about a nanosecond slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so the preset is taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for.
+The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF.
 
-The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles. The code is in `tekmel/measure.py`, with its tests in `tests/test_measure.py`.
+The warm-up and the sign of the error both matter. A running line is slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so band and preset are taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for, and the bench fails when the first error does not have the sign and size of the start.
+
+The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
+
+Beside the loop transient the bench measures the pump current from the VIC at the lock point, the capacitance on vc, and the delay's response to a 10 mV step of vc at the lock point on a running line. The model (`model/tekmel_model.py`) is built from those figures and the band's delay points, started from the transistor loop's first error, and compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
+
+## Bias-path bench
+
+`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the VIC and the line inside the whole core at 62.5 MHz at the loop bench's lock point, with vc held by a source. It runs twice, once plain and once with a 10 mV step of vc where tap 0 crosses on the tenth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns. `--band` and `--vc` skip the search for the lock point.
+
+| Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
+|---|---|---|---|---|---|---|
+| First cut (in the design), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | at least 75, at least 97, at most 8 |
+| Stiff lines (not kept), band 1, vc 0.498 V | tt | 77.7 | 94.3 | 68.7 | 16.36 | |
+| Steered cells (not kept), band 2, vc 0.405 V | tt | 77.8 | 109.8 | 18.5 | 16.33 | |
+| Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
+| Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
+
+All rows are schematic. The first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The other rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since. The first cut was not run at slow and fast, and the stiff lines only at tt. No design meets all three budgets, so the first cut stays in the design.
+
+## Range bench
+
+`python3 -m tekmel.range_bench --corner tt` (sign-off bench `range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay, found in three runs from a first edge through a quiet line, and a lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
+
+## Model and logic
+
+The model (`model/tekmel_model.py`) and its bench (`python3 -m tekmel.model_bench`, sign-off bench `model`) are described in `doc/model.md`. The control logic (`rtl/tekmel_ctrl.sv`), its registers and its cocotb bench against the model (`python3 -m tekmel.logic_bench`, sign-off bench `logic`) are described in `doc/logic.md`.
 
 ## Documents
 
 - `doc/design-notes.md`: each design failure met, with its cause and fix.
 - `doc/design_review.rst`: the findings of the design review and what covers each.
-- `doc/attempts/`: recorded attempts at rows that are out of reach.
+- `doc/attempts/`: recorded attempts at rows that are out of reach, and the two bias-path designs.
+- `doc/model.md`: the loop model and its bench.
+- `doc/logic.md`: the control logic, its registers and its bench.
 
 ## Packages
 
-Python 3.11 with numpy, pytest and matplotlib from PyPI, make and patch from Debian. ngspice, OpenVAF, the `signoff` command and the kit come with the machine.
+Python 3.11 with numpy, pytest, matplotlib and cocotb from PyPI, make and patch from Debian. ngspice, Icarus Verilog, Verilator, Yosys, the `signoff` command and the kit come with the machine, and `tools/setup.sh` stops when one of them is missing.

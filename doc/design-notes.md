@@ -120,6 +120,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Line-driver oscillation.** The first line drivers oscillated near 85 MHz. A resting starving gate sits behind its own channel resistance, so above about 25 MHz the line looks resistive, and the loop gain stayed near 5 dB up to 300 MHz. 20 pF of decoupling on vbn and 10 pF on vbp keep the line capacitive through the crossover.
 
+**A running stiff line falls off a cliff near the period.** On a running line at 62.5 MHz band 2 read 15.6 ns at vc = 0.412 V and 32.7 ns at 0.384 V, and with the band legs scaled by 0.69 band 3 lost its edge at V_lo. Once the delay nears the period a second edge enters the line before the first leaves it, their kicks add on the bias lines, and the line slows further. The lock point at tt sat at the edge of that cliff. Not fixed. This is one reason the stiff-line design was not kept.
+
 **Kicks with stiff drivers.** With those drivers the settled tap pairs still run from 2007 to 2076 ps at tt (68.7 ps of spread), fast at the ends of the line and slow in the middle, which is the kick pattern. Not fixed.
 
 ## Bias path, steered cells
