@@ -15,7 +15,7 @@ Each attempt is one run of the loop bench at tt (62.5 MHz, 40 cycles), on the vi
 | 9 | First-cut delay cell, line and VIC (shared bias lines, no gate resistors, band legs scaled by 1.9), reworked PFD and pump, 3 pF loop capacitor, bench as in 6 | locked = 0, residual 4.2 ps, spe 12.9 ps, dj 96 ps, spur -25 dBc, β 0.35 | Much closer: -313 ps settles with a 6 ps overshoot (to +16.9 ps against a final +11.1 ps) instead of ringing. The shared lines have less lag than the gate resistors, but their kicks spread the output periods by 96 ps. |
 | 10 | First-cut cell with its gate resistors removed, first-cut VIC, 3 pF loop capacitor; band chosen by stepping down from band 3 on a running line | no figures: band 3's delay point at V_lo lost its edge, and the one at the window centre stopped with a time step too small on vc's source | The first-cut cell without gate resistors lets the reference pulse die at the low end of band 3's window at 62.5 MHz (design notes, Reference pulse dies in the line). The bench now fails on such a point instead of skipping the band. |
 | 11 | Stiff-line delay path (`doc/attempts/bias_path_stiff.md`, no gate resistors, 3 pF); band search as in 10, without the refinement inside the bracket | no figures: the loop transient was stopped by the bench's own 3000 s limit on a machine loaded three times over, a limit since removed | Band 3 gave 12.9 ns at V_lo, so the search went to band 2, which read 32.7 ns at V_lo, 14.0 ns at the centre and 12.2 ns at V_hi on a running line. The straight line through those points put the preset 1.8 ns short of the period instead of 0.3 ns. |
-| 12 | As 11, with two more delay points inside the bracket | recorded below when it ends | Band 2 read 15.6 ns at 0.412 V and 14.8 ns at 0.440 V, so the line's delay jumps from 15.6 to 32.7 ns between 0.412 and 0.384 V. The lock point (0.411 V) sits at the edge of that cliff. |
+| 12 | As 11, with two more delay points inside the bracket | no figures: stopped unfinished after about 30 minutes of its loop transient, to free the machine for the sign-off run | Band 2 read 15.6 ns at 0.412 V and 14.8 ns at 0.440 V, so the line's delay jumps from 15.6 to 32.7 ns between 0.412 and 0.384 V. The lock point (0.411 V) sits at the edge of that cliff. |
 | 13 | As 11 with every band leg scaled by 0.69, so that 62.5 MHz falls inside band 3's window | no figures: band 3's point at V_lo gave no edge at tap 16 | At the lower current the running line cannot carry a delay near the period. The cliff of attempt 12 moves with the band current, so it is a property of the stiff-line cell at these currents, not of the band weights. |
 
 None of attempts 10 to 13 is in the design. The next attempt must take the lag out of the path from vc to the cells: a faster VIC output and bias isolation that filters the 62.5 MHz kicks without a pole below about 30 MHz, or a cell whose starving gates see no kick at all.
