@@ -59,7 +59,7 @@ The plot is made by `tools/plot_lock.py` from the loop bench's run folder.
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below install the Debian and Python packages that the project uses and then do the work.
+You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below install the Debian and Python packages that the project uses and then do the work.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
@@ -68,7 +68,18 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 
 CI runs `.ci/run`, which calls `make test`.
 
-Other targets: `make loop CORNER=slow` runs the loop at another corner (tt, slow, fast, slow_cold, fast_hot), `make loop-behavioural` runs the same bench on the behavioural views in `behav/`, `make bench-NAME CORNER=...` runs one block bench of `benches/`, and `make tables` regenerates the device tables in `tables/`.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make loop CORNER=slow` | The loop bench at another corner (tt, slow, fast and the crossings slow_cold, fast_hot, slow_bcs, fast_wcs) |
+| `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
+| `make bias-path CORNER=tt` | The bias-path bench |
+| `make range CORNER=tt` | The range bench |
+| `make model CORNER=tt` | The model bench; `make nominal` saves its typical parameters to `model/nominal_tt.json` |
+| `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
+| `make bench-NAME CORNER=...` | One block bench of `benches/` |
+| `make tables` | The device tables in `tables/` |
 
 ## Sign-off
 
