@@ -21,7 +21,7 @@ make bench-NAME CORNER=slow_cold
 
 or `python3 -m tekmel.bench benches/NAME.sp --corner slow_cold --out build/cross/NAME-slow_cold` to choose the run folder. The runner writes the corner's model sections, `.option seed=1` and a `.spiceinit` with one thread into the folder, runs ngspice in batch mode, prints the figures, and fails on any error line in the log. Every bench stops at its own fixed transient length or sweep end, so no run is cut by time.
 
-The figures below come from one run of each bench at each crossing and one at tt, all on the schematic with estimated wire loads, three runs at a time. The tt runs give a reference from the same cells, because the delay cell, the line and the VIC changed after the block figures in the README were taken.
+The figures below come from one run of each bench at each crossing and one at tt, all on the schematic with estimated wire loads, three runs at a time. The VIC and delay-line rows were run on the stiff-line delay path of `doc/attempts/bias_path_stiff.md`, which was not kept, so they describe that design and not the first-cut VIC and line in `cells/`. The other six blocks are the ones in the design.
 
 ## Results
 
@@ -59,8 +59,8 @@ Note what each bench holds fixed, because it bounds what a figure says:
 
 ## What misses at a crossing
 
-- VIC: G_u·R_u rises steadily across the window instead of staying flat, and at V_hi it is 1.079 at tt, 1.081 at slow_cold, 1.063 at fast_hot and 1.115 at fast_wcs, and at V_lo it is 1.0501 at fast_wcs. The budget is 0.95 to 1.05. Only slow_bcs meets it (1.000 to 1.041). This is already missed at tt.
-- Delay line: the tap 16 cell is faster than the tap 0 cell by 117 ps at tt, 73 ps at slow_cold, 55 ps at fast_hot, 107 ps at slow_bcs and 102 ps at fast_wcs, against 3 ps. Cell 1 is the outlier. At tt it takes 1.36 ns, while cell 17 and the other rising-output cells take 1.23 to 1.27 ns. This is already missed at tt.
+- VIC (stiff-line design, not kept): G_u·R_u rises steadily across the window instead of staying flat, and at V_hi it is 1.079 at tt, 1.081 at slow_cold, 1.063 at fast_hot and 1.115 at fast_wcs, and at V_lo it is 1.0501 at fast_wcs. The budget is 0.95 to 1.05. Only slow_bcs meets it (1.000 to 1.041). This is already missed at tt.
+- Delay line (stiff-line design, not kept): the tap 16 cell is faster than the tap 0 cell by 117 ps at tt, 73 ps at slow_cold, 55 ps at fast_hot, 107 ps at slow_bcs and 102 ps at fast_wcs, against 3 ps. Cell 1 is the outlier. At tt it takes 1.36 ns, while cell 17 and the other rising-output cells take 1.23 to 1.27 ns. This is already missed at tt.
 - PFD: the reset pulse is 202.1 ps (up) at slow_bcs, above 200 ps, and 99.3 ps (dn) at fast_wcs, below 100 ps. The slow corner itself gives 202 ps, so the slow_bcs figure is no new case.
 - Charge pump: the net charge a cycle is +23 aC at tt, +52 aC at fast_hot, -33 aC at slow_bcs and +57 aC at fast_wcs, against 20 aC. Mismatch (1.0 % at most) and leakage (0.31 nA at most) are met at those three crossings.
 - Charge pump at slow_cold: the bench fails. Its transient runs (net charge +12.5 aC, precharge 49.8 ns). The DC sweep at 10 µA finds another operating point at its first point, vc = 0.33 V, with -33.7 % mismatch and 231 nA of leakage, while the rest of that sweep stays within 0.33 %. The sweep at 25 µA stops with "timestep too small" at node pbias, and ngspice then reports the missing vectors as errors. A DC-only copy of the sweeps, run outside the bench, repeats both when it starts at 0.33 V. Swept down from 0.62 V it reaches 0.33 V normally, with 0.43 % and 0.003 nA at 10 µA and 0.03 % at 25 µA. The odd state is therefore met only by an operating point solved from nothing at vc = 0.33 V and -40 °C. Whether the pump can really start in it is not settled.
@@ -84,4 +84,4 @@ Wall-clock seconds of each run on one core, with the machine shared by other job
 
 ## What was not run
 
-Every one of the eight benches ran at tt and at all four crossings, and only the charge pump bench at slow_cold failed. `benches/vic_line.sp`, the loop, range, model and bias-path benches and any mismatch run were not run at the crossings. The delay line bench was not run with the VIC driving its bias lines, so the line's figures at a crossing do not include the VIC's own corner shift. No circuit was changed, and the misses above stand open.
+Every one of the eight benches ran at tt and at all four crossings, and only the charge pump bench at slow_cold failed. `benches/vic_line.sp`, the loop, range, model and bias-path benches and any mismatch run were not run at the crossings. The delay line bench was not run with the VIC driving its bias lines, so the line's figures at a crossing do not include the VIC's own corner shift. No circuit was changed, and the misses above stand open. The first-cut VIC and line in the design have not been run at the crossings.
