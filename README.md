@@ -22,36 +22,42 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 ## Results
 
-Each figure names the run that made it and the view it comes from. Only the schematic exists so far: no block is drawn, and the loop model is not built. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
+Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet, and the loop model has no completed corner. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The table holds the figures of the one run of the loop bench at tt that the sign-off run repeats (`signoff run signoff/tekmel.toml`, bench loop, corner tt), all from the schematic, and the block figures of their own benches. The closed transistor loop does not lock yet: it rings, so `locked` is 0 and the lock rows stand in `signoff/pending`. The loop's figures below are measured on that ringing response and are printed as they came out.
+The closed transistor loop does not lock yet. The first-cut delay path lags vc by about three reference cycles, and the loop rings. Both repairs of the bias path were built and measured (`doc/attempts/bias_path_stiff.md`, `doc/attempts/bias_path_steered.md`), and neither met its budgets, so the first cut stays in the design and the lock rows stay pending.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| Lock at typical (`loop.locked`) | 1 | 0, fit residual 46 ps rms | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast (residual 46, 38, 53 ps rms) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 ps (tt), 24.5 ps (slow), 4.8 ps (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 ps (tt, 26.8 ps raw), 27.2 ps (slow), 61.6 ps (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 2.91 mW | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -46.1 dBc | loop, slow | schematic |
-| Model agreement, lock time, bandwidth | | not measured: the model is not built | | |
-| Output range, band overlap, start delays | | not measured by a sign-off bench: the range bench is not built | | |
+@@LOOPROWS@@
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 256.7 (tt), 227.7 (slow), 284.0 (fast) | `make range`, each corner | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 616.8 (tt), 511.3 (slow), 725.6 (fast) | `make range`, each corner | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.89 (tt), 2.90 (slow), 4.87 (fast) | `make range`, each corner | schematic |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.460 (tt), 0.659 (slow), 0.308 (fast) | `make range`, each corner | schematic |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.795 (tt), 1.792 (slow), 1.810 (fast) | `make range`, each corner | schematic |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | `signoff sim signoff/tekmel.toml logic` | RTL against the model's typical parameters |
+| Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
+| Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner on the first-cut line | `make model` | |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
-| Logic bench, reset test, flow | | not measured: the logic is not built | | |
+| Slack and route of the logic | | not measured: the flow script is not built | | |
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named:
+The range figures come from one run of the range bench at tt and one at slow. The fast figures come from two runs of the same decks, because the first stopped at its time limit with band 2 and band 3 at V_hi' unfinished. The worst trip points were V_lo' = 0.4050, 0.3856 and 0.4226 V and V_hi' = 0.5316, 0.5040 and 0.5611 V at tt, slow and fast. The range bench runs as a make target because it takes about 50 CPU minutes a corner.
+
+The verdict of `signoff run signoff/tekmel.toml` in the clean-clone run of `.ci/run` @@VERDICT@@.
+
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
 
 | Block | Figure |
 |---|---|
-| Delay path (`benches/vic_line.sp`, single edge) | 62.5 MHz in band 2 at tt and fast, band 3 at slow; 40 MHz in band 0 at tt and fast, band 1 at slow; smallest band overlap 3.1 % (slow) at the worst trip points |
+| Delay path (`benches/vic_line.sp`, single edge) | 62.5 MHz in band 2 at tt and fast, band 3 at slow; 40 MHz in band 0 at tt and fast, band 1 at slow; smallest band overlap 3.1 % (slow) at the worst trip points, on a quiet line |
 | VIC (`benches/vic.sp`) | I_u at V_lo 12.3 µA (tt), 10.3 µA (slow), 14.8 µA (fast); G_u·R_u 0.958 to 1.016 at the window ends |
 | Delay line (`benches/delay_line.sp`) | spread of the eight periods 17.5 ps (tt), 9.9 ps (slow), 20.0 ps (fast); tap 0 against tap 16 +3.1 ps (tt), -7.2 ps (slow), +10.7 ps (fast) |
+| Bias path (`make bias-path`) | first and second edge after a 10 mV step of vc carry 5.3 % and 33.9 % of the change, tap-pair spread 15.6 ps, running delay 18.14 ns (tt, band 2, vc 0.468 V) |
 | PFD (`benches/pfd.sp`) | reset pulse 144/138 ps (tt), 202/195 ps (slow), 104/99 ps (fast), up/dn |
-| Charge pump (`benches/cp.sp`) | net charge +23 aC (tt), -33 aC (slow), +68 aC (fast) at 10 µA; mismatch ≤ 1 % over 0.33 to 0.62 V; leakage 0.24 nA at slow |
-| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period at every corner |
+| Charge pump (`benches/cp.sp`) | net charge +23 aC (tt), -33 aC (slow), +68 aC (fast) at 10 µA; mismatch ≤ 1 % over 0.33 to 0.62 V; leakage 0.24 nA at slow; the bench fails at slow and cold (`doc/crossings.md`) |
+| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period at every corner and crossing |
 | Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise 114 ps (tt), 141 ps (slow); 1.96 mW with the spine at 500 MHz |
-| Bias (`benches/bias.sp`) | 4.95 µA (tt), 3.17 to 8.01 µA over corners and crossings; settles in 100 to 124 ns |
-| Window (`benches/window.sp`) | trip points 0.4558 to 0.4653 VDD and 0.3157 to 0.3250 VDD at tt; hysteresis 6.4 to 11.3 mV |
+| Bias (`benches/bias.sp`) | 4.95 µA (tt), 3.17 to 8.01 µA over corners and crossings; settles in 100 to 142 ns |
+| Window (`benches/window.sp`) | trip points 0.4558 to 0.4653 VDD and 0.3157 to 0.3250 VDD at tt; hysteresis 6.2 to 11.5 mV over corners and crossings |
 
 ![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
 
