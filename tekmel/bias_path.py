@@ -84,7 +84,8 @@ def deck(setup, band, vc, step_at, step=None):
 {setup.includes()}
 .option method=trap
 {loop.sources(setup, band, run=0, track=0)}
-vvc vc 0 {source}
+vvc vc_hold 0 {source}
+rhold vc_hold vc 10
 xcore {loop.CORE_PINS} tekmel_core
 {loop.loads()}
 .control

@@ -121,7 +121,9 @@ def delay_deck(setup, band, vc, stop, edge):
 {setup.includes()}
 .option method=trap
 {sources(setup, band, run=0, track=0)}
-vvc vc 0 {vc:.5f}
+* Hold vc through 10 ohm: an ideal source straight on the pump's node collapsed the time step at slow
+vvc vc_hold 0 {vc:.5f}
+rhold vc_hold vc 10
 xcore {CORE_PINS} tekmel_core
 {loads()}
 .control
