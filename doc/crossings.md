@@ -67,6 +67,20 @@ Note what each bench holds fixed, because it bounds what a figure says:
 
 The bias, the combiner, the window comparator and the output buffer meet their budgets at every crossing. The slowest bias settling is 142 ns at fast_wcs, the worst combiner skew 0.42 ps, the largest window trip error 0.7 mV, the smallest hysteresis 6.2 mV at fast_hot, and the slowest far-end edge 141 ps at slow_bcs.
 
+## First-cut VIC and line
+
+The VIC and the delay line in the design are the first-cut ones. Their benches were run once more at tt and at the four crossings, one run each, with the same runner.
+
+| Block | Figure | Budget | tt | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|---|
+| VIC | G_u·R_u at V_lo / V_hi | 0.95 to 1.05 | 0.973 / 1.007 | **0.838 / 0.679** missed | **0.932** / 0.992 missed | 0.952 / **0.950** missed | 0.985 / 1.019 |
+| VIC | I_u at V_lo (µA) | ≥ 10 | 12.3 | **8.7** missed | 13.6 | 12.5 | 12.1 |
+| Delay line | tap 16 cell less tap 0 cell (ps) | within ±3 | **+3.1** missed | **-9.0** missed | **+3.8** missed | **-6.1** missed | **+8.9** missed |
+| Delay line | tap 0 to tap 16 (ns) |  | 16.03 | 15.18 | 16.38 | 16.04 | 17.41 |
+| Delay line | spread of the eight periods (ps) |  | 17.5 | 13.4 | 19.9 | 13.5 | 15.0 |
+
+At slow and cold the VIC's op-amps lose their range, so G_u·R_u falls to 0.68 at V_hi and I_u at V_lo to 8.7 µA, under the 10 µA that the pump needs. The tap 0 and tap 16 match misses its 3 ps at every corner by 0.1 to 5.9 ps.
+
 ## Run times
 
 Wall-clock seconds of each run on one core, with the machine shared by other jobs:
@@ -84,4 +98,4 @@ Wall-clock seconds of each run on one core, with the machine shared by other job
 
 ## What was not run
 
-Every one of the eight benches ran at tt and at all four crossings, and only the charge pump bench at slow_cold failed. `benches/vic_line.sp`, the loop, range, model and bias-path benches and any mismatch run were not run at the crossings. The delay line bench was not run with the VIC driving its bias lines, so the line's figures at a crossing do not include the VIC's own corner shift. No circuit was changed, and the misses above stand open. The first-cut VIC and line in the design have not been run at the crossings.
+Every one of the eight benches ran at tt and at all four crossings, and only the charge pump bench at slow_cold failed. `benches/vic_line.sp`, the loop, range, model and bias-path benches and any mismatch run were not run at the crossings. The delay line bench was not run with the VIC driving its bias lines, so the line's figures at a crossing do not include the VIC's own corner shift. No circuit was changed, and the misses above stand open.
