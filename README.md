@@ -28,7 +28,13 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-@@LOOPROWS@@
+| Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
+| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | @@SPE@@ | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | @@DJ@@ | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | @@POWER@@ | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | @@SPUR@@ | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | @@AGREE@@ | loop, each corner | model against schematic |
 | Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 256.7 (tt), 227.7 (slow), 284.0 (fast) | `make range`, each corner | schematic |
 | Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 616.8 (tt), 511.3 (slow), 725.6 (fast) | `make range`, each corner | schematic |
 | Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.89 (tt), 2.90 (slow), 4.87 (fast) | `make range`, each corner | schematic |
@@ -132,12 +138,15 @@ Beside the loop transient the bench measures the pump current from the VIC at th
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
 | First cut (in the design), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | at least 75, at least 97, at most 8 |
+| First cut, band 3, lock point 0.421 V | tt | 3.0 | 32.7 | | | |
+| First cut, band 3, lock point 0.492 V | slow | 1.3 | 21.8 | | | |
+| First cut, band 2, lock point 0.484 V | fast | 6.2 | 41.3 | | | |
 | Stiff lines (not kept), band 1, vc 0.498 V | tt | 77.7 | 94.3 | 68.7 | 16.36 | |
 | Steered cells (not kept), band 2, vc 0.405 V | tt | 77.8 | 109.8 | 18.5 | 16.33 | |
 | Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
 | Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
 
-All rows are schematic. The first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The other rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since. The first cut was not run at slow and fast, and the stiff lines only at tt. No design meets all three budgets, so the first cut stays in the design.
+All rows are schematic. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three first-cut rows at the lock points come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The other rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since. The stiff lines were run only at tt. No design meets all three budgets, so the first cut stays in the design.
 
 ## Range bench
 
