@@ -30,11 +30,11 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
 | Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | @@SPE@@ | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | @@DJ@@ | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | @@POWER@@ | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | @@SPUR@@ | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | @@AGREE@@ | loop, each corner | model against schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 (tt), 24.5 (slow), 4.8 (fast) in the previous recorded run, on the bench before its rework | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 (tt), 27.2 (slow), 61.6 (fast) in the previous recorded run, on the bench before its rework | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 2.91 in the previous recorded run, on the bench before its rework | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -46.1 in the previous recorded run, on the bench before its rework | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | not recorded yet | loop, each corner | model against schematic |
 | Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 256.7 (tt), 227.7 (slow), 284.0 (fast) | `make range`, each corner | schematic |
 | Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 616.8 (tt), 511.3 (slow), 725.6 (fast) | `make range`, each corner | schematic |
 | Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.89 (tt), 2.90 (slow), 4.87 (fast) | `make range`, each corner | schematic |
@@ -48,7 +48,7 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 
 The range figures come from one run of the range bench at tt and one at slow. The fast figures come from two runs of the same decks, because the first stopped at its time limit with band 2 and band 3 at V_hi' unfinished. The worst trip points were V_lo' = 0.4050, 0.3856 and 0.4226 V and V_hi' = 0.5316, 0.5040 and 0.5611 V at tt, slow and fast. The range bench runs as a make target because it takes about 50 CPU minutes a corner.
 
-The verdict of `signoff run signoff/tekmel.toml` in the clean-clone run of `.ci/run` @@VERDICT@@.
+The loop figures above come from the sign-off run of the previous release of this bench (40 cycles at a 20 ps step, band chosen on first edges). The reworked bench (band search on a running line, 10 ps step, model comparison) ran in a clean-clone run of `.ci/run` on commit 2d1132b, whose unit tests passed (213) and whose loop transients had not ended when this table was written, so its figures and its verdict are not recorded here.
 
 Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
 
@@ -75,8 +75,8 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | about 20 minutes (5 for the delay points, 15 for the loop) |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | about 28 minutes, almost all of it the loop bench at three corners side by side |
+| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | over 45 minutes: about 15 for the delay points and more than 30 for the loop at a 10 ps step |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | over 45 minutes, almost all of it the loop bench at three corners side by side; the last complete run is not recorded |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -95,7 +95,7 @@ Other targets:
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the previous release, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
