@@ -30,11 +30,11 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
 | Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 20.5 (tt), 24.5 (slow), 4.8 (fast) in the previous recorded run, on the bench before its rework | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 45.0 (tt), 27.2 (slow), 61.6 (fast) in the previous recorded run, on the bench before its rework | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 2.91 in the previous recorded run, on the bench before its rework | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -46.1 in the previous recorded run, on the bench before its rework | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | not recorded yet | loop, each corner | model against schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 35.4 (tt), 23.5 (slow); fast not recorded | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 58.4 (tt, 25.8 raw), 25.0 (slow); fast not recorded | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 2.88 | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -45.6 (stretch -35 met) | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | not printed at tt and slow: the model could not be built from the lock-point figures (the band's delay line extended to VDD goes negative) | loop, each corner | model against schematic |
 | Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 256.7 (tt), 227.7 (slow), 284.0 (fast) | `make range`, each corner | schematic |
 | Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 616.8 (tt), 511.3 (slow), 725.6 (fast) | `make range`, each corner | schematic |
 | Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.89 (tt), 2.90 (slow), 4.87 (fast) | `make range`, each corner | schematic |
@@ -48,7 +48,7 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 
 The range figures come from one run of the range bench at tt and one at slow. The fast figures come from two runs of the same decks, because the first stopped at its time limit with band 2 and band 3 at V_hi' unfinished. The worst trip points were V_lo' = 0.4050, 0.3856 and 0.4226 V and V_hi' = 0.5316, 0.5040 and 0.5611 V at tt, slow and fast. The range bench runs as a make target because it takes about 50 CPU minutes a corner.
 
-The loop figures above come from the sign-off run of the previous release of this bench (40 cycles at a 20 ps step, band chosen on first edges). The reworked bench (band search on a running line, 10 ps step, model comparison) ran in a clean-clone run of `.ci/run` on commit 2d1132b, whose unit tests passed (213) and whose loop transients had not ended when this table was written, so its figures and its verdict are not recorded here.
+The loop figures come from the loop bench at tt and slow inside the clean-clone run of `.ci/run` on commit 2d1132b (213 unit tests passed). Its fast corner and its verdict had not ended when this table was written, so they are not recorded here. The fitted residual was 47.5 ps rms at tt and 36.4 ps at slow.
 
 Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
 
