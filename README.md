@@ -29,7 +29,7 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
+| Lock at every corner (`loop.locked`) | 1 | 0 at tt and slow; fast not recorded | loop, each corner | schematic |
 | Static phase error (`loop.spe_ps`) | ≤ 15 ps | 35.4 (tt), 23.5 (slow); fast not recorded | loop, each corner | schematic |
 | Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 58.4 (tt, 25.8 raw), 25.0 (slow); fast not recorded | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 2.88 | loop, tt | schematic |
