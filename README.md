@@ -29,9 +29,9 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 0 at tt and slow; fast not recorded | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 35.4 (tt), 23.5 (slow); fast not recorded | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 58.4 (tt, 25.8 raw), 25.0 (slow); fast not recorded | loop, each corner | schematic |
+| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 35.4 (tt), 23.5 (slow), 4.9 (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 58.4 (tt, 25.8 raw), 25.0 (slow), 62.9 (fast) | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 2.88 | loop, tt | schematic |
 | Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -45.6 (stretch -35 met) | loop, slow | schematic |
 | Model agreement (`loop.step_error_pct`) | ≤ 20 % | not printed at tt and slow: the model could not be built from the lock-point figures (the band's delay line extended to VDD goes negative) | loop, each corner | model against schematic |
@@ -48,7 +48,7 @@ The closed transistor loop does not lock yet. The first-cut delay path lags vc b
 
 The range figures come from one run of the range bench at tt and one at slow. The fast figures come from two runs of the same decks, because the first stopped at its time limit with band 2 and band 3 at V_hi' unfinished. The worst trip points were V_lo' = 0.4050, 0.3856 and 0.4226 V and V_hi' = 0.5316, 0.5040 and 0.5611 V at tt, slow and fast. The range bench runs as a make target because it takes about 50 CPU minutes a corner.
 
-The loop figures come from the loop bench at tt and slow inside the clean-clone run of `.ci/run` on commit 2d1132b (213 unit tests passed). Its fast corner and its verdict had not ended when this table was written, so they are not recorded here. The fitted residual was 47.5 ps rms at tt and 36.4 ps at slow.
+The loop figures come from the loop bench at tt and slow inside the clean-clone run of `.ci/run` on commit 2d1132b (213 unit tests passed). At fast it gave locked 0, spe 4.9 ps and dj 62.9 ps, and the run ended SIGNOFF OPEN after 52 minutes. The fitted residual was 47.5 ps rms at tt and 36.4 ps at slow.
 
 Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
 
@@ -76,7 +76,7 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make main` | Runs the closed transistor loop at the typical corner and prints its figures | over 45 minutes: about 15 for the delay points and more than 30 for the loop at a 10 ps step |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | over 45 minutes, almost all of it the loop bench at three corners side by side; the last complete run is not recorded |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | about 52 minutes in the clean-clone run on commit 2d1132b (SIGNOFF OPEN), almost all of it the loop bench at three corners side by side |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -95,7 +95,7 @@ Other targets:
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the previous release, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 2d1132b, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
