@@ -1,7 +1,6 @@
 """Closed-loop bench"""
 
 import argparse
-import math
 import os
 import sys
 import time
