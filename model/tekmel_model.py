@@ -526,7 +526,7 @@ def compare_with_transistor(params, band, f_ref, e_transistor, s_transistor):
 
 def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150 * PS,
               leak_a=0.0, header="near the lock point"):
-    """Parameters from the loop bench's subset, the band's delay line extended over 0 V to VDD
+    """Parameters from the loop bench's subset, the band's delay curve extended over 0 V to VDD
 
     Only the band's own curve is known, so every band gets it, and the window takes the
     ladder's design fractions. The result serves step_response, not a start.
@@ -535,15 +535,23 @@ def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150
     delay_points = np.asarray(delay_points, dtype=float)
     order = np.argsort(vc_points)
     vc_points, delay_points = vc_points[order], delay_points[order]
-    if vc_points.size < 2 or np.any(np.diff(delay_points) >= 0):
-        raise ParamsError("the delay points must fall with vc")
-    slope, offset = np.polyfit(vc_points, delay_points, 1)
-    grid = np.linspace(0, vdd, 25)
-    line = offset + slope * grid
-    inside = (grid > vc_points[0]) & (grid < vc_points[-1])
-    line[inside] = np.interp(grid[inside], vc_points, delay_points)
-    if np.any(line <= 0):
-        raise ParamsError("the delay line extended to VDD goes negative")
+    if vc_points.size < 2 or np.any(np.diff(delay_points) >= 0) or np.any(delay_points <= 0):
+        raise ParamsError("the delay points must be positive and fall with vc")
+
+    # Extend each end with the end segment's exponential law
+    # A straight line through the points went negative long before VDD; the
+    # exponential keeps the delay positive and falling, and the model near lock
+    # never reaches those ends.
+    log_delay = np.log(delay_points)
+    low_rate = (log_delay[1] - log_delay[0]) / (vc_points[1] - vc_points[0])
+    high_rate = (log_delay[-1] - log_delay[-2]) / (vc_points[-1] - vc_points[-2])
+    outside = np.linspace(0, vdd, 25)
+    below = outside[outside < vc_points[0]]
+    above = outside[outside > vc_points[-1]]
+    grid = np.concatenate([below, vc_points, above])
+    line = np.concatenate([delay_points[0] * np.exp(low_rate * (below - vc_points[0])),
+                           delay_points,
+                           delay_points[-1] * np.exp(high_rate * (above - vc_points[-1]))])
     delay = [(grid, line.copy()) for _ in range(BANDS)]
     icp = np.full_like(grid, float(icp_a))
     return Params(delay=delay, icp_vc=grid, icp_up=icp, icp_dn=icp.copy(), leak_a=leak_a,

@@ -191,6 +191,29 @@ def test_compare_with_transistor_from_the_lock_subset():
     assert model[0] == pytest.approx(-300 * PS, abs=1e-15)
 
 
+def test_near_lock_curve_stays_positive_where_a_straight_line_would_not():
+    vcs = [0.384, 0.412, 0.440, 0.468, 0.552]
+    delays = [16.7e-9, 15.6e-9, 14.8e-9, 14.04e-9, 12.25e-9]
+    slope, offset = np.polyfit(vcs, delays, 1)
+    assert offset + slope * VDD < 0
+    params = tm.near_lock(2, vcs, delays, 15e-6, 3e-12, [1.0], VDD)
+    params.check()
+    dense = np.array([params.band_delay(2, v) for v in np.linspace(0, VDD, 200)])
+    print(f"delay from {dense[0] * 1e9:.2f} ns at 0 V to {dense[-1] * 1e9:.2f} ns at VDD")
+    assert np.all(dense > 0)
+    assert np.all(np.diff(dense) <= 0)
+    for vc, delay in zip(vcs, delays):
+        assert params.band_delay(2, vc) == pytest.approx(delay, rel=1e-3)
+    assert params.lock_vc(2, 16e-9) == pytest.approx(0.4017, abs=2e-3)
+
+
+def test_near_lock_refuses_rising_or_missing_points():
+    with pytest.raises(tm.ParamsError):
+        tm.near_lock(2, [0.40, 0.47], [15e-9, 16e-9], 15e-6, 3e-12, [1.0], VDD)
+    with pytest.raises(tm.ParamsError):
+        tm.near_lock(2, [0.40], [16e-9], 15e-6, 3e-12, [1.0], VDD)
+
+
 def test_parameters_survive_a_round_trip(tmp_path):
     params = linear_params(lag=(0.8, 0.98))
     path = tmp_path / "params.json"
