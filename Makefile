@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_cell delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -37,6 +37,13 @@ model:
 
 nominal:
 	$(PYTHON) -m tekmel.model_bench --corner tt --out build/model/tt --save model/nominal_tt.json
+
+# Redraw the tuning curves and the lock transient
+tuning:
+	$(PYTHON) tools/plot_tuning.py
+
+lock-plot:
+	$(PYTHON) tools/plot_lock.py build/loop/tt
 
 # Run the logic bench and check the RTL
 logic:
