@@ -12,8 +12,10 @@ rref src ref 200
 * bias the starving devices from four diodes at four times the cell current
 ibn vdd vbn {4*ib}
 xbn vbn vbn 0 0 sg13_lv_nmos w=12u l=3u ng=4 m=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+cbn vbn 0 20p
 ibp vbp 0 {4*ib}
 xbp vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+cbp vbp vdd 10p
 
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd 0 delay_line
 

@@ -58,7 +58,7 @@ let vcs[1] = vc_hi_w
 let vcs[2] = vc_lo_w
 let vcs[3] = 0
 let d_all = vector(16)
-let loopcap = 2p
+let loopcap = 3p
 
 * time one edge at vc = VDD, vc_hi_w, vc_lo_w and 0 in every band
 * Each run stops a little after the expected tap 16 edge, estimated from the

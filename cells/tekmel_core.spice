@@ -4,7 +4,7 @@
 *   delay line along the top edge (taps run 90 um), combiner under it
 *   output buffer at the right edge, next to the spine tap-off
 *   PFD beside tap 0 and tap 16 (line folded so both ends meet)
-*   pump, VIC and window in the middle, loop capacitor 36 um square below
+*   pump, VIC and window in the middle, loop capacitor 45 um square below
 *   bias in the lower left corner, feeding the pump, VIC and window
 * Wire lengths: vc 120 um, icp_ref 40 um, up/dn pairs 25 um, vbn/vbp 110 um
 *   (inside the line's own estimate), nbias/pbias 80 um, ck 30 um
@@ -26,8 +26,8 @@ xbuf ck fclk_en fclk fmon vdd vss outbuf
 xpfd tap0 tap16 run up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pre icp_ref pbias vc vdd vss cp
 
-* Loop capacitor, 36.4 um square of MIM for 2.0 pF
-xcloop vc vss cap_cmim w=36.4u l=36.4u
+* Loop capacitor, 44.6 um square of MIM for 3.0 pF
+xcloop vc vss cap_cmim w=44.6u l=44.6u
 
 * Window comparator and bias
 xwin vc track nbias vc_high vc_low vdd vss window

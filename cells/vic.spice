@@ -1,26 +1,31 @@
-* Voltage-to-current converter with band trim
+* Voltage-to-current converter with band trim and bias-line drivers
 
 * Floorplan
 * Left: the rppd ladder and the resistors R_u and R_f, meandered in a 40 x 30 um
-* block. Middle: three op-amps side by side, 30 x 20 um, with their Miller
-* capacitors below. Right: the PMOS mirror array (masters, Icp and sum copies),
-* 30 x 20 um, then the NMOS legs, band switches and the four vbp and four vbn
-* diodes, 40 x 30 um. The trim inverters sit beside the switches.
+* block, with the vref decoupling capacitor below it. Middle: three op-amps side
+* by side, 30 x 20 um, each with its output capacitor. Right: the PMOS mirror
+* array (masters, Icp, sum copies and the vbn band legs), 20 x 15 um, the NMOS
+* sum diode and the vbp band legs, 15 x 10 um, with the gate switches and the
+* band decode beside them. The two line drivers sit at the line end, one at
+* each strap, 30 x 25 um each.
 * Wires: vbn and vbp 20 um each up to the line. gate_l and gate_f run along the
-* mirror array, 50 um each, nsum along the NMOS legs, 50 um. Op-amp internal
-* nets 5 um, ladder and branch nodes 10 um, leg and switch nodes 8 um.
+* mirror array, 20 um each, nsum along the NMOS legs, 15 um. dn and dp run
+* 60 um from the legs to the drivers. Op-amp internal nets 5 um, ladder and
+* branch nodes 10 um, leg gates and decode nodes 6 um.
 
 .subckt vic vc trim1 trim0 nbias vbn vbp icp_ref vdd vss
 
-* ladder for V0
+* ladder for V0 and the driver reference
 xrl1 vdd lad3 vss rppd w=0.5u l=48u
 * four equal segments of 24.5 kohm put V0 at 0.25 VDD, 12 uA
-xrl2 lad3 lad2 vss rppd w=0.5u l=48u
+xrl2 lad3 vref vss rppd w=0.5u l=48u
 * ladder segment
-xrl3 lad2 v0 vss rppd w=0.5u l=48u
-* ladder segment
+xrl3 vref v0 vss rppd w=0.5u l=48u
+* ladder segment, vref at 0.5 VDD
 xrl4 v0 vss vss rppd w=0.5u l=48u
 * ladder segment
+xcref vref vss cap_cmim w=26u l=26u
+* 1 pF holds vref against the drivers' transient currents through R_D
 
 * op-amp tail bias
 xbn pb nbias vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -28,156 +33,264 @@ xbn pb nbias vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbp pb pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * pbias geometry, so each w=4u l=2u copy carries 5 uA
 
-* branch L forces vc across R_u above V0
-xml sl gate_l vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* mirror unit 2u/1u, eight units, 1.5 to 2.3 uA each in the window, VSG under 0.55 V at slow
-xru sl s0 vss rppd w=1u l=101u
-* R_u 26 kohm sets G_u, loop beta 0.25 at 62.5 MHz at tt with C = 2 pF
-xm0 s0 gate_0 vss vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* sinks up to 45 uA with vdsat under 0.2 V at S0 = V0
-xkeep s0 pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Keep 5 uA flowing in the sink so that S0 stays at V0 when vc is below V0.
-* The keeper feeds S0 from above, so it adds nothing to the current of ML.
+* branch L forces the larger of vc and V0 across R_u
+xml sl gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two 2u/0.26u units, VSG near 0.55 V at 28 uA, 1 um2 of gate
+xru sl vss vss rppd w=1u l=75.4u
+* R_u 19.4 kohm, loop beta 0.22 at 62.5 MHz at tt with C = 3 pF
 
-* branch F forces V0 across R_f
-xmf sf gate_f vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* mirror unit 2u/1u, eight units, about 1.2 uA each
-xrf sf vss vss rppd w=1u l=126.2u
-* R_f = 1.25 R_u gives I_f = 0.2 VDD / R_u, 9.1 uA at tt, keeps Icp above 10 uA at V_lo when slow
+* branch F adds the rest of the floor current
+xmf sf gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two 2u/0.26u units
+xrf sf vss vss rppd w=0.5u l=213u
+* R_f = 5.66 R_u, so that V0/R_u + V0/R_f = I_f = 1.4 (V_hi - V0) / R_u, 18 uA at tt
 
 * op-amps
-xoal gate_l comp_l sl vc pb vdd vss vic_opamp_follow
-xoa0 gate_0 s0 v0 pb vdd vss vic_opamp
-xoaf gate_f comp_f sf v0 pb vdd vss vic_opamp_follow
+xoal comp_l vc sl pb vdd vss vic_opamp
+xoa0 comp_0 v0 sl pb vdd vss vic_opamp
+xoaf comp_f v0 sf pb vdd vss vic_opamp
 
-* Miller compensation
-xccl sl comp_l cap_cmim w=26u l=26u
-* 1 pF Miller capacitor for op-amp L
-xcc0 s0 gate_0 cap_cmim w=26u l=26u
-* 1 pF Miller capacitor for op-amp 0
-xccf sf comp_f cap_cmim w=26u l=26u
-* 1 pF Miller capacitor for op-amp F
+* Turn the op-amp outputs into mirror-gate currents
+* Two transconductors share the master diode of ML, so whichever op-amp asks
+* for more current holds sl, at vc above V0 and at V0 below it. The other runs
+* into its rail and turns its transconductor off. One resistor and no sink node
+* make the knee, so there is no second loop on R_u to fight loop L. The master
+* gates are diode nodes, fast at any current, which an OTA output or a PMOS
+* follower could not be at the 0.55 V of VSG that 28 uA needs.
+xtl gate_l comp_l vss vss sg13_lv_nmos w=2u l=0.5u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* VGS near the OTA load's at 14 uA, so the OTA output sits at its balance point
+xt0 gate_l comp_0 vss vss sg13_lv_nmos w=2u l=0.5u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* as xtl
+xdl gate_l gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* master diode, the same units as ML
+xtf gate_f comp_f vss vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* VGS near the OTA load's at 2.7 uA
+xdf gate_f gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* master diode, the same units as MF
+
+* Compensate at the first-stage outputs
+* Each capacitor sets the dominant pole of its loop at a node that carries no
+* signal current, so the loop has no doublet. The first cut's Miller capacitors
+* to the resistor nodes made one near 6 MHz and a 63 % overshoot of I_u.
+xccl comp_l vss cap_cmim w=26u l=26u
+* 1 pF, loop L near 60 MHz; 0.5 pF overshot a small step by 46 %
+xcc0 comp_0 vss cap_cmim w=26u l=26u
+* 1 pF
+xccf comp_f vss cap_cmim w=26u l=26u
+* 1 pF, branch F is static
 
 * untrimmed copy out of icp_ref
-xicl icp_ref gate_l vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xicl icp_ref gate_l vdd vdd sg13_lv_pmos w=1.5u l=0.26u m=2 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* k = 0.75 copy of ML, beta 0.22 at tt and 62.5 MHz from 35 ns/V at the band 3 lock point
+xicf icp_ref gate_f vdd vdd sg13_lv_pmos w=1.5u l=0.26u m=2 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* k = 0.75 copy of MF, Icp 17 uA at V_lo
+
+* sum of the two branches for the vbp legs
+xsuml nsum gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * k = 1 copy of ML
-xicf icp_ref gate_f vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xsumf nsum gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * k = 1 copy of MF
+xsum nsum nsum vss vss sg13_lv_nmos w=1u l=1u m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* two 1u/1u units carry I_u in moderate inversion, where DIBL cannot skew the legs
 
-* trim decode
-xt1n trim1b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* minimum logic inverter
-xt1p trim1b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum logic inverter
-xt0n trim0b trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* minimum logic inverter
-xt0p trim0b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum logic inverter
+* band decode
+xdec trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss vic_decode
 
-* sum of the two branches
-xsuml nsum gate_l vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* k = 1 copy of ML
-xsumf nsum gate_f vdd vdd sg13_lv_pmos w=2u l=1u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* k = 1 copy of MF
-xsum nsum nsum vss vss sg13_lv_nmos w=1u l=1u m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* NMOS mirror unit 1u/1u, eight units carry I_u
+* vbn band legs, PMOS copies of ML and MF into the vbn driver
+* Each leg's gates are switched, so the op-amp outputs drive only the leg in
+* use. m_b is the cell current over I_u, and each driver's master is two cell
+* copies. The PMOS legs are 8 um times m_b against the 4 um of ML, 14 % wider
+* because they read low at their smaller VSD, and the NMOS legs 4 um times m_b
+* against the 2 um of the sum diode.
+xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=5u
+* m_b 0.55, band 0
+xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=6.06u
+* m_b 0.66
+xln2 dn sel2 selb2 gate_l gate_f vdd vss vic_leg_p width=7.42u
+* m_b 0.80
+xln3 dn sel3 selb3 gate_l gate_f vdd vss vic_leg_p width=9.4u
+* m_b 1.01, band 3
 
-* band legs
-* Each leg sinks m_b*I_u from each of the four vbp diodes, so its weight is
-* 4*8*m_b units. Only the decoded leg conducts. Weights 21, 26, 32 and 41 give
-* m_b = 0.66, 0.81, 1.00 and 1.28 by count, steps of 1.24, 1.23 and 1.28. The
-* legs sit at the drain voltage of vbp, well above that of the sum diode, so
-* the lower bands gain more and m_b reads 0.75, 0.92, 1.12 and 1.40 at V_lo at
-* tt. The legs hang on a passive diode so that their gate load stays out of the
-* op-amp loops.
-xb0 leg0 nsum vss vss sg13_lv_nmos w=1u l=1u m=21 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* band 0 weight
-xs0a vbp trim1b mid0 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xs0b mid0 trim0b leg0 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xb1 leg1 nsum vss vss sg13_lv_nmos w=1u l=1u m=26 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* band 1 weight
-xs1a vbp trim1b mid1 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xs1b mid1 trim0 leg1 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xb2 leg2 nsum vss vss sg13_lv_nmos w=1u l=1u m=32 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* band 2 weight
-xs2a vbp trim1 mid2 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xs2b mid2 trim0b leg2 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xb3 leg3 nsum vss vss sg13_lv_nmos w=1u l=1u m=41 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* band 3 weight
-xs3a vbp trim1 mid3 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
-xs3b mid3 trim0 leg3 vss sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* wide for a small drop at the 110 uA of band 3 at V_hi
+* vbp band legs, NMOS copies of the sum diode out of the vbp driver
+xlp0 dp sel0 selb0 nsum vss vic_leg_n width=2.18u
+* m_b 0.55, band 0
+xlp1 dp sel1 selb1 nsum vss vic_leg_n width=2.66u
+* m_b 0.66
+xlp2 dp sel2 selb2 nsum vss vic_leg_n width=3.25u
+* m_b 0.80
+xlp3 dp sel3 selb3 nsum vss vic_leg_n width=4.12u
+* m_b 1.01, band 3
 
-* starving bias diodes
-xdp vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-* four copies of the cells' starving PMOS, four times the gm against the line's kicks
-xcp vbn vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-* starving PMOS geometry, carries the vbp current into the NMOS diodes
-xdn vbn vbn vss vss sg13_lv_nmos w=12u l=3u ng=4 m=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-* four copies of the cells' starving NMOS
+* line drivers, side by side
+xdrn dn vref vbn nbias vdd vss vic_drive_n
+xdrp dp vref vbp nbias vdd vss vic_drive_p
 
 * wire loads
-Cw_vbn vbn vss 4f
-Cw_vbp vbp vss 4f
-Cw_gate_l gate_l vss 10f
-Cw_gate_f gate_f vss 10f
-Cw_gate_0 gate_0 vss 2f
-Cw_comp_l comp_l vss 2f
-Cw_comp_f comp_f vss 2f
+Cw_vbn vbn vss 20f
+Cw_vbp vbp vss 20f
+Cw_dn dn vss 1f
+Cw_dp dp vss 1f
+Cw_gate_l gate_l vss 4f
+Cw_gate_f gate_f vss 4f
+Cw_comp_0 comp_0 vss 1f
+Cw_comp_l comp_l vss 1f
+Cw_comp_f comp_f vss 1f
 Cw_sl sl vss 2f
-Cw_s0 s0 vss 2f
 Cw_sf sf vss 2f
 Cw_v0 v0 vss 4f
-Cw_lad2 lad2 vss 2f
+Cw_vref vref vss 6f
 Cw_lad3 lad3 vss 2f
 Cw_pb pb vss 6f
 Cw_icp_ref icp_ref vss 2f
-Cw_nsum nsum vss 10f
-Cw_trim1b trim1b vss 3f
-Cw_trim0b trim0b vss 3f
-Cw_leg0 leg0 vss 1.6f
-Cw_leg1 leg1 vss 1.6f
-Cw_leg2 leg2 vss 1.6f
-Cw_leg3 leg3 vss 1.6f
-Cw_mid0 mid0 vss 0.4f
-Cw_mid1 mid1 vss 0.4f
-Cw_mid2 mid2 vss 0.4f
-Cw_mid3 mid3 vss 0.4f
+Cw_nsum nsum vss 3f
 
 .ends vic
 
 * PMOS-input op-amp, output follows inp
 .subckt vic_opamp out inp inn pb vdd vss
-xtail tail pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* pbias unit, 5 uA
-xinp dio inp tail vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* weak inversion for a low VSG, common mode up to 0.65 V at 1.14 V; sigma Vt 0.8 mV
-xinn out inn tail vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* weak inversion for a low VSG, common mode up to 0.65 V at 1.14 V; sigma Vt 0.8 mV
-xld dio dio vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* mirror load, 2.5 uA near gm/ID 10, long for gain
-xlo out dio vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* mirror load, 2.5 uA near gm/ID 10, long for gain
+xtail tail pb vdd vdd sg13_lv_pmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* four pbias units, 20 uA
+xinp dio inp tail vdd sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* weak inversion for a low VSG; Pelgrom 1.6 um2, sigma Vt 1.7 mV, small gate on the R_u node
+xinn out inn tail vdd sg13_lv_pmos w=6u l=0.26u ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* as xinp
+xld dio dio vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* mirror load, 10 uA, short enough for a fast mirror pole
+xlo out dio vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* mirror load
 Cw_tail tail vss 1f
 Cw_dio dio vss 1f
 Cw_out out vss 1f
 .ends vic_opamp
 
-* PMOS-input op-amp with a PMOS follower that lifts its output to vdd
-.subckt vic_opamp_follow out comp inp inn pb vdd vss
-xamp comp inp inn pb vdd vss vic_opamp
-xfol vss comp out vdd sg13_lv_pmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* weak inversion, low VSG
-* Shift the output up by one VSG so that a PMOS master can be turned fully off.
-* Without it the first stage stops near 0.8 V and ML leaked 1.6 uA below V0.
-xpull out pb vdd vdd sg13_lv_pmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* two pbias units, 10 uA for a stiff drive of the mirror gates
-Cw_out out vss 1f
-.ends vic_opamp_follow
+* Band decode, one select and its complement a band
+.subckt vic_decode trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss
+xi1 trim1 t1b vdd vss vic_inv
+xi0 trim0 t0b vdd vss vic_inv
+xn0 trim1 trim0 sel0 vdd vss vic_nor
+xn1 trim1 t0b sel1 vdd vss vic_nor
+xn2 t1b trim0 sel2 vdd vss vic_nor
+xn3 t1b t0b sel3 vdd vss vic_nor
+xb0 sel0 selb0 vdd vss vic_inv
+xb1 sel1 selb1 vdd vss vic_inv
+xb2 sel2 selb2 vdd vss vic_inv
+xb3 sel3 selb3 vdd vss vic_inv
+Cw_t1b t1b vss 1.2f
+Cw_t0b t0b vss 1.2f
+Cw_sel0 sel0 vss 1.2f
+Cw_sel1 sel1 vss 1.2f
+Cw_sel2 sel2 vss 1.2f
+Cw_sel3 sel3 vss 1.2f
+Cw_selb0 selb0 vss 1.2f
+Cw_selb1 selb1 vss 1.2f
+Cw_selb2 selb2 vss 1.2f
+Cw_selb3 selb3 vss 1.2f
+.ends vic_decode
+
+.subckt vic_inv a y vdd vss
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum logic
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* minimum logic
+.ends vic_inv
+
+.subckt vic_nor a b y vdd vss
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum logic
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* minimum logic
+xpa x a vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* stacked pair, twice the inverter width
+xpb y b x vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* stacked pair
+Cw_x x vss 0.1f
+.ends vic_nor
+
+* PMOS band leg: copies of ML and MF whose gates follow the masters only while selected
+.subckt vic_leg_p out sel selb gate_l gate_f vdd vss width=4u
+xcl out gl vdd vdd sg13_lv_pmos w={width} l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* copy of ML, width/8u of its current
+xcf out gf vdd vdd sg13_lv_pmos w={width} l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* copy of MF
+xtln gate_l sel gl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* transmission gate, carries no DC current
+xtlp gate_l selb gl vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* transmission gate
+xtfn gate_f sel gf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* transmission gate
+xtfp gate_f selb gf vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* transmission gate
+xoffl gl sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds an unused leg off
+xofff gf sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds an unused leg off
+Cw_gl gl vss 1.2f
+Cw_gf gf vss 1.2f
+.ends vic_leg_p
+
+* NMOS band leg: a copy of the sum diode whose gate follows it only while selected
+.subckt vic_leg_n out sel selb nsum vss width=4u
+xc out gn vss vss sg13_lv_nmos w={width} l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* copy of the sum diode, width/2u of I_u
+xtn nsum sel gn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pass switch, nsum sits near 0.45 V
+xoff gn selb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds an unused leg off
+Cw_gn gn vss 1.2f
+.ends vic_leg_n
+
+* Error amplifier of a line driver
+* The pair compares the master's drain with vref. Its diode loads are mirrored
+* gain times into the line, so the line is the only slow node of the loop.
+.subckt vic_drive_amp inp inn out nbias vdd vss gain=10
+xtail tail nbias vss vss sg13_lv_nmos w=2u l=2u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* ten nbias units, 50 uA
+xina pa inp tail vss sg13_lv_nmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* small gate on the master's drain, whose pole must sit far above the line's
+xinb pb inn tail vss sg13_lv_nmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* matches xina
+xda pa pa vdd vdd sg13_lv_pmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* diode load, 25 uA
+xdb pb pb vdd vdd sg13_lv_pmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* diode load
+xoa out pa vdd vdd sg13_lv_pmos w=4u l=0.26u m={gain} ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* gain copies source into the line
+xcb nb pb vdd vdd sg13_lv_pmos w=4u l=0.26u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* one copy into the NMOS diode
+xdn nb nb vss vss sg13_lv_nmos w=2u l=0.26u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* NMOS diode, 25 uA
+xob out nb vss vss sg13_lv_nmos w=2u l=0.26u m={gain} ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* gain copies sink from the line
+Cw_tail tail vss 1f
+Cw_pa pa vss 2f
+Cw_pb pb vss 2f
+Cw_nb nb vss 2f
+.ends vic_drive_amp
+
+* vbn driver: the line is the gate of a master that must carry the leg current
+.subckt vic_drive_n d vref line nbias vdd vss
+xmr d line vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+* two copies of the cells' starving NMOS, so each cell carries half the leg current
+xrd d vref vss rppd w=0.5u l=30u
+* R_D about 15 kohm, with about 30 fF on d a pole near 350 MHz
+xamp d vref line nbias vdd vss vic_drive_amp gain=7
+* 175 uA each way; gain 10 overshot a 3 % step of the leg current by 16 %
+xdec line vss cap_cmim w=115u l=115u
+* 20 pF of decoupling
+* The resting starving devices hang their gate capacitance on the line through
+* their channel resistance, so above about 25 MHz the gates look resistive and
+* the loop gain flattened out at 30 to 300 MHz and oscillated. A plain capacitor
+* keeps the line falling at 20 dB a decade through the crossover.
+.ends vic_drive_n
+
+* vbp driver
+.subckt vic_drive_p d vref line nbias vdd vss
+xmr d line vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* two copies of the cells' starving PMOS
+xrd d vref vss rppd w=0.5u l=30u
+* R_D about 15 kohm
+xamp d vref line nbias vdd vss vic_drive_amp gain=5
+* 125 uA each way; gain 8 overshot a 3 % step by 41 % on the larger PMOS gates
+xdec line vdd cap_cmim w=90u l=90u
+* 12 pF of decoupling to vdd, where the starving PMOS sources sit; 10 pF left a 4 % overshoot
+.ends vic_drive_p
