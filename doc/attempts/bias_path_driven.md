@@ -1,0 +1,49 @@
+# First-cut cell on driven bias lines
+
+This record covers the first-cut delay cell with its gate resistors removed, run on the driven bias lines of the stiff-line VIC (`doc/attempts/bias_path_stiff.md`). Every figure is from the schematic at tt, with estimated wire loads.
+
+## Design
+
+The cell keeps the first cut's geometry: a 24u/2u PMOS and a 12u/3u NMOS starving device, each of four fingers, around a 2u/0.26u switching pair. Both starving gates sit straight on vbp and vbn.
+
+The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and R_f into master diodes, and switched band legs copy the masters into the two line drivers. Each driver holds a master of two cell copies at the leg current by an amplifier from the master's drain to vref, so the cell current is half the leg current. The changes against the stiff-line VIC are listed below.
+
+| Device | Stiff-line VIC | Here | Reason |
+|---|---|---|---|
+| vic_drive_n master | 10u/10u, two copies | 12u/3u ng=4, two copies | copies the cell's starving NMOS |
+| vic_drive_p master | 8u/2u ng=2, two copies | 24u/2u ng=4, two copies | copies the cell's starving PMOS |
+| vbn driver gain | 10 | 7 | no overshoot with the new master (table below) |
+| vbp driver gain | 8 | 5 | as above |
+| vbp decoupling | 10 pF | 12 pF | overshoot from 4 % to 1.6 % |
+| Band legs, m_b | 0.41, 0.50, 0.61, 0.77 | 0.55, 0.66, 0.80, 1.01 | keeps the V_lo point of the lock band inside the pulse's reach (attempts 1 to 3) |
+| Icp copy, k | 1 | 0.75 | β near 0.22 at 62.5 MHz |
+
+## Attempts
+
+| Attempt | Change | Figures | Kept or dropped |
+|---|---|---|---|
+| 1 | First-cut cell without gate resistors, driver masters of the cell geometry, band legs unchanged, so the cell currents at V_lo (9.3, 11.2, 13.5 and 17.1 µA, VIC bench) match the first cut's | Running line at 62.5 MHz: band 3 lost the pulse at V_lo and at the window centre (high phase 3.5 and 4.4 ns at tap 8, none at tap 16) and gave 16.47 ns at V_hi with 1.46 ns of high phase left at tap 16. Band 2 lost it at all three points (0.24, 3.2 and 4.1 ns at tap 8). Bands 1 and 0 were not run. | Dropped. No band holds 16 ns with a live pulse. |
+| 2 | Same line on ideal bias sources (vbn 0.387 V, vbp 0.644 V, band 3 centre), with the combiner, output buffer and PFD loads | The pulse died at tap 15 exactly as on the driven lines. Moving vbp by ±10 mV changed nothing. Without the combiner, buffer and PFD the pulse kept 7.87 ns to tap 16. | Finding, see below |
+| 3 | Band legs scaled by 1.25 | Band 3: V_lo lost the pulse (4.5 ns at tap 8), centre 15.44 ns, V_hi 13.16 ns | Dropped. V_lo still too slow. |
+| 4 | Driver gains and decoupling, stand-alone step of 3 % of a 50 µA leg current with the quiet line on both lines | see the driver table | vbn gain 7, vbp gain 5 with 12 pF kept |
+| 5 | Band legs scaled by 1.33, drivers of attempt 4, k = 0.75 | Band 3: 17.49 ns at V_lo (0.63 ns of high phase at tap 16), 15.88 ns at 0.426 V (1.94 ns), 14.52 ns at the centre (2.73 ns). Lock near 0.423 V, 35 ns/V there. | Kept |
+
+### Driver step
+
+A 3 % step of the leg current into each driver, read as the current of one cell-geometry device on the line.
+
+| vbn gain | vbp gain, decoupling | vbn t63, 2 % settling, overshoot | vbp t63, 2 % settling, overshoot |
+|---|---|---|---|
+| 10 | 8, 10 pF | 2.0 ns, 7.9 ns, 16 % | 2.2 ns, 13.8 ns, 41 % |
+| 8 | 5, 10 pF | 2.3 ns, 6.1 ns, 4.8 % | 2.7 ns, 6.6 ns, 4.0 % |
+| 7 | 5, 10 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.7 ns, 6.6 ns, 4.0 % |
+| 7 | 6, 12 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.6 ns, 6.9 ns, 10 % |
+| 7 | 5, 12 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.9 ns, 4.8 ns, 1.6 % |
+
+The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of the stiff-line master, so the vbn loop crosses over higher and the stiff-line gains ring. The vbp line's gates grow from 16 to 48 µm² a cell.
+
+## Why the pulse dies
+
+The pulse dies in the line even on ideal bias sources, so the bias lines are not the cause. It is the tap load. Each combiner slice's set NAND (taps 2j and 2j+1) and reset NOR (taps 2j+1 and 2j+2) switch only while the reference's leading edge passes, so that edge carries their Miller and channel charge at every tap, and the trailing edge passes a lighter load. At band 3 on the driven lines the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, while the odd taps took 1.02 ns both ways. The high phase therefore loses about 0.37 ns for every nanosecond of line delay, and the 8 ns pulse of 62.5 MHz is gone at about 1.1 periods of delay. With the combiner removed, every cell took 0.14 or 0.41 ns and the pulse kept its width.
+
+A delay point at the V_lo end of the lock band must stay inside that reach, so the band legs were scaled until band 3 holds 16 ns with V_lo at 17.5 ns. The lock point then sits about 40 mV above V_lo.
