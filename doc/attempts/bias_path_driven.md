@@ -27,6 +27,8 @@ The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and 
 | 3 | Band legs scaled by 1.25 | Band 3: V_lo lost the pulse (4.5 ns at tap 8), centre 15.44 ns, V_hi 13.16 ns | Dropped. V_lo still too slow. |
 | 4 | Driver gains and decoupling, stand-alone step of 3 % of a 50 µA leg current with the quiet line on both lines | see the driver table | vbn gain 7, vbp gain 5 with 12 pF kept |
 | 5 | Band legs scaled by 1.33, drivers of attempt 4, k = 0.75 | Band 3: 17.49 ns at V_lo (0.63 ns of high phase at tap 16), 15.88 ns at 0.426 V (1.94 ns), 14.52 ns at the centre (2.73 ns). Lock near 0.423 V, 35 ns/V there. | Kept |
+| 6 | Attempt 5 on the bias-path bench, band 3 at vc = 0.423 V | first_edge_pct 69.84, second_edge_pct 99.26, pair_spread_ps 65.00, running_delay_ns 15.99, delay change -354.8 ps for the 10 mV step | Second edge met. First edge missed by 5 points and the spread by a factor of 8. |
+| 7 | Attempt 5 in the closed loop (`python3 -m tekmel.loop --corner tt`) | locked 1, spe_ps 9.50, dj_pp_ps 68.6, residual_ps 0.67, fitted β 0.65, power 3.42 mW, spur -26.5 dBc | Lock met at tt. Deterministic jitter missed. |
 
 ### Driver step
 
@@ -47,3 +49,44 @@ The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of t
 The pulse dies in the line even on ideal bias sources, so the bias lines are not the cause. It is the tap load. Each combiner slice's set NAND (taps 2j and 2j+1) and reset NOR (taps 2j+1 and 2j+2) switch only while the reference's leading edge passes, so that edge carries their Miller and channel charge at every tap, and the trailing edge passes a lighter load. At band 3 on the driven lines the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, while the odd taps took 1.02 ns both ways. The high phase therefore loses about 0.37 ns for every nanosecond of line delay, and the 8 ns pulse of 62.5 MHz is gone at about 1.1 periods of delay. With the combiner removed, every cell took 0.14 or 0.41 ns and the pulse kept its width.
 
 A delay point at the V_lo end of the lock band must stay inside that reach, so the band legs were scaled until band 3 holds 16 ns with V_lo at 17.5 ns. The lock point then sits about 40 mV above V_lo.
+
+## Running-line delays
+
+Each delay is timed from tap 0 to tap 16 on the ninth edge, with the reference at the frequency named, and the high phase is read at tap 16 on the same run. The 62.5 MHz points of band 3 are those of the loop bench's band search.
+
+| Reference | Band | vc | Delay | High phase at tap 16 |
+|---|---|---|---|---|
+| 62.5 MHz | 3 | 0.384 V (V_lo) | 17.49 ns | 0.63 ns |
+| 62.5 MHz | 3 | 0.412 V | 16.40 ns | |
+| 62.5 MHz | 3 | 0.426 V | 15.88 ns | 1.94 ns |
+| 62.5 MHz | 3 | 0.440 V | 15.40 ns | |
+| 62.5 MHz | 3 | 0.468 V (centre) | 14.52 ns | 2.73 ns |
+| 62.5 MHz | 3 | 0.552 V (V_hi) | 12.41 ns | |
+| 40 MHz | 2 | 0.384 V | 23.04 ns | 4.74 ns |
+| 40 MHz | 1 | 0.384 V | 29.67 ns | 0.35 ns |
+
+Band 3 holds 62.5 MHz and band 1 holds 40 MHz, both near V_lo. The V_lo points keep less than 1 ns of high phase at tap 16, so a slower corner or a mismatch sample can lose them.
+
+## VIC and loop figures
+
+From `benches/vic.sp` at tt, with the quiet line on the bias lines. The bench reads the icp_ref current, so its I_u figures are k·I_u.
+
+| Figure | Value |
+|---|---|
+| Icp at V_lo and V_hi (k = 0.75) | 17.1 µA, 24.1 µA |
+| Cell current at V_lo, bands 0 to 3 | 12.2, 14.7, 17.9, 22.6 µA |
+| Cell current at V_hi, bands 0 to 3 | 17.2, 20.8, 25.4, 32.0 µA |
+| PMOS over NMOS read-out current at V_lo, bands 0 to 3 | 1.08, 1.11, 1.13, 1.16 |
+| I_u after a 10 mV step: t63, 2 % settling, overshoot | 1.74 ns, 7.1 ns, 17 % |
+| vbn read-out after the step: t63, 2 % settling, overshoot | 4.9 ns, 12.0 ns, 18 % |
+| vbp read-out after the step: t63, 2 % settling, overshoot | 5.6 ns, 12.0 ns, 8.6 % |
+
+The read-out overshoot is that of loop L, which the drivers pass on (each driver alone overshoots by 1.6 % or less). The lag of loop L and the two drivers together leaves 70 % on the first edge.
+
+The loop bench measured Icp = 20.4 µA at the lock point (0.423 V), a loop capacitance of 3.165 pF and a slope of 35.3 ns/V, so β = Icp·|dD/dvc|/C is 0.227 (0.240 with C = 3 pF). The phase error ran -316, -266, -185, -117, -67, -30, -7, +6 and +10 ps and settled at +9.3 ps, so its decay quickens as it settles, and the fit over cycles 5 to 39 reads β = 0.65.
+
+The eight tap-pair delays of a settled cycle on the bias-path bench were 1979, 2003, 2044, 2018, 1984, 1984, 1997 and 1984 ps, the same in three cycles, and the loop's 68.6 ps of deterministic jitter is close to that spread.
+
+## Not run
+
+The slow and fast corners were not run, and neither were the model comparison (the loop bench printed no step_error_pct, because the band's delay line extended to VDD goes negative) and the cell's mismatch. The first cut's starving NMOS runs near gm/ID 25, so its current σ is about 1.6 %, over the 0.4 % cell budget.
