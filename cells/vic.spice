@@ -102,6 +102,10 @@ xdec trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss vic_decode
 * copies. The PMOS legs are 8 um times m_b against the 4 um of ML, 14 % wider
 * because they read low at their smaller VSD, and the NMOS legs 4 um times m_b
 * against the 2 um of the sum diode.
+* The weights are 1.33 times the first cut's band currents. Without gate
+* resistors the combiner's load on the leading edge shrinks the reference
+* pulse by about 0.37 ns for every ns of line delay, so band 3 must hold
+* 62.5 MHz with its V_lo point no slower than about 17.5 ns.
 xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=5u
 * m_b 0.55, band 0
 xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=6.06u
