@@ -62,10 +62,15 @@ Each delay is timed from tap 0 to tap 16 on the ninth edge, with the reference a
 | 62.5 MHz | 3 | 0.440 V | 15.40 ns | |
 | 62.5 MHz | 3 | 0.468 V (centre) | 14.52 ns | 2.73 ns |
 | 62.5 MHz | 3 | 0.552 V (V_hi) | 12.41 ns | |
+| 62.5 MHz | 2 | 0.384 V | lost | none, 3.85 ns at tap 8 |
+| 62.5 MHz | 2 | 0.468 V | lost | none, 4.61 ns at tap 8 |
+| 62.5 MHz | 2 | 0.552 V | 15.67 ns | 2.08 ns |
 | 40 MHz | 2 | 0.384 V | 23.04 ns | 4.74 ns |
 | 40 MHz | 1 | 0.384 V | 29.67 ns | 0.35 ns |
+| 40 MHz | 1 | 0.468 V | 23.66 ns | 4.55 ns |
+| 40 MHz | 1 | 0.552 V | 19.55 ns | 6.02 ns |
 
-Band 3 holds 62.5 MHz and band 1 holds 40 MHz, both near V_lo. The V_lo points keep less than 1 ns of high phase at tap 16, so a slower corner or a mismatch sample can lose them.
+Band 3 holds 62.5 MHz and band 1 holds 40 MHz, both near V_lo. The V_lo points keep less than 1 ns of high phase at tap 16, so a slower corner or a mismatch sample can lose them. At 62.5 MHz the slower bands lose the pulse wherever their delay exceeds about 17.5 ns. The band search never reaches them at that reference, because band 3 holds it.
 
 ## VIC and loop figures
 
