@@ -46,9 +46,9 @@ The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of t
 
 ## Why the pulse dies
 
-The pulse dies in the line even on ideal bias sources, so the bias lines are not the cause. It is the tap load. Each combiner slice's set NAND (taps 2j and 2j+1) and reset NOR (taps 2j+1 and 2j+2) switch only while the reference's leading edge passes, so that edge carries their Miller and channel charge at every tap, and the trailing edge passes a lighter load. At band 3 on the driven lines the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, while the odd taps took 1.02 ns both ways. The high phase therefore loses about 0.37 ns for every nanosecond of line delay, and the 8 ns pulse of 62.5 MHz is gone at about 1.1 periods of delay. With the combiner removed, every cell took 0.14 or 0.41 ns and the pulse kept its width.
+The pulse dies in the line even on ideal bias sources, so the bias lines are not the cause. It is the tap load. Each combiner slice's set NAND (taps 2j and 2j+1) and reset NOR (taps 2j+1 and 2j+2) switch only while the reference's leading edge passes, so that edge carries their Miller and channel charge at every tap, and the trailing edge passes a lighter load. At band 3 on the driven lines the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, while the odd taps took 1.02 ns both ways. The high phase therefore loses about 0.37 ns for every nanosecond of line delay, and the 8 ns pulse of 62.5 MHz is gone soon after 1.1 periods of delay. With the combiner removed, every cell took 0.14 or 0.41 ns and the pulse kept its width.
 
-A delay point at the V_lo end of the lock band must stay inside that reach, so the band legs were scaled until band 3 holds 16 ns with V_lo at 17.5 ns. The lock point then sits about 40 mV above V_lo.
+A delay point at the V_lo end of the lock band must stay inside that reach, so the band legs were scaled until band 3 holds 16 ns with V_lo at 17.5 ns. The lock point then sits 39 mV above V_lo and 18 mV above the window comparator's worst low trip point (0.405 V at tt).
 
 ## Running-line delays
 
@@ -65,12 +65,14 @@ Each delay is timed from tap 0 to tap 16 on the ninth edge, with the reference a
 | 62.5 MHz | 2 | 0.384 V | lost | none, 3.85 ns at tap 8 |
 | 62.5 MHz | 2 | 0.468 V | lost | none, 4.61 ns at tap 8 |
 | 62.5 MHz | 2 | 0.552 V | 15.67 ns | 2.08 ns |
+| 62.5 MHz | 1 | 0.552 V | lost | none, 4.48 ns at tap 8 |
+| 62.5 MHz | 0 | 0.552 V | lost | none, 3.54 ns at tap 8 |
 | 40 MHz | 2 | 0.384 V | 23.04 ns | 4.74 ns |
 | 40 MHz | 1 | 0.384 V | 29.67 ns | 0.35 ns |
 | 40 MHz | 1 | 0.468 V | 23.66 ns | 4.55 ns |
 | 40 MHz | 1 | 0.552 V | 19.55 ns | 6.02 ns |
 
-Band 3 holds 62.5 MHz and band 1 holds 40 MHz, both near V_lo. The V_lo points keep less than 1 ns of high phase at tap 16, so a slower corner or a mismatch sample can lose them. At 62.5 MHz the slower bands lose the pulse wherever their delay exceeds about 17.5 ns. The band search never reaches them at that reference, because band 3 holds it.
+Band 3 holds 62.5 MHz and band 1 holds 40 MHz, both near V_lo. The V_lo points keep less than 1 ns of high phase at tap 16, so a slower corner or a mismatch sample can lose them. At 62.5 MHz the slower bands lose the pulse wherever their delay exceeds about 17.5 ns, which leaves only band 2 at V_hi alive. Bands 1 and 0 were run at V_hi alone, because their slower points can only be slower. The band search never reaches them at that reference, because band 3 holds it.
 
 ## VIC and loop figures
 
@@ -88,7 +90,7 @@ From `benches/vic.sp` at tt, with the quiet line on the bias lines. The bench re
 
 The read-out overshoot is that of loop L, which the drivers pass on (each driver alone overshoots by 1.6 % or less). The lag of loop L and the two drivers together leaves 70 % on the first edge.
 
-The loop bench measured Icp = 20.4 µA at the lock point (0.423 V), a loop capacitance of 3.165 pF and a slope of 35.3 ns/V, so β = Icp·|dD/dvc|/C is 0.227 (0.240 with C = 3 pF). The phase error ran -316, -266, -185, -117, -67, -30, -7, +6 and +10 ps and settled at +9.3 ps, so its decay quickens as it settles, and the fit over cycles 5 to 39 reads β = 0.65.
+The loop bench measured Icp = 20.4 µA at the lock point (0.423 V), a loop capacitance of 3.165 pF and a slope of 35.3 ns/V, so β = Icp·|dD/dvc|/C is 0.227 (0.240 with C = 3 pF). The pump deck reads about 9 % more than the VIC bench's stand-in diode at the same vc (18.7 µA). The phase error ran -316, -266, -185, -117, -67, -30, -7, +6 and +10 ps and settled at +9.3 ps, so its decay quickens as it settles, and the fit over cycles 5 to 39 reads β = 0.65.
 
 The eight tap-pair delays of a settled cycle on the bias-path bench were 1979, 2003, 2044, 2018, 1984, 1984, 1997 and 1984 ps, the same in three cycles, and the loop's 68.6 ps of deterministic jitter is close to that spread.
 
