@@ -27,6 +27,7 @@ MAX_STEP = "10p"
 LAG_STEP = "20p"
 WINDOW = (0.32, 0.46)
 MAX_DELAY_PERIODS = 3
+TAPS = 17
 
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
              "vc_high vc_low vc vdd 0")
@@ -127,12 +128,41 @@ xcore {CORE_PINS} tekmel_core
 {loads()}
 .control
 tran 20p {stop:.4e}
-let delay = -1
-meas tran delay trig v(xcore.tap0) val={setup.vdd / 2} rise={edge} targ v(xcore.tap16) val={setup.vdd / 2} rise={edge}
-echo "delay_point = $&delay"
+{follow_edge(setup.vdd / 2, edge)}
 .endc
 .end
 """
+
+
+def follow_edge(half, edge):
+    """Control lines that follow one rising edge from tap 0 to tap 16, two taps at a time
+
+    Each even tap's rise is the first after the one before, so a pulse that dies
+    in the line shows as a hop of a period instead of a delay a period long.
+    """
+    lines = ["let rise_tap0 = -1",
+             f"meas tran rise_tap0 when v(xcore.tap0)={half} rise={edge}",
+             'echo "rise_tap0 = $&rise_tap0"']
+    for tap in range(2, TAPS, 2):
+        lines += [f"let rise_tap{tap} = -1",
+                  f"meas tran rise_tap{tap} when v(xcore.tap{tap})={half} rise=1 td=$&rise_tap{tap - 2}",
+                  f'echo "rise_tap{tap} = $&rise_tap{tap}"']
+    return "\n".join(lines)
+
+
+def chain_delay(times, period):
+    """Tap 0 to tap 16 delay from the rises of the even taps, or an error naming the lost pulse"""
+    times = np.asarray(times, dtype=float)
+    if times.size != TAPS // 2 + 1 or not np.all(np.isfinite(times)) or np.any(times <= 0):
+        raise RuntimeError(f"no delay: the even taps' rises are {times}")
+    # Allow a hop up to half a period, four times the longest line's two-cell delay
+    hops = np.diff(times)
+    lost = np.nonzero((hops <= 0) | (hops > period / 2))[0]
+    if lost.size:
+        tap = 2 * int(lost[0])
+        raise RuntimeError(f"the pulse was lost between tap {tap} and tap {tap + 2} "
+                           f"({hops[lost[0]] * 1e9:.2f} ns)")
+    return float(times[-1] - times[0])
 
 
 def delays(setup, points, stop, edge):
@@ -145,16 +175,20 @@ def delays(setup, points, stop, edge):
         deck = folder / "delay.sp"
         deck.write_text(delay_deck(setup, band, vc, stop, edge))
         figures, _ = bench.run_deck(deck, folder, measures_may_fail=True)
-        return figures.get("delay_point", -1)
+        return [figures.get(f"rise_tap{tap}", -1) for tap in range(0, TAPS, 2)]
 
     with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
-        results = list(pool.map(one, points))
+        rises = list(pool.map(one, points))
 
     # A point without a delay means the edge died in the line or never arrived
-    for (band, vc), delay in zip(points, results):
-        if not delay > 0:
-            raise RuntimeError(f"no delay on edge {edge} at band {band}, vc {vc:.4f} V")
+    results = []
+    for (band, vc), times in zip(points, rises):
+        try:
+            delay = chain_delay(times, 1 / F_REF)
+        except RuntimeError as error:
+            raise RuntimeError(f"edge {edge} at band {band}, vc {vc:.4f} V: {error}") from None
         print(f"band {band}, vc {vc:.4f} V, edge {edge}: {delay * 1e9:.3f} ns", flush=True)
+        results.append(delay)
     return results
 
 

@@ -41,7 +41,44 @@ def test_delay_point_held_open_and_timed_on_its_edge():
     deck = loop.delay_deck(setup(), 2, 0.4321, 150e-9, 9)
     assert source_value(deck, "vrun") == 0
     assert source_value(deck, "vvc") == pytest.approx(0.4321)
-    assert "rise=9 targ" in deck and deck.count("rise=9") == 2
+    assert "v(xcore.tap0)=0.6 rise=9" in deck and deck.count("rise=9") == 1
+    assert "v(xcore.tap16)=0.6 rise=1 td=$&rise_tap14" in deck
+    assert deck.count("rise=1 td=") == 8
+
+
+def even_rises(hop=2e-9, start=100e-9):
+    return [start + k * hop for k in range(9)]
+
+
+def test_chain_delay_sums_the_hops():
+    delay = loop.chain_delay(even_rises(2e-9), 16e-9)
+    print(f"delay {delay * 1e9:.3f} ns")
+    assert delay == pytest.approx(16e-9)
+    assert loop.chain_delay(even_rises(1e-9), 16e-9) == pytest.approx(8e-9)
+
+
+def test_chain_delay_names_a_lost_pulse():
+    # The pulse dies after tap 10, and tap 12 rises on the next edge a period later
+    times = even_rises(2.2e-9)
+    for k in range(6, 9):
+        times[k] += 16e-9
+    with pytest.raises(RuntimeError, match="between tap 10 and tap 12"):
+        loop.chain_delay(times, 16e-9)
+
+
+def test_chain_delay_allows_a_line_slower_than_the_period():
+    assert loop.chain_delay(even_rises(4e-9), 16e-9) == pytest.approx(32e-9)
+
+
+@pytest.mark.parametrize("times", [
+    even_rises()[:8],
+    even_rises()[:8] + [-1],
+    even_rises()[:4] + [float("nan")] + even_rises()[5:],
+    list(reversed(even_rises())),
+])
+def test_chain_delay_refuses_a_missing_or_garbled_chain(times):
+    with pytest.raises(RuntimeError):
+        loop.chain_delay(times, 16e-9)
 
 
 def test_preset_is_short_of_the_period():
@@ -65,13 +102,31 @@ def test_preset_outside_the_points_is_nan():
     assert np.isnan(lock) and np.isnan(preset)
 
 
-@pytest.mark.parametrize("printed", [{"delay_point": -1.0}, {}])
-def test_failed_delay_measure_fails_the_bench(monkeypatch, tmp_path, printed):
+def printed_rises(times):
+    return {f"rise_tap{2 * k}": t for k, t in enumerate(times)}
+
+
+@pytest.mark.parametrize("printed, message", [
+    (printed_rises(even_rises()[:8] + [-1]), "no delay"),
+    ({}, "no delay"),
+    (printed_rises(even_rises()[:5] + [t + 16e-9 for t in even_rises()[5:]]), "pulse was lost"),
+])
+def test_failed_delay_measure_fails_the_bench(monkeypatch, tmp_path, printed, message):
     monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
     monkeypatch.setattr(loop.bench, "run_deck", lambda *args, **kwargs: (printed, ""))
     here = loop.Setup(tmp_path, "header.spice", "leaves.spice", [], 1.2, "tt")
-    with pytest.raises(RuntimeError, match="no delay"):
+    with pytest.raises(RuntimeError, match=message):
         loop.delays(here, [(2, 0.45), (3, 0.45)], stop=200e-9, edge=9)
+
+
+def test_delay_points_come_back_in_order(monkeypatch, tmp_path):
+    hops = {0.40: 2.1e-9, 0.45: 2.0e-9}
+    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(loop.bench, "run_deck", lambda deck, *args, **kwargs: (
+        printed_rises(even_rises(hops[0.40 if "0.40000" in deck.read_text() else 0.45])), ""))
+    here = loop.Setup(tmp_path, "header.spice", "leaves.spice", [], 1.2, "tt")
+    values = loop.delays(here, [(2, 0.40), (2, 0.45)], stop=200e-9, edge=9)
+    assert values == pytest.approx([16.8e-9, 16.0e-9])
 
 
 def traces(far_drops_edge):
