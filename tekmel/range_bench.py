@@ -155,9 +155,11 @@ def delay_deck(setup, band, vc, period, stop):
         step = time_step(period)
     return f"""tekmel range point
 {setup.includes()}
-.option method=trap
+{loop.OPTIONS}
 {controls(setup, band, reference)}
-vvc vc 0 {vc:.5f}
+* Hold vc through 10 ohm, as the loop bench's delay points do
+vvc vc_hold 0 {vc:.5f}
+rhold vc_hold vc 10
 xcore {loop.CORE_PINS} tekmel_core
 {loop.loads()}
 .control
@@ -191,7 +193,7 @@ def trip_deck(setup):
     stop = corners[-1][0]
     return f"""tekmel range trip points
 {setup.includes()}
-.option method=trap
+{loop.OPTIONS}
 {controls(setup, 0, setup.vdd)}
 vvc vc 0 pwl({pwl})
 xcore {loop.CORE_PINS} tekmel_core

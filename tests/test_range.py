@@ -242,7 +242,7 @@ def test_delay_deck_sets_band_vc_and_period(band, trim1, trim0):
     deck = range_bench.delay_deck(bench_setup(), band, 0.4321, 20e-9, 150e-9)
     assert f"vtrim1 trim1 0 {trim1}\n" in deck
     assert f"vtrim0 trim0 0 {trim0}\n" in deck
-    assert "vvc vc 0 0.43210\n" in deck
+    assert "vvc vc_hold 0 0.43210\n" in deck and "rhold vc_hold vc 10\n" in deck
     assert "vrun run 0 0\n" in deck and "vtrack track 0 0\n" in deck
     assert " 2.000000e-08)" in deck
     step = float(deck.split("\ntran ")[1].split()[0])
