@@ -135,7 +135,9 @@ changed plan, and the rows that follow them record changes to the plan made in t
      - Serious
      - The bias path's budgets: 4 ns in all, first edge at least 75 %, second at least 97 %.
      - ``tekmel/bias_path.py`` at tt, slow and fast (it read 5.3, 33.9, 58.3 and 74.1 % on
-       the first cut at tt), and lock at every corner in sign-off.
+       the first cut at tt), the same deck inside the loop bench at each corner (the kept design
+       carries 66.8 and 99.2 % on the first two edges at tt, 44.0 and 101.5 % at slow, 76.1
+       and 99.9 % at fast), and lock at every corner in sign-off.
    * - F2
      - Gate resistors give each cell's kick a memory of about 21 ns, the trailing reference
        edge crosses the line 3.6 ns faster than the leading one, and at low current the pulse
@@ -226,8 +228,20 @@ changed plan, and the rows that follow them record changes to the plan made in t
        kicks, a change to the plan made in the design. It cut the spread of the eight periods
        from 82 to 17.5 ps but added the lag of F1 and F2.
      - Serious
-     - The plan now forbids gate resistors. Both repairs of the Bias path section were built
-       without them, and neither met its budgets, so the first-cut cell with its resistors
-       stays in the design until one does.
-     - ``doc/attempts/bias_path_stiff.md``, ``doc/attempts/bias_path_steered.md`` and
-       ``doc/attempts/lock_typical.md``. lock_typical stays in ``signoff/pending``.
+     - The gate resistors are removed. The first-cut cell sits straight on the stiff-line
+       VIC's two side-by-side drivers with 40 pF and 24 pF of decoupling
+       (``doc/attempts/bias_path_driven.md``), which carry 66.8 and 99.2 % of a vc step on
+       the first two edges at tt. The first-edge and spread budgets are still missed.
+     - ``doc/attempts/bias_path_stiff.md``, ``doc/attempts/bias_path_steered.md``,
+       ``doc/attempts/bias_path_driven.md`` and ``doc/attempts/lock_typical.md`` (attempt 16,
+       locked at tt and slow), and the loop bench in sign-off.
+   * - D3
+     - Without gate resistors the reference pulse dies on a running line near the period. The
+       combiner's set NAND and reset NOR switch only on the leading edge, so that edge is
+       slower at every even tap and the high phase shrinks by about 0.37 ns for each ns of
+       line delay.
+     - Serious
+     - Partial: band legs 1.33 times the first cut's currents, so band 3 holds 62.5 MHz at tt
+       with its V_lo point at 17.5 ns. A tap load equal on both edges is not built.
+     - The loop bench's delay points, which fail the bench when a pulse dies, and the range
+       bench on a running line.

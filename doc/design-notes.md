@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Loop rings with gate resistors.** With the 30 kΩ gate resistors and the slower VIC, the loop at tt rang (-306, +128, -52, +41 ps) and a 3 pF loop capacitor still overshot by 26 %. The resistors and the starving gates form a 20 ns filter in the path from vc to the delay, which is too close to a loop of β near 0.3. Not fixed. The first-cut shared lines with a 3 pF capacitor settled with a 6 ps overshoot but spread the output periods by 96 ps.
 
-**Reference pulse dies in the line.** At low cell currents the kicks of the leading edge speed the line up for the trailing edge 8 ns behind it, which catches up, and the pulse is gone by tap 15. With 10 kΩ gate resistors or none this happened inside band 2's window at tt. Not fixed. The loop bench's band choice treats such a point as missing.
+**Reference pulse dies in the line.** At low cell currents the high phase of the reference pulse shrinks along the line until it is gone. It dies on ideal vbn and vbp sources exactly as on the driven lines, and keeps 7.87 ns to tap 16 once the combiner, output buffer and PFD are taken off, so the cause is the tap load and not the bias lines. Each combiner slice's set NAND and reset NOR switch only while the leading edge passes, so that edge carries their Miller and channel charge at every even tap. In band 3 at tt the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, so the high phase loses about 0.37 ns for every nanosecond of line delay and the 8 ns pulse of 62.5 MHz is gone at about 1.1 periods of delay. The first cut with 30 kΩ gate resistors kept its pulse in every band on the range bench, which was not traced further. Partly fixed: the band legs are 1.33 times the first cut's currents, so band 3 holds 62.5 MHz at tt with its V_lo point at 17.5 ns, where 0.63 ns of high phase is left at tap 16. A tap load that is the same on both edges is not built.
 
 ## Range bench
 
@@ -120,9 +120,21 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Line-driver oscillation.** The first line drivers oscillated near 85 MHz. A resting starving gate sits behind its own channel resistance, so above about 25 MHz the line looks resistive, and the loop gain stayed near 5 dB up to 300 MHz. 20 pF of decoupling on vbn and 10 pF on vbp keep the line capacitive through the crossover.
 
-**A running stiff line falls off a cliff near the period.** On a running line at 62.5 MHz band 2 read 15.6 ns at vc = 0.412 V and 32.7 ns at 0.384 V, and with the band legs scaled by 0.69 band 3 lost its edge at V_lo. Once the delay nears the period a second edge enters the line before the first leaves it, their kicks add on the bias lines, and the line slows further. The lock point at tt sat at the edge of that cliff. Not fixed. This is one reason the stiff-line design was not kept.
+**A running stiff line falls off a cliff near the period.** On a running line at 62.5 MHz band 2 read 15.6 ns at vc = 0.412 V and 32.7 ns at 0.384 V, and with the band legs scaled by 0.69 band 3 lost its edge at V_lo. The taps of the 0.384 V point show the pulse shrinking from 5.93 ns at tap 0 to 1.66 ns at tap 16, and the first pulse dying before tap 16, so the delay point paired tap 0's ninth rise with the rise a period later. The shrinking is the combiner's tap load of the note above, not the bias lines. This is one reason the stiff-line cell was not kept.
 
 **Kicks with stiff drivers.** With those drivers the settled tap pairs still run from 2007 to 2076 ps at tt (68.7 ps of spread), fast at the ends of the line and slow in the middle, which is the kick pattern. Not fixed.
+
+## Bias path, driven lines
+
+**Driver gains ring with the first-cut master.** The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of the stiff-line master, and its PMOS gates are three times the area, so the stiff-line gains of 10 (vbn) and 8 (vbp) overshot a 3 % step of the leg current by 16 % and 41 %. Gains of 7 and 5, with 12 pF on vbp, give 0.9 % and 1.6 %.
+
+**First-cut band currents too low without gate resistors.** Without its gate resistors the running line is slower, and at the first cut's band currents no band held 16 ns with a live pulse (band 3 at V_hi read 16.47 ns with 1.46 ns of high phase left). The band legs are now 1.33 times those currents.
+
+**Which way was kept.** Neither the stiff-line cell nor the steered cell met all three bias-path budgets, and the stiff-line cell's pulse died near the period. The first-cut cell without gate resistors on the stiff-line VIC and drivers locks at tt and slow, so it is the design. With the decoupling of the note below it carries 66.8 % and 99.2 % of a vc step on the first two edges at tt (44.0 and 101.5 % at slow, 76.1 and 99.9 % at fast), so it misses the first-edge budget (75 %) at tt and slow, the tap-pair spread (41 ps at tt against 8 ps) and the cell's mismatch budget (its starving NMOS near gm/ID 25 gives about 1.6 % of current sigma against 0.4 %).
+
+**Reference spur at slow with 20 pF on vbn.** With 20 pF on vbn and 12 pF on vbp the loop locked at slow with a spur of -26.96 dBc, missing the -30 dBc row that the first cut's gate resistors had met at -45.6 dBc, and the tap-pair delays spread by 65 ps at tt. The spur and the spread are the cells' kicks on the shared lines, which the decoupling divides. Fixed by doubling both capacitors, 40 pF on vbn and 24 pF on vbp, with the driver gains raised to 10 and 7 so that a 3 % step still settles in about 3 ns: the spur at slow is -30.17 dBc and the spread 41 ps at tt. The margin on the spur row is 0.17 dB.
+
+**Fast corner does not settle.** At fast the loop's error wanders between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, with vc moving by 0.2 mV, after a clean first approach (-316, -235, -125, -48, -3, +15 ps). The error never changes sign, so the pump works at an offset throughout. Not fixed; the cause is not found.
 
 ## Bias path, steered cells
 

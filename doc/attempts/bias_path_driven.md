@@ -1,6 +1,6 @@
 # First-cut cell on driven bias lines
 
-This record covers the first-cut delay cell with its gate resistors removed, run on the driven bias lines of the stiff-line VIC (`doc/attempts/bias_path_stiff.md`). Every figure is from the schematic at tt, with estimated wire loads.
+This record covers the first-cut delay cell with its gate resistors removed, run on the driven bias lines of the stiff-line VIC (`doc/attempts/bias_path_stiff.md`). Every figure is from the schematic with estimated wire loads, at tt unless a corner is named.
 
 ## Design
 
@@ -12,9 +12,8 @@ The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and 
 |---|---|---|---|
 | vic_drive_n master | 10u/10u, two copies | 12u/3u ng=4, two copies | copies the cell's starving NMOS |
 | vic_drive_p master | 8u/2u ng=2, two copies | 24u/2u ng=4, two copies | copies the cell's starving PMOS |
-| vbn driver gain | 10 | 7 | no overshoot with the new master (table below) |
-| vbp driver gain | 8 | 5 | as above |
-| vbp decoupling | 10 pF | 12 pF | overshoot from 4 % to 1.6 % |
+| vbn driver gain, decoupling | 10, 20 pF | 10, 40 pF | twice the decoupling against the kicks; gain 10 settles without overshoot on 40 pF (attempt 8) |
+| vbp driver gain, decoupling | 8, 10 pF | 7, 24 pF | as above |
 | Band legs, m_b | 0.41, 0.50, 0.61, 0.77 | 0.55, 0.66, 0.80, 1.01 | keeps the V_lo point of the lock band inside the pulse's reach (attempts 1 to 3) |
 | Icp copy, k | 1 | 0.75 | β near 0.22 at 62.5 MHz |
 
@@ -28,19 +27,21 @@ The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and 
 | 4 | Driver gains and decoupling, stand-alone step of 3 % of a 50 µA leg current with the quiet line on both lines | see the driver table | vbn gain 7, vbp gain 5 with 12 pF kept |
 | 5 | Band legs scaled by 1.33, drivers of attempt 4, k = 0.75 | Band 3: 17.49 ns at V_lo (0.63 ns of high phase at tap 16), 15.88 ns at 0.426 V (1.94 ns), 14.52 ns at the centre (2.73 ns). Lock near 0.423 V, 35 ns/V there. | Kept |
 | 6 | Attempt 5 on the bias-path bench, band 3 at vc = 0.423 V | first_edge_pct 69.84, second_edge_pct 99.26, pair_spread_ps 65.00, running_delay_ns 15.99, delay change -354.8 ps for the 10 mV step | Second edge met. First edge missed by 5 points and the spread by a factor of 8. |
-| 7 | Attempt 5 in the closed loop (`python3 -m tekmel.loop --corner tt`) | locked 1, spe_ps 9.50, dj_pp_ps 68.6, residual_ps 0.67, fitted β 0.65, power 3.42 mW, spur -26.5 dBc | Lock met at tt. Deterministic jitter missed. |
+| 7 | Attempt 5 in the closed loop (`python3 -m tekmel.loop --corner tt`) | locked 1, spe_ps 9.50, dj_pp_ps 68.6, residual_ps 0.67, fitted β 0.65, power 3.42 mW, spur -26.5 dBc; at slow locked 1, spur -26.96 dBc; at fast locked 0 | Lock met at tt. Deterministic jitter missed, and the spur at slow missed a row that the first cut met. |
+| 8 | Decoupling doubled: 40 pF on vbn with gain 10, 24 pF on vbp with gain 7 | driver step below; loop and bias-path figures at three corners in the tables below | Kept. The spur at slow meets its row, and the tap-pair spread falls from 65 to 41 ps at tt. |
 
 ### Driver step
 
 A 3 % step of the leg current into each driver, read as the current of one cell-geometry device on the line.
 
-| vbn gain | vbp gain, decoupling | vbn t63, 2 % settling, overshoot | vbp t63, 2 % settling, overshoot |
+| vbn gain (20 pF unless named) | vbp gain, decoupling | vbn t63, 2 % settling, overshoot | vbp t63, 2 % settling, overshoot |
 |---|---|---|---|
 | 10 | 8, 10 pF | 2.0 ns, 7.9 ns, 16 % | 2.2 ns, 13.8 ns, 41 % |
 | 8 | 5, 10 pF | 2.3 ns, 6.1 ns, 4.8 % | 2.7 ns, 6.6 ns, 4.0 % |
 | 7 | 5, 10 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.7 ns, 6.6 ns, 4.0 % |
 | 7 | 6, 12 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.6 ns, 6.9 ns, 10 % |
 | 7 | 5, 12 pF | 2.4 ns, 4.4 ns, 0.9 % | 2.9 ns, 4.8 ns, 1.6 % |
+| 10, 40 pF | 7, 24 pF | 2.9 ns t63, 0.6 % overshoot | 3.2 ns t63, 3.0 % overshoot |
 
 The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of the stiff-line master, so the vbn loop crosses over higher and the stiff-line gains ring. The vbp line's gates grow from 16 to 48 µm² a cell.
 
@@ -94,6 +95,18 @@ The loop bench measured Icp = 20.4 µA at the lock point (0.423 V), a loop capac
 
 The eight tap-pair delays of a settled cycle on the bias-path bench were 1979, 2003, 2044, 2018, 1984, 1984, 1997 and 1984 ps, the same in three cycles, and the loop's 68.6 ps of deterministic jitter is close to that spread.
 
+## Three corners, decoupling doubled (attempt 8)
+
+Loop figures from `python3 -m tekmel.loop --corner C`, one run a corner. Bias-path figures from the loop bench's own runs of the bias-path deck at the lock point (lag_plain and lag_step in its folder, 20 ps maximum step), read with the bias-path bench's functions: the shares of a 10 mV step of vc on the first two edges, and the largest spread of the eight tap-pair delays over three settled cycles.
+
+| Corner | Band, lock point | locked | spe_ps | dj_pp_ps | spur_dbc | power_mw | step_error_pct | first, second edge | pair spread | running delay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0.4232 V | 1 | 9.46 | 46.3 | -29.5 | 3.55 | 17.5 | 66.8 %, 99.2 % | 41.0 ps | 15.98 ns |
+| slow | 3, 0.4157 V | 1 | 8.21 | 33.3 | -30.2 | 3.18 | 25.5 | 44.0 %, 101.5 % | 35.4 ps | 16.00 ns |
+| fast | 3, 0.4475 V | 0 (residual 2.66 ps) | 8.30 | 55.6 | -30.9 | 4.06 | 12.0 | 76.1 %, 99.9 % | 53.9 ps | 15.98 ns |
+
+The settled tap-pair delays at tt were 1983, 1998, 2024, 2014, 1992, 1989, 1995 and 1988 ps, slow in the middle of the line, the kick pattern. At fast the loop does not settle: after cycle 5 its error wanders between +3.7 and +13.1 ps, about 10.5 cycles a turn, while vc moves by about 0.2 mV, so the fit's residual of 2.66 ps misses the lock rule's 2 ps.
+
 ## Not run
 
-The slow and fast corners were not run, and neither were the model comparison (the loop bench printed no step_error_pct, because the band's delay line extended to VDD goes negative) and the cell's mismatch. The first cut's starving NMOS runs near gm/ID 25, so its current σ is about 1.6 %, over the 0.4 % cell budget.
+The bias-path bench was not run on its own at slow and fast with this design; its figures above come from the loop bench's runs of the same deck at a 20 ps step. The cell's mismatch was not simulated. The first cut's starving NMOS runs near gm/ID 25, so its current σ is about 1.6 %, over the 0.4 % cell budget.
