@@ -277,10 +277,10 @@ xmr d line vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u 
 * two copies of the cells' starving NMOS, so each cell carries half the leg current
 xrd d vref vss rppd w=0.5u l=30u
 * R_D about 15 kohm, with about 30 fF on d a pole near 350 MHz
-xamp d vref line nbias vdd vss vic_drive_amp gain=10
-* 250 uA each way; with 40 pF on the line a 3 % step of the leg current settles in 2.9 ns (t63) with 0.6 % overshoot
-xdec line vss cap_cmim w=163u l=163u
-* 40 pF of decoupling, twice the first 20 pF, to halve the kicks of the cells on the line
+xamp d vref line nbias vdd vss vic_drive_amp gain=20
+* 500 uA each way, twice the gain for twice the capacitance, so the crossover stays put
+xdec line vss cap_cmim w=230u l=230u
+* 80 pF of decoupling, four times the first 20 pF, against the kicks that spread the tap pairs
 * The resting starving devices hang their gate capacitance on the line through
 * their channel resistance, so above about 25 MHz the gates look resistive and
 * the loop gain flattened out at 30 to 300 MHz and oscillated. A plain capacitor
@@ -293,8 +293,8 @@ xmr d line vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u 
 * two copies of the cells' starving PMOS
 xrd d vref vss rppd w=0.5u l=30u
 * R_D about 15 kohm
-xamp d vref line nbias vdd vss vic_drive_amp gain=7
-* 175 uA each way; with 24 pF a 3 % step settles in 3.2 ns (t63) with 3 % overshoot
-xdec line vdd cap_cmim w=127u l=127u
-* 24 pF of decoupling to vdd, where the starving PMOS sources sit, twice the first 12 pF against the kicks
+xamp d vref line nbias vdd vss vic_drive_amp gain=14
+* 350 uA each way, twice the gain for twice the capacitance
+xdec line vdd cap_cmim w=180u l=180u
+* 48 pF of decoupling to vdd, where the starving PMOS sources sit, four times the first 12 pF
 .ends vic_drive_p
