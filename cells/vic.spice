@@ -110,8 +110,8 @@ xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=5u
 * m_b 0.55, band 0
 xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=6.06u
 * m_b 0.66
-xln2 dn sel2 selb2 gate_l gate_f vdd vss vic_leg_p width=7.42u
-* m_b 0.80
+xln2 dn sel2 selb2 gate_l gate_f vdd vss vic_leg_p width=7.53u
+* m_b 0.812, 1.5 % above 0.80, which left band 3 and band 2 only 1.3 % of overlap at slow
 xln3 dn sel3 selb3 gate_l gate_f vdd vss vic_leg_p width=9.4u
 * m_b 1.01, band 3
 
@@ -120,8 +120,8 @@ xlp0 dp sel0 selb0 nsum vss vic_leg_n width=2.18u
 * m_b 0.55, band 0
 xlp1 dp sel1 selb1 nsum vss vic_leg_n width=2.66u
 * m_b 0.66
-xlp2 dp sel2 selb2 nsum vss vic_leg_n width=3.25u
-* m_b 0.80
+xlp2 dp sel2 selb2 nsum vss vic_leg_n width=3.30u
+* m_b 0.812
 xlp3 dp sel3 selb3 nsum vss vic_leg_n width=4.12u
 * m_b 1.01, band 3
 
