@@ -51,7 +51,7 @@ Xsdd vbuf dnb nd vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 * Replica with closed switches
 Xrsp nrep vss nrp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ copies the UP switch drop
 Xrsn nrep vdd nrs vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies the DN switch drop
-Xcrep nrep vss cap_cmim w=18u l=18u $ 0.5 pF, dominant pole of the replica loop
+Xcrep nrep vss cap_cmim w=36u l=36u $ 2 pF, dominant pole of the replica loop; 0.5 pF oscillated near 57 MHz at fast and rang at tt
 
 * Hold UP equal to DN
 * The amplifier steers a correction current into the pctrl diode, which keeps pctrl a low
