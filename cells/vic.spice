@@ -278,9 +278,10 @@ xmr d line vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u 
 xrd d vref vss rppd w=0.5u l=30u
 * R_D about 15 kohm, with about 30 fF on d a pole near 350 MHz
 xamp d vref line nbias vdd vss vic_drive_amp gain=20
-* 500 uA each way, twice the gain for twice the capacitance, so the crossover stays put
+* 500 uA each way, twice the gain of 10 that settled a 3 % step on 40 pF in 2.9 ns (t63) with 0.6 % overshoot,
+* scaled with the capacitance so the crossover stays near; the stand-alone step was not re-run at 80 pF
 xdec line vss cap_cmim w=230u l=230u
-* 80 pF of decoupling, four times the first 20 pF, against the kicks that spread the tap pairs
+* 80 pF of decoupling, four times the first 20 pF: the kicks spread the tap pairs by 65 ps at 20 pF and 25 ps here (tt)
 * The resting starving devices hang their gate capacitance on the line through
 * their channel resistance, so above about 25 MHz the gates look resistive and
 * the loop gain flattened out at 30 to 300 MHz and oscillated. A plain capacitor
@@ -294,7 +295,7 @@ xmr d line vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u 
 xrd d vref vss rppd w=0.5u l=30u
 * R_D about 15 kohm
 xamp d vref line nbias vdd vss vic_drive_amp gain=14
-* 350 uA each way, twice the gain for twice the capacitance
+* 350 uA each way, twice the gain of 7 that settled a 3 % step on 24 pF in 3.2 ns (t63) with 3 % overshoot, scaled as on vbn
 xdec line vdd cap_cmim w=180u l=180u
 * 48 pF of decoupling to vdd, where the starving PMOS sources sit, four times the first 12 pF
 .ends vic_drive_p
