@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **A guessed period killed the pulse.** The first range bench ran each point at a fixed guess of the period first (32 ns at vc = 0 V). In band 0 at 0 V at tt, where the delay is about 45 ns, tap 16 never crossed VDD/2, because the trailing edge crosses the line faster than the leading one. The first guess now comes from one quiet-line edge, 2 to 5 % short of the running delay.
 
+**Band 3 and band 2 overlapped by 1.3 % at slow.** Without gate resistors the running line's delays at the worst trip points moved, and at slow band 3 read 17.07 ns at V_lo' against band 2's 16.84 ns at V_hi'. Band 2's leg weight went from 0.80 to 0.812, which moved band 2 by about 1.5 % and gave 2.69 % and 3.26 % for the pairs on either side of it at slow.
+
 **A coarse time step aborted.** In band 0 at 0 V with a 40 ns period, an 800 ps maximum step (a fiftieth of the period) stopped with "timestep too small" on a combiner latch node. The step is now the smaller of period/50 and 100 ps, which gave the same delay within 10 ps of a 20 ps step in 42 % of the run time.
 
 **Slow trip deck at fast.** The comparator's trip deck took 437 s at the fast corner against 179 s at tt, with twice the time steps between 0.40 and 0.55 V at -40 °C. The comparator outputs switched cleanly. The node that keeps the solver busy was not found.
@@ -71,6 +73,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 **PFD reset polarity.** The reset came out as armed AND NOT both set, so the detector was reset only while armed. The NAND output is now the active-high reset.
 
 **PFD reset pulse of 670 ps.** A NAND, a long-channel delay chain and a buffer gave about 60 ps a stage at tt. The reset is now one complex gate on the flops' internal nodes, three stages in the loop, which gives 145 ps at tt.
+
+**Pump replica loop oscillated at fast.** In the closed loop at fast the settled phase error wandered between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, and missed the lock rule. A run that saved the pump's nodes showed its replica node swinging 26 mV peak to peak and its UP gate 15 mV at 57 MHz, which the 62.5 MHz reference aliases to the slow wander. The replica loop's only compensation was 0.5 pF on the replica node, so its crossover sat near the UP gate's pole. With up and down held off and vc kicked by 20 mV, the pump alone still swung 4.3 mV at fast, 0.58 mV at tt and 0.15 mV at slow 350 ns after the kick. Fixed with 2 pF on the replica node, which left under 1 µV at all three corners.
 
 ## Delay path with the real tap loads
 
@@ -134,7 +138,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Reference spur at slow with 20 pF on vbn.** With 20 pF on vbn and 12 pF on vbp the loop locked at slow with a spur of -26.96 dBc, missing the -30 dBc row that the first cut's gate resistors had met at -45.6 dBc, and the tap-pair delays spread by 65 ps at tt. The spur and the spread are the cells' kicks on the shared lines, which the decoupling divides. Fixed by doubling both capacitors, 40 pF on vbn and 24 pF on vbp, with the driver gains raised to 10 and 7 so that a 3 % step still settles in about 3 ns: the spur at slow is -30.17 dBc and the spread 41 ps at tt. The margin on the spur row is 0.17 dB.
 
-**Fast corner does not settle.** At fast the loop's error wanders between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, with vc moving by 0.2 mV, after a clean first approach (-316, -235, -125, -48, -3, +15 ps). The error never changes sign, so the pump works at an offset throughout. Not fixed; the cause is not found.
+**Tap-pair spread with 40 pF on vbn.** With 40 pF and 24 pF the settled tap pairs still spread by 41 ps at tt and 54 ps at fast, and the deterministic jitter was 46.3 ps at tt and 55.6 ps at fast against 35 ps. Fixed by doubling the decoupling again, 80 pF on vbn and 48 pF on vbp, with the driver gains doubled to 20 and 14 so that each driver's crossover stays near: the spread is 24.7 ps at tt, 24.7 ps at slow and 34.2 ps at fast, and the jitter 31.3, 24.2 and 33.5 ps, in one run a corner that also holds the pump fix below. The two capacitors take about 0.09 mm² of MIM.
+
+**Fast corner did not settle.** At fast the loop's error wandered between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, with vc moving by 0.2 mV, after a clean first approach (-316, -235, -125, -48, -3, +15 ps), and the fit's residual of 2.66 ps missed the lock rule. The cause was the pump's replica loop oscillating near 57 MHz (PFD and charge pump, below). With 2 pF on the replica node the error at fast settles at +8.7 ps by cycle 12.
 
 ## Bias path, steered cells
 
