@@ -136,8 +136,8 @@ changed plan, and the rows that follow them record changes to the plan made in t
      - The bias path's budgets: 4 ns in all, first edge at least 75 %, second at least 97 %.
      - ``tekmel/bias_path.py`` at tt, slow and fast (it read 5.3, 33.9, 58.3 and 74.1 % on
        the first cut at tt), the same deck inside the loop bench at each corner (the kept design
-       carries 66.8 and 99.2 % on the first two edges at tt, 44.0 and 101.5 % at slow, 76.1
-       and 99.9 % at fast), and lock at every corner in sign-off.
+       carries 69.1 and 98.7 % on the first two edges at tt, 45.4 and 102.6 % at slow, 77.0
+       and 100.2 % at fast), and lock at every corner in sign-off.
    * - F2
      - Gate resistors give each cell's kick a memory of about 21 ns, the trailing reference
        edge crosses the line 3.6 ns faster than the leading one, and at low current the pulse
@@ -229,12 +229,12 @@ changed plan, and the rows that follow them record changes to the plan made in t
        from 82 to 17.5 ps but added the lag of F1 and F2.
      - Serious
      - The gate resistors are removed. The first-cut cell sits straight on the stiff-line
-       VIC's two side-by-side drivers with 40 pF and 24 pF of decoupling
-       (``doc/attempts/bias_path_driven.md``), which carry 66.8 and 99.2 % of a vc step on
+       VIC's two side-by-side drivers with 80 pF and 48 pF of decoupling
+       (``doc/attempts/bias_path_driven.md``), which carry 69.1 and 98.7 % of a vc step on
        the first two edges at tt. The first-edge and spread budgets are still missed.
      - ``doc/attempts/bias_path_stiff.md``, ``doc/attempts/bias_path_steered.md``,
-       ``doc/attempts/bias_path_driven.md`` and ``doc/attempts/lock_typical.md`` (attempt 16,
-       locked at tt and slow), and the loop bench in sign-off.
+       ``doc/attempts/bias_path_driven.md`` and ``doc/attempts/lock_typical.md`` (attempt 17,
+       locked at tt), ``doc/attempts/lock_corners.md`` (attempt 4, locked at tt, slow and fast), and the loop bench in sign-off.
    * - D3
      - Without gate resistors the reference pulse dies on a running line near the period. The
        combiner's set NAND and reset NOR switch only on the leading edge, so that edge is

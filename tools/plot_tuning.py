@@ -49,7 +49,9 @@ def deck(vdd):
     """The VIC and line bench with its control block swapped for the sweep"""
     text = (ROOT / "benches" / "vic_line.sp").read_text()
     circuit = text[:text.index(".control")]
-    return circuit + sweep_control(vdd)
+    # Gmin stepping, as in the loop bench: direct Newton put band 1 at vc = VDD on a
+    # second operating point of the VIC, 7.63 ns at tt against 5.86 ns
+    return circuit + ".option noopiter\n" + sweep_control(vdd)
 
 
 def run_corner(corner, out):

@@ -56,6 +56,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Bias-line kicks.** Switching kicks on vbn and vbp make each cell slower than the one before, by 1.7 to 3.5 % from cell 4 to cell 16 with bench diodes, which spreads the eight output periods. Stiffer diodes and decoupling reduce it (1.3 % with 20 pF).
 
+**A second operating point of the VIC at vc = VDD.** The tuning sweep on `benches/vic_line.sp` read 7.63 ns for band 1 at vc = VDD at tt, slower than band 0 (6.26 ns), while the range bench's first edge in the whole core read 5.86 ns. The same deck with gmin stepping (`.option noopiter`) also reads 5.86 ns, so direct Newton found a second DC solution, and the line stayed on it for the whole 100 ns run. The sweep now uses gmin stepping. Not traced further: whether the VIC can settle on that state when the logic precharges vc to VDD was not simulated.
+
 ## Combiner and output buffer
 
 **ck duty of 74 %.** The latch lets a set override a reset, and the set NAND's second-input PMOS was long and weak, so the set returned high about 630 ps after the odd tap and held the latch past its reset. A short, wide PMOS of the same gate area (so the tap load is unchanged) and a shorter bottom NMOS brought the duty to 57 %.

@@ -12,9 +12,9 @@ The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and 
 |---|---|---|---|
 | vic_drive_n master | 10u/10u, two copies | 12u/3u ng=4, two copies | copies the cell's starving NMOS |
 | vic_drive_p master | 8u/2u ng=2, two copies | 24u/2u ng=4, two copies | copies the cell's starving PMOS |
-| vbn driver gain, decoupling | 10, 20 pF | 10, 40 pF | twice the decoupling against the kicks; gain 10 settles without overshoot on 40 pF (attempt 8) |
-| vbp driver gain, decoupling | 8, 10 pF | 7, 24 pF | as above |
-| Band legs, m_b | 0.41, 0.50, 0.61, 0.77 | 0.55, 0.66, 0.80, 1.01 | keeps the V_lo point of the lock band inside the pulse's reach (attempts 1 to 3) |
+| vbn driver gain, decoupling | 10, 20 pF | 20, 80 pF | four times the decoupling against the kicks, gain scaled with it (attempts 8 and 9) |
+| vbp driver gain, decoupling | 8, 10 pF | 14, 48 pF | as above |
+| Band legs, m_b | 0.41, 0.50, 0.61, 0.77 | 0.55, 0.66, 0.812, 1.01 | keeps the V_lo point of the lock band inside the pulse's reach (attempts 1 to 3); band 2 at 0.812 for its overlap with band 3 at slow (`doc/design-notes.md`) |
 | Icp copy, k | 1 | 0.75 | β near 0.22 at 62.5 MHz |
 
 ## Attempts
@@ -28,7 +28,8 @@ The VIC is the stiff-line one. Op-amps L, 0 and F force vc or V0 across R_u and 
 | 5 | Band legs scaled by 1.33, drivers of attempt 4, k = 0.75 | Band 3: 17.49 ns at V_lo (0.63 ns of high phase at tap 16), 15.88 ns at 0.426 V (1.94 ns), 14.52 ns at the centre (2.73 ns). Lock near 0.423 V, 35 ns/V there. | Kept |
 | 6 | Attempt 5 on the bias-path bench, band 3 at vc = 0.423 V | first_edge_pct 69.84, second_edge_pct 99.26, pair_spread_ps 65.00, running_delay_ns 15.99, delay change -354.8 ps for the 10 mV step | Second edge met. First edge missed by 5 points and the spread by a factor of 8. |
 | 7 | Attempt 5 in the closed loop (`python3 -m tekmel.loop --corner tt`) | locked 1, spe_ps 9.50, dj_pp_ps 68.6, residual_ps 0.67, fitted β 0.65, power 3.42 mW, spur -26.5 dBc; at slow locked 1, spur -26.96 dBc; at fast locked 0 | Lock met at tt. Deterministic jitter missed, and the spur at slow missed a row that the first cut met. |
-| 8 | Decoupling doubled: 40 pF on vbn with gain 10, 24 pF on vbp with gain 7 | driver step below; loop and bias-path figures at three corners in the tables below | Kept. The spur at slow meets its row, and the tap-pair spread falls from 65 to 41 ps at tt. |
+| 8 | Decoupling doubled: 40 pF on vbn with gain 10, 24 pF on vbp with gain 7 | driver step below; loop and bias-path figures at three corners in the tables below | The spur at slow meets its row, and the tap-pair spread falls from 65 to 41 ps at tt. Jitter still missed at tt and fast. |
+| 9 | Decoupling doubled again: 80 pF on vbn with gain 20, 48 pF on vbp with gain 14, each gain scaled with its capacitance; the driver step was not re-run stand-alone | tables below | Kept. The spread falls to 24.7 ps at tt, and with the pump fix of `doc/design-notes.md` the loop meets lock, phase error and jitter at all three corners. |
 
 ### Driver step
 
@@ -94,6 +95,18 @@ The read-out overshoot is that of loop L, which the drivers pass on (each driver
 The loop bench measured Icp = 20.4 µA at the lock point (0.423 V), a loop capacitance of 3.165 pF and a slope of 35.3 ns/V, so β = Icp·|dD/dvc|/C is 0.227 (0.240 with C = 3 pF). The pump deck reads about 9 % more than the VIC bench's stand-in diode at the same vc (18.7 µA). The phase error ran -316, -266, -185, -117, -67, -30, -7, +6 and +10 ps and settled at +9.3 ps, so its decay quickens as it settles, and the fit over cycles 5 to 39 reads β = 0.65.
 
 The eight tap-pair delays of a settled cycle on the bias-path bench were 1979, 2003, 2044, 2018, 1984, 1984, 1997 and 1984 ps, the same in three cycles, and the loop's 68.6 ps of deterministic jitter is close to that spread.
+
+## Three corners, the design (attempt 9)
+
+Loop figures from `python3 -m tekmel.loop --corner C`, one run a corner on commit 4fca341, which also holds 2 pF on the pump's replica node and band 2's leg at 0.812. Bias-path figures from the loop bench's own runs of the bias-path deck in the same runs, read as below.
+
+| Corner | Band, lock point | locked | spe_ps | dj_pp_ps | spur_dbc | power_mw | step_error_pct | first, second edge | pair spread | running delay |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3, 0.4232 V | 1 | 9.51 | 31.3 | -33.0 | 4.00 | 17.9 | 69.1 %, 98.7 % | 24.7 ps | 15.98 ns |
+| slow | 3, 0.4157 V | 1 | 8.17 | 24.2 | -32.8 | 3.61 | 23.9 | 45.4 %, 102.6 % | 24.7 ps | 15.99 ns |
+| fast | 3, 0.4475 V | 1 | 8.66 | 33.5 | -35.7 | 4.53 | 13.7 | 77.0 %, 100.2 % | 34.2 ps | 15.98 ns |
+
+The settled tap-pair delays at tt were 1989, 1999, 2014, 2008, 1994, 1991, 1996 and 1992 ps. The first-edge budget (75 %) is met at fast only and the spread budget (8 ps) nowhere.
 
 ## Three corners, decoupling doubled (attempt 8)
 

@@ -22,6 +22,8 @@ Each attempt is one run of the loop bench at tt (62.5 MHz, 40 cycles), on the vi
 
 | 16 | As 14 with the bias lines' decoupling doubled (40 pF on vbn with driver gain 10, 24 pF on vbp with gain 7), `doc/attempts/bias_path_driven.md` attempt 8 | locked = 1, spe 9.5 ps, dj 46.3 ps, residual 0.74 ps rms, power 3.55 mW, spur -29.5 dBc, step_error 17.5 %; band 3, lock 0.4232 V | The error ran -315, -269, -187, -118, -67, -30, -6, +7, +11 ps and settled at +9.3 ps. Twice the decoupling cut the tap-pair spread on the bias-path runs from 65 to 41 ps and the jitter from 68.6 to 46.3 ps, and moved the spur at slow from -27.0 to -30.2 dBc, which attempt 14 missed. |
 
-Attempt 16 is the design. Attempt 14 is its predecessor with half the decoupling, and none of attempts 10 to 13 or 15 is in it.
+| 17 | As 16 with the decoupling doubled again (80 pF on vbn with driver gain 20, 48 pF on vbp with gain 14), 2 pF on the pump's replica node, band 2's leg at 0.812 | locked = 1, spe 9.5 ps, dj 31.3 ps, residual 0.72 ps rms, power 4.00 mW, spur -33.0 dBc, step_error 17.9 %; band 3, lock 0.4232 V | The error ran -315, -267, -185, -117, -66, -29, -6, +7, +11 ps and settled at +9.3 ps, as in 16. The tap-pair spread fell to 24.7 ps, and the jitter with it. |
+
+Attempt 17 is the design. Attempts 14 and 16 are its predecessors with a quarter and half of its decoupling, and none of attempts 10 to 13 or 15 is in it.
 
 Attempt 9 shows that with little lag between vc and the cells the loop comes within a few picoseconds of the lock rule, so the kicks must be kept off the starving gates by a means that adds no pole near the loop bandwidth.
