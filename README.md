@@ -22,42 +22,46 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 ## Results
 
-Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet, and the loop model has no completed corner. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
+Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop does not lock yet. The first-cut delay path lags vc by about three reference cycles, and the loop rings. Both repairs of the bias path were built and measured (`doc/attempts/bias_path_stiff.md`, `doc/attempts/bias_path_steered.md`), and neither met its budgets, so the first cut stays in the design and the lock rows stay pending.
+The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread), and the model misses its agreement row at slow.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| Lock at typical (`loop.locked`) | 1 | 0 in every recorded run: the loop rings | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 0 at tt, slow and fast | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 35.4 (tt), 23.5 (slow), 4.9 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 58.4 (tt, 25.8 raw), 25.0 (slow), 62.9 (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 2.88 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -45.6 (stretch -35 met) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | not printed at tt and slow: the model could not be built from the lock-point figures (the band's delay line extended to VDD goes negative) | loop, each corner | model against schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 256.7 (tt), 227.7 (slow), 284.0 (fast) | `make range`, each corner | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 616.8 (tt), 511.3 (slow), 725.6 (fast) | `make range`, each corner | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.89 (tt), 2.90 (slow), 4.87 (fast) | `make range`, each corner | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.460 (tt), 0.659 (slow), 0.308 (fast) | `make range`, each corner | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.795 (tt), 1.792 (slow), 1.810 (fast) | `make range`, each corner | schematic |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | `signoff sim signoff/tekmel.toml logic` | RTL against the model's typical parameters |
+| Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
+| Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 9.51 (tt), 8.17 (slow), 8.66 (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 31.3 (tt), 24.2 (slow), 33.5 (fast) | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 4.00 | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -32.8 (stretch -35 missed) | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 17.9 (tt), 23.9 (slow), 13.7 (fast) | loop, each corner | model against schematic |
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.6 (tt), 230.5 (slow), 206.3 (fast) | `make range`, each corner | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.4 (fast) | `make range`, each corner | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.69 (slow), 5.44 (fast) | `make range`, each corner | schematic |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | `make range`, each corner | schematic |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | `make range`, each corner | schematic |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | `signoff run signoff/tekmel.toml`, bench logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
-| Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner on the first-cut line | `make model` | |
+| Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner (a run at tt was stopped to free the machine) | `make model` | model |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-The range figures come from one run of the range bench at tt and one at slow. The fast figures come from two runs of the same decks, because the first stopped at its time limit with band 2 and band 3 at V_hi' unfinished. The worst trip points were V_lo' = 0.4050, 0.3856 and 0.4226 V and V_hi' = 0.5316, 0.5040 and 0.5611 V at tt, slow and fast. The range bench runs as a make target because it takes about 50 CPU minutes a corner.
+The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --corner C`) at each corner on commit 4fca341. The clean-clone run of `.ci/run` on commit 64a97c7, which holds the same design, printed the same loop figures at all three corners, passed 224 unit tests and ended SIGNOFF OPEN after 54 minutes, while a tuning sweep ran beside it on three of the eight cores. The fitted residual was 0.72 ps rms at tt, 1.13 ps at slow and 0.63 ps at fast.
 
-The loop figures come from the loop bench at tt and slow inside the clean-clone run of `.ci/run` on commit 2d1132b (213 unit tests passed). At fast it gave locked 0, spe 4.9 ps and dj 62.9 ps, and the run ended SIGNOFF OPEN after 52 minutes. The fitted residual was 47.5 ps rms at tt and 36.4 ps at slow.
+The range figures come from one run of the range bench at each corner (`python3 -m tekmel.range_bench --corner C`, run outside CI because it takes about 35 CPU minutes a corner) on commit 40122d0, which has the band weights of the design but half its bias-line decoupling and the pump's first replica capacitor; the range bench was not re-run on the final design. The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5040 and 0.5611 V at tt, slow and fast.
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
+![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
+
+The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
+
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The delay path, VIC, delay line, bias-path and pump rows were measured on the first cut; those blocks changed since (no gate resistors, driven bias lines, band weights, the pump's replica capacitor), and their block benches were not re-run on the design, whose delay path figures are in the bias-path and range sections. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
 
 | Block | Figure |
 |---|---|
 | Delay path (`benches/vic_line.sp`, single edge) | 62.5 MHz in band 2 at tt and fast, band 3 at slow; 40 MHz in band 0 at tt and fast, band 1 at slow; smallest band overlap 3.1 % (slow) at the worst trip points, on a quiet line |
 | VIC (`benches/vic.sp`) | I_u at V_lo 12.3 µA (tt), 10.3 µA (slow), 14.8 µA (fast); G_u·R_u 0.958 to 1.016 at the window ends |
 | Delay line (`benches/delay_line.sp`) | spread of the eight periods 17.5 ps (tt), 9.9 ps (slow), 20.0 ps (fast); tap 0 against tap 16 +3.1 ps (tt), -7.2 ps (slow), +10.7 ps (fast) |
-| Bias path (`make bias-path`) | first and second edge after a 10 mV step of vc carry 5.3 % and 33.9 % of the change, tap-pair spread 15.6 ps, running delay 18.14 ns (tt, band 2, vc 0.468 V) |
+| Bias path (`make bias-path`) | first cut with gate resistors: first and second edge after a 10 mV step of vc carry 5.3 % and 33.9 % of the change, tap-pair spread 15.6 ps, running delay 18.14 ns (tt, band 2, vc 0.468 V); the design's figures are in the bias-path section |
 | PFD (`benches/pfd.sp`) | reset pulse 144/138 ps (tt), 202/195 ps (slow), 104/99 ps (fast), up/dn |
 | Charge pump (`benches/cp.sp`) | net charge +23 aC (tt), -33 aC (slow), +68 aC (fast) at 10 µA; mismatch ≤ 1 % over 0.33 to 0.62 V; leakage 0.24 nA at slow; the bench fails at slow and cold (`doc/crossings.md`) |
 | Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period at every corner and crossing |
@@ -75,8 +79,8 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | over 45 minutes: about 15 for the delay points and more than 30 for the loop at a 10 ps step |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | about 52 minutes in the clean-clone run on commit 2d1132b (SIGNOFF OPEN), almost all of it the loop bench at three corners side by side |
+| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | about an hour in the recorded runs of the design, each with other benches beside it: the delay points, the pump, capacitance and bias-path runs at the lock point, and about 35 minutes for the loop at a 10 ps step |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | 54 minutes in the clean-clone run on commit 64a97c7 (SIGNOFF OPEN), almost all of it the loop bench at three corners side by side |
 
 CI runs `.ci/run`, which calls `make test`.
 
@@ -95,7 +99,7 @@ Other targets:
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 2d1132b, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 64a97c7, is SIGNOFF OPEN: lock at typical and at every corner, static phase error, deterministic jitter, power, the reference spur and the logic rows are met, and model agreement misses at slow. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
@@ -121,7 +125,7 @@ The bias lines follow one convention. nbias is the gate voltage at which an sg13
 
 ## Loop bench
 
-The loop bench runs the whole transistor core at a 62.5 MHz reference. It chooses the band as the logic's search does: starting at band 3, it times the tap 0 to tap 16 delay at V_lo, the window centre and V_hi on the ninth edge of a running line, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points inside the interval that brackets it, because a running line's delay bends sharply as it nears the period. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge, and the whole transient runs with a 10 ps maximum step. A delay point that gives no edge at tap 16 fails the bench, so a pulse that dies in the line shows.
+The loop bench runs the whole transistor core at a 62.5 MHz reference. It chooses the band as the logic's search does: starting at band 3, it times the tap 0 to tap 16 delay at V_lo, the window centre and V_hi on the ninth edge of a running line, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points inside the interval that brackets it, because a running line's delay bends sharply as it nears the period. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge, and the whole transient runs with a 10 ps maximum step. Each delay point follows the ninth edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
 
 The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF.
 
@@ -137,8 +141,15 @@ Beside the loop transient the bench measures the pump current from the VIC at th
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
-| First cut (in the design), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | at least 75, at least 97, at most 8 |
-| First cut, band 3, lock point 0.421 V | tt | 3.0 | 32.7 | | | |
+| Driven lines, 80 pF and 48 pF (in the design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | at least 75, at least 97, at most 8 |
+| Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
+| Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
+| Driven lines, 40 pF and 24 pF (not kept), band 3, lock point 0.4232 V | tt | 66.8 | 99.2 | 41.0 | 15.98 | |
+| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4157 V | slow | 44.0 | 101.5 | 35.4 | 16.00 | |
+| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4475 V | fast | 76.1 | 99.9 | 53.9 | 15.98 | |
+| Driven lines, 20 pF and 12 pF (not kept), band 3, vc 0.423 V | tt | 69.8 | 99.3 | 65.0 | 15.99 | |
+| First cut with gate resistors (not kept), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | |
+| First cut with gate resistors, band 3, lock point 0.421 V | tt | 3.0 | 32.7 | | | |
 | First cut, band 3, lock point 0.492 V | slow | 1.3 | 21.8 | | | |
 | First cut, band 2, lock point 0.484 V | fast | 6.2 | 41.3 | | | |
 | Stiff lines (not kept), band 1, vc 0.498 V | tt | 77.7 | 94.3 | 68.7 | 16.36 | |
@@ -146,15 +157,15 @@ Beside the loop transient the bench measures the pump current from the VIC at th
 | Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
 | Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
 
-All rows are schematic. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three first-cut rows at the lock points come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The other rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since. The stiff lines were run only at tt. No design meets all three budgets, so the first cut stays in the design.
+All rows are schematic. The three rows of the design come from the loop bench's own runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions; the bench was not run on its own at slow and fast with this design. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The driven lines meet the second-edge budget at every corner and the first-edge budget at fast only, and their spread is five times the budget.
 
 ## Range bench
 
-`python3 -m tekmel.range_bench --corner tt` (sign-off bench `range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay, found in three runs from a first edge through a quiet line, and a lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
+`python3 -m tekmel.range_bench --corner tt` (`make range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay, found in three runs from a first edge through a quiet line, and a lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
 
 ## Model and logic
 
-The model (`model/tekmel_model.py`) and its bench (`python3 -m tekmel.model_bench`, sign-off bench `model`) are described in `doc/model.md`. The control logic (`rtl/tekmel_ctrl.sv`), its registers and its cocotb bench against the model (`python3 -m tekmel.logic_bench`, sign-off bench `logic`) are described in `doc/logic.md`.
+The model (`model/tekmel_model.py`) and its bench (`python3 -m tekmel.model_bench`, `make model`) are described in `doc/model.md`. The control logic (`rtl/tekmel_ctrl.sv`), its registers and its cocotb bench against the model (`python3 -m tekmel.logic_bench`, sign-off bench `logic`) are described in `doc/logic.md`.
 
 ## Documents
 
