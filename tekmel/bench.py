@@ -19,6 +19,11 @@ CORNERS = {
     "fast_wcs": dict(process="ff", vdd=1.26, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
 }
 
+# Start the operating point with gmin stepping. Direct Newton from zero failed
+# at slow in the closed-loop deck (time step too small at t = 0 on node run) and
+# drove the VIC's rppd nodes to NaN at band 3 near V_lo in a delay deck.
+OPTIONS = ".option method=trap noopiter"
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

@@ -82,7 +82,7 @@ def deck(setup, band, vc, step_at, step=None):
     probes = " ".join(f"v(xcore.tap{n})" for n in range(TAPS))
     return f"""tekmel bias path
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 {loop.sources(setup, band, run=0, track=0)}
 vvc vc_hold 0 {source}
 rhold vc_hold vc 10

@@ -29,11 +29,6 @@ WINDOW = (0.32, 0.46)
 MAX_DELAY_PERIODS = 3
 TAPS = 17
 
-# Start the operating point with gmin stepping. Direct Newton from zero failed
-# at slow in the closed-loop deck (time step too small at t = 0 on node run) and
-# drove the VIC's rppd nodes to NaN at band 3 near V_lo in a delay deck.
-OPTIONS = ".option method=trap noopiter"
-
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
              "vc_high vc_low vc vdd 0")
 
@@ -124,7 +119,7 @@ def delay_deck(setup, band, vc, stop, edge):
     """Tap 0 to tap 16 delay of one reference edge at one band and vc"""
     return f"""tekmel delay point
 {setup.includes()}
-{OPTIONS}
+{bench.OPTIONS}
 {sources(setup, band, run=0, track=0)}
 * Hold vc through 10 ohm: an ideal source straight on the pump's node collapsed the time step at slow
 vvc vc_hold 0 {vc:.5f}
@@ -259,7 +254,7 @@ def loop_deck(setup, band, preset):
     run = ramp(1, arm, setup.vdd)
     return f"""tekmel closed loop
 {setup.includes()}
-{OPTIONS}
+{bench.OPTIONS}
 {sources(setup, band, run=run, track=setup.vdd)}
 xcore {CORE_PINS} tekmel_core
 {loads()}

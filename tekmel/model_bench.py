@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from model import sequencer, tekmel_model
-from tekmel import bench, loop, measure, rawfile
+from tekmel import bench, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
@@ -170,7 +170,7 @@ def staircase_deck(setup, band, period, levels):
     step = period / STEPS_PER_CYCLE
     return f"""tekmel delay staircase band {band}
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {setup.vdd}
 {reference(setup.vdd, period)}
 vvc vc 0 pwl({' '.join(points)})
@@ -255,7 +255,7 @@ def lag_deck(setup, stepped):
     step = LAG_PERIOD / STEPS_PER_CYCLE
     return f"""tekmel bias path step
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {vdd}
 {reference(vdd, LAG_PERIOD)}
 vvc vc 0 {source}
@@ -348,7 +348,7 @@ def node_deck(setup):
     vdd = setup.vdd
     return f"""tekmel control node
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {vdd}
 vsource ref 0 {vdd}
 {controls(vdd, 2)}
@@ -367,7 +367,7 @@ def cap_deck(setup):
     vdd = setup.vdd
     return f"""tekmel loop capacitance
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {vdd}
 vsource ref 0 {vdd}
 {controls(vdd, 2)}
@@ -394,7 +394,7 @@ def pfd_deck(setup):
     vdd = setup.vdd
     return f"""tekmel detector reset pulse
 {setup.includes(core=False)}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xbias bias_en nbias pbias vdd 0 bias
@@ -432,7 +432,7 @@ def window_deck(setup):
             f"94u 0.2")
     return f"""tekmel window trip points
 {setup.includes(core=False)}
-{loop.OPTIONS}
+{bench.OPTIONS}
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xbias bias_en nbias pbias vdd 0 bias

@@ -155,7 +155,7 @@ def delay_deck(setup, band, vc, period, stop):
         step = time_step(period)
     return f"""tekmel range point
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 {controls(setup, band, reference)}
 * Hold vc through 10 ohm, as the loop bench's delay points do
 vvc vc_hold 0 {vc:.5f}
@@ -193,7 +193,7 @@ def trip_deck(setup):
     stop = corners[-1][0]
     return f"""tekmel range trip points
 {setup.includes()}
-{loop.OPTIONS}
+{bench.OPTIONS}
 {controls(setup, 0, setup.vdd)}
 vvc vc 0 pwl({pwl})
 xcore {loop.CORE_PINS} tekmel_core
