@@ -40,7 +40,7 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 | Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.69 (slow), 5.44 (fast) | `make range`, each corner | schematic |
 | Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | `make range`, each corner | schematic |
 | Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | `make range`, each corner | schematic |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | `signoff run signoff/tekmel.toml`, bench logic | RTL against the model's typical parameters |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
 | Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner (a run at tt was stopped to free the machine) | `make model` | model |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
