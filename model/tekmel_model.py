@@ -108,6 +108,8 @@ class Params:
     v0: float
     vdd: float
     lag: list
+    detector_error_s: list = None
+    detector_width_s: list = None
     header: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -146,6 +148,39 @@ class Params:
         if not lag or any(not 0 <= x <= 1.2 for x in lag):
             raise ParamsError(f"lag shares must lie in 0 to 1.2: {self.lag}")
         self.lag = lag
+        self._check_detector()
+
+    def _check_detector(self):
+        """Pump-gate width difference (UP less DN) against phase error, or None for an ideal PFD"""
+        if self.detector_error_s is None and self.detector_width_s is None:
+            return
+        if self.detector_error_s is None or self.detector_width_s is None:
+            raise ParamsError("the detector needs both its errors and its widths")
+        error = np.asarray(self.detector_error_s, dtype=float)
+        width = np.asarray(self.detector_width_s, dtype=float)
+        if error.ndim != 1 or error.size < 3 or error.shape != width.shape:
+            raise ParamsError("detector: errors and widths must be three or more matching points")
+        if not np.all(np.isfinite(error)) or not np.all(np.isfinite(width)):
+            raise ParamsError("detector: holds a value that is not finite")
+        if np.any(np.diff(error) <= 0) or not error[0] < 0 < error[-1]:
+            raise ParamsError("detector: errors must rise strictly through zero")
+        if np.any(np.diff(width) <= 0):
+            raise ParamsError("detector: the UP less DN width must rise with the error")
+
+        # Take out the width at zero error, which only moves the lock point
+        self.detector_error_s = error
+        self.detector_width_s = width - float(np.interp(0.0, error, width))
+
+    def detector_width(self, error):
+        """UP less DN gate time for a phase error; beyond the table the reset passes it at gain one"""
+        if self.detector_error_s is None:
+            return float(error)
+        errors, widths = self.detector_error_s, self.detector_width_s
+        if error < errors[0]:
+            return float(widths[0] + error - errors[0])
+        if error > errors[-1]:
+            return float(widths[-1] + error - errors[-1])
+        return float(np.interp(error, errors, widths))
 
     def band_delay(self, band, vc):
         vc_points, d = self.delay[band]
@@ -194,6 +229,8 @@ class Params:
             "v0": self.v0,
             "vdd": self.vdd,
             "lag": self.lag,
+            "detector_error_s": None if self.detector_error_s is None else self.detector_error_s.tolist(),
+            "detector_width_s": None if self.detector_width_s is None else self.detector_width_s.tolist(),
             "extra": self.extra,
         }
 
@@ -206,8 +243,10 @@ class Params:
             raise ParamsError("parameters must be a JSON object")
         known = {"header", "delay", "icp_vc", "icp_up", "icp_dn", "leak_a", "cap_f", "reset_s",
                  "v_lo", "v_hi", "hyst_v", "track_v", "v0", "vdd", "lag", "extra"}
+        optional = {"header", "extra", "detector_error_s", "detector_width_s"}
+        known |= optional
         unknown = set(data) - known
-        missing = known - set(data) - {"header", "extra"}
+        missing = known - set(data) - optional
         if unknown or missing:
             raise ParamsError(f"unknown fields {sorted(unknown)}, missing fields {sorted(missing)}")
         try:
@@ -263,6 +302,8 @@ class Loop:
         self.up = False
         self.dn = False
         self.reset_end = None
+        self.t_up = None
+        self.t_dn = None
 
         # Line state: settled delays of past launches, edges still in flight
         self.settled = []
@@ -311,16 +352,31 @@ class Loop:
             return
         if self.reset_end is not None:
             return
-        self.up = True
+        if not self.up:
+            self.up, self.t_up = True, t
         if self.dn:
-            self.reset_end = t + self.p.reset_s
+            self._reset(t)
 
     def _fb_edge(self, t):
         if not self.armed or self.shot or self.reset_end is not None:
             return
-        self.dn = True
+        if not self.dn:
+            self.dn, self.t_dn = True, t
         if self.up:
-            self.reset_end = t + self.p.reset_s
+            self._reset(t)
+
+    def _reset(self, t):
+        """Schedule the reset, and charge the detector's width beyond the phase error itself
+
+        The event walk gives UP and DN a difference of exactly the error; the measured
+        detector gives more near zero, so the surplus comes from the leading pump.
+        """
+        self.reset_end = t + self.p.reset_s
+        error = self.t_dn - self.t_up
+        surplus = self.p.detector_width(error) - error
+        i_up, i_dn = self.p.icp(self.vc)
+        charge = i_up * surplus if surplus > 0 else i_dn * surplus
+        self.vc = min(max(self.vc + charge / self.p.cap_f, 0.0), self.p.vdd)
 
     def _launch(self, band, t_edge):
         """Delay of the edge that entered the line at t_edge, through the bias-path lag"""
@@ -525,7 +581,7 @@ def compare_with_transistor(params, band, f_ref, e_transistor, s_transistor):
 
 
 def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150 * PS,
-              leak_a=0.0, header="near the lock point"):
+              leak_a=0.0, detector=(None, None), header="near the lock point"):
     """Parameters from the loop bench's subset, the band's delay curve extended over 0 V to VDD
 
     Only the band's own curve is known, so every band gets it, and the window takes the
@@ -557,4 +613,4 @@ def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150
     return Params(delay=delay, icp_vc=grid, icp_up=icp, icp_dn=icp.copy(), leak_a=leak_a,
                   cap_f=cap_f, reset_s=reset_s, v_lo=0.32 * vdd, v_hi=0.46 * vdd,
                   hyst_v=0.01, track_v=0.04, v0=0.25 * vdd, vdd=vdd, lag=list(lag),
-                  header=header)
+                  detector_error_s=detector[0], detector_width_s=detector[1], header=header)

@@ -313,6 +313,8 @@ def agreement_runs(setup, band, lock):
     icp = 0.5 * (np.interp(lock, pump[:, 0], pump[:, 1]) + np.interp(lock, pump[:, 0], pump[:, 2]))
     _, printed = model_bench.simulate(blocks, "cap", model_bench.cap_deck(blocks))
     cap = model_bench.need(printed, "loop_cap", "cap")
+    _, printed = model_bench.simulate(blocks, "pfd", model_bench.pfd_deck(blocks))
+    detector = model_bench.detector_table(printed)
 
     # Step vc on a running line at the lock point, with a coarser step than the loop's
     at = bias_path.step_time()
@@ -326,17 +328,20 @@ def agreement_runs(setup, band, lock):
     print(f"near lock: Icp {icp * 1e6:.2f} uA, loop capacitance {cap * 1e12:.3f} pF, "
           f"bias path {', '.join(f'{100 * x:.1f} %' for x in lag)} of {change * 1e12:.1f} ps",
           flush=True)
-    return icp, cap, lag
+    gains = np.diff(detector[1]) / np.diff(detector[0])
+    print(f"detector gain {', '.join(f'{g:.2f}' for g in gains)} between "
+          f"{', '.join(f'{e * 1e12:.0f}' for e in detector[0])} ps", flush=True)
+    return icp, cap, lag, detector
 
 
 def agreement(setup, band, points, runs, result):
     """The model started from the transistor loop's first error, compared with it"""
     from model import tekmel_model
 
-    icp, cap, lag = runs
+    icp, cap, lag, detector = runs
     vcs, values = points
     params = tekmel_model.near_lock(band, vcs, values, icp, cap, lag, setup.vdd,
-                                    header=f"loop bench at {setup.corner}")
+                                    detector=detector, header=f"loop bench at {setup.corner}")
     e = np.asarray(result["errors_ps"]) * 1e-12
     pct, e_model = tekmel_model.compare_with_transistor(params, band, F_REF, e, result["s_ps"] * 1e-12)
     print("cycle  transistor  model (ps)")

@@ -51,6 +51,9 @@ LAG_FINAL = 6
 LAG_NOISE = 3 * PS
 LAG_WHOLE = 0.995
 
+# Phase errors at which the detector's transfer is taken, ps
+DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+
 # Window and knee as fractions of VDD, from the rppd ladders
 WINDOW = (0.32, 0.46)
 KNEE = 0.25
@@ -386,39 +389,70 @@ echo "loop_cap = $&cap"
 """
 
 
-def pfd_deck(setup):
-    """Pump gate widths at zero phase error, tap-like edges into the detector
+def offset_name(offset_ps):
+    return f"m{-offset_ps}" if offset_ps < 0 else f"p{offset_ps}"
 
+
+def pfd_deck(setup):
+    """Pump gate widths against phase error, tap-like edges into a detector and pump for each offset
+
+    Each feedback edge lags its reference edge by the offset, so a positive offset asks for UP.
     The shot pulse swallows the first reference edge, so the third pair is the one timed.
     """
     vdd = setup.vdd
-    return f"""tekmel detector reset pulse
+    lines = []
+    for offset in DETECTOR_OFFSETS_PS:
+        k = offset_name(offset)
+        lines += [
+            f"vr_{k} sr_{k} 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)",
+            f"rr_{k} sr_{k} ref_{k} 200",
+            f"vf_{k} sf_{k} 0 pulse(0 {vdd} {4e-9 + offset * PS:.5e} 1n 1n 7n 16n)",
+            f"rf_{k} sf_{k} fb_{k} 200",
+            f"xpfd_{k} ref_{k} fb_{k} run up_{k} upb_{k} dn_{k} dnb_{k} vdd 0 pfd",
+            f"iref_{k} vdd icp_{k} 15u",
+            f"xcp_{k} up_{k} upb_{k} dn_{k} dnb_{k} 0 icp_{k} pbias vc vdd 0 cp",
+        ]
+    measures = []
+    for offset in DETECTOR_OFFSETS_PS:
+        k = offset_name(offset)
+        measures += [
+            f"meas tran wu_{k} trig v(upb_{k}) val=$&half fall=1 td=30n "
+            f"targ v(upb_{k}) val=$&half rise=1 td=30n",
+            f"meas tran wd_{k} trig v(dn_{k}) val=$&half rise=1 td=30n "
+            f"targ v(dn_{k}) val=$&half fall=1 td=30n",
+            f"let width = (wu_{k} - wd_{k})*1e12",
+            f'echo "width_{k}_ps = $&width"',
+        ]
+    body = "\n".join(lines)
+    timing = "\n".join(measures)
+    return f"""tekmel detector transfer
 {setup.includes(core=False)}
 {bench.OPTIONS}
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xbias bias_en nbias pbias vdd 0 bias
 vrun run 0 pwl(0 0 2n 0 2.1n {vdd})
-vr sr 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
-rr sr ref 200
-vf sf 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
-rf sf fb 200
-xpfd ref fb run up upb dn dnb vdd 0 pfd
-iref vdd icp 15u
-xcp up upb dn dnb 0 icp pbias vc vdd 0 cp
 vvc vc 0 {0.39 * vdd:.4f}
+{body}
 .control
-tran 2p 45n
+tran 5p 38n
 let half = {vdd / 2}
-meas tran w_up trig v(upb) val=$&half fall=1 td=30n targ v(upb) val=$&half rise=1 td=30n
-meas tran w_dn trig v(dn) val=$&half rise=1 td=30n targ v(dn) val=$&half fall=1 td=30n
-let up_ps = w_up*1e12
-let dn_ps = w_dn*1e12
+{timing}
+let up_ps = wu_p0*1e12
+let dn_ps = wd_p0*1e12
 echo "reset_up_ps = $&up_ps"
 echo "reset_dn_ps = $&dn_ps"
 .endc
 .end
 """
+
+
+def detector_table(printed):
+    """Phase errors and UP less DN gate widths, in seconds, from the detector deck"""
+    errors = np.array(DETECTOR_OFFSETS_PS, dtype=float) * PS
+    widths = np.array([need(printed, f"width_{offset_name(k)}_ps", "pfd")
+                       for k in DETECTOR_OFFSETS_PS]) * PS
+    return errors, widths
 
 
 def window_deck(setup):
@@ -603,6 +637,7 @@ def build_params(setup, bands, blocks, lag, header):
     cap = need(blocks["cap"], "loop_cap", "cap")
     pfd = blocks["pfd"]
     reset = 0.5 * (need(pfd, "reset_up_ps", "pfd") + need(pfd, "reset_dn_ps", "pfd")) * PS
+    detector = detector_table(pfd)
 
     window = blocks["window"]
     v_hi = need(window, "v_hi_rise", "window")
@@ -627,7 +662,8 @@ def build_params(setup, bands, blocks, lag, header):
     return tekmel_model.Params(
         delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
         reset_s=reset, v_lo=v_lo, v_hi=v_hi, hyst_v=max(hyst, 0.0), track_v=max(track, 0.0),
-        v0=KNEE * vdd, vdd=vdd, lag=lag_list, header=header, extra=extra)
+        v0=KNEE * vdd, vdd=vdd, lag=lag_list, detector_error_s=detector[0],
+        detector_width_s=detector[1], header=header, extra=extra)
 
 
 # Model figures

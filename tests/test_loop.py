@@ -208,6 +208,21 @@ def test_agreement_with_a_first_order_loop(scale, agrees):
     s = 4e-12
     e = s + (-300e-12 - s) * (1 - beta) ** np.arange(40)
     result = {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
-    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0]), result)
+    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0], (None, None)), result)
     print(f"beta {beta:.3f}: step_error_pct {pct:.1f}")
+    assert (pct < 20) == agrees
+
+
+@pytest.mark.parametrize("gain, agrees", [(1.3, True), (1.0, False)])
+def test_agreement_takes_the_detector_gain(gain, agrees):
+    # A loop 1.3 times faster than Icp and the slope give agrees only with a detector of gain 1.3
+    vcs = np.array([0.384, 0.468, 0.552])
+    values = 16e-9 - 20e-9 * (vcs - 0.468)
+    beta = 15e-6 * 20e-9 / 3e-12 * 1.3
+    s = 4e-12
+    e = s + (-300e-12 - s) * (1 - beta) ** np.arange(40)
+    result = {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
+    detector = (np.array([-1e-9, 0.0, 1e-9]), np.array([-gain * 1e-9, 0.0, gain * 1e-9]))
+    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0], detector), result)
+    print(f"detector gain {gain}: step_error_pct {pct:.1f}")
     assert (pct < 20) == agrees

@@ -254,3 +254,61 @@ def test_delay_curve_follows_a_smooth_law_between_points():
     dense = [params.band_delay(1, v) for v in np.linspace(0, VDD, 500)]
     assert np.all(np.diff(dense) <= 0)
     assert params.lock_vc(1, 6e-9 / 0.62) == pytest.approx(0.42, abs=1e-3)
+
+
+def test_detector_gain_scales_the_loop_gain_near_lock():
+    # A detector of gain 1.5 inside 100 ps makes a small error decay as 1 - 1.5 beta
+    beta = 15e-6 * 12.5e-9 / 3e-12
+    detector = ([-100 * PS, 0.0, 100 * PS], [-150 * PS, 0.0, 150 * PS])
+    params = tm.near_lock(2, [0.40, 0.47, 0.54], [16.875e-9, 16.0e-9, 15.125e-9], 15e-6,
+                          3e-12, [1.0], VDD, reset_s=0.0, detector=detector)
+    e = tm.step_response(params, 2, 62.5e6, -40 * PS, 12)
+    ratios = e[2:] / e[1:-1]
+    print(f"decay a cycle {np.round(ratios, 4)}, against {1 - 1.5 * beta:.4f}")
+    assert ratios == pytest.approx(1 - 1.5 * beta, abs=2e-3)
+
+    # Beyond the table the surplus holds, so a large error decays at gain one again
+    far = tm.step_response(params, 2, 62.5e6, -300 * PS, 3)
+    step = far[1] - far[0]
+    print(f"first step from -300 ps: {step / PS:.2f} ps, against {350 * beta:.2f} ps")
+    assert step == pytest.approx(350 * PS * beta, rel=0.01)
+
+
+def test_detector_width_takes_out_its_zero_offset_and_keeps_the_sign():
+    params = linear_params()
+    params.detector_error_s = [-50 * PS, 0.0, 20 * PS]
+    params.detector_width_s = [-45 * PS, 10 * PS, 40 * PS]
+    params.check()
+    assert params.detector_width(0.0) == pytest.approx(0.0, abs=1e-18)
+    assert params.detector_width(20 * PS) == pytest.approx(30 * PS)
+    assert params.detector_width(-50 * PS) == pytest.approx(-55 * PS)
+    assert params.detector_width(-100 * PS) == pytest.approx(-105 * PS)
+    assert params.detector_width(120 * PS) == pytest.approx(130 * PS)
+    ideal = linear_params()
+    assert ideal.detector_width(-37 * PS) == -37 * PS
+
+
+@pytest.mark.parametrize("errors, widths", [
+    ([0.0, 10 * PS, 20 * PS], [0.0, 10 * PS, 20 * PS]),
+    ([-10 * PS, 0.0, 10 * PS], [10 * PS, 0.0, -10 * PS]),
+    ([-10 * PS, 0.0, 10 * PS], [-10 * PS, float("nan"), 10 * PS]),
+    ([-10 * PS, 10 * PS], [-10 * PS, 10 * PS]),
+    ([-10 * PS, 0.0, 10 * PS], None),
+])
+def test_detector_table_refuses_a_bad_transfer(errors, widths):
+    params = linear_params()
+    params.detector_error_s, params.detector_width_s = errors, widths
+    with pytest.raises(tm.ParamsError):
+        params.check()
+
+
+def test_detector_survives_a_round_trip(tmp_path):
+    params = linear_params()
+    params.detector_error_s = [-50 * PS, 0.0, 50 * PS]
+    params.detector_width_s = [-70 * PS, 5 * PS, 80 * PS]
+    params.check()
+    path = tmp_path / "params.json"
+    params.save(path)
+    again = tm.Params.load(path)
+    assert again.detector_width(25 * PS) == pytest.approx(params.detector_width(25 * PS))
+    assert again.detector_width(25 * PS) == pytest.approx(37.5 * PS)
