@@ -26,12 +26,11 @@ STEPS_PER_CYCLE = 50
 # of the period) aborted on a combiner latch node.
 MAX_STEP = 100e-12
 
-# Time the first edge through a quiet line, then run the line at that period
-# and at the running delay found. A first guess of the period well short of the
-# delay kills the pulse at low current, where the trailing edge crosses the line
-# faster than the leading one.
+# Time the first edge through a quiet line, then run the line at that period,
+# and again at the running delay found while the two differ by more than the
+# tolerance. A period well short of the delay kills the pulse at low current,
+# where the trailing edge crosses the line faster than the leading one.
 QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
-GUESS_EDGES = 3
 TIMED_EDGES = 6
 FLIGHT = 1.5
 RUNS = 4
@@ -258,8 +257,8 @@ def next_run(point):
         return None, 1
     last = point.runs[-1]
     if len(point.runs) == 1:
-        return last.delay, GUESS_EDGES
-    if last.edges == TIMED_EDGES and abs(last.period / last.delay - 1) <= PERIOD_TOLERANCE:
+        return last.delay, TIMED_EDGES
+    if abs(last.period / last.delay - 1) <= PERIOD_TOLERANCE:
         return None
     if len(point.runs) >= RUNS:
         raise RuntimeError(f"{point.label}: the period ({last.period * 1e9:.3f} ns) is still not"

@@ -249,22 +249,33 @@ def test_delay_deck_sets_band_vc_and_period(band, trim1, trim0):
     assert step <= 20e-9 / 50
 
 
-def test_run_plan_quiet_edge_then_guess_then_timed():
+def test_run_plan_quiet_edge_then_timed():
+    timed = range_bench.TIMED_EDGES
     point = range_bench.Point(1, "lo", 0.41)
     assert range_bench.next_run(point) == (None, 1)
     point.runs.append(range_bench.Run(None, 1, 21e-9, float("nan")))
-    assert range_bench.next_run(point) == (21e-9, range_bench.GUESS_EDGES)
-    point.runs.append(range_bench.Run(21e-9, range_bench.GUESS_EDGES, 22e-9, 1e-12))
-    assert range_bench.next_run(point) == (22e-9, range_bench.TIMED_EDGES)
-    point.runs.append(range_bench.Run(22e-9, range_bench.TIMED_EDGES, 22.3e-9, 1e-12))
+    assert range_bench.next_run(point) == (21e-9, timed)
+    point.runs.append(range_bench.Run(21e-9, timed, 21.5e-9, 1e-12))
     assert range_bench.next_run(point) is None
 
 
-def test_run_plan_repeats_once_then_fails():
+@pytest.mark.parametrize("running", [22e-9, 20e-9])
+def test_run_plan_repeats_a_period_off_by_more_than_the_tolerance(running):
+    # The running delay 4.8 % above or 4.8 % below the quiet one gets one more run at itself
+    timed = range_bench.TIMED_EDGES
+    point = range_bench.Point(1, "lo", 0.41)
+    point.runs += [range_bench.Run(None, 1, 21e-9, float("nan")),
+                   range_bench.Run(21e-9, timed, running, 1e-12)]
+    assert range_bench.next_run(point) == (running, timed)
+    point.runs.append(range_bench.Run(running, timed, running * 1.01, 1e-12))
+    assert range_bench.next_run(point) is None
+
+
+def test_run_plan_repeats_then_fails():
     timed = range_bench.TIMED_EDGES
     point = range_bench.Point(0, "zero", 0.0)
-    point.runs += [range_bench.Run(None, 1, 38e-9, 0.0),
-                   range_bench.Run(38e-9, range_bench.GUESS_EDGES, 40e-9, 0.0),
+    point.runs += [range_bench.Run(None, 1, 36e-9, 0.0),
+                   range_bench.Run(36e-9, timed, 40e-9, 0.0),
                    range_bench.Run(40e-9, timed, 44e-9, 0.0)]
     assert range_bench.next_run(point) == (44e-9, timed)
     point.runs.append(range_bench.Run(44e-9, timed, 48e-9, 0.0))

@@ -24,7 +24,7 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread), and the model misses its agreement row at slow.
+The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread), and the model bench, which gives the lock time, false lock and bandwidth rows, has not completed a corner.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
@@ -34,12 +34,12 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 | Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 31.3 (tt), 24.2 (slow), 33.5 (fast) | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 4.00 | loop, tt | schematic |
 | Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -32.8 (stretch -35 missed) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 17.9 (tt), 23.9 (slow), 13.7 (fast) | loop, each corner | model against schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.6 (tt), 230.5 (slow), 206.3 (fast) | `make range`, each corner | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.4 (fast) | `make range`, each corner | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.69 (slow), 5.44 (fast) | `make range`, each corner | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | `make range`, each corner | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | `make range`, each corner | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 8.6 (tt), 11.2 (slow), 8.6 (fast) | the model recomputed on the recorded loop runs of commit 4fca341 with each corner's detector transfer (see below) | model against schematic |
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.7 (tt), 230.5 (slow), 206.4 (fast) | range, each corner | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.5 (fast) | range, each corner | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.69 (slow), 5.46 (fast) | range, each corner | schematic |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | range, each corner | schematic |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.818 (fast) | range, each corner | schematic |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
 | Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner (a run at tt was stopped to free the machine) | `make model` | model |
@@ -48,7 +48,9 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 
 The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --corner C`) at each corner on commit 4fca341. The clean-clone run of `.ci/run` on commit 64a97c7, which holds the same design, printed the same loop figures at all three corners, passed 224 unit tests and ended SIGNOFF OPEN after 54 minutes, while a tuning sweep ran beside it on three of the eight cores. The fitted residual was 0.72 ps rms at tt, 1.13 ps at slow and 0.63 ps at fast.
 
-The range figures come from one run of the range bench at each corner (`python3 -m tekmel.range_bench --corner C`, run outside CI because it takes about 35 CPU minutes a corner) on commit 40122d0, which has the band weights of the design but half its bias-line decoupling and the pump's first replica capacitor; the range bench was not re-run on the final design. The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5040 and 0.5611 V at tt, slow and fast.
+The range bench now runs in sign-off at every corner. The range figures above come from one stand-alone run of it at each corner (`python3 -m tekmel.range_bench --corner C`) on commit 96ecb30, whose circuits are those of the design, with the earlier run plan of three runs a point (quiet edge, three edges, six edges). The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. The three runs took 91, 75 and about 80 ngspice-minutes on a loaded machine.
+
+The model agreement figures above were not printed by a loop run. They were recomputed from the traces of the loop runs of commit 4fca341 with the model of this commit, which takes the detector's measured transfer (`doc/model.md`), and with that transfer from one stand-alone detector run at each corner. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 
@@ -161,7 +163,7 @@ All rows are schematic. The three rows of the design come from the loop bench's 
 
 ## Range bench
 
-`python3 -m tekmel.range_bench --corner tt` (`make range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay, found in three runs from a first edge through a quiet line, and a lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
+`python3 -m tekmel.range_bench --corner tt` (`make range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay: one edge through a quiet line gives the first period, six edges are run at it, and the run is repeated at the running delay while the two differ by more than 3 %. A lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
 
 ## Model and logic
 

@@ -164,6 +164,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Edge-to-edge wobble.** A steered line wobbled by ±7 ps from edge to edge, and two runs of the same step did not wobble alike, so a per-edge settling test of a 100 ps step could not pass. The final change is now the mean of six edges, and its trend is judged against its own standard error.
 
+**Model settled slower than the transistor loop.** The loop bench's model, built from the corner's delay points, pump current, loop capacitance and bias-path step, decayed more slowly than the transistor loop (-131 ps against -81 ps five cycles after a -311 ps start at slow), so step_error_pct read 23.9 % at slow, 17.9 % at tt and 13.7 % at fast. The model's detector gave UP and DN a width difference of exactly the phase error, while the detector and pump gates (`benches/pfd.sp`) give 1.40 times it within ±10 ps, 1.31 within ±50 ps and 1.11 within ±200 ps at tt. The model now takes that transfer from the corner's own detector run. Recomputed on the recorded loop runs of commit 4fca341 with the transfer of a separate detector run at each corner, the figure is 11.2 % at slow, 8.6 % at tt and 8.6 % at fast. The loop bench measures it from its own run.
+
 ## Bias-path bench
 
 **Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.

@@ -6,7 +6,7 @@ The loop model (`model/tekmel_model.py`) is a sampled loop with one step a refer
 
 Each reference period launches one edge into the line. Its tap 0 to tap 16 delay is the band's delay curve D_b(vc), taken when the detector's pulse pair that starts at that tap 0 edge has finished (or half a period later at most), and filtered through the bias-path lag. The lag is given as the shares of a vc step's final delay change that the first, second and later edges after the step carry, so each edge's delay is a weighted sum of the settled delays of the last few launches.
 
-The detector is event driven. A tap 0 edge sets UP and a tap 16 edge sets DN, and when both are set they stay on together for the reset pulse and then clear. An edge that arrives while the reset is running is lost. The rise of run arms the shot pulse, which swallows the next tap 0 edge, so the first edge that the detector sees is a feedback edge. While run is low the detector is held in reset. The pump integrates Icp_up(vc) and Icp_dn(vc) on the loop capacitor in steps of 0.5 ns at most, together with the signed leakage, and vc is clamped to the rails. While pre is high vc is held at VDD.
+The detector is event driven. A tap 0 edge sets UP and a tap 16 edge sets DN, and when both are set they stay on together for the reset pulse and then clear. An edge that arrives while the reset is running is lost. The rise of run arms the shot pulse, which swallows the next tap 0 edge, so the first edge that the detector sees is a feedback edge. While run is low the detector is held in reset. The event walk makes UP and DN differ by exactly the phase error, while the transistor detector and pump gates give 1.1 to 1.4 times the error (more near zero, where the later flip-flop's reset races its own set). The model therefore takes the measured UP less DN gate width against the error, about its own value at zero error, and when the second edge arrives it adds the surplus over the error as charge from the leading side's pump. Beyond the measured errors the surplus stays constant. The pump integrates Icp_up(vc) and Icp_dn(vc) on the loop capacitor in steps of 0.5 ns at most, together with the signed leakage, and vc is clamped to the rails. While pre is high vc is held at VDD.
 
 The window comparator is sampled at the end of each period. vc_high is asserted above V_hi and released below V_hi less the hysteresis. vc_low is asserted below V_lo less the hysteresis and released above V_lo. While track is high both trip points move out by track_v.
 
@@ -38,7 +38,7 @@ The output rises at every even tap and falls at the next odd tap. Pulses that ov
 | Bias-path step, two transients | The shares of a 10 mV step carried by the edges after it, band 3 at 62.5 MHz and the window centre, with and without the step so that the line's own drift cancels. The step lands just ahead of the tap 0 edge after six warm-up periods, and twelve edges follow it. The final change is the mean of the last six, whose fitted trend must stay within 1 % of the change plus three times its own standard error, because a running line wobbles by several ps from edge to edge. Shares are kept up to the first edge that carries 99.5 % |
 | Pump | Icp_up and Icp_dn against vc from the VIC's icp_ref, DC |
 | Control node | Leakage of vc in the idle core (DC), and the capacitance that a 10 µA step sees |
-| Detector | Pump gate widths at zero phase error, taken as the reset pulse |
+| Detector | Seven detector and pump pairs with the feedback edge -200 to +200 ps after the reference edge: the UP less DN gate width at each error, and the gate widths at zero error, taken as the reset pulse |
 | Window | Rising trip points, hysteresis and the track widening, with slow ramps |
 
 Every run is a transistor simulation of the corner. A failed measure, an edge lost in the line, a level that has not settled or a delay that rises with vc stops the bench with a non-zero exit. The simulator runs four processes side by side at most.
