@@ -48,7 +48,7 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 
 The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --corner C`) at each corner on commit 4fca341. The clean-clone run of `.ci/run` on commit 64a97c7, which holds the same design, printed the same loop figures at all three corners, passed 224 unit tests and ended SIGNOFF OPEN after 54 minutes, while a tuning sweep ran beside it on three of the eight cores. The fitted residual was 0.72 ps rms at tt, 1.13 ps at slow and 0.63 ps at fast.
 
-The range bench now runs in sign-off at every corner. The range figures above come from one stand-alone run of it at each corner (`python3 -m tekmel.range_bench --corner C`) on commit 96ecb30, whose circuits are those of the design, with the earlier run plan of three runs a point (quiet edge, three edges, six edges). The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. The three runs took 91, 75 and about 80 ngspice-minutes on a loaded machine.
+The range bench now runs in sign-off at every corner. The range figures above come from one stand-alone run of it at each corner (`python3 -m tekmel.range_bench --corner C`) on commit 96ecb30, whose circuits are those of the design, with the earlier run plan of three runs a point (quiet edge, three edges, six edges). The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. The three runs took 91, 75 and about 80 ngspice-minutes on a loaded machine. A run at tt with the present plan (commit 1de1f74) printed 221.7 MHz, 622.0 MHz, 3.91 %, 0.330 and 1.809 in 33 ngspice runs that took 65 minutes together, against 49 runs and 91 minutes.
 
 The model agreement figures above were not printed by a loop run. They were recomputed from the traces of the loop runs of commit 4fca341 with the model of this commit, which takes the detector's measured transfer (`doc/model.md`), and with that transfer from one stand-alone detector run at each corner. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
 
