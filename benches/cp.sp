@@ -33,13 +33,14 @@ Iu1 vdd icp1 10u
 Xpfd1 ref1 fb1 run up1 upb1 dn1 dnb1 vdd vss pfd
 Xcp1 up1 upb1 dn1 dnb1 vss icp1 pbias vc1 vdd vss cp
 Vq1 vc1 vq1 0
-Xc1 vq1 vss cap_cmim w=36.5u l=36.5u
+Xc1 vq1 vss cap_cmim w=44.6u l=44.6u
 
 * Precharge a second loop capacitor from 0.3 V
+* Both loop capacitors are 3 pF, as in the core.
 Vpre pre 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
 Iup vdd icpp 15u
 Xp vss vdd vss vdd pre icpp pbias vcp vdd vss cp
-Xcp vcp vss cap_cmim w=36.5u l=36.5u
+Xcp vcp vss cap_cmim w=44.6u l=44.6u
 .ic v(vq1)=0.46 v(vcp)=0.3
 
 .control

@@ -2,7 +2,9 @@ Delay line at a fixed starving current with its real tap loads
 .include header.spice
 .include cells.spice
 
-.param ib=19u
+* Starve at 25 uA, 1.33 times the first cut's 19 uA like the band legs. At 19 uA the cells
+* without gate resistors need about 22 ns for the line, and the timed edge was lost before tap 16.
+.param ib=25u
 vdd vdd 0 {vdd}
 
 * drive a 62.5 MHz reference through a source resistance

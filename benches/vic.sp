@@ -63,10 +63,13 @@ foreach b 0 1 2 3
     alter vt0 dc = $vsup
   end
   dc vc 0 $vsup 0.005
-  let iu = i(vicp)
+  * Read I_u through the Icp copy, which carries k = 0.75 of it.
+  let icp = i(vicp)
+  let iu = icp/0.75
   let gu = deriv(iu)
   let icell = -i(vsn)
   let icellp = i(vsp)
+  meas dc icp_lo_a find icp at=$vlo
   meas dc iu_lo find iu at=$vlo
   meas dc iu_hi find iu at=$vhi
   let iu_0 = iu[0]
@@ -77,6 +80,8 @@ foreach b 0 1 2 3
   meas dc ic_hi find icell at=$vhi
   meas dc icp_lo find icellp at=$vlo
   if $b = 0
+    let x = icp_lo_a*1e6
+    echo "icp_lo_ua = $&x"
     let x = iu_lo*1e6
     echo "iu_lo_ua = $&x"
     let x = iu_hi*1e6
