@@ -2,7 +2,7 @@
 
 CORNER ?= tt
 PYTHON ?= python3
-BLOCKS = bias vic delay_cell delay_line vic_line combiner pfd cp window outbuf
+BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot $(addprefix bench-,$(BLOCKS))

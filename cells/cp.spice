@@ -3,7 +3,7 @@
 * Floorplan, about 60 um x 40 um
 *   left   reference diode, sink mirrors and replica branch in one common-centroid row (30 um)
 *   middle steering switches beside the vc pin, buffer op-amp below them
-*   right  replica op-amp, nrep capacitor 18 um square, precharge switch at the vc pin
+*   right  replica op-amp, nrep capacitor 36 um square, precharge switch at the vc pin
 *   vc 20 um, vbuf 25 um, pctrl 30 um, icp_ref 30 um, switch drains 5 um, replica nodes 5 to 10 um
 
 .subckt cp_opamp inp inn out pbias vdd vss
@@ -76,8 +76,8 @@ Xbuf vc vbuf vbuf pbias vdd vss cp_opamp
 * 1 um wide because 4 um ones added 0.3 nA of drain leakage at the slow corner.
 Xpi_n preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gate inverter
 Xpi_p preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ gate inverter
-Xpc1 pcm preb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 pF to vdd in a few ns, small junction on vc
-Xpc2 vc preb pcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 pF to vdd in a few ns, small junction on vc
+Xpc1 pcm preb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 3 pF from 0.3 V to 20 mV below vdd in 56 ns at tt, small junction on vc
+Xpc2 vc preb pcm vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 3 pF from 0.3 V to 20 mV below vdd in 56 ns at tt, small junction on vc
 Xpk pcm preb vbuf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds pcm at vbuf, sinks the leakage of the upper switch
 
 * Wires

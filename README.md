@@ -56,20 +56,18 @@ The model agreement figures above were not printed by a loop run. They were reco
 
 The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, tt unless named. The delay path, VIC, delay line, bias-path and pump rows were measured on the first cut; those blocks changed since (no gate resistors, driven bias lines, band weights, the pump's replica capacitor), and their block benches were not re-run on the design, whose delay path figures are in the bias-path and range sections. The four crossings of `doc/crossings.md` add slow and cold, fast and hot at low supply, and the passives against the transistors.
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, one run at tt on commit 2d06299, whose circuits are those of the design. `doc/crossings.md` gives the same benches at the four crossings (slow and cold, fast and hot at low supply, and the passives against the transistors), where three runs fail (VIC at slow and cold, pump at slow and cold, delay line at fast with worst-case passives). The bias-path figures are in the bias-path section.
 
-| Block | Figure |
+| Block | Figure (tt) |
 |---|---|
-| Delay path (`benches/vic_line.sp`, single edge) | 62.5 MHz in band 2 at tt and fast, band 3 at slow; 40 MHz in band 0 at tt and fast, band 1 at slow; smallest band overlap 3.1 % (slow) at the worst trip points, on a quiet line |
-| VIC (`benches/vic.sp`) | I_u at V_lo 12.3 µA (tt), 10.3 µA (slow), 14.8 µA (fast); G_u·R_u 0.958 to 1.016 at the window ends |
-| Delay line (`benches/delay_line.sp`) | spread of the eight periods 17.5 ps (tt), 9.9 ps (slow), 20.0 ps (fast); tap 0 against tap 16 +3.1 ps (tt), -7.2 ps (slow), +10.7 ps (fast) |
-| Bias path (`make bias-path`) | first cut with gate resistors: first and second edge after a 10 mV step of vc carry 5.3 % and 33.9 % of the change, tap-pair spread 15.6 ps, running delay 18.14 ns (tt, band 2, vc 0.468 V); the design's figures are in the bias-path section |
-| PFD (`benches/pfd.sp`) | reset pulse 144/138 ps (tt), 202/195 ps (slow), 104/99 ps (fast), up/dn |
-| Charge pump (`benches/cp.sp`) | net charge +23 aC (tt), -33 aC (slow), +68 aC (fast) at 10 µA; mismatch ≤ 1 % over 0.33 to 0.62 V; leakage 0.24 nA at slow; the bench fails at slow and cold (`doc/crossings.md`) |
-| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period at every corner and crossing |
-| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise 114 ps (tt), 141 ps (slow); 1.96 mW with the spine at 500 MHz |
-| Bias (`benches/bias.sp`) | 4.95 µA (tt), 3.17 to 8.01 µA over corners and crossings; settles in 100 to 142 ns |
-| Window (`benches/window.sp`) | trip points 0.4558 to 0.4653 VDD and 0.3157 to 0.3250 VDD at tt; hysteresis 6.2 to 11.5 mV over corners and crossings |
+| VIC (`benches/vic.sp`) | Icp at V_lo 17.1 µA; G_u·R_u 1.046 at V_lo and 1.101 at V_hi, read through the 0.75 Icp copy (the unit branch alone reads 0.99), against 0.95 to 1.05 |
+| Delay line (`benches/delay_line.sp`, fixed 25 µA) | tap 0 to tap 16 16.44 ns; spread of the eight periods 58.8 ps; tap 16 cell less tap 0 cell +15.2 ps |
+| PFD (`benches/pfd.sp`) | reset pulse 144/138 ps up/dn; gain 1.40 within ±10 ps, 1.31 within ±50 ps, 1.11 within ±200 ps |
+| Charge pump (`benches/cp.sp`) | net charge +17 aC at 10 µA; mismatch ≤ 0.78 %; leakage 0.011 nA; precharge of 3 pF from 0.3 V in 55.8 ns |
+| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period |
+| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no runt pulse while the enable toggles |
+| Bias (`benches/bias.sp`) | 4.95 µA; settles to 1 % in 122 ns |
+| Window (`benches/window.sp`) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
 
 ![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
 
