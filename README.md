@@ -34,7 +34,7 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 | Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 31.3 (tt), 24.2 (slow), 33.5 (fast) | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 4.00 | loop, tt | schematic |
 | Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -32.8 (stretch -35 missed) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 8.6 (tt), 11.2 (slow), 8.6 (fast) | the model recomputed on the recorded loop runs of commit 4fca341 with each corner's detector transfer (see below) | model against schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 8.6 (tt), 11.28 (slow), 8.6 (fast) | loop, slow, on commit e36f0c3; tt and fast recomputed on the recorded loop runs of commit 4fca341 with each corner's detector transfer (see below) | model against schematic |
 | Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.7 (tt), 230.5 (slow), 206.4 (fast) | range, each corner | schematic |
 | Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.5 (fast) | range, each corner | schematic |
 | Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.69 (slow), 5.46 (fast) | range, each corner | schematic |
@@ -50,7 +50,7 @@ The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --
 
 The range bench now runs in sign-off at every corner. The range figures above come from one stand-alone run of it at each corner (`python3 -m tekmel.range_bench --corner C`) on commit 96ecb30, whose circuits are those of the design, with the earlier run plan of three runs a point (quiet edge, three edges, six edges). The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. The three runs took 91, 75 and about 80 ngspice-minutes on a loaded machine. A run at tt with the present plan (commit 1de1f74) printed 221.7 MHz, 622.0 MHz, 3.91 %, 0.330 and 1.809 in 33 ngspice runs that took 65 minutes together, against 49 runs and 91 minutes.
 
-The model agreement figures above were not printed by a loop run. They were recomputed from the traces of the loop runs of commit 4fca341 with the model of this commit, which takes the detector's measured transfer (`doc/model.md`), and with that transfer from one stand-alone detector run at each corner. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
+The model agreement figure at slow was printed by one loop bench run at slow on commit e36f0c3, which also repeated every other loop figure of that corner to the last digit. The tt and fast figures were not printed by a loop run. They were recomputed from the traces of the loop runs of commit 4fca341 with the model of this commit, which takes the detector's measured transfer (`doc/model.md`), and with that transfer from one stand-alone detector run at each corner. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 
