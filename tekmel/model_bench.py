@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
@@ -32,14 +33,28 @@ STEPS_PER_CYCLE = 100
 # Staircase of vc, as fractions of VDD, slowest level last
 LEVELS = (1.0, 0.6, 0.49, 0.45, 0.41, 0.37, 0.33, 0.29, 0.25, 0.0)
 SETTLE_EDGES = 2
-HOLD = 5
-SLOW_HOLD = 8
+HOLD = 4
+SLOW_HOLD = 5
+KNEE_HOLD = 10
 WARMUP = 3
-SLOW_BELOW = 0.27
 LARGE_STEP = 0.2
+KEPT_EDGES = 2
 SETTLED_PCT = 1.0
 WARMUP_PCT = 0.1
 FLAT_PCT = 0.2
+STEP_AFTER = 0.4e-9
+
+# A steady band 3 line at VDD wanders by up to 15 ps from edge to edge at tt
+# under the simulator's own time-step control, so two settled edges need only
+# agree within this much.
+EDGE_NOISE = 25e-12
+
+# Probe of the longest delay: a quiet line at vc = 0 with a long period. A step
+# cap of 2 ns stopped band 2's probe on a time step too small at node fclk_en.
+PROBE_PERIOD = 200e-9
+PROBE_STEP = 0.5e-9
+PROBE_EDGES = 3
+PERIOD_MARGIN = 1.1
 
 # Bias-path step: band 3 at 62.5 MHz, 10 mV at the window centre
 LAG_BAND = 3
@@ -80,11 +95,13 @@ class Setup:
         self.levels = LEVELS
         self.hold = HOLD
         self.slow_hold = SLOW_HOLD
+        self.knee_hold = KNEE_HOLD
         self.settle = SETTLE_EDGES
         self.warmup = WARMUP
         self.chunk = len(LEVELS)
         self.lag_after = LAG_AFTER
         self.workers = WORKERS
+        self.periods = {}
 
     def includes(self, core=True):
         lines = [f".include {self.header}", f".include {self.leaves}"]
@@ -111,8 +128,31 @@ def standalone(corner, folder):
 
 
 def band_period(band):
-    """Reference period of a band's staircase, spread evenly over 16 to 25 ns"""
+    """Shortest reference period of a band's staircase, spread evenly over 16 to 25 ns"""
     return 16e-9 * (25.0 / 16.0) ** ((3 - band) / 3)
+
+
+def reference_edges(count, period):
+    """Falling edges of the reference source"""
+    return FIRST_EDGE + np.arange(count) * period
+
+
+def probe_arrivals(t_tap16, period, count=PROBE_EDGES):
+    """Source edge to tap 16 rise of each probe edge, each inside its own period"""
+    t_tap16 = np.asarray(t_tap16, dtype=float)
+    if t_tap16.size != count:
+        raise RuntimeError(f"probe: {t_tap16.size} tap 16 edges for {count} reference edges")
+    arrivals = t_tap16 - reference_edges(count, period)
+    if np.any(arrivals <= 0) or np.any(arrivals >= 0.9 * period):
+        raise RuntimeError(f"probe: arrivals {np.round(arrivals * 1e9, 3)} ns do not fit "
+                           f"a period of {period * 1e9:.0f} ns")
+    return arrivals
+
+
+def staircase_period(band, arrival):
+    """Period that lets the slowest edge of the band finish before the next one starts"""
+    period = max(band_period(band), PERIOD_MARGIN * arrival)
+    return math.ceil(period / 1e-10) * 1e-10
 
 
 def controls(vdd, band, run=0, pre=0, track=0, fclk_en=0):
@@ -142,35 +182,69 @@ def reference(vdd, period):
 
 
 # Delay staircase
-def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup=WARMUP):
-    """Level start times, holds and values; each step lands just ahead of a tap 0 edge"""
+def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup=WARMUP,
+              knee_hold=KNEE_HOLD):
+    """Level start times, holds and values; each step lands just after a reference edge"""
     schedule = []
     cycle = 0
-    fast_hold = hold
     for index, share in enumerate(levels):
-        hold = slow_hold if share < SLOW_BELOW else fast_hold
+        length = hold
 
         # A large step of vc slews the bias path for several edges, so it gets the long hold
         if index and abs(share - levels[index - 1]) > LARGE_STEP:
-            hold = slow_hold
+            length = slow_hold
+
+        # At the knee the bias path creeps for about 200 ns after the step
+        if abs(share - KNEE) < 0.02:
+            length = max(length, knee_hold)
 
         # The line starts quiet, so the first level also carries the warm-up
         if index == 0:
-            hold += warmup
-        start = FIRST_EDGE + cycle * period + 0.12 * period
-        schedule.append((start, hold, share * vdd))
-        cycle += hold
-    stop = FIRST_EDGE + cycle * period + 0.12 * period
+            length += warmup
+
+        # Step after the source edge and ahead of its tap 0 edge, so that an edge
+        # launched at the level's last reference edge finishes inside the level
+        start = FIRST_EDGE + cycle * period + STEP_AFTER
+        schedule.append((start, length, share * vdd))
+        cycle += length
+    stop = FIRST_EDGE + cycle * period + STEP_AFTER
     return schedule, stop
+
+
+def probe_deck(setup, band):
+    """Quiet line at vc = 0, a few edges a long period apart"""
+    stop = FIRST_EDGE + PROBE_EDGES * PROBE_PERIOD
+    step = PROBE_STEP
+    return f"""tekmel longest delay band {band}
+{setup.includes()}
+{bench.OPTIONS}
+vsupply vdd 0 {setup.vdd}
+{reference(setup.vdd, PROBE_PERIOD)}
+vvc vc 0 0
+{controls(setup.vdd, band)}
+xcore {CORE_PINS} tekmel_core
+{loads()}
+.control
+set filetype=binary
+save v(xcore.tap16)
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+rusage time tranpoints
+write line.raw
+.endc
+.end
+"""
 
 
 def staircase_deck(setup, band, period, levels):
     schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
-                               setup.warmup)
+                               setup.warmup, setup.knee_hold)
     points = [f"0 {schedule[0][2]:.5f}"]
     for (start, _, value), (_, _, before) in zip(schedule[1:], schedule[:-1]):
         points.append(f"{start - 50e-12:.6e} {before:.5f} {start:.6e} {value:.5f}")
-    step = period / STEPS_PER_CYCLE
+
+    # Cap the step by the band's shortest period, not the staircase's. At a hundredth
+    # of 63 ns the settled edges of band 0 wandered by 80 ps.
+    step = band_period(band) / STEPS_PER_CYCLE
     return f"""tekmel delay staircase band {band}
 {setup.includes()}
 {bench.OPTIONS}
@@ -184,6 +258,7 @@ xcore {CORE_PINS} tekmel_core
 set filetype=binary
 save v(xcore.tap0) v(xcore.tap16)
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
+rusage time tranpoints
 write line.raw
 .endc
 .end
@@ -213,7 +288,7 @@ def edge_delays(t_tap0, t_tap16, period):
 
 
 def level_delays(t_tap0, delays, schedule, stop, settle=SETTLE_EDGES):
-    """Settled delay of each level, with the edges after each step"""
+    """Delay of each level from its last settled edges, with the edges after each step"""
     results = []
     bounds = [start for start, _, _ in schedule] + [stop]
     for index, (start, _, vc) in enumerate(schedule):
@@ -224,23 +299,23 @@ def level_delays(t_tap0, delays, schedule, stop, settle=SETTLE_EDGES):
         if settled.size == 0:
             raise RuntimeError(f"no settled edge at vc {vc:.3f} V: the hold of "
                                f"{len(inside)} edges is too short or the edge died")
-        results.append((vc, float(np.mean(delays[settled])), delays[inside],
+        results.append((vc, float(np.mean(delays[settled[-KEPT_EDGES:]])), delays[inside],
                         t_tap0[inside[0]] - start, delays[settled]))
     return results
 
 
 def check_settled(levels, band):
-    """Last two settled edges of a level must agree, against the step or the warm-up"""
+    """Last two settled edges of a level must agree, against the step, the warm-up or the noise"""
     for index, (vc, delay, _, _, settled) in enumerate(levels):
         if settled.size < 2:
             raise RuntimeError(f"band {band}, vc {vc:.3f} V: {settled.size} settled edge, "
                                f"two are needed to see that the level has settled")
         if index:
             step = abs(delay - levels[index - 1][1])
-            allowed = max(SETTLED_PCT / 100 * step, 2 * PS)
+            allowed = max(SETTLED_PCT / 100 * step, EDGE_NOISE)
         else:
             step = delay
-            allowed = max(WARMUP_PCT / 100 * delay, 2 * PS)
+            allowed = max(WARMUP_PCT / 100 * delay, EDGE_NOISE)
         spread = abs(settled[-1] - settled[-2])
         if spread > allowed:
             raise RuntimeError(f"band {band}, vc {vc:.3f} V: settled edges differ by "
@@ -269,6 +344,7 @@ xcore {CORE_PINS} tekmel_core
 set filetype=binary
 save v(xcore.tap0) v(xcore.tap16)
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
+rusage time tranpoints
 write line.raw
 .endc
 .end
@@ -547,8 +623,15 @@ def simulate(setup, name, text):
         (folder / "ngspice_first.log").write_text(log)
         deck.write_text(finer)
         figures, _ = bench.run_deck(deck, folder)
-    print(f"{name} done in {time.time() - started:.0f} s", flush=True)
+    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text(folder))
+    spent = f", {float(cpu.group(1)):.0f} s of analysis" if cpu else ""
+    print(f"{name} done in {time.time() - started:.0f} s{spent}", flush=True)
     return folder, figures
+
+
+def log_text(folder):
+    path = folder / "ngspice.log"
+    return path.read_text() if path.exists() else ""
 
 
 def finer_steps(text):
@@ -580,13 +663,26 @@ def line_edges(folder, vdd, period):
     return edge_delays(t_tap0, t_tap16, period)
 
 
+def longest_arrival(setup, band, index):
+    """Source edge to tap 16 at vc = 0, from the last probe edge"""
+    folder, _ = simulate(setup, f"probe_b{band}_{index}", probe_deck(setup, band))
+    data = rawfile.read(folder / "line.raw")
+    t_tap16 = measure.crossings(data["time"], data["v(xcore.tap16)"], setup.vdd / 2, "rise")
+    arrivals = probe_arrivals(t_tap16, PROBE_PERIOD)
+    print(f"band {band} probe at 0 V: tap 16 rises {' '.join(f'{a * 1e9:.3f}' for a in arrivals)} "
+          f"ns after the reference edges", flush=True)
+    return float(arrivals[-1])
+
+
 def delay_chunk(setup, band, index, levels):
-    """Delays at a run of levels in one transient"""
-    period = band_period(band)
+    """Delays at a run of levels in one transient, at a period that holds the band's slowest edge"""
+    period = staircase_period(band, longest_arrival(setup, band, index))
+    setup.periods[band] = period
+    print(f"band {band} staircase at {period * 1e9:.1f} ns", flush=True)
     folder, _ = simulate(setup, f"stair_b{band}_{index}", staircase_deck(setup, band, period, levels))
     t_tap0, delays = line_edges(folder, setup.vdd, period)
     schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
-                               setup.warmup)
+                               setup.warmup, setup.knee_hold)
     found = level_delays(t_tap0, delays, schedule, stop, setup.settle)
     for vc, delay, edges, _, _ in found:
         print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
@@ -657,7 +753,7 @@ def build_params(setup, bands, blocks, lag, header):
         "lag_delay_change_ps": float(change / PS),
         "reset_up_ps": need(pfd, "reset_up_ps", "pfd"),
         "reset_dn_ps": need(pfd, "reset_dn_ps", "pfd"),
-        "band_periods_ns": [band_period(b) * 1e9 for b in range(4)],
+        "band_periods_ns": [setup.periods[b] * 1e9 for b in range(4)],
     }
     return tekmel_model.Params(
         delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
@@ -832,7 +928,9 @@ def main():
     parser.add_argument("--hold", type=int, default=HOLD,
                         help="reference cycles at each vc level of the staircase")
     parser.add_argument("--slow-hold", type=int, default=SLOW_HOLD,
-                        help="cycles at the levels below the knee, where the delay is longest")
+                        help="cycles at a level after a step of more than 0.2 VDD")
+    parser.add_argument("--knee-hold", type=int, default=KNEE_HOLD,
+                        help="cycles at the level at the knee, where the bias path creeps")
     parser.add_argument("--settle", type=int, default=SETTLE_EDGES,
                         help="edges after a step that are left out of the level's delay")
     parser.add_argument("--warmup", type=int, default=WARMUP,
@@ -856,6 +954,7 @@ def main():
         else:
             setup = standalone(args.corner, args.out or ROOT / "build" / "model" / args.corner)
         setup.hold, setup.slow_hold, setup.settle = args.hold, args.slow_hold, args.settle
+        setup.knee_hold = args.knee_hold
         if args.levels:
             setup.levels = tuple(float(x) for x in args.levels.split(","))
         setup.chunk = args.chunk or len(setup.levels)

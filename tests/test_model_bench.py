@@ -91,7 +91,7 @@ def test_staircase_steps_land_after_each_reference_edge():
     period = 20 * NS
     schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8, warmup=3)
     starts = [start for start, _, _ in schedule]
-    assert starts[0] == pytest.approx(mb.FIRST_EDGE + 0.12 * period)
+    assert starts[0] == pytest.approx(mb.FIRST_EDGE + mb.STEP_AFTER)
     assert np.allclose(np.diff(starts), [8 * period, 8 * period])
     assert stop == pytest.approx(starts[-1] + 8 * period)
     assert [vc for *_, vc in schedule] == pytest.approx([1.2, 0.6, 0.0])
@@ -234,3 +234,91 @@ def test_large_steps_get_the_long_hold():
     schedule, _ = mb.staircase(1.2, 20 * NS, (1.0, 0.6, 0.49, 0.45), hold=5, slow_hold=8, warmup=0)
     holds = [hold for _, hold, _ in schedule]
     assert holds == [5, 8, 5, 5]
+
+
+def test_default_staircase_fits_four_settled_edges_a_level():
+    period = 60 * NS
+    schedule, stop = mb.staircase(1.2, period)
+    holds = [hold for _, hold, _ in schedule]
+    print(f"holds {holds}, {sum(holds)} periods")
+    assert holds == [7, 5, 4, 4, 4, 4, 4, 4, mb.KNEE_HOLD, 5]
+
+    # Edges that take nearly a period, launched 5 ns after each source edge
+    count = sum(holds)
+    t_tap0 = mb.reference_edges(count, period) + 5 * NS
+    delays = np.full(count, 50 * NS)
+    for index, (start, _, vc) in enumerate(schedule):
+        delays[t_tap0 >= start] = (60 - 40 * vc / 1.2) * NS * 0.8
+    found = mb.level_delays(t_tap0, delays, schedule, stop, mb.SETTLE_EDGES)
+    assert [settled.size for *_, settled in found] == [h - mb.SETTLE_EDGES for h in holds]
+    mb.check_settled(found, 0)
+
+
+def test_steps_land_between_the_source_edge_and_its_tap_0_edge():
+    period = 30 * NS
+    schedule, _ = mb.staircase(1.2, period, (1.0, 0.4), hold=4, slow_hold=5, warmup=3)
+    source = mb.reference_edges(20, period)
+    for start, _, _ in schedule:
+        before = source[source <= start][-1]
+        assert 0.15 * NS < start - before < 1 * NS
+
+
+def test_probe_gives_the_arrival_of_each_edge():
+    period = mb.PROBE_PERIOD
+    known = np.array([57.9, 56.6, 56.5]) * NS
+    arrivals = mb.probe_arrivals(mb.reference_edges(3, period) + known, period)
+    assert np.allclose(arrivals, known)
+    assert mb.staircase_period(0, known[-1]) == pytest.approx(62.2 * NS)
+
+    # A short delay keeps the band's own period
+    assert mb.staircase_period(3, 10 * NS) == pytest.approx(mb.band_period(3), abs=0.1 * NS)
+
+
+def test_probe_refuses_a_lost_late_or_swapped_edge():
+    period = mb.PROBE_PERIOD
+    t_tap16 = mb.reference_edges(3, period) + 50 * NS
+    with pytest.raises(RuntimeError):
+        mb.probe_arrivals(t_tap16[:2], period)
+    with pytest.raises(RuntimeError):
+        mb.probe_arrivals(np.append(t_tap16, t_tap16[-1] + period), period)
+    with pytest.raises(RuntimeError):
+        mb.probe_arrivals(t_tap16 + 0.9 * period, period)
+    with pytest.raises(RuntimeError):
+        mb.probe_arrivals(t_tap16 - 60 * NS, period)
+    with pytest.raises(RuntimeError):
+        mb.probe_arrivals(t_tap16[::-1], period)
+
+
+def test_settling_check_passes_edge_noise_and_refuses_a_drift():
+    period = 30 * NS
+    schedule, stop = mb.staircase(1.2, period, (1.0, 0.9), hold=4, slow_hold=5, warmup=3)
+    count = sum(hold for _, hold, _ in schedule)
+    t_tap0 = mb.reference_edges(count, period) + 2 * NS
+    wobble = 7 * PS * (-1) ** np.arange(count)
+    delays = np.where(t_tap0 < schedule[1][0], 5.27 * NS, 5.6 * NS) + wobble
+    found = mb.level_delays(t_tap0, delays, schedule, stop)
+    print([round(d / NS, 4) for _, d, *_ in found])
+    assert found[0][1] == pytest.approx(5.27 * NS, abs=8 * PS)
+    mb.check_settled(found, 3)
+
+    # A first level still moving 30 ps an edge has not warmed up
+    drift = delays + 30 * PS * np.arange(count)
+    with pytest.raises(RuntimeError):
+        mb.check_settled(mb.level_delays(t_tap0, drift, schedule, stop), 3)
+
+
+def test_level_delay_is_the_mean_of_its_last_settled_edges():
+    period = 30 * NS
+    schedule, stop = mb.staircase(1.2, period, (1.0, 0.2), hold=4, slow_hold=8, warmup=3)
+    count = sum(hold for _, hold, _ in schedule)
+    t_tap0 = mb.reference_edges(count, period) + 2 * NS
+    delays = np.where(t_tap0 < schedule[1][0], 6 * NS, 20 * NS)
+
+    # A level that creeps down to 20 ns over its first settled edges
+    second = np.flatnonzero(t_tap0 >= schedule[1][0])
+    delays[second[:5]] += np.array([900, 400, 200, 100, 50]) * PS
+    found = mb.level_delays(t_tap0, delays, schedule, stop)
+    print(np.round(found[1][4] / NS, 4))
+    assert found[1][4].size == 6
+    assert found[1][1] == pytest.approx(20 * NS)
+    mb.check_settled(found, 0)
