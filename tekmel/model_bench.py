@@ -44,10 +44,10 @@ WARMUP_PCT = 0.1
 FLAT_PCT = 0.2
 STEP_AFTER = 0.4e-9
 
-# A steady band 3 line at VDD wanders by up to 15 ps from edge to edge at tt
-# under the simulator's own time-step control, so two settled edges need only
-# agree within this much.
-EDGE_NOISE = 25e-12
+# Two settled edges of a steady line differ by up to 37 ps at tt (band 1 at
+# 0 V) under the simulator's own time-step control, so they need only agree
+# within this much.
+EDGE_NOISE = 40e-12
 
 # Probe of the longest delay: a quiet line at vc = 0 with a long period. A step
 # cap of 2 ns stopped band 2's probe on a time step too small at node fclk_en.

@@ -34,7 +34,7 @@ The output rises at every even tap and falls at the next odd tap. Pulses that ov
 
 | Run | What it gives |
 |---|---|
-| Delay staircase, a probe and one transient a band | D_b(vc) on a running line. A probe first sends three edges 200 ns apart through the line at vc = 0 V, and the staircase runs at 1.1 times the last one's arrival at tap 16 after its reference edge, or at 16 ns·(25/16)^((3 - b)/3) if that is longer, so that the slowest edge of the band ends before the next one starts. vc then steps through ten levels from VDD to 0 V, each step 0.4 ns after a reference edge, four reference periods each (five after a step of more than 0.2·VDD, ten at the knee, and three more on the first level for the warm-up). The time step stays capped at a hundredth of the band's own period. The first two edges after a step are left out, the level's delay is the mean of its last two edges, and these must agree within 1 % of the step (0.1 % of the delay on the first level) or within 25 ps, whichever is wider. The probe's figure only sets the period |
+| Delay staircase, a probe and one transient a band | D_b(vc) on a running line. A probe first sends three edges 200 ns apart through the line at vc = 0 V, and the staircase runs at 1.1 times the last one's arrival at tap 16 after its reference edge, or at 16 ns·(25/16)^((3 - b)/3) if that is longer, so that the slowest edge of the band ends before the next one starts. vc then steps through ten levels from VDD to 0 V, each step 0.4 ns after a reference edge, four reference periods each (five after a step of more than 0.2·VDD, ten at the knee, and three more on the first level for the warm-up). The time step stays capped at a hundredth of the band's own period. The first two edges after a step are left out, the level's delay is the mean of its last two edges, and these must agree within 1 % of the step (0.1 % of the delay on the first level) or within 40 ps, whichever is wider. The probe's figure only sets the period |
 | Bias-path step, two transients | The shares of a 10 mV step carried by the edges after it, band 3 at 62.5 MHz and the window centre, with and without the step so that the line's own drift cancels. The step lands just ahead of the tap 0 edge after six warm-up periods, and twelve edges follow it. The final change is the mean of the last six, whose fitted trend must stay within 1 % of the change plus three times its own standard error, because a running line wobbles by several ps from edge to edge. Shares are kept up to the first edge that carries 99.5 % |
 | Pump | Icp_up and Icp_dn against vc from the VIC's icp_ref, DC |
 | Control node | Leakage of vc in the idle core (DC), and the capacitance that a 10 µA step sees |
