@@ -42,7 +42,7 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 | Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | `make range`, each corner | schematic |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
-| Lock time, false locks, bandwidth | | not measured: the model bench has not completed a corner (a run at tt was stopped to free the machine) | `make model` | model |
+| Lock time, false locks, bandwidth (`lock_time_us`, `false_locks`, `bw_min_mhz`, `bw_max_mhz`) | | 2.65 µs, 0 of 200 starts, 2.82 to 4.83 MHz (tt only) | `make model CORNER=tt` on commit aa3daa5, 25 minutes | model on the corner's block simulations |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 

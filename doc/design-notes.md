@@ -164,7 +164,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Edge-to-edge wobble.** A steered line wobbled by ±7 ps from edge to edge, and two runs of the same step did not wobble alike, so a per-edge settling test of a 100 ps step could not pass. The final change is now the mean of six edges, and its trend is judged against its own standard error.
 
-**Staircase pulses died at low vc.** The delay staircase ran each band at one reference period, 25 ns for band 0 down to 16 ns for band 3, but at tt the line's delay at low vc is far longer (49.4 ns in band 0 at 0 V). The combiner loads only the leading edge, so the pulse loses about 0.37 ns of its high phase for each ns of delay, and the edges died in the line from 0.444 V down in bands 0 and 1, from 0.396 V in band 2 and from 0.348 V in band 3. Band 0 first stopped on a time step too small at node ref while its pulses died, and with the retry at a quarter of the step cap its transient took 2277 s before the level check failed. Fixed by a probe of three edges 200 ns apart through the quiet line at vc = 0 V, after which the staircase runs at 1.1 times the slowest arrival at tap 16 (62.9 ns for band 0 and 28.2 ns for band 3 at tt). Each step now lands 0.4 ns after a reference edge, so every edge launched in a level ends inside it and four periods leave two settled edges. Where the old staircase kept its edges alive, the new delays agree with it within 27 ps, except band 0 at 0.492 V (64 ps), where the old period was shorter than the delay.
+**Staircase pulses died at low vc.** The delay staircase ran each band at one reference period, 25 ns for band 0 down to 16 ns for band 3, but at tt the line's delay at low vc is far longer (49.4 ns in band 0 at 0 V). The combiner loads only the leading edge, so the pulse loses about 0.37 ns of its high phase for each ns of delay, and the edges died in the line from 0.444 V down in bands 0 and 1, from 0.396 V in band 2 and from 0.348 V in band 3. Band 0 first stopped on a time step too small at node ref while its pulses died, and with the retry at a quarter of the step cap its transient took 2277 s before the level check failed. Fixed by a probe of three edges 200 ns apart through the quiet line at vc = 0 V, after which the staircase runs at 1.1 times the slowest arrival at tap 16 (62.9 ns for band 0 and 28.2 ns for band 3 at tt). Each step now lands 0.4 ns after a reference edge, so every edge launched in a level ends inside it and four periods leave two settled edges. A band's probe and staircase take 940 s to 1320 s of one core at tt, and the whole bench 25 minutes on four processes. Where the old staircase kept its edges alive, the new delays agree with it within 27 ps, except band 0 at 0.492 V (64 ps), where the old period was shorter than the delay.
 
 **Step cap at the longer periods.** With the step cap at a hundredth of the new periods, 630 ps in band 0, two settled edges of band 0 at 0.444 V differed by 78 ps, against 5.5 ps with a cap of 250 ps. The cap stays at a hundredth of the band's own period, 160 ps to 250 ps.
 

@@ -57,4 +57,4 @@ You can rerun the model part alone on saved parameters with `--params FILE`.
 
 ## Options for a slow bias path
 
-The staircase assumes that the bias path follows vc within a few nanoseconds. A path that lags by tens of nanoseconds fails the settling check. For such cells you can measure every level from its own operating point with `--chunk 1`, and give more periods to each level and to the bias-path step with `--hold`, `--slow-hold`, `--settle` and `--lag-after`. Signoff runs the defaults.
+The staircase assumes that the bias path follows vc within a few periods, except at the knee, where it creeps for about 200 ns at tt. A path that lags longer fails the settling check. For such cells you can measure every level from its own operating point with `--chunk 1`, and give more periods to each level and to the bias-path step with `--hold`, `--slow-hold`, `--knee-hold`, `--settle` and `--lag-after`. Signoff runs the defaults.
