@@ -182,6 +182,15 @@ class Params:
             return float(widths[-1] + error - errors[-1])
         return float(np.interp(error, errors, widths))
 
+    def detector_gain(self):
+        """Small-signal gain of the detector: the width slope across the errors either side of zero"""
+        if self.detector_error_s is None:
+            return 1.0
+        errors, widths = self.detector_error_s, self.detector_width_s
+        below = int(np.flatnonzero(errors < 0)[-1])
+        above = int(np.flatnonzero(errors > 0)[0])
+        return float((widths[above] - widths[below]) / (errors[above] - errors[below]))
+
     def band_delay(self, band, vc):
         vc_points, d = self.delay[band]
         return monotone_cubic(vc_points, d, self._slopes[band], vc)[0]
@@ -523,14 +532,18 @@ def bandwidth_hz(beta, f_ref, lag=None):
 
 
 def loop_beta(params, band, f_ref, pump="mean"):
-    """beta = Icp |dD/dvc| / C at the band's lock point, or None if the band cannot reach it"""
+    """beta = G Icp |dD/dvc| / C at the band's lock point, or None if the band cannot reach it
+
+    G is the detector's small-signal gain, 1 for an ideal detector.
+    """
     vc = params.lock_vc(band, 1.0 / f_ref)
     if vc is None:
         return None, None
     i_up, i_dn = params.icp(vc)
     icp = {"mean": 0.5 * (i_up + i_dn), "up": i_up, "dn": i_dn,
            "min": min(i_up, i_dn), "max": max(i_up, i_dn)}[pump]
-    return icp * abs(params.delay_slope(band, vc)) / params.cap_f, vc
+    gain = params.detector_gain()
+    return gain * icp * abs(params.delay_slope(band, vc)) / params.cap_f, vc
 
 
 # Phase-step response

@@ -312,3 +312,17 @@ def test_detector_survives_a_round_trip(tmp_path):
     again = tm.Params.load(path)
     assert again.detector_width(25 * PS) == pytest.approx(params.detector_width(25 * PS))
     assert again.detector_width(25 * PS) == pytest.approx(37.5 * PS)
+
+
+def test_loop_beta_takes_the_detector_gain_at_zero():
+    params = linear_params()
+    plain, vc = tm.loop_beta(params, 2, 62.5e6)
+    params.detector_error_s = [-200 * PS, -10 * PS, 0.0, 10 * PS, 200 * PS]
+    params.detector_width_s = [-220 * PS, -14 * PS, 0.0, 14 * PS, 220 * PS]
+    params.check()
+    assert params.detector_gain() == pytest.approx(1.4)
+    faster, same_vc = tm.loop_beta(params, 2, 62.5e6)
+    print(f"beta {plain:.4f} with an ideal detector, {faster:.4f} with gain 1.4")
+    assert same_vc == vc
+    assert faster == pytest.approx(1.4 * plain)
+    assert linear_params().detector_gain() == 1.0

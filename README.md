@@ -24,7 +24,7 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread), and the model bench, which gives the lock time, false lock and bandwidth rows, has not completed a corner.
+The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread). The model bench has completed one corner, tt, outside sign-off, and there the loop's bandwidth reaches 8.27 MHz against 4 MHz.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
@@ -42,7 +42,10 @@ The closed transistor loop locks at tt, slow and fast. The design is the first-c
 | Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.818 (fast) | range, each corner | schematic |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
-| Lock time, false locks, bandwidth (`lock_time_us`, `false_locks`, `bw_min_mhz`, `bw_max_mhz`) | | 2.65 µs, 0 of 200 starts, 2.82 to 4.83 MHz (tt only) | `make model CORNER=tt` on commit aa3daa5, 25 minutes | model on the corner's block simulations |
+| Lock time (`model.lock_time_us`) | ≤ 10 µs | 2.65 (tt only) | model bench at tt on commit aa3daa5, outside sign-off | model on the corner's block simulations |
+| False locks (`model.false_locks`) | 0 | 0 of 200 starts (tt only) | as above | model |
+| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 4.47 (tt only) | the same run's parameters, modelled again on this commit (`--params`) | model |
+| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | **8.27** (tt only), missed | as above | model |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
@@ -51,6 +54,8 @@ The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --
 The range bench now runs in sign-off at every corner. The range figures above come from one stand-alone run of it at each corner (`python3 -m tekmel.range_bench --corner C`) on commit 96ecb30, whose circuits are those of the design, with the earlier run plan of three runs a point (quiet edge, three edges, six edges). The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. The three runs took 91, 75 and about 80 ngspice-minutes on a loaded machine. A run at tt with the present plan (commit 1de1f74) printed 221.7 MHz, 622.0 MHz, 3.91 %, 0.330 and 1.809 in 33 ngspice runs that took 65 minutes together, against 49 runs and 91 minutes.
 
 The model agreement figure at slow was printed by one loop bench run at slow on commit e36f0c3, which also repeated every other loop figure of that corner to the last digit. The tt and fast figures were not printed by a loop run. They were recomputed from the traces of the loop runs of commit 4fca341 with the model of this commit, which takes the detector's measured transfer (`doc/model.md`), and with that transfer from one stand-alone detector run at each corner. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
+
+The model rows come from one model bench run at tt (`python3 -m tekmel.model_bench --corner tt`, 25 minutes on four cores) on commit aa3daa5. Its bandwidths were then computed again from the run's saved parameters with `--params` on the commit that takes the detector's small-signal gain into β (1.45 at zero error at tt): 4.47 MHz at 62.5 MHz in band 3 (β = 0.333) and 8.27 MHz at 40 MHz in band 0 (β = 0.681). Without that gain the same run printed 2.82 and 4.83 MHz. The lock time and false locks do not depend on it. The model bench was not run at slow or fast, and it is not in sign-off, because its four staircases and two bias-path steps take about 90 minutes of one core a corner.
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 

@@ -174,6 +174,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Model settled slower than the transistor loop.** The loop bench's model, built from the corner's delay points, pump current, loop capacitance and bias-path step, decayed more slowly than the transistor loop (-131 ps against -81 ps five cycles after a -311 ps start at slow), so step_error_pct read 23.9 % at slow, 17.9 % at tt and 13.7 % at fast. The model's detector gave UP and DN a width difference of exactly the phase error, while the detector and pump gates (`benches/pfd.sp`) give 1.40 times it within ±10 ps, 1.31 within ±50 ps and 1.11 within ±200 ps at tt. The model now takes that transfer from the corner's own detector run. Recomputed on the recorded loop runs of commit 4fca341 with the transfer of a separate detector run at each corner, the figure is 11.2 % at slow, 8.6 % at tt and 8.6 % at fast. The loop bench measures it from its own run.
 
+**Loop bandwidth above 4 MHz.** The first model bench run that completed (tt) gave bandwidths of 2.82 to 4.83 MHz with an ideal detector. The detector's measured gain at zero error is 1.45, so β reaches 0.333 at 62.5 MHz in band 3 and 0.681 at 40 MHz in band 0, where the delay law is steepest near V_hi, and the bandwidth reaches 8.27 MHz against 4 MHz. Not fixed yet. A detector whose reset does not race its own set, and a lower Icp copy ratio, would each lower β.
+
 ## Bias-path bench
 
 **Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.

@@ -49,7 +49,7 @@ The model part then prints the rows below.
 |---|---|
 | `lock_time_us` | Worst lock time from wake-up over 200 fixed-seed starts, band search included. A start that never locks counts as 1,200 reference periods |
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
-| `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. The smaller pump side gives the minimum and the larger the maximum |
+| `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
 
 The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
 
