@@ -199,16 +199,20 @@ def test_search_fails_below_every_band(monkeypatch):
         loop.choose_preset(setup(), 16e-9)
 
 
-@pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.3, False)])
-def test_agreement_with_a_first_order_loop(scale, agrees):
-    # Delay falls by 20 ns/V, so 15 uA into 3 pF gives beta = 0.1 ... times the scale
+def first_order(scale):
+    """Delay points falling by 20 ns/V, and a transistor loop of beta = 0.1 times the scale"""
     vcs = np.array([0.384, 0.468, 0.552])
     values = 16e-9 - 20e-9 * (vcs - 0.468)
     beta = 15e-6 * 20e-9 / 3e-12 * scale
     s = 4e-12
     e = s + (-300e-12 - s) * (1 - beta) ** np.arange(40)
-    result = {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
-    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0], (None, None)), result)
+    return (vcs, values), beta, {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
+
+
+@pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.3, False)])
+def test_agreement_with_a_first_order_loop(scale, agrees):
+    points, beta, result = first_order(scale)
+    pct = loop.agreement(setup(), 2, points, (15e-6, 3e-12, [1.0], (None, None)), result)
     print(f"beta {beta:.3f}: step_error_pct {pct:.1f}")
     assert (pct < 20) == agrees
 
@@ -216,13 +220,8 @@ def test_agreement_with_a_first_order_loop(scale, agrees):
 @pytest.mark.parametrize("gain, agrees", [(1.3, True), (1.0, False)])
 def test_agreement_takes_the_detector_gain(gain, agrees):
     # A loop 1.3 times faster than Icp and the slope give agrees only with a detector of gain 1.3
-    vcs = np.array([0.384, 0.468, 0.552])
-    values = 16e-9 - 20e-9 * (vcs - 0.468)
-    beta = 15e-6 * 20e-9 / 3e-12 * 1.3
-    s = 4e-12
-    e = s + (-300e-12 - s) * (1 - beta) ** np.arange(40)
-    result = {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
+    points, _, result = first_order(1.3)
     detector = (np.array([-1e-9, 0.0, 1e-9]), np.array([-gain * 1e-9, 0.0, gain * 1e-9]))
-    pct = loop.agreement(setup(), 2, (vcs, values), (15e-6, 3e-12, [1.0], detector), result)
+    pct = loop.agreement(setup(), 2, points, (15e-6, 3e-12, [1.0], detector), result)
     print(f"detector gain {gain}: step_error_pct {pct:.1f}")
     assert (pct < 20) == agrees
