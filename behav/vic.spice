@@ -1,7 +1,7 @@
 * VIC, behavioural view
 
 * vbn carries the cells' current as 100 uA per volt, icp_ref sources I_u
-.subckt vic vc trim1 trim0 nbias vbn vbp icp_ref vdd vss
+.subckt vic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd vss
 .param ru=30k m0=1.35
 bunit iu vss v = 0.231*v(vdd,vss)/ru
 + + 0.5*((v(vc,vss)-0.25*v(vdd,vss)) + sqrt((v(vc,vss)-0.25*v(vdd,vss))**2 + 1e-6))/ru

@@ -49,7 +49,7 @@ Rsrc16 src16 tap16 2k
 
 * Device under test and its real load
 Xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vcomb vss combiner
-Xbuf ck vdd fclk fmon vdd vss outbuf
+Xbuf ck vdd vss vdd fclk fmon vdd vss outbuf
 Cnear fclk vss 1p
 Rspine fclk far 50
 Cfar far vss 1p

@@ -18,9 +18,9 @@ Vvc vcx 0 0.46
 Va vca vcx 0
 Vb vcx vcb 0
 Vl vcl vcx 0
-Xa vdd vss vss vdd vss icpa pbias vca vdd vss cp
-Xb vss vdd vdd vss vss icpb pbias vcb vdd vss cp
-Xl vss vdd vss vdd vss icpc pbias vcl vdd vss cp
+Xa vdd vss vss vdd vss vss icpa pbias vca vdd vss cp
+Xb vss vdd vdd vss vss vss icpb pbias vcb vdd vss cp
+Xl vss vdd vss vdd vss vss icpc pbias vcl vdd vss cp
 
 * Drive a pump from the PFD at zero phase error
 * Tap-like edges, 0 to 100 % in 1 ns (0.8 ns from 10 to 90 %) behind 200 ohm, 16 ns period.
@@ -31,7 +31,7 @@ Vf sf 0 pulse(0 {vdd} 3n 1n 1n 7n 16n)
 Rf1 sf fb1 200
 Iu1 vdd icp1 10u
 Xpfd1 ref1 fb1 run up1 upb1 dn1 dnb1 vdd vss pfd
-Xcp1 up1 upb1 dn1 dnb1 vss icp1 pbias vc1 vdd vss cp
+Xcp1 up1 upb1 dn1 dnb1 vss vss icp1 pbias vc1 vdd vss cp
 Vq1 vc1 vq1 0
 Xc1 vq1 vss cap_cmim w=44.6u l=44.6u
 
@@ -39,7 +39,7 @@ Xc1 vq1 vss cap_cmim w=44.6u l=44.6u
 * Both loop capacitors are 3 pF, as in the core.
 Vpre pre 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
 Iup vdd icpp 15u
-Xp vss vdd vss vdd pre icpp pbias vcp vdd vss cp
+Xp vss vdd vss vdd pre vss icpp pbias vcp vdd vss cp
 Xcp vcp vss cap_cmim w=44.6u l=44.6u
 .ic v(vq1)=0.46 v(vcp)=0.3
 

@@ -23,7 +23,7 @@ xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ta
 
 * load the taps with the combiner, its output buffer and the spine
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd 0 combiner
-xbuf ck vdd fclk fmon vdd 0 outbuf
+xbuf ck vdd 0 vdd fclk fmon vdd 0 outbuf
 cnear fclk 0 1p
 rspine fclk far 50
 cfar far 0 1p

@@ -22,7 +22,7 @@ Ven en_src 0 pwl(0 0 4.3n 0 4.35n {vdd}
 Ren en_src fclk_en 200
 
 * Device under test
-Xbuf ck fclk_en fclk fmon vbuf vss outbuf
+Xbuf ck fclk_en vss vbuf fclk fmon vbuf vss outbuf
 
 * Load the spine and the monitor pin
 Cnear fclk vss 1p

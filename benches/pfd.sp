@@ -22,7 +22,7 @@ Vf_m200 sf_m200 0 pulse(0 {vdd} {t0+-200p} {tr} {tr} {hw} {per})
 Rf_m200 sf_m200 fb_m200 200
 Xpfd_m200 ref_m200 fb_m200 run up_m200 upb_m200 dn_m200 dnb_m200 vdd vss pfd
 Iu_m200 vdd icp_m200 15u
-Xcp_m200 up_m200 upb_m200 dn_m200 dnb_m200 vss icp_m200 pbias vc vdd vss cp
+Xcp_m200 up_m200 upb_m200 dn_m200 dnb_m200 vss vss icp_m200 pbias vc vdd vss cp
 
 * Offset -50 ps
 Vr_m50 sr_m50 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -31,7 +31,7 @@ Vf_m50 sf_m50 0 pulse(0 {vdd} {t0+-50p} {tr} {tr} {hw} {per})
 Rf_m50 sf_m50 fb_m50 200
 Xpfd_m50 ref_m50 fb_m50 run up_m50 upb_m50 dn_m50 dnb_m50 vdd vss pfd
 Iu_m50 vdd icp_m50 15u
-Xcp_m50 up_m50 upb_m50 dn_m50 dnb_m50 vss icp_m50 pbias vc vdd vss cp
+Xcp_m50 up_m50 upb_m50 dn_m50 dnb_m50 vss vss icp_m50 pbias vc vdd vss cp
 
 * Offset -10 ps
 Vr_m10 sr_m10 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -40,7 +40,7 @@ Vf_m10 sf_m10 0 pulse(0 {vdd} {t0+-10p} {tr} {tr} {hw} {per})
 Rf_m10 sf_m10 fb_m10 200
 Xpfd_m10 ref_m10 fb_m10 run up_m10 upb_m10 dn_m10 dnb_m10 vdd vss pfd
 Iu_m10 vdd icp_m10 15u
-Xcp_m10 up_m10 upb_m10 dn_m10 dnb_m10 vss icp_m10 pbias vc vdd vss cp
+Xcp_m10 up_m10 upb_m10 dn_m10 dnb_m10 vss vss icp_m10 pbias vc vdd vss cp
 
 * Offset 0 ps
 Vr_0 sr_0 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -49,7 +49,7 @@ Vf_0 sf_0 0 pulse(0 {vdd} {t0+0p} {tr} {tr} {hw} {per})
 Rf_0 sf_0 fb_0 200
 Xpfd_0 ref_0 fb_0 run up_0 upb_0 dn_0 dnb_0 vdd vss pfd
 Iu_0 vdd icp_0 15u
-Xcp_0 up_0 upb_0 dn_0 dnb_0 vss icp_0 pbias vc vdd vss cp
+Xcp_0 up_0 upb_0 dn_0 dnb_0 vss vss icp_0 pbias vc vdd vss cp
 
 * Offset 10 ps
 Vr_p10 sr_p10 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -58,7 +58,7 @@ Vf_p10 sf_p10 0 pulse(0 {vdd} {t0+10p} {tr} {tr} {hw} {per})
 Rf_p10 sf_p10 fb_p10 200
 Xpfd_p10 ref_p10 fb_p10 run up_p10 upb_p10 dn_p10 dnb_p10 vdd vss pfd
 Iu_p10 vdd icp_p10 15u
-Xcp_p10 up_p10 upb_p10 dn_p10 dnb_p10 vss icp_p10 pbias vc vdd vss cp
+Xcp_p10 up_p10 upb_p10 dn_p10 dnb_p10 vss vss icp_p10 pbias vc vdd vss cp
 
 * Offset 50 ps
 Vr_p50 sr_p50 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -67,7 +67,7 @@ Vf_p50 sf_p50 0 pulse(0 {vdd} {t0+50p} {tr} {tr} {hw} {per})
 Rf_p50 sf_p50 fb_p50 200
 Xpfd_p50 ref_p50 fb_p50 run up_p50 upb_p50 dn_p50 dnb_p50 vdd vss pfd
 Iu_p50 vdd icp_p50 15u
-Xcp_p50 up_p50 upb_p50 dn_p50 dnb_p50 vss icp_p50 pbias vc vdd vss cp
+Xcp_p50 up_p50 upb_p50 dn_p50 dnb_p50 vss vss icp_p50 pbias vc vdd vss cp
 
 * Offset 200 ps
 Vr_p200 sr_p200 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -76,7 +76,7 @@ Vf_p200 sf_p200 0 pulse(0 {vdd} {t0+200p} {tr} {tr} {hw} {per})
 Rf_p200 sf_p200 fb_p200 200
 Xpfd_p200 ref_p200 fb_p200 run up_p200 upb_p200 dn_p200 dnb_p200 vdd vss pfd
 Iu_p200 vdd icp_p200 15u
-Xcp_p200 up_p200 upb_p200 dn_p200 dnb_p200 vss icp_p200 pbias vc vdd vss cp
+Xcp_p200 up_p200 upb_p200 dn_p200 dnb_p200 vss vss icp_p200 pbias vc vdd vss cp
 
 * Start with fb 10 ns behind ref, like a precharged line
 Vr_s sr_s 0 pulse(0 {vdd} {t0} {tr} {tr} {hw} {per})
@@ -85,7 +85,7 @@ Vf_s sf_s 0 pulse(0 {vdd} {t0+10n} {tr} {tr} {hw} {per})
 Rf_s sf_s fb_s 200
 Xpfd_s ref_s fb_s run up_s upb_s dn_s dnb_s vdd vss pfd
 Iu_s vdd icp_s 15u
-Xcp_s up_s upb_s dn_s dnb_s vss icp_s pbias vc vdd vss cp
+Xcp_s up_s upb_s dn_s dnb_s vss vss icp_s pbias vc vdd vss cp
 
 .control
 set noaskquit

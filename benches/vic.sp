@@ -12,7 +12,7 @@ vt0 trim0 0 0
 ibias vdd nbias 5u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-xvic vc trim1 trim0 nbias vbn vbp icp_ref vdd 0 vic
+xvic vc trim1 trim0 vdd 0 0 0 nbias vbn vbp icp_ref vdd 0 vic
 
 * take Icp into a stand-in pump diode
 vicp icp_ref icp_in 0

@@ -11,7 +11,7 @@ vt0 trim0 0 0
 ibias vdd nbias 5u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-xvic vc trim1 trim0 nbias vbn vbp icp_ref vdd 0 vic
+xvic vc trim1 trim0 vdd 0 0 0 nbias vbn vbp icp_ref vdd 0 vic
 
 * take Icp into a stand-in pump diode
 vicp icp_ref icp_in 0
@@ -25,7 +25,7 @@ xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 ta
 
 * load the taps with the combiner, its output buffer and the spine
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd 0 combiner
-xbuf ck vdd fclk fmon vdd 0 outbuf
+xbuf ck vdd 0 vdd fclk fmon vdd 0 outbuf
 cnear fclk 0 1p
 rspine fclk far 50
 cfar far 0 1p

@@ -27,7 +27,7 @@ Cw_db db vss 1.6f
 Cw_out out vss 2f
 .ends cp_opamp
 
-.subckt cp up upb dn dnb pre icp_ref pbias vc vdd vss
+.subckt cp up upb dn dnb pre gcal icp_ref pbias vc vdd vss
 
 * Reference diode and sinks
 Xref icp_ref icp_ref vss vss sg13_lv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ wide and 1 um long for low Vdsat at vc = 0.3 V

@@ -35,7 +35,7 @@ Cw_s s vss 0.4f
 Cw_sf sf vss 0.4f
 .ends outbuf_flop
 
-.subckt outbuf ck fclk_en fclk fmon vdd vss
+.subckt outbuf ck fclk_en pre bias_en fclk fmon vdd vss
 
 * Buffer ck once
 XMNI ckb ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives 25 fF, sets the combiner's load at 7 fF

@@ -9,22 +9,22 @@
 * Wire lengths: vc 120 um, icp_ref 40 um, up/dn pairs 25 um, vbn/vbp 110 um
 *   (inside the line's own estimate), nbias/pbias 80 um, ck 30 um
 
-.subckt tekmel_core ref fclk fmon pre run track fclk_en trim1 trim0 bias_en
-+ vc_high vc_low vc vdd vss
+.subckt tekmel_core ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2
++ gain1 gain0 bias_en vc_high vc_low vc vdd vss
 
 * Delay path
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap13 tap14 tap15 tap16 vbn vbp vdd vss delay_line
-xvic vc trim1 trim0 nbias vbn vbp icp_ref vdd vss vic
+xvic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd vss vic
 
 * Edge combiner and spine driver
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap13 tap14 tap15 tap16 ck vdd vss combiner
-xbuf ck fclk_en fclk fmon vdd vss outbuf
+xbuf ck fclk_en pre bias_en fclk fmon vdd vss outbuf
 
 * Phase detector and pump
 xpfd tap0 tap16 run up upb dn dnb vdd vss pfd
-xcp up upb dn dnb pre icp_ref pbias vc vdd vss cp
+xcp up upb dn dnb pre gcal icp_ref pbias vc vdd vss cp
 
 * Loop capacitor, 44.6 um square of MIM for 3.0 pF
 xcloop vc vss cap_cmim w=44.6u l=44.6u

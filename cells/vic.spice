@@ -13,7 +13,7 @@
 * 60 um from the legs to the drivers. Op-amp internal nets 5 um, ladder and
 * branch nodes 10 um, leg gates and decode nodes 6 um.
 
-.subckt vic vc trim1 trim0 nbias vbn vbp icp_ref vdd vss
+.subckt vic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd vss
 
 * ladder for V0 and the driver reference
 xrl1 vdd lad3 vss rppd w=0.5u l=48u

@@ -28,8 +28,9 @@ LAG_STEP = "20p"
 WINDOW = (0.32, 0.46)
 MAX_DELAY_PERIODS = 3
 TAPS = 17
+GAIN_MIDDLE = 8
 
-CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
+CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2 gain1 gain0 bias_en "
              "vc_high vc_low vc vdd 0")
 
 
@@ -85,7 +86,14 @@ def loads():
     ])
 
 
-def sources(setup, band, run, track):
+def gain_levels(code, vdd):
+    """Gain code bits as logic levels, gain3 first"""
+    if not 0 <= code <= 15:
+        raise ValueError(f"gain code {code} is outside 0 to 15")
+    return [(f"gain{bit}", vdd if code >> bit & 1 else 0) for bit in (3, 2, 1, 0)]
+
+
+def sources(setup, band, run, track, gain=GAIN_MIDDLE):
     """Supply, reference behind its source impedance, and the logic's stand-ins"""
     period = 1 / F_REF
     vdd = setup.vdd
@@ -100,7 +108,8 @@ def sources(setup, band, run, track):
 
     # Drive each control like a logic output, with real edges behind its own resistance
     controls = [("run", run), ("pre", 0), ("track", track), ("fclk_en", vdd),
-                ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0)]
+                ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0), ("gcal", 0)]
+    controls += gain_levels(gain, vdd)
     for name, value in controls:
         lines.append(f"v{name} {name}_drv 0 {value}")
         lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")

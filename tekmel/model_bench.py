@@ -13,13 +13,13 @@ from pathlib import Path
 import numpy as np
 
 from model import sequencer, tekmel_model
-from tekmel import bench, measure, rawfile
+from tekmel import bench, loop, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
 
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
-CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 bias_en "
+CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2 gain1 gain0 bias_en "
              "vc_high vc_low vc vdd 0")
 WORKERS = 4
 FIRST_EDGE = 4e-9
@@ -155,13 +155,14 @@ def staircase_period(band, arrival):
     return math.ceil(period / 1e-10) * 1e-10
 
 
-def controls(vdd, band, run=0, pre=0, track=0, fclk_en=0):
+def controls(vdd, band, run=0, pre=0, track=0, fclk_en=0, gain=loop.GAIN_MIDDLE):
     """Logic outputs with real edges behind their own resistance"""
     trim1 = vdd if band >= 2 else 0
     trim0 = vdd if band % 2 else 0
     lines = []
-    for name, value in (("run", run), ("pre", pre), ("track", track), ("fclk_en", fclk_en),
-                        ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0)):
+    for name, value in ([("run", run), ("pre", pre), ("track", track), ("fclk_en", fclk_en),
+                        ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0), ("gcal", 0)]
+                       + loop.gain_levels(gain, vdd)):
         lines.append(f"v{name} {name}_drv 0 {value}")
         lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")
         lines.append(f"c{name} {name} 0 {LOGIC_LOAD}")
@@ -410,10 +411,10 @@ xbias bias_en nbias pbias vdd 0 bias
 vvc vc 0 {0.4 * vdd}
 vsense_up vc_up vc 0
 vsense_dn vc vc_dn 0
-xvic_up vc 0 0 nbias vbn_up vbp_up icp_up vdd 0 vic
-xcp_up vdd 0 0 vdd 0 icp_up pbias vc_up vdd 0 cp
-xvic_dn vc 0 0 nbias vbn_dn vbp_dn icp_dn vdd 0 vic
-xcp_dn 0 vdd vdd 0 0 icp_dn pbias vc_dn vdd 0 cp
+xvic_up vc 0 0 vdd 0 0 0 nbias vbn_up vbp_up icp_up vdd 0 vic
+xcp_up vdd 0 0 vdd 0 0 icp_up pbias vc_up vdd 0 cp
+xvic_dn vc 0 0 vdd 0 0 0 nbias vbn_dn vbp_dn icp_dn vdd 0 vic
+xcp_dn 0 vdd vdd 0 0 0 icp_dn pbias vc_dn vdd 0 cp
 .control
 dc vvc 0 {vdd} {vdd / 48:.6f}
 print i(vsense_up) i(vsense_dn) > pump.txt
@@ -486,7 +487,7 @@ def pfd_deck(setup):
             f"rf_{k} sf_{k} fb_{k} 200",
             f"xpfd_{k} ref_{k} fb_{k} run up_{k} upb_{k} dn_{k} dnb_{k} vdd 0 pfd",
             f"iref_{k} vdd icp_{k} 15u",
-            f"xcp_{k} up_{k} upb_{k} dn_{k} dnb_{k} 0 icp_{k} pbias vc vdd 0 cp",
+            f"xcp_{k} up_{k} upb_{k} dn_{k} dnb_{k} 0 0 icp_{k} pbias vc vdd 0 cp",
         ]
     measures = []
     for offset in DETECTOR_OFFSETS_PS:

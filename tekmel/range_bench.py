@@ -126,6 +126,8 @@ def controls(setup, band, reference):
     """Supply, reference, held loop controls and the band's trim bits"""
     trim1 = setup.vdd if band >= 2 else 0
     trim0 = setup.vdd if band % 2 else 0
+    gains = "\n".join(f"v{name} {name} 0 {value}"
+                      for name, value in loop.gain_levels(loop.GAIN_MIDDLE, setup.vdd))
     return f"""vsupply vdd 0 {setup.vdd}
 vsource src 0 {reference}
 rsource src ref {SOURCE_OHMS}
@@ -135,7 +137,9 @@ vtrack track 0 0
 ven fclk_en 0 {setup.vdd}
 vbias bias_en 0 {setup.vdd}
 vtrim1 trim1 0 {trim1}
-vtrim0 trim0 0 {trim0}"""
+vtrim0 trim0 0 {trim0}
+vgcal gcal 0 0
+{gains}"""
 
 
 def time_step(period):
