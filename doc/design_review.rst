@@ -245,3 +245,110 @@ changed plan, and the rows that follow them record changes to the plan made in t
        with its V_lo point at 17.5 ns. A tap load equal on both edges is not built.
      - The loop bench's delay points, which fail the bench when a pulse dies, and the range
        bench on a running line.
+
+Review of the locked loop
+-------------------------
+
+The first locked design was read and measured at tt, slow and fast (a clean-clone sign-off
+run, the loop bench's own lock-point runs, the block benches at the crossings and the
+netlists). The plan was then changed, and the changed plan was reviewed once more by reading
+and arithmetic. Rows L1 to L8 are the findings on the design, C1 to C5 those on the changed
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - The detector's gain near zero is 1.44 at tt and the VIC was sized without it. β is
+       0.23, 0.33 and 0.50 at slow, tt and fast at 62.5 MHz, twice that at 40 MHz, and the
+       bandwidth reaches 8.3 MHz against 4.
+     - Serious
+     - A detector with a gain of 1.0 ± 0.05, flat within ±10 % over ±200 ps, and a gain
+       calibration at wake-up that sets a 4-bit code on the pump current from the loop's own
+       pump, capacitor and window.
+     - ``benches/pfd.sp`` at three corners and the crossings, the model bench's bandwidth
+       rows at three corners in sign-off, the loop bench's beta_small, gain_code and
+       cal_count, and the logic bench's calibration cases.
+   * - L2
+     - The clean-clone run took 68 minutes and 403 CPU-minutes with three benches, and the
+       whole specification would need about 1,000 CPU-minutes.
+     - Serious
+     - A share of CPU-minutes for each bench, decks that hold only the blocks a figure needs,
+       and runs that stop at the count their figure needs.
+     - Every bench prints cpu_minutes, and the README's table gives them from the last
+       clean-clone run with its time.
+   * - L3
+     - The output buffer's enable flops have no reset and are clocked only by ck, so fclk can
+       stay high when ck stops high, and at power-up.
+     - Serious
+     - The flops start cleared and clear without ck while bias_en is low or pre is high.
+     - ``benches/outbuf.sp`` cases with ck stopped high before a precharge and at power-up.
+   * - L4
+     - The combiner's set gate inputs have about 2.1 mV of threshold sigma against 1 mV, so
+       the mismatch row passes in only about 40 % of sample sets at 40 MHz.
+     - Serious
+     - About four times the gate area on the tap inputs with equal tap loads.
+     - Planned: the mismatch bench at 40 MHz with the line's own tap edges.
+   * - L5
+     - The bias-line drivers were never checked for stability with their final decoupling,
+       the cell current overshoots a small vc step by 45 to 51 % at fast_wcs, and three
+       crossing runs fail.
+     - Serious
+     - A driver bench at three corners and the four crossings with at least 45° of margin.
+     - ``benches/driver.sp`` and ``doc/crossings.md``.
+   * - L6
+     - The core's floorplan sketch leaves out the decoupling capacitors, 0.085 mm² against
+       0.019 mm², so the bias lines' wire loads are too small.
+     - Moderate
+     - A floorplan sketch with the decoupling and the loop capacitor to scale.
+     - The floorplan comment of ``cells/tekmel_core.spice`` and the area in the README.
+   * - L7
+     - The line narrows the reference pulse by about 0.37 ns for each ns of delay, and at
+       41 MHz in band 1 at V_lo the pulse never reaches tap 16.
+     - Serious
+     - The pulse width changes by at most 0.1 ns per ns of delay in either polarity.
+     - The range bench's pulse_min_pct at three corners, and ``benches/pulse.sp``.
+   * - L8
+     - The loop rows were shown at 62.5 MHz only.
+     - Serious
+     - Every loop row holds over the whole reference range.
+     - A recorded run of the loop bench at 40 MHz at typical (``make loop-40mhz``), and the
+       row loop_40mhz in ``signoff/pending`` until it passes.
+   * - C1
+     - Stacked worst case, the calibrated β at slow and 62.5 MHz falls to 0.175, under the
+       lock rule's 0.173 with any residual.
+     - Serious
+     - Detector gain 1.0 ± 0.05, 10 % code steps, β aimed at 0.245.
+     - The model bench's bandwidth rows and lock_corners.
+   * - C2
+     - The model and the transistors could pick codes a step apart, which alone moves
+       step_error_pct by 10 to 20 %.
+     - Serious
+     - The model's comparison runs at the transistor loop's code, and both counts are
+       printed.
+     - The loop bench's gain_code, cal_count and cal_count_model.
+   * - C3
+     - At fast and 40 MHz the count falls under the ladder's lowest factor, so an in-range
+       reference raised cal_fail.
+     - Serious
+     - A ladder sized from the worst-case count, cal_fail only half a step past an end, and
+       the loop capacitor sized for 10 µA at V_lo after calibration at 40 MHz.
+     - ``model/calibration.py`` with ``tests/test_calibration.py``, the logic bench's
+       calibration cases and ``benches/vic.sp``.
+   * - C4
+     - A reference that moves from 62.5 to 40 MHz keeps a code 1.56 times too high.
+     - Serious
+     - Calibrate again at every restart after a loss of lock.
+     - The logic bench's case that steps the reference from 62.5 to 40 MHz while locked.
+   * - C5
+     - One 1 MHz ripple period costs more than a loop run, and twice that with a separate
+       baseline.
+     - Moderate
+     - One ripple period from a settled preset, with the baseline from the cycles before it.
+     - Planned: the ripple bench.
