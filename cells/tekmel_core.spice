@@ -1,13 +1,18 @@
 * Tekmel core
 
-* Floorplan sketch, 120 um x 160 um
-*   delay line along the top edge (taps run 90 um), combiner under it
-*   output buffer at the right edge, next to the spine tap-off
-*   PFD beside tap 0 and tap 16 (line folded so both ends meet)
-*   pump, VIC and window in the middle, loop capacitor 45 um square below
-*   bias in the lower left corner, feeding the pump, VIC and window
-* Wire lengths: vc 120 um, icp_ref 40 um, up/dn pairs 25 um, vbn/vbp 110 um
-*   (inside the line's own estimate), nbias/pbias 80 um, ck 30 um
+* Floorplan sketch, 430 um x 350 um, 0.15 mm2
+*   bottom: the two bias-line decoupling capacitors side by side, vbn's 230 um square
+*     and vbp's 180 um square, 10 um apart, with nothing but their own straps under them
+*   top strip, 430 um x 110 um, left to right: bias 30 um square, window 40 x 30 um,
+*     loop capacitor (cap_cmim, square, up to 55 um), pump 60 x 40 um, VIC 100 x 60 um
+*   delay line along the strip's upper edge (taps run 90 um), combiner under it,
+*     the two line drivers at its ends over their capacitors
+*   PFD beside tap 0 and tap 16 (line folded so both ends meet), output buffer at the
+*     right edge next to the spine tap-off
+* Wire lengths from the sketch: vc 150 um (pump, capacitor, VIC, window), icp_ref 60 um,
+*   up/dn pairs 25 um, nbias/pbias 150 um, ck 30 um. vbn and vbp run 110 um along the
+*   line, counted in the line's own estimate, and 60 um more down to their capacitors,
+*   counted in the VIC's.
 
 .subckt tekmel_core ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2
 + gain1 gain0 bias_en vc_high vc_low vc vdd vss
@@ -34,14 +39,14 @@ xwin vc track nbias vc_high vc_low vdd vss window
 xbias bias_en nbias pbias vdd vss bias
 
 * Core-level wiring, 0.2 fF/um
-cw_vc vc vss 24f
-cw_icp icp_ref vss 8f
+cw_vc vc vss 30f
+cw_icp icp_ref vss 12f
 cw_up up vss 5f
 cw_upb upb vss 5f
 cw_dn dn vss 5f
 cw_dnb dnb vss 5f
-cw_nbias nbias vss 16f
-cw_pbias pbias vss 16f
+cw_nbias nbias vss 30f
+cw_pbias pbias vss 30f
 cw_ck ck vss 6f
 
 .ends tekmel_core
