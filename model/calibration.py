@@ -8,6 +8,9 @@ CODES = 16
 CAL_CODE = 8
 GAIN_STEP = 1.1
 
+# Reference edges after gcal rises within which vc_high must fall
+FALL_CYCLES = 250
+
 # Count at the calibration code that gives the loop its target gain at typical,
 # from the delay slope at the lock point and the window
 N0 = 24

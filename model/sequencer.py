@@ -3,6 +3,8 @@
 from collections import deque
 from dataclasses import dataclass, replace
 
+from model import calibration
+
 BIAS_WAIT = 40
 PRECHARGE = 4
 LOCK_COUNT = 32
@@ -21,6 +23,8 @@ class Controls:
     run: bool = False
     track: bool = False
     trim: int = FASTEST_BAND
+    gcal: bool = False
+    gain: int = calibration.CAL_CODE
     fclk_en: bool = False
     lock: bool = False
     cal_fail: bool = False
@@ -29,11 +33,15 @@ class Controls:
 class Sequencer:
     """The control logic's rules, cycle by cycle on the reference clock"""
 
-    def __init__(self, divider_phase=0, forced_band=None):
+    def __init__(self, divider_phase=0, forced_band=None, forced_gain=None):
         self.state = "bias"
         self.count = 0
         self.band = FASTEST_BAND if forced_band is None else forced_band
         self.forced = forced_band is not None
+        self.forced_gain = forced_gain
+        self.code = calibration.CAL_CODE
+        self.cal_count = 0
+        self.calibrations = 0
         self.inside = 0
         self.outside = 0
         self.cause = None
@@ -59,6 +67,39 @@ class Sequencer:
         self.count = 0
         self.trials += 1
 
+    def _start_calibration(self):
+        """Calibrate the gain before the search, unless the code is forced"""
+        if self.forced_gain is not None:
+            self._start_trial()
+            return
+        self.state = "cal_pre"
+        self.count = 0
+        self.calibrations += 1
+
+    def _calibrate(self, high, low):
+        """Count from the cycle in which vc_high falls to the one in which vc_low rises"""
+        top = calibration.thresholds()[-1]
+        if self.state == "cal_fall":
+            if not high:
+                self.cal_count = 0
+                self.state = "cal_count"
+            elif self.count > calibration.FALL_CYCLES + 1:
+                self._fail()
+                return
+            else:
+                return
+        if low:
+            self.code, failed = calibration.gain_code(self.cal_count)
+            if failed:
+                self._fail()
+            else:
+                self._start_trial()
+            return
+        self.cal_count += 1
+        if self.cal_count >= top:
+            self.code = calibration.CODES - 1
+            self._fail()
+
     def _fail(self):
         self.state = "cal_fail"
 
@@ -75,7 +116,14 @@ class Sequencer:
 
         if self.state == "bias":
             if self.count >= BIAS_WAIT:
-                self._start_trial()
+                self._start_calibration()
+        elif self.state == "cal_pre":
+            if self.count >= PRECHARGE:
+                self.state = "cal_fall"
+                self.count = 0
+                self.cal_count = 0
+        elif self.state in ("cal_fall", "cal_count"):
+            self._calibrate(high, low)
         elif self.state == "pre":
             if self.count >= PRECHARGE:
                 self.state = "trial"
@@ -128,12 +176,19 @@ class Sequencer:
             self.band -= 1
         elif not self.forced:
             self.band = FASTEST_BAND
-        self._start_trial()
+        self._start_calibration()
 
     def _set_controls(self):
         c = self.controls
         c.trim = self.band
-        c.pre = self.state == "pre"
+        c.pre = self.state in ("pre", "cal_pre")
+        c.gcal = self.state in ("cal_fall", "cal_count")
+        if self.forced_gain is not None:
+            c.gain = self.forced_gain
+        elif self.state in ("cal_pre", "cal_fall", "cal_count"):
+            c.gain = calibration.CAL_CODE
+        else:
+            c.gain = self.code
         c.run = self.state in ("trial", "locked", "gate")
         c.track = self.state in ("locked", "gate")
         c.fclk_en = self.state == "locked"
@@ -149,6 +204,8 @@ class Start:
     trials: int
     losses: int
     periods: int
+    code: int = calibration.CAL_CODE
+    calibrations: int = 0
 
 
 def wake_up(params, f_ref, vc0, phase0_s, seed=0, divider_phase=0, max_cycles=1200,
@@ -166,7 +223,7 @@ def wake_up(params, f_ref, vc0, phase0_s, seed=0, divider_phase=0, max_cycles=12
     cycle = None
     for n in range(max_cycles + hold_cycles):
         cycle = loop.cycle(pre=controls.pre, run=controls.run, track=controls.track,
-                           trim=controls.trim)
+                           trim=controls.trim, gcal=controls.gcal, gain=controls.gain)
         controls = sequencer.step(cycle)
         if controls.cal_fail:
             break
@@ -192,4 +249,5 @@ def wake_up(params, f_ref, vc0, phase0_s, seed=0, divider_phase=0, max_cycles=12
     else:
         outcome = "locked"
     lock_time = lock_cycle * period if outcome == "locked" else max_cycles * period
-    return Start(outcome, lock_time, sequencer.band, sequencer.trials, sequencer.losses, periods)
+    return Start(outcome, lock_time, sequencer.band, sequencer.trials, sequencer.losses, periods,
+                 controls.gain, sequencer.calibrations)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import calibration
 from tekmel import measure
 
 PS = 1e-12
@@ -110,6 +111,8 @@ class Params:
     lag: list
     detector_error_s: list = None
     detector_width_s: list = None
+    cal_sink_a: np.ndarray = None
+    gain_ratio: list = None
     header: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -149,6 +152,32 @@ class Params:
             raise ParamsError(f"lag shares must lie in 0 to 1.2: {self.lag}")
         self.lag = lag
         self._check_detector()
+        self._check_calibration()
+
+    def _check_calibration(self):
+        """Calibration sink on the pump's vc grid, and the gain code's Icp ratios
+
+        Without measured values the sink is taken as 1/16 of the DN current and the
+        ratios as the code's design factors.
+        """
+        if self.cal_sink_a is None:
+            self.cal_sink_a = self.icp_dn / 16
+        sink = np.asarray(self.cal_sink_a, dtype=float)
+        if sink.shape != self.icp_vc.shape or not np.all(np.isfinite(sink)):
+            raise ParamsError("cal_sink_a must be finite and match the icp_vc grid")
+        if np.any(sink < 0):
+            raise ParamsError("cal_sink_a must not be negative")
+        self.cal_sink_a = sink
+        if self.gain_ratio is None:
+            self.gain_ratio = [calibration.factor(g) for g in range(calibration.CODES)]
+        ratio = [float(x) for x in self.gain_ratio]
+        if len(ratio) != calibration.CODES or not all(math.isfinite(x) and x > 0 for x in ratio):
+            raise ParamsError(f"gain_ratio must hold {calibration.CODES} positive ratios")
+        if abs(ratio[calibration.CAL_CODE] - 1) > 1e-6:
+            raise ParamsError("gain_ratio at the calibration code must be 1")
+        if np.any(np.diff(ratio) <= 0):
+            raise ParamsError("gain_ratio must rise with the code")
+        self.gain_ratio = ratio
 
     def _check_detector(self):
         """Pump-gate width difference (UP less DN) against phase error, or None for an ideal PFD"""
@@ -200,9 +229,21 @@ class Params:
         vc_points, d = self.delay[band]
         return monotone_cubic(vc_points, d, self._slopes[band], vc)[1]
 
-    def icp(self, vc):
-        return (float(np.interp(vc, self.icp_vc, self.icp_up)),
-                float(np.interp(vc, self.icp_vc, self.icp_dn)))
+    def icp(self, vc, code=calibration.CAL_CODE):
+        """UP and DN pump currents at a gain code"""
+        ratio = self.gain_ratio[self._code(code)]
+        return (ratio * float(np.interp(vc, self.icp_vc, self.icp_up)),
+                ratio * float(np.interp(vc, self.icp_vc, self.icp_dn)))
+
+    def cal_sink(self, vc, code=calibration.CAL_CODE):
+        """Calibration sink current while gcal is high, positive pulling vc down"""
+        return self.gain_ratio[self._code(code)] * float(np.interp(vc, self.icp_vc, self.cal_sink_a))
+
+    @staticmethod
+    def _code(code):
+        if int(code) != code or not 0 <= code < calibration.CODES:
+            raise ValueError(f"gain code {code!r} is outside 0 to {calibration.CODES - 1}")
+        return int(code)
 
     def lock_vc(self, band, period):
         """vc at which the band's delay equals the period, or None outside 0 V to VDD"""
@@ -240,6 +281,8 @@ class Params:
             "lag": self.lag,
             "detector_error_s": None if self.detector_error_s is None else self.detector_error_s.tolist(),
             "detector_width_s": None if self.detector_width_s is None else self.detector_width_s.tolist(),
+            "cal_sink_a": self.cal_sink_a.tolist(),
+            "gain_ratio": self.gain_ratio,
             "extra": self.extra,
         }
 
@@ -252,7 +295,8 @@ class Params:
             raise ParamsError("parameters must be a JSON object")
         known = {"header", "delay", "icp_vc", "icp_up", "icp_dn", "leak_a", "cap_f", "reset_s",
                  "v_lo", "v_hi", "hyst_v", "track_v", "v0", "vdd", "lag", "extra"}
-        optional = {"header", "extra", "detector_error_s", "detector_width_s"}
+        optional = {"header", "extra", "detector_error_s", "detector_width_s", "cal_sink_a",
+                    "gain_ratio"}
         known |= optional
         unknown = set(data) - known
         missing = known - set(data) - optional
@@ -304,6 +348,8 @@ class Loop:
         self.weights = params.lag_weights()
         self.time = 0.0
         self.n = 0
+        self.gcal = False
+        self.code = calibration.CAL_CODE
 
         # PFD state
         self.armed = False
@@ -347,8 +393,10 @@ class Loop:
         t = t_from
         while t < t_to:
             step = min(PUMP_STEP_S, t_to - t)
-            i_up, i_dn = p.icp(self.vc)
+            i_up, i_dn = p.icp(self.vc, self.code)
             current = p.leak_a + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
+            if self.gcal:
+                current -= p.cal_sink(self.vc, self.code)
             self.vc = min(max(self.vc + current * step / p.cap_f, 0.0), p.vdd)
             t += step
 
@@ -383,7 +431,7 @@ class Loop:
         self.reset_end = t + self.p.reset_s
         error = self.t_dn - self.t_up
         surplus = self.p.detector_width(error) - error
-        i_up, i_dn = self.p.icp(self.vc)
+        i_up, i_dn = self.p.icp(self.vc, self.code)
         charge = i_up * surplus if surplus > 0 else i_dn * surplus
         self.vc = min(max(self.vc + charge / self.p.cap_f, 0.0), self.p.vdd)
 
@@ -408,10 +456,12 @@ class Loop:
             if t_edge + delay >= 0:
                 heapq.heappush(self.arrivals, t_edge + delay)
 
-    def cycle(self, pre, run, track, trim):
+    def cycle(self, pre, run, track, trim, gcal=0, gain=calibration.CAL_CODE):
         band = int(trim)
         if not 0 <= band < BANDS:
             raise ValueError(f"trim {trim!r} is not a band")
+        self.code = self.p._code(gain)
+        self.gcal = bool(gcal)
         if self.n == 0:
             self._fill_line(band)
         start = self.time
@@ -490,6 +540,61 @@ class Loop:
         return rises
 
 
+# Gain calibration
+def calibrate(params, f_ref, max_cycles=None):
+    """Calibration count, gain code and failure at one reference, as the logic runs it
+
+    vc starts at VDD when pre falls and gcal rises, and falls at the calibration sink
+    (and the leakage) over C, integrated in the Loop's own steps. The count is taken from
+    the falling trip points with calibration.count_cycles. A vc_high that never falls
+    within calibration.FALL_CYCLES gives (None, None, True), and a count that reaches the
+    ladder's end before vc_low rises gives that end and the top code, failed.
+    """
+    if not f_ref > 0:
+        raise ValueError(f"f_ref {f_ref!r} must be positive")
+    period = 1.0 / f_ref
+    high_trip = params.v_hi - params.hyst_v
+    low_trip = params.v_lo - params.hyst_v
+    top = calibration.thresholds()[-1]
+    if max_cycles is None:
+        max_cycles = calibration.FALL_CYCLES + top + 2
+
+    vc = params.vdd
+    t_high = t_low = None
+    for n in range(max_cycles):
+        start = n * period
+        t = 0.0
+        while t < period:
+            step = min(PUMP_STEP_S, period - t)
+            current = params.leak_a - params.cal_sink(vc)
+            after = min(max(vc + current * step / params.cap_f, 0.0), params.vdd)
+            for trip in (high_trip, low_trip):
+                if vc >= trip > after:
+                    crossing = start + t + step * (vc - trip) / (vc - after)
+                    if trip == high_trip and t_high is None:
+                        t_high = crossing
+                    elif trip == low_trip and t_low is None:
+                        t_low = crossing
+            vc = after
+            t += step
+
+        # Stop as the logic does, on its time-outs
+        edge = n + 1
+        if t_low is not None:
+            break
+        if t_high is None and edge >= calibration.FALL_CYCLES:
+            return None, None, True
+        if t_high is not None and edge - math.ceil(t_high / period) >= top - 1:
+            return top, calibration.CODES - 1, True
+    else:
+        return None, None, True
+
+    edges = period * np.arange(1, max_cycles + 2)
+    count = calibration.count_cycles(t_high, t_low, edges)
+    code, fail = calibration.gain_code(count)
+    return count, code, fail
+
+
 def periods_spanned(cycle, period):
     """Reference periods that the line's delay spans: 1 at lock, 2 or more on a harmonic"""
     return int(round(cycle.delay_s / period))
@@ -531,15 +636,16 @@ def bandwidth_hz(beta, f_ref, lag=None):
     return 0.5 * (low + high) * f_ref / (2 * math.pi)
 
 
-def loop_beta(params, band, f_ref, pump="mean"):
+def loop_beta(params, band, f_ref, pump="mean", code=calibration.CAL_CODE):
     """beta = G Icp |dD/dvc| / C at the band's lock point, or None if the band cannot reach it
 
-    G is the detector's small-signal gain, 1 for an ideal detector.
+    G is the detector's small-signal gain, 1 for an ideal detector, and Icp is taken at
+    the gain code.
     """
     vc = params.lock_vc(band, 1.0 / f_ref)
     if vc is None:
         return None, None
-    i_up, i_dn = params.icp(vc)
+    i_up, i_dn = params.icp(vc, code)
     icp = {"mean": 0.5 * (i_up + i_dn), "up": i_up, "dn": i_dn,
            "min": min(i_up, i_dn), "max": max(i_up, i_dn)}[pump]
     gain = params.detector_gain()
@@ -547,14 +653,14 @@ def loop_beta(params, band, f_ref, pump="mean"):
 
 
 # Phase-step response
-def step_response(params, band, f_ref, e0_s, cycles):
+def step_response(params, band, f_ref, e0_s, cycles, code=calibration.CAL_CODE):
     """Phase error e_n of a start e0 from lock, the PFD armed on the first counted edge"""
     period = 1.0 / f_ref
     vc = params.lock_vc(band, period + e0_s)
     if vc is None:
         raise ValueError(f"band {band} cannot start {e0_s / PS:.0f} ps off a {period * 1e9:.3f} ns period")
     loop = Loop(params, f_ref, vc, 0.0)
-    return np.array([loop.cycle(pre=False, run=True, track=True, trim=band).error_s
+    return np.array([loop.cycle(pre=False, run=True, track=True, trim=band, gain=code).error_s
                      for _ in range(cycles)])
 
 
@@ -586,15 +692,18 @@ def step_error_pct(e_model, e_transistor, s_transistor, threshold=20 * PS):
     return max(beta_part, point_part)
 
 
-def compare_with_transistor(params, band, f_ref, e_transistor, s_transistor):
-    """step_error_pct of the model started from the transistor loop's first error"""
+def compare_with_transistor(params, band, f_ref, e_transistor, s_transistor,
+                            code=calibration.CAL_CODE):
+    """step_error_pct of the model started from the transistor loop's first error, at its code"""
     e_transistor = np.asarray(e_transistor, dtype=float)
-    e_model = step_response(params, band, f_ref, float(e_transistor[0]), e_transistor.size)
+    e_model = step_response(params, band, f_ref, float(e_transistor[0]), e_transistor.size,
+                            code=code)
     return step_error_pct(e_model, e_transistor, s_transistor), e_model
 
 
 def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150 * PS,
-              leak_a=0.0, detector=(None, None), header="near the lock point"):
+              leak_a=0.0, detector=(None, None), header="near the lock point", cal_sink_a=None,
+              gain_ratio=None):
     """Parameters from the loop bench's subset, the band's delay curve extended over 0 V to VDD
 
     Only the band's own curve is known, so every band gets it, and the window takes the
@@ -623,7 +732,10 @@ def near_lock(band, vc_points, delay_points, icp_a, cap_f, lag, vdd, reset_s=150
                            delay_points[-1] * np.exp(high_rate * (above - vc_points[-1]))])
     delay = [(grid, line.copy()) for _ in range(BANDS)]
     icp = np.full_like(grid, float(icp_a))
+    if cal_sink_a is not None:
+        cal_sink_a = np.full_like(grid, float(cal_sink_a))
     return Params(delay=delay, icp_vc=grid, icp_up=icp, icp_dn=icp.copy(), leak_a=leak_a,
                   cap_f=cap_f, reset_s=reset_s, v_lo=0.32 * vdd, v_hi=0.46 * vdd,
                   hyst_v=0.01, track_v=0.04, v0=0.25 * vdd, vdd=vdd, lag=list(lag),
-                  detector_error_s=detector[0], detector_width_s=detector[1], header=header)
+                  detector_error_s=detector[0], detector_width_s=detector[1],
+                  cal_sink_a=cal_sink_a, gain_ratio=gain_ratio, header=header)

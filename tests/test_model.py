@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from model import calibration as cal
 from model import tekmel_model as tm
 
 CASES = Path(__file__).parent / "cases"
@@ -326,3 +327,187 @@ def test_loop_beta_takes_the_detector_gain_at_zero():
     assert same_vc == vc
     assert faster == pytest.approx(1.4 * plain)
     assert linear_params().detector_gain() == 1.0
+
+
+# Gain calibration
+def sink_params(sink, leak=0.0, cap=3e-12):
+    params = linear_params(leak=leak, cap=cap)
+    params.cal_sink_a = np.full(params.icp_vc.size, sink)
+    params.check()
+    return params
+
+
+def predicted_count(params, icp, f_ref):
+    return 16 * params.cap_f * (params.v_hi - params.v_lo) * f_ref / icp
+
+
+@pytest.mark.parametrize("f_ref", [40e6, 62.5e6])
+def test_constant_sink_gives_the_predicted_count(f_ref):
+    icp = 16e-6
+    params = sink_params(icp / 16)
+    count, code, fail = tm.calibrate(params, f_ref)
+    expected = predicted_count(params, icp, f_ref)
+    print(f"{f_ref / 1e6:.1f} MHz: count {count}, predicted {expected:.2f}, code {code}")
+    assert abs(count - expected) <= 1
+    assert (code, fail) == cal.gain_code(count)
+
+
+def test_twice_the_sink_halves_the_count_and_lowers_the_code():
+    small = tm.calibrate(sink_params(1.0e-6), 62.5e6)
+    large = tm.calibrate(sink_params(2.0e-6), 62.5e6)
+    print(f"sink 1 uA: {small}, sink 2 uA: {large}")
+    assert abs(large[0] - small[0] / 2) <= 1
+    assert not small[2] and not large[2]
+
+    # Half the count is about 7.3 steps of 1.1 down
+    assert small[1] - large[1] in (7, 8)
+
+
+def test_more_capacitance_raises_the_count_and_the_code():
+    typical = tm.calibrate(sink_params(1.0e-6), 62.5e6)
+    larger = tm.calibrate(sink_params(1.0e-6, cap=3.6e-12), 62.5e6)
+    assert larger[0] > typical[0] and larger[1] == typical[1] + 2
+
+
+def test_calibration_beyond_the_ladder_fails():
+    top = cal.thresholds()[-1]
+    weak = tm.calibrate(sink_params(0.55e-6), 62.5e6)
+    strong = tm.calibrate(sink_params(4e-6), 62.5e6)
+    stuck = tm.calibrate(sink_params(0.0), 62.5e6)
+    print(f"weak sink {weak}, strong sink {strong}, no sink {stuck}")
+    assert weak == (top, cal.CODES - 1, True)
+    assert strong[1:] == (0, True) and strong[0] < cal.thresholds()[0]
+    assert stuck == (None, None, True)
+
+
+def test_leakage_slows_the_calibration_with_its_sign():
+    plain = tm.calibrate(sink_params(1.0e-6), 62.5e6)[0]
+    against = tm.calibrate(sink_params(1.0e-6, leak=0.2e-6), 62.5e6)[0]
+    along = tm.calibrate(sink_params(1.0e-6, leak=-0.2e-6), 62.5e6)[0]
+    assert along < plain < against
+
+
+def test_loop_falls_at_the_sink_while_gcal_is_high():
+    params = sink_params(1.0e-6)
+    loop = tm.Loop(params, 62.5e6, 0.3, 0.0)
+    loop.cycle(pre=True, run=False, track=False, trim=3)
+    assert loop.vc == VDD
+    first = loop.cycle(pre=False, run=False, track=False, trim=3, gcal=1)
+    second = loop.cycle(pre=False, run=False, track=False, trim=3, gcal=1, gain=9)
+    step = 1.0e-6 * 16e-9 / 3e-12
+    assert VDD - first.vc == pytest.approx(step, rel=1e-9)
+    assert first.vc - second.vc == pytest.approx(1.1 * step, rel=1e-9)
+    held = loop.cycle(pre=False, run=False, track=False, trim=3, gcal=0)
+    assert held.vc == second.vc
+
+
+def test_sequencer_count_matches_calibrate():
+    from model import sequencer
+
+    for f_ref in (40e6, 50e6, 62.5e6):
+        params = tm.nominal()
+        expected = tm.calibrate(params, f_ref)
+        loop = tm.Loop(params, f_ref, 0.3, 0.0)
+        seq = sequencer.Sequencer()
+        controls = seq.controls
+        seq._set_controls()
+        for _ in range(600):
+            cycle = loop.cycle(controls.pre, controls.run, controls.track, controls.trim,
+                               gcal=controls.gcal, gain=controls.gain)
+            controls = seq.step(cycle)
+            if seq.state == "pre":
+                break
+        print(f"{f_ref / 1e6:.1f} MHz: sequencer count {seq.cal_count} code {seq.code}, "
+              f"calibrate {expected}")
+        assert (seq.cal_count, seq.code) == expected[:2] and not expected[2]
+
+
+def test_sequencer_recalibrates_after_a_loss():
+    from model import sequencer
+
+    seq = sequencer.Sequencer()
+    seq.state, seq.band, seq.count, seq.code = "locked", 2, 0, 12
+    seq.advances.extend([1] * sequencer.COUNT_CYCLES)
+    seq._set_controls()
+    low = tm.Cycle(vc=0.3, vc_high=False, vc_low=True, error_s=0.0, out_rise_s=[0] * 8)
+    states = [seq.step(low) for _ in range(12)]
+    gated = next(n for n, c in enumerate(states) if not c.fclk_en)
+    charged = next(n for n, c in enumerate(states) if c.pre)
+    print(f"fclk_en low from cycle {gated}, calibration precharge from cycle {charged}")
+    assert charged - gated == sequencer.GATE_WAIT
+    assert states[charged].gain == cal.CAL_CODE and states[charged].trim == 1
+    assert all(c.gain == 12 for c in states[:charged])
+    assert not states[charged].gcal and states[charged + sequencer.PRECHARGE].gcal
+
+
+def test_forced_gain_skips_the_calibration():
+    from model import sequencer
+
+    params = tm.nominal()
+    start = sequencer.wake_up(params, 62.5e6, 0.3, 0.0)
+    forced = sequencer.Sequencer(forced_gain=5)
+    forced._set_controls()
+    assert forced.controls.gain == 5
+    print(start)
+    assert start.outcome == "locked" and start.calibrations == 1
+    assert start.code == tm.calibrate(params, 62.5e6)[1]
+
+
+def test_pump_and_beta_follow_the_gain_code():
+    params = linear_params()
+    assert params.icp(0.5) == params.icp(0.5, cal.CAL_CODE)
+    up, down = params.icp(0.5, 10)
+    assert up == pytest.approx(1.21 * 15e-6) and down == pytest.approx(1.21 * 15e-6)
+    beta, _ = tm.loop_beta(params, 2, 62.5e6)
+    lower, _ = tm.loop_beta(params, 2, 62.5e6, code=7)
+    assert lower == pytest.approx(beta / 1.1)
+    with pytest.raises(ValueError):
+        params.icp(0.5, 16)
+
+
+def test_calibration_fields_default_load_and_round_trip(tmp_path):
+    data = linear_params().to_json()
+    for key in ("cal_sink_a", "gain_ratio"):
+        del data[key]
+    old = tm.Params.from_json(data)
+    assert old.cal_sink(0.5) == pytest.approx(15e-6 / 16)
+    assert old.gain_ratio[cal.CAL_CODE + 1] == pytest.approx(1.1)
+
+    params = sink_params(0.8e-6)
+    params.gain_ratio = [1.08 ** (g - cal.CAL_CODE) for g in range(cal.CODES)]
+    params.check()
+    path = tmp_path / "params.json"
+    params.save(path)
+    again = tm.Params.load(path)
+    assert again.cal_sink(0.5) == pytest.approx(0.8e-6)
+    assert again.icp(0.5, 9)[0] == pytest.approx(1.08 * 15e-6)
+
+
+@pytest.mark.parametrize("field, value", [
+    ("gain_ratio", [1.0] * 16),
+    ("gain_ratio", [1.1 ** (g - 8) for g in range(15)]),
+    ("gain_ratio", [2 * 1.1 ** (g - 8) for g in range(16)]),
+    ("cal_sink_a", [1e-6] * 3),
+    ("cal_sink_a", "negative"),
+])
+def test_garbled_calibration_fields_fail(field, value):
+    params = linear_params()
+    if value == "negative":
+        value = -np.ones(params.icp_vc.size) * 1e-6
+    setattr(params, field, value)
+    with pytest.raises(tm.ParamsError):
+        params.check()
+
+
+def test_near_lock_takes_a_sink_and_ratios():
+    params = tm.near_lock(2, [0.40, 0.47, 0.54], [16.875e-9, 16.0e-9, 15.125e-9], 15e-6,
+                          3e-12, [1.0], VDD, cal_sink_a=0.9e-6)
+    assert params.cal_sink(0.45) == pytest.approx(0.9e-6)
+    assert params.icp(0.45, 9)[0] == pytest.approx(16.5e-6)
+
+
+def test_nominal_parameters_carry_estimated_calibration_fields():
+    params = tm.nominal()
+    assert "estimated" in params.header and "calibration" in params.header
+    count, code, fail = tm.calibrate(params, 62.5e6)
+    assert not fail and cal.thresholds()[0] <= count < cal.thresholds()[-1]
