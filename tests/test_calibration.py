@@ -72,3 +72,23 @@ def test_count_rejects_swapped_or_missing_crossings():
         cal.count_cycles(10 * 16e-9, 200 * 16e-9, edges)
     with pytest.raises(ValueError):
         cal.count_cycles(1e-9, 2e-9, edges[::-1])
+
+
+def flop_count(t_high_fall, t_low_rise, period):
+    """Cycles between the first reference edges that see each crossing through equal flops"""
+    seen_high = math.ceil(t_high_fall / period - 1e-12)
+    seen_low = math.ceil(t_low_rise / period - 1e-12)
+    return seen_low - seen_high
+
+
+@pytest.mark.parametrize("t_high, t_low", [(3.2, 30.7), (3.9, 30.1), (4.0, 31.0), (5.5, 5.7)])
+def test_count_is_the_cycles_between_the_synchronised_crossings(t_high, t_low):
+    period = 16e-9
+    edges = np.arange(1, 100) * period
+    count = cal.count_cycles(t_high * period, t_low * period, edges)
+    assert count == flop_count(t_high * period, t_low * period, period)
+
+
+def test_fall_time_out_fits_the_logic():
+    assert 0 < cal.FALL_CYCLES + 1 < 255
+    assert cal.thresholds()[-1] < 255

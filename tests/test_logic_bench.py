@@ -57,7 +57,8 @@ def test_case_names():
     assert logic_bench.case_names(CASES / "logic_cases_sample.py") == ["first_case", "second_case"]
     names = logic_bench.case_names()
     assert len(names) >= 6
-    assert {"second_harmonic", "too_fast", "too_slow", "loss_window"} <= set(names)
+    assert {"second_harmonic", "too_fast", "too_slow", "loss_window", "calibration_corners",
+            "calibration_beyond", "reference_step"} <= set(names)
 
 
 def test_reset_test_on_the_logic(tmp_path):
@@ -73,6 +74,18 @@ def test_reset_test_finds_an_unreset_output(tmp_path):
     rtl.write_text(source.replace(line, "      trim     <= trim;\n"))
     print("reset test on a copy whose trim has no reset value")
     assert logic_bench.run_reset(tmp_path, rtl=rtl) == 2
+
+
+@pytest.mark.parametrize("line, unknowns", [("      gain     <= CAL_CODE;\n", 4),
+                                            ("      gcal     <= 1'b0;\n", 1)])
+def test_reset_test_finds_an_unreset_calibration_output(tmp_path, line, unknowns):
+    source = logic_bench.RTL.read_text()
+    assert source.count(line) == 1
+    name = line.split("<=")[0].strip()
+    rtl = tmp_path / "tekmel_ctrl.sv"
+    rtl.write_text(source.replace(line, f"      {name} <= {name};\n"))
+    print(f"reset test on a copy whose {name} has no reset value")
+    assert logic_bench.run_reset(tmp_path, rtl=rtl) == unknowns
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch, capsys):

@@ -8,7 +8,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 from cocotb.types import Logic
 
-from model import tekmel_model
+from model import calibration, tekmel_model
 
 PARAMS = tekmel_model.nominal()
 
@@ -16,10 +16,17 @@ RESET_CYCLES = 3
 SYNC_CYCLES = 3
 BIAS_CYCLES = 40
 LOCK_TIME_S = 10e-6
-ADDR_CONTROL, ADDR_BAND, ADDR_LOCK_COUNT, ADDR_TIMEOUT, ADDR_ADVANCE, ADDR_STATUS = range(6)
+ADDR_CONTROL, ADDR_BAND, ADDR_LOCK_COUNT, ADDR_TIMEOUT, ADDR_ADVANCE, ADDR_STATUS, ADDR_GAIN, \
+    ADDR_COUNT = range(8)
 STATE_LOCKED = 4
 FORCE = 0x80
-OUTPUTS = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "lock", "cal_fail", "reg_rdata")
+PRECHARGE_CYCLES = 4
+OUTPUTS = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "gcal", "gain", "lock", "cal_fail",
+           "reg_rdata")
+
+# Loop dynamics figures at 62.5 MHz in band 3: Icp and loop capacitance at each corner
+CORNER_ICP_A = {"tt": 20.4e-6, "slow": 17.8e-6, "fast": 24.8e-6}
+CORNER_CAP_F = {"tt": 3.17e-12, "slow": 3.48e-12, "fast": 2.86e-12}
 
 
 @dataclasses.dataclass
@@ -32,6 +39,8 @@ class Sample:
     track: int
     fclk_en: int
     trim: int
+    gcal: int
+    gain: int
     lock: int
     cal_fail: int
     reg_rdata: int
@@ -56,8 +65,10 @@ def period_ps(seconds):
 class Harness:
     """Closes the loop between tekmel_ctrl and the sampled loop model, one reference cycle a step"""
 
-    def __init__(self, dut, period, params=PARAMS, fmon="plain", vc0=0.3):
+    def __init__(self, dut, period, params=PARAMS, fmon="plain", vc0=0.3, forced_gain=None):
         self.dut = dut
+        self.params = params
+        self.forced_gain = forced_gain
         self.period = period
         self.loop = tekmel_model.Loop(params, 1e12 / period, vc0, 0.0, seed=0)
         self.fmon_mode = fmon
@@ -110,6 +121,8 @@ class Harness:
 
         # Wait out the reset synchroniser, so that register writes land
         await self.run(SYNC_CYCLES)
+        if self.forced_gain is not None:
+            self.write(ADDR_GAIN, FORCE | self.forced_gain)
 
     async def run(self, cycles):
         for _ in range(cycles):
@@ -135,7 +148,9 @@ class Harness:
                     0 if sample.run is None else sample.run,
                     0 if sample.track is None else sample.track,
                     3 if sample.trim is None else sample.trim]
-        result = self.loop.cycle(*controls)
+        gcal = 0 if sample.gcal is None else sample.gcal
+        gain = calibration.CAL_CODE if sample.gain is None else sample.gain
+        result = self.loop.cycle(*controls, gcal=gcal, gain=gain)
         sample.vc = result.vc
         sample.vc_high = bool(result.vc_high)
         sample.vc_low = bool(result.vc_low)
@@ -190,6 +205,10 @@ class Harness:
             return
         if sample.pre and sample.fclk_en:
             self.violations.append(f"cycle {sample.n}: pre and fclk_en both high")
+        if sample.gcal and (sample.pre or sample.run or sample.fclk_en):
+            self.violations.append(f"cycle {sample.n}: gcal high with pre, run or fclk_en")
+        if sample.gcal and sample.gain != calibration.CAL_CODE and self.forced_gain is None:
+            self.violations.append(f"cycle {sample.n}: gcal high at gain {sample.gain}")
         if len(self.samples) < 3:
             return
         before, earlier = self.samples[-2], self.samples[-3]
@@ -243,7 +262,9 @@ class Harness:
         """Put the edges on exact eighths of the period, the divider's wrap on the reference edge"""
         grid = self.period // 8
         if self.shift is None:
-            settled = len(rises) == 8 and abs(result.error_s) < 20e-12
+            # Settle only in a trial; vc also crosses the lock point while gcal pulls it down
+            settled = (len(rises) == 8 and abs(result.error_s) < 20e-12
+                       and self.samples[-1].run == 1)
             if not settled:
                 return rises
             pending = sum(1 for _, _, value in self.events if value == 1)
@@ -282,13 +303,26 @@ def band_delay(band, vc, params=PARAMS):
     return params.band_delay(band, vc)
 
 
+def precharges(harness):
+    """Every rise of pre, and whether gcal follows it"""
+    found = []
+    samples = harness.samples
+    for n in range(1, len(samples)):
+        if samples[n].pre and not samples[n - 1].pre:
+            after = next((s for s in samples[n:] if not s.pre), None)
+            found.append((samples[n], after is not None and after.gcal == 1))
+    return found
+
+
 def trials(harness):
-    """Band of every precharge, in order"""
-    bands = []
-    for before, sample in zip(harness.samples, harness.samples[1:]):
-        if sample.pre and not before.pre:
-            bands.append(sample.trim)
-    return bands
+    """Band of every trial's precharge, in order"""
+    return [sample.trim for sample, calibrating in precharges(harness) if not calibrating]
+
+
+def calibrations(harness):
+    """First sample with gcal high, for each calibration"""
+    return [s for before, s in zip(harness.samples, harness.samples[1:])
+            if s.gcal and not before.gcal]
 
 
 def report(dut, harness, name):
@@ -333,7 +367,8 @@ def assert_fails(harness, band=None):
     assert harness.first(lambda s: s.lock == 1, release) is None, "locked before cal_fail"
     assert harness.first(lambda s: s.fclk_en == 1, release) is None, "fclk_en rose"
     tail = harness.samples[failed.n:]
-    assert all(s.cal_fail == 1 and s.pre == 0 and s.run == 0 for s in tail), "left cal_fail"
+    assert all(s.cal_fail == 1 and s.pre == 0 and s.run == 0 and s.gcal == 0 for s in tail), \
+        "left cal_fail"
     if band is not None:
         assert failed.trim == band, f"cal_fail in band {failed.trim}, expected {band}"
     return failed
@@ -385,15 +420,17 @@ async def registers(dut):
     harness = Harness(dut, 16000)
     await harness.start()
     resets = [await harness.read(addr) for addr in range(8)]
-    assert resets == [0x01, 0x00, 32, 128, 0, 0x1C, 0, 0], f"reset values {resets}"
+    assert resets == [0x01, 0x00, 32, 128, 0, 0x1C, 0x08, 0], f"reset values {resets}"
 
-    written = {ADDR_BAND: FORCE | 2, ADDR_LOCK_COUNT: 48, ADDR_TIMEOUT: 200}
+    written = {ADDR_BAND: FORCE | 2, ADDR_LOCK_COUNT: 48, ADDR_TIMEOUT: 200, ADDR_GAIN: FORCE | 5}
     for addr, data in written.items():
         harness.write(addr, data)
     for addr, data in written.items():
         value = await harness.read(addr)
         assert value == data, f"register {addr} reads {value:#04x}, written {data:#04x}"
+    assert harness.samples[-1].gain == 5, f"forced gain {harness.samples[-1].gain}, expected 5"
     harness.write(ADDR_BAND, 0)
+    harness.write(ADDR_GAIN, 0x0F)
 
     await harness.run(600)
     report(dut, harness, "registers")
@@ -405,6 +442,13 @@ async def registers(dut):
     assert status == expected, f"status {status:#04x}, expected {expected:#04x}"
     advance = await harness.read(ADDR_ADVANCE)
     assert 15 <= advance <= 17, f"advance {advance} at lock"
+
+    # The calibration's count and code, the forced code's value ignored without force
+    count, code, _ = tekmel_model.calibrate(PARAMS, 62.5e6)
+    measured = await harness.read(ADDR_COUNT)
+    gain = await harness.read(ADDR_GAIN)
+    assert abs(measured - count) <= 1, f"count {measured}, model {count}"
+    assert gain == calibration.gain_code(measured)[0], f"gain register {gain:#04x}"
     assert_clean(harness)
 
 
@@ -534,9 +578,13 @@ async def forced_low(dut):
 @cocotb.test()
 async def above_band3(dut):
     """Reference faster than band 3 holds in its window: vc stays above V_hi, cal_fail after
-    64 cycles of the first trial"""
+    64 cycles of the first trial
+
+    The reference lies far above the range, where the calibration count runs off the ladder,
+    so the code is forced to reach the trial.
+    """
     period = period_ps(band_delay(3, 0.5 * (PARAMS.v_hi + PARAMS.vdd)))
-    harness = Harness(dut, period)
+    harness = Harness(dut, period, forced_gain=calibration.CAL_CODE)
     await harness.start()
     await harness.run(400)
     report(dut, harness, "above_band3")
@@ -570,7 +618,9 @@ async def too_fast(dut):
     must time out into cal_fail"""
     params, period, added = slow_line(PARAMS)
     dut._log.info("line delay raised by %.2f ns, period %.3f ns", added * 1e9, period * 1e-3)
-    harness = Harness(dut, period, params=params)
+
+    # Force the code, since the count at this reference runs off the ladder
+    harness = Harness(dut, period, params=params, forced_gain=calibration.CAL_CODE)
     harness.read_addr = ADDR_ADVANCE
     await harness.start()
     await harness.run(600)
@@ -592,7 +642,9 @@ async def too_slow(dut):
     """Reference slower than every band: each band fails through vc_low, then cal_fail; a restart
     runs the search again"""
     period = period_ps(1.15 * band_delay(0, PARAMS.v_lo - PARAMS.hyst_v))
-    harness = Harness(dut, period)
+
+    # Force the code, since the count at this reference sits at the ladder's low end
+    harness = Harness(dut, period, forced_gain=calibration.CAL_CODE)
     await harness.start()
     await harness.run(600)
     report(dut, harness, "too_slow")
@@ -669,5 +721,154 @@ async def loss_window(dut):
     assert moved.trim == locked.trim - 1, f"resumed in band {moved.trim}, expected {locked.trim - 1}"
     relock = harness.first(lambda s: s.lock == 1, moved.n)
     assert relock is not None and relock.trim == locked.trim - 1, "did not lock in the slower band"
+    assert_held(harness, 300)
+    assert_clean(harness)
+
+
+def corner_params(corner, sink_scale=1.0):
+    """The nominal parameters with the pump, calibration sink and loop capacitance scaled to
+    the corner's Icp and C from the loop figures at 62.5 MHz; the line stays at typical"""
+    icp = CORNER_ICP_A[corner] / CORNER_ICP_A["tt"]
+    cap = CORNER_CAP_F[corner] / CORNER_CAP_F["tt"]
+    data = PARAMS.to_json()
+    for key in ("icp_up", "icp_dn"):
+        data[key] = [icp * x for x in data[key]]
+    data["cal_sink_a"] = [icp * sink_scale * x for x in data["cal_sink_a"]]
+    data["cap_f"] *= cap
+    data["header"] = (f"{corner} scaled from the nominal parameters (Icp x{icp:.3f}, "
+                      f"C x{cap:.3f}, sink x{sink_scale:g}), not simulated")
+    return tekmel_model.Params.from_json(data)
+
+
+async def calibrate_once(harness):
+    """Run from reset to the end of the first calibration; the sample where gcal falls"""
+    await harness.start()
+    while True:
+        await harness.run(1)
+        gcal = harness.first(lambda s: s.gcal == 1, harness.release_cycle)
+        last = harness.samples[-1]
+        if gcal is not None and not last.gcal:
+            return gcal, last
+        assert len(harness.samples) < 600, "the calibration never ended"
+
+
+def check_calibration(harness, gcal, after, count):
+    """Precharge of four cycles with run low, then gcal; the count register against the model"""
+    charged = harness.samples[gcal.n - PRECHARGE_CYCLES:gcal.n]
+    assert all(s.pre and not s.run and s.gain == calibration.CAL_CODE for s in charged), \
+        "no four-cycle precharge at the calibration code before gcal"
+    assert not gcal.pre and not gcal.run, "gcal rose with pre or run"
+    if count is None:
+        return
+    span = after.n - gcal.n
+    assert span >= count, f"gcal high for {span} cycles, count {count}"
+
+
+@cocotb.test()
+async def calibration_corners(dut):
+    """Gain codes from the calibration count with the tt, slow and fast parameters (scaled from
+    the nominal ones, not simulated) at 62.5 and 40 MHz, each followed by lock"""
+    codes = {}
+    for corner in ("tt", "slow", "fast"):
+        for period in (16000, 25000):
+            params = corner_params(corner)
+            harness = Harness(dut, period, params=params)
+            gcal, after = await calibrate_once(harness)
+            harness.read_addr = ADDR_COUNT
+            await harness.run(2)
+            measured = harness.samples[-1].reg_rdata
+            gain = await harness.read(ADDR_GAIN)
+            count, code, fail = tekmel_model.calibrate(params, 1e12 / period)
+            dut._log.info("%s at %.1f MHz: count %d (model %s), code %d (model %s); %s", corner,
+                          1e6 / period, measured, count, gain, code, params.header)
+            await harness.run(700)
+            report(dut, harness, f"calibration_corners {corner} {1e6 / period:.1f} MHz")
+
+            assert not fail, f"the model fails the calibration at {corner}"
+            check_calibration(harness, gcal, after, count)
+            assert abs(measured - count) <= 1, f"count {measured}, model {count}"
+            assert gain == calibration.gain_code(measured)[0], f"code {gain} for count {measured}"
+            if measured == count:
+                assert gain == code, f"code {gain}, model {code}"
+            locked = assert_locks(harness)
+            assert locked.gain == gain, f"locked at code {locked.gain}, calibrated {gain}"
+            assert_held(harness, 200)
+            assert_clean(harness)
+            codes[corner, period] = gain
+
+    dut._log.info("codes %s", codes)
+    for period in (16000, 25000):
+        assert codes["slow", period] > codes["tt", period] > codes["fast", period], \
+            f"codes do not follow the corners: {codes}"
+    for corner in ("tt", "slow", "fast"):
+        assert codes[corner, 25000] < codes[corner, 16000], f"40 MHz code not lower at {corner}"
+
+
+@cocotb.test()
+async def calibration_beyond(dut):
+    """Counts outside the code's range and a vc_high that never falls raise cal_fail before
+    any trial: a weak sink runs the count past the ladder, a strong one stays under it"""
+    top = calibration.thresholds()[-1]
+    for scale in (0.4, 4.0, 0.0):
+        params = corner_params("tt", sink_scale=scale)
+        count, code, fail = tekmel_model.calibrate(params, 62.5e6)
+        harness = Harness(dut, 16000, params=params)
+        harness.read_addr = ADDR_COUNT
+        await harness.start()
+        await harness.run(500)
+        report(dut, harness, f"calibration_beyond sink x{scale:g}")
+        dut._log.info("sink x%g: model count %s, code %s, fail %s", scale, count, code, fail)
+
+        assert fail, f"the model does not fail with the sink x{scale:g}"
+        failed = assert_fails(harness, band=3)
+        gcal = calibrations(harness)
+        assert len(gcal) == 1, f"{len(gcal)} calibrations"
+        assert harness.first(lambda s: s.run == 1, harness.release_cycle) is None, "a trial ran"
+        assert trials(harness) == [], f"trials in bands {trials(harness)}"
+        check_calibration(harness, gcal[0], failed, None)
+        measured = harness.samples[-1].reg_rdata
+        if count is None:
+            cycles = failed.n - gcal[0].n
+            assert cycles == calibration.FALL_CYCLES + 2, f"time-out after {cycles} cycles"
+            assert measured == 0, f"count {measured} after the time-out"
+        elif count >= top:
+            assert measured == top, f"count {measured}, expected the ladder's end {top}"
+            assert failed.n - gcal[0].n < calibration.FALL_CYCLES + top + 3
+        else:
+            assert abs(measured - count) <= 1 and measured < calibration.thresholds()[0], \
+                f"count {measured}, model {count}"
+        assert_clean(harness)
+
+
+@cocotb.test()
+async def reference_step(dut):
+    """Locked at 62.5 MHz, the reference steps to 40 MHz: loss, fclk_en closes first, a new
+    calibration picks a lower code, and the loop locks again"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(700)
+    locked = assert_locks(harness)
+    first_code = locked.gain
+
+    harness.set_period(25000)
+    step = len(harness.samples)
+    await harness.run(1200)
+    report(dut, harness, "reference_step")
+
+    closed = harness.first(lambda s: s.fclk_en == 0, step)
+    assert closed is not None, "lock held after the reference step"
+    moved = harness.first(lambda s: s.pre == 1 or s.trim != locked.trim, closed.n)
+    assert moved is not None and moved.n - closed.n == 2, "pre or trim moved inside the gate wait"
+    again = [s for s in calibrations(harness) if s.n > closed.n]
+    assert len(again) == 1, f"{len(again)} calibrations after the loss"
+    assert again[0].n - moved.n == PRECHARGE_CYCLES, "calibration did not follow the precharge"
+    relock = harness.first(lambda s: s.lock == 1, again[0].n)
+    assert relock is not None, "did not lock again"
+    count, code, _ = tekmel_model.calibrate(PARAMS, 40e6)
+    dut._log.info("code %d at 62.5 MHz, %d at 40 MHz (model %d)", first_code, relock.gain, code)
+    assert relock.gain < first_code, f"code {relock.gain} at 40 MHz, {first_code} at 62.5 MHz"
+    assert abs(relock.gain - code) <= 1, f"code {relock.gain}, model {code}"
+    assert all(s.gain == first_code for s in harness.samples[locked.n:moved.n]), \
+        "the code moved before the new calibration"
     assert_held(harness, 300)
     assert_clean(harness)

@@ -5,7 +5,7 @@
 module reset_tb;
 
   localparam real HALF_PERIOD = 8.0;
-  localparam int  OUTPUT_BITS = 17;
+  localparam int  OUTPUT_BITS = 22;
   localparam int  QUIET_CYCLES = 44;
 
   logic       ref_clk = 1'b0;
@@ -17,8 +17,9 @@ module reset_tb;
   logic [7:0] reg_wdata;
   logic       reg_wr;
   logic [7:0] reg_rdata;
-  logic       bias_en, pre, run, track, fclk_en, lock, cal_fail;
+  logic       bias_en, pre, run, track, fclk_en, gcal, lock, cal_fail;
   logic [1:0] trim;
+  logic [3:0] gain;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] unknown_seen = '0;
@@ -26,7 +27,7 @@ module reset_tb;
 
   tekmel_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, bias_en, pre, run, track, fclk_en, trim, lock, cal_fail};
+  assign outputs = {reg_rdata, bias_en, pre, run, track, fclk_en, trim, gcal, gain, lock, cal_fail};
 
   always #(HALF_PERIOD) ref_clk = !ref_clk;
 
