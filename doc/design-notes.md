@@ -181,3 +181,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.
 
 **Start-up glitch shifted the pairing.** The first bench paired the k-th rises of tap 0 and tap 16. On the stiff-line cells tap 16 crossed mid-rail twice, 0.1 ns apart, while the line started, and every later edge was paired wrongly. The bench now follows each edge down the even taps, taking at each the first rise after the tap before it.
+
+## Logic gain calibration
+
+**Icarus refused the generated table.** A packed-array localparam holding the sixteen thresholds linted clean in Verilator and synthesised in Yosys, but Icarus stops on packed-array parameters. The generator now writes the table as an if-else chain in a function. Icarus also wanted an explicit cast for an enum chosen by the conditional operator, so those two choices are written as if-else.
+
+**exact_lock lost its divider alignment.** The bench places fmon's edges on exact eighths of the period once the loop first settles, and takes the divider's phase at that moment. With the calibration ahead of the trial, vc passed the lock point while gcal pulled it down, the alignment was taken there, and the precharge that followed moved the divider, so only 6 wraps landed on the reference edge. The alignment is now taken only while run is high.

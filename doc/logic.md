@@ -1,6 +1,6 @@
 # Control logic
 
-The control logic, `tekmel_ctrl` in `rtl/tekmel_ctrl.sv`, wakes the loop up, searches the four bands, decides lock and loss of lock, and gates the fabric clock. It is clocked by the reference. Every analog control leaves it from a flop, so no control glitches when the sequencer changes state.
+The control logic, `tekmel_ctrl` in `rtl/tekmel_ctrl.sv`, wakes the loop up, calibrates the loop gain, searches the four bands, decides lock and loss of lock, and gates the fabric clock. It is clocked by the reference. Every analog control leaves it from a flop, so no control glitches when the sequencer changes state.
 
 ## Ports
 
@@ -18,11 +18,13 @@ The control logic, `tekmel_ctrl` in `rtl/tekmel_ctrl.sv`, wakes the loop up, sea
 | track | out | Widens the comparator thresholds after lock |
 | fclk_en | out | Gate of the fabric clock |
 | trim[1:0] | out | Band, 3 the fastest |
+| gcal | out | Calibration sink on, pulling vc down at Icp/16 |
+| gain[3:0] | out | Gain code of the pump current, Icp(g) = Icp(8)·1.1^(g - 8) |
 | lock, cal_fail | out | Status |
 
 ## Sequence
 
-After reset the sequencer raises bias_en and waits 40 cycles for the bias to settle. It then starts a trial in band 3, or in the forced band when the force bit is set. A trial precharges vc to VDD for 4 cycles and then raises run, so the PFD sees the feedback edge first. The loop lengthens the delay from its minimum towards one reference period.
+After reset the sequencer raises bias_en and waits 40 cycles for the bias to settle. It then calibrates the loop gain (below) and starts a trial in band 3, or in the forced band when the force bit is set. A trial precharges vc to VDD for 4 cycles and then raises run, so the PFD sees the feedback edge first. The loop lengthens the delay from its minimum towards one reference period.
 
 Lock is declared when vc has been inside the window for 32 consecutive cycles and the last Gray advance (below) is 16 ± 1. The sequencer then raises track and fclk_en together. A locked loop is lost after 4 consecutive cycles outside the tracking window, or after one window whose Gray advance is not 16 ± 1.
 
@@ -36,19 +38,39 @@ A trial fails in these ways:
 
 The time-out catches a reference faster than every band, where the PFD pairs the feedback edge with the reference edge after next and vc settles inside the window at two periods. The Gray advance is then 8, and lock is never declared. vc_low is ignored in the first two trial cycles because the synchroniser still holds samples from the precharge.
 
-On a loss of lock fclk_en falls first, and pre and trim stay where they are for two more cycles while the retimed gate in the output buffer closes. A precharge would otherwise drive a clock far above 500 MHz into the fabric. After the wait, a loss through vc_low resumes at the next slower band, and a loss through vc_high or the count restarts at the first band. Clearing the enable bit or writing restart while locked takes the same two-cycle wait. cal_fail holds until a restart, a disable or a reset.
+On a loss of lock fclk_en falls first, and pre and trim stay where they are for two more cycles while the retimed gate in the output buffer closes. A precharge would otherwise drive a clock far above 500 MHz into the fabric. After the wait the gain is calibrated again, because the reference may have moved. The search then resumes at the next slower band after a loss through vc_low, and at the first band after a loss through vc_high or the count. Clearing the enable bit or writing restart while locked takes the same two-cycle wait. A restart calibrates before its search too. cal_fail holds until a restart, a disable or a reset.
 
-| State (status code) | bias_en | pre | run | track | fclk_en | lock | cal_fail |
-|---|---|---|---|---|---|---|---|
-| Off (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bias wait (1) | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Precharge (2) | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
-| Trial (3) | 1 | 0 | 1 | 0 | 0 | 0 | 0 |
-| Locked (4) | 1 | 0 | 1 | 1 | 1 | 1 | 0 |
-| Gate wait (5) | 1 | 0 | 1 | 1 | 0 | 0 | 0 |
-| Failed (6) | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+| State (status code) | bias_en | pre | run | track | fclk_en | gcal | lock | cal_fail |
+|---|---|---|---|---|---|---|---|---|
+| Off (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bias wait (1) | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Precharge (2) | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Trial (3) | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| Locked (4) | 1 | 0 | 1 | 1 | 1 | 0 | 1 | 0 |
+| Gate wait (5) | 1 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| Failed (6) | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 |
+| Calibration precharge (7) | 1 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Calibration, waiting for vc_high to fall (8) | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
+| Calibration count (9) | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 
-trim holds the band in every state and changes only on entry to a precharge.
+trim holds the band in every state and changes only on entry to a precharge. gain is 8 from the calibration precharge to the end of the count, the calibrated code otherwise, and the forced code whenever the force bit is set.
+
+## Gain calibration
+
+The calibration measures Icp·T/C with the loop's own pump, capacitor and window comparator, and sets the gain code that scales Icp. The gain code stays at 8 throughout the calibration. The sequencer first precharges vc to VDD for 4 cycles with run low, so the PFD stays reset, in the band that the search will start with. It then releases pre and raises gcal, which turns on the pump's calibration sink, a 1/16 copy of the DN sink. vc falls through V_hi and then V_lo.
+
+The count N is the number of cycles from the cycle in which the synchronised vc_high falls to the one in which the synchronised vc_low rises. Both comparator outputs pass through the same two flops, so N is the number of reference edges after vc_high falls up to and including the edge at which vc_low rises, as `count_cycles` in `model/calibration.py` defines it. The sequencer then drops gcal, stores N, and picks the code from the thresholds of `calibration.thresholds(N0)`:
+
+| Count N | Result |
+|---|---|
+| Under the first threshold (11 for N0 = 24), or 0 when both outputs change in the same cycle | Code 0, cal_fail |
+| From threshold g up to threshold g + 1 less one | Code g, then the band search |
+| At the last threshold (50) without vc_low | Code 15, N stored as 50, cal_fail at once |
+| vc_high not fallen by the 250th reference edge after gcal rose | Code unchanged, N stored as 0, cal_fail 252 cycles after gcal rose |
+
+The thresholds, the calibration code, the time-out and the ladder's ends are generated into the RTL by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `tests/test_logic_lint.py` checks that the RTL holds the table that `model/calibration.py` gives and that every count in the ladder maps to the same code.
+
+With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain at once. The count and the calibrated code keep their last values.
 
 ## Edge count
 
@@ -65,10 +87,11 @@ The count is restarted at every trial and is read during trials, lock and the ga
 | 2 | Lock count | [7:0] | 32 | R/W | Consecutive in-window cycles needed for lock |
 | 3 | Time-out | [7:0] | 128 | R/W | Trial cycles allowed without lock |
 | 4 | Advance | [7:0] | 0 | R | Gray advance of the last 16-cycle window |
-| 5 | Status | 0 lock, 1 cal_fail, [3:2] band, [6:4] state | 0x0C | R | State codes as in the table above |
-| 6, 7 | | | 0x00 | R | Read as zero |
+| 5 | Status | 0 lock, 1 cal_fail, [3:2] band, [7:4] state | 0x0C | R | State codes as in the table above |
+| 6 | Gain | [3:0] code, 7 force | 0x08 | R/W | Writes set the forced code and the force bit. Reads give the force bit and the code on gain[3:0] |
+| 7 | Count | [7:0] | 0 | R | Count N of the last calibration, 0 from its precharge until it ends |
 
-A new lock count, time-out or forced band takes effect from the next trial. Writes are ignored for two cycles after reset while the reset synchroniser releases.
+A new lock count, time-out or forced band takes effect from the next trial. A forced code takes effect in the next cycle. Writes are ignored for two cycles after reset while the reset synchroniser releases.
 
 ## Clocks and constraints
 
@@ -78,7 +101,7 @@ The logic has two clocks, ref_clk and fmon, which are asynchronous to each other
 
 `python3 -m tekmel.logic_bench` runs the Icarus reset test and then the cocotb cases, and prints `failures`, `cases` and `reset_unknowns`. It works in `$SIGNOFF_DIR` when that is set and in `build/logic` otherwise, and exits non-zero when a simulator is missing, a simulation ends abnormally or a case has no result. It needs Icarus Verilog and cocotb.
 
-The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track and trim, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. Every case also checks that no output is unknown after reset, that the bias wait lasts 40 cycles, and that pre never rises and trim never moves within two cycles of fclk_en being high.
+The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track, trim, gcal and gain, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. Every case also checks that no output is unknown after reset, that the bias wait lasts 40 cycles, that pre never rises and trim never moves within two cycles of fclk_en being high, and that gcal is never high together with pre, run or fclk_en or at a code other than 8.
 
 | Case | Reference | Expected |
 |---|---|---|
@@ -96,9 +119,28 @@ The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop 
 | too_slow | slower than band 0 holds | Trials in bands 3, 2, 1 and 0, then cal_fail; a restart clears it and fails again |
 | loss_count | 62.5 MHz, fmon stopped for 40 cycles after lock | Loss, pre two cycles after fclk_en falls, new search from band 3, lock again |
 | loss_window | 62.5 MHz, then a period beyond the locked band's tracking window | Loss through vc_low, pre two cycles after fclk_en falls, lock in the next slower band |
+| calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | Four-cycle precharge at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
+| calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 50, stays under 11, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
+| reference_step | 62.5 MHz, then 40 MHz while locked | Loss, pre two cycles after fclk_en falls, a new calibration after that precharge, a lower code within one of the model's, lock again |
+
+The slow and fast parameters of calibration_corners are scaled from the typical ones, not simulated. The pump currents and the calibration sink are scaled by the corner's Icp and the loop capacitance by its C from the loop figures at 62.5 MHz in band 3 (17.8, 20.4 and 24.8 µA, 3.48, 3.17 and 2.86 pF), and the line stays at typical. With the estimated typical parameters the counts are 34 and 22 at tt, 42 and 27 at slow, and 25 and 16 at fast (62.5 and 40 MHz), which give codes 12 and 7, 14 and 9, and 8 and 4.
+
+above_band3, too_fast and too_slow use references outside the range, where the count falls off the ladder (about 50 at 204 MHz and 102 MHz) or sits at its low end (11 at 21.8 MHz). These cases force the code to 8 through the Gain register so that the trial rules are still reached.
 
 The typical line is faster at VDD than any reference in the range, so it never pairs across two periods. too_fast therefore adds a fixed delay to every band of the typical parameters, as the slow corner does, until band 3 at VDD is slower than the reference.
 
-The reset test (`tests/logic/reset_tb.sv`) asserts rst_n between clock edges with fmon, vc_high, vc_low, reg_wdata and reg_addr unknown and reg_wr low. It checks every output bit before the first clock edge, under reset, and for 44 cycles after release (the bias wait and the precharge, during which the comparators are ignored), then repeats the reset once the unknown comparator outputs have reached the sequencer. `reset_unknowns` counts the output bits that were unknown at any check.
+The reset test (`tests/logic/reset_tb.sv`) covers all 22 output bits. It asserts rst_n between clock edges with fmon, vc_high, vc_low, reg_wdata and reg_addr unknown and reg_wr low. It checks every output bit before the first clock edge, under reset, and for 44 cycles after release (the bias wait and the calibration precharge, during which the comparators are ignored), then repeats the reset once the unknown comparator outputs have reached the sequencer. `reset_unknowns` counts the output bits that were unknown at any check.
 
-The fault `tests/faults/logic_gate_wait.patch` shortens the gate wait to one cycle. The cases loss_count and loss_window fail on it.
+The fault `tests/faults/logic_gate_wait.patch` shortens the gate wait to one cycle. The cases disable_locked, loss_count, loss_window and reference_step fail on it.
+
+## Results
+
+The last run of `python3 -m tekmel.logic_bench` gave these figures.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| cases | 17 |
+| reset_unknowns | 0 |
+
+`make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 978 cells).

@@ -6,25 +6,44 @@ The loop model (`model/tekmel_model.py`) is a sampled loop with one step a refer
 
 Each reference period launches one edge into the line. Its tap 0 to tap 16 delay is the band's delay curve D_b(vc), taken when the detector's pulse pair that starts at that tap 0 edge has finished (or half a period later at most), and filtered through the bias-path lag. The lag is given as the shares of a vc step's final delay change that the first, second and later edges after the step carry, so each edge's delay is a weighted sum of the settled delays of the last few launches.
 
-The detector is event driven. A tap 0 edge sets UP and a tap 16 edge sets DN, and when both are set they stay on together for the reset pulse and then clear. An edge that arrives while the reset is running is lost. The rise of run arms the shot pulse, which swallows the next tap 0 edge, so the first edge that the detector sees is a feedback edge. While run is low the detector is held in reset. The event walk makes UP and DN differ by exactly the phase error, while the transistor detector and pump gates give 1.1 to 1.4 times the error (more near zero, where the later flip-flop's reset races its own set). The model therefore takes the measured UP less DN gate width against the error, about its own value at zero error, and when the second edge arrives it adds the surplus over the error as charge from the leading side's pump. Beyond the measured errors the surplus stays constant. The pump integrates Icp_up(vc) and Icp_dn(vc) on the loop capacitor in steps of 0.5 ns at most, together with the signed leakage, and vc is clamped to the rails. While pre is high vc is held at VDD.
+The detector is event driven. A tap 0 edge sets UP and a tap 16 edge sets DN, and when both are set they stay on together for the reset pulse and then clear. An edge that arrives while the reset is running is lost. The rise of run arms the shot pulse, which swallows the next tap 0 edge, so the first edge that the detector sees is a feedback edge. While run is low the detector is held in reset. The event walk makes UP and DN differ by exactly the phase error, while the transistor detector and pump gates give 1.1 to 1.4 times the error (more near zero, where the later flip-flop's reset races its own set). The model therefore takes the measured UP less DN gate width against the error, about its own value at zero error, and when the second edge arrives it adds the surplus over the error as charge from the leading side's pump. Beyond the measured errors the surplus stays constant. The pump integrates Icp_up(vc) and Icp_dn(vc) on the loop capacitor in steps of 0.5 ns at most, together with the signed leakage, and vc is clamped to the rails. Both currents are taken at the cycle's gain code, scaled by that code's ratio to the calibration code (8). While gcal is high the calibration sink pulls vc down as well, scaled by the same ratio. While pre is high vc is held at VDD.
 
 The window comparator is sampled at the end of each period. vc_high is asserted above V_hi and released below V_hi less the hysteresis. vc_low is asserted below V_lo less the hysteresis and released above V_lo. While track is high both trip points move out by track_v.
 
 The output rises at every even tap and falls at the next odd tap. Pulses that overlap are merged, because the merge tree cannot make two rising edges out of them. At lock this gives eight rising edges a period, and on the second harmonic four, which is what the logic's edge count sees.
+
+## Gain calibration
+
+`calibrate(params, f_ref)` runs the logic's gain calibration on one parameter set and returns the count, the code and whether it failed. vc starts at VDD when pre falls and gcal rises, and falls under C·dvc/dt = leak_a - I_cal(vc), where I_cal is the calibration sink at code 8 (`cal_sink_a`). The integration uses the loop's own steps of 0.5 ns at most within each reference period. vc_high falls where vc crosses V_hi less the hysteresis, and vc_low rises where it crosses V_lo less the hysteresis. The count is `calibration.count_cycles` of the two crossings on the reference edges, and the code is `calibration.gain_code` of the count. The time-outs are the logic's own. If vc_high has not fallen by the 250th edge (`calibration.FALL_CYCLES`) the result is (None, None, True), and a count that reaches the ladder's end (50 for N0 = 24) before vc_low rises gives (50, 15, True).
+
+For a constant sink I_cal = Icp/16 and no leakage the count is 16·C·(V_hi - V_lo)/(Icp·T) within one, and `tests/test_model.py` checks that, that twice the sink halves the count, and that the code follows. The sequencer (`model/sequencer.py`) runs the same calibration through the loop model at wake-up and after every loss of lock, and its count equals that of `calibrate()`.
+
+The calibration fields of `Params` are optional, so a parameter file without them still loads.
+
+| Field | Unit | Meaning | Default |
+|---|---|---|---|
+| `cal_sink_a` | A, on the `icp_vc` grid | Calibration sink at code 8 with gcal high, positive when it pulls vc down | `icp_dn`/16 |
+| `gain_ratio` | | 16 ratios of Icp at code g to Icp at code 8, measured at the window centre; 1 at code 8 and rising | `calibration.factor(g)`, 1.1^(g - 8) |
+
+`icp_up` and `icp_dn` stay the pump currents at code 8. `model/nominal_tt.json` carries estimated values of both fields (the sink as 1/16 of the DN current and the design ratios), as its header says. With them the count at typical is 34 at 62.5 MHz (code 12) and 22 at 40 MHz (code 7).
 
 ## Interface
 
 | Name | Use |
 |---|---|
 | `Params` | One corner's parameters, with `load`, `save` and a check on every field |
+| `Params.icp(vc, code=8)` | UP and DN pump currents at a gain code |
+| `Params.cal_sink(vc, code=8)` | Calibration sink current at a gain code |
 | `nominal()` | The typical-corner parameters in `model/nominal_tt.json`, for benches without a corner |
 | `Loop(params, f_ref, vc0, phase0_s, seed)` | The loop. `phase0_s` shifts the edges already in the line at the start, and `seed` sets the comparator's power-up state inside its hysteresis |
-| `Loop.cycle(pre, run, track, trim)` | One reference period. Returns `vc`, `vc_high`, `vc_low`, `error_s` (t(tap 16) - t(next tap 0)), `out_rise_s` (relative to this period's tap 0 edge) and `delay_s` |
+| `Loop.cycle(pre, run, track, trim, gcal=0, gain=8)` | One reference period at a gain code, with the calibration sink on while gcal is high. Returns `vc`, `vc_high`, `vc_low`, `error_s` (t(tap 16) - t(next tap 0)), `out_rise_s` (relative to this period's tap 0 edge) and `delay_s` |
 | `bandwidth_hz(beta, f_ref, lag)` | Exact 3 dB point of beta·L(z)/(z - 1 + beta·L(z)), with L = 1 when no lag is given |
-| `step_response(params, band, f_ref, e0_s, cycles)` | Phase errors of a start e0 from lock, armed as the loop bench arms the transistor loop |
+| `calibrate(params, f_ref)` | Count, code and failure of the gain calibration, as above |
+| `loop_beta(params, band, f_ref, pump="mean", code=8)` | β = G·Icp·\|dD/dvc\|/C at the band's lock point, with Icp at the code |
+| `step_response(params, band, f_ref, e0_s, cycles, code=8)` | Phase errors of a start e0 from lock at a gain code, armed as the loop bench arms the transistor loop |
 | `step_error_pct(e_model, e_transistor, s_transistor)` | Agreement of the two step responses |
-| `compare_with_transistor(params, band, f_ref, e, s)` | The model started from the transistor loop's first error, then `step_error_pct` |
-| `near_lock(...)` | Parameters from the loop bench's own lock-point figures (band, delays near lock, Icp, C, lag) |
+| `compare_with_transistor(params, band, f_ref, e, s, code=8)` | The model started from the transistor loop's first error at the transistor loop's code, then `step_error_pct` |
+| `near_lock(..., cal_sink_a=None, gain_ratio=None)` | Parameters from the loop bench's own lock-point figures (band, delays near lock, Icp at code 8, C, lag), with an optional constant calibration sink and gain ratios |
 
 `step_error_pct` compares each response about its own static error, because the static phase error has its own row. It is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference between the two over all cycles as a share of the transistor loop's first error.
 
@@ -51,7 +70,9 @@ The model part then prints the rows below.
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
 | `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
 
-The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
+The bandwidth rows still take Icp at code 8 (`loop_beta`'s default), not at the code that the calibration picks for each reference, so they do not yet show the calibrated spread. `loop_beta` takes the code, and `calibrate()` gives it.
+
+The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, the gain calibration, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait followed by a new calibration. Each start locks at the code that its calibration picked. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
 
 You can rerun the model part alone on saved parameters with `--params FILE`.
 
