@@ -595,6 +595,8 @@ async def above_band3(dut):
     assert 64 <= failed.n - trial.n <= 70, f"cal_fail {failed.n - trial.n} cycles into the trial"
     assert failed.vc > PARAMS.v_hi, f"vc {failed.vc:.3f} V at cal_fail"
     assert trials(harness) == [3], f"trials in bands {trials(harness)}"
+    assert not calibrations(harness), "calibrated with the code forced"
+    assert all(s.gain == calibration.CAL_CODE for s in harness.samples[trial.n:]), "code moved"
     assert_clean(harness)
 
 
