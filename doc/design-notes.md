@@ -181,3 +181,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.
 
 **Start-up glitch shifted the pairing.** The first bench paired the k-th rises of tap 0 and tap 16. On the stiff-line cells tap 16 crossed mid-rail twice, 0.1 ns apart, while the line started, and every later edge was paired wrongly. The bench now follows each edge down the even taps, taking at each the first rise after the tap before it.
+
+## Output buffer clear
+
+**fclk stayed enabled with ck stopped high.** The enable flops had no reset and were clocked only by ck. On the bench's stopped-ck case (ck held high after its seventh rise, fclk_en falling 3 ns later and pre 32 ns after that) the first cell held fclk high through the whole wait and then passed the 900 MHz ck that the precharged line gives, with one new rising edge after pre and 1091 mV on fclk after it should have fallen (tt). On the power-up case with the flops preset enabled, one pulse reached the spine while bias_en was still low. Fixed by a clear that needs no ck: clr is high while bias_en is low or pre is high, the master's forward inverter became a NAND with clrb and the slave's output inverter a NOR with clr, so both latches hold a 0 through their own keepers whatever state ck leaves the pass gates in. The NAND's series NMOS and the NOR's series PMOS are twice the old inverter widths, so the flop's own delays stay close. The ck input inverter is unchanged, so the combiner sees the same load. At every corner and crossing the stopped-ck case now shows no rising edge after pre and fclk at most 0.07 mV after its fall, which comes 453 to 822 ps after pre crosses mid-rail, and neither power-up case shows a pulse before the retimed enable.
+
+**Main case started enabled.** With the new cases in the same deck, the operating point put the unreset flops of the main case in the enabled state, one pulse passed before the first enable and the width measure failed. The main case now drives bias_en low for its first nanosecond, so its flops start cleared.
+
+**Main case pulse count moved from 33 to 34.** The enable falls at 65.08 ns, right at a rise of ck, so the sampling flop may take either level there. The new flop takes the old level at tt, fast and fast_hot and the new one at slow, slow_cold and slow_bcs. Every pulse stays whole (at least 1004 ps wide against a 1005 ps ck high phase).
+
+**A reset of the logic can cut a pulse short.** An asynchronous reset of the logic while locked lowers bias_en and fclk_en in the same cycle, so the clear acts at once and may end the pulse then on the spine early. Only the exit through the gate wait clears fclk_en two cycles ahead. Not fixed.
