@@ -188,6 +188,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Main case started enabled.** With the new cases in the same deck, the operating point put the unreset flops of the main case in the enabled state, one pulse passed before the first enable and the width measure failed. The main case now drives bias_en low for its first nanosecond, so its flops start cleared.
 
-**Main case pulse count moved from 33 to 34.** The enable falls at 65.08 ns, right at a rise of ck, so the sampling flop may take either level there. The new flop takes the old level at tt, fast and fast_hot and the new one at slow, slow_cold and slow_bcs. Every pulse stays whole (at least 1004 ps wide against a 1005 ps ck high phase).
+**Main case pulse count moved from 33 to 34.** The enable falls at 65.08 ns, right at a rise of ck, so the sampling flop may take either level there. The new flop takes the old level at tt, fast, fast_hot and fast_wcs and the new one at slow, slow_cold and slow_bcs. Every pulse stays whole, at least 1004 ps wide as before.
 
-**A reset of the logic can cut a pulse short.** An asynchronous reset of the logic while locked lowers bias_en and fclk_en in the same cycle, so the clear acts at once and may end the pulse then on the spine early. Only the exit through the gate wait clears fclk_en two cycles ahead. Not fixed.
+**A reset of the logic can cut a pulse short.** An asynchronous reset of the logic while locked lowers bias_en and fclk_en in the same cycle, so the clear acts at once and may end the pulse then on the spine early. Only the exit through the gate wait clears fclk_en two cycles ahead. In a scratch deck at tt (not kept) with both inputs falling just after a far-end rise, that pulse lasted 648 ps against 1003 ps, and a reset that lands closer to the rise would leave a runt. Not fixed.
