@@ -16,9 +16,9 @@
 * master, open while clk is low
 XMNM d clkb m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pass gate, minimum practical
 XMPM d clk m vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pass gate, minimum practical
-XMNM1 mb m xm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair, 2x the old 0.5u inverter
-XMNMC xm clrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair, 2x the old 0.5u inverter
-XMPM1 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as the old inverter, one input at a time
+XMNM1 mb m xm vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair at twice an inverter's 0.5u pull-down
+XMNMC xm clrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair at twice an inverter's 0.5u pull-down
+XMPM1 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; inverter's 1u pull-up, one input on at a time
 XMPMC mb clrb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; forces mb high on clear, then the keeper pulls m low
 XMNM2 mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak keeper
 XMPM2 mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak keeper
@@ -29,8 +29,8 @@ XMNS mb clk s vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 XMPS mb clkb s vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; pass gate, minimum practical
 XMNS1 q s vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; output, drives 5 fF
 XMNSC q clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds q low on clear, then the keeper pulls s high
-XMPSC xs clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair, 2x the old 1u so en2 rises as fast
-XMPS1 q s xs vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair, 2x the old 1u so en2 rises as fast
+XMPSC xs clr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair at twice an inverter's 1u pull-up, so en2 rises as fast
+XMPS1 q s xs vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair at twice an inverter's 1u pull-up, so en2 rises as fast
 XMNS2 sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak keeper
 XMPS2 sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak keeper
 XMNSK sf clkb s vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; keeper pass gate, closed while slave is open
@@ -61,8 +61,9 @@ XMPC ckc ckb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 * Clear the flops while bias_en is low or pre is high
 * The clear needs no ck, because ck can stop high when the reference pulse dies in the
 * line. bias_en is low from power-up until the logic has left reset, and the logic clears
-* fclk_en two reference cycles before it raises pre, so the clear only ever forces the
-* flops to the state that ck would give them.
+* fclk_en two reference cycles before it raises pre, so in normal sequencing the clear only
+* forces the flops to the state that ck would give them. A reset of the logic drops bias_en
+* together with fclk_en, and the clear can then cut the pulse on the spine short.
 XMNP preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; minimum, keeps the load on the logic's pin small
 XMPP preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2x NMOS for mid-rail threshold
 XMNB1 clr bias_en xc vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; series pair, 2x the minimum
