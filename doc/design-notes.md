@@ -187,3 +187,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Icarus refused the generated table.** A packed-array localparam holding the sixteen thresholds linted clean in Verilator and synthesised in Yosys, but Icarus stops on packed-array parameters. The generator now writes the table as an if-else chain in a function. Icarus also wanted an explicit cast for an enum chosen by the conditional operator, so those two choices are written as if-else.
 
 **exact_lock lost its divider alignment.** The bench places fmon's edges on exact eighths of the period once the loop first settles, and takes the divider's phase at that moment. With the calibration ahead of the trial, vc passed the lock point while gcal pulled it down, the alignment was taken there, and the precharge that followed moved the divider, so only 6 wraps landed on the reference edge. The alignment is now taken only while run is high.
+
+## Output buffer clear
+
+**fclk stayed enabled with ck stopped high.** The enable flops had no reset and were clocked only by ck. On the bench's stopped-ck case (ck held high after its seventh rise, fclk_en falling 3 ns later and pre 32 ns after that) the first cell held fclk high through the whole wait and then passed the 900 MHz ck that the precharged line gives, with one new rising edge after pre and 1091 mV on fclk after it should have fallen (tt). On the power-up case with the flops preset enabled, one pulse reached the spine while bias_en was still low. Fixed by a clear that needs no ck: clr is high while bias_en is low or pre is high, the master's forward inverter became a NAND with clrb and the slave's output inverter a NOR with clr, so both latches hold a 0 through their own keepers whatever state ck leaves the pass gates in. The NAND's series NMOS and the NOR's series PMOS are twice the old inverter widths, so the flop's own delays stay close. The ck input inverter is unchanged, so the combiner sees the same load. At every corner and crossing the stopped-ck case now shows no rising edge after pre and fclk at most 0.07 mV after its fall, which comes 453 to 822 ps after pre crosses mid-rail, and neither power-up case shows a pulse before the retimed enable.
+
+**Main case started enabled.** With the new cases in the same deck, the operating point put the unreset flops of the main case in the enabled state, one pulse passed before the first enable and the width measure failed. The main case now drives bias_en low for its first nanosecond, so its flops start cleared.
+
+**Main case pulse count moved from 33 to 34.** The enable falls at 65.08 ns, right at a rise of ck, so the sampling flop may take either level there. The new flop takes the old level at tt, fast, fast_hot and fast_wcs and the new one at slow, slow_cold and slow_bcs. Every pulse stays whole, at least 1004 ps wide as before.
+
+**A reset of the logic can cut a pulse short.** An asynchronous reset of the logic while locked lowers bias_en and fclk_en in the same cycle, so the clear acts at once and may end the pulse then on the spine early. Only the exit through the gate wait clears fclk_en two cycles ahead. In a scratch deck at tt (not kept) with both inputs falling just after a far-end rise, that pulse lasted 648 ps against 1003 ps, and a reset that lands closer to the rise would leave a runt. Not fixed.
