@@ -26,8 +26,10 @@ xbuf ck fclk_en pre bias_en fclk fmon vdd vss outbuf
 xpfd tap0 tap16 run up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pre gcal icp_ref pbias vc vdd vss cp
 
-* Loop capacitor, 44.6 um square of MIM for 3.0 pF
-xcloop vc vss cap_cmim w=44.6u l=44.6u
+* Loop capacitor, 46.85 um square of MIM for 3.3 pF (2.97 pF at bcs)
+* Sized so that the calibrated Icp at a 40 MHz reference stays above 10 uA at
+* V_lo at fast, with half a code step and 20 mV of window offsets against it.
+xcloop vc vss cap_cmim w=46.85u l=46.85u
 
 * Window comparator and bias
 xwin vc track nbias vc_high vc_low vdd vss window

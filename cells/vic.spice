@@ -4,14 +4,14 @@
 * Left: the rppd ladder and the resistors R_u and R_f, meandered in a 40 x 30 um
 * block, with the vref decoupling capacitor below it. Middle: three op-amps side
 * by side, 30 x 20 um, each with its output capacitor. Right: the PMOS mirror
-* array (masters, Icp, sum copies and the vbn band legs), 20 x 15 um, the NMOS
-* sum diode and the vbp band legs, 15 x 10 um, with the gate switches and the
-* band decode beside them. The two line drivers sit at the line end, one at
-* each strap, 30 x 25 um each.
-* Wires: vbn and vbp 20 um each up to the line. gate_l and gate_f run along the
-* mirror array, 20 um each, nsum along the NMOS legs, 15 um. dn and dp run
-* 60 um from the legs to the drivers. Op-amp internal nets 5 um, ladder and
-* branch nodes 10 um, leg gates and decode nodes 6 um.
+* array (masters, the sixteen gain-code Icp copies, sum copies and the vbn band
+* legs), 20 x 25 um, the NMOS sum diode and the vbp band legs, 15 x 10 um, with
+* the gate switches and the band and gain decodes beside them. The two line
+* drivers sit at the line end, one at each strap, 30 x 25 um each.
+* Wires: vbn and vbp 20 um each up to the line. gate_l, gate_f and icp_ref run
+* along the mirror array, 20 um each, nsum along the NMOS legs, 15 um. dn and
+* dp run 60 um from the legs to the drivers. Op-amp internal nets 5 um, ladder
+* and branch nodes 10 um, leg gates and decode nodes 6 um.
 
 .subckt vic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd vss
 
@@ -79,11 +79,48 @@ xcc0 comp_0 vss cap_cmim w=26u l=26u
 xccf comp_f vss cap_cmim w=26u l=26u
 * 1 pF, branch F is static
 
-* untrimmed copy out of icp_ref
-xicl icp_ref gate_l vdd vdd sg13_lv_pmos w=1.5u l=0.26u m=2 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* k = 0.75 copy of ML, beta 0.22 at tt and 62.5 MHz from 35 ns/V at the band 3 lock point
-xicf icp_ref gate_f vdd vdd sg13_lv_pmos w=1.5u l=0.26u m=2 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* k = 0.75 copy of MF, Icp 17 uA at V_lo
+* Icp copies, one per gain code
+* Exactly one copy conducts, so each code's ratio rests on one width and no
+* sum of small copies. The copies' gates are switched, so an unused copy
+* carries no current and hangs no gate on gate_l and gate_f. The widths were
+* sweep-tuned at tt, slow and fast to take out the narrow-width and drain
+* voltage errors (up to 1.8 %) of the plain 1.1^(g - 8) widths. Code 8 is
+* k = 0.81 of I_u, so that code 10 gives beta 0.245 at tt and 62.5 MHz with
+* G = 1, 35.5 ns/V and 3.48 pF on vc.
+xdecg3 gain3 gain2 gsh0 gsh1 gsh2 gsh3 gbh0 gbh1 gbh2 gbh3 vdd vss vic_decode
+xdecg1 gain1 gain0 gsl0 gsl1 gsl2 gsl3 gbl0 gbl1 gbl2 gbl3 vdd vss vic_decode
+xg0 icp_ref gbh0 gbl0 gate_l gate_f vdd vss vic_gain_copy width=1.446u fingers=1
+* 0.4665 of code 8
+xg1 icp_ref gbh0 gbl1 gate_l gate_f vdd vss vic_gain_copy width=1.597u fingers=1
+* 0.5132 of code 8
+xg2 icp_ref gbh0 gbl2 gate_l gate_f vdd vss vic_gain_copy width=1.764u fingers=1
+* 0.5645 of code 8
+xg3 icp_ref gbh0 gbl3 gate_l gate_f vdd vss vic_gain_copy width=1.950u fingers=1
+* 0.6209 of code 8
+xg4 icp_ref gbh1 gbl0 gate_l gate_f vdd vss vic_gain_copy width=2.156u fingers=1
+* 0.6830 of code 8
+xg5 icp_ref gbh1 gbl1 gate_l gate_f vdd vss vic_gain_copy width=1.159u fingers=2
+* 0.7513 of code 8
+xg6 icp_ref gbh1 gbl2 gate_l gate_f vdd vss vic_gain_copy width=1.280u fingers=2
+* 0.8264 of code 8
+xg7 icp_ref gbh1 gbl3 gate_l gate_f vdd vss vic_gain_copy width=1.414u fingers=2
+* 0.9091 of code 8
+xg8 icp_ref gbh2 gbl0 gate_l gate_f vdd vss vic_gain_copy width=1.562u fingers=2
+* 1.0000 of code 8
+xg9 icp_ref gbh2 gbl1 gate_l gate_f vdd vss vic_gain_copy width=1.727u fingers=2
+* 1.1000 of code 8
+xg10 icp_ref gbh2 gbl2 gate_l gate_f vdd vss vic_gain_copy width=1.908u fingers=2
+* 1.2100 of code 8
+xg11 icp_ref gbh2 gbl3 gate_l gate_f vdd vss vic_gain_copy width=2.110u fingers=2
+* 1.3310 of code 8
+xg12 icp_ref gbh3 gbl0 gate_l gate_f vdd vss vic_gain_copy width=1.529u fingers=3
+* 1.4641 of code 8
+xg13 icp_ref gbh3 gbl1 gate_l gate_f vdd vss vic_gain_copy width=1.690u fingers=3
+* 1.6105 of code 8
+xg14 icp_ref gbh3 gbl2 gate_l gate_f vdd vss vic_gain_copy width=1.868u fingers=3
+* 1.7716 of code 8
+xg15 icp_ref gbh3 gbl3 gate_l gate_f vdd vss vic_gain_copy width=2.064u fingers=3
+* 1.9487 of code 8
 
 * sum of the two branches for the vbp legs
 xsuml nsum gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -126,14 +163,14 @@ xlp3 dp sel3 selb3 nsum vss vic_leg_n width=4.12u
 * m_b 1.01, band 3
 
 * line drivers, side by side
-xdrn dn vref vbn nbias vdd vss vic_drive_n
-xdrp dp vref vbp nbias vdd vss vic_drive_p
+xdrn dn vref vbn vbn nbias vdd vss vic_drive_n
+xdrp dp vref vbp vbp nbias vdd vss vic_drive_p
 
 * wire loads
 Cw_vbn vbn vss 20f
 Cw_vbp vbp vss 20f
-Cw_dn dn vss 1f
-Cw_dp dp vss 1f
+Cw_dn dn vss 12f
+Cw_dp dp vss 12f
 Cw_gate_l gate_l vss 4f
 Cw_gate_f gate_f vss 4f
 Cw_comp_0 comp_0 vss 1f
@@ -145,8 +182,16 @@ Cw_v0 v0 vss 4f
 Cw_vref vref vss 6f
 Cw_lad3 lad3 vss 2f
 Cw_pb pb vss 6f
-Cw_icp_ref icp_ref vss 2f
+Cw_icp_ref icp_ref vss 4f
 Cw_nsum nsum vss 3f
+Cw_gbh0 gbh0 vss 1.2f
+Cw_gbh1 gbh1 vss 1.2f
+Cw_gbh2 gbh2 vss 1.2f
+Cw_gbh3 gbh3 vss 1.2f
+Cw_gbl0 gbl0 vss 1.2f
+Cw_gbl1 gbl1 vss 1.2f
+Cw_gbl2 gbl2 vss 1.2f
+Cw_gbl3 gbl3 vss 1.2f
 
 .ends vic
 
@@ -166,6 +211,32 @@ Cw_tail tail vss 1f
 Cw_dio dio vss 1f
 Cw_out out vss 1f
 .ends vic_opamp
+
+* Icp copy of one gain code: copies of ML and MF whose gates follow the masters only while the code is set
+.subckt vic_gain_copy icp selb_hi selb_lo gate_l gate_f vdd vss width=2u fingers=1
+xsel selb_hi selb_lo sel vdd vss vic_nor
+xselb sel selb vdd vss vic_inv
+xcl icp gl vdd vdd sg13_lv_pmos w={width} l=0.26u m={fingers} ad={0.34e-6*width} as={0.34e-6*width} pd={2*width+0.68e-6} ps={2*width+0.68e-6}
+* copy of ML, fingers near the 2 um of ML's own so the ratio holds at every corner
+xcf icp gf vdd vdd sg13_lv_pmos w={width} l=0.26u m={fingers} ad={0.34e-6*width} as={0.34e-6*width} pd={2*width+0.68e-6} ps={2*width+0.68e-6}
+* copy of MF
+xtln gate_l sel gl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* transmission gate, carries no DC current
+xtlp gate_l selb gl vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* transmission gate
+xtfn gate_f sel gf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* transmission gate
+xtfp gate_f selb gf vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* transmission gate
+xoffl gl sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds an unused copy off
+xofff gf sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* holds an unused copy off
+Cw_gl gl vss 1.2f
+Cw_gf gf vss 1.2f
+Cw_sel sel vss 1f
+Cw_selb selb vss 1f
+.ends vic_gain_copy
 
 * Band decode, one select and its complement a band
 .subckt vic_decode trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss
@@ -212,9 +283,9 @@ Cw_x x vss 0.1f
 
 * PMOS band leg: copies of ML and MF whose gates follow the masters only while selected
 .subckt vic_leg_p out sel selb gate_l gate_f vdd vss width=4u
-xcl out gl vdd vdd sg13_lv_pmos w={width} l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcl out gl vdd vdd sg13_lv_pmos w={width} l=0.26u ad={0.34e-6*width} as={0.34e-6*width} pd={2*width+0.68e-6} ps={2*width+0.68e-6}
 * copy of ML, width/8u of its current
-xcf out gf vdd vdd sg13_lv_pmos w={width} l=0.26u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcf out gf vdd vdd sg13_lv_pmos w={width} l=0.26u ad={0.34e-6*width} as={0.34e-6*width} pd={2*width+0.68e-6} ps={2*width+0.68e-6}
 * copy of MF
 xtln gate_l sel gl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * transmission gate, carries no DC current
@@ -234,7 +305,7 @@ Cw_gf gf vss 1.2f
 
 * NMOS band leg: a copy of the sum diode whose gate follows it only while selected
 .subckt vic_leg_n out sel selb nsum vss width=4u
-xc out gn vss vss sg13_lv_nmos w={width} l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xc out gn vss vss sg13_lv_nmos w={width} l=1u ad={0.34e-6*width} as={0.34e-6*width} pd={2*width+0.68e-6} ps={2*width+0.68e-6}
 * copy of the sum diode, width/2u of I_u
 xtn nsum sel gn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * pass switch, nsum sits near 0.45 V
@@ -272,14 +343,17 @@ Cw_nb nb vss 2f
 .ends vic_drive_amp
 
 * vbn driver: the line is the gate of a master that must carry the leg current
-.subckt vic_drive_n d vref line nbias vdd vss
-xmr d line vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+* sense is the master's gate, tied to line in the VIC, so that the driver bench
+* can break the loop there.
+.subckt vic_drive_n d vref line sense nbias vdd vss
+xmr d sense vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u ps=20.12u
 * two copies of the cells' starving NMOS, so each cell carries half the leg current
-xrd d vref vss rppd w=0.5u l=30u
-* R_D about 15 kohm, with about 30 fF on d a pole near 350 MHz
+xrd d vref vss rppd w=0.5u l=20u
+* R_D about 10 kohm. The four legs' drains put about 60 fF on d, and at 15 kohm
+* that pole left 43 degrees of margin at fast with 130 uA of leg current.
 xamp d vref line nbias vdd vss vic_drive_amp gain=20
-* 500 uA each way, twice the gain of 10 that settled a 3 % step on 40 pF in 2.9 ns (t63) with 0.6 % overshoot,
-* scaled with the capacitance so the crossover stays near; the stand-alone step was not re-run at 80 pF
+* 500 uA each way, 78 to 81 MHz of crossover and 56 degrees at fast (benches/driver.sp);
+* the gain of 24 that R_D would allow put the mirror poles nearer and left 47 degrees
 xdec line vss cap_cmim w=230u l=230u
 * 80 pF of decoupling, four times the first 20 pF: the kicks spread the tap pairs by 65 ps at 20 pF and 25 ps here (tt)
 * The resting starving devices hang their gate capacitance on the line through
@@ -289,13 +363,13 @@ xdec line vss cap_cmim w=230u l=230u
 .ends vic_drive_n
 
 * vbp driver
-.subckt vic_drive_p d vref line nbias vdd vss
-xmr d line vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+.subckt vic_drive_p d vref line sense nbias vdd vss
+xmr d sense vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 * two copies of the cells' starving PMOS
-xrd d vref vss rppd w=0.5u l=30u
-* R_D about 15 kohm
+xrd d vref vss rppd w=0.5u l=20u
+* R_D about 10 kohm, as on vbn
 xamp d vref line nbias vdd vss vic_drive_amp gain=14
-* 350 uA each way, twice the gain of 7 that settled a 3 % step on 24 pF in 3.2 ns (t63) with 3 % overshoot, scaled as on vbn
+* 350 uA each way, 77 MHz of crossover and 57 degrees at fast; 17 left 49 degrees
 xdec line vdd cap_cmim w=180u l=180u
 * 48 pF of decoupling to vdd, where the starving PMOS sources sit, four times the first 12 pF
 .ends vic_drive_p
