@@ -67,7 +67,10 @@ set vhi = "$&vhi"
 set vsup = "$&vsup"
 
 * sweep vc in every band
+* Each sweep starts from a fresh netlist. At slow_cold the band 3 sweep could
+* not solve its first point from the band 2 sweep's last, at vc = VDD.
 foreach b 0 1 2 3
+  reset
   if $b = 0
     alter vt1 dc = 0
     alter vt0 dc = 0
@@ -141,6 +144,7 @@ end
 
 * sweep the window at every gain code in band 3, code 8 first
 * Each code's Icp is held to 1.1^(g - 8) of code 8 at every point of the window.
+reset
 alter vt1 dc = $vsup
 alter vt0 dc = $vsup
 let vstep_dc = (0.46 - 0.32)*$vsup/14
@@ -205,12 +209,7 @@ let x = i(vicp)*1e6
 echo "icp_c15_hi_drain_0v1_ua = $&x"
 let x = v(vdd) - v(icp_ref)
 echo "icp_c15_hi_vsd = $&x"
-alter vicp dc = 0
-alter vc dc = 0
-alter vg3 dc = $vsup
-alter vg2 dc = 0
-alter vg1 dc = 0
-alter vg0 dc = 0
+reset
 
 * step vc across the window in band 3 and watch the cell current settle
 alter vt1 dc = $vsup
