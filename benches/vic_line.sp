@@ -11,11 +11,25 @@ vt0 trim0 0 0
 ibias vdd nbias 5u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-xvic vc trim1 trim0 vdd 0 0 0 nbias vbn vbp icp_ref vdd 0 vic
+* gain code 10, the code that calibration picks at tt and 62.5 MHz, through 2 kohm
+vg3 gs3 0 {vdd}
+vg2 gs2 0 0
+vg1 gs1 0 {vdd}
+vg0 gs0 0 0
+rg3 gs3 gain3 2k
+rg2 gs2 gain2 2k
+rg1 gs1 gain1 2k
+rg0 gs0 gain0 2k
+cg3 gain3 0 2f
+cg2 gain2 0 2f
+cg1 gain1 0 2f
+cg0 gain0 0 2f
 
-* take Icp into a stand-in pump diode
+xvic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd 0 vic
+
+* take Icp into a copy of the pump's reference diode
 vicp icp_ref icp_in 0
-xpump icp_in icp_in 0 0 sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpump icp_in icp_in 0 0 sg13_lv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * drive one falling reference edge through a source resistance
 vref src 0 pulse({vdd} 0 1n 100p 100p 200n 400n)
@@ -58,7 +72,8 @@ let vcs[1] = vc_hi_w
 let vcs[2] = vc_lo_w
 let vcs[3] = 0
 let d_all = vector(16)
-let loopcap = 3p
+* 3.3 pF of MIM and the 0.18 pF that the loop bench measures besides it
+let loopcap = 3.48p
 
 * time one edge at vc = VDD, vc_hi_w, vc_lo_w and 0 in every band
 * Each run stops a little after the expected tap 16 edge, estimated from the
