@@ -67,10 +67,7 @@ set vhi = "$&vhi"
 set vsup = "$&vsup"
 
 * sweep vc in every band
-* Each sweep starts from a fresh netlist. At slow_cold the band 3 sweep could
-* not solve its first point from the band 2 sweep's last, at vc = VDD.
 foreach b 0 1 2 3
-  reset
   if $b = 0
     alter vt1 dc = 0
     alter vt0 dc = 0

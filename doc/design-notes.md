@@ -194,4 +194,4 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Edge-to-edge wobble of a steady line.** The 37 to 40 ps that two settled edges of band 1 at vc = 0 V differ by at tt is the transient's time step, not the circuit. The core at a 54 ns reference with vc held at 0 V was run twice, with the model bench's step cap for band 1 (215 ps) and with 20 ps. At 215 ps the tap 0 to tap 16 delay moved by +18.7, -11.3, -10.7, +0.9 and +17.4 ps from edge to edge after the warm-up, and tap 0 itself, two cells behind the periodic reference, moved by 20 ps. At 20 ps the delay settled to 37.7738 ns within 0.1 ps from the fifth edge on. In both runs vbn and vbp went through the same 0.6 mV and 1.3 mV of ripple in every period, so the lines hold no slower motion. A cell at vc = 0 V in band 1 takes about 2.3 ns with tap edges of about 3 ns (20 to 80 %), and 215 ps steps misplace the interpolated mid-rail crossings by tens of ps. The runs used the drivers of the note above. The model bench keeps its 40 ps floor on the settling check, because a 20 ps cap would cost it about eight times the run time.
 
-**VIC bench at slow_cold still stops.** With every band sweep started from a fresh netlist, bands 0, 2 and 3 sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`) even from the fresh netlist, so the failure is not only the starting state of the earlier run. The rest of the bench completes there: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. The slow rise and the band 1 operating point were not investigated further. The bench's nbias comes from an ideal 5 µA source into one diode, which the core's own bias block does not share, so a start from the bias block or a node set on nbias is the first thing to try.
+**VIC bench at slow_cold still stops.** A `reset` before each band sweep does not help: bands 0, 2 and 3 then sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`), so ngspice keeps the previous sweep's last point (vc = VDD) as its starting guess. A short deck that sweeps band 0 up, comes back to vc = 0 in 50 mV steps and then sweeps band 1 solves band 1's first point (12.1 µA of Icp), so a coarse return sweep after each band is the likely mend. It is not in the bench yet, because the whole bench at slow_cold takes about 30 minutes and was not rerun with it. The rest of the failed run completes: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. That slow rise was not investigated.
