@@ -184,14 +184,14 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## VIC gain code and line drivers
 
-**Gain code copies.** The Icp branch has one copy of ML and MF for each of the sixteen gain codes, and only the selected copy's gates follow gate_l and gate_f. A thermometer of increments would need copies as narrow as 0.15 µm at the low codes, and binary weights cannot follow 1.1^(g - 8). With plain widths of 1.1^(g - 8) times the code 8 copy, in fingers of 1 to 2.2 µm, the ratios missed by up to 1.5 % at tt and 1.8 % at fast, narrow fingers carrying more current per µm and the higher codes losing a little to the pump diode's higher voltage. The widths are now corrected by the mean error of tt, slow and fast, and the worst ratio error over the window (0.32 to 0.46 VDD) is 0.10 % at tt, 0.32 % at slow and 0.48 % at fast (`benches/vic.sp`).
+**Gain code copies.** The Icp branch has one copy of ML and MF for each of the sixteen gain codes, and only the selected copy's gates follow gate_l and gate_f. A thermometer of increments would need copies as narrow as 0.15 µm at the low codes, and binary weights cannot follow 1.1^(g - 8). With plain widths of 1.1^(g - 8) times the code 8 copy, in fingers of 1 to 2.2 µm, the ratios missed by up to 1.6 % at tt and 1.8 % at fast, narrow fingers carrying more current per µm and the higher codes losing a little to the pump diode's higher voltage. The widths are now corrected by the mean error of tt, slow and fast, and the worst ratio error over the window (0.32 to 0.46 VDD) is 0.10 % at tt, 0.32 % at slow and 0.48 % at fast (`benches/vic.sp`).
 
-**Icp and the loop capacitor.** Code 8 carries 0.81 of I_u, so that code 10 gives 23.8 µA at vc = 0.42 V at tt and β = 0.243 with G = 1, 35.5 ns/V and 3.48 pF on vc (3.30 pF of MIM and the 0.18 pF that the loop bench measured on vc besides its capacitor). The calibration holds the window's mean Icp times T/C at 0.122 V, so at 40 MHz the mean Icp is 0.122 V·C/25 ns, and Icp at V_lo is about 0.83 of that mean at every corner. The fast corner's 2.97 pF of MIM (3.14 pF on vc) then gives 12.8 µA at V_lo, 12.2 µA with the code half a step low, and 10.8 µA when the window comparators' offsets also narrow the window by 20 mV. The 3.0 pF capacitor would have given about 9.7 µA in that last case, so the capacitor is now 46.85 µm square (3.30 pF at tt). The nominal codes are 10 at tt, 13 at slow and 7 at fast at 62.5 MHz, and 5, 8 and 3 at 40 MHz.
+**Icp and the loop capacitor.** Code 8 carries 0.81 of I_u, so that code 10 gives 23.8 µA at vc = 0.42 V at tt and β = 0.243, 0.8 % under the aim of 0.245, with G = 1, 35.5 ns/V and 3.48 pF on vc (3.30 pF of MIM and the 0.18 pF that the loop bench measured on vc besides its capacitor). The calibration holds the window's mean Icp times T/C at 0.122 V, so at 40 MHz the mean Icp is 0.122 V·C/25 ns, and Icp at V_lo is about 0.83 of that mean at every corner. The fast corner's 2.97 pF of MIM (3.14 pF on vc) then gives 12.8 µA at V_lo, 12.2 µA with the code half a step low, and 10.8 µA when the window comparators' offsets also narrow the window by 20 mV. The 3.0 pF capacitor would have given about 9.8 µA in that last case, so the capacitor is now 46.85 µm square (3.30 pF at tt). The nominal codes are 10 at tt, 13 at slow and 7 at fast at 62.5 MHz, and 5, 8 and 3 at 40 MHz.
 
-**Line drivers short of phase margin.** `benches/driver.sp` breaks each driver's loop at its master's gate with 1 GH and 1 F, with the quiet line, the 80 pF and 48 pF capacitors, all four band legs' drains and the dn and dp wires on the driver, and the leg current at 20, 45 and 130 µA. With R_D at 15 kΩ the margin at 130 µA was 43 degrees at fast and 42.5 at fast_wcs (44 and 46 before the unused legs' drains were counted). The pole at d, R_D against about 60 fF of leg and master drains, took about 30 degrees at the 95 MHz crossover. R_D is now 10 kΩ with the gains kept at 20 and 14. The worst margin is 54.0 degrees (fast_wcs, vbn, 130 µA), and the crossover runs from 14 MHz (slow, 20 µA) to 80 MHz (fast, 130 µA). Raising the gains to 24 and 17 to win the crossover back brought the mirror poles nearer and left 47 degrees. The lower crossover lengthens the lag at slow. In the VIC bench (10 mV of vc in band 2) the cell current now reaches 63 % in 6.1 ns at tt, 10.7 ns at slow and 4.1 ns at fast, and overshoots by 8.6 % at tt and 25 % at fast, against 45 % at fast with the old drivers. Most of what is left at fast is I_u itself, which overshoots by 33 % (30 % before), so loop L and not the drivers now sets it.
+**Line drivers short of phase margin.** `benches/driver.sp` breaks each driver's loop at its master's gate with 1 GH and 1 F, with the quiet line, the 80 pF and 48 pF capacitors, all four band legs' drains and the dn and dp wires on the driver, and the leg current at 20, 45 and 130 µA. With R_D at 15 kΩ the worst margin, at 130 µA, was 43.4 degrees at fast and 42.5 at fast_wcs (46.1 and 44.2 before the unused legs' drains were counted, all with the 1 fF wires of the note below). The pole at d, R_D against about 60 fF of leg and master drains, took about 30 degrees at the 95 MHz crossover. R_D is now 10 kΩ with the gains kept at 20 and 14. The worst margin is 54.0 degrees (fast_wcs, vbn, 130 µA), and the crossover runs from 14 MHz (slow, 20 µA) to 80 MHz (fast, 130 µA). Raising the gains to 24 and 17 to win the crossover back brought the mirror poles nearer and left 47 degrees. The lower crossover lengthens the lag at slow. In the VIC bench (10 mV of vc in band 2) the cell current now reaches 63 % in 6.1 ns at tt, 10.7 ns at slow and 4.1 ns at fast, and overshoots by 8.6 % at tt and 25 % at fast, against 45 % at fast with the old drivers. Most of what is left at fast is I_u itself, which overshoots by 33 % (30 % before), so loop L and not the drivers now sets it.
 
 **Wire and junction loads on the driver nodes.** dn and dp run 60 µm in the floorplan but carried 1 fF, and the band legs carried 0.34 pF of drain area whatever their width. They now carry 12 fF and junctions in proportion to width, which cost the drivers about 1.5 degrees of margin.
 
 **Edge-to-edge wobble of a steady line.** The 37 to 40 ps that two settled edges of band 1 at vc = 0 V differ by at tt is the transient's time step, not the circuit. The core at a 54 ns reference with vc held at 0 V was run twice, with the model bench's step cap for band 1 (215 ps) and with 20 ps. At 215 ps the tap 0 to tap 16 delay moved by +18.7, -11.3, -10.7, +0.9 and +17.4 ps from edge to edge after the warm-up, and tap 0 itself, two cells behind the periodic reference, moved by 20 ps. At 20 ps the delay settled to 37.7738 ns within 0.1 ps from the fifth edge on. In both runs vbn and vbp went through the same 0.6 mV and 1.3 mV of ripple in every period, so the lines hold no slower motion. A cell at vc = 0 V in band 1 takes about 2.3 ns with tap edges of about 3 ns (20 to 80 %), and 215 ps steps misplace the interpolated mid-rail crossings by tens of ps. The runs used the drivers of the note above. The model bench keeps its 40 ps floor on the settling check, because a 20 ps cap would cost it about eight times the run time.
 
-**VIC bench at slow_cold still stops.** A `reset` before each band sweep does not help: bands 0, 2 and 3 then sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`), so ngspice keeps the previous sweep's last point (vc = VDD) as its starting guess. A short deck that sweeps band 0 up, comes back to vc = 0 in 50 mV steps and then sweeps band 1 solves band 1's first point (12.1 µA of Icp), so a coarse return sweep after each band is the likely mend. It is not in the bench yet, because the whole bench at slow_cold takes about 30 minutes and was not rerun with it. The rest of the failed run completes: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. That slow rise was not investigated.
+**VIC bench at slow_cold still stops.** A `reset` before each band sweep did not help: bands 0, 2 and 3 then sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`), so ngspice apparently keeps the previous sweep's last point (vc = VDD) as its starting guess. A short deck that sweeps band 0 up, comes back to vc = 0 in 50 mV steps and then sweeps band 1 solves band 1's first point (12.1 µA of Icp), so a coarse return sweep after each band is the likely mend. It is not in the bench yet, because the whole bench at slow_cold takes about 30 minutes and was not rerun with it. The rest of the failed run completes: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. That slow rise was not investigated.
