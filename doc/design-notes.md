@@ -188,7 +188,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Icp and the loop capacitor.** Code 8 carries 0.81 of I_u, so that code 10 gives 23.8 µA at vc = 0.42 V at tt and β = 0.243, 0.8 % under the aim of 0.245, with G = 1, 35.5 ns/V and 3.48 pF on vc (3.30 pF of MIM and the 0.18 pF that the loop bench measured on vc besides its capacitor). The calibration holds the window's mean Icp times T/C at 0.122 V, so at 40 MHz the mean Icp is 0.122 V·C/25 ns, and Icp at V_lo is about 0.83 of that mean at every corner. The fast corner's 2.97 pF of MIM (3.14 pF on vc) then gives 12.8 µA at V_lo, 12.2 µA with the code half a step low, and 10.8 µA when the window comparators' offsets also narrow the window by 20 mV. The 3.0 pF capacitor would have given about 9.8 µA in that last case, so the capacitor is now 46.85 µm square (3.30 pF at tt). The nominal codes are 10 at tt, 13 at slow and 7 at fast at 62.5 MHz, and 5, 8 and 3 at 40 MHz.
 
-**Line drivers short of phase margin.** `benches/driver.sp` breaks each driver's loop at its master's gate with 1 GH and 1 F, with the quiet line, the 80 pF and 48 pF capacitors, all four band legs' drains and the dn and dp wires on the driver, and the leg current at 20, 45 and 130 µA. With R_D at 15 kΩ the worst margin, at 130 µA, was 43.4 degrees at fast and 42.5 at fast_wcs (46.1 and 44.2 before the unused legs' drains were counted, all with the 1 fF wires of the note below). The pole at d, R_D against about 60 fF of leg and master drains, took about 30 degrees at the 95 MHz crossover. R_D is now 10 kΩ with the gains kept at 20 and 14. The worst margin is 54.0 degrees (fast_wcs, vbn, 130 µA), and the crossover runs from 14 MHz (slow, 20 µA) to 80 MHz (fast, 130 µA). Raising the gains to 24 and 17 to win the crossover back brought the mirror poles nearer and left 47 degrees. The lower crossover lengthens the lag at slow. In the VIC bench (10 mV of vc in band 2) the cell current now reaches 63 % in 6.1 ns at tt, 10.7 ns at slow and 4.1 ns at fast, and overshoots by 8.6 % at tt and 25 % at fast, against 45 % at fast with the old drivers. Most of what is left at fast is I_u itself, which overshoots by 33 % (30 % before), so loop L and not the drivers now sets it.
+**Line drivers short of phase margin.** `benches/driver.sp` breaks each driver's loop at its master's gate with 1 GH and 1 F, with the quiet line, the 80 pF and 48 pF capacitors, all four band legs' drains and the dn and dp wires on the driver, and the leg current at 20, 45 and 130 µA. With R_D at 15 kΩ the worst margin, at 130 µA, was 43.4 degrees at fast and 42.5 at fast_wcs (46.1 and 44.2 before the unused legs' drains were counted, all with the 1 fF wires of the note below). The pole at d, R_D against about 60 fF of leg and master drains, took about 30 degrees at the 95 MHz crossover. R_D is now 10 kΩ with the gains kept at 20 and 14. The worst margin is 54.0 degrees (fast_wcs, vbn, 130 µA), and the crossover runs from 14 MHz (slow, 20 µA) to 80 MHz (fast, 130 µA). Raising the gains to 24 and 17 to win the crossover back brought the mirror poles nearer and left 47 degrees. The lower crossover lengthens the lag at slow. In the VIC bench (10 mV of vc in band 2) the cell current now reaches 63 % in 6.1 ns at tt, 10.7 ns at slow and 4.1 ns at fast, and overshoots by 8.6 % at tt, 25 % at fast and 26 % at fast_wcs, against 45 % at fast and 45 to 51 % at fast_wcs with the old drivers. Most of what is left is I_u itself, which overshoots by 33 % at fast (30 % before) and 34 % at fast_wcs, so loop L and not the drivers now sets it. The gain decode's switches add a little capacitance on gate_l, which may account for the 3 points.
 
 **Wire and junction loads on the driver nodes.** dn and dp run 60 µm in the floorplan but carried 1 fF, and the band legs carried 0.34 pF of drain area whatever their width. They now carry 12 fF and junctions in proportion to width, which cost the drivers about 1.5 degrees of margin.
 
