@@ -2,6 +2,8 @@
 
 import argparse
 import os
+import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -11,19 +13,24 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tekmel import bench, loop, measure, rawfile
-from tekmel.range_figures import BANDS, first_delay, range_figures, running_delay, trip_points
+from tekmel.range_figures import (
+    BANDS, PulseLost, first_delay, narrowest_pulse, range_figures, running_delay, trip_points,
+    window_guess,
+)
 
 ROOT = Path(__file__).resolve().parent.parent
+POINT_DECK = ROOT / "benches" / "range_point.sp"
+TRIP_DECK = ROOT / "benches" / "range_trips.sp"
+LEAVES = ["bias", "vic", "delay_cell", "combiner", "window"]
 
-WORKERS = 4
+WORKERS = 2
 FIRST_EDGE = 4e-9
 EDGE_TIME = 150e-12
-SOURCE_OHMS = 100
 STEPS_PER_CYCLE = 50
 
 # Cap the step at 100 ps. In band 0 at 0 V a 20 ps cap read the settled delay
-# within 10 ps of this one in 2.4 times the run time, and 800 ps (a fiftieth
-# of the period) aborted on a combiner latch node.
+# within 10 ps of this one in 2.4 times the run time. A 300 ps cap at band 0 at
+# V_lo' took 25 % more CPU time, with three times the rejected steps.
 MAX_STEP = 100e-12
 
 # Time the first edge through a quiet line, then run the line at that period,
@@ -31,10 +38,32 @@ MAX_STEP = 100e-12
 # tolerance. A period well short of the delay kills the pulse at low current,
 # where the trailing edge crosses the line faster than the leading one.
 QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
-TIMED_EDGES = 6
-FLIGHT = 1.5
-RUNS = 4
+TIMED_EDGE = 2
+RUNS = 3
+REFERENCE_EDGES = 4
 PERIOD_TOLERANCE = 0.03
+
+# Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run
+# at a period guessed from their own quiet edges at VDD and 0 V, shaped like band 3.
+# At tt the guess came within 1.6 % of the running delay, inside the tolerance.
+GUESSED = [(band, name) for band in BANDS[:-1] for name in ("hi", "lo")]
+
+# Stop a run once tap 16 has passed the last counted edge. Tap 16 follows the
+# reference by about 1.15 delays, because three cells lie ahead of tap 0.
+FLIGHT = 1.25
+FLIGHT_MARGIN = 0.5e-9
+
+# Pulse width at each band's V_lo', with the short reference phase high and then low
+# One run per band has long low phases in the first two periods, so the high
+# phases between them are short, and short low phases in the last two. The first
+# short high phase is counted, because it ends on a long low one, which the line
+# still passes where it loses short pulses, so its end stays readable. Both short
+# low phases are counted.
+PULSE_PHASE = 0.4
+PULSE_PERIOD_CAP = 25e-9
+PULSES = 2
+PULSE_FLIGHT = 1.4
+REFERENCE_PHASES = ("high", "low")
 
 # Window levels that the ramp is centred on, as shares of VDD
 WINDOW = (0.32, 0.46)
@@ -59,14 +88,39 @@ class Point:
     name: str
     vc: float = float("nan")
     runs: list = field(default_factory=list)
+    guess: float = None
 
     @property
     def label(self):
         return f"band {self.band} at {POINT_NAMES[self.name]}"
 
     @property
+    def quiet(self):
+        """Delay of the quiet edge, once it has run"""
+        if self.runs and self.runs[0].period is None:
+            return self.runs[0].delay
+        return None
+
+    @property
     def folder_name(self):
         return f"b{self.band}_{self.name}_r{len(self.runs) + 1}"
+
+
+@dataclass
+class Pulse:
+    band: int
+    phase: str
+    period: float = float("nan")
+    width: float = float("nan")
+    lost: str = ""
+
+    @property
+    def label(self):
+        return f"band {self.band}, reference {self.phase} for {100 * PULSE_PHASE:.0f} %"
+
+    @property
+    def pct(self):
+        return 100 * self.width / self.period
 
 
 class Runner:
@@ -79,15 +133,18 @@ class Runner:
         self.runs = 0
         self.seconds = 0.0
 
-    def run(self, folder, name, text):
+    def run(self, folder, deck, params):
+        """Copy a deck of benches/ into the folder beside its parameter include, and run it"""
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         bench.write_spiceinit(folder)
-        (folder / name).write_text(text)
+        deck = Path(deck)
+        shutil.copyfile(deck, folder / deck.name)
+        (folder / f"{deck.stem}.spice").write_text(params)
         with self.lock:
             if self.stopping:
                 raise RuntimeError("bench stopped")
-            process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, text=True,
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             self.processes.add(process)
         started = time.time()
@@ -100,7 +157,7 @@ class Runner:
                 self.seconds += time.time() - started
         (folder / "ngspice.log").write_text(log)
         if process.returncode != 0 or bench.failures(log):
-            raise RuntimeError(f"ngspice failed on {name}, see {folder / 'ngspice.log'}")
+            raise RuntimeError(f"ngspice failed on {deck.name}, see {folder / 'ngspice.log'}")
         return log
 
     def stop(self):
@@ -110,133 +167,120 @@ class Runner:
                 process.kill()
 
 
+class Setup:
+    """Run folder, corner header, leaf cells and supply"""
+
+    def __init__(self, folder, header, leaves, vdd, corner):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.leaves = leaves
+        self.vdd = vdd
+        self.corner = corner
+
+    def includes(self):
+        lines = [f".include {self.header}"]
+        lines += [f".include {path}" for path in self.leaves]
+        lines.append(f".include {ROOT / 'cells' / 'delay_line.spice'}")
+        return "\n".join(lines)
+
+
 def setup_from_signoff():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    hierarchy = [ROOT / "cells" / "delay_line.spice", ROOT / "cells" / "tekmel_core.spice"]
     header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     for path in (header, netlist):
         if not path.is_file():
             raise FileNotFoundError(f"no file {path}")
-    return loop.Setup(folder, header, netlist, hierarchy,
-                      float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+    return Setup(folder, header, [netlist], float(os.environ["SIGNOFF_VDD"]),
+                 os.environ["SIGNOFF_CORNER"])
 
 
-def controls(setup, band, reference):
-    """Supply, reference, held loop controls and the band's trim bits"""
-    trim1 = setup.vdd if band >= 2 else 0
-    trim0 = setup.vdd if band % 2 else 0
-    gains = "\n".join(f"v{name} {name} 0 {value}"
-                      for name, value in loop.gain_levels(loop.GAIN_MIDDLE, setup.vdd))
-    return f"""vsupply vdd 0 {setup.vdd}
-vsource src 0 {reference}
-rsource src ref {SOURCE_OHMS}
-vrun run 0 0
-vpre pre 0 0
-vtrack track 0 0
-ven fclk_en 0 {setup.vdd}
-vbias bias_en 0 {setup.vdd}
-vtrim1 trim1 0 {trim1}
-vtrim0 trim0 0 {trim0}
-vgcal gcal 0 0
-{gains}"""
+def standalone(corner, folder):
+    folder = Path(folder).resolve()
+    bench.prepare(folder, corner, cells=[])
+    leaves = [ROOT / "cells" / f"{name}.spice" for name in LEAVES]
+    return Setup(folder, folder / "header.spice", leaves, bench.CORNERS[corner]["vdd"], corner)
 
 
 def time_step(period):
     return min(period / STEPS_PER_CYCLE, MAX_STEP)
 
 
-def delay_deck(setup, band, vc, period, stop):
-    """Line at one band and vc, with a reference at the given period or one edge alone"""
-    if period is None:
-        reference = (f"pwl(0 {setup.vdd} {FIRST_EDGE:.4e} {setup.vdd} "
-                     f"{FIRST_EDGE + EDGE_TIME:.4e} 0)")
+def train(period, low_phases):
+    """Fall and rise times of the reference, one period apart, with the given low phases"""
+    falls = [FIRST_EDGE + k * period for k in range(len(low_phases))]
+    return falls, [fall + low for fall, low in zip(falls, low_phases)]
+
+
+def point_params(setup, band, vc, period, low_phases, stop):
+    """Parameter include of range_point.sp; no period means one falling edge alone"""
+    single = period is None
+    if single:
+        falls = [FIRST_EDGE] + [2.0 * k for k in range(1, REFERENCE_EDGES)]
+        rises = [2.0 * k + 1 for k in range(REFERENCE_EDGES)]
         step = MAX_STEP
     else:
-        reference = (f"pulse({setup.vdd} 0 {FIRST_EDGE:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} "
-                     f"{period / 2 - EDGE_TIME:.6e} {period:.6e})")
+        if len(low_phases) != REFERENCE_EDGES:
+            raise ValueError(f"{len(low_phases)} low phases, the deck takes {REFERENCE_EDGES}")
+        falls, rises = train(period, low_phases)
         step = time_step(period)
-    return f"""tekmel range point
+    levels = {f"trim{bit}": setup.vdd if band >> bit & 1 else 0 for bit in (1, 0)}
+    levels.update(loop.gain_levels(loop.GAIN_MIDDLE, setup.vdd))
+    names = " ".join(f"{name}={value}" for name, value in levels.items())
+    edges = "\n".join(f".param fall{k + 1}={fall:.6e} rise{k + 1}={rise:.6e}"
+                      for k, (fall, rise) in enumerate(zip(falls, rises)))
+    return f"""* range point, band {band}, vc {vc:.5f} V, corner {setup.corner}
 {setup.includes()}
-{bench.OPTIONS}
-{controls(setup, band, reference)}
-* Hold vc through 10 ohm, as the loop bench's delay points do
-vvc vc_hold 0 {vc:.5f}
-rhold vc_hold vc 10
-xcore {loop.CORE_PINS} tekmel_core
-{loop.loads()}
-.control
-set filetype=binary
-save v(xcore.tap0) v(xcore.tap16)
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-write point.raw
-.endc
-.end
+.param vdd={setup.vdd} {names}
+.param vc={vc:.5f} edge={EDGE_TIME:.4e}
+{edges}
+.param tstep={step:.4e} tstop={stop:.6e} single={int(single)}
 """
 
 
-def ramp(vdd):
-    """vc slow through each threshold, up then down, and fast between them"""
-    low, high = (share * vdd for share in WINDOW)
-    slow = 2 * RAMP_SPAN / RAMP_SLOPE
-    fast = 1e-6
-    corners = [(0, low - RAMP_SPAN), (2e-6, low - RAMP_SPAN)]
-    for start, end in ((low - RAMP_SPAN, low + RAMP_SPAN), (high - RAMP_SPAN, high + RAMP_SPAN),
-                       (high + RAMP_SPAN, high - RAMP_SPAN), (low + RAMP_SPAN, low - RAMP_SPAN)):
-        t = corners[-1][0]
-        corners.append((t + fast, start))
-        corners.append((t + fast + slow, end))
-    return corners
-
-
-def trip_deck(setup):
-    """Quiet line, vc ramped through both window thresholds with track low"""
-    corners = ramp(setup.vdd)
-    pwl = " ".join(f"{t:.4e} {v:.5f}" for t, v in corners)
-    stop = corners[-1][0]
-    return f"""tekmel range trip points
-{setup.includes()}
-{bench.OPTIONS}
-{controls(setup, 0, setup.vdd)}
-vvc vc 0 pwl({pwl})
-xcore {loop.CORE_PINS} tekmel_core
-{loop.loads()}
-.control
-set filetype=binary
-save v(vc) v(vc_high) v(vc_low)
-tran {RAMP_STEP:.4e} {stop:.6e} 0 {RAMP_STEP:.4e}
-write trips.raw
-.endc
-.end
+def trip_params(setup):
+    low, high = (share * setup.vdd for share in WINDOW)
+    sweep = 2 * RAMP_SPAN / RAMP_SLOPE
+    return f"""* range trip points, corner {setup.corner}
+.include {setup.header}
+{"".join(f".include {path}{chr(10)}" for path in setup.leaves)}.param vdd={setup.vdd} lo={low:.5f} hi={high:.5f} span={RAMP_SPAN:.4e}
+.param sweep={sweep:.6e} tstep={RAMP_STEP:.4e}
 """
 
 
 def measure_trips(runner, setup):
     folder = setup.folder / "trips"
     started = time.time()
-    runner.run(folder, "trips.sp", trip_deck(setup))
-    data = rawfile.read(folder / "trips.raw")
+    runner.run(folder, TRIP_DECK, trip_params(setup))
+    data = rawfile.read(folder / "range_trips.raw")
     trips = trip_points(data["time"], data["v(vc)"], data["v(vc_high)"], data["v(vc_low)"],
                         setup.vdd)
     print(f"trip points done in {time.time() - started:.0f} s", flush=True)
     return trips
 
 
+def rising_edges(folder, vdd):
+    data = rawfile.read(folder / "range_point.raw")
+    half = vdd / 2
+    return (measure.crossings(data["time"], data["v(tap0)"], half, "rise"),
+            measure.crossings(data["time"], data["v(tap16)"], half, "rise"))
+
+
+def timed_stop(period, edges):
+    """Stop time that lets tap 16 pass rising edge number edges"""
+    return FIRST_EDGE + (edges - 1 + FLIGHT) * period + FLIGHT_MARGIN
+
+
 def measure_point(runner, setup, point, period, edges):
     """Run one point once and time its rising edge number edges"""
     folder = setup.folder / point.folder_name
-    if period is None:
-        stop = FIRST_EDGE + QUIET_STOP[point.name]
-    else:
-        stop = FIRST_EDGE + (edges - 1 + FLIGHT) * period + 2e-9
+    stop = FIRST_EDGE + QUIET_STOP[point.name] if period is None else timed_stop(period, edges)
     started = time.time()
-    runner.run(folder, "point.sp", delay_deck(setup, point.band, point.vc, period, stop))
+    halves = None if period is None else [period / 2] * REFERENCE_EDGES
+    runner.run(folder, POINT_DECK, point_params(setup, point.band, point.vc, period, halves, stop))
 
     # Time the rising edges of tap 0 and tap 16
-    data = rawfile.read(folder / "point.raw")
-    half = setup.vdd / 2
-    tap0 = measure.crossings(data["time"], data["v(xcore.tap0)"], half, "rise")
-    tap16 = measure.crossings(data["time"], data["v(xcore.tap16)"], half, "rise")
+    tap0, tap16 = rising_edges(folder, setup.vdd)
     try:
         if period is None:
             delay, drift = first_delay(tap0, tap16), float("nan")
@@ -249,6 +293,8 @@ def measure_point(runner, setup, point, period, edges):
         raise RuntimeError(f"{point.label}, run {len(point.runs) + 1}: {error}") from None
     point.runs.append(Run(period, edges, delay, drift))
     change = "" if period is None else f", {drift * 1e12:+.1f} ps against the edge before"
+    if period is not None and point.guess == period:
+        reference += " (guessed)"
     print(f"{point.label} ({point.vc:.4f} V), run {len(point.runs)}: {reference},"
           f" delay {delay * 1e9:.3f} ns on edge {edges}{change}, {time.time() - started:.0f} s",
           flush=True)
@@ -258,22 +304,77 @@ def measure_point(runner, setup, point, period, edges):
 def next_run(point):
     """Period and edge count of the point's next run, or None when it is done"""
     if not point.runs:
-        return None, 1
+        return (point.guess, TIMED_EDGE) if point.guess else (None, 1)
     last = point.runs[-1]
-    if len(point.runs) == 1:
-        return last.delay, TIMED_EDGES
+    if last.period is None:
+        return last.delay, TIMED_EDGE
     if abs(last.period / last.delay - 1) <= PERIOD_TOLERANCE:
         return None
-    if len(point.runs) >= RUNS:
+    if sum(run.period is not None for run in point.runs) >= RUNS:
         raise RuntimeError(f"{point.label}: the period ({last.period * 1e9:.3f} ns) is still not"
                            f" near the delay ({last.delay * 1e9:.3f} ns) after {RUNS} runs")
-    return last.delay, TIMED_EDGES
+    return last.delay, TIMED_EDGE
+
+
+def pulse_period(band, delay):
+    """Slowest reference that a band serves: 40 MHz in band 0, else its own V_lo' delay"""
+    if band == 0:
+        return PULSE_PERIOD_CAP
+    return min(delay, PULSE_PERIOD_CAP)
+
+
+def pulse_plan(period):
+    """Low phases of the reference, the counted pulses of each short phase, and their end
+
+    A short high phase comes out of the line as a low pulse and a short low
+    phase as a high one. Each entry gives that level, the first counted pulse
+    of it at tap 0 and the count.
+    """
+    short, wide = PULSE_PHASE * period, (1 - PULSE_PHASE) * period
+    low_phases = [wide] * PULSES + [short] * PULSES
+    counted = {"high": ("low", 0, 1), "low": ("high", PULSES, PULSES)}
+    last = FIRST_EDGE + (2 * PULSES - 1) * period + short
+    return low_phases, counted, last
+
+
+def measure_pulses(runner, setup, band, vc, delay, pulses):
+    """Narrowest tap 16 pulse of one band at V_lo', for a short high and a short low phase"""
+    folder = setup.folder / f"pulse_b{band}"
+    period = pulse_period(band, delay)
+    low_phases, counted, last = pulse_plan(period)
+    stop = last + PULSE_FLIGHT * delay + FLIGHT_MARGIN
+    started = time.time()
+    runner.run(folder, POINT_DECK, point_params(setup, band, vc, period, low_phases, stop))
+
+    # Read both edges of tap 0 and tap 16
+    data = rawfile.read(folder / "range_point.raw")
+    half = setup.vdd / 2
+    edges = [measure.crossings(data["time"], data[name], half, edge)
+             for name in ("v(tap0)", "v(tap16)") for edge in ("rise", "fall")]
+    for phase in REFERENCE_PHASES:
+        pulse = pulses[band, phase]
+        pulse.period = period
+        level, first, count = counted[phase]
+        try:
+            pulse.width, tap0_width = narrowest_pulse(*edges, level, period, delay, first, count)
+        except PulseLost as lost:
+            pulse.width, pulse.lost = 0.0, str(lost)
+            print(f"{pulse.label}, period {period * 1e9:.3f} ns: pulse lost before tap 16"
+                  f" ({lost})", flush=True)
+            continue
+        except ValueError as error:
+            raise RuntimeError(f"{pulse.label}: {error}") from None
+        print(f"{pulse.label}, period {period * 1e9:.3f} ns: {tap0_width * 1e9:.3f} ns at"
+              f" tap 0, {pulse.width * 1e9:.3f} ns ({pulse.pct:.1f} %) at tap 16", flush=True)
+    print(f"band {band} pulse run done in {time.time() - started:.0f} s", flush=True)
+    return band
 
 
 def sweep(setup, workers=WORKERS):
-    """Trip points, then every band at four values of vc, side by side"""
+    """Trip points, every band at four values of vc, then the pulse widths, side by side"""
     runner = Runner()
     points = {(band, name): Point(band, name) for band in BANDS for name in QUIET_STOP}
+    pulses = {(band, phase): Pulse(band, phase) for band in BANDS for phase in REFERENCE_PHASES}
     for band in BANDS:
         points[band, "vdd"].vc = setup.vdd
         points[band, "zero"].vc = 0.0
@@ -281,10 +382,26 @@ def sweep(setup, workers=WORKERS):
     pool = ThreadPoolExecutor(max_workers=workers)
     pending = {}
 
+    # Guess the window points of bands 0 to 2 once their quiet edges are known
+    waiting = set(GUESSED)
+
+    def release():
+        quiet = {key: point.quiet for key, point in points.items() if point.quiet}
+        for band, name in sorted(waiting):
+            needed = [(3, name), (3, "vdd"), (3, "zero"), (band, "vdd"), (band, "zero")]
+            if all(key in quiet for key in needed) and trips is not None:
+                waiting.discard((band, name))
+                points[band, name].guess = window_guess(quiet, band, name)
+                submit(points[band, name])
+
     def submit(point):
         plan = next_run(point)
         if plan is not None:
             pending[pool.submit(measure_point, runner, setup, point, *plan)] = point
+        elif point.name == "lo":
+            job = pool.submit(measure_pulses, runner, setup, point.band, point.vc,
+                              point.runs[-1].delay, pulses)
+            pending[job] = "pulses"
 
     # Queue the trip points first, because the window points wait for them
     trips = None
@@ -296,10 +413,13 @@ def sweep(setup, workers=WORKERS):
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
-                point = pending.pop(future)
+                item = pending.pop(future)
                 result = future.result()
-                if point is not None:
+                if isinstance(item, Point):
                     submit(result)
+                    release()
+                    continue
+                if item == "pulses":
                     continue
 
                 # Start the window points once the trip points are known
@@ -309,7 +429,9 @@ def sweep(setup, workers=WORKERS):
                 for name, vc in (("lo", low), ("hi", high)):
                     for band in BANDS:
                         points[band, name].vc = vc
-                        submit(points[band, name])
+                        if (band, name) not in waiting:
+                            submit(points[band, name])
+                release()
     except BaseException:
         runner.stop()
         for future in pending:
@@ -318,10 +440,19 @@ def sweep(setup, workers=WORKERS):
     finally:
         pool.shutdown(wait=True)
     print(f"{runner.runs} ngspice runs took {runner.seconds:.0f} s in all", flush=True)
-    return trips, points
+    return trips, points, pulses
 
 
-def report(setup, trips, points):
+def cpu_minutes():
+    """CPU time of this process and every ngspice run it waited for"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+def report(setup, trips, points, pulses):
     low, high = trips.worst()
     delays = {key: point.runs[-1].delay for key, point in points.items()}
     figures = range_figures(delays)
@@ -340,8 +471,17 @@ def report(setup, trips, points):
         print(f"period_b{band}_{name}_ns = {last.period * 1e9:.4f}")
     drift = max(abs(point.runs[-1].drift) for point in points.values())
     print(f"last_edge_change_ps = {drift * 1e12:.2f}")
+
+    # Pulse widths, and a plain line for every pulse lost in the line
+    for (band, phase), pulse in sorted(pulses.items()):
+        print(f"pulse_b{band}_{phase}_pct = {pulse.pct:.4g}")
+    for pulse in pulses.values():
+        if pulse.lost:
+            print(f"pulse lost: {pulse.label} at {pulse.period * 1e9:.3f} ns, {pulse.lost}")
+    figures["pulse_min_pct"] = min(pulse.pct for pulse in pulses.values())
+
     for key in ("fout_low_mhz", "fout_high_mhz", "overlap_pct", "start_min_ratio",
-                "start_max_ratio"):
+                "start_max_ratio", "pulse_min_pct"):
         print(f"{key} = {figures[key]:.6g}")
     return figures
 
@@ -359,13 +499,13 @@ def main():
     if "SIGNOFF_DIR" in os.environ:
         setup = setup_from_signoff()
     else:
-        setup = loop.standalone(args.corner, args.out or ROOT / "build" / "range" / args.corner,
-                                set())
+        setup = standalone(args.corner, args.out or ROOT / "build" / "range" / args.corner)
     print(f"range bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
 
     started = time.time()
-    trips, points = sweep(setup, args.workers)
-    report(setup, trips, points)
+    trips, points, pulses = sweep(setup, args.workers)
+    report(setup, trips, points, pulses)
+    print(f"cpu_minutes = {cpu_minutes():.3f}")
     print(f"range bench done in {time.time() - started:.0f} s", flush=True)
     return 0
 

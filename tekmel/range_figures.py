@@ -142,6 +142,102 @@ def running_delay(t_tap0, t_tap16, period, edge):
     return float(delays[-1]), delays
 
 
+def window_guess(quiet, band, name):
+    """Delay of a band at V_hi' or V_lo', from its own delays at VDD and 0 V, shaped like band 3
+
+    The point keeps the share of the way from VDD to 0 V that band 3's delay
+    has there. Every delay must be a positive time and band 3's share must lie
+    strictly between 0 and 1.
+    """
+    keys = [(3, name), (3, "vdd"), (3, "zero"), (band, "vdd"), (band, "zero")]
+    for key in keys:
+        value = quiet.get(key)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"no usable delay for band {key[0]} at {key[1]}: {value!r}")
+    share = (quiet[3, name] - quiet[3, "vdd"]) / (quiet[3, "zero"] - quiet[3, "vdd"])
+    if not 0 < share < 1:
+        raise ValueError(f"band 3 at {name} lies {share:.3f} of the way from VDD to 0 V")
+    return quiet[band, "vdd"] + share * (quiet[band, "zero"] - quiet[band, "vdd"])
+
+
+class PulseLost(Exception):
+    """A reference pulse that left tap 0 and never reached tap 16"""
+
+
+def _pulses(rises, falls, level):
+    """Complete pulses of one level as (start, end): high from a rise, low from a fall"""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    for name, times in (("rising", rises), ("falling", falls)):
+        if times.ndim != 1 or not np.all(np.isfinite(times)):
+            raise ValueError(f"{name} edges are not a list of times")
+        if np.any(np.diff(times) <= 0):
+            raise ValueError(f"{name} edges are not increasing")
+    if level == "high":
+        starts, ends = rises, falls
+    elif level == "low":
+        starts, ends = falls, rises
+    else:
+        raise ValueError(f"pulse level {level!r} is neither high nor low")
+
+    # Edges of a clean wave alternate, so each start is followed by one end before the next start
+    edges = sorted([(t, 0) for t in starts] + [(t, 1) for t in ends])
+    kinds = [kind for _, kind in edges]
+    if any(a == b for a, b in zip(kinds, kinds[1:])):
+        raise ValueError("rising and falling edges do not alternate")
+    if kinds and kinds[0] == 1:
+        edges = edges[1:]
+    return [(edges[i][0], edges[i + 1][0]) for i in range(0, len(edges) - 1, 2)]
+
+
+def narrowest_pulse(tap0_rise, tap0_fall, tap16_rise, tap16_fall, level, period, delay,
+                    first, count):
+    """Narrowest at tap 16 of count pulses of one level, from tap 0's pulse first on
+
+    Returns that width and the narrowest of the same pulses at tap 0. Each tap 0
+    pulse is followed to the tap 16 pulse whose rising edge comes one running
+    delay after its own rising edge (the start of a high pulse, the end of a
+    low one), within a quarter period, because only the rising edge's delay is
+    known. A tap 16 pulse that is not there is a pulse lost in the line and
+    raises PulseLost. Two candidates, or a rising edge without its pulse, is an
+    unreadable run.
+    """
+    if not period > 0 or not delay > 0:
+        raise ValueError(f"period {period!r} or delay {delay!r} is not positive")
+    if first < 0 or count < 1:
+        raise ValueError(f"pulses {first} to {first + count - 1} are not a count of pulses")
+    tap0 = _pulses(tap0_rise, tap0_fall, level)
+    tap16 = np.array(_pulses(tap16_rise, tap16_fall, level)).reshape(-1, 2)
+    rising = 0 if level == "high" else 1
+
+    # Check that tap 0 carries every counted reference pulse
+    if len(tap0) < first + count:
+        raise ValueError(f"{len(tap0)} {level} pulses at tap 0, pulses {first + 1} to"
+                         f" {first + count} counted")
+    tap0 = np.array(tap0[first:first + count])
+    spacing = np.diff(tap0[:, 0])
+    if np.any(np.abs(spacing / period - 1) > 0.05):
+        raise ValueError(f"tap 0 pulses are {spacing.min():.4g} to {spacing.max():.4g} s apart,"
+                         f" the reference period is {period:.4g} s")
+
+    # Follow each pulse by its rising edge
+    widths = []
+    edges16 = np.asarray(tap16_rise, dtype=float)
+    for k, pulse in enumerate(tap0):
+        expected = pulse[rising] + delay
+        near = np.abs(tap16[:, rising] - expected) <= period / 4
+        if np.count_nonzero(near) > 1:
+            raise ValueError(f"{np.count_nonzero(near)} tap 16 pulses near {expected:.4g} s")
+        if not near.any():
+            if np.any(np.abs(edges16 - expected) <= period / 4):
+                raise ValueError(f"tap 16 rises near {expected:.4g} s without a whole {level}"
+                                 " pulse around it: the run is too short or the wave garbled")
+            raise PulseLost(f"{level} pulse {first + k + 1} of tap 0 never reached tap 16")
+        match = tap16[near][0]
+        widths.append(match[1] - match[0])
+    return float(min(widths)), float(np.min(tap0[:, 1] - tap0[:, 0]))
+
+
 def _checked_delays(delays):
     """D_b(v) for every band and point, falling with vc and with band"""
     table = {}

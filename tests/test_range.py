@@ -1,13 +1,15 @@
 """Range bench arithmetic tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
 
 from tekmel import range_bench
 from tekmel.range_figures import (
-    TripPoints, first_delay, overlaps_pct, range_figures, running_delay, start_periods, trip_points,
+    PulseLost, TripPoints, first_delay, narrowest_pulse, overlaps_pct, range_figures, running_delay,
+    start_periods, trip_points, window_guess,
 )
 
 NS = 1e-9
@@ -214,20 +216,190 @@ def test_missing_or_garbled_delay_fails(value):
         range_figures(delays)
 
 
+# pulse width
+
+PERIOD = 25 * NS
+STARTS = 5 * NS + PERIOD * np.arange(4)
+
+
+def tap_waves(arrived, level="high", delay=30 * NS):
+    """Rising and falling edges of tap 0 and tap 16 for pulses of one level
+
+    Tap 0 carries four pulses of 0.4 periods, one period apart. Tap 16 carries
+    the pulses listed in arrived as (index, width), each with its rising edge
+    one delay after tap 0's.
+    """
+    tap0 = [(t, t + 0.4 * PERIOD) for t in STARTS]
+    rising = 0 if level == "high" else 1
+    tap16 = []
+    for k, width in arrived:
+        edge = tap0[k][rising] + delay
+        tap16.append((edge, edge + width) if level == "high" else (edge - width, edge))
+
+    def edges(pulses, lead):
+        starts = [a for a, _ in pulses]
+        ends = [b for _, b in pulses]
+        if level == "high":
+            return np.array(starts), np.array(ends)
+        # The wave starts low, rises once, then dips for each low pulse
+        return np.array([lead] + ends), np.array(starts)
+
+    return (*edges(tap0, 1 * NS), *edges(tap16, 1 * NS + delay))
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_narrowest_pulse_known_answer(level):
+    for widths in ([6 * NS, 4 * NS, 5 * NS], [4 * NS, 6 * NS, 5 * NS]):
+        edges = tap_waves(list(enumerate(widths)), level)
+        width, tap0_width = narrowest_pulse(*edges, level, PERIOD, 30 * NS, 0, 3)
+        print(level, widths, width)
+        assert width == pytest.approx(4 * NS)
+        assert tap0_width == pytest.approx(10 * NS)
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_narrowest_pulse_counts_only_the_pulses_asked_for(level):
+    edges = tap_waves([(0, 1 * NS), (1, 6 * NS), (2, 5 * NS), (3, 2 * NS)], level)
+    width, _ = narrowest_pulse(*edges, level, PERIOD, 30 * NS, 1, 2)
+    assert width == pytest.approx(5 * NS)
+
+
+def test_narrowest_pulse_with_two_pulses_in_flight():
+    edges = tap_waves([(0, 3 * NS), (1, 2.5 * NS)], delay=37 * NS)
+    assert edges[2][0] > STARTS[1]
+    width, _ = narrowest_pulse(*edges, "high", PERIOD, 36 * NS, 0, 2)
+    assert width == pytest.approx(2.5 * NS)
+
+
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_lost_pulse_is_a_measured_loss(level):
+    for arrived in ([], [(0, 4 * NS)], [(1, 4 * NS), (2, 4 * NS)]):
+        print(f"{level} pulses {arrived} arrive")
+        edges = tap_waves(arrived, level)
+        if level == "low" and not arrived:
+            edges = edges[:2] + (np.array([31 * NS]), np.array([]))
+        with pytest.raises(PulseLost, match="never reached"):
+            narrowest_pulse(*edges, level, PERIOD, 30 * NS, 0, 2)
+    print("a pulse lost after the counted ones does not count")
+    edges = tap_waves([(0, 4 * NS), (1, 4 * NS)], level)
+    width, _ = narrowest_pulse(*edges, level, PERIOD, 30 * NS, 0, 2)
+    assert width == pytest.approx(4 * NS)
+
+
+def test_narrowest_pulse_garbled_input_fails():
+    rise0, fall0, rise16, fall16 = tap_waves([(0, 4 * NS), (1, 4 * NS)])
+    print("two rises in a row at tap 16")
+    with pytest.raises(ValueError, match="alternate"):
+        narrowest_pulse(rise0, fall0, np.sort(np.append(rise16, rise16[0] + 1 * NS)), fall16,
+                        "high", PERIOD, 30 * NS, 0, 2)
+    print("tap 16 rises where it should, but the run ends before it falls")
+    with pytest.raises(ValueError, match="too short"):
+        narrowest_pulse(rise0, fall0, rise16, fall16[:1], "high", PERIOD, 30 * NS, 0, 2)
+    print("reference pulses missing at tap 0, or at the wrong period")
+    with pytest.raises(ValueError, match="tap 0"):
+        narrowest_pulse(rise0[:1], fall0[:1], rise16, fall16, "high", PERIOD, 30 * NS, 0, 2)
+    with pytest.raises(ValueError, match="tap 0"):
+        narrowest_pulse(rise0, fall0, rise16, fall16, "high", PERIOD, 30 * NS, 3, 2)
+    with pytest.raises(ValueError, match="apart"):
+        narrowest_pulse(rise0, fall0, rise16, fall16, "high", 20 * NS, 30 * NS, 0, 2)
+    for bad in (np.append(rise16, np.nan), rise16[::-1]):
+        with pytest.raises(ValueError):
+            narrowest_pulse(rise0, fall0, bad, fall16, "high", PERIOD, 30 * NS, 0, 2)
+    for level, period, delay, first, count in (("sideways", PERIOD, 30 * NS, 0, 2),
+                                               ("high", PERIOD, 30 * NS, 0, 0),
+                                               ("high", PERIOD, 30 * NS, -1, 2),
+                                               ("high", PERIOD, float("nan"), 0, 2),
+                                               ("high", 0.0, 30 * NS, 0, 2)):
+        with pytest.raises(ValueError):
+            narrowest_pulse(rise0, fall0, rise16, fall16, level, period, delay, first, count)
+
+
+def test_pulse_plan_sets_the_short_phase_high_then_low():
+    period = 20 * NS
+    low_phases, counted, last = range_bench.pulse_plan(period)
+    pulses = range_bench.PULSES
+    assert low_phases == pytest.approx([12 * NS] * pulses + [8 * NS] * pulses)
+    assert len(low_phases) == range_bench.REFERENCE_EDGES
+    falls, rises = range_bench.train(period, low_phases)
+    highs = [fall - rise for rise, fall in zip(rises, falls[1:])]
+    print("high phases", [h / NS for h in highs])
+
+    # Each counted low pulse at tap 0 is a short high phase followed by a long low one
+    level, first, count = counted["high"]
+    assert level == "low" and count >= 1
+    assert highs[first:first + count] == pytest.approx([8 * NS] * count)
+    assert low_phases[first + 1:first + count + 1] == pytest.approx([12 * NS] * count)
+
+    # The counted high pulses at tap 0 are the short low phases
+    level, first, count = counted["low"]
+    assert level == "high" and count == pulses
+    assert low_phases[first:first + count] == pytest.approx([8 * NS] * count)
+    assert last == pytest.approx(rises[-1])
+
+
+def quiet_delays():
+    return {(band, name): value * NS
+            for band, values in {3: (5, 13, 17, 22), 0: (6, 26, 36, 50), 1: (6, 20, 28, 39)}.items()
+            for name, value in zip(("vdd", "hi", "lo", "zero"), values)}
+
+
+def test_window_guess_follows_band_3():
+    quiet = quiet_delays()
+    assert window_guess(quiet, 3, "lo") == pytest.approx(17 * NS)
+    assert window_guess(quiet, 0, "lo") == pytest.approx((6 + 44 * 12 / 17) * NS)
+    assert window_guess(quiet, 0, "hi") == pytest.approx((6 + 44 * 8 / 17) * NS)
+    assert window_guess(quiet, 1, "hi") == pytest.approx((6 + 33 * 8 / 17) * NS)
+
+
+@pytest.mark.parametrize("key, value", [((3, "zero"), None), ((0, "vdd"), float("nan")),
+                                        ((3, "lo"), 4 * NS), ((3, "lo"), 23 * NS),
+                                        ((1, "zero"), -1 * NS)])
+def test_window_guess_missing_or_garbled_delay_fails(key, value):
+    quiet = quiet_delays()
+    if value is None:
+        del quiet[key]
+    else:
+        quiet[key] = value
+    with pytest.raises(ValueError):
+        window_guess(quiet, key[0] if key[0] != 3 else 1, "lo")
+
+
 # decks and run plan
 
 def bench_setup():
-    return range_bench.loop.Setup("run", "header.spice", "leaves.spice", [], VDD, "tt")
+    return range_bench.Setup("run", "header.spice", ["leaves.spice"], VDD, "tt")
 
 
-def test_ramp_is_slow_through_both_thresholds_up_then_down():
-    corners = range_bench.ramp(VDD)
-    times = np.array([t for t, _ in corners])
-    levels = np.array([v for _, v in corners])
-    assert np.all(np.diff(times) > 0)
+def params_of(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for item in line.split()[1:]:
+                name, value = item.split("=")
+                values[name] = float(value)
+    return values
+
+
+def spice_number(text, params):
+    """Value of a deck number or a braced expression of its parameters"""
+    scale = {"u": 1e-6, "n": 1e-9, "p": 1e-12, "m": 1e-3}
+    text = text.strip("{}")
+    for suffix, factor in scale.items():
+        text = re.sub(rf"(\d)({suffix})\b", rf"\1*{factor}", text)
+    return float(eval(text, {}, dict(params)))
+
+
+def test_trip_ramp_is_slow_through_both_thresholds_up_then_down():
+    params = params_of(range_bench.trip_params(bench_setup()))
+    deck = range_bench.TRIP_DECK.read_text().replace("\n+", " ")
+    source = next(line for line in deck.splitlines() if line.startswith("vvc "))
+    inner = source.split("pwl(", 1)[1].rstrip().removesuffix(")")
+    values = [spice_number(x, params) for x in re.findall(r"\{[^}]*\}|[^\s{}]+", inner)]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) >= 0)
     for threshold in (0.32 * VDD, 0.46 * VDD):
         for direction in (1, -1):
-            segment = [i for i in range(len(corners) - 1)
+            segment = [i for i in range(len(levels) - 1)
                        if min(levels[i], levels[i + 1]) < threshold < max(levels[i], levels[i + 1])
                        and np.sign(levels[i + 1] - levels[i]) == direction]
             assert len(segment) == 1, f"{threshold:.3f} V crossed {len(segment)} times"
@@ -238,19 +410,47 @@ def test_ramp_is_slow_through_both_thresholds_up_then_down():
 
 
 @pytest.mark.parametrize("band, trim1, trim0", [(0, 0, 0), (1, 0, VDD), (2, VDD, 0), (3, VDD, VDD)])
-def test_delay_deck_sets_band_vc_and_period(band, trim1, trim0):
-    deck = range_bench.delay_deck(bench_setup(), band, 0.4321, 20e-9, 150e-9)
-    assert f"vtrim1 trim1 0 {trim1}\n" in deck
-    assert f"vtrim0 trim0 0 {trim0}\n" in deck
-    assert "vvc vc_hold 0 0.43210\n" in deck and "rhold vc_hold vc 10\n" in deck
-    assert "vrun run 0 0\n" in deck and "vtrack track 0 0\n" in deck
-    assert " 2.000000e-08)" in deck
-    step = float(deck.split("\ntran ")[1].split()[0])
-    assert step <= 20e-9 / 50
+def test_point_params_set_band_vc_and_edges(band, trim1, trim0):
+    text = range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 4, 150e-9)
+    params = params_of(text)
+    print(params)
+    assert params["trim1"] == trim1 and params["trim0"] == trim0
+    assert params["vc"] == pytest.approx(0.4321)
+    falls = [params[f"fall{k}"] for k in range(1, 5)]
+    rises = [params[f"rise{k}"] for k in range(1, 5)]
+    assert np.diff(falls) == pytest.approx([20e-9] * 3)
+    assert np.subtract(rises, falls) == pytest.approx([10e-9] * 4)
+    assert falls[0] == pytest.approx(range_bench.FIRST_EDGE)
+    assert params["tstop"] == pytest.approx(150e-9)
+    assert params["single"] == 0
+    assert params["tstep"] <= 20e-9 / 50
+    assert ".include header.spice" in text and ".include leaves.spice" in text
+    assert "delay_line.spice" in text
+    with pytest.raises(ValueError):
+        range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 3, 150e-9)
+
+
+def test_quiet_run_has_one_reference_edge():
+    params = params_of(range_bench.point_params(bench_setup(), 2, 0.5, None, None, 80e-9))
+    assert params["single"] == 1
+    assert params["fall1"] == pytest.approx(range_bench.FIRST_EDGE)
+    edges = sorted([params[f"fall{k}"] for k in range(1, 5)] + [params[f"rise{k}"] for k in range(1, 5)])
+    assert edges[0] == params["fall1"] and edges[1] > 1e3 * 80e-9
+
+
+def test_point_deck_takes_every_parameter_from_its_include():
+    deck = range_bench.POINT_DECK.read_text()
+    params = params_of(range_bench.point_params(bench_setup(), 2, 0.5, 20e-9, [10e-9] * 4, 80e-9))
+    used = set(re.findall(r"\{([^}]*)\}", deck))
+    names = {name for expression in used for name in re.findall(r"[a-z_][a-z_0-9]*", expression)}
+    print(sorted(names))
+    assert names <= set(params)
+    assert ".include range_point.spice" in deck
+    assert "tekmel_core" not in deck and "xpfd" not in deck
 
 
 def test_run_plan_quiet_edge_then_timed():
-    timed = range_bench.TIMED_EDGES
+    timed = range_bench.TIMED_EDGE
     point = range_bench.Point(1, "lo", 0.41)
     assert range_bench.next_run(point) == (None, 1)
     point.runs.append(range_bench.Run(None, 1, 21e-9, float("nan")))
@@ -262,7 +462,7 @@ def test_run_plan_quiet_edge_then_timed():
 @pytest.mark.parametrize("running", [22e-9, 20e-9])
 def test_run_plan_repeats_a_period_off_by_more_than_the_tolerance(running):
     # The running delay 4.8 % above or 4.8 % below the quiet one gets one more run at itself
-    timed = range_bench.TIMED_EDGES
+    timed = range_bench.TIMED_EDGE
     point = range_bench.Point(1, "lo", 0.41)
     point.runs += [range_bench.Run(None, 1, 21e-9, float("nan")),
                    range_bench.Run(21e-9, timed, running, 1e-12)]
@@ -272,7 +472,7 @@ def test_run_plan_repeats_a_period_off_by_more_than_the_tolerance(running):
 
 
 def test_run_plan_repeats_then_fails():
-    timed = range_bench.TIMED_EDGES
+    timed = range_bench.TIMED_EDGE
     point = range_bench.Point(0, "zero", 0.0)
     point.runs += [range_bench.Run(None, 1, 36e-9, 0.0),
                    range_bench.Run(36e-9, timed, 40e-9, 0.0),
@@ -283,12 +483,25 @@ def test_run_plan_repeats_then_fails():
         range_bench.next_run(point)
 
 
-def test_quiet_run_has_one_reference_edge():
-    deck = range_bench.delay_deck(bench_setup(), 2, 0.5, None, 80e-9)
-    source = next(line for line in deck.splitlines() if line.startswith("vsource"))
-    assert "pwl(" in source and "pulse" not in source
-    levels = [float(x) for x in source.split("pwl(")[1].rstrip(")").split()[1::2]]
-    assert levels == [VDD, VDD, 0.0]
+def test_run_plan_starts_a_guessed_point_timed():
+    timed = range_bench.TIMED_EDGE
+    point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
+    assert range_bench.next_run(point) == (20e-9, timed)
+    point.runs.append(range_bench.Run(20e-9, timed, 20.5e-9, 1e-12))
+    assert point.quiet is None
+    assert range_bench.next_run(point) is None
+    print("a guess 5 % off gets one more run at the running delay")
+    point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
+    point.runs.append(range_bench.Run(20e-9, timed, 21e-9, 1e-12))
+    assert range_bench.next_run(point) == (21e-9, timed)
+
+
+def test_timed_run_stops_after_the_timed_edge_reaches_tap_16():
+    period = 20e-9
+    stop = range_bench.timed_stop(period, 3)
+    tap16 = range_bench.FIRST_EDGE + 2 * period + 1.15 * period
+    print(f"stop {stop * 1e9:.2f} ns, tap 16 near {tap16 * 1e9:.2f} ns")
+    assert tap16 < stop < tap16 + 0.5 * period
 
 
 def test_first_delay_known_answer_and_bad_counts():
@@ -304,25 +517,43 @@ def test_first_delay_known_answer_and_bad_counts():
 def test_failed_simulation_fails_the_run(tmp_path):
     print("deck with an unknown model")
     runner = range_bench.Runner()
-    deck = "broken deck\nx1 a 0 no_such_subckt\n.tran 1n 10n\n.end\n"
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\n.include broken.spice\nx1 a 0 no_such_subckt\n.tran 1n 10n\n.end\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        runner.run(tmp_path, "broken.sp", deck)
+        runner.run(tmp_path / "run", deck, ".param x=1\n")
 
 
-def test_report_prints_every_row_as_a_figure(capsys):
+def report_inputs(widths):
     delays = plain_bands()
     points = {}
     for (band, name), delay in delays.items():
         point = range_bench.Point(band, name, 0.5)
-        point.runs.append(range_bench.Run(delay * 0.99, range_bench.TIMED_EDGES, delay, 2e-12))
+        point.runs.append(range_bench.Run(delay * 0.99, range_bench.TIMED_EDGE, delay, 2e-12))
         points[band, name] = point
+    pulses = {}
+    for (band, phase), width in zip(sorted((b, p) for b in range(4) for p in ("high", "low")),
+                                    widths):
+        pulses[band, phase] = range_bench.Pulse(band, phase, 20 * NS, width * NS,
+                                                "" if width else "0 of 2 pulses reached tap 16")
     trips = TripPoints(lo_rise=0.390, lo_fall=0.380, hi_rise=0.560, hi_fall=0.548)
-    range_bench.report(bench_setup(), trips, points)
+    return trips, points, pulses
+
+
+def printed_figures(text):
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in text.splitlines():
         match = range_bench.bench.FIGURE.match(line)
-        assert match, f"line {line!r} is not a figure"
+        if not match:
+            assert line.startswith("pulse lost: "), f"line {line!r} is not a figure"
+            continue
         figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def test_report_prints_every_row_as_a_figure(capsys):
+    widths = [7, 6, 7.5, 7.2, 7.1, 6.8, 7.3, 7.4]
+    range_bench.report(bench_setup(), *report_inputs(widths))
+    figures = printed_figures(capsys.readouterr().out)
     print(figures)
     assert figures["fout_low_mhz"] == pytest.approx(266.667, abs=1e-3)
     assert figures["fout_high_mhz"] == pytest.approx(727.273, abs=1e-3)
@@ -331,6 +562,31 @@ def test_report_prints_every_row_as_a_figure(capsys):
     assert figures["start_max_ratio"] == pytest.approx(1.75, abs=1e-5)
     assert figures["v_lo_worst_v"] == pytest.approx(0.405)
     assert figures["d_b2_lo_ns"] == pytest.approx(19)
+    assert figures["pulse_min_pct"] == pytest.approx(30)
+    assert figures["pulse_b0_low_pct"] == pytest.approx(30)
+
+
+def test_report_takes_the_narrowest_pulse_in_both_orders(capsys):
+    for widths in ([7, 7, 7, 7, 7, 7, 5, 6], [7, 7, 7, 7, 7, 7, 6, 5]):
+        range_bench.report(bench_setup(), *report_inputs(widths))
+        figures = printed_figures(capsys.readouterr().out)
+        assert figures["pulse_min_pct"] == pytest.approx(25)
+
+
+def test_report_prints_a_lost_pulse_as_zero_with_its_band(capsys):
+    range_bench.report(bench_setup(), *report_inputs([7, 7, 0, 7, 7, 7, 7, 7]))
+    text = capsys.readouterr().out
+    figures = printed_figures(text)
+    assert figures["pulse_min_pct"] == 0
+    assert figures["pulse_b1_high_pct"] == 0
+    lost = [line for line in text.splitlines() if line.startswith("pulse lost: ")]
+    print(lost)
+    assert len(lost) == 1 and "band 1, reference high" in lost[0]
+
+
+def test_cpu_minutes_counts_this_process():
+    sum(i * i for i in range(200000))
+    assert range_bench.cpu_minutes() > 0
 
 
 def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
