@@ -4,10 +4,7 @@ Tekmel range point, VIC and line with the combiner's load at one band and vc
 * range_point.spice holds the model and cell includes, the supply, the band's trim
 * levels, vc, the times of the reference's edges, the time step and the stop time.
 .include range_point.spice
-
-* Relax reltol to 2e-3. At band 0 at V_lo' it moved the running delay by 2 ps
-* in 36 ns and saved a fifth of the CPU time.
-.option method=trap noopiter reltol=2e-3
+.option method=trap noopiter
 
 * Supply and held controls
 vsupply vdd 0 {vdd}
@@ -19,11 +16,10 @@ vgain2 gain2 0 {gain2}
 vgain1 gain1 0 {gain1}
 vgain0 gain0 0 {gain0}
 
-* Reference, high at first, then four low phases from each fall to the next rise
+* Reference, high at first, then three low phases from each fall to the next rise
 vsource src 0 pwl(0 {vdd} {fall1} {vdd} {fall1 + edge} 0 {rise1} 0 {rise1 + edge} {vdd}
 + {fall2} {vdd} {fall2 + edge} 0 {rise2} 0 {rise2 + edge} {vdd}
-+ {fall3} {vdd} {fall3 + edge} 0 {rise3} 0 {rise3 + edge} {vdd}
-+ {fall4} {vdd} {fall4 + edge} 0 {rise4} 0 {rise4 + edge} {vdd})
++ {fall3} {vdd} {fall3 + edge} 0 {rise3} 0 {rise3 + edge} {vdd})
 rsource src ref 100
 
 * Hold vc through 10 ohm, as the loop bench's delay points do

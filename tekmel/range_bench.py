@@ -40,7 +40,7 @@ MAX_STEP = 100e-12
 QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
 TIMED_EDGE = 2
 RUNS = 3
-REFERENCE_EDGES = 4
+REFERENCE_EDGES = 3
 PERIOD_TOLERANCE = 0.03
 
 # Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run
@@ -55,14 +55,13 @@ FLIGHT_MARGIN = 0.5e-9
 
 # Pulse width at each band's V_lo', with the short reference phase high and then low
 # One run per band has long low phases in the first two periods, so the high
-# phases between them are short, and short low phases in the last two. The first
+# phases between them are short, and a short low phase in the third. The first
 # short high phase is counted, because it ends on a long low one, which the line
-# still passes where it loses short pulses, so its end stays readable. Both short
-# low phases are counted.
+# still passes where it loses short pulses, so its end stays readable. Each
+# counted pulse enters a line that has already carried one edge of each sign.
 PULSE_PHASE = 0.4
 PULSE_PERIOD_CAP = 25e-9
-PULSES = 2
-PULSE_FLIGHT = 1.4
+PULSE_FLIGHT = 1.35
 REFERENCE_PHASES = ("high", "low")
 
 # Window levels that the ramp is centred on, as shares of VDD
@@ -331,9 +330,9 @@ def pulse_plan(period):
     of it at tap 0 and the count.
     """
     short, wide = PULSE_PHASE * period, (1 - PULSE_PHASE) * period
-    low_phases = [wide] * PULSES + [short] * PULSES
-    counted = {"high": ("low", 0, 1), "low": ("high", PULSES, PULSES)}
-    last = FIRST_EDGE + (2 * PULSES - 1) * period + short
+    low_phases = [wide, wide, short]
+    counted = {"high": ("low", 0, 1), "low": ("high", 2, 1)}
+    last = FIRST_EDGE + 2 * period + short
     return low_phases, counted, last
 
 

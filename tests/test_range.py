@@ -317,8 +317,7 @@ def test_narrowest_pulse_garbled_input_fails():
 def test_pulse_plan_sets_the_short_phase_high_then_low():
     period = 20 * NS
     low_phases, counted, last = range_bench.pulse_plan(period)
-    pulses = range_bench.PULSES
-    assert low_phases == pytest.approx([12 * NS] * pulses + [8 * NS] * pulses)
+    assert low_phases == pytest.approx([12 * NS, 12 * NS, 8 * NS])
     assert len(low_phases) == range_bench.REFERENCE_EDGES
     falls, rises = range_bench.train(period, low_phases)
     highs = [fall - rise for rise, fall in zip(rises, falls[1:])]
@@ -330,9 +329,9 @@ def test_pulse_plan_sets_the_short_phase_high_then_low():
     assert highs[first:first + count] == pytest.approx([8 * NS] * count)
     assert low_phases[first + 1:first + count + 1] == pytest.approx([12 * NS] * count)
 
-    # The counted high pulses at tap 0 are the short low phases
+    # The counted high pulses at tap 0 are short low phases after one edge of each sign
     level, first, count = counted["low"]
-    assert level == "high" and count == pulses
+    assert level == "high" and first >= 1
     assert low_phases[first:first + count] == pytest.approx([8 * NS] * count)
     assert last == pytest.approx(rises[-1])
 
@@ -411,15 +410,15 @@ def test_trip_ramp_is_slow_through_both_thresholds_up_then_down():
 
 @pytest.mark.parametrize("band, trim1, trim0", [(0, 0, 0), (1, 0, VDD), (2, VDD, 0), (3, VDD, VDD)])
 def test_point_params_set_band_vc_and_edges(band, trim1, trim0):
-    text = range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 4, 150e-9)
+    text = range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 3, 150e-9)
     params = params_of(text)
     print(params)
     assert params["trim1"] == trim1 and params["trim0"] == trim0
     assert params["vc"] == pytest.approx(0.4321)
-    falls = [params[f"fall{k}"] for k in range(1, 5)]
-    rises = [params[f"rise{k}"] for k in range(1, 5)]
-    assert np.diff(falls) == pytest.approx([20e-9] * 3)
-    assert np.subtract(rises, falls) == pytest.approx([10e-9] * 4)
+    falls = [params[f"fall{k}"] for k in range(1, 4)]
+    rises = [params[f"rise{k}"] for k in range(1, 4)]
+    assert np.diff(falls) == pytest.approx([20e-9] * 2)
+    assert np.subtract(rises, falls) == pytest.approx([10e-9] * 3)
     assert falls[0] == pytest.approx(range_bench.FIRST_EDGE)
     assert params["tstop"] == pytest.approx(150e-9)
     assert params["single"] == 0
@@ -427,20 +426,20 @@ def test_point_params_set_band_vc_and_edges(band, trim1, trim0):
     assert ".include header.spice" in text and ".include leaves.spice" in text
     assert "delay_line.spice" in text
     with pytest.raises(ValueError):
-        range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 3, 150e-9)
+        range_bench.point_params(bench_setup(), band, 0.4321, 20e-9, [10e-9] * 2, 150e-9)
 
 
 def test_quiet_run_has_one_reference_edge():
     params = params_of(range_bench.point_params(bench_setup(), 2, 0.5, None, None, 80e-9))
     assert params["single"] == 1
     assert params["fall1"] == pytest.approx(range_bench.FIRST_EDGE)
-    edges = sorted([params[f"fall{k}"] for k in range(1, 5)] + [params[f"rise{k}"] for k in range(1, 5)])
+    edges = sorted([params[f"fall{k}"] for k in range(1, 4)] + [params[f"rise{k}"] for k in range(1, 4)])
     assert edges[0] == params["fall1"] and edges[1] > 1e3 * 80e-9
 
 
 def test_point_deck_takes_every_parameter_from_its_include():
     deck = range_bench.POINT_DECK.read_text()
-    params = params_of(range_bench.point_params(bench_setup(), 2, 0.5, 20e-9, [10e-9] * 4, 80e-9))
+    params = params_of(range_bench.point_params(bench_setup(), 2, 0.5, 20e-9, [10e-9] * 3, 80e-9))
     used = set(re.findall(r"\{([^}]*)\}", deck))
     names = {name for expression in used for name in re.findall(r"[a-z_][a-z_0-9]*", expression)}
     print(sorted(names))
