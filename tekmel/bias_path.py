@@ -4,11 +4,10 @@ import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from tekmel import bench, loop, measure, rawfile
+from tekmel import bench, loop, measure
 
 PS = 1e-12
 STEP_V = 0.010
@@ -16,6 +15,7 @@ STEP_EDGE = loop.WARMUP + 1
 FINAL_EDGES = (5, 9)
 SETTLED_CYCLES = 3
 TAPS = 17
+LAST_EDGE_PERIODS = 1.5
 
 
 def follow_edge(rises, start):
@@ -73,42 +73,20 @@ def step_time():
     return loop.FIRST_EDGE + STEP_EDGE * period + 3 * period / 16
 
 
-def deck(setup, band, vc, step_at, step=None):
-    stop = loop.FIRST_EDGE + (STEP_EDGE + FINAL_EDGES[1] + 1 + loop.MAX_DELAY_PERIODS) / loop.F_REF
+def deck_values(setup, band, vc, step_at, code=loop.GAIN_MIDDLE, max_step=loop.LINE_STEP):
+    """Parameters of the running-line deck, plain or with the step"""
+    count = STEP_EDGE + FINAL_EDGES[1] + 1
+
+    # Stop once the last counted edge has crossed a line locked to one period
+    stop = loop.FIRST_EDGE + (count - 1 + LAST_EDGE_PERIODS) / loop.F_REF
     if step_at is None:
-        source = f"{vc:.5f}"
-    else:
-        source = f"pwl(0 {vc:.5f} {step_at:.6e} {vc:.5f} {step_at + 20e-12:.6e} {vc + STEP_V:.5f})"
-    probes = " ".join(f"v(xcore.tap{n})" for n in range(TAPS))
-    return f"""tekmel bias path
-{setup.includes()}
-{bench.OPTIONS}
-{loop.sources(setup, band, run=0, track=0)}
-vvc vc_hold 0 {source}
-rhold vc_hold vc 10
-xcore {loop.CORE_PINS} tekmel_core
-{loop.loads()}
-.control
-set filetype=binary
-save {probes}
-tran {step or loop.MAX_STEP} {stop:.6e} 0 {step or loop.MAX_STEP}
-write line.raw
-.endc
-.end
-"""
+        return loop.line_values(setup, band, vc, stop, code, max_step=max_step)
+    return loop.line_values(setup, band, vc, stop, code, step_at=step_at, step_v=STEP_V,
+                            max_step=max_step)
 
 
-def simulate(setup, name, text):
-    folder = setup.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    bench.write_spiceinit(folder)
-    path = folder / "bias_path.sp"
-    path.write_text(text)
-    bench.run_deck(path, folder)
-    data = rawfile.read(folder / "line.raw")
-    half = setup.vdd / 2
-    return [measure.crossings(data["time"], data[f"v(xcore.tap{n})"], half, "rise")
-            for n in range(TAPS)]
+def simulate(setup, name, values, part="bias path"):
+    return loop.line_rises(setup, name, values, part)
 
 
 def main():
@@ -117,6 +95,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--band", type=int, default=None)
     parser.add_argument("--vc", type=float, default=None, help="lock point, found when not given")
+    parser.add_argument("--gain", type=int, default=loop.GAIN_MIDDLE, help="gain code")
     args = parser.parse_args()
 
     if "SIGNOFF_DIR" in os.environ:
@@ -129,7 +108,7 @@ def main():
     # Find the lock point on a running line
     period = 1 / loop.F_REF
     if args.band is None or args.vc is None:
-        band, vc = loop.choose_preset(setup, period)[:2]
+        band, vc = loop.choose_preset(setup, period, args.gain)[:2]
     else:
         band, vc = args.band, args.vc
     print(f"band {band}, lock point {vc:.4f} V", flush=True)
@@ -138,8 +117,8 @@ def main():
     step_at = step_time()
     with ThreadPoolExecutor(max_workers=2) as pool:
         plain, stepped = pool.map(lambda job: simulate(setup, *job), [
-            ("plain", deck(setup, band, vc, None)),
-            ("stepped", deck(setup, band, vc, step_at))])
+            ("plain", deck_values(setup, band, vc, None, args.gain, loop.MAX_STEP)),
+            ("stepped", deck_values(setup, band, vc, step_at, args.gain, loop.MAX_STEP))])
 
     # Compare the two runs edge by edge
     count = STEP_EDGE + FINAL_EDGES[1] + 1
@@ -160,6 +139,7 @@ def main():
     print(f"second_edge_pct = {100 * shares[1]:.2f}")
     print(f"pair_spread_ps = {max(spreads) / PS:.2f}")
     print(f"running_delay_ns = {running * 1e9:.4f}")
+    print(f"cpu_minutes = {loop.cpu_minutes():.2f}")
     return 0
 
 

@@ -2,16 +2,22 @@
 
 import argparse
 import os
+import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from model import calibration
 from tekmel import bench, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
 F_REF = 62.5e6
@@ -19,23 +25,35 @@ CYCLES = 40
 DELAY_ERROR = -0.3e-9
 WARMUP = 8
 FIRST_EDGE = 4e-9
-SWEEP_WORKERS = 3
-LOGIC_OHMS = 2000
-LOGIC_LOAD = "2f"
+NGSPICE_AT_ONCE = 2
 LOGIC_EDGE = 100e-12
-MAX_STEP = "10p"
-LAG_STEP = "20p"
+MAX_STEP = 10e-12
+LINE_STEP = 20e-12
+CAL_STEP = 250e-12
 WINDOW = (0.32, 0.46)
-MAX_DELAY_PERIODS = 3
 TAPS = 17
-GAIN_MIDDLE = 8
+GAIN_MIDDLE = calibration.CAL_CODE
+PRE_CYCLES = 4
+CAL_BAND = 3
+DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+GAIN_SPAN = 10e-12
+PUMP_COLUMNS = 5
+
+# The start rules keep every band's delay at 0 V under two periods
+MAX_DELAY_PERIODS = 2
+
+# Give up on the calibration once vc has had five ladder-top windows to cross;
+# the descent from VDD to V_hi takes under four of them
+CAL_LIMIT_CYCLES = 5 * calibration.thresholds()[-1]
 
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2 gain1 gain0 bias_en "
              "vc_high vc_low vc vdd 0")
 
+SLOTS = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
+
 
 class Setup:
-    """Where the decks get their models and views"""
+    """Where the decks get their models and views, and what their runs cost"""
 
     def __init__(self, folder, header, leaves, hierarchy, vdd, corner):
         self.folder = Path(folder)
@@ -44,11 +62,17 @@ class Setup:
         self.hierarchy = hierarchy
         self.vdd = vdd
         self.corner = corner
+        self.cpu = {}
+        self._lock = threading.Lock()
 
     def includes(self):
         lines = [f".include {self.header}", f".include {self.leaves}"]
         lines += [f".include {path}" for path in self.hierarchy]
         return "\n".join(lines)
+
+    def charge(self, part, seconds):
+        with self._lock:
+            self.cpu[part] = self.cpu.get(part, 0.0) + seconds
 
 
 def from_signoff():
@@ -93,70 +117,83 @@ def gain_levels(code, vdd):
     return [(f"gain{bit}", vdd if code >> bit & 1 else 0) for bit in (3, 2, 1, 0)]
 
 
-def sources(setup, band, run, track, gain=GAIN_MIDDLE):
-    """Supply, reference behind its source impedance, and the logic's stand-ins"""
-    period = 1 / F_REF
-    vdd = setup.vdd
-    trim1 = vdd if band >= 2 else 0
-    trim0 = vdd if band % 2 else 0
-    lines = [
-        f"vsupply vdd 0 {vdd}",
-        f"vsource src 0 pulse({vdd} 0 {FIRST_EDGE:.3e} 150p 150p "
-        f"{period / 2 - 150e-12:.6e} {period:.6e})",
-        "rsource src ref 100",
-    ]
-
-    # Drive each control like a logic output, with real edges behind its own resistance
-    controls = [("run", run), ("pre", 0), ("track", track), ("fclk_en", vdd),
-                ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0), ("gcal", 0)]
-    controls += gain_levels(gain, vdd)
-    for name, value in controls:
-        lines.append(f"v{name} {name}_drv 0 {value}")
-        lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")
-        lines.append(f"c{name} {name} 0 {LOGIC_LOAD}")
-    return "\n".join(lines)
+def trim_levels(band, vdd):
+    """Band as the two trim bits' logic levels"""
+    if not 0 <= band <= 3:
+        raise ValueError(f"band {band} is outside 0 to 3")
+    return {"trim1": vdd if band >= 2 else 0, "trim0": vdd if band % 2 else 0}
 
 
-def ramp(value, at, vdd):
-    """A logic edge from low to high at the given time"""
-    if value:
-        return f"pwl(0 0 {at:.6e} 0 {at + LOGIC_EDGE:.6e} {vdd})"
-    return "0"
+def param_text(values):
+    """A .param line for each value, in the order given"""
+    lines = []
+    for name, value in values.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise ValueError(f"parameter {name} is {value}")
+        lines.append(f".param {name}={value:.9g}")
+    return "\n".join(lines) + "\n"
 
 
-def delay_deck(setup, band, vc, stop, edge):
-    """Tap 0 to tap 16 delay of one reference edge at one band and vc"""
-    return f"""tekmel delay point
-{setup.includes()}
-{bench.OPTIONS}
-{sources(setup, band, run=0, track=0)}
-* Hold vc through 10 ohm: an ideal source straight on the pump's node collapsed the time step at slow
-vvc vc_hold 0 {vc:.5f}
-rhold vc_hold vc 10
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.control
-tran 20p {stop:.4e}
-{follow_edge(setup.vdd / 2, edge)}
-.endc
-.end
-"""
+def spice(setup, name, deck, values, part, measures_may_fail=False):
+    """Run one deck of benches/ in its own folder, beside its views and parameters
 
-
-def follow_edge(half, edge):
-    """Control lines that follow one rising edge from tap 0 to tap 16, two taps at a time
-
-    Each even tap's rise is the first after the one before, so a pulse that dies
-    in the line shows as a hop of a period instead of a delay a period long.
+    The folder holds everything that a designer needs to rerun the deck by hand.
     """
-    lines = ["let rise_tap0 = -1",
-             f"meas tran rise_tap0 when v(xcore.tap0)={half} rise={edge}",
-             'echo "rise_tap0 = $&rise_tap0"']
-    for tap in range(2, TAPS, 2):
-        lines += [f"let rise_tap{tap} = -1",
-                  f"meas tran rise_tap{tap} when v(xcore.tap{tap})={half} rise=1 td=$&rise_tap{tap - 2}",
-                  f'echo "rise_tap{tap} = $&rise_tap{tap}"']
-    return "\n".join(lines)
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.write_spiceinit(folder)
+    source = BENCHES / deck
+    (folder / "views.spice").write_text(setup.includes() + "\n")
+    (folder / f"{source.stem}_params.spice").write_text(param_text(values))
+    (folder / source.name).write_text(source.read_text())
+
+    # Reap the child with wait4, so that its own CPU time is known
+    with SLOTS:
+        started = time.time()
+        with open(folder / "ngspice.log", "w") as log_file:
+            process = subprocess.Popen(["ngspice", "-b", source.name], cwd=folder,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    setup.charge(part, seconds)
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    if process.returncode != 0 or bench.failures(log, measures_may_fail):
+        raise RuntimeError(f"ngspice failed on {deck}, see {folder / 'ngspice.log'}")
+    print(f"{name} done in {time.time() - started:.0f} s, {seconds:.0f} s of CPU", flush=True)
+    figures = {}
+    for line in log.splitlines():
+        match = bench.FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return folder, figures
+
+
+def cpu_minutes():
+    """CPU time of this process and every child it has reaped, in minutes"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
+# Running line
+def line_values(setup, band, vc, stop, code, step_at=0.0, step_v=0.0, max_step=LINE_STEP):
+    values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "vc": vc,
+              "step_at": step_at, "step_v": step_v, "max_step": max_step, "stop": stop}
+    values.update(trim_levels(band, setup.vdd))
+    values.update(gain_levels(code, setup.vdd))
+    return values
+
+
+def line_rises(setup, name, values, part):
+    """Rising crossings of every tap of a running line"""
+    folder, _ = spice(setup, name, "loop_line.sp", values, part)
+    data = rawfile.read(folder / "line.raw")
+    half = setup.vdd / 2
+    return [measure.crossings(data["time"], data[f"v(tap{n})"], half, "rise") for n in range(TAPS)]
 
 
 def chain_delay(times, period):
@@ -174,26 +211,37 @@ def chain_delay(times, period):
     return float(times[-1] - times[0])
 
 
-def delays(setup, points, stop, edge):
-    """Run delay points side by side, one ngspice process and folder each"""
+def edge_delay(rises, edge, period):
+    """Delay of the given tap 0 rise (counted from 1), followed down the even taps"""
+    from tekmel import bias_path
+
+    tap0 = np.asarray(rises[0], dtype=float)
+    if tap0.size < edge:
+        raise RuntimeError(f"no delay: tap 0 rose {tap0.size} times, edge {edge} needed")
+    try:
+        times = bias_path.follow_edge(rises, tap0[edge - 1])
+    except ValueError as error:
+        raise RuntimeError(f"no delay: {error}") from None
+    return chain_delay(times, period)
+
+
+def delays(setup, points, stop, edge, code):
+    """Delay of one edge at each (band, vc), the runs side by side"""
+    period = 1 / F_REF
+
     def one(point):
         band, vc = point
-        folder = setup.folder / f"delay_b{band}_{vc * 1e3:.0f}mv_e{edge}"
-        folder.mkdir(parents=True, exist_ok=True)
-        bench.write_spiceinit(folder)
-        deck = folder / "delay.sp"
-        deck.write_text(delay_deck(setup, band, vc, stop, edge))
-        figures, _ = bench.run_deck(deck, folder, measures_may_fail=True)
-        return [figures.get(f"rise_tap{tap}", -1) for tap in range(0, TAPS, 2)]
+        name = f"delay_b{band}_{vc * 1e3:.0f}mv_e{edge}"
+        return line_rises(setup, name, line_values(setup, band, vc, stop, code), "delay points")
 
-    with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
         rises = list(pool.map(one, points))
 
     # A point without a delay means the edge died in the line or never arrived
     results = []
-    for (band, vc), times in zip(points, rises):
+    for (band, vc), taps in zip(points, rises):
         try:
-            delay = chain_delay(times, 1 / F_REF)
+            delay = edge_delay(taps, edge, period)
         except RuntimeError as error:
             raise RuntimeError(f"edge {edge} at band {band}, vc {vc:.4f} V: {error}") from None
         print(f"band {band}, vc {vc:.4f} V, edge {edge}: {delay * 1e9:.3f} ns", flush=True)
@@ -201,44 +249,59 @@ def delays(setup, points, stop, edge):
     return results
 
 
-def choose_preset(setup, period):
+def aim(vcs, values, targets):
+    """vc for each target delay between two points, straight on the log of the delay"""
+    (v0, v1), (d0, d1) = vcs, values
+    rate = (np.log(d1) - np.log(d0)) / (v1 - v0)
+    return [float(np.clip(v0 + (np.log(target) - np.log(d0)) / rate, min(v0, v1), max(v0, v1)))
+            for target in targets]
+
+
+def slope_at(vcs, values, at):
+    """dD/dvc at a point, from a parabola through the three points nearest to it"""
+    vcs = np.asarray(vcs, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if vcs.size < 3:
+        raise ValueError("a slope needs three points")
+    near = np.sort(np.argsort(np.abs(vcs - at))[:3])
+    fit = np.polyfit(vcs[near], values[near], 2)
+    return float(np.polyval(np.polyder(fit), at))
+
+
+def choose_preset(setup, period, code=GAIN_MIDDLE):
     """Band as the logic's search finds it, then vc for lock and for the delay error"""
-    low, high = (share * setup.vdd for share in WINDOW)
-    vcs = np.array([low, 0.5 * (low + high), high])
+    ends = [share * setup.vdd for share in WINDOW]
 
     # Step down from the fastest band, as the search does, until the window holds the period
     # Every delay is timed on the edge after the warm-up, because the first edge
     # through a quiet line runs faster than a running line. A band slower than the
     # one chosen is never run, so its pulse cannot fail a search that never reaches it.
     edge = WARMUP + 1
-    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS) * period
+    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS + 0.25) * period
     for band in range(3, -1, -1):
-        values = np.array(delays(setup, [(band, vc) for vc in vcs], stop=stop, edge=edge))
-        if np.any(np.diff(values) >= 0):
+        values = delays(setup, [(band, vc) for vc in ends], stop=stop, edge=edge, code=code)
+        if values[1] >= values[0]:
             raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
         if values[0] < period:
             continue
-        if values[-1] > period:
+        if values[1] > period:
             raise RuntimeError(f"{period * 1e9:.2f} ns falls between band {band} and band {band + 1}")
 
-        # Refine inside the interval that holds the period, where the curve may bend
-        # A running line slows sharply once its delay nears the period, so a
-        # straight line across a third of the window misplaces the preset.
-        side = int(np.searchsorted(-values, -period)) - 1
-        inner = np.linspace(vcs[side], vcs[side + 1], 4)[1:3]
-        more = delays(setup, [(band, vc) for vc in inner], stop=stop, edge=edge)
-        vcs = np.concatenate([vcs, inner])
+        # Time two more points where lock and preset should lie
+        # A running line slows sharply once its delay nears the period, so
+        # the window's ends alone misplace the preset.
+        inner = aim(ends, values, [period, period + DELAY_ERROR])
+        more = delays(setup, [(band, vc) for vc in inner], stop=stop, edge=edge, code=code)
+        vcs = np.concatenate([ends, inner])
         values = np.concatenate([values, more])
         order = np.argsort(vcs)
         vcs, values = vcs[order], values[order]
-        if np.any(np.diff(values) >= 0):
+        if np.any(np.diff(vcs) <= 0) or np.any(np.diff(values) >= 0):
             raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
         lock, preset = preset_points(vcs, values, period)
         if preset != preset:
             raise RuntimeError(f"band {band} has no preset for {DELAY_ERROR * 1e9:+.1f} ns")
-        near = slice(max(side, 0), side + 4)
-        slope = float(np.polyfit(vcs[near], values[near], 1)[0])
-        return band, lock, preset, slope, (vcs, values)
+        return band, lock, preset, slope_at(vcs, values, lock), (vcs, values)
     raise RuntimeError(f"no band reaches {period * 1e9:.2f} ns inside the window")
 
 
@@ -252,40 +315,219 @@ def preset_points(vcs, delays_s, period):
     return lock, preset
 
 
+# Gain calibration
+def release_time():
+    """Release pre and raise gcal after four reference cycles"""
+    return FIRST_EDGE + PRE_CYCLES / F_REF
+
+
+def cal_values(setup):
+    values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE,
+              "release": release_time(), "max_step": CAL_STEP,
+              "stop": release_time() + CAL_LIMIT_CYCLES / F_REF}
+    values.update(trim_levels(CAL_BAND, setup.vdd))
+    values.update(gain_levels(calibration.CAL_CODE, setup.vdd))
+    return values
+
+
+def cal_crossings(t, vc_high, vc_low, clock, vdd, release):
+    """vc_high's fall and vc_low's rise after the release, and the clock's rising edges"""
+    half = vdd / 2
+    falls = measure.crossings(t, vc_high, half, "fall")
+    falls = falls[falls > release]
+    if falls.size == 0:
+        raise ValueError("vc_high never fell after the release, so vc never came down through V_hi")
+    rises = measure.crossings(t, vc_low, half, "rise")
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise ValueError("vc_low never rose after the release, so vc never came down through V_lo")
+    if rises[0] <= falls[0]:
+        raise ValueError(f"vc_low rose at {rises[0]:.4e} s, before vc_high fell at {falls[0]:.4e} s")
+    edges = measure.crossings(t, clock, half, "rise")
+    return float(falls[0]), float(rises[0]), edges
+
+
+def transistor_calibration(setup):
+    """Count and code from the core's own pump, capacitor and window comparator"""
+    folder, _ = spice(setup, "cal", "cal.sp", cal_values(setup), "calibration")
+    data = rawfile.read(folder / "cal.raw")
+    try:
+        high_fall, low_rise, edges = cal_crossings(data["time"], data["v(vc_high)"], data["v(vc_low)"],
+                                                   data["v(ref_clk)"], setup.vdd, release_time())
+        count = calibration.count_cycles(high_fall, low_rise, edges)
+    except ValueError as error:
+        raise RuntimeError(f"calibration run: {error}") from None
+    code, beyond = calibration.gain_code(count)
+    print(f"calibration: vc_high fell at {high_fall * 1e9:.1f} ns, vc_low rose at "
+          f"{low_rise * 1e9:.1f} ns", flush=True)
+    if beyond:
+        raise RuntimeError(f"calibration count {count} lies beyond the ladder "
+                           f"({calibration.thresholds()[0]} to {calibration.thresholds()[-1] - 1})")
+    return count, code
+
+
+# Lock-point runs
+@dataclass
+class NearLock:
+    icp: float
+    cap: float
+    lag: list
+    detector: tuple
+    sink_vc: np.ndarray = None
+    sink: np.ndarray = None
+    ratio: float = 1.0
+
+
+def read_print(path, columns):
+    """Rows of an ngspice print file: sweep value, then the columns asked for"""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].isdigit():
+            continue
+        try:
+            values = [float(x) for x in tokens[1:]]
+        except ValueError:
+            raise ValueError(f"{path}: unreadable row {line!r}") from None
+        if len(values) != columns + 1 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}: row {line!r} does not hold {columns + 1} numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise ValueError(f"{path}: {len(rows)} rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path}: the sweep does not rise")
+    return table
+
+
+def pump_figures(table, lock, centre):
+    """Mean pump current at the lock point, the sink against vc, and the code's Icp factor
+
+    Columns: vc, UP, DN, calibration sink, Icp branch at the code, at the calibration code.
+    """
+    vc = table[:, 0]
+    if not vc[0] <= lock <= vc[-1] or not vc[0] <= centre <= vc[-1]:
+        raise ValueError(f"the sweep from {vc[0]} to {vc[-1]} V misses the lock point or the centre")
+    up = float(np.interp(lock, vc, table[:, 1]))
+    down = float(np.interp(lock, vc, table[:, 2]))
+    if not up > 0 or not down > 0:
+        raise ValueError(f"pump currents at the lock point are {up:.4g} and {down:.4g} A")
+    branch = float(np.interp(centre, vc, table[:, 4]))
+    reference = float(np.interp(centre, vc, table[:, 5]))
+    if not branch > 0 or not reference > 0:
+        raise ValueError(f"Icp branch reads {branch:.4g} A at the code and {reference:.4g} A at "
+                         f"the calibration code")
+    return 0.5 * (up + down), vc, table[:, 3], branch / reference
+
+
+def pump_values(setup, code):
+    values = {"vdd": setup.vdd}
+    values.update(gain_levels(code, setup.vdd))
+    values.update({f"cal_{name}": level for name, level in gain_levels(calibration.CAL_CODE, setup.vdd)})
+    return values
+
+
+def core_values(setup, code):
+    """Idle core at band 2 and the code, vc started at the window's low end"""
+    values = {"vdd": setup.vdd, "vc_start": 0.33 * setup.vdd}
+    values.update(trim_levels(2, setup.vdd))
+    values.update(gain_levels(code, setup.vdd))
+    return values
+
+
+def offset_name(offset_ps):
+    return f"m{-offset_ps}" if offset_ps < 0 else f"p{offset_ps}"
+
+
+def detector_table(printed):
+    """Phase errors and UP less DN gate widths, in seconds, from the detector deck"""
+    errors = np.array(DETECTOR_OFFSETS_PS, dtype=float) * 1e-12
+    widths = []
+    for offset in DETECTOR_OFFSETS_PS:
+        name = f"width_{offset_name(offset)}_ps"
+        if name not in printed or not np.isfinite(printed[name]):
+            raise RuntimeError(f"detector run printed no {name}")
+        widths.append(printed[name] * 1e-12)
+    return errors, np.array(widths)
+
+
+def detector_gain(errors, widths, span=GAIN_SPAN):
+    """Small-signal gain of the detector between -span and +span"""
+    errors = np.asarray(errors, dtype=float)
+    widths = np.asarray(widths, dtype=float)
+    if errors.shape != widths.shape or errors.ndim != 1 or not np.all(np.isfinite(widths)):
+        raise ValueError("the detector table must be matching finite points")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("the detector's errors must rise")
+    low = np.flatnonzero(np.isclose(errors, -span, rtol=0, atol=1e-15))
+    high = np.flatnonzero(np.isclose(errors, span, rtol=0, atol=1e-15))
+    if low.size != 1 or high.size != 1:
+        raise ValueError(f"the detector table has no points at -{span / 1e-12:g} and +{span / 1e-12:g} ps")
+    return float((widths[high[0]] - widths[low[0]]) / (2 * span))
+
+
+def beta_small(gain, icp, slope, cap):
+    """beta = G Icp |dD/dvc| / C"""
+    if not cap > 0 or not icp > 0:
+        raise ValueError(f"Icp {icp} A and C {cap} F must be positive")
+    return gain * icp * abs(slope) / cap
+
+
+def lag_runs(setup, band, lock, code):
+    """Shares of a 10 mV step of vc that the edges after it carry, on a running line"""
+    from tekmel import bias_path
+
+    at = bias_path.step_time()
+    count = bias_path.STEP_EDGE + bias_path.FINAL_EDGES[1] + 1
+    with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
+        plain, stepped = pool.map(lambda job: bias_path.simulate(setup, *job, part="bias path"), [
+            ("lag_plain", bias_path.deck_values(setup, band, lock, None, code)),
+            ("lag_step", bias_path.deck_values(setup, band, lock, at, code))])
+    shares, change = bias_path.step_shares(bias_path.edge_delays(plain, count),
+                                           bias_path.edge_delays(stepped, count),
+                                           bias_path.STEP_EDGE)
+    return [float(min(max(x, 0.0), 1.2)) for x in shares[:6]], change
+
+
+def near_lock_runs(setup, band, lock, code, detector):
+    """Pump, sink and Icp branch, loop capacitance and the bias path's step at the lock point"""
+    _, printed = spice(setup, "cap", "loop_cap.sp", core_values(setup, code), "capacitance")
+    if not np.isfinite(printed.get("loop_cap", np.nan)):
+        raise RuntimeError("capacitance run printed no loop_cap")
+    cap = printed["loop_cap"]
+    folder, _ = spice(setup, "pump", "loop_pump.sp", pump_values(setup, code), "pump")
+    centre = 0.5 * sum(WINDOW) * setup.vdd
+    icp, sink_vc, sink, ratio = pump_figures(read_print(folder / "pump.txt", PUMP_COLUMNS), lock, centre)
+    lag, change = lag_runs(setup, band, lock, code)
+    print(f"near lock: Icp {icp * 1e6:.2f} uA at code {code} ({ratio:.3f} of code "
+          f"{calibration.CAL_CODE}), loop capacitance {cap * 1e12:.3f} pF, "
+          f"bias path {', '.join(f'{100 * x:.1f} %' for x in lag)} of {change * 1e12:.1f} ps",
+          flush=True)
+    return NearLock(icp, cap, lag, detector, sink_vc, sink, ratio)
+
+
+def detector_run(setup):
+    _, printed = spice(setup, "pfd", "loop_pfd.sp", {"vdd": setup.vdd}, "detector")
+    detector = detector_table(printed)
+    gains = np.diff(detector[1]) / np.diff(detector[0])
+    print(f"detector gain {', '.join(f'{g:.2f}' for g in gains)} between "
+          f"{', '.join(f'{e * 1e12:.0f}' for e in detector[0])} ps", flush=True)
+    return detector
+
+
+# Closed loop
 def arm_time():
     """Raise run half a period before the first counted tap 0 edge"""
     return FIRST_EDGE + (WARMUP - 0.5) / F_REF
 
 
-def loop_deck(setup, band, preset):
-    arm = arm_time()
-    stop = FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF
-    run = ramp(1, arm, setup.vdd)
-    return f"""tekmel closed loop
-{setup.includes()}
-{bench.OPTIONS}
-{sources(setup, band, run=run, track=setup.vdd)}
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.ic v(vc)={preset:.5f}
-.control
-set filetype=binary
-save v(xcore.tap0) v(xcore.tap16) v(far) v(vc) i(vsupply)
-tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}
-write loop.raw
-.endc
-.end
-"""
-
-
-def run(setup, name, text, measures_may_fail=False):
-    deck = setup.folder / name
-    deck.write_text(text)
-    started = time.time()
-    _, log = bench.run_deck(deck, setup.folder,
-                            measures_may_fail=measures_may_fail)
-    print(f"{name} done in {time.time() - started:.0f} s", flush=True)
-    return log
+def loop_values(setup, band, preset, code, max_step=MAX_STEP):
+    values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "arm": arm_time(),
+              "preset": preset, "max_step": max_step,
+              "stop": FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF}
+    values.update(trim_levels(band, setup.vdd))
+    values.update(gain_levels(code, setup.vdd))
+    return values
 
 
 def figures(setup, raw):
@@ -311,52 +553,64 @@ def figures_of(data, vdd):
     return result
 
 
-def agreement_runs(setup, band, lock):
-    """Pump current, loop capacitance and the bias path's step at the lock point"""
-    from tekmel import bias_path, model_bench
+# Model
+def model_params(setup, band, points, near, code):
+    """The model near lock, with its pump at the calibration code and the code's own factor"""
+    from model import tekmel_model
 
-    blocks = model_bench.Setup(setup.folder / "model", setup.header, setup.leaves,
-                               setup.vdd, setup.corner)
-    folder, _ = model_bench.simulate(blocks, "pump", model_bench.pump_deck(blocks))
-    pump = model_bench.read_table(folder / "pump.txt", 2)
-    icp = 0.5 * (np.interp(lock, pump[:, 0], pump[:, 1]) + np.interp(lock, pump[:, 0], pump[:, 2]))
-    _, printed = model_bench.simulate(blocks, "cap", model_bench.cap_deck(blocks))
-    cap = model_bench.need(printed, "loop_cap", "cap")
-    _, printed = model_bench.simulate(blocks, "pfd", model_bench.pfd_deck(blocks))
-    detector = model_bench.detector_table(printed)
-
-    # Step vc on a running line at the lock point, with a coarser step than the loop's
-    at = bias_path.step_time()
-    plain = bias_path.simulate(setup, "lag_plain", bias_path.deck(setup, band, lock, None, LAG_STEP))
-    stepped = bias_path.simulate(setup, "lag_step", bias_path.deck(setup, band, lock, at, LAG_STEP))
-    count = bias_path.STEP_EDGE + bias_path.FINAL_EDGES[1] + 1
-    shares, change = bias_path.step_shares(bias_path.edge_delays(plain, count),
-                                           bias_path.edge_delays(stepped, count),
-                                           bias_path.STEP_EDGE)
-    lag = [float(min(max(x, 0.0), 1.2)) for x in shares[:6]]
-    print(f"near lock: Icp {icp * 1e6:.2f} uA, loop capacitance {cap * 1e12:.3f} pF, "
-          f"bias path {', '.join(f'{100 * x:.1f} %' for x in lag)} of {change * 1e12:.1f} ps",
-          flush=True)
-    gains = np.diff(detector[1]) / np.diff(detector[0])
-    print(f"detector gain {', '.join(f'{g:.2f}' for g in gains)} between "
-          f"{', '.join(f'{e * 1e12:.0f}' for e in detector[0])} ps", flush=True)
-    return icp, cap, lag, detector
+    vcs, values = points
+    params = tekmel_model.near_lock(band, vcs, values, near.icp / near.ratio, near.cap, near.lag,
+                                    setup.vdd, detector=near.detector,
+                                    header=f"loop bench at {setup.corner}")
+    if near.sink is not None:
+        params.cal_sink_a = np.interp(params.icp_vc, near.sink_vc, near.sink)
+    ratios = [calibration.factor(g) for g in range(calibration.CODES)]
+    ratios[code] = near.ratio
+    params.gain_ratio = ratios
+    params.check()
+    return params
 
 
-def agreement(setup, band, points, runs, result):
+def model_response(params, band, e0, cycles, code):
+    """The model's phase error, started from the transistor loop's first error, at a gain code"""
+    from model import tekmel_model
+
+    vc = params.lock_vc(band, 1 / F_REF + e0)
+    if vc is None:
+        raise ValueError(f"band {band} cannot start {e0 * 1e12:.0f} ps off the period")
+    model = tekmel_model.Loop(params, F_REF, vc, 0.0)
+
+    # A model without gain codes runs at the calibration code
+    gain = {} if code == calibration.CAL_CODE else {"gain": code}
+    return np.array([model.cycle(pre=False, run=True, track=True, trim=band, **gain).error_s
+                     for _ in range(cycles)])
+
+
+def agreement(params, band, result, code):
     """The model started from the transistor loop's first error, compared with it"""
     from model import tekmel_model
 
-    icp, cap, lag, detector = runs
-    vcs, values = points
-    params = tekmel_model.near_lock(band, vcs, values, icp, cap, lag, setup.vdd,
-                                    detector=detector, header=f"loop bench at {setup.corner}")
     e = np.asarray(result["errors_ps"]) * 1e-12
-    pct, e_model = tekmel_model.compare_with_transistor(params, band, F_REF, e, result["s_ps"] * 1e-12)
+    e_model = model_response(params, band, float(e[0]), e.size, code)
+    pct = tekmel_model.step_error_pct(e_model, e, result["s_ps"] * 1e-12)
     print("cycle  transistor  model (ps)")
     for n in range(0, e.size, 5):
         print(f"{n:5d}  {e[n] * 1e12:10.1f}  {e_model[n] * 1e12:10.1f}")
     return pct
+
+
+def model_count(params):
+    """The model's calibration count, or the reason it has none"""
+    from model import tekmel_model
+
+    calibrate = getattr(tekmel_model, "calibrate", None)
+    if calibrate is None:
+        return None, "model/tekmel_model.py has no calibrate()"
+    try:
+        count, code, fail = calibrate(params, F_REF)
+    except ValueError as error:
+        return None, str(error)
+    return (count, code, fail), ""
 
 
 def main():
@@ -365,7 +619,11 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--behavioural", default="",
                         help="comma-separated leaf blocks to take from behav/ (or 'all')")
+    parser.add_argument("--gain", type=int, default=None,
+                        help="gain code to run at, skipping the calibration run")
     args = parser.parse_args()
+    if args.gain is not None and not 0 <= args.gain < calibration.CODES:
+        parser.error(f"--gain must lie in 0 to {calibration.CODES - 1}")
 
     if "SIGNOFF_DIR" in os.environ:
         setup = from_signoff()
@@ -375,18 +633,30 @@ def main():
         folder = args.out or ROOT / "build" / "loop" / args.corner
         setup = standalone(args.corner, folder, set(names))
     print(f"loop bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
+    period = 1 / F_REF
 
-    # Find the band and the preset
-    band, lock, preset, slope, points = choose_preset(setup, 1 / F_REF)
-    print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
-          f"slope {slope * 1e9:.2f} ns/V", flush=True)
+    with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
+        detector_job = pool.submit(detector_run, setup)
 
-    # Run the loop, and beside it the block figures that the model needs
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        model_job = pool.submit(agreement_runs, setup, band, lock)
-        run(setup, "loop.sp", loop_deck(setup, band, preset))
-        runs = model_job.result()
-    result = figures(setup, setup.folder / "loop.raw")
+        # Set the gain code as the logic does, from the calibration count
+        if args.gain is None:
+            count, code = transistor_calibration(setup)
+            print(f"cal_count = {count}")
+        else:
+            code = args.gain
+            print(f"calibration skipped: gain code {code} given with --gain", flush=True)
+        print(f"gain_code = {code}", flush=True)
+
+        # Find the band and the preset at that code
+        band, lock, preset, slope, points = choose_preset(setup, period, code)
+        print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
+              f"slope {slope * 1e9:.2f} ns/V", flush=True)
+
+        # Run the loop, and beside it the lock-point figures that the model needs
+        near_job = pool.submit(near_lock_runs, setup, band, lock, code, detector_job.result())
+        spice(setup, "loop", "loop_closed.sp", loop_values(setup, band, preset, code), "loop transient")
+        near = near_job.result()
+    result = figures(setup, setup.folder / "loop" / "loop.raw")
 
     print(f"band = {band}")
     print(f"vc_preset_v = {preset:.4f}")
@@ -396,11 +666,35 @@ def main():
         if key in result:
             print(f"{key} = {result[key]:.6g}")
 
-    # Compare with the model; a comparison that cannot be made prints no figure
+    # Loop gain from the bench's own runs
+    gain = detector_gain(*near.detector)
+    print(f"detector_gain = {gain:.4f}")
+    print(f"icp_lock_ua = {near.icp * 1e6:.3f}")
+    print(f"loop_cap_pf = {near.cap * 1e12:.4f}")
+    print(f"beta_small = {beta_small(gain, near.icp, slope, near.cap):.4f}")
+
+    # Compare with the model at the transistor loop's code; a comparison that cannot be made prints no figure
     try:
-        print(f"step_error_pct = {agreement(setup, band, points, runs, result):.4g}")
+        params = model_params(setup, band, points, near, code)
     except ValueError as error:
-        print(f"no step_error_pct: {error}")
+        print(f"no step_error_pct and no cal_count_model: {error}")
+        params = None
+    if params is not None:
+        counted, reason = model_count(params)
+        if counted is None:
+            print(f"no cal_count_model: {reason}")
+        else:
+            print(f"cal_count_model = {counted[0]}")
+            print(f"model gain code {counted[1]}{', cal_fail' if counted[2] else ''}")
+        try:
+            print(f"step_error_pct = {agreement(params, band, result, code):.4g}")
+        except ValueError as error:
+            print(f"no step_error_pct: {error}")
+
+    # Report the cost
+    for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
+        print(f"CPU for {part}: {seconds / 60:.2f} min")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -106,3 +106,17 @@ def test_delays_with_a_dead_edge_fail():
 def test_delays_need_enough_edges():
     with pytest.raises(ValueError):
         bias_path.edge_delays(line(np.full(8, 2 * NS)), 3)
+
+
+def test_step_deck_stops_after_the_last_counted_edge():
+    from tekmel import loop
+
+    here = loop.Setup("run", "header.spice", "leaves.spice", [], 1.2, "tt")
+    plain = bias_path.deck_values(here, 3, 0.42, None, 9)
+    stepped = bias_path.deck_values(here, 3, 0.42, bias_path.step_time(), 9)
+    period = 1 / loop.F_REF
+    last = loop.FIRST_EDGE + (bias_path.STEP_EDGE + bias_path.FINAL_EDGES[1]) * period
+    assert last + period < plain["stop"] < last + 2 * period
+    assert plain["step_v"] == 0 and stepped["step_v"] == pytest.approx(bias_path.STEP_V)
+    assert stepped["step_at"] == pytest.approx(bias_path.step_time())
+    assert stepped["gain3"] == 1.2 and stepped["gain0"] == 1.2

@@ -1,53 +1,123 @@
-"""Loop bench decks"""
+"""Loop bench decks and measurements"""
 
-import re
+import os
+import stat
+from pathlib import Path
 
 import numpy as np
 
 import pytest
 
+from model import calibration
 from tekmel import loop
 
-
-def setup():
-    return loop.Setup("run", "header.spice", "leaves.spice", [], 1.2, "tt")
-
-
-def source_value(deck, name):
-    match = re.search(rf"^{name} \S+ 0 (\S+)$", deck, re.M)
-    assert match, f"no source {name}"
-    return float(match.group(1))
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 1 / loop.F_REF
 
 
+def setup(folder="run"):
+    return loop.Setup(folder, "header.spice", "leaves.spice", [], 1.2, "tt")
+
+
+# Deck parameters
 @pytest.mark.parametrize("band, trim1, trim0", [(0, 0, 0), (1, 0, 1.2), (2, 1.2, 0), (3, 1.2, 1.2)])
 def test_band_sets_trim_bits(band, trim1, trim0):
     print(f"band {band}")
-    deck = loop.delay_deck(setup(), band, 0.5, 60e-9, 1)
-    assert source_value(deck, "vtrim1") == trim1
-    assert source_value(deck, "vtrim0") == trim0
+    values = loop.line_values(setup(), band, 0.5, 60e-9, 8)
+    assert values["trim1"] == trim1
+    assert values["trim0"] == trim0
+
+
+def test_gain_code_sets_its_bits_msb_first():
+    values = loop.loop_values(setup(), 3, 0.45, 11)
+    assert [values[f"gain{bit}"] for bit in (3, 2, 1, 0)] == [1.2, 0, 1.2, 1.2]
+    with pytest.raises(ValueError):
+        loop.gain_levels(16, 1.2)
 
 
 def test_run_rises_between_warmup_edges():
-    period = 1 / loop.F_REF
     arm = loop.arm_time()
-    last_warmup = loop.FIRST_EDGE + (loop.WARMUP - 1) * period
-    first_counted = loop.FIRST_EDGE + loop.WARMUP * period
+    last_warmup = loop.FIRST_EDGE + (loop.WARMUP - 1) * PERIOD
+    first_counted = loop.FIRST_EDGE + loop.WARMUP * PERIOD
     assert last_warmup < arm < first_counted
-    deck = loop.loop_deck(setup(), 2, 0.5)
-    assert f"pwl(0 0 {arm:.6e} 0" in deck
+    values = loop.loop_values(setup(), 2, 0.5, 8)
+    assert values["arm"] == arm
+    assert values["max_step"] == pytest.approx(10e-12)
+    assert values["stop"] > loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES) * PERIOD
 
 
-def test_delay_point_held_open_and_timed_on_its_edge():
-    deck = loop.delay_deck(setup(), 2, 0.4321, 150e-9, 9)
-    assert source_value(deck, "vrun") == 0
-    assert source_value(deck, "vvc") == pytest.approx(0.4321)
-    assert "v(xcore.tap0)=0.6 rise=9" in deck and deck.count("rise=9") == 1
-    assert "v(xcore.tap16)=0.6 rise=1 td=$&rise_tap14" in deck
-    assert deck.count("rise=1 td=") == 8
+def test_step_is_held_off_in_a_plain_line():
+    values = loop.line_values(setup(), 2, 0.4321, 150e-9, 8)
+    assert values["vc"] == pytest.approx(0.4321)
+    assert values["step_v"] == 0
 
 
+def test_params_are_written_one_a_line():
+    text = loop.param_text({"vdd": 1.2, "stop": 7.96e-7})
+    assert text == ".param vdd=1.2\n.param stop=7.96e-07\n"
+    with pytest.raises(ValueError, match="preset"):
+        loop.param_text({"preset": float("nan")})
+
+
+@pytest.mark.parametrize("deck, include", [
+    ("loop_closed.sp", "loop_closed_params.spice"), ("loop_line.sp", "loop_line_params.spice"),
+    ("cal.sp", "cal_params.spice"), ("loop_pump.sp", "loop_pump_params.spice"),
+    ("loop_cap.sp", "loop_cap_params.spice"), ("loop_pfd.sp", "loop_pfd_params.spice")])
+def test_decks_take_the_written_parameters(deck, include):
+    text = (loop.BENCHES / deck).read_text()
+    assert f".include {include}" in text and ".include views.spice" in text
+
+
+def test_detector_deck_holds_every_offset():
+    text = (loop.BENCHES / "loop_pfd.sp").read_text()
+    for offset in loop.DETECTOR_OFFSETS_PS:
+        assert f'echo "width_{loop.offset_name(offset)}_ps' in text
+        assert f"{4000 + offset}p 1n 1n 7n 16n" in text
+
+
+def fake_ngspice(folder, body):
+    """A stand-in for ngspice on PATH, so that the runner can be tried without a simulator"""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def test_runner_leaves_a_deck_that_reruns(monkeypatch, tmp_path):
+    tools = fake_ngspice(tmp_path / "bin", 'echo "loop_cap = 3.1e-12"')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
+    here = setup(tmp_path)
+    folder, printed = loop.spice(here, "cap", "loop_cap.sp", {"vdd": 1.2}, "capacitance")
+    assert printed == {"loop_cap": 3.1e-12}
+    assert (folder / "loop_cap_params.spice").read_text() == ".param vdd=1.2\n"
+    assert (folder / "loop_cap.sp").read_text() == (loop.BENCHES / "loop_cap.sp").read_text()
+    assert ".include header.spice" in (folder / "views.spice").read_text()
+    assert here.cpu["capacitance"] >= 0
+
+
+def test_runner_fails_on_an_error(monkeypatch, tmp_path):
+    tools = fake_ngspice(tmp_path / "bin", 'echo "Error: no such vector"; exit 1')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
+    with pytest.raises(RuntimeError, match="ngspice failed on loop_cap.sp"):
+        loop.spice(setup(tmp_path), "cap", "loop_cap.sp", {"vdd": 1.2}, "capacitance")
+
+
+# Delay points
 def even_rises(hop=2e-9, start=100e-9):
     return [start + k * hop for k in range(9)]
+
+
+def line(pairs, edges=10, start=4e-9):
+    """Rises of 17 taps for a number of edges a period apart, odd taps halfway"""
+    even = np.concatenate([[0.0], np.cumsum(pairs)])
+    taps = []
+    for n in range(17):
+        t = even[n // 2] if n % 2 == 0 else 0.5 * (even[n // 2] + even[n // 2 + 1])
+        taps.append(start + t + PERIOD * np.arange(edges))
+    return taps
 
 
 def test_chain_delay_sums_the_hops():
@@ -81,6 +151,56 @@ def test_chain_delay_refuses_a_missing_or_garbled_chain(times):
         loop.chain_delay(times, 16e-9)
 
 
+def test_edge_delay_follows_the_edge_asked_for():
+    pairs = np.full(8, 2.1e-9)
+    taps = line(pairs)
+    taps[0] = taps[0] + np.arange(10) * 1e-12
+    delay = loop.edge_delay(taps, 9, PERIOD)
+    print(f"edge 9: {delay * 1e9:.4f} ns")
+    assert delay == pytest.approx(16.8e-9 - 8e-12, abs=1e-15)
+    assert loop.edge_delay(taps, 1, PERIOD) == pytest.approx(16.8e-9, abs=1e-15)
+
+
+def test_edge_delay_with_a_dead_pulse_fails():
+    taps = line(np.full(8, 2e-9))
+    taps[12] = taps[12][:8]
+    with pytest.raises(RuntimeError, match="never reaches tap 12"):
+        loop.edge_delay(taps, 9, PERIOD)
+    with pytest.raises(RuntimeError, match="edge 11 needed"):
+        loop.edge_delay(line(np.full(8, 2e-9)), 11, PERIOD)
+
+
+def test_edge_delay_names_a_pulse_lost_inside_the_line():
+    # Tap 8 misses edge 9 and rises only on the next one
+    taps = line(np.full(8, 2e-9))
+    taps[8] = np.delete(taps[8], 8)
+    with pytest.raises(RuntimeError, match="lost between tap 6 and tap 8"):
+        loop.edge_delay(taps, 9, PERIOD)
+
+
+def test_failed_delay_point_fails_the_bench(monkeypatch):
+    broken = line(np.full(8, 2e-9))
+    broken[16] = broken[16][:3]
+    monkeypatch.setattr(loop, "line_rises", lambda here, name, values, part: (
+        broken if values["vc"] > 0.44 else line(np.full(8, 2e-9))))
+    with pytest.raises(RuntimeError, match="band 2, vc 0.4500 V"):
+        loop.delays(setup(), [(2, 0.40), (2, 0.45)], stop=200e-9, edge=9, code=8)
+
+
+def test_delay_points_come_back_in_order(monkeypatch):
+    hops = {0.40: 2.1e-9, 0.45: 2.0e-9}
+    names = []
+
+    def rises(here, name, values, part):
+        names.append(name)
+        return line(np.full(8, hops[round(values["vc"], 2)]))
+
+    monkeypatch.setattr(loop, "line_rises", rises)
+    values = loop.delays(setup(), [(2, 0.40), (2, 0.45)], stop=200e-9, edge=9, code=8)
+    assert values == pytest.approx([16.8e-9, 16.0e-9])
+    assert sorted(names) == ["delay_b2_400mv_e9", "delay_b2_450mv_e9"]
+
+
 def test_preset_is_short_of_the_period():
     assert loop.DELAY_ERROR < 0
 
@@ -102,39 +222,267 @@ def test_preset_outside_the_points_is_nan():
     assert np.isnan(lock) and np.isnan(preset)
 
 
-def printed_rises(times):
-    return {f"rise_tap{2 * k}": t for k, t in enumerate(times)}
+@pytest.mark.parametrize("order", [1, -1])
+def test_aim_on_an_exponential_line_in_both_orders(order):
+    # D = 20 ns exp(-vc / 2 V), so 16 ns lies at 2 ln(1.25) V
+    vcs = np.array([0.3, 0.6])[::order]
+    values = 20e-9 * np.exp(-vcs / 2)
+    lock, preset = loop.aim(vcs, values, [16e-9, 15.7e-9])
+    assert lock == pytest.approx(2 * np.log(1.25))
+    assert preset == pytest.approx(2 * np.log(20 / 15.7))
 
 
-@pytest.mark.parametrize("printed, message", [
-    (printed_rises(even_rises()[:8] + [-1]), "no delay"),
-    ({}, "no delay"),
-    (printed_rises(even_rises()[:5] + [t + 16e-9 for t in even_rises()[5:]]), "pulse was lost"),
-])
-def test_failed_delay_measure_fails_the_bench(monkeypatch, tmp_path, printed, message):
-    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
-    monkeypatch.setattr(loop.bench, "run_deck", lambda *args, **kwargs: (printed, ""))
-    here = loop.Setup(tmp_path, "header.spice", "leaves.spice", [], 1.2, "tt")
-    with pytest.raises(RuntimeError, match=message):
-        loop.delays(here, [(2, 0.45), (3, 0.45)], stop=200e-9, edge=9)
+def test_aim_stays_between_the_points():
+    lock, = loop.aim([0.3, 0.6], [17e-9, 16.5e-9], [16e-9])
+    assert lock == pytest.approx(0.6)
 
 
-def test_delay_points_come_back_in_order(monkeypatch, tmp_path):
-    hops = {0.40: 2.1e-9, 0.45: 2.0e-9}
-    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
-    monkeypatch.setattr(loop.bench, "run_deck", lambda deck, *args, **kwargs: (
-        printed_rises(even_rises(hops[0.40 if "0.40000" in deck.read_text() else 0.45])), ""))
-    here = loop.Setup(tmp_path, "header.spice", "leaves.spice", [], 1.2, "tt")
-    values = loop.delays(here, [(2, 0.40), (2, 0.45)], stop=200e-9, edge=9)
-    assert values == pytest.approx([16.8e-9, 16.0e-9])
+def test_slope_of_a_parabola_at_the_lock_point():
+    # D = 16 ns - 30 ns/V x - 40 ns/V^2 x^2 about 0.45 V, with a far point that a line would follow
+    vcs = np.array([0.384, 0.44, 0.45, 0.46, 0.552])
+    x = vcs - 0.45
+    values = 16e-9 - 30e-9 * x - 40e-9 * x ** 2
+    values[-1] -= 1e-9
+    assert loop.slope_at(vcs, values, 0.45) == pytest.approx(-30e-9)
+    assert loop.slope_at(vcs, values, 0.446) == pytest.approx(-30e-9 + 80e-9 * 0.004)
+    with pytest.raises(ValueError):
+        loop.slope_at(vcs[:2], values[:2], 0.45)
 
 
+def fake_line(monkeypatch, table):
+    """Delays of a made-up line by band, falling linearly across the window"""
+    asked = []
+
+    def delays(here, points, stop, edge, code):
+        asked.extend((band, vc) for band, vc in points)
+        return [table[band] - 20e-9 * (vc - 0.468) for band, vc in points]
+
+    monkeypatch.setattr(loop, "delays", delays)
+    return asked
+
+
+def test_search_steps_down_from_band_3(monkeypatch):
+    asked = fake_line(monkeypatch, {3: 13e-9, 2: 16.3e-9, 1: 20e-9, 0: 25e-9})
+    band, lock, preset, slope, points = loop.choose_preset(setup(), 16e-9, 8)
+    print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
+    assert band == 2
+    assert {b for b, _ in asked} == {3, 2}
+    assert len(asked) == 4 + 2
+    assert lock == pytest.approx(0.468 + 0.3e-9 / 20e-9, abs=1e-6)
+    assert preset > lock
+    assert slope == pytest.approx(-20e-9)
+    assert points[0].size == 4
+
+
+def test_search_aims_its_inner_points_at_lock_and_preset(monkeypatch):
+    asked = fake_line(monkeypatch, {3: 16.3e-9, 2: 20e-9, 1: 25e-9, 0: 30e-9})
+    loop.choose_preset(setup(), 16e-9, 8)
+    # The line is straight and the aim straight on the log, so they differ by a few mV
+    inner = sorted(vc for _, vc in asked[2:])
+    assert inner[0] == pytest.approx(0.483, abs=5e-3)
+    assert inner[1] == pytest.approx(0.498, abs=5e-3)
+
+
+def test_search_stops_at_a_gap_between_bands(monkeypatch):
+    fake_line(monkeypatch, {3: 13e-9, 2: 18e-9, 1: 22e-9, 0: 27e-9})
+    with pytest.raises(RuntimeError, match="between band 2 and band 3"):
+        loop.choose_preset(setup(), 16e-9, 8)
+
+
+def test_search_fails_below_every_band(monkeypatch):
+    fake_line(monkeypatch, {3: 5e-9, 2: 6e-9, 1: 7e-9, 0: 8e-9})
+    with pytest.raises(RuntimeError, match="no band"):
+        loop.choose_preset(setup(), 16e-9, 8)
+
+
+def test_search_refuses_a_rising_band(monkeypatch):
+    monkeypatch.setattr(loop, "delays", lambda here, points, stop, edge, code: [
+        16e-9 + 20e-9 * (vc - 0.468) for _, vc in points])
+    with pytest.raises(RuntimeError, match="not falling"):
+        loop.choose_preset(setup(), 16e-9, 8)
+
+
+# Gain calibration
+def cal_traces(high_fall, low_rise, step=0.1e-9, stop=3e-6):
+    """Comparator outputs with 200 ps edges and the reference clock"""
+    t = np.arange(0, stop, step)
+
+    def edge(at, rising):
+        level = np.clip((t - at) / 200e-12 + 0.5, 0, 1) * 1.2
+        return level if rising else 1.2 - level
+
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * loop.F_REF * (t - loop.FIRST_EDGE) + np.pi))
+    return t, edge(high_fall, False), edge(low_rise, True), clock
+
+
+def clock_rises(stop=3e-6):
+    return loop.FIRST_EDGE + PERIOD / 2 + PERIOD * np.arange(int(stop / PERIOD))
+
+
+def test_cal_crossings_give_the_count():
+    # vc_high falls 3 ns after a clock rise, vc_low rises 27 periods later
+    rises = clock_rises()
+    high_fall = rises[100] + 3e-9
+    low_rise = high_fall + 27 * PERIOD
+    t, high, low, clock = cal_traces(high_fall, low_rise)
+    found_fall, found_rise, edges = loop.cal_crossings(t, high, low, clock, 1.2, loop.release_time())
+    count = calibration.count_cycles(found_fall, found_rise, edges)
+    print(f"count {count}")
+    assert found_fall == pytest.approx(high_fall, abs=1e-12)
+    assert found_rise == pytest.approx(low_rise, abs=1e-12)
+    assert edges[:3] == pytest.approx(rises[:3], abs=1e-10)
+    assert count == 27
+
+
+def test_cal_crossings_in_the_wrong_order_fail():
+    t, high, low, clock = cal_traces(1.5e-6, 1.2e-6)
+    with pytest.raises(ValueError, match="before vc_high fell"):
+        loop.cal_crossings(t, high, low, clock, 1.2, loop.release_time())
+
+
+@pytest.mark.parametrize("which, message", [("high", "vc_high never fell"), ("low", "vc_low never rose")])
+def test_cal_without_a_crossing_fails(which, message):
+    t, high, low, clock = cal_traces(1.2e-6, 1.6e-6)
+    if which == "high":
+        high = np.full(t.size, 1.2)
+    else:
+        low = np.zeros(t.size)
+    with pytest.raises(ValueError, match=message):
+        loop.cal_crossings(t, high, low, clock, 1.2, loop.release_time())
+
+
+def test_cal_ignores_a_fall_before_the_release():
+    # vc_high dips while pre still holds vc, then falls for good
+    t, high, low, clock = cal_traces(1.2e-6, 1.6e-6)
+    high[(t > 10e-9) & (t < 20e-9)] = 0
+    found_fall, _, _ = loop.cal_crossings(t, high, low, clock, 1.2, loop.release_time())
+    assert found_fall == pytest.approx(1.2e-6, abs=1e-12)
+
+
+def fake_cal_run(monkeypatch, high_fall, low_rise):
+    t, high, low, clock = cal_traces(high_fall, low_rise, stop=4e-6)
+    monkeypatch.setattr(loop, "spice", lambda *args, **kwargs: (Path("cal"), {}))
+    monkeypatch.setattr(loop.rawfile, "read", lambda path: {
+        "time": t, "v(vc_high)": high, "v(vc_low)": low, "v(ref_clk)": clock})
+
+
+@pytest.mark.parametrize("cycles", [24, 19, 31])
+def test_transistor_calibration_picks_the_code(monkeypatch, cycles):
+    high_fall = clock_rises()[100] + 3e-9
+    fake_cal_run(monkeypatch, high_fall, high_fall + cycles * PERIOD)
+    count, code = loop.transistor_calibration(setup())
+    print(f"{cycles} cycles: count {count}, code {code}")
+    assert count == cycles
+    assert code == calibration.gain_code(cycles)[0]
+    assert (code > 8) == (cycles > 26) and (code < 8) == (cycles < 22)
+
+
+@pytest.mark.parametrize("cycles", [5, 60])
+def test_count_beyond_the_ladder_fails(monkeypatch, cycles):
+    high_fall = clock_rises()[50] + 3e-9
+    fake_cal_run(monkeypatch, high_fall, high_fall + cycles * PERIOD)
+    with pytest.raises(RuntimeError, match="beyond the ladder"):
+        loop.transistor_calibration(setup())
+
+
+def test_calibration_without_a_sink_fails(monkeypatch):
+    # With no sink vc stays at VDD and neither comparator moves
+    t = np.arange(0, 4e-6, 1e-9)
+    monkeypatch.setattr(loop, "spice", lambda *args, **kwargs: (Path("cal"), {}))
+    monkeypatch.setattr(loop.rawfile, "read", lambda path: {
+        "time": t, "v(vc_high)": np.full(t.size, 1.2), "v(vc_low)": np.zeros(t.size),
+        "v(ref_clk)": cal_traces(1e-6, 2e-6, step=1e-9, stop=4e-6)[3]})
+    with pytest.raises(RuntimeError, match="vc_high never fell"):
+        loop.transistor_calibration(setup())
+
+
+def test_calibration_run_lasts_past_the_ladder():
+    values = loop.cal_values(setup())
+    assert values["release"] == pytest.approx(loop.FIRST_EDGE + 4 * PERIOD)
+    assert [values[f"gain{bit}"] for bit in (3, 2, 1, 0)] == [1.2, 0, 0, 0]
+    assert (values["stop"] - values["release"]) * loop.F_REF > 4 * calibration.thresholds()[-1]
+
+
+# Lock-point figures
+def test_pump_print_reads_every_column():
+    table = loop.read_print(CASES / "loop_pump_print.txt", loop.PUMP_COLUMNS)
+    assert table.shape == (49, 6)
+    assert table[2, 1] == pytest.approx(11e-6)
+
+
+@pytest.mark.parametrize("name", ["loop_pump_print_garbled.txt", "loop_pump_print_short_row.txt",
+                                  "pump_print.txt"])
+def test_garbled_or_short_pump_print_fails(name):
+    with pytest.raises(ValueError):
+        loop.read_print(CASES / name, loop.PUMP_COLUMNS)
+
+
+def test_pump_figures_of_a_known_pump():
+    table = loop.read_print(CASES / "loop_pump_print.txt", loop.PUMP_COLUMNS)
+    icp, vc, sink, ratio = loop.pump_figures(table, 0.45, 0.468)
+    print(f"Icp {icp * 1e6:.3f} uA, ratio {ratio:.4f}")
+    assert icp == pytest.approx(0.5 * (19e-6 + 20e-6))
+    assert ratio == pytest.approx(1.21)
+    assert np.interp(0.45, vc, sink) == pytest.approx(19.5e-6 / 16)
+
+
+def test_pump_figures_outside_the_sweep_or_dead_fail():
+    table = loop.read_print(CASES / "loop_pump_print.txt", loop.PUMP_COLUMNS)
+    with pytest.raises(ValueError, match="misses"):
+        loop.pump_figures(table, 1.3, 0.468)
+    dead = table.copy()
+    dead[:, 5] = 0
+    with pytest.raises(ValueError, match="Icp branch"):
+        loop.pump_figures(dead, 0.45, 0.468)
+    sinking = table.copy()
+    sinking[:, 1] *= -1
+    with pytest.raises(ValueError, match="pump currents"):
+        loop.pump_figures(sinking, 0.45, 0.468)
+
+
+def detector_printed(gain_near, gain_far=1.05):
+    widths = {-200: -200 * gain_far, -50: -50 * 1.2, -10: -10 * gain_near, 0: 0.0,
+              10: 10 * gain_near, 50: 50 * 1.2, 200: 200 * gain_far}
+    return {f"width_{loop.offset_name(k)}_ps": w + 3.0 for k, w in widths.items()}
+
+
+def test_detector_gain_near_zero():
+    errors, widths = loop.detector_table(detector_printed(1.4))
+    assert loop.detector_gain(errors, widths) == pytest.approx(1.4)
+    assert loop.detector_gain(errors, widths, span=200e-12) == pytest.approx(1.05)
+
+
+def test_detector_gain_keeps_its_sign():
+    errors, widths = loop.detector_table(detector_printed(1.4))
+    assert loop.detector_gain(errors, -widths) == pytest.approx(-1.4)
+
+
+def test_detector_without_its_points_fails():
+    printed = detector_printed(1.4)
+    del printed["width_p10_ps"]
+    with pytest.raises(RuntimeError, match="width_p10_ps"):
+        loop.detector_table(printed)
+    errors, widths = loop.detector_table(detector_printed(1.4))
+    with pytest.raises(ValueError, match="no points"):
+        loop.detector_gain(errors, widths, span=20e-12)
+    with pytest.raises(ValueError, match="rise"):
+        loop.detector_gain(errors[::-1], widths)
+
+
+def test_beta_of_the_first_locked_loop():
+    # 1.44, 20.4 uA, 35.5 ns/V and 3.17 pF gave 0.33 at tt
+    beta = loop.beta_small(1.44, 20.4e-6, -35.5e-9, 3.17e-12)
+    assert beta == pytest.approx(0.329, abs=1e-3)
+    with pytest.raises(ValueError):
+        loop.beta_small(1.0, 20e-6, 35e-9, 0.0)
+
+
+# Loop figures
 def traces(far_drops_edge):
     """Saved traces of an ideal locked loop, with the far end's edges taken from a list"""
-    period = 1 / loop.F_REF
     step = 5e-12
-    t = np.arange(0, loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES + 2) * period, step)
-    tap0 = loop.FIRST_EDGE + 1e-9 + period * np.arange(loop.WARMUP + loop.CYCLES + 2)
+    t = np.arange(0, loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES + 2) * PERIOD, step)
+    tap0 = loop.FIRST_EDGE + 1e-9 + PERIOD * np.arange(loop.WARMUP + loop.CYCLES + 2)
     error = -300e-12 * 0.75 ** np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None)
 
     def square(rises, width):
@@ -143,14 +491,14 @@ def traces(far_drops_edge):
         levels = np.tile([0.0, 1.2, 1.2, 0.0], rises.size)
         return np.interp(t, corners, levels, left=0.0, right=0.0)
 
-    out = np.concatenate([tap0[n] + 1.3e-9 + np.arange(8) * period / 8 for n in range(tap0.size)])
+    out = np.concatenate([tap0[n] + 1.3e-9 + np.arange(8) * PERIOD / 8 for n in range(tap0.size)])
     far = out[np.arange(out.size) != 8 * (loop.WARMUP + 20) + 3] if far_drops_edge else out
     return {
         "time": t,
-        "v(xcore.tap0)": square(tap0, period / 2),
-        "v(xcore.tap16)": square(tap0 + period + error, period / 2),
-        "v(fclk)": square(out, period / 16),
-        "v(far)": square(far, period / 16),
+        "v(xcore.tap0)": square(tap0, PERIOD / 2),
+        "v(xcore.tap16)": square(tap0 + PERIOD + error, PERIOD / 2),
+        "v(fclk)": square(out, PERIOD / 16),
+        "v(far)": square(far, PERIOD / 16),
         "i(vsupply)": np.full(t.size, -2e-3),
     }
 
@@ -164,41 +512,7 @@ def test_figures_come_from_the_far_end():
     assert dropped["locked"] == 0
 
 
-def fake_line(monkeypatch, table):
-    """Delays of a made-up line by band, falling linearly across the window"""
-    asked = []
-
-    def delays(setup, points, stop, edge):
-        asked.extend(band for band, _ in points)
-        return [table[band] - 20e-9 * (vc - 0.468) for band, vc in points]
-
-    monkeypatch.setattr(loop, "delays", delays)
-    return asked
-
-
-def test_search_steps_down_from_band_3(monkeypatch):
-    asked = fake_line(monkeypatch, {3: 13e-9, 2: 16.3e-9, 1: 20e-9, 0: 25e-9})
-    band, lock, preset, slope, _ = loop.choose_preset(setup(), 16e-9)
-    print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
-    assert band == 2
-    assert set(asked) == {3, 2}
-    assert lock == pytest.approx(0.468 + 0.3e-9 / 20e-9, abs=1e-6)
-    assert preset > lock
-    assert slope == pytest.approx(-20e-9)
-
-
-def test_search_stops_at_a_gap_between_bands(monkeypatch):
-    fake_line(monkeypatch, {3: 13e-9, 2: 18e-9, 1: 22e-9, 0: 27e-9})
-    with pytest.raises(RuntimeError, match="between band 2 and band 3"):
-        loop.choose_preset(setup(), 16e-9)
-
-
-def test_search_fails_below_every_band(monkeypatch):
-    fake_line(monkeypatch, {3: 5e-9, 2: 6e-9, 1: 7e-9, 0: 8e-9})
-    with pytest.raises(RuntimeError, match="no band"):
-        loop.choose_preset(setup(), 16e-9)
-
-
+# Model agreement
 def first_order(scale):
     """Delay points falling by 20 ns/V, and a transistor loop of beta = 0.1 times the scale"""
     vcs = np.array([0.384, 0.468, 0.552])
@@ -209,10 +523,16 @@ def first_order(scale):
     return (vcs, values), beta, {"errors_ps": e / 1e-12, "s_ps": s / 1e-12}
 
 
+def near(icp=15e-6, detector=(None, None), ratio=1.0):
+    vc = np.linspace(0, 1.2, 49)
+    return loop.NearLock(icp, 3e-12, [1.0], detector, vc, np.full(vc.size, icp / 16), ratio)
+
+
 @pytest.mark.parametrize("scale, agrees", [(1.0, True), (1.3, False)])
 def test_agreement_with_a_first_order_loop(scale, agrees):
     points, beta, result = first_order(scale)
-    pct = loop.agreement(setup(), 2, points, (15e-6, 3e-12, [1.0], (None, None)), result)
+    params = loop.model_params(setup(), 2, points, near(), 8)
+    pct = loop.agreement(params, 2, result, 8)
     print(f"beta {beta:.3f}: step_error_pct {pct:.1f}")
     assert (pct < 20) == agrees
 
@@ -222,6 +542,31 @@ def test_agreement_takes_the_detector_gain(gain, agrees):
     # A loop 1.3 times faster than Icp and the slope give agrees only with a detector of gain 1.3
     points, _, result = first_order(1.3)
     detector = (np.array([-1e-9, 0.0, 1e-9]), np.array([-gain * 1e-9, 0.0, gain * 1e-9]))
-    pct = loop.agreement(setup(), 2, points, (15e-6, 3e-12, [1.0], detector), result)
+    params = loop.model_params(setup(), 2, points, near(detector=detector), 8)
+    pct = loop.agreement(params, 2, result, 8)
     print(f"detector gain {gain}: step_error_pct {pct:.1f}")
     assert (pct < 20) == agrees
+
+
+def test_model_pump_is_taken_back_to_the_calibration_code():
+    points, _, _ = first_order(1.0)
+    params = loop.model_params(setup(), 2, points, near(icp=18.15e-6, ratio=1.21), 10)
+    assert params.icp(0.45)[0] == pytest.approx(15e-6)
+    assert params.gain_ratio[10] == pytest.approx(1.21)
+    assert params.gain_ratio[7] == pytest.approx(calibration.factor(7))
+    assert params.cal_sink_a == pytest.approx(np.full(params.icp_vc.size, 18.15e-6 / 16))
+
+
+def test_model_count_is_taken_from_calibrate(monkeypatch):
+    from model import tekmel_model
+
+    points, _, _ = first_order(1.0)
+    params = loop.model_params(setup(), 2, points, near(), 8)
+    monkeypatch.setattr(tekmel_model, "calibrate", lambda p, f: (26, 9, False), raising=False)
+    assert loop.model_count(params) == ((26, 9, False), "")
+
+    def refuse(p, f):
+        raise ValueError("no sink current")
+
+    monkeypatch.setattr(tekmel_model, "calibrate", refuse, raising=False)
+    assert loop.model_count(params) == (None, "no sink current")

@@ -16,14 +16,17 @@ from tekmel import loop, measure, rawfile  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="plot a loop run's phase error and vc")
-    parser.add_argument("run", help="run folder of the loop bench, holding loop.raw")
+    parser.add_argument("run", help="run folder of the loop bench, or its loop folder holding loop.raw")
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="Loop at tt, 62.5 MHz, schematic")
     parser.add_argument("--out", default="doc/img/lock_tt.png")
     args = parser.parse_args()
 
     # Read the run
-    data = rawfile.read(Path(args.run) / "loop.raw")
+    raw = Path(args.run) / "loop.raw"
+    if not raw.exists():
+        raw = Path(args.run) / "loop" / "loop.raw"
+    data = rawfile.read(raw)
     t = data["time"]
     half = args.vdd / 2
     tap0 = measure.crossings(t, data["v(xcore.tap0)"], half, "rise")

@@ -1,0 +1,117 @@
+Tekmel detector transfer: pump-gate widths against phase error
+.include views.spice
+.include loop_pfd_params.spice
+.option method=trap noopiter
+
+* Each feedback edge lags its reference edge by the offset, so a positive offset asks for UP.
+* The shot pulse swallows the first reference edge, so the third pair is the one timed.
+vsupply vdd 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xbias bias_en nbias pbias vdd 0 bias
+vrun run_drv 0 pwl(0 0 2n 0 2.1n {vdd})
+rrun run_drv run 2k
+crun run 0 2f
+vvc vc 0 {0.39*vdd}
+
+* Offset -200 ps
+vr_m200 sr_m200 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_m200 sr_m200 ref_m200 200
+vf_m200 sf_m200 0 pulse(0 {vdd} 3800p 1n 1n 7n 16n)
+rf_m200 sf_m200 fb_m200 200
+xpfd_m200 ref_m200 fb_m200 run up_m200 upb_m200 dn_m200 dnb_m200 vdd 0 pfd
+iref_m200 vdd icp_m200 15u
+xcp_m200 up_m200 upb_m200 dn_m200 dnb_m200 0 0 icp_m200 pbias vc vdd 0 cp
+
+* Offset -50 ps
+vr_m50 sr_m50 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_m50 sr_m50 ref_m50 200
+vf_m50 sf_m50 0 pulse(0 {vdd} 3950p 1n 1n 7n 16n)
+rf_m50 sf_m50 fb_m50 200
+xpfd_m50 ref_m50 fb_m50 run up_m50 upb_m50 dn_m50 dnb_m50 vdd 0 pfd
+iref_m50 vdd icp_m50 15u
+xcp_m50 up_m50 upb_m50 dn_m50 dnb_m50 0 0 icp_m50 pbias vc vdd 0 cp
+
+* Offset -10 ps
+vr_m10 sr_m10 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_m10 sr_m10 ref_m10 200
+vf_m10 sf_m10 0 pulse(0 {vdd} 3990p 1n 1n 7n 16n)
+rf_m10 sf_m10 fb_m10 200
+xpfd_m10 ref_m10 fb_m10 run up_m10 upb_m10 dn_m10 dnb_m10 vdd 0 pfd
+iref_m10 vdd icp_m10 15u
+xcp_m10 up_m10 upb_m10 dn_m10 dnb_m10 0 0 icp_m10 pbias vc vdd 0 cp
+
+* Offset 0 ps
+vr_p0 sr_p0 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_p0 sr_p0 ref_p0 200
+vf_p0 sf_p0 0 pulse(0 {vdd} 4000p 1n 1n 7n 16n)
+rf_p0 sf_p0 fb_p0 200
+xpfd_p0 ref_p0 fb_p0 run up_p0 upb_p0 dn_p0 dnb_p0 vdd 0 pfd
+iref_p0 vdd icp_p0 15u
+xcp_p0 up_p0 upb_p0 dn_p0 dnb_p0 0 0 icp_p0 pbias vc vdd 0 cp
+
+* Offset 10 ps
+vr_p10 sr_p10 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_p10 sr_p10 ref_p10 200
+vf_p10 sf_p10 0 pulse(0 {vdd} 4010p 1n 1n 7n 16n)
+rf_p10 sf_p10 fb_p10 200
+xpfd_p10 ref_p10 fb_p10 run up_p10 upb_p10 dn_p10 dnb_p10 vdd 0 pfd
+iref_p10 vdd icp_p10 15u
+xcp_p10 up_p10 upb_p10 dn_p10 dnb_p10 0 0 icp_p10 pbias vc vdd 0 cp
+
+* Offset 50 ps
+vr_p50 sr_p50 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_p50 sr_p50 ref_p50 200
+vf_p50 sf_p50 0 pulse(0 {vdd} 4050p 1n 1n 7n 16n)
+rf_p50 sf_p50 fb_p50 200
+xpfd_p50 ref_p50 fb_p50 run up_p50 upb_p50 dn_p50 dnb_p50 vdd 0 pfd
+iref_p50 vdd icp_p50 15u
+xcp_p50 up_p50 upb_p50 dn_p50 dnb_p50 0 0 icp_p50 pbias vc vdd 0 cp
+
+* Offset 200 ps
+vr_p200 sr_p200 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
+rr_p200 sr_p200 ref_p200 200
+vf_p200 sf_p200 0 pulse(0 {vdd} 4200p 1n 1n 7n 16n)
+rf_p200 sf_p200 fb_p200 200
+xpfd_p200 ref_p200 fb_p200 run up_p200 upb_p200 dn_p200 dnb_p200 vdd 0 pfd
+iref_p200 vdd icp_p200 15u
+xcp_p200 up_p200 upb_p200 dn_p200 dnb_p200 0 0 icp_p200 pbias vc vdd 0 cp
+
+.csparam half={vdd/2}
+.tran 5p 38n
+
+.control
+run
+meas tran wu_m200 trig v(upb_m200) val=$&half fall=1 td=30n targ v(upb_m200) val=$&half rise=1 td=30n
+meas tran wd_m200 trig v(dn_m200) val=$&half rise=1 td=30n targ v(dn_m200) val=$&half fall=1 td=30n
+let width = (wu_m200 - wd_m200)*1e12
+echo "width_m200_ps = $&width"
+meas tran wu_m50 trig v(upb_m50) val=$&half fall=1 td=30n targ v(upb_m50) val=$&half rise=1 td=30n
+meas tran wd_m50 trig v(dn_m50) val=$&half rise=1 td=30n targ v(dn_m50) val=$&half fall=1 td=30n
+let width = (wu_m50 - wd_m50)*1e12
+echo "width_m50_ps = $&width"
+meas tran wu_m10 trig v(upb_m10) val=$&half fall=1 td=30n targ v(upb_m10) val=$&half rise=1 td=30n
+meas tran wd_m10 trig v(dn_m10) val=$&half rise=1 td=30n targ v(dn_m10) val=$&half fall=1 td=30n
+let width = (wu_m10 - wd_m10)*1e12
+echo "width_m10_ps = $&width"
+meas tran wu_p0 trig v(upb_p0) val=$&half fall=1 td=30n targ v(upb_p0) val=$&half rise=1 td=30n
+meas tran wd_p0 trig v(dn_p0) val=$&half rise=1 td=30n targ v(dn_p0) val=$&half fall=1 td=30n
+let width = (wu_p0 - wd_p0)*1e12
+echo "width_p0_ps = $&width"
+meas tran wu_p10 trig v(upb_p10) val=$&half fall=1 td=30n targ v(upb_p10) val=$&half rise=1 td=30n
+meas tran wd_p10 trig v(dn_p10) val=$&half rise=1 td=30n targ v(dn_p10) val=$&half fall=1 td=30n
+let width = (wu_p10 - wd_p10)*1e12
+echo "width_p10_ps = $&width"
+meas tran wu_p50 trig v(upb_p50) val=$&half fall=1 td=30n targ v(upb_p50) val=$&half rise=1 td=30n
+meas tran wd_p50 trig v(dn_p50) val=$&half rise=1 td=30n targ v(dn_p50) val=$&half fall=1 td=30n
+let width = (wu_p50 - wd_p50)*1e12
+echo "width_p50_ps = $&width"
+meas tran wu_p200 trig v(upb_p200) val=$&half fall=1 td=30n targ v(upb_p200) val=$&half rise=1 td=30n
+meas tran wd_p200 trig v(dn_p200) val=$&half rise=1 td=30n targ v(dn_p200) val=$&half fall=1 td=30n
+let width = (wu_p200 - wd_p200)*1e12
+echo "width_p200_ps = $&width"
+let up_ps = wu_p0*1e12
+let dn_ps = wd_p0*1e12
+echo "reset_up_ps = $&up_ps"
+echo "reset_dn_ps = $&dn_ps"
+.endc
+.end
