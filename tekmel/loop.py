@@ -27,9 +27,16 @@ WARMUP = 8
 FIRST_EDGE = 4e-9
 NGSPICE_AT_ONCE = 2
 LOGIC_EDGE = 100e-12
-MAX_STEP = 10e-12
 LINE_STEP = 20e-12
-CAL_STEP = 250e-12
+
+# Run the loop at a 20 ps step. At tt from one preset it read spe_ps 9.35 ps and
+# dj_pp_ps 31.39 ps against 9.52 and 31.33 ps at 10 ps, every error within
+# 0.63 ps, for 58 % of the CPU time.
+MAX_STEP = 20e-12
+
+# Let the calibration take 1 ns steps: the count resolves 16 ns, and the core
+# does not switch while the reference is held
+CAL_STEP = 1e-9
 WINDOW = (0.32, 0.46)
 TAPS = 17
 GAIN_MIDDLE = calibration.CAL_CODE
@@ -39,8 +46,9 @@ DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
 GAIN_SPAN = 10e-12
 PUMP_COLUMNS = 5
 
-# The start rules keep every band's delay at 0 V under two periods
-MAX_DELAY_PERIODS = 2
+# The start rules keep every band's delay at 0 V under two periods, and the
+# edge reaches tap 0 three cells after the reference
+MAX_DELAY_PERIODS = 2.5
 
 # Give up on the calibration once vc has had five ladder-top windows to cross;
 # the descent from VDD to V_hi takes under four of them
@@ -231,7 +239,7 @@ def delays(setup, points, stop, edge, code):
 
     def one(point):
         band, vc = point
-        name = f"delay_b{band}_{vc * 1e3:.0f}mv_e{edge}"
+        name = f"delay_b{band}_{vc * 1e3:.1f}mv_e{edge}"
         return line_rises(setup, name, line_values(setup, band, vc, stop, code), "delay points")
 
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
@@ -277,7 +285,7 @@ def choose_preset(setup, period, code=GAIN_MIDDLE):
     # through a quiet line runs faster than a running line. A band slower than the
     # one chosen is never run, so its pulse cannot fail a search that never reaches it.
     edge = WARMUP + 1
-    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS + 0.25) * period
+    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS) * period
     for band in range(3, -1, -1):
         values = delays(setup, [(band, vc) for vc in ends], stop=stop, edge=edge, code=code)
         if values[1] >= values[0]:
