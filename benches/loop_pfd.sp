@@ -4,7 +4,8 @@ Tekmel detector transfer: pump-gate widths against phase error
 .option method=trap noopiter
 
 * Each feedback edge lags its reference edge by the offset, so a positive offset asks for UP.
-* The shot pulse swallows the first reference edge, so the third pair is the one timed.
+* The shot pulse swallows the first reference edge at 4 ns, so the pairs at 20 ns and 36 ns can be
+* timed, each from timed_after on.
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xbias bias_en nbias pbias vdd 0 bias
@@ -77,36 +78,37 @@ iref_p200 vdd icp_p200 15u
 xcp_p200 up_p200 upb_p200 dn_p200 dnb_p200 0 0 icp_p200 pbias vc vdd 0 cp
 
 .csparam half={vdd/2}
-.tran 5p 38n
+.csparam timed={timed_after}
+.tran {max_step} {stop} 0 {max_step}
 
 .control
 run
-meas tran wu_m200 trig v(upb_m200) val=$&half fall=1 td=30n targ v(upb_m200) val=$&half rise=1 td=30n
-meas tran wd_m200 trig v(dn_m200) val=$&half rise=1 td=30n targ v(dn_m200) val=$&half fall=1 td=30n
+meas tran wu_m200 trig v(upb_m200) val=$&half fall=1 td=$&timed targ v(upb_m200) val=$&half rise=1 td=$&timed
+meas tran wd_m200 trig v(dn_m200) val=$&half rise=1 td=$&timed targ v(dn_m200) val=$&half fall=1 td=$&timed
 let width = (wu_m200 - wd_m200)*1e12
 echo "width_m200_ps = $&width"
-meas tran wu_m50 trig v(upb_m50) val=$&half fall=1 td=30n targ v(upb_m50) val=$&half rise=1 td=30n
-meas tran wd_m50 trig v(dn_m50) val=$&half rise=1 td=30n targ v(dn_m50) val=$&half fall=1 td=30n
+meas tran wu_m50 trig v(upb_m50) val=$&half fall=1 td=$&timed targ v(upb_m50) val=$&half rise=1 td=$&timed
+meas tran wd_m50 trig v(dn_m50) val=$&half rise=1 td=$&timed targ v(dn_m50) val=$&half fall=1 td=$&timed
 let width = (wu_m50 - wd_m50)*1e12
 echo "width_m50_ps = $&width"
-meas tran wu_m10 trig v(upb_m10) val=$&half fall=1 td=30n targ v(upb_m10) val=$&half rise=1 td=30n
-meas tran wd_m10 trig v(dn_m10) val=$&half rise=1 td=30n targ v(dn_m10) val=$&half fall=1 td=30n
+meas tran wu_m10 trig v(upb_m10) val=$&half fall=1 td=$&timed targ v(upb_m10) val=$&half rise=1 td=$&timed
+meas tran wd_m10 trig v(dn_m10) val=$&half rise=1 td=$&timed targ v(dn_m10) val=$&half fall=1 td=$&timed
 let width = (wu_m10 - wd_m10)*1e12
 echo "width_m10_ps = $&width"
-meas tran wu_p0 trig v(upb_p0) val=$&half fall=1 td=30n targ v(upb_p0) val=$&half rise=1 td=30n
-meas tran wd_p0 trig v(dn_p0) val=$&half rise=1 td=30n targ v(dn_p0) val=$&half fall=1 td=30n
+meas tran wu_p0 trig v(upb_p0) val=$&half fall=1 td=$&timed targ v(upb_p0) val=$&half rise=1 td=$&timed
+meas tran wd_p0 trig v(dn_p0) val=$&half rise=1 td=$&timed targ v(dn_p0) val=$&half fall=1 td=$&timed
 let width = (wu_p0 - wd_p0)*1e12
 echo "width_p0_ps = $&width"
-meas tran wu_p10 trig v(upb_p10) val=$&half fall=1 td=30n targ v(upb_p10) val=$&half rise=1 td=30n
-meas tran wd_p10 trig v(dn_p10) val=$&half rise=1 td=30n targ v(dn_p10) val=$&half fall=1 td=30n
+meas tran wu_p10 trig v(upb_p10) val=$&half fall=1 td=$&timed targ v(upb_p10) val=$&half rise=1 td=$&timed
+meas tran wd_p10 trig v(dn_p10) val=$&half rise=1 td=$&timed targ v(dn_p10) val=$&half fall=1 td=$&timed
 let width = (wu_p10 - wd_p10)*1e12
 echo "width_p10_ps = $&width"
-meas tran wu_p50 trig v(upb_p50) val=$&half fall=1 td=30n targ v(upb_p50) val=$&half rise=1 td=30n
-meas tran wd_p50 trig v(dn_p50) val=$&half rise=1 td=30n targ v(dn_p50) val=$&half fall=1 td=30n
+meas tran wu_p50 trig v(upb_p50) val=$&half fall=1 td=$&timed targ v(upb_p50) val=$&half rise=1 td=$&timed
+meas tran wd_p50 trig v(dn_p50) val=$&half rise=1 td=$&timed targ v(dn_p50) val=$&half fall=1 td=$&timed
 let width = (wu_p50 - wd_p50)*1e12
 echo "width_p50_ps = $&width"
-meas tran wu_p200 trig v(upb_p200) val=$&half fall=1 td=30n targ v(upb_p200) val=$&half rise=1 td=30n
-meas tran wd_p200 trig v(dn_p200) val=$&half rise=1 td=30n targ v(dn_p200) val=$&half fall=1 td=30n
+meas tran wu_p200 trig v(upb_p200) val=$&half fall=1 td=$&timed targ v(upb_p200) val=$&half rise=1 td=$&timed
+meas tran wd_p200 trig v(dn_p200) val=$&half rise=1 td=$&timed targ v(dn_p200) val=$&half fall=1 td=$&timed
 let width = (wu_p200 - wd_p200)*1e12
 echo "width_p200_ps = $&width"
 let up_ps = wu_p0*1e12

@@ -73,9 +73,10 @@ def step_time():
     return loop.FIRST_EDGE + STEP_EDGE * period + 3 * period / 16
 
 
-def deck_values(setup, band, vc, step_at, code=loop.GAIN_MIDDLE, max_step=loop.LINE_STEP):
+def deck_values(setup, band, vc, step_at, code=loop.GAIN_MIDDLE, max_step=loop.LINE_STEP,
+                final_edges=FINAL_EDGES):
     """Parameters of the running-line deck, plain or with the step"""
-    count = STEP_EDGE + FINAL_EDGES[1] + 1
+    count = STEP_EDGE + final_edges[1] + 1
 
     # Stop once the last counted edge has crossed a line locked to one period
     stop = loop.FIRST_EDGE + (count - 1 + LAST_EDGE_PERIODS) / loop.F_REF

@@ -23,11 +23,18 @@ LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbu
 F_REF = 62.5e6
 CYCLES = 40
 DELAY_ERROR = -0.3e-9
-WARMUP = 8
+
+# Let the line run four edges before it counts. At tt in band 3 the running
+# delay settled within 1 ps of the ninth edge's by the third edge, at every vc
+# from V_lo to V_hi.
+WARMUP = 4
 FIRST_EDGE = 4e-9
 NGSPICE_AT_ONCE = 2
 LOGIC_EDGE = 100e-12
-LINE_STEP = 20e-12
+
+# Time running lines at a 40 ps step, 50 steps of an output cycle, as for any
+# frequency figure
+LINE_STEP = 40e-12
 
 # Run the loop at a 20 ps step. At tt from one preset it read spe_ps 9.35 ps and
 # dj_pp_ps 31.39 ps against 9.52 and 31.33 ps at 10 ps, every error within
@@ -43,7 +50,11 @@ GAIN_MIDDLE = calibration.CAL_CODE
 PRE_CYCLES = 4
 CAL_BAND = 3
 DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+DETECTOR_STEP = 10e-12
+DETECTOR_STOP = 24e-9
+DETECTOR_TIMED_AFTER = 14e-9
 GAIN_SPAN = 10e-12
+LAG_FINAL_EDGES = (5, 9)
 PUMP_COLUMNS = 5
 
 # The start rules keep every band's delay at 0 V under two periods, and the
@@ -56,8 +67,6 @@ CAL_LIMIT_CYCLES = 5 * calibration.thresholds()[-1]
 
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2 gain1 gain0 bias_en "
              "vc_high vc_low vc vdd 0")
-
-SLOTS = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
 
 
 class Setup:
@@ -72,6 +81,10 @@ class Setup:
         self.corner = corner
         self.cpu = {}
         self._lock = threading.Lock()
+
+        # Hold the ngspice count here, not in the module: run with -m, this module
+        # is loaded twice, once as __main__ and once through the bias-path bench
+        self.slots = threading.BoundedSemaphore(NGSPICE_AT_ONCE)
 
     def includes(self):
         lines = [f".include {self.header}", f".include {self.leaves}"]
@@ -157,7 +170,7 @@ def spice(setup, name, deck, values, part, measures_may_fail=False):
     (folder / source.name).write_text(source.read_text())
 
     # Reap the child with wait4, so that its own CPU time is known
-    with SLOTS:
+    with setup.slots:
         started = time.time()
         with open(folder / "ngspice.log", "w") as log_file:
             process = subprocess.Popen(["ngspice", "-b", source.name], cwd=folder,
@@ -486,14 +499,16 @@ def lag_runs(setup, band, lock, code):
     from tekmel import bias_path
 
     at = bias_path.step_time()
-    count = bias_path.STEP_EDGE + bias_path.FINAL_EDGES[1] + 1
+    count = bias_path.STEP_EDGE + LAG_FINAL_EDGES[1] + 1
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
         plain, stepped = pool.map(lambda job: bias_path.simulate(setup, *job, part="bias path"), [
-            ("lag_plain", bias_path.deck_values(setup, band, lock, None, code)),
-            ("lag_step", bias_path.deck_values(setup, band, lock, at, code))])
+            ("lag_plain", bias_path.deck_values(setup, band, lock, None, code,
+                                                final_edges=LAG_FINAL_EDGES)),
+            ("lag_step", bias_path.deck_values(setup, band, lock, at, code,
+                                               final_edges=LAG_FINAL_EDGES))])
     shares, change = bias_path.step_shares(bias_path.edge_delays(plain, count),
                                            bias_path.edge_delays(stepped, count),
-                                           bias_path.STEP_EDGE)
+                                           bias_path.STEP_EDGE, LAG_FINAL_EDGES)
     return [float(min(max(x, 0.0), 1.2)) for x in shares[:6]], change
 
 
@@ -515,7 +530,9 @@ def near_lock_runs(setup, band, lock, code, detector):
 
 
 def detector_run(setup):
-    _, printed = spice(setup, "pfd", "loop_pfd.sp", {"vdd": setup.vdd}, "detector")
+    values = {"vdd": setup.vdd, "max_step": DETECTOR_STEP, "stop": DETECTOR_STOP,
+              "timed_after": DETECTOR_TIMED_AFTER}
+    _, printed = spice(setup, "pfd", "loop_pfd.sp", values, "detector")
     detector = detector_table(printed)
     gains = np.diff(detector[1]) / np.diff(detector[0])
     print(f"detector gain {', '.join(f'{g:.2f}' for g in gains)} between "
