@@ -2,6 +2,7 @@
 
 import os
 import stat
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -103,6 +104,24 @@ def test_runner_fails_on_an_error(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
     with pytest.raises(RuntimeError, match="ngspice failed on loop_cap.sp"):
         loop.spice(setup(tmp_path), "cap", "loop_cap.sp", {"vdd": 1.2}, "capacitance")
+
+
+def test_runs_share_the_setup_ngspice_limit(monkeypatch, tmp_path):
+    # Each stand-in run notes when it starts and ends, so the overlap can be counted
+    book = tmp_path / "book.txt"
+    tools = fake_ngspice(tmp_path / "bin", f'echo "+ $(date +%s.%N)" >> {book}\nsleep 0.3\n'
+                                           f'echo "- $(date +%s.%N)" >> {book}')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(loop.bench, "write_spiceinit", lambda folder: None)
+    here = setup(tmp_path)
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        list(pool.map(lambda n: loop.spice(here, f"run{n}", "loop_cap.sp", {"vdd": 1.2}, "capacitance"),
+                      range(5)))
+    events = sorted((float(time), 1 if sign == "+" else -1)
+                    for sign, time in (line.split() for line in book.read_text().splitlines()))
+    running = np.cumsum([step for _, step in events])
+    print(f"most at once {running.max()}")
+    assert running.max() == loop.NGSPICE_AT_ONCE
 
 
 # Delay points
