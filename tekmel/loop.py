@@ -33,7 +33,8 @@ NGSPICE_AT_ONCE = 2
 LOGIC_EDGE = 100e-12
 
 # Time running lines at a 40 ps step, 50 steps of an output cycle, as for any
-# frequency figure
+# frequency figure. At tt in band 3 the four delay points read within 2 ps of
+# a 20 ps step.
 LINE_STEP = 40e-12
 
 # Run the loop at a 20 ps step. At tt from one preset it read spe_ps 9.35 ps and
@@ -50,6 +51,9 @@ GAIN_MIDDLE = calibration.CAL_CODE
 PRE_CYCLES = 4
 CAL_BAND = 3
 DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+
+# Time the detector on its first pair after arming, at a 10 ps step. At tt every
+# width read within 0.2 ps of the second pair's at 5 ps, for 37 % of the CPU time.
 DETECTOR_STEP = 10e-12
 DETECTOR_STOP = 24e-9
 DETECTOR_TIMED_AFTER = 14e-9
