@@ -608,10 +608,7 @@ def model_response(params, band, e0, cycles, code):
     if vc is None:
         raise ValueError(f"band {band} cannot start {e0 * 1e12:.0f} ps off the period")
     model = tekmel_model.Loop(params, F_REF, vc, 0.0)
-
-    # A model without gain codes runs at the calibration code
-    gain = {} if code == calibration.CAL_CODE else {"gain": code}
-    return np.array([model.cycle(pre=False, run=True, track=True, trim=band, **gain).error_s
+    return np.array([model.cycle(pre=False, run=True, track=True, trim=band, gain=code).error_s
                      for _ in range(cycles)])
 
 
@@ -632,11 +629,8 @@ def model_count(params):
     """The model's calibration count, or the reason it has none"""
     from model import tekmel_model
 
-    calibrate = getattr(tekmel_model, "calibrate", None)
-    if calibrate is None:
-        return None, "model/tekmel_model.py has no calibrate()"
     try:
-        count, code, fail = calibrate(params, F_REF)
+        count, code, fail = tekmel_model.calibrate(params, F_REF)
     except ValueError as error:
         return None, str(error)
     return (count, code, fail), ""
