@@ -5,6 +5,8 @@ import dataclasses
 import math
 import os
 import re
+import resource
+import shutil
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
@@ -12,67 +14,90 @@ from pathlib import Path
 
 import numpy as np
 
-from model import sequencer, tekmel_model
+from model import calibration, sequencer, tekmel_model
 from tekmel import bench, loop, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 PS = 1e-12
 
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
+HIERARCHY = ["delay_line", "tekmel_core"]
 CORE_PINS = ("ref fclk fmon pre run track fclk_en trim1 trim0 gcal gain3 gain2 gain1 gain0 bias_en "
              "vc_high vc_low vc vdd 0")
-WORKERS = 4
+WORKERS = 2
 FIRST_EDGE = 4e-9
 LOGIC_OHMS = 2000
 LOGIC_LOAD = "2f"
+EDGE = 150e-12
 
-# Cap the time step at a hundredth of the reference period. At a fiftieth the
+# Cap the time step at a hundredth of the band's period. At a fiftieth the
 # first-cut line stopped on a time step too small at the reference input.
 STEPS_PER_CYCLE = 100
 
-# Staircase of vc, as fractions of VDD, slowest level last
-LEVELS = (1.0, 0.6, 0.49, 0.45, 0.41, 0.37, 0.33, 0.29, 0.25, 0.0)
+# Delay levels of each band, as fractions of VDD, fastest first. The lowest
+# sits above the knee, so that the step to it never hands sl from one op-amp
+# to the other, which made the bias path creep for about 200 ns.
+LEVELS = (1.0, 0.50, 0.39, 0.28)
+PERIOD_SHARES = (0.6, 1.0, 1.1, 1.45)
+HOLDS = (4, 4, 4, 4)
 SETTLE_EDGES = 2
-HOLD = 4
-SLOW_HOLD = 5
-KNEE_HOLD = 10
-WARMUP = 3
-LARGE_STEP = 0.2
 KEPT_EDGES = 2
 SETTLED_PCT = 1.0
 WARMUP_PCT = 0.1
 FLAT_PCT = 0.2
 STEP_AFTER = 0.4e-9
 
+# The line narrows the reference's low phase by about 0.34 ns for each ns of
+# delay, so the reference stays low for the longest share that the
+# specification allows.
+LOW_SHARE = 0.6
+
+# Reference period at the window centre of each band, from the band gains m_b
+CENTRE_PERIOD = 16e-9
+BAND_GAINS = (0.55, 0.66, 0.812, 1.01)
+
 # Two settled edges of a steady line differ by up to 37 ps at tt (band 1 at
 # 0 V) under the simulator's own time-step control, so they need only agree
 # within this much.
 EDGE_NOISE = 40e-12
 
-# Probe of the longest delay: a quiet line at vc = 0 with a long period. A step
-# cap of 2 ns stopped band 2's probe on a time step too small at node fclk_en.
-PROBE_PERIOD = 200e-9
-PROBE_STEP = 0.5e-9
-PROBE_EDGES = 3
-PERIOD_MARGIN = 1.1
-
-# Bias-path step: band 3 at 62.5 MHz, 10 mV at the window centre
+# Bias-path step: band 3 at 62.5 MHz, 10 mV at the window centre level
 LAG_BAND = 3
+LAG_LEVEL = 2
 LAG_PERIOD = 16e-9
 LAG_STEP_V = 0.010
-LAG_WARMUP = 6
-LAG_AFTER = 12
-LAG_FINAL = 6
+LAG_SETTLE = 3
+LAG_BEFORE = 3
+LAG_AFTER = 8
+LAG_FINAL = 4
 LAG_NOISE = 3 * PS
 LAG_WHOLE = 0.995
 
-# Phase errors at which the detector's transfer is taken, ps
+# Detector: pairs 3 ns apart, the first two untimed
 DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
+PAIR_SPACING = 3e-9
+PAIR_FIRST = 4e-9
+UNTIMED_PAIRS = 2
+PAIR_EDGE = 1e-9
+PAIR_HIGH = 2e-9
+DETECTOR_STEP = 10e-12
 
 # Window and knee as fractions of VDD, from the rppd ladders
 WINDOW = (0.32, 0.46)
 KNEE = 0.25
 TRACK_V = 0.040
+
+# Window ramps: 11 uV/ns keeps a 50 ns comparator delay under 1 mV of trip error
+RAMP_TIME = 10e-6
+RAMP_STEP = 10e-9
+
+# DC sweeps, and the small-signal frequency of the capacitance
+SWEEP_POINTS = 48
+CAP_HZ = 1e6
+
+# A calibration sink below this is taken as absent, not divided by
+CAL_SINK_MIN = 0.1e-6
 
 # Starts
 STARTS = 200
@@ -88,32 +113,27 @@ class Setup:
 
     def __init__(self, folder, header, leaves, vdd, corner):
         self.folder = Path(folder)
-        self.header = header
-        self.leaves = leaves
+        self.header = Path(header)
+        self.leaves = Path(leaves)
         self.vdd = vdd
         self.corner = corner
-        self.levels = LEVELS
-        self.hold = HOLD
-        self.slow_hold = SLOW_HOLD
-        self.knee_hold = KNEE_HOLD
-        self.settle = SETTLE_EDGES
-        self.warmup = WARMUP
-        self.chunk = len(LEVELS)
-        self.lag_after = LAG_AFTER
         self.workers = WORKERS
-        self.periods = {}
+
+    def views(self):
+        """Header and netlist includes that every deck of benches/ reads"""
+        cells = [f".include {self.leaves}"]
+        cells += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in HIERARCHY]
+        return f".include {self.header}\n", "\n".join(cells) + "\n"
 
     def includes(self, core=True):
         lines = [f".include {self.header}", f".include {self.leaves}"]
         if core:
-            lines += [f".include {ROOT / 'cells' / 'delay_line.spice'}",
-                      f".include {ROOT / 'cells' / 'tekmel_core.spice'}"]
+            lines += [f".include {ROOT / 'cells' / (name + '.spice')}" for name in HIERARCHY]
         return "\n".join(lines)
 
 
 def from_signoff():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    bench.write_spiceinit(folder)
     return Setup(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                  float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
 
@@ -127,164 +147,119 @@ def standalone(corner, folder):
                  bench.CORNERS[corner]["vdd"], corner)
 
 
+# Parameter files of the decks
+def include_text(params, lines=()):
+    """A deck's .include: netlist parameters, control-side parameters and sources"""
+    text = []
+    for name, value in params.items():
+        text.append(f".param {name}={value:.6g}")
+        text.append(f".csparam {name}_v={value:.6g}" if name in ("vdd", "vc_centre")
+                    else f".csparam {name}={value:.6g}")
+    text += list(lines)
+    return "\n".join(text) + "\n"
+
+
+def pwl(points):
+    """PWL source text from (time, value) pairs, five to a line"""
+    body = [f"{t:.6e} {v:.6g}" for t, v in points]
+    rows = [" ".join(body[k:k + 5]) for k in range(0, len(body), 5)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def logic(name, value):
+    """A logic output with real edges behind its own resistance"""
+    return [f"v{name} {name}_drv 0 {value:.6g}", f"r{name} {name}_drv {name} {LOGIC_OHMS}",
+            f"c{name} {name} 0 {LOGIC_LOAD}"]
+
+
+def gain_bits(code, vdd):
+    """Gain code bits as logic levels, gain3 first"""
+    if not 0 <= code < calibration.CODES:
+        raise ValueError(f"gain code {code} is outside 0 to {calibration.CODES - 1}")
+    return [(f"gain{bit}", vdd if code >> bit & 1 else 0.0) for bit in (3, 2, 1, 0)]
+
+
+# Running line: levels, reference edges and the bias-path step
 def band_period(band):
-    """Shortest reference period of a band's staircase, spread evenly over 16 to 25 ns"""
-    return 16e-9 * (25.0 / 16.0) ** ((3 - band) / 3)
+    """Reference period at a band's window centre, from its gain against band 3's"""
+    return CENTRE_PERIOD * BAND_GAINS[3] / BAND_GAINS[band]
 
 
-def reference_edges(count, period):
-    """Falling edges of the reference source"""
-    return FIRST_EDGE + np.arange(count) * period
+def line_schedule(vdd, band, lag=False):
+    """Levels (start, hold, vc), reference falling edges with their periods, stop, and the lag step
+
+    Each level starts just after a reference edge and ahead of its tap 0 edge. The
+    lag level is split in two at its 10 mV step, and the second half is left out
+    of the delay curve.
+    """
+    levels, curve, sources, periods = [], [], [], []
+    t = FIRST_EDGE
+    lag_at = None
+    for index, (share, period_share, hold) in enumerate(zip(LEVELS, PERIOD_SHARES, HOLDS)):
+        period = round(band_period(band) * period_share / 1e-10) * 1e-10
+        vc = share * vdd
+        if lag and index == LAG_LEVEL:
+            period = LAG_PERIOD
+            before = LAG_SETTLE + LAG_BEFORE
+            lag_at = t + before * period + STEP_AFTER
+            curve.append(len(levels))
+            levels.append((t + STEP_AFTER, before, vc))
+            levels.append((lag_at, LAG_AFTER, vc + LAG_STEP_V))
+            hold = before + LAG_AFTER
+        else:
+            curve.append(len(levels))
+            levels.append((t + STEP_AFTER, hold, vc))
+        sources += [t + k * period for k in range(hold)]
+        periods += [period] * hold
+        t += hold * period
+    return levels, curve, np.array(sources), np.array(periods), t + STEP_AFTER, lag_at
 
 
-def probe_arrivals(t_tap16, period, count=PROBE_EDGES):
-    """Source edge to tap 16 rise of each probe edge, each inside its own period"""
-    t_tap16 = np.asarray(t_tap16, dtype=float)
-    if t_tap16.size != count:
-        raise RuntimeError(f"probe: {t_tap16.size} tap 16 edges for {count} reference edges")
-    arrivals = t_tap16 - reference_edges(count, period)
-    if np.any(arrivals <= 0) or np.any(arrivals >= 0.9 * period):
-        raise RuntimeError(f"probe: arrivals {np.round(arrivals * 1e9, 3)} ns do not fit "
-                           f"a period of {period * 1e9:.0f} ns")
-    return arrivals
+def line_include(vdd, band, lag=False):
+    levels, _, sources, periods, stop, lag_at = line_schedule(vdd, band, lag)
+
+    # vc steps between levels in 50 ps
+    points = [(0.0, levels[0][2])]
+    for (start, _, value), (_, _, before) in zip(levels[1:], levels[:-1]):
+        points += [(start - 50e-12, before), (start, value)]
+
+    # Reference falls at each edge and stays low for its low share
+    edges = [(0.0, vdd)]
+    for t, period in zip(sources, periods):
+        low = t + LOW_SHARE * period
+        edges += [(t, vdd), (t + EDGE, 0.0), (low, 0.0), (low + EDGE, vdd)]
+
+    lines = [f"vvc vc_hold 0 {pwl(points)}", f"vsource src 0 {pwl(edges)}"]
+    lines += logic("trim1", vdd if band >= 2 else 0.0) + logic("trim0", vdd if band % 2 else 0.0)
+    for name, value in gain_bits(calibration.CAL_CODE, vdd):
+        lines += logic(name, value)
+    step = round(band_period(band) / STEPS_PER_CYCLE / 1e-12) * 1e-12
+    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines)
 
 
-def staircase_period(band, arrival):
-    """Period that lets the slowest edge of the band finish before the next one starts"""
-    period = max(band_period(band), PERIOD_MARGIN * arrival)
-    return math.ceil(period / 1e-10) * 1e-10
-
-
-def controls(vdd, band, run=0, pre=0, track=0, fclk_en=0, gain=loop.GAIN_MIDDLE):
-    """Logic outputs with real edges behind their own resistance"""
-    trim1 = vdd if band >= 2 else 0
-    trim0 = vdd if band % 2 else 0
-    lines = []
-    for name, value in ([("run", run), ("pre", pre), ("track", track), ("fclk_en", fclk_en),
-                        ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0), ("gcal", 0)]
-                       + loop.gain_levels(gain, vdd)):
-        lines.append(f"v{name} {name}_drv 0 {value}")
-        lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")
-        lines.append(f"c{name} {name} 0 {LOGIC_LOAD}")
-    return "\n".join(lines)
-
-
-def loads():
-    """Spine pi and the logic's inputs"""
-    return "\n".join(["cnear fclk 0 1p", "rspine fclk far 50", "cfar far 0 1p",
-                      "cmon fmon 0 5f", "chigh vc_high 0 5f", "clow vc_low 0 5f"])
-
-
-def reference(vdd, period):
-    return "\n".join([
-        f"vsource src 0 pulse({vdd} 0 {FIRST_EDGE:.4e} 150p 150p "
-        f"{period / 2 - 150e-12:.6e} {period:.6e})",
-        "rsource src ref 100"])
-
-
-# Delay staircase
-def staircase(vdd, period, levels=LEVELS, hold=HOLD, slow_hold=SLOW_HOLD, warmup=WARMUP,
-              knee_hold=KNEE_HOLD):
-    """Level start times, holds and values; each step lands just after a reference edge"""
-    schedule = []
-    cycle = 0
-    for index, share in enumerate(levels):
-        length = hold
-
-        # A large step of vc slews the bias path for several edges, so it gets the long hold
-        if index and abs(share - levels[index - 1]) > LARGE_STEP:
-            length = slow_hold
-
-        # At the knee the bias path creeps for about 200 ns after the step
-        if abs(share - KNEE) < 0.02:
-            length = max(length, knee_hold)
-
-        # The line starts quiet, so the first level also carries the warm-up
-        if index == 0:
-            length += warmup
-
-        # Step after the source edge and ahead of its tap 0 edge, so that an edge
-        # launched at the level's last reference edge finishes inside the level
-        start = FIRST_EDGE + cycle * period + STEP_AFTER
-        schedule.append((start, length, share * vdd))
-        cycle += length
-    stop = FIRST_EDGE + cycle * period + STEP_AFTER
-    return schedule, stop
-
-
-def probe_deck(setup, band):
-    """Quiet line at vc = 0, a few edges a long period apart"""
-    stop = FIRST_EDGE + PROBE_EDGES * PROBE_PERIOD
-    step = PROBE_STEP
-    return f"""tekmel longest delay band {band}
-{setup.includes()}
-{bench.OPTIONS}
-vsupply vdd 0 {setup.vdd}
-{reference(setup.vdd, PROBE_PERIOD)}
-vvc vc 0 0
-{controls(setup.vdd, band)}
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.control
-set filetype=binary
-save v(xcore.tap16)
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-rusage time tranpoints
-write line.raw
-.endc
-.end
-"""
-
-
-def staircase_deck(setup, band, period, levels):
-    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
-                               setup.warmup, setup.knee_hold)
-    points = [f"0 {schedule[0][2]:.5f}"]
-    for (start, _, value), (_, _, before) in zip(schedule[1:], schedule[:-1]):
-        points.append(f"{start - 50e-12:.6e} {before:.5f} {start:.6e} {value:.5f}")
-
-    # Cap the step by the band's shortest period, not the staircase's. At a hundredth
-    # of 63 ns the settled edges of band 0 wandered by 80 ps.
-    step = band_period(band) / STEPS_PER_CYCLE
-    return f"""tekmel delay staircase band {band}
-{setup.includes()}
-{bench.OPTIONS}
-vsupply vdd 0 {setup.vdd}
-{reference(setup.vdd, period)}
-vvc vc 0 pwl({' '.join(points)})
-{controls(setup.vdd, band)}
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.control
-set filetype=binary
-save v(xcore.tap0) v(xcore.tap16)
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-rusage time tranpoints
-write line.raw
-.endc
-.end
-"""
-
-
-def edge_delays(t_tap0, t_tap16, period):
-    """Tap 0 to tap 16 delay of each edge, the k-th rises paired on a line that starts quiet"""
+def edge_delays(t_tap0, t_tap16, sources):
+    """Tap 0 to tap 16 delay of each edge, the k-th rises paired with the k-th source edge"""
     t_tap0 = np.asarray(t_tap0, dtype=float)
     t_tap16 = np.asarray(t_tap16, dtype=float)
+    sources = np.asarray(sources, dtype=float)
     if t_tap0.size == 0:
         raise ValueError("no edge reached tap 0")
     if t_tap16.size == 0:
         raise ValueError(f"{t_tap0.size} edges at tap 0 and none at tap 16: the edges die in the line")
     if t_tap16.size > t_tap0.size:
         raise ValueError(f"{t_tap16.size} tap 16 edges for {t_tap0.size} tap 0 edges")
+    if t_tap0.size > sources.size:
+        raise ValueError(f"{t_tap0.size} tap 0 edges for {sources.size} reference edges")
+
+    # Each tap 0 edge must follow its own source edge within half the gap to the next
+    gaps = np.diff(np.append(sources, np.inf))[:t_tap0.size]
+    lead = t_tap0 - sources[:t_tap0.size]
+    if np.any(lead <= 0) or np.any(lead >= 0.5 * gaps):
+        raise ValueError("a tap 0 edge does not follow its reference edge: an edge was lost")
     count = t_tap16.size
     delays = t_tap16 - t_tap0[:count]
     if np.any(delays <= 0):
         raise ValueError("a tap 16 edge comes before its tap 0 edge")
-
-    # An edge lost in the line shifts the pairing by a whole period
-    steps = np.abs(np.diff(t_tap0[:count]) - period)
-    if np.any(steps > 0.25 * period):
-        raise ValueError("tap 0 edges are not one period apart")
     return t_tap0[:count], delays
 
 
@@ -323,54 +298,26 @@ def check_settled(levels, band):
                                f"{spread / PS:.1f} ps against a step of {step / PS:.0f} ps")
 
 
-def lag_deck(setup, stepped):
-    """Running line at the window centre, with or without a small vc step"""
-    vdd = setup.vdd
-    vc = 0.5 * sum(WINDOW) * vdd
-    at = lag_step_time()
-    source = (f"pwl(0 {vc:.5f} {at - 20e-12:.6e} {vc:.5f} {at:.6e} {vc + LAG_STEP_V:.5f})"
-              if stepped else f"{vc:.5f}")
-    stop = FIRST_EDGE + (LAG_WARMUP + setup.lag_after + 3) * LAG_PERIOD
-    step = LAG_PERIOD / STEPS_PER_CYCLE
-    return f"""tekmel bias path step
-{setup.includes()}
-{bench.OPTIONS}
-vsupply vdd 0 {vdd}
-{reference(vdd, LAG_PERIOD)}
-vvc vc 0 {source}
-{controls(vdd, LAG_BAND)}
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.control
-set filetype=binary
-save v(xcore.tap0) v(xcore.tap16)
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
-rusage time tranpoints
-write line.raw
-.endc
-.end
-"""
+def lag_shares(t_tap0, delays, at, before=LAG_BEFORE, after=LAG_AFTER, final=LAG_FINAL):
+    """Share of the final delay change carried by each edge from the first after the step
 
-
-def lag_step_time():
-    """Step just ahead of the tap 0 edge that follows the warm-up"""
-    return FIRST_EDGE + LAG_WARMUP * LAG_PERIOD + 0.08 * LAG_PERIOD
-
-
-def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
-    """Share of the final delay change carried by each edge from the first after the step"""
+    The change is taken against the mean of the settled edges just before the step.
+    """
+    t_tap0 = np.asarray(t_tap0, dtype=float)
+    delays = np.asarray(delays, dtype=float)
     first = int(np.searchsorted(t_tap0, at))
     last = first + after
-    if plain.size < last or stepped.size < last:
-        raise RuntimeError(f"need {last} edges in both runs, have {plain.size} and {stepped.size}")
-    change = stepped[:last] - plain[:last]
-    settled = change[last - final:last]
+    if first < before or delays.size < last:
+        raise RuntimeError(f"need {before} edges before the step and {after} after it, "
+                           f"have {min(first, delays.size)} and {max(delays.size - first, 0)}")
+    change = delays[first:last] - float(np.mean(delays[first - before:first]))
+    settled = change[after - final:]
     total = float(np.mean(settled))
     if abs(total) < 1 * PS:
         raise RuntimeError(f"the vc step moved the delay by only {total / PS:.2f} ps")
 
     # Judge the trend of the last edges against its own uncertainty, since a running
-    # line wobbles by several ps from edge to edge and the two runs do not wobble alike
+    # line wobbles by several ps from edge to edge
     n = np.arange(final, dtype=float)
     slope, offset = np.polyfit(n, settled, 1)
     residual = settled - (offset + slope * n)
@@ -381,7 +328,7 @@ def lag_shares(t_tap0, plain, stepped, at, after, final=LAG_FINAL):
                            f"{np.round(settled / PS, 2)} ps")
 
     # Keep the edges up to the first that carries the whole change
-    shares = change[first:last - final] / total
+    shares = change[:after - final] / total
     whole = np.flatnonzero(shares >= LAG_WHOLE)
     if whole.size:
         shares = shares[:whole[0] + 1]
@@ -400,7 +347,405 @@ def monotonic(vc, delay, band):
     return delay
 
 
-# Pump, node, detector and comparator decks
+# Delay curve from the levels and the bias sweep
+BIAS_NOISE_V = 0.5e-3
+
+
+def bias_coordinate(table, band):
+    """vbn less vbp against vc, which rises with the cell current; DC noise below the knee is clamped"""
+    vc, vbn, vbp = table[:, 0], table[:, 1], table[:, 2]
+    x = vbn - vbp
+    if np.any(np.diff(vc) <= 0):
+        raise RuntimeError(f"band {band} bias sweep: vc does not rise")
+    drop = np.maximum.accumulate(x) - x
+    if np.any(drop > BIAS_NOISE_V):
+        k = int(np.argmax(drop))
+        raise RuntimeError(f"band {band} bias falls by {drop[k] * 1e3:.2f} mV at {vc[k]:.3f} V "
+                           f"as vc rises")
+    return vc, np.maximum.accumulate(x)
+
+
+def band_curve(levels, table, band):
+    """D_b(vc) on the bias sweep's grid, from log delay against the bias coordinate
+
+    The knee and the VIC's top end bend the bias against vc, but not the delay
+    against the bias, so the few levels are joined in that coordinate. Below the
+    lowest level the end segment's law is carried on, at most half a segment.
+    """
+    vc_grid, x_grid = bias_coordinate(table, band)
+    points = sorted((float(np.interp(vc, vc_grid, x_grid)), delay) for vc, delay in levels)
+    x = np.array([p[0] for p in points])
+    log_delay = np.log([p[1] for p in points])
+    if x.size < 3 or np.any(np.diff(x) <= 0):
+        raise RuntimeError(f"band {band}: the levels do not give three distinct bias points")
+    if np.any(np.diff(log_delay) >= 0):
+        raise RuntimeError(f"band {band}: the delay does not fall as the cell current rises: "
+                           f"{np.round(np.exp(log_delay) * 1e9, 3)} ns")
+    slopes = tekmel_model.monotone_slopes(x, log_delay)
+    reach = 0.5 * (x[1] - x[0])
+    if x_grid[0] < x[0] - reach or x_grid[-1] > x[-1] + 1e-4:
+        raise RuntimeError(f"band {band}: the bias sweep runs from {x_grid[0]:.4f} to "
+                           f"{x_grid[-1]:.4f} V, beyond the levels' {x[0]:.4f} to {x[-1]:.4f} V")
+    rate = (log_delay[1] - log_delay[0]) / (x[1] - x[0])
+    delay = []
+    for value in x_grid:
+        if value < x[0]:
+            delay.append(math.exp(log_delay[0] + rate * (value - x[0])))
+        else:
+            delay.append(math.exp(tekmel_model.monotone_cubic(x, log_delay, slopes, value)[0]))
+    return vc_grid, monotonic(vc_grid, delay, band)
+
+
+# Small decks
+def sweep_step(vdd):
+    return vdd / SWEEP_POINTS
+
+
+def bias_include(vdd):
+    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)})
+
+
+def pump_include(vdd):
+    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)})
+
+
+def gain_include(vdd):
+    return include_text({"vdd": vdd, "vc_centre": 0.5 * sum(WINDOW) * vdd})
+
+
+def node_include(vdd):
+    centre = 0.5 * sum(WINDOW) * vdd
+    lines = []
+    for name, value in (("pre", 0.0), ("run", 0.0), ("track", 0.0), ("fclk_en", 0.0),
+                        ("bias_en", vdd), ("trim1", vdd), ("trim0", 0.0), ("gcal", 0.0)):
+        lines += logic(name, value)
+    for name, value in gain_bits(calibration.CAL_CODE, vdd):
+        lines += logic(name, value)
+    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd), "vc_centre": centre,
+                         "ac_hz": CAP_HZ}, lines)
+
+
+def window_include(vdd):
+    lo, hi = (share * vdd for share in WINDOW)
+    lo_a, lo_b = lo - TRACK_V - 0.03, lo + 0.03
+    hi_a, hi_b = hi - 0.03, hi + TRACK_V + 0.03
+    r = RAMP_TIME
+    points = [(0, 0.2), (0.05 * r, 0.2), (0.15 * r, lo_a), (1.15 * r, lo_b), (1.25 * r, hi_a),
+              (2.25 * r, hi_b), (2.35 * r, 0.8), (2.4 * r, 0.8), (2.5 * r, hi_b), (3.5 * r, hi_a),
+              (3.6 * r, lo_b), (4.6 * r, lo_a), (4.7 * r, 0.2)]
+    return include_text({"vdd": vdd, "tstep": RAMP_STEP / 10, "tstop": 4.7 * r,
+                         "tmax": RAMP_STEP, "t_low": 0.075 * r},
+                        [f"vvc vc 0 {pwl(points)}"])
+
+
+def pair_times():
+    """Reference edge of each pair, the untimed ones first"""
+    count = UNTIMED_PAIRS + len(DETECTOR_OFFSETS_PS)
+    return PAIR_FIRST + np.arange(count) * PAIR_SPACING
+
+
+def pfd_include(vdd):
+    starts = pair_times()
+    offsets = [0.0] * UNTIMED_PAIRS + [k * PS for k in DETECTOR_OFFSETS_PS]
+    ref, fb = [(0.0, 0.0)], [(0.0, 0.0)]
+    for t, offset in zip(starts, offsets):
+        for points, at in ((ref, t), (fb, t + offset)):
+            points += [(at, 0.0), (at + PAIR_EDGE, vdd), (at + PAIR_HIGH, vdd),
+                       (at + PAIR_HIGH + PAIR_EDGE, 0.0)]
+    stop = starts[-1] + PAIR_SPACING
+    lines = [f"vr sr 0 {pwl(ref)}", f"vf sf 0 {pwl(fb)}"]
+    return include_text({"vdd": vdd, "vc_hold": 0.39 * vdd, "tstep": DETECTOR_STEP,
+                         "tstop": stop}, lines)
+
+
+def detector_widths(t, upb, dn, vdd, starts=None):
+    """UP and DN gate widths of each timed pair, from the pump-gate waveforms"""
+    starts = pair_times() if starts is None else np.asarray(starts)
+    half = vdd / 2
+    up_on = measure.crossings(t, upb, half, "fall")
+    up_off = measure.crossings(t, upb, half, "rise")
+    dn_on = measure.crossings(t, dn, half, "rise")
+    dn_off = measure.crossings(t, dn, half, "fall")
+    widths = []
+    for k, start in enumerate(starts[UNTIMED_PAIRS:]):
+        low, high = start - 0.5 * PAIR_SPACING, start + 0.75 * PAIR_SPACING
+        pulse = []
+        for on, off, name in ((up_on, up_off, "UP"), (dn_on, dn_off, "DN")):
+            rise = on[(on > low) & (on < high)]
+            if rise.size != 1:
+                raise RuntimeError(f"detector pair {k}: {rise.size} {name} pulses")
+            end = off[(off > rise[0]) & (off < high)]
+            if end.size == 0:
+                raise RuntimeError(f"detector pair {k}: {name} does not end")
+            pulse.append(float(end[0] - rise[0]))
+        widths.append(tuple(pulse))
+    return widths
+
+
+def detector_transfer(widths):
+    """Phase errors and UP less DN gate widths, in seconds, and the reset pulses at zero"""
+    if len(widths) != len(DETECTOR_OFFSETS_PS):
+        raise RuntimeError(f"{len(widths)} detector pairs for {len(DETECTOR_OFFSETS_PS)} offsets")
+    errors = np.array(DETECTOR_OFFSETS_PS, dtype=float) * PS
+    difference = np.array([up - dn for up, dn in widths])
+    zero = DETECTOR_OFFSETS_PS.index(0)
+    return errors, difference, widths[zero]
+
+
+def read_table(path, columns):
+    """Rows of an ngspice print file: index, sweep, then the columns asked for"""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        tokens = line.split()
+        if not tokens or not tokens[0].isdigit():
+            continue
+        try:
+            values = [float(x) for x in tokens[1:]]
+        except ValueError:
+            raise RuntimeError(f"{path}: unreadable row {line!r}") from None
+        if len(values) != columns + 1:
+            raise RuntimeError(f"{path}: row {line!r} has {len(values)} values")
+        rows.append(values)
+    if len(rows) < 3:
+        raise RuntimeError(f"{path}: {len(rows)} rows")
+    return np.array(rows)
+
+
+def cal_sink(table):
+    """Calibration sink against vc, positive when it pulls vc down; an absent sink fails"""
+    vc, sink = table[:, 0], table[:, 1]
+    if not np.all(np.isfinite(sink)):
+        raise RuntimeError("calibration sink: a value is not finite")
+    if float(np.max(sink)) < CAL_SINK_MIN:
+        raise RuntimeError(f"calibration sink: at most {np.max(sink) * 1e9:.3g} nA with gcal high, "
+                           f"so the pump has no calibration sink to count with")
+    return vc, sink
+
+
+def gain_ratios(tables):
+    """Icp at each code over Icp at the calibration code, the mean of UP and DN
+
+    Each table is one sweep of gain1 inside gain0 at one setting of gain3 and
+    gain2, so its rows are the codes 0, 2, 1 and 3 above the high bits.
+    """
+    if len(tables) != 4 or any(table.shape[0] != 4 for table in tables):
+        raise RuntimeError("pump: the gain sweeps need four tables of four codes")
+    icp = np.zeros(calibration.CODES)
+    for high, table in enumerate(tables):
+        for row, low in enumerate((0, 2, 1, 3)):
+            up, dn = table[row, 1], table[row, 2]
+            if up < 0 or dn < 0:
+                raise RuntimeError(f"pump at code {4 * high + low}: a current flows the wrong way")
+            icp[4 * high + low] = 0.5 * (up + dn)
+    if icp[calibration.CAL_CODE] <= 0:
+        raise RuntimeError("pump: no current at the calibration code")
+    ratios = icp / icp[calibration.CAL_CODE]
+    if np.any(np.diff(ratios) < 0):
+        raise RuntimeError(f"pump: Icp falls as the gain code rises: {np.round(ratios, 3)}")
+    return [float(r) for r in ratios]
+
+
+def run_bench(setup, deck, include, name=None):
+    """Copy a deck of benches/ and its parameters into its own folder and run it"""
+    name = name or Path(deck).stem
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.write_spiceinit(folder)
+    header, cells = setup.views()
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    shutil.copy(BENCHES / deck, folder / deck)
+    parameters = folder / (Path(deck).stem + ".inc")
+    parameters.write_text(include)
+    started = time.time()
+    try:
+        figures, _ = bench.run_deck(folder / deck, folder)
+    except RuntimeError:
+        # Retry a transient that stopped on a collapsed time step, once, with a quarter of
+        # the step cap. Any other failure, or a second one, stops the bench.
+        log = log_text(folder)
+        finer = finer_include(include)
+        if "Timestep too small" not in log or finer is None:
+            raise
+        print(f"{name}: time step too small, rerun with a quarter of the step cap", flush=True)
+        (folder / "ngspice_first.log").write_text(log)
+        parameters.write_text(finer)
+        figures, _ = bench.run_deck(folder / deck, folder)
+    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text(folder))
+    spent = f", {float(cpu.group(1)):.0f} s of analysis" if cpu else ""
+    print(f"{name} done in {time.time() - started:.0f} s{spent}", flush=True)
+    return folder, figures
+
+
+def log_text(folder):
+    path = folder / "ngspice.log"
+    return path.read_text() if path.exists() else ""
+
+
+def finer_include(include):
+    """The same parameters with a quarter of the transient step cap, or None without one"""
+    match = re.search(r"^\.csparam tstep=([-+0-9.eE]+)$", include, flags=re.MULTILINE)
+    if not match:
+        return None
+    step = float(match.group(1)) / 4
+    text = re.sub(r"^\.param tstep=.*$", f".param tstep={step:.6g}", include, flags=re.MULTILINE)
+    return re.sub(r"^\.csparam tstep=.*$", f".csparam tstep={step:.6g}", text, flags=re.MULTILINE)
+
+
+def need(figures, name, deck):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise RuntimeError(f"{deck}: no {name} printed")
+    return figures[name]
+
+
+# Runs
+def line_run(setup, band):
+    """Delays of every level of one band, and the bias-path step in band 3"""
+    lag = band == LAG_BAND
+    folder, _ = run_bench(setup, "model_line.sp", line_include(setup.vdd, band, lag),
+                         name=f"line_b{band}")
+    levels, curve, sources, _, stop, lag_at = line_schedule(setup.vdd, band, lag)
+    data = rawfile.read(folder / "line.raw")
+    half = setup.vdd / 2
+    t_tap0 = measure.crossings(data["time"], data["v(tap0)"], half, "rise")
+    t_tap16 = measure.crossings(data["time"], data["v(tap16)"], half, "rise")
+    t_tap0, delays = edge_delays(t_tap0, t_tap16, sources)
+    found = level_delays(t_tap0, delays, levels, stop, SETTLE_EDGES)
+    for vc, delay, edges, _, _ in found:
+        print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
+              f"{' '.join(f'{d * 1e9:.4f}' for d in edges)}", flush=True)
+    check_settled(found, band)
+    points = [(found[k][0], found[k][1]) for k in curve]
+    lag_result = lag_shares(t_tap0, delays, lag_at) if lag else None
+    return points, lag_result
+
+
+def bias_run(setup):
+    folder, _ = run_bench(setup, "model_bias.sp", bias_include(setup.vdd))
+    return [read_table(folder / f"bias_b{band}.txt", 3) for band in range(tekmel_model.BANDS)]
+
+
+def pump_run(setup):
+    folder, _ = run_bench(setup, "model_pump.sp", pump_include(setup.vdd))
+    return read_table(folder / "pump.txt", 3)
+
+
+def gain_run(setup):
+    folder, _ = run_bench(setup, "model_gain.sp", gain_include(setup.vdd))
+    return [read_table(folder / f"gain_h{high}.txt", 2) for high in range(4)]
+
+
+def node_run(setup):
+    folder, figures = run_bench(setup, "model_node.sp", node_include(setup.vdd))
+    return read_table(folder / "leak.txt", 1), need(figures, "loop_cap", "node")
+
+
+def pfd_run(setup):
+    folder, _ = run_bench(setup, "model_pfd.sp", pfd_include(setup.vdd))
+    data = rawfile.read(folder / "pfd.raw")
+    return detector_widths(data["time"], data["v(upb)"], data["v(dn)"], setup.vdd)
+
+
+def window_run(setup):
+    _, figures = run_bench(setup, "model_window.sp", window_include(setup.vdd))
+    return figures
+
+
+def measure_corner(setup):
+    """Every block figure of the corner, the longest runs first, two ngspice processes at most"""
+    with ThreadPoolExecutor(max_workers=setup.workers) as pool:
+        jobs = {f"line{band}": pool.submit(line_run, setup, band)
+                for band in (LAG_BAND, 0, 1, 2)}
+        for name, run in (("bias", bias_run), ("pump", pump_run), ("gain", gain_run),
+                          ("pfd", pfd_run), ("node", node_run), ("window", window_run)):
+            jobs[name] = pool.submit(run, setup)
+
+        # Stop at the first failure rather than after every run
+        done, _ = wait(jobs.values(), return_when=FIRST_EXCEPTION)
+        failed = [job for job in done if job.exception() is not None]
+        if failed:
+            for job in jobs.values():
+                job.cancel()
+            raise failed[0].exception()
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def build_params(setup, runs, header, calibrated=True):
+    vdd = setup.vdd
+    tables = runs["bias"]
+    delay = []
+    for band in range(tekmel_model.BANDS):
+        points, _ = runs[f"line{band}"]
+        delay.append(band_curve(points, tables[band], band))
+
+    # Pump: UP sources into vc, DN and the calibration sink pull from it
+    pump = runs["pump"]
+    icp_vc, icp_up, icp_dn = pump[:, 0], pump[:, 1], pump[:, 2]
+    if np.any(icp_up < -1e-9) or np.any(icp_dn < -1e-9):
+        raise RuntimeError("a pump current flows the wrong way")
+    icp_up, icp_dn = np.maximum(icp_up, 0), np.maximum(icp_dn, 0)
+    calibration_fields = {}
+    if calibrated:
+        _, sink = cal_sink(pump[:, [0, 3]])
+        calibration_fields = {"cal_sink_a": np.maximum(sink, 0.0),
+                              "gain_ratio": gain_ratios(runs["gain"])}
+
+    leak, cap = runs["node"]
+    lo, hi = (share * vdd for share in WINDOW)
+    leak_a = float(np.interp(0.5 * (lo + hi), leak[:, 0], leak[:, 1]))
+
+    errors, widths, (reset_up, reset_dn) = detector_transfer(runs["pfd"])
+    window = runs["window"]
+    v_hi = need(window, "v_hi_rise", "window")
+    v_lo = need(window, "v_lo_rise", "window")
+    hyst = 0.5 * ((v_hi - need(window, "v_hi_fall", "window"))
+                  + (v_lo - need(window, "v_lo_fall", "window")))
+    track = 0.5 * ((need(window, "v_hi_track", "window") - v_hi)
+                   + (v_lo - need(window, "v_lo_track", "window")))
+
+    _, lag = runs[f"line{LAG_BAND}"]
+    shares, offset, change = lag
+    lag_list = [float(min(max(x, 0.0), 1.2)) for x in shares]
+
+    extra = {
+        "corner": setup.corner,
+        "leak_range_a": [float(leak[:, 1].min()), float(leak[:, 1].max())],
+        "lag_step_ahead_of_tap0_ps": float(offset / PS),
+        "lag_delay_change_ps": float(change / PS),
+        "reset_up_ps": reset_up / PS,
+        "reset_dn_ps": reset_dn / PS,
+        "levels": {band: [[vc, d] for vc, d in runs[f"line{band}"][0]]
+                   for band in range(tekmel_model.BANDS)},
+    }
+    return tekmel_model.Params(
+        delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
+        reset_s=0.5 * (reset_up + reset_dn), v_lo=v_lo, v_hi=v_hi, hyst_v=max(hyst, 0.0),
+        track_v=max(track, 0.0), v0=KNEE * vdd, vdd=vdd, lag=lag_list,
+        detector_error_s=errors, detector_width_s=widths, header=header, extra=extra,
+        **calibration_fields)
+
+
+# Decks of the loop bench's own lock-point runs
+def controls(vdd, band, run=0, pre=0, track=0, fclk_en=0, gain=loop.GAIN_MIDDLE):
+    """Logic outputs with real edges behind their own resistance"""
+    trim1 = vdd if band >= 2 else 0
+    trim0 = vdd if band % 2 else 0
+    lines = []
+    for name, value in ([("run", run), ("pre", pre), ("track", track), ("fclk_en", fclk_en),
+                        ("bias_en", vdd), ("trim1", trim1), ("trim0", trim0), ("gcal", 0)]
+                       + loop.gain_levels(gain, vdd)):
+        lines.append(f"v{name} {name}_drv 0 {value}")
+        lines.append(f"r{name} {name}_drv {name} {LOGIC_OHMS}")
+        lines.append(f"c{name} {name} 0 {LOGIC_LOAD}")
+    return "\n".join(lines)
+
+
+def loads():
+    """Spine pi and the logic's inputs"""
+    return "\n".join(["cnear fclk 0 1p", "rspine fclk far 50", "cfar far 0 1p",
+                      "cmon fmon 0 5f", "chigh vc_high 0 5f", "clow vc_low 0 5f"])
+
+
 def pump_deck(setup):
     vdd = setup.vdd
     return f"""tekmel pump current against vc
@@ -418,26 +763,6 @@ xcp_dn 0 vdd vdd 0 0 0 icp_dn pbias vc_dn vdd 0 cp
 .control
 dc vvc 0 {vdd} {vdd / 48:.6f}
 print i(vsense_up) i(vsense_dn) > pump.txt
-.endc
-.end
-"""
-
-
-def node_deck(setup):
-    """Leakage of vc in the idle core, and the capacitance that a current step sees"""
-    vdd = setup.vdd
-    return f"""tekmel control node
-{setup.includes()}
-{bench.OPTIONS}
-vsupply vdd 0 {vdd}
-vsource ref 0 {vdd}
-{controls(vdd, 2)}
-vvc vc 0 {0.4 * vdd}
-xcore {CORE_PINS} tekmel_core
-{loads()}
-.control
-dc vvc 0 {vdd} {vdd / 24:.6f}
-print i(vvc) > leak.txt
 .endc
 .end
 """
@@ -532,77 +857,6 @@ def detector_table(printed):
     return errors, widths
 
 
-def window_deck(setup):
-    """Slow ramps through each trip point, with track low and high"""
-    vdd = setup.vdd
-    lo, hi = (share * vdd for share in WINDOW)
-    lo_a, lo_b = lo - TRACK_V - 0.03, lo + 0.03
-    hi_a, hi_b = hi - 0.03, hi + TRACK_V + 0.03
-    ramp = (f"0 0.2 1u 0.2 3u {lo_a:.4f} 23u {lo_b:.4f} 25u {hi_a:.4f} 45u {hi_b:.4f} "
-            f"47u 0.8 48u 0.8 50u {hi_b:.4f} 70u {hi_a:.4f} 72u {lo_b:.4f} 92u {lo_a:.4f} "
-            f"94u 0.2")
-    return f"""tekmel window trip points
-{setup.includes(core=False)}
-{bench.OPTIONS}
-vsupply vdd 0 {vdd}
-vbias_en bias_en 0 {vdd}
-xbias bias_en nbias pbias vdd 0 bias
-vvc vc 0 pwl({ramp})
-vt0 t0 0 0
-rt0 t0 track0 {LOGIC_OHMS}
-vt1 t1 0 {vdd}
-rt1 t1 track1 {LOGIC_OHMS}
-xw0 vc track0 nbias hi0 lo0 vdd 0 window
-xw1 vc track1 nbias hi1 lo1 vdd 0 window
-ch0 hi0 0 5f
-cl0 lo0 0 5f
-ch1 hi1 0 5f
-cl1 lo1 0 5f
-.control
-tran 1n 94u 0 10n
-let half = {vdd / 2}
-meas tran t_hi_r when v(hi0)=$&half rise=1
-meas tran t_hi_f when v(hi0)=$&half fall=1
-meas tran t_lo_f when v(lo0)=$&half rise=1 td=1.5u
-meas tran t_lo_r when v(lo0)=$&half fall=1 td=1.5u
-meas tran t_hit_r when v(hi1)=$&half rise=1
-meas tran t_lot_r when v(lo1)=$&half fall=1 td=1.5u
-meas tran hi_rise find v(vc) at=t_hi_r
-meas tran hi_fall find v(vc) at=t_hi_f
-meas tran lo_rise find v(vc) at=t_lo_r
-meas tran lo_fall find v(vc) at=t_lo_f
-meas tran hi_track find v(vc) at=t_hit_r
-meas tran lo_track find v(vc) at=t_lot_r
-echo "v_hi_rise = $&hi_rise"
-echo "v_hi_fall = $&hi_fall"
-echo "v_lo_rise = $&lo_rise"
-echo "v_lo_fall = $&lo_fall"
-echo "v_hi_track = $&hi_track"
-echo "v_lo_track = $&lo_track"
-.endc
-.end
-"""
-
-
-def read_table(path, columns):
-    """Rows of an ngspice print file: index, sweep, then the columns asked for"""
-    rows = []
-    for line in Path(path).read_text().splitlines():
-        tokens = line.split()
-        if not tokens or not tokens[0].isdigit():
-            continue
-        try:
-            values = [float(x) for x in tokens[1:]]
-        except ValueError:
-            raise RuntimeError(f"{path}: unreadable row {line!r}") from None
-        if len(values) != columns + 1:
-            raise RuntimeError(f"{path}: row {line!r} has {len(values)} values")
-        rows.append(values)
-    if len(rows) < 3:
-        raise RuntimeError(f"{path}: {len(rows)} rows")
-    return np.array(rows)
-
-
 def simulate(setup, name, text):
     """Run one deck in its own folder"""
     folder = setup.folder / name
@@ -630,11 +884,6 @@ def simulate(setup, name, text):
     return folder, figures
 
 
-def log_text(folder):
-    path = folder / "ngspice.log"
-    return path.read_text() if path.exists() else ""
-
-
 def finer_steps(text):
     """The same deck with a quarter of its transient step cap"""
     lines = text.splitlines()
@@ -650,134 +899,30 @@ def finer_steps(text):
     return None
 
 
-def need(figures, name, deck):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise RuntimeError(f"{deck}: no {name} printed")
-    return figures[name]
-
-
-def line_edges(folder, vdd, period):
-    data = rawfile.read(folder / "line.raw")
-    half = vdd / 2
-    t_tap0 = measure.crossings(data["time"], data["v(xcore.tap0)"], half, "rise")
-    t_tap16 = measure.crossings(data["time"], data["v(xcore.tap16)"], half, "rise")
-    return edge_delays(t_tap0, t_tap16, period)
-
-
-def longest_arrival(setup, band, index):
-    """Source edge to tap 16 at vc = 0, from the last probe edge"""
-    folder, _ = simulate(setup, f"probe_b{band}_{index}", probe_deck(setup, band))
-    data = rawfile.read(folder / "line.raw")
-    t_tap16 = measure.crossings(data["time"], data["v(xcore.tap16)"], setup.vdd / 2, "rise")
-    arrivals = probe_arrivals(t_tap16, PROBE_PERIOD)
-    print(f"band {band} probe at 0 V: tap 16 rises {' '.join(f'{a * 1e9:.3f}' for a in arrivals)} "
-          f"ns after the reference edges", flush=True)
-    return float(arrivals[-1])
-
-
-def delay_chunk(setup, band, index, levels):
-    """Delays at a run of levels in one transient, at a period that holds the band's slowest edge"""
-    period = staircase_period(band, longest_arrival(setup, band, index))
-    setup.periods[band] = period
-    print(f"band {band} staircase at {period * 1e9:.1f} ns", flush=True)
-    folder, _ = simulate(setup, f"stair_b{band}_{index}", staircase_deck(setup, band, period, levels))
-    t_tap0, delays = line_edges(folder, setup.vdd, period)
-    schedule, stop = staircase(setup.vdd, period, levels, setup.hold, setup.slow_hold,
-                               setup.warmup, setup.knee_hold)
-    found = level_delays(t_tap0, delays, schedule, stop, setup.settle)
-    for vc, delay, edges, _, _ in found:
-        print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
-              f"{' '.join(f'{d * 1e9:.4f}' for d in edges)}", flush=True)
-    check_settled(found, band)
-    return [(vc, delay) for vc, delay, *_ in found]
-
-
-def lag_run(setup, stepped):
-    name = "lag_step" if stepped else "lag_plain"
-    folder, _ = simulate(setup, name, lag_deck(setup, stepped))
-    return line_edges(folder, setup.vdd, LAG_PERIOD)
-
-
-def small_decks(setup):
-    """Pump, node, detector and comparator, one after another"""
-    results = {}
-    folder, _ = simulate(setup, "pump", pump_deck(setup))
-    table = read_table(folder / "pump.txt", 2)
-    results["pump"] = table
-    folder, _ = simulate(setup, "leak", node_deck(setup))
-    results["leak"] = read_table(folder / "leak.txt", 1)
-    _, results["cap"] = simulate(setup, "cap", cap_deck(setup))
-    _, results["pfd"] = simulate(setup, "pfd", pfd_deck(setup))
-    _, results["window"] = simulate(setup, "window", window_deck(setup))
-    return results
-
-
-def build_params(setup, bands, blocks, lag, header):
-    vdd = setup.vdd
-    delay = []
-    for band, levels in enumerate(bands):
-        points = sorted(levels)
-        vc = np.array([p[0] for p in points])
-        delay.append((vc, monotonic(vc, [p[1] for p in points], band)))
-
-    # Pump: UP sources into vc, DN sinks from it
-    pump = blocks["pump"]
-    icp_vc, icp_up, icp_dn = pump[:, 0], pump[:, 1], pump[:, 2]
-    if np.any(icp_up < -1e-9) or np.any(icp_dn < -1e-9):
-        raise RuntimeError("a pump current flows the wrong way")
-    icp_up, icp_dn = np.maximum(icp_up, 0), np.maximum(icp_dn, 0)
-
-    leak = blocks["leak"]
-    lo, hi = (share * vdd for share in WINDOW)
-    leak_a = float(np.interp(0.5 * (lo + hi), leak[:, 0], leak[:, 1]))
-
-    cap = need(blocks["cap"], "loop_cap", "cap")
-    pfd = blocks["pfd"]
-    reset = 0.5 * (need(pfd, "reset_up_ps", "pfd") + need(pfd, "reset_dn_ps", "pfd")) * PS
-    detector = detector_table(pfd)
-
-    window = blocks["window"]
-    v_hi = need(window, "v_hi_rise", "window")
-    v_lo = need(window, "v_lo_rise", "window")
-    hyst = 0.5 * ((v_hi - need(window, "v_hi_fall", "window"))
-                  + (v_lo - need(window, "v_lo_fall", "window")))
-    track = 0.5 * ((need(window, "v_hi_track", "window") - v_hi)
-                   + (v_lo - need(window, "v_lo_track", "window")))
-
-    shares, offset, change = lag
-    lag_list = [float(min(max(x, 0.0), 1.2)) for x in shares]
-
-    extra = {
-        "corner": setup.corner,
-        "leak_range_a": [float(leak[:, 1].min()), float(leak[:, 1].max())],
-        "lag_step_ahead_of_tap0_ps": float(offset / PS),
-        "lag_delay_change_ps": float(change / PS),
-        "reset_up_ps": need(pfd, "reset_up_ps", "pfd"),
-        "reset_dn_ps": need(pfd, "reset_dn_ps", "pfd"),
-        "band_periods_ns": [setup.periods[b] * 1e9 for b in range(4)],
-    }
-    return tekmel_model.Params(
-        delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
-        reset_s=reset, v_lo=v_lo, v_hi=v_hi, hyst_v=max(hyst, 0.0), track_v=max(track, 0.0),
-        v0=KNEE * vdd, vdd=vdd, lag=lag_list, detector_error_s=detector[0],
-        detector_width_s=detector[1], header=header, extra=extra)
-
-
 # Model figures
-def bandwidths(params, count=10):
-    """Exact 3 dB points over the references and every band that holds them in the window"""
+def bandwidths(params, count=10, calibrated=True):
+    """Exact 3 dB points over the references and every band that holds them in the window
+
+    Each reference runs at the gain code that the calibration picks for it.
+    """
     low, high = params.v_lo - params.track_v, params.v_hi + params.track_v
     found = []
     for f_ref in np.linspace(F_LOW, F_HIGH, count):
+        code = calibration.CAL_CODE
+        if calibrated:
+            _, code, fail = tekmel_model.calibrate(params, f_ref)
+            if fail:
+                raise RuntimeError(f"the calibration fails at {f_ref / 1e6:.2f} MHz")
         for band in range(tekmel_model.BANDS):
-            beta_low, vc = tekmel_model.loop_beta(params, band, f_ref, pump="min")
+            extra = {"code": code} if calibrated else {}
+            beta_low, vc = tekmel_model.loop_beta(params, band, f_ref, pump="min", **extra)
             if vc is None or not low < vc < high:
                 continue
-            beta_high, _ = tekmel_model.loop_beta(params, band, f_ref, pump="max")
+            beta_high, _ = tekmel_model.loop_beta(params, band, f_ref, pump="max", **extra)
             found.append((f_ref, band, vc,
                           tekmel_model.bandwidth_hz(beta_low, f_ref, params.lag),
                           tekmel_model.bandwidth_hz(beta_high, f_ref, params.lag),
-                          beta_low, beta_high))
+                          beta_low, beta_high, code))
     if not found:
         raise RuntimeError("no band holds any reference inside the window")
     covered = {f for f, *_ in found}
@@ -825,14 +970,14 @@ def run_starts(params):
     return results
 
 
-def model_figures(params):
-    found = bandwidths(params)
+def model_figures(params, calibrated=True):
+    found = bandwidths(params, calibrated=calibrated)
     low = min(found, key=lambda item: item[3])
     high = max(found, key=lambda item: item[4])
     print(f"lowest bandwidth at {low[0] / 1e6:.2f} MHz in band {low[1]}, vc {low[2]:.3f} V, "
-          f"beta {low[5]:.3f}", flush=True)
+          f"code {low[7]}, beta {low[5]:.3f}", flush=True)
     print(f"highest bandwidth at {high[0] / 1e6:.2f} MHz in band {high[1]}, vc {high[2]:.3f} V, "
-          f"beta {high[6]:.3f}", flush=True)
+          f"code {high[7]}, beta {high[6]:.3f}", flush=True)
     starts = run_starts(params)
     outcomes = [s.outcome for *_, s in starts]
     return {
@@ -849,48 +994,14 @@ def model_figures(params):
     }
 
 
-def measure_corner(setup):
-    """Every block figure of the corner, four ngspice processes at most"""
-    chunks = []
-    for band in range(tekmel_model.BANDS):
-        for index in range(0, len(setup.levels), setup.chunk):
-            chunks.append((band, index, setup.levels[index:index + setup.chunk]))
-
-    # Start the bias-path and block runs first, so that their failures show early
-    with ThreadPoolExecutor(max_workers=setup.workers) as pool:
-        lag_jobs = [pool.submit(lag_run, setup, stepped) for stepped in (False, True)]
-        block_job = pool.submit(small_decks, setup)
-        delay_jobs = [pool.submit(delay_chunk, setup, *chunk) for chunk in chunks]
-
-        # Stop at the first failure rather than after every run
-        jobs = delay_jobs + lag_jobs + [block_job]
-        done, _ = wait(jobs, return_when=FIRST_EXCEPTION)
-        failed = [job for job in done if job.exception() is not None]
-        if failed:
-            for job in jobs:
-                job.cancel()
-            raise failed[0].exception()
-        bands = [[] for _ in range(tekmel_model.BANDS)]
-        for (band, _, _), job in zip(chunks, delay_jobs):
-            bands[band] += job.result()
-        (t_tap0, plain), (_, stepped) = [job.result() for job in lag_jobs]
-        blocks = block_job.result()
-
-    shares, offset, change = lag_shares(t_tap0, plain, stepped, lag_step_time(), setup.lag_after)
-    print(f"bias path: {change / PS:.2f} ps for {LAG_STEP_V * 1e3:.0f} mV, edges after the step "
-          f"carry {', '.join(f'{100 * x:.1f} %' for x in shares)}; step {offset / PS:.0f} ps "
-          f"ahead of tap 0", flush=True)
-    return bands, blocks, (shares, offset, change)
-
-
-def corner_params(folder, header, leaves, vdd, corner, workers=WORKERS):
+def corner_params(folder, header, leaves, vdd, corner, workers=WORKERS, calibrated=True):
     """Measured parameters of one corner, for a bench that goes on to compare with the model"""
     setup = Setup(folder, header, leaves, vdd, corner)
-    setup.workers = workers
-    bands, blocks, lag = measure_corner(setup)
+    setup.workers = min(max(workers, 1), WORKERS)
+    runs = measure_corner(setup)
     text = (f"generated by tekmel.model_bench.corner_params at {corner} from the corner's "
             f"schematic block simulations")
-    params = build_params(setup, bands, blocks, lag, text)
+    params = build_params(setup, runs, text, calibrated)
     params.save(setup.folder / "params.json")
     return params
 
@@ -919,6 +1030,15 @@ def report_params(params):
         print(f"{key} = {value:.6g}")
 
 
+def cpu_minutes():
+    """CPU time of this process and every simulator it has waited for"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description="block figures of one corner, then the loop model")
     parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))
@@ -926,25 +1046,12 @@ def main():
     parser.add_argument("--params", default=None,
                         help="model these saved parameters instead of simulating")
     parser.add_argument("--save", default=None, help="also write the parameters here")
-    parser.add_argument("--hold", type=int, default=HOLD,
-                        help="reference cycles at each vc level of the staircase")
-    parser.add_argument("--slow-hold", type=int, default=SLOW_HOLD,
-                        help="cycles at a level after a step of more than 0.2 VDD")
-    parser.add_argument("--knee-hold", type=int, default=KNEE_HOLD,
-                        help="cycles at the level at the knee, where the bias path creeps")
-    parser.add_argument("--settle", type=int, default=SETTLE_EDGES,
-                        help="edges after a step that are left out of the level's delay")
-    parser.add_argument("--warmup", type=int, default=WARMUP,
-                        help="cycles added to the first level of each transient")
-    parser.add_argument("--chunk", type=int, default=None,
-                        help="levels in one transient; 1 starts every level from its operating point")
-    parser.add_argument("--lag-after", type=int, default=LAG_AFTER,
-                        help="edges simulated after the bias-path step")
+    parser.add_argument("--uncalibrated", action="store_true",
+                        help="model every reference at the calibration code, without the sink")
     parser.add_argument("--workers", type=int, default=WORKERS,
-                        help="ngspice processes side by side")
-    parser.add_argument("--levels", default=None,
-                        help="comma-separated vc levels as fractions of VDD, highest first")
+                        help="ngspice processes side by side, two at most")
     args = parser.parse_args()
+    calibrated = not args.uncalibrated
 
     if args.params:
         params = tekmel_model.Params.load(args.params)
@@ -954,26 +1061,24 @@ def main():
             setup = from_signoff()
         else:
             setup = standalone(args.corner, args.out or ROOT / "build" / "model" / args.corner)
-        setup.hold, setup.slow_hold, setup.settle = args.hold, args.slow_hold, args.settle
-        setup.knee_hold = args.knee_hold
-        if args.levels:
-            setup.levels = tuple(float(x) for x in args.levels.split(","))
-        setup.chunk = args.chunk or len(setup.levels)
-        setup.lag_after = args.lag_after
-        setup.warmup = args.warmup
         setup.workers = min(max(args.workers, 1), WORKERS)
         print(f"model bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
-        bands, blocks, lag = measure_corner(setup)
+        runs = measure_corner(setup)
+        shares, offset, change = runs[f"line{LAG_BAND}"][1]
+        print(f"bias path: {change / PS:.2f} ps for {LAG_STEP_V * 1e3:.0f} mV, edges after the "
+              f"step carry {', '.join(f'{100 * x:.1f} %' for x in shares)}; step "
+              f"{offset / PS:.0f} ps ahead of tap 0", flush=True)
         command = " ".join(["python3 -m tekmel.model_bench"] + sys.argv[1:])
         header = (f"generated by {command} from the {setup.corner} corner's schematic block "
                   f"simulations")
-        params = build_params(setup, bands, blocks, lag, header)
+        params = build_params(setup, runs, header, calibrated)
         params.save(setup.folder / "params.json")
         if args.save:
             params.save(args.save)
     report_params(params)
 
-    figures = model_figures(params)
+    figures = model_figures(params, calibrated)
+    figures["cpu_minutes"] = cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

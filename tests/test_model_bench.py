@@ -15,38 +15,57 @@ NS = 1e-9
 
 
 def line(period, delays, offset=0.15):
-    """Tap 0 and tap 16 rises of a line that carries one edge a period"""
-    t_tap0 = mb.FIRST_EDGE + (np.arange(len(delays)) + offset) * period
-    return t_tap0, t_tap0 + np.asarray(delays)
+    """Source edges, tap 0 and tap 16 rises of a line that carries one edge a period"""
+    sources = mb.FIRST_EDGE + np.arange(len(delays)) * period
+    t_tap0 = sources + offset * period
+    return sources, t_tap0, t_tap0 + np.asarray(delays)
 
 
 def test_edge_delays_pair_edges_in_order():
-    t_tap0, t_tap16 = line(16 * NS, [20 * NS, 21 * NS, 22 * NS])
-    times, delays = mb.edge_delays(t_tap0, t_tap16, 16 * NS)
+    sources, t_tap0, t_tap16 = line(16 * NS, [20 * NS, 21 * NS, 22 * NS])
+    times, delays = mb.edge_delays(t_tap0, t_tap16, sources)
     assert np.allclose(delays, [20 * NS, 21 * NS, 22 * NS])
     assert np.allclose(times, t_tap0)
 
     # Edges still in flight at the end are left out
-    _, delays = mb.edge_delays(t_tap0, t_tap16[:2], 16 * NS)
+    _, delays = mb.edge_delays(t_tap0, t_tap16[:2], sources)
     assert delays.size == 2
 
 
+def test_edge_delays_follow_a_changing_period():
+    sources = mb.FIRST_EDGE + np.cumsum([0, 10, 10, 25, 25]) * NS
+    t_tap0 = sources + 2 * NS
+    delays = np.array([8, 8, 20, 20, 20]) * NS
+    _, found = mb.edge_delays(t_tap0, t_tap0 + delays, sources)
+    assert np.allclose(found, delays)
+
+
 def test_edge_delays_refuse_a_lost_or_extra_edge():
-    t_tap0, t_tap16 = line(16 * NS, [10 * NS] * 4)
+    sources, t_tap0, t_tap16 = line(16 * NS, [10 * NS] * 4)
     with pytest.raises(ValueError):
-        mb.edge_delays(np.delete(t_tap0, 2), t_tap16[:3], 16 * NS)
+        mb.edge_delays(np.delete(t_tap0, 2), t_tap16[:3], sources)
     with pytest.raises(ValueError):
-        mb.edge_delays(t_tap0[:2], t_tap16, 16 * NS)
+        mb.edge_delays(t_tap0[:2], t_tap16, sources)
     with pytest.raises(ValueError):
-        mb.edge_delays(t_tap0, t_tap16 - 11 * NS, 16 * NS)
+        mb.edge_delays(t_tap0, t_tap16 - 11 * NS, sources)
     with pytest.raises(ValueError):
-        mb.edge_delays(t_tap0, [], 16 * NS)
+        mb.edge_delays(t_tap0, [], sources)
+    with pytest.raises(ValueError):
+        mb.edge_delays(t_tap0, t_tap16, sources[:3])
+
+
+def schedule_of(period, levels):
+    """Levels (start, hold, vc) at one period, each starting just after a source edge"""
+    schedule, cycle = [], 0
+    for vc, hold in levels:
+        schedule.append((mb.FIRST_EDGE + cycle * period + mb.STEP_AFTER, hold, vc))
+        cycle += hold
+    return schedule, mb.FIRST_EDGE + cycle * period + mb.STEP_AFTER
 
 
 def staircase_edges(period, values, hold=5, slow_hold=8, settle_from=None):
     """Edges of a staircase whose levels take the given delays, settling after one edge"""
-    levels = [0.8, 0.2]
-    schedule, stop = mb.staircase(1.2, period, levels, hold, slow_hold, warmup=0)
+    schedule, stop = schedule_of(period, [(0.8 * 1.2, hold), (0.2 * 1.2, slow_hold)])
     t_tap0 = mb.FIRST_EDGE + (np.arange(int((stop - mb.FIRST_EDGE) / period)) + 0.2) * period
     delays = np.empty_like(t_tap0)
     for k, t in enumerate(t_tap0):
@@ -87,27 +106,20 @@ def test_a_level_still_moving_fails_the_settling_check():
         mb.check_settled(found, 1)
 
 
-def test_staircase_steps_land_after_each_reference_edge():
-    period = 20 * NS
-    schedule, stop = mb.staircase(1.2, period, (1.0, 0.5, 0.0), hold=5, slow_hold=8, warmup=3)
-    starts = [start for start, _, _ in schedule]
-    assert starts[0] == pytest.approx(mb.FIRST_EDGE + mb.STEP_AFTER)
-    assert np.allclose(np.diff(starts), [8 * period, 8 * period])
-    assert stop == pytest.approx(starts[-1] + 8 * period)
-    assert [vc for *_, vc in schedule] == pytest.approx([1.2, 0.6, 0.0])
+def lag_line(response, before=6, sign=1, drift=0.0):
+    """Edges of one running line at 62.5 MHz with a vc step ahead of edge `before`"""
+    count = before + len(response)
+    sources = mb.FIRST_EDGE + np.arange(count) * mb.LAG_PERIOD
+    t_tap0 = sources + 2 * NS
+    delays = np.full(count, 16 * NS) + drift * np.arange(count)
+    delays[before:] += sign * 300 * PS * np.asarray(response)
+    return t_tap0, delays, sources[before] + mb.STEP_AFTER
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lag_shares_recover_a_known_step_response(sign):
-    period = mb.LAG_PERIOD
-    count = mb.LAG_WARMUP + 14
-    t_tap0 = mb.FIRST_EDGE + (np.arange(count) + 0.15) * period
-    plain = np.full(count, 16 * NS) + np.linspace(0, 3 * PS, count)
-    response = np.zeros(count)
-    response[mb.LAG_WARMUP:] = 1.0
-    response[mb.LAG_WARMUP:mb.LAG_WARMUP + 3] = [0.8, 0.97, 0.995]
-    stepped = plain + sign * 300 * PS * response
-    shares, offset, change = mb.lag_shares(t_tap0, plain, stepped, mb.lag_step_time(), 12)
+    t_tap0, delays, at = lag_line([0.8, 0.97, 0.995, 1, 1, 1, 1, 1], sign=sign)
+    shares, offset, change = mb.lag_shares(t_tap0, delays, at)
     print(f"shares {shares}, offset {offset / PS:.0f} ps")
     assert np.allclose(shares, [0.8, 0.97, 0.995])
     assert change == pytest.approx(sign * 300 * PS)
@@ -115,12 +127,8 @@ def test_lag_shares_recover_a_known_step_response(sign):
 
 
 def test_slow_lag_keeps_every_edge_until_the_change_is_whole():
-    count = mb.LAG_WARMUP + 24
-    t_tap0 = mb.FIRST_EDGE + (np.arange(count) + 0.15) * mb.LAG_PERIOD
-    plain = np.full(count, 16 * NS)
-    response = 1 - 0.6 ** np.clip(np.arange(count) - mb.LAG_WARMUP + 1, 0, None)
-    shares, _, _ = mb.lag_shares(t_tap0, plain, plain + 300 * PS * response,
-                                 mb.lag_step_time(), 22)
+    response = 1 - 0.6 ** (np.arange(20) + 1)
+    shares, _, _ = mb.lag_shares(*lag_line(response), after=20, final=6)
     print(np.round(shares, 4))
     assert shares[0] == pytest.approx(0.4, rel=1e-3)
     assert shares[1] == pytest.approx(0.64, rel=1e-3)
@@ -128,16 +136,199 @@ def test_slow_lag_keeps_every_edge_until_the_change_is_whole():
 
 
 def test_lag_shares_fail_when_the_change_has_not_settled():
-    count = mb.LAG_WARMUP + 14
-    t_tap0 = mb.FIRST_EDGE + (np.arange(count) + 0.15) * mb.LAG_PERIOD
-    plain = np.full(count, 16 * NS)
-    creeping = plain + 300 * PS * (1 - 0.8 ** np.clip(np.arange(count) - mb.LAG_WARMUP + 1, 0, None))
+    creeping = 1 - 0.8 ** (np.arange(8) + 1)
     with pytest.raises(RuntimeError):
-        mb.lag_shares(t_tap0, plain, creeping, mb.lag_step_time(), 12)
+        mb.lag_shares(*lag_line(creeping))
     with pytest.raises(RuntimeError):
-        mb.lag_shares(t_tap0, plain, plain + 0.1 * PS, mb.lag_step_time(), 12)
+        mb.lag_shares(*lag_line(np.full(8, 0.1 / 300)))
+    t_tap0, delays, at = lag_line(np.ones(8))
     with pytest.raises(RuntimeError):
-        mb.lag_shares(t_tap0, plain[:10], plain[:10], mb.lag_step_time(), 12)
+        mb.lag_shares(t_tap0[:10], delays[:10], at)
+    with pytest.raises(RuntimeError):
+        mb.lag_shares(t_tap0[4:], delays[4:], at)
+
+
+def test_line_schedule_steps_after_each_source_edge_and_splits_the_lag_level():
+    levels, curve, sources, periods, stop, lag_at = mb.line_schedule(1.2, 3, lag=True)
+    assert [vc for _, _, vc in levels] == pytest.approx([1.2, 0.6, 0.468, 0.478, 0.336])
+    assert curve == [0, 1, 2, 4]
+    for start, _, _ in levels:
+        before = sources[sources <= start][-1]
+        assert before + mb.STEP_AFTER == pytest.approx(start)
+    assert lag_at == pytest.approx(levels[3][0])
+    assert np.all(periods[(sources >= levels[2][0] - 1 * NS) & (sources < levels[4][0] - 1 * NS)]
+                  == pytest.approx(mb.LAG_PERIOD))
+    assert stop == pytest.approx(sources[-1] + periods[-1] + mb.STEP_AFTER)
+    assert len(sources) == sum(hold for _, hold, _ in levels)
+
+
+def test_slower_bands_run_longer_periods():
+    _, _, _, fast, _, _ = mb.line_schedule(1.2, 3)
+    _, _, _, slow, _, _ = mb.line_schedule(1.2, 0)
+    assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
+    assert np.all(np.diff(fast[np.cumsum(mb.HOLDS) - 1]) > 0)
+
+
+def test_reference_stays_low_for_its_low_share():
+    text = mb.line_include(1.2, 2)
+    source = text[text.index("vsource"):text.index(")", text.index("vsource"))]
+    values = [float(x) for x in source.replace("vsource src 0 pwl(", "").replace("\n+ ", " ").split()]
+    points = np.array(values).reshape(-1, 2)
+    falls = points[1:][(points[1:, 1] == 0) & (points[:-1, 1] == 1.2), 0]
+    rises = points[1:][(points[1:, 1] == 1.2) & (points[:-1, 1] == 0), 0]
+    _, _, sources, periods, _, _ = mb.line_schedule(1.2, 2)
+    assert np.allclose(falls - mb.EDGE, sources)
+    assert np.allclose(rises - mb.EDGE - falls + mb.EDGE, mb.LOW_SHARE * periods)
+    assert ".csparam tstop=" in text and "vtrim1 trim1_drv 0 1.2" in text and "vtrim0 trim0_drv 0 0" in text
+
+
+def bias_table(vc, current):
+    """A bias sweep whose vbn rises and vbp falls with the current"""
+    vbn = 0.3 + 0.05 * np.log(current / 10e-6)
+    vbp = 1.2 - vbn
+    return np.column_stack([vc, vbn, vbp, current])
+
+
+def test_band_curve_follows_a_power_law_between_few_levels():
+    vdd = 1.2
+    vc = np.linspace(0, vdd, 49)
+    current = 10e-6 + np.maximum(vc - 0.3, 0) / 20e3
+    law = lambda i: 16 * NS * (i / 20e-6) ** -1.3
+    table = bias_table(vc, current)
+    levels = [(v, law(np.interp(v, vc, current))) for v in (1.2, 0.6, 0.468, 0.336)]
+    grid, delay = mb.band_curve(levels, table, 3)
+    assert np.allclose(grid, vc)
+    inside = (vc > 0.33) & (vc < 0.62)
+    print(np.round(delay[inside] / law(current[inside]), 4))
+    assert np.allclose(delay[inside], law(current[inside]), rtol=2e-3)
+
+    # Below the lowest level the law is carried on to the knee, then held flat
+    assert delay[0] == pytest.approx(law(10e-6), rel=0.02)
+    assert np.all(np.diff(delay) <= 0)
+
+
+def test_band_curve_refuses_a_delay_that_rises_with_current():
+    vc = np.linspace(0, 1.2, 49)
+    table = bias_table(vc, 10e-6 + vc / 20e3)
+    with pytest.raises(RuntimeError):
+        mb.band_curve([(1.2, 8 * NS), (0.6, 15 * NS), (0.4, 14 * NS)], table, 0)
+    with pytest.raises(RuntimeError):
+        mb.band_curve([(1.2, 8 * NS), (0.6, 15 * NS)], table, 0)
+
+    # A lowest level far above the bottom of the sweep leaves too much to extrapolate
+    with pytest.raises(RuntimeError):
+        mb.band_curve([(1.2, 8 * NS), (1.1, 9 * NS), (1.0, 10 * NS)], table, 0)
+
+
+def test_bias_coordinate_clamps_noise_and_refuses_a_fall():
+    vc = np.linspace(0, 1.2, 25)
+    table = bias_table(vc, 10e-6 + np.maximum(vc - 0.3, 0) / 20e3)
+    table[2, 1] -= 0.1e-3
+    _, x = mb.bias_coordinate(table, 1)
+    assert np.all(np.diff(x) >= 0)
+    table[20, 1] -= 20e-3
+    with pytest.raises(RuntimeError):
+        mb.bias_coordinate(table, 1)
+
+
+def pulse_wave(t, on, off, vdd, falling=False):
+    """A gate wave high from each on to its off, or low when falling"""
+    high = np.zeros_like(t)
+    for a, b in zip(on, off):
+        high[(t >= a) & (t < b)] = 1
+    return vdd * (1 - high) if falling else vdd * high
+
+
+def test_detector_widths_time_each_pair_and_skip_the_first_two():
+    vdd = 1.2
+    t = np.arange(0, 40e-9, 1e-12)
+    starts = mb.pair_times()
+    up_width = np.array([150, 160, 180, 200, 210, 250, 400]) * PS
+    dn_width = np.array([350, 210, 190, 200, 200, 200, 200]) * PS
+    lead = starts + 0.3 * NS
+    upb = pulse_wave(t, np.concatenate([[starts[0]], lead[2:]]),
+                     np.concatenate([[starts[0] + 2 * NS], lead[2:] + up_width]), vdd, falling=True)
+    dn = pulse_wave(t, np.concatenate([[starts[0], starts[1]], lead[2:]]),
+                    np.concatenate([[starts[1] + 0.2 * NS, starts[1] + 0.2 * NS], lead[2:] + dn_width]),
+                    vdd)
+    widths = mb.detector_widths(t, upb, dn, vdd, starts)
+    assert np.allclose(np.array(widths)[:, 0], up_width, atol=2 * PS)
+    assert np.allclose(np.array(widths)[:, 1], dn_width, atol=2 * PS)
+    errors, difference, reset = mb.detector_transfer(widths)
+    assert errors[0] < 0 < errors[-1]
+    assert difference[0] == pytest.approx(-200 * PS, abs=2 * PS)
+    assert difference[-1] == pytest.approx(200 * PS, abs=2 * PS)
+    assert reset == pytest.approx((200 * PS, 200 * PS), abs=2 * PS)
+
+    # A pair without its DN pulse fails
+    dn_missing = pulse_wave(t, lead[2:6], lead[2:6] + dn_width[:4], vdd)
+    with pytest.raises(RuntimeError):
+        mb.detector_widths(t, upb, dn_missing, vdd, starts)
+
+
+def test_pfd_include_places_each_offset_on_the_feedback_edge():
+    text = mb.pfd_include(1.2)
+    assert "vr sr 0 pwl(" in text and "vf sf 0 pwl(" in text
+    assert ".csparam tstep=1e-11" in text
+
+
+def test_zero_calibration_sink_fails_plainly():
+    table = mb.read_table(CASES / "model_pump_zero_sink.txt", 3)
+    with pytest.raises(RuntimeError, match="calibration sink"):
+        mb.cal_sink(table[:, [0, 3]])
+
+    # A sink of Icp/16 passes with its sign kept
+    vc = np.linspace(0, 1.2, 5)
+    sink = np.array([0.2, 0.9, 1.1, 1.2, 1.25]) * 1e-6
+    found_vc, found = mb.cal_sink(np.column_stack([vc, sink]))
+    assert np.allclose(found, sink)
+    with pytest.raises(RuntimeError):
+        mb.cal_sink(np.column_stack([vc, -sink]))
+
+
+def gain_tables(icp_of_code):
+    """Four sweep tables, gain1 inside gain0, at each setting of the two high bits"""
+    tables = []
+    for high in range(4):
+        rows = []
+        for low in (0, 2, 1, 3):
+            icp = icp_of_code(4 * high + low)
+            rows.append([1.2 * (low >> 1), icp * 1.01, icp * 0.99])
+        tables.append(np.array(rows))
+    return tables
+
+
+def test_gain_ratios_follow_the_code_ladder():
+    ratios = mb.gain_ratios(gain_tables(lambda g: 20e-6 * 1.1 ** (g - 8)))
+    assert len(ratios) == 16
+    assert ratios[8] == pytest.approx(1.0)
+    assert np.allclose(ratios, [1.1 ** (g - 8) for g in range(16)])
+
+
+def test_gain_ratios_refuse_a_falling_code_or_missing_rows():
+    # Rows read in the wrong order make codes 1 and 2 swap, so Icp falls
+    swapped = gain_tables(lambda g: 20e-6 * 1.1 ** (g - 8))
+    for table in swapped:
+        table[[1, 2]] = table[[2, 1]]
+    with pytest.raises(RuntimeError):
+        mb.gain_ratios(swapped)
+    with pytest.raises(RuntimeError):
+        mb.gain_ratios(gain_tables(lambda g: 20e-6)[:3])
+
+    # Equal currents give equal factors, as on a VIC whose gain ports are unused
+    assert mb.gain_ratios(gain_tables(lambda g: 20e-6)) == pytest.approx([1.0] * 16)
+
+
+def test_finer_include_quarters_the_step_cap_only():
+    text = mb.include_text({"vdd": 1.2, "tstep": 1.6e-10, "tstop": 4e-7})
+    finer = mb.finer_include(text)
+    assert ".param tstep=4e-11" in finer and ".csparam tstep=4e-11" in finer
+    assert ".csparam tstop=4e-07" in finer and ".csparam vdd_v=1.2" in finer
+    assert mb.finer_include(mb.include_text({"vdd": 1.2})) is None
+
+
+def test_cpu_minutes_count_this_process():
+    assert mb.cpu_minutes() > 0
 
 
 def test_monotonic_clamps_noise_and_refuses_a_rise():
@@ -177,10 +368,59 @@ def test_starts_cover_the_range_ends_and_the_slow_edges():
 
 def test_bandwidths_take_the_worst_pump_side():
     params = tm.nominal()
-    found = mb.bandwidths(params)
-    for f_ref, band, vc, bw_low, bw_high, beta_low, beta_high in found:
+    found = mb.bandwidths(params, calibrated=False)
+    for f_ref, band, vc, bw_low, bw_high, beta_low, beta_high, code in found:
         assert bw_low <= bw_high and beta_low <= beta_high
         assert params.v_lo - params.track_v < vc < params.v_hi + params.track_v
+        assert code == 8
+
+
+def fake_calibration(monkeypatch, code_of, fail_at=None):
+    """Stand-ins for the model's calibration and code-scaled loop gain"""
+    seen = []
+
+    def calibrate(params, f_ref):
+        return 24, code_of(f_ref), fail_at is not None and f_ref <= fail_at
+
+    def loop_beta(params, band, f_ref, pump="mean", code=8):
+        seen.append((f_ref, code))
+        if band != 2:
+            return None, None
+        beta = 0.25 * 1.1 ** (code - 8) * (1.1 if pump == "max" else 1.0) * 62.5e6 / f_ref
+        return beta, 0.45
+
+    monkeypatch.setattr(tm, "calibrate", calibrate, raising=False)
+    monkeypatch.setattr(tm, "loop_beta", loop_beta)
+    return seen
+
+
+@pytest.mark.parametrize("low_code, high_code", [(4, 11), (11, 4)])
+def test_calibrated_bandwidths_run_each_reference_at_its_own_code(monkeypatch, low_code, high_code):
+    def code_of(f_ref):
+        return low_code if f_ref < 50e6 else high_code
+    seen = fake_calibration(monkeypatch, code_of)
+    params = tm.nominal()
+    found = mb.bandwidths(params)
+    assert all(code == code_of(f_ref) for f_ref, code in seen)
+    low = min(found, key=lambda item: item[3])
+    high = max(found, key=lambda item: item[4])
+    print(f"lowest at {low[0] / 1e6:.1f} MHz code {low[7]}, highest at {high[0] / 1e6:.1f} MHz code {high[7]}")
+
+    # The ends are those of beta at each reference's own code, worked out by hand
+    references = np.linspace(40e6, 62.5e6, 10)
+    betas = [0.25 * 1.1 ** (code_of(f) - 8) * 62.5e6 / f for f in references]
+    low_bw = [tm.bandwidth_hz(beta, f, params.lag) for beta, f in zip(betas, references)]
+    high_bw = [tm.bandwidth_hz(1.1 * beta, f, params.lag) for beta, f in zip(betas, references)]
+    assert low[0] == pytest.approx(references[int(np.argmin(low_bw))])
+    assert high[0] == pytest.approx(references[int(np.argmax(high_bw))])
+    assert low[3] == pytest.approx(min(low_bw)) and high[4] == pytest.approx(max(high_bw))
+    assert low[7] == code_of(low[0]) and high[7] == code_of(high[0])
+
+
+def test_a_failed_calibration_stops_the_bandwidths(monkeypatch):
+    fake_calibration(monkeypatch, lambda f_ref: 8, fail_at=41e6)
+    with pytest.raises(RuntimeError, match="calibration fails"):
+        mb.bandwidths(tm.nominal())
 
 
 def test_sequencer_locks_and_a_harmonic_is_not_a_lock():
@@ -230,70 +470,11 @@ def test_finer_steps_quarter_the_step_cap_only():
     assert mb.finer_steps("title\ntran 1n 94u 0 10n\n.end\n") is None
 
 
-def test_large_steps_get_the_long_hold():
-    schedule, _ = mb.staircase(1.2, 20 * NS, (1.0, 0.6, 0.49, 0.45), hold=5, slow_hold=8, warmup=0)
-    holds = [hold for _, hold, _ in schedule]
-    assert holds == [5, 8, 5, 5]
-
-
-def test_default_staircase_fits_four_settled_edges_a_level():
-    period = 60 * NS
-    schedule, stop = mb.staircase(1.2, period)
-    holds = [hold for _, hold, _ in schedule]
-    print(f"holds {holds}, {sum(holds)} periods")
-    assert holds == [7, 5, 4, 4, 4, 4, 4, 4, mb.KNEE_HOLD, 5]
-
-    # Edges that take nearly a period, launched 5 ns after each source edge
-    count = sum(holds)
-    t_tap0 = mb.reference_edges(count, period) + 5 * NS
-    delays = np.full(count, 50 * NS)
-    for index, (start, _, vc) in enumerate(schedule):
-        delays[t_tap0 >= start] = (60 - 40 * vc / 1.2) * NS * 0.8
-    found = mb.level_delays(t_tap0, delays, schedule, stop, mb.SETTLE_EDGES)
-    assert [settled.size for *_, settled in found] == [h - mb.SETTLE_EDGES for h in holds]
-    mb.check_settled(found, 0)
-
-
-def test_steps_land_between_the_source_edge_and_its_tap_0_edge():
-    period = 30 * NS
-    schedule, _ = mb.staircase(1.2, period, (1.0, 0.4), hold=4, slow_hold=5, warmup=3)
-    source = mb.reference_edges(20, period)
-    for start, _, _ in schedule:
-        before = source[source <= start][-1]
-        assert 0.15 * NS < start - before < 1 * NS
-
-
-def test_probe_gives_the_arrival_of_each_edge():
-    period = mb.PROBE_PERIOD
-    known = np.array([57.9, 56.6, 56.5]) * NS
-    arrivals = mb.probe_arrivals(mb.reference_edges(3, period) + known, period)
-    assert np.allclose(arrivals, known)
-    assert mb.staircase_period(0, known[-1]) == pytest.approx(62.2 * NS)
-
-    # A short delay keeps the band's own period
-    assert mb.staircase_period(3, 10 * NS) == pytest.approx(mb.band_period(3), abs=0.1 * NS)
-
-
-def test_probe_refuses_a_lost_late_or_swapped_edge():
-    period = mb.PROBE_PERIOD
-    t_tap16 = mb.reference_edges(3, period) + 50 * NS
-    with pytest.raises(RuntimeError):
-        mb.probe_arrivals(t_tap16[:2], period)
-    with pytest.raises(RuntimeError):
-        mb.probe_arrivals(np.append(t_tap16, t_tap16[-1] + period), period)
-    with pytest.raises(RuntimeError):
-        mb.probe_arrivals(t_tap16 + 0.9 * period, period)
-    with pytest.raises(RuntimeError):
-        mb.probe_arrivals(t_tap16 - 60 * NS, period)
-    with pytest.raises(RuntimeError):
-        mb.probe_arrivals(t_tap16[::-1], period)
-
-
 def test_settling_check_passes_edge_noise_and_refuses_a_drift():
     period = 30 * NS
-    schedule, stop = mb.staircase(1.2, period, (1.0, 0.9), hold=4, slow_hold=5, warmup=3)
+    schedule, stop = schedule_of(period, [(1.2, 7), (1.08, 4)])
     count = sum(hold for _, hold, _ in schedule)
-    t_tap0 = mb.reference_edges(count, period) + 2 * NS
+    t_tap0 = mb.FIRST_EDGE + np.arange(count) * period + 2 * NS
     wobble = 7 * PS * (-1) ** np.arange(count)
     delays = np.where(t_tap0 < schedule[1][0], 5.27 * NS, 5.6 * NS) + wobble
     found = mb.level_delays(t_tap0, delays, schedule, stop)
@@ -309,9 +490,9 @@ def test_settling_check_passes_edge_noise_and_refuses_a_drift():
 
 def test_level_delay_is_the_mean_of_its_last_settled_edges():
     period = 30 * NS
-    schedule, stop = mb.staircase(1.2, period, (1.0, 0.2), hold=4, slow_hold=8, warmup=3)
+    schedule, stop = schedule_of(period, [(1.2, 7), (0.24, 8)])
     count = sum(hold for _, hold, _ in schedule)
-    t_tap0 = mb.reference_edges(count, period) + 2 * NS
+    t_tap0 = mb.FIRST_EDGE + np.arange(count) * period + 2 * NS
     delays = np.where(t_tap0 < schedule[1][0], 6 * NS, 20 * NS)
 
     # A level that creeps down to 20 ns over its first settled edges
