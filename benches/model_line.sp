@@ -7,7 +7,7 @@ Tekmel running line for the model bench, one band, vc in levels
 .include header.spice
 .include cells.spice
 .include model_line.inc
-.option method=trap noopiter
+.option noopiter
 
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}

@@ -7,7 +7,7 @@ Tekmel detector transfer, one detector and pump, pairs of edges in turn
 .include header.spice
 .include cells.spice
 .include model_pfd.inc
-.option method=trap noopiter
+.option noopiter
 
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}

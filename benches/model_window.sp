@@ -4,7 +4,7 @@ Tekmel window comparator trip points, slow ramps with track low and high
 .include header.spice
 .include cells.spice
 .include model_window.inc
-.option method=trap noopiter
+.option noopiter
 
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}

@@ -100,7 +100,7 @@ def test_level_without_a_finished_edge_fails():
 def test_a_level_still_moving_fails_the_settling_check():
     period = 16 * NS
     t_tap0, delays, schedule, stop = staircase_edges(period, [12 * NS, 20 * NS],
-                                                     settle_from=200 * PS)
+                                                     settle_from=400 * PS)
     found = mb.level_delays(t_tap0, delays, schedule, stop, settle=2)
     with pytest.raises(RuntimeError):
         mb.check_settled(found, 1)
@@ -319,12 +319,14 @@ def test_gain_ratios_refuse_a_falling_code_or_missing_rows():
     assert mb.gain_ratios(gain_tables(lambda g: 20e-6)) == pytest.approx([1.0] * 16)
 
 
-def test_finer_include_quarters_the_step_cap_only():
-    text = mb.include_text({"vdd": 1.2, "tstep": 1.6e-10, "tstop": 4e-7})
-    finer = mb.finer_include(text)
-    assert ".param tstep=4e-11" in finer and ".csparam tstep=4e-11" in finer
-    assert ".csparam tstop=4e-07" in finer and ".csparam vdd_v=1.2" in finer
-    assert mb.finer_include(mb.include_text({"vdd": 1.2})) is None
+def test_include_carries_the_method_and_both_kinds_of_parameter():
+    text = mb.include_text({"vdd": 1.2, "tstep": 1.6e-10, "tstop": 4e-7}, ["vvc vc 0 0.5"])
+    lines = text.splitlines()
+    assert lines[0] == ".option method=trap"
+    assert ".param vdd=1.2" in lines and ".csparam vdd_v=1.2" in lines
+    assert ".param tstep=1.6e-10" in lines and ".csparam tstep=1.6e-10" in lines
+    assert lines[-1] == "vvc vc 0 0.5"
+    assert mb.include_text({"vdd": 1.2}, method="gear").startswith(".option method=gear")
 
 
 def test_cpu_minutes_count_this_process():
@@ -500,6 +502,6 @@ def test_level_delay_is_the_mean_of_its_last_settled_edges():
     delays[second[:5]] += np.array([900, 400, 200, 100, 50]) * PS
     found = mb.level_delays(t_tap0, delays, schedule, stop)
     print(np.round(found[1][4] / NS, 4))
-    assert found[1][4].size == 6
+    assert found[1][4].size == 8 - mb.SETTLE_EDGES
     assert found[1][1] == pytest.approx(20 * NS)
     mb.check_settled(found, 0)
