@@ -150,14 +150,15 @@ def test_lag_shares_fail_when_the_change_has_not_settled():
 
 def test_line_schedule_steps_after_each_source_edge_and_splits_the_lag_level():
     levels, curve, sources, periods, stop, lag_at = mb.line_schedule(1.2, 3, lag=True)
-    assert [vc for _, _, vc in levels] == pytest.approx([1.2, 0.6, 0.468, 0.478, 0.336])
-    assert curve == [0, 1, 2, 4]
+    assert [vc for _, _, vc in levels] == pytest.approx([0.6, 0.468, 0.478, 0.336, 1.2])
+    assert curve == [0, 1, 3, 4]
     for start, _, _ in levels:
         before = sources[sources <= start][-1]
         assert before + mb.STEP_AFTER == pytest.approx(start)
-    assert lag_at == pytest.approx(levels[3][0])
-    assert np.all(periods[(sources >= levels[2][0] - 1 * NS) & (sources < levels[4][0] - 1 * NS)]
-                  == pytest.approx(mb.LAG_PERIOD))
+    assert lag_at == pytest.approx(levels[2][0])
+    lag_level = (sources >= levels[1][0] - 1 * NS) & (sources < levels[3][0] - 1 * NS)
+    assert np.all(periods[lag_level] == pytest.approx(mb.LAG_PERIOD))
+    assert np.count_nonzero(lag_level) == mb.LAG_SETTLE + mb.LAG_BEFORE + mb.LAG_AFTER
     assert stop == pytest.approx(sources[-1] + periods[-1] + mb.STEP_AFTER)
     assert len(sources) == sum(hold for _, hold, _ in levels)
 
@@ -166,7 +167,8 @@ def test_slower_bands_run_longer_periods():
     _, _, _, fast, _, _ = mb.line_schedule(1.2, 3)
     _, _, _, slow, _, _ = mb.line_schedule(1.2, 0)
     assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
-    assert np.all(np.diff(fast[np.cumsum(mb.HOLDS) - 1]) > 0)
+    ends = np.cumsum(mb.HOLDS) - 1
+    assert np.allclose(fast[ends] / fast[0], mb.PERIOD_SHARES, rtol=0.01)
 
 
 def test_reference_stays_low_for_its_low_share():
