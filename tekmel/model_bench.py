@@ -37,12 +37,17 @@ STEPS_PER_CYCLE = 100
 
 # Delay levels of each band, as fractions of VDD. The lowest sits above the
 # knee, so that the step to it never hands sl from one op-amp to the other,
-# which made the bias path creep for about 200 ns. VDD comes last, because the
-# VIC's op-amp leaves its rail there slowly: after it, band 3 took more than
-# three edges to settle at 0.5 VDD.
-LEVELS = (0.50, 0.39, 0.28, 1.0)
-PERIOD_SHARES = (1.0, 1.1, 1.9, 0.45)
-HOLDS = (4, 3, 3, 3)
+# which made the bias path creep for about 200 ns.
+LEVELS = (0.50, 0.39, 0.28)
+PERIOD_SHARES = (1.0, 1.1, 1.9)
+HOLDS = (4, 3, 3)
+
+# VDD has a run of its own, every band in turn from the fastest. The VIC's
+# op-amp leaves its rail there slowly, so band 3 took more than three edges to
+# settle at 0.5 VDD after it, and a step up to VDD at the end of a band's run
+# sped the line up behind its own edges until the reference pulse died.
+TOP_SHARE = 0.45
+TOP_HOLDS = (4, 3, 3, 3)
 SETTLE_EDGES = 1
 KEPT_EDGES = 2
 SETTLED_PCT = 1.0
@@ -222,6 +227,29 @@ def line_schedule(vdd, band, lag=False):
     return levels, curve, np.array(sources), np.array(periods), t + STEP_AFTER, lag_at
 
 
+def top_schedule(vdd):
+    """Every band at VDD in one run, band 3 first; the band switches just after a reference edge"""
+    levels, sources, periods, bands = [], [], [], []
+    t = FIRST_EDGE
+    for band, hold in zip(range(tekmel_model.BANDS - 1, -1, -1), TOP_HOLDS):
+        period = round(band_period(band) * TOP_SHARE / 1e-10) * 1e-10
+        levels.append((t + STEP_AFTER, hold, vdd))
+        bands.append(band)
+        sources += [t + k * period for k in range(hold)]
+        periods += [period] * hold
+        t += hold * period
+    return levels, bands, np.array(sources), np.array(periods), t + STEP_AFTER
+
+
+def reference_source(vdd, sources, periods):
+    """Reference falling at each edge and low for its low share"""
+    edges = [(0.0, vdd)]
+    for t, period in zip(sources, periods):
+        low = t + LOW_SHARE * period
+        edges += [(t, vdd), (t + EDGE, 0.0), (low, 0.0), (low + EDGE, vdd)]
+    return f"vsource src 0 {pwl(edges)}"
+
+
 def line_include(vdd, band, lag=False):
     levels, _, sources, periods, stop, lag_at = line_schedule(vdd, band, lag)
 
@@ -229,18 +257,29 @@ def line_include(vdd, band, lag=False):
     points = [(0.0, levels[0][2])]
     for (start, _, value), (_, _, before) in zip(levels[1:], levels[:-1]):
         points += [(start - 50e-12, before), (start, value)]
-
-    # Reference falls at each edge and stays low for its low share
-    edges = [(0.0, vdd)]
-    for t, period in zip(sources, periods):
-        low = t + LOW_SHARE * period
-        edges += [(t, vdd), (t + EDGE, 0.0), (low, 0.0), (low + EDGE, vdd)]
-
-    lines = [f"vvc vc_hold 0 {pwl(points)}", f"vsource src 0 {pwl(edges)}"]
+    lines = [f"vvc vc_hold 0 {pwl(points)}", reference_source(vdd, sources, periods)]
     lines += logic("trim1", vdd if band >= 2 else 0.0) + logic("trim0", vdd if band % 2 else 0.0)
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
     step = round(band_period(band) / STEPS_PER_CYCLE / 1e-12) * 1e-12
+    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines)
+
+
+def top_include(vdd):
+    levels, bands, sources, periods, stop = top_schedule(vdd)
+
+    # Trim bits step with each band, behind the logic's resistance
+    lines = [f"vvc vc_hold 0 {vdd:.6g}", reference_source(vdd, sources, periods)]
+    for name, bit in (("trim1", 2), ("trim0", 1)):
+        points = [(0.0, vdd if bands[0] & bit else 0.0)]
+        for (start, _, _), band, before in zip(levels[1:], bands[1:], bands[:-1]):
+            points += [(start - 50e-12, vdd if before & bit else 0.0),
+                       (start, vdd if band & bit else 0.0)]
+        lines += [f"v{name} {name}_drv 0 {pwl(points)}", f"r{name} {name}_drv {name} {LOGIC_OHMS}",
+                  f"c{name} {name} 0 {LOGIC_LOAD}"]
+    for name, value in gain_bits(calibration.CAL_CODE, vdd):
+        lines += logic(name, value)
+    step = round(band_period(tekmel_model.BANDS - 1) * TOP_SHARE / STEPS_PER_CYCLE / 1e-12) * 1e-12
     return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines)
 
 
@@ -618,6 +657,23 @@ def line_run(setup, band):
     return points, lag_result
 
 
+def top_run(setup):
+    """Delay of every band at VDD"""
+    folder, _ = run_bench(setup, "model_line.sp", top_include(setup.vdd), name="line_top")
+    levels, bands, sources, _, stop = top_schedule(setup.vdd)
+    data = rawfile.read(folder / "line.raw")
+    half = setup.vdd / 2
+    t_tap0 = measure.crossings(data["time"], data["v(tap0)"], half, "rise")
+    t_tap16 = measure.crossings(data["time"], data["v(tap16)"], half, "rise")
+    t_tap0, delays = edge_delays(t_tap0, t_tap16, sources)
+    found = level_delays(t_tap0, delays, levels, stop, SETTLE_EDGES)
+    for band, (vc, delay, edges, _, _) in zip(bands, found):
+        print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
+              f"{' '.join(f'{d * 1e9:.4f}' for d in edges)}", flush=True)
+    check_settled(found, "3 to 0 at VDD")
+    return {band: (vc, delay) for band, (vc, delay, *_) in zip(bands, found)}
+
+
 def bias_run(setup):
     folder, _ = run_bench(setup, "model_bias.sp", bias_include(setup.vdd))
     return [read_table(folder / f"bias_b{band}.txt", 3) for band in range(tekmel_model.BANDS)]
@@ -661,6 +717,7 @@ def measure_corner(setup):
         jobs = {"pump": pool.submit(pump_run, setup)}
         jobs.update({f"line{band}": pool.submit(line_run, setup, band)
                      for band in (LAG_BAND, 0, 1, 2)})
+        jobs["top"] = pool.submit(top_run, setup)
         for name, run in (("bias", bias_run), ("gain", gain_run), ("pfd", pfd_run),
                           ("node", node_run), ("window", window_run)):
             jobs[name] = pool.submit(run, setup)
@@ -681,7 +738,7 @@ def build_params(setup, runs, header, calibrated=True):
     delay = []
     for band in range(tekmel_model.BANDS):
         points, _ = runs[f"line{band}"]
-        delay.append(band_curve(points, tables[band], band))
+        delay.append(band_curve(points + [runs["top"][band]], tables[band], band))
 
     # Pump: UP sources into vc, DN and the calibration sink pull from it
     pump = runs["pump"]
@@ -719,7 +776,7 @@ def build_params(setup, runs, header, calibrated=True):
         "lag_delay_change_ps": float(change / PS),
         "reset_up_ps": reset_up / PS,
         "reset_dn_ps": reset_dn / PS,
-        "levels": {band: [[vc, d] for vc, d in runs[f"line{band}"][0]]
+        "levels": {band: [[vc, d] for vc, d in runs[f"line{band}"][0] + [runs["top"][band]]]
                    for band in range(tekmel_model.BANDS)},
     }
     return tekmel_model.Params(

@@ -150,8 +150,8 @@ def test_lag_shares_fail_when_the_change_has_not_settled():
 
 def test_line_schedule_steps_after_each_source_edge_and_splits_the_lag_level():
     levels, curve, sources, periods, stop, lag_at = mb.line_schedule(1.2, 3, lag=True)
-    assert [vc for _, _, vc in levels] == pytest.approx([0.6, 0.468, 0.478, 0.336, 1.2])
-    assert curve == [0, 1, 3, 4]
+    assert [vc for _, _, vc in levels] == pytest.approx([0.6, 0.468, 0.478, 0.336])
+    assert curve == [0, 1, 3]
     for start, _, _ in levels:
         before = sources[sources <= start][-1]
         assert before + mb.STEP_AFTER == pytest.approx(start)
@@ -169,6 +169,20 @@ def test_slower_bands_run_longer_periods():
     assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
     ends = np.cumsum(mb.HOLDS) - 1
     assert np.allclose(fast[ends] / fast[0], mb.PERIOD_SHARES, rtol=0.01)
+
+
+def test_top_run_steps_from_the_fastest_band_to_the_slowest():
+    levels, bands, sources, periods, stop = mb.top_schedule(1.2)
+    assert bands == [3, 2, 1, 0]
+    assert [vc for *_, vc in levels] == pytest.approx([1.2] * 4)
+    assert np.all(np.diff(periods) >= 0)
+    text = mb.top_include(1.2)
+    trim1 = text[text.index("vtrim1"):text.index("rtrim1")]
+    trim0 = text[text.index("vtrim0"):text.index("rtrim0")]
+    values1 = [float(x) for x in trim1.split("pwl(")[1].rstrip(")\n ").replace("\n+ ", " ").split()][1::2]
+    values0 = [float(x) for x in trim0.split("pwl(")[1].rstrip(")\n ").replace("\n+ ", " ").split()][1::2]
+    assert values1 == [1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0]
+    assert values0 == [1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
 
 
 def test_reference_stays_low_for_its_low_share():
