@@ -39,7 +39,7 @@ STEPS_PER_CYCLE = 100
 # knee, so that the step to it never hands sl from one op-amp to the other,
 # which made the bias path creep for about 200 ns.
 LEVELS = (0.50, 0.39, 0.28)
-PERIOD_SHARES = (1.0, 1.1, 1.9)
+PERIOD_SHARES = (1.1, 1.4, 2.1)
 HOLDS = (4, 3, 3)
 
 # VDD has a run of its own, every band in turn from the fastest. The VIC's
@@ -63,6 +63,11 @@ STEP_AFTER = 0.4e-9
 # delay, so the reference stays low for the longest share that the
 # specification allows.
 LOW_SHARE = 0.6
+
+# Each level's period must hold the edge's flight from the source through the
+# three shaping cells to tap 16, about 1.2 times the tap 0 to tap 16 delay, so
+# that the level's last edge ends before the next step. Band 0 is the steepest,
+# with 1.03 and 1.51 times its centre period at 0.39 and 0.28 VDD at tt.
 
 # Reference period at the window centre of each band, from the band gains m_b
 CENTRE_PERIOD = 16e-9

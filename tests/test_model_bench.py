@@ -168,7 +168,7 @@ def test_slower_bands_run_longer_periods():
     _, _, _, slow, _, _ = mb.line_schedule(1.2, 0)
     assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
     ends = np.cumsum(mb.HOLDS) - 1
-    assert np.allclose(fast[ends] / fast[0], mb.PERIOD_SHARES, rtol=0.01)
+    assert np.allclose(fast[ends] / mb.band_period(3), mb.PERIOD_SHARES, rtol=0.01)
 
 
 def test_top_run_steps_from_the_fastest_band_to_the_slowest():
