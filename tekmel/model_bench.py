@@ -47,7 +47,12 @@ HOLDS = (4, 3, 3)
 # settle at 0.5 VDD after it, and a step up to VDD at the end of a band's run
 # sped the line up behind its own edges until the reference pulse died.
 TOP_SHARE = 0.45
-TOP_HOLDS = (4, 3, 3, 3)
+TOP_HOLDS = (4, 5, 5, 5)
+
+# After a band switch at VDD the line moved by 130 ps an edge for three edges at
+# tt, so the VDD delays, which only set where a trial starts, are taken from the
+# last two of five edges and must agree within this share of the delay
+TOP_SETTLED_PCT = 2.0
 SETTLE_EDGES = 1
 KEPT_EDGES = 2
 SETTLED_PCT = 1.0
@@ -331,7 +336,7 @@ def level_delays(t_tap0, delays, schedule, stop, settle=SETTLE_EDGES):
     return results
 
 
-def check_settled(levels, band):
+def check_settled(levels, band, floor_pct=0.0):
     """Last two settled edges of a level must agree, against the step, the warm-up or the noise"""
     for index, (vc, delay, _, _, settled) in enumerate(levels):
         if settled.size < 2:
@@ -339,7 +344,7 @@ def check_settled(levels, band):
                                f"two are needed to see that the level has settled")
         if index:
             step = abs(delay - levels[index - 1][1])
-            allowed = max(LEVEL_SETTLED_PCT / 100 * step, EDGE_NOISE)
+            allowed = max(LEVEL_SETTLED_PCT / 100 * step, EDGE_NOISE, floor_pct / 100 * delay)
         else:
             step = delay
             allowed = max(WARMUP_PCT / 100 * delay, EDGE_NOISE)
@@ -675,7 +680,7 @@ def top_run(setup):
     for band, (vc, delay, edges, _, _) in zip(bands, found):
         print(f"band {band}, vc {vc:.3f} V: {delay * 1e9:.4f} ns, edges "
               f"{' '.join(f'{d * 1e9:.4f}' for d in edges)}", flush=True)
-    check_settled(found, "3 to 0 at VDD")
+    check_settled(found, "3 to 0 at VDD", TOP_SETTLED_PCT)
     return {band: (vc, delay) for band, (vc, delay, *_) in zip(bands, found)}
 
 
