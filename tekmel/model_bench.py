@@ -117,6 +117,9 @@ RAMP_STEP = 10e-9
 SWEEP_POINTS = 48
 CAP_HZ = 1e6
 
+# Equal gain codes, as on a VIC whose gain ports are unused, differ by DC noise only
+GAIN_NOISE = 1e-4
+
 # A calibration sink below this is taken as absent, not divided by
 CAL_SINK_MIN = 0.1e-6
 
@@ -596,7 +599,7 @@ def gain_ratios(tables):
     if icp[calibration.CAL_CODE] <= 0:
         raise RuntimeError("pump: no current at the calibration code")
     ratios = icp / icp[calibration.CAL_CODE]
-    if np.any(np.diff(ratios) < 0):
+    if np.any(np.diff(ratios) < -GAIN_NOISE):
         raise RuntimeError(f"pump: Icp falls as the gain code rises: {np.round(ratios, 3)}")
     return [float(r) for r in ratios]
 

@@ -331,8 +331,10 @@ def test_gain_ratios_refuse_a_falling_code_or_missing_rows():
     with pytest.raises(RuntimeError):
         mb.gain_ratios(gain_tables(lambda g: 20e-6)[:3])
 
-    # Equal currents give equal factors, as on a VIC whose gain ports are unused
-    assert mb.gain_ratios(gain_tables(lambda g: 20e-6)) == pytest.approx([1.0] * 16)
+    # Equal currents give equal factors, as on a VIC whose gain ports are unused,
+    # whatever the last digit of each
+    noisy = mb.gain_ratios(gain_tables(lambda g: 20e-6 * (1 + 1e-9 * (-1) ** g)))
+    assert noisy == pytest.approx([1.0] * 16)
 
 
 def test_include_carries_the_method_and_both_kinds_of_parameter():
