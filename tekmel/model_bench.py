@@ -724,10 +724,11 @@ def window_run(setup):
 def measure_corner(setup):
     """Every block figure of the corner, two ngspice processes at most
 
-    The pump goes first, so that a missing calibration sink stops the bench early.
+    The pump runs first and alone, so that a missing calibration sink stops the
+    bench before the long runs start.
     """
+    jobs = {"pump": pump_run(setup)}
     with ThreadPoolExecutor(max_workers=setup.workers) as pool:
-        jobs = {"pump": pool.submit(pump_run, setup)}
         jobs.update({f"line{band}": pool.submit(line_run, setup, band)
                      for band in (LAG_BAND, 0, 1, 2)})
         jobs["top"] = pool.submit(top_run, setup)
@@ -736,13 +737,14 @@ def measure_corner(setup):
             jobs[name] = pool.submit(run, setup)
 
         # Stop at the first failure rather than after every run
-        done, _ = wait(jobs.values(), return_when=FIRST_EXCEPTION)
+        futures = [job for name, job in jobs.items() if name != "pump"]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
         failed = [job for job in done if job.exception() is not None]
         if failed:
-            for job in jobs.values():
+            for job in futures:
                 job.cancel()
             raise failed[0].exception()
-        return {name: job.result() for name, job in jobs.items()}
+        return {name: job if name == "pump" else job.result() for name, job in jobs.items()}
 
 
 def build_params(setup, runs, header, calibrated=True):
