@@ -4,11 +4,13 @@ Delay line at a fixed starving current with its real tap loads
 
 * Starve at 25 uA, 1.33 times the first cut's 19 uA like the band legs. At 19 uA the cells
 * without gate resistors need about 22 ns for the line, and the timed edge was lost before tap 16.
-.param ib=25u
+.param ib=25u period=16n tline=28n
+.csparam per={period}
+.csparam flight={tline}
 vdd vdd 0 {vdd}
 
-* drive a 62.5 MHz reference through a source resistance
-vref src 0 pulse({vdd} 0 1n 100p 100p 7.9n 16n)
+* drive the reference, 62.5 MHz unless set, through a source resistance
+vref src 0 pulse({vdd} 0 1n 100p 100p {period/2 - 100p} {period})
 rref src ref 200
 
 * bias the starving devices from four diodes at four times the cell current
@@ -37,12 +39,14 @@ cdn dn 0 5f
 cdnb dnb 0 5f
 
 .control
-tran 20p 60n
+let tstop = 2*per + flight
+tran 20p $&tstop
 let half = v(vdd)[0]/2
 set half = "$&half"
 
 * time the third edge family, even taps rising, tap by tap
-meas tran t_ref when v(ref)=$half fall=1 td=32n
+let tthird = 2*per
+meas tran t_ref when v(ref)=$half fall=1 td=$&tthird
 meas tran t_pre2 when v(xline.pre2)=$half fall=1 td=t_ref
 let tprev = t_pre2
 let times = vector(17)

@@ -3,15 +3,30 @@
 * Floorplan
 *   Eight slices in a row at 7 um pitch, slice j = set NAND, reset NOR, latch j.
 *   A dummy slice sits at the tap 16 end, 63 um of row width in all.
-*   Tap stubs are 4 um long into every slice, sb and r run 3 um inside the slice.
+*   The seventeen tap buffers stand in a row along the line side of the slices.
+*   Tap stubs are 4 um long into each buffer, and each buffered tap runs 4 um into
+*   the slices, sb and r run 3 um inside the slice.
 *   The OR tree sits under the row as a binary H: qb to level 1 is 8 um, level 1
 *   to level 2 is 14 um, level 2 to level 3 is 28 um, all branches of a level equal.
 *   The last NAND sits at the tree root and ck runs 20 um to the output buffer.
-*
+
+* Tap buffer
+* A tap drives nothing but this inverter pair, whose output swings on both edges
+* of the tap. The set and reset gates switch only on the leading edge of the
+* reference pulse, so hung straight on a tap they slowed that edge alone and the
+* pulse narrowed by about 0.45 ns for every ns of line delay.
+.subckt combiner_tap a y vdd vss
+XMNI m a vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; Pelgrom 3.9/sqrt(1.6) = 3.1 mV, half weight at the trip point
+XMPI m a vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; trip point near 0.59 V at tt, where the two give 1.7 mV of sigma
+XMNO y m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the set and reset inputs, about 45 fF, on a sharp edge
+XMPO y m vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x NMOS for mid-rail threshold
+Cw_m m vss 0.2f
+.ends combiner_tap
+
 * Set gate, low while a and b are high
 .subckt combiner_set a b y vdd vss
-XMNA y a x vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; Pelgrom 3.9/sqrt(1.8) = 2.9 mV, long for matching on a slow tap edge
-XMNB x b vss vss sg13_lv_nmos w=4.8u l=0.375u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; gate area of MNA for equal tap load, shorter so the stack stays strong
+XMNA y a x vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; Pelgrom 3.9/sqrt(1.8) = 2.9 mV, under 1 ps on the buffered tap's edge
+XMNB x b vss vss sg13_lv_nmos w=4.8u l=0.375u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; gate area of MNA for equal buffer load, shorter so the stack stays strong
 XMPA y a vdd vdd sg13_lv_pmos w=1.6u l=0.52u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; Pelgrom 2.2/sqrt(0.83) = 2.4 mV, weaker than the stack so NMOS sets the threshold
 XMPB y b vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u ; gate area of MPA, short so sb returns high before the reset
 Cw_x x vss 0.1f
@@ -19,8 +34,8 @@ Cw_x x vss 0.1f
 
 * Reset gate, high while a and b are low
 .subckt combiner_reset a b y vdd vss
-XMPA y a x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets only the falling edge of ck, small for tap load
-XMPB x b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MPA for equal tap load
+XMPA y a x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; sets only the falling edge of ck, small for buffer load
+XMPB x b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MPA for equal buffer load
 XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds r low, minimum practical
 XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as MNA
 Cw_x x vss 0.1f
@@ -89,50 +104,69 @@ Cw_x2 x2 vss 0.1f
 
 .subckt combiner tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd vss
 
+* buffer the taps
+Xtap0 tap0 b0 vdd vss combiner_tap
+Xtap1 tap1 b1 vdd vss combiner_tap
+Xtap2 tap2 b2 vdd vss combiner_tap
+Xtap3 tap3 b3 vdd vss combiner_tap
+Xtap4 tap4 b4 vdd vss combiner_tap
+Xtap5 tap5 b5 vdd vss combiner_tap
+Xtap6 tap6 b6 vdd vss combiner_tap
+Xtap7 tap7 b7 vdd vss combiner_tap
+Xtap8 tap8 b8 vdd vss combiner_tap
+Xtap9 tap9 b9 vdd vss combiner_tap
+Xtap10 tap10 b10 vdd vss combiner_tap
+Xtap11 tap11 b11 vdd vss combiner_tap
+Xtap12 tap12 b12 vdd vss combiner_tap
+Xtap13 tap13 b13 vdd vss combiner_tap
+Xtap14 tap14 b14 vdd vss combiner_tap
+Xtap15 tap15 b15 vdd vss combiner_tap
+Xtap16 tap16 b16 vdd vss combiner_tap
+
 * slice 0
-Xset0 tap0 tap1 sb0 vdd vss combiner_set
-Xreset0 tap1 tap2 r0 vdd vss combiner_reset
+Xset0 b0 b1 sb0 vdd vss combiner_set
+Xreset0 b1 b2 r0 vdd vss combiner_reset
 Xlatch0 sb0 r0 qb0 vdd vss combiner_latch
 
 * slice 1
-Xset1 tap2 tap3 sb1 vdd vss combiner_set
-Xreset1 tap3 tap4 r1 vdd vss combiner_reset
+Xset1 b2 b3 sb1 vdd vss combiner_set
+Xreset1 b3 b4 r1 vdd vss combiner_reset
 Xlatch1 sb1 r1 qb1 vdd vss combiner_latch
 
 * slice 2
-Xset2 tap4 tap5 sb2 vdd vss combiner_set
-Xreset2 tap5 tap6 r2 vdd vss combiner_reset
+Xset2 b4 b5 sb2 vdd vss combiner_set
+Xreset2 b5 b6 r2 vdd vss combiner_reset
 Xlatch2 sb2 r2 qb2 vdd vss combiner_latch
 
 * slice 3
-Xset3 tap6 tap7 sb3 vdd vss combiner_set
-Xreset3 tap7 tap8 r3 vdd vss combiner_reset
+Xset3 b6 b7 sb3 vdd vss combiner_set
+Xreset3 b7 b8 r3 vdd vss combiner_reset
 Xlatch3 sb3 r3 qb3 vdd vss combiner_latch
 
 * slice 4
-Xset4 tap8 tap9 sb4 vdd vss combiner_set
-Xreset4 tap9 tap10 r4 vdd vss combiner_reset
+Xset4 b8 b9 sb4 vdd vss combiner_set
+Xreset4 b9 b10 r4 vdd vss combiner_reset
 Xlatch4 sb4 r4 qb4 vdd vss combiner_latch
 
 * slice 5
-Xset5 tap10 tap11 sb5 vdd vss combiner_set
-Xreset5 tap11 tap12 r5 vdd vss combiner_reset
+Xset5 b10 b11 sb5 vdd vss combiner_set
+Xreset5 b11 b12 r5 vdd vss combiner_reset
 Xlatch5 sb5 r5 qb5 vdd vss combiner_latch
 
 * slice 6
-Xset6 tap12 tap13 sb6 vdd vss combiner_set
-Xreset6 tap13 tap14 r6 vdd vss combiner_reset
+Xset6 b12 b13 sb6 vdd vss combiner_set
+Xreset6 b13 b14 r6 vdd vss combiner_reset
 Xlatch6 sb6 r6 qb6 vdd vss combiner_latch
 
 * slice 7
-Xset7 tap14 tap15 sb7 vdd vss combiner_set
-Xreset7 tap15 tap16 r7 vdd vss combiner_reset
+Xset7 b14 b15 sb7 vdd vss combiner_set
+Xreset7 b15 b16 r7 vdd vss combiner_reset
 Xlatch7 sb7 r7 qb7 vdd vss combiner_latch
 
-* Load tap 16 and tap 0 like the others
-* The dummy slice gives tap 16 its NAND input and tap 0 its NOR input, in the same stack places.
-Xset_dummy tap16 vdd sb_dummy vdd vss combiner_set
-Xreset_dummy vss tap0 r_dummy vdd vss combiner_reset
+* Load the buffers of tap 16 and tap 0 like the others
+* The dummy slice gives b16 its NAND input and b0 its NOR input, in the same stack places.
+Xset_dummy b16 vdd sb_dummy vdd vss combiner_set
+Xreset_dummy vss b0 r_dummy vdd vss combiner_reset
 Xlatch_dummy sb_dummy r_dummy qb_dummy vdd vss combiner_latch
 Xtree_dummy qb_dummy vdd n_dummy vdd vss combiner_nand1
 
@@ -163,6 +197,23 @@ Cw_tap13 tap13 vss 0.8f
 Cw_tap14 tap14 vss 0.8f
 Cw_tap15 tap15 vss 0.8f
 Cw_tap16 tap16 vss 0.8f
+Cw_b0 b0 vss 0.8f
+Cw_b1 b1 vss 0.8f
+Cw_b2 b2 vss 0.8f
+Cw_b3 b3 vss 0.8f
+Cw_b4 b4 vss 0.8f
+Cw_b5 b5 vss 0.8f
+Cw_b6 b6 vss 0.8f
+Cw_b7 b7 vss 0.8f
+Cw_b8 b8 vss 0.8f
+Cw_b9 b9 vss 0.8f
+Cw_b10 b10 vss 0.8f
+Cw_b11 b11 vss 0.8f
+Cw_b12 b12 vss 0.8f
+Cw_b13 b13 vss 0.8f
+Cw_b14 b14 vss 0.8f
+Cw_b15 b15 vss 0.8f
+Cw_b16 b16 vss 0.8f
 Cw_sb0 sb0 vss 0.6f
 Cw_r0 r0 vss 0.6f
 Cw_qb0 qb0 vss 1.6f

@@ -105,14 +105,12 @@ xdp15 dd15 tap15 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 * same as the PFD input PMOS
 
 * Load the shaping and dummy outputs like a tap
-* Cell 1 must see the same input edge as cell 17, so pre2 carries the load of
-* an odd tap and pre1 that of an even tap. Odd taps drive the wide second
-* inputs of the combiner gates, whose overlap capacitance slows the edge.
-* With a PFD-sized load on pre2 cell 1 ran 390 ps faster than cell 17, and
-* with the copy of an even tap still 100 ps faster.
-xlpre1 pre1 vdd vss delay_line_even
-xlpre2 pre2 vdd vss delay_line_odd
-xldummy dummy_out vdd vss delay_line_odd
+* Cell 1 must see the same input edge as cell 17, and cell 18 the same load as
+* a tap, so pre1, pre2 and the dummy output each carry a copy of the combiner's
+* tap buffer and a PFD input.
+xlpre1 pre1 vdd vss delay_line_tap
+xlpre2 pre2 vdd vss delay_line_tap
+xldummy dummy_out vdd vss delay_line_tap
 
 * wire loads
 Cw_tap0 tap0 vss 3.6f
@@ -154,54 +152,38 @@ Cw_dd15 dd15 vss 0.2f
 
 .ends delay_line
 
-* Even tap, first set input and second reset input, plus a PFD input
-.subckt delay_line_even a vdd vss
-xsn sb a x vss sg13_lv_nmos w=2.4u l=0.75u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* Combiner tap buffer with its own load, plus a PFD input
+.subckt delay_line_tap a vdd vss
+xbn m a vss vss sg13_lv_nmos w=1.6u l=1u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+* combiner tap buffer input
+xbp m a vdd vdd sg13_lv_pmos w=4u l=0.3u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* combiner tap buffer input
+xon y m vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* combiner tap buffer output
+xop y m vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* combiner tap buffer output
+xsn sb y x vss sg13_lv_nmos w=2.4u l=0.75u ad=0.816p as=0.816p pd=5.48u ps=5.48u
 * combiner set input device
 xsnb x vdd vss vss sg13_lv_nmos w=4.8u l=0.375u ad=1.632p as=1.632p pd=10.28u ps=10.28u
 * combiner set partner, held on
-xsp sb a vdd vdd sg13_lv_pmos w=1.6u l=0.52u ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xsp sb y vdd vdd sg13_lv_pmos w=1.6u l=0.52u ad=0.544p as=0.544p pd=3.88u ps=3.88u
 * combiner set input device
-xrpa r vss y vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xrpa r vss z vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * combiner reset partner, held on
-xrp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xrp z y vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * combiner reset input device
-xrn r a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xrn r y vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * combiner reset input device
 xpn pb a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as the PFD input NMOS
 xpp pb a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * same as the PFD input PMOS
 Cw_a a vss 0.8f
+Cw_m m vss 0.2f
+Cw_y y vss 0.8f
 Cw_sb sb vss 0.6f
 Cw_r r vss 0.6f
 Cw_pb pb vss 0.2f
 Cw_x x vss 0.1f
-Cw_y y vss 0.1f
-.ends delay_line_even
-
-* Odd tap, second set input and first reset input, plus a PFD input
-.subckt delay_line_odd a vdd vss
-xsna sb vdd x vss sg13_lv_nmos w=2.4u l=0.75u ad=0.816p as=0.816p pd=5.48u ps=5.48u
-* combiner set partner, held on
-xsn x a vss vss sg13_lv_nmos w=4.8u l=0.375u ad=1.632p as=1.632p pd=10.28u ps=10.28u
-* combiner set input device
-xsp sb a vdd vdd sg13_lv_pmos w=6.4u l=0.13u ad=2.176p as=2.176p pd=13.48u ps=13.48u
-* combiner set input device
-xrp r a y vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* combiner reset input device
-xrpb y vss vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-* combiner reset partner, held on
-xrn r a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* combiner reset input device
-xpn pb a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* same as the PFD input NMOS
-xpp pb a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* same as the PFD input PMOS
-Cw_a a vss 0.8f
-Cw_sb sb vss 0.6f
-Cw_r r vss 0.6f
-Cw_pb pb vss 0.2f
-Cw_x x vss 0.1f
-Cw_y y vss 0.1f
-.ends delay_line_odd
+Cw_z z vss 0.1f
+.ends delay_line_tap
