@@ -4,7 +4,8 @@ Reference pulse width through the running line
 
 * Operating point and reference
 * The short phase lasts phase*period, once with the reference high and once low.
-* The pulse launched at cycle edge is timed, after edge - 1 cycles of warm-up.
+* The pulse of reference cycle edge, counted from 0, is timed after the cycles
+* before it have warmed the line up.
 .param vc=0.405 band=1 period=25n phase=0.4 edge=8 high=1
 .param trise=150p tstart=4n
 .param trim1v={vdd*floor(band/2)}
@@ -142,11 +143,26 @@ foreach level 1 0
       let d_fall = d_trail
     end
     let change = (w16 - w0)/d_rise
+
+    * Compare cell 17 with cell 1 on the rising edge of tap 0 and tap 16
+    if $level = 1
+      let t_rise0 = trail[0]
+      let t_fall15 = trail[15]
+      let t_rise16 = trail[16]
+    else
+      let t_rise0 = lead[0]
+      let t_fall15 = lead[15]
+      let t_rise16 = lead[16]
+    end
+    let t_from = t_rise0 - per/4
+    meas tran t_pre2 when v(xline.pre2)=$half fall=1 td=$&t_from
+    let tap_match = ((t_rise16 - t_fall15) - (t_rise0 - t_pre2))*1e12
     echo "{$name}_width_tap0_ns = $&w0"
     echo "{$name}_width_tap16_ns = $&w16"
     echo "{$name}_delay_rise_ns = $&d_rise"
     echo "{$name}_delay_fall_ns = $&d_fall"
     echo "{$name}_change_ns_per_ns = $&change"
+    echo "{$name}_tap_match_ps = $&tap_match"
   end
 end
 .endc
