@@ -184,6 +184,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 ## Pulse width through the line
 
-**Combiner loaded the leading edge alone.** The set NAND and reset NOR of every slice switch only while the leading edge of the reference pulse passes (even taps rising), and hung straight on the taps they loaded that edge alone. On an even tap the set NAND's top NMOS (2.4u/0.75u) forms its channel and sees its output fall only when the odd tap beside it is high, which holds on the leading edge and never on the trailing one, where its source sits near VDD - Vt. In `benches/pulse.sp` at tt, band 1, vc = 0.405 V and 25 ns, the rising edges took 1.75 ns a cell and the falling edges 1.20 ns. A 40 % high reference phase widened by 0.31 ns a ns of delay, and a 40 % low phase was lost after tap 12. Bands 0, 2 and 3 at tt behaved alike (+0.32 to +0.37 ns a ns, and the low phase lost after tap 8 to 13). The same deck without the combiner and output buffer changed the width by +0.013 and -0.005 ns a ns, so the bias lines and the PFD were not the cause. Every tap now drives only an inverter pair in the combiner (`combiner_tap`), whose output swings on both edges, and the set and reset gates hang on the buffered taps. The shaping and dummy outputs carry a copy of that buffer (`delay_line_tap`). The change is now -0.002 to -0.068 ns a ns at tt and fast over every band's slowest point, both polarities.
+**Combiner loaded the leading edge alone.** The set NAND and reset NOR of every slice switch only while the leading edge of the reference pulse passes (even taps rising), and hung straight on the taps they loaded that edge alone. On an even tap the set NAND's top NMOS (2.4u/0.75u) forms its channel and sees its output fall only when the odd tap beside it is high, which holds on the leading edge and never on the trailing one, where its source sits near VDD - Vt. In `benches/pulse.sp` at tt, band 1, vc = 0.405 V and 25 ns, the rising edges took 1.75 ns a cell and the falling edges 1.20 ns. A 40 % high reference phase widened by 0.31 ns a ns of delay, and a 40 % low phase was lost after tap 12. Bands 0, 2 and 3 at tt behaved alike (+0.32 to +0.37 ns a ns, and the low phase lost after tap 8 to 13). The same deck without the combiner and output buffer changed the width by +0.013 and -0.005 ns a ns, so the bias lines and the PFD were not the cause. Every tap now drives only an inverter pair in the combiner (`combiner_tap`), whose output swings on both edges, and the set and reset gates hang on the buffered taps. The shaping and dummy outputs carry a copy of that buffer (`delay_line_tap`). At each band's slowest point, in both polarities, the change is now -0.001 to -0.068 ns a ns at tt and fast and -0.008 to -0.049 ns a ns at slow in bands 1 to 3. The delay per current fell by about 7 % (16.44 to 15.31 ns for the line at 25 µA on `benches/delay_line.sp` at tt).
 
 **Short phase collapses at slow in band 0.** At slow, band 0, vc = 0.386 V and 40 MHz, where the line takes 32.5 ns, a 40 % high reference phase is 9 ns wide at tap 0 and shrinks to 2.2 ns at tap 15, then is lost. The 40 % low phase keeps its width (-0.028 ns a ns). It collapses in the same way with vbn and vbp held by ideal sources and with the combiner replaced by static copies of its tap loads, so neither the cells' kicks nor the combiner cause it. The taps there need about 7.5 ns for a full swing against a cell delay of 2 ns, so a phase of 9 ns turns each tap back before it reaches the rail, the trailing edge then crosses sooner, and the phase shrinks faster the narrower it gets. The shaping cells also take about 1 ns from a high reference phase at tap 0. Not fixed. A faster swing for the same delay needs a cell whose switching pair hands over nearer mid-rail, which moves the delay per current and the band weights.
