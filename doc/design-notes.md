@@ -210,3 +210,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Edge-to-edge wobble of a steady line.** The 37 to 40 ps that two settled edges of band 1 at vc = 0 V differ by at tt is the transient's time step, not the circuit. The core at a 54 ns reference with vc held at 0 V was run twice, with the model bench's step cap for band 1 (215 ps) and with 20 ps. At 215 ps the tap 0 to tap 16 delay moved by +18.7, -11.3, -10.7, +0.9 and +17.4 ps from edge to edge after the warm-up, and tap 0 itself, two cells behind the periodic reference, moved by 20 ps. At 20 ps the delay settled to 37.7738 ns within 0.1 ps from the fifth edge on. In both runs vbn and vbp went through the same 0.6 mV and 1.3 mV of ripple in every period, so the lines hold no slower motion. A cell at vc = 0 V in band 1 takes about 2.3 ns with tap edges of about 3 ns (20 to 80 %), and 215 ps steps misplace the interpolated mid-rail crossings by tens of ps. The runs used the drivers of the note above. The model bench keeps its 40 ps floor on the settling check, because a 20 ps cap would cost it about eight times the run time.
 
 **VIC bench at slow_cold still stops.** A `reset` before each band sweep did not help: bands 0, 2 and 3 then sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`), so ngspice apparently keeps the previous sweep's last point (vc = VDD) as its starting guess. A short deck that sweeps band 0 up, comes back to vc = 0 in 50 mV steps and then sweeps band 1 solves band 1's first point (12.1 µA of Icp), so a coarse return sweep after each band is the likely mend. It is not in the bench yet, because the whole bench at slow_cold takes about 30 minutes and was not rerun with it. The rest of the failed run completes: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. That slow rise was not investigated.
+## Pulse width through the line
+
+**Combiner loaded the leading edge alone.** The set NAND and reset NOR of every slice switch only while the leading edge of the reference pulse passes (even taps rising), and hung straight on the taps they loaded that edge alone. On an even tap the set NAND's top NMOS (2.4u/0.75u) forms its channel and sees its output fall only when the odd tap beside it is high, which holds on the leading edge and never on the trailing one, where its source sits near VDD - Vt. In `benches/pulse.sp` at tt, band 1, vc = 0.405 V and 25 ns, the rising edges took 1.75 ns a cell and the falling edges 1.20 ns. A 40 % high reference phase widened by 0.31 ns a ns of delay, and a 40 % low phase was lost after tap 12. Bands 0, 2 and 3 at tt behaved alike (+0.32 to +0.37 ns a ns, and the low phase lost after tap 8 to 13). The same deck without the combiner and output buffer changed the width by +0.013 and -0.005 ns a ns, so the bias lines and the PFD were not the cause. Every tap now drives only an inverter pair in the combiner (`combiner_tap`), whose output swings on both edges, and the set and reset gates hang on the buffered taps. The shaping and dummy outputs carry a copy of that buffer (`delay_line_tap`). At each band's slowest point, in both polarities, the change is now -0.001 to -0.068 ns a ns at tt and fast and -0.008 to -0.049 ns a ns at slow in bands 1 to 3. The delay per current fell by about 7 % (16.44 to 15.31 ns for the line at 25 µA on `benches/delay_line.sp` at tt).
+
+**Short phase collapses at slow in band 0.** At slow, band 0, vc = 0.386 V and 40 MHz, where the line takes 32.5 ns, a 40 % high reference phase is 9 ns wide at tap 0 and shrinks to 2.2 ns at tap 15, then is lost. The 40 % low phase keeps its width (-0.028 ns a ns). It collapses in the same way with vbn and vbp held by ideal sources and with the combiner replaced by static copies of its tap loads, so neither the cells' kicks nor the combiner cause it. The taps there need about 7.5 ns for a full swing against a cell delay of 2 ns, so a phase of 9 ns turns each tap back before it reaches the rail, the trailing edge then crosses sooner, and the phase shrinks faster the narrower it gets. The shaping cells also take about 1 ns from a high reference phase at tap 0. Not fixed. A faster swing for the same delay needs a cell whose switching pair hands over nearer mid-rail, which moves the delay per current and the band weights.
