@@ -1,6 +1,6 @@
 Tekmel running line for the model bench, one band, vc in levels
-* The VIC drives the line, which carries the combiner's set, reset and latch
-* inputs on its taps and the disarmed detector on tap 0 and tap 16. The pump
+* The VIC drives the line, which carries the combiner's tap buffers with their
+* set, reset and latch gates and the disarmed detector on tap 0 and tap 16. The pump
 * takes the VIC's icp_ref and stays idle. model_line.inc holds the band, the
 * vc levels, the reference edges and the run length, and is written by
 * python3 -m tekmel.model_bench.
@@ -23,33 +23,50 @@ rsource src ref 100
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 vbn vbp vdd 0 delay_line
 
-* Combiner inputs, wired as in the combiner with its dummy slice
-xset0 tap0 tap1 sb0 vdd 0 combiner_set
-xreset0 tap1 tap2 r0 vdd 0 combiner_reset
+* Combiner inputs, wired as in the combiner with its tap buffers and dummy slice
+xtap0 tap0 b0 vdd 0 combiner_tap
+xtap1 tap1 b1 vdd 0 combiner_tap
+xtap2 tap2 b2 vdd 0 combiner_tap
+xtap3 tap3 b3 vdd 0 combiner_tap
+xtap4 tap4 b4 vdd 0 combiner_tap
+xtap5 tap5 b5 vdd 0 combiner_tap
+xtap6 tap6 b6 vdd 0 combiner_tap
+xtap7 tap7 b7 vdd 0 combiner_tap
+xtap8 tap8 b8 vdd 0 combiner_tap
+xtap9 tap9 b9 vdd 0 combiner_tap
+xtap10 tap10 b10 vdd 0 combiner_tap
+xtap11 tap11 b11 vdd 0 combiner_tap
+xtap12 tap12 b12 vdd 0 combiner_tap
+xtap13 tap13 b13 vdd 0 combiner_tap
+xtap14 tap14 b14 vdd 0 combiner_tap
+xtap15 tap15 b15 vdd 0 combiner_tap
+xtap16 tap16 b16 vdd 0 combiner_tap
+xset0 b0 b1 sb0 vdd 0 combiner_set
+xreset0 b1 b2 r0 vdd 0 combiner_reset
 xlatch0 sb0 r0 qb0 vdd 0 combiner_latch
-xset1 tap2 tap3 sb1 vdd 0 combiner_set
-xreset1 tap3 tap4 r1 vdd 0 combiner_reset
+xset1 b2 b3 sb1 vdd 0 combiner_set
+xreset1 b3 b4 r1 vdd 0 combiner_reset
 xlatch1 sb1 r1 qb1 vdd 0 combiner_latch
-xset2 tap4 tap5 sb2 vdd 0 combiner_set
-xreset2 tap5 tap6 r2 vdd 0 combiner_reset
+xset2 b4 b5 sb2 vdd 0 combiner_set
+xreset2 b5 b6 r2 vdd 0 combiner_reset
 xlatch2 sb2 r2 qb2 vdd 0 combiner_latch
-xset3 tap6 tap7 sb3 vdd 0 combiner_set
-xreset3 tap7 tap8 r3 vdd 0 combiner_reset
+xset3 b6 b7 sb3 vdd 0 combiner_set
+xreset3 b7 b8 r3 vdd 0 combiner_reset
 xlatch3 sb3 r3 qb3 vdd 0 combiner_latch
-xset4 tap8 tap9 sb4 vdd 0 combiner_set
-xreset4 tap9 tap10 r4 vdd 0 combiner_reset
+xset4 b8 b9 sb4 vdd 0 combiner_set
+xreset4 b9 b10 r4 vdd 0 combiner_reset
 xlatch4 sb4 r4 qb4 vdd 0 combiner_latch
-xset5 tap10 tap11 sb5 vdd 0 combiner_set
-xreset5 tap11 tap12 r5 vdd 0 combiner_reset
+xset5 b10 b11 sb5 vdd 0 combiner_set
+xreset5 b11 b12 r5 vdd 0 combiner_reset
 xlatch5 sb5 r5 qb5 vdd 0 combiner_latch
-xset6 tap12 tap13 sb6 vdd 0 combiner_set
-xreset6 tap13 tap14 r6 vdd 0 combiner_reset
+xset6 b12 b13 sb6 vdd 0 combiner_set
+xreset6 b13 b14 r6 vdd 0 combiner_reset
 xlatch6 sb6 r6 qb6 vdd 0 combiner_latch
-xset7 tap14 tap15 sb7 vdd 0 combiner_set
-xreset7 tap15 tap16 r7 vdd 0 combiner_reset
+xset7 b14 b15 sb7 vdd 0 combiner_set
+xreset7 b15 b16 r7 vdd 0 combiner_reset
 xlatch7 sb7 r7 qb7 vdd 0 combiner_latch
-xset_dummy tap16 vdd sb_dummy vdd 0 combiner_set
-xreset_dummy 0 tap0 r_dummy vdd 0 combiner_reset
+xset_dummy b16 vdd sb_dummy vdd 0 combiner_set
+xreset_dummy 0 b0 r_dummy vdd 0 combiner_reset
 xlatch_dummy sb_dummy r_dummy qb_dummy vdd 0 combiner_latch
 
 * Detector on tap 0 and tap 16, held in reset
@@ -73,6 +90,23 @@ cw_tap13 tap13 0 0.8f
 cw_tap14 tap14 0 0.8f
 cw_tap15 tap15 0 0.8f
 cw_tap16 tap16 0 0.8f
+cw_b0 b0 0 0.8f
+cw_b1 b1 0 0.8f
+cw_b2 b2 0 0.8f
+cw_b3 b3 0 0.8f
+cw_b4 b4 0 0.8f
+cw_b5 b5 0 0.8f
+cw_b6 b6 0 0.8f
+cw_b7 b7 0 0.8f
+cw_b8 b8 0 0.8f
+cw_b9 b9 0 0.8f
+cw_b10 b10 0 0.8f
+cw_b11 b11 0 0.8f
+cw_b12 b12 0 0.8f
+cw_b13 b13 0 0.8f
+cw_b14 b14 0 0.8f
+cw_b15 b15 0 0.8f
+cw_b16 b16 0 0.8f
 cw_sb0 sb0 0 0.6f
 cw_sb1 sb1 0 0.6f
 cw_sb2 sb2 0 0.6f
