@@ -6,17 +6,21 @@
 *   row 3  output drivers, up pair left, dn pair right, pins on the bottom edge
 *   clocks 12 um each, reset net 18 um to all four flops, outputs 8 um to pins
 
-.subckt pfd_half clk rst q y vdd vss
+.subckt pfd_half clk rst rstb q qr y vdd vss
 
 * Precharge stage
 Xp1 a rst vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair precharges x while clk is low
 Xp2 x clk a vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair precharges x while clk is low
-Xn1 x rst vss vss sg13_lv_nmos w=1.3u l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.28u $ discharges x at reset, with Xp3 sets the 100 to 200 ps reset pulse
+Xn1 x rst vss vss sg13_lv_nmos w=1.3u l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.28u $ discharges x before the reset is released
 
 * Evaluate stage
-Xp3 y x vdd vdd sg13_lv_pmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u $ restores y at reset, sized with Xn1 for the reset pulse
-Xn2 y clk b vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stacked pull-down, sets q in one gate delay
-Xn3 b x vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ stacked pull-down, sets q in one gate delay
+* The active-low reset pulls y up and opens the pull-down stack, so y is high before x is
+* discharged and before the reset is released.
+Xp3 y x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ holds y high once x is discharged
+Xpr y rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ends the set pulse, sized for the reset pulse
+Xn4 y rstb b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ opens the pull-down at reset, on top so the stack nodes below do not load y
+Xn2 b clk c vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ three-high pull-down, wide so y settles well inside the pulse
+Xn3 c x vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ three-high pull-down, wide so y settles well inside the pulse
 
 * Keep x and y static
 * Both nodes float for up to one reference period and an off device leaks about 0.2 to 0.4 nA at 125 C, so weak
@@ -28,16 +32,24 @@ Xkxn x xb vss vss sg13_lv_nmos w=0.15u l=0.8u ad=0.051p as=0.051p pd=0.98u ps=0.
 Xkyp y q vdd vdd sg13_lv_pmos w=0.15u l=0.8u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, long channel
 Xkyn y q vss vss sg13_lv_nmos w=0.15u l=0.8u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak keeper, long channel
 
-* Output
-Xiqn q y vss vss sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ drives keeper and output pair
-Xiqp q y vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ drives keeper and output pair
+* Outputs
+* The reset pulls q low in one stage, overpowering the set inverter for the stage that y takes to
+* rise, so the pulse ends while y, x and the pull-down stack are restored behind it. The reset gate has its own inverter off y, so its
+* switching does not kick the output that times the pump.
+Xqp q y vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ sets q, gives way to Xqr at reset
+Xqn q y vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ holds q low between pulses
+Xqr q rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ ends the pulse against Xqp until y is restored, sized for the reset pulse
+Xirn qr y vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives the reset gate only
+Xirp qr y vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives the reset gate only
 
 * Wires
 Cw_a a vss 0.4f
 Cw_x x vss 0.8f
 Cw_b b vss 0.4f
+Cw_c c vss 0.4f
 Cw_xb xb vss 0.6f
 Cw_q q vss 1.6f
+Cw_qr qr vss 0.8f
 .ends pfd_half
 
 .subckt pfd_drive_up q out outb vdd vss
@@ -45,10 +57,10 @@ Cw_q q vss 1.6f
 * Split q into true and complement
 * The true copy passes an always-on transmission gate sized so that its rise plus fall delay
 * equals the inverter's, so the set and the reset edge reach each steering pair alike.
-Xian qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ complement, one stage
-Xiap qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement, one stage
-Xtgn qt vdd q vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u $ always on, matched to the inverter in a width sweep
-Xtgp qt vss q vdd sg13_lv_pmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ always on, matched to the inverter in a width sweep
+Xian qb q vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ complement, one stage
+Xiap qb q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ complement, one stage
+Xtgn qt vdd q vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matched to the inverter in a width sweep
+Xtgp qt vss q vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ always on, matched to the inverter in a width sweep
 
 * Drive the PMOS steering gates
 * Each gate falls fast and rises slowly, so at every change the switch that closes conducts
@@ -69,10 +81,10 @@ Cw_qt qt vss 0.6f
 * Split q into true and complement
 * The true copy passes an always-on transmission gate sized so that its rise plus fall delay
 * equals the inverter's, so the set and the reset edge reach each steering pair alike.
-Xian qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ complement, one stage
-Xiap qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ complement, one stage
-Xtgn qt vdd q vss sg13_lv_nmos w=0.35u l=0.13u ad=0.119p as=0.119p pd=1.38u ps=1.38u $ always on, matched to the inverter in a width sweep
-Xtgp qt vss q vdd sg13_lv_pmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ always on, matched to the inverter in a width sweep
+Xian qb q vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ complement, one stage
+Xiap qb q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ complement, one stage
+Xtgn qt vdd q vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ always on, matched to the inverter in a width sweep
+Xtgp qt vss q vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ always on, matched to the inverter in a width sweep
 
 * Drive the NMOS steering gates
 * The mirror image of the UP side, each gate rises fast and falls slowly, so nd never floats.
@@ -104,29 +116,35 @@ Xifcp fbc fbb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 * Load fbc with a copy of the arm flop
 * The copy shares runb, so after the first fb edge it sits in the same state as the arm flop and
 * its clock gates present the same bias dependent capacitance to fbc as the arm flop to refc.
-Xdummy fbc runb qdummy ydummy vdd vss pfd_half
+Xdummy fbc runb run qdummy qrdummy ydummy vdd vss pfd_half
 
 * Arm on the first ref edge after run
 Xirunn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ clears the arm flop as soon as run falls
 Xirunp runb run vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ clears the arm flop as soon as run falls
-Xarm refc runb armed yarm vdd vss pfd_half
+Xarm refc runb run armed qrarm yarm vdd vss pfd_half
 
 * Form the reset
-* One complex gate on the internal nodes keeps the loop at three stages, which sets the
-* reset pulse without a delay chain. The series pull-up is split into two stacks in opposite
-* order, so yup and ydn see the same load and the same delay to rst.
-Xnr0 rst armed nr vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series with the y pair, discharge only
-Xnr1 nr yup vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ either flop clear ends the reset
-Xnr2 nr ydn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ either flop clear ends the reset
-Xpr0 rst armed vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the reset while disarmed
-Xpr1 rst yup pr1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ yup next to rst in the first stack, half of a 4 um pull-up
-Xpr2 pr1 ydn vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ydn next to vdd in the first stack
-Xpr3 rst ydn pr2 vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ydn next to rst in the second stack
-Xpr4 pr2 yup vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ yup next to vdd in the second stack
+* The reset is taken from the flops' own reset inverters, not from y, so the later flop has
+* finished its set before the reset reaches it.
+Xrn1 rsw qrup rn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, both set starts the reset
+Xrn2 rn qrdn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, both set starts the reset
+Xrn3 rsw yarm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the reset while disarmed
+Xrp1 rsw qrup rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
+Xrp2 rsw qrdn rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
+Xrp3 rp yarm vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ releases the reset once armed
+
+* Drive the reset lines
+* rst ends both pulses and discharges x. rstb follows a stage later, which is early enough to
+* restore y before the release, and it is held by an inverter so the falling y nodes cannot
+* kick it.
+Xrin rst rsw vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ drives both output NORs and x discharges
+Xrip rst rsw vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ drives both output NORs and x discharges
+Xrbn rstb rst vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the y pull-ups and stack tops
+Xrbp rstb rst vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the y pull-ups and stack tops
 
 * Flops
-Xup refc rst qup yup vdd vss pfd_half
-Xdn fbc rst qdn ydn vdd vss pfd_half
+Xup refc rst rstb qup qrup yup vdd vss pfd_half
+Xdn fbc rst rstb qdn qrdn ydn vdd vss pfd_half
 
 * Outputs
 Xdup qup up upb vdd vss pfd_drive_up
@@ -138,15 +156,20 @@ Cw_fbb fbb vss 0.6f
 Cw_refc refc vss 2.4f
 Cw_fbc fbc vss 2.4f
 Cw_qdummy qdummy vss 1.6f
+Cw_qrdummy qrdummy vss 0.4f
+Cw_qrarm qrarm vss 0.4f
+Cw_qrup qrup vss 1.2f
+Cw_qrdn qrdn vss 1.2f
 Cw_ydummy ydummy vss 0.4f
 Cw_runb runb vss 1.2f
 Cw_armed armed vss 1.6f
 Cw_yup yup vss 1.2f
 Cw_ydn ydn vss 1.2f
 Cw_yarm yarm vss 0.4f
-Cw_nr nr vss 0.2f
-Cw_pr1 pr1 vss 0.2f
-Cw_pr2 pr2 vss 0.2f
+Cw_rsw rsw vss 0.4f
+Cw_rstb rstb vss 3.6f
+Cw_rn rn vss 0.2f
+Cw_rp rp vss 0.4f
 Cw_rst rst vss 3.6f
 Cw_up up vss 1.6f
 Cw_upb upb vss 1.6f
