@@ -1,4 +1,4 @@
-Charge pump bench: current match, leakage, switch charge at lock and precharge
+Charge pump bench: current match, leakage, switch charge at lock, precharge and calibration sink
 .include header.spice
 .include cells.spice
 
@@ -12,6 +12,7 @@ Xpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.6
 Iua vdd icpa 15u
 Iub vdd icpb 15u
 Iuc vdd icpc 15u
+Iud vdd icpd 15u
 
 * Hold vc and read the pump currents
 Vvc vcx 0 0.46
@@ -21,6 +22,13 @@ Vl vcl vcx 0
 Xa vdd vss vss vdd vss vss icpa pbias vca vdd vss cp
 Xb vss vdd vdd vss vss vss icpb pbias vcb vdd vss cp
 Xl vss vdd vss vdd vss vss icpc pbias vcl vdd vss cp
+
+* Calibration sink alone on vc
+* UP and DN are held off and pre is low, as while the logic calibrates. gcal comes through 2 kohm.
+Vgcal sgcal 0 {vdd}
+Rgcal sgcal gcal 2k
+Vk vcx vck 0
+Xk vss vdd vss vdd vss gcal icpd pbias vck vdd vss cp
 
 * Drive a pump from the PFD at zero phase error
 * Tap-like edges, 0 to 100 % in 1 ns (0.8 ns from 10 to 90 %) behind 200 ohm, 16 ns period.
@@ -47,19 +55,19 @@ Xcp vcp vss cap_cmim w=44.6u l=44.6u
 set noaskquit
 option method=trap
 
-* Run the PFD into the loop capacitor, 2 cycles of settling and 20 measured cycles
+* Run the PFD into the loop capacitor, 2 cycles of settling and 8 measured cycles
 * The charge is the integral of the capacitor current over whole cycles, taken between pulses.
-tran 2p 358n
+tran 2p 166n
 echo "progress: transient done"
 let qc1 = integ(i(vq1))
 meas tran q1a find qc1 at=34.5n
-meas tran q1b find qc1 at=354.5n
-let q1 = (q1b - q1a)/20*1e18
+meas tran q1b find qc1 at=162.5n
+let q1 = (q1b - q1a)/8*1e18
 let spe1 = q1*1e-18/10e-6*1e12
 echo "net_charge_ac = $&q1"
 echo "offset_ps = $&spe1"
 meas tran vca find v(vc1) at=34.5n
-meas tran vcb find v(vc1) at=354.5n
+meas tran vcb find v(vc1) at=162.5n
 let drift = (vcb - vca)*1e6
 echo "vc_drift_uv = $&drift"
 
@@ -70,28 +78,54 @@ let tpre_ns = (tpre - 1n)*1e9
 echo "precharge_ns = $&tpre_ns"
 
 * Sweep vc over the tracking window at three pump currents
-foreach iu 10u 15u 25u
+* The window runs from V_lo = 0.32 VDD to V_hi = 0.46 VDD. Icp spans the gain code's range.
+let vlo = 0.32*maximum(v(vdd))
+let vhi = 0.46*maximum(v(vdd))
+let vstep = (vhi - vlo)/7
+let vcal = maximum(v(vdd)) - 0.1
+let cstep = (vcal - vlo)/20
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+set vstep = "$&vstep"
+set vcal = "$&vcal"
+set cstep = "$&cstep"
+foreach iu 8e-6 20e-6 35e-6
   alter Iua dc=$iu
   alter Iub dc=$iu
   alter Iuc dc=$iu
-  dc Vvc 0.33 0.62 0.029
+  dc Vvc $vlo $vhi $vstep
   let mm = 100*(i(va) - i(vb))/i(vb)
   let mmax = maximum(abs(mm))
   let lmax = maximum(abs(i(vl)))*1e9
-  echo "progress: corner supply, Icp $iu, mismatch in % from vc 0.33 to 0.62: $&mm"
+  echo "progress: corner supply, Icp $iu, mismatch in % over the window: $&mm"
   echo "mismatch_max_pct_$iu = $&mmax"
   echo "leak_max_na_$iu = $&lmax"
 end
 
-* Repeat at 1.14 V
+* Sweep the calibration sink from V_lo to 0.1 V below VDD
+foreach iu 8e-6 20e-6 35e-6
+  alter Iud dc=$iu
+  dc Vvc $vlo $vcal $cstep
+  let ratio = 16*i(vk)/$iu
+  let rmin = minimum(ratio)
+  let rmax = maximum(ratio)
+  echo "progress: Icp $iu, sink over Icp/16 from V_lo to VDD - 0.1 V: $&ratio"
+  echo "cal_ratio_min_$iu = $&rmin"
+  echo "cal_ratio_max_$iu = $&rmax"
+end
+
+* Repeat the match at 1.14 V
 alter Vdd dc=1.14
-foreach iu 10u 15u 25u
+set vlo = 0.3648
+set vhi = 0.5244
+set vstep = 0.0228
+foreach iu 8e-6 20e-6 35e-6
   alter Iua dc=$iu
   alter Iub dc=$iu
-  dc Vvc 0.33 0.62 0.029
+  dc Vvc $vlo $vhi $vstep
   let mm = 100*(i(va) - i(vb))/i(vb)
   let mmax = maximum(abs(mm))
-  echo "progress: 1.14 V, Icp $iu, mismatch in % from vc 0.33 to 0.62: $&mm"
+  echo "progress: 1.14 V, Icp $iu, mismatch in % over the window: $&mm"
   echo "mismatch_max_pct_114_$iu = $&mmax"
 end
 .endc

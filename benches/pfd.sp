@@ -95,8 +95,8 @@ echo "progress: transient done"
 let half = 0.5*maximum(v(vdd))
 
 * Measure the second cycle
-* The flop outputs give the PFD transfer. The pump conducts UP while upb is low and DN while
-* dn is high, so those two gates give the widths the pump sees.
+* The pump conducts UP while upb is low and DN while dn is high, so those two gates give the
+* widths that the pump sees and the gain. The flop outputs give the reset pulse.
 meas tran qu_m200 trig v(xpfd_m200.qup) val=$&half rise=1 td=19.5n targ v(xpfd_m200.qup) val=$&half fall=1 td=19.5n
 meas tran qd_m200 trig v(xpfd_m200.qdn) val=$&half rise=1 td=19.5n targ v(xpfd_m200.qdn) val=$&half fall=1 td=19.5n
 meas tran wu_m200 trig v(upb_m200) val=$&half fall=1 td=19.5n targ v(upb_m200) val=$&half rise=1 td=19.5n
@@ -163,11 +163,25 @@ let updn = (qu_p200 - qd_p200)*1e12
 echo "updn_p200_ps = $&updn"
 let updn = (wu_p200 - wd_p200)*1e12
 echo "updn_gate_p200_ps = $&updn"
-let gain = ((qu_p10 - qd_p10) - (qu_m10 - qd_m10))/20p
+* Report the gain on each chord
+* The gain is taken at the pump's gates, where the pump sees it: UP less DN width over the error.
+let gain = ((wu_m50 - wd_m50) - (wu_m200 - wd_m200))/150p
+echo "gain_m200_m50 = $&gain"
+let gain = ((wu_m10 - wd_m10) - (wu_m50 - wd_m50))/40p
+echo "gain_m50_m10 = $&gain"
+let gain = ((wu_0 - wd_0) - (wu_m10 - wd_m10))/10p
+echo "gain_m10_0 = $&gain"
+let gain = ((wu_p10 - wd_p10) - (wu_0 - wd_0))/10p
+echo "gain_0_p10 = $&gain"
+let gain = ((wu_p50 - wd_p50) - (wu_p10 - wd_p10))/40p
+echo "gain_p10_p50 = $&gain"
+let gain = ((wu_p200 - wd_p200) - (wu_p50 - wd_p50))/150p
+echo "gain_p50_p200 = $&gain"
+let gain = ((wu_p10 - wd_p10) - (wu_m10 - wd_m10))/20p
 echo "gain_10 = $&gain"
-let gain = ((qu_p50 - qd_p50) - (qu_m50 - qd_m50))/100p
+let gain = ((wu_p50 - wd_p50) - (wu_m50 - wd_m50))/100p
 echo "gain_50 = $&gain"
-let gain = ((qu_p200 - qd_p200) - (qu_m200 - qd_m200))/400p
+let gain = ((wu_p200 - wd_p200) - (wu_m200 - wd_m200))/400p
 echo "gain_200 = $&gain"
 
 * Check the shot pulse

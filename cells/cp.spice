@@ -4,7 +4,9 @@
 *   left   reference diode, sink mirrors and replica branch in one common-centroid row (30 um)
 *   middle steering switches beside the vc pin, buffer op-amp below them
 *   right  replica op-amp, nrep capacitor 36 um square, precharge switch at the vc pin
+*   bottom calibration finger at the end of the mirror row, its cascode at the vc pin, amplifier below
 *   vc 20 um, vbuf 25 um, pctrl 30 um, icp_ref 30 um, switch drains 5 um, replica nodes 5 to 10 um
+*   gcal 10 um, calibration nodes 4 to 10 um
 
 .subckt cp_opamp inp inn out pbias vdd vss
 
@@ -30,10 +32,12 @@ Cw_out out vss 2f
 .subckt cp up upb dn dnb pre gcal icp_ref pbias vc vdd vss
 
 * Reference diode and sinks
-Xref icp_ref icp_ref vss vss sg13_lv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ wide and 1 um long for low Vdsat at vc = 0.3 V
-Xdn nd icp_ref vss vss sg13_lv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ DN sink, k = 1
-Xrdn nrs icp_ref vss vss sg13_lv_nmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ replica sink
-Xbase pctrl icp_ref vss vss sg13_lv_nmos w=5u l=1u m=2 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half of the UP current, the loop adds the rest
+* Every NMOS mirror device is built of the same 1.25/1 um finger, because the calibration sink is one
+* finger of sixteen. A 1.25 um device against 5 um fingers read 0.67 to 0.74 of its share at tt.
+Xref icp_ref icp_ref vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u m=16 $ 20 um by 1 um as before, low Vdsat at vc = 0.3 V
+Xdn nd icp_ref vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u m=16 $ DN sink, k = 1
+Xrdn nrs icp_ref vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u m=16 $ replica sink
+Xbase pctrl icp_ref vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u m=8 $ half of the UP current, the loop adds the rest
 
 * UP sources
 Xpd pctrl pctrl vdd vdd sg13_lv_pmos w=5u l=1u m=4 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ PMOS diode, low impedance at pctrl keeps one pole
@@ -67,6 +71,32 @@ Xabx adb pctrl vdd vdd sg13_lv_pmos w=3.75u l=1u ad=1.275p as=1.275p pd=8.18u ps
 Xax adb adb vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ correction diode
 Xac pctrl adb vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the diode current into pctrl, about Iu/2
 
+* Calibration sink
+* One finger copies the reference diode at its own drain voltage, held there by a regulated
+* cascode, so the sink stays at Icp/16 down to V_lo. The finger's drain-source voltage sets its
+* current by about 0.1 % a millivolt. While gcal is low the finger and cascode gates are grounded
+* and the finger's drain is tied to vbuf, so the off cascode sees no drain-source voltage and
+* adds no subthreshold leakage to vc.
+Xgin gcalb gcal vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ gate inverter
+Xgip gcalb gcal vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ gate inverter
+Xgon gcalt gcalb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ local copy of gcal
+Xgop gcalt gcalb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ local copy of gcal
+Xcgs cg gcalt icp_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes the diode voltage to the finger, no DC current
+Xcgo cg gcalb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ grounds the finger gate while off
+Xcal cs cg vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ one finger of the sixteen in the diode, Icp/16
+Xcas vc cc cs vss sg13_lv_nmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide so it carries 2.2 uA with 60 mV across it at V_lo
+Xchold cs gcalb vbuf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ ties the finger drain to vbuf while off
+Xccoff cc gcalb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ grounds the cascode gate while off
+
+* Hold the finger drain at the diode voltage
+Xoen oen gcalb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ powers the amplifier only while gcal is high
+Xotl otl pbias oen vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ bias unit, 5 uA tail
+Xoa cc cs otl vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ PMOS pair, inputs near 0.3 V
+Xob ob icp_ref otl vdd sg13_lv_pmos w=5u l=0.5u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ PMOS pair, inputs near 0.3 V
+Xola cc ob vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load, output side
+Xolb ob ob vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ mirror load, diode side
+Xocc cc vss cap_cmim w=5u l=5u $ about 40 fF, dominant pole of the cascode loop
+
 * Buffer vc for the dump node
 Xbuf vc vbuf vbuf pbias vdd vss cp_opamp
 
@@ -95,4 +125,12 @@ Cw_ada ada vss 1.2f
 Cw_adb adb vss 2f
 Cw_preb preb vss 1f
 Cw_pcm pcm vss 0.4f
+Cw_gcal gcal vss 2f
+Cw_gcalb gcalb vss 1f
+Cw_gcalt gcalt vss 1f
+Cw_cg cg vss 1f
+Cw_cs cs vss 1f
+Cw_cc cc vss 2f
+Cw_otl otl vss 0.8f
+Cw_ob ob vss 0.8f
 .ends cp

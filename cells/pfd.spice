@@ -2,7 +2,7 @@
 
 * Floorplan, about 26 um x 14 um
 *   row 1  input inverters, then ref side (UP flop, arm flop) and fb side (DN flop, arm copy)
-*   row 2  reset gate, centred between the two sides
+*   row 2  reset gate and its two line drivers, centred between the two sides
 *   row 3  output drivers, up pair left, dn pair right, pins on the bottom edge
 *   clocks 12 um each, reset net 18 um to all four flops, outputs 8 um to pins
 
@@ -34,8 +34,8 @@ Xkyn y q vss vss sg13_lv_nmos w=0.15u l=0.8u ad=0.051p as=0.051p pd=0.98u ps=0.9
 
 * Outputs
 * The reset pulls q low in one stage, overpowering the set inverter for the stage that y takes to
-* rise, so the pulse ends while y, x and the pull-down stack are restored behind it. The reset gate has its own inverter off y, so its
-* switching does not kick the output that times the pump.
+* rise, so the pulse ends while y, x and the pull-down stack are restored behind it. The reset
+* gate has its own inverter off y, so its switching does not kick the output that times the pump.
 Xqp q y vdd vdd sg13_lv_pmos w=2.4u l=0.13u ad=0.816p as=0.816p pd=5.48u ps=5.48u $ sets q, gives way to Xqr at reset
 Xqn q y vss vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u $ holds q low between pulses
 Xqr q rst vss vss sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ ends the pulse against Xqp until y is restored, sized for the reset pulse
@@ -126,8 +126,8 @@ Xarm refc runb run armed qrarm yarm vdd vss pfd_half
 * Form the reset
 * The reset is taken from the flops' own reset inverters, not from y, so the later flop has
 * finished its set before the reset reaches it.
-Xrn1 rsw qrup rn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, both set starts the reset
-Xrn2 rn qrdn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ series pair, both set starts the reset
+Xrn1 rsw qrup rn vss sg13_lv_nmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u $ series pair, both set starts the reset
+Xrn2 rn qrdn vss vss sg13_lv_nmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u $ series pair, both set starts the reset
 Xrn3 rsw yarm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the reset while disarmed
 Xrp1 rsw qrup rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
 Xrp2 rsw qrdn rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
