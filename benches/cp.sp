@@ -12,7 +12,8 @@ Xpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.6
 Iua vdd icpa 15u
 Iub vdd icpb 15u
 Iuc vdd icpc 15u
-Iud vdd icpd 15u
+Iud vdd icpds 15u
+Vid icpds icpd 0
 
 * Hold vc and read the pump currents
 Vvc vcx 0 0.46
@@ -89,7 +90,7 @@ set vhi = "$&vhi"
 set vstep = "$&vstep"
 set vcal = "$&vcal"
 set cstep = "$&cstep"
-foreach iu 8e-6 20e-6 35e-6
+foreach iu 8u 20u 35u
   alter Iua dc=$iu
   alter Iub dc=$iu
   alter Iuc dc=$iu
@@ -103,10 +104,10 @@ foreach iu 8e-6 20e-6 35e-6
 end
 
 * Sweep the calibration sink from V_lo to 0.1 V below VDD
-foreach iu 8e-6 20e-6 35e-6
+foreach iu 8u 20u 35u
   alter Iud dc=$iu
   dc Vvc $vlo $vcal $cstep
-  let ratio = 16*i(vk)/$iu
+  let ratio = 16*i(vk)/i(vid)
   let rmin = minimum(ratio)
   let rmax = maximum(ratio)
   echo "progress: Icp $iu, sink over Icp/16 from V_lo to VDD - 0.1 V: $&ratio"
@@ -119,7 +120,7 @@ alter Vdd dc=1.14
 set vlo = 0.3648
 set vhi = 0.5244
 set vstep = 0.0228
-foreach iu 8e-6 20e-6 35e-6
+foreach iu 8u 20u 35u
   alter Iua dc=$iu
   alter Iub dc=$iu
   dc Vvc $vlo $vhi $vstep

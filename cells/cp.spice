@@ -84,7 +84,7 @@ Xgop gcalt gcalb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 Xcgs cg gcalt icp_ref vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes the diode voltage to the finger, no DC current
 Xcgo cg gcalb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ grounds the finger gate while off
 Xcal cs cg vss vss sg13_lv_nmos w=1.25u l=1u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ one finger of the sixteen in the diode, Icp/16
-Xcas vc cc cs vss sg13_lv_nmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide so it carries 2.2 uA with 60 mV across it at V_lo
+Xcas vc cc cs vss sg13_lv_nmos w=10u l=0.3u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ wide so it carries 2.2 uA with 65 to 75 mV across it at V_lo
 Xchold cs gcalb vbuf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ ties the finger drain to vbuf while off
 Xccoff cc gcalb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ grounds the cascode gate while off
 
@@ -131,6 +131,7 @@ Cw_gcalt gcalt vss 1f
 Cw_cg cg vss 1f
 Cw_cs cs vss 1f
 Cw_cc cc vss 2f
+Cw_oen oen vss 0.4f
 Cw_otl otl vss 0.8f
 Cw_ob ob vss 0.8f
 .ends cp

@@ -17,7 +17,7 @@ Xn1 x rst vss vss sg13_lv_nmos w=1.3u l=0.13u ad=0.442p as=0.442p pd=3.28u ps=3.
 * The active-low reset pulls y up and opens the pull-down stack, so y is high before x is
 * discharged and before the reset is released.
 Xp3 y x vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ holds y high once x is discharged
-Xpr y rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ ends the set pulse, sized for the reset pulse
+Xpr y rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores y behind the pulse
 Xn4 y rstb b vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ opens the pull-down at reset, on top so the stack nodes below do not load y
 Xn2 b clk c vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ three-high pull-down, wide so y settles well inside the pulse
 Xn3 c x vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ three-high pull-down, wide so y settles well inside the pulse
@@ -137,8 +137,8 @@ Xrp3 rp yarm vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.6
 * rst ends both pulses and discharges x. rstb follows a stage later, which is early enough to
 * restore y before the release, and it is held by an inverter so the falling y nodes cannot
 * kick it.
-Xrin rst rsw vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ drives both output NORs and x discharges
-Xrip rst rsw vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ drives both output NORs and x discharges
+Xrin rst rsw vss vss sg13_lv_nmos w=2.5u l=0.13u ad=0.85p as=0.85p pd=5.68u ps=5.68u $ drives both q pull-downs and x discharges
+Xrip rst rsw vdd vdd sg13_lv_pmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ drives both q pull-downs and x discharges
 Xrbn rstb rst vss vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ drives the y pull-ups and stack tops
 Xrbp rstb rst vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the y pull-ups and stack tops
 

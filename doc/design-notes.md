@@ -181,3 +181,19 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.
 
 **Start-up glitch shifted the pairing.** The first bench paired the k-th rises of tap 0 and tap 16. On the stiff-line cells tap 16 crossed mid-rail twice, 0.1 ns apart, while the line started, and every later edge was paired wrongly. The bench now follows each edge down the even taps, taking at each the first rise after the tap before it.
+
+## PFD gain and calibration sink
+
+**Detector gain of 1.40 near zero.** The reset came from the y nodes through one complex gate, so it rose while the later flop's y was still falling and discharged that flop's x, which cut its pull-down off mid-set. The earlier flop started its reset from a settled y and took longer to clear, so the UP less DN width grew by about 1.4 times the error within ±10 ps and by about 22 ps in all. Fixed by taking the reset from a separate inverter on each y (qr) through an AOI gate, and by ending each pulse with an NMOS on q that the reset drives directly. y, x and the pull-down stack are restored behind the pulse, and the UP less DN width at the pump's gates now moves by 1.02 to 1.03 times the error near zero.
+
+**Reset line kicked by the falling y nodes.** With the reset gate's own output on the flops' y pull-ups and stack tops, both y nodes falling together pulled that line down through the gate capacitance of the stack tops, and the set of each flop then depended on how close the other one was. Both reset lines are now driven by inverters.
+
+**Pulse end waiting for settled outputs.** While the reset still acted through y and the q inverter, about 110 ps passed between the reset edge and the fall of q, and the outputs had not settled when the reset arrived. The early flop's q stood near VDD, the late one's 100 mV lower, which gave a gain of 1.10 with a 173 ps pulse and 1.02 only with a 234 ps pulse. The direct pull-down on q ends the pulse one stage after the reset, which leaves about 95 ps for the set to settle inside a 140 ps pulse at tt.
+
+**Reset pulse between its limits at every corner.** The pulse scales by 1.40 from tt to slow and by 0.75 from tt to fast_wcs, so a pulse within 100 to 200 ps at both ends must lie between about 134 and 142 ps at tt. The AOI gate's series pair (1.75 um) sets it at 137/136 ps (UP/DN) on the PFD bench at tt.
+
+**Calibration sink ratio.** A 1.25 um wide copy of the 5 um fingers of the reference diode carried 0.67 to 0.74 of its share at tt, and four 5 um fingers in series carried 0.70, because the narrow and the long device leave the diode's threshold and drain-induced lowering. Every NMOS mirror device of the pump is now built of the same 1.25/1 um finger, and the sink is one of the sixteen in the diode. The finger's current still changes by about 0.1 % a millivolt of drain voltage, so a PMOS-input amplifier holds its drain at the diode voltage through a wide cascode.
+
+**Net switch charge after the new detector.** With the new detector the pump bench's net charge at zero error and 10 µA went from +17 aC to -89 aC at tt. The UP driver's weak pull-up was sized against the old, slower fall of q, and the UP gate now stays on 8.4 ps longer than the DN gate instead of 19.4 ps, which is about 110 aC less UP charge a cycle. Not fixed yet. The strong to weak ratio of the UP driver has to be set again from the net charge over corners.
+
+**Bench figure names.** The runner's figure pattern takes no minus sign, so a loop over 8e-6 to 35e-6 gave names such as mismatch_max_pct_8e-6 that the runner dropped, although ngspice printed them. The pump bench loops over 8u, 20u and 35u and divides the sink current by the reference current read through a 0 V source in series with it.
