@@ -5,13 +5,17 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
 
 loop:
 	$(PYTHON) -m tekmel.loop --corner $(CORNER)
+
+# Run the closed loop at the low end of the reference range
+loop-40mhz:
+	$(PYTHON) -m tekmel.loop --corner $(CORNER) --f-ref 40e6 --out build/loop-40mhz/$(CORNER)
 
 loop-behavioural:
 	$(PYTHON) -m tekmel.loop --corner $(CORNER) --behavioural all --out build/loop-behavioural/$(CORNER)

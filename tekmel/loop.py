@@ -644,7 +644,12 @@ def main():
                         help="comma-separated leaf blocks to take from behav/ (or 'all')")
     parser.add_argument("--gain", type=int, default=None,
                         help="gain code to run at, skipping the calibration run")
+    parser.add_argument("--f-ref", type=float, default=F_REF,
+                        help="reference frequency in Hz, 40e6 to 62.5e6")
     args = parser.parse_args()
+    if not 40e6 <= args.f_ref <= 62.5e6:
+        parser.error("--f-ref must lie in 40e6 to 62.5e6")
+    set_reference(args.f_ref)
     if args.gain is not None and not 0 <= args.gain < calibration.CODES:
         parser.error(f"--gain must lie in 0 to {calibration.CODES - 1}")
 
@@ -655,7 +660,8 @@ def main():
             name for name in args.behavioural.split(",") if name]
         folder = args.out or ROOT / "build" / "loop" / args.corner
         setup = standalone(args.corner, folder, set(names))
-    print(f"loop bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
+    print(f"loop bench at {setup.corner}, {setup.vdd} V, {F_REF / 1e6:g} MHz, in {setup.folder}",
+          flush=True)
     period = 1 / F_REF
 
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
@@ -721,5 +727,13 @@ def main():
     return 0
 
 
+def set_reference(f_ref):
+    """Run every deck of this bench, the bias-path step included, at another reference"""
+    global F_REF
+    F_REF = f_ref
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's copy of this module, which tekmel.bias_path also reads
+    from tekmel import loop as package_copy
+    sys.exit(package_copy.main())
