@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import resource
 import re
 import subprocess
 import sys
@@ -35,6 +36,15 @@ def kit_models():
     if not models.is_dir():
         sys.exit(f"no ihp-sg13g2 ngspice models under PDK_ROOT ({models})")
     return models
+
+
+def cpu_minutes():
+    """CPU time of this process and every simulator it has waited for, in minutes"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
 
 
 def write_spiceinit(folder):

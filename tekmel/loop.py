@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import threading
@@ -194,14 +193,6 @@ def spice(setup, name, deck, values, part, measures_may_fail=False):
             figures[match.group(1)] = float(match.group(2))
     return folder, figures
 
-
-def cpu_minutes():
-    """CPU time of this process and every child it has reaped, in minutes"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 # Running line
@@ -723,7 +714,7 @@ def main():
     # Report the cost
     for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
         print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
     return 0
 
 

@@ -5,7 +5,6 @@ import dataclasses
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -747,6 +746,20 @@ def measure_corner(setup):
         return {name: job if name == "pump" else job.result() for name, job in jobs.items()}
 
 
+def wrong_way(icp_up, icp_dn, share=0.01):
+    """Refuse a pump current that flows the wrong way by more than a leak
+
+    At vc = 0 the DN sink and at VDD the UP source have no voltage left and read a
+    nanoampere or so of leakage the wrong way, so only a reversal larger than one
+    per cent of the largest current counts.
+    """
+    largest = max(float(np.max(icp_up)), float(np.max(icp_dn)))
+    if largest <= 0:
+        raise RuntimeError("the pump carries no current")
+    if np.any(icp_up < -share * largest) or np.any(icp_dn < -share * largest):
+        raise RuntimeError("a pump current flows the wrong way")
+
+
 def build_params(setup, runs, header, calibrated=True):
     vdd = setup.vdd
     tables = runs["bias"]
@@ -758,8 +771,7 @@ def build_params(setup, runs, header, calibrated=True):
     # Pump: UP sources into vc, DN and the calibration sink pull from it
     pump = runs["pump"]
     icp_vc, icp_up, icp_dn = pump[:, 0], pump[:, 1], pump[:, 2]
-    if np.any(icp_up < -1e-9) or np.any(icp_dn < -1e-9):
-        raise RuntimeError("a pump current flows the wrong way")
+    wrong_way(icp_up, icp_dn)
     icp_up, icp_dn = np.maximum(icp_up, 0), np.maximum(icp_dn, 0)
     calibration_fields = {}
     if calibrated:
@@ -1108,14 +1120,6 @@ def report_params(params):
         print(f"{key} = {value:.6g}")
 
 
-def cpu_minutes():
-    """CPU time of this process and every simulator it has waited for"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
 
 def main():
     parser = argparse.ArgumentParser(description="block figures of one corner, then the loop model")
@@ -1157,7 +1161,7 @@ def main():
     report_params(params)
 
     figures = model_figures(params, calibrated)
-    figures["cpu_minutes"] = cpu_minutes()
+    figures["cpu_minutes"] = bench.cpu_minutes()
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

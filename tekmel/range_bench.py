@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -442,14 +441,6 @@ def sweep(setup, workers=WORKERS):
     return trips, points, pulses
 
 
-def cpu_minutes():
-    """CPU time of this process and every ngspice run it waited for"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
-
 
 def report(setup, trips, points, pulses):
     low, high = trips.worst()
@@ -504,7 +495,7 @@ def main():
     started = time.time()
     trips, points, pulses = sweep(setup, args.workers)
     report(setup, trips, points, pulses)
-    print(f"cpu_minutes = {cpu_minutes():.3f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
     print(f"range bench done in {time.time() - started:.0f} s", flush=True)
     return 0
 

@@ -19,3 +19,17 @@ def test_aborted_transient_fails_even_with_expected_misses():
 
 def test_clean_log_passes():
     assert bench.failures("delay_point = 1.6e-08\nNote: done\n") == []
+
+
+def test_cpu_minutes_count_a_waited_child():
+    import subprocess
+    import sys
+
+    from tekmel import bench
+
+    # The child spends 0.4 s of its own CPU time, so the count must grow by that, not twice it
+    before = bench.cpu_minutes() * 60
+    subprocess.run([sys.executable, "-c",
+                    "import time\nwhile time.process_time() < 0.4: pass"], check=True)
+    grown = bench.cpu_minutes() * 60 - before
+    assert 0.38 <= grown < 0.75

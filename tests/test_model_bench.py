@@ -347,9 +347,6 @@ def test_include_carries_the_method_and_both_kinds_of_parameter():
     assert mb.include_text({"vdd": 1.2}, method="gear").startswith(".option method=gear")
 
 
-def test_cpu_minutes_count_this_process():
-    assert mb.cpu_minutes() > 0
-
 
 def test_monotonic_clamps_noise_and_refuses_a_rise():
     vc = np.array([0.0, 0.1, 0.2, 0.3])
@@ -523,3 +520,20 @@ def test_level_delay_is_the_mean_of_its_last_settled_edges():
     assert found[1][4].size == 8 - mb.SETTLE_EDGES
     assert found[1][1] == pytest.approx(20 * NS)
     mb.check_settled(found, 0)
+
+
+def test_pump_leakage_at_the_rails_is_not_a_reversal():
+    up = np.array([10e-6, 20e-6, 30e-6, -1e-9])
+    dn = np.array([-1.3e-9, 20e-6, 30e-6, 60e-6])
+    mb.wrong_way(up, dn)
+    mb.wrong_way(dn, up)
+
+
+def test_a_reversed_pump_current_fails():
+    up = np.array([10e-6, 20e-6, 30e-6])
+    with pytest.raises(RuntimeError):
+        mb.wrong_way(up, -up)
+    with pytest.raises(RuntimeError):
+        mb.wrong_way(-up, up)
+    with pytest.raises(RuntimeError):
+        mb.wrong_way(np.zeros(3), np.zeros(3))

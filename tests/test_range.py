@@ -583,11 +583,6 @@ def test_report_prints_a_lost_pulse_as_zero_with_its_band(capsys):
     assert len(lost) == 1 and "band 1, reference high" in lost[0]
 
 
-def test_cpu_minutes_counts_this_process():
-    sum(i * i for i in range(200000))
-    assert range_bench.cpu_minutes() > 0
-
-
 def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n")
