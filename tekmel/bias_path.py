@@ -140,7 +140,7 @@ def main():
     print(f"second_edge_pct = {100 * shares[1]:.2f}")
     print(f"pair_spread_ps = {max(spreads) / PS:.2f}")
     print(f"running_delay_ns = {running * 1e9:.4f}")
-    print(f"cpu_minutes = {loop.cpu_minutes():.2f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
     return 0
 
 

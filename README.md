@@ -5,17 +5,18 @@ Tekmel is the fabric clock IP of a network-on-chip router die in IHP SG13G2 at 1
 The reference runs through seventeen current-starved inverters. The loop holds the delay from tap 0 to tap 16 at one reference period, and an edge combiner of SR latches turns the sixteen taps into eight output cycles a period. Every block is a hand-written transistor netlist on the kit's sg13_lv devices, rppd resistors and a cap_cmim loop capacitor.
 
 ```
- ref ──► shaping ──► cell1 ─tap0─► cell2 ─► ... ─► cell17 ─tap16─┐
+ ref ──► shaping ──► cell1 ─tap0─► cell2 ─► ... ─► cell17 ─tap16───┐
                        │ tap0..tap16 (alternating polarity)        │
                        ▼                                           │
-                    combiner ─ck─► output buffer ──► fclk (spine, gated by fclk_en)
-                                        └──────────► fmon (ungated, to the logic)
+                  tap buffers ──► combiner ─ck─► output buffer ──► fclk (spine, gated by fclk_en)
+                                                   ▲     └───────► fmon (ungated, to the logic)
+                                 pre, bias_en ─────┘ clear the enable flops
  tap0 ──────────────────► PFD + shot pulse ◄───────────────────────┘
                              │ up/dn
                              ▼
-          precharge ──► charge pump ──► vc (2 pF) ──► VIC ──► vbn, vbp of all cells
-                             ▲ icp_ref       │          ▲ trim[1:0]
-                             └── VIC unit branch        │
+          precharge ──► charge pump ──► vc (3.3 pF) ──► VIC ──► vbn, vbp of all cells
+  gcal ──► calibration sink ─┘   ▲                      ▲ trim[1:0]
+                                 └── icp_ref ◄── VIC Icp branch ◄── gain[3:0]
                    vc ──► window comparator (track) ──► vc_high, vc_low
  beta-multiplier bias ──► op-amps and comparators;  rppd ladders ──► V0, V_f, thresholds
 ```
@@ -80,27 +81,41 @@ The plot is made by `tools/plot_lock.py` from the loop bench's run folder.
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below install the Debian and Python packages that the project uses and then do the work.
+You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. Both commands below first run `tools/setup.sh`, which installs the Debian and Python packages that the project uses and stops when a tool or the kit is missing.
 
-| Command | What it does | Time on 8 cores |
-|---|---|---|
-| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | about an hour in the recorded runs of the design, each with other benches beside it: the delay points, the pump, capacitance and bias-path runs at the lock point, and about 35 minutes for the loop at a 10 ps step |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | 68 minutes in the clean-clone run on commit 3003c7a (SIGNOFF OPEN), the loop and range benches at three corners side by side, against a CI aim of 60 minutes |
+| Command | What it does |
+|---|---|
+| `make main` | Runs the loop bench at the typical corner and prints its figures |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. The last timed run, the clean-clone run on commit 3003c7a, took 68 minutes on 8 cores (SIGNOFF OPEN) with the loop and range benches at three corners side by side, against a CI aim of 60 minutes. That run predates the model bench's place in sign-off. The loop, range and model benches print cpu_minutes, the CPU time of the bench's process and of the ngspice runs that it waited for.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make loop CORNER=slow` | The loop bench at another corner (tt, slow, fast and the crossings slow_cold, fast_hot, slow_bcs, fast_wcs) |
+| `make loop-40mhz CORNER=tt` | The loop bench at a 40 MHz reference, the low end of the range, in `build/loop-40mhz/CORNER` |
 | `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
-| `make model CORNER=tt` | The model bench; `make nominal` saves its typical parameters to `model/nominal_tt.json` |
+| `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
-| `make bench-NAME CORNER=...` | One block bench of `benches/` |
+| `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
+| `make tuning`, `make lock-plot` | The tuning curves and the lock plot in `doc/img/` |
 | `make tables` | The device tables in `tables/` |
+| `make unit`, `make signoff` | The unit tests alone, or sign-off alone |
+
+The benches take these options when you run them yourself. Each works in a folder under `build/` named after the bench and the corner (`build/loop/tt`) unless you give `--out`. Under `signoff` the benches take their folder, and the transistor benches their corner and views, from the `SIGNOFF_` variables instead.
+
+| Command | Options |
+|---|---|
+| `python3 -m tekmel.loop` | `--corner`, `--out`, `--f-ref HZ` (40e6 to 62.5e6, 62.5e6 by default), `--gain CODE` (runs at that code and skips the calibration run), `--behavioural BLOCKS` (leaf blocks from `behav/`, comma-separated, or `all`) |
+| `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
+| `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
+| `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
+| `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
+| `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
 
 ## Sign-off
 
@@ -113,36 +128,77 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Block | File | Ports |
 |---|---|---|
 | Bias | `cells/bias.spice` | bias_en, nbias, pbias, vdd, vss |
-| VIC | `cells/vic.spice` | vc, trim1, trim0, nbias, vbn, vbp, icp_ref, vdd, vss |
+| VIC | `cells/vic.spice` | vc, trim1, trim0, gain3, gain2, gain1, gain0, nbias, vbn, vbp, icp_ref, vdd, vss |
 | Delay cell | `cells/delay_cell.spice` | in, out, vbn, vbp, vdd, vss |
 | Delay line | `cells/delay_line.spice` | ref, tap0 to tap16, vbn, vbp, vdd, vss |
 | Combiner | `cells/combiner.spice` | tap0 to tap16, ck, vdd, vss |
 | PFD | `cells/pfd.spice` | ref, fb, run, up, upb, dn, dnb, vdd, vss |
-| Charge pump | `cells/cp.spice` | up, upb, dn, dnb, pre, icp_ref, pbias, vc, vdd, vss |
+| Charge pump | `cells/cp.spice` | up, upb, dn, dnb, pre, gcal, icp_ref, pbias, vc, vdd, vss |
 | Window comparator | `cells/window.spice` | vc, track, nbias, vc_high, vc_low, vdd, vss |
-| Output buffer | `cells/outbuf.spice` | ck, fclk_en, fclk, fmon, vdd, vss |
-| Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, bias_en, vc_high, vc_low, vc, vdd, vss |
-| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], lock, cal_fail |
+| Output buffer | `cells/outbuf.spice` | ck, fclk_en, pre, bias_en, fclk, fmon, vdd, vss |
+| Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, gcal, gain3, gain2, gain1, gain0, bias_en, vc_high, vc_low, vc, vdd, vss |
+| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], gcal, gain[3:0], lock, cal_fail |
 
-The two-bit trim bus is split into the scalar ports trim1 and trim0 because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest.
+The logic's trim and gain buses are split into scalar ports in the netlists because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest. The gain code g = 8·gain3 + 4·gain2 + 2·gain1 + gain0 selects one of sixteen gate-switched copies in the VIC's Icp branch, so that Icp(g) = Icp(8)·1.1^(g - 8), and code 8 is the calibration code. While gcal is high, the pump's calibration sink, one finger of the sixteen in its reference diode, pulls vc down at Icp/16.
+
+The loop capacitor is a cap_cmim 46.85 µm square in the core, 3.3 pF with typical passives and 2.97 pF at bcs. Every tap drives only an inverter pair in the combiner (`combiner_tap`), so that both edges of a tap see the same load, and the line's shaping and dummy outputs carry a copy of that pair. The output buffer clears its two enable flops while bias_en is low or pre is high, so fclk stays low at power-up and when ck stops high.
 
 The bias lines follow one convention. nbias is the gate voltage at which an sg13_lv_nmos of w=2u l=2u carries about 5 µA, and pbias is the gate voltage at which an sg13_lv_pmos of w=4u l=2u carries about 5 µA, so every consumer mirrors one of those two devices. The control voltage levels are fractions of VDD from rppd ladders: the VIC knee V0 = 0.25·VDD, and the window thresholds V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track is high. These levels sit lower than in the first plan so that the PMOS-input op-amps keep their common-mode range at 1.14 V.
 
+## Gain calibration
+
+The control logic measures Icp·T/C with the loop's pump, capacitor and window comparator, and sets the gain code that scales Icp to the reference and the corner. At wake-up, once the 40-cycle bias wait is over, it sets the code to 8 and precharges vc to VDD for 4 cycles with run low, in the band that the search will start with. It then releases pre and raises gcal, and the calibration sink pulls vc down through V_hi and V_lo. The logic counts the cycles between the two crossings, drops gcal, picks the code and starts the band search. It calibrates again after every loss of lock, once the two-cycle gate wait is over, and before the search that a restart begins. With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain[3:0].
+
+The count N is the number of reference edges after vc_high falls, up to and including the edge at which vc_low rises (`count_cycles` in `model/calibration.py`). Both comparator outputs pass through the same two synchroniser flops, so their delay cancels. N grows as Icp·T/C falls, so a longer count asks for a higher code. Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor. N0 = 24 is the count at code 8 that gives the loop its target gain at typical, from the delay slope at the lock point and the window. The ladder then runs from 11 to 49. A count under 11, a count that reaches 50, or a vc_high that has not fallen by the 250th reference edge after gcal rose ends in cal_fail, as `doc/logic.md` sets out.
+
+The thresholds, the calibration code, the time-out and the ladder's ends are generated into `rtl/tekmel_ctrl.sv` by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `python3 tools/gain_table.py --check` only compares, and `tests/test_logic_lint.py` fails when the RTL does not hold the table.
+
+The loop bench takes a count from the transistor core in band 3 at code 8 (`benches/cal.sp`) and runs the loop at the code of that count. It also prints the count that the model gives on the bench's lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
+
 ## Loop bench
 
-The loop bench runs the whole transistor core at a 62.5 MHz reference. It chooses the band as the logic's search does: starting at band 3, it times the tap 0 to tap 16 delay at V_lo, the window centre and V_hi on the ninth edge of a running line, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points inside the interval that brackets it, because a running line's delay bends sharply as it nears the period. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge, and the whole transient runs with a 10 ps maximum step. Each delay point follows the ninth edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
+`python3 -m tekmel.loop --corner tt` (`make loop`, or `make main` after the setup) runs the whole transistor core at a 62.5 MHz reference, or at any reference from 40 to 62.5 MHz with `--f-ref` (`make loop-40mhz`). Every run is a plain deck in `benches/`. A deck reads its views from `views.spice` and its parameters from an include named after it (`loop_closed_params.spice` for `loop_closed.sp`), and the bench copies it with both into a separate folder, so that you can rerun any step by hand. At most two ngspice processes run at once, the bias-path runs included.
 
-The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF.
+| Deck | Run |
+|---|---|
+| `benches/cal.sp` | Gain calibration, the core from vc = VDD under the calibration sink |
+| `benches/loop_line.sp` | Running line at a held vc, with an optional 10 mV step of vc, for the delay points and the bias-path step |
+| `benches/loop_closed.sp` | Closed loop from the preset, with the PFD armed by run |
+| `benches/loop_cap.sp` | Capacitance on vc, a 10 µA step into vc of the idle core |
+| `benches/loop_pump.sp` | Pump currents against vc at the gain code, and the calibration sink and the VIC's Icp branch at code 8 |
+| `benches/loop_pfd.sp` | Detector transfer, the UP less DN gate width at seven phase errors from -200 to +200 ps |
+
+The bench first calibrates the gain as the logic does. `benches/cal.sp` holds the core's reference high, so that the line stands still, and clocks the count with a copy of the reference that drives only the logic's input. vc is precharged to VDD in band 3 at code 8 for four reference cycles, and then pre falls and gcal rises. This run takes 1 ns steps, because the count resolves whole reference periods and the core does not switch. The bench prints the count as cal_count and its code as gain_code, and a count beyond the ladder fails the bench. `--gain` skips the run and sets the code.
+
+At that code the bench chooses the band as the logic's search does. Starting at band 3, it times the tap 0 to tap 16 delay at V_lo and V_hi on the fifth edge of a running line, after four warm-up edges, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points, aimed at the period and at a delay 0.3 ns shorter, because a running line's delay bends sharply as it nears the period. The delay points run side by side at a 40 ps step, which read within 2 ps of a 20 ps step at tt in band 3. Each delay point follows its edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
+
+The bench then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for four cycles with run low, and raises run half a period ahead of the next tap 0 edge, so that the shot pulse arms the PFD on it. The 40 counted cycles start at that edge. The closed loop runs with a 20 ps maximum step. At tt from one preset, that step read spe_ps and dj_pp_ps within 0.2 ps of a 10 ps step, and every cycle's error within 0.63 ps, for 58 % of the CPU time.
+
+The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0, gcal and gain3 to gain0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF, and fmon, vc_high and vc_low carry 5 fF each. The running-line deck is the core without its window comparator and loop capacitor, with vc held through 10 Ω and every tap, bias line and icp_ref on its real load.
 
 The warm-up and the sign of the error both matter. A running line is slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so band and preset are taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for, and the bench fails when the first error does not have the sign and size of the start.
 
 The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
 
-Beside the loop transient the bench measures the pump current from the VIC at the lock point, the capacitance on vc, and the delay's response to a 10 mV step of vc at the lock point on a running line. The model (`model/tekmel_model.py`) is built from those figures and the band's delay points, started from the transistor loop's first error, and compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
+Beside the loop transient the bench runs, at the gain code and the lock point, the pump sweep, the capacitance step, the bias-path step (`tekmel/bias_path.py` on `benches/loop_line.sp` at a 40 ps step) and the detector run at a 10 ps step, timed on its first pair of edges after arming. Besides the loop figures it prints these.
+
+| Figure | Meaning |
+|---|---|
+| cal_count, gain_code | Count of the transistor calibration and the code that the loop runs at |
+| band, vc_preset_v, delay_slope_ns_per_v | Band chosen, preset, and dD/dvc at the lock point from a parabola through the three nearest delay points |
+| beta, residual_ps, tail30_ps | Fitted β, rms residual of the fit and its tail at cycle 30 |
+| detector_gain | G, the slope of the UP less DN width between -10 and +10 ps of error |
+| icp_lock_ua, loop_cap_pf | Mean of the UP and DN currents at the lock point at the code, and the capacitance on vc |
+| beta_small | G·Icp·\|dD/dvc\|/C from the bench's runs |
+| cal_count_model | Count that `calibrate()` gives on the model built from the bench's figures |
+| step_error_pct | Agreement of the model with the transistor loop, below |
+| cpu_minutes | CPU time of the bench and of every ngspice run, with a line for each part of the bench before it |
+
+The model (`model/tekmel_model.py`) is built from the band's four delay points, the pump current scaled back to code 8 by the measured ratio of the Icp branch, the capacitance, the bias-path shares, the detector transfer and the calibration sink of the pump sweep. It runs at the transistor loop's code through `Loop.cycle`, started from the transistor loop's first error, and is compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. When the model cannot be built, the bench prints the reason in place of step_error_pct and cal_count_model. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
 
 ## Bias-path bench
 
-`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the VIC and the line inside the whole core at 62.5 MHz at the loop bench's lock point, with vc held by a source. It runs twice, once plain and once with a 10 mV step of vc where tap 0 crosses on the tenth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns. `--band` and `--vc` skip the search for the lock point.
+`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the loop bench's running-line deck (`benches/loop_line.sp`), the core without its window comparator and loop capacitor, at 62.5 MHz at the loop bench's lock point, with vc held through 10 Ω. It runs twice at a 20 ps maximum step, once plain and once with a 10 mV step of vc where tap 0 crosses on the sixth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns, the delay of the edge before the step. `--band` and `--vc` skip the search for the lock point, and `--gain` sets the gain code (8 unless given). The loop bench runs the same pair of steps at its lock point and code, at a 40 ps step, for the model's bias-path shares.
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
@@ -166,11 +222,52 @@ All rows are schematic. The three rows of the design come from the loop bench's 
 
 ## Range bench
 
-`python3 -m tekmel.range_bench --corner tt` (`make range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay: one edge through a quiet line gives the first period, six edges are run at it, and the run is repeated at the running delay while the two differ by more than 3 %. A lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
+`python3 -m tekmel.range_bench --corner tt` (`make range`) runs two plain decks of `benches/`, each copied into a separate folder beside an include named after it (`range_trips.spice`, `range_point.spice`) that holds the corner, the views and the run's parameters. `benches/range_trips.sp` ramps vc slowly through each of the window comparator's thresholds, up and back down at 4 mV/µs, to find its trip points and hysteresis. `benches/range_point.sp` holds the bias, the VIC at code 8 and the line with vc held through 10 Ω, the pump's reference diode on icp_ref, the combiner with the output buffer's input inverter on ck, and the PFD's input inverters on tap 0 and tap 16. Two runs go side by side.
+
+The bench times the running tap 0 to tap 16 delay of every band at four points: VDD, the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and 0 V. At VDD, at 0 V and in band 3 at V_hi' and V_lo', one edge through a quiet line gives the first period, and that run stops as the edge reaches tap 16. The points of bands 0 to 2 at V_hi' and V_lo' skip the quiet edge and start at a period guessed from their own quiet edges at VDD and 0 V, shaped like band 3. Each timed run sends three reference edges at its period and times the second, and it stops once tap 16 has passed that edge. A point is run again at its running delay while the period and the delay differ by more than 3 %, three timed runs at most. The time step is a fiftieth of the period, 100 ps at most. A lost or added edge fails the bench.
+
+Once a band's V_lo' point is done, one more run measures the pulse width through the line. The reference stays low for 60 % of its first two periods and 40 % of its third, so that a 40 % high phase and then a 40 % low phase enter the line, each after the line has carried an edge of each sign. The period is the band's V_lo' delay, at most 25 ns, and 25 ns (40 MHz) in band 0. The bench follows one pulse of each kind from tap 0 to tap 16 and prints its width there as a share of the period (pulse_bB_high_pct and pulse_bB_low_pct, named by the short reference phase). A pulse lost in the line counts as 0 % and is named on a separate line.
+
+| Figure | Meaning |
+|---|---|
+| fout_low_mhz | 8/D_0(V_lo') |
+| fout_high_mhz | 8/D_3(V_hi') |
+| overlap_pct | The smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo') |
+| start_min_ratio, start_max_ratio | The largest of D_b(VDD) and of D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')) |
+| pulse_min_pct | The narrowest of the eight pulses at tap 16, as a share of its period |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
 
 ## Model and logic
 
-The model (`model/tekmel_model.py`) and its bench (`python3 -m tekmel.model_bench`, `make model`) are described in `doc/model.md`. The control logic (`rtl/tekmel_ctrl.sv`), its registers and its cocotb bench against the model (`python3 -m tekmel.logic_bench`, sign-off bench `logic`) are described in `doc/logic.md`.
+The model (`model/tekmel_model.py`) and the control logic (`rtl/tekmel_ctrl.sv`) are described in `doc/model.md` and `doc/logic.md`, with the logic's registers.
+
+`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration.
+
+| Deck | What it gives |
+|---|---|
+| `benches/model_line.sp` | D_b(vc) on a running line, one run a band at 0.50, 0.39 and 0.28·VDD and one run of every band at VDD, band 3 first. The line carries the combiner's tap buffers with their set, reset and latch gates and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC), on which the few delay levels are joined into a curve |
+| `benches/model_pump.sp` | Icp_up and Icp_dn against vc at code 8, and the calibration sink with gcal high (DC) |
+| `benches/model_gain.sp` | UP and DN current at every gain code at the window centre (DC), for the gain ratios |
+| `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |
+| `benches/model_pfd.sp` | UP less DN gate width of one detector and pump for pairs of edges -200 to +200 ps apart, and the reset pulse |
+| `benches/model_window.sp` | Trip points, hysteresis and the track widening on slow ramps |
+
+The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap_pf, leak_na, reset_ps, v_lo_v, v_hi_v, hyst_mv, track_mv, lag_first_pct, lag_second_pct) and saves them as `params.json` in its folder. The model part then prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | Worst lock time from wake-up over 200 fixed-seed starts, calibration and band search included |
+| false_locks | Starts that do not end locked on the fundamental, also printed alone as harmonic_locks, cal_fails and no_locks, out of starts |
+| bw_min_mhz, bw_max_mhz | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, each reference at the code that `calibrate()` picks for it |
+| beta_min, beta_max | β at those two points |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.8 µm wide instead of 1 µm, so that the window is about 21 % wider and the calibration sets Icp about as much too high, and sign-off expects the bandwidth_high row to fail on it.
+
+`python3 -m tekmel.logic_bench` (`make logic`, sign-off bench `logic`) runs the Icarus reset test and then 17 cocotb cases (`tests/logic/ctrl_cases.py`), which close the loop around the sampled model with its typical parameters (`model/nominal_tt.json`). The cases are exact_lock, lock_40mhz, registers, disable_locked, second_harmonic, band_edge, band_below_edge, forced_high, forced_low, above_band3, too_fast, too_slow, loss_count, loss_window, calibration_corners, calibration_beyond and reference_step, and `doc/logic.md` gives what each expects. The bench prints failures, cases and reset_unknowns. Its fault, `tests/faults/logic_gate_wait.patch`, shortens the gate wait to one cycle, and sign-off expects the logic bench to fail on it.
 
 ## Documents
 
