@@ -583,7 +583,8 @@ def model_params(setup, band, points, near, code):
                                     setup.vdd, detector=near.detector,
                                     header=f"loop bench at {setup.corner}")
     if near.sink is not None:
-        params.cal_sink_a = np.interp(params.icp_vc, near.sink_vc, near.sink)
+        # The sink reads a nanoampere the wrong way at the rails, where it has no voltage left
+        params.cal_sink_a = np.maximum(np.interp(params.icp_vc, near.sink_vc, near.sink), 0.0)
     ratios = [calibration.factor(g) for g in range(calibration.CODES)]
     ratios[code] = near.ratio
     params.gain_ratio = ratios
