@@ -230,3 +230,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Net switch charge after the new detector.** With the new detector the pump bench's net charge at zero error and 10 µA went from +17 aC to -89 aC at tt. The UP driver's weak pull-up was sized against the old, slower fall of q, and the UP gate now stays on 8.4 ps longer than the DN gate instead of 19.4 ps, which is about 110 aC less UP charge a cycle. Not fixed yet. The strong to weak ratio of the UP driver has to be set again from the net charge over corners.
 
 **Bench figure names.** The runner's figure pattern takes no minus sign, so a loop over 8e-6 to 35e-6 gave names such as mismatch_max_pct_8e-6 that the runner dropped, although ngspice printed them. The pump bench loops over 8u, 20u and 35u and divides the sink current by the reference current read through a 0 V source in series with it.
+
+## Calibrated loop
+
+**The fitted loop gain runs above the small-signal figure.** At tt with code 10 the loop bench's own runs give β = G·Icp·|dD/dvc|/C = 1.00 × 22.86 µA × 38.4 ns/V / 3.49 pF = 0.252 at the lock point, while the fit of the transistor loop's response reads 0.39. The fit is taken over the cycles where the error exceeds 20 ps, from a start 0.3 ns short, where vc sits above the lock point and the running line's delay bends sharply near the period. The model, built from the same delay points, detector transfer, pump current and lag, follows the transistor loop within 6.3 %, so the difference is the large-signal shape of the delay curve and not a missing gain. The bandwidth rows use the small-signal β at the lock point.
+
+**The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
+
+**Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.

@@ -51,16 +51,18 @@ The calibration fields of `Params` are optional, so a parameter file without the
 
 `python3 -m tekmel.model_bench` measures one corner's blocks and then runs the model. Under `signoff` it reads `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and works in `$SIGNOFF_DIR`. Standalone it takes `--corner` and `--out`, and `--save` also writes the parameters to a file of your choice. `model/nominal_tt.json` is made that way at the typical corner.
 
-| Run | What it gives |
+| Deck | What it gives |
 |---|---|
-| Delay staircase, a probe and one transient a band | D_b(vc) on a running line. A probe first sends three edges 200 ns apart through the line at vc = 0 V, and the staircase runs at 1.1 times the last one's arrival at tap 16 after its reference edge, or at 16 ns·(25/16)^((3 - b)/3) if that is longer, so that the slowest edge of the band ends before the next one starts. vc then steps through ten levels from VDD to 0 V, each step 0.4 ns after a reference edge, four reference periods each (five after a step of more than 0.2·VDD, ten at the knee, and three more on the first level for the warm-up). The time step stays capped at a hundredth of the band's own period. The first two edges after a step are left out, the level's delay is the mean of its last two edges, and these must agree within 1 % of the step (0.1 % of the delay on the first level) or within 40 ps, whichever is wider. The probe's figure only sets the period |
-| Bias-path step, two transients | The shares of a 10 mV step carried by the edges after it, band 3 at 62.5 MHz and the window centre, with and without the step so that the line's own drift cancels. The step lands just ahead of the tap 0 edge after six warm-up periods, and twelve edges follow it. The final change is the mean of the last six, whose fitted trend must stay within 1 % of the change plus three times its own standard error, because a running line wobbles by several ps from edge to edge. Shares are kept up to the first edge that carries 99.5 % |
-| Pump | Icp_up and Icp_dn against vc from the VIC's icp_ref, DC |
-| Control node | Leakage of vc in the idle core (DC), and the capacitance that a 10 µA step sees |
-| Detector | Seven detector and pump pairs with the feedback edge -200 to +200 ps after the reference edge: the UP less DN gate width at each error, and the gate widths at zero error, taken as the reset pulse |
-| Window | Rising trip points, hysteresis and the track widening, with slow ramps |
+| `benches/model_line.sp`, one run a band | D_b(vc) on a running line driven by the VIC, with the combiner's tap buffers and gates and the disarmed detector on tap 0 and tap 16. vc takes three levels (0.50, 0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
+| `benches/model_line.sp`, run `line_top` | Every band's delay at VDD, fastest first, five edges a band |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). The few delay levels are joined by interpolating the log of the delay against vbn - vbp, which keeps the slope through the knee and near VDD |
+| `benches/model_pump.sp` | Icp_up, Icp_dn and the calibration sink (gcal high, code 8) against vc, each pump fed by its own VIC (DC) |
+| `benches/model_gain.sp` | Icp at the window centre at each of the 16 codes over Icp at code 8 |
+| `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (a 1 MHz small-signal run) |
+| `benches/model_pfd.sp` | One detector and pump, edge pairs -200 to +200 ps apart in turn: the UP less DN gate width at each error and the widths at zero error, taken as the reset pulse |
+| `benches/model_window.sp` | Trip points, hysteresis and the track widening, with slow ramps |
 
-Every run is a transistor simulation of the corner. A failed measure, an edge lost in the line, a level that has not settled or a delay that rises with vc stops the bench with a non-zero exit. The simulator runs four processes side by side at most.
+Each deck reads a small `.inc` file that the script writes into the deck's run folder, so you can rerun it there with `ngspice -b`. Every run is a transistor simulation of the corner, with nothing kept from an earlier run. A failed measure, an edge lost in the line, a zero calibration sink or a delay that rises with vc stops the bench with a non-zero exit. At most two simulator processes run side by side, and the bench prints `cpu_minutes` as it ends.
 
 The model part then prints the rows below.
 
@@ -70,12 +72,8 @@ The model part then prints the rows below.
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
 | `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
 
-The bandwidth rows still take Icp at code 8 (`loop_beta`'s default), not at the code that the calibration picks for each reference, so they do not yet show the calibrated spread. `loop_beta` takes the code, and `calibrate()` gives it.
+The bandwidth rows take β at the code that `calibrate()` picks for each reference, so they show the spread that remains after calibration. `--uncalibrated` models every reference at code 8 instead, for comparison.
 
 The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, the gain calibration, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait followed by a new calibration. Each start locks at the code that its calibration picked. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
 
 You can rerun the model part alone on saved parameters with `--params FILE`.
-
-## Options for a slow bias path
-
-The staircase assumes that the bias path follows vc within a few periods, except at the knee, where it creeps for about 200 ns at tt. A path that lags longer fails the settling check. For such cells you can measure every level from its own operating point with `--chunk 1`, and give more periods to each level and to the bias-path step with `--hold`, `--slow-hold`, `--knee-hold`, `--settle` and `--lag-after`. Signoff runs the defaults.
