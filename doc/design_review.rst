@@ -272,9 +272,10 @@ plan.
      - A detector with a gain of 1.0 ± 0.05, flat within ±10 % over ±200 ps, and a gain
        calibration at wake-up that sets a 4-bit code on the pump current from the loop's own
        pump, capacitor and window.
-     - ``benches/pfd.sp`` at three corners and the crossings, the model bench's bandwidth
-       rows at three corners in sign-off, the loop bench's beta_small, gain_code and
-       cal_count, and the logic bench's calibration cases.
+     - ``benches/pfd.sp`` at tt, slow and fast (slow_cold, fast_hot and fast_wcs on a
+       shortened copy of its deck, slow_bcs not run), the model bench's bandwidth rows at
+       three corners in sign-off, the loop bench's beta_small, gain_code, cal_count and
+       cal_count_model, and the logic bench's calibration cases.
    * - L2
      - The clean-clone run took 68 minutes and 403 CPU-minutes with three benches, and the
        whole specification would need about 1,000 CPU-minutes.
