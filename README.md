@@ -23,61 +23,72 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 ## Results
 
-Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
+Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads, or from the model on the corner's own transistor runs. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread). The model bench has completed one corner, tt, outside sign-off, and there the loop's bandwidth reaches 8.27 MHz against 4 MHz.
+The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz, and the model's bandwidth then stays within 1 to 4 MHz over bands and references at every corner.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
 | Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 9.51 (tt), 8.17 (slow), 8.66 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 31.3 (tt), 24.2 (slow), 33.5 (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 4.00 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -32.8 (stretch -35 missed) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 8.67 (tt), 11.28 (slow), 8.66 (fast) | loop, each corner, in the clean-clone run on commit 3003c7a | model against schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.7 (tt), 230.5 (slow), 206.3 (fast) | range, each corner, in the clean-clone run on commit 3003c7a | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.5 (fast) | as above | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.68 (slow), 5.44 (fast) | as above | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | as above | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | as above | schematic |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
-| Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
-| Lock time (`model.lock_time_us`) | ≤ 10 µs | 2.65 (tt only) | model bench at tt on commit aa3daa5, outside sign-off | model on the corner's block simulations |
-| False locks (`model.false_locks`) | 0 | 0 of 200 starts (tt only) | as above | model |
-| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 4.47 (tt only) | the same run's parameters, modelled again on this commit (`--params`) | model |
-| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | **8.27** (tt only), missed | as above | model |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 10.9 (tt), 12.0 (slow), 7.86 (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 23.2 (tt), 24.3 (slow), 27.2 (fast) | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 4.08 | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -39.6 (stretch -35 met) | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 6.33 (tt), 6.00 (slow), 5.04 (fast) | loop, each corner | model against schematic |
+| Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 28 and 28 (tt); 12, 34 and 34 (slow); 7, 22 and 22 (fast) | loop, each corner | schematic and model |
+| Small-signal loop gain (`loop.beta_small`) | | 0.252 (tt), 0.208 (slow), 0.295 (fast) at 62.5 MHz | loop, each corner | schematic |
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 241.4 (tt), 250.3 (slow), 224.1 (fast) | range, each corner | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.1 (slow), 687.8 (fast) | as above | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.79 (slow), 5.46 (fast) | as above | schematic |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.344 (tt), 0.478 (slow), 0.262 (fast) | as above | schematic |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.748 (slow), 1.764 (fast) | as above | schematic |
+| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.8 (tt), 12.6 (slow), 33.1 (fast) % of the period, from a 40 % phase | as above | schematic |
+| Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.30 (tt), 4.70 (slow), 4.05 (fast) | model, each corner | model on the corner's block simulations |
+| False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
+| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 2.63 (tt), 2.21 (slow), 2.68 (fast) | as above | model |
+| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 3.75 (tt), 3.63 (slow), **4.67** (fast), missed at fast | as above | model |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
+| Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --corner C`) at each corner on commit 4fca341. The clean-clone run of `.ci/run` on commit 3003c7a, which holds the same circuits, printed the same lock, phase error, jitter, power and spur figures at all three corners, passed 243 unit tests and ended SIGNOFF OPEN after 68 minutes (403 CPU minutes) with nothing else running on the machine. The fitted residual was 0.72 ps rms at tt, 1.13 ps at slow and 0.63 ps at fast.
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit 0ab694e, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits and printed the same figures. The fitted residual of the loop was 0.15 ps rms at tt, 0.31 ps at slow and 0.24 ps at fast, and the fitted β over the large-signal part of the response was 0.39, 0.32 and 0.50 against the small-signal 0.25, 0.21 and 0.29 (`doc/design-notes.md`, Calibrated loop).
 
-The range bench runs in sign-off at every corner, and the range figures above come from the clean-clone run on commit 3003c7a, 33 ngspice runs a corner. The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. Stand-alone runs on commit 96ecb30 with the earlier plan of three runs a point (quiet edge, three edges, six edges) gave the same figures within 0.02 % and took 49 runs a corner.
+The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. bandwidth_high misses at fast, where the steeper delay law lifts β at 40 MHz (`doc/attempts/bandwidth.md`).
 
-The model agreement figures come from the model of commit f2ca3e8 onward, which takes the detector's measured transfer (`doc/model.md`) from the loop bench's own detector run. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
+The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 15), so each figure is higher than on an otherwise idle machine.
 
-The model rows come from one model bench run at tt (`python3 -m tekmel.model_bench --corner tt`, 25 minutes on four cores) on commit aa3daa5. Its bandwidths were then computed again from the run's saved parameters with `--params` on the commit that takes the detector's small-signal gain into β (1.45 at zero error at tt): 4.47 MHz at 62.5 MHz in band 3 (β = 0.333) and 8.27 MHz at 40 MHz in band 0 (β = 0.681). Without that gain the same run printed 2.82 and 4.83 MHz. The lock time and false locks do not depend on it. The model bench was not run at slow or fast, and it is not in sign-off, because its four staircases and two bias-path steps take about 90 minutes of one core a corner.
+| Bench | Share | tt | slow | fast |
+|---|---|---|---|---|
+| loop | 35 | 66.7 | 62.7 | 71.0 |
+| model | 12 | 32.8 | 22.8 | 41.3 |
+| range | 12 | 21.4 | 17.8 | 29.5 |
+
+@CITIME@
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 
-The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
+The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. They were drawn on commit b9ed9de, before the combiner's tap buffers made the line about 6 % faster, and were not redrawn. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, one run at tt on commit 2d06299, whose circuits are those of the design. `doc/crossings.md` gives the same benches at the four crossings (slow and cold, fast and hot at low supply, and the passives against the transistors), where three runs fail (VIC at slow and cold, pump at slow and cold, delay line at fast with worst-case passives). The bias-path figures are in the bias-path section.
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, at tt on the present blocks unless the row says otherwise. `doc/crossings.md` gives the block benches at the four crossings on an earlier design (commit 2d06299) and has not been rerun as a whole.
 
 | Block | Figure (tt) |
 |---|---|
-| VIC (`benches/vic.sp`) | Icp at V_lo 17.1 µA; G_u·R_u 1.046 at V_lo and 1.101 at V_hi, read through the 0.75 Icp copy (the unit branch alone reads 0.99), against 0.95 to 1.05 |
-| Delay line (`benches/delay_line.sp`, fixed 25 µA) | tap 0 to tap 16 16.44 ns; spread of the eight periods 58.8 ps; tap 16 cell less tap 0 cell +15.2 ps |
-| PFD (`benches/pfd.sp`) | reset pulse 144/138 ps up/dn; gain 1.40 within ±10 ps, 1.31 within ±50 ps, 1.11 within ±200 ps |
-| Charge pump (`benches/cp.sp`) | net charge +17 aC at 10 µA; mismatch ≤ 0.78 %; leakage 0.011 nA; precharge of 3 pF from 0.3 V in 55.8 ns |
-| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period |
-| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no runt pulse while the enable toggles |
-| Bias (`benches/bias.sp`) | 4.95 µA; settles to 1 % in 122 ns |
-| Window (`benches/window.sp`) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
+| VIC (`benches/vic.sp`) | Icp at V_lo 18.1 µA at code 8; the sixteen code factors within 0.10 % of 1.1^(g - 8) (0.32 % at slow, 0.48 % at fast, 0.90 % at slow_cold); G_u·R_u of the unit branch 0.988 at V_lo and 0.985 at V_hi |
+| Bias-line drivers (`benches/driver.sp`) | phase margin 64.6° (vbn) and 65.2° (vbp); the smallest over tt, slow, fast and the four crossings is 54.0° at fast_wcs |
+| Delay line (`benches/delay_line.sp`, fixed 25 µA) | 0.957 ns a cell; spread of the eight periods 37.8 ps; tap 16 cell less tap 0 cell +11.1 ps |
+| Pulse width (`benches/pulse.sp`, band 1 at V_lo') | change of a 40 % pulse -0.011 ns (high) and -0.002 ns (low) for each ns of delay, against 0.1 |
+| PFD (`benches/pfd.sp`) | reset pulse 137.5/135.6 ps up/dn; chord gains 0.995 to 1.032 from -200 to +200 ps, 1.024 within ±10 ps (0.995 to 1.032 at slow and fast) |
+| Charge pump (`benches/cp.sp`) | net charge -88.7 aC at 10 µA (missed, see `signoff/pending`); mismatch ≤ 0.65 % over the window from 8 to 35 µA; leakage 0.0095 nA; calibration sink 0.994 to 0.996 of Icp/16; precharge of 3 pF in 56.0 ns |
+| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.40 ps with ideal taps; 8 edges a period |
+| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no pulse on fclk after ck stops high and pre rises, and none at power-up, at tt, slow, fast and the four crossings |
+| Bias (`benches/bias.sp`, commit 2d06299) | 4.95 µA; settles to 1 % in 122 ns |
+| Window (`benches/window.sp`, commit 2d06299) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
 
 ![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
 
-The plot is made by `tools/plot_lock.py` from the loop bench's run folder.
+The plot is made by `tools/plot_lock.py` from the loop bench's own run folder at tt on the present circuits.
 
 ## Getting started
 
