@@ -241,10 +241,11 @@ changed plan, and the rows that follow them record changes to the plan made in t
        slower at every even tap and the high phase shrinks by about 0.37 ns for each ns of
        line delay.
      - Serious
-     - Partial: band legs 1.33 times the first cut's currents, so band 3 holds 62.5 MHz at tt
-       with its V_lo point at 17.5 ns. A tap load equal on both edges is not built.
-     - The loop bench's delay points, which fail the bench when a pulse dies, and the range
-       bench on a running line.
+     - Every tap drives only an inverter pair in the combiner, whose output swings on both
+       edges, so a tap's two edges see the same load (L7). Slow band 0 with a 40 % high
+       phase still narrows by 0.28 ns a ns in the cell itself.
+     - The loop bench's delay points, which fail the bench when a pulse dies, the range
+       bench's pulse_min_pct, and ``benches/pulse.sp``.
 
 Review of the locked loop
 -------------------------
