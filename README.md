@@ -25,7 +25,7 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads, or from the model on the corner's own transistor runs. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz, and the model's bandwidth then stays within 1 to 4 MHz over bands and references at every corner.
+The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz. The model's bandwidth then stays within 1 to 4 MHz over bands and references at tt and slow, and reaches 4.67 MHz at fast, where bandwidth_high is missed.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
