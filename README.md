@@ -213,7 +213,10 @@ The model (`model/tekmel_model.py`) is built from the band's four delay points, 
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
-| Driven lines, 80 pF and 48 pF (in the design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | at least 75, at least 97, at most 8 |
+| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.4 | 99.8 | not printed | | at least 75, at least 97, at most 8 |
+| As above, code 12, lock point 0.383 V | slow | 36.4 | 103.5 | not printed | | |
+| As above, code 7, lock point 0.426 V | fast | 73.6 | 99.8 | not printed | | |
+| Driven lines, 80 pF and 48 pF, 15 kΩ drivers (earlier design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | |
 | Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
 | Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
 | Driven lines, 40 pF and 24 pF (not kept), band 3, lock point 0.4232 V | tt | 66.8 | 99.2 | 41.0 | 15.98 | |
@@ -229,7 +232,7 @@ The model (`model/tekmel_model.py`) is built from the band's four delay points, 
 | Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
 | Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
 
-All rows are schematic. The three rows of the design come from the loop bench's own runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions; the bench was not run on its own at slow and fast with this design. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The driven lines meet the second-edge budget at every corner and the first-edge budget at fast only, and their spread is five times the budget.
+All rows are schematic. The three rows of the design come from the loop bench's own step runs at the lock point (40 ps maximum step) in the clean-clone run on commit 0ab694e, which print no spread or running delay, and the bias-path bench was not run on its own with this design. The three rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The present design meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
 
 ## Range bench
 
