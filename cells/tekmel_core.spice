@@ -31,10 +31,11 @@ xbuf ck fclk_en pre bias_en fclk fmon vdd vss outbuf
 xpfd tap0 tap16 run up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pre gcal icp_ref pbias vc vdd vss cp
 
-* Loop capacitor, 46.85 um square of MIM for 3.3 pF (2.97 pF at bcs)
-* Sized so that the calibrated Icp at a 40 MHz reference stays above 10 uA at
-* V_lo at fast, with half a code step and 20 mV of window offsets against it.
-xcloop vc vss cap_cmim w=46.85u l=46.85u
+* Loop capacitor, 53.25 um square of MIM for 4.26 pF (3.84 pF at bcs)
+* Grown with N0 from 3.30 pF by 31/24, so that the calibrated Icp keeps its value
+* and beta falls. The calibrated Icp at a 40 MHz reference then stays above 10 uA
+* at V_lo at fast, with half a code step and 20 mV of window offsets against it.
+xcloop vc vss cap_cmim w=53.25u l=53.25u
 
 * Window comparator and bias
 xwin vc track nbias vc_high vc_low vdd vss window

@@ -11,9 +11,10 @@ GAIN_STEP = 1.1
 # Reference edges after gcal rises within which vc_high must fall
 FALL_CYCLES = 250
 
-# Count at the calibration code that gives the loop its target gain at typical,
-# from the delay slope at the lock point and the window
-N0 = 24
+# Count at the calibration code that gives the loop its target gain. Aimed at
+# beta = 0.19 at typical and 62.5 MHz, not 0.245, because the fast corner's
+# steeper delay law lifted its bandwidth to 4.67 MHz at N0 = 24.
+N0 = 31
 
 
 def factor(code):

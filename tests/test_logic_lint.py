@@ -63,11 +63,11 @@ def test_rtl_table_is_the_one_model_calibration_gives():
 
 def test_table_check_catches_an_edited_table(tmp_path, monkeypatch):
     source = RTL.read_text()
-    line = "    else if (count >= 8'd34)  code_of = 4'd12;\n"
+    line = "    else if (count >= 8'd44)  code_of = 4'd12;\n"
     assert source.count(line) == 1
-    edited = source.replace(line, "    else if (count >= 8'd33)  code_of = 4'd12;\n")
+    edited = source.replace(line, "    else if (count >= 8'd43)  code_of = 4'd12;\n")
     rows, _ = generated_table(edited)
-    assert table_code(rows, 33) != calibration.gain_code(33)[0]
+    assert table_code(rows, 43) != calibration.gain_code(43)[0]
     print("gain table check on a copy with one threshold moved")
     assert gain_table.splice(edited) != edited
     assert gain_table.splice(source) == source

@@ -385,7 +385,7 @@ def fake_cal_run(monkeypatch, high_fall, low_rise):
         "time": t, "v(vc_high)": high, "v(vc_low)": low, "v(ref_clk)": clock})
 
 
-@pytest.mark.parametrize("cycles", [24, 19, 31])
+@pytest.mark.parametrize("cycles", [31, 24, 40])
 def test_transistor_calibration_picks_the_code(monkeypatch, cycles):
     high_fall = clock_rises()[100] + 3e-9
     fake_cal_run(monkeypatch, high_fall, high_fall + cycles * PERIOD)
@@ -393,10 +393,10 @@ def test_transistor_calibration_picks_the_code(monkeypatch, cycles):
     print(f"{cycles} cycles: count {count}, code {code}")
     assert count == cycles
     assert code == calibration.gain_code(cycles)[0]
-    assert (code > 8) == (cycles > 26) and (code < 8) == (cycles < 22)
+    assert (code > 8) == (cycles > 32) and (code < 8) == (cycles < 30)
 
 
-@pytest.mark.parametrize("cycles", [5, 60])
+@pytest.mark.parametrize("cycles", [5, 70])
 def test_count_beyond_the_ladder_fails(monkeypatch, cycles):
     high_fall = clock_rises()[50] + 3e-9
     fake_cal_run(monkeypatch, high_fall, high_fall + cycles * PERIOD)

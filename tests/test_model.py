@@ -371,7 +371,7 @@ def test_more_capacitance_raises_the_count_and_the_code():
 
 def test_calibration_beyond_the_ladder_fails():
     top = cal.thresholds()[-1]
-    weak = tm.calibrate(sink_params(0.55e-6), 62.5e6)
+    weak = tm.calibrate(sink_params(0.5e-6), 62.5e6)
     strong = tm.calibrate(sink_params(4e-6), 62.5e6)
     stuck = tm.calibrate(sink_params(0.0), 62.5e6)
     print(f"weak sink {weak}, strong sink {strong}, no sink {stuck}")

@@ -458,9 +458,12 @@ def test_sequencer_locks_and_a_harmonic_is_not_a_lock():
 
 
 def test_reference_slower_than_every_band_raises_cal_fail():
+    # Halve the sink so that the count at this slow reference stays inside the ladder
     params = tm.nominal()
+    params.cal_sink_a = np.asarray(params.cal_sink_a) / 2
     period = params.band_delay(0, params.v_lo) * 1.1
     start = sequencer.wake_up(params, 1 / period, 0.6, 0.0, seed=3)
+    assert start.calibrations == 1 and start.code > 0
     assert start.outcome == "cal_fail" and start.band == 0
 
 
