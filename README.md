@@ -14,7 +14,7 @@ The reference runs through seventeen current-starved inverters. The loop holds t
  tap0 ──────────────────► PFD + shot pulse ◄───────────────────────┘
                              │ up/dn
                              ▼
-          precharge ──► charge pump ──► vc (3.3 pF) ──► VIC ──► vbn, vbp of all cells
+          precharge ──► charge pump ──► vc (4.26 pF) ──► VIC ──► vbn, vbp of all cells
   gcal ──► calibration sink ─┘   ▲                      ▲ trim[1:0]
                                  └── icp_ref ◄── VIC Icp branch ◄── gain[3:0]
                    vc ──► window comparator (track) ──► vc_high, vc_low
@@ -152,7 +152,7 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 The logic's trim and gain buses are split into scalar ports in the netlists because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest. The gain code g = 8·gain3 + 4·gain2 + 2·gain1 + gain0 selects one of sixteen gate-switched copies in the VIC's Icp branch, so that Icp(g) = Icp(8)·1.1^(g - 8), and code 8 is the calibration code. While gcal is high, the pump's calibration sink, one finger of the sixteen in its reference diode, pulls vc down at Icp/16.
 
-The loop capacitor is a cap_cmim 46.85 µm square in the core, 3.3 pF with typical passives and 2.97 pF at bcs. Every tap drives only an inverter pair in the combiner (`combiner_tap`), so that both edges of a tap see the same load, and the line's shaping and dummy outputs carry a copy of that pair. The output buffer clears its two enable flops while bias_en is low or pre is high, so fclk stays low at power-up and when ck stops high.
+The loop capacitor is a cap_cmim 53.25 µm square in the core, 4.26 pF with typical passives and 3.84 pF at bcs. Every tap drives only an inverter pair in the combiner (`combiner_tap`), so that both edges of a tap see the same load, and the line's shaping and dummy outputs carry a copy of that pair. The output buffer clears its two enable flops while bias_en is low or pre is high, so fclk stays low at power-up and when ck stops high.
 
 The bias lines follow one convention. nbias is the gate voltage at which an sg13_lv_nmos of w=2u l=2u carries about 5 µA, and pbias is the gate voltage at which an sg13_lv_pmos of w=4u l=2u carries about 5 µA, so every consumer mirrors one of those two devices. The control voltage levels are fractions of VDD from rppd ladders: the VIC knee V0 = 0.25·VDD, and the window thresholds V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track is high. These levels sit lower than in the first plan so that the PMOS-input op-amps keep their common-mode range at 1.14 V.
 
@@ -160,7 +160,7 @@ The bias lines follow one convention. nbias is the gate voltage at which an sg13
 
 The control logic measures Icp·T/C with the loop's pump, capacitor and window comparator, and sets the gain code that scales Icp to the reference and the corner. At wake-up, once the 40-cycle bias wait is over, it sets the code to 8 and precharges vc to VDD for 4 cycles with run low, in the band that the search will start with. It then releases pre and raises gcal, and the calibration sink pulls vc down through V_hi and V_lo. The logic counts the cycles between the two crossings, drops gcal, picks the code and starts the band search. It calibrates again after every loss of lock, once the two-cycle gate wait is over, and before the search that a restart begins. With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain[3:0].
 
-The count N is the number of reference edges after vc_high falls, up to and including the edge at which vc_low rises (`count_cycles` in `model/calibration.py`). Both comparator outputs pass through the same two synchroniser flops, so their delay cancels. N grows as Icp·T/C falls, so a longer count asks for a higher code. Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor. N0 = 24 is the count at code 8 that gives the loop its target gain at typical, from the delay slope at the lock point and the window. The ladder then runs from 11 to 49. A count under 11, a count that reaches 50, or a vc_high that has not fallen by the 250th reference edge after gcal rose ends in cal_fail, as `doc/logic.md` sets out.
+The count N is the number of reference edges after vc_high falls, up to and including the edge at which vc_low rises (`count_cycles` in `model/calibration.py`). Both comparator outputs pass through the same two synchroniser flops, so their delay cancels. N grows as Icp·T/C falls, so a longer count asks for a higher code. Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor. N0 = 31 is the count at code 8 that gives the loop its target gain, β = 0.19 at typical and 62.5 MHz. The ladder then runs from 14 to 63. A count under 14, a count that reaches 64, or a vc_high that has not fallen by the 250th reference edge after gcal rose ends in cal_fail, as `doc/logic.md` sets out.
 
 The thresholds, the calibration code, the time-out and the ladder's ends are generated into `rtl/tekmel_ctrl.sv` by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `python3 tools/gain_table.py --check` only compares, and `tests/test_logic_lint.py` fails when the RTL does not hold the table.
 

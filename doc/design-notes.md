@@ -238,3 +238,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 **The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
 
 **Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+**Bandwidth above 4 MHz at fast after calibration.** With N0 = 24 and 3.30 pF the model bench read 2.63 to 3.75 MHz at tt, 2.21 to 3.63 MHz at slow and 2.68 to 4.67 MHz at fast. The calibration holds Icp·T/C, but β = G·Icp·|dD/dvc|/C also carries the delay slope over the period, which is steepest at fast and at 40 MHz, and that is not calibrated. The aim is now β = 0.19 at tt and 62.5 MHz (N0 = 31), and the loop capacitor grew by the same 31/24 to 4.26 pF (53.25 µm square), so that the calibrated Icp, and with it the 10 µA floor at V_lo at 40 MHz, is unchanged while β falls by 24/31. The codes at each corner stay where they were, because the count grows with C as N0 does. By the earlier figures the bandwidths should then fall to about 2.0 to 2.9 MHz at tt, 1.7 to 2.8 MHz at slow and 2.1 to 3.6 MHz at fast.

@@ -63,9 +63,9 @@ The count N is the number of cycles from the cycle in which the synchronised vc_
 
 | Count N | Result |
 |---|---|
-| Under the first threshold (11 for N0 = 24), or 0 when both outputs change in the same cycle | Code 0, cal_fail |
+| Under the first threshold (14 for N0 = 31), or 0 when both outputs change in the same cycle | Code 0, cal_fail |
 | From threshold g up to threshold g + 1 less one | Code g, then the band search |
-| At the last threshold (50) without vc_low | Code 15, N stored as 50, cal_fail at once |
+| At the last threshold (64) without vc_low | Code 15, N stored as 64, cal_fail at once |
 | vc_high not fallen by the 250th reference edge after gcal rose | Code unchanged, N stored as 0, cal_fail 252 cycles after gcal rose |
 
 The thresholds, the calibration code, the time-out and the ladder's ends are generated into the RTL by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `tests/test_logic_lint.py` checks that the RTL holds the table that `model/calibration.py` gives and that every count in the ladder maps to the same code.
@@ -120,12 +120,12 @@ The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop 
 | loss_count | 62.5 MHz, fmon stopped for 40 cycles after lock | Loss, pre two cycles after fclk_en falls, new search from band 3, lock again |
 | loss_window | 62.5 MHz, then a period beyond the locked band's tracking window | Loss through vc_low, pre two cycles after fclk_en falls, lock in the next slower band |
 | calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | Four-cycle precharge at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
-| calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 50, stays under 11, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
+| calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 64, stays under 14, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
 | reference_step | 62.5 MHz, then 40 MHz while locked | Loss, pre two cycles after fclk_en falls, a new calibration after that precharge, a lower code within one of the model's, lock again |
 
-The slow and fast parameters of calibration_corners are scaled from the typical ones, not simulated. The pump currents and the calibration sink are scaled by the corner's Icp and the loop capacitance by its C from the loop figures at 62.5 MHz in band 3 (17.8, 20.4 and 24.8 µA, 3.48, 3.17 and 2.86 pF), and the line stays at typical. With the estimated typical parameters the counts are 34 and 22 at tt, 42 and 27 at slow, and 25 and 16 at fast (62.5 and 40 MHz), which give codes 12 and 7, 14 and 9, and 8 and 4.
+The slow and fast parameters of calibration_corners are scaled from the typical ones, not simulated. The pump currents and the calibration sink are scaled by the corner's Icp and the loop capacitance by its C from the loop figures at 62.5 MHz in band 3 (17.8, 20.4 and 24.8 µA, 3.48, 3.17 and 2.86 pF), and the line stays at typical. With the estimated typical parameters the counts are 34 and 22 at tt, 42 and 27 at slow, and 25 and 16 at fast (62.5 and 40 MHz), which give codes 9 and 4, 11 and 7, and 6 and 1 (N0 = 31).
 
-above_band3, too_fast and too_slow use references outside the range, where the count falls off the ladder (about 50 at 204 MHz and 102 MHz) or sits at its low end (11 at 21.8 MHz). These cases force the code to 8 through the Gain register so that the trial rules are still reached.
+above_band3, too_fast and too_slow use references outside the range, where the count falls off the ladder (past 64 at 204 MHz and 102 MHz) or under its low end (about 12 at 21.8 MHz). These cases force the code to 8 through the Gain register so that the trial rules are still reached.
 
 The typical line is faster at VDD than any reference in the range, so it never pairs across two periods. too_fast therefore adds a fixed delay to every band of the typical parameters, as the slow corner does, until band 3 at VDD is slower than the reference.
 

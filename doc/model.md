@@ -14,7 +14,7 @@ The output rises at every even tap and falls at the next odd tap. Pulses that ov
 
 ## Gain calibration
 
-`calibrate(params, f_ref)` runs the logic's gain calibration on one parameter set and returns the count, the code and whether it failed. vc starts at VDD when pre falls and gcal rises, and falls under C·dvc/dt = leak_a - I_cal(vc), where I_cal is the calibration sink at code 8 (`cal_sink_a`). The integration uses the loop's own steps of 0.5 ns at most within each reference period. vc_high falls where vc crosses V_hi less the hysteresis, and vc_low rises where it crosses V_lo less the hysteresis. The count is `calibration.count_cycles` of the two crossings on the reference edges, and the code is `calibration.gain_code` of the count. The time-outs are the logic's own. If vc_high has not fallen by the 250th edge (`calibration.FALL_CYCLES`) the result is (None, None, True), and a count that reaches the ladder's end (50 for N0 = 24) before vc_low rises gives (50, 15, True).
+`calibrate(params, f_ref)` runs the logic's gain calibration on one parameter set and returns the count, the code and whether it failed. vc starts at VDD when pre falls and gcal rises, and falls under C·dvc/dt = leak_a - I_cal(vc), where I_cal is the calibration sink at code 8 (`cal_sink_a`). The integration uses the loop's own steps of 0.5 ns at most within each reference period. vc_high falls where vc crosses V_hi less the hysteresis, and vc_low rises where it crosses V_lo less the hysteresis. The count is `calibration.count_cycles` of the two crossings on the reference edges, and the code is `calibration.gain_code` of the count. The time-outs are the logic's own. If vc_high has not fallen by the 250th edge (`calibration.FALL_CYCLES`) the result is (None, None, True), and a count that reaches the ladder's end (64 for N0 = 31) before vc_low rises gives (64, 15, True).
 
 For a constant sink I_cal = Icp/16 and no leakage the count is 16·C·(V_hi - V_lo)/(Icp·T) within one, and `tests/test_model.py` checks that, that twice the sink halves the count, and that the code follows. The sequencer (`model/sequencer.py`) runs the same calibration through the loop model at wake-up and after every loss of lock, and its count equals that of `calibrate()`.
 
