@@ -34,19 +34,27 @@ EDGE = 150e-12
 # first-cut line stopped on a time step too small at the reference input.
 STEPS_PER_CYCLE = 100
 
-# Delay levels of each band, as fractions of VDD. The lowest sits above the
-# knee, so that the step to it never hands sl from one op-amp to the other,
-# which made the bias path creep for about 200 ns.
-LEVELS = (0.50, 0.39, 0.28)
-PERIOD_SHARES = (1.1, 1.4, 2.1)
-HOLDS = (4, 3, 3)
+# Delay levels as fractions of VDD, each with its period as a share of the
+# band's centre period and its hold in edges. The line's delay depends on the
+# band only through the cell current, so the levels of every run are joined in
+# one curve of delay against the bias, and each band reads that curve through
+# its own DC bias sweep. Band 3 carries the bias-path step and the window of
+# the fast bands, and band 0 reaches the smallest cell currents. The lowest
+# level sits above the knee, so that the step to it never hands sl from one
+# op-amp to the other, which made the bias path creep for about 200 ns.
+LINE_LEVELS = {
+    3: ((0.50, 1.1, 4), (0.39, 1.4, 3), (0.28, 2.1, 3)),
+    0: ((0.39, 1.4, 4), (0.28, 2.1, 3)),
+}
 
-# VDD has a run of its own, every band in turn from the fastest. The VIC's
-# op-amp leaves its rail there slowly, so band 3 took more than three edges to
-# settle at 0.5 VDD after it, and a step up to VDD at the end of a band's run
-# sped the line up behind its own edges until the reference pulse died.
+# VDD has a run of its own, band 3 and then band 1, which fill the curve from
+# the top of band 3 down to the window's levels. The VIC's op-amp leaves its
+# rail slowly, so band 3 took more than three edges to settle at 0.5 VDD after
+# it, and a step up to VDD at the end of a band's run sped the line up behind
+# its own edges until the reference pulse died.
 TOP_SHARE = 0.45
-TOP_HOLDS = (4, 5, 5, 5)
+TOP_BANDS = (3, 1)
+TOP_HOLDS = (4, 5)
 
 # After a band switch at VDD the line moved by 130 ps an edge for three edges at
 # tt, so the VDD delays, which only set where a trial starts, are taken from the
@@ -122,6 +130,17 @@ GAIN_NOISE = 1e-4
 # A calibration sink below this is taken as absent, not divided by
 CAL_SINK_MIN = 0.1e-6
 
+# Operating points of the DC decks go straight to source stepping. Both kinds of
+# gmin stepping fail on the VIC and pump at the window centre and cost about
+# 30 s before source stepping solves it in 3 s, at every point where a gain
+# bit jumps. A deck that fails this way is run again with gmin stepping.
+SOURCE_STEPPING = ".option gminsteps=0"
+
+# The line and detector transients use KLU, which took 16 % less time than the
+# default solver on the line deck and moved its tap edges by 8 ps at most, well
+# inside the run's own edge noise
+KLU = ".option klu"
+
 # Starts
 STARTS = 200
 F_LOW = 40e6
@@ -172,9 +191,13 @@ def standalone(corner, folder):
 
 
 # Parameter files of the decks
-def include_text(params, lines=(), method="trap"):
+def include_text(params, lines=(), method="trap", source_stepping=False, klu=False):
     """A deck's .include: integration method, netlist and control-side parameters, and sources"""
     text = [f".option method={method}"]
+    if source_stepping:
+        text.append(SOURCE_STEPPING)
+    if klu:
+        text.append(KLU)
     for name, value in params.items():
         text.append(f".param {name}={value:.6g}")
         text.append(f".csparam {name}_v={value:.6g}" if name in ("vdd", "vc_centre")
@@ -219,7 +242,7 @@ def line_schedule(vdd, band, lag=False):
     levels, curve, sources, periods = [], [], [], []
     t = FIRST_EDGE
     lag_at = None
-    for index, (share, period_share, hold) in enumerate(zip(LEVELS, PERIOD_SHARES, HOLDS)):
+    for index, (share, period_share, hold) in enumerate(LINE_LEVELS[band]):
         period = round(band_period(band) * period_share / 1e-10) * 1e-10
         vc = share * vdd
         if lag and index == LAG_LEVEL:
@@ -240,10 +263,10 @@ def line_schedule(vdd, band, lag=False):
 
 
 def top_schedule(vdd):
-    """Every band at VDD in one run, band 3 first; the band switches just after a reference edge"""
+    """The top bands at VDD in one run, band 3 first; the band switches just after a reference edge"""
     levels, sources, periods, bands = [], [], [], []
     t = FIRST_EDGE
-    for band, hold in zip(range(tekmel_model.BANDS - 1, -1, -1), TOP_HOLDS):
+    for band, hold in zip(TOP_BANDS, TOP_HOLDS):
         period = round(band_period(band) * TOP_SHARE / 1e-10) * 1e-10
         levels.append((t + STEP_AFTER, hold, vdd))
         bands.append(band)
@@ -274,7 +297,7 @@ def line_include(vdd, band, lag=False):
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
     step = round(band_period(band) / STEPS_PER_CYCLE / 1e-12) * 1e-12
-    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines)
+    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
 
 def top_include(vdd):
@@ -292,7 +315,7 @@ def top_include(vdd):
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
     step = round(band_period(tekmel_model.BANDS - 1) * TOP_SHARE / STEPS_PER_CYCLE / 1e-12) * 1e-12
-    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines)
+    return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
 
 def edge_delays(t_tap0, t_tap16, sources):
@@ -423,7 +446,23 @@ def bias_coordinate(table, band):
     return vc, np.maximum.accumulate(x)
 
 
-def band_curve(levels, table, band):
+def level_points(levels, table, band):
+    """Levels of one band as (bias coordinate, delay), through that band's bias sweep"""
+    vc_grid, x_grid = bias_coordinate(table, band)
+    return [(float(np.interp(vc, vc_grid, x_grid)), delay) for vc, delay in levels]
+
+
+def pooled_levels(measured, tables):
+    """Levels taken in any band, (band, vc, delay), as (bias coordinate, delay)"""
+    points = []
+    for band, vc, delay in measured:
+        if not 0 <= band < len(tables):
+            raise RuntimeError(f"a level names band {band}, which has no bias sweep")
+        points += level_points([(vc, delay)], tables[band], band)
+    return points
+
+
+def band_curve(points, table, band):
     """D_b(vc) on the bias sweep's grid, from log delay against the bias coordinate
 
     The knee and the VIC's top end bend the bias against vc, but not the delay
@@ -431,7 +470,7 @@ def band_curve(levels, table, band):
     lowest level the end segment's law is carried on, at most half a segment.
     """
     vc_grid, x_grid = bias_coordinate(table, band)
-    points = sorted((float(np.interp(vc, vc_grid, x_grid)), delay) for vc, delay in levels)
+    points = sorted((float(x), delay) for x, delay in points)
     x = np.array([p[0] for p in points])
     log_delay = np.log([p[1] for p in points])
     if x.size < 3 or np.any(np.diff(x) <= 0):
@@ -460,15 +499,15 @@ def sweep_step(vdd):
 
 
 def bias_include(vdd):
-    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)})
+    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)}, source_stepping=True)
 
 
 def pump_include(vdd):
-    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)})
+    return include_text({"vdd": vdd, "vc_step": sweep_step(vdd)}, source_stepping=True)
 
 
 def gain_include(vdd):
-    return include_text({"vdd": vdd, "vc_centre": 0.5 * sum(WINDOW) * vdd})
+    return include_text({"vdd": vdd, "vc_centre": 0.5 * sum(WINDOW) * vdd}, source_stepping=True)
 
 
 def node_include(vdd):
@@ -480,7 +519,7 @@ def node_include(vdd):
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
     return include_text({"vdd": vdd, "vc_step": sweep_step(vdd), "vc_centre": centre,
-                         "ac_hz": CAP_HZ}, lines)
+                         "ac_hz": CAP_HZ}, lines, source_stepping=True)
 
 
 def window_include(vdd):
@@ -513,7 +552,7 @@ def pfd_include(vdd):
     stop = starts[-1] + PAIR_SPACING
     lines = [f"vr sr 0 {pwl(ref)}", f"vf sf 0 {pwl(fb)}"]
     return include_text({"vdd": vdd, "vc_hold": 0.39 * vdd, "tstep": DETECTOR_STEP,
-                         "tstop": stop}, lines)
+                         "tstop": stop}, lines, klu=True)
 
 
 def detector_widths(t, upb, dn, vdd, starts=None):
@@ -623,17 +662,29 @@ def run_bench(setup, deck, include, name=None):
         # integration at the same step cap. The line's stalls came from trapezoidal
         # ringing on a bias node; a quarter of the step cap cost four runs.
         log = log_text(folder)
-        gear = include.replace(".option method=trap", ".option method=gear")
-        if "Timestep too small" not in log or gear == include:
+        retry = retried_include(include, log)
+        if retry is None:
             raise
-        print(f"{name}: time step too small, rerun with gear integration", flush=True)
+        print(f"{name}: {retry[0]}", flush=True)
         (folder / "ngspice_first.log").write_text(log)
-        parameters.write_text(gear)
+        parameters.write_text(retry[1])
         figures, _ = bench.run_deck(folder / deck, folder)
     cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text(folder))
     spent = f", {float(cpu.group(1)):.0f} s of analysis" if cpu else ""
     print(f"{name} done in {time.time() - started:.0f} s{spent}", flush=True)
     return folder, figures
+
+
+def retried_include(include, log):
+    """What to change for the one retry of a failed deck, and the new include, or None"""
+    if "Timestep too small" in log:
+        gear = include.replace(".option method=trap", ".option method=gear")
+        if gear != include:
+            return "time step too small, rerun with gear integration", gear
+    if SOURCE_STEPPING + "\n" in include:
+        return ("no operating point by source stepping, rerun with gmin stepping",
+                include.replace(SOURCE_STEPPING + "\n", ""))
+    return None
 
 
 def log_text(folder):
@@ -728,8 +779,7 @@ def measure_corner(setup):
     """
     jobs = {"pump": pump_run(setup)}
     with ThreadPoolExecutor(max_workers=setup.workers) as pool:
-        jobs.update({f"line{band}": pool.submit(line_run, setup, band)
-                     for band in (LAG_BAND, 0, 1, 2)})
+        jobs.update({f"line{band}": pool.submit(line_run, setup, band) for band in LINE_LEVELS})
         jobs["top"] = pool.submit(top_run, setup)
         for name, run in (("bias", bias_run), ("gain", gain_run), ("pfd", pfd_run),
                           ("node", node_run), ("window", window_run)):
@@ -760,13 +810,21 @@ def wrong_way(icp_up, icp_dn, share=0.01):
         raise RuntimeError("a pump current flows the wrong way")
 
 
+def measured_levels(runs):
+    """Every delay level of the line runs and the VDD run as (band, vc, delay)"""
+    measured = []
+    for band in LINE_LEVELS:
+        measured += [(band, vc, d) for vc, d in runs[f"line{band}"][0]]
+    measured += [(band, vc, d) for band, (vc, d) in runs["top"].items()]
+    return measured
+
+
 def build_params(setup, runs, header, calibrated=True):
     vdd = setup.vdd
     tables = runs["bias"]
-    delay = []
-    for band in range(tekmel_model.BANDS):
-        points, _ = runs[f"line{band}"]
-        delay.append(band_curve(points + [runs["top"][band]], tables[band], band))
+    measured = measured_levels(runs)
+    points = pooled_levels(measured, tables)
+    delay = [band_curve(points, tables[band], band) for band in range(tekmel_model.BANDS)]
 
     # Pump: UP sources into vc, DN and the calibration sink pull from it
     pump = runs["pump"]
@@ -803,8 +861,7 @@ def build_params(setup, runs, header, calibrated=True):
         "lag_delay_change_ps": float(change / PS),
         "reset_up_ps": reset_up / PS,
         "reset_dn_ps": reset_dn / PS,
-        "levels": {band: [[vc, d] for vc, d in runs[f"line{band}"][0] + [runs["top"][band]]]
-                   for band in range(tekmel_model.BANDS)},
+        "levels": [[band, vc, d] for band, vc, d in measured],
     }
     return tekmel_model.Params(
         delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
@@ -1060,6 +1117,13 @@ def run_starts(params):
 
 
 def model_figures(params, calibrated=True):
+    calibrations = {}
+    if calibrated:
+        for end, f_ref in (("high", F_HIGH), ("low", F_LOW)):
+            count, code, fail = tekmel_model.calibrate(params, f_ref)
+            calibrations[end] = (count, code)
+            print(f"calibration at {f_ref / 1e6:.1f} MHz: count {count}, code {code}"
+                  f"{', failed' if fail else ''}", flush=True)
     found = bandwidths(params, calibrated=calibrated)
     low = min(found, key=lambda item: item[3])
     high = max(found, key=lambda item: item[4])
@@ -1080,6 +1144,9 @@ def model_figures(params, calibrated=True):
         "bw_max_mhz": high[4] / 1e6,
         "beta_min": low[5],
         "beta_max": high[6],
+        **{f"cal_{name}_{end}": value
+           for end, pair in calibrations.items()
+           for name, value in zip(("count", "code"), pair) if value is not None},
     }
 
 

@@ -166,36 +166,38 @@ def test_line_schedule_steps_after_each_source_edge_and_splits_the_lag_level():
 def test_slower_bands_run_longer_periods():
     _, _, _, fast, _, _ = mb.line_schedule(1.2, 3)
     _, _, _, slow, _, _ = mb.line_schedule(1.2, 0)
-    assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
-    ends = np.cumsum(mb.HOLDS) - 1
-    assert np.allclose(fast[ends] / mb.band_period(3), mb.PERIOD_SHARES, rtol=0.01)
+    assert slow[0] / fast[4] == pytest.approx(1.01 / 0.55, rel=0.01)
+    for band, periods in ((3, fast), (0, slow)):
+        shares = [share for _, share, _ in mb.LINE_LEVELS[band]]
+        ends = np.cumsum([hold for *_, hold in mb.LINE_LEVELS[band]]) - 1
+        assert np.allclose(periods[ends] / mb.band_period(band), shares, rtol=0.01)
 
 
 def test_top_run_steps_from_the_fastest_band_to_the_slowest():
     levels, bands, sources, periods, stop = mb.top_schedule(1.2)
-    assert bands == [3, 2, 1, 0]
-    assert [vc for *_, vc in levels] == pytest.approx([1.2] * 4)
+    assert bands == [3, 1]
+    assert [vc for *_, vc in levels] == pytest.approx([1.2] * 2)
     assert np.all(np.diff(periods) >= 0)
     text = mb.top_include(1.2)
     trim1 = text[text.index("vtrim1"):text.index("rtrim1")]
     trim0 = text[text.index("vtrim0"):text.index("rtrim0")]
     values1 = [float(x) for x in trim1.split("pwl(")[1].rstrip(")\n ").replace("\n+ ", " ").split()][1::2]
     values0 = [float(x) for x in trim0.split("pwl(")[1].rstrip(")\n ").replace("\n+ ", " ").split()][1::2]
-    assert values1 == [1.2, 1.2, 1.2, 1.2, 0.0, 0.0, 0.0]
-    assert values0 == [1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
+    assert values1 == [1.2, 1.2, 0.0]
+    assert values0 == [1.2, 1.2, 1.2]
 
 
 def test_reference_stays_low_for_its_low_share():
-    text = mb.line_include(1.2, 2)
+    text = mb.line_include(1.2, 0)
     source = text[text.index("vsource"):text.index(")", text.index("vsource"))]
     values = [float(x) for x in source.replace("vsource src 0 pwl(", "").replace("\n+ ", " ").split()]
     points = np.array(values).reshape(-1, 2)
     falls = points[1:][(points[1:, 1] == 0) & (points[:-1, 1] == 1.2), 0]
     rises = points[1:][(points[1:, 1] == 1.2) & (points[:-1, 1] == 0), 0]
-    _, _, sources, periods, _, _ = mb.line_schedule(1.2, 2)
+    _, _, sources, periods, _, _ = mb.line_schedule(1.2, 0)
     assert np.allclose(falls - mb.EDGE, sources)
     assert np.allclose(rises - mb.EDGE - falls + mb.EDGE, mb.LOW_SHARE * periods)
-    assert ".csparam tstop=" in text and "vtrim1 trim1_drv 0 1.2" in text and "vtrim0 trim0_drv 0 0" in text
+    assert ".csparam tstop=" in text and "vtrim1 trim1_drv 0 0" in text and "vtrim0 trim0_drv 0 0" in text
 
 
 def bias_table(vc, current):
@@ -212,7 +214,7 @@ def test_band_curve_follows_a_power_law_between_few_levels():
     law = lambda i: 16 * NS * (i / 20e-6) ** -1.3
     table = bias_table(vc, current)
     levels = [(v, law(np.interp(v, vc, current))) for v in (1.2, 0.6, 0.468, 0.336)]
-    grid, delay = mb.band_curve(levels, table, 3)
+    grid, delay = mb.band_curve(mb.level_points(levels, table, 3), table, 3)
     assert np.allclose(grid, vc)
     inside = (vc > 0.33) & (vc < 0.62)
     print(np.round(delay[inside] / law(current[inside]), 4))
@@ -226,14 +228,69 @@ def test_band_curve_follows_a_power_law_between_few_levels():
 def test_band_curve_refuses_a_delay_that_rises_with_current():
     vc = np.linspace(0, 1.2, 49)
     table = bias_table(vc, 10e-6 + vc / 20e3)
+    def curve(levels):
+        return mb.band_curve(mb.level_points(levels, table, 0), table, 0)
+
     with pytest.raises(RuntimeError):
-        mb.band_curve([(1.2, 8 * NS), (0.6, 15 * NS), (0.4, 14 * NS)], table, 0)
+        curve([(1.2, 8 * NS), (0.6, 15 * NS), (0.4, 14 * NS)])
     with pytest.raises(RuntimeError):
-        mb.band_curve([(1.2, 8 * NS), (0.6, 15 * NS)], table, 0)
+        curve([(1.2, 8 * NS), (0.6, 15 * NS)])
 
     # A lowest level far above the bottom of the sweep leaves too much to extrapolate
     with pytest.raises(RuntimeError):
-        mb.band_curve([(1.2, 8 * NS), (1.1, 9 * NS), (1.0, 10 * NS)], table, 0)
+        curve([(1.2, 8 * NS), (1.1, 9 * NS), (1.0, 10 * NS)])
+
+
+BAND_GAINS = (0.55, 0.66, 0.812, 1.01)
+
+
+def band_tables(vdd=1.2):
+    """Bias sweeps of four bands whose cell current is the band gain times one unit current"""
+    vc = np.linspace(0, vdd, 49)
+    unit = 18e-6 + np.maximum(vc - 0.3, 0) / 20e3
+    return vc, unit, [bias_table(vc, gain * unit) for gain in BAND_GAINS]
+
+
+def current_law(current):
+    return 16 * NS * (current / 20e-6) ** -1.3
+
+
+def test_pooled_levels_give_every_band_its_own_curve():
+    vc, unit, tables = band_tables()
+    measured = [(3, share * 1.2, current_law(1.01 * np.interp(share * 1.2, vc, unit)))
+                for share in (0.50, 0.39, 0.28)]
+    measured += [(0, share * 1.2, current_law(0.55 * np.interp(share * 1.2, vc, unit)))
+                 for share in (0.39, 0.28)]
+    measured += [(band, 1.2, current_law(BAND_GAINS[band] * unit[-1])) for band in (3, 1)]
+    points = mb.pooled_levels(measured, tables)
+
+    # Band 1 and band 2 were never run at their window levels
+    inside = (vc > 0.38) & (vc < 0.56)
+    for band in range(4):
+        grid, delay = mb.band_curve(points, tables[band], band)
+        assert np.allclose(grid, vc)
+        expected = current_law(BAND_GAINS[band] * unit)
+        assert np.allclose(delay[inside], expected[inside], rtol=3e-3)
+        assert delay[-1] == pytest.approx(expected[-1], rel=0.01)
+
+    # Band 1's curve sits 1.3 powers of the band ratio above band 3's, not on it
+    _, slow = mb.band_curve(points, tables[1], 1)
+    _, fast = mb.band_curve(points, tables[3], 3)
+    assert np.allclose(slow[inside] / fast[inside], (1.01 / 0.66) ** 1.3, rtol=5e-3)
+
+
+def test_pooled_levels_refuse_a_wrong_band_or_a_band_without_a_sweep():
+    vc, unit, tables = band_tables()
+    measured = [(3, share * 1.2, current_law(1.01 * np.interp(share * 1.2, vc, unit)))
+                for share in (0.50, 0.39, 0.28)]
+    measured += [(0, 0.39 * 1.2, current_law(0.55 * np.interp(0.39 * 1.2, vc, unit)))]
+
+    # A band 0 level booked as band 3 puts a slow delay at a large current
+    swapped = measured[:3] + [(3, measured[3][1], measured[3][2])]
+    with pytest.raises(RuntimeError):
+        mb.band_curve(mb.pooled_levels(swapped, tables), tables[0], 0)
+    with pytest.raises(RuntimeError):
+        mb.pooled_levels(measured + [(4, 0.6, 10 * NS)], tables)
 
 
 def test_bias_coordinate_clamps_noise_and_refuses_a_fall():
