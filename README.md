@@ -257,12 +257,12 @@ The bench also prints the trip points, the hysteresis, the worst trip points, ev
 
 The model (`model/tekmel_model.py`) and the control logic (`rtl/tekmel_ctrl.sv`) are described in `doc/model.md` and `doc/logic.md`, with the logic's registers.
 
-`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration.
+`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration. The DC decks go straight to source stepping for their operating points, and one that fails is run once more with gmin stepping.
 
 | Deck | What it gives |
 |---|---|
-| `benches/model_line.sp` | D_b(vc) on a running line, one run a band at 0.50, 0.39 and 0.28·VDD and one run of every band at VDD, band 3 first. The line carries the combiner's tap buffers with their set, reset and latch gates and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
-| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC), on which the few delay levels are joined into a curve |
+| `benches/model_line.sp` | Delay levels on a running line, one run in band 3 at 0.50, 0.39 and 0.28·VDD, one in band 0 at 0.39 and 0.28·VDD, and one at VDD in band 3 and then band 1. The line carries the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). Every level is placed on one curve of delay against vbn - vbp, and each band reads D_b(vc) from it through its own sweep |
 | `benches/model_pump.sp` | Icp_up and Icp_dn against vc at code 8, and the calibration sink with gcal high (DC) |
 | `benches/model_gain.sp` | UP and DN current at every gain code at the window centre (DC), for the gain ratios |
 | `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |
@@ -277,6 +277,7 @@ The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap
 | false_locks | Starts that do not end locked on the fundamental, also printed alone as harmonic_locks, cal_fails and no_locks, out of starts |
 | bw_min_mhz, bw_max_mhz | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, each reference at the code that `calibrate()` picks for it |
 | beta_min, beta_max | β at those two points |
+| cal_count_high, cal_code_high, cal_count_low, cal_code_low | The calibration's count and code at 62.5 and 40 MHz |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
 Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.8 µm wide instead of 1 µm, so that the window is about 21 % wider and the calibration sets Icp about as much too high, and sign-off expects the bandwidth_high row to fail on it.

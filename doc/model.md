@@ -25,7 +25,7 @@ The calibration fields of `Params` are optional, so a parameter file without the
 | `cal_sink_a` | A, on the `icp_vc` grid | Calibration sink at code 8 with gcal high, positive when it pulls vc down | `icp_dn`/16 |
 | `gain_ratio` | | 16 ratios of Icp at code g to Icp at code 8, measured at the window centre; 1 at code 8 and rising | `calibration.factor(g)`, 1.1^(g - 8) |
 
-`icp_up` and `icp_dn` stay the pump currents at code 8. `model/nominal_tt.json` carries estimated values of both fields (the sink as 1/16 of the DN current and the design ratios), as its header says. With them the count at typical is 34 at 62.5 MHz (code 12) and 22 at 40 MHz (code 7).
+`icp_up` and `icp_dn` stay the pump currents at code 8. `model/nominal_tt.json` carries estimated values of both fields (the sink as 1/16 of the DN current and the design ratios), as its header says. With them and N0 = 31 the count at typical is 34 at 62.5 MHz (code 9) and 22 at 40 MHz (code 4).
 
 ## Interface
 
@@ -53,16 +53,16 @@ The calibration fields of `Params` are optional, so a parameter file without the
 
 | Deck | What it gives |
 |---|---|
-| `benches/model_line.sp`, one run a band | D_b(vc) on a running line driven by the VIC, with the combiner's tap buffers and gates and the disarmed detector on tap 0 and tap 16. vc takes three levels (0.50, 0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
-| `benches/model_line.sp`, run `line_top` | Every band's delay at VDD, fastest first, five edges a band |
-| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). The few delay levels are joined by interpolating the log of the delay against vbn - vbp, which keeps the slope through the knee and near VDD |
+| `benches/model_line.sp`, runs `line_b3` and `line_b0` | Delay levels on a running line driven by the VIC, with the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3 takes three levels (0.50, 0.39 and 0.28·VDD) and band 0 two (0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
+| `benches/model_line.sp`, run `line_top` | The delay at VDD in band 3 and then band 1, four and five edges |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). The cells see the band only through their current, so every level of the three line runs is placed on one curve of the log of the delay against vbn - vbp, and each band reads D_b(vc) from that curve through its own sweep. The coordinate keeps the slope through the knee and near VDD |
 | `benches/model_pump.sp` | Icp_up, Icp_dn and the calibration sink (gcal high, code 8) against vc, each pump fed by its own VIC (DC) |
-| `benches/model_gain.sp` | Icp at the window centre at each of the 16 codes over Icp at code 8 |
+| `benches/model_gain.sp` | Icp at the window centre at each of the 16 codes over Icp at code 8 (DC) |
 | `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (a 1 MHz small-signal run) |
 | `benches/model_pfd.sp` | One detector and pump, edge pairs -200 to +200 ps apart in turn: the UP less DN gate width at each error and the widths at zero error, taken as the reset pulse |
 | `benches/model_window.sp` | Trip points, hysteresis and the track widening, with slow ramps |
 
-Each deck reads a small `.inc` file that the script writes into the deck's run folder, so you can rerun it there with `ngspice -b`. Every run is a transistor simulation of the corner, with nothing kept from an earlier run. A failed measure, an edge lost in the line, a zero calibration sink or a delay that rises with vc stops the bench with a non-zero exit. At most two simulator processes run side by side, and the bench prints `cpu_minutes` as it ends.
+Each deck reads a small `.inc` file that the script writes into the deck's run folder, so you can rerun it there with `ngspice -b`. The DC decks find their operating points by source stepping alone, because both kinds of gmin stepping fail on the VIC and pump at the window centre after about 30 s, and a gain bit's jump in the gain sweep needs a new operating point each time. A DC deck that fails that way is run once more with gmin stepping, and a transient that stops on a time step too small is run once more with gear integration. The line and detector transients use the KLU solver. Every run is a transistor simulation of the corner, with nothing kept from an earlier run. A failed measure, an edge lost in the line, a zero calibration sink or a delay that rises with vc stops the bench with a non-zero exit. At most two simulator processes run side by side, and the bench prints `cpu_minutes` as it ends.
 
 The model part then prints the rows below.
 
@@ -72,7 +72,7 @@ The model part then prints the rows below.
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
 | `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
 
-The bandwidth rows take β at the code that `calibrate()` picks for each reference, so they show the spread that remains after calibration. `--uncalibrated` models every reference at code 8 instead, for comparison.
+The bandwidth rows take β at the code that `calibrate()` picks for each reference, so they show the spread that remains after calibration. The bench also prints the calibration's count and code at 62.5 MHz (`cal_count_high`, `cal_code_high`) and at 40 MHz (`cal_count_low`, `cal_code_low`). `--uncalibrated` models every reference at code 8 instead, for comparison.
 
 The starts run the control logic's rules in Python (`model/sequencer.py`): a 40-cycle bias wait, the gain calibration, trials from band 3 down with a 4-cycle precharge, the vc_low, vc_high and time-out rules, lock after 32 cycles inside the window with an edge count of 16 ± 1 in 16 cycles, and the loss rules with the two-cycle gate wait followed by a new calibration. Each start locks at the code that its calibration picked. They include exactly 40 and 62.5 MHz with both thresholds moved by -10, 0 and +10 mV in every combination, a period 5 ps above each band's slow edge (D_b(V_lo)) with V_lo moved the same three ways, and random references for the rest. Each start draws its vc, its line phase and the divider's state from a fixed seed, and a locked start is held for 200 periods.
 
