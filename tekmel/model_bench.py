@@ -34,24 +34,23 @@ EDGE = 150e-12
 # first-cut line stopped on a time step too small at the reference input.
 STEPS_PER_CYCLE = 100
 
-# Delay levels as fractions of VDD, each with its period as a share of the
-# band's centre period and its hold in edges. The line's delay depends on the
-# band only through the cell current, so the levels of every run are joined in
-# one curve of delay against the bias, and each band reads that curve through
-# its own DC bias sweep. Band 3 carries the bias-path step and the window of
-# the fast bands, and band 0 reaches the smallest cell currents. The lowest
-# level sits above the knee, so that the step to it never hands sl from one
-# op-amp to the other, which made the bias path creep for about 200 ns.
-LINE_LEVELS = {
-    3: ((0.50, 1.1, 4), (0.39, 1.4, 3), (0.28, 2.1, 3)),
-    0: ((0.39, 1.4, 4), (0.28, 2.1, 3)),
-}
+# Delay levels of each band as fractions of VDD, each with its period as a
+# share of the band's centre period and its hold in edges. The lowest sits
+# above the knee, so that the step to it never hands sl from one op-amp to the
+# other, which made the bias path creep for about 200 ns. Every band keeps its
+# own levels: a curve of delay against vbn - vbp pooled from band 3 and band 0
+# missed band 1's and band 2's own levels at tt by up to 4.4 % in delay and
+# 10 % in slope, because the running line's delay depends on the band's legs
+# and not only on the DC bias.
+LINE_LEVELS = {band: ((0.50, 1.1, 4), (0.39, 1.4, 3), (0.28, 2.1, 3))
+               for band in (3, 0, 1, 2)}
 
-# VDD has a run of its own, band 3 and then band 1, which fill the curve from
-# the top of band 3 down to the window's levels. The VIC's op-amp leaves its
-# rail slowly, so band 3 took more than three edges to settle at 0.5 VDD after
-# it, and a step up to VDD at the end of a band's run sped the line up behind
-# its own edges until the reference pulse died.
+# VDD has a run of its own, band 3 and then band 1. Bands 0 and 2 borrow those
+# two points above their own levels through their bias sweeps, which only
+# shapes the curve where a trial starts. The VIC's op-amp leaves its rail
+# slowly, so band 3 took more than three edges to settle at 0.5 VDD after it,
+# and a step up to VDD at the end of a band's run sped the line up behind its
+# own edges until the reference pulse died.
 TOP_SHARE = 0.45
 TOP_BANDS = (3, 1)
 TOP_HOLDS = (4, 5)
@@ -462,6 +461,19 @@ def pooled_levels(measured, tables):
     return points
 
 
+def band_points(measured, top, tables, band):
+    """A band's own levels, and the other bands' VDD levels above them, as (bias coordinate, delay)
+
+    Both lists hold (band, vc, delay); measured has the line runs' levels and top the VDD run's.
+    """
+    own = level_points([(vc, d) for b, vc, d in measured + top if b == band], tables[band], band)
+    if not own:
+        raise RuntimeError(f"band {band} has no delay level of its own")
+    highest = max(x for x, _ in own)
+    others = pooled_levels([level for level in top if level[0] != band], tables)
+    return own + [(x, d) for x, d in others if x > highest]
+
+
 def band_curve(points, table, band):
     """D_b(vc) on the bias sweep's grid, from log delay against the bias coordinate
 
@@ -811,11 +823,10 @@ def wrong_way(icp_up, icp_dn, share=0.01):
 
 
 def measured_levels(runs):
-    """Every delay level of the line runs and the VDD run as (band, vc, delay)"""
+    """Every delay level of the line runs as (band, vc, delay)"""
     measured = []
     for band in LINE_LEVELS:
         measured += [(band, vc, d) for vc, d in runs[f"line{band}"][0]]
-    measured += [(band, vc, d) for band, (vc, d) in runs["top"].items()]
     return measured
 
 
@@ -823,8 +834,9 @@ def build_params(setup, runs, header, calibrated=True):
     vdd = setup.vdd
     tables = runs["bias"]
     measured = measured_levels(runs)
-    points = pooled_levels(measured, tables)
-    delay = [band_curve(points, tables[band], band) for band in range(tekmel_model.BANDS)]
+    top = [(band, vc, d) for band, (vc, d) in runs["top"].items()]
+    delay = [band_curve(band_points(measured, top, tables, band), tables[band], band)
+             for band in range(tekmel_model.BANDS)]
 
     # Pump: UP sources into vc, DN and the calibration sink pull from it
     pump = runs["pump"]
@@ -861,7 +873,7 @@ def build_params(setup, runs, header, calibrated=True):
         "lag_delay_change_ps": float(change / PS),
         "reset_up_ps": reset_up / PS,
         "reset_dn_ps": reset_dn / PS,
-        "levels": [[band, vc, d] for band, vc, d in measured],
+        "levels": [[band, vc, d] for band, vc, d in measured + top],
     }
     return tekmel_model.Params(
         delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,

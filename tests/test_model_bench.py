@@ -166,7 +166,7 @@ def test_line_schedule_steps_after_each_source_edge_and_splits_the_lag_level():
 def test_slower_bands_run_longer_periods():
     _, _, _, fast, _, _ = mb.line_schedule(1.2, 3)
     _, _, _, slow, _, _ = mb.line_schedule(1.2, 0)
-    assert slow[0] / fast[4] == pytest.approx(1.01 / 0.55, rel=0.01)
+    assert slow[0] / fast[0] == pytest.approx(1.01 / 0.55, rel=0.01)
     for band, periods in ((3, fast), (0, slow)):
         shares = [share for _, share, _ in mb.LINE_LEVELS[band]]
         ends = np.cumsum([hold for *_, hold in mb.LINE_LEVELS[band]]) - 1
@@ -255,42 +255,48 @@ def current_law(current):
     return 16 * NS * (current / 20e-6) ** -1.3
 
 
-def test_pooled_levels_give_every_band_its_own_curve():
+def law_levels(vc, unit, bands, shares):
+    return [(band, share * 1.2, current_law(BAND_GAINS[band] * np.interp(share * 1.2, vc, unit)))
+            for band in bands for share in shares]
+
+
+def test_each_band_keeps_its_own_levels_and_borrows_only_above_them():
     vc, unit, tables = band_tables()
-    measured = [(3, share * 1.2, current_law(1.01 * np.interp(share * 1.2, vc, unit)))
-                for share in (0.50, 0.39, 0.28)]
-    measured += [(0, share * 1.2, current_law(0.55 * np.interp(share * 1.2, vc, unit)))
-                 for share in (0.39, 0.28)]
-    measured += [(band, 1.2, current_law(BAND_GAINS[band] * unit[-1])) for band in (3, 1)]
-    points = mb.pooled_levels(measured, tables)
-
-    # Band 1 and band 2 were never run at their window levels
-    inside = (vc > 0.38) & (vc < 0.56)
+    measured = law_levels(vc, unit, range(4), (0.50, 0.39, 0.28))
+    top = law_levels(vc, unit, (3, 1), (1.0,))
+    inside = (vc > 0.33) & (vc < 0.62)
     for band in range(4):
+        points = mb.band_points(measured, top, tables, band)
+        own = [p for p in measured + top if p[0] == band]
+        assert len(points) == len(own) + {0: 2, 1: 1, 2: 2, 3: 0}[band]
         grid, delay = mb.band_curve(points, tables[band], band)
-        assert np.allclose(grid, vc)
         expected = current_law(BAND_GAINS[band] * unit)
-        assert np.allclose(delay[inside], expected[inside], rtol=3e-3)
-        assert delay[-1] == pytest.approx(expected[-1], rel=0.01)
+        assert np.allclose(delay[inside], expected[inside], rtol=2e-3)
 
-    # Band 1's curve sits 1.3 powers of the band ratio above band 3's, not on it
-    _, slow = mb.band_curve(points, tables[1], 1)
-    _, fast = mb.band_curve(points, tables[3], 3)
+        # Bands 0 and 2 reach VDD through the VDD run's two points
+        assert delay[-1] == pytest.approx(expected[-1], rel=0.02)
+
+    # A band's own level wins over another band's at the same bias: a slower
+    # band 1 must not pull band 3 down to its delay
+    _, slow = mb.band_curve(mb.band_points(measured, top, tables, 1), tables[1], 1)
+    _, fast = mb.band_curve(mb.band_points(measured, top, tables, 3), tables[3], 3)
     assert np.allclose(slow[inside] / fast[inside], (1.01 / 0.66) ** 1.3, rtol=5e-3)
 
 
-def test_pooled_levels_refuse_a_wrong_band_or_a_band_without_a_sweep():
+def test_a_band_without_levels_or_a_level_without_a_sweep_fails():
     vc, unit, tables = band_tables()
-    measured = [(3, share * 1.2, current_law(1.01 * np.interp(share * 1.2, vc, unit)))
-                for share in (0.50, 0.39, 0.28)]
-    measured += [(0, 0.39 * 1.2, current_law(0.55 * np.interp(0.39 * 1.2, vc, unit)))]
+    measured = law_levels(vc, unit, (3, 0, 1), (0.50, 0.39, 0.28))
+    top = law_levels(vc, unit, (3, 1), (1.0,))
+    with pytest.raises(RuntimeError):
+        mb.band_points(measured, top, tables, 2)
+    with pytest.raises(RuntimeError):
+        mb.band_points(measured, top + [(4, 1.2, 4 * NS)], tables, 0)
 
-    # A band 0 level booked as band 3 puts a slow delay at a large current
-    swapped = measured[:3] + [(3, measured[3][1], measured[3][2])]
+    # A band 0 level booked as band 3 puts a slow delay at band 3's bias
+    swapped = [(3, vc_level, delay) if band == 0 and vc_level == 0.6 else (band, vc_level, delay)
+               for band, vc_level, delay in measured]
     with pytest.raises(RuntimeError):
-        mb.band_curve(mb.pooled_levels(swapped, tables), tables[0], 0)
-    with pytest.raises(RuntimeError):
-        mb.pooled_levels(measured + [(4, 0.6, 10 * NS)], tables)
+        mb.band_curve(mb.band_points(swapped, top, tables, 3), tables[3], 3)
 
 
 def test_bias_coordinate_clamps_noise_and_refuses_a_fall():
