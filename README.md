@@ -261,8 +261,8 @@ The model (`model/tekmel_model.py`) and the control logic (`rtl/tekmel_ctrl.sv`)
 
 | Deck | What it gives |
 |---|---|
-| `benches/model_line.sp` | Delay levels on a running line, one run in band 3 at 0.50, 0.39 and 0.28·VDD, one in band 0 at 0.39 and 0.28·VDD, and one at VDD in band 3 and then band 1. The line carries the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
-| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). Every level is placed on one curve of delay against vbn - vbp, and each band reads D_b(vc) from it through its own sweep |
+| `benches/model_line.sp` | D_b(vc) on a running line, one run a band at 0.50, 0.39 and 0.28·VDD and one run at VDD in band 3 and then band 1. The line carries the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC), on which each band's levels are joined into a curve. Bands 0 and 2 take the VDD levels of bands 3 and 1 above their own levels |
 | `benches/model_pump.sp` | Icp_up and Icp_dn against vc at code 8, and the calibration sink with gcal high (DC) |
 | `benches/model_gain.sp` | UP and DN current at every gain code at the window centre (DC), for the gain ratios |
 | `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |

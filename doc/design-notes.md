@@ -238,3 +238,29 @@ Each entry is a failure met while designing, with its cause and the fix.
 **The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
 
 **Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+## Model bench cost
+
+**Gain sweep spent its time on operating points.** The gain deck's nested DC sweep of gain1 and gain0 jumps a bit from 0 to VDD at every point, so ngspice solves each of the 16 codes from scratch. On the two VICs and pumps at the window centre both dynamic and true gmin stepping fail after about 30 s, and only then does source stepping solve the point in about 3 s. The deck took 588 s of analysis at tt (7.8 CPU-minutes). The DC decks (gain, pump, bias and node) now set `gminsteps=0`, so they go straight to source stepping, and a deck that fails that way is run once more with gmin stepping. The gain deck then took 42 to 79 s over the three corners, and its 16 currents at tt agreed with the old run's within 1e-6 of their value.
+
+**Line deck held gates it does not load.** The line deck carried the combiner's set, reset and latch gates behind the tap buffers, and every one of them is solved at every time step. Two inverters stand between them and the taps, so they are left out (about a sixth of the devices), and the tap buffers stay as the line's load. Band 3's levels at tt on the new deck with KLU moved by -0.02 to -0.12 % against the old deck, and its lag shares by 2.6 points on the first edge, within the edge-to-edge noise of the running line. The line and detector transients now use KLU, which took 16 % less time on the line deck.
+
+**VDD run cut to two bands.** The VDD run now takes band 3 and then band 1 (9 edges instead of 19). Bands 0 and 2 take those two points above their own levels, placed on their own bias sweeps by vbn - vbp, so they shape only the curve between 0.5·VDD and VDD, where a trial starts. After the switch from band 3, band 1's last two edges still differed by 0.6 % at slow and tt, inside the 2 % that the VDD check allows.
+
+**A delay curve pooled over the bands missed bands 1 and 2.** The first cut ran only band 3 (with the bias-path step), band 0 at 0.39 and 0.28·VDD and the VDD run, and placed all seven levels on one curve of delay against vbn - vbp, from which each band read its own curve through its bias sweep. It took 10.0, 8.4 and 9.0 CPU-minutes at fast, slow and tt. A check at tt that ran band 1 and band 2 at their own three levels on the old deck found the pooled curves off by -1.6 to +4.4 % in delay and -10 to +5 % in the slope between levels. Against the design's band gains the same levels do not lie on one power law either, so the running line's delay depends on the band beyond its DC bias, most likely through the legs' load on the drivers. Every band again runs its own three levels.
+
+**Cost before and after.** In the clean-clone run on commit 0ab694e, with the 8 cores loaded to a load average of about 15, the bench took 32.8, 22.8 and 41.3 CPU-minutes at tt, slow and fast. At tt the four band runs took about 4 to 5 CPU-minutes each, line_top 4, model_gain 8.5 and model_pfd 1.7, and each other deck under 1. After the cut, run standalone with a load average of about 7 from other work, it took the following, the parts given as each run's analysis time in seconds.
+
+| Part | fast | slow | tt |
+|---|---|---|---|
+| line_b3 (with the bias-path step) | 163 | 136 | 139 |
+| line_b0 | 107 | 89 | 94 |
+| line_b1 | 106 | 95 | 91 |
+| line_b2 | 99 | 89 | 94 |
+| line_top (bands 3 and 1) | 78 | 63 | 66 |
+| model_pfd | 78 | 61 | 81 |
+| model_gain | 77 | 31 | 55 |
+| model_bias, model_window, model_node, model_pump | 56 | 37 | 46 |
+| Bench in all, CPU-minutes | 13.1 | 11.4 | 12.3 |
+
+The bench is still over its share of 12 CPU-minutes at fast and tt. The gain deck could solve one operating point and step the codes in a transient instead of 16 operating points, which would save most of its minute, but that was not built or run.

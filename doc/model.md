@@ -53,9 +53,9 @@ The calibration fields of `Params` are optional, so a parameter file without the
 
 | Deck | What it gives |
 |---|---|
-| `benches/model_line.sp`, runs `line_b3` and `line_b0` | Delay levels on a running line driven by the VIC, with the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3 takes three levels (0.50, 0.39 and 0.28·VDD) and band 0 two (0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
+| `benches/model_line.sp`, one run a band | D_b(vc) on a running line driven by the VIC, with the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. vc takes three levels (0.50, 0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
 | `benches/model_line.sp`, run `line_top` | The delay at VDD in band 3 and then band 1, four and five edges |
-| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). The cells see the band only through their current, so every level of the three line runs is placed on one curve of the log of the delay against vbn - vbp, and each band reads D_b(vc) from that curve through its own sweep. The coordinate keeps the slope through the knee and near VDD |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). Each band's levels are joined by interpolating the log of the delay against vbn - vbp, which keeps the slope through the knee and near VDD. Bands 0 and 2 have no VDD level of their own and take the VDD levels of bands 3 and 1 above their own levels, placed on their own sweep by vbn - vbp |
 | `benches/model_pump.sp` | Icp_up, Icp_dn and the calibration sink (gcal high, code 8) against vc, each pump fed by its own VIC (DC) |
 | `benches/model_gain.sp` | Icp at the window centre at each of the 16 codes over Icp at code 8 (DC) |
 | `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (a 1 MHz small-signal run) |
