@@ -694,7 +694,7 @@ def retried_include(include, log):
         if gear != include:
             return "time step too small, rerun with gear integration", gear
     if SOURCE_STEPPING + "\n" in include:
-        return ("no operating point by source stepping, rerun with gmin stepping",
+        return ("failed with source stepping alone, rerun with gmin stepping",
                 include.replace(SOURCE_STEPPING + "\n", ""))
     return None
 

@@ -603,3 +603,15 @@ def test_a_reversed_pump_current_fails():
         mb.wrong_way(-up, up)
     with pytest.raises(RuntimeError):
         mb.wrong_way(np.zeros(3), np.zeros(3))
+
+
+def test_a_failed_deck_is_retried_once_with_the_right_change():
+    transient = mb.include_text({"vdd": 1.2}, klu=True)
+    retry = mb.retried_include(transient, "Error: Timestep too small; time = 1e-8")
+    assert ".option method=gear" in retry[1] and ".option method=trap" not in retry[1]
+    assert mb.retried_include(transient, "Error: measure failed") is None
+
+    dc = mb.include_text({"vdd": 1.2}, source_stepping=True)
+    retry = mb.retried_include(dc, "Warning: source stepping failed")
+    assert mb.SOURCE_STEPPING not in retry[1] and ".param vdd=1.2" in retry[1]
+    assert mb.retried_include(retry[1], "Warning: source stepping failed") is None
