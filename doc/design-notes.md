@@ -247,9 +247,9 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **VDD run cut to two bands.** The VDD run now takes band 3 and then band 1 (9 edges instead of 19). Bands 0 and 2 take those two points above their own levels, placed on their own bias sweeps by vbn - vbp, so they shape only the curve between 0.5·VDD and VDD, where a trial starts. After the switch from band 3, band 1's last two edges still differed by 0.6 % at slow and tt, inside the 2 % that the VDD check allows.
 
-**A delay curve pooled over the bands missed bands 1 and 2.** The first cut ran only band 3 (with the bias-path step), band 0 at 0.39 and 0.28·VDD and the VDD run, and placed all seven levels on one curve of delay against vbn - vbp, from which each band read its own curve through its bias sweep. It took 10.0, 8.4 and 9.0 CPU-minutes at fast, slow and tt. A check at tt that ran band 1 and band 2 at their own three levels on the old deck found the pooled curves off by -1.6 to +4.4 % in delay and -10 to +5 % in the slope between levels. Against the design's band gains the same levels do not lie on one power law either, so the running line's delay depends on the band beyond its DC bias, most likely through the legs' load on the drivers. Every band again runs its own three levels.
+**A delay curve pooled over the bands missed bands 1 and 2.** The first cut ran only band 3 (with the bias-path step), band 0 at 0.39 and 0.28·VDD and the VDD run, and placed all seven levels on one curve of delay against vbn - vbp, from which each band read its own curve through its bias sweep. It took 10.0, 8.4 and 9.0 CPU-minutes at fast, slow and tt. A check at tt that ran band 1 and band 2 at their own three levels on the old deck found the pooled curves off by -1.6 to +4.4 % in delay and -10 to +5 % in the slope between levels. Against the design's band gains the same levels do not lie on one power law either, so the running line's delay depends on the band beyond its DC bias. That cause was not traced further. Every band again runs its own three levels.
 
-**Cost before and after.** In the clean-clone run on commit 0ab694e, with the 8 cores loaded to a load average of about 15, the bench took 32.8, 22.8 and 41.3 CPU-minutes at tt, slow and fast. At tt the four band runs took about 4 to 5 CPU-minutes each, line_top 4, model_gain 8.5 and model_pfd 1.7, and each other deck under 1. After the cut, run standalone with a load average of about 7 from other work, it took the following, the parts given as each run's analysis time in seconds.
+**Cost before and after.** In the clean-clone run on commit 0ab694e, with the 8 cores loaded to a load average of about 15, the bench took 32.8, 22.8 and 41.3 CPU-minutes at tt, slow and fast. At tt the four band runs took about 4 to 5 CPU-minutes each, line_top 4, model_gain 8.5 and model_pfd 1.7, and each other deck under 1. After the cut, run standalone on commit abb13f0 with a load average of about 7 from other work, it took the following, the parts given as each run's analysis time in seconds.
 
 | Part | fast | slow | tt |
 |---|---|---|---|
@@ -264,3 +264,5 @@ Each entry is a failure met while designing, with its cause and the fix.
 | Bench in all, CPU-minutes | 13.1 | 11.4 | 12.3 |
 
 The bench is still over its share of 12 CPU-minutes at fast and tt. The gain deck could solve one operating point and step the codes in a transient instead of 16 operating points, which would save most of its minute, but that was not built or run.
+
+**Model-row fault at fast.** With `tests/faults/window_ladder_width.patch` applied to a copy of commit abb13f0, the bench at fast read bw_max_mhz = 4.06 (bw_min_mhz 2.32, codes 9 and 4) against the design's 3.25, so bandwidth_high fails on the fault at fast, by 0.06 MHz. The pooled first cut had read 3.91 on the same fault. The fault was not run at tt or slow.
