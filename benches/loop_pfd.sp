@@ -9,6 +9,19 @@ Tekmel detector transfer: pump-gate widths against phase error
 vsupply vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
 xbias bias_en nbias pbias vdd 0 bias
+cw_nbias nbias 0 30f
+cw_pbias pbias 0 30f
+
+* Each pump takes icp_ref from its own VIC at the run's band and gain code, as in
+* the core, with the VIC's vc on the pump's held vc
+vtrim1 trim1 0 {trim1}
+vtrim0 trim0 0 {trim0}
+vgain3 gain3 0 {gain3}
+vgain2 gain2 0 {gain2}
+vgain1 gain1 0 {gain1}
+vgain0 gain0 0 {gain0}
+
+* Run through the logic's 2 kohm, and vc held
 vrun run_drv 0 pwl(0 0 2n 0 2.1n {vdd})
 rrun run_drv run 2k
 crun run 0 2f
@@ -20,7 +33,8 @@ rr_m200 sr_m200 ref_m200 200
 vf_m200 sf_m200 0 pulse(0 {vdd} 3800p 1n 1n 7n 16n)
 rf_m200 sf_m200 fb_m200 200
 xpfd_m200 ref_m200 fb_m200 run up_m200 upb_m200 dn_m200 dnb_m200 vdd 0 pfd
-iref_m200 vdd icp_m200 15u
+xvic_m200 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_m200 vbp_m200 icp_m200 vdd 0 vic
+cw_icp_m200 icp_m200 0 12f
 xcp_m200 up_m200 upb_m200 dn_m200 dnb_m200 0 0 icp_m200 pbias vc vdd 0 cp
 
 * Offset -50 ps
@@ -29,7 +43,8 @@ rr_m50 sr_m50 ref_m50 200
 vf_m50 sf_m50 0 pulse(0 {vdd} 3950p 1n 1n 7n 16n)
 rf_m50 sf_m50 fb_m50 200
 xpfd_m50 ref_m50 fb_m50 run up_m50 upb_m50 dn_m50 dnb_m50 vdd 0 pfd
-iref_m50 vdd icp_m50 15u
+xvic_m50 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_m50 vbp_m50 icp_m50 vdd 0 vic
+cw_icp_m50 icp_m50 0 12f
 xcp_m50 up_m50 upb_m50 dn_m50 dnb_m50 0 0 icp_m50 pbias vc vdd 0 cp
 
 * Offset -10 ps
@@ -38,7 +53,8 @@ rr_m10 sr_m10 ref_m10 200
 vf_m10 sf_m10 0 pulse(0 {vdd} 3990p 1n 1n 7n 16n)
 rf_m10 sf_m10 fb_m10 200
 xpfd_m10 ref_m10 fb_m10 run up_m10 upb_m10 dn_m10 dnb_m10 vdd 0 pfd
-iref_m10 vdd icp_m10 15u
+xvic_m10 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_m10 vbp_m10 icp_m10 vdd 0 vic
+cw_icp_m10 icp_m10 0 12f
 xcp_m10 up_m10 upb_m10 dn_m10 dnb_m10 0 0 icp_m10 pbias vc vdd 0 cp
 
 * Offset 0 ps
@@ -47,7 +63,8 @@ rr_p0 sr_p0 ref_p0 200
 vf_p0 sf_p0 0 pulse(0 {vdd} 4000p 1n 1n 7n 16n)
 rf_p0 sf_p0 fb_p0 200
 xpfd_p0 ref_p0 fb_p0 run up_p0 upb_p0 dn_p0 dnb_p0 vdd 0 pfd
-iref_p0 vdd icp_p0 15u
+xvic_p0 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_p0 vbp_p0 icp_p0 vdd 0 vic
+cw_icp_p0 icp_p0 0 12f
 xcp_p0 up_p0 upb_p0 dn_p0 dnb_p0 0 0 icp_p0 pbias vc vdd 0 cp
 
 * Offset 10 ps
@@ -56,7 +73,8 @@ rr_p10 sr_p10 ref_p10 200
 vf_p10 sf_p10 0 pulse(0 {vdd} 4010p 1n 1n 7n 16n)
 rf_p10 sf_p10 fb_p10 200
 xpfd_p10 ref_p10 fb_p10 run up_p10 upb_p10 dn_p10 dnb_p10 vdd 0 pfd
-iref_p10 vdd icp_p10 15u
+xvic_p10 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_p10 vbp_p10 icp_p10 vdd 0 vic
+cw_icp_p10 icp_p10 0 12f
 xcp_p10 up_p10 upb_p10 dn_p10 dnb_p10 0 0 icp_p10 pbias vc vdd 0 cp
 
 * Offset 50 ps
@@ -65,7 +83,8 @@ rr_p50 sr_p50 ref_p50 200
 vf_p50 sf_p50 0 pulse(0 {vdd} 4050p 1n 1n 7n 16n)
 rf_p50 sf_p50 fb_p50 200
 xpfd_p50 ref_p50 fb_p50 run up_p50 upb_p50 dn_p50 dnb_p50 vdd 0 pfd
-iref_p50 vdd icp_p50 15u
+xvic_p50 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_p50 vbp_p50 icp_p50 vdd 0 vic
+cw_icp_p50 icp_p50 0 12f
 xcp_p50 up_p50 upb_p50 dn_p50 dnb_p50 0 0 icp_p50 pbias vc vdd 0 cp
 
 * Offset 200 ps
@@ -74,7 +93,8 @@ rr_p200 sr_p200 ref_p200 200
 vf_p200 sf_p200 0 pulse(0 {vdd} 4200p 1n 1n 7n 16n)
 rf_p200 sf_p200 fb_p200 200
 xpfd_p200 ref_p200 fb_p200 run up_p200 upb_p200 dn_p200 dnb_p200 vdd 0 pfd
-iref_p200 vdd icp_p200 15u
+xvic_p200 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_p200 vbp_p200 icp_p200 vdd 0 vic
+cw_icp_p200 icp_p200 0 12f
 xcp_p200 up_p200 upb_p200 dn_p200 dnb_p200 0 0 icp_p200 pbias vc vdd 0 cp
 
 .csparam half={vdd/2}

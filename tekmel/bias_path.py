@@ -14,6 +14,7 @@ STEP_V = 0.010
 STEP_EDGE = loop.WARMUP + 1
 FINAL_EDGES = (5, 9)
 SETTLED_CYCLES = 3
+BASELINE_EDGES = 3
 TAPS = 17
 LAST_EDGE_PERIODS = 1.5
 
@@ -56,6 +57,17 @@ def step_shares(plain, stepped, first, final_edges=FINAL_EDGES):
     if abs(final) < 0.1 * PS:
         raise ValueError(f"the step moved the delay by only {final / PS:.3g} ps")
     return change[first:] / final, final
+
+
+def settled_step_shares(delays, first, before=BASELINE_EDGES, final_edges=FINAL_EDGES):
+    """Shares as step_shares, from one stepped run, against the settled edges just before the step"""
+    delays = np.asarray(delays, dtype=float)
+    if before < 1 or first < before:
+        raise ValueError(f"need {before} edges before the step, have {max(first, 0)}")
+    if delays.size <= first + final_edges[1] or not np.all(np.isfinite(delays)):
+        raise ValueError(f"need {first + final_edges[1] + 1} finite edges, have {delays.size}")
+    baseline = np.full(delays.size, np.mean(delays[first - before:first]))
+    return step_shares(baseline, delays, first, final_edges)
 
 
 def pair_spread(rises, edge):

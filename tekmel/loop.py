@@ -20,13 +20,22 @@ BENCHES = ROOT / "benches"
 
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
 F_REF = 62.5e6
-CYCLES = 40
+
+# Count 30 cycles after the warm-up. At slow a 300 ps start error decays under
+# 1 ps by cycle 20 at beta 0.25, so the last ten cycles, which give the jitter,
+# spur and power, are settled there too.
+CYCLES = 30
 DELAY_ERROR = -0.3e-9
 
 # Let the line run four edges before it counts. At tt in band 3 the running
 # delay settled within 1 ps of the ninth edge's by the third edge, at every vc
 # from V_lo to V_hi.
 WARMUP = 4
+
+# Time each delay point on the third edge. At tt in band 3 it read within 1.2 ps
+# of the fifth at all four points (V_lo, V_hi, lock and preset), which moves the
+# preset by 0.03 mV.
+DELAY_EDGE = 3
 FIRST_EDGE = 4e-9
 NGSPICE_AT_ONCE = 2
 LOGIC_EDGE = 100e-12
@@ -41,9 +50,10 @@ LINE_STEP = 40e-12
 # 0.63 ps, for 58 % of the CPU time.
 MAX_STEP = 20e-12
 
-# Let the calibration take 1 ns steps: the count resolves 16 ns, and the core
-# does not switch while the reference is held
-CAL_STEP = 1e-9
+# Let the calibration take 0.25 ns steps: the count resolves 16 ns, and only
+# the pump, VIC and comparators run. At tt vc_high falls within 3 ps of a reference
+# edge, and 1 ns steps read it 1.5 ps after that edge, one count short.
+CAL_STEP = 0.25e-9
 WINDOW = (0.32, 0.46)
 TAPS = 17
 GAIN_MIDDLE = calibration.CAL_CODE
@@ -57,7 +67,13 @@ DETECTOR_STEP = 10e-12
 DETECTOR_STOP = 24e-9
 DETECTOR_TIMED_AFTER = 14e-9
 GAIN_SPAN = 10e-12
-LAG_FINAL_EDGES = (5, 9)
+
+# Take the bias path's final change from the mean of edges 4 to 6 after the step,
+# against the mean of the three settled edges before it, in one stepped run. At tt
+# the six shares read within 0.5 points of two runs' (plain and stepped, edges 6 to
+# 10), and the first two within 0.3.
+LAG_FINAL_EDGES = (3, 5)
+LAG_PRINTED = 6
 PUMP_COLUMNS = 5
 
 # The start rules keep every band's delay at 0 V under two periods, and the
@@ -292,8 +308,8 @@ def choose_preset(setup, period, code=GAIN_MIDDLE):
     # Every delay is timed on the edge after the warm-up, because the first edge
     # through a quiet line runs faster than a running line. A band slower than the
     # one chosen is never run, so its pulse cannot fail a search that never reaches it.
-    edge = WARMUP + 1
-    stop = FIRST_EDGE + (WARMUP + MAX_DELAY_PERIODS) * period
+    edge = DELAY_EDGE
+    stop = FIRST_EDGE + (DELAY_EDGE - 1 + MAX_DELAY_PERIODS) * period
     for band in range(3, -1, -1):
         values = delays(setup, [(band, vc) for vc in ends], stop=stop, edge=edge, code=code)
         if values[1] >= values[0]:
@@ -493,22 +509,18 @@ def lag_runs(setup, band, lock, code):
     """Shares of a 10 mV step of vc that the edges after it carry, on a running line"""
     from tekmel import bias_path
 
-    at = bias_path.step_time()
     count = bias_path.STEP_EDGE + LAG_FINAL_EDGES[1] + 1
-    with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
-        plain, stepped = pool.map(lambda job: bias_path.simulate(setup, *job, part="bias path"), [
-            ("lag_plain", bias_path.deck_values(setup, band, lock, None, code,
-                                                final_edges=LAG_FINAL_EDGES)),
-            ("lag_step", bias_path.deck_values(setup, band, lock, at, code,
-                                               final_edges=LAG_FINAL_EDGES))])
-    shares, change = bias_path.step_shares(bias_path.edge_delays(plain, count),
-                                           bias_path.edge_delays(stepped, count),
-                                           bias_path.STEP_EDGE, LAG_FINAL_EDGES)
-    return [float(min(max(x, 0.0), 1.2)) for x in shares[:6]], change
+    values = bias_path.deck_values(setup, band, lock, bias_path.step_time(), code,
+                                   final_edges=LAG_FINAL_EDGES)
+    stepped = bias_path.simulate(setup, "lag_step", values, part="bias path")
+    shares, change = bias_path.settled_step_shares(bias_path.edge_delays(stepped, count),
+                                                   bias_path.STEP_EDGE, final_edges=LAG_FINAL_EDGES)
+    return [float(min(max(x, 0.0), 1.2)) for x in shares[:LAG_PRINTED]], change
 
 
-def near_lock_runs(setup, band, lock, code, detector):
-    """Pump, sink and Icp branch, loop capacitance and the bias path's step at the lock point"""
+def near_lock_runs(setup, band, lock, code):
+    """Detector, pump, sink and Icp branch, loop capacitance and the bias path's step at the lock point"""
+    detector = detector_run(setup, band, code)
     _, printed = spice(setup, "cap", "loop_cap.sp", core_values(setup, code), "capacitance")
     if not np.isfinite(printed.get("loop_cap", np.nan)):
         raise RuntimeError("capacitance run printed no loop_cap")
@@ -524,9 +536,16 @@ def near_lock_runs(setup, band, lock, code, detector):
     return NearLock(icp, cap, lag, detector, sink_vc, sink, ratio)
 
 
-def detector_run(setup):
+def detector_values(setup, band, code):
     values = {"vdd": setup.vdd, "max_step": DETECTOR_STEP, "stop": DETECTOR_STOP,
               "timed_after": DETECTOR_TIMED_AFTER}
+    values.update(trim_levels(band, setup.vdd))
+    values.update(gain_levels(code, setup.vdd))
+    return values
+
+
+def detector_run(setup, band, code):
+    values = detector_values(setup, band, code)
     _, printed = spice(setup, "pfd", "loop_pfd.sp", values, "detector")
     detector = detector_table(printed)
     gains = np.diff(detector[1]) / np.diff(detector[0])
@@ -565,8 +584,8 @@ def figures_of(data, vdd):
     # Take the output at the spine's far end, where the fabric sees it
     rise = measure.crossings(t, data["v(far)"], half, "rise")
     fall = measure.crossings(t, data["v(far)"], half, "fall")
-    result = measure.loop_figures(tap0, tap16, rise, n_cycles=CYCLES, t_out_fall=fall,
-                                  start_error=DELAY_ERROR)
+    result = measure.loop_figures(tap0, tap16, rise, n_cycles=CYCLES, last=CYCLES - 1,
+                                  t_out_fall=fall, start_error=DELAY_ERROR)
 
     settled = tap0[CYCLES - 10:CYCLES + 1]
     result["power_mw"] = measure.power_mw(t, data["i(vsupply)"], vdd, settled[0], settled[-1])
@@ -656,25 +675,23 @@ def main():
           flush=True)
     period = 1 / F_REF
 
+    # Set the gain code as the logic does, from the calibration count
+    if args.gain is None:
+        count, code = transistor_calibration(setup)
+        print(f"cal_count = {count}")
+    else:
+        code = args.gain
+        print(f"calibration skipped: gain code {code} given with --gain", flush=True)
+    print(f"gain_code = {code}", flush=True)
+
+    # Find the band and the preset at that code
+    band, lock, preset, slope, points = choose_preset(setup, period, code)
+    print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
+          f"slope {slope * 1e9:.2f} ns/V", flush=True)
+
+    # Run the loop, and beside it the lock-point figures that the model needs
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
-        detector_job = pool.submit(detector_run, setup)
-
-        # Set the gain code as the logic does, from the calibration count
-        if args.gain is None:
-            count, code = transistor_calibration(setup)
-            print(f"cal_count = {count}")
-        else:
-            code = args.gain
-            print(f"calibration skipped: gain code {code} given with --gain", flush=True)
-        print(f"gain_code = {code}", flush=True)
-
-        # Find the band and the preset at that code
-        band, lock, preset, slope, points = choose_preset(setup, period, code)
-        print(f"band {band}, lock near {lock:.4f} V, preset {preset:.4f} V, "
-              f"slope {slope * 1e9:.2f} ns/V", flush=True)
-
-        # Run the loop, and beside it the lock-point figures that the model needs
-        near_job = pool.submit(near_lock_runs, setup, band, lock, code, detector_job.result())
+        near_job = pool.submit(near_lock_runs, setup, band, lock, code)
         spice(setup, "loop", "loop_closed.sp", loop_values(setup, band, preset, code), "loop transient")
         near = near_job.result()
     result = figures(setup, setup.folder / "loop" / "loop.raw")

@@ -120,3 +120,53 @@ def test_step_deck_stops_after_the_last_counted_edge():
     assert plain["step_v"] == 0 and stepped["step_v"] == pytest.approx(bias_path.STEP_V)
     assert stepped["step_at"] == pytest.approx(bias_path.step_time())
     assert stepped["gain3"] == 1.2 and stepped["gain0"] == 1.2
+
+
+def stepped_line(first, lag=0.3, change=-40 * PS, size=15):
+    """Delays of one run that settles before the step, then follows a one-pole lag"""
+    delays = np.full(size, 16.0 * NS)
+    delays[:2] -= [60 * PS, 8 * PS]
+    delays[first:] += change * (1 - lag ** np.arange(1, size - first + 1))
+    return delays
+
+
+def test_one_run_shares_of_a_known_lag():
+    first = 5
+    shares, final = bias_path.settled_step_shares(stepped_line(first), first, final_edges=(3, 5))
+    print(f"shares {shares[:3]}")
+    whole = np.mean(1 - 0.3 ** np.arange(4, 7))
+    assert final == pytest.approx(-40 * PS * whole)
+    assert shares[0] == pytest.approx(0.70 / whole)
+    assert shares[1] == pytest.approx(0.91 / whole)
+
+
+def test_one_run_shares_keep_their_sign_and_size():
+    first = 5
+    rising = stepped_line(first, lag=0.5, change=25 * PS)
+    shares, final = bias_path.settled_step_shares(rising, first, final_edges=(3, 5))
+    whole = np.mean(1 - 0.5 ** np.arange(4, 7))
+    assert final == pytest.approx(25 * PS * whole)
+    assert shares[0] == pytest.approx(0.5 / whole)
+    doubled = stepped_line(first, lag=0.5, change=50 * PS)
+    assert bias_path.settled_step_shares(doubled, first, final_edges=(3, 5))[1] == pytest.approx(2 * final)
+
+
+def test_one_run_baseline_skips_the_warm_up():
+    # The first two edges run fast; a baseline that took them in would read 17 ps off
+    first = 5
+    shares, final = bias_path.settled_step_shares(stepped_line(first), first, before=3,
+                                                  final_edges=(3, 5))
+    assert final == pytest.approx(-40 * PS, rel=2e-3)
+    _, skewed = bias_path.settled_step_shares(stepped_line(first), first, before=5, final_edges=(3, 5))
+    assert abs(skewed - final) > 10 * PS
+
+
+@pytest.mark.parametrize("delays, first", [
+    (np.full(8, 16 * NS), 5),
+    (stepped_line(5)[:10], 5),
+    (stepped_line(2), 2),
+    (np.where(np.arange(15) == 9, np.nan, stepped_line(5)), 5),
+])
+def test_one_run_short_or_garbled_fails(delays, first):
+    with pytest.raises(ValueError):
+        bias_path.settled_step_shares(delays, first, final_edges=(3, 5))

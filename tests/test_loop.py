@@ -76,6 +76,67 @@ def test_detector_deck_holds_every_offset():
         assert f"{4000 + offset}p 1n 1n 7n 16n" in text
 
 
+def deck_lines(deck):
+    """Element lines of a deck, continuation lines joined"""
+    lines = []
+    for line in (loop.BENCHES / deck).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith(("*", ".")):
+            lines.append(line.strip())
+    return lines
+
+
+def test_detector_pumps_take_icp_ref_from_a_vic():
+    lines = deck_lines("loop_pfd.sp")
+    sources = [line for line in lines if line.lower().startswith("i")]
+    assert sources == []
+    for offset in loop.DETECTOR_OFFSETS_PS:
+        name = loop.offset_name(offset)
+        vic = [line.split() for line in lines if line.startswith(f"xvic_{name} ")]
+        pump = [line.split() for line in lines if line.startswith(f"xcp_{name} ")]
+        assert len(vic) == 1 and len(pump) == 1
+        assert vic[0][-1] == "vic" and vic[0][11] == f"icp_{name}"
+        assert vic[0][2:8] == ["trim1", "trim0", "gain3", "gain2", "gain1", "gain0"]
+        assert pump[0][7] == f"icp_{name}"
+
+
+def test_detector_runs_at_the_band_and_code():
+    values = loop.detector_values(setup(), 2, 11)
+    assert (values["trim1"], values["trim0"]) == (1.2, 0)
+    assert [values[f"gain{bit}"] for bit in (3, 2, 1, 0)] == [1.2, 0, 1.2, 1.2]
+    assert values["timed_after"] < values["stop"]
+
+
+def core_line(name):
+    """One instance line of the core, in the bench's own ground"""
+    lines = (loop.ROOT / "cells" / "tekmel_core.spice").read_text().splitlines()
+    found = [line.split() for line in lines if line.startswith(name + " ")]
+    assert len(found) == 1
+    return ["0" if word == "vss" else word for word in found[0]]
+
+
+def test_calibration_deck_holds_the_count_path_of_the_core():
+    lines = [line.split() for line in deck_lines("cal.sp")]
+    for name in ("xvic", "xcp", "xcloop", "xwin", "xbias"):
+        found = [words for words in lines if words[0] == name]
+        assert len(found) == 1, name
+        if name == "xcp":
+            # The PFD is held reset: UP and DN off, their complements high
+            assert found[0][1:5] == ["0", "vdd", "0", "vdd"]
+            assert found[0][5:] == core_line(name)[5:]
+        else:
+            assert found[0] == core_line(name), name
+    models = {words[-1] for words in lines if words[0].startswith("x")}
+    assert "delay_line" not in models and "combiner" not in models and "tekmel_core" not in models
+
+
+def test_calibration_deck_stops_after_vc_low():
+    text = (loop.BENCHES / "cal.sp").read_text()
+    assert "stop when v(vc_low) > $&half" in text
+    assert text.index("stop when v(vc_low)") < text.index("stop when v(ref_clk) > $&half")
+
+
 def fake_ngspice(folder, body):
     """A stand-in for ngspice on PATH, so that the runner can be tried without a simulator"""
     folder.mkdir()
@@ -302,6 +363,22 @@ def test_search_aims_its_inner_points_at_lock_and_preset(monkeypatch):
     assert inner[1] == pytest.approx(0.498, abs=5e-3)
 
 
+def test_search_times_an_edge_that_can_cross_two_periods(monkeypatch):
+    runs = []
+
+    def delays(here, points, stop, edge, code):
+        runs.append((stop, edge))
+        return [13e-9 - 20e-9 * (vc - 0.468) if band == 3 else 16.3e-9 - 20e-9 * (vc - 0.468)
+                for band, vc in points]
+
+    monkeypatch.setattr(loop, "delays", delays)
+    loop.choose_preset(setup(), PERIOD, 8)
+    assert {edge for _, edge in runs} == {loop.DELAY_EDGE}
+    enters = loop.FIRST_EDGE + (loop.DELAY_EDGE - 1) * PERIOD
+    for stop, _ in runs:
+        assert enters + 2 * PERIOD < stop < enters + 3 * PERIOD
+
+
 def test_search_stops_at_a_gap_between_bands(monkeypatch):
     fake_line(monkeypatch, {3: 13e-9, 2: 18e-9, 1: 22e-9, 0: 27e-9})
     with pytest.raises(RuntimeError, match="between band 2 and band 3"):
@@ -511,7 +588,7 @@ def traces(far_drops_edge):
         return np.interp(t, corners, levels, left=0.0, right=0.0)
 
     out = np.concatenate([tap0[n] + 1.3e-9 + np.arange(8) * PERIOD / 8 for n in range(tap0.size)])
-    far = out[np.arange(out.size) != 8 * (loop.WARMUP + 20) + 3] if far_drops_edge else out
+    far = out[np.arange(out.size) != 8 * (loop.WARMUP + 12) + 3] if far_drops_edge else out
     return {
         "time": t,
         "v(xcore.tap0)": square(tap0, PERIOD / 2),

@@ -164,7 +164,7 @@ The count N is the number of reference edges after vc_high falls, up to and incl
 
 The thresholds, the calibration code, the time-out and the ladder's ends are generated into `rtl/tekmel_ctrl.sv` by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `python3 tools/gain_table.py --check` only compares, and `tests/test_logic_lint.py` fails when the RTL does not hold the table.
 
-The loop bench takes a count from the transistor core in band 3 at code 8 (`benches/cal.sp`) and runs the loop at the code of that count. It also prints the count that the model gives on the bench's lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
+The loop bench takes a count from the transistor calibration path in band 3 at code 8 (`benches/cal.sp`) and runs the loop at the code of that count. It also prints the count that the model gives on the bench's lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
 
 ## Loop bench
 
@@ -172,26 +172,26 @@ The loop bench takes a count from the transistor core in band 3 at code 8 (`benc
 
 | Deck | Run |
 |---|---|
-| `benches/cal.sp` | Gain calibration, the core from vc = VDD under the calibration sink |
+| `benches/cal.sp` | Gain calibration, the core's bias, VIC, pump, loop capacitor and window comparator from vc = VDD under the calibration sink |
 | `benches/loop_line.sp` | Running line at a held vc, with an optional 10 mV step of vc, for the delay points and the bias-path step |
 | `benches/loop_closed.sp` | Closed loop from the preset, with the PFD armed by run |
 | `benches/loop_cap.sp` | Capacitance on vc, a 10 µA step into vc of the idle core |
 | `benches/loop_pump.sp` | Pump currents against vc at the gain code, and the calibration sink and the VIC's Icp branch at code 8 |
-| `benches/loop_pfd.sp` | Detector transfer, the UP less DN gate width at seven phase errors from -200 to +200 ps |
+| `benches/loop_pfd.sp` | Detector transfer, the UP less DN gate width at seven phase errors from -200 to +200 ps, each pump fed by its own VIC at the band and code |
 
-The bench first calibrates the gain as the logic does. `benches/cal.sp` holds the core's reference high, so that the line stands still, and clocks the count with a copy of the reference that drives only the logic's input. vc is precharged to VDD in band 3 at code 8 for four reference cycles, and then pre falls and gcal rises. This run takes 1 ns steps, because the count resolves whole reference periods and the core does not switch. The bench prints the count as cal_count and its code as gain_code, and a count beyond the ladder fails the bench. `--gain` skips the run and sets the code.
+The bench first calibrates the gain as the logic does. `benches/cal.sp` holds only the blocks that the count needs, as the core connects them: the bias, the VIC, whose icp_ref feeds the pump, the pump with its calibration sink, the loop capacitor and the window comparator. The line and the combiner are left out, because they load only vbn and vbp, which carry 80 pF and 48 pF of decoupling inside the VIC. The PFD is held reset through the calibration, so the pump's switch gates sit at its reset levels. A reference clock drives only the logic's input and clocks the count. vc is precharged to VDD in band 3 at code 8 for four reference cycles, and then pre falls and gcal rises. The run takes 0.25 ns steps and halts at the first reference rise after vc_low rises. The bench prints the count as cal_count and its code as gain_code, and a count beyond the ladder fails the bench. `--gain` skips the run and sets the code.
 
-At that code the bench chooses the band as the logic's search does. Starting at band 3, it times the tap 0 to tap 16 delay at V_lo and V_hi on the fifth edge of a running line, after four warm-up edges, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points, aimed at the period and at a delay 0.3 ns shorter, because a running line's delay bends sharply as it nears the period. The delay points run side by side at a 40 ps step, which read within 2 ps of a 20 ps step at tt in band 3. Each delay point follows its edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
+At that code the bench chooses the band as the logic's search does. Starting at band 3, it times the tap 0 to tap 16 delay at V_lo and V_hi on the third edge of a running line, after two warm-up edges, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points, aimed at the period and at a delay 0.3 ns shorter, because a running line's delay bends sharply as it nears the period. The delay points run side by side at a 40 ps step, which read within 2 ps of a 20 ps step at tt in band 3. Each delay point follows its edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
 
-The bench then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for four cycles with run low, and raises run half a period ahead of the next tap 0 edge, so that the shot pulse arms the PFD on it. The 40 counted cycles start at that edge. The closed loop runs with a 20 ps maximum step. At tt from one preset, that step read spe_ps and dj_pp_ps within 0.2 ps of a 10 ps step, and every cycle's error within 0.63 ps, for 58 % of the CPU time.
+The bench then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for four cycles with run low, and raises run half a period ahead of the next tap 0 edge, so that the shot pulse arms the PFD on it. The 30 counted cycles start at that edge. The closed loop runs with a 20 ps maximum step. At tt from one preset, that step read spe_ps and dj_pp_ps within 0.2 ps of a 10 ps step, and every cycle's error within 0.63 ps, for 58 % of the CPU time.
 
 The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0, gcal and gain3 to gain0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF, and fmon, vc_high and vc_low carry 5 fF each. The running-line deck is the core without its window comparator and loop capacitor, with vc held through 10 Ω and every tap, bias line and icp_ref on its real load.
 
 The warm-up and the sign of the error both matter. A running line is slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so band and preset are taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for, and the bench fails when the first error does not have the sign and size of the start.
 
-The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
+The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 29 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
 
-Beside the loop transient the bench runs, at the gain code and the lock point, the pump sweep, the capacitance step, the bias-path step (`tekmel/bias_path.py` on `benches/loop_line.sp` at a 40 ps step) and the detector run at a 10 ps step, timed on its first pair of edges after arming. Besides the loop figures it prints these.
+Beside the loop transient the bench runs, at the gain code and the lock point, the pump sweep, the capacitance step, the bias-path step (`tekmel/bias_path.py` on `benches/loop_line.sp` at a 40 ps step, one run whose baseline is the three settled edges before the step) and the detector run at a 10 ps step, timed on its first pair of edges after arming. Besides the loop figures it prints these.
 
 | Figure | Meaning |
 |---|---|
@@ -209,7 +209,7 @@ The model (`model/tekmel_model.py`) is built from the band's four delay points, 
 
 ## Bias-path bench
 
-`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the loop bench's running-line deck (`benches/loop_line.sp`), the core without its window comparator and loop capacitor, at 62.5 MHz at the loop bench's lock point, with vc held through 10 Ω. It runs twice at a 20 ps maximum step, once plain and once with a 10 mV step of vc where tap 0 crosses on the sixth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns, the delay of the edge before the step. `--band` and `--vc` skip the search for the lock point, and `--gain` sets the gain code (8 unless given). The loop bench runs the same pair of steps at its lock point and code, at a 40 ps step, for the model's bias-path shares.
+`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the loop bench's running-line deck (`benches/loop_line.sp`), the core without its window comparator and loop capacitor, at 62.5 MHz at the loop bench's lock point, with vc held through 10 Ω. It runs twice at a 20 ps maximum step, once plain and once with a 10 mV step of vc where tap 0 crosses on the sixth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns, the delay of the edge before the step. `--band` and `--vc` skip the search for the lock point, and `--gain` sets the gain code (8 unless given). The loop bench runs the stepped run alone at its lock point and code, at a 40 ps step, and takes the change against the mean of the three edges before the step, for the model's bias-path shares.
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
