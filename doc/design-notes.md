@@ -238,3 +238,15 @@ Each entry is a failure met while designing, with its cause and the fix.
 **The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
 
 **Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+## Loop bench cost
+
+**Loop bench at twice its CPU share.** At tt on commit 73b9107 the loop bench took 69.97 CPU-minutes stand-alone, with the machine's load average near 8 on its 8 cores: loop transient 33.01, bias path 14.85, delay points 12.58, calibration 5.94, detector 1.58, capacitance 1.16 and pump 0.84. The parts were cut as follows, each checked against that run's own data at tt.
+
+- The calibration deck holds only the count path (bias, VIC, pump with its calibration sink, loop capacitor and window comparator) and halts at the first reference rise after vc_low rises, instead of the whole core run to five ladder-top windows. The line and the combiner load only vbn and vbp, which carry 80 pF and 48 pF of decoupling inside the VIC. At tt vc_high falls within 3 ps of a reference edge, so the count is a tie there. At 1 ns steps the new deck read the fall 1.5 ps after that edge (count 35), at 0.25 ns steps 2.5 ps before it (count 36, as the whole core at 1 ns), so the deck runs at 0.25 ns. At fast both decks counted 28 (code 7).
+- The delay points are timed on the third edge instead of the fifth. At tt in band 3 the third edge read within 1.2 ps of the fifth at all four points.
+- The bias-path shares come from one stepped run, against the mean of the three settled edges before the step, with the final change taken over edges 4 to 6 after it. On the two runs of the old bench the six shares read within 0.5 points of the two-run figures, the first two within 0.3.
+- The loop counts 30 cycles instead of 40. The first 30 cycles of the old run gave spe_ps 11.02 against 10.97, dj_pp_ps 23.31 against 23.25, spur_dbc -42.10 against -41.93 dBc and the same power. 25 cycles moved the spur by 1 dB.
+- The detector deck fed each pump an ideal 15 µA for icp_ref. Each pump now takes it from its own VIC at the run's band and code. The widths moved by about 0.2 ps and the gain within ±10 ps from 1.0019 to 1.0023, but the seven VICs make the run 3.8 times as long.
+
+The whole bench then took 49.48 CPU-minutes at tt on the same kind of load (load average 5 to 8): loop transient 25.59, delay points 8.95, detector 5.95, bias path 5.23, calibration 1.78, capacitance 1.16 and pump 0.80. It still misses its share of 35, and the 30-cycle transient alone takes 26. Code, band and preset were unchanged (code 10, band 3, 0.4001 V), and the figures read locked 1, spe_ps 11.02 (10.97 before), dj_pp_ps 23.31 (23.25), power_mw 4.078 (4.078), spur_dbc -42.10 (-41.93), beta_small 0.1981 (0.1979), cal_count 36 and cal_count_model 36 (both as before). step_error_pct fell from 6.86 to 6.18. The model takes the four delay points directly, and the third-edge points differ from the fifth-edge ones by up to 1.1 ps. With the old points and everything else from the new run it read 6.78, and the same points rounded to 1 ps moved it by 0.6, so that figure is only good to about ±0.7 points. A `.option klu` run of the running line saved 8 % of its CPU time and is not used.
