@@ -36,7 +36,9 @@ WARMUP = 4
 
 # Time each delay point on the third edge. At tt in band 3 it read within 1.2 ps
 # of the fifth at all four points (V_lo, V_hi, lock and preset), which moves the
-# preset by 0.03 mV.
+# preset by 0.03 mV. The model takes these points directly, and its step_error_pct
+# read 6.18 against 6.86 on the fifth edge, a change of the size that rounding the
+# points to 1 ps also makes.
 DELAY_EDGE = 3
 FIRST_EDGE = 4e-9
 NGSPICE_AT_ONCE = 2
