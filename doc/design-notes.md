@@ -267,3 +267,14 @@ Each entry is a failure met while designing, with its cause and the fix.
 The bench is still over its share of 12 CPU-minutes at fast and tt. The gain deck could solve one operating point and step the codes in a transient instead of 16 operating points, which would save most of its minute, but that was not built or run.
 
 **Model-row fault at fast.** With `tests/faults/window_ladder_width.patch` applied to a copy of commit abb13f0, the bench at fast read bw_max_mhz = 4.06 (bw_min_mhz 2.32, codes 9 and 4) against the design's 3.25, so bandwidth_high fails on the fault at fast, by 0.06 MHz. The pooled first cut had read 3.91 on the same fault. The fault was not run at tt or slow.
+## Loop bench cost
+
+**Loop bench at twice its CPU share.** At tt on commit 73b9107 the loop bench took 69.97 CPU-minutes stand-alone, with the machine's load average near 8 on its 8 cores: loop transient 33.01, bias path 14.85, delay points 12.58, calibration 5.94, detector 1.58, capacitance 1.16 and pump 0.84. The parts were cut as follows, each checked against that run's own data at tt.
+
+- The calibration deck holds only the count path (bias, VIC, pump with its calibration sink, loop capacitor and window comparator) and halts at the first reference rise after vc_low rises, instead of the whole core run to five ladder-top windows. The line and the combiner load only vbn and vbp, which carry 80 pF and 48 pF of decoupling inside the VIC. At tt vc_high falls within 3 ps of a reference edge, so the count is a tie there. At 1 ns steps the new deck read the fall 1.5 ps after that edge (count 35), at 0.25 ns steps 2.5 ps before it (count 36, as the whole core at 1 ns), so the deck runs at 0.25 ns. At fast both decks counted 28 (code 7).
+- The delay points are timed on the third edge instead of the fifth. At tt in band 3 the third edge read within 1.2 ps of the fifth at all four points.
+- The bias-path shares come from one stepped run, against the mean of the three settled edges before the step, with the final change taken over edges 4 to 6 after it. On the two runs of the old bench the six shares read within 0.5 points of the two-run figures, the first two within 0.3.
+- The loop counts 30 cycles instead of 40. The first 30 cycles of the old run gave spe_ps 11.02 against 10.97, dj_pp_ps 23.31 against 23.25, spur_dbc -42.10 against -41.93 dBc and the same power. 25 cycles moved the spur by 1 dB.
+- The detector deck fed each pump an ideal 15 µA for icp_ref. Each pump now takes it from its own VIC at the run's band and code. The widths moved by about 0.2 ps and the gain within ±10 ps from 1.0019 to 1.0023, but the seven VICs make the run 3.8 times as long.
+
+The whole bench then took 49.48 CPU-minutes at tt on the same kind of load (load average 5 to 8): loop transient 25.59, delay points 8.95, detector 5.95, bias path 5.23, calibration 1.78, capacitance 1.16 and pump 0.80. It still misses its share of 35, and the 30-cycle transient alone takes 26. Code, band and preset were unchanged (code 10, band 3, 0.4001 V), and the figures read locked 1, spe_ps 11.02 (10.97 before), dj_pp_ps 23.31 (23.25), power_mw 4.078 (4.078), spur_dbc -42.10 (-41.93), beta_small 0.1981 (0.1979), cal_count 36 and cal_count_model 36 (both as before). step_error_pct fell from 6.86 to 6.18. The model takes the four delay points directly, and the third-edge points differ from the fifth-edge ones by up to 1.1 ps. With the old points and everything else from the new run it read 6.78, and the same points rounded to 1 ps moved it by 0.6, so that figure is only good to about ±0.7 points. A `.option klu` run of the running line saved 8 % of its CPU time and is not used.
