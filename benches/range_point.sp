@@ -6,6 +6,12 @@ Tekmel range point, VIC and line with the combiner's load at one band and vc
 .include range_point.spice
 .option method=trap noopiter
 
+* Find the operating point by source stepping alone. In bands 0 and 1 at low vc
+* at fast both gmin steppings failed first, which took 34 s of CPU before source
+* stepping found the point in 8 s. Where gmin stepping works, source stepping
+* lands within 0.02 mV of it.
+.option gminsteps=0
+
 * Supply and held controls
 vsupply vdd 0 {vdd}
 vbias bias_en 0 {vdd}

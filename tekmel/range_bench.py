@@ -40,11 +40,16 @@ QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
 TIMED_EDGE = 2
 RUNS = 3
 REFERENCE_EDGES = 3
-PERIOD_TOLERANCE = 0.03
+
+# Accept a run whose period is within 5 % of its running delay. At fast a period
+# 3.6 to 8 % short moved the delay of band 0 and band 1 in the window by 0.02 to
+# 0.06 %, so a closer period is not worth a second run.
+PERIOD_TOLERANCE = 0.05
 
 # Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run
-# at a period guessed from their own quiet edges at VDD and 0 V, shaped like band 3.
-# At tt the guess came within 1.6 % of the running delay, inside the tolerance.
+# at a period guessed from their own quiet edge at 0 V, scaled like band 3.
+# At fast this guess came within 4 % of the running delay where the guess shaped
+# from VDD to 0 V fell up to 8 % short.
 GUESSED = [(band, name) for band in BANDS[:-1] for name in ("hi", "lo")]
 
 # Stop a run once tap 16 has passed the last counted edge. Tap 16 follows the
@@ -386,7 +391,7 @@ def sweep(setup, workers=WORKERS):
     def release():
         quiet = {key: point.quiet for key, point in points.items() if point.quiet}
         for band, name in sorted(waiting):
-            needed = [(3, name), (3, "vdd"), (3, "zero"), (band, "vdd"), (band, "zero")]
+            needed = [(3, name), (3, "vdd"), (3, "zero"), (band, "zero")]
             if all(key in quiet for key in needed) and trips is not None:
                 waiting.discard((band, name))
                 points[band, name].guess = window_guess(quiet, band, name)

@@ -143,13 +143,13 @@ def running_delay(t_tap0, t_tap16, period, edge):
 
 
 def window_guess(quiet, band, name):
-    """Delay of a band at V_hi' or V_lo', from its own delays at VDD and 0 V, shaped like band 3
+    """Delay of a band at V_hi' or V_lo', from its own delay at 0 V, scaled like band 3
 
-    The point keeps the share of the way from VDD to 0 V that band 3's delay
-    has there. Every delay must be a positive time and band 3's share must lie
-    strictly between 0 and 1.
+    The point keeps the ratio to the delay at 0 V that band 3 has there. Every
+    delay must be a positive time and band 3's point must lie strictly between
+    its delays at VDD and 0 V.
     """
-    keys = [(3, name), (3, "vdd"), (3, "zero"), (band, "vdd"), (band, "zero")]
+    keys = [(3, name), (3, "vdd"), (3, "zero"), (band, "zero")]
     for key in keys:
         value = quiet.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -157,7 +157,7 @@ def window_guess(quiet, band, name):
     share = (quiet[3, name] - quiet[3, "vdd"]) / (quiet[3, "zero"] - quiet[3, "vdd"])
     if not 0 < share < 1:
         raise ValueError(f"band 3 at {name} lies {share:.3f} of the way from VDD to 0 V")
-    return quiet[band, "vdd"] + share * (quiet[band, "zero"] - quiet[band, "vdd"])
+    return quiet[band, "zero"] * quiet[3, name] / quiet[3, "zero"]
 
 
 class PulseLost(Exception):

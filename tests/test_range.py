@@ -345,12 +345,18 @@ def quiet_delays():
 def test_window_guess_follows_band_3():
     quiet = quiet_delays()
     assert window_guess(quiet, 3, "lo") == pytest.approx(17 * NS)
-    assert window_guess(quiet, 0, "lo") == pytest.approx((6 + 44 * 12 / 17) * NS)
-    assert window_guess(quiet, 0, "hi") == pytest.approx((6 + 44 * 8 / 17) * NS)
-    assert window_guess(quiet, 1, "hi") == pytest.approx((6 + 33 * 8 / 17) * NS)
+    assert window_guess(quiet, 0, "lo") == pytest.approx(50 * 17 / 22 * NS)
+    assert window_guess(quiet, 0, "hi") == pytest.approx(50 * 13 / 22 * NS)
+    assert window_guess(quiet, 1, "hi") == pytest.approx(39 * 13 / 22 * NS)
 
 
-@pytest.mark.parametrize("key, value", [((3, "zero"), None), ((0, "vdd"), float("nan")),
+def test_window_guess_needs_no_delay_at_vdd_of_its_own_band():
+    quiet = quiet_delays()
+    del quiet[0, "vdd"], quiet[0, "hi"], quiet[0, "lo"]
+    assert window_guess(quiet, 0, "lo") == pytest.approx(50 * 17 / 22 * NS)
+
+
+@pytest.mark.parametrize("key, value", [((3, "zero"), None), ((0, "zero"), float("nan")),
                                         ((3, "lo"), 4 * NS), ((3, "lo"), 23 * NS),
                                         ((1, "zero"), -1 * NS)])
 def test_window_guess_missing_or_garbled_delay_fails(key, value):
@@ -458,9 +464,9 @@ def test_run_plan_quiet_edge_then_timed():
     assert range_bench.next_run(point) is None
 
 
-@pytest.mark.parametrize("running", [22e-9, 20e-9])
+@pytest.mark.parametrize("running", [22.5e-9, 19.5e-9])
 def test_run_plan_repeats_a_period_off_by_more_than_the_tolerance(running):
-    # The running delay 4.8 % above or 4.8 % below the quiet one gets one more run at itself
+    # The running delay 7 % above or 7 % below the quiet one gets one more run at itself
     timed = range_bench.TIMED_EDGE
     point = range_bench.Point(1, "lo", 0.41)
     point.runs += [range_bench.Run(None, 1, 21e-9, float("nan")),
@@ -489,10 +495,13 @@ def test_run_plan_starts_a_guessed_point_timed():
     point.runs.append(range_bench.Run(20e-9, timed, 20.5e-9, 1e-12))
     assert point.quiet is None
     assert range_bench.next_run(point) is None
-    print("a guess 5 % off gets one more run at the running delay")
+    print("a guess 4 % off is accepted, 7 % off gets one more run at the running delay")
     point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
-    point.runs.append(range_bench.Run(20e-9, timed, 21e-9, 1e-12))
-    assert range_bench.next_run(point) == (21e-9, timed)
+    point.runs.append(range_bench.Run(20e-9, timed, 20.8e-9, 1e-12))
+    assert range_bench.next_run(point) is None
+    point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
+    point.runs.append(range_bench.Run(20e-9, timed, 21.5e-9, 1e-12))
+    assert range_bench.next_run(point) == (21.5e-9, timed)
 
 
 def test_timed_run_stops_after_the_timed_edge_reaches_tap_16():
