@@ -135,9 +135,13 @@ class Runner:
         self.stopping = False
         self.runs = 0
         self.seconds = 0.0
+        self.cpu = {}
 
-    def run(self, folder, deck, params):
-        """Copy a deck of benches/ into the folder beside its parameter include, and run it"""
+    def run(self, folder, deck, params, part="other runs"):
+        """Copy a deck of benches/ into the folder beside its parameter include, and run it
+
+        The run's CPU time is counted under part.
+        """
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         bench.write_spiceinit(folder)
@@ -151,13 +155,21 @@ class Runner:
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             self.processes.add(process)
         started = time.time()
+        cpu = 0.0
         try:
-            log, _ = process.communicate()
+            log = process.stdout.read()
+            process.stdout.close()
+
+            # Reap the child here to read its own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            cpu = usage.ru_utime + usage.ru_stime
         finally:
             with self.lock:
                 self.processes.discard(process)
                 self.runs += 1
                 self.seconds += time.time() - started
+                self.cpu[part] = self.cpu.get(part, 0.0) + cpu
         (folder / "ngspice.log").write_text(log)
         if process.returncode != 0 or bench.failures(log):
             raise RuntimeError(f"ngspice failed on {deck.name}, see {folder / 'ngspice.log'}")
@@ -254,7 +266,7 @@ def trip_params(setup):
 def measure_trips(runner, setup):
     folder = setup.folder / "trips"
     started = time.time()
-    runner.run(folder, TRIP_DECK, trip_params(setup))
+    runner.run(folder, TRIP_DECK, trip_params(setup), "trip points")
     data = rawfile.read(folder / "range_trips.raw")
     trips = trip_points(data["time"], data["v(vc)"], data["v(vc_high)"], data["v(vc_low)"],
                         setup.vdd)
@@ -280,7 +292,9 @@ def measure_point(runner, setup, point, period, edges):
     stop = FIRST_EDGE + QUIET_STOP[point.name] if period is None else timed_stop(period, edges)
     started = time.time()
     halves = None if period is None else [period / 2] * REFERENCE_EDGES
-    runner.run(folder, POINT_DECK, point_params(setup, point.band, point.vc, period, halves, stop))
+    part = "quiet edges" if period is None else "timed runs"
+    runner.run(folder, POINT_DECK, point_params(setup, point.band, point.vc, period, halves, stop),
+               part)
 
     # Time the rising edges of tap 0 and tap 16
     tap0, tap16 = rising_edges(folder, setup.vdd)
@@ -347,7 +361,8 @@ def measure_pulses(runner, setup, band, vc, delay, pulses):
     low_phases, counted, last = pulse_plan(period)
     stop = last + PULSE_FLIGHT * delay + FLIGHT_MARGIN
     started = time.time()
-    runner.run(folder, POINT_DECK, point_params(setup, band, vc, period, low_phases, stop))
+    runner.run(folder, POINT_DECK, point_params(setup, band, vc, period, low_phases, stop),
+               "pulse runs")
 
     # Read both edges of tap 0 and tap 16
     data = rawfile.read(folder / "range_point.raw")
@@ -443,6 +458,9 @@ def sweep(setup, workers=WORKERS):
     finally:
         pool.shutdown(wait=True)
     print(f"{runner.runs} ngspice runs took {runner.seconds:.0f} s in all", flush=True)
+    parts = ", ".join(f"{part} {cpu / 60:.2f}" for part, cpu in sorted(runner.cpu.items()))
+    print(f"simulator CPU-minutes by part: {parts}, in all {sum(runner.cpu.values()) / 60:.2f}",
+          flush=True)
     return trips, points, pulses
 
 

@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 
 import numpy as np
 import pytest
@@ -529,6 +530,26 @@ def test_failed_simulation_fails_the_run(tmp_path):
     deck.write_text("broken deck\n.include broken.spice\nx1 a 0 no_such_subckt\n.tran 1n 10n\n.end\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         runner.run(tmp_path / "run", deck, ".param x=1\n")
+
+
+def test_runner_counts_each_run_under_its_part(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider deck\n.include divider.spice\nv1 a 0 {v}\nr1 a b 1k\nr2 b 0 1k\n"
+                    ".csparam stop={stop}\n.control\ntran 1n $&stop\nprint v(b)[10]\n.endc\n.end\n")
+    runner = range_bench.Runner()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.run(tmp_path / "first", deck, ".param v=1 stop=1u\n", "quiet edges")
+    runner.run(tmp_path / "second", deck, ".param v=2 stop=20u\n", "timed runs")
+    log = runner.run(tmp_path / "third", deck, ".param v=4 stop=20u\n", "timed runs")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(runner.cpu, f"children {children:.4f} s")
+    assert "2.000000e+00" in log
+    assert runner.runs == 3
+    assert sorted(runner.cpu) == ["quiet edges", "timed runs"]
+    assert all(cpu > 0 for cpu in runner.cpu.values())
+    assert runner.cpu["timed runs"] > runner.cpu["quiet edges"]
+    assert sum(runner.cpu.values()) == pytest.approx(children, abs=2e-3)
 
 
 def report_inputs(widths):
