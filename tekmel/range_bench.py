@@ -47,9 +47,9 @@ REFERENCE_EDGES = 3
 PERIOD_TOLERANCE = 0.05
 
 # Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run
-# at a period guessed from their own quiet edge at 0 V, scaled like band 3.
-# At fast this guess came within 4 % of the running delay where the guess shaped
-# from VDD to 0 V fell up to 8 % short.
+# at a period guessed from their own quiet edges at VDD and 0 V, shaped like the
+# running delays of the next faster band. Shaped like band 3 alone, the guess fell
+# up to 8 % short at fast, and scaled from 0 V alone it came 14 % long at slow.
 GUESSED = [(band, name) for band in BANDS[:-1] for name in ("hi", "lo")]
 
 # Stop a run once tap 16 has passed the last counted edge. Tap 16 follows the
@@ -333,6 +333,16 @@ def next_run(point):
     return last.delay, TIMED_EDGE
 
 
+def settled(point):
+    """Running delay of a point whose last timed run is near its period, else None"""
+    if not point.runs or point.runs[-1].period is None:
+        return None
+    last = point.runs[-1]
+    if abs(last.period / last.delay - 1) > PERIOD_TOLERANCE:
+        return None
+    return last.delay
+
+
 def pulse_period(band, delay):
     """Slowest reference that a band serves: 40 MHz in band 0, else its own V_lo' delay"""
     if band == 0:
@@ -400,17 +410,18 @@ def sweep(setup, workers=WORKERS):
     pool = ThreadPoolExecutor(max_workers=workers)
     pending = {}
 
-    # Guess the window points of bands 0 to 2 once their quiet edges are known
+    # Guess the window points of bands 0 to 2 once the next faster band has settled there
     waiting = set(GUESSED)
 
     def release():
-        quiet = {key: point.quiet for key, point in points.items() if point.quiet}
-        for band, name in sorted(waiting):
-            needed = [(3, name), (3, "vdd"), (3, "zero"), (band, "zero")]
-            if all(key in quiet for key in needed) and trips is not None:
-                waiting.discard((band, name))
-                points[band, name].guess = window_guess(quiet, band, name)
-                submit(points[band, name])
+        for band, name in sorted(waiting, reverse=True):
+            own = {key: points[band, key].quiet for key in ("vdd", "zero")}
+            faster = {key: settled(points[band + 1, key]) for key in ("vdd", name, "zero")}
+            if None in own.values() or None in faster.values() or trips is None:
+                continue
+            waiting.discard((band, name))
+            points[band, name].guess = window_guess(own, faster, name)
+            submit(points[band, name])
 
     def submit(point):
         plan = next_run(point)

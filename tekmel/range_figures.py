@@ -142,22 +142,24 @@ def running_delay(t_tap0, t_tap16, period, edge):
     return float(delays[-1]), delays
 
 
-def window_guess(quiet, band, name):
-    """Delay of a band at V_hi' or V_lo', from its own delay at 0 V, scaled like band 3
+def window_guess(own, faster, name):
+    """Delay of a band at V_hi' or V_lo', from its own delays at VDD and 0 V, shaped like the next faster band
 
-    The point keeps the ratio to the delay at 0 V that band 3 has there. Every
-    delay must be a positive time and band 3's point must lie strictly between
-    its delays at VDD and 0 V.
+    own holds the band's delays at vdd and zero, faster the next faster band's
+    delays at vdd, name and zero. The point keeps the share of the way from VDD
+    to 0 V that the faster band has there. Every delay must be a positive time,
+    and the faster band's point must lie strictly between its delays at VDD and 0 V.
     """
-    keys = [(3, name), (3, "vdd"), (3, "zero"), (band, "zero")]
-    for key in keys:
-        value = quiet.get(key)
+    needed = [(own, "vdd"), (own, "zero"), (faster, "vdd"), (faster, name), (faster, "zero")]
+    for table, key in needed:
+        value = table.get(key)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"no usable delay for band {key[0]} at {key[1]}: {value!r}")
-    share = (quiet[3, name] - quiet[3, "vdd"]) / (quiet[3, "zero"] - quiet[3, "vdd"])
+            which = "own" if table is own else "faster band's"
+            raise ValueError(f"no usable {which} delay at {key}: {value!r}")
+    share = (faster[name] - faster["vdd"]) / (faster["zero"] - faster["vdd"])
     if not 0 < share < 1:
-        raise ValueError(f"band 3 at {name} lies {share:.3f} of the way from VDD to 0 V")
-    return quiet[band, "zero"] * quiet[3, name] / quiet[3, "zero"]
+        raise ValueError(f"the faster band at {name} lies {share:.3f} of the way from VDD to 0 V")
+    return own["vdd"] + share * (own["zero"] - own["vdd"])
 
 
 class PulseLost(Exception):

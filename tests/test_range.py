@@ -337,37 +337,32 @@ def test_pulse_plan_sets_the_short_phase_high_then_low():
     assert last == pytest.approx(rises[-1])
 
 
-def quiet_delays():
-    return {(band, name): value * NS
-            for band, values in {3: (5, 13, 17, 22), 0: (6, 26, 36, 50), 1: (6, 20, 28, 39)}.items()
-            for name, value in zip(("vdd", "hi", "lo", "zero"), values)}
+def guess_inputs():
+    """Band 0's own delays and band 1's running delays, in ns"""
+    own = {"vdd": 6 * NS, "zero": 50 * NS}
+    faster = {"vdd": 5 * NS, "hi": 13 * NS, "lo": 17 * NS, "zero": 25 * NS}
+    return own, faster
 
 
-def test_window_guess_follows_band_3():
-    quiet = quiet_delays()
-    assert window_guess(quiet, 3, "lo") == pytest.approx(17 * NS)
-    assert window_guess(quiet, 0, "lo") == pytest.approx(50 * 17 / 22 * NS)
-    assert window_guess(quiet, 0, "hi") == pytest.approx(50 * 13 / 22 * NS)
-    assert window_guess(quiet, 1, "hi") == pytest.approx(39 * 13 / 22 * NS)
+def test_window_guess_follows_the_faster_band():
+    own, faster = guess_inputs()
+    assert window_guess(own, faster, "lo") == pytest.approx((6 + 44 * 12 / 20) * NS)
+    assert window_guess(own, faster, "hi") == pytest.approx((6 + 44 * 8 / 20) * NS)
+    assert window_guess(faster, faster, "lo") == pytest.approx(17 * NS)
 
 
-def test_window_guess_needs_no_delay_at_vdd_of_its_own_band():
-    quiet = quiet_delays()
-    del quiet[0, "vdd"], quiet[0, "hi"], quiet[0, "lo"]
-    assert window_guess(quiet, 0, "lo") == pytest.approx(50 * 17 / 22 * NS)
-
-
-@pytest.mark.parametrize("key, value", [((3, "zero"), None), ((0, "zero"), float("nan")),
-                                        ((3, "lo"), 4 * NS), ((3, "lo"), 23 * NS),
-                                        ((1, "zero"), -1 * NS)])
-def test_window_guess_missing_or_garbled_delay_fails(key, value):
-    quiet = quiet_delays()
+@pytest.mark.parametrize("which, key, value", [("faster", "zero", None), ("own", "vdd", float("nan")),
+                                               ("faster", "lo", 4 * NS), ("faster", "lo", 26 * NS),
+                                               ("own", "zero", -1 * NS), ("faster", "lo", "17")])
+def test_window_guess_missing_or_garbled_delay_fails(which, key, value):
+    own, faster = guess_inputs()
+    table = own if which == "own" else faster
     if value is None:
-        del quiet[key]
+        del table[key]
     else:
-        quiet[key] = value
+        table[key] = value
     with pytest.raises(ValueError):
-        window_guess(quiet, key[0] if key[0] != 3 else 1, "lo")
+        window_guess(own, faster, "lo")
 
 
 # decks and run plan
@@ -623,3 +618,15 @@ def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(FileNotFoundError):
         range_bench.setup_from_signoff()
+
+
+def test_settled_point_needs_a_timed_run_near_its_period():
+    timed = range_bench.TIMED_EDGE
+    point = range_bench.Point(1, "lo", 0.41)
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(None, 1, 21e-9, float("nan")))
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(21e-9, timed, 22.5e-9, 1e-12))
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(22.5e-9, timed, 22.4e-9, 1e-12))
+    assert range_bench.settled(point) == pytest.approx(22.4e-9)
