@@ -43,7 +43,9 @@ REFERENCE_EDGES = 3
 
 # Accept a run whose period is within 5 % of its running delay. At fast a period
 # 3.6 to 8 % short moved the delay of band 0 and band 1 in the window by 0.02 to
-# 0.06 %, so a closer period is not worth a second run.
+# 0.06 %. At slow the line has not settled by the second edge, and band 2 at V_hi'
+# moved 0.09 % for each % of period, so a run at the tolerance can move a delay
+# by about 0.45 % there.
 PERIOD_TOLERANCE = 0.05
 
 # Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run

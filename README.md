@@ -238,7 +238,7 @@ All rows are schematic. The three rows of the design come from the loop bench's 
 
 `python3 -m tekmel.range_bench --corner tt` (`make range`) runs two plain decks of `benches/`, each copied into a separate folder beside an include named after it (`range_trips.spice`, `range_point.spice`) that holds the corner, the views and the run's parameters. `benches/range_trips.sp` ramps vc slowly through each of the window comparator's thresholds, up and back down at 4 mV/µs, to find its trip points and hysteresis. `benches/range_point.sp` holds the bias, the VIC at code 8 and the line with vc held through 10 Ω, the pump's reference diode on icp_ref, the combiner with the output buffer's input inverter on ck, and the PFD's input inverters on tap 0 and tap 16. Two runs go side by side.
 
-The bench times the running tap 0 to tap 16 delay of every band at four points: VDD, the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and 0 V. At VDD, at 0 V and in band 3 at V_hi' and V_lo', one edge through a quiet line gives the first period, and that run stops as the edge reaches tap 16. The points of bands 0 to 2 at V_hi' and V_lo' skip the quiet edge and start at a period guessed from their own quiet edges at VDD and 0 V, shaped like the running delays of the next faster band, so that band 2 waits for band 3, band 1 for band 2 and band 0 for band 1. Each timed run sends three reference edges at its period and times the second, and it stops once tap 16 has passed that edge. A point is run again at its running delay while the period and the delay differ by more than 5 %, three timed runs at most. A period 8 % short moved the delay by less than 0.1 %. The time step is a fiftieth of the period, 100 ps at most. Every run finds its operating point by source stepping and solves with KLU. A lost or added edge fails the bench. At its end the bench prints the simulator's CPU time for each kind of run and cpu_minutes for the whole bench.
+The bench times the running tap 0 to tap 16 delay of every band at four points: VDD, the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and 0 V. At VDD, at 0 V and in band 3 at V_hi' and V_lo', one edge through a quiet line gives the first period, and that run stops as the edge reaches tap 16. The points of bands 0 to 2 at V_hi' and V_lo' skip the quiet edge and start at a period guessed from their own quiet edges at VDD and 0 V, shaped like the running delays of the next faster band, so that band 2 waits for band 3, band 1 for band 2 and band 0 for band 1. Each timed run sends three reference edges at its period and times the second, and it stops once tap 16 has passed that edge. A point is run again at its running delay while the period and the delay differ by more than 5 %, three timed runs at most. A period 8 % short moved the delay by less than 0.1 % at fast, but at slow, where the line is still slowing between the first and second edge, the delay moves by about 0.09 % for each % of period. The time step is a fiftieth of the period, 100 ps at most. Every run finds its operating point by source stepping and solves with KLU. A lost or added edge fails the bench. At its end the bench prints the simulator's CPU time for each kind of run and cpu_minutes for the whole bench.
 
 Once a band's V_lo' point is done, one more run measures the pulse width through the line. The reference stays low for 60 % of its first two periods and 40 % of its third, so that a 40 % high phase and then a 40 % low phase enter the line, each after the line has carried an edge of each sign. The period is the band's V_lo' delay, at most 25 ns, and 25 ns (40 MHz) in band 0. The bench follows one pulse of each kind from tap 0 to tap 16 and prints its width there as a share of the period (pulse_bB_high_pct and pulse_bB_low_pct, named by the short reference phase). A pulse lost in the line counts as 0 % and is named on a separate line.
 
