@@ -238,3 +238,21 @@ Each entry is a failure met while designing, with its cause and the fix.
 **The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
 
 **Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+## Range bench cost
+
+**Where the range bench's CPU went.** At fast on commit 73b9107 the bench took 31.1 CPU-minutes in 35 runs, with the machine loaded by other work (load average about 7.5 on 8 cores). Shared out by the runs' wall time, the trip points took 0.1, the quiet edges 4.6, the timed runs 20.2 and the pulse runs 6.2. Every run spent about 5 s reading the kit's corner libraries and 6 s finding its operating point. In bands 0 and 1 at V_lo' and 0 V, and in their pulse runs, both gmin steppings failed before source stepping found the point, so eight runs spent about 37 s of CPU on the operating point alone. The periods guessed for bands 0 and 1 at V_hi' and V_lo' came 3.6 to 8 % short of the running delay, so those four points ran twice, about 5 CPU-minutes.
+
+**What was cut.** Every point now finds its operating point by source stepping alone, 8 s where the failed gmin steppings had cost 37 s, and solves with KLU, which took 9 % less CPU on a timed run for a 2 fs change in delay. The window points of bands 0 to 2 take their first period from their own quiet edges at VDD and 0 V, shaped like the next faster band's running delays. This came within 4.2 % at fast and 1.0 % at slow. A guess shaped like band 3 alone fell 8 % short at fast, and one scaled from 0 V like band 3 came 14 % long at slow. A run is accepted when its period is within 5 % of its running delay instead of 3 %. No point ran twice at any corner, and every guess came within 2.1 % at tt. The decks and the pulse run are unchanged. The pulse run keeps its three periods, because its short high phase must end on a long low one to stay readable.
+
+**Effect on the figures.** The CPU figures below were all taken with the machine loaded in the same way. The "before" figures for slow and tt are from the clean-clone run with every bench side by side, since this bench's old code was rerun only at fast.
+
+| Corner | Before (CPU-minutes) | After (CPU-minutes) | After: trip points, quiet edges, timed runs, pulse runs |
+|---|---|---|---|
+| fast | 31.1 (29.5 in the clean-clone run) | 19.4 | 0.10, 3.21, 11.40, 4.70 |
+| slow | 17.8 | 14.7 | 0.09, 2.69, 8.55, 3.37 |
+| tt | 21.4 | 16.9 | 0.09, 3.05, 9.88, 3.89 |
+
+At fast every figure stayed within 0.33 % of its old value (overlap_pct 5.438 against 5.456). At tt every figure agrees with the clean-clone run to the digits it gave (fout_low_mhz 241.40, fout_high_mhz 668.13, overlap_pct 3.934, start_min_ratio 0.3435, start_max_ratio 1.777, pulse_min_pct 28.89). At slow two figures moved. overlap_pct read 2.87 against 2.79, because band 2's V_hi' point was accepted at a period 0.8 % short of its delay. At slow the line is still slowing between the first and second edge, and that delay moves 0.09 % for each % of period. The new deck at the old run's period reads 15.4685 ns there, which gives 2.80 %. pulse_min_pct (band 0, short high phase) read 12.28 against 12.56 %. The old deck gives 12.56 % on the same include, and the new deck without KLU gives 12.28 %, so the 0.07 ns comes from the operating point that source stepping finds. That pulse shrinks from 9.0 ns at tap 0 to 3.1 ns at tap 16, so it amplifies small differences in the starting bias. pulse_min_pct is printed but has no sign-off row.
+
+**What is still over the share.** The bench is still above its 12 CPU-minutes at fast and, loaded, at slow and tt. It was not run on an idle machine. About a third of every run is fixed cost: reading the kit's libraries, which comes with sign-off's header, and source stepping. A deck without the combiner's OR tree, several points in one simulator process, and an operating point carried from the quiet run to the timed runs were not tried. A period tolerance that follows the measured slope, or a delay interpolated to the period that equals it, was not built either. Such a change would hold overlap_pct at slow closer than the 5 % tolerance now does.
