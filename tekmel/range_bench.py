@@ -40,11 +40,18 @@ QUIET_STOP = {"vdd": 64e-9, "hi": 64e-9, "lo": 100e-9, "zero": 128e-9}
 TIMED_EDGE = 2
 RUNS = 3
 REFERENCE_EDGES = 3
-PERIOD_TOLERANCE = 0.03
+
+# Accept a run whose period is within 5 % of its running delay. At fast a period
+# 3.6 to 8 % short moved the delay of band 0 and band 1 in the window by 0.02 to
+# 0.06 %. At slow the line has not settled by the second edge, and band 2 at V_hi'
+# moved 0.09 % for each % of period, so a run at the tolerance can move a delay
+# by about 0.45 % there.
+PERIOD_TOLERANCE = 0.05
 
 # Skip the quiet edge at V_hi' and V_lo' in bands 0 to 2, and start their timed run
-# at a period guessed from their own quiet edges at VDD and 0 V, shaped like band 3.
-# At tt the guess came within 1.6 % of the running delay, inside the tolerance.
+# at a period guessed from their own quiet edges at VDD and 0 V, shaped like the
+# running delays of the next faster band. Shaped like band 3 alone, the guess fell
+# up to 8 % short at fast, and scaled from 0 V alone it came 14 % long at slow.
 GUESSED = [(band, name) for band in BANDS[:-1] for name in ("hi", "lo")]
 
 # Stop a run once tap 16 has passed the last counted edge. Tap 16 follows the
@@ -130,9 +137,13 @@ class Runner:
         self.stopping = False
         self.runs = 0
         self.seconds = 0.0
+        self.cpu = {}
 
-    def run(self, folder, deck, params):
-        """Copy a deck of benches/ into the folder beside its parameter include, and run it"""
+    def run(self, folder, deck, params, part="other runs"):
+        """Copy a deck of benches/ into the folder beside its parameter include, and run it
+
+        The run's CPU time is counted under part.
+        """
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         bench.write_spiceinit(folder)
@@ -146,13 +157,21 @@ class Runner:
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             self.processes.add(process)
         started = time.time()
+        cpu = 0.0
         try:
-            log, _ = process.communicate()
+            log = process.stdout.read()
+            process.stdout.close()
+
+            # Reap the child here to read its own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            cpu = usage.ru_utime + usage.ru_stime
         finally:
             with self.lock:
                 self.processes.discard(process)
                 self.runs += 1
                 self.seconds += time.time() - started
+                self.cpu[part] = self.cpu.get(part, 0.0) + cpu
         (folder / "ngspice.log").write_text(log)
         if process.returncode != 0 or bench.failures(log):
             raise RuntimeError(f"ngspice failed on {deck.name}, see {folder / 'ngspice.log'}")
@@ -249,7 +268,7 @@ def trip_params(setup):
 def measure_trips(runner, setup):
     folder = setup.folder / "trips"
     started = time.time()
-    runner.run(folder, TRIP_DECK, trip_params(setup))
+    runner.run(folder, TRIP_DECK, trip_params(setup), "trip points")
     data = rawfile.read(folder / "range_trips.raw")
     trips = trip_points(data["time"], data["v(vc)"], data["v(vc_high)"], data["v(vc_low)"],
                         setup.vdd)
@@ -275,7 +294,9 @@ def measure_point(runner, setup, point, period, edges):
     stop = FIRST_EDGE + QUIET_STOP[point.name] if period is None else timed_stop(period, edges)
     started = time.time()
     halves = None if period is None else [period / 2] * REFERENCE_EDGES
-    runner.run(folder, POINT_DECK, point_params(setup, point.band, point.vc, period, halves, stop))
+    part = "quiet edges" if period is None else "timed runs"
+    runner.run(folder, POINT_DECK, point_params(setup, point.band, point.vc, period, halves, stop),
+               part)
 
     # Time the rising edges of tap 0 and tap 16
     tap0, tap16 = rising_edges(folder, setup.vdd)
@@ -314,6 +335,16 @@ def next_run(point):
     return last.delay, TIMED_EDGE
 
 
+def settled(point):
+    """Running delay of a point whose last timed run is near its period, else None"""
+    if not point.runs or point.runs[-1].period is None:
+        return None
+    last = point.runs[-1]
+    if abs(last.period / last.delay - 1) > PERIOD_TOLERANCE:
+        return None
+    return last.delay
+
+
 def pulse_period(band, delay):
     """Slowest reference that a band serves: 40 MHz in band 0, else its own V_lo' delay"""
     if band == 0:
@@ -342,7 +373,8 @@ def measure_pulses(runner, setup, band, vc, delay, pulses):
     low_phases, counted, last = pulse_plan(period)
     stop = last + PULSE_FLIGHT * delay + FLIGHT_MARGIN
     started = time.time()
-    runner.run(folder, POINT_DECK, point_params(setup, band, vc, period, low_phases, stop))
+    runner.run(folder, POINT_DECK, point_params(setup, band, vc, period, low_phases, stop),
+               "pulse runs")
 
     # Read both edges of tap 0 and tap 16
     data = rawfile.read(folder / "range_point.raw")
@@ -380,17 +412,18 @@ def sweep(setup, workers=WORKERS):
     pool = ThreadPoolExecutor(max_workers=workers)
     pending = {}
 
-    # Guess the window points of bands 0 to 2 once their quiet edges are known
+    # Guess the window points of bands 0 to 2 once the next faster band has settled there
     waiting = set(GUESSED)
 
     def release():
-        quiet = {key: point.quiet for key, point in points.items() if point.quiet}
-        for band, name in sorted(waiting):
-            needed = [(3, name), (3, "vdd"), (3, "zero"), (band, "vdd"), (band, "zero")]
-            if all(key in quiet for key in needed) and trips is not None:
-                waiting.discard((band, name))
-                points[band, name].guess = window_guess(quiet, band, name)
-                submit(points[band, name])
+        for band, name in sorted(waiting, reverse=True):
+            own = {key: points[band, key].quiet for key in ("vdd", "zero")}
+            faster = {key: settled(points[band + 1, key]) for key in ("vdd", name, "zero")}
+            if None in own.values() or None in faster.values() or trips is None:
+                continue
+            waiting.discard((band, name))
+            points[band, name].guess = window_guess(own, faster, name)
+            submit(points[band, name])
 
     def submit(point):
         plan = next_run(point)
@@ -438,6 +471,9 @@ def sweep(setup, workers=WORKERS):
     finally:
         pool.shutdown(wait=True)
     print(f"{runner.runs} ngspice runs took {runner.seconds:.0f} s in all", flush=True)
+    parts = ", ".join(f"{part} {cpu / 60:.2f}" for part, cpu in sorted(runner.cpu.items()))
+    print(f"simulator CPU-minutes by part: {parts}, in all {sum(runner.cpu.values()) / 60:.2f}",
+          flush=True)
     return trips, points, pulses
 
 

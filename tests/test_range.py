@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 
 import numpy as np
 import pytest
@@ -336,31 +337,32 @@ def test_pulse_plan_sets_the_short_phase_high_then_low():
     assert last == pytest.approx(rises[-1])
 
 
-def quiet_delays():
-    return {(band, name): value * NS
-            for band, values in {3: (5, 13, 17, 22), 0: (6, 26, 36, 50), 1: (6, 20, 28, 39)}.items()
-            for name, value in zip(("vdd", "hi", "lo", "zero"), values)}
+def guess_inputs():
+    """Band 0's own delays and band 1's running delays, in ns"""
+    own = {"vdd": 6 * NS, "zero": 50 * NS}
+    faster = {"vdd": 5 * NS, "hi": 13 * NS, "lo": 17 * NS, "zero": 25 * NS}
+    return own, faster
 
 
-def test_window_guess_follows_band_3():
-    quiet = quiet_delays()
-    assert window_guess(quiet, 3, "lo") == pytest.approx(17 * NS)
-    assert window_guess(quiet, 0, "lo") == pytest.approx((6 + 44 * 12 / 17) * NS)
-    assert window_guess(quiet, 0, "hi") == pytest.approx((6 + 44 * 8 / 17) * NS)
-    assert window_guess(quiet, 1, "hi") == pytest.approx((6 + 33 * 8 / 17) * NS)
+def test_window_guess_follows_the_faster_band():
+    own, faster = guess_inputs()
+    assert window_guess(own, faster, "lo") == pytest.approx((6 + 44 * 12 / 20) * NS)
+    assert window_guess(own, faster, "hi") == pytest.approx((6 + 44 * 8 / 20) * NS)
+    assert window_guess(faster, faster, "lo") == pytest.approx(17 * NS)
 
 
-@pytest.mark.parametrize("key, value", [((3, "zero"), None), ((0, "vdd"), float("nan")),
-                                        ((3, "lo"), 4 * NS), ((3, "lo"), 23 * NS),
-                                        ((1, "zero"), -1 * NS)])
-def test_window_guess_missing_or_garbled_delay_fails(key, value):
-    quiet = quiet_delays()
+@pytest.mark.parametrize("which, key, value", [("faster", "zero", None), ("own", "vdd", float("nan")),
+                                               ("faster", "lo", 4 * NS), ("faster", "lo", 26 * NS),
+                                               ("own", "zero", -1 * NS), ("faster", "lo", "17")])
+def test_window_guess_missing_or_garbled_delay_fails(which, key, value):
+    own, faster = guess_inputs()
+    table = own if which == "own" else faster
     if value is None:
-        del quiet[key]
+        del table[key]
     else:
-        quiet[key] = value
+        table[key] = value
     with pytest.raises(ValueError):
-        window_guess(quiet, key[0] if key[0] != 3 else 1, "lo")
+        window_guess(own, faster, "lo")
 
 
 # decks and run plan
@@ -458,9 +460,9 @@ def test_run_plan_quiet_edge_then_timed():
     assert range_bench.next_run(point) is None
 
 
-@pytest.mark.parametrize("running", [22e-9, 20e-9])
+@pytest.mark.parametrize("running", [22.5e-9, 19.5e-9])
 def test_run_plan_repeats_a_period_off_by_more_than_the_tolerance(running):
-    # The running delay 4.8 % above or 4.8 % below the quiet one gets one more run at itself
+    # The running delay 7 % above or 7 % below the quiet one gets one more run at itself
     timed = range_bench.TIMED_EDGE
     point = range_bench.Point(1, "lo", 0.41)
     point.runs += [range_bench.Run(None, 1, 21e-9, float("nan")),
@@ -489,10 +491,13 @@ def test_run_plan_starts_a_guessed_point_timed():
     point.runs.append(range_bench.Run(20e-9, timed, 20.5e-9, 1e-12))
     assert point.quiet is None
     assert range_bench.next_run(point) is None
-    print("a guess 5 % off gets one more run at the running delay")
+    print("a guess 4 % off is accepted, 7 % off gets one more run at the running delay")
     point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
-    point.runs.append(range_bench.Run(20e-9, timed, 21e-9, 1e-12))
-    assert range_bench.next_run(point) == (21e-9, timed)
+    point.runs.append(range_bench.Run(20e-9, timed, 20.8e-9, 1e-12))
+    assert range_bench.next_run(point) is None
+    point = range_bench.Point(1, "hi", 0.53, guess=20e-9)
+    point.runs.append(range_bench.Run(20e-9, timed, 21.5e-9, 1e-12))
+    assert range_bench.next_run(point) == (21.5e-9, timed)
 
 
 def test_timed_run_stops_after_the_timed_edge_reaches_tap_16():
@@ -520,6 +525,26 @@ def test_failed_simulation_fails_the_run(tmp_path):
     deck.write_text("broken deck\n.include broken.spice\nx1 a 0 no_such_subckt\n.tran 1n 10n\n.end\n")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         runner.run(tmp_path / "run", deck, ".param x=1\n")
+
+
+def test_runner_counts_each_run_under_its_part(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text("divider deck\n.include divider.spice\nv1 a 0 {v}\nr1 a b 1k\nr2 b 0 1k\n"
+                    ".csparam stop={stop}\n.control\ntran 1n $&stop\nprint v(b)[10]\n.endc\n.end\n")
+    runner = range_bench.Runner()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner.run(tmp_path / "first", deck, ".param v=1 stop=1u\n", "quiet edges")
+    runner.run(tmp_path / "second", deck, ".param v=2 stop=20u\n", "timed runs")
+    log = runner.run(tmp_path / "third", deck, ".param v=4 stop=20u\n", "timed runs")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(runner.cpu, f"children {children:.4f} s")
+    assert "2.000000e+00" in log
+    assert runner.runs == 3
+    assert sorted(runner.cpu) == ["quiet edges", "timed runs"]
+    assert all(cpu > 0 for cpu in runner.cpu.values())
+    assert runner.cpu["timed runs"] > runner.cpu["quiet edges"]
+    assert sum(runner.cpu.values()) == pytest.approx(children, abs=2e-3)
 
 
 def report_inputs(widths):
@@ -593,3 +618,15 @@ def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     with pytest.raises(FileNotFoundError):
         range_bench.setup_from_signoff()
+
+
+def test_settled_point_needs_a_timed_run_near_its_period():
+    timed = range_bench.TIMED_EDGE
+    point = range_bench.Point(1, "lo", 0.41)
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(None, 1, 21e-9, float("nan")))
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(21e-9, timed, 22.5e-9, 1e-12))
+    assert range_bench.settled(point) is None
+    point.runs.append(range_bench.Run(22.5e-9, timed, 22.4e-9, 1e-12))
+    assert range_bench.settled(point) == pytest.approx(22.4e-9)
