@@ -71,7 +71,7 @@ The whole run took 81 minutes and 463 CPU-minutes on 8 cores with nothing else r
 
 The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. They were drawn on commit b9ed9de, before the combiner's tap buffers made the line about 6 % faster, and were not redrawn. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, at tt on the present blocks unless the row says otherwise. `doc/crossings.md` gives the block benches at the four crossings on an earlier design (commit 2d06299) and has not been rerun as a whole.
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, at tt on the present blocks unless the row says otherwise. `doc/crossings.md` gives the block benches at the four crossings on commit 73b9107, and lists the runs that it lacks.
 
 | Block | Figure (tt) |
 |---|---|

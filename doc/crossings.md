@@ -1,6 +1,6 @@
 # Block benches at the corner crossings
 
-The sign-off corners move process, supply and temperature together. The slow corner is ss at 1.14 V and 125 °C with worst-case passives, and the fast corner is ff at 1.26 V and -40 °C with best-case passives. A block can also fail where these ranges cross, so each block's shortest bench is run once, outside CI, at the four crossings that `tekmel/bench.py` defines.
+The sign-off corners move process, supply and temperature together. The slow corner is ss at 1.14 V and 125 °C with worst-case passives, and the fast corner is ff at 1.26 V and -40 °C with best-case passives. A block can also fail where these ranges cross, so each block's own bench is run outside CI at the four crossings that `CORNERS` in `tekmel/bench.py` defines.
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -13,96 +13,112 @@ In slow_bcs and fast_wcs the passives (rppd, cap_cmim and the HBT section) sit a
 
 ## Running a bench at a crossing
 
-Each block has one bench in `benches/`. The delay path is covered by `benches/vic.sp` for the VIC and `benches/delay_line.sp` for the line. `benches/vic_line.sp` sweeps every band and takes far longer, so it is not run at the crossings. To run one bench at one crossing, use
+To run one bench at one crossing, use
 
 ```
-make bench-NAME CORNER=slow_cold
+python3 -m tekmel.bench benches/NAME.sp --corner slow_cold --out build/crossings/NAME/slow_cold
 ```
 
-which runs in `build/bench/NAME-slow_cold`, or `python3 -m tekmel.bench benches/NAME.sp --corner slow_cold --out FOLDER` to choose the run folder. The runner writes the corner's model sections, `.option seed=1` and a `.spiceinit` with one thread into the folder, runs ngspice in batch mode and keeps its log as `ngspice.log`. It prints the figures and fails on any error line in the log. Every bench stops at its own fixed transient length or sweep end, so no run is cut by time. A run takes from about 5 s (bias) to about 21 min (charge pump) on one core.
-
-The block runner solves each operating point with direct Newton. It does not add the gmin-stepping start (`OPTIONS` in `tekmel/bench.py`) that the loop, range, bias-path and model decks use.
+or `make bench-NAME CORNER=slow_cold`, which runs in `build/bench/NAME-slow_cold`. The make target exists for the blocks in `BLOCKS` of the Makefile. `benches/driver.sp` and `benches/pulse.sp` have none and are run with the runner. The runner writes the corner's model sections, `.option seed=1` and a `.spiceinit` with one thread into the run folder, runs ngspice in batch mode and keeps its log as `ngspice.log`. It prints the figures and fails on any error line in the log. Every bench stops at its own fixed transient length or sweep end. The runner solves each operating point with direct Newton, while `benches/pulse.sp` sets gmin stepping (`noopiter`) itself.
 
 ## What each bench holds fixed
 
 A figure says no more than its bench allows:
 
 - The bias bench loads nbias and pbias with 0.5 pF each and reads the two mirror currents at 0.6 V of drain voltage.
-- The VIC bench feeds nbias from 5 µA into one diode, loads icp_ref with a 4/1 µm NMOS diode in place of the pump's reference diode, and hangs a quiet delay line on vbn and vbp. It reads I_u through the Icp copy (k = 0.75) and the cell current through one starving NMOS and one starving PMOS. The small step is 10 mV of vc at 0.39·VDD in band 2.
-- The delay line bench starves the line at a fixed 25 µA from bench diodes with 20 pF on vbn and 10 pF on vbp, not from the VIC's drivers and their 80 pF and 48 pF, at a 62.5 MHz reference. Its line delay is therefore not a lock point, and its period spread is not the running-line figure of the bias-path budget.
+- The VIC bench feeds nbias from 5 µA into one diode, takes Icp into a copy of the pump's reference diode (5/1 µm, m = 4) and hangs a quiet delay line on vbn and vbp. It reads I_u from replicas of R_u and R_f held at the VIC's own resistor nodes, and the cell current through one starving NMOS and one starving PMOS. It sweeps the window in band 3 at all sixteen gain codes and steps vc by 10 mV at 0.39·VDD in band 2.
+- The driver bench breaks each line driver's loop at its master's gate, with the quiet line, the 80 pF and 48 pF capacitors and the band legs' drains on it, at leg currents of 20, 45 and 130 µA.
+- The delay line bench starves the line at a fixed 25 µA from bench diodes with 20 pF on vbn and 10 pF on vbp, not from the VIC's drivers and their 80 pF and 48 pF, at a 62.5 MHz reference. Its line delay is therefore not a lock point, and its cell delays include the kicks of the cells on those lighter lines.
+- The pulse bench runs the bias, the VIC and the line with the combiner, the output buffer and the PFD on the taps, in band 1 with vc held at 0.405 V and a 25 ns reference whose short phase is 40 %.
+- The VIC and line bench times one edge through a quiet line at four values of vc in every band at gain code 10, and takes β with a 3.48 pF loop capacitor.
 - The combiner bench drives the taps from ramps behind 2 kΩ exactly 1 ns apart, so its skew is the combiner's own.
-- The PFD bench drives slow tap-like edges behind 200 Ω and loads each PFD with a pump at 15 µA and vc held at 0.46 V.
-- The charge pump bench feeds its pumps from ideal current sources in place of the VIC's Icp copy and loads them with 3 pF. Mismatch is the worst over vc from 0.33 to 0.62 V at 10, 15 and 25 µA, at the corner's supply and at 1.14 V. Leakage is the worst over the same sweep at the corner's supply. The net charge comes from the PFD driving the pump at zero phase error at 10 µA.
 - The window bench has no mismatch, so its offset is the systematic trip error against 0.46·VDD and 0.32·VDD.
-- The output buffer bench drives ck from two inverters and loads fclk with the spine (1 pF, 50 Ω, 1 pF).
-
-Three benches were mended for the present design. `benches/vic.sp` read the Icp copy as if it were I_u. Since the copy carries k = 0.75 of I_u, the bench now divides by 0.75 for G_u·R_u, I_u and m_b and prints the Icp copy itself as `icp_lo_ua`. `benches/cp.sp` loaded its pumps with 2 pF. It now uses the core's 3 pF loop capacitor (44.6 µm square of cap_cmim), which changes the precharge time and not the other figures' definitions. `benches/delay_line.sp` starved the line at 19 µA. The cells without gate resistors need about 22 ns for the line at that current, and the timed edge was lost between tap 10 and tap 16 in every run, so the bench now starves at 25 µA (1.33 times 19 µA, as the band legs were scaled), which puts the line near one 16 ns period.
+- The output buffer bench drives ck from two inverters, loads fclk with the spine (1 pF, 50 Ω, 1 pF), and adds a stopped ck, a power-up with the flops preset enabled and a supply ramp.
 
 ## Results
 
-The figures below come from one run of each bench at tt and at each crossing, on the schematic with estimated wire loads, at most two runs at a time. The budgets are those of the Blocks table in the Tekmel architecture, together with the rule of its Loop dynamics section that Icp stays at 10 µA or more at V_lo at every corner. Three budgets are given in words and are read here as follows: G_u within 5 % of 1/R_u as G_u·R_u from 0.95 to 1.05, a hysteresis of about 10 mV as 5 to 15 mV, and no dead zone as a PFD gain of at least 0.5 between offsets of -10 ps and +10 ps. A missed figure is in bold. Rows without a budget show that the block still works or give a figure that the text below uses. A figure of a failed run comes from the part of the run that completed.
+Every figure below was run on commit 73b9107, on the schematic with estimated wire loads, one run at a time. The limits are the budgets of the Blocks table in the Tekmel architecture, together with the rule of its Loop dynamics section that Icp stays at 10 µA or more at V_lo at every corner. Three budgets are given in words and are read here as follows: G_u within 5 % of 1/R_u as G_u·R_u from 0.95 to 1.05, a hysteresis of about 10 mV as 5 to 15 mV, and "fclk never glitches" as no runt pulse and no pulse while the enable is low, ck has stopped or the supply is coming up. A row without a limit gives a figure that the text below uses.
 
-| Block | Figure | Budget | tt | slow_cold | fast_hot | slow_bcs | fast_wcs |
-|---|---|---|---|---|---|---|---|
-| Bias | settling to 1 % (ns) | ≤ 500 | 122 | 124 | 100 | 109 | 142 |
-| Bias | nbias and pbias mirror currents (µA) |  | 4.95 / 4.97 | 3.17 / 3.12 | 8.01 / 7.94 | 7.54 / 7.31 | 3.66 / 3.85 |
-| VIC | G_u·R_u at V_lo / V_hi | 0.95 to 1.05 | **1.046 / 1.101** | **1.042 / 1.100**, run failed | **1.032 / 1.089** | **1.020 / 1.065** | **1.070 / 1.137** |
-| VIC | Icp at V_lo (µA) | ≥ 10 | 17.1 | 14.5, run failed | 18.2 | 17.6 | 16.7 |
-| VIC | 10 mV step of vc, t63 of the NMOS / PMOS cell current (ns) |  | 5.4 / 5.7 | run failed | 7.0 / 7.0 | 8.4 / 10.4 | 4.1 / 4.4 |
-| VIC | 10 mV step of vc, overshoot of the NMOS / PMOS cell current (%) |  | 23 / 23 | run failed | 7 / 9 | 6 / 3 | 45 / 51 |
-| Delay line | tap 16 cell less tap 0 cell (ps) | within ±3 | **+15.2** | **-6.9** | +0.9 | **-11.8** | run failed |
-| Delay line | tap 0 to tap 16 (ns) |  | 16.44 | 15.56 | 16.10 | 14.76 | run failed |
-| Delay line | spread of the eight periods (ps) |  | 58.8 | 37.2 | 81.9 | 43.2 | run failed |
-| Combiner | rising edges of ck a period | 8 | 8 | 8 | 8 | 8 | 8 |
-| Combiner | skew of the eight rising edges (ps) | ≤ 5 | 0.28 | 0.20 | 0.34 | 0.42 | 0.08 |
-| PFD | reset pulse up / dn (ps) | 100 to 200 | 143.7 / 138.1 | 199.1 / 192.7 | 128.2 / 122.8 | **202.1 / 194.7** | **103.7 / 99.3** |
-| PFD | gain over ±10 ps | ≥ 0.5 | 1.40 | 1.40 | 1.46 | 1.41 | 1.43 |
-| PFD | shot pulse: first edge up / dn | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 |
-| Charge pump | up and down mismatch, worst (%) | ≤ 3 | 0.78 | 1.16, run failed | 0.98 | 0.62 | 1.00 |
-| Charge pump | net charge a cycle at 10 µA (aC) | within ±20 | +17 | +12, run failed | **+49** | **-34** | **+72** |
-| Charge pump | leakage, worst (nA) | ≤ 0.5 | 0.011 | **35.752**, run failed | 0.311 | 0.235 | 0.020 |
-| Charge pump | precharge of 3 pF from 0.3 V to 20 mV below VDD (ns) |  | 55.8 | 73.9, run failed | 43.9 | 68.0 | 43.2 |
-| Window | trip centre less threshold, high / low (mV) | within ±10 | +0.6 / +0.3 | +0.7 / +0.3 | +0.5 / +0.3 | +0.6 / +0.3 | +0.6 / +0.3 |
-| Window | hysteresis, high / low (mV) | 5 to 15 | 11.3 / 11.0 | 11.3 / 10.8 | 6.4 / 6.2 | 11.5 / 11.0 | 9.2 / 9.2 |
-| Window | track shift, high / low (mV) |  | 40.6 / 40.6 | 38.7 / 38.5 | 38.6 / 38.6 | 38.6 / 38.6 | 42.6 / 42.6 |
-| Output buffer | far-end 20-80 % rise / fall (ps) | ≤ 150 | 114 / 101 | 128 / 112 | 111 / 106 | 141 / 125 | 96 / 90 |
-| Output buffer | runt pulses on fclk while the enable toggles | 0 | 0 | 0 | 0 | 0 | 0 |
+| Block | Bench | Corner | Figure | Limit | Verdict |
+|---|---|---|---|---|---|
+| Bias | `benches/bias.sp` | slow_cold | settling to 1 % 124 ns | ≤ 500 ns | met |
+| Bias | `benches/bias.sp` | fast_hot | settling to 1 % 100 ns | ≤ 500 ns | met |
+| Bias | `benches/bias.sp` | slow_bcs | settling to 1 % 109 ns | ≤ 500 ns | met |
+| Bias | `benches/bias.sp` | fast_wcs | settling to 1 % 142 ns | ≤ 500 ns | met |
+| VIC | `benches/vic.sp` | slow_cold | not run | 0.95 to 1.05; ≥ 10 µA | open |
+| VIC | `benches/vic.sp` | fast_hot | G_u·R_u of the unit branch 0.975 / 0.983 at V_lo / V_hi; Icp at V_lo 19.5 µA (code 8) | 0.95 to 1.05; ≥ 10 µA | met |
+| VIC | `benches/vic.sp` | fast_hot | G_u·R_u read through the code 8 Icp copy 0.993 / **1.051** | 0.95 to 1.05 | missed at V_hi |
+| VIC | `benches/vic.sp` | slow_bcs | not run | 0.95 to 1.05; ≥ 10 µA | open |
+| VIC | `benches/vic.sp` | fast_wcs | G_u·R_u of the unit branch 0.990 / 0.992 at V_lo / V_hi; Icp at V_lo 17.7 µA (code 8) | 0.95 to 1.05; ≥ 10 µA | met |
+| VIC | `benches/vic.sp` | fast_wcs | G_u·R_u read through the code 8 Icp copy 1.036 / **1.102** | 0.95 to 1.05 | missed at V_hi |
+| Line drivers | `benches/driver.sp` | slow_cold | phase margin 61.6° (vbn) / 63.7° (vbp), crossover from 27.3 MHz | none stated | not judged |
+| Line drivers | `benches/driver.sp` | fast_hot | phase margin 74.6° / 73.9°, crossover from 16.5 MHz | none stated | not judged |
+| Line drivers | `benches/driver.sp` | slow_bcs | phase margin 76.9° / 77.3°, crossover from 13.9 MHz | none stated | not judged |
+| Line drivers | `benches/driver.sp` | fast_wcs | phase margin 54.0° / 55.6°, crossover from 38.0 MHz | none stated | not judged |
+| Delay line | `benches/delay_line.sp` | slow_cold | tap 16 cell less tap 0 cell **+20.4 ps**; line 14.67 ns | within ±3 ps | missed |
+| Delay line | `benches/delay_line.sp` | fast_hot | tap 16 cell less tap 0 cell **+4.2 ps**; line 15.38 ns | within ±3 ps | missed |
+| Delay line | `benches/delay_line.sp` | slow_bcs | tap 16 cell less tap 0 cell **+8.2 ps**; line 13.88 ns | within ±3 ps | missed |
+| Delay line | `benches/delay_line.sp` | fast_wcs | tap 16 cell less tap 0 cell **+19.0 ps**; line 19.00 ns | within ±3 ps | missed |
+| Delay line, pulse width | `benches/pulse.sp` | slow_cold | not run | ≤ 0.1 ns a ns; within ±3 ps | open |
+| Delay line, pulse width | `benches/pulse.sp` | fast_hot | not run | ≤ 0.1 ns a ns; within ±3 ps | open |
+| Delay line, pulse width | `benches/pulse.sp` | slow_bcs | width change of a 40 % high / low phase -0.007 / -0.003 ns a ns | ≤ 0.1 ns a ns | met |
+| Delay line, pulse width | `benches/pulse.sp` | slow_bcs | tap 16 cell less tap 0 cell on the VIC's lines **+3.5 / +4.2 ps** (high / low phase) | within ±3 ps | missed |
+| Delay line, pulse width | `benches/pulse.sp` | fast_wcs | width change of a 40 % high / low phase -0.038 / -0.005 ns a ns | ≤ 0.1 ns a ns | met |
+| Delay line, pulse width | `benches/pulse.sp` | fast_wcs | tap 16 cell less tap 0 cell on the VIC's lines **-40.9** / +2.3 ps (high / low phase) | within ±3 ps | missed in the high phase |
+| VIC and line | `benches/vic_line.sp` | every crossing | not run | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | open |
+| Combiner | `benches/combiner.sp` | slow_cold | 8 rising edges of ck a period; skew 0.47 ps | 8; ≤ 5 ps | met |
+| Combiner | `benches/combiner.sp` | fast_hot | 8 edges; skew 0.27 ps | 8; ≤ 5 ps | met |
+| Combiner | `benches/combiner.sp` | slow_bcs | 8 edges; skew 0.42 ps | 8; ≤ 5 ps | met |
+| Combiner | `benches/combiner.sp` | fast_wcs | 8 edges; skew 0.30 ps | 8; ≤ 5 ps | met |
+| PFD and charge pump | `benches/pfd.sp`, `benches/cp.sp` | every crossing | not run here | | their crossing figures are given separately |
+| Window comparator | `benches/window.sp` | slow_cold | trip error +0.65 / +0.30 mV (high / low); hysteresis 11.3 / 10.8 mV | ≤ 10 mV; 5 to 15 mV | met |
+| Window comparator | `benches/window.sp` | fast_hot | trip error +0.53 / +0.26 mV; hysteresis 6.4 / 6.2 mV | ≤ 10 mV; 5 to 15 mV | met |
+| Window comparator | `benches/window.sp` | slow_bcs | trip error +0.55 / +0.30 mV; hysteresis 11.5 / 11.0 mV | ≤ 10 mV; 5 to 15 mV | met |
+| Window comparator | `benches/window.sp` | fast_wcs | trip error +0.61 / +0.32 mV; hysteresis 9.2 / 9.2 mV | ≤ 10 mV; 5 to 15 mV | met |
+| Output buffer | `benches/outbuf.sp` | slow_cold | far-end 20-80 % rise / fall 128 / 112 ps; no runt or stray pulse on fclk in any case | ≤ 150 ps; 0 | met |
+| Output buffer | `benches/outbuf.sp` | fast_hot | rise / fall 111 / 106 ps; no runt or stray pulse | ≤ 150 ps; 0 | met |
+| Output buffer | `benches/outbuf.sp` | slow_bcs | rise / fall 141 / 125 ps; no runt or stray pulse | ≤ 150 ps; 0 | met |
+| Output buffer | `benches/outbuf.sp` | fast_wcs | rise / fall 96 / 90 ps; no runt or stray pulse | ≤ 150 ps; 0 | met |
 
 ## What misses at a crossing
 
-- VIC, G_u·R_u at V_hi: 1.101 at tt, 1.100 at slow_cold, 1.089 at fast_hot, 1.065 at slow_bcs and 1.137 at fast_wcs, and at V_lo 1.070 at fast_wcs, against 1.05. This is already missed at tt. The bench reads the law through the Icp copy. A DC deck at tt that also reads the currents in R_u and R_f at their own node voltages gives 0.987 at V_lo and 0.985 at V_hi for the unit branch itself, while the ratio of Icp to I_u rises from 0.756 at V_lo to 0.772 at V_hi. With the pump's own reference diode (5/1 µm, m = 4) in place of the bench's 4/1 µm diode, the ratio rises from 0.769 to 0.787 and the copy reads 1.068 and 1.126. The miss is therefore in the Icp copy, not in the forced law. The likely cause is that the drain of ML follows vc while the drain of the 0.26 µm copy sits at the pump's diode voltage. Icp at V_hi is then 3 % (bench diode) to 5 % (pump diode) above k·I_u, and β with it.
-- VIC at slow_cold: the run fails. Bands 0 to 2 sweep normally and give the law and Icp figures in the table. The band 3 sweep follows the band 2 sweep, which ends at vc = VDD, and cannot solve its first points (`Timestep too small; vc = 0.005: trouble with node "nbias"`), so it has no data. The large-step transient in band 3 then starts from a wrong state, with the ladder's vref at 0.19 V instead of about 0.56 V, and the cell current stays near 30.9 µA whatever vc does. The small-step transient stops at its first point (`Timestep too small; initial timepoint: trouble with node "nbias"`), so the step rows have no figure. A DC deck in band 3 at slow_cold solves its operating point at vc = 0 with a normal ladder (vref 0.561 V) and sweeps up to VDD without trouble, with 19.7 µA of cell current at V_lo. Started at vc = VDD and swept down, it fails at its first point in the same way. The same downward sweep at tt runs. Whether this is more than a convergence problem of a point solved at vc = VDD and -40 °C was not settled.
-- Delay line, tap 16 cell less tap 0 cell: +15.2 ps at tt, -6.9 ps at slow_cold and -11.8 ps at slow_bcs, against 3 ps. At tt cell 1 takes 1228 ps and cell 17 takes 1244 ps. fast_hot meets it with +0.9 ps.
-- Delay line at fast_wcs: the run fails. At 25 µA the cells take about 1.3 ns each here, so the line is about 20 ns long, more than the 16 ns reference period. The timed edge reaches tap 14 at 54.0 ns and no falling crossing of tap 15 follows before the transient ends at 60 ns (`measure t_tap when(WHEN) : out of interval`).
-- PFD, reset pulse: 202.1 ps (up) at slow_bcs, above 200 ps, and 99.3 ps (dn) at fast_wcs, below 100 ps. The PFD is the same netlist at slow_bcs as at slow, whose reset pulse the README gives as 202 ps, so the slow_bcs figure is no new case.
-- Charge pump, net charge a cycle: +49 aC at fast_hot, -34 aC at slow_bcs and +72 aC at fast_wcs, against 20 aC. tt meets it with +17 aC. Mismatch (1.0 % at most) and leakage (0.31 nA at most) are met at those three crossings.
-- Charge pump at slow_cold: the bench fails as the first cut's did, in a weaker form. The transient runs (net charge +12 aC). The first point of the 10 µA sweep, vc = 0.33 V solved from nothing, reads 1.16 % of mismatch against 0.33 % at the next point, and the sweep's worst leakage is 35.8 nA against 0.003 nA over the 15 µA sweep. The bench does not print at which point the leakage peaks. The repeat at 1.14 V, which is this crossing's own supply, reads 0.43 % at the same point. The 25 µA sweep stops at its first point with `Timestep too small; vvc = 0.33: trouble with node "pbias"`, and ngspice then reports the missing vectors as errors. The odd state is met only in sweeps that start from nothing at vc = 0.33 V and -40 °C. Whether the pump can really start in it is not settled.
+- Delay line, tap 16 cell less tap 0 cell on `benches/delay_line.sp`: +20.4 ps at slow_cold, +4.2 ps at fast_hot, +8.2 ps at slow_bcs and +19.0 ps at fast_wcs, against 3 ps. The README gives +11.1 ps at tt, so the miss is not new at the crossings. The cells whose output rises (cells 3, 5 and so on up to 17) slow down from cell 3 to cell 17 by 9.1 to 13.7 ps at every crossing, with a ripple of up to 9 ps from cell to cell. This is the kicks of the cells that have already switched, on lines held by the bench's diodes and 20 pF and 10 pF rather than by the VIC's drivers and 80 pF and 48 pF. Cell 1, driven from the second shaping cell, differs from cell 3 by -10.6 ps (slow_cold), +9.5 ps (fast_hot), +0.9 ps (slow_bcs) and -7.1 ps (fast_wcs). The sign of that part changes with the corner, so it is not a fixed load difference. Its cause was not traced.
+- Delay line, the same figure on the VIC's own lines in `benches/pulse.sp`: +3.5 and +4.2 ps (high and low phase) at slow_bcs, where the line takes 19.2 ns against the 25 ns reference. The drift above, scaled down by the four times larger capacitors, would give about 2 to 3.5 ps, so the kicks are the likely cause here too. The bench caps its time step at 50 ps, so a difference of 1 ps is near what it resolves.
+- Delay line, the same figure at fast_wcs in `benches/pulse.sp`: -40.9 ps in the high phase and +2.3 ps in the low phase. The same two cells, with the same loads and the same output direction, are timed in both runs, so the loads are not the cause. At fast_wcs band 1 at 0.405 V takes 36.2 to 37.6 ns, 1.5 reference periods, so the edges of the following reference phase are in the line while the timed edge passes cell 1 and cell 17. Their kicks on vbn and vbp fall at other moments in the two runs and are the likely cause, which no further run checked. The bench's point is chosen for the pulse width rule and is not a lock point, where tap 0 and tap 16 switch one period apart. The 3 ps rule belongs to the locked line, whose figure this bench does not give.
+- VIC, G_u·R_u read through the code 8 Icp copy: 1.051 at V_hi at fast_hot and 1.102 at fast_wcs, against 1.05. The unit branch itself reads 0.975 and 0.983 at fast_hot and 0.990 and 0.992 at fast_wcs, so the forced law holds, and the excess is in the copy. The copy's share of I_u rises across the window, from 0.823 at V_lo to 0.833 at V_hi at fast_hot and from 0.807 to 0.827 at fast_wcs. The drain of ML sits on sl, which follows vc, while the drain of the copy sits at the pump diode's voltage on icp_ref. As vc rises ML loses source-drain voltage and gate_l moves to hold I_u, and the 0.26 µm copy, whose drain does not follow vc, gains the difference through channel-length modulation. Icp, and β with it, then rises 1.3 % (fast_hot) and 2.5 % (fast_wcs) more across the window than I_u does. The earlier design read 1.101 at V_hi at tt in the same way.
 
-The bias, the combiner, the window comparator and the output buffer meet their budgets at every crossing, and Icp stays at 14.5 µA or more at V_lo. The slowest bias settling is 142 ns at fast_wcs, the worst combiner skew 0.42 ps, the largest window trip error 0.7 mV, the smallest hysteresis 6.2 mV at fast_hot, and the slowest far-end edge 141 ps at slow_bcs.
+## Figures without a block limit
 
-## Figures outside the Blocks table
+Some figures have no limit of their own in the Blocks table but bear on other rules:
 
-Three rows have no budget in the Blocks table but bear on other rules of the architecture:
+- The line drivers keep at least 54.0° of phase margin (fast_wcs, vbn, 130 µA), the worst case that the README gives over every corner.
+- After a 10 mV step of vc the VIC's cell current reaches 63 % of the change in 8.1 ns (NMOS and PMOS) at fast_hot, without overshoot, and in 4.6 ns (NMOS) and 4.8 ns (PMOS) at fast_wcs, with 25.7 % and 25.1 % of overshoot. I_u itself overshoots by 33.6 % at fast_wcs. The bias-path rule (at most 4 ns of lag on a running line) is measured by the bias-path bench, which was not run here.
+- The sixteen gain-code factors stay within 1.83 % of 1.1^(g - 8) at fast_hot (code 0) and within 0.47 % at fast_wcs. The copies' widths were tuned at tt, slow and fast only. Code 0 gives 9.26 µA (fast_hot) and 8.25 µA (fast_wcs) at V_lo, below 10 µA, but the 10 µA rule applies to the code that the calibration picks, which a block bench does not choose.
+- The combiner's ck duty runs from 42.4 % (fast_hot) to 52.2 % (slow_cold).
+- On the delay line bench the eight output periods spread by 16.6 to 46.3 ps. The 8 ps budget for line kicks applies to a running line on the VIC's drivers, which this bench does not have.
 
-- The VIC's small step overshoots by 23 % at tt and by 45 to 51 % at fast_wcs, and its cell current reaches 63 % of the change after 4.1 to 10.4 ns. The bias-path rule (at most 4 ns of lag, and at least 75 % of the change on the first edge) is stated on a running line and is measured by the bias-path bench, which was not run here.
-- The delay line spreads its eight periods by 37 to 82 ps on the bench diodes. The 8 ps budget for line kicks applies to a running line on the VIC's drivers, which this bench does not have.
-- The pump precharges 3 pF from 0.3 V to 20 mV below VDD in 43 to 74 ns. A trial precharges for 4 reference cycles, 64 ns at 62.5 MHz, and at slow_cold (73.9 ns) and slow_bcs (68.0 ns) vc is still more than 20 mV below VDD after that time if it starts from 0.3 V.
+## What was not run
+
+The bias, driver, delay line, combiner, window and output buffer benches ran at all four crossings. The VIC bench ran at fast_hot and fast_wcs, and the pulse bench at slow_bcs and fast_wcs. Every run that was started completed without an error line. The following were not run in this rerun, because they did not fit the time set for this rerun with one run at a time:
+
+- `benches/vic.sp` at slow_cold and slow_bcs. At slow_cold `doc/design-notes.md` records that the bench stops in band 1 with `Timestep too small` on node nbias and takes about 30 minutes, and the bench has not been changed since.
+- `benches/pulse.sp` at slow_cold and fast_hot.
+- `benches/vic_line.sp` at every crossing. Its β also takes a 3.48 pF loop capacitor, while the core now carries 4.26 pF, so its β figure would not be the present loop's.
+- `benches/pfd.sp` and `benches/cp.sp`, whose crossing figures are given separately.
+
+tt was not rerun, and its figures are those of the README's block table. No run used mismatch, and no run but the pulse bench used the gmin-stepping start. No cell was changed, and every miss above stands open.
 
 ## Run times
 
 Wall-clock seconds of each run on one core, with the machine shared by other jobs:
 
-| Bench | tt | slow_cold | fast_hot | slow_bcs | fast_wcs |
-|---|---|---|---|---|---|
-| `benches/bias.sp` | 5 | 5 | 5 | 5 | 5 |
-| `benches/vic.sp` | 252 | 212 (failed) | 273 | 241 | 245 |
-| `benches/delay_line.sp` | 67 | 68 | 63 | 67 | 67 (failed) |
-| `benches/combiner.sp` | 100 | 104 | 75 | 84 | 84 |
-| `benches/pfd.sp` | 416 | 392 | 358 | 356 | 384 |
-| `benches/cp.sp` | 1193 | 1282 (failed) | 1249 | 1228 | 1214 |
-| `benches/window.sp` | 41 | 45 | 38 | 40 | 33 |
-| `benches/outbuf.sp` | 20 | 17 | 16 | 14 | 17 |
-
-## What was not run
-
-Every one of the eight benches ran at tt and at all four crossings. The VIC bench at slow_cold, the charge pump bench at slow_cold and the delay line bench at fast_wcs failed. Besides the benches, three short DC decks that are not kept in the repository were run to place the VIC findings: the law split into the unit branch and the Icp copy at tt with both diode loads, and the band 3 sweep up and down at tt and slow_cold. `benches/vic_line.sp`, the loop, range, model and bias-path benches and any mismatch run were not run at the crossings. The delay line bench was not run with the VIC driving its bias lines, so the line's figures do not include the VIC's own corner shift. No run was repeated with the gmin-stepping start. No cell was changed, and the misses above stand open.
+| Bench | slow_cold | fast_hot | slow_bcs | fast_wcs |
+|---|---|---|---|---|
+| `benches/bias.sp` | 7 | 6 | 6 | 6 |
+| `benches/vic.sp` | not run | 650 | not run | 623 |
+| `benches/driver.sp` | 38 | 8 | 10 | 36 |
+| `benches/delay_line.sp` | 113 | 105 | 105 | 101 |
+| `benches/pulse.sp` | not run | not run | 784 | 787 |
+| `benches/combiner.sp` | 141 | 158 | 188 | 157 |
+| `benches/window.sp` | 49 | 47 | 48 | 52 |
+| `benches/outbuf.sp` | 168 | 150 | 196 | 161 |
