@@ -87,7 +87,7 @@ Every figure below was run on commit 73b9107, on the schematic with estimated wi
 - Delay line, tap 16 cell less tap 0 cell on `benches/delay_line.sp`: +20.4 ps at slow_cold, +4.2 ps at fast_hot, +8.2 ps at slow_bcs and +19.0 ps at fast_wcs, against 3 ps. The README gives +11.1 ps at tt, so the miss is not new at the crossings. The cells whose output rises (cells 3, 5 and so on up to 17) slow down from cell 3 to cell 17 by 9.1 to 13.7 ps at every crossing, with a ripple of up to 9 ps from cell to cell. This is the kicks of the cells that have already switched, on lines held by the bench's diodes and 20 pF and 10 pF rather than by the VIC's drivers and 80 pF and 48 pF. Cell 1, driven from the second shaping cell, differs from cell 3 by -10.6 ps (slow_cold), +9.5 ps (fast_hot), +0.9 ps (slow_bcs) and -7.1 ps (fast_wcs). The sign of that part changes with the corner, so it is not a fixed load difference. Its cause was not traced.
 - Delay line, the same figure on the VIC's own lines in `benches/pulse.sp`: +3.5 and +4.2 ps (high and low phase) at slow_bcs, where the line takes 19.2 ns against the 25 ns reference. The drift above, scaled down by the four times larger capacitors, would give about 2 to 3.5 ps, so the kicks are the likely cause here too. The bench caps its time step at 50 ps, so a difference of 1 ps is near what it resolves.
 - Delay line, the same figure at fast_wcs in `benches/pulse.sp`: -40.9 ps in the high phase and +2.3 ps in the low phase. The same two cells, with the same loads and the same output direction, are timed in both runs, so the loads are not the cause. At fast_wcs band 1 at 0.405 V takes 36.2 to 37.6 ns, 1.5 reference periods, so the edges of the following reference phase are in the line while the timed edge passes cell 1 and cell 17. Their kicks on vbn and vbp fall at other moments in the two runs and are the likely cause, which no further run checked. The bench's point is chosen for the pulse width rule and is not a lock point, where tap 0 and tap 16 switch one period apart. The 3 ps rule belongs to the locked line, whose figure this bench does not give.
-- Pulse bench at slow_cold, high phase: the run stops before its first time point. The transient's operating point, solved with gmin stepping, ends in `Timestep too small; initial timepoint: trouble with node "vc"`, so the high phase has no data and the bench reports the pulse as lost before tap 0. This is a failure to solve, not a lost pulse. The low-phase run of the same deck solves and gives its figures. The VIC bench met a failure of the same kind at slow_cold on node nbias (`doc/design-notes.md`). Its cause was not traced.
+- Pulse bench at slow_cold, high phase: the run stops before its first time point. The transient's operating point, solved with gmin stepping, ends in `Timestep too small; initial timepoint: trouble with node "vc"`, so the high phase has no data and the bench reports the pulse as lost after tap -1. This is a failure to solve, not a lost pulse. The low-phase run of the same deck solves and gives its figures. The VIC bench met a failure of the same kind at slow_cold on node nbias (`doc/design-notes.md`). Its cause was not traced.
 - Delay line, the same figure in the low phase at slow_cold in `benches/pulse.sp`: +11.5 ps. The line takes 24.1 ns there, just under the 25 ns period, so the following reference edge enters the line as the timed edge reaches cell 17. As at fast_wcs, the kicks of edges in flight are the likely cause, and no further run checked it.
 - VIC, G_u·R_u read through the code 8 Icp copy: 1.051 at V_hi at fast_hot and 1.102 at fast_wcs, against 1.05. The unit branch itself reads 0.975 and 0.983 at fast_hot and 0.990 and 0.992 at fast_wcs, so the forced law holds, and the excess is in the copy. The copy's share of I_u rises across the window, from 0.823 at V_lo to 0.833 at V_hi at fast_hot and from 0.807 to 0.827 at fast_wcs. The drain of ML sits on sl, which follows vc, while the drain of the copy sits at the pump diode's voltage on icp_ref. As vc rises ML loses source-drain voltage and gate_l moves to hold I_u, and the 0.26 µm copy, whose drain does not follow vc, gains the difference through channel-length modulation. Icp, and β with it, then rises 1.3 % (fast_hot) and 2.5 % (fast_wcs) more across the window than I_u does. The earlier design read 1.101 at V_hi at tt in the same way.
 
