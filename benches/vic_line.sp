@@ -72,8 +72,8 @@ let vcs[1] = vc_hi_w
 let vcs[2] = vc_lo_w
 let vcs[3] = 0
 let d_all = vector(16)
-* 3.3 pF of MIM and the 0.18 pF that the loop bench measures besides it
-let loopcap = 3.48p
+* 4.26 pF of MIM and the 0.18 pF that the loop bench measures besides it
+let loopcap = 4.44p
 
 * time one edge at vc = VDD, vc_hi_w, vc_lo_w and 0 in every band
 * Each run stops a little after the expected tap 16 edge, estimated from the
