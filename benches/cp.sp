@@ -44,13 +44,32 @@ Xcp1 up1 upb1 dn1 dnb1 vss vss icp1 pbias vc1 vdd vss cp
 Vq1 vc1 vq1 0
 Xc1 vq1 vss cap_cmim w=44.6u l=44.6u
 
+* Repeat at 20 uA, inside the calibrated range
+Rr2 sr ref2 200
+Rf2 sf fb2 200
+Iu2 vdd icp2 20u
+Xpfd2 ref2 fb2 run up2 upb2 dn2 dnb2 vdd vss pfd
+Xcp2 up2 upb2 dn2 dnb2 vss vss icp2 pbias vc2 vdd vss cp
+Vq2 vc2 vq2 0
+Xc2 vq2 vss cap_cmim w=44.6u l=44.6u
+
+* Turn the calibration sink on above the window
+* The capacitor starts at 1.0 V as after a precharge, and gcal rises through 2 kohm at 6 ns.
+Vgs sgs 0 pulse(0 {vdd} 6n 100p 100p 1u 2u)
+Rgs sgs gcals 2k
+Ius vdd icpss 15u
+Vis icpss icps 0
+Xs vss vdd vss vdd vss gcals icps pbias vcs vdd vss cp
+Vqs vcs vqs 0
+Xcs vqs vss cap_cmim w=44.6u l=44.6u
+
 * Precharge a second loop capacitor from 0.3 V
 * Both loop capacitors are 3 pF, as in the core.
 Vpre pre 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
 Iup vdd icpp 15u
 Xp vss vdd vss vdd pre vss icpp pbias vcp vdd vss cp
 Xcp vcp vss cap_cmim w=44.6u l=44.6u
-.ic v(vq1)=0.46 v(vcp)=0.3
+.ic v(vq1)=0.46 v(vq2)=0.46 v(vcp)=0.3 v(vqs)=1.0
 
 .control
 set noaskquit
@@ -67,10 +86,35 @@ let q1 = (q1b - q1a)/8*1e18
 let spe1 = q1*1e-18/10e-6*1e12
 echo "net_charge_ac = $&q1"
 echo "offset_ps = $&spe1"
+let qc2 = integ(i(vq2))
+meas tran q2a find qc2 at=34.5n
+meas tran q2b find qc2 at=162.5n
+let q2 = (q2b - q2a)/8*1e18
+echo "net_charge_20u_ac = $&q2"
 meas tran vca find v(vc1) at=34.5n
 meas tran vcb find v(vc1) at=162.5n
 let drift = (vcb - vca)*1e6
 echo "vc_drift_uv = $&drift"
+
+* Settle the calibration sink
+let half = 0.5*maximum(v(vdd))
+* The ratio is the sink current over Icp/16, read on the capacitor. Its final value is the mean of
+* the last 20 ns. Settling counts from the middle of the gcal edge to the last exit from a 1 % band.
+let cal_ratio = -16*i(vqs)/i(vis)
+meas tran tgcal when v(gcals)=$&half rise=1
+meas tran cal_final avg cal_ratio from=142n to=162n
+meas tran cal_peak max cal_ratio from=6n to=162n
+let cal_err = abs(cal_ratio/cal_final - 1)
+meas tran tcal when cal_err=0.01 fall=last
+let cal_settle = (tcal - tgcal)*1e9
+let cal_over = 100*(cal_peak/cal_final - 1)
+echo "cal_final_ratio = $&cal_final"
+echo "cal_settle_ns = $&cal_settle"
+echo "cal_overshoot_pct = $&cal_over"
+foreach tcheck 7n 8n 9n 10n 12n 14n 16n 20n 25n 30n 40n 60n 80n 120n 160n
+  meas tran rcheck find cal_ratio at=$tcheck
+  echo "progress: sink ratio at $tcheck: $&rcheck"
+end
 
 * Time the precharge
 let vtop = maximum(v(vdd)) - 0.02
