@@ -232,7 +232,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Bench figure names.** The runner's figure pattern takes no minus sign, so a loop over 8e-6 to 35e-6 gave names such as mismatch_max_pct_8e-6 that the runner dropped, although ngspice printed them. The pump bench loops over 8u, 20u and 35u and divides the sink current by the reference current read through a 0 V source in series with it.
 ## PFD output drivers
 
-**Net switch charge spread over corners.** With the faster detector the pump's net charge at zero error and 10 µA read -171 aC at slow, -104 aC at tt and -40 aC at fast on a short deck (one detector and pump on the 3 pF capacitor, cycles 2 to 4, time step up to 10 ps, which reads about 15 aC lower than `benches/cp.sp` at tt). A common shift could not bring all three inside ±20 aC. Weakening the UP gate's pull-up (0.53 to 0.4 µm) or strengthening the UP dump gate's pull-up (0.53 to 0.8 µm) moved every corner by 44 to 80 aC but narrowed the 131 aC spread by only 20 to 30 aC. The slow fall of dn set most of the spread, because a weak NMOS at slow holds the DN switch on far longer than at fast. The DN gate's pull-down is now 1 µm instead of 0.38 µm, which gave -26 aC at slow and +2 aC at fast on the short deck. The DN dump gate keeps its weak pull-down, so the dump switch still closes before the DN switch opens at turn-on. On `benches/cp.sp` the net charge is now -26.1 aC at 10 µA and -43.3 aC at 20 µA at slow, and +8.5 aC and -28.8 aC at fast. The tt bench was not rerun. Slow at 10 µA and both corners at 20 µA still miss ±20 aC, and the charge falls by about 17 to 37 aC when the current doubles, so a current-proportional part is left. The reset pulse, whose corner ratio of about 1.88 leaves about 3 ps of margin at each end of 100 to 200 ps, was not changed.
+**Net switch charge spread over corners.** With the faster detector the pump's net charge at zero error and 10 µA read -171 aC at slow, -104 aC at tt and -40 aC at fast on a short deck (one detector and pump on the 3 pF capacitor, cycles 2 to 4, time step up to 10 ps, which reads about 15 aC lower than `benches/cp.sp` at tt). A common shift could not bring all three inside ±20 aC. Weakening the UP gate's pull-up (0.53 to 0.4 µm) or strengthening the UP dump gate's pull-up (0.53 to 0.8 µm) moved every corner by 44 to 80 aC but narrowed the 131 aC spread by only 20 to 30 aC. The slow fall of dn set most of the spread, because a weak NMOS at slow holds the DN switch on far longer than at fast. The DN gate's pull-down is now 1 µm instead of 0.38 µm, which gave -26 aC at slow and +2 aC at fast on the short deck. The DN dump gate keeps its weak pull-down, so the dump switch still closes before the DN switch opens at turn-on. On `benches/cp.sp` the net charge is now -26.1 aC at 10 µA and -43.3 aC at 20 µA at slow, and +8.5 aC and -28.8 aC at fast. The tt bench was not rerun. Slow at 10 µA and both corners at 20 µA still miss ±20 aC, and the charge falls by about 17 to 37 aC when the current doubles, so a current-proportional part is left. On `benches/pfd.sp` at tt the chords read 0.995 to 1.033 and the reset pulse 137.5/135.6 ps, as before, while the DN gate is 22.9 ps shorter. The other corners of that bench were not rerun. The reset pulse, whose corner ratio of about 1.88 leaves about 3 ps of margin at each end of 100 to 200 ps, was not changed.
 
 **Calibration sink turn-on.** In the pump bench's sink step gcal rises through 2 kΩ with the loop capacitor at 1.0 V. At tt the sink current stays near zero for about 20 ns while the amplifier's tail charges the cascode gate, peaks at 1.29 times its final value 23.5 ns after the gcal edge, and falls back without undershoot to within 1 % of it 36 ns after the edge (samples at 30, 40 and 60 ns read 1.28, 0.991 and 0.983 of Icp/16). This tt run was on a deck of the sink alone. The bench gives an overshoot of 25 % and 1 % settling in 34.5 ns at slow, where the samples read 1.21 at 30 ns, 0.970 at 40 ns and 0.986 at 60 ns against a final 0.985, so the slow corner undershoots by 1.6 % once before it settles. The calibration counts from the fall of vc_high about 1.6 µs later, so this start does not enter the count.
 
