@@ -241,10 +241,11 @@ changed plan, and the rows that follow them record changes to the plan made in t
        slower at every even tap and the high phase shrinks by about 0.37 ns for each ns of
        line delay.
      - Serious
-     - Partial: band legs 1.33 times the first cut's currents, so band 3 holds 62.5 MHz at tt
-       with its V_lo point at 17.5 ns. A tap load equal on both edges is not built.
-     - The loop bench's delay points, which fail the bench when a pulse dies, and the range
-       bench on a running line.
+     - Every tap drives only an inverter pair in the combiner, whose output swings on both
+       edges, so a tap's two edges see the same load (L7). Slow band 0 with a 40 % high
+       phase still narrows by 0.28 ns a ns in the cell itself.
+     - The loop bench's delay points, which fail the bench when a pulse dies, the range
+       bench's pulse_min_pct, and ``benches/pulse.sp``.
 
 Review of the locked loop
 -------------------------
@@ -272,9 +273,10 @@ plan.
      - A detector with a gain of 1.0 ± 0.05, flat within ±10 % over ±200 ps, and a gain
        calibration at wake-up that sets a 4-bit code on the pump current from the loop's own
        pump, capacitor and window.
-     - ``benches/pfd.sp`` at three corners and the crossings, the model bench's bandwidth
-       rows at three corners in sign-off, the loop bench's beta_small, gain_code and
-       cal_count, and the logic bench's calibration cases.
+     - ``benches/pfd.sp`` at tt, slow and fast (slow_cold, fast_hot and fast_wcs on a
+       shortened copy of its deck, slow_bcs not run), the model bench's bandwidth rows at
+       three corners in sign-off, the loop bench's beta_small, gain_code, cal_count and
+       cal_count_model, and the logic bench's calibration cases.
    * - L2
      - The clean-clone run took 68 minutes and 403 CPU-minutes with three benches, and the
        whole specification would need about 1,000 CPU-minutes.

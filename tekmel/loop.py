@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import threading
@@ -194,14 +193,6 @@ def spice(setup, name, deck, values, part, measures_may_fail=False):
             figures[match.group(1)] = float(match.group(2))
     return folder, figures
 
-
-def cpu_minutes():
-    """CPU time of this process and every child it has reaped, in minutes"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total / 60
 
 
 # Running line
@@ -592,7 +583,8 @@ def model_params(setup, band, points, near, code):
                                     setup.vdd, detector=near.detector,
                                     header=f"loop bench at {setup.corner}")
     if near.sink is not None:
-        params.cal_sink_a = np.interp(params.icp_vc, near.sink_vc, near.sink)
+        # The sink reads a nanoampere the wrong way at the rails, where it has no voltage left
+        params.cal_sink_a = np.maximum(np.interp(params.icp_vc, near.sink_vc, near.sink), 0.0)
     ratios = [calibration.factor(g) for g in range(calibration.CODES)]
     ratios[code] = near.ratio
     params.gain_ratio = ratios
@@ -644,7 +636,12 @@ def main():
                         help="comma-separated leaf blocks to take from behav/ (or 'all')")
     parser.add_argument("--gain", type=int, default=None,
                         help="gain code to run at, skipping the calibration run")
+    parser.add_argument("--f-ref", type=float, default=F_REF,
+                        help="reference frequency in Hz, 40e6 to 62.5e6")
     args = parser.parse_args()
+    if not 40e6 <= args.f_ref <= 62.5e6:
+        parser.error("--f-ref must lie in 40e6 to 62.5e6")
+    set_reference(args.f_ref)
     if args.gain is not None and not 0 <= args.gain < calibration.CODES:
         parser.error(f"--gain must lie in 0 to {calibration.CODES - 1}")
 
@@ -655,7 +652,8 @@ def main():
             name for name in args.behavioural.split(",") if name]
         folder = args.out or ROOT / "build" / "loop" / args.corner
         setup = standalone(args.corner, folder, set(names))
-    print(f"loop bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
+    print(f"loop bench at {setup.corner}, {setup.vdd} V, {F_REF / 1e6:g} MHz, in {setup.folder}",
+          flush=True)
     period = 1 / F_REF
 
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
@@ -717,9 +715,17 @@ def main():
     # Report the cost
     for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
         print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
     return 0
 
 
+def set_reference(f_ref):
+    """Run every deck of this bench, the bias-path step included, at another reference"""
+    global F_REF
+    F_REF = f_ref
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the package's copy of this module, which tekmel.bias_path also reads
+    from tekmel import loop as package_copy
+    sys.exit(package_copy.main())

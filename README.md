@@ -5,106 +5,132 @@ Tekmel is the fabric clock IP of a network-on-chip router die in IHP SG13G2 at 1
 The reference runs through seventeen current-starved inverters. The loop holds the delay from tap 0 to tap 16 at one reference period, and an edge combiner of SR latches turns the sixteen taps into eight output cycles a period. Every block is a hand-written transistor netlist on the kit's sg13_lv devices, rppd resistors and a cap_cmim loop capacitor.
 
 ```
- ref ──► shaping ──► cell1 ─tap0─► cell2 ─► ... ─► cell17 ─tap16─┐
+ ref ──► shaping ──► cell1 ─tap0─► cell2 ─► ... ─► cell17 ─tap16───┐
                        │ tap0..tap16 (alternating polarity)        │
                        ▼                                           │
-                    combiner ─ck─► output buffer ──► fclk (spine, gated by fclk_en)
-                                        └──────────► fmon (ungated, to the logic)
+                  tap buffers ──► combiner ─ck─► output buffer ──► fclk (spine, gated by fclk_en)
+                                                   ▲     └───────► fmon (ungated, to the logic)
+                                 pre, bias_en ─────┘ clear the enable flops
  tap0 ──────────────────► PFD + shot pulse ◄───────────────────────┘
                              │ up/dn
                              ▼
-          precharge ──► charge pump ──► vc (2 pF) ──► VIC ──► vbn, vbp of all cells
-                             ▲ icp_ref       │          ▲ trim[1:0]
-                             └── VIC unit branch        │
+          precharge ──► charge pump ──► vc (3.3 pF) ──► VIC ──► vbn, vbp of all cells
+  gcal ──► calibration sink ─┘   ▲                      ▲ trim[1:0]
+                                 └── icp_ref ◄── VIC Icp branch ◄── gain[3:0]
                    vc ──► window comparator (track) ──► vc_high, vc_low
  beta-multiplier bias ──► op-amps and comparators;  rppd ladders ──► V0, V_f, thresholds
 ```
 
 ## Results
 
-Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
+Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads, or from the model on the corner's own transistor runs. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast. The design is the first-cut delay cell without its gate resistors, on bias lines held by two drivers with 80 pF and 48 pF of decoupling (`doc/attempts/bias_path_driven.md`). The bias path misses two of its own budgets (first edge and tap-pair spread). The model bench has completed one corner, tt, outside sign-off, and there the loop's bandwidth reaches 8.27 MHz against 4 MHz.
+The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz. The model's bandwidth then stays within 1 to 4 MHz over bands and references at tt and slow, and reaches 4.67 MHz at fast, where bandwidth_high is missed.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
 | Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 9.51 (tt), 8.17 (slow), 8.66 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 31.3 (tt), 24.2 (slow), 33.5 (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 4.00 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -32.8 (stretch -35 missed) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 8.67 (tt), 11.28 (slow), 8.66 (fast) | loop, each corner, in the clean-clone run on commit 3003c7a | model against schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 221.7 (tt), 230.5 (slow), 206.3 (fast) | range, each corner, in the clean-clone run on commit 3003c7a | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 622.0 (tt), 587.6 (slow), 641.5 (fast) | as above | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.91 (tt), 2.68 (slow), 5.44 (fast) | as above | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.330 (tt), 0.456 (slow), 0.250 (fast) | as above | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.809 (tt), 1.777 (slow), 1.819 (fast) | as above | schematic |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 14 cases | bench logic in the clean-clone run on commit 64a97c7 | RTL against the model's typical parameters |
-| Reset test (`logic.reset_unknowns`) | 0 | 0 | as above | RTL |
-| Lock time (`model.lock_time_us`) | ≤ 10 µs | 2.65 (tt only) | model bench at tt on commit aa3daa5, outside sign-off | model on the corner's block simulations |
-| False locks (`model.false_locks`) | 0 | 0 of 200 starts (tt only) | as above | model |
-| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 4.47 (tt only) | the same run's parameters, modelled again on this commit (`--params`) | model |
-| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | **8.27** (tt only), missed | as above | model |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 10.9 (tt), 12.0 (slow), 7.86 (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 23.2 (tt), 24.3 (slow), 27.2 (fast) | loop, each corner | schematic |
+| Power (`loop.power_mw`) | ≤ 12 mW | 4.08 | loop, tt | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -39.6 (stretch -35 met) | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 6.33 (tt), 6.00 (slow), 5.04 (fast) | loop, each corner | model against schematic |
+| Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 28 and 28 (tt); 12, 34 and 34 (slow); 7, 22 and 22 (fast) | loop, each corner | schematic and model |
+| Small-signal loop gain (`loop.beta_small`) | | 0.252 (tt), 0.208 (slow), 0.295 (fast) at 62.5 MHz | loop, each corner | schematic |
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 241.4 (tt), 250.3 (slow), 224.1 (fast) | range, each corner | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.1 (slow), 687.8 (fast) | as above | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.79 (slow), 5.46 (fast) | as above | schematic |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.344 (tt), 0.478 (slow), 0.262 (fast) | as above | schematic |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.748 (slow), 1.764 (fast) | as above | schematic |
+| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.8 (tt), 12.6 (slow), 33.1 (fast) % of the period, from a 40 % phase | as above | schematic |
+| Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.30 (tt), 4.70 (slow), 4.05 (fast) | model, each corner | model on the corner's block simulations |
+| False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
+| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 2.63 (tt), 2.21 (slow), 2.68 (fast) | as above | model |
+| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 3.75 (tt), 3.63 (slow), **4.67** (fast), missed at fast | as above | model |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
+| Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-The loop figures come from one run of the loop bench (`python3 -m tekmel.loop --corner C`) at each corner on commit 4fca341. The clean-clone run of `.ci/run` on commit 3003c7a, which holds the same circuits, printed the same lock, phase error, jitter, power and spur figures at all three corners, passed 243 unit tests and ended SIGNOFF OPEN after 68 minutes (403 CPU minutes) with nothing else running on the machine. The fitted residual was 0.72 ps rms at tt, 1.13 ps at slow and 0.63 ps at fast.
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit 0ab694e, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits and printed the same figures. The fitted residual of the loop was 0.15 ps rms at tt, 0.31 ps at slow and 0.24 ps at fast, and the fitted β over the large-signal part of the response was 0.39, 0.32 and 0.50 against the small-signal 0.25, 0.21 and 0.29 (`doc/design-notes.md`, Calibrated loop).
 
-The range bench runs in sign-off at every corner, and the range figures above come from the clean-clone run on commit 3003c7a, 33 ngspice runs a corner. The worst trip points were V_lo' = 0.4049, 0.3856 and 0.4226 V and V_hi' = 0.5317, 0.5039 and 0.5611 V at tt, slow and fast. Stand-alone runs on commit 96ecb30 with the earlier plan of three runs a point (quiet edge, three edges, six edges) gave the same figures within 0.02 % and took 49 runs a corner.
+The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. bandwidth_high misses at fast, where the steeper delay law lifts β at 40 MHz (`doc/attempts/bandwidth.md`).
 
-The model agreement figures come from the model of commit f2ca3e8 onward, which takes the detector's measured transfer (`doc/model.md`) from the loop bench's own detector run. Before that change the loop bench printed 17.9 % at tt, 23.9 % at slow and 13.7 % at fast.
+The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 15), so each figure is higher than on an otherwise idle machine.
 
-The model rows come from one model bench run at tt (`python3 -m tekmel.model_bench --corner tt`, 25 minutes on four cores) on commit aa3daa5. Its bandwidths were then computed again from the run's saved parameters with `--params` on the commit that takes the detector's small-signal gain into β (1.45 at zero error at tt): 4.47 MHz at 62.5 MHz in band 3 (β = 0.333) and 8.27 MHz at 40 MHz in band 0 (β = 0.681). Without that gain the same run printed 2.82 and 4.83 MHz. The lock time and false locks do not depend on it. The model bench was not run at slow or fast, and it is not in sign-off, because its four staircases and two bias-path steps take about 90 minutes of one core a corner.
+| Bench | Share | tt | slow | fast |
+|---|---|---|---|---|
+| loop | 35 | 66.7 | 62.7 | 71.0 |
+| model | 12 | 32.8 | 22.8 | 41.3 |
+| range | 12 | 21.4 | 17.8 | 29.5 |
+
+The whole run took 81 minutes and 463 CPU-minutes on 8 cores with nothing else running, against a CI aim of 60 minutes. It passed 356 unit tests and ended SIGNOFF FAIL, on two items that `signoff/pending` did not yet list at that commit: bandwidth_high at fast, and the model-row fault, which sign-off cannot count as caught while bandwidth_high already misses without it. Both now stand in `signoff/pending`, and every other failing item of that run was listed there, so the same figures give SIGNOFF OPEN on the present commit. That verdict was not run again. The model-row fault lifted bw_max_mhz to 4.79 MHz at tt and 4.73 MHz at slow.
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 
-The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
+The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. They were drawn on commit b9ed9de, before the combiner's tap buffers made the line about 6 % faster, and were not redrawn. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
 
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, one run at tt on commit 2d06299, whose circuits are those of the design. `doc/crossings.md` gives the same benches at the four crossings (slow and cold, fast and hot at low supply, and the passives against the transistors), where three runs fail (VIC at slow and cold, pump at slow and cold, delay line at fast with worst-case passives). The bias-path figures are in the bias-path section.
+Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, at tt on the present blocks unless the row says otherwise. `doc/crossings.md` gives the block benches at the four crossings on an earlier design (commit 2d06299) and has not been rerun as a whole.
 
 | Block | Figure (tt) |
 |---|---|
-| VIC (`benches/vic.sp`) | Icp at V_lo 17.1 µA; G_u·R_u 1.046 at V_lo and 1.101 at V_hi, read through the 0.75 Icp copy (the unit branch alone reads 0.99), against 0.95 to 1.05 |
-| Delay line (`benches/delay_line.sp`, fixed 25 µA) | tap 0 to tap 16 16.44 ns; spread of the eight periods 58.8 ps; tap 16 cell less tap 0 cell +15.2 ps |
-| PFD (`benches/pfd.sp`) | reset pulse 144/138 ps up/dn; gain 1.40 within ±10 ps, 1.31 within ±50 ps, 1.11 within ±200 ps |
-| Charge pump (`benches/cp.sp`) | net charge +17 aC at 10 µA; mismatch ≤ 0.78 %; leakage 0.011 nA; precharge of 3 pF from 0.3 V in 55.8 ns |
-| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.28 ps with ideal taps; 8 edges a period |
-| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no runt pulse while the enable toggles |
-| Bias (`benches/bias.sp`) | 4.95 µA; settles to 1 % in 122 ns |
-| Window (`benches/window.sp`) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
+| VIC (`benches/vic.sp`) | Icp at V_lo 18.1 µA at code 8; the sixteen code factors within 0.10 % of 1.1^(g - 8) (0.32 % at slow, 0.48 % at fast, 0.90 % at slow_cold); G_u·R_u of the unit branch 0.988 at V_lo and 0.985 at V_hi |
+| Bias-line drivers (`benches/driver.sp`) | phase margin 64.6° (vbn) and 65.2° (vbp); the smallest over tt, slow, fast and the four crossings is 54.0° at fast_wcs |
+| Delay line (`benches/delay_line.sp`, fixed 25 µA) | 0.957 ns a cell; spread of the eight periods 37.8 ps; tap 16 cell less tap 0 cell +11.1 ps |
+| Pulse width (`benches/pulse.sp`, band 1 at V_lo') | change of a 40 % pulse -0.011 ns (high) and -0.002 ns (low) for each ns of delay, against 0.1 |
+| PFD (`benches/pfd.sp`) | reset pulse 137.5/135.6 ps up/dn; chord gains 0.995 to 1.032 from -200 to +200 ps, 1.024 within ±10 ps (0.995 to 1.032 at slow and fast) |
+| Charge pump (`benches/cp.sp`) | net charge -88.7 aC at 10 µA (missed, see `signoff/pending`); mismatch ≤ 0.65 % over the window from 8 to 35 µA; leakage 0.0095 nA; calibration sink 0.994 to 0.996 of Icp/16; precharge of 3 pF in 56.0 ns |
+| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.40 ps with ideal taps; 8 edges a period |
+| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no pulse on fclk after ck stops high and pre rises, and none at power-up, at tt, slow, fast and the four crossings |
+| Bias (`benches/bias.sp`, commit 2d06299) | 4.95 µA; settles to 1 % in 122 ns |
+| Window (`benches/window.sp`, commit 2d06299) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
 
 ![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
 
-The plot is made by `tools/plot_lock.py` from the loop bench's run folder.
+The plot is made by `tools/plot_lock.py` from the loop bench's own run folder at tt on the present circuits.
 
 ## Getting started
 
-You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. The two commands below install the Debian and Python packages that the project uses and then do the work.
+You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. Both commands below first run `tools/setup.sh`, which installs the Debian and Python packages that the project uses and stops when a tool or the kit is missing.
 
-| Command | What it does | Time on 8 cores |
-|---|---|---|
-| `make main` | Runs the closed transistor loop at the typical corner and prints its figures | about an hour in the recorded runs of the design, each with other benches beside it: the delay points, the pump, capacitance and bias-path runs at the lock point, and about 35 minutes for the loop at a 10 ps step |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` | 68 minutes in the clean-clone run on commit 3003c7a (SIGNOFF OPEN), the loop and range benches at three corners side by side, against a CI aim of 60 minutes |
+| Command | What it does |
+|---|---|
+| `make main` | Runs the loop bench at the typical corner and prints its figures |
+| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. The last timed run, the clean-clone run on commit 0ab694e, took 81 minutes and 463 CPU-minutes on 8 cores, with the loop, range and model benches at three corners and both faults, against a CI aim of 60 minutes. The loop, range, model and bias-path benches print cpu_minutes, the CPU time of the bench's process and of the ngspice runs that it waited for.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make loop CORNER=slow` | The loop bench at another corner (tt, slow, fast and the crossings slow_cold, fast_hot, slow_bcs, fast_wcs) |
+| `make loop-40mhz CORNER=tt` | The loop bench at a 40 MHz reference, the low end of the range, in `build/loop-40mhz/CORNER` |
 | `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
-| `make model CORNER=tt` | The model bench; `make nominal` saves its typical parameters to `model/nominal_tt.json` |
+| `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
-| `make bench-NAME CORNER=...` | One block bench of `benches/` |
+| `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
+| `make tuning`, `make lock-plot` | The tuning curves and the lock plot in `doc/img/` |
 | `make tables` | The device tables in `tables/` |
+| `make unit`, `make signoff` | The unit tests alone, or sign-off alone |
+
+The benches take these options when you run them yourself. Each works in a folder under `build/` named after the bench and the corner (`build/loop/tt`) unless you give `--out`. Under `signoff` the benches take their folder, and the transistor benches their corner and views, from the `SIGNOFF_` variables instead.
+
+| Command | Options |
+|---|---|
+| `python3 -m tekmel.loop` | `--corner`, `--out`, `--f-ref HZ` (40e6 to 62.5e6, 62.5e6 by default), `--gain CODE` (runs at that code and skips the calibration run), `--behavioural BLOCKS` (leaf blocks from `behav/`, comma-separated, or `all`) |
+| `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
+| `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
+| `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
+| `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
+| `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 64a97c7, is SIGNOFF OPEN: lock at typical and at every corner, static phase error, deterministic jitter, power, the reference spur and the logic rows are met, and model agreement misses at slow. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 0ab694e, is SIGNOFF FAIL, on bandwidth_high at fast and on the model-row fault, which were then added to `signoff/pending` (see Results). SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
@@ -113,40 +139,84 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 | Block | File | Ports |
 |---|---|---|
 | Bias | `cells/bias.spice` | bias_en, nbias, pbias, vdd, vss |
-| VIC | `cells/vic.spice` | vc, trim1, trim0, nbias, vbn, vbp, icp_ref, vdd, vss |
+| VIC | `cells/vic.spice` | vc, trim1, trim0, gain3, gain2, gain1, gain0, nbias, vbn, vbp, icp_ref, vdd, vss |
 | Delay cell | `cells/delay_cell.spice` | in, out, vbn, vbp, vdd, vss |
 | Delay line | `cells/delay_line.spice` | ref, tap0 to tap16, vbn, vbp, vdd, vss |
 | Combiner | `cells/combiner.spice` | tap0 to tap16, ck, vdd, vss |
 | PFD | `cells/pfd.spice` | ref, fb, run, up, upb, dn, dnb, vdd, vss |
-| Charge pump | `cells/cp.spice` | up, upb, dn, dnb, pre, icp_ref, pbias, vc, vdd, vss |
+| Charge pump | `cells/cp.spice` | up, upb, dn, dnb, pre, gcal, icp_ref, pbias, vc, vdd, vss |
 | Window comparator | `cells/window.spice` | vc, track, nbias, vc_high, vc_low, vdd, vss |
-| Output buffer | `cells/outbuf.spice` | ck, fclk_en, fclk, fmon, vdd, vss |
-| Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, bias_en, vc_high, vc_low, vc, vdd, vss |
-| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], lock, cal_fail |
+| Output buffer | `cells/outbuf.spice` | ck, fclk_en, pre, bias_en, fclk, fmon, vdd, vss |
+| Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, gcal, gain3, gain2, gain1, gain0, bias_en, vc_high, vc_low, vc, vdd, vss |
+| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], gcal, gain[3:0], lock, cal_fail |
 
-The two-bit trim bus is split into the scalar ports trim1 and trim0 because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest.
+The logic's trim and gain buses are split into scalar ports in the netlists because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest. The gain code g = 8·gain3 + 4·gain2 + 2·gain1 + gain0 selects one of sixteen gate-switched copies in the VIC's Icp branch, so that Icp(g) = Icp(8)·1.1^(g - 8), and code 8 is the calibration code. While gcal is high, the pump's calibration sink, one finger of the sixteen in its reference diode, pulls vc down at Icp/16.
+
+The loop capacitor is a cap_cmim 46.85 µm square in the core, 3.3 pF with typical passives and 2.97 pF at bcs. Every tap drives only an inverter pair in the combiner (`combiner_tap`), so that both edges of a tap see the same load, and the line's shaping and dummy outputs carry a copy of that pair. The output buffer clears its two enable flops while bias_en is low or pre is high, so fclk stays low at power-up and when ck stops high.
 
 The bias lines follow one convention. nbias is the gate voltage at which an sg13_lv_nmos of w=2u l=2u carries about 5 µA, and pbias is the gate voltage at which an sg13_lv_pmos of w=4u l=2u carries about 5 µA, so every consumer mirrors one of those two devices. The control voltage levels are fractions of VDD from rppd ladders: the VIC knee V0 = 0.25·VDD, and the window thresholds V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track is high. These levels sit lower than in the first plan so that the PMOS-input op-amps keep their common-mode range at 1.14 V.
 
+## Gain calibration
+
+The control logic measures Icp·T/C with the loop's pump, capacitor and window comparator, and sets the gain code that scales Icp to the reference and the corner. At wake-up, once the 40-cycle bias wait is over, it sets the code to 8 and precharges vc to VDD for 4 cycles with run low, in the band that the search will start with. It then releases pre and raises gcal, and the calibration sink pulls vc down through V_hi and V_lo. The logic counts the cycles between the two crossings, drops gcal, picks the code and starts the band search. It calibrates again after every loss of lock, once the two-cycle gate wait is over, and before the search that a restart begins. With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain[3:0].
+
+The count N is the number of reference edges after vc_high falls, up to and including the edge at which vc_low rises (`count_cycles` in `model/calibration.py`). Both comparator outputs pass through the same two synchroniser flops, so their delay cancels. N grows as Icp·T/C falls, so a longer count asks for a higher code. Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor. N0 = 24 is the count at code 8 that gives the loop its target gain at typical, from the delay slope at the lock point and the window. The ladder then runs from 11 to 49. A count under 11, a count that reaches 50, or a vc_high that has not fallen by the 250th reference edge after gcal rose ends in cal_fail, as `doc/logic.md` sets out.
+
+The thresholds, the calibration code, the time-out and the ladder's ends are generated into `rtl/tekmel_ctrl.sv` by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `python3 tools/gain_table.py --check` only compares, and `tests/test_logic_lint.py` fails when the RTL does not hold the table.
+
+The loop bench takes a count from the transistor core in band 3 at code 8 (`benches/cal.sp`) and runs the loop at the code of that count. It also prints the count that the model gives on the bench's lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
+
 ## Loop bench
 
-The loop bench runs the whole transistor core at a 62.5 MHz reference. It chooses the band as the logic's search does: starting at band 3, it times the tap 0 to tap 16 delay at V_lo, the window centre and V_hi on the ninth edge of a running line, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points inside the interval that brackets it, because a running line's delay bends sharply as it nears the period. It then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for eight cycles with run low, and raises run so that the shot pulse arms the PFD on the next tap 0 edge. The 40 counted cycles start at that edge, and the whole transient runs with a 10 ps maximum step. Each delay point follows the ninth edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
+`python3 -m tekmel.loop --corner tt` (`make loop`, or `make main` after the setup) runs the whole transistor core at a 62.5 MHz reference, or at any reference from 40 to 62.5 MHz with `--f-ref` (`make loop-40mhz`). Every run is a plain deck in `benches/`. A deck reads its views from `views.spice` and its parameters from an include named after it (`loop_closed_params.spice` for `loop_closed.sp`), and the bench copies it with both into a separate folder, so that you can rerun any step by hand. At most two ngspice processes run at once, the bias-path runs included.
 
-The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF.
+| Deck | Run |
+|---|---|
+| `benches/cal.sp` | Gain calibration, the core from vc = VDD under the calibration sink |
+| `benches/loop_line.sp` | Running line at a held vc, with an optional 10 mV step of vc, for the delay points and the bias-path step |
+| `benches/loop_closed.sp` | Closed loop from the preset, with the PFD armed by run |
+| `benches/loop_cap.sp` | Capacitance on vc, a 10 µA step into vc of the idle core |
+| `benches/loop_pump.sp` | Pump currents against vc at the gain code, and the calibration sink and the VIC's Icp branch at code 8 |
+| `benches/loop_pfd.sp` | Detector transfer, the UP less DN gate width at seven phase errors from -200 to +200 ps |
+
+The bench first calibrates the gain as the logic does. `benches/cal.sp` holds the core's reference high, so that the line stands still, and clocks the count with a copy of the reference that drives only the logic's input. vc is precharged to VDD in band 3 at code 8 for four reference cycles, and then pre falls and gcal rises. This run takes 1 ns steps, because the count resolves whole reference periods and the core does not switch. The bench prints the count as cal_count and its code as gain_code, and a count beyond the ladder fails the bench. `--gain` skips the run and sets the code.
+
+At that code the bench chooses the band as the logic's search does. Starting at band 3, it times the tap 0 to tap 16 delay at V_lo and V_hi on the fifth edge of a running line, after four warm-up edges, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points, aimed at the period and at a delay 0.3 ns shorter, because a running line's delay bends sharply as it nears the period. The delay points run side by side at a 40 ps step, which read within 2 ps of a 20 ps step at tt in band 3. Each delay point follows its edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
+
+The bench then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for four cycles with run low, and raises run half a period ahead of the next tap 0 edge, so that the shot pulse arms the PFD on it. The 40 counted cycles start at that edge. The closed loop runs with a 20 ps maximum step. At tt from one preset, that step read spe_ps and dj_pp_ps within 0.2 ps of a 10 ps step, and every cycle's error within 0.63 ps, for 58 % of the CPU time.
+
+The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0, gcal and gain3 to gain0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF, and fmon, vc_high and vc_low carry 5 fF each. The running-line deck is the core without its window comparator and loop capacitor, with vc held through 10 Ω and every tap, bias line and icp_ref on its real load.
 
 The warm-up and the sign of the error both matter. A running line is slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so band and preset are taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for, and the bench fails when the first error does not have the sign and size of the start.
 
 The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 39 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
 
-Beside the loop transient the bench measures the pump current from the VIC at the lock point, the capacitance on vc, and the delay's response to a 10 mV step of vc at the lock point on a running line. The model (`model/tekmel_model.py`) is built from those figures and the band's delay points, started from the transistor loop's first error, and compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
+Beside the loop transient the bench runs, at the gain code and the lock point, the pump sweep, the capacitance step, the bias-path step (`tekmel/bias_path.py` on `benches/loop_line.sp` at a 40 ps step) and the detector run at a 10 ps step, timed on its first pair of edges after arming. Besides the loop figures it prints these.
+
+| Figure | Meaning |
+|---|---|
+| cal_count, gain_code | Count of the transistor calibration and the code that the loop runs at |
+| band, vc_preset_v, delay_slope_ns_per_v | Band chosen, preset, and dD/dvc at the lock point from a parabola through the three nearest delay points |
+| beta, residual_ps, tail30_ps | Fitted β, rms residual of the fit and its tail at cycle 30 |
+| detector_gain | G, the slope of the UP less DN width between -10 and +10 ps of error |
+| icp_lock_ua, loop_cap_pf | Mean of the UP and DN currents at the lock point at the code, and the capacitance on vc |
+| beta_small | G·Icp·\|dD/dvc\|/C from the bench's runs |
+| cal_count_model | Count that `calibrate()` gives on the model built from the bench's figures |
+| step_error_pct | Agreement of the model with the transistor loop, below |
+| cpu_minutes | CPU time of the bench and of every ngspice run, with a line for each part of the bench before it |
+
+The model (`model/tekmel_model.py`) is built from the band's four delay points, the pump current scaled back to code 8 by the measured ratio of the Icp branch, the capacitance, the bias-path shares, the detector transfer and the calibration sink of the pump sweep. It runs at the transistor loop's code through `Loop.cycle`, started from the transistor loop's first error, and is compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. When the model cannot be built, the bench prints the reason in place of step_error_pct and cal_count_model. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
 
 ## Bias-path bench
 
-`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the VIC and the line inside the whole core at 62.5 MHz at the loop bench's lock point, with vc held by a source. It runs twice, once plain and once with a 10 mV step of vc where tap 0 crosses on the tenth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns. `--band` and `--vc` skip the search for the lock point.
+`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the loop bench's running-line deck (`benches/loop_line.sp`), the core without its window comparator and loop capacitor, at 62.5 MHz at the loop bench's lock point, with vc held through 10 Ω. It runs twice at a 20 ps maximum step, once plain and once with a 10 mV step of vc where tap 0 crosses on the sixth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns, the delay of the edge before the step. `--band` and `--vc` skip the search for the lock point, and `--gain` sets the gain code (8 unless given). The loop bench runs the same pair of steps at its lock point and code, at a 40 ps step, for the model's bias-path shares.
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
-| Driven lines, 80 pF and 48 pF (in the design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | at least 75, at least 97, at most 8 |
+| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.4 | 99.8 | not printed | | at least 75, at least 97, at most 8 |
+| As above, code 12, lock point 0.383 V | slow | 36.4 | 103.5 | not printed | | |
+| As above, code 7, lock point 0.426 V | fast | 73.6 | 99.8 | not printed | | |
+| Driven lines, 80 pF and 48 pF, 15 kΩ drivers (earlier design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | |
 | Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
 | Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
 | Driven lines, 40 pF and 24 pF (not kept), band 3, lock point 0.4232 V | tt | 66.8 | 99.2 | 41.0 | 15.98 | |
@@ -162,15 +232,56 @@ Beside the loop transient the bench measures the pump current from the VIC at th
 | Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
 | Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
 
-All rows are schematic. The three rows of the design come from the loop bench's own runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions; the bench was not run on its own at slow and fast with this design. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The driven lines meet the second-edge budget at every corner and the first-edge budget at fast only, and their spread is five times the budget.
+All rows are schematic. The three rows of the design come from the loop bench's own step runs at the lock point (40 ps maximum step) in the clean-clone run on commit 0ab694e, which print no spread or running delay, and the bias-path bench was not run on its own with this design. The three rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The present design meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
 
 ## Range bench
 
-`python3 -m tekmel.range_bench --corner tt` (`make range`) runs the core with vc held by a source. It ramps vc through the window comparator's thresholds at 4 mV/µs to find its trip points and hysteresis, then times the running tap 0 to tap 16 delay of every band at VDD, at the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and at 0 V. Each point runs with the reference period set to the delay: one edge through a quiet line gives the first period, six edges are run at it, and the run is repeated at the running delay while the two differ by more than 3 %. A lost edge fails the bench. It prints fout_low_mhz = 8/D_0(V_lo'), fout_high_mhz = 8/D_3(V_hi'), overlap_pct, the smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo'), and start_min_ratio and start_max_ratio, the largest of D_b(VDD) and D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')).
+`python3 -m tekmel.range_bench --corner tt` (`make range`) runs two plain decks of `benches/`, each copied into a separate folder beside an include named after it (`range_trips.spice`, `range_point.spice`) that holds the corner, the views and the run's parameters. `benches/range_trips.sp` ramps vc slowly through each of the window comparator's thresholds, up and back down at 4 mV/µs, to find its trip points and hysteresis. `benches/range_point.sp` holds the bias, the VIC at code 8 and the line with vc held through 10 Ω, the pump's reference diode on icp_ref, the combiner with the output buffer's input inverter on ck, and the PFD's input inverters on tap 0 and tap 16. Two runs go side by side.
+
+The bench times the running tap 0 to tap 16 delay of every band at four points: VDD, the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and 0 V. At VDD, at 0 V and in band 3 at V_hi' and V_lo', one edge through a quiet line gives the first period, and that run stops as the edge reaches tap 16. The points of bands 0 to 2 at V_hi' and V_lo' skip the quiet edge and start at a period guessed from their own quiet edges at VDD and 0 V, shaped like band 3. Each timed run sends three reference edges at its period and times the second, and it stops once tap 16 has passed that edge. A point is run again at its running delay while the period and the delay differ by more than 3 %, three timed runs at most. The time step is a fiftieth of the period, 100 ps at most. A lost or added edge fails the bench.
+
+Once a band's V_lo' point is done, one more run measures the pulse width through the line. The reference stays low for 60 % of its first two periods and 40 % of its third, so that a 40 % high phase and then a 40 % low phase enter the line, each after the line has carried an edge of each sign. The period is the band's V_lo' delay, at most 25 ns, and 25 ns (40 MHz) in band 0. The bench follows one pulse of each kind from tap 0 to tap 16 and prints its width there as a share of the period (pulse_bB_high_pct and pulse_bB_low_pct, named by the short reference phase). A pulse lost in the line counts as 0 % and is named on a separate line.
+
+| Figure | Meaning |
+|---|---|
+| fout_low_mhz | 8/D_0(V_lo') |
+| fout_high_mhz | 8/D_3(V_hi') |
+| overlap_pct | The smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo') |
+| start_min_ratio, start_max_ratio | The largest of D_b(VDD) and of D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')) |
+| pulse_min_pct | The narrowest of the eight pulses at tap 16, as a share of its period |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
 
 ## Model and logic
 
-The model (`model/tekmel_model.py`) and its bench (`python3 -m tekmel.model_bench`, `make model`) are described in `doc/model.md`. The control logic (`rtl/tekmel_ctrl.sv`), its registers and its cocotb bench against the model (`python3 -m tekmel.logic_bench`, sign-off bench `logic`) are described in `doc/logic.md`.
+The model (`model/tekmel_model.py`) and the control logic (`rtl/tekmel_ctrl.sv`) are described in `doc/model.md` and `doc/logic.md`, with the logic's registers.
+
+`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration.
+
+| Deck | What it gives |
+|---|---|
+| `benches/model_line.sp` | D_b(vc) on a running line, one run a band at 0.50, 0.39 and 0.28·VDD and one run of every band at VDD, band 3 first. The line carries the combiner's tap buffers with their set, reset and latch gates and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
+| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC), on which the few delay levels are joined into a curve |
+| `benches/model_pump.sp` | Icp_up and Icp_dn against vc at code 8, and the calibration sink with gcal high (DC) |
+| `benches/model_gain.sp` | UP and DN current at every gain code at the window centre (DC), for the gain ratios |
+| `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |
+| `benches/model_pfd.sp` | UP less DN gate width of one detector and pump for pairs of edges -200 to +200 ps apart, and the reset pulse |
+| `benches/model_window.sp` | Trip points, hysteresis and the track widening on slow ramps |
+
+The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap_pf, leak_na, reset_ps, v_lo_v, v_hi_v, hyst_mv, track_mv, lag_first_pct, lag_second_pct) and saves them as `params.json` in its folder. The model part then prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | Worst lock time from wake-up over 200 fixed-seed starts, calibration and band search included |
+| false_locks | Starts that do not end locked on the fundamental, also printed alone as harmonic_locks, cal_fails and no_locks, out of starts |
+| bw_min_mhz, bw_max_mhz | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, each reference at the code that `calibrate()` picks for it |
+| beta_min, beta_max | β at those two points |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.8 µm wide instead of 1 µm, so that the window is about 21 % wider and the calibration sets Icp about as much too high, and sign-off expects the bandwidth_high row to fail on it.
+
+`python3 -m tekmel.logic_bench` (`make logic`, sign-off bench `logic`) runs the Icarus reset test and then 17 cocotb cases (`tests/logic/ctrl_cases.py`), which close the loop around the sampled model with its typical parameters (`model/nominal_tt.json`). The cases are exact_lock, lock_40mhz, registers, disable_locked, second_harmonic, band_edge, band_below_edge, forced_high, forced_low, above_band3, too_fast, too_slow, loss_count, loss_window, calibration_corners, calibration_beyond and reference_step, and `doc/logic.md` gives what each expects. The bench prints failures, cases and reset_unknowns. Its fault, `tests/faults/logic_gate_wait.patch`, shortens the gate wait to one cycle, and sign-off expects the logic bench to fail on it.
 
 ## Documents
 

@@ -237,3 +237,11 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Calibration sink turn-on.** In the pump bench's sink step gcal rises through 2 kΩ with the loop capacitor at 1.0 V. At tt the sink current stays near zero for about 20 ns while the amplifier's tail charges the cascode gate, peaks at 1.29 times its final value 23.5 ns after the gcal edge, and falls back without undershoot to within 1 % of it 36 ns after the edge (samples at 30, 40 and 60 ns read 1.28, 0.991 and 0.983 of Icp/16). This tt run was on a deck of the sink alone. The bench gives an overshoot of 25 % and 1 % settling in 34.5 ns at slow, where the samples read 1.21 at 30 ns, 0.970 at 40 ns and 0.986 at 60 ns against a final 0.985, so the slow corner undershoots by 1.6 % once before it settles. The calibration counts from the fall of vc_high about 1.6 µs later, so this start does not enter the count.
 
 **Sink figures of the pump bench.** cal_overshoot_pct and cal_settle_ns do not yet measure the cascode loop. The peak is taken from 6 ns, so at fast it caught the spike of the gcal edge itself (1.55 at 6.1 ns), and the last exit from the 1 % band fell at 163.9 ns, after the averaging window, where the detector pumps' reference edge at 163 ns disturbs the shared pbias. The peak must be taken from about 20 ns and the band checked only up to 142 ns. The samples printed by the bench at fast read 1.31 at 30 ns, 0.990 at 40 ns and 0.980 at 60 ns against a final 0.979, which is one overshoot and no ringing.
+
+## Calibrated loop
+
+**The fitted loop gain runs above the small-signal figure.** At tt with code 10 the loop bench's own runs give β = G·Icp·|dD/dvc|/C = 1.00 × 22.86 µA × 38.4 ns/V / 3.49 pF = 0.252 at the lock point, while the fit of the transistor loop's response reads 0.39. The fit is taken over the cycles where the error exceeds 20 ps, from a start 0.3 ns short, where vc sits above the lock point and the running line's delay bends sharply near the period. The model, built from the same delay points, detector transfer, pump current and lag, follows the transistor loop within 6.3 %, so the difference is the large-signal shape of the delay curve and not a missing gain. The bandwidth rows use the small-signal β at the lock point.
+
+**The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
+
+**Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
