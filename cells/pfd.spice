@@ -90,7 +90,7 @@ Xtgp qt vss q vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 * The mirror image of the UP side, each gate rises fast and falls slowly, so nd never floats.
 * The DN gate's own pull-down is the exception. A slow fall of dn spread the net charge at lock
 * from -171 aC at slow to -40 aC at fast, so that fall is now nearly as fast as the rise.
-Xion out qb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ opens the DN switch, width set from the net charge at lock over corners
+Xion out qb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ opens the DN switch, 1.25 um puts the net charge at lock near zero at 10 and 20 uA over corners
 Xiop out qb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ad=0.714p as=0.714p pd=4.88u ps=4.88u $ strong pull-up closes a switch in about 40 ps
 Xiobn outb qt vss vss sg13_lv_nmos w=0.38u l=0.13u ad=0.1292p as=0.1292p pd=1.44u ps=1.44u $ weak pull-down opens a switch after the other side closed
 Xiobp outb qt vdd vdd sg13_lv_pmos w=2.1u l=0.13u ad=0.714p as=0.714p pd=4.88u ps=4.88u $ strong pull-up closes a switch in about 40 ps
@@ -128,8 +128,8 @@ Xarm refc runb run armed qrarm yarm vdd vss pfd_half
 * Form the reset
 * The reset is taken from the flops' own reset inverters, not from y, so the later flop has
 * finished its set before the reset reaches it.
-Xrn1 rsw qrup rn vss sg13_lv_nmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u $ series pair, both set starts the reset
-Xrn2 rn qrdn vss vss sg13_lv_nmos w=1.75u l=0.13u ad=0.595p as=0.595p pd=4.18u ps=4.18u $ series pair, both set starts the reset
+Xrn1 rsw qrup rn vss sg13_lv_nmos w=1.65u l=0.13u ad=0.561p as=0.561p pd=3.98u ps=3.98u $ series pair, 1.65 um centres the reset pulse within 100 to 200 ps over corners
+Xrn2 rn qrdn vss vss sg13_lv_nmos w=1.65u l=0.13u ad=0.561p as=0.561p pd=3.98u ps=3.98u $ series pair, 1.65 um centres the reset pulse within 100 to 200 ps over corners
 Xrn3 rsw yarm vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the reset while disarmed
 Xrp1 rsw qrup rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
 Xrp2 rsw qrdn rp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ either flop clear ends the reset
