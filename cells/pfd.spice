@@ -90,7 +90,7 @@ Xtgp qt vss q vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u 
 * The mirror image of the UP side, each gate rises fast and falls slowly, so nd never floats.
 * The DN gate's own pull-down is the exception. A slow fall of dn spread the net charge at lock
 * from -171 aC at slow to -40 aC at fast, so that fall is now nearly as fast as the rise.
-Xion out qb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ opens the DN switch, 1.25 um puts the net charge at lock near zero at 10 and 20 uA over corners
+Xion out qb vss vss sg13_lv_nmos w=1.25u l=0.13u ad=0.425p as=0.425p pd=3.18u ps=3.18u $ opens the DN switch, 1.25 um balances the net charge at lock over tt, slow and fast
 Xiop out qb vdd vdd sg13_lv_pmos w=2.1u l=0.13u ad=0.714p as=0.714p pd=4.88u ps=4.88u $ strong pull-up closes a switch in about 40 ps
 Xiobn outb qt vss vss sg13_lv_nmos w=0.38u l=0.13u ad=0.1292p as=0.1292p pd=1.44u ps=1.44u $ weak pull-down opens a switch after the other side closed
 Xiobp outb qt vdd vdd sg13_lv_pmos w=2.1u l=0.13u ad=0.714p as=0.714p pd=4.88u ps=4.88u $ strong pull-up closes a switch in about 40 ps
