@@ -36,7 +36,7 @@ set noaskquit
 option method=trap
 
 * Run 2 cycles of settling and 2 measured cycles
-* The 2 ps step is the pump bench's. A 10 ps step read up to 7 aC apart.
+* The pump bench's 2 ps step is kept, because the net charge moves with the step.
 tran 2p 67n
 echo "progress: transient done"
 
