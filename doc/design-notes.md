@@ -245,3 +245,18 @@ Each entry is a failure met while designing, with its cause and the fix.
 **The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
 
 **Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+## Pump net charge at lock, second tuning
+
+**Net charge at 20 µA.** With the DN gate's pull-down at 1 µm the net charge at lock read -26 and -43 aC at slow and +8.5 and -29 aC at fast (10 and 20 µA, `benches/cp.sp`), and -31 and -62 aC at tt on a short deck with a 10 ps step. Split into a part that grows with Icp and a fixed part, the charge was -15, -31 and -28 aC for each 10 µA plus -11, 0 and +30 aC at slow, tt and fast. Steps of 0.1 to 0.4 µm on each driver device that sets a slow edge (the two weak pull-ups of the UP pair, the DN gate's pull-down and the DN dump gate's weak pull-down) and on the UP switch pair moved both parts the same way at every corner, and slow moved about twice as far as fast, so a least-squares fit over slow and fast asked for 8 to 12 times the trial steps. The buffer that holds vbuf is not the source of the fixed part, because its offset is -0.09 to +0.27 mV at the three corners, a few aC on the switch nodes. The DN gate's pull-down is now 1.25 µm, which meets 20 aC at 10 µA at tt, slow and fast and leaves -31 aC at 20 µA at tt.
+
+**Reset pulse near its lower limit at fast.** The pulse read 101 to 102 ps at fast against 100 ps and about 192 ps at slow against 200 ps. The reset gate's series pair is now 1.65 µm instead of 1.75 µm, which lengthens the pulse by 2 to 3 %. A longer pulse also moves the net charge by about -1 aC a picosecond at 20 µA.
+
+The figures below come from `benches/cp_lock.sp`, the pump bench's detector and pump at 10 and 20 µA over two measured cycles with the same 2 ps step, and from `benches/pfd.sp`. The whole pump bench was not rerun, because it takes about 30 CPU-minutes a corner. The pump's cells did not change, so its mismatch, leakage and calibration sink figures stand.
+
+| Corner | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, pfd bench (ps) | Chord gains, pfd bench | Gain within ±10 ps |
+|---|---|---|---|---|---|
+| tt | -14.2 | **-31.2** | 140.4 / 138.5 | 0.995 to 1.032 | 1.025 |
+| slow | -3.7 | +1.1 | SLOWPULSE | SLOWCHORD | SLOWGAIN |
+| fast | +9.1 | -15.8 | 105.1 / 103.8 | 0.996 to 1.026 | 1.023 |
+
