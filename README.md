@@ -79,8 +79,8 @@ Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, 
 | Bias-line drivers (`benches/driver.sp`) | phase margin 64.6° (vbn) and 65.2° (vbp); the smallest over tt, slow, fast and the four crossings is 54.0° at fast_wcs |
 | Delay line (`benches/delay_line.sp`, fixed 25 µA) | 0.957 ns a cell; spread of the eight periods 37.8 ps; tap 16 cell less tap 0 cell +11.1 ps |
 | Pulse width (`benches/pulse.sp`, band 1 at V_lo') | change of a 40 % pulse -0.011 ns (high) and -0.002 ns (low) for each ns of delay, against 0.1 |
-| PFD (`benches/pfd.sp`) | reset pulse 137.5/135.6 ps up/dn; chord gains 0.995 to 1.032 from -200 to +200 ps, 1.024 within ±10 ps (0.995 to 1.032 at slow and fast) |
-| Charge pump (`benches/cp.sp`) | net charge -88.7 aC at 10 µA (missed, see `signoff/pending`); mismatch ≤ 0.65 % over the window from 8 to 35 µA; leakage 0.0095 nA; calibration sink 0.994 to 0.996 of Icp/16; precharge of 3 pF in 56.0 ns |
+| PFD (`benches/pfd.sp`) | reset pulse 140.4/138.5 ps up/dn (197.4/195.0 ps at slow, 105.1/103.8 ps at fast); chord gains 0.995 to 1.032 from -200 to +200 ps, 1.025 within ±10 ps (0.996 to 1.032 at slow, 0.996 to 1.026 at fast) |
+| Charge pump (`benches/cp.sp`) | net charge at lock -14.2 aC at 10 µA and -31.2 aC at 20 µA (missed, see `signoff/pending`), from `benches/cp_lock.sp`; mismatch ≤ 0.65 % over the window from 8 to 35 µA; leakage 0.0095 nA; calibration sink 0.994 to 0.996 of Icp/16; precharge of 3 pF in 56.0 ns |
 | Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.40 ps with ideal taps; 8 edges a period |
 | Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no pulse on fclk after ck stops high and pre rises, and none at power-up, at tt, slow, fast and the four crossings |
 | Bias (`benches/bias.sp`, commit 2d06299) | 4.95 µA; settles to 1 % in 122 ns |
