@@ -250,7 +250,7 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **Net charge at 20 µA.** With the DN gate's pull-down at 1 µm the net charge at lock read -26 and -43 aC at slow and +8.5 and -29 aC at fast (10 and 20 µA, `benches/cp.sp`), and -31 and -62 aC at tt on a short deck with a 10 ps step. Split into a part that grows with Icp and a fixed part, the charge was -15, -31 and -28 aC for each 10 µA plus -11, 0 and +30 aC at slow, tt and fast. Steps of 0.1 to 0.4 µm on each driver device that sets a slow edge (the two weak pull-ups of the UP pair, the DN gate's pull-down and the DN dump gate's weak pull-down) and on the UP switch pair moved both parts the same way at every corner, and slow moved about twice as far as fast, so a least-squares fit over slow and fast asked for 8 to 12 times the trial steps. The buffer that holds vbuf is not the source of the fixed part, because its offset is -0.09 to +0.27 mV at the three corners, a few aC on the switch nodes. The DN gate's pull-down is now 1.25 µm, which meets 20 aC at 10 µA at tt, slow and fast and leaves -31 aC at 20 µA at tt.
 
-**Reset pulse near its lower limit at fast.** The pulse read 101 to 102 ps at fast against 100 ps and about 192 ps at slow against 200 ps. The reset gate's series pair is now 1.65 µm instead of 1.75 µm, which lengthens the pulse by 2 to 3 %. The pulse now runs from 103.8 ps (DN, fast) to 197.4 ps (UP, slow), 3.8 ps and 2.6 ps inside the limits, against about 2 ps and 6 ps before. The two margins cannot both grow, because the pulse spreads by 1.90 times between fast and slow. A longer pulse also moves the net charge by about -1 aC a picosecond at 20 µA.
+**Reset pulse near its lower limit at fast.** The pulse read 101 to 102 ps at fast against 100 ps and about 192 ps at slow against 200 ps. The reset gate's series pair is now 1.65 µm instead of 1.75 µm, which lengthens the pulse by 2 to 3 %. The pulse now runs from 103.8 ps (DN, fast) to 197.4 ps (UP, slow), 3.8 ps and 2.6 ps inside the limits. Before, the short deck with a 10 ps step read 101.2 ps at fast and 192.1 ps at slow, 1.2 ps and 7.9 ps inside. The two margins cannot both grow, because the pulse spreads by 1.90 times between fast and slow. A longer pulse also moves the net charge by about -1 aC a picosecond at 20 µA.
 
 The figures below come from `benches/cp_lock.sp`, the pump bench's detector and pump at 10 and 20 µA over two measured cycles with the same 2 ps step, and from `benches/pfd.sp`. The whole pump bench was not rerun, because it takes about 30 CPU-minutes a corner. The pump's cells did not change, so its mismatch, leakage and calibration sink figures stand.
 
@@ -259,4 +259,13 @@ The figures below come from `benches/cp_lock.sp`, the pump bench's detector and 
 | tt | -14.2 | **-31.2** | 140.4 / 138.5 | 0.995 to 1.032 | 1.025 |
 | slow | -3.7 | +1.1 | 197.4 / 195.0 | 0.996 to 1.032 | 1.021 |
 | fast | +9.1 | -15.8 | 105.1 / 103.8 | 0.996 to 1.026 | 1.023 |
+
+At the four crossings only `benches/cp_lock.sp` was run. The detector holds no kit resistor or capacitor, so slow_bcs and fast_wcs read exactly the reset pulse of slow and fast on that deck. The pfd bench and the whole pump bench were not run at any crossing. fast_hot misses 20 aC at both currents, and slow_cold misses it at 20 µA.
+
+| Crossing | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, short deck (ps) |
+|---|---|---|---|
+| slow_cold | -11.3 | **-28.8** | 187.9 / 185.7 |
+| fast_hot | **+24.7** | **+21.2** | 135.4 / 133.7 |
+| slow_bcs | -3.6 | +1.2 | 195.9 / 193.4 |
+| fast_wcs | +8.8 | -16.2 | 104.1 / 102.7 |
 
