@@ -230,6 +230,13 @@ Each entry is a failure met while designing, with its cause and the fix.
 **Net switch charge after the new detector.** With the new detector the pump bench's net charge at zero error and 10 µA went from +17 aC to -89 aC at tt. The UP driver's weak pull-up was sized against the old, slower fall of q, and the UP gate now stays on 8.4 ps longer than the DN gate instead of 19.4 ps, which is about 110 aC less UP charge a cycle. Not fixed yet. The strong to weak ratio of the UP driver has to be set again from the net charge over corners.
 
 **Bench figure names.** The runner's figure pattern takes no minus sign, so a loop over 8e-6 to 35e-6 gave names such as mismatch_max_pct_8e-6 that the runner dropped, although ngspice printed them. The pump bench loops over 8u, 20u and 35u and divides the sink current by the reference current read through a 0 V source in series with it.
+## PFD output drivers
+
+**Net switch charge spread over corners.** With the faster detector the pump's net charge at zero error and 10 µA read -171 aC at slow, -104 aC at tt and -40 aC at fast on a short deck (one detector and pump on the 3 pF capacitor, cycles 2 to 4, time step up to 10 ps, which reads about 15 aC lower than `benches/cp.sp` at tt). A common shift could not bring all three inside ±20 aC. Weakening the UP gate's pull-up (0.53 to 0.4 µm) or strengthening the UP dump gate's pull-up (0.53 to 0.8 µm) moved every corner by 44 to 80 aC but narrowed the 131 aC spread by only 20 to 30 aC. The slow fall of dn set most of the spread, because a weak NMOS at slow holds the DN switch on far longer than at fast. The DN gate's pull-down is now 1 µm instead of 0.38 µm, which gave -26 aC at slow and +2 aC at fast on the short deck. The DN dump gate keeps its weak pull-down, so the dump switch still closes before the DN switch opens at turn-on. On `benches/cp.sp` the net charge is now -26.1 aC at 10 µA and -43.3 aC at 20 µA at slow, and +8.5 aC and -28.8 aC at fast. The tt bench was not rerun. Slow at 10 µA and both corners at 20 µA still miss ±20 aC, and the charge falls by about 17 to 37 aC when the current doubles, so a current-proportional part is left. On `benches/pfd.sp` at tt the chords read 0.995 to 1.033 and the reset pulse 137.5/135.6 ps, as before, while the DN gate is 22.9 ps shorter. The other corners of that bench were not rerun. The reset pulse, whose corner ratio of about 1.88 leaves about 3 ps of margin at each end of 100 to 200 ps, was not changed.
+
+**Calibration sink turn-on.** In the pump bench's sink step gcal rises through 2 kΩ with the loop capacitor at 1.0 V. At tt the sink current stays near zero for about 20 ns while the amplifier's tail charges the cascode gate, peaks at 1.29 times its final value 23.5 ns after the gcal edge, and falls back without undershoot to within 1 % of it 36 ns after the edge (samples at 30, 40 and 60 ns read 1.28, 0.991 and 0.983 of Icp/16). This tt run was on a deck of the sink alone. The bench gives an overshoot of 25 % and 1 % settling in 34.5 ns at slow, where the samples read 1.21 at 30 ns, 0.970 at 40 ns and 0.986 at 60 ns against a final 0.985, so the slow corner undershoots by 1.6 % once before it settles. The calibration counts from the fall of vc_high about 1.6 µs later, so this start does not enter the count.
+
+**Sink figures of the pump bench.** cal_overshoot_pct and cal_settle_ns do not yet measure the cascode loop. The peak is taken from 6 ns, so at fast it caught the spike of the gcal edge itself (1.55 at 6.1 ns), and the last exit from the 1 % band fell at 163.9 ns, after the averaging window, where the detector pumps' reference edge at 163 ns disturbs the shared pbias. The peak must be taken from about 20 ns and the band checked only up to 142 ns. The samples printed by the bench at fast read 1.31 at 30 ns, 0.990 at 40 ns and 0.980 at 60 ns against a final 0.979, which is one overshoot and no ringing.
 
 ## Calibrated loop
 
@@ -295,3 +302,26 @@ The whole bench then took 49.48 CPU-minutes at tt on the same kind of load (load
 At fast every figure stayed within 0.33 % of its old value (overlap_pct 5.438 against 5.456). At tt every figure agrees with the clean-clone run to the digits it gave (fout_low_mhz 241.40, fout_high_mhz 668.13, overlap_pct 3.934, start_min_ratio 0.3435, start_max_ratio 1.777, pulse_min_pct 28.89). At slow two figures moved. overlap_pct read 2.87 against 2.79, because band 2's V_hi' point was accepted at a period 0.8 % short of its delay. At slow the line is still slowing between the first and second edge, and that delay moves 0.09 % for each % of period. The new deck at the old run's period reads 15.4685 ns there, which gives 2.80 %. pulse_min_pct (band 0, short high phase) read 12.28 against 12.56 %. The old deck gives 12.56 % on the same include, and the new deck without KLU gives 12.28 %, so the 0.07 ns comes from the operating point that source stepping finds. That pulse shrinks from 9.0 ns at tap 0 to 3.1 ns at tap 16, so it amplifies small differences in the starting bias. pulse_min_pct is printed but has no sign-off row.
 
 **What is still over the share.** The bench is still above its 12 CPU-minutes at fast and, loaded, at slow and tt. It was not run on an idle machine. About a third of every run is fixed cost: reading the kit's libraries, which comes with sign-off's header, and source stepping. A deck without the combiner's OR tree, several points in one simulator process, and an operating point carried from the quiet run to the timed runs were not tried. A period tolerance that follows the measured slope, or a delay interpolated to the period that equals it, was not built either. Such a change would hold overlap_pct at slow closer than the 5 % tolerance now does.
+## Pump net charge at lock, second tuning
+
+**Net charge at 20 µA.** With the DN gate's pull-down at 1 µm the net charge at lock read -26 and -43 aC at slow and +8.5 and -29 aC at fast (10 and 20 µA, `benches/cp.sp`), and -31 and -62 aC at tt on a short deck with a 10 ps step. Split into a part that grows with Icp and a fixed part, the charge was -15, -31 and -28 aC for each 10 µA plus -11, 0 and +30 aC at slow, tt and fast. Steps of 0.1 to 0.4 µm on each driver device that sets a slow edge (the two weak pull-ups of the UP pair, the DN gate's pull-down and the DN dump gate's weak pull-down) and on the UP switch pair moved both parts the same way at every corner, and slow moved about twice as far as fast, so a least-squares fit over slow and fast asked for 8 to 12 times the trial steps. The buffer that holds vbuf is not the source of the fixed part, because its offset is -0.09 to +0.27 mV at the three corners, a few aC on the switch nodes. The DN gate's pull-down is now 1.25 µm, which meets 20 aC at 10 µA at tt, slow and fast and leaves -31 aC at 20 µA at tt.
+
+**Reset pulse near its lower limit at fast.** The pulse read 101 to 102 ps at fast against 100 ps and about 192 ps at slow against 200 ps. The reset gate's series pair is now 1.65 µm instead of 1.75 µm, which lengthens the pulse by 2 to 3 %. The pulse now runs from 103.8 ps (DN, fast) to 197.4 ps (UP, slow), 3.8 ps and 2.6 ps inside the limits. Before, the short deck with a 10 ps step read 101.2 ps at fast and 192.1 ps at slow, 1.2 ps and 7.9 ps inside. The two margins cannot both grow, because the pulse spreads by 1.90 times between fast and slow. A longer pulse also moves the net charge by about -1 aC a picosecond at 20 µA.
+
+The figures below come from `benches/cp_lock.sp`, the pump bench's detector and pump at 10 and 20 µA over two measured cycles with the same 2 ps step, and from `benches/pfd.sp`. The whole pump bench was not rerun, because it takes about 30 CPU-minutes a corner. The pump's cells did not change, so its mismatch, leakage and calibration sink figures stand.
+
+| Corner | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, pfd bench (ps) | Chord gains, pfd bench | Gain within ±10 ps |
+|---|---|---|---|---|---|
+| tt | -14.2 | **-31.2** | 140.4 / 138.5 | 0.995 to 1.032 | 1.025 |
+| slow | -3.7 | +1.1 | 197.4 / 195.0 | 0.996 to 1.032 | 1.021 |
+| fast | +9.1 | -15.8 | 105.1 / 103.8 | 0.996 to 1.026 | 1.023 |
+
+At the four crossings only `benches/cp_lock.sp` was run. The detector holds no kit resistor or capacitor, so slow_bcs and fast_wcs read exactly the reset pulse of slow and fast on that deck. The pfd bench and the whole pump bench were not run at any crossing. fast_hot misses 20 aC at both currents, and slow_cold misses it at 20 µA.
+
+| Crossing | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, short deck (ps) |
+|---|---|---|---|
+| slow_cold | -11.3 | **-28.8** | 187.9 / 185.7 |
+| fast_hot | **+24.7** | **+21.2** | 135.4 / 133.7 |
+| slow_bcs | -3.6 | +1.2 | 195.9 / 193.4 |
+| fast_wcs | +8.8 | -16.2 | 104.1 / 102.7 |
+
