@@ -30,7 +30,7 @@ A figure says no more than its bench allows:
 - The driver bench breaks each line driver's loop at its master's gate, with the quiet line, the 80 pF and 48 pF capacitors and the band legs' drains on it, at leg currents of 20, 45 and 130 µA.
 - The delay line bench starves the line at a fixed 25 µA from bench diodes with 20 pF on vbn and 10 pF on vbp, not from the VIC's drivers and their 80 pF and 48 pF, at a 62.5 MHz reference. Its line delay is therefore not a lock point, and its cell delays include the kicks of the cells on those lighter lines.
 - The pulse bench runs the bias, the VIC and the line with the combiner, the output buffer and the PFD on the taps, in band 1 with vc held at 0.405 V and a 25 ns reference whose short phase is 40 %.
-- The VIC and line bench times one edge through a quiet line at four values of vc in every band at gain code 10, and takes β with a 3.48 pF loop capacitor.
+- The VIC and line bench times one edge through a quiet line at four values of vc in every band at gain code 10. Its β took a 3.48 pF loop capacitor when these runs were made, and takes 4.44 pF (4.26 pF of MIM and 0.18 pF besides) since.
 - The combiner bench drives the taps from ramps behind 2 kΩ exactly 1 ns apart, so its skew is the combiner's own.
 - The window bench has no mismatch, so its offset is the systematic trip error against 0.46·VDD and 0.32·VDD.
 - The output buffer bench drives ck from two inverters, loads fclk with the spine (1 pF, 50 Ω, 1 pF), and adds a stopped ck, a power-up with the flops preset enabled and a supply ramp.
@@ -72,7 +72,7 @@ Every figure below was run on commit 73b9107, on the schematic with estimated wi
 | Combiner | `benches/combiner.sp` | fast_hot | 8 edges; skew 0.27 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | slow_bcs | 8 edges; skew 0.42 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | fast_wcs | 8 edges; skew 0.30 ps | 8; ≤ 5 ps | met |
-| PFD and charge pump | `benches/pfd.sp`, `benches/cp.sp` | every crossing | not run here | | their crossing figures are given separately |
+| PFD and charge pump | `benches/cp_lock.sp` | every crossing | see Detector and pump below | | |
 | Window comparator | `benches/window.sp` | slow_cold | trip error +0.65 / +0.30 mV (high / low); hysteresis 11.3 / 10.8 mV | ≤ 10 mV; 5 to 15 mV | met |
 | Window comparator | `benches/window.sp` | fast_hot | trip error +0.53 / +0.26 mV; hysteresis 6.4 / 6.2 mV | ≤ 10 mV; 5 to 15 mV | met |
 | Window comparator | `benches/window.sp` | slow_bcs | trip error +0.55 / +0.30 mV; hysteresis 11.5 / 11.0 mV | ≤ 10 mV; 5 to 15 mV | met |
@@ -107,10 +107,23 @@ The bias, driver, delay line, combiner, window and output buffer benches ran at 
 
 - `benches/vic.sp` at slow_cold and slow_bcs. At slow_cold `doc/design-notes.md` records that the bench stops in band 1 with `Timestep too small` on node nbias and takes about 30 minutes, and the bench has not been changed since.
 - `benches/pulse.sp` at fast_hot.
-- `benches/vic_line.sp` at every crossing. Its β also takes a 3.48 pF loop capacitor, while the core now carries 4.26 pF, so its β figure would not be the present loop's.
-- `benches/pfd.sp` and `benches/cp.sp`, whose crossing figures are given separately.
+- `benches/vic_line.sp` at every crossing.
+- `benches/pfd.sp` and the whole `benches/cp.sp`. The detector and pump were run at the crossings on the short charge deck only, as the next section gives.
 
 tt was not rerun, and its figures are those of the README's block table. No run used mismatch, and no run but the pulse bench used the gmin-stepping start. No cell was changed, and every miss above stands open.
+
+## Detector and pump
+
+The detector's DN driver and reset gate were re-tuned after the runs above (commit 3843cfd), and the detector and pump were then run at the crossings on `benches/cp_lock.sp`. This deck holds the pump bench's detector and pump at 10 and 20 µA with the same sources and a 2 ps step, times two cycles instead of eight, and prints the net switch charge at zero error and the reset pulse. The budget is 20 aC at 10 µA, which is 2 ps of static phase error, and the reset pulse must stay within 100 to 200 ps.
+
+| Corner | Net charge at 10 µA | Net charge at 20 µA | Reset pulse UP / DN |
+|---|---|---|---|
+| slow_cold | -11.3 aC | **-28.8 aC** | 187.9 / 185.7 ps |
+| fast_hot | **+24.7 aC** | **+21.2 aC** | 135.4 / 133.7 ps |
+| slow_bcs | -3.6 aC | +1.2 aC | 195.9 / 193.4 ps |
+| fast_wcs | +8.8 aC | -16.2 aC | 104.1 / 102.7 ps |
+
+The charge misses 20 aC at fast_hot at both currents and at slow_cold at 20 µA. In time, 28.8 aC over 20 µA is 1.4 ps and 24.7 aC over 10 µA is 2.5 ps. The detector has no kit resistor or capacitor, so slow_bcs and fast_wcs give the same pulse as slow and fast. The detector's gain was not run at the crossings on the re-tuned circuit.
 
 ## Run times
 
