@@ -325,3 +325,5 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 | slow_bcs | -3.6 | +1.2 | 195.9 / 193.4 |
 | fast_wcs | +8.8 | -16.2 | 104.1 / 102.7 |
 
+
+**Model-row fault too close to the limit.** With the re-aimed calibration the window ladder's V_hi segment drawn 0.8 µm wide lifted bw_max_mhz only to 4.06 MHz at fast and left tt and slow below 4 MHz, so a change of 2 % anywhere in the model bench would have let the fault through. The planted slip is now 0.7 µm, which widens the window by about 35 %. On the model bench at fast (commit 9c8e5a8 with the patch on a copy) it reads 4.55 MHz against 3.25 MHz without it, with the counts at 38 and 24 still inside the ladder.
