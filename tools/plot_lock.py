@@ -33,7 +33,7 @@ def main():
     tap0 = tap0[tap0 > loop.arm_time()]
     tap16 = measure.crossings(t, data["v(xcore.tap16)"], half, "rise")
     errors = measure.phase_errors(tap0[:loop.CYCLES + 1], tap16)
-    fit = measure.fit_decay(errors)
+    fit = measure.fit_decay(errors, last=loop.CYCLES - 1)
     cycles = np.arange(errors.size)
 
     # Draw phase error and control voltage

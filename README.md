@@ -25,47 +25,50 @@ The reference runs through seventeen current-starved inverters. The loop holds t
 
 Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads, or from the model on the corner's own transistor runs. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
 
-The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz. The model's bandwidth then stays within 1 to 4 MHz over bands and references at tt and slow, and reaches 4.67 MHz at fast, where bandwidth_high is missed.
+The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz, aimed at β = 0.19 at tt with a 4.26 pF loop capacitor. The model's bandwidth then stays within 1.50 to 3.29 MHz over bands, references and corners, inside the 1 to 4 MHz of the specification.
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
 | Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
 | Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 10.9 (tt), 12.0 (slow), 7.86 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 23.2 (tt), 24.3 (slow), 27.2 (fast) | loop, each corner | schematic |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 0.59 (tt), 6.35 (slow), 1.49 (fast) | loop, each corner | schematic |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 11.8 (tt), 9.04 (slow), 24.8 (fast) | loop, each corner | schematic |
 | Power (`loop.power_mw`) | ≤ 12 mW | 4.08 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -39.6 (stretch -35 met) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 6.33 (tt), 6.00 (slow), 5.04 (fast) | loop, each corner | model against schematic |
-| Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 28 and 28 (tt); 12, 34 and 34 (slow); 7, 22 and 22 (fast) | loop, each corner | schematic and model |
-| Small-signal loop gain (`loop.beta_small`) | | 0.252 (tt), 0.208 (slow), 0.295 (fast) at 62.5 MHz | loop, each corner | schematic |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -50.9 (stretch -35 met) | loop, slow | schematic |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 5.45 (tt), 6.80 (slow), 5.10 (fast) | loop, each corner | model against schematic |
+| Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 36 and 36 (tt); 12, 44 and 44 (slow); 7, 28 and 28 (fast) | loop, each corner | schematic and model |
+| Small-signal loop gain (`loop.beta_small`) | | 0.198 (tt), 0.165 (slow), 0.237 (fast) at 62.5 MHz | loop, each corner | schematic |
 | Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 241.4 (tt), 250.3 (slow), 224.1 (fast) | range, each corner | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.1 (slow), 687.8 (fast) | as above | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.79 (slow), 5.46 (fast) | as above | schematic |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.2 (slow), 687.9 (fast) | as above | schematic |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.87 (slow), 5.44 (fast) | as above | schematic |
 | Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.344 (tt), 0.478 (slow), 0.262 (fast) | as above | schematic |
 | Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.748 (slow), 1.764 (fast) | as above | schematic |
-| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.8 (tt), 12.6 (slow), 33.1 (fast) % of the period, from a 40 % phase | as above | schematic |
-| Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.30 (tt), 4.70 (slow), 4.05 (fast) | model, each corner | model on the corner's block simulations |
+| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.9 (tt), 12.3 (slow), 33.2 (fast) % of the period, from a 40 % phase | as above | schematic |
+| Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.88 (tt), 5.38 (slow), 4.53 (fast) | model, each corner | model on the corner's block simulations |
 | False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
-| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 2.63 (tt), 2.21 (slow), 2.68 (fast) | as above | model |
-| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 3.75 (tt), 3.63 (slow), **4.67** (fast), missed at fast | as above | model |
+| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 1.76 (tt), 1.50 (slow), 1.88 (fast) | as above | model |
+| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit 0ab694e, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits and printed the same figures. The fitted residual of the loop was 0.15 ps rms at tt, 0.31 ps at slow and 0.24 ps at fast, and the fitted β over the large-signal part of the response was 0.39, 0.32 and 0.50 against the small-signal 0.25, 0.21 and 0.29 (`doc/design-notes.md`, Calibrated loop).
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
 
-The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. bandwidth_high misses at fast, where the steeper delay law lifts β at 40 MHz (`doc/attempts/bandwidth.md`).
+The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
 
-The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 15), so each figure is higher than on an otherwise idle machine.
+The loop bench at 40 MHz at tt (`make loop-40mhz`, commit 9c8e5a8, before the DN driver re-tune) locked in band 1 at code 5 with spe_ps 10.0 ps, spur_dbc -45.1 dBc and step_error_pct 7.2 %, but dj_pp_ps read 43.9 ps against 35 ps. That row stands in `signoff/pending` as loop_40mhz.
+
+The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 16), so each figure is higher than on an otherwise idle machine.
 
 | Bench | Share | tt | slow | fast |
 |---|---|---|---|---|
-| loop | 35 | 66.7 | 62.7 | 71.0 |
-| model | 12 | 32.8 | 22.8 | 41.3 |
-| range | 12 | 21.4 | 17.8 | 29.5 |
+| loop | 35 | 47.6 | 45.3 | 51.8 |
+| model | 12 | 12.5 | 11.6 | 13.2 |
+| model under the model-row fault | 12 | 11.3 to 13.0 over the three corners | | |
+| range | 12 | 17.2 | 15.1 | 19.7 |
 
-The whole run took 81 minutes and 463 CPU-minutes on 8 cores with nothing else running, against a CI aim of 60 minutes. It passed 356 unit tests and ended SIGNOFF FAIL, on two items that `signoff/pending` did not yet list at that commit: bandwidth_high at fast, and the model-row fault, which sign-off cannot count as caught while bandwidth_high already misses without it. Both now stand in `signoff/pending`, and every other failing item of that run was listed there, so the same figures give SIGNOFF OPEN on the present commit. That verdict was not run again. The model-row fault lifted bw_max_mhz to 4.79 MHz at tt and 4.73 MHz at slow.
+The loop bench's largest part is its 30-cycle closed-loop transient (22.9 to 24.6 CPU-minutes), then the delay points (8.2 to 10.0) and the detector run with a VIC for each pump (6.1 to 7.8). The whole run took 46 minutes (2773 s) on 8 cores with nothing else running: 39 minutes for the benches, 7 minutes for the two faults, and the set-up and unit tests before them. It passed 374 unit tests and ended SIGNOFF OPEN, with every failing item listed in `signoff/pending`.
 
 ![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
 
@@ -88,7 +91,7 @@ Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, 
 
 ![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
 
-The plot is made by `tools/plot_lock.py` from the loop bench's own run folder at tt on the present circuits.
+The plot is made by `tools/plot_lock.py` from the loop bench's own run folder at tt on commit 17e5a9a, whose circuits are those of the clean-clone run.
 
 ## Getting started
 
@@ -99,7 +102,7 @@ You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models,
 | `make main` | Runs the loop bench at the typical corner and prints its figures |
 | `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`. The last timed run, the clean-clone run on commit 0ab694e, took 81 minutes and 463 CPU-minutes on 8 cores, with the loop, range and model benches at three corners and both faults, against a CI aim of 60 minutes. The loop, range, model and bias-path benches print cpu_minutes, the CPU time of the bench's process and of the ngspice runs that it waited for.
+CI runs `.ci/run`, which calls `make test`. The last timed run, the clean-clone run on commit b90941d, took 46 minutes on 8 cores, with the loop, range and model benches at three corners, the logic bench and both faults. The loop, range, model and bias-path benches print cpu_minutes, the CPU time of the bench's process and of the ngspice runs that it waited for.
 
 Other targets:
 
@@ -130,7 +133,7 @@ The benches take these options when you run them yourself. Each works in a folde
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit 0ab694e, is SIGNOFF FAIL, on bandwidth_high at fast and on the model-row fault, which were then added to `signoff/pending` (see Results). SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
+The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit b90941d, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
@@ -213,9 +216,9 @@ The model (`model/tekmel_model.py`) is built from the band's four delay points, 
 
 | Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
 |---|---|---|---|---|---|---|
-| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.4 | 99.8 | not printed | | at least 75, at least 97, at most 8 |
-| As above, code 12, lock point 0.383 V | slow | 36.4 | 103.5 | not printed | | |
-| As above, code 7, lock point 0.426 V | fast | 73.6 | 99.8 | not printed | | |
+| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.5 | 99.9 | not printed | | at least 75, at least 97, at most 8 |
+| As above, code 12, lock point 0.383 V | slow | 36.3 | 103.5 | not printed | | |
+| As above, code 7, lock point 0.419 V | fast | 73.6 | 99.6 | not printed | | |
 | Driven lines, 80 pF and 48 pF, 15 kΩ drivers (earlier design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | |
 | Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
 | Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
@@ -232,7 +235,7 @@ The model (`model/tekmel_model.py`) is built from the band's four delay points, 
 | Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
 | Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
 
-All rows are schematic. The three rows of the design come from the loop bench's own step runs at the lock point (40 ps maximum step) in the clean-clone run on commit 0ab694e, which print no spread or running delay, and the bias-path bench was not run on its own with this design. The three rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The present design meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
+All rows are schematic. The three rows of the design come from the loop bench's own step run at the lock point (40 ps maximum step, one run against the three settled edges before the step) in the clean-clone run on commit b90941d, which prints no spread or running delay, and the bias-path bench was not run on its own with this design. The three rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The present design meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
 
 ## Range bench
 
