@@ -326,8 +326,11 @@ plan.
      - Stacked worst case, the calibrated β at slow and 62.5 MHz falls to 0.175, under the
        lock rule's 0.173 with any residual.
      - Serious
-     - Detector gain 1.0 ± 0.05, 10 % code steps, β aimed at 0.245.
-     - The model bench's bandwidth rows and lock_corners.
+     - Detector gain 1.0 ± 0.05 and 10 % code steps. β was aimed at 0.245 and is now aimed
+       at 0.19, because the fast corner's bandwidth reached 4.67 MHz at 0.245. The small-signal
+       β at slow is then 0.165, under 0.173, while the transistor loop locks at slow with a
+       fitted β of 0.22 and spe_ps 6.35 ps, and the model's 200 starts at slow all lock.
+     - The model bench's bandwidth rows and lock_corners, and the loop bench's beta_small.
    * - C2
      - The model and the transistors could pick codes a step apart, which alone moves
        step_error_pct by 10 to 20 %.
