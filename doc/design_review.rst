@@ -320,8 +320,8 @@ plan.
      - The loop rows were shown at 62.5 MHz only.
      - Serious
      - Every loop row holds over the whole reference range.
-     - A recorded run of the loop bench at 40 MHz at typical (``make loop-40mhz``), and the
-       row loop_40mhz in ``signoff/pending`` until it passes.
+     - A recorded run of the loop bench at 40 MHz at typical (``make loop-40mhz``), in the
+       README: locked, spe_ps 0.41 ps and dj_pp_ps 33.3 ps on the re-tuned detector.
    * - C1
      - Stacked worst case, the calibrated β at slow and 62.5 MHz falls to 0.175, under the
        lock rule's 0.173 with any residual.

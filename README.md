@@ -57,7 +57,7 @@ Every figure in the table comes from the clean-clone run of `.ci/run` on commit 
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
 
-The loop bench at 40 MHz at tt (`make loop-40mhz`, commit 9c8e5a8, before the DN driver re-tune) locked in band 1 at code 5 with spe_ps 10.0 ps, spur_dbc -45.1 dBc and step_error_pct 7.2 %, but dj_pp_ps read 43.9 ps against 35 ps. That row stands in `signoff/pending` as loop_40mhz.
+The loop bench at 40 MHz at tt (`make loop-40mhz`, commit ab7ea2a, whose circuits are those of the clean-clone run) calibrated to count 23 and code 5, and locked in band 1 with spe_ps 0.41 ps, dj_pp_ps 33.3 ps, spur_dbc -52.6 dBc, power_mw 3.15 mW and step_error_pct 6.36 %, with beta_small 0.239 and a fitted β of 0.38. Every loop row holds there, although dj_pp_ps has only 1.7 ps of margin. Before the DN driver re-tune (commit 9c8e5a8) the same run read spe_ps 10.0 ps and dj_pp_ps 43.9 ps. The run took 75.7 CPU-minutes.
 
 The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 16), so each figure is higher than on an otherwise idle machine.
 
