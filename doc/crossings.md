@@ -45,7 +45,7 @@ Every figure below was run on commit 73b9107, on the schematic with estimated wi
 | Bias | `benches/bias.sp` | fast_hot | settling to 1 % 100 ns | ≤ 500 ns | met |
 | Bias | `benches/bias.sp` | slow_bcs | settling to 1 % 109 ns | ≤ 500 ns | met |
 | Bias | `benches/bias.sp` | fast_wcs | settling to 1 % 142 ns | ≤ 500 ns | met |
-| VIC | `benches/vic.sp` | slow_cold | not run | 0.95 to 1.05; ≥ 10 µA | open |
+| VIC | `benches/vic.sp` | slow_cold | the run ends in an error: the window sweep's measures at V_lo and V_hi fail (`meas dc icp_lo_a ... failed`), no figure; run on commit ab7ea2a | 0.95 to 1.05; ≥ 10 µA | failed to run |
 | VIC | `benches/vic.sp` | fast_hot | G_u·R_u of the unit branch 0.975 / 0.983 at V_lo / V_hi; Icp at V_lo 19.5 µA (code 8) | 0.95 to 1.05; ≥ 10 µA | met |
 | VIC | `benches/vic.sp` | fast_hot | G_u·R_u read through the code 8 Icp copy 0.993 / **1.051** | 0.95 to 1.05 | missed at V_hi |
 | VIC | `benches/vic.sp` | slow_bcs | G_u·R_u of the unit branch 0.981 / 0.978 at V_lo / V_hi; Icp at V_lo 18.7 µA (code 8); run on commit 4fac497 | 0.95 to 1.05; ≥ 10 µA | met |
@@ -69,7 +69,8 @@ Every figure below was run on commit 73b9107, on the schematic with estimated wi
 | Delay line, pulse width | `benches/pulse.sp` | fast_wcs | width change of a 40 % high / low phase -0.038 / -0.005 ns a ns | ≤ 0.1 ns a ns | met |
 | Delay line, pulse width | `benches/pulse.sp` | fast_wcs | tap 16 cell less tap 0 cell on the VIC's lines **-40.9** / +2.3 ps (high / low phase) | within ±3 ps | missed in the high phase |
 | VIC and line | `benches/vic_line.sp` | slow_bcs | overlap 2.72 %; start ratios 0.470 and 0.840; run on commit 4fac497 | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | met |
-| VIC and line | `benches/vic_line.sp` | slow_cold, fast_hot, fast_wcs | not run | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | open |
+| VIC and line | `benches/vic_line.sp` | fast_wcs | overlap 4.93 %; start ratios 0.267 and 0.891; the run then ends in an error, because its lock-point measure for β finds no edge in its interval (`measure d trig(TARG) : out of interval`); run on commit ab7ea2a | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | met, β part failed to run |
+| VIC and line | `benches/vic_line.sp` | slow_cold, fast_hot | not run | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | open |
 | Combiner | `benches/combiner.sp` | slow_cold | 8 rising edges of ck a period; skew 0.47 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | fast_hot | 8 edges; skew 0.27 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | slow_bcs | 8 edges; skew 0.42 ps | 8; ≤ 5 ps | met |
@@ -107,8 +108,9 @@ Some figures have no limit of their own in the Blocks table but bear on other ru
 
 The bias, driver, delay line, combiner, window and output buffer benches ran at all four crossings. The VIC bench ran at fast_hot and fast_wcs, and the pulse bench at slow_cold, slow_bcs and fast_wcs. Every run that was started completed without an error line except the pulse bench at slow_cold, whose high-phase run failed as described above. The following were not run in this rerun, because they did not fit the time set for this rerun with one run at a time:
 
-- `benches/vic.sp` at slow_cold. At slow_cold `doc/design-notes.md` records that the bench stops in band 1 with `Timestep too small` on node nbias and takes about 30 minutes, and the bench has not been changed since.
-- `benches/vic_line.sp` at slow_cold, fast_hot and fast_wcs.
+- `benches/vic_line.sp` at slow_cold and fast_hot.
+
+The VIC bench at slow_cold was run on commit ab7ea2a and ended in an error, as `doc/design-notes.md` records for an earlier run (band 1 cannot solve its first point), so it has no figure. The VIC and line bench at fast_wcs gave its range figures and then failed in its β part, whose lock-point search at the fast_wcs delays measures outside its time window. Neither cause was mended.
 
 The VIC at slow_bcs, the pulse bench at fast_hot and the VIC and line bench at slow_bcs were run afterwards on commit 4fac497, which carries the re-tuned detector and the 4.26 pF loop capacitor. The VIC's copy at slow_bcs rises across the window as at the fast crossings (0.806 of I_u at code 8 at V_lo).
 - `benches/pfd.sp` and the whole `benches/cp.sp`. The detector and pump were run at the crossings on the short charge deck only, as the next section gives.
