@@ -70,7 +70,8 @@ Every figure below was run on commit 73b9107, on the schematic with estimated wi
 | Delay line, pulse width | `benches/pulse.sp` | fast_wcs | tap 16 cell less tap 0 cell on the VIC's lines **-40.9** / +2.3 ps (high / low phase) | within ±3 ps | missed in the high phase |
 | VIC and line | `benches/vic_line.sp` | slow_bcs | overlap 2.72 %; start ratios 0.470 and 0.840; run on commit 4fac497 | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | met |
 | VIC and line | `benches/vic_line.sp` | fast_wcs | overlap 4.93 %; start ratios 0.267 and 0.891; the run then ends in an error, because its lock-point measure for β finds no edge in its interval (`measure d trig(TARG) : out of interval`); run on commit ab7ea2a | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | met, β part failed to run |
-| VIC and line | `benches/vic_line.sp` | slow_cold, fast_hot | not run | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | open |
+| VIC and line | `benches/vic_line.sp` | fast_hot | overlap 3.47 %; start ratios 0.372 and 0.878; β at code 10 0.245 (16 ns, band 2) and 0.431 (25 ns, band 1); run on commit ab7ea2a | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | met |
+| VIC and line | `benches/vic_line.sp` | slow_cold | stopped after 66 minutes without a result, on commit ab7ea2a | overlap ≥ 2 %, start ratios ≤ 1 and ≤ 2 | open |
 | Combiner | `benches/combiner.sp` | slow_cold | 8 rising edges of ck a period; skew 0.47 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | fast_hot | 8 edges; skew 0.27 ps | 8; ≤ 5 ps | met |
 | Combiner | `benches/combiner.sp` | slow_bcs | 8 edges; skew 0.42 ps | 8; ≤ 5 ps | met |
@@ -108,7 +109,7 @@ Some figures have no limit of their own in the Blocks table but bear on other ru
 
 The bias, driver, delay line, combiner, window and output buffer benches ran at all four crossings. The VIC bench ran at fast_hot and fast_wcs, and the pulse bench at slow_cold, slow_bcs and fast_wcs. Every run that was started completed without an error line except the pulse bench at slow_cold, whose high-phase run failed as described above. The following were not run in this rerun, because they did not fit the time set for this rerun with one run at a time:
 
-- `benches/vic_line.sp` at slow_cold and fast_hot.
+- `benches/vic_line.sp` at slow_cold, which was stopped after 66 minutes without a result.
 
 The VIC bench at slow_cold was run on commit ab7ea2a and ended in an error, as `doc/design-notes.md` records for an earlier run (band 1 cannot solve its first point), so it has no figure. The VIC and line bench at fast_wcs gave its range figures and then failed in its β part, whose lock-point search at the fast_wcs delays measures outside its time window. Neither cause was mended.
 
