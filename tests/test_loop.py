@@ -125,6 +125,10 @@ def test_calibration_deck_holds_the_count_path_of_the_core():
             # The PFD is held reset: UP and DN off, their complements high
             assert found[0][1:5] == ["0", "vdd", "0", "vdd"]
             assert found[0][5:] == core_line(name)[5:]
+        elif name == "xcloop":
+            # The size comes from the core through the deck's parameters
+            assert found[0][1:4] == ["vc", "0", "cap_cmim"]
+            assert found[0][4:] == ["w={loop_cap_w}", "l={loop_cap_l}"]
         else:
             assert found[0] == core_line(name), name
     models = {words[-1] for words in lines if words[0].startswith("x")}
@@ -497,6 +501,23 @@ def test_calibration_run_lasts_past_the_ladder():
     assert values["release"] == pytest.approx(loop.FIRST_EDGE + 4 * PERIOD)
     assert [values[f"gain{bit}"] for bit in (3, 2, 1, 0)] == [1.2, 0, 0, 0]
     assert (values["stop"] - values["release"]) * loop.F_REF > 4 * calibration.thresholds()[-1]
+
+
+def test_calibration_takes_the_core_loop_capacitor(tmp_path):
+    values = loop.cal_values(setup())
+    assert values["loop_cap_w"] == pytest.approx(53.25e-6) and values["loop_cap_l"] == pytest.approx(53.25e-6)
+    core = tmp_path / "core.spice"
+    core.write_text("xcloop vc vss cap_cmim w=40u l=20u\n")
+    assert loop.loop_capacitor(core) == pytest.approx((40e-6, 20e-6))
+
+
+@pytest.mark.parametrize("text", ["", "xcloop vc vss cap_cmim w=40u\n",
+                                  "xcloop vc vss cap_cmim w=40u l=40u\nxcloop vc vss cap_cmim w=40u l=40u\n"])
+def test_loop_capacitor_missing_or_doubled_fails(tmp_path, text):
+    core = tmp_path / "core.spice"
+    core.write_text(text)
+    with pytest.raises(ValueError, match="exactly one xcloop"):
+        loop.loop_capacitor(core)
 
 
 # Lock-point figures
