@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -34,6 +34,10 @@ range:
 
 bias-path:
 	$(PYTHON) -m tekmel.bias_path --corner $(CORNER)
+
+# Run the combiner skew bench at one corner
+skew:
+	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
 
 # Run the model bench at one corner, or remake the typical parameters
 model:

@@ -331,3 +331,7 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Static phase error after the DN driver re-tune.** The loop bench at tt on commit 17e5a9a, with the re-aimed calibration and the re-tuned DN driver, read spe_ps 0.59 ps, dj_pp_ps 11.8 ps and spur_dbc -53.1 dBc, against 11.0 ps, 23.3 ps and -42.1 dBc on the same bench before the re-tune. The pump's net switch charge had carried almost all of the static error, and the largest output period was the one that held it. The loop at slow on commit 9c8e5a8 (re-aimed calibration, old DN driver) read a beta_small of 0.163, under the 0.173 of the lock rule's stacked worst case, but it locked with spe_ps 12.4 ps, and the model bench's 200 starts at slow locked in every case. The fitted β there is 0.225.
 
 **Deterministic jitter at 40 MHz.** The loop bench at 40 MHz at tt on commit 9c8e5a8 (before the DN driver re-tune) locked in band 1 at code 5 with spe_ps 10.0 ps but dj_pp_ps 43.9 ps, against 35 ps. In band 1 near V_lo the cells run at about two thirds of band 3's current and each kicks the bias lines for longer, so the spread of the eight periods grows, and the static error adds to the period that holds it. On the re-tuned detector (commit ab7ea2a) the same run read spe_ps 0.41 ps and dj_pp_ps 33.3 ps, so the static error had carried about 10 ps of the spread, and the rest, about 33 ps against 12 ps at 62.5 MHz in band 3, is the kicks of the slower cells. The row is met with 1.7 ps of margin.
+
+## Combiner skew bench
+
+**Tap drivers on a shared bias.** The skew bench (`benches/combiner_skew.sp`) drives each tap from a line cell on one pair of bias lines. With 20 pF on those lines, as in `benches/delay_line.sp`, the seventeen drivers' kicks spread the firing taps by 2.7 ps and the ck edges by 7.2 ps at tt, above the 5 ps limit, although the combiner was not the cause. The bias lines now carry 1 nF each, so that every tap gets the same edge. The firing taps then spread by 0.06 ps and ck by 0.36 ps at tt. The kicks of a running line are counted in the loop bench's deterministic jitter, not in this row.
