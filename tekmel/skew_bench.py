@@ -134,11 +134,13 @@ def main():
         return 1
 
     # Show the cycle before as a check of settling
-    try:
-        before = cycle_figures(ck, taps, CYCLES - 2)
-        print(f"cycle {CYCLES - 2}: ck skew {before[0]:.3f} ps, firing taps {before[1]:.3f} ps", flush=True)
-    except ValueError as error:
-        print(f"cycle {CYCLES - 2}: {error}", flush=True)
+    if CYCLES > 1:
+        try:
+            before = cycle_figures(ck, taps, CYCLES - 2)
+            print(f"cycle {CYCLES - 2}: ck skew {before[0]:.3f} ps, firing taps {before[1]:.3f} ps",
+                  flush=True)
+        except ValueError as error:
+            print(f"cycle {CYCLES - 2}: {error}", flush=True)
     print(f"cycle {CYCLES - 1}: ck skew {skew:.3f} ps, firing taps {tap_skew:.3f} ps", flush=True)
 
     # Check the deck's own timing of the last cycle against the trace
@@ -147,7 +149,7 @@ def main():
         print(f"the deck's ck edges {deck_edges} differ from the trace's {list(edges)}", file=sys.stderr)
         return 1
     print(f"tap_skew_ps = {tap_skew:.4g}")
-    print(f"latency_ps = {(edges[0] - printed['tap0_rise']) / PS:.4g}")
+    print(f"latency_ps = {(edges[0] - printed.get('tap0_rise', np.nan)) / PS:.4g}")
     print(f"skew_ps = {skew:.4g}")
     return 0
 

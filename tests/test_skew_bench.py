@@ -1,11 +1,15 @@
 """Combiner skew measurement tests"""
 
+import os
+import shutil
+import stat
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tekmel import rawfile
+from tekmel import rawfile, skew_bench
 from tekmel.skew_bench import cycle_edges, figures, skew_ps
 
 PS = 1e-12
@@ -126,3 +130,58 @@ def test_figures_missing_trace_fails():
 def test_figures_trace_without_ck_fails():
     with pytest.raises(ValueError, match=r"no v\(ck\)"):
         figures(CASES / "skew_trace_no_ck.txt", 1.2, cycle=0)
+
+
+# exit status of the bench
+
+def signoff_run(monkeypatch, tmp_path, body, trace=None):
+    """The bench under sign-off's variables, with a stand-in simulator on PATH"""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if trace:
+        shutil.copy(CASES / trace, folder / skew_bench.RAW)
+    (tmp_path / "header.spice").write_text("* corner tt\n")
+    (tmp_path / "netlist.spice").write_text("* combiner\n")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(skew_bench.bench, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(skew_bench, "CYCLES", 1)
+    monkeypatch.setattr(sys, "argv", ["skew_bench"])
+    return skew_bench.main()
+
+
+def printed_edges():
+    _, _, edges = figures(CASES / "skew_trace.txt", 1.2, cycle=0)
+    lines = [f"ck_rise_{j} = {t:.9e}" for j, t in enumerate(edges)]
+    return "\n".join(f"echo '{line}'" for line in lines + ["tap0_rise = 3e-09"])
+
+
+def test_main_prints_the_skew(monkeypatch, tmp_path, capsys):
+    status = signoff_run(monkeypatch, tmp_path, printed_edges(), "skew_trace.txt")
+    out = capsys.readouterr().out
+    print(out)
+    assert status == 0
+    assert "skew_ps = 5.1" in out
+
+
+def test_main_fails_when_the_simulation_fails(monkeypatch, tmp_path):
+    status = signoff_run(monkeypatch, tmp_path, 'echo "Error: no such vector"; exit 1', "skew_trace.txt")
+    assert status != 0
+
+
+def test_main_fails_on_seven_edges(monkeypatch, tmp_path):
+    status = signoff_run(monkeypatch, tmp_path, printed_edges(), "skew_trace_seven_edges.txt")
+    assert status != 0
+
+
+def test_main_fails_without_a_trace(monkeypatch, tmp_path):
+    assert signoff_run(monkeypatch, tmp_path, printed_edges()) != 0
