@@ -181,7 +181,7 @@ cw_tap16 tap16 0 3.6f
 cw_next16 next16 0 3.6f
 cw_pfd16 pfd16 0 0.2f
 
-* Combiner under test
+* Place the combiner under test
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd 0 combiner
 
 * Load ck with the enabled output buffer and the spine
