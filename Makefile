@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -39,6 +39,13 @@ bias-path:
 skew:
 	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
 
+# Draw the combiner, and its picture for the documents
+layout:
+	$(PYTHON) layout/combiner.py --out build/gds/combiner.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/combiner.gds doc/img/combiner_layout.png
+
 # Run the model bench at one corner, or remake the typical parameters
 model:
 	$(PYTHON) -m tekmel.model_bench --corner $(CORNER)
@@ -65,7 +72,7 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # Sign every configuration off, then show what stays open
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

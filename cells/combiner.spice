@@ -1,14 +1,13 @@
 * Tekmel edge combiner
 *
-* Floorplan
-*   Eight slices in a row at 7 um pitch, slice j = set NAND, reset NOR, latch j.
-*   A dummy slice sits at the tap 16 end, 63 um of row width in all.
-*   The seventeen tap buffers stand in a row along the line side of the slices.
-*   Tap stubs are 4 um long into each buffer, and each buffered tap runs 4 um into
-*   the slices, sb and r run 3 um inside the slice.
-*   The OR tree sits under the row as a binary H: qb to level 1 is 8 um, level 1
-*   to level 2 is 14 um, level 2 to level 3 is 28 um, all branches of a level equal.
-*   The last NAND sits at the tree root and ck runs 20 um to the output buffer.
+* Layout
+*   Drawn by layout/combiner.py. Four rows, top to bottom: the seventeen tap
+*   buffers at a 9 um pitch with their inputs entering from the top edge on equal
+*   wires, the set and reset gates alternating between them, the eight latches and
+*   a dummy, and the OR tree as a binary H with ck leaving at the bottom edge.
+*   The tree gates are drawn as mirror images for their a and b inputs, and
+*   series devices share their diffusion. The wiring capacitance comes from the
+*   extracted layout, so this netlist carries none.
 
 * Tap buffer
 * A tap drives nothing but this inverter pair, whose output swings on both edges
@@ -20,7 +19,6 @@ XMNI m a vss vss sg13_lv_nmos w=1.6u l=1u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3
 XMPI m a vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; trip point near 0.59 V at tt, where the two give 1.7 mV of sigma
 XMNO y m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives the set and reset inputs, about 45 fF, on a sharp edge
 XMPO y m vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2x NMOS for mid-rail threshold
-Cw_m m vss 0.2f
 .ends combiner_tap
 
 * Set gate, low while a and b are high
@@ -29,7 +27,6 @@ XMNA y a x vss sg13_lv_nmos w=2.4u l=0.75u ng=1 ad=0.816p as=0.816p pd=5.48u ps=
 XMNB x b vss vss sg13_lv_nmos w=4.8u l=0.375u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u ; gate area of MNA for equal buffer load, shorter so the stack stays strong
 XMPA y a vdd vdd sg13_lv_pmos w=1.6u l=0.52u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; Pelgrom 2.2/sqrt(0.83) = 2.4 mV, weaker than the stack so NMOS sets the threshold
 XMPB y b vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=1 ad=2.176p as=2.176p pd=13.48u ps=13.48u ; gate area of MPA, short so sb returns high before the reset
-Cw_x x vss 0.1f
 .ends combiner_set
 
 * Reset gate, high while a and b are low
@@ -38,7 +35,6 @@ XMPA y a x vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.
 XMPB x b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MPA for equal buffer load
 XMNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds r low, minimum practical
 XMNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as MNA
-Cw_x x vss 0.1f
 .ends combiner_reset
 
 * Latch, set by sb low, cleared by r high
@@ -57,10 +53,6 @@ XMPB qb rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=
 XMPF qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds qb high, not timing
 XMNF qb q z vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drops qb on a set, sigma Vt 5.0 mV
 XMNB z rb vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MNF, on during a set
-Cw_rb rb vss 0.6f
-Cw_q q vss 0.6f
-Cw_y y vss 0.1f
-Cw_z z vss 0.1f
 .ends combiner_latch
 
 * Tree level 1, symmetric NAND
@@ -72,8 +64,6 @@ XMN1A y a x1 vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3
 XMN1B x1 b vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
 XMN2B y b x2 vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
 XMN2A x2 a vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as MN1A
-Cw_x1 x1 vss 0.1f
-Cw_x2 x2 vss 0.1f
 .ends combiner_nand1
 
 * Tree level 2, symmetric NOR
@@ -85,8 +75,6 @@ XMP2B x2 b vdd vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8
 XMP2A y a x2 vdd sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; same as MP1A
 XMNA y a vss vss sg13_lv_nmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; falling output carries ck rising, sigma Vt 5.6 mV, L 0.2u against length mismatch
 XMNB y b vss vss sg13_lv_nmos w=2.4u l=0.2u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u ; same as MNA
-Cw_x1 x1 vss 0.1f
-Cw_x2 x2 vss 0.1f
 .ends combiner_nor2
 
 * Tree level 3, symmetric NAND, drives ck
@@ -98,8 +86,6 @@ XMN1A y a x1 vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.6
 XMN1B x1 b vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
 XMN2B y b x2 vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
 XMN2A x2 a vss vss sg13_lv_nmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as MN1A
-Cw_x1 x1 vss 0.1f
-Cw_x2 x2 vss 0.1f
 .ends combiner_nand3
 
 .subckt combiner tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 ck vdd vss
@@ -179,74 +165,4 @@ Xlevel2_0 n1_0 n1_1 n2_0 vdd vss combiner_nor2
 Xlevel2_1 n1_2 n1_3 n2_1 vdd vss combiner_nor2
 Xlevel3 n2_0 n2_1 ck vdd vss combiner_nand3
 
-* Wires
-Cw_tap0 tap0 vss 0.8f
-Cw_tap1 tap1 vss 0.8f
-Cw_tap2 tap2 vss 0.8f
-Cw_tap3 tap3 vss 0.8f
-Cw_tap4 tap4 vss 0.8f
-Cw_tap5 tap5 vss 0.8f
-Cw_tap6 tap6 vss 0.8f
-Cw_tap7 tap7 vss 0.8f
-Cw_tap8 tap8 vss 0.8f
-Cw_tap9 tap9 vss 0.8f
-Cw_tap10 tap10 vss 0.8f
-Cw_tap11 tap11 vss 0.8f
-Cw_tap12 tap12 vss 0.8f
-Cw_tap13 tap13 vss 0.8f
-Cw_tap14 tap14 vss 0.8f
-Cw_tap15 tap15 vss 0.8f
-Cw_tap16 tap16 vss 0.8f
-Cw_b0 b0 vss 0.8f
-Cw_b1 b1 vss 0.8f
-Cw_b2 b2 vss 0.8f
-Cw_b3 b3 vss 0.8f
-Cw_b4 b4 vss 0.8f
-Cw_b5 b5 vss 0.8f
-Cw_b6 b6 vss 0.8f
-Cw_b7 b7 vss 0.8f
-Cw_b8 b8 vss 0.8f
-Cw_b9 b9 vss 0.8f
-Cw_b10 b10 vss 0.8f
-Cw_b11 b11 vss 0.8f
-Cw_b12 b12 vss 0.8f
-Cw_b13 b13 vss 0.8f
-Cw_b14 b14 vss 0.8f
-Cw_b15 b15 vss 0.8f
-Cw_b16 b16 vss 0.8f
-Cw_sb0 sb0 vss 0.6f
-Cw_r0 r0 vss 0.6f
-Cw_qb0 qb0 vss 1.6f
-Cw_sb1 sb1 vss 0.6f
-Cw_r1 r1 vss 0.6f
-Cw_qb1 qb1 vss 1.6f
-Cw_sb2 sb2 vss 0.6f
-Cw_r2 r2 vss 0.6f
-Cw_qb2 qb2 vss 1.6f
-Cw_sb3 sb3 vss 0.6f
-Cw_r3 r3 vss 0.6f
-Cw_qb3 qb3 vss 1.6f
-Cw_sb4 sb4 vss 0.6f
-Cw_r4 r4 vss 0.6f
-Cw_qb4 qb4 vss 1.6f
-Cw_sb5 sb5 vss 0.6f
-Cw_r5 r5 vss 0.6f
-Cw_qb5 qb5 vss 1.6f
-Cw_sb6 sb6 vss 0.6f
-Cw_r6 r6 vss 0.6f
-Cw_qb6 qb6 vss 1.6f
-Cw_sb7 sb7 vss 0.6f
-Cw_r7 r7 vss 0.6f
-Cw_qb7 qb7 vss 1.6f
-Cw_sb_dummy sb_dummy vss 0.6f
-Cw_r_dummy r_dummy vss 0.6f
-Cw_qb_dummy qb_dummy vss 1.6f
-Cw_n_dummy n_dummy vss 0.4f
-Cw_n1_0 n1_0 vss 2.8f
-Cw_n1_1 n1_1 vss 2.8f
-Cw_n1_2 n1_2 vss 2.8f
-Cw_n1_3 n1_3 vss 2.8f
-Cw_n2_0 n2_0 vss 5.6f
-Cw_n2_1 n2_1 vss 5.6f
-Cw_ck ck vss 4f
 .ends combiner

@@ -178,12 +178,12 @@ xpn pb a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * same as the PFD input NMOS
 xpp pb a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * same as the PFD input PMOS
-Cw_a a vss 0.8f
-Cw_m m vss 0.2f
-Cw_y y vss 0.8f
-Cw_sb sb vss 0.6f
-Cw_r r vss 0.6f
+* wire loads of one tap in the extracted combiner, its coupling taken as ground
+Cw_a a vss 2.9f
+Cw_m m vss 4.3f
+Cw_y y vss 12.4f
+Cw_sb sb vss 10.5f
+Cw_r r vss 12.5f
 Cw_pb pb vss 0.2f
-Cw_x x vss 0.1f
-Cw_z z vss 0.1f
+Cw_x x vss 3.0f
 .ends delay_line_tap

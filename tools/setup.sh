@@ -20,7 +20,7 @@ echo "setup: python packages"
 python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # Tools of the machine kind; none of them comes from a registry
-for tool in ngspice signoff iverilog vvp verilator yosys; do
+for tool in ngspice signoff iverilog vvp verilator yosys magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/ihp-sg13g2/libs.tech/ngspice" ] || {
