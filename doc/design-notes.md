@@ -335,3 +335,15 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 ## Combiner skew bench
 
 **Tap drivers on a shared bias.** The skew bench (`benches/combiner_skew.sp`) drives each tap from a line cell on one pair of bias lines. With 20 pF on those lines, as in `benches/delay_line.sp`, the seventeen drivers' kicks spread the firing taps by 2.7 ps and the ck edges by 7.2 ps at tt, above the 5 ps limit, although the combiner was not the cause. The bias lines now carry 1 nF each, so that every tap gets the same edge. The firing taps then spread by 0.06 ps and ck by 0.36 ps at tt. The kicks of a running line are counted in the loop bench's deterministic jitter, not in this row.
+
+## Combiner layout
+
+**pSD around the PMOS gates.** The first drawing ended the pSD strip 0.2 µm beyond the PMOS diffusion and failed rule pSD.i (0.3 µm of pSD around a PFET gate) at all 172 PMOS gates. The strip now reaches 0.35 µm below the tallest PMOS and 0.3 µm above the row. The n-type well tap under the VDD rail moved up by 0.1 µm to keep its spacing to the pSD.
+
+**Metal2 area at the tie-offs.** The three stacks that tie the dummy gates' spare inputs to a rail had a Metal2 landing of 0.29 µm square, under the 0.144 µm² of rule M2.d. The landing is now 0.6 µm long.
+
+**Skew from the tree's wiring.** With the tree gates drawn like every other cell (devices in schematic order, one track a net), the extracted combiner read 6.3 ps of skew at tt on `benches/combiner.sp`, against 0.4 ps for the schematic. The input that fired first in each gate took a different path to its devices from its partner, and the two stack nodes (x1, x2) had 4.2 and 2.9 fF of wire, set by where their devices stood. Each tree gate is now drawn as a mirror image about its centre, a for b and one leg for the other.
+
+**Stack nodes on tracks.** Even in the mirror drawing, a stack node on its own track coupled to one input more than to the other. With both inputs on one shared track and the two stack nodes on two tracks, the skew bench read 9.8, 12.1 and 6.6 ps at tt, slow and fast, because the node of the leg that the input a charges sat between the a/b track and its partner. Series devices are now drawn on one diffusion with no contact between the gates, as a stack, so the nodes carry no wire at all. The skew bench on the extracted combiner then read 2.23, 3.42 and 1.44 ps at tt, slow and fast. The remaining spread is about 1 ps between the first-level inputs, because a's track lies below y's and b's above it.
+
+**Coupling between levels of the tree.** The level-2 wires run in their own channel below the tree, 3.5 µm under the level-1 wires. The level-1 wire into b of the first NOR lies over that NOR's own output wire, and the wire into a of the second NOR lies over its own. In the drawing before the stacks the two NORs showed a/b offsets of 1.1 and 3.4 ps at slow. With the stacks the level-2 offsets read 0.3 and 1.0 ps at tt, and the channel was left as it is.
