@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -59,6 +59,11 @@ tuning:
 
 lock-plot:
 	$(PYTHON) tools/plot_lock.py build/loop/tt
+
+# Write doc/datasheet.md from the last sign-off run, which RUN must name
+RUN ?=
+datasheet:
+	$(PYTHON) tools/datasheet.py --run "$(RUN)"
 
 # Run the logic bench and check the RTL
 logic:
