@@ -371,7 +371,7 @@ def render(readme, configurations, images):
     lines += [
         "## Performance",
         "",
-        "Typ is the value at tt, and Min and Max are taken over the corners at which the row was run. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.",
+        "Typ is the value at tt, left empty where a row has no single value there, and Min and Max are taken over every value of the row. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.",
         "",
         *row_table(rows),
         "",

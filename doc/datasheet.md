@@ -58,7 +58,7 @@ The reference runs from 40 to 62.5 MHz, and fclk is exactly 8 times the referenc
 
 ## Performance
 
-Typ is the value at tt, and Min and Max are taken over the corners at which the row was run. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.
+Typ is the value at tt, left empty where a row has no single value there, and Min and Max are taken over every value of the row. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Corners | View | Status | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
