@@ -1,11 +1,9 @@
 # Tekmel edge combiner layout
 #
-# Four rows, top to bottom: tap buffers, set and reset gates, latches, OR tree.
-# Inside a cell every device owns its own columns (source, drain, gate), NMOS at
-# the bottom and PMOS at the top, and every net runs on its own Metal2 track in
-# the channel between them. Metal1 drops from each terminal to its track, so no
-# two drops can meet. Cells leave Metal3 and Metal4 free: between cells, nets run
-# on Metal4 in the channels between rows and reach their cells on Metal3.
+# Inside a cell every device, or stack of two, owns its own columns, NMOS at the
+# bottom and PMOS at the top, and every net runs on its own Metal2 track in the
+# channel between them. Metal1 drops from each terminal to its track, so no two
+# drops can meet. Cells leave Metal3 and Metal4 free for the wiring between them.
 
 import argparse
 import pathlib
@@ -35,7 +33,6 @@ NWELL = (31, 0)
 CONT_SIZE = 0.16
 CONT_PITCH = 0.36
 CONT_ACTIV = 0.07
-CONT_GATE = 0.11
 GATE_END = 0.18
 VIA_SIZE = 0.19
 WIRE = 0.29
@@ -188,9 +185,8 @@ class Row:
 
     def __init__(self, specs):
         n_max = max(d.width for s in specs for d in s.devices if d.kind == "n")
-        assert all(d.span() > 0 for s in specs for d in s.devices)
         p_max = max(d.width for s in specs for d in s.devices if d.kind == "p")
-        tracks = max(len(track_list(s)) for s in specs)
+        tracks = max(len(spec.tracks or nets_of(spec)) for spec in specs)
         self.n_base = 1.0
         self.track0 = snap(self.n_base + n_max + 0.48 + 0.45)
         last_track = self.track0 + (tracks - 1) * TRACK_PITCH
@@ -208,13 +204,6 @@ def nets_of(spec):
             if net not in ("vdd", "vss") and net not in nets:
                 nets.append(net)
     return nets
-
-
-def track_list(spec):
-    """The cell's tracks from the bottom, each a tuple of the nets that share it"""
-    if spec.tracks:
-        return [entry if isinstance(entry, tuple) else (entry,) for entry in spec.tracks]
-    return [(net,) for net in nets_of(spec)]
 
 
 def draw_device(target, device, x0, row, track_of, columns):
@@ -300,12 +289,9 @@ def draw_device(target, device, x0, row, track_of, columns):
 def draw_cell(spec, row):
     """Draw one cell; return it, its width and its port places"""
     cell = gdstk.Cell(spec.name)
-    track_of = {}
-    for k, shared in enumerate(track_list(spec)):
-        for net in shared:
-            if net is not None:
-                track_of[net] = snap(row.track0 + k * TRACK_PITCH)
-    assert set(track_of) == set(nets_of(spec)), spec.name
+    order = spec.tracks or nets_of(spec)
+    assert sorted(order) == sorted(nets_of(spec)), spec.name
+    track_of = {net: snap(row.track0 + k * TRACK_PITCH) for k, net in enumerate(order)}
     columns = {}
     x = 0.6
     for device in spec.devices:
@@ -331,18 +317,12 @@ def draw_cell(spec, row):
         ports[port] = (snap(px), track_of[port])
         columns.setdefault(port, []).append(snap(px))
 
-    # one Metal2 track a net, or a stretch of a shared track
-    spans = {}
+    # one Metal2 track a net
     for net, xs in columns.items():
         low, high = min(xs), max(xs)
         if high - low < 0.3:
             high = low + 0.3
         horizontal(cell, METAL2, track_of[net], low, high)
-        spans.setdefault(track_of[net], []).append((low, high, net))
-    for stretches in spans.values():
-        stretches.sort()
-        for (_, high, net), (low, _, other) in zip(stretches, stretches[1:]):
-            assert low - high >= WIRE + 0.21, (spec.name, net, other)
     return cell, width, ports
 
 
