@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -67,6 +67,10 @@ logic:
 lint:
 	verilator --lint-only -Wall rtl/tekmel_ctrl.sv
 	yosys -q -p "read_slang rtl/tekmel_ctrl.sv; synth -top tekmel_ctrl; stat"
+
+# Take the logic through the stock OpenROAD flow
+flow:
+	$(PYTHON) -m tekmel.flow
 
 unit:
 	$(PYTHON) -m pytest -v tests

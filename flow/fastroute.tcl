@@ -1,0 +1,5 @@
+# Global routing layers
+
+# Leave 30 % of each layer free so that detailed routing converges in a few iterations
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
