@@ -51,9 +51,10 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
 | Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
-| Slack and route of the logic | | not measured: the flow script is not built | | |
+| Logic setup and hold slack (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | ≥ 0 ns | 0.68 ns and 0.12 ns, the worst of the slow and fast libraries | flow | stock OpenROAD flow, extracted layout, 5 % derate |
+| Logic routing (`flow.route_violations`) | 0 | 0 | flow | stock OpenROAD flow |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
+Every figure in the table except the flow's comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
 
@@ -115,6 +116,7 @@ Other targets:
 | `make range CORNER=tt` | The range bench |
 | `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
+| `make flow` | The logic through the stock OpenROAD flow of `$FLOW_HOME` with `flow/config.mk`, in `build/flow` |
 | `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
 | `make tuning`, `make lock-plot` | The tuning curves and the lock plot in `doc/img/` |
 | `make tables` | The device tables in `tables/` |
@@ -129,6 +131,7 @@ The benches take these options when you run them yourself. Each works in a folde
 | `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
 | `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
 | `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
+| `python3 -m tekmel.flow` | None. It works in `build/flow` and runs OpenROAD on 2 threads |
 | `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
 
 ## Sign-off

@@ -347,3 +347,9 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Stack nodes on tracks.** Even in the mirror drawing, a stack node on its own track coupled to one input more than to the other. With both inputs on one shared track and the two stack nodes on two tracks, the skew bench read 9.8, 12.1 and 6.6 ps at tt, slow and fast, because the node of the leg that the input a charges sat between the a/b track and its partner. Series devices are now drawn on one diffusion with no contact between the gates, as a stack, so the nodes carry no wire at all. The skew bench on the extracted combiner then read 2.23, 3.42 and 1.44 ps at tt, slow and fast. The remaining spread is about 1 ps between the first-level inputs, because a's track lies below y's and b's above it.
 
 **Coupling between levels of the tree.** The level-2 wires run in their own channel below the tree, 3.5 µm under the level-1 wires. The level-1 wire into b of the first NOR lies over that NOR's own output wire, and the wire into a of the second NOR lies over its own. In the drawing before the stacks the two NORs showed a/b offsets of 1.1 and 3.4 ps at slow. With the stacks the level-2 offsets read 0.3 and 1.0 ps at tt, and the channel was left as it is.
+
+## Logic flow
+
+**Clock groups hide the Gray bound.** With ref_clk and fmon declared asynchronous by set_clock_groups, OpenSTA found no path at all into gray_meta on the synthesised netlist, so the set_max_delay on the Gray bits bounded nothing. Clock groups take precedence over a maximum delay between their clocks. `flow/constraint.sdc` now declares no groups. It keeps the 2 ns bound on the fmon to ref_clk crossing and cuts only that crossing's hold check, and no ref_clk register reaches an fmon register. With the groups gone, check_setup also reported rst_n, vc_high and vc_low as inputs without a delay and the first synchroniser flops as unconstrained. Those inputs now get an input delay of zero against ref_clk, a 2 ns bound and no hold check.
+
+**Detailed routing.** The stock flow ran to the end on the first attempt. Detailed routing started with 358 violations on Metal2 (spacing and shorts) and needed four iterations to reach none, about 6 of the flow's 7.5 minutes on 2 threads.

@@ -97,6 +97,8 @@ A new lock count, time-out or forced band takes effect from the next trial. A fo
 
 The logic has two clocks, ref_clk and fmon, which are asynchronous to each other. Only gray[3:0] crosses from fmon to ref_clk, into gray_meta. Bound that path with a maximum delay of one fmon period at 500 MHz (2 ns), well inside the 16 ns between two changes of the count, so that the sampled bits stay one change apart. vc_high and vc_low arrive from the comparator without a clock and go only into the first synchroniser flops. The fmon side (its reset synchroniser, the divider and the count, 13 flops) must meet 500 MHz, the output clock at the highest reference.
 
+`flow/constraint.sdc` holds these constraints for the stock OpenROAD flow (`make flow`). It sets the bounds with set_max_delay and cuts only the hold check from fmon to ref_clk, because OpenSTA drops a maximum delay between clocks declared asynchronous by set_clock_groups. rst_n, vc_high and vc_low are bounded to 2 ns into their first flops in the same way. No divided clock is created, because the divider only enables the Gray register and every fmon-side flop is clocked by fmon itself.
+
 ## Verification
 
 `python3 -m tekmel.logic_bench` runs the Icarus reset test and then the cocotb cases, and prints `failures`, `cases` and `reset_unknowns`. It works in `$SIGNOFF_DIR` when that is set and in `build/logic` otherwise, and exits non-zero when a simulator is missing, a simulation ends abnormally or a case has no result. It needs Icarus Verilog and cocotb.
