@@ -142,6 +142,22 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 `signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
 
+## Combiner layout
+
+The edge combiner is the one drawn block, because its skew sets the reference spur. `layout/combiner.py` draws it with gdstk, and `make layout` writes `build/gds/combiner.gds`, which CI builds before sign-off. The seventeen tap buffers stand at a 9 µm pitch with their inputs entering from the top edge on equal Metal3 wires. The set and reset gates alternate between them, so that every buffered tap drives the b input of the gate on its left and the a input of the gate on its right. The eight latches and a dummy sit below, and the OR tree below them is a binary H with ck leaving at the bottom edge. Each tree gate is drawn as a mirror image for its two inputs, and series devices share their diffusion.
+
+![The combiner as drawn](doc/img/combiner_layout.png)
+
+`signoff/combiner.toml` signs the block off as kind analog: the kit's KLayout DRC deck, LVS by Magic and netgen against `cells/combiner.spice`, extraction of the wiring capacitance, and one row, combiner_skew. Its bench (`benches/combiner_skew.sp`, `python3 -m tekmel.skew_bench`) drives the seventeen taps through line cells with equal edges at 62.5 MHz, loads ck with the output buffer and the spine, and prints the spread of the eight rising edges of ck over the last of three cycles. The configuration's fault, `tests/faults/latch_set_reset_crossed.patch`, crosses the set and reset inputs of latch 3 in the drawing, and LVS finds it. The picture is made by `make layout-plot` with KLayout's Python.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| combiner_skew (`skew.skew_ps`), at most 5 ps | 2.23 | 3.42 | 1.44 | `signoff run signoff/combiner.toml` on commit de947ea, extracted |
+| Area | 14,255 µm² | | | same run |
+| Wiring capacitance, sum over nets | 688 fF | | | same run |
+
+Every bench of `signoff/tekmel.toml` simulates the extracted combiner, because its cell there has the layout key. `cells/combiner.spice` carries no wire capacitors, so the block benches of `benches/` (among them `benches/combiner.sp`) still run it without wiring. The line's load copies in `cells/delay_line.spice` carry the extracted tap loads (2.9 fF of tap wire and 12.4 fF on the buffered tap).
+
 ## Blocks
 
 | Block | File | Ports |
