@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot noise noise-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -34,6 +34,13 @@ range:
 
 bias-path:
 	$(PYTHON) -m tekmel.bias_path --corner $(CORNER)
+
+# Estimate the random jitter at one corner, and plot its phase noise by source
+noise:
+	$(PYTHON) -m tekmel.noise_bench --corner $(CORNER)
+
+noise-plot:
+	$(PYTHON) tools/plot_noise.py build/noise/tt/noise_spectra.csv --out doc/img/noise_tt.png
 
 # Run the combiner skew bench at one corner
 skew:
