@@ -50,10 +50,11 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
+| Random jitter (`noise.rj_ps`) | ≤ 12 ps | 16.67 (estimate, missed) | noise, tt | schematic, combiner drawn |
+| Mismatch jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
+Every figure in the table except random jitter comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The random jitter row comes from one `signoff sim` run of the noise bench, given under Noise bench. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
 
@@ -255,6 +256,72 @@ Once a band's V_lo' point is done, one more run measures the pulse width through
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
 The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
+
+## Noise bench
+
+`python3 -m tekmel.noise_bench --corner tt` (`make noise`, sign-off bench `noise`) estimates the random jitter of the rising output edges at a 62.5 MHz reference, from 10 kHz to 250 MHz. The figure is an estimate built from the small-signal noise of the blocks and the delay cells' and buffer's impulse sensitivity. It is not the jitter of a transient run, because the transient decks carry no device noise (ngspice cannot seed trnoise). The bench runs at typical only, at gain code 10, the code that the loop bench's calibration picks there.
+
+The bench first finds the band as the logic's search does. It times each band at V_lo on `benches/loop_line.sp`, from band 3 down, until one is slower than the period there, times that band at V_hi, and aims vc at the period between the two. At that vc it runs three more decks of `benches/`, each in its own folder beside `views.spice` and an include of its parameters, two at a time.
+
+| Deck | Run |
+|---|---|
+| `benches/noise_kick.sp` | The running-line deck with 20 ps current pulses into taps and buffer nodes, run once without pulses (baseline) and once with 36 of them |
+| `benches/noise_op.sp` | .noise from 10 kHz to 300 MHz at the bias points of one cycle, on Sparse 1.3 |
+| `benches/loop_cap.sp`, `benches/loop_pump.sp` | The capacitance on vc and Icp at the lock point, as in the loop bench |
+
+The kicked run starts after two warm-up cycles and kicks three cycles. On both edge families, taps 2, 6, 10 and 14 take 0.2 fC each, at twelve offsets from -1.4 to +1.0 times the tap's 20 to 80 % transition time around its crossing, and each kick is read as the shift from the tap before to the tap after it. On the rising output edges of taps 0, 4, 8 and 12 the buffer nodes ckb, g and gb take 2, 2 and 20 fC at four offsets from -1.2 to +0.6 transition times, read at the spine's far end less the shift of the tap. A shift over the kick's charge is the impulse sensitivity Γ(τ), and the bench integrates Γ and Γ² over the offsets.
+
+The .noise deck holds each probed node at VDD/2 through a zero-volt source whose current a unit current-controlled source turns into the output voltage, so that every run reads the node's short-circuit noise current. A delay cell's output is held with its input at VDD (falling edge) and at 0 V (rising edge), on copies of vbn and vbp behind 1 MΩ and 100 nF so that the VIC's noise is not counted twice. The buffer's ckb, g and gb are held in their own copies of the buffer, with ck at the level that turns on the stage's conducting device. The pump is held at vc with UP and DN both on, as in the detector's reset pulse. The VIC's runs read the noise on vbn and vbp with vc held by an AC source, and refer it to vc by the gain at 10 kHz. The deck asks for Sparse 1.3, because KLU gives wrong .noise results in this ngspice, and the bench fails when the log names another solver.
+
+Each source reaches the rising output edge of tap m as follows, with H(z) = β/(z - 1 + β) the loop's transfer at the reference rate and β = G·Icp·|dD/dvc|/C from the bench's own runs.
+
+| Source | Per edge | To the output edge at tap m |
+|---|---|---|
+| Delay cells | Noise above the white floor moves the edge by i_n·∫Γ; the floor adds (S_w/2)·∫Γ² once an edge | The three cells ahead of tap 0 pass like the reference. The m cells after tap 0 add up within the cycle, and the loop takes back m/16 of the whole line's error. Nothing is carried past one period, because every reference edge starts the line afresh |
+| Output buffer | As the cells, for ckb, g and gb | Directly, once an output edge |
+| Pump | Charge of its noise current over the reset pulse | Referred to the detector input as charge over G·Icp, through H(z), m/16 of it |
+| VIC | Noise on the bias lines referred to vc, times dD/dvc | Each cell reads it as its edge passes, and every band folds onto the reference rate. The loop removes the slow part of the whole line's error and gives m/16 of its correction back to the tap |
+| Reference | A flat phase-noise floor of -150 dBc/Hz at the reference | Through 1 - (m/16)·H(z)·(1 - z), up to half the reference rate |
+
+The inputs that the bench takes rather than simulates are given below. Each is an assumption of the estimate.
+
+| Input | Value | Source |
+|---|---|---|
+| Reference phase-noise floor | -150 dBc/Hz from 10 kHz | A crystal reference's floor, assumed |
+| Detector gain G | 1.025 | PFD bench at tt, within ±10 ps |
+| Reset pulse | 140 ps | PFD bench at tt |
+| Gain code | 10 | Loop bench calibration at tt, 62.5 MHz |
+| vbn and vbp noise | Fully correlated | The conservative case; uncorrelated lines would give 1/√2 of the VIC's part |
+
+The bias path's lag is left out of H(z). The combiner's own stages and the spine's last driver are not kicked, so their noise is not counted. At the 40 ps step of the running-line deck the buffer nodes' shifts carry a few picoseconds of numerical noise against shifts of about 1 to 7 ps, so the buffer's part is an order of magnitude rather than a measurement, and it is far below the other parts.
+
+| Figure | Meaning |
+|---|---|
+| rj_ps | Random jitter estimate of the rising output edges, 10 kHz to 250 MHz, the rms over the eight edges of a cycle |
+| rj_line_ps, rj_buffer_ps, rj_pump_ps, rj_vic_ps, rj_reference_ps | The same for each source alone; they add in quadrature |
+| band, vc_v, delay_slope_ns_per_v | Band, vc of the runs, and dD/dvc from a parabola through the three delay points |
+| icp_ua, loop_cap_pf, beta, bw_mhz | Icp at the lock point, capacitance on vc, β and the exact 3 dB point without lag |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+The bench also prints every kick's offset and shift, and writes the density of each source, averaged over the eight edges, to `noise_spectra.csv` in its folder. `python3 tools/plot_noise.py FOLDER/noise_spectra.csv` (`make noise-plot` after `make noise`) draws it as phase noise at 500 MHz in `doc/img/noise_tt.png`. The sources that the reference cycle samples are drawn up to 31.25 MHz, where their whole power lies, and the buffer's up to 250 MHz.
+
+The bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on commit 32f34a4, whose circuits are those of commit 3308cff, with the combiner from its layout. The search picked band 2, because band 3 read 15.89 ns at V_lo, and the runs sat at vc = 0.4896 V, where the line read 15.77 ns against the period's 16 ns (lock at 0.4840 V). The estimate misses its limit, and the VIC's noise on the bias lines above the loop's bandwidth sets it.
+
+| Figure | tt |
+|---|---|
+| rj_ps | 16.67 ps (limit 12 ps) |
+| rj_vic_ps | 15.68 ps |
+| rj_line_ps | 5.60 ps |
+| rj_reference_ps | 0.70 ps |
+| rj_buffer_ps | 0.27 ps |
+| rj_pump_ps | 0.23 ps |
+| delay_slope_ns_per_v, icp_ua, loop_cap_pf | -32.88 ns/V, 28.45 µA, 4.445 pF |
+| beta, bw_mhz | 0.216, 2.43 MHz |
+| cpu_minutes | 11.76 (delay points 5.19, kick runs 4.20, .noise 0.94, capacitance 0.81, pump 0.60) |
+
+`doc/img/noise_tt.png` was drawn by `tools/plot_noise.py` from that run's `noise_spectra.csv`.
+
+![Phase noise estimate at 500 MHz by source, tt](doc/img/noise_tt.png)
 
 ## Model and logic
 

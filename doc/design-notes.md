@@ -347,3 +347,17 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Stack nodes on tracks.** Even in the mirror drawing, a stack node on its own track coupled to one input more than to the other. With both inputs on one shared track and the two stack nodes on two tracks, the skew bench read 9.8, 12.1 and 6.6 ps at tt, slow and fast, because the node of the leg that the input a charges sat between the a/b track and its partner. Series devices are now drawn on one diffusion with no contact between the gates, as a stack, so the nodes carry no wire at all. The skew bench on the extracted combiner then read 2.23, 3.42 and 1.44 ps at tt, slow and fast. The remaining spread is about 1 ps between the first-level inputs, because a's track lies below y's and b's above it.
 
 **Coupling between levels of the tree.** The level-2 wires run in their own channel below the tree, 3.5 µm under the level-1 wires. The level-1 wire into b of the first NOR lies over that NOR's own output wire, and the wire into a of the second NOR lies over its own. In the drawing before the stacks the two NORs showed a/b offsets of 1.1 and 3.4 ps at slow. With the stacks the level-2 offsets read 0.3 and 1.0 ps at tt, and the channel was left as it is.
+
+## Noise bench
+
+**Noise runs without an input.** ngspice aborts a `.noise` run whose input source has no AC value (ac input not found), and each later `setplot` then named a plot that did not exist, so every file held the spectrum of the run before it. Every run now takes vc's source, which carries `ac 1`, as its input, and the bench fails on the log's error lines.
+
+**Spectrum short of 250 MHz.** A sweep of 10 points a decade from 10 kHz to 250 MHz ended at 200 MHz, because ngspice stops at the last decade point under the stop frequency, and the bench refused to carry it onto its grid. The sweep now runs to 300 MHz at 5 points a decade, which also cut the deck's CPU time from 153 s to about 64 s.
+
+**Buffer edges later than a cell delay.** The output edge reaches gb about 1.05 ns and the spine's far end about 1.2 ns after its tap crosses VDD/2, because the tap's slow edge reaches the combiner's threshold late. The first kick plan looked for the buffer's crossing within one cell delay of the tap and failed on gb. It now looks within one output period.
+
+**VIC noise referred at each frequency.** The gain from vc to vbn is 0.24 up to 10 MHz and 0.011 at 200 MHz, past the line drivers' crossover, so the noise referred to vc frequency by frequency grows there while the lines carry less. The bench refers the lines' noise to vc by the gain at 10 kHz.
+
+**Bias-line noise folded onto the reference rate.** The first combination took the VIC's noise only up to half the reference rate. The cells read the bias lines at their own edges, one cell delay apart, so noise from 31 to 250 MHz folds onto the sampled band too. Each band is now weighted by the sum of the cells' phases at its frequency, for the cells ahead of tap 0 and those up to the tap, and then passed through the loop.
+
+**Random jitter over its limit (open).** With the drawn combiner the search picks band 2 at tt, and `signoff sim` reads rj_ps 16.7 ps against 12 ps, of which the VIC carries 15.7 ps and the line 5.6 ps. In a diagnostic .noise run with ngspice's per-device summary (band 3, vc 0.384 V), the noise on vbn from 1 to 30 MHz was 0.12 mV rms and fell only slowly with frequency, and the band leg's PMOS copies (xln3.xtlp and xln3.xcl), the masters xml and xmf, the vbn driver's xmr and the rppd R_u ranked first. The loop corrects only the part below its 2.4 MHz bandwidth, and the edge at tap m keeps m/16 of the rest. The design was not changed. A heavier filter on the bias lines would lengthen the bias path's lag, which already misses its first-edge budget (bias_path_budgets in signoff/pending).
