@@ -96,7 +96,7 @@ def test_only_existing_plots_are_shown(tmp_path):
     _, text = generate(tmp_path, images=images)
     assert "![Tap 0 to tap 16 delay against vc in every band](img/tuning.png)" in text
     assert "img/lock_tt.png)" not in text
-    assert "(`doc/img/phase_noise.png`)" in text and "(`doc/img/lock_tt.png`)" in text
+    assert "(`doc/img/noise_tt.png`)" in text and "(`doc/img/lock_tt.png`)" in text
 
 
 # Inputs that must fail

@@ -60,7 +60,7 @@ PLOTS = [
      "The lock transient is the closed transistor loop at tt with a 62.5 MHz reference (schematic, `make lock-plot`)."),
     ("combiner_layout.png", "Layout of the edge combiner",
      "The combiner is drawn by `layout/combiner.py` (`make layout-plot`)."),
-    ("phase_noise.png", "Phase noise by source",
+    ("noise_tt.png", "Phase noise by source",
      "The phase noise is an estimate from .noise and delay-cell sensitivity, split by source."),
 ]
 
