@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew mismatch layout layout-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -38,6 +38,10 @@ bias-path:
 # Run the combiner skew bench at one corner
 skew:
 	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
+
+# Run the mismatch bench's search and figure once, without mismatch
+mismatch:
+	$(PYTHON) -m tekmel.mismatch_bench --corner $(CORNER)
 
 # Draw the combiner, and its picture for the documents
 layout:

@@ -19,7 +19,7 @@ RAW = "mismatch_line.raw"
 REFERENCES = (62.5e6, 40e6)
 TAPS = 17
 EDGES = 8
-FIRST_EDGE = 4e-9
+FIRST_EDGE = 2e-9
 WORKERS = 2
 
 # Time the delay and the output cycle on the third reference edge, as the loop
@@ -29,7 +29,7 @@ TIMED_EDGE = 3
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
 # the reference by three cells, and the combiner, buffer and spine add about 1.2 ns
-# at tt at 62.5 MHz.
+# at tt at 62.5 MHz. The first edge comes 2 ns in, after the operating point.
 STOP_PERIODS = 0.25
 STOP_MARGIN = 2e-9
 
@@ -44,7 +44,7 @@ GAIN_CODES = {62.5e6: 10, 40e6: 5}
 
 # Search vc on a count of runs. Lock is accepted within 3 ps of the period, and
 # the rest is taken out of the periods as the loop bench takes out its decay.
-RUNS = 5
+RUNS = 6
 LOCK_TOLERANCE = 3 * PS
 LOCK_LIMIT = 10 * PS
 
@@ -128,11 +128,21 @@ def trace_edges(path, vdd):
     return rises, measure.crossings(data["time"], data["v(far)"], half, "rise")
 
 
-def run_figures(path, vdd, edge=TIMED_EDGE):
-    """Delay of the timed edge, its phase error, and the cycle's raw and locked periods"""
+def run_figures(path, vdd, edge=TIMED_EDGE, limit=LOCK_LIMIT):
+    """Delays up to the timed edge, its phase error, and the cycle's raw and locked periods
+
+    A line far from lock has no clean output cycle, because the last latch is
+    still set when the next cycle begins, so its periods are None.
+    """
     rises, output = trace_edges(path, vdd)
-    periods, error = cycle_periods(rises, output, edge)
     delays = bias_path.edge_delays(rises, edge)
+    tap0 = rises[0]
+    if tap0.size <= edge:
+        raise ValueError(f"tap 0 rose {tap0.size} times, edge {edge + 1} needed")
+    error = float(tap0[edge - 1] + delays[-1] - tap0[edge])
+    if abs(error) > limit:
+        return delays, error, None, None
+    periods, error = cycle_periods(rises, output, edge)
     return delays, error, periods, locked_periods(periods, error)
 
 
@@ -174,31 +184,39 @@ def window(vdd):
 
 
 def first_band(period, vdd, corner):
-    """Fastest band that the typical model does not rule out, and its slope of log delay"""
+    """Fastest band that the typical model does not rule out"""
     from model import tekmel_model
 
     params = tekmel_model.nominal()
     low, _ = window(vdd)
-    for band in range(3, -1, -1):
-        if corner == "tt" and params.band_delay(band, low) < (1 - SKIP_SHARE) * period and band > 0:
-            print(f"band {band} skipped: the typical model gives {params.band_delay(band, low) * 1e9:.2f} ns"
-                  f" at V_lo against {period * 1e9:.2f} ns", flush=True)
+    for band in range(3, 0, -1):
+        delay = params.band_delay(band, low)
+        if corner == "tt" and delay < (1 - SKIP_SHARE) * period:
+            print(f"band {band} skipped: the typical model gives {delay * 1e9:.2f} ns at V_lo"
+                  f" against {period * 1e9:.2f} ns", flush=True)
             continue
         return band
     return 0
 
 
-def log_slope(band, vc, vdd):
-    """d ln(delay)/d vc of the typical model, the first step's guess"""
+def model_guess(band, period, vdd):
+    """vc of lock in the typical model, clipped to the window, and the model's slope of log delay there"""
     from model import tekmel_model
 
     params = tekmel_model.nominal()
-    return float(params.delay_slope(band, vc) / params.band_delay(band, vc))
+    low, high = window(vdd)
+    vc = params.lock_vc(band, period)
+    vc = low if vc is None else float(np.clip(vc, low, high))
+    return vc, float(params.delay_slope(band, vc) / params.band_delay(band, vc))
 
 
 def values(setup, reference, band, vc):
+    """Deck parameters, with the stop time stretched for a line that the model finds slow"""
+    from model import tekmel_model
+
     period = reference.period
-    stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN
+    longer = max(0.0, 1.1 * tekmel_model.nominal().band_delay(band, vc) - period)
+    stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN + longer
     step = period / EDGES / STEPS_PER_OUTPUT_CYCLE
     result = {"vdd": setup.vdd, "period": period, "first_edge": FIRST_EDGE, "vc": vc,
               "max_step": step, "stop": stop}
@@ -217,9 +235,10 @@ def simulate(setup, reference, band, vc):
         raise RuntimeError(f"{reference.label}, band {band}, vc {vc:.5f} V: {error}") from None
     run = Run(band, vc, float(delays[-1]), error, periods, locked, float(delays[-1] - delays[-2]))
     reference.runs.append(run)
+    spread = "" if locked is None else f", spread {spread_ps(locked):.2f} ps"
     print(f"{reference.label}, band {band}, vc {vc:.5f} V: delay {run.delay * 1e9:.4f} ns"
-          f" ({run.drift / PS:+.1f} ps on the edge before), error {error / PS:+.1f} ps,"
-          f" spread {spread_ps(locked):.2f} ps", flush=True)
+          f" ({run.drift / PS:+.1f} ps on the edge before), error {error / PS:+.1f} ps{spread}",
+          flush=True)
     return run
 
 
@@ -238,33 +257,39 @@ def next_vc(runs, target, low, high, slope):
 
 
 def search(setup, reference):
-    """Band as the logic's search picks it, then vc for lock, on a count of runs"""
+    """Band as the logic's search picks it, then vc for lock, on a count of runs
+
+    The first band is tried at V_lo, where the logic's search fails it. A slower
+    band starts at the model's lock point, and fails in turn only if its own
+    search ends at V_lo with the line still short of the period.
+    """
     period = reference.period
     low, high = window(setup.vdd)
     band = first_band(period, setup.vdd, setup.corner)
-
-    # Step down from the band until its slowest point in the window holds the period
+    vc, slope = low, model_guess(band, period, setup.vdd)[1]
     while True:
         if len(reference.runs) >= RUNS:
-            raise RuntimeError(f"{reference.label}: no band found in {RUNS} runs")
-        run = simulate(setup, reference, band, low)
-        if run.delay >= period:
             break
-        if band == 0:
-            raise RuntimeError(f"{reference.label}: band 0 is faster than the period at V_lo")
-        band -= 1
-    reference.band = band
+        run = simulate(setup, reference, band, vc)
+        if abs(run.error) <= LOCK_TOLERANCE:
+            break
 
-    # Search vc between the window's ends
-    slope = log_slope(band, low, setup.vdd)
-    while abs(reference.best.error) > LOCK_TOLERANCE and len(reference.runs) < RUNS:
-        own = [run for run in reference.runs if run.band == band]
+        # Step to the next slower band when this one is short of the period at V_lo
+        if run.delay < period and run.vc <= low:
+            if band == 0:
+                raise RuntimeError(f"{reference.label}: band 0 is faster than the period at V_lo")
+            band -= 1
+            vc, slope = model_guess(band, period, setup.vdd)
+            continue
+
+        # Aim at the period from this band's runs
+        own = [other for other in reference.runs if other.band == band]
         vc = next_vc(own, period, low, high, slope)
-        if any(abs(run.vc - vc) < 1e-6 for run in own):
+        if any(abs(other.vc - vc) < 1e-6 for other in own):
             if vc >= high:
                 raise RuntimeError(f"{reference.label}: band {band} is slower than the period at V_hi")
             break
-        simulate(setup, reference, band, vc)
+    reference.band = band
 
     best = reference.best
     if abs(best.error) > LOCK_LIMIT:

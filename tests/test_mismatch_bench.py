@@ -1,11 +1,14 @@
 """Mismatch jitter measurement tests"""
 
+import os
+import stat
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tekmel import measure, rawfile
+from tekmel import measure, mismatch_bench, rawfile
 from tekmel.mismatch_bench import (
     EDGES, Run, cycle_periods, locked_periods, next_vc, run_figures, spread_ps,
 )
@@ -138,7 +141,7 @@ def test_the_worse_reference_is_taken_in_either_order(spreads):
 # figures from a trace
 
 def test_trace_known_answer():
-    delays, error, periods, locked = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1)
+    delays, error, periods, locked = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=50 * PS)
     print(f"raw {periods / PS} ps, locked {locked / PS} ps, error {error / PS:.3f} ps")
     assert delays[-1] == pytest.approx(T_REF + 40 * PS, abs=0.01 * PS)
     assert error == pytest.approx(40 * PS, abs=0.01 * PS)
@@ -148,9 +151,15 @@ def test_trace_known_answer():
     assert spread_ps(periods) == pytest.approx(56.0, abs=0.01)
 
 
+def test_trace_far_from_lock_gives_no_periods():
+    delays, error, periods, locked = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=30 * PS)
+    assert error == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert periods is None and locked is None
+
+
 def test_trace_with_a_lost_output_edge_fails():
     with pytest.raises(ValueError):
-        run_figures(CASES / "mismatch_trace_lost_edge.txt", 1.2, edge=1)
+        run_figures(CASES / "mismatch_trace_lost_edge.txt", 1.2, edge=1, limit=50 * PS)
 
 
 def test_garbled_trace_fails():
@@ -190,3 +199,41 @@ def test_search_takes_the_slope_for_its_first_step():
 def test_search_stays_inside_the_window():
     vc = next_vc([run_at(0.384, 30e-9)], T_REF, 0.384, 0.552, slope=-2.5)
     assert vc == pytest.approx(0.552)
+
+
+# exit status of the bench
+
+def signoff_run(monkeypatch, tmp_path, body, netlist=True):
+    """The bench under sign-off's variables, with a stand-in simulator on PATH"""
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "header.spice").write_text("* corner tt\n")
+    if netlist:
+        (tmp_path / "netlist.spice").write_text("* leaves\n")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setattr(mismatch_bench.bench, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(sys, "argv", ["mismatch_bench"])
+    return mismatch_bench.main()
+
+
+def test_main_fails_when_the_simulation_fails(monkeypatch, tmp_path):
+    assert signoff_run(monkeypatch, tmp_path, 'echo "Error: no such vector"; exit 1') != 0
+
+
+def test_main_fails_without_a_trace(monkeypatch, tmp_path):
+    assert signoff_run(monkeypatch, tmp_path, "exit 0") != 0
+
+
+def test_main_fails_without_the_netlist(monkeypatch, tmp_path):
+    assert signoff_run(monkeypatch, tmp_path, "exit 0", netlist=False) != 0
