@@ -48,10 +48,15 @@ RUNS = 6
 LOCK_TOLERANCE = 3 * PS
 LOCK_LIMIT = 10 * PS
 
-# Skip a band only when the typical model's delay at V_lo falls short of the period
-# by more than this share. The line's own mismatch moves a whole line's delay by
-# well under 1 %, and the skipped bands miss by 14 % and more at tt.
-SKIP_SHARE = 0.08
+# Decide a band from the typical model only when its delay at V_lo misses the
+# period, or passes it, by more than this share. The search runs a band at V_lo
+# otherwise. At tt the model's bands are 14 % and more from the period, except
+# band 3 at 62.5 MHz, which is 3 % long in the model and 0.7 % short in this bench.
+DECIDED_SHARE = 0.08
+
+# Start each search at the band, lock point and slope of log delay that this bench
+# found at tt without mismatch. The model's lock points were 280 to 300 ps off.
+START = {62.5e6: (2, 0.4825, -2.07), 40e6: (1, 0.4052, -2.80)}
 
 
 # Figure
@@ -184,28 +189,30 @@ def window(vdd):
 
 
 def first_band(period, vdd, corner):
-    """Fastest band that the typical model does not rule out"""
+    """Fastest band that the typical model does not rule out, and whether it surely holds the period"""
     from model import tekmel_model
 
     params = tekmel_model.nominal()
     low, _ = window(vdd)
     for band in range(3, 0, -1):
         delay = params.band_delay(band, low)
-        if corner == "tt" and delay < (1 - SKIP_SHARE) * period:
+        if corner == "tt" and delay < (1 - DECIDED_SHARE) * period:
             print(f"band {band} skipped: the typical model gives {delay * 1e9:.2f} ns at V_lo"
                   f" against {period * 1e9:.2f} ns", flush=True)
             continue
-        return band
-    return 0
+        return band, corner == "tt" and delay > (1 + DECIDED_SHARE) * period
+    return 0, False
 
 
-def model_guess(band, period, vdd):
-    """vc of lock in the typical model, clipped to the window, and the model's slope of log delay there"""
+def guess(f_ref, band, vdd):
+    """Start of a band's search: this bench's typical lock point, else the model's"""
     from model import tekmel_model
 
-    params = tekmel_model.nominal()
     low, high = window(vdd)
-    vc = params.lock_vc(band, period)
+    if f_ref in START and START[f_ref][0] == band:
+        return float(np.clip(START[f_ref][1], low, high)), START[f_ref][2]
+    params = tekmel_model.nominal()
+    vc = params.lock_vc(band, 1 / f_ref)
     vc = low if vc is None else float(np.clip(vc, low, high))
     return vc, float(params.delay_slope(band, vc) / params.band_delay(band, vc))
 
@@ -259,14 +266,17 @@ def next_vc(runs, target, low, high, slope):
 def search(setup, reference):
     """Band as the logic's search picks it, then vc for lock, on a count of runs
 
-    The first band is tried at V_lo, where the logic's search fails it. A slower
-    band starts at the model's lock point, and fails in turn only if its own
-    search ends at V_lo with the line still short of the period.
+    The first band is tried at V_lo, where the logic's search fails it, unless
+    the typical model holds the period there by a wide margin. A slower band
+    starts at its guessed lock point, and fails in turn only if its own search
+    ends at V_lo with the line still short of the period.
     """
     period = reference.period
     low, high = window(setup.vdd)
-    band = first_band(period, setup.vdd, setup.corner)
-    vc, slope = low, model_guess(band, period, setup.vdd)[1]
+    band, holds = first_band(period, setup.vdd, setup.corner)
+    vc, slope = guess(reference.f_ref, band, setup.vdd)
+    if not holds:
+        vc = low
     while True:
         if len(reference.runs) >= RUNS:
             break
@@ -279,7 +289,7 @@ def search(setup, reference):
             if band == 0:
                 raise RuntimeError(f"{reference.label}: band 0 is faster than the period at V_lo")
             band -= 1
-            vc, slope = model_guess(band, period, setup.vdd)
+            vc, slope = guess(reference.f_ref, band, setup.vdd)
             continue
 
         # Aim at the period from this band's runs
