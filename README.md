@@ -113,6 +113,7 @@ Other targets:
 | `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
+| `make mismatch CORNER=tt` | The mismatch bench, once, without mismatch |
 | `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
 | `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
@@ -128,6 +129,7 @@ The benches take these options when you run them yourself. Each works in a folde
 | `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
 | `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
 | `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
+| `python3 -m tekmel.mismatch_bench` | `--corner`, `--out`. By hand it runs without mismatch, on the schematics |
 | `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
 | `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
 
@@ -255,6 +257,25 @@ Once a band's V_lo' point is done, one more run measures the pulse width through
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
 The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
+
+## Mismatch bench
+
+`python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks. Sign-off runs it once for each of the 20 samples at tt, each with its own `SIGNOFF_SEED`, and the row holds only if every sample holds. Run by hand it uses the schematics without mismatch.
+
+`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is searched from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Each run stops once the output edge after the fourth tap 0 rise is out, and takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz). The two references run side by side.
+
+The band follows the logic's search. A band that the typical model puts more than 8 % short of the period at V_lo (0.32·VDD) is skipped, and one that it puts more than 8 % long is taken without a run. Otherwise the band is run at V_lo, and the next slower band is taken when the line is short of the period there. vc is then searched in the window (0.32 to 0.46·VDD) from the lock point that the bench found at tt without mismatch, first with a fixed slope of log delay and then by secants through the two runs nearest to the period. The search stops when tap 16 of the third edge lands within 3 ps of the fourth tap 0 rise, or after six runs in all, and a residual of more than 10 ps fails the bench. The gain code is the loop bench's calibration code at tt (10 at 62.5 MHz, 5 at 40 MHz), because the code scales only the pump's share of the VIC.
+
+The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
+
+| Figure | Meaning |
+|---|---|
+| dj_pp_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps |
+| dj_62p5mhz_ps, dj_40mhz_ps | Peak-to-peak spread of the eight corrected periods at that reference |
+| dj_raw_62p5mhz_ps, dj_raw_40mhz_ps | The same before the correction |
+| band_62p5mhz, band_40mhz, vc_62p5mhz_v, vc_40mhz_v | Band and vc of the run that was kept |
+| lock_error_62p5mhz_ps, lock_error_40mhz_ps | e of that run, t(tap 16) - t(next tap 0) |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
 
 ## Model and logic
 

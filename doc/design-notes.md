@@ -347,3 +347,15 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Stack nodes on tracks.** Even in the mirror drawing, a stack node on its own track coupled to one input more than to the other. With both inputs on one shared track and the two stack nodes on two tracks, the skew bench read 9.8, 12.1 and 6.6 ps at tt, slow and fast, because the node of the leg that the input a charges sat between the a/b track and its partner. Series devices are now drawn on one diffusion with no contact between the gates, as a stack, so the nodes carry no wire at all. The skew bench on the extracted combiner then read 2.23, 3.42 and 1.44 ps at tt, slow and fast. The remaining spread is about 1 ps between the first-level inputs, because a's track lies below y's and b's above it.
 
 **Coupling between levels of the tree.** The level-2 wires run in their own channel below the tree, 3.5 µm under the level-1 wires. The level-1 wire into b of the first NOR lies over that NOR's own output wire, and the wire into a of the second NOR lies over its own. In the drawing before the stacks the two NORs showed a/b offsets of 1.1 and 3.4 ps at slow. With the stacks the level-2 offsets read 0.3 and 1.0 ps at tt, and the channel was left as it is.
+
+## Mismatch bench
+
+**Band 3 no longer holds 62.5 MHz at tt.** On `benches/mismatch_line.sp` with the extracted combiner, band 3's running delay at V_lo (0.384 V) is 15.881 ns at tt without mismatch, 119 ps short of the period. The same deck with the schematic combiner read 16.014 ns. The search therefore takes band 2 at 62.5 MHz at tt, where the line locks at 0.4825 V inside the window. Under mismatch band 3 held the period at V_lo in some samples and missed it in others, so the bench runs band 3 at V_lo in every sample as the logic's search would. Not changed: the band overlap still covers 62.5 MHz, but the loop bench's band 3 at tt came from the schematic combiner.
+
+**Whole-line shift under mismatch.** In sample 1 the line ran 4.6 to 5.6 % faster at the same vc than without mismatch, in both bands and at both references. Every cell moved together, so the shift comes from the shared bias path (the VIC's op-amps and mirrors) and not from the cells. The loop absorbs it by moving vc, but at 40 MHz band 1 then locked 0.6 mV above V_lo, so a larger shift can push 40 MHz into band 0. The range rows are taken without mismatch and do not show this. Not fixed.
+
+**Period spread under mismatch.** Without mismatch the bench reads 36.3 ps at 40 MHz (band 1) and 13.8 ps at 62.5 MHz (band 2). With mismatch the 40 MHz spread is 76.3 ps in sample 1 and about 96 ps in sample 2, against 60 ps, while 62.5 MHz reads 47.0 ps in sample 1. The starving NMOS of each cell is sized near gm/ID 25 for about 1.6 % of current σ, four times the 0.4 % of the cell budget (see Which way was kept). At 40 MHz, where a cell takes 1.56 ns, that alone is about 25 ps of σ a cell, so a spread near 80 to 100 ps over eight periods is what the sizing predicts. The bench does not separate the cells' share from the combiner's. Not fixed. The starving devices need about sixteen times their gate area for 0.4 %, which adds to the bias lines' capacitance and moves the band weights.
+
+**Output cycle far from lock.** The first version timed the output cycle on every search run and failed on 40 MHz band 1 at V_lo, where the line is 1.56 ns longer than the period. The last latch was still set when the next cycle started, so the first output edge of the cycle came late and the pairing failed. The bench now times the output only on runs within 10 ps of lock.
+
+**Stop time in a slower band.** The first version started every band at V_lo, and band 2 at 62.5 MHz took over 20 ns there, so tap 16 had not risen on the timed edge when the run stopped. A slower band now starts at its expected lock point, and each run's stop time is stretched by the typical model's delay.
