@@ -24,7 +24,7 @@ WORKERS = 2
 
 # Time the delay and the output cycle on the third reference edge, as the loop
 # bench times its delay points. At tt in band 3 the delay of the second edge read
-# within 0.4 ps of the third, and the eight periods of the second cycle within 1 ps.
+# within 0.4 ps of the third, but the last period of the second cycle 6 ps off.
 TIMED_EDGE = 3
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
