@@ -268,6 +268,8 @@ The band follows the logic's search. A band that the typical model puts more tha
 
 The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
 
+Each search took three runs a reference in samples 1 to 6, about 100 s of CPU a run, so the bench took 9.1 to 11.1 CPU-minutes a sample against its share of 5. The typical run without mismatch took four runs at 62.5 MHz and 13.8 CPU-minutes, before the searches started from the typical lock points.
+
 | Figure | Meaning |
 |---|---|
 | dj_pp_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps |
