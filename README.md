@@ -50,7 +50,8 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
+| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.3 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim signoff/tekmel.toml mismatch --samples 6`, tt | extracted combiner, schematic line |
+| Random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
 Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.

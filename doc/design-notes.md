@@ -1,322 +1,361 @@
-# Tekmel
+# Design notes
 
-Tekmel is the fabric clock IP of a network-on-chip router die in IHP SG13G2 at 1.2 V. It is an edge-combining delay-locked loop that multiplies a 40 to 62.5 MHz reference by exactly 8, so a 62.5 MHz reference gives the 500 MHz fabric clock. A first-order delay loop has no oscillator to accumulate noise, which suits a fabric whose retiming margin is lost to deterministic jitter and the reference spur.
+Each entry is a failure met while designing, with its cause and the fix.
 
-The reference runs through seventeen current-starved inverters. The loop holds the delay from tap 0 to tap 16 at one reference period, and an edge combiner of SR latches turns the sixteen taps into eight output cycles a period. Every block is a hand-written transistor netlist on the kit's sg13_lv devices, rppd resistors and a cap_cmim loop capacitor.
+## Loop and benches
 
-```
- ref ──► shaping ──► cell1 ─tap0─► cell2 ─► ... ─► cell17 ─tap16───┐
-                       │ tap0..tap16 (alternating polarity)        │
-                       ▼                                           │
-                  tap buffers ──► combiner ─ck─► output buffer ──► fclk (spine, gated by fclk_en)
-                                                   ▲     └───────► fmon (ungated, to the logic)
-                                 pre, bias_en ─────┘ clear the enable flops
- tap0 ──────────────────► PFD + shot pulse ◄───────────────────────┘
-                             │ up/dn
-                             ▼
-          precharge ──► charge pump ──► vc (4.26 pF) ──► VIC ──► vbn, vbp of all cells
-  gcal ──► calibration sink ─┘   ▲                      ▲ trim[1:0]
-                                 └── icp_ref ◄── VIC Icp branch ◄── gain[3:0]
-                   vc ──► window comparator (track) ──► vc_high, vc_low
- beta-multiplier bias ──► op-amps and comparators;  rppd ladders ──► V0, V_f, thresholds
-```
+**Behavioural combiner stuck high.** The first behavioural combiner ORed tap 2j with the complement of tap 2j+1, which is true between edges, so ck stayed high after the first edge. The set window of latch j is the time when taps 2j and 2j+1 are both high, after tap 2j has risen and before tap 2j+1 has fallen. The behavioural view now ANDs the two taps.
 
-## Results
+**Decay fit ran to a drift.** On a settled sequence with only 0.3 ps of noise, the fit of e_n = s + A(1 - β)^n once went to β = 1e-4 and gave s = -63 ps, because a very small β cannot be told from a linear drift. The fit now has a floor of β = 0.02. At that floor the cycle-30 tail alone fails the lock rule, and the loop's β is near 0.1 at the lowest allowed bandwidth.
 
-Each figure names the run that made it and the view it comes from. Every figure is from the schematic, with estimated wire loads, or from the model on the corner's own transistor runs. No block is drawn yet. The limits are the specification's, in `signoff/tekmel.limits.toml`. A row that is not met stands in `signoff/pending` with its reason.
+**Loop bench too slow.** The first loop bench swept 24 delay points on the whole core one after the other, about 70 s each, before a loop transient of about 14 minutes. The delay points now run as separate ngspice processes side by side, four at most, and only the band nearest the period is bracketed.
 
-The closed transistor loop locks at tt, slow and fast with its gain set by the calibration. The detector's gain is 1.0, the pump has a calibration sink of Icp/16, and the VIC's Icp branch takes a 4-bit code in 10 % steps. The calibration picks code 10 at tt, 12 at slow and 7 at fast at 62.5 MHz, aimed at β = 0.19 at tt with a 4.26 pF loop capacitor. The model's bandwidth then stays within 1.50 to 3.29 MHz over bands, references and corners, inside the 1 to 4 MHz of the specification.
+**First edge faster than a running line.** A quiet line is about 1.2 ns faster on its first edge than the same line once its cells' kicks have moved the starving gates, so a preset taken from the first edge started the loop more than a nanosecond off. The bench now lets the reference run eight cycles with run low and takes the preset on the ninth edge.
 
-| Row | Limit | Figure | Run | View |
-|---|---|---|---|---|
-| Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 0.59 (tt), 6.35 (slow), 1.49 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 11.8 (tt), 9.04 (slow), 24.8 (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 4.08 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -50.9 (stretch -35 met) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 5.45 (tt), 6.80 (slow), 5.10 (fast) | loop, each corner | model against schematic |
-| Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 36 and 36 (tt); 12, 44 and 44 (slow); 7, 28 and 28 (fast) | loop, each corner | schematic and model |
-| Small-signal loop gain (`loop.beta_small`) | | 0.198 (tt), 0.165 (slow), 0.237 (fast) at 62.5 MHz | loop, each corner | schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 241.4 (tt), 250.3 (slow), 224.1 (fast) | range, each corner | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.2 (slow), 687.9 (fast) | as above | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.87 (slow), 5.44 (fast) | as above | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.344 (tt), 0.478 (slow), 0.262 (fast) | as above | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.748 (slow), 1.764 (fast) | as above | schematic |
-| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.9 (tt), 12.3 (slow), 33.2 (fast) % of the period, from a 40 % phase | as above | schematic |
-| Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.88 (tt), 5.38 (slow), 4.53 (fast) | model, each corner | model on the corner's block simulations |
-| False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
-| Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 1.76 (tt), 1.50 (slow), 1.88 (fast) | as above | model |
-| Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
-| Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.3 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim signoff/tekmel.toml mismatch --samples 6`, tt | extracted combiner, schematic line |
-| Random jitter, ripple | | not measured: the benches are not built | | |
-| Slack and route of the logic | | not measured: the flow script is not built | | |
+**Shot pulse and a long start delay.** With the delay 0.3 ns longer than the period and the line running, the shot pulse swallowed a reference edge while the feedback edge of the cycle before was still in flight, so the PFD set DN for a whole period and paired every later edge wrongly. The bench now starts 0.3 ns short of the period, the case that the shot pulse is built for.
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
+**Loop rings with gate resistors.** With the 30 kΩ gate resistors and the slower VIC, the loop at tt rang (-306, +128, -52, +41 ps) and a 3 pF loop capacitor still overshot by 26 %. The resistors and the starving gates form a 20 ns filter in the path from vc to the delay, which is too close to a loop of β near 0.3. Not fixed. The first-cut shared lines with a 3 pF capacitor settled with a 6 ps overshoot but spread the output periods by 96 ps.
 
-The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
-
-The loop bench at 40 MHz at tt (`make loop-40mhz`, commit ab7ea2a, whose circuits are those of the clean-clone run) calibrated to count 23 and code 5, and locked in band 1 with spe_ps 0.41 ps, dj_pp_ps 33.3 ps, spur_dbc -52.6 dBc, power_mw 3.15 mW and step_error_pct 6.36 %, with beta_small 0.239 and a fitted β of 0.38. Every loop row holds there, although dj_pp_ps has only 1.7 ps of margin. Before the DN driver re-tune (commit 9c8e5a8) the same run read spe_ps 10.0 ps and dj_pp_ps 43.9 ps. The run took 75.7 CPU-minutes.
-
-The CPU-minutes of each bench in that run were as follows, with every bench and corner side by side on the 8 cores (the load average reached 16), so each figure is higher than on an otherwise idle machine.
-
-| Bench | Share | tt | slow | fast |
-|---|---|---|---|---|
-| loop | 35 | 47.6 | 45.3 | 51.8 |
-| model | 12 | 12.5 | 11.6 | 13.2 |
-| model under the model-row fault | 12 | 11.3 to 13.0 over the three corners | | |
-| range | 12 | 17.2 | 15.1 | 19.7 |
-
-The loop bench's largest part is its 30-cycle closed-loop transient (22.9 to 24.6 CPU-minutes), then the delay points (8.2 to 10.0) and the detector run with a VIC for each pump (6.1 to 7.8). The whole run took 46 minutes (2773 s) on 8 cores with nothing else running: 39 minutes for the benches, 7 minutes for the two faults, and the set-up and unit tests before them. It passed 374 unit tests and ended SIGNOFF OPEN, with every failing item listed in `signoff/pending`.
-
-![Tap 0 to tap 16 delay against vc in every band](doc/img/tuning.png)
-
-The tuning curves are made by `tools/plot_tuning.py` (`make tuning`): the delay of the first edge through a quiet line at nine values of vc from 0 V to VDD, every band, at tt, slow and fast. They were drawn on commit b9ed9de, before the combiner's tap buffers made the line about 6 % faster, and were not redrawn. The loop bench and the range bench time running lines instead, because the cells' kicks on the bias lines move a running line's delay away from the first edge's.
-
-Block figures from the block benches (`make bench-NAME CORNER=...`), schematic, at tt on the present blocks unless the row says otherwise. `doc/crossings.md` gives the block benches at the four crossings on commit 73b9107, and lists the runs that it lacks.
-
-| Block | Figure (tt) |
-|---|---|
-| VIC (`benches/vic.sp`) | Icp at V_lo 18.1 µA at code 8; the sixteen code factors within 0.10 % of 1.1^(g - 8) (0.32 % at slow, 0.48 % at fast, 0.90 % at slow_cold); G_u·R_u of the unit branch 0.988 at V_lo and 0.985 at V_hi |
-| Bias-line drivers (`benches/driver.sp`) | phase margin 64.6° (vbn) and 65.2° (vbp); the smallest over tt, slow, fast and the four crossings is 54.0° at fast_wcs |
-| Delay line (`benches/delay_line.sp`, fixed 25 µA) | 0.957 ns a cell; spread of the eight periods 37.8 ps; tap 16 cell less tap 0 cell +11.1 ps |
-| Pulse width (`benches/pulse.sp`, band 1 at V_lo') | change of a 40 % pulse -0.011 ns (high) and -0.002 ns (low) for each ns of delay, against 0.1 |
-| PFD (`benches/pfd.sp`) | reset pulse 140.4/138.5 ps up/dn (197.4/195.0 ps at slow, 105.1/103.8 ps at fast); chord gains 0.995 to 1.032 from -200 to +200 ps, 1.025 within ±10 ps (0.996 to 1.032 at slow, 0.996 to 1.026 at fast) |
-| Charge pump (`benches/cp.sp`) | net charge at lock -14.2 aC at 10 µA and -31.2 aC at 20 µA (missed, see `signoff/pending`), from `benches/cp_lock.sp`; mismatch ≤ 0.65 % over the window from 8 to 35 µA; leakage 0.0095 nA; calibration sink 0.994 to 0.996 of Icp/16; precharge of 3 pF in 56.0 ns |
-| Combiner (`benches/combiner.sp`) | skew of the eight rising edges 0.40 ps with ideal taps; 8 edges a period |
-| Output buffer (`benches/outbuf.sp`) | far-end 20-80 % rise/fall 114/101 ps; no pulse on fclk after ck stops high and pre rises, and none at power-up, at tt, slow, fast and the four crossings |
-| Bias (`benches/bias.sp`, commit 2d06299) | 4.95 µA; settles to 1 % in 122 ns |
-| Window (`benches/window.sp`, commit 2d06299) | trip error +0.6/+0.3 mV high/low; hysteresis 11.3/11.0 mV |
-
-![Phase error and vc of the loop at tt](doc/img/lock_tt.png)
-
-The plot is made by `tools/plot_lock.py` from the loop bench's own run folder at tt on commit 17e5a9a, whose circuits are those of the clean-clone run.
-
-## Getting started
-
-You need the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator, Yosys and the `signoff` command) and the IHP SG13G2 kit under `$PDK_ROOT`. Both commands below first run `tools/setup.sh`, which installs the Debian and Python packages that the project uses and stops when a tool or the kit is missing.
-
-| Command | What it does |
-|---|---|
-| `make main` | Runs the loop bench at the typical corner and prints its figures |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-
-CI runs `.ci/run`, which calls `make test`. The last timed run, the clean-clone run on commit b90941d, took 46 minutes on 8 cores, with the loop, range and model benches at three corners, the logic bench and both faults. The loop, range, model and bias-path benches print cpu_minutes, the CPU time of the bench's process and of the ngspice runs that it waited for.
-
-Other targets:
-
-| Target | What it runs |
-|---|---|
-| `make loop CORNER=slow` | The loop bench at another corner (tt, slow, fast and the crossings slow_cold, fast_hot, slow_bcs, fast_wcs) |
-| `make loop-40mhz CORNER=tt` | The loop bench at a 40 MHz reference, the low end of the range, in `build/loop-40mhz/CORNER` |
-| `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
-| `make bias-path CORNER=tt` | The bias-path bench |
-| `make range CORNER=tt` | The range bench |
-| `make mismatch CORNER=tt` | The mismatch bench, once, without mismatch |
-| `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
-| `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
-| `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
-| `make tuning`, `make lock-plot` | The tuning curves and the lock plot in `doc/img/` |
-| `make tables` | The device tables in `tables/` |
-| `make unit`, `make signoff` | The unit tests alone, or sign-off alone |
-
-The benches take these options when you run them yourself. Each works in a folder under `build/` named after the bench and the corner (`build/loop/tt`) unless you give `--out`. Under `signoff` the benches take their folder, and the transistor benches their corner and views, from the `SIGNOFF_` variables instead.
-
-| Command | Options |
-|---|---|
-| `python3 -m tekmel.loop` | `--corner`, `--out`, `--f-ref HZ` (40e6 to 62.5e6, 62.5e6 by default), `--gain CODE` (runs at that code and skips the calibration run), `--behavioural BLOCKS` (leaf blocks from `behav/`, comma-separated, or `all`) |
-| `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
-| `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
-| `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
-| `python3 -m tekmel.mismatch_bench` | `--corner`, `--out`. By hand it runs without mismatch, on the schematics |
-| `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
-| `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
-
-## Sign-off
-
-The project is judged by `signoff`, a tool that the project needs and does not contain. It is installed on the machine, and `signoff help` describes it. `signoff run signoff/tekmel.toml` runs every bench of the configuration at the typical, slow and fast corners and holds each figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. The last recorded verdict, from the clean-clone run on commit b90941d, is SIGNOFF OPEN. SIGNOFF OPEN means that every miss is listed in `signoff/pending`, and `make test` accepts it. SIGNOFF FAIL or SIGNOFF ERROR fails `make test`.
-
-`signoff/tekmel.toml` includes `signoff/tekmel.limits.toml`, a locked copy of the limits that must not be edited here. The leaf blocks are listed as cells, and the loop bench (`python3 -m tekmel.loop`) includes the delay line and the core above them.
-
-## Blocks
-
-| Block | File | Ports |
-|---|---|---|
-| Bias | `cells/bias.spice` | bias_en, nbias, pbias, vdd, vss |
-| VIC | `cells/vic.spice` | vc, trim1, trim0, gain3, gain2, gain1, gain0, nbias, vbn, vbp, icp_ref, vdd, vss |
-| Delay cell | `cells/delay_cell.spice` | in, out, vbn, vbp, vdd, vss |
-| Delay line | `cells/delay_line.spice` | ref, tap0 to tap16, vbn, vbp, vdd, vss |
-| Combiner | `cells/combiner.spice` | tap0 to tap16, ck, vdd, vss |
-| PFD | `cells/pfd.spice` | ref, fb, run, up, upb, dn, dnb, vdd, vss |
-| Charge pump | `cells/cp.spice` | up, upb, dn, dnb, pre, gcal, icp_ref, pbias, vc, vdd, vss |
-| Window comparator | `cells/window.spice` | vc, track, nbias, vc_high, vc_low, vdd, vss |
-| Output buffer | `cells/outbuf.spice` | ck, fclk_en, pre, bias_en, fclk, fmon, vdd, vss |
-| Core | `cells/tekmel_core.spice` | ref, fclk, fmon, pre, run, track, fclk_en, trim1, trim0, gcal, gain3, gain2, gain1, gain0, bias_en, vc_high, vc_low, vc, vdd, vss |
-| Control logic | `rtl/tekmel_ctrl.sv` | ref_clk, rst_n, fmon, vc_high, vc_low, reg_addr[2:0], reg_wdata[7:0], reg_wr, reg_rdata[7:0], bias_en, pre, run, track, fclk_en, trim[1:0], gcal, gain[3:0], lock, cal_fail |
-
-The logic's trim and gain buses are split into scalar ports in the netlists because SPICE has no buses. Band b = 2·trim1 + trim0, and band 3 is the fastest. The gain code g = 8·gain3 + 4·gain2 + 2·gain1 + gain0 selects one of sixteen gate-switched copies in the VIC's Icp branch, so that Icp(g) = Icp(8)·1.1^(g - 8), and code 8 is the calibration code. While gcal is high, the pump's calibration sink, one finger of the sixteen in its reference diode, pulls vc down at Icp/16.
-
-The loop capacitor is a cap_cmim 53.25 µm square in the core, 4.26 pF with typical passives and 3.84 pF at bcs. Every tap drives only an inverter pair in the combiner (`combiner_tap`), so that both edges of a tap see the same load, and the line's shaping and dummy outputs carry a copy of that pair. The output buffer clears its two enable flops while bias_en is low or pre is high, so fclk stays low at power-up and when ck stops high.
-
-The bias lines follow one convention. nbias is the gate voltage at which an sg13_lv_nmos of w=2u l=2u carries about 5 µA, and pbias is the gate voltage at which an sg13_lv_pmos of w=4u l=2u carries about 5 µA, so every consumer mirrors one of those two devices. The control voltage levels are fractions of VDD from rppd ladders: the VIC knee V0 = 0.25·VDD, and the window thresholds V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track is high. These levels sit lower than in the first plan so that the PMOS-input op-amps keep their common-mode range at 1.14 V.
-
-## Gain calibration
-
-The control logic measures Icp·T/C with the loop's pump, capacitor and window comparator, and sets the gain code that scales Icp to the reference and the corner. At wake-up, once the 40-cycle bias wait is over, it sets the code to 8 and precharges vc to VDD for 4 cycles with run low, in the band that the search will start with. It then releases pre and raises gcal, and the calibration sink pulls vc down through V_hi and V_lo. The logic counts the cycles between the two crossings, drops gcal, picks the code and starts the band search. It calibrates again after every loss of lock, once the two-cycle gate wait is over, and before the search that a restart begins. With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain[3:0].
-
-The count N is the number of reference edges after vc_high falls, up to and including the edge at which vc_low rises (`count_cycles` in `model/calibration.py`). Both comparator outputs pass through the same two synchroniser flops, so their delay cancels. N grows as Icp·T/C falls, so a longer count asks for a higher code. Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor. N0 = 31 is the count at code 8 that gives the loop its target gain, β = 0.19 at typical and 62.5 MHz. The ladder then runs from 14 to 63. A count under 14, a count that reaches 64, or a vc_high that has not fallen by the 250th reference edge after gcal rose ends in cal_fail, as `doc/logic.md` sets out.
-
-The thresholds, the calibration code, the time-out and the ladder's ends are generated into `rtl/tekmel_ctrl.sv` by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `python3 tools/gain_table.py --check` only compares, and `tests/test_logic_lint.py` fails when the RTL does not hold the table.
-
-The loop bench takes a count from the transistor calibration path in band 3 at code 8 (`benches/cal.sp`) and runs the loop at the code of that count. It also prints the count that the model gives on the bench's lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
-
-## Loop bench
-
-`python3 -m tekmel.loop --corner tt` (`make loop`, or `make main` after the setup) runs the whole transistor core at a 62.5 MHz reference, or at any reference from 40 to 62.5 MHz with `--f-ref` (`make loop-40mhz`). Every run is a plain deck in `benches/`. A deck reads its views from `views.spice` and its parameters from an include named after it (`loop_closed_params.spice` for `loop_closed.sp`), and the bench copies it with both into a separate folder, so that you can rerun any step by hand. At most two ngspice processes run at once, the bias-path runs included.
-
-| Deck | Run |
-|---|---|
-| `benches/cal.sp` | Gain calibration, the core's bias, VIC, pump, loop capacitor and window comparator from vc = VDD under the calibration sink |
-| `benches/loop_line.sp` | Running line at a held vc, with an optional 10 mV step of vc, for the delay points and the bias-path step |
-| `benches/loop_closed.sp` | Closed loop from the preset, with the PFD armed by run |
-| `benches/loop_cap.sp` | Capacitance on vc, a 10 µA step into vc of the idle core |
-| `benches/loop_pump.sp` | Pump currents against vc at the gain code, and the calibration sink and the VIC's Icp branch at code 8 |
-| `benches/loop_pfd.sp` | Detector transfer, the UP less DN gate width at seven phase errors from -200 to +200 ps, each pump fed by its own VIC at the band and code |
-
-The bench first calibrates the gain as the logic does. `benches/cal.sp` holds only the blocks that the count needs, as the core connects them: the bias, the VIC, whose icp_ref feeds the pump, the pump with its calibration sink, the loop capacitor and the window comparator. The line and the combiner are left out, because they load only vbn and vbp, which carry 80 pF and 48 pF of decoupling inside the VIC. The PFD is held reset through the calibration, so the pump's switch gates sit at its reset levels. A reference clock drives only the logic's input and clocks the count. vc is precharged to VDD in band 3 at code 8 for four reference cycles, and then pre falls and gcal rises. The run takes 0.25 ns steps and halts at the first reference rise after vc_low rises. The bench prints the count as cal_count and its code as gain_code, and a count beyond the ladder fails the bench. `--gain` skips the run and sets the code.
-
-At that code the bench chooses the band as the logic's search does. Starting at band 3, it times the tap 0 to tap 16 delay at V_lo and V_hi on the third edge of a running line, after two warm-up edges, and steps to the next slower band while even V_lo is faster than the period. In the band that holds the period it times two more points, aimed at the period and at a delay 0.3 ns shorter, because a running line's delay bends sharply as it nears the period. The delay points run side by side at a 40 ps step, which read within 2 ps of a 20 ps step at tt in band 3. Each delay point follows its edge from tap 0 down the even taps, taking at every even tap the first rise after the one before. A missing rise, or a hop of more than half a period, fails the bench, so a pulse that dies in the line shows instead of reading a period too long.
-
-The bench then presets vc for a delay 0.3 ns shorter than the period, lets the reference run for four cycles with run low, and raises run half a period ahead of the next tap 0 edge, so that the shot pulse arms the PFD on it. The 30 counted cycles start at that edge. The closed loop runs with a 20 ps maximum step. At tt from one preset, that step read spe_ps and dj_pp_ps within 0.2 ps of a 10 ps step, and every cycle's error within 0.63 ps, for 58 % of the CPU time.
-
-The reference comes from a pulse source with 150 ps edges behind 100 Ω. The logic's controls (run, pre, track, fclk_en, bias_en, trim1, trim0, gcal and gain3 to gain0) each come through 2 kΩ into 2 fF, and run rises with a 100 ps edge. The spine is a π of 1 pF, 50 Ω and 1 pF, and fmon, vc_high and vc_low carry 5 fF each. The running-line deck is the core without its window comparator and loop capacitor, with vc held through 10 Ω and every tap, bias line and icp_ref on its real load.
-
-The warm-up and the sign of the error both matter. A running line is slower than the first edge through a quiet line, because the cells' switching kicks move their starving gates, so band and preset are taken on a running line. With the delay longer than the period, the shot pulse swallows a reference edge while the feedback edge of the cycle before is still in flight, and the PFD then pairs every feedback edge with the wrong reference edge. A delay that is short at release is the case the shot pulse is built for, and the bench fails when the first error does not have the sign and size of the start.
-
-The phase error of cycle n is the time of tap 16's rising edge less that of tap 0's next rising edge. The bench fits e_n = s + A·(1 - β)^n over cycles 5 to 29 and prints spe_ps = |s|. locked is 1 when the fit's residual is under 2 ps rms, the fitted tail at cycle 30 is under 1 ps, and every fitted cycle has eight rising edges at the spine's far end. dj_pp_ps is the spread of the far-end rising-edge periods over the last 10 cycles with the fitted tail removed (dj_raw_ps without). spur_dbc comes from the settled edges of the far end, taken as a periodic wave and transformed exactly. power_mw is the supply power over the last 10 cycles.
-
-Beside the loop transient the bench runs, at the gain code and the lock point, the pump sweep, the capacitance step, the bias-path step (`tekmel/bias_path.py` on `benches/loop_line.sp` at a 40 ps step, one run whose baseline is the three settled edges before the step) and the detector run at a 10 ps step, timed on its first pair of edges after arming. Besides the loop figures it prints these.
-
-| Figure | Meaning |
-|---|---|
-| cal_count, gain_code | Count of the transistor calibration and the code that the loop runs at |
-| band, vc_preset_v, delay_slope_ns_per_v | Band chosen, preset, and dD/dvc at the lock point from a parabola through the three nearest delay points |
-| beta, residual_ps, tail30_ps | Fitted β, rms residual of the fit and its tail at cycle 30 |
-| detector_gain | G, the slope of the UP less DN width between -10 and +10 ps of error |
-| icp_lock_ua, loop_cap_pf | Mean of the UP and DN currents at the lock point at the code, and the capacitance on vc |
-| beta_small | G·Icp·\|dD/dvc\|/C from the bench's runs |
-| cal_count_model | Count that `calibrate()` gives on the model built from the bench's figures |
-| step_error_pct | Agreement of the model with the transistor loop, below |
-| cpu_minutes | CPU time of the bench and of every ngspice run, with a line for each part of the bench before it |
-
-The model (`model/tekmel_model.py`) is built from the band's four delay points, the pump current scaled back to code 8 by the measured ratio of the Icp branch, the capacitance, the bias-path shares, the detector transfer and the calibration sink of the pump sweep. It runs at the transistor loop's code through `Loop.cycle`, started from the transistor loop's first error, and is compared with it. step_error_pct is the larger of 100·|β_model/β_transistor - 1|, each β fitted over the cycles where |e - s| exceeds 20 ps, and the largest difference of the two responses as a share of the first error. When the model cannot be built, the bench prints the reason in place of step_error_pct and cal_count_model. The code is in `tekmel/loop.py` and `tekmel/measure.py`, with their tests in `tests/`.
-
-## Bias-path bench
-
-`python3 -m tekmel.bias_path --corner tt` (or `make bias-path CORNER=tt`) runs the loop bench's running-line deck (`benches/loop_line.sp`), the core without its window comparator and loop capacitor, at 62.5 MHz at the loop bench's lock point, with vc held through 10 Ω. It runs twice at a 20 ps maximum step, once plain and once with a 10 mV step of vc where tap 0 crosses on the sixth edge, and follows each edge down the even taps. It prints first_edge_pct and second_edge_pct, the shares of the final delay change (the mean of edges 6 to 10 after the step) that the first two edges after the step carry, pair_spread_ps, the largest spread of the eight tap-pair delays (tap 2j to tap 2j + 2) over the three settled cycles before the step, and running_delay_ns, the delay of the edge before the step. `--band` and `--vc` skip the search for the lock point, and `--gain` sets the gain code (8 unless given). The loop bench runs the stepped run alone at its lock point and code, at a 40 ps step, and takes the change against the mean of the three edges before the step, for the model's bias-path shares.
-
-| Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
-|---|---|---|---|---|---|---|
-| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.5 | 99.9 | not printed | | at least 75, at least 97, at most 8 |
-| As above, code 12, lock point 0.383 V | slow | 36.3 | 103.5 | not printed | | |
-| As above, code 7, lock point 0.419 V | fast | 73.6 | 99.6 | not printed | | |
-| Driven lines, 80 pF and 48 pF, 15 kΩ drivers (earlier design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | |
-| Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
-| Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
-| Driven lines, 40 pF and 24 pF (not kept), band 3, lock point 0.4232 V | tt | 66.8 | 99.2 | 41.0 | 15.98 | |
-| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4157 V | slow | 44.0 | 101.5 | 35.4 | 16.00 | |
-| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4475 V | fast | 76.1 | 99.9 | 53.9 | 15.98 | |
-| Driven lines, 20 pF and 12 pF (not kept), band 3, vc 0.423 V | tt | 69.8 | 99.3 | 65.0 | 15.99 | |
-| First cut with gate resistors (not kept), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | |
-| First cut with gate resistors, band 3, lock point 0.421 V | tt | 3.0 | 32.7 | | | |
-| First cut, band 3, lock point 0.492 V | slow | 1.3 | 21.8 | | | |
-| First cut, band 2, lock point 0.484 V | fast | 6.2 | 41.3 | | | |
-| Stiff lines (not kept), band 1, vc 0.498 V | tt | 77.7 | 94.3 | 68.7 | 16.36 | |
-| Steered cells (not kept), band 2, vc 0.405 V | tt | 77.8 | 109.8 | 18.5 | 16.33 | |
-| Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
-| Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
-
-All rows are schematic. The three rows of the design come from the loop bench's own step run at the lock point (40 ps maximum step, one run against the three settled edges before the step) in the clean-clone run on commit b90941d, which prints no spread or running delay, and the bias-path bench was not run on its own with this design. The three rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341 (40 pF rows: commit c557881), read with the bench's functions. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge. The three other first-cut rows come from the same step run inside the loop bench (20 ps step) in the clean-clone sign-off run on commit 2d1132b, which prints no spread or running delay. The stiff-line and steered rows are the runs recorded in `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since; the stiff lines were run only at tt. No design meets all three budgets. The present design meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
+**Reference pulse dies in the line.** At low cell currents the high phase of the reference pulse shrinks along the line until it is gone. It dies on ideal vbn and vbp sources exactly as on the driven lines, and keeps 7.87 ns to tap 16 once the combiner, output buffer and PFD are taken off, so the cause is the tap load and not the bias lines. Each combiner slice's set NAND and reset NOR switch only while the leading edge passes, so that edge carries their Miller and channel charge at every even tap. In band 3 at tt the leading edge took 1.43 ns from an odd tap to the next even tap and the trailing edge 0.57 ns, so the high phase loses about 0.37 ns for every nanosecond of line delay and the 8 ns pulse of 62.5 MHz is gone at about 1.1 periods of delay. The first cut with 30 kΩ gate resistors kept its pulse in every band on the range bench, which was not traced further. Partly fixed: the band legs are 1.33 times the first cut's currents, so band 3 holds 62.5 MHz at tt with its V_lo point at 17.5 ns, where 0.63 ns of high phase is left at tap 16. A tap load that is the same on both edges is not built.
 
 ## Range bench
 
-`python3 -m tekmel.range_bench --corner tt` (`make range`) runs two plain decks of `benches/`, each copied into a separate folder beside an include named after it (`range_trips.spice`, `range_point.spice`) that holds the corner, the views and the run's parameters. `benches/range_trips.sp` ramps vc slowly through each of the window comparator's thresholds, up and back down at 4 mV/µs, to find its trip points and hysteresis. `benches/range_point.sp` holds the bias, the VIC at code 8 and the line with vc held through 10 Ω, the pump's reference diode on icp_ref, the combiner with the output buffer's input inverter on ck, and the PFD's input inverters on tap 0 and tap 16. Two runs go side by side.
+**A guessed period killed the pulse.** The first range bench ran each point at a fixed guess of the period first (32 ns at vc = 0 V). In band 0 at 0 V at tt, where the delay is about 45 ns, tap 16 never crossed VDD/2, because the trailing edge crosses the line faster than the leading one. The first guess now comes from one quiet-line edge, 2 to 5 % short of the running delay.
 
-The bench times the running tap 0 to tap 16 delay of every band at four points: VDD, the worst trip points V_hi' = V_hi - 10 mV - hysteresis and V_lo' = V_lo + 10 mV + hysteresis, and 0 V. At VDD, at 0 V and in band 3 at V_hi' and V_lo', one edge through a quiet line gives the first period, and that run stops as the edge reaches tap 16. The points of bands 0 to 2 at V_hi' and V_lo' skip the quiet edge and start at a period guessed from their own quiet edges at VDD and 0 V, shaped like the running delays of the next faster band, so that band 2 waits for band 3, band 1 for band 2 and band 0 for band 1. Each timed run sends three reference edges at its period and times the second, and it stops once tap 16 has passed that edge. A point is run again at its running delay while the period and the delay differ by more than 5 %, three timed runs at most. A period 8 % short moved the delay by less than 0.1 % at fast, but at slow, where the line is still slowing between the first and second edge, the delay moves by about 0.09 % for each % of period. The time step is a fiftieth of the period, 100 ps at most. Every run finds its operating point by source stepping and solves with KLU. A lost or added edge fails the bench. At its end the bench prints the simulator's CPU time for each kind of run and cpu_minutes for the whole bench.
+**Band 3 and band 2 overlapped by 1.3 % at slow.** Without gate resistors the running line's delays at the worst trip points moved, and at slow band 3 read 17.07 ns at V_lo' against band 2's 16.84 ns at V_hi'. Band 2's leg weight went from 0.80 to 0.812, which moved band 2 by about 1.5 % and gave 2.69 % and 3.26 % for the pairs on either side of it at slow.
 
-Once a band's V_lo' point is done, one more run measures the pulse width through the line. The reference stays low for 60 % of its first two periods and 40 % of its third, so that a 40 % high phase and then a 40 % low phase enter the line, each after the line has carried an edge of each sign. The period is the band's V_lo' delay, at most 25 ns, and 25 ns (40 MHz) in band 0. The bench follows one pulse of each kind from tap 0 to tap 16 and prints its width there as a share of the period (pulse_bB_high_pct and pulse_bB_low_pct, named by the short reference phase). A pulse lost in the line counts as 0 % and is named on a separate line.
+**A coarse time step aborted.** In band 0 at 0 V with a 40 ns period, an 800 ps maximum step (a fiftieth of the period) stopped with "timestep too small" on a combiner latch node. The step is now the smaller of period/50 and 100 ps, which gave the same delay within 10 ps of a 20 ps step in 42 % of the run time.
 
-| Figure | Meaning |
-|---|---|
-| fout_low_mhz | 8/D_0(V_lo') |
-| fout_high_mhz | 8/D_3(V_hi') |
-| overlap_pct | The smallest of 100·(D_b+1(V_lo') - D_b(V_hi'))/D_b+1(V_lo') |
-| start_min_ratio, start_max_ratio | The largest of D_b(VDD) and of D_b(0 V) over T_start(b), with T_start(3) = 16 ns and T_start(b) = max(16 ns, D_b+1(V_lo')) |
-| pulse_min_pct | The narrowest of the eight pulses at tap 16, as a share of its period |
-| cpu_minutes | CPU time of the bench and of every ngspice run |
+**Slow trip deck at fast.** The comparator's trip deck took 437 s at the fast corner against 179 s at tt, with twice the time steps between 0.40 and 0.55 V at -40 °C. The comparator outputs switched cleanly. The node that keeps the solver busy was not found.
 
-The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
+## Bias
+
+**Bias settled too slowly.** The first version drove the 0.5 pF of consumer gates straight from its core diodes. With a core loop gain near 0.6 the slow mode had a time constant of about 50 ns, and the start-up kick overshot to four times the final current, so settling took 290 to 480 ns over corners. The output diodes now sit in their own mirror branches, which leaves about 10 fF on the core nodes. Settling is now 100 to 124 ns at every corner and crossing, for 10 µA more supply current.
+
+**Settling measure found the disable edge.** The bias bench first looked for the last 1 % crossing over the whole run and reported 1400 ns, the time of bias_en falling. The error signal is now masked before the disable.
+
+## Window comparator
+
+**Hysteresis read high on a fast ramp.** A 30 mV/µs ramp read 16 to 21 mV of hysteresis against 9 mV static. The off side of the latch fell to 0.05 V and climbed back slowly through a high-impedance node loaded by large load gates (w=3u l=4u). The loads are now w=1.5u l=2u, the same W/L with a quarter of the capacitance, and the bench ramps at 5 mV/µs near the thresholds, close to the pump's slew of 5 to 12 mV/µs into 2 pF.
+
+**Control-section values in ngspice.** `{vdd}` is not expanded inside `.control`, a measured value is lost once the next analysis makes a new plot, and a trigger asked for a falling crossing that did not exist. The benches read the supply from `v(vdd)` and trigger on the first falling crossing.
+
+## Delay line and VIC
+
+**Reference edge into cell 1.** A sharp reference edge gave cell 1 a faster input ramp than the line's own, which moved the next cell's delay by about 140 ps. Two starved shaping cells now sit ahead of cell 1, so tap 0 sees a line-shaped edge and still rises on the falling reference.
+
+**Tap 16 load.** An unloaded dummy cell 18 slowed tap 16 by about 50 ps through the Miller charge of its switching pair. The dummy output is now loaded like a tap, by a cell 19 and PFD-sized inputs, which brought tap 0 and tap 16 within 3.4 ps at tt on the bench's stand-in loads.
+
+**Soft VIC knee.** The output of a five-transistor OTA stops near 0.8 V, so the forcing PMOS never turned off below V0. It leaked 1.6 µA there and G_u·R_u was 0.82 at V_lo. A PMOS follower output stage now pulls the forcing gates to vdd.
+
+**VIC op-amps at the slow corner.** The follower needed 0.6 V of VSG and the 1u/1u mirror masters were weak, so the floor op-amp saturated 37 mV short of V0 and the linear op-amp tracked vc with a slope of 0.87. The masters are now 2u/1u units, the follower is w=8u at 10 µA, and the OTA devices are longer (pair l=1u, loads l=2u).
+
+**Band legs inside the op-amp loops.** The band legs first hung on the op-amp-driven gates, about 1 to 2 pF. They now sink from the cells' PMOS diodes, fed by a passive NMOS sum diode, outside the op-amp loops.
+
+**Delay law steeper than 1/I.** The line's delay goes as I^-1.3, not as 1/I, which breaks the hand rules for the start and overlap margins. The band 1/2 overlap came out at 1.8 % and D_1(0) failed the start rule, both at the worst trip points.
+
+**Bias-line kicks.** Switching kicks on vbn and vbp make each cell slower than the one before, by 1.7 to 3.5 % from cell 4 to cell 16 with bench diodes, which spreads the eight output periods. Stiffer diodes and decoupling reduce it (1.3 % with 20 pF).
+
+**A second operating point of the VIC at vc = VDD.** The tuning sweep on `benches/vic_line.sp` read 7.63 ns for band 1 at vc = VDD at tt, slower than band 0 (6.26 ns), while the range bench's first edge in the whole core read 5.86 ns. The same deck with gmin stepping (`.option noopiter`) also reads 5.86 ns, so direct Newton found a second DC solution, and the line stayed on it for the whole 100 ns run. The sweep now uses gmin stepping. Not traced further: whether the VIC can settle on that state when the logic precharges vc to VDD was not simulated.
+
+## Combiner and output buffer
+
+**ck duty of 74 %.** The latch lets a set override a reset, and the set NAND's second-input PMOS was long and weak, so the set returned high about 630 ps after the odd tap and held the latch past its reset. A short, wide PMOS of the same gate area (so the tap load is unchanged) and a shorter bottom NMOS brought the duty to 57 %.
+
+**ck duty of 57 %.** The reset path went through three gates against two on the set side. The tree now takes the latch's inverted output, so set and reset each reach the tree through three gates. The duty is 44.7 to 52.6 % over corners and crossings.
+
+**Slow far-end edge.** With a 60u/120u last stage the far-end rise was 155 ps at the slow corner. The last stage is now 72u/144u with a 14u first driver, which gives 141 ps at slow and 2.2 mW at fast.
+
+**Combiner skew under mismatch.** The first version spread the eight rising edges by 7.7 to 15.3 ps with the kit's mismatch models on, because the kit's length mismatch is 1.5 % of current at minimum length. The latch and tree timing devices now use L = 0.2 µm, which gave about 3.3 ps sigma an edge on three seeds at tt, for 170 ps more latency.
+
+**Output buffer bench run time.** A 2 ps `.tran` step capped the internal step and a control loop walked 55,000 points, so the bench took 9 minutes. The bench now uses a 10 ps step and counts crossings with vector operations.
+
+## PFD and charge pump
+
+**PFD reset polarity.** The reset came out as armed AND NOT both set, so the detector was reset only while armed. The NAND output is now the active-high reset.
+
+**PFD reset pulse of 670 ps.** A NAND, a long-channel delay chain and a buffer gave about 60 ps a stage at tt. The reset is now one complex gate on the flops' internal nodes, three stages in the loop, which gives 145 ps at tt.
+
+**Pump replica loop oscillated at fast.** In the closed loop at fast the settled phase error wandered between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, and missed the lock rule. A run that saved the pump's nodes showed its replica node swinging 26 mV peak to peak and its UP gate 15 mV at 57 MHz, which the 62.5 MHz reference aliases to the slow wander. The replica loop's only compensation was 0.5 pF on the replica node, so its crossover sat near the UP gate's pole. With up and down held off and vc kicked by 20 mV, the pump alone still swung 4.3 mV at fast, 0.58 mV at tt and 0.15 mV at slow 350 ns after the kick. Fixed with 2 pF on the replica node, which left under 1 µV at all three corners.
+
+## Delay path with the real tap loads
+
+**Stand-in tap loads.** The first cut was sized with small stand-in loads, but the real combiner and PFD put about 32 fF on every tap. With them 16 ns needed 30 µA a cell, twice the design current, and in the loop the fastest band gave 28.9 ns at the window centre at tt, so no band could lock 62.5 MHz. The band currents were sized again from delay-against-current sweeps with the real loads at each corner, and the benches now load the line with the real combiner, output buffer and PFD.
+
+**Cell 1 faster than cell 17.** The second shaping cell carried only a PFD-sized load, which made cell 1 392 ps faster than cell 17. The shaping outputs now carry copies of the combiner's set and reset inputs and a PFD input, the even copy on the first and the odd copy on the second. The match is +3.1 ps at tt, -7.2 ps at slow and +10.7 ps at fast. The copies' partner inputs are held static, which may explain the drift with corner.
+
+**Kicks on the shared bias lines.** Each switching cell kicks its starving gates through its drain charge. On shared lines the eight output periods spread by 82 ps. Adding 2 pF on each line only brought that to 64 ps, because the line's own gates are already about 7.5 pF, and four times stiffer diodes gave 48 ps. Each starving gate now sits behind its own 30 kΩ rppd, which gives 17.5 ps at tt. A 60 kΩ resistor gave 5.2 ps but adds a gate time constant of about 40 ns, close to the loop bandwidth, so it was not adopted.
+
+**Hidden corner compensation.** On shared lines the kicks had slowed the whole line by about 22 %, most at the fast corner, and that was why the first cut's corners nearly coincided. With the gate resistors both 62.5 MHz at slow and 40 MHz at fast fell out of range. Doubling both starving widths cut the slow corner's delay at 20 µA by 15 % through less headroom loss, and new band weights (21/26/32/41) brought all three corners back inside the range rules.
+
+**Delay law with the real load.** With the real load the delay goes as I^-0.55 to I^-1.0, not I^-1.3, so R_u = 40 kΩ would have given β near 0.17. R_u is 26 kΩ, which gives β = 0.247 at tt. β at 40 MHz is about 1.8 times that at 62.5 MHz, so the fast corner at 40 MHz reaches about 5.3 MHz of bandwidth.
+
+**VIC legs and channel-length modulation.** The band legs sit at the drain voltage of the vbp diodes, so m_b read 4 to 14 % above the device count, more in the lower bands. The weights were set from the VIC bench's measured currents.
+
+**Lost vectors in the range bench.** Vectors vanished after each transient, and a stale value was reused when a measure failed (band 0 at fast read 5.52 ns at every point). The bench keeps its results in the constants plot under separate names.
+
+**Break-before-make steering.** In the first pump up/upb and dn/dnb crossed at mid-rail, where both switches of a pair are off, so the source and sink drains moved and about 1 fC a cycle went into vc, a static offset near -63 ps. The final drivers are now skewed (the UP pair with a strong pull-down and a weak pull-up, the DN pair the mirror image) so that the closing switch conducts before the other opens. The net charge is now +23, -33 and +68 aC at 10 µA at tt, slow and fast.
+
+**Feedback side faster.** The fb dummy flop was held clear and loaded its clock less than the arm flop loads the reference clock, the fb clock wire was half as long, and the reset pull-up had the two flop nodes in fixed stack positions, so dn was 14 to 23 ps wider than up. The dummy is now a copy of the arm flop on runb, the wires are equal, and the pull-up is two stacks in opposite order.
+
+**Starved replica loop.** A fixed 5 µA bias into the correction diode forced the replica amplifier to hold a large input offset, so the replica node sat 60 to 100 mV off vc and the currents differed by 5 to 6 % at 10 µA at slow. That diode is now fed from a PMOS on pctrl, so its current scales with Icp. The worst mismatch over the window is now 1 %.
+
+**Pump leakage at 125 °C.** Drain leakage of the precharge stack and gate leakage of large op-amp inputs on vc gave 0.83 nA at slow. The middle node of the precharge stack is now held at the dump node while off, the precharge switches are 1 µm wide and the op-amp inputs are 5 µm by 0.5 µm, which gives 0.235 nA.
+
+**Rejected steering variants.** Cross-coupled NOR and NAND overlap drivers left up at 0.43 V inside a 150 ps pulse (-1.9 fC). All-NMOS steering starved the UP switch by body effect above vc = 0.5 V at 1.14 V, and at 8 µm its gate feed-through added +930 aC. 2 µm NMOS switches with the PMOS design gave +400 aC.
+
+**Time step in the pump bench.** A 50 ps maximum step read +58 aC of net charge against -66 aC at 2 ps, so the pump bench keeps a 2 ps step.
+
+## Logic
+
+**Register writes lost after reset.** Writes made right after the reset was released were lost, because the reset synchroniser holds the logic in reset for two more reference edges, and the forced-band cases at first searched from band 3 and locked. The bench now waits three cycles before its first write, and `doc/logic.md` states that writes are ignored for two cycles after reset.
+
+**No fast-reference case at typical.** With typical parameters band 3 at VDD is 3.19 ns, faster than any reference, so the detector never pairs across two periods and the trial time-out could not be exercised. The `too_fast` case adds 7.55 ns to every band, as the slow corner does, so band 3 at VDD is 10.7 ns against a 9.76 ns period. vc then settles inside the window with a Gray advance of 8, and the time-out raises cal_fail.
+
+**A one-flop Gray sample passes simulation.** In Icarus a Gray count sampled by one flop only shifts the count by a cycle, and every case passed on that version, so it cannot serve as the planted logic fault. The fault is a gate wait shortened to one cycle instead. The two-flop synchroniser is left to the flow's constraints.
+
+## Bias path, stiff lines
+
+**Starving NMOS in weak inversion.** The first cut's 12u/3u starving NMOS sat at about 0.35 V on vbn, near gm/ID 25 rather than the 10 that its comment assumed, so its current sigma was about 1.6 % instead of 0.65 %. The stiff-line cell runs both starving devices in strong inversion, the NMOS at 10u/10u (0.24 %) and the PMOS at 8u/2u (0.34 %).
+
+**Switching pair against tap load.** A switching pair large enough for the 0.4 % budget (5u/1u and 4u/0.5u) gave 6 ns edges against the 8 ns reference pulse at 13 to 24 µA a cell, and no edge reached tap 4. The pair went back to 2u/0.26u. Not fixed. Meeting the budget needs more cell current and band weights sized again for it.
+
+**Follower-driven mirror gates.** At 18 µA the VIC's PMOS follower left too little VSG, so op-amp F stopped 100 mV short of V0 and I_f came out at 12 µA instead of 18 µA. Each op-amp now drives an NMOS transconductor into a PMOS diode that is the master of every copy.
+
+**Two loops on R_u.** Op-amp 0 holding the bottom of R_u while op-amp L forced its top made the two loops oscillate together at 120 to 220 MHz. R_u now goes to ground, and the knee comes from two op-amps on one master diode, so the top of R_u follows the larger of vc and V0.
+
+**Line-driver oscillation.** The first line drivers oscillated near 85 MHz. A resting starving gate sits behind its own channel resistance, so above about 25 MHz the line looks resistive, and the loop gain stayed near 5 dB up to 300 MHz. 20 pF of decoupling on vbn and 10 pF on vbp keep the line capacitive through the crossover.
+
+**A running stiff line falls off a cliff near the period.** On a running line at 62.5 MHz band 2 read 15.6 ns at vc = 0.412 V and 32.7 ns at 0.384 V, and with the band legs scaled by 0.69 band 3 lost its edge at V_lo. The taps of the 0.384 V point show the pulse shrinking from 5.93 ns at tap 0 to 1.66 ns at tap 16, and the first pulse dying before tap 16, so the delay point paired tap 0's ninth rise with the rise a period later. The shrinking is the combiner's tap load of the note above, not the bias lines. This is one reason the stiff-line cell was not kept.
+
+**Kicks with stiff drivers.** With those drivers the settled tap pairs still run from 2007 to 2076 ps at tt (68.7 ps of spread), fast at the ends of the line and slow in the middle, which is the kick pattern. Not fixed.
+
+## Bias path, driven lines
+
+**Driver gains ring with the first-cut master.** The first cut's starving NMOS runs near gm/ID 25, four to five times the gm of the stiff-line master, and its PMOS gates are three times the area, so the stiff-line gains of 10 (vbn) and 8 (vbp) overshot a 3 % step of the leg current by 16 % and 41 %. Gains of 7 and 5, with 12 pF on vbp, give 0.9 % and 1.6 %.
+
+**First-cut band currents too low without gate resistors.** Without its gate resistors the running line is slower, and at the first cut's band currents no band held 16 ns with a live pulse (band 3 at V_hi read 16.47 ns with 1.46 ns of high phase left). The band legs are now 1.33 times those currents.
+
+**Which way was kept.** Neither the stiff-line cell nor the steered cell met all three bias-path budgets, and the stiff-line cell's pulse died near the period. The first-cut cell without gate resistors on the stiff-line VIC and drivers locks at tt and slow, so it is the design. With the decoupling of the note below it carries 66.8 % and 99.2 % of a vc step on the first two edges at tt (44.0 and 101.5 % at slow, 76.1 and 99.9 % at fast), so it misses the first-edge budget (75 %) at tt and slow, the tap-pair spread (41 ps at tt against 8 ps) and the cell's mismatch budget (its starving NMOS near gm/ID 25 gives about 1.6 % of current sigma against 0.4 %).
+
+**Reference spur at slow with 20 pF on vbn.** With 20 pF on vbn and 12 pF on vbp the loop locked at slow with a spur of -26.96 dBc, missing the -30 dBc row that the first cut's gate resistors had met at -45.6 dBc, and the tap-pair delays spread by 65 ps at tt. The spur and the spread are the cells' kicks on the shared lines, which the decoupling divides. Fixed by doubling both capacitors, 40 pF on vbn and 24 pF on vbp, with the driver gains raised to 10 and 7 so that a 3 % step still settles in about 3 ns: the spur at slow is -30.17 dBc and the spread 41 ps at tt. The margin on the spur row is 0.17 dB.
+
+**Tap-pair spread with 40 pF on vbn.** With 40 pF and 24 pF the settled tap pairs still spread by 41 ps at tt and 54 ps at fast, and the deterministic jitter was 46.3 ps at tt and 55.6 ps at fast against 35 ps. Fixed by doubling the decoupling again, 80 pF on vbn and 48 pF on vbp, with the driver gains doubled to 20 and 14 so that each driver's crossover stays near: the spread is 24.7 ps at tt, 24.7 ps at slow and 34.2 ps at fast, and the jitter 31.3, 24.2 and 33.5 ps, in one run a corner that also holds the pump fix below. The two capacitors take about 0.09 mm² of MIM.
+
+**Fast corner did not settle.** At fast the loop's error wandered between +3.7 and +13.1 ps, about 10.5 reference cycles a turn, with vc moving by 0.2 mV, after a clean first approach (-316, -235, -125, -48, -3, +15 ps), and the fit's residual of 2.66 ps missed the lock rule. The cause was the pump's replica loop oscillating near 57 MHz (PFD and charge pump, below). With 2 pF on the replica node the error at fast settles at +8.7 ps by cycle 12.
+
+## Bias path, steered cells
+
+**Dump drop put the starving PMOS in triode.** With 2 µm dump switches and the P dump rail at 0.9 V, the starving PMOS's drain sat at 1.01 V while dumping, leaving it 0.19 V. The dump switches are now 6 µm (P) and 3 µm (N), with the rails at about 0.8 V and 0.4 V.
+
+**Steering still spreads the periods.** With eight-copy diode drivers the kicks of a steered line spread the eight periods by 35.7 ps, 18.5 ps in the core at tt. With ideal bias lines, ripple on the dump rails (23 mV and 40 mV) still gives 11.4 ps. The first-cut starved cell without gate resistors on the same drivers gives 146 ps. Steering cuts the spread about fourfold at about four times the cell current, but diode drivers do not reach 8 ps. This is why the steered way was not kept.
+
+**Weak delay law leaves β low.** The steered line's effective exponent of 0.46 gives β = 0.097 at tt with R_u = 26 kΩ and 3 pF. Reaching 0.22 needs R_u/k of about 11 kΩ and so about 39 µA of pump current. Not fixed, because the steered way was not kept.
+
+**Faster VIC op-amps saturated.** With 20 µA tails and a 40 µA PMOS follower whose bulk was on vdd, the follower needed about 0.7 V of VSG and the op-amp output fell to 0.08 V. Shunt compensation without Miller splitting rang for more than 60 ns. The pole at the R_u node, near 90 MHz, bounds this forcing loop.
+
+**Corner spread of the cell current.** Because I_u follows rppd, the cell current at a fixed vc is 1.57 times higher at fast than at slow, and the in-window range of about 2.5:1 cannot cover both 40 MHz at fast and 62.5 MHz at slow with the steered line's weak law.
+
+## Model bench
+
+**First-cut line creeps after start-up.** A running first-cut line kept changing for about ten edges (band 0 at 0.468 V: 25.22 ns on the first edge, 26.87 ns on the ninth, still moving 35 ps an edge), and a 10 mV step needed about 15 edges to settle. The bench checks that each level has settled and stops otherwise.
+
+**Time step collapse at the reference input.** A step cap of a fiftieth of a long period stopped with "timestep too small" at node ref. The cap is now a hundredth of the period, with one retry at a quarter of it.
+
+**Edge-to-edge wobble.** A steered line wobbled by ±7 ps from edge to edge, and two runs of the same step did not wobble alike, so a per-edge settling test of a 100 ps step could not pass. The final change is now the mean of six edges, and its trend is judged against its own standard error.
+
+**Staircase pulses died at low vc.** The delay staircase ran each band at one reference period, 25 ns for band 0 down to 16 ns for band 3, but at tt the line's delay at low vc is far longer (49.4 ns in band 0 at 0 V). The combiner loads only the leading edge, so the pulse loses about 0.37 ns of its high phase for each ns of delay, and the edges died in the line from 0.444 V down in bands 0 and 1, from 0.396 V in band 2 and from 0.348 V in band 3. Band 0 first stopped on a time step too small at node ref while its pulses died, and with the retry at a quarter of the step cap its transient took 2277 s before the level check failed. Fixed by a probe of three edges 200 ns apart through the quiet line at vc = 0 V, after which the staircase runs at 1.1 times the slowest arrival at tap 16 (62.9 ns for band 0 and 28.2 ns for band 3 at tt). Each step now lands 0.4 ns after a reference edge, so every edge launched in a level ends inside it and four periods leave two settled edges. A band's probe and staircase take 940 s to 1320 s of one core at tt, and the whole bench 25 minutes on four processes. Where the old staircase kept its edges alive, the new delays agree with it within 27 ps, except band 0 at 0.492 V (64 ps), where the old period was shorter than the delay.
+
+**Step cap at the longer periods.** With the step cap at a hundredth of the new periods, 630 ps in band 0, two settled edges of band 0 at 0.444 V differed by 78 ps, against 5.5 ps with a cap of 250 ps. The cap stays at a hundredth of the band's own period, 160 ps to 250 ps.
+
+**Creep at the knee.** After the step to 0.3 V, the knee at tt, the delay rises and then falls for about 200 ns (band 3 from 22.39 ns to 22.11 ns, 50 to 60 ps an edge at first), so four periods did not settle. That level holds ten periods.
+
+**Settling check below the simulator's wobble.** Two settled edges of a steady line differ by up to 15 ps in band 3 at VDD and 37 ps in band 1 at 0 V at tt, while the warm-up rule allowed 5.3 ps and the step rule 2 ps on a flat stretch. The floor of both rules is now 40 ps.
+
+**Model settled slower than the transistor loop.** The loop bench's model, built from the corner's delay points, pump current, loop capacitance and bias-path step, decayed more slowly than the transistor loop (-131 ps against -81 ps five cycles after a -311 ps start at slow), so step_error_pct read 23.9 % at slow, 17.9 % at tt and 13.7 % at fast. The model's detector gave UP and DN a width difference of exactly the phase error, while the detector and pump gates (`benches/pfd.sp`) give 1.40 times it within ±10 ps, 1.31 within ±50 ps and 1.11 within ±200 ps at tt. The model now takes that transfer from the corner's own detector run. Recomputed on the recorded loop runs of commit 4fca341 with the transfer of a separate detector run at each corner, the figure is 11.2 % at slow, 8.6 % at tt and 8.6 % at fast. The loop bench measures it from its own run.
+
+**Loop bandwidth above 4 MHz.** The first model bench run that completed (tt) gave bandwidths of 2.82 to 4.83 MHz with an ideal detector. The detector's measured gain at zero error is 1.45, so β reaches 0.333 at 62.5 MHz in band 3 and 0.681 at 40 MHz in band 0, where the delay law is steepest near V_hi, and the bandwidth reaches 8.27 MHz against 4 MHz. Not fixed yet. A detector whose reset does not race its own set, and a lower Icp copy ratio, would each lower β.
+
+## Bias-path bench
+
+**Pair spread printed in seconds.** The first bias-path bench printed the tap-pair spread in seconds, so it read 0.00. It now prints picoseconds.
+
+**Start-up glitch shifted the pairing.** The first bench paired the k-th rises of tap 0 and tap 16. On the stiff-line cells tap 16 crossed mid-rail twice, 0.1 ns apart, while the line started, and every later edge was paired wrongly. The bench now follows each edge down the even taps, taking at each the first rise after the tap before it.
+
+## Logic gain calibration
+
+**Icarus refused the generated table.** A packed-array localparam holding the sixteen thresholds linted clean in Verilator and synthesised in Yosys, but Icarus stops on packed-array parameters. The generator now writes the table as an if-else chain in a function. Icarus also wanted an explicit cast for an enum chosen by the conditional operator, so those two choices are written as if-else.
+
+**exact_lock lost its divider alignment.** The bench places fmon's edges on exact eighths of the period once the loop first settles, and takes the divider's phase at that moment. With the calibration ahead of the trial, vc passed the lock point while gcal pulled it down, the alignment was taken there, and the precharge that followed moved the divider, so only 6 wraps landed on the reference edge. The alignment is now taken only while run is high.
+
+## Output buffer clear
+
+**fclk stayed enabled with ck stopped high.** The enable flops had no reset and were clocked only by ck. On the bench's stopped-ck case (ck held high after its seventh rise, fclk_en falling 3 ns later and pre 32 ns after that) the first cell held fclk high through the whole wait and then passed the 900 MHz ck that the precharged line gives, with one new rising edge after pre and 1091 mV on fclk after it should have fallen (tt). On the power-up case with the flops preset enabled, one pulse reached the spine while bias_en was still low. Fixed by a clear that needs no ck: clr is high while bias_en is low or pre is high, the master's forward inverter became a NAND with clrb and the slave's output inverter a NOR with clr, so both latches hold a 0 through their own keepers whatever state ck leaves the pass gates in. The NAND's series NMOS and the NOR's series PMOS are twice the old inverter widths, so the flop's own delays stay close. The ck input inverter is unchanged, so the combiner sees the same load. At every corner and crossing the stopped-ck case now shows no rising edge after pre and fclk at most 0.07 mV after its fall, which comes 453 to 822 ps after pre crosses mid-rail, and neither power-up case shows a pulse before the retimed enable.
+
+**Main case started enabled.** With the new cases in the same deck, the operating point put the unreset flops of the main case in the enabled state, one pulse passed before the first enable and the width measure failed. The main case now drives bias_en low for its first nanosecond, so its flops start cleared.
+
+**Main case pulse count moved from 33 to 34.** The enable falls at 65.08 ns, right at a rise of ck, so the sampling flop may take either level there. The new flop takes the old level at tt, fast, fast_hot and fast_wcs and the new one at slow, slow_cold and slow_bcs. Every pulse stays whole, at least 1004 ps wide as before.
+
+**A reset of the logic can cut a pulse short.** An asynchronous reset of the logic while locked lowers bias_en and fclk_en in the same cycle, so the clear acts at once and may end the pulse then on the spine early. Only the exit through the gate wait clears fclk_en two cycles ahead. In a scratch deck at tt (not kept) with both inputs falling just after a far-end rise, that pulse lasted 648 ps against 1003 ps, and a reset that lands closer to the rise would leave a runt. Not fixed.
+## VIC gain code and line drivers
+
+**Gain code copies.** The Icp branch has one copy of ML and MF for each of the sixteen gain codes, and only the selected copy's gates follow gate_l and gate_f. A thermometer of increments would need copies as narrow as 0.15 µm at the low codes, and binary weights cannot follow 1.1^(g - 8). With plain widths of 1.1^(g - 8) times the code 8 copy, in fingers of 1 to 2.2 µm, the ratios missed by up to 1.6 % at tt and 1.8 % at fast, narrow fingers carrying more current per µm and the higher codes losing a little to the pump diode's higher voltage. The widths are now corrected by the mean error of tt, slow and fast, and the worst ratio error over the window (0.32 to 0.46 VDD) is 0.10 % at tt, 0.32 % at slow and 0.48 % at fast (`benches/vic.sp`).
+
+**Icp and the loop capacitor.** Code 8 carries 0.81 of I_u, so that code 10 gives 23.8 µA at vc = 0.42 V at tt and β = 0.243, 0.8 % under the aim of 0.245, with G = 1, 35.5 ns/V and 3.48 pF on vc (3.30 pF of MIM and the 0.18 pF that the loop bench measured on vc besides its capacitor). The calibration holds the window's mean Icp times T/C at 0.122 V, so at 40 MHz the mean Icp is 0.122 V·C/25 ns, and Icp at V_lo is about 0.83 of that mean at every corner. The fast corner's 2.97 pF of MIM (3.14 pF on vc) then gives 12.8 µA at V_lo, 12.2 µA with the code half a step low, and 10.8 µA when the window comparators' offsets also narrow the window by 20 mV. The 3.0 pF capacitor would have given about 9.8 µA in that last case, so the capacitor is now 46.85 µm square (3.30 pF at tt). The nominal codes are 10 at tt, 13 at slow and 7 at fast at 62.5 MHz, and 5, 8 and 3 at 40 MHz.
+
+**Line drivers short of phase margin.** `benches/driver.sp` breaks each driver's loop at its master's gate with 1 GH and 1 F, with the quiet line, the 80 pF and 48 pF capacitors, all four band legs' drains and the dn and dp wires on the driver, and the leg current at 20, 45 and 130 µA. With R_D at 15 kΩ the worst margin, at 130 µA, was 43.4 degrees at fast and 42.5 at fast_wcs (46.1 and 44.2 before the unused legs' drains were counted, all with the 1 fF wires of the note below). The pole at d, R_D against about 60 fF of leg and master drains, took about 30 degrees at the 95 MHz crossover. R_D is now 10 kΩ with the gains kept at 20 and 14. The worst margin is 54.0 degrees (fast_wcs, vbn, 130 µA), and the crossover runs from 14 MHz (slow, 20 µA) to 80 MHz (fast, 130 µA). Raising the gains to 24 and 17 to win the crossover back brought the mirror poles nearer and left 47 degrees. The lower crossover lengthens the lag at slow. In the VIC bench (10 mV of vc in band 2) the cell current now reaches 63 % in 6.1 ns at tt, 10.7 ns at slow and 4.1 ns at fast, and overshoots by 8.6 % at tt, 25 % at fast and 26 % at fast_wcs, against 45 % at fast and 45 to 51 % at fast_wcs with the old drivers. Most of what is left is I_u itself, which overshoots by 33 % at fast (30 % before) and 34 % at fast_wcs, so loop L and not the drivers now sets it. The gain decode's switches add a little capacitance on gate_l, which may account for the 3 points.
+
+**Wire and junction loads on the driver nodes.** dn and dp run 60 µm in the floorplan but carried 1 fF, and the band legs carried 0.34 pF of drain area whatever their width. They now carry 12 fF and junctions in proportion to width, which cost the drivers about 1.5 degrees of margin.
+
+**Edge-to-edge wobble of a steady line.** The 37 to 40 ps that two settled edges of band 1 at vc = 0 V differ by at tt is the transient's time step, not the circuit. The core at a 54 ns reference with vc held at 0 V was run twice, with the model bench's step cap for band 1 (215 ps) and with 20 ps. At 215 ps the tap 0 to tap 16 delay moved by +18.7, -11.3, -10.7, +0.9 and +17.4 ps from edge to edge after the warm-up, and tap 0 itself, two cells behind the periodic reference, moved by 20 ps. At 20 ps the delay settled to 37.7738 ns within 0.1 ps from the fifth edge on. In both runs vbn and vbp went through the same 0.6 mV and 1.3 mV of ripple in every period, so the lines hold no slower motion. A cell at vc = 0 V in band 1 takes about 2.3 ns with tap edges of about 3 ns (20 to 80 %), and 215 ps steps misplace the interpolated mid-rail crossings by tens of ps. The runs used the drivers of the note above. The model bench keeps its 40 ps floor on the settling check, because a 20 ps cap would cost it about eight times the run time.
+
+**VIC bench at slow_cold still stops.** A `reset` before each band sweep did not help: bands 0, 2 and 3 then sweep at slow_cold, but band 1 cannot solve its first point (vc = 0, `Timestep too small ... trouble with node "nbias"`), so ngspice apparently keeps the previous sweep's last point (vc = VDD) as its starting guess. A short deck that sweeps band 0 up, comes back to vc = 0 in 50 mV steps and then sweeps band 1 solves band 1's first point (12.1 µA of Icp), so a coarse return sweep after each band is the likely mend. It is not in the bench yet, because the whole bench at slow_cold takes about 30 minutes and was not rerun with it. The rest of the failed run completes: the worst gain-code ratio error is 0.90 %, the code 15 copy keeps 0.63 V across it at V_hi and loses 2.1 % of its 42.7 µA for 100 mV more on its drain, G_u·R_u of the unit branch is 0.988 and 0.981, and the 10 mV step overshoots by 22 % (NMOS) and 20 % (PMOS) with a t63 near 30 ns against 2.5 ns for I_u. That slow rise was not investigated.
+## Pulse width through the line
+
+**Combiner loaded the leading edge alone.** The set NAND and reset NOR of every slice switch only while the leading edge of the reference pulse passes (even taps rising), and hung straight on the taps they loaded that edge alone. On an even tap the set NAND's top NMOS (2.4u/0.75u) forms its channel and sees its output fall only when the odd tap beside it is high, which holds on the leading edge and never on the trailing one, where its source sits near VDD - Vt. In `benches/pulse.sp` at tt, band 1, vc = 0.405 V and 25 ns, the rising edges took 1.75 ns a cell and the falling edges 1.20 ns. A 40 % high reference phase widened by 0.31 ns a ns of delay, and a 40 % low phase was lost after tap 12. Bands 0, 2 and 3 at tt behaved alike (+0.32 to +0.37 ns a ns, and the low phase lost after tap 8 to 13). The same deck without the combiner and output buffer changed the width by +0.013 and -0.005 ns a ns, so the bias lines and the PFD were not the cause. Every tap now drives only an inverter pair in the combiner (`combiner_tap`), whose output swings on both edges, and the set and reset gates hang on the buffered taps. The shaping and dummy outputs carry a copy of that buffer (`delay_line_tap`). At each band's slowest point, in both polarities, the change is now -0.001 to -0.068 ns a ns at tt and fast and -0.008 to -0.049 ns a ns at slow in bands 1 to 3. The delay per current fell by about 7 % (16.44 to 15.31 ns for the line at 25 µA on `benches/delay_line.sp` at tt).
+
+**Short phase collapses at slow in band 0.** At slow, band 0, vc = 0.386 V and 40 MHz, where the line takes 32.5 ns, a 40 % high reference phase is 9 ns wide at tap 0 and shrinks to 2.2 ns at tap 15, then is lost. The 40 % low phase keeps its width (-0.028 ns a ns). It collapses in the same way with vbn and vbp held by ideal sources and with the combiner replaced by static copies of its tap loads, so neither the cells' kicks nor the combiner cause it. The taps there need about 7.5 ns for a full swing against a cell delay of 2 ns, so a phase of 9 ns turns each tap back before it reaches the rail, the trailing edge then crosses sooner, and the phase shrinks faster the narrower it gets. The shaping cells also take about 1 ns from a high reference phase at tap 0. Not fixed. A faster swing for the same delay needs a cell whose switching pair hands over nearer mid-rail, which moves the delay per current and the band weights.
+## PFD gain and calibration sink
+
+**Detector gain of 1.40 near zero.** The reset came from the y nodes through one complex gate, so it rose while the later flop's y was still falling and discharged that flop's x, which cut its pull-down off mid-set. The earlier flop started its reset from a settled y and took longer to clear, so the UP less DN width grew by about 1.4 times the error within ±10 ps and by about 22 ps in all. Fixed by taking the reset from a separate inverter on each y (qr) through an AOI gate, and by ending each pulse with an NMOS on q that the reset drives directly. y, x and the pull-down stack are restored behind the pulse, and the UP less DN width at the pump's gates now moves by 1.02 to 1.03 times the error near zero.
+
+**Reset line kicked by the falling y nodes.** With the reset gate's own output on the flops' y pull-ups and stack tops, both y nodes falling together pulled that line down through the gate capacitance of the stack tops, and the set of each flop then depended on how close the other one was. Both reset lines are now driven by inverters.
+
+**Pulse end waiting for settled outputs.** While the reset still acted through y and the q inverter, about 110 ps passed between the reset edge and the fall of q, and the outputs had not settled when the reset arrived. The early flop's q stood near VDD, the late one's 100 mV lower, which gave a gain of 1.10 with a 173 ps pulse and 1.02 only with a 234 ps pulse. The direct pull-down on q ends the pulse one stage after the reset, which leaves about 95 ps for the set to settle inside a 140 ps pulse at tt.
+
+**Reset pulse between its limits at every corner.** The pulse scales by 1.40 from tt to slow and by 0.75 from tt to fast_wcs, so a pulse within 100 to 200 ps at both ends must lie between about 134 and 142 ps at tt. The AOI gate's series pair (1.75 um) sets it at 137/136 ps (UP/DN) on the PFD bench at tt.
+
+**Calibration sink ratio.** A 1.25 um wide copy of the 5 um fingers of the reference diode carried 0.67 to 0.74 of its share at tt, and four 5 um fingers in series carried 0.70, because the narrow and the long device leave the diode's threshold and drain-induced lowering. Every NMOS mirror device of the pump is now built of the same 1.25/1 um finger, and the sink is one of the sixteen in the diode. The finger's current still changes by about 0.1 % a millivolt of drain voltage, so a PMOS-input amplifier holds its drain at the diode voltage through a wide cascode.
+
+**Net switch charge after the new detector.** With the new detector the pump bench's net charge at zero error and 10 µA went from +17 aC to -89 aC at tt. The UP driver's weak pull-up was sized against the old, slower fall of q, and the UP gate now stays on 8.4 ps longer than the DN gate instead of 19.4 ps, which is about 110 aC less UP charge a cycle. Not fixed yet. The strong to weak ratio of the UP driver has to be set again from the net charge over corners.
+
+**Bench figure names.** The runner's figure pattern takes no minus sign, so a loop over 8e-6 to 35e-6 gave names such as mismatch_max_pct_8e-6 that the runner dropped, although ngspice printed them. The pump bench loops over 8u, 20u and 35u and divides the sink current by the reference current read through a 0 V source in series with it.
+## PFD output drivers
+
+**Net switch charge spread over corners.** With the faster detector the pump's net charge at zero error and 10 µA read -171 aC at slow, -104 aC at tt and -40 aC at fast on a short deck (one detector and pump on the 3 pF capacitor, cycles 2 to 4, time step up to 10 ps, which reads about 15 aC lower than `benches/cp.sp` at tt). A common shift could not bring all three inside ±20 aC. Weakening the UP gate's pull-up (0.53 to 0.4 µm) or strengthening the UP dump gate's pull-up (0.53 to 0.8 µm) moved every corner by 44 to 80 aC but narrowed the 131 aC spread by only 20 to 30 aC. The slow fall of dn set most of the spread, because a weak NMOS at slow holds the DN switch on far longer than at fast. The DN gate's pull-down is now 1 µm instead of 0.38 µm, which gave -26 aC at slow and +2 aC at fast on the short deck. The DN dump gate keeps its weak pull-down, so the dump switch still closes before the DN switch opens at turn-on. On `benches/cp.sp` the net charge is now -26.1 aC at 10 µA and -43.3 aC at 20 µA at slow, and +8.5 aC and -28.8 aC at fast. The tt bench was not rerun. Slow at 10 µA and both corners at 20 µA still miss ±20 aC, and the charge falls by about 17 to 37 aC when the current doubles, so a current-proportional part is left. On `benches/pfd.sp` at tt the chords read 0.995 to 1.033 and the reset pulse 137.5/135.6 ps, as before, while the DN gate is 22.9 ps shorter. The other corners of that bench were not rerun. The reset pulse, whose corner ratio of about 1.88 leaves about 3 ps of margin at each end of 100 to 200 ps, was not changed.
+
+**Calibration sink turn-on.** In the pump bench's sink step gcal rises through 2 kΩ with the loop capacitor at 1.0 V. At tt the sink current stays near zero for about 20 ns while the amplifier's tail charges the cascode gate, peaks at 1.29 times its final value 23.5 ns after the gcal edge, and falls back without undershoot to within 1 % of it 36 ns after the edge (samples at 30, 40 and 60 ns read 1.28, 0.991 and 0.983 of Icp/16). This tt run was on a deck of the sink alone. The bench gives an overshoot of 25 % and 1 % settling in 34.5 ns at slow, where the samples read 1.21 at 30 ns, 0.970 at 40 ns and 0.986 at 60 ns against a final 0.985, so the slow corner undershoots by 1.6 % once before it settles. The calibration counts from the fall of vc_high about 1.6 µs later, so this start does not enter the count.
+
+**Sink figures of the pump bench.** cal_overshoot_pct and cal_settle_ns do not yet measure the cascode loop. The peak is taken from 6 ns, so at fast it caught the spike of the gcal edge itself (1.55 at 6.1 ns), and the last exit from the 1 % band fell at 163.9 ns, after the averaging window, where the detector pumps' reference edge at 163 ns disturbs the shared pbias. The peak must be taken from about 20 ns and the band checked only up to 142 ns. The samples printed by the bench at fast read 1.31 at 30 ns, 0.990 at 40 ns and 0.980 at 60 ns against a final 0.979, which is one overshoot and no ringing.
+
+## Calibrated loop
+
+**The fitted loop gain runs above the small-signal figure.** At tt with code 10 the loop bench's own runs give β = G·Icp·|dD/dvc|/C = 1.00 × 22.86 µA × 38.4 ns/V / 3.49 pF = 0.252 at the lock point, while the fit of the transistor loop's response reads 0.39. The fit is taken over the cycles where the error exceeds 20 ps, from a start 0.3 ns short, where vc sits above the lock point and the running line's delay bends sharply near the period. The model, built from the same delay points, detector transfer, pump current and lag, follows the transistor loop within 6.3 %, so the difference is the large-signal shape of the delay curve and not a missing gain. The bandwidth rows use the small-signal β at the lock point.
+
+**The rail leakage of the calibration sink stopped the model comparison.** The pump's DC sweep reads about a nanoampere the wrong way at vc = 0 and at VDD, where the sink and the UP source have no voltage left, and the model refuses a negative sink current. The loop bench and the model bench now clip that leakage to zero and still refuse a reversal larger than 1 % of the largest current.
+
+**Pump net charge after the detector change (not applied).** The faster pulse ends of the new detector moved the pump's net charge at lock from +17 aC to -89 aC at 10 µA at tt. On a short deck of one detector and pump, the charge read -171, -104 and -40 aC at slow, tt and fast. Changing the UP driver's weak pull-ups moved every corner alike and narrowed the spread by only 20 to 30 aC, because the slow fall of the DN gate set most of it. A 1 µm pull-down on the DN gate (now 0.38 µm) cut the spread to 28 aC, -26 aC at slow and +8.5 aC at fast on benches/cp.sp, with -43 and -29 aC at 20 µA. The change is not in the design, because the closed loop was not rerun with it, and the charge still misses 20 aC at slow and at 20 µA. The static phase error at tt with the present drivers is 10.9 ps against 15.
+
+**Bandwidth above 4 MHz at fast after calibration.** With N0 = 24 and 3.30 pF the model bench read 2.63 to 3.75 MHz at tt, 2.21 to 3.63 MHz at slow and 2.68 to 4.67 MHz at fast. The calibration holds Icp·T/C, but β = G·Icp·|dD/dvc|/C also carries the delay slope over the period, which is steepest at fast and at 40 MHz, and that is not calibrated. The aim is now β = 0.19 at tt and 62.5 MHz (N0 = 31), and the loop capacitor grew by the same 31/24 to 4.26 pF (53.25 µm square), so that the calibrated Icp, and with it the 10 µA floor at V_lo at 40 MHz, is unchanged while β falls by 24/31. The codes at each corner stay where they were, because the count grows with C as N0 does. By the earlier figures the bandwidths should then fall to about 2.0 to 2.9 MHz at tt, 1.7 to 2.8 MHz at slow and 2.1 to 3.6 MHz at fast.
+## Model bench cost
+
+**Gain sweep spent its time on operating points.** The gain deck's nested DC sweep of gain1 and gain0 jumps a bit from 0 to VDD at every point, so ngspice solves each of the 16 codes from scratch. On the two VICs and pumps at the window centre both dynamic and true gmin stepping fail after about 30 s, and only then does source stepping solve the point in about 3 s. The deck took 588 s of analysis at tt (7.8 CPU-minutes). The DC decks (gain, pump, bias and node) now set `gminsteps=0`, so they go straight to source stepping, and a deck that fails that way is run once more with gmin stepping. The gain deck then took 42 to 79 s over the three corners, and its 16 currents at tt agreed with the old run's within 1e-6 of their value.
+
+**Line deck held gates it does not load.** The line deck carried the combiner's set, reset and latch gates behind the tap buffers, and every one of them is solved at every time step. Two inverters stand between them and the taps, so they are left out (about a sixth of the devices), and the tap buffers stay as the line's load. Band 3's levels at tt on the new deck with KLU moved by -0.02 to -0.12 % against the old deck, and its lag shares by 2.6 points on the first edge, within the edge-to-edge noise of the running line. The line and detector transients now use KLU, which took 16 % less time on the line deck.
+
+**VDD run cut to two bands.** The VDD run now takes band 3 and then band 1 (9 edges instead of 19). Bands 0 and 2 take those two points above their own levels, placed on their own bias sweeps by vbn - vbp, so they shape only the curve between 0.5·VDD and VDD, where a trial starts. After the switch from band 3, band 1's last two edges still differed by 0.6 % at slow and tt, inside the 2 % that the VDD check allows.
+
+**A delay curve pooled over the bands missed bands 1 and 2.** The first cut ran only band 3 (with the bias-path step), band 0 at 0.39 and 0.28·VDD and the VDD run, and placed all seven levels on one curve of delay against vbn - vbp, from which each band read its own curve through its bias sweep. It took 10.0, 8.4 and 9.0 CPU-minutes at fast, slow and tt. A check at tt that ran band 1 and band 2 at their own three levels on the old deck found the pooled curves off by -1.6 to +4.4 % in delay and -10 to +5 % in the slope between levels. Against the design's band gains the same levels do not lie on one power law either, so the running line's delay depends on the band beyond its DC bias. That cause was not traced further. Every band again runs its own three levels.
+
+**Cost before and after.** In the clean-clone run on commit 0ab694e, with the 8 cores loaded to a load average of about 15, the bench took 32.8, 22.8 and 41.3 CPU-minutes at tt, slow and fast. At tt the four band runs took about 4 to 5 CPU-minutes each, line_top 4, model_gain 8.5 and model_pfd 1.7, and each other deck under 1. After the cut, run standalone on commit abb13f0 with a load average of about 7 from other work, it took the following, the parts given as each run's analysis time in seconds.
+
+| Part | fast | slow | tt |
+|---|---|---|---|
+| line_b3 (with the bias-path step) | 163 | 136 | 139 |
+| line_b0 | 107 | 89 | 94 |
+| line_b1 | 106 | 95 | 91 |
+| line_b2 | 99 | 89 | 94 |
+| line_top (bands 3 and 1) | 78 | 63 | 66 |
+| model_pfd | 78 | 61 | 81 |
+| model_gain | 77 | 31 | 55 |
+| model_bias, model_window, model_node, model_pump | 56 | 37 | 46 |
+| Bench in all, CPU-minutes | 13.1 | 11.4 | 12.3 |
+
+The bench is still over its share of 12 CPU-minutes at fast and tt. The gain deck could solve one operating point and step the codes in a transient instead of 16 operating points, which would save most of its minute, but that was not built or run.
+
+**Model-row fault at fast.** With `tests/faults/window_ladder_width.patch` applied to a copy of commit abb13f0, the bench at fast read bw_max_mhz = 4.06 (bw_min_mhz 2.32, codes 9 and 4) against the design's 3.25, so bandwidth_high fails on the fault at fast, by 0.06 MHz. The pooled first cut had read 3.91 on the same fault. The fault was not run at tt or slow.
+## Loop bench cost
+
+**Loop bench at twice its CPU share.** At tt on commit 73b9107 the loop bench took 69.97 CPU-minutes stand-alone, with the machine's load average near 8 on its 8 cores: loop transient 33.01, bias path 14.85, delay points 12.58, calibration 5.94, detector 1.58, capacitance 1.16 and pump 0.84. The parts were cut as follows, each checked against that run's own data at tt.
+
+- The calibration deck holds only the count path (bias, VIC, pump with its calibration sink, loop capacitor and window comparator) and halts at the first reference rise after vc_low rises, instead of the whole core run to five ladder-top windows. The line and the combiner load only vbn and vbp, which carry 80 pF and 48 pF of decoupling inside the VIC. At tt vc_high falls within 3 ps of a reference edge, so the count is a tie there. At 1 ns steps the new deck read the fall 1.5 ps after that edge (count 35), at 0.25 ns steps 2.5 ps before it (count 36, as the whole core at 1 ns), so the deck runs at 0.25 ns. At fast both decks counted 28 (code 7).
+- The delay points are timed on the third edge instead of the fifth. At tt in band 3 the third edge read within 1.2 ps of the fifth at all four points.
+- The bias-path shares come from one stepped run, against the mean of the three settled edges before the step, with the final change taken over edges 4 to 6 after it. On the two runs of the old bench the six shares read within 0.5 points of the two-run figures, the first two within 0.3.
+- The loop counts 30 cycles instead of 40. The first 30 cycles of the old run gave spe_ps 11.02 against 10.97, dj_pp_ps 23.31 against 23.25, spur_dbc -42.10 against -41.93 dBc and the same power. 25 cycles moved the spur by 1 dB.
+- The detector deck fed each pump an ideal 15 µA for icp_ref. Each pump now takes it from its own VIC at the run's band and code. The widths moved by about 0.2 ps and the gain within ±10 ps from 1.0019 to 1.0023, but the seven VICs make the run 3.8 times as long.
+
+The whole bench then took 49.48 CPU-minutes at tt on the same kind of load (load average 5 to 8): loop transient 25.59, delay points 8.95, detector 5.95, bias path 5.23, calibration 1.78, capacitance 1.16 and pump 0.80. It still misses its share of 35, and the 30-cycle transient alone takes 26. Code, band and preset were unchanged (code 10, band 3, 0.4001 V), and the figures read locked 1, spe_ps 11.02 (10.97 before), dj_pp_ps 23.31 (23.25), power_mw 4.078 (4.078), spur_dbc -42.10 (-41.93), beta_small 0.1981 (0.1979), cal_count 36 and cal_count_model 36 (both as before). step_error_pct fell from 6.86 to 6.18. The model takes the four delay points directly, and the third-edge points differ from the fifth-edge ones by up to 1.1 ps. With the old points and everything else from the new run it read 6.78, and the same points rounded to 1 ps moved it by 0.6, so that figure is only good to about ±0.7 points. A `.option klu` run of the running line saved 8 % of its CPU time and is not used.
+## Range bench cost
+
+**Where the range bench's CPU went.** At fast on commit 73b9107 the bench took 31.1 CPU-minutes in 35 runs, with the machine loaded by other work (load average about 7.5 on 8 cores). Shared out by the runs' wall time, the trip points took 0.1, the quiet edges 4.6, the timed runs 20.2 and the pulse runs 6.2. Every run spent about 5 s reading the kit's corner libraries and 6 s finding its operating point. In bands 0 and 1 at V_lo' and 0 V, and in their pulse runs, both gmin steppings failed before source stepping found the point, so eight runs spent about 37 s of CPU on the operating point alone. The periods guessed for bands 0 and 1 at V_hi' and V_lo' came 3.6 to 8 % short of the running delay, so those four points ran twice, about 5 CPU-minutes.
+
+**What was cut.** Every point now finds its operating point by source stepping alone, 8 s where the failed gmin steppings had cost 37 s, and solves with KLU, which took 9 % less CPU on a timed run for a 2 fs change in delay. The window points of bands 0 to 2 take their first period from their own quiet edges at VDD and 0 V, shaped like the next faster band's running delays. This came within 4.2 % at fast and 1.0 % at slow. A guess shaped like band 3 alone fell 8 % short at fast, and one scaled from 0 V like band 3 came 14 % long at slow. A run is accepted when its period is within 5 % of its running delay instead of 3 %. No point ran twice at any corner, and every guess came within 2.1 % at tt. The decks and the pulse run are unchanged. The pulse run keeps its three periods, because its short high phase must end on a long low one to stay readable.
+
+**Effect on the figures.** The CPU figures below were all taken with the machine loaded in the same way. The "before" figures for slow and tt are from the clean-clone run with every bench side by side, since this bench's old code was rerun only at fast.
+
+| Corner | Before (CPU-minutes) | After (CPU-minutes) | After: trip points, quiet edges, timed runs, pulse runs |
+|---|---|---|---|
+| fast | 31.1 (29.5 in the clean-clone run) | 19.4 | 0.10, 3.21, 11.40, 4.70 |
+| slow | 17.8 | 14.7 | 0.09, 2.69, 8.55, 3.37 |
+| tt | 21.4 | 16.9 | 0.09, 3.05, 9.88, 3.89 |
+
+At fast every figure stayed within 0.33 % of its old value (overlap_pct 5.438 against 5.456). At tt every figure agrees with the clean-clone run to the digits it gave (fout_low_mhz 241.40, fout_high_mhz 668.13, overlap_pct 3.934, start_min_ratio 0.3435, start_max_ratio 1.777, pulse_min_pct 28.89). At slow two figures moved. overlap_pct read 2.87 against 2.79, because band 2's V_hi' point was accepted at a period 0.8 % short of its delay. At slow the line is still slowing between the first and second edge, and that delay moves 0.09 % for each % of period. The new deck at the old run's period reads 15.4685 ns there, which gives 2.80 %. pulse_min_pct (band 0, short high phase) read 12.28 against 12.56 %. The old deck gives 12.56 % on the same include, and the new deck without KLU gives 12.28 %, so the 0.07 ns comes from the operating point that source stepping finds. That pulse shrinks from 9.0 ns at tap 0 to 3.1 ns at tap 16, so it amplifies small differences in the starting bias. pulse_min_pct is printed but has no sign-off row.
+
+**What is still over the share.** The bench is still above its 12 CPU-minutes at fast and, loaded, at slow and tt. It was not run on an idle machine. About a third of every run is fixed cost: reading the kit's libraries, which comes with sign-off's header, and source stepping. A deck without the combiner's OR tree, several points in one simulator process, and an operating point carried from the quiet run to the timed runs were not tried. A period tolerance that follows the measured slope, or a delay interpolated to the period that equals it, was not built either. Such a change would hold overlap_pct at slow closer than the 5 % tolerance now does.
+## Pump net charge at lock, second tuning
+
+**Net charge at 20 µA.** With the DN gate's pull-down at 1 µm the net charge at lock read -26 and -43 aC at slow and +8.5 and -29 aC at fast (10 and 20 µA, `benches/cp.sp`), and -31 and -62 aC at tt on a short deck with a 10 ps step. Split into a part that grows with Icp and a fixed part, the charge was -15, -31 and -28 aC for each 10 µA plus -11, 0 and +30 aC at slow, tt and fast. Steps of 0.1 to 0.4 µm on each driver device that sets a slow edge (the two weak pull-ups of the UP pair, the DN gate's pull-down and the DN dump gate's weak pull-down) and on the UP switch pair moved both parts the same way at every corner, and slow moved about twice as far as fast, so a least-squares fit over slow and fast asked for 8 to 12 times the trial steps. The buffer that holds vbuf is not the source of the fixed part, because its offset is -0.09 to +0.27 mV at the three corners, a few aC on the switch nodes. The DN gate's pull-down is now 1.25 µm, which meets 20 aC at 10 µA at tt, slow and fast and leaves -31 aC at 20 µA at tt.
+
+**Reset pulse near its lower limit at fast.** The pulse read 101 to 102 ps at fast against 100 ps and about 192 ps at slow against 200 ps. The reset gate's series pair is now 1.65 µm instead of 1.75 µm, which lengthens the pulse by 2 to 3 %. The pulse now runs from 103.8 ps (DN, fast) to 197.4 ps (UP, slow), 3.8 ps and 2.6 ps inside the limits. Before, the short deck with a 10 ps step read 101.2 ps at fast and 192.1 ps at slow, 1.2 ps and 7.9 ps inside. The two margins cannot both grow, because the pulse spreads by 1.90 times between fast and slow. A longer pulse also moves the net charge by about -1 aC a picosecond at 20 µA.
+
+The figures below come from `benches/cp_lock.sp`, the pump bench's detector and pump at 10 and 20 µA over two measured cycles with the same 2 ps step, and from `benches/pfd.sp`. The whole pump bench was not rerun, because it takes about 30 CPU-minutes a corner. The pump's cells did not change, so its mismatch, leakage and calibration sink figures stand.
+
+| Corner | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, pfd bench (ps) | Chord gains, pfd bench | Gain within ±10 ps |
+|---|---|---|---|---|---|
+| tt | -14.2 | **-31.2** | 140.4 / 138.5 | 0.995 to 1.032 | 1.025 |
+| slow | -3.7 | +1.1 | 197.4 / 195.0 | 0.996 to 1.032 | 1.021 |
+| fast | +9.1 | -15.8 | 105.1 / 103.8 | 0.996 to 1.026 | 1.023 |
+
+At the four crossings only `benches/cp_lock.sp` was run. The detector holds no kit resistor or capacitor, so slow_bcs and fast_wcs read exactly the reset pulse of slow and fast on that deck. The pfd bench and the whole pump bench were not run at any crossing. fast_hot misses 20 aC at both currents, and slow_cold misses it at 20 µA.
+
+| Crossing | Net charge at 10 µA (aC) | Net charge at 20 µA (aC) | Reset pulse up/dn, short deck (ps) |
+|---|---|---|---|
+| slow_cold | -11.3 | **-28.8** | 187.9 / 185.7 |
+| fast_hot | **+24.7** | **+21.2** | 135.4 / 133.7 |
+| slow_bcs | -3.6 | +1.2 | 195.9 / 193.4 |
+| fast_wcs | +8.8 | -16.2 | 104.1 / 102.7 |
+
+
+**Model-row fault too close to the limit.** With the re-aimed calibration the window ladder's V_hi segment drawn 0.8 µm wide lifted bw_max_mhz only to 4.06 MHz at fast and left tt and slow below 4 MHz, so a change of 2 % anywhere in the model bench would have let the fault through. The planted slip is now 0.7 µm, which widens the window by about 35 %. On the model bench at fast (commit 9c8e5a8 with the patch on a copy) it reads 4.55 MHz against 3.25 MHz without it, with the counts at 38 and 24 still inside the ladder.
+
+**Static phase error after the DN driver re-tune.** The loop bench at tt on commit 17e5a9a, with the re-aimed calibration and the re-tuned DN driver, read spe_ps 0.59 ps, dj_pp_ps 11.8 ps and spur_dbc -53.1 dBc, against 11.0 ps, 23.3 ps and -42.1 dBc on the same bench before the re-tune. The pump's net switch charge had carried almost all of the static error, and the largest output period was the one that held it. The loop at slow on commit 9c8e5a8 (re-aimed calibration, old DN driver) read a beta_small of 0.163, under the 0.173 of the lock rule's stacked worst case, but it locked with spe_ps 12.4 ps, and the model bench's 200 starts at slow locked in every case. The fitted β there is 0.225.
+
+**Deterministic jitter at 40 MHz.** The loop bench at 40 MHz at tt on commit 9c8e5a8 (before the DN driver re-tune) locked in band 1 at code 5 with spe_ps 10.0 ps but dj_pp_ps 43.9 ps, against 35 ps. In band 1 near V_lo the cells run at about two thirds of band 3's current and each kicks the bias lines for longer, so the spread of the eight periods grows, and the static error adds to the period that holds it. On the re-tuned detector (commit ab7ea2a) the same run read spe_ps 0.41 ps and dj_pp_ps 33.3 ps, so the static error had carried about 10 ps of the spread, and the rest, about 33 ps against 12 ps at 62.5 MHz in band 3, is the kicks of the slower cells. The row is met with 1.7 ps of margin.
+
+## Combiner skew bench
+
+**Tap drivers on a shared bias.** The skew bench (`benches/combiner_skew.sp`) drives each tap from a line cell on one pair of bias lines. With 20 pF on those lines, as in `benches/delay_line.sp`, the seventeen drivers' kicks spread the firing taps by 2.7 ps and the ck edges by 7.2 ps at tt, above the 5 ps limit, although the combiner was not the cause. The bias lines now carry 1 nF each, so that every tap gets the same edge. The firing taps then spread by 0.06 ps and ck by 0.36 ps at tt. The kicks of a running line are counted in the loop bench's deterministic jitter, not in this row.
+
+## Combiner layout
+
+**pSD around the PMOS gates.** The first drawing ended the pSD strip 0.2 µm beyond the PMOS diffusion and failed rule pSD.i (0.3 µm of pSD around a PFET gate) at all 172 PMOS gates. The strip now reaches 0.35 µm below the tallest PMOS and 0.3 µm above the row. The n-type well tap under the VDD rail moved up by 0.1 µm to keep its spacing to the pSD.
+
+**Metal2 area at the tie-offs.** The three stacks that tie the dummy gates' spare inputs to a rail had a Metal2 landing of 0.29 µm square, under the 0.144 µm² of rule M2.d. The landing is now 0.6 µm long.
+
+**Skew from the tree's wiring.** With the tree gates drawn like every other cell (devices in schematic order, one track a net), the extracted combiner read 6.3 ps of skew at tt on `benches/combiner.sp`, against 0.4 ps for the schematic. The input that fired first in each gate took a different path to its devices from its partner, and the two stack nodes (x1, x2) had 4.2 and 2.9 fF of wire, set by where their devices stood. Each tree gate is now drawn as a mirror image about its centre, a for b and one leg for the other.
+
+**Stack nodes on tracks.** Even in the mirror drawing, a stack node on its own track coupled to one input more than to the other. With both inputs on one shared track and the two stack nodes on two tracks, the skew bench read 9.8, 12.1 and 6.6 ps at tt, slow and fast, because the node of the leg that the input a charges sat between the a/b track and its partner. Series devices are now drawn on one diffusion with no contact between the gates, as a stack, so the nodes carry no wire at all. The skew bench on the extracted combiner then read 2.23, 3.42 and 1.44 ps at tt, slow and fast. The remaining spread is about 1 ps between the first-level inputs, because a's track lies below y's and b's above it.
+
+**Coupling between levels of the tree.** The level-2 wires run in their own channel below the tree, 3.5 µm under the level-1 wires. The level-1 wire into b of the first NOR lies over that NOR's own output wire, and the wire into a of the second NOR lies over its own. In the drawing before the stacks the two NORs showed a/b offsets of 1.1 and 3.4 ps at slow. With the stacks the level-2 offsets read 0.3 and 1.0 ps at tt, and the channel was left as it is.
 
 ## Mismatch bench
 
-`python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks. Sign-off runs it once for each of the 20 samples at tt, each with its own `SIGNOFF_SEED`, and the row holds only if every sample holds. Run by hand it uses the schematics without mismatch.
+**Band 3 no longer holds 62.5 MHz at tt.** On `benches/mismatch_line.sp` with the extracted combiner, band 3's running delay at V_lo (0.384 V) is 15.881 ns at tt without mismatch, 119 ps short of the period. The same deck with the schematic combiner read 16.014 ns. The search therefore takes band 2 at 62.5 MHz at tt, where the line locks at 0.4825 V inside the window. Under mismatch band 3 held the period at V_lo in samples 2, 4 and 5 and missed it in samples 1, 3 and 6, so the bench runs band 3 at V_lo in every sample as the logic's search would. Not changed: the band overlap still covers 62.5 MHz, but the loop bench's band 3 at tt came from the schematic combiner.
 
-`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is searched from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Each run stops once the output edge after the fourth tap 0 rise is out, and takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz). The two references run side by side.
+**Whole-line shift under mismatch.** In sample 1 the line ran 4.6 to 5.9 % faster at the same vc than without mismatch, in both bands and at both references. The cells' own mismatch averages over sixteen cells to about 0.4 %, so the shift most likely comes from the shared bias path (the VIC's op-amps and mirrors). The per-tap delays were not compared to confirm it. The loop absorbs it by moving vc, but at 40 MHz band 1 then locked 0.6 mV above V_lo, so a larger shift can push 40 MHz into band 0. The range rows are taken without mismatch and do not show this. Not fixed.
 
-The band follows the logic's search. A band that the typical model puts more than 8 % short of the period at V_lo (0.32·VDD) is skipped, and one that it puts more than 8 % long is taken without a run. Otherwise the band is run at V_lo, and the next slower band is taken when the line is short of the period there. vc is then searched in the window (0.32 to 0.46·VDD) from the lock point that the bench found at tt without mismatch, first with a fixed slope of log delay and then by secants through the two runs nearest to the period. The search stops when tap 16 of the third edge lands within 3 ps of the fourth tap 0 rise, or after six runs in all, and a residual of more than 10 ps fails the bench. The gain code is the loop bench's calibration code at tt (10 at 62.5 MHz, 5 at 40 MHz), because the code scales only the pump's share of the VIC.
+**Period spread under mismatch.** Without mismatch the bench reads 36.3 ps at 40 MHz (band 1) and 13.8 ps at 62.5 MHz (band 2). With mismatch the 40 MHz spread is 60.9 to 109.9 ps over samples 1 to 6, every one over 60 ps, while 62.5 MHz reads 24.8 to 59.1 ps. The starving NMOS of each cell is sized near gm/ID 25 for about 1.6 % of current σ, four times the 0.4 % of the cell budget (see Which way was kept). At 40 MHz, where a cell takes 1.56 ns, that alone is about 25 ps of σ a cell, so a spread near 80 to 100 ps over eight periods is what the sizing predicts. The bench does not separate the cells' share from the combiner's. Not fixed. The starving devices need about sixteen times their gate area for 0.4 %, which adds to the bias lines' capacitance and moves the band weights.
 
-The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
+**Output cycle far from lock.** The first version timed the output cycle on every search run and failed on 40 MHz band 1 at V_lo, where the line is 1.56 ns longer than the period. The last latch was still set when the next cycle started, so the first output edge of the cycle came late and the pairing failed. The bench now times the output only on runs within 10 ps of lock.
 
-| Figure | Meaning |
-|---|---|
-| dj_pp_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps |
-| dj_62p5mhz_ps, dj_40mhz_ps | Peak-to-peak spread of the eight corrected periods at that reference |
-| dj_raw_62p5mhz_ps, dj_raw_40mhz_ps | The same before the correction |
-| band_62p5mhz, band_40mhz, vc_62p5mhz_v, vc_40mhz_v | Band and vc of the run that was kept |
-| lock_error_62p5mhz_ps, lock_error_40mhz_ps | e of that run, t(tap 16) - t(next tap 0) |
-| cpu_minutes | CPU time of the bench and of every ngspice run |
-
-## Model and logic
-
-The model (`model/tekmel_model.py`) and the control logic (`rtl/tekmel_ctrl.sv`) are described in `doc/model.md` and `doc/logic.md`, with the logic's registers.
-
-`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration. The DC decks go straight to source stepping for their operating points, and one that fails is run once more with gmin stepping.
-
-| Deck | What it gives |
-|---|---|
-| `benches/model_line.sp` | D_b(vc) on a running line, one run a band at 0.50, 0.39 and 0.28·VDD and one run at VDD in band 3 and then band 1. The line carries the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. Band 3's run also takes the bias-path step, 10 mV at 0.39·VDD and 62.5 MHz |
-| `benches/model_bias.sp` | vbn and vbp against vc in every band (DC), on which each band's levels are joined into a curve. Bands 0 and 2 take the VDD levels of bands 3 and 1 above their own levels |
-| `benches/model_pump.sp` | Icp_up and Icp_dn against vc at code 8, and the calibration sink with gcal high (DC) |
-| `benches/model_gain.sp` | UP and DN current at every gain code at the window centre (DC), for the gain ratios |
-| `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |
-| `benches/model_pfd.sp` | UP less DN gate width of one detector and pump for pairs of edges -200 to +200 ps apart, and the reset pulse |
-| `benches/model_window.sp` | Trip points, hysteresis and the track widening on slow ramps |
-
-The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap_pf, leak_na, reset_ps, v_lo_v, v_hi_v, hyst_mv, track_mv, lag_first_pct, lag_second_pct) and saves them as `params.json` in its folder. The model part then prints these figures.
-
-| Figure | Meaning |
-|---|---|
-| lock_time_us | Worst lock time from wake-up over 200 fixed-seed starts, calibration and band search included |
-| false_locks | Starts that do not end locked on the fundamental, also printed alone as harmonic_locks, cal_fails and no_locks, out of starts |
-| bw_min_mhz, bw_max_mhz | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, each reference at the code that `calibrate()` picks for it |
-| beta_min, beta_max | β at those two points |
-| cal_count_high, cal_code_high, cal_count_low, cal_code_low | The calibration's count and code at 62.5 and 40 MHz |
-| cpu_minutes | CPU time of the bench and of every ngspice run |
-
-Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.8 µm wide instead of 1 µm, so that the window is about 21 % wider and the calibration sets Icp about as much too high, and sign-off expects the bandwidth_high row to fail on it.
-
-`python3 -m tekmel.logic_bench` (`make logic`, sign-off bench `logic`) runs the Icarus reset test and then 17 cocotb cases (`tests/logic/ctrl_cases.py`), which close the loop around the sampled model with its typical parameters (`model/nominal_tt.json`). The cases are exact_lock, lock_40mhz, registers, disable_locked, second_harmonic, band_edge, band_below_edge, forced_high, forced_low, above_band3, too_fast, too_slow, loss_count, loss_window, calibration_corners, calibration_beyond and reference_step, and `doc/logic.md` gives what each expects. The bench prints failures, cases and reset_unknowns. Its fault, `tests/faults/logic_gate_wait.patch`, shortens the gate wait to one cycle, and sign-off expects the logic bench to fail on it.
-
-## Documents
-
-- `doc/design-notes.md`: each design failure met, with its cause and fix.
-- `doc/design_review.rst`: the findings of the design review and what covers each.
-- `doc/attempts/`: recorded attempts at rows that are out of reach, and the two bias-path designs.
-- `doc/model.md`: the loop model and its bench.
-- `doc/logic.md`: the control logic, its registers and its bench.
-
-## Packages
-
-Python 3.11 with numpy, pytest, matplotlib and cocotb from PyPI, make and patch from Debian. ngspice, Icarus Verilog, Verilator, Yosys, the `signoff` command and the kit come with the machine, and `tools/setup.sh` stops when one of them is missing.
+**Stop time in a slower band.** The first version started every band at V_lo, and band 2 at 62.5 MHz took over 20 ns there, so tap 16 had not risen on the timed edge when the run stopped. A slower band now starts at its expected lock point, and each run's stop time is stretched by the typical model's delay.
