@@ -50,7 +50,7 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.3 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim signoff/tekmel.toml mismatch --samples 6`, tt | extracted combiner, schematic line |
+| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.4 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim signoff/tekmel.toml mismatch --samples 6`, tt | extracted combiner, schematic line |
 | Random jitter, ripple | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
@@ -269,7 +269,7 @@ The band follows the logic's search. A band that the typical model puts more tha
 
 The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
 
-Each search took three runs a reference in samples 1 to 6, about 100 s of CPU a run, so the bench took 9.1 to 11.1 CPU-minutes a sample against its share of 5. The typical run without mismatch took four runs at 62.5 MHz and 13.8 CPU-minutes, before the searches started from the typical lock points.
+Each search took three runs a reference in samples 1 to 6, about 100 s of CPU a run, so the bench took 9.1 to 11.1 CPU-minutes a sample against its share of 5. The typical run without mismatch took two runs a reference and 6.0 CPU-minutes, and 13.8 CPU-minutes before the searches started from the typical lock points.
 
 | Figure | Meaning |
 |---|---|

@@ -354,7 +354,7 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Whole-line shift under mismatch.** In sample 1 the line ran 4.6 to 5.9 % faster at the same vc than without mismatch, in both bands and at both references. The cells' own mismatch averages over sixteen cells to about 0.4 %, so the shift most likely comes from the shared bias path (the VIC's op-amps and mirrors). The per-tap delays were not compared to confirm it. The loop absorbs it by moving vc, but at 40 MHz band 1 then locked 0.6 mV above V_lo, so a larger shift can push 40 MHz into band 0. The range rows are taken without mismatch and do not show this. Not fixed.
 
-**Period spread under mismatch.** Without mismatch the bench reads 36.3 ps at 40 MHz (band 1) and 13.8 ps at 62.5 MHz (band 2). With mismatch the 40 MHz spread is 60.9 to 109.9 ps over samples 1 to 6, every one over 60 ps, while 62.5 MHz reads 24.8 to 59.1 ps. The starving NMOS of each cell is sized near gm/ID 25 for about 1.6 % of current σ, four times the 0.4 % of the cell budget (see Which way was kept). At 40 MHz, where a cell takes 1.56 ns, that alone is about 25 ps of σ a cell, so a spread near 80 to 100 ps over eight periods is what the sizing predicts. The bench does not separate the cells' share from the combiner's. Not fixed. The starving devices need about sixteen times their gate area for 0.4 %, which adds to the bias lines' capacitance and moves the band weights.
+**Period spread under mismatch.** Without mismatch the bench reads 36.4 ps at 40 MHz (band 1) and 13.8 ps at 62.5 MHz (band 2). With mismatch the 40 MHz spread is 60.9 to 109.9 ps over samples 1 to 6, every one over 60 ps, while 62.5 MHz reads 24.8 to 59.1 ps. The starving NMOS of each cell is sized near gm/ID 25 for about 1.6 % of current σ, four times the 0.4 % of the cell budget (see Which way was kept). At 40 MHz, where a cell takes 1.56 ns, that alone is about 25 ps of σ a cell, so a spread near 80 to 100 ps over eight periods is what the sizing predicts. The bench does not separate the cells' share from the combiner's. Not fixed. The starving devices need about sixteen times their gate area for 0.4 %, which adds to the bias lines' capacitance and moves the band weights.
 
 **Output cycle far from lock.** The first version timed the output cycle on every search run and failed on 40 MHz band 1 at V_lo, where the line is 1.56 ns longer than the period. The last latch was still set when the next cycle started, so the first output edge of the cycle came late and the pairing failed. The bench now times the output only on runs within 10 ps of lock.
 
