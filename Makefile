@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch mismatch-samples layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -45,6 +45,14 @@ noise-plot:
 # Run the combiner skew bench at one corner
 skew:
 	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
+
+# Run the mismatch bench's search and figure once, without mismatch
+mismatch:
+	$(PYTHON) -m tekmel.mismatch_bench --corner $(CORNER)
+
+# Run the mismatch bench over its 20 samples, outside CI
+mismatch-samples: layout
+	signoff sim sweeps/mismatch.toml mismatch --samples 20 -j 2
 
 # Draw the combiner, and its picture for the documents
 layout:

@@ -52,8 +52,9 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
+| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.4 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim` of the mismatch bench with `--samples 6` while it was listed in `signoff/tekmel.toml` (branch commits 1b6481b to 55140ea), tt | extracted combiner, schematic line |
 | Random jitter (`noise.rj_ps`) | ≤ 12 ps | 16.67 (estimate, missed) | noise, tt | schematic, combiner drawn |
-| Mismatch jitter, ripple | | not measured: the benches are not built | | |
+| Ripple | | not measured in sign-off: `make ripple`, see Ripple bench | | |
 | Logic setup and hold slack (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | ≥ 0 ns | 0.68 ns and 0.12 ns, the worst of the slow and fast libraries | flow | stock OpenROAD flow, extracted layout, 5 % derate |
 | Logic routing (`flow.route_violations`) | 0 | 0 | flow | stock OpenROAD flow |
 
@@ -117,6 +118,7 @@ Other targets:
 | `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
+| `make mismatch CORNER=tt` | The mismatch bench, once, without mismatch |
 | `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
 | `make flow` | The logic through the stock OpenROAD flow of `$FLOW_HOME` with `flow/config.mk`, in `build/flow` |
@@ -133,6 +135,7 @@ The benches take these options when you run them yourself. Each works in a folde
 | `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
 | `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
 | `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
+| `python3 -m tekmel.mismatch_bench` | `--corner`, `--out`. By hand it runs without mismatch, on the schematics |
 | `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
 | `python3 -m tekmel.flow` | None. It works in `build/flow` and runs OpenROAD on 2 threads |
 | `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
@@ -343,6 +346,27 @@ The bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on co
 `doc/img/noise_tt.png` was drawn by `tools/plot_noise.py` from that run's `noise_spectra.csv`.
 
 ![Phase noise estimate at 500 MHz by source, tt](doc/img/noise_tt.png)
+
+## Mismatch bench
+
+`python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks. `signoff/tekmel.toml` does not list it, because 20 samples at 9 to 11 CPU-minutes each would add about 200 CPU-minutes to CI for a row that missed in every sample run. `sweeps/mismatch.toml` lists it with the same cells, and `make mismatch-samples` runs it there once for each of the 20 samples at tt, each with its own `SIGNOFF_SEED`; the row holds only if every sample holds. Run by hand with `make mismatch` it uses the schematics without mismatch.
+
+`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is searched from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Each run stops once the output edge after the fourth tap 0 rise is out, and takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz). The two references run side by side.
+
+The band follows the logic's search. A band that the typical model puts more than 8 % short of the period at V_lo (0.32·VDD) is skipped, and one that it puts more than 8 % long is taken without a run. Otherwise the band is run at V_lo, and the next slower band is taken when the line is short of the period there. vc is then searched in the window (0.32 to 0.46·VDD) from the lock point that the bench found at tt without mismatch, first with a fixed slope of log delay and then by secants through the two runs nearest to the period. The search stops when tap 16 of the third edge lands within 3 ps of the fourth tap 0 rise, or after six runs in all, and a residual of more than 10 ps fails the bench. The gain code is the loop bench's calibration code at tt (10 at 62.5 MHz, 5 at 40 MHz), because the code scales only the pump's share of the VIC.
+
+The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
+
+Each search took three runs a reference in samples 1 to 6, about 100 s of CPU a run, so the bench took 9.1 to 11.1 CPU-minutes a sample against its share of 5. The typical run without mismatch took two runs a reference and 6.0 CPU-minutes, and 13.8 CPU-minutes before the searches started from the typical lock points.
+
+| Figure | Meaning |
+|---|---|
+| dj_pp_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps |
+| dj_62p5mhz_ps, dj_40mhz_ps | Peak-to-peak spread of the eight corrected periods at that reference |
+| dj_raw_62p5mhz_ps, dj_raw_40mhz_ps | The same before the correction |
+| band_62p5mhz, band_40mhz, vc_62p5mhz_v, vc_40mhz_v | Band and vc of the run that was kept |
+| lock_error_62p5mhz_ps, lock_error_40mhz_ps | e of that run, t(tap 16) - t(next tap 0) |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
 
 ## Model and logic
 

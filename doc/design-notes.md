@@ -366,3 +366,14 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Bias-line noise folded onto the reference rate.** The first combination took the VIC's noise only up to half the reference rate. The cells read the bias lines at their own edges, one cell delay apart, so noise from 31 to 250 MHz folds onto the sampled band too. Each band is now weighted by the sum of the cells' phases at its frequency, for the cells ahead of tap 0 and those up to the tap, and then passed through the loop.
 
 **Random jitter over its limit (open).** With the drawn combiner the search picks band 2 at tt, and `signoff sim` reads rj_ps 16.7 ps against 12 ps, of which the VIC carries 15.7 ps and the line 5.6 ps. In a diagnostic .noise run with ngspice's per-device summary (band 3, vc 0.384 V), the noise on vbn from 1 to 30 MHz was 0.12 mV rms and fell only slowly with frequency, and the band leg's PMOS copies (xln3.xtlp and xln3.xcl), the masters xml and xmf, the vbn driver's xmr and the rppd R_u ranked first. The loop corrects only the part below its 2.4 MHz bandwidth, and the edge at tap m keeps m/16 of the rest. The design was not changed. A heavier filter on the bias lines would lengthen the bias path's lag, which already misses its first-edge budget (bias_path_budgets in signoff/pending).
+## Mismatch bench
+
+**Band 3 no longer holds 62.5 MHz at tt.** On `benches/mismatch_line.sp` with the extracted combiner, band 3's running delay at V_lo (0.384 V) is 15.881 ns at tt without mismatch, 119 ps short of the period. The same deck with the schematic combiner read 16.014 ns. The search therefore takes band 2 at 62.5 MHz at tt, where the line locks at 0.4825 V inside the window. Under mismatch band 3 held the period at V_lo in samples 2, 4 and 5 and missed it in samples 1, 3 and 6, so the bench runs band 3 at V_lo in every sample as the logic's search would. Not changed: the band overlap still covers 62.5 MHz, but the loop bench's band 3 at tt came from the schematic combiner.
+
+**Whole-line shift under mismatch.** In sample 1 the line ran 4.6 to 5.9 % faster at the same vc than without mismatch, in both bands and at both references. The cells' own mismatch averages over sixteen cells to about 0.4 %, so the shift most likely comes from the shared bias path (the VIC's op-amps and mirrors). The per-tap delays were not compared to confirm it. The loop absorbs it by moving vc, but at 40 MHz band 1 then locked 0.6 mV above V_lo, so a larger shift can push 40 MHz into band 0. The range rows are taken without mismatch and do not show this. Not fixed.
+
+**Period spread under mismatch.** Without mismatch the bench reads 36.4 ps at 40 MHz (band 1) and 13.8 ps at 62.5 MHz (band 2). With mismatch the 40 MHz spread is 60.9 to 109.9 ps over samples 1 to 6, every one over 60 ps, while 62.5 MHz reads 24.8 to 59.1 ps. The starving NMOS of each cell is sized near gm/ID 25 for about 1.6 % of current σ, four times the 0.4 % of the cell budget (see Which way was kept). At 40 MHz, where a cell takes 1.56 ns, that alone is about 25 ps of σ a cell, so a spread near 80 to 100 ps over eight periods is what the sizing predicts. The bench does not separate the cells' share from the combiner's. Not fixed. The starving devices need about sixteen times their gate area for 0.4 %, which adds to the bias lines' capacitance and moves the band weights.
+
+**Output cycle far from lock.** The first version timed the output cycle on every search run and failed on 40 MHz band 1 at V_lo, where the line is 1.56 ns longer than the period. The last latch was still set when the next cycle started, so the first output edge of the cycle came late and the pairing failed. The bench now times the output only on runs within 10 ps of lock.
+
+**Stop time in a slower band.** The first version started every band at V_lo, and band 2 at 62.5 MHz took over 20 ns there, so tap 16 had not risen on the timed edge when the run stopped. A slower band now starts at its expected lock point, and each run's stop time is stretched by the typical model's delay.
