@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew layout layout-plot $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint range bias-path model nominal tuning lock-plot skew ripple layout layout-plot $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -19,6 +19,10 @@ loop-40mhz:
 
 loop-behavioural:
 	$(PYTHON) -m tekmel.loop --corner $(CORNER) --behavioural all --out build/loop-behavioural/$(CORNER)
+
+# Run the closed loop with 20 mV of 1 MHz ripple on the supply, at typical alone
+ripple:
+	$(PYTHON) -m tekmel.ripple_bench --corner tt
 
 # Regenerate the device tables
 tables:
