@@ -50,10 +50,11 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.60 (tt), 2.40 (slow), 3.29 (fast) | as above | model |
 | Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter, random jitter, ripple | | not measured: the benches are not built | | |
+| Added jitter under supply ripple (`ripple.dj_added_ps`, stretch) | ≤ 25 ps | 224.5, missed (13.95 before the ripple, 238.5 during it) | `make ripple`, tt, commit 4dc2bbb | schematic |
+| Mismatch jitter, random jitter | | not measured: the benches are not built | | |
 | Slack and route of the logic | | not measured: the flow script is not built | | |
 
-Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
+Every figure in the table comes from the clean-clone run of `.ci/run` on commit b90941d, which ran `signoff run signoff/tekmel.toml` on the circuits of this commit, except the ripple row, which comes from one run of `make ripple`. The loop at tt was also run on its own on the same circuits (commit 17e5a9a) and printed the same figures. The fitted residual of the loop was 0.45 ps rms at tt, 0.50 ps at slow and 0.86 ps at fast, and the fitted β over the large-signal part of the response was 0.27, 0.22 and 0.34 against the small-signal 0.20, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The static phase error fell from 10.9 ps to 0.59 ps at tt when the detector's DN driver was re-tuned for the pump's net switch charge.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.62 MHz at fast in the same run, so sign-off counted it as caught, and the logic fault was caught too.
 
@@ -113,6 +114,7 @@ Other targets:
 | `make loop-behavioural` | The loop bench on the behavioural views in `behav/` |
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
+| `make ripple` | The ripple bench at tt, in `build/ripple/tt` |
 | `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
 | `make bench-NAME CORNER=...` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
@@ -127,6 +129,7 @@ The benches take these options when you run them yourself. Each works in a folde
 | `python3 -m tekmel.loop` | `--corner`, `--out`, `--f-ref HZ` (40e6 to 62.5e6, 62.5e6 by default), `--gain CODE` (runs at that code and skips the calibration run), `--behavioural BLOCKS` (leaf blocks from `behav/`, comma-separated, or `all`) |
 | `python3 -m tekmel.bias_path` | `--corner`, `--out`, `--band` and `--vc` (both together skip the search for the lock point), `--gain CODE` (8 by default) |
 | `python3 -m tekmel.range_bench` | `--corner`, `--out`, `--workers` (1 or 2 ngspice runs side by side, 2 by default) |
+| `python3 -m tekmel.ripple_bench` | `--corner`, `--out`, `--gain CODE` (runs at that code and skips the calibration run) |
 | `python3 -m tekmel.model_bench` | `--corner`, `--out`, `--workers` (1 or 2), `--params FILE` (models saved parameters without simulating), `--save FILE` (also writes the parameters there), `--uncalibrated` (models every reference at code 8 without the calibration sink) |
 | `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
 | `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
@@ -255,6 +258,23 @@ Once a band's V_lo' point is done, one more run measures the pulse width through
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
 The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
+
+The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast (`doc/design-notes.md`, Ripple bench and circuit fault).
+
+## Ripple bench
+
+`python3 -m tekmel.ripple_bench` (`make ripple`) runs the transistor loop at tt with 20 mV of 1 MHz sine ripple on vdd, for the stretch row ripple_jitter_stretch. The amplitude is 20 mV, so the supply swings by 40 mV peak to peak. The bench takes the gain code from the transistor calibration and the band and lock point from the running-line delays, with the loop bench's own functions in `tekmel/loop.py`. It then runs the loop bench's deck, `benches/loop_closed.sp`, with its supply line replaced by the sine source, and vc starts at the lock point instead of 0.3 ns off it. The reference source, the logic inputs and the loads keep the steady supply.
+
+The counted cycles start at the first tap 0 edge after run rises, as in the loop bench. Cycles 0 to 3 let the start settle, cycles 4 to 11 are the baseline, and the ripple starts at the reference edge of cycle 12 and runs for 63 cycles, one ripple period at 62.5 MHz. Every counted cycle must hold exactly eight rising edges at the spine's far end. The run is 80 reference cycles at the loop bench's 20 ps maximum step. It does not fit the bench's share of CI's time, so it is not a sign-off bench, and its result is recorded here and in `doc/design-notes.md`.
+
+| Figure | Meaning |
+|---|---|
+| dj_base_ps | Spread of the rising-edge periods at the spine's far end over the 8 baseline cycles |
+| dj_ripple_ps | The same spread over the 63 cycles of the ripple |
+| dj_added_ps | dj_ripple_ps less dj_base_ps |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+Both spreads are raw, with no fitted decay taken out. The run on commit 4dc2bbb read dj_base_ps 13.95 ps, dj_ripple_ps 238.5 ps and dj_added_ps 224.5 ps, against the stretch limit of 25 ps, and took 57.5 CPU-minutes.
 
 ## Model and logic
 
