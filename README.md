@@ -259,7 +259,7 @@ Once a band's V_lo' point is done, one more run measures the pulse width through
 
 The bench also prints the trip points, the hysteresis, the worst trip points, every delay with the period it ran at, and the largest change between the last two timed edges of a point (last_edge_change_ps).
 
-The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast (`doc/design-notes.md`, Ripple bench and circuit fault).
+The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast, against 4.03, 2.97 and 5.53 % unpatched (`doc/design-notes.md`, Ripple bench and circuit fault).
 
 ## Ripple bench
 
