@@ -413,7 +413,7 @@ The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap
 | cal_count_high, cal_code_high, cal_count_low, cal_code_low | The calibration's count and code at 62.5 and 40 MHz |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
-Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.8 µm wide instead of 1 µm, so that the window is about 21 % wider and the calibration sets Icp about as much too high, and sign-off expects the bandwidth_high row to fail on it.
+Sign-off runs the model bench at every corner and holds its figures to the lock time, false lock and bandwidth rows. Its circuit fault, `tests/faults/window_ladder_width.patch`, draws one segment of the window's ladder 0.7 µm wide instead of 1 µm, so that the window is about 35 % wider and the calibration sets Icp about a third too high, and sign-off expects the bandwidth_high row to fail on it.
 
 `python3 -m tekmel.logic_bench` (`make logic`, sign-off bench `logic`) runs the Icarus reset test and then 17 cocotb cases (`tests/logic/ctrl_cases.py`), which close the loop around the sampled model with its typical parameters (`model/nominal_tt.json`). The cases are exact_lock, lock_40mhz, registers, disable_locked, second_harmonic, band_edge, band_below_edge, forced_high, forced_low, above_band3, too_fast, too_slow, loss_count, loss_window, calibration_corners, calibration_beyond and reference_step, and `doc/logic.md` gives what each expects. The bench prints failures, cases and reset_unknowns. Its fault, `tests/faults/logic_gate_wait.patch`, shortens the gate wait to one cycle, and sign-off expects the logic bench to fail on it.
 
