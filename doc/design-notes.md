@@ -382,3 +382,5 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Ripple bench result.** `make ripple` (`tekmel/ripple_bench.py`) ran once at tt on the schematic views, on commit 4dc2bbb. The calibration set code 10 (count 36), and the loop started in band 3 at the lock point, vc = 0.3844 V. Over the 8 cycles before the ripple the output periods spread by 13.95 ps. Over the 63 cycles of one ripple period they spread by 238.5 ps, so dj_added_ps read 224.5 ps against the 25 ps of the stretch row. The phase error followed the ripple from -138 to +133 ps while vc moved by about ±8 mV, which is ±0.3 ns of line delay at the lock point's 38 ns/V. The line's delay therefore moves by at least 2 % for 20 mV on the supply, and a loop of about 2.5 MHz bandwidth takes out only part of a 1 MHz disturbance. The run took 57.5 CPU-minutes (47.5 for the 80-cycle transient, 8.9 for the delay points and 1.2 for the calibration) with the machine's load average between 5 and 9. That is over the bench's share of 50 CPU-minutes, so the bench stays a make target, and the row and the bench stay in `signoff/pending`. No change was made to the design for this row.
 
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
+
+**Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
