@@ -40,7 +40,7 @@ def test_typical_is_the_tt_value_between_min_and_max(tmp_path):
     line = line_of(text, "tekmel.deterministic_jitter")
     print(line)
     assert line == ("| `tekmel.deterministic_jitter` | Peak-to-peak spread of the eight output periods of each settled cycle"
-                    " (transistor loop) | 9.0352 | 11.81 | 24.768 | ps | ≤ 35 ps | tt, slow, fast | schematic"
+                    " (transistor loop) | 9.0352 | 11.81 | 24.768 | ps | ≤ 35 ps | tt, slow, fast | schematic, extracted combiner"
                     " | met on the schematic | clean-clone CI on commit b90941d |")
 
 
@@ -54,7 +54,7 @@ def test_extracted_combiner_row(tmp_path):
 
 @pytest.mark.parametrize("name, view", [
     ("tekmel.bandwidth_high", "model"),
-    ("tekmel.static_phase_error", "schematic"),
+    ("tekmel.static_phase_error", "schematic, extracted combiner"),
     ("tekmel.logic_bench", "RTL"),
     ("combiner.combiner_skew", "extracted"),
 ])

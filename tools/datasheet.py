@@ -101,6 +101,18 @@ def load_configuration(path):
     return corners, rows
 
 
+def drawn_cells(path):
+    """The drawn cells that each bench of a configuration simulates"""
+    data = tomllib.loads(read_text(Path(path)))
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    benches = {}
+    for bench in data.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        benches[bench["name"]] = sorted(drawn.intersection(cells))
+    return benches
+
+
 def split_cells(line):
     """Cells of one Markdown table line, with escaped bars kept"""
     inner = line.strip()
@@ -186,6 +198,7 @@ def close(a, b):
 def build_rows(name, spec_dir, configuration, run):
     """Every row of one configuration, checked against its own table"""
     corners, specs = load_configuration(configuration)
+    drawn = drawn_cells(configuration)
     table = read_table(Path(spec_dir) / "table.md")
     values = read_values(Path(spec_dir) / "values.csv")
     corner_names = [corner["name"] for corner in corners]
@@ -250,13 +263,13 @@ def build_rows(name, spec_dir, configuration, run):
             "greatest": max(numbers),
             "typical": at_typical[0] if len(at_typical) == 1 else None,
             "corners": [corner for corner in corner_names if corner in places],
-            "view": view_of(spec, {value["netlist"] for value in mine}, where),
+            "view": view_of(spec, {value["netlist"] for value in mine}, where, drawn),
         }
         rows.append(row)
     return corners, rows
 
 
-def view_of(spec, netlists, where):
+def view_of(spec, netlists, where, drawn=None):
     """Model, schematic, extracted or RTL, from the bench and the netlist"""
     figure = spec.get("figure", "")
     bench = figure.rpartition(".")[0]
@@ -269,7 +282,13 @@ def view_of(spec, netlists, where):
         if netlist not in NETLIST_VIEWS:
             raise DatasheetError(f"{where}: no view is known for netlist {netlist!r} of bench {bench!r}")
         views.append(NETLIST_VIEWS[netlist])
-    return " and ".join(views)
+    view = " and ".join(views)
+
+    # A schematic run still holds the drawn cells as extracted
+    extracted = (drawn or {}).get(bench, [])
+    if view == "schematic" and extracted:
+        view += ", extracted " + " and ".join(extracted)
+    return view
 
 
 def number(value):
@@ -371,7 +390,7 @@ def render(readme, configurations, images):
     lines += [
         "## Performance",
         "",
-        "Typ is the value at tt, left empty where a row has no single value there, and Min and Max are taken over every value of the row. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.",
+        "Typ is the value at tt, left empty where a row has no single value there, and Min and Max are taken over every value of the row. The view says whether a figure comes from the model, the schematic, the extracted layout or the RTL. A schematic run names the drawn cells that it simulates from their extracted layout. A model figure takes its parameters from block simulations of the schematic at the same corner. The status is the sign-off verdict of the row, and a stretch row gates nothing.",
         "",
         *row_table(rows),
         "",

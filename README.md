@@ -31,21 +31,22 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 
 | Row | Limit | Figure | Run | View |
 |---|---|---|---|---|
-| Lock at typical (`loop.locked`) | 1 | 1 | loop, tt | schematic |
-| Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic |
-| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 0.59 (tt), 6.35 (slow), 1.49 (fast) | loop, each corner | schematic |
-| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 11.8 (tt), 9.04 (slow), 24.8 (fast) | loop, each corner | schematic |
-| Power (`loop.power_mw`) | ≤ 12 mW | 4.08 | loop, tt | schematic |
-| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -50.9 (stretch -35 met) | loop, slow | schematic |
-| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 5.45 (tt), 6.80 (slow), 5.10 (fast) | loop, each corner | model against schematic |
+| Lock at typical (`loop.locked`) | 1 | 1 (band 2) | loop, tt | schematic, extracted combiner |
+| Lock at every corner (`loop.locked`) | 1 | 1 (tt), 1 (slow), 1 (fast) | loop, each corner | schematic, extracted combiner |
+| Static phase error (`loop.spe_ps`) | ≤ 15 ps | 0.42 (tt), 3.47 (slow), 1.25 (fast) | loop, each corner | schematic, extracted combiner |
+| Deterministic jitter (`loop.dj_pp_ps`) | ≤ 35 ps | 14.0 (tt), 10.4 (slow), 24.2 (fast) | loop, each corner | schematic, extracted combiner |
+| Power (`loop.power_mw`) | ≤ 12 mW | 4.18 | loop, tt | schematic, extracted combiner |
+| Reference spur (`loop.spur_dbc`) | ≤ -30 dBc at slow | -51.1 (stretch -35 met) | loop, slow | schematic, extracted combiner |
+| Model agreement (`loop.step_error_pct`) | ≤ 20 % | 3.30 (tt), 6.48 (slow), 3.89 (fast) | loop, each corner | model against schematic, extracted combiner |
 | Gain code and calibration count (`loop.gain_code`, `loop.cal_count`, `loop.cal_count_model`) | model within one count | code 10, 36 and 36 (tt); 12, 44 and 44 (slow); 7, 28 and 28 (fast) | loop, each corner | schematic and model |
-| Small-signal loop gain (`loop.beta_small`) | | 0.198 (tt), 0.165 (slow), 0.237 (fast) at 62.5 MHz | loop, each corner | schematic |
-| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 241.4 (tt), 250.3 (slow), 224.1 (fast) | range, each corner | schematic |
-| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 668.1 (tt), 628.2 (slow), 687.9 (fast) | as above | schematic |
-| Band overlap (`range.overlap_pct`) | ≥ 2 % | 3.93 (tt), 2.87 (slow), 5.44 (fast) | as above | schematic |
-| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.344 (tt), 0.478 (slow), 0.262 (fast) | as above | schematic |
-| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.748 (slow), 1.764 (fast) | as above | schematic |
-| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 28.9 (tt), 12.3 (slow), 33.2 (fast) % of the period, from a 40 % phase | as above | schematic |
+| Small-signal loop gain (`loop.beta_small`) | | 0.208 (tt, band 2), 0.166 (slow), 0.235 (fast) at 62.5 MHz | loop, each corner | schematic, extracted combiner |
+| Output range low (`range.fout_low_mhz`) | ≤ 320 MHz | 248.8 (tt), 257.6 (slow), 230.8 (fast) | range, each corner | schematic, extracted combiner |
+| Output range high (`range.fout_high_mhz`) | ≥ 500 MHz | 687.1 (tt), 645.8 (slow), 710.0 (fast) | as above | schematic, extracted combiner |
+| Band overlap (`range.overlap_pct`) | ≥ 2 % | 4.03 (tt), 2.97 (slow), 5.53 (fast) | as above | schematic, extracted combiner |
+| Start minimum delay (`range.start_min_ratio`) | ≤ 1 | 0.335 (tt), 0.467 (slow), 0.254 (fast) | as above | schematic, extracted combiner |
+| Start maximum delay (`range.start_max_ratio`) | ≤ 2 | 1.777 (tt), 1.750 (slow), 1.761 (fast) | as above | schematic, extracted combiner |
+| Narrowest tap 16 pulse (`range.pulse_min_pct`) | | 30.2 (tt), 17.4 (slow), 33.4 (fast) % of the period, from a 40 % phase | as above | schematic, extracted combiner |
+| Combiner skew (`skew.skew_ps`, `signoff/combiner.toml`) | ≤ 5 ps | 2.23 (tt), 3.42 (slow), 1.44 (fast) | skew, each corner | extracted combiner |
 | Lock time (`model.lock_time_us`) | ≤ 10 µs | 4.88 (tt), 5.38 (slow), 4.53 (fast) | model, each corner | model on the corner's block simulations |
 | False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
 | Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 1.76 (tt), 1.50 (slow), 1.88 (fast) | as above | model |
