@@ -162,7 +162,7 @@ The edge combiner is the one drawn block, because its skew sets the reference sp
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| combiner_skew (`skew.skew_ps`), at most 5 ps | 2.23 | 3.42 | 1.44 | `signoff run signoff/combiner.toml` on commit de947ea, extracted |
+| combiner_skew (`skew.skew_ps`), at most 5 ps | 2.23 | 3.42 | 1.44 | `signoff run signoff/combiner.toml` on commit de947ea and the clean-clone run on commit 6af6095 (same figures), extracted |
 | Area | 14,255 µm² | | | same run |
 | Wiring capacitance, sum over nets | 688 fF | | | same run |
 
