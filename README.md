@@ -59,7 +59,7 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | Logic setup and hold slack (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | ≥ 0 ns | 0.68 ns and 0.12 ns, the worst of the slow and fast libraries | flow | stock OpenROAD flow, extracted layout, 5 % derate |
 | Logic routing (`flow.route_violations`) | 0 | 0 | flow | stock OpenROAD flow |
 
-Every figure in the table except the mismatch and ripple rows comes from the clean-clone run of `.ci/run` on commit 6af6095, which ran `signoff run` on `signoff/combiner.toml` and `signoff/tekmel.toml`. The mismatch row comes from the runs given under Mismatch bench, and the ripple row from one run of `make ripple`. The fitted residual of the loop was 0.45 ps rms at tt, 0.59 ps at slow and 0.68 ps at fast, and the fitted β over the large-signal part of the response was 0.30, 0.23 and 0.32 against the small-signal 0.21, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The loop at slow was also run on its own on the extracted combiner (`signoff sim`, snapshot of commit 3308cff) and printed the same figures.
+Every figure in the table except the mismatch and ripple rows comes from the clean-clone run of `.ci/run` on commit 6af6095, which ran `signoff run` on `signoff/combiner.toml` and `signoff/tekmel.toml`. The mismatch row comes from the runs given under Mismatch bench, and the ripple row from one run of `make ripple`. The fitted residual of the loop was 0.45 ps rms at tt, 0.59 ps at slow and 0.68 ps at fast, and the fitted β over the large-signal part of the response was 0.30, 0.23 and 0.32 against the small-signal 0.21, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The loop at slow was also run on its own on the extracted combiner (`signoff sim`, snapshot of commit de947ea, the same circuits) and printed the same figures.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. In the same run the model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.54 MHz at fast and 4.05 MHz at tt (3.67 MHz at slow), and the range fault (`tests/faults/vic_band_leg_width.patch`) took band_overlap to -17.0, -17.0 and -14.9 % at tt, slow and fast, so sign-off counted both as caught, and the logic fault was caught too.
 
