@@ -116,7 +116,7 @@ def tap_spec():
         Device("MNO", "n", "y", "m", "vss", 1.0, 0.13),
         Device("MPO", "p", "y", "m", "vdd", 2.0, 0.13),
     ]
-    return CellSpec("combiner_tap", devices, ["a", "y"], {"a": "left", "y": "centre"})
+    return CellSpec("combiner_tap", devices, ["a", "y"], {"a": "left", "y": 0.0})
 
 
 def set_spec():
@@ -127,7 +127,7 @@ def set_spec():
         Device("MPB", "p", "y", "b", "vdd", 6.4, 0.13),
     ]
     return CellSpec("combiner_set", devices, ["a", "b", "y"],
-                    {"a": "left", "b": "right", "y": "centre"})
+                    {"a": "left", "b": "right", "y": 0.0})
 
 
 def reset_spec():
@@ -137,7 +137,7 @@ def reset_spec():
         Device("MNB", "n", "y", "b", "vss", 0.5, 0.13),
     ]
     return CellSpec("combiner_reset", devices, ["a", "b", "y"],
-                    {"a": "left", "b": "right", "y": "centre"})
+                    {"a": "left", "b": "right", "y": 0.0})
 
 
 def latch_spec():
@@ -310,8 +310,6 @@ def draw_cell(spec, row):
             px = 0.3
         elif where == "right":
             px = width - 0.3
-        elif where == "centre":
-            px = centre
         else:
             px = centre + where
         ports[port] = (snap(px), track_of[port])

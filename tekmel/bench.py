@@ -47,6 +47,13 @@ def cpu_minutes():
     return total / 60
 
 
+def print_cpu(parts):
+    """CPU seconds of each part, largest first, then the bench's whole CPU-minutes"""
+    for part, seconds in sorted(parts.items(), key=lambda item: -item[1]):
+        print(f"CPU for {part}: {seconds / 60:.2f} min")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+
+
 def write_spiceinit(folder):
     """Load the kit's compact models, one thread a run"""
     osdi = kit_models() / "osdi"

@@ -746,9 +746,7 @@ def main():
             print(f"no step_error_pct: {error}")
 
     # Report the cost
-    for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
-        print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
+    bench.print_cpu(setup.cpu)
     return 0
 
 

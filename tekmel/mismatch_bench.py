@@ -365,9 +365,7 @@ def main():
         print(f"dj_raw_{tag}mhz_ps = {spread_ps(best.periods):.3f}")
         print(f"dj_{tag}mhz_ps = {spread:.3f}")
     print(f"dj_pp_ps = {measure.worst(spreads):.3f}")
-    for part, seconds in sorted(setup.cpu.items()):
-        print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
+    bench.print_cpu(setup.cpu)
     print(f"mismatch bench done in {time.time() - started:.0f} s", flush=True)
     return 0
 

@@ -382,9 +382,7 @@ def main():
     for name in ("line", "buffer", "pump", "vic", "reference"):
         print(f"rj_{name}_ps = {jitter[name] / noise.PS:.3f}")
     print(f"rj_ps = {jitter['total'] / noise.PS:.3f}")
-    for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
-        print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
+    bench.print_cpu(setup.cpu)
     return 0
 
 

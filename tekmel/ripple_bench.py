@@ -153,9 +153,7 @@ def main():
     print(f"ripple_cycles = {ripple_cycles(f_ref)}")
     for key in ("dj_base_ps", "dj_ripple_ps", "dj_added_ps"):
         print(f"{key} = {result[key]:.6g}")
-    for part, seconds in sorted(setup.cpu.items(), key=lambda item: -item[1]):
-        print(f"CPU for {part}: {seconds / 60:.2f} min")
-    print(f"cpu_minutes = {bench.cpu_minutes():.2f}")
+    bench.print_cpu(setup.cpu)
     return 0
 
 

@@ -33,3 +33,11 @@ def test_cpu_minutes_count_a_waited_child():
                     "import time\nwhile time.process_time() < 0.4: pass"], check=True)
     grown = bench.cpu_minutes() * 60 - before
     assert 0.38 <= grown < 0.75
+
+
+def test_print_cpu_lists_the_largest_part_first(capsys):
+    from tekmel import bench
+    bench.print_cpu({"delay points": 60.0, "transient": 180.0})
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["CPU for transient: 3.00 min", "CPU for delay points: 1.00 min"]
+    assert lines[2].startswith("cpu_minutes = ")
