@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,17 +17,14 @@ ROOT = Path(__file__).resolve().parent.parent
 
 F_REF = 62.5e6
 
-# Run at the code that the loop bench's calibration picks at tt and 62.5 MHz
-GAIN_CODE = 10
-
-# Take the detector's gain within 10 ps of lock and its reset pulse from the PFD
-# bench at tt. The pump's noise reaches vc only while both switches are on.
-DETECTOR_GAIN = 1.025
-RESET_PULSE = 140e-12
-
 # Assume a crystal reference with a flat phase-noise floor of -150 dBc/Hz from
-# 10 kHz. It is an input to the estimate, not a simulated figure.
+# 10 kHz. It is a stated input, printed with the figures. Through the loop it
+# gives 0.7 ps, so even a floor 10 dB higher (2.2 ps) moves a 12 ps total by
+# about 0.2 ps.
 REFERENCE_FLOOR_DBC = -150.0
+
+# Detector deck's phase errors, the loop bench's gain span either side of zero
+DETECTOR_OFFSETS_PS = (-10, 0, 10)
 
 F_LOW = 10e3
 F_HIGH = 250e6
@@ -282,6 +280,51 @@ def vic_referred(spectra):
     return referred ** 2
 
 
+def calibrate(setup):
+    """Count and code of the loop bench's transistor calibration at the bench's corner"""
+    try:
+        return loop.transistor_calibration(setup)
+    except KeyError as error:
+        raise RuntimeError(f"the calibration run saved no {error.args[0]}") from None
+
+
+def detector_inputs(printed):
+    """Small-signal gain within 10 ps of lock and the reset pulse, from the detector deck's prints
+
+    The reset pulse is the mean of the UP and DN gate widths at zero error, the
+    time for which both of the pump's switches conduct.
+    """
+    names = [f"width_{loop.offset_name(offset)}_ps" for offset in DETECTOR_OFFSETS_PS]
+    for name in names + ["reset_up_ps", "reset_dn_ps"]:
+        if name not in printed:
+            raise RuntimeError(f"the detector run printed no {name}")
+        if not np.isfinite(printed[name]):
+            raise RuntimeError(f"the detector run printed {name} = {printed[name]}")
+    errors = np.array(DETECTOR_OFFSETS_PS, dtype=float) * noise.PS
+    widths = np.array([printed[name] for name in names]) * noise.PS
+    gain = loop.detector_gain(errors, widths)
+    if not gain > 0:
+        raise RuntimeError(f"detector gain {gain:.4g}: the UP less DN width does not grow with the error")
+    up, down = printed["reset_up_ps"] * noise.PS, printed["reset_dn_ps"] * noise.PS
+    if not up > 0 or not down > 0:
+        raise RuntimeError(f"reset gates of {up / noise.PS:.4g} and {down / noise.PS:.4g} ps")
+    return gain, 0.5 * (up + down)
+
+
+def detector_run(setup, band, vc, code):
+    values = loop.detector_values(setup, band, code)
+    values["vc"] = vc
+    _, printed = loop.spice(setup, "pfd", "noise_pfd.sp", values, "detector")
+    return detector_inputs(printed)
+
+
+def check_slope(slope):
+    """Refuse a delay that does not fall as vc rises, which would flip every loop figure"""
+    if not np.isfinite(slope) or not slope < 0:
+        raise RuntimeError(f"delay slope {slope * 1e9:.4g} ns/V: the delay must fall as vc rises")
+    return slope
+
+
 def loop_figures(setup, band, vc, lock, code):
     """Pump current at the lock point and the capacitance on vc"""
     _, printed = loop.spice(setup, "cap", "loop_cap.sp", loop.core_values(setup, code), "capacitance")
@@ -305,27 +348,37 @@ def main():
     parser = argparse.ArgumentParser(description="random jitter estimate at one corner")
     parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))
     parser.add_argument("--out", default=None)
+    parser.add_argument("--workers", type=int, default=loop.NGSPICE_AT_ONCE, choices=(1, 2),
+                        help="ngspice runs at once")
     args = parser.parse_args()
     loop.set_reference(F_REF)
     if "SIGNOFF_DIR" in os.environ:
         setup = loop.from_signoff()
     else:
         setup = loop.standalone(args.corner, args.out or ROOT / "build" / "noise" / args.corner, set())
+    setup.slots = threading.BoundedSemaphore(args.workers)
     period = 1 / F_REF
-    print(f"noise bench at {setup.corner}, {setup.vdd} V, {F_REF / 1e6:g} MHz, gain code "
-          f"{GAIN_CODE}, in {setup.folder}", flush=True)
+    print(f"noise bench at {setup.corner}, {setup.vdd} V, {F_REF / 1e6:g} MHz, in {setup.folder}",
+          flush=True)
+
+    # Calibrate the gain as the logic does
+    count, code = calibrate(setup)
+    print(f"calibration count {count}, gain code {code}", flush=True)
 
     # Find the band and aim vc at the period
-    band, ends, values, vc = band_ends(setup, period, GAIN_CODE)
+    band, ends, values, vc = band_ends(setup, period, code)
     print(f"band {band}, vc aimed at {vc:.4f} V", flush=True)
 
-    # Run the baseline beside the operating-point noise and the loop's figures
+    # Run the baseline beside the operating-point noise and the detector
     with ThreadPoolExecutor(max_workers=2) as pool:
-        base_job = pool.submit(kick_run, setup, "baseline", band, vc, GAIN_CODE, {})
+        base_job = pool.submit(kick_run, setup, "baseline", band, vc, code, {})
+        detector_job = pool.submit(detector_run, setup, band, vc, code)
         noise_folder, _ = loop.spice(setup, "noise", "noise_op.sp",
-                                           noise_values(setup, band, vc, GAIN_CODE), "noise")
+                                     noise_values(setup, band, vc, code), "noise")
         base = Edges(base_job.result(), setup.vdd)
+        detector_gain, reset = detector_job.result()
     noise.check_solver((noise_folder / "ngspice.log").read_text(errors="replace"))
+    print(f"detector gain {detector_gain:.4f}, reset pulse {reset / noise.PS:.1f} ps", flush=True)
 
     # Delay at the aimed vc, lock and slope from the three points
     rises = [base.cross[f"tap{m}", "rise"] for m in range(loop.TAPS)]
@@ -334,7 +387,7 @@ def main():
     delays = np.array(list(values) + [delay])
     order = np.argsort(vcs)
     lock, _ = loop.preset_points(vcs[order], delays[order], period)
-    slope = loop.slope_at(vcs[order], delays[order], vc)
+    slope = check_slope(loop.slope_at(vcs[order], delays[order], vc))
     print(f"delay {delay * 1e9:.4f} ns at {vc:.4f} V, lock {lock:.4f} V, slope "
           f"{slope * 1e9:.2f} ns/V", flush=True)
 
@@ -342,13 +395,13 @@ def main():
     kicks, plan = plan_kicks(base, period)
     print(f"{len(plan)} kicks", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        figures_job = pool.submit(loop_figures, setup, band, vc, lock, GAIN_CODE)
-        kicked = Edges(kick_run(setup, "kicked", band, vc, GAIN_CODE, kicks), setup.vdd)
+        figures_job = pool.submit(loop_figures, setup, band, vc, lock, code)
+        kicked = Edges(kick_run(setup, "kicked", band, vc, code, kicks), setup.vdd)
         icp, cap = figures_job.result()
     found = sensitivities(shifts(base, kicked, plan))
 
     # Loop gain and bandwidth
-    beta = DETECTOR_GAIN * icp * abs(slope) / cap
+    beta = loop.beta_small(detector_gain, icp, slope, cap)
     bandwidth = tekmel_model.bandwidth_hz(beta, F_REF)
     print(f"Icp {icp * 1e6:.2f} uA, loop capacitance {cap * 1e12:.3f} pF, beta {beta:.4f}, "
           f"bandwidth {bandwidth / 1e6:.2f} MHz", flush=True)
@@ -359,19 +412,22 @@ def main():
     cell = {edge: noise.Node(spectra[f"cell_{edge}"], *found["cell", edge]) for edge in ("rise", "fall")}
     buffer = [noise.Node(spectra[f"{name}_{edge}"], *found[name, edge])
               for name, (edge, _) in BUFFER_NODES.items()]
-    inputs = noise.Inputs(f=grid, f_ref=F_REF, beta=beta, detector_gain=DETECTOR_GAIN, icp=icp,
-                          slope=slope, reset_s=RESET_PULSE, cell_rise=cell["rise"],
+    inputs = noise.Inputs(f=grid, f_ref=F_REF, beta=beta, detector_gain=detector_gain, icp=icp,
+                          slope=slope, reset_s=reset, cell_rise=cell["rise"],
                           cell_fall=cell["fall"], buffer=buffer, pump=spectra["pump"],
                           vic=vic_referred(spectra), reference_dbc=REFERENCE_FLOOR_DBC)
     densities, jitter = noise.combine(inputs, F_LOW, F_HIGH)
     write_spectra(setup.folder / "noise_spectra.csv", grid, densities)
     print(f"spectra in {setup.folder / 'noise_spectra.csv'}")
 
-    # Report the estimate
-    print("Random jitter estimate from .noise and impulse sensitivity, rising output edges, "
-          f"{F_LOW / 1e3:g} kHz to {F_HIGH / 1e6:g} MHz; not the jitter of a noiseless transient")
-    print(f"reference floor {REFERENCE_FLOOR_DBC:g} dBc/Hz (assumed), reset pulse "
-          f"{RESET_PULSE * 1e12:g} ps, detector gain {DETECTOR_GAIN:g}")
+    # Report the inputs, then the estimate
+    print(f"inputs measured at {setup.corner}: calibration count and code, detector gain and "
+          "reset pulse; the reference floor is stated, not simulated")
+    print(f"cal_count = {count}")
+    print(f"gain_code = {code}")
+    print(f"detector_gain = {detector_gain:.4f}")
+    print(f"reset_pulse_ps = {reset / noise.PS:.2f}")
+    print(f"reference_floor_dbc = {REFERENCE_FLOOR_DBC:g}")
     print(f"band = {band}")
     print(f"vc_v = {vc:.4f}")
     print(f"delay_slope_ns_per_v = {slope * 1e9:.3f}")
@@ -379,7 +435,9 @@ def main():
     print(f"loop_cap_pf = {cap * 1e12:.4f}")
     print(f"beta = {beta:.4f}")
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
-    for name in ("line", "buffer", "pump", "vic", "reference"):
+    print("Random jitter estimate from .noise and impulse sensitivity, rising output edges, "
+          f"{F_LOW / 1e3:g} kHz to {F_HIGH / 1e6:g} MHz; not the jitter of a noiseless transient")
+    for name in ("vic", "line", "pump", "reference", "buffer"):
         print(f"rj_{name}_ps = {jitter[name] / noise.PS:.3f}")
     print(f"rj_ps = {jitter['total'] / noise.PS:.3f}")
     bench.print_cpu(setup.cpu)
