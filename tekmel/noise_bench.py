@@ -337,6 +337,20 @@ def loop_figures(setup, band, vc, lock, code):
     return icp, printed["loop_cap"]
 
 
+def estimate(grid, spectra, found, detector_gain, reset, icp, cap, slope):
+    """Loop gain, then each source's density and jitter at the output edges"""
+    beta = loop.beta_small(detector_gain, icp, slope, cap)
+    cell = {edge: noise.Node(spectra[f"cell_{edge}"], *found["cell", edge]) for edge in ("rise", "fall")}
+    buffer = [noise.Node(spectra[f"{name}_{edge}"], *found[name, edge])
+              for name, (edge, _) in BUFFER_NODES.items()]
+    inputs = noise.Inputs(f=grid, f_ref=F_REF, beta=beta, detector_gain=detector_gain, icp=icp,
+                          slope=slope, reset_s=reset, cell_rise=cell["rise"],
+                          cell_fall=cell["fall"], buffer=buffer, pump=spectra["pump"],
+                          vic=vic_referred(spectra), reference_dbc=REFERENCE_FLOOR_DBC)
+    densities, jitter = noise.combine(inputs, F_LOW, F_HIGH)
+    return beta, densities, jitter
+
+
 def write_spectra(path, grid, densities):
     names = list(densities)
     table = np.column_stack([grid] + [densities[name] for name in names])
@@ -400,23 +414,13 @@ def main():
         icp, cap = figures_job.result()
     found = sensitivities(shifts(base, kicked, plan))
 
-    # Loop gain and bandwidth
-    beta = loop.beta_small(detector_gain, icp, slope, cap)
+    # Loop gain, bandwidth and the sources through the loop
+    grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), GRID_POINTS)
+    beta, densities, jitter = estimate(grid, read_noise(noise_folder, grid), found,
+                                       detector_gain, reset, icp, cap, slope)
     bandwidth = tekmel_model.bandwidth_hz(beta, F_REF)
     print(f"Icp {icp * 1e6:.2f} uA, loop capacitance {cap * 1e12:.3f} pF, beta {beta:.4f}, "
           f"bandwidth {bandwidth / 1e6:.2f} MHz", flush=True)
-
-    # Combine the sources through the loop
-    grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), GRID_POINTS)
-    spectra = read_noise(noise_folder, grid)
-    cell = {edge: noise.Node(spectra[f"cell_{edge}"], *found["cell", edge]) for edge in ("rise", "fall")}
-    buffer = [noise.Node(spectra[f"{name}_{edge}"], *found[name, edge])
-              for name, (edge, _) in BUFFER_NODES.items()]
-    inputs = noise.Inputs(f=grid, f_ref=F_REF, beta=beta, detector_gain=detector_gain, icp=icp,
-                          slope=slope, reset_s=reset, cell_rise=cell["rise"],
-                          cell_fall=cell["fall"], buffer=buffer, pump=spectra["pump"],
-                          vic=vic_referred(spectra), reference_dbc=REFERENCE_FLOOR_DBC)
-    densities, jitter = noise.combine(inputs, F_LOW, F_HIGH)
     write_spectra(setup.folder / "noise_spectra.csv", grid, densities)
     print(f"spectra in {setup.folder / 'noise_spectra.csv'}")
 
