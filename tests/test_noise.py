@@ -36,8 +36,8 @@ def test_resistor_current_noise_is_4kt_over_r():
     print("reading a 1 kohm resistor's short-circuit noise current")
     f, density = noise.read_spectrum(CASES / "noise_resistor.txt")
     expected = math.sqrt(4 * K_BOLTZMANN * 300.15 / 1e3)
-    assert f[0] == pytest.approx(10e3)
-    assert density == pytest.approx(np.full(f.shape, expected), rel=1e-3)
+    assert f[0] == pytest.approx(10e3, rel=1e-6, abs=0)
+    assert density == pytest.approx(np.full(f.shape, expected), rel=1e-3, abs=0)
 
 
 def test_truncated_spectrum_fails():
@@ -72,7 +72,7 @@ def test_grid_follows_a_power_law():
     f = np.logspace(4, 8, 5)
     density = 1e-9 / np.sqrt(f)
     inside = np.array([2e4, 3.3e5, 7e7])
-    assert noise.on_grid(f, density, inside) == pytest.approx(1e-9 / np.sqrt(inside), rel=1e-9)
+    assert noise.on_grid(f, density, inside) == pytest.approx(1e-9 / np.sqrt(inside), rel=1e-9, abs=0)
     with pytest.raises(ValueError, match="leaves the spectrum"):
         noise.on_grid(f, density, np.array([1e3, 1e5]))
 
@@ -81,9 +81,9 @@ def test_grid_follows_a_power_law():
 def test_kick_shift_sign():
     base = [1e-9, 2e-9, 3e-9]
     kicked = [1e-9, 2.005e-9, 3e-9]
-    assert noise.kick_shift(base, kicked, 2.1e-9) == pytest.approx(5 * PS)
-    assert noise.kick_shift(kicked, base, 2.1e-9) == pytest.approx(-5 * PS)
-    assert noise.kick_shift(base, kicked, 1.1e-9) == pytest.approx(0.0)
+    assert noise.kick_shift(base, kicked, 2.1e-9) == pytest.approx(5 * PS, rel=1e-6, abs=0)
+    assert noise.kick_shift(kicked, base, 2.1e-9) == pytest.approx(-5 * PS, rel=1e-6, abs=0)
+    assert noise.kick_shift(base, kicked, 1.1e-9) == pytest.approx(0.0, abs=1e-18)
 
 
 def test_kick_shift_needs_matching_crossings():
@@ -100,12 +100,12 @@ def test_rectangular_sensitivity():
     offsets = np.linspace(-ramp, 0, 9)
     isf = np.full(offsets.shape, 1 / current)
     g0, g2 = noise.isf_integrals(offsets, isf)
-    assert g0 == pytest.approx(ramp / current)
-    assert g2 == pytest.approx(ramp / current ** 2)
+    assert g0 == pytest.approx(ramp / current, rel=1e-6, abs=0)
+    assert g2 == pytest.approx(ramp / current ** 2, rel=1e-6, abs=0)
 
     # Same answer in any order, and the sign kept
     order = np.array([4, 0, 8, 2, 6, 1, 7, 3, 5])
-    assert noise.isf_integrals(offsets[order], -isf[order])[0] == pytest.approx(-ramp / current)
+    assert noise.isf_integrals(offsets[order], -isf[order])[0] == pytest.approx(-ramp / current, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("offsets, isf, message", [
@@ -121,7 +121,7 @@ def test_garbled_sensitivity_fails(offsets, isf, message):
 
 def test_follow_family_takes_the_next_crossing():
     crossings = [np.array([1e-9, 17e-9]), np.array([2e-9, 18e-9]), np.array([0.5e-9, 4e-9, 19e-9])]
-    assert noise.follow_family(crossings, 1e-9, 4e-9) == pytest.approx([1e-9, 2e-9, 4e-9])
+    assert noise.follow_family(crossings, 1e-9, 4e-9) == pytest.approx([1e-9, 2e-9, 4e-9], rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="lost before tap 2"):
         noise.follow_family(crossings, 1e-9, 1.5e-9)
 
@@ -130,8 +130,8 @@ def test_transition_time_of_a_ramp():
     t = np.linspace(0, 1e-9, 1001)
     rise = np.clip((t - 0.2e-9) / 100e-12, 0, 1) * 1.2
     fall = 1.2 - rise
-    assert noise.transition_time(t, rise, 0.24, 0.96, 0.25e-9, "rise") == pytest.approx(60e-12)
-    assert noise.transition_time(t, fall, 0.24, 0.96, 0.25e-9, "fall") == pytest.approx(60e-12)
+    assert noise.transition_time(t, rise, 0.24, 0.96, 0.25e-9, "rise") == pytest.approx(60e-12, rel=1e-6, abs=0)
+    assert noise.transition_time(t, fall, 0.24, 0.96, 0.25e-9, "fall") == pytest.approx(60e-12, rel=1e-6, abs=0)
     with pytest.raises(ValueError, match="no whole"):
         noise.transition_time(t, rise, 0.24, 0.96, 0.25e-9, "fall")
 
@@ -141,16 +141,16 @@ def test_loop_transfer_bandwidth_matches_the_model():
     beta = 0.2
     bandwidth = tekmel_model.bandwidth_hz(beta, F_REF)
     print(f"beta {beta}: 3 dB at {bandwidth / 1e6:.3f} MHz")
-    assert abs(noise.loop_transfer(bandwidth, beta, F_REF)) == pytest.approx(1 / math.sqrt(2), rel=1e-6)
-    assert noise.loop_transfer(1.0, beta, F_REF) == pytest.approx(1.0, rel=1e-6)
+    assert abs(noise.loop_transfer(bandwidth, beta, F_REF)) == pytest.approx(1 / math.sqrt(2), rel=1e-6, abs=0)
+    assert noise.loop_transfer(1.0, beta, F_REF) == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         noise.loop_transfer(1e6, -0.1, F_REF)
 
 
 def test_reference_floor_round_trip():
     density = noise.reference_psd(-150, F_REF)
-    assert noise.phase_noise_dbc(density, F_REF) == pytest.approx(-150)
-    assert noise.phase_noise_dbc(density, 8 * F_REF) == pytest.approx(-150 + 20 * math.log10(8))
+    assert noise.phase_noise_dbc(density, F_REF) == pytest.approx(-150, rel=1e-6, abs=0)
+    assert noise.phase_noise_dbc(density, 8 * F_REF) == pytest.approx(-150 + 20 * math.log10(8), rel=1e-6, abs=0)
 
 
 # Combination
@@ -165,8 +165,8 @@ def test_white_cell_noise_without_loop():
     # Edges at taps 0 to 14 carry 3 to 17 cells, ten on average
     variance = floor ** 2 / 2 * g2
     kept = (F_REF / 2 - 10e3) / (F_REF / 2)
-    assert jitter["line"] == pytest.approx(math.sqrt(10 * variance * kept), rel=5e-3)
-    assert jitter["total"] == pytest.approx(jitter["line"], rel=1e-6)
+    assert jitter["line"] == pytest.approx(math.sqrt(10 * variance * kept), rel=5e-3, abs=0)
+    assert jitter["total"] == pytest.approx(jitter["line"], rel=1e-6, abs=0)
 
 
 def test_flicker_moves_edges_by_the_sensitivity_integral():
@@ -175,8 +175,10 @@ def test_flicker_moves_edges_by_the_sensitivity_integral():
     flicker = np.sqrt(floor ** 2 + 1e-18 / f)
     cell = noise.Node(flicker, 2e-9 / 30e-6 * 0.5, 0.0)
     densities, _ = noise.combine(quiet_inputs(f, cell_rise=cell, cell_fall=cell))
-    expected = 10 * cell.g0 ** 2 * 1e-18 / f[0]
-    assert densities["line"][0] == pytest.approx(expected, rel=1e-6)
+
+    # The white floor is the spectrum's least value, which still holds 1e-18/250e6 of flicker
+    expected = 10 * cell.g0 ** 2 * (flicker[0] ** 2 - flicker.min() ** 2)
+    assert densities["line"][0] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_slow_vic_noise_open_loop_and_closed():
@@ -184,14 +186,16 @@ def test_slow_vic_noise_open_loop_and_closed():
     f = grid()
     slope = -40e-9
     level = 1e-14
-    vic = np.full(f.shape, level)
+
+    # Hold the noise under 1 MHz, so that no band folds onto the reference rate
+    vic = np.where(f < 1e6, level, 0.0)
     taps = np.arange(0, 16, 2)
     opened, _ = noise.combine(quiet_inputs(f, vic=vic, slope=slope))
     expected = np.mean((3 + taps) ** 2) * (slope / 16) ** 2 * level
-    assert opened["vic"][0] == pytest.approx(expected, rel=1e-3)
+    assert opened["vic"][0] == pytest.approx(expected, rel=1e-3, abs=0)
 
     closed, _ = noise.combine(quiet_inputs(f, vic=vic, slope=slope, beta=0.2))
-    assert closed["vic"][0] == pytest.approx(9 * (slope / 16) ** 2 * level, rel=1e-2)
+    assert closed["vic"][0] == pytest.approx(9 * (slope / 16) ** 2 * level, rel=1e-2, abs=0)
 
 
 def test_fast_vic_noise_folds_onto_the_reference_rate():
@@ -207,7 +211,7 @@ def test_fast_vic_noise_folds_onto_the_reference_rate():
     taps = np.arange(0, 16, 2)
     phase = np.exp(2j * np.pi * (F_REF + f[at]) * cell)
     gains = [abs(sum(phase ** i for i in range(-3, m))) ** 2 for m in taps]
-    assert folded["vic"][at] == pytest.approx(np.mean(gains) * (slope / 16) ** 2 * level, rel=0.05)
+    assert folded["vic"][at] == pytest.approx(np.mean(gains) * (slope / 16) ** 2 * level, rel=0.05, abs=0)
 
 
 def test_pump_noise_passes_the_loop():
@@ -216,16 +220,31 @@ def test_pump_noise_passes_the_loop():
     closed, _ = noise.combine(quiet_inputs(f, pump=pump, beta=0.2))
     share = np.mean((np.arange(0, 16, 2) / 16) ** 2)
     charge = 5e-12 ** 2 * 140e-12 / F_REF
-    assert closed["pump"][0] == pytest.approx(share * charge / 10e-6 ** 2, rel=1e-3)
+    assert closed["pump"][0] == pytest.approx(share * charge / 10e-6 ** 2, rel=1e-3, abs=0)
     opened, _ = noise.combine(quiet_inputs(f, pump=pump, beta=0.0))
     assert opened["pump"][0] == 0
 
 
 def test_reference_passes_to_every_edge():
     f = grid()
-    _, jitter = noise.combine(quiet_inputs(f, reference_dbc=-150.0, beta=0.2))
-    expected = math.sqrt(noise.reference_psd(-150, F_REF) * (F_REF / 2 - 10e3))
-    assert jitter["reference"] == pytest.approx(expected, rel=0.05)
+    density = noise.reference_psd(-150, F_REF)
+    _, jitter = noise.combine(quiet_inputs(f, reference_dbc=-150.0, beta=0.0))
+    expected = math.sqrt(density * (F_REF / 2 - 10e3))
+    assert jitter["reference"] == pytest.approx(expected, rel=5e-3, abs=0)
+
+
+def test_loop_shapes_the_reference_at_each_tap():
+    print("reference through 1 - (m/16) H(z) (1 - z) at beta 0.2, summed over the taps here")
+    f = grid()
+    beta = 0.2
+    densities, _ = noise.combine(quiet_inputs(f, reference_dbc=-150.0, beta=beta))
+    at = np.argmin(np.abs(f - 5e6))
+    z = np.exp(2j * np.pi * f[at] / F_REF)
+    h = beta / (z - 1 + beta)
+    passed = np.mean([abs(1 - m / 16 * h * (1 - z)) ** 2 for m in range(0, 16, 2)])
+    assert passed > 1.05
+    assert densities["reference"][at] == pytest.approx(passed * noise.reference_psd(-150, F_REF),
+                                                       rel=1e-6, abs=0)
 
 
 def test_buffer_noise_once_an_edge():
@@ -235,7 +254,7 @@ def test_buffer_noise_once_an_edge():
     node = noise.Node(np.full(f.shape, floor), 0.0, g2)
     _, jitter = noise.combine(quiet_inputs(f, buffer=[node, node]))
     kept = (4 * F_REF - 10e3) / (4 * F_REF)
-    assert jitter["buffer"] == pytest.approx(math.sqrt(2 * floor ** 2 / 2 * g2 * kept), rel=5e-3)
+    assert jitter["buffer"] == pytest.approx(math.sqrt(2 * floor ** 2 / 2 * g2 * kept), rel=5e-3, abs=0)
 
 
 def test_parts_add_in_quadrature():
@@ -244,7 +263,7 @@ def test_parts_add_in_quadrature():
     _, jitter = noise.combine(quiet_inputs(f, cell_rise=cell, cell_fall=cell, reference_dbc=-150.0,
                                            vic=np.full(f.shape, 1e-14), beta=0.2))
     parts = [jitter[name] for name in ("line", "buffer", "pump", "vic", "reference")]
-    assert jitter["total"] == pytest.approx(math.sqrt(sum(p ** 2 for p in parts)))
+    assert jitter["total"] == pytest.approx(math.sqrt(sum(p ** 2 for p in parts)), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -271,9 +290,9 @@ def plot_script():
 
 def test_plot_reads_every_source():
     f, densities = plot_script().read_spectra(CASES / "noise_spectra_sample.csv")
-    assert f == pytest.approx([1e4, 1e6, 1e8])
-    assert densities["vic"][0] == pytest.approx(1e-28)
-    assert densities["buffer"][2] == pytest.approx(1e-33)
+    assert f == pytest.approx([1e4, 1e6, 1e8], rel=1e-6, abs=0)
+    assert densities["vic"][0] == pytest.approx(1e-28, rel=1e-6, abs=0)
+    assert densities["buffer"][2] == pytest.approx(1e-33, rel=1e-6, abs=0)
 
 
 def test_plot_refuses_a_missing_source():
