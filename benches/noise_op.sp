@@ -56,44 +56,31 @@ xcell_rise 0 cell_rise vbn_quiet vbp_quiet vdd 0 delay_cell
 vsense_cell_rise mid cell_rise 0
 hcell_rise probe_cell_rise 0 vsense_cell_rise 1
 
-* Output buffer, one copy for each stage and edge
+* Output buffer, one copy for each node at the edge that the kicks read
 * A node falls when its stage's input is high, so ck sets which device conducts:
-* ckb falls with ck high, g falls with ck low, gb falls with ck high.
+* ckb falls with ck high, g rises with ck high, gb falls with ck high.
 vck_high ck_high 0 {vdd}
-vck_low ck_low 0 0
 vpre pre 0 0
 xbuf_ckb_fall ck_high vdd pre vdd fclk_ckb_fall fmon_ckb_fall vdd 0 outbuf
-xbuf_ckb_rise ck_low vdd pre vdd fclk_ckb_rise fmon_ckb_rise vdd 0 outbuf
-xbuf_g_fall ck_low vdd pre vdd fclk_g_fall fmon_g_fall vdd 0 outbuf
 xbuf_g_rise ck_high vdd pre vdd fclk_g_rise fmon_g_rise vdd 0 outbuf
 xbuf_gb_fall ck_high vdd pre vdd fclk_gb_fall fmon_gb_fall vdd 0 outbuf
-xbuf_gb_rise ck_low vdd pre vdd fclk_gb_rise fmon_gb_rise vdd 0 outbuf
 vsense_ckb_fall mid xbuf_ckb_fall.ckb 0
 hckb_fall probe_ckb_fall 0 vsense_ckb_fall 1
-vsense_ckb_rise mid xbuf_ckb_rise.ckb 0
-hckb_rise probe_ckb_rise 0 vsense_ckb_rise 1
-vsense_g_fall mid xbuf_g_fall.g 0
-hg_fall probe_g_fall 0 vsense_g_fall 1
 vsense_g_rise mid xbuf_g_rise.g 0
 hg_rise probe_g_rise 0 vsense_g_rise 1
 vsense_gb_fall mid xbuf_gb_fall.gb 0
 hgb_fall probe_gb_fall 0 vsense_gb_fall 1
-vsense_gb_rise mid xbuf_gb_rise.gb 0
-hgb_rise probe_gb_rise 0 vsense_gb_rise 1
 
 * Start every enable flop set, as after fclk_en has been retimed
 .nodeset v(xbuf_ckb_fall.en1)={vdd} v(xbuf_ckb_fall.en2)={vdd}
-.nodeset v(xbuf_ckb_rise.en1)={vdd} v(xbuf_ckb_rise.en2)={vdd}
-.nodeset v(xbuf_g_fall.en1)={vdd} v(xbuf_g_fall.en2)={vdd}
 .nodeset v(xbuf_g_rise.en1)={vdd} v(xbuf_g_rise.en2)={vdd}
 .nodeset v(xbuf_gb_fall.en1)={vdd} v(xbuf_gb_fall.en2)={vdd}
-.nodeset v(xbuf_gb_rise.en1)={vdd} v(xbuf_gb_rise.en2)={vdd}
 
 .control
 set filetype=binary
 op
 print v(vbn) v(vbp) v(icp_ref) i(vsense_pump) i(vsense_cell_fall) i(vsense_cell_rise)
-print i(vsense_ckb_fall) i(vsense_ckb_rise) i(vsense_g_fall) i(vsense_g_rise) i(vsense_gb_fall) i(vsense_gb_rise)
+print i(vsense_ckb_fall) i(vsense_g_rise) i(vsense_gb_fall)
 
 * VIC, referred to vc through each bias line
 noise v(vbn) vvc dec 5 10k 300meg
@@ -116,20 +103,11 @@ write noise_cell_rise.raw
 noise v(probe_ckb_fall) vvc dec 5 10k 300meg
 setplot noise11
 write noise_ckb_fall.raw
-noise v(probe_ckb_rise) vvc dec 5 10k 300meg
-setplot noise13
-write noise_ckb_rise.raw
-noise v(probe_g_fall) vvc dec 5 10k 300meg
-setplot noise15
-write noise_g_fall.raw
 noise v(probe_g_rise) vvc dec 5 10k 300meg
-setplot noise17
+setplot noise13
 write noise_g_rise.raw
 noise v(probe_gb_fall) vvc dec 5 10k 300meg
-setplot noise19
+setplot noise15
 write noise_gb_fall.raw
-noise v(probe_gb_rise) vvc dec 5 10k 300meg
-setplot noise21
-write noise_gb_rise.raw
 .endc
 .end

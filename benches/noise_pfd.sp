@@ -3,7 +3,7 @@ Tekmel detector gain near lock and reset pulse at the noise bench's lock point
 .include noise_pfd_params.spice
 .option method=trap noopiter
 
-* The loop bench's detector deck cut to the offsets -10, 0 and +10 ps, with vc
+* The loop bench's detector deck cut to the offsets -10 and +10 ps, with vc
 * held at the noise runs' vc. Each feedback edge lags its reference edge by the
 * offset, so a positive offset asks for UP. The shot pulse swallows the first
 * reference edge at 4 ns, so the pair at 20 ns is timed from timed_after on.
@@ -37,16 +37,6 @@ xvic_m10 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_m10 vbp_m10 icp_m10 vd
 cw_icp_m10 icp_m10 0 12f
 xcp_m10 up_m10 upb_m10 dn_m10 dnb_m10 0 0 icp_m10 pbias vc vdd 0 cp
 
-* Offset 0 ps
-vr_p0 sr_p0 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
-rr_p0 sr_p0 ref_p0 200
-vf_p0 sf_p0 0 pulse(0 {vdd} 4000p 1n 1n 7n 16n)
-rf_p0 sf_p0 fb_p0 200
-xpfd_p0 ref_p0 fb_p0 run up_p0 upb_p0 dn_p0 dnb_p0 vdd 0 pfd
-xvic_p0 vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn_p0 vbp_p0 icp_p0 vdd 0 vic
-cw_icp_p0 icp_p0 0 12f
-xcp_p0 up_p0 upb_p0 dn_p0 dnb_p0 0 0 icp_p0 pbias vc vdd 0 cp
-
 * Offset 10 ps
 vr_p10 sr_p10 0 pulse(0 {vdd} 4n 1n 1n 7n 16n)
 rr_p10 sr_p10 ref_p10 200
@@ -67,18 +57,14 @@ meas tran wu_m10 trig v(upb_m10) val=$&half fall=1 td=$&timed targ v(upb_m10) va
 meas tran wd_m10 trig v(dn_m10) val=$&half rise=1 td=$&timed targ v(dn_m10) val=$&half fall=1 td=$&timed
 let width = (wu_m10 - wd_m10)*1e12
 echo "width_m10_ps = $&width"
-meas tran wu_p0 trig v(upb_p0) val=$&half fall=1 td=$&timed targ v(upb_p0) val=$&half rise=1 td=$&timed
-meas tran wd_p0 trig v(dn_p0) val=$&half rise=1 td=$&timed targ v(dn_p0) val=$&half fall=1 td=$&timed
-let width = (wu_p0 - wd_p0)*1e12
-echo "width_p0_ps = $&width"
 meas tran wu_p10 trig v(upb_p10) val=$&half fall=1 td=$&timed targ v(upb_p10) val=$&half rise=1 td=$&timed
 meas tran wd_p10 trig v(dn_p10) val=$&half rise=1 td=$&timed targ v(dn_p10) val=$&half fall=1 td=$&timed
 let width = (wu_p10 - wd_p10)*1e12
 echo "width_p10_ps = $&width"
 
-* Gates of the pump's switches at zero error
-let up_ps = wu_p0*1e12
-let dn_ps = wd_p0*1e12
+* Gate of the input that sets last, which only the reset ends
+let up_ps = wu_m10*1e12
+let dn_ps = wd_p10*1e12
 echo "reset_up_ps = $&up_ps"
 echo "reset_dn_ps = $&dn_ps"
 .endc

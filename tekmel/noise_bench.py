@@ -23,17 +23,22 @@ F_REF = 62.5e6
 # about 0.2 ps.
 REFERENCE_FLOOR_DBC = -150.0
 
-# Detector deck's phase errors, the loop bench's gain span either side of zero
-DETECTOR_OFFSETS_PS = (-10, 0, 10)
+# Detector deck's phase errors, the loop bench's gain span either side of zero.
+# Stop 2 ns before the loop bench's detector run, about 1 ns after the timed
+# pair's gates have closed.
+DETECTOR_OFFSETS_PS = (-10, 10)
+DETECTOR_STOP = 22e-9
 
 F_LOW = 10e3
 F_HIGH = 250e6
 GRID_POINTS = 2000
 
-# Kick two cycles after the first reference edge, and stop once the last kicked
-# edge, the falling one launched half a period after the last rising one, has
-# reached tap 16 about 1.2 periods after its launch
-WARMUP = 2
+# Kick from the cycle after the first reference edge, and stop once the last
+# kicked edge, the falling one launched half a period after the last rising one,
+# has reached tap 16 about 1.2 periods after its launch. The second edge is
+# already a running line's, and each shift is read against the same edge of
+# the baseline, so a second warm-up cycle would only add run time.
+WARMUP = 1
 KICKED_CYCLES = 3
 FLIGHT = 0.9
 
@@ -46,7 +51,9 @@ BUFFER_TAPS = (0, 4, 8, 12)
 BUFFER_OFFSETS = (-1.2, -0.6, 0.0, 0.6)
 
 # Size every kick at a few percent of its node's charge or less, for a shift of
-# 3 to 10 ps. The buffer nodes carry 0.5 to 6 mA, the cells about 30 uA.
+# 3 to 10 ps. The buffer nodes carry 0.5 to 6 mA, the cells about 30 uA. Only
+# the shift over the charge is used, so the size does not move the figure while
+# the shift stays linear in it.
 LINE_CHARGE = 0.2e-15
 BUFFER_NODES = {"ckb": ("fall", 2e-15), "g": ("rise", 2e-15), "gb": ("fall", 20e-15)}
 KICK_RISE = 5e-12
@@ -291,8 +298,9 @@ def calibrate(setup):
 def detector_inputs(printed):
     """Small-signal gain within 10 ps of lock and the reset pulse, from the detector deck's prints
 
-    The reset pulse is the mean of the UP and DN gate widths at zero error, the
-    time for which both of the pump's switches conduct.
+    The reset pulse is the mean of the UP gate at -10 ps and the DN gate at
+    +10 ps. Each is the gate of the input that sets last, which the reset alone
+    ends, so both switches conduct for that long.
     """
     names = [f"width_{loop.offset_name(offset)}_ps" for offset in DETECTOR_OFFSETS_PS]
     for name in names + ["reset_up_ps", "reset_dn_ps"]:
@@ -313,7 +321,7 @@ def detector_inputs(printed):
 
 def detector_run(setup, band, vc, code):
     values = loop.detector_values(setup, band, code)
-    values["vc"] = vc
+    values.update(vc=vc, stop=DETECTOR_STOP)
     _, printed = loop.spice(setup, "pfd", "noise_pfd.sp", values, "detector")
     return detector_inputs(printed)
 
@@ -432,6 +440,8 @@ def main():
     print(f"detector_gain = {detector_gain:.4f}")
     print(f"reset_pulse_ps = {reset / noise.PS:.2f}")
     print(f"reference_floor_dbc = {REFERENCE_FLOOR_DBC:g}")
+    print("vbn and vbp noise taken as fully correlated (stated; uncorrelated lines would give "
+          "1/sqrt(2) of rj_vic_ps)")
     print(f"band = {band}")
     print(f"vc_v = {vc:.4f}")
     print(f"delay_slope_ns_per_v = {slope * 1e9:.3f}")

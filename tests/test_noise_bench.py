@@ -106,8 +106,7 @@ def test_calibration_beyond_the_ladder_fails(monkeypatch, tmp_path, reference):
 
 # Detector
 def detector_prints(**changes):
-    printed = {"width_m10_ps": -10.6, "width_p0_ps": 0.3, "width_p10_ps": 10.0,
-               "reset_up_ps": 150.0, "reset_dn_ps": 130.0}
+    printed = {"width_m10_ps": -10.6, "width_p10_ps": 10.0, "reset_up_ps": 150.0, "reset_dn_ps": 130.0}
     printed.update(changes)
     return {name: value for name, value in printed.items() if value is not None}
 
@@ -140,6 +139,7 @@ def test_detector_runs_at_the_band_code_and_vc(monkeypatch, tmp_path):
     gain, _ = noise_bench.detector_run(SimpleNamespace(vdd=VDD), 2, 0.4712, 11)
     assert asked["deck"] == "noise_pfd.sp"
     assert asked["vc"] == 0.4712
+    assert asked["stop"] == noise_bench.DETECTOR_STOP
     assert (asked["trim1"], asked["trim0"]) == (VDD, 0)
     assert [asked[f"gain{bit}"] for bit in (3, 2, 1, 0)] == [VDD, 0, VDD, VDD]
     assert gain == near(1.03)
