@@ -289,17 +289,18 @@ The bench also prints the trip points, the hysteresis, the worst trip points, ev
 
 ## Noise bench
 
-`python3 -m tekmel.noise_bench --corner tt` (`make noise`, sign-off bench `noise`) estimates the random jitter of the rising output edges at a 62.5 MHz reference, from 10 kHz to 250 MHz. The figure is an estimate built from the small-signal noise of the blocks and the delay cells' and buffer's impulse sensitivity. It is not the jitter of a transient run, because the transient decks carry no device noise (ngspice cannot seed trnoise). The bench runs at typical only, at gain code 10, the code that the loop bench's calibration picks there.
+`python3 -m tekmel.noise_bench --corner tt` (`make noise`, sign-off bench `noise`) estimates the random jitter of the rising output edges at a 62.5 MHz reference, from 10 kHz to 250 MHz. The figure is an estimate built from the small-signal noise of the blocks and the delay cells' and buffer's impulse sensitivity. It is not the jitter of a transient run, because the transient decks carry no device noise (ngspice cannot seed trnoise). Sign-off runs it at typical only. The bench takes no figure from another bench's run: it calibrates the gain and measures the detector at its own corner, so a changed loop capacitor, pump or detector moves its estimate.
 
-The bench first finds the band as the logic's search does. It times each band at V_lo on `benches/loop_line.sp`, from band 3 down, until one is slower than the period there, times that band at V_hi, and aims vc at the period between the two. At that vc it runs three more decks of `benches/`, each in its own folder beside `views.spice` and an include of its parameters, two at a time.
+The bench first calibrates the gain as the loop bench does, with the loop bench's own functions on `benches/cal.sp` at code 8 in band 3, and runs at the code of that count. It then finds the band as the logic's search does. It times each band at V_lo on `benches/loop_line.sp`, from band 3 down, until one is slower than the period there, times that band at V_hi, and aims vc at the period between the two. A band whose delay does not fall from V_lo to V_hi, or a slope dD/dvc that is not negative at the aimed vc, fails the bench. At that vc it runs four more decks of `benches/`, each in its own folder beside `views.spice` and an include of its parameters, two at a time (`--workers 1` runs one at a time).
 
 | Deck | Run |
 |---|---|
 | `benches/noise_kick.sp` | The running-line deck with 20 ps current pulses into taps and buffer nodes, run once without pulses (baseline) and once with 36 of them |
 | `benches/noise_op.sp` | .noise from 10 kHz to 300 MHz at the bias points of one cycle, on Sparse 1.3 |
+| `benches/noise_pfd.sp` | Detector and pump at -10 and +10 ps of phase error, each pump fed by its own VIC at the band and code, with vc held at the runs' vc (the loop bench's detector deck cut to two offsets and 22 ns) |
 | `benches/loop_cap.sp`, `benches/loop_pump.sp` | The capacitance on vc and Icp at the lock point, as in the loop bench |
 
-The kicked run starts after two warm-up cycles and kicks three cycles. On both edge families, taps 2, 6, 10 and 14 take 0.2 fC each, at twelve offsets from -1.4 to +1.0 times the tap's 20 to 80 % transition time around its crossing, and each kick is read as the shift from the tap before to the tap after it. On the rising output edges of taps 0, 4, 8 and 12 the buffer nodes ckb, g and gb take 2, 2 and 20 fC at four offsets from -1.2 to +0.6 transition times, read at the spine's far end less the shift of the tap. A shift over the kick's charge is the impulse sensitivity Γ(τ), and the bench integrates Γ and Γ² over the offsets.
+The kicked run starts one cycle after the first reference edge and kicks three cycles. Each shift is read against the same edge of the baseline. On both edge families, taps 2, 6, 10 and 14 take 0.2 fC each, at twelve offsets from -1.4 to +1.0 times the tap's 20 to 80 % transition time around its crossing, and each kick is read as the shift from the tap before to the tap after it. On the rising output edges of taps 0, 4, 8 and 12 the buffer nodes ckb, g and gb take 2, 2 and 20 fC at four offsets from -1.2 to +0.6 transition times, read at the spine's far end less the shift of the tap. A shift over the kick's charge is the impulse sensitivity Γ(τ), and the bench integrates Γ and Γ² over the offsets.
 
 The .noise deck holds each probed node at VDD/2 through a zero-volt source whose current a unit current-controlled source turns into the output voltage, so that every run reads the node's short-circuit noise current. A delay cell's output is held with its input at VDD (falling edge) and at 0 V (rising edge), on copies of vbn and vbp behind 1 MΩ and 100 nF so that the VIC's noise is not counted twice. The buffer's ckb, g and gb are held in their own copies of the buffer, with ck at the level that turns on the stage's conducting device. The pump is held at vc with UP and DN both on, as in the detector's reset pulse. The VIC's runs read the noise on vbn and vbp with vc held by an AC source, and refer it to vc by the gain at 10 kHz. The deck asks for Sparse 1.3, because KLU gives wrong .noise results in this ngspice, and the bench fails when the log names another solver.
 
@@ -313,20 +314,28 @@ Each source reaches the rising output edge of tap m as follows, with H(z) = β/(
 | VIC | Noise on the bias lines referred to vc, times dD/dvc | Each cell reads it as its edge passes, and every band folds onto the reference rate. The loop removes the slow part of the whole line's error and gives m/16 of its correction back to the tap |
 | Reference | A flat phase-noise floor of -150 dBc/Hz at the reference | Through 1 - (m/16)·H(z)·(1 - z), up to half the reference rate |
 
-The inputs that the bench takes rather than simulates are given below. Each is an assumption of the estimate.
+The bench measures three inputs of the estimate at its own corner and prints them with the figures.
 
-| Input | Value | Source |
+| Input | Run | Printed as |
 |---|---|---|
-| Reference phase-noise floor | -150 dBc/Hz from 10 kHz | A crystal reference's floor, assumed |
-| Detector gain G | 1.025 | PFD bench at tt, within ±10 ps |
-| Reset pulse | 140 ps | PFD bench at tt |
-| Gain code | 10 | Loop bench calibration at tt, 62.5 MHz |
-| vbn and vbp noise | Fully correlated | The conservative case; uncorrelated lines would give 1/√2 of the VIC's part |
+| Gain code | Calibration count on `benches/cal.sp`, turned into a code by the logic's table | cal_count, gain_code |
+| Detector gain G | UP less DN gate width between -10 and +10 ps of error on `benches/noise_pfd.sp` | detector_gain |
+| Reset pulse | Mean of the UP gate at -10 ps and the DN gate at +10 ps on `benches/noise_pfd.sp`. Each is the gate of the input that sets last, which only the reset ends, so both of the pump's switches conduct for that long | reset_pulse_ps |
+
+Two inputs are stated rather than simulated. Both are printed with the figures.
+
+| Input | Value | Effect on the estimate |
+|---|---|---|
+| Reference phase-noise floor | -150 dBc/Hz from 10 kHz, a crystal reference's floor (reference_floor_dbc) | About 0.7 ps. A floor 10 dB higher gives about 2.2 ps, which moves a 12 ps total by about 0.2 ps |
+| vbn and vbp noise | Fully correlated | The conservative case. Uncorrelated lines would give 1/√2 of rj_vic_ps |
 
 The bias path's lag is left out of H(z). The combiner's own stages and the spine's last driver are not kicked, so their noise is not counted. At the 40 ps step of the running-line deck the buffer nodes' shifts carry a few picoseconds of numerical noise against shifts of about 1 to 7 ps, so the buffer's part is an order of magnitude rather than a measurement, and it is far below the other parts.
 
 | Figure | Meaning |
 |---|---|
+| cal_count, gain_code | Count of the bench's own calibration and the code that every run takes |
+| detector_gain, reset_pulse_ps | G and the reset pulse from the bench's detector run |
+| reference_floor_dbc | The stated reference floor |
 | rj_ps | Random jitter estimate of the rising output edges, 10 kHz to 250 MHz, the rms over the eight edges of a cycle |
 | rj_line_ps, rj_buffer_ps, rj_pump_ps, rj_vic_ps, rj_reference_ps | The same for each source alone; they add in quadrature |
 | band, vc_v, delay_slope_ns_per_v | Band, vc of the runs, and dD/dvc from a parabola through the three delay points |
@@ -335,21 +344,25 @@ The bias path's lag is left out of H(z). The combiner's own stages and the spine
 
 The bench also prints every kick's offset and shift, and writes the density of each source, averaged over the eight edges, to `noise_spectra.csv` in its folder. `python3 tools/plot_noise.py FOLDER/noise_spectra.csv` (`make noise-plot` after `make noise`) draws it as phase noise at 500 MHz in `doc/img/noise_tt.png`. The sources that the reference cycle samples are drawn up to 31.25 MHz, where their whole power lies, and the buffer's up to 250 MHz.
 
-The bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on commit 32f34a4, whose circuits are those of commit 3308cff, with the combiner from its layout. The search picked band 2, because band 3 read 15.89 ns at V_lo, and the runs sat at vc = 0.4896 V, where the line read 15.77 ns against the period's 16 ns (lock at 0.4840 V). The estimate misses its limit, and the VIC's noise on the bias lines above the loop's bandwidth sets it.
+The bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on commit 58c45af, one ngspice run at a time (`--workers 1` added to the command for that run only), with the combiner from its layout. Its own calibration counted 36 and set code 10, the code that had been typed in before. The search picked band 2, because band 3 read 15.89 ns at V_lo, and the runs sat at vc = 0.4896 V, where the line read 15.77 ns against the period's 16 ns (lock at 0.4840 V). The estimate misses its limit, and the VIC's noise on the bias lines above the loop's bandwidth sets it. The earlier column is the bench with the three inputs typed in, on commit 32f34a4, whose circuits are those of commit 3308cff and of this run.
 
-| Figure | tt |
-|---|---|
-| rj_ps | 16.67 ps (limit 12 ps) |
-| rj_vic_ps | 15.68 ps |
-| rj_line_ps | 5.60 ps |
-| rj_reference_ps | 0.70 ps |
-| rj_buffer_ps | 0.27 ps |
-| rj_pump_ps | 0.23 ps |
-| delay_slope_ns_per_v, icp_ua, loop_cap_pf | -32.88 ns/V, 28.45 µA, 4.445 pF |
-| beta, bw_mhz | 0.216, 2.43 MHz |
-| cpu_minutes | 11.76 (delay points 5.19, kick runs 4.20, .noise 0.94, capacitance 0.81, pump 0.60) |
+| Figure | tt, own inputs (58c45af) | tt, typed-in inputs (32f34a4) |
+|---|---|---|
+| rj_ps | 16.67 ps (limit 12 ps) | 16.67 ps |
+| rj_vic_ps | 15.68 ps | 15.68 ps |
+| rj_line_ps | 5.61 ps | 5.60 ps |
+| rj_reference_ps | 0.70 ps | 0.70 ps |
+| rj_buffer_ps | 0.31 ps | 0.27 ps |
+| rj_pump_ps | 0.24 ps | 0.23 ps |
+| cal_count, gain_code | 36, 10 | not run, 10 |
+| detector_gain, reset_pulse_ps | 1.0218, 147.1 ps | 1.025, 140 ps (flop pulse of `benches/pfd.sp`) |
+| delay_slope_ns_per_v, icp_ua, loop_cap_pf | -32.88 ns/V, 28.45 µA, 4.445 pF | -32.88 ns/V, 28.45 µA, 4.445 pF |
+| beta, bw_mhz | 0.2151, 2.42 MHz | 0.216, 2.43 MHz |
+| cpu_minutes | 17.85 (delay points 6.41, kick runs 5.11, detector 1.96, calibration 1.57, capacitance 1.25, pump 0.90, .noise 0.64) | 11.76 (delay points 5.19, kick runs 4.20, .noise 0.94, capacitance 0.81, pump 0.60) |
 
-`doc/img/noise_tt.png` was drawn by `tools/plot_noise.py` from that run's `noise_spectra.csv`.
+The run of commit 58c45af took 17.85 CPU-minutes against the bench's share of 17, with the machine's load average between 7.4 and 8.4. The runs that both columns share read 14.31 CPU-minutes against 11.76, although the .noise deck and the kick runs had been cut in between. The buffer's part moved from 0.27 to 0.31 ps with the kicks one cycle earlier, which is within the numerical noise of its shifts.
+
+`doc/img/noise_tt.png` was drawn by `tools/plot_noise.py` from the `noise_spectra.csv` of the run on commit 58c45af.
 
 ![Phase noise estimate at 500 MHz by source, tt](doc/img/noise_tt.png)
 

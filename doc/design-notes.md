@@ -384,3 +384,12 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+## Noise bench inputs from its own runs
+
+**Inputs typed in from other benches.** The noise bench ran at gain code 10 with a detector gain of 1.025 and a reset pulse of 140 ps, all read from tt runs of the loop bench and of `benches/pfd.sp`. A smaller loop capacitor would have the calibration pick a lower code while the bench kept code 10, and a changed detector left the figure where it was. The bench now calibrates through the loop bench's `transistor_calibration` on `benches/cal.sp` and measures the detector on its own short deck, `benches/noise_pfd.sp`, at its corner, band, code and vc. At tt on commit 0245761 it counted 36 (code 10, as before) and read G = 1.0218, and rj_ps came to 16.665 ps against the typed-in bench's 16.67 ps.
+
+**Reset pulse, flop against gate.** The 140 ps was the flop output's pulse in `benches/pfd.sp` (140.4 and 138.5 ps). The pump conducts while its switch gates are on, and the UP gate is the wider one, because the steering gates fall fast and rise slowly. At zero error on the noise bench's deck the UP gate read 169.1 ps and the DN gate 133.2 ps. The bench takes the gate of the input that sets last, the UP gate at -10 ps (164.5 ps) and the DN gate at +10 ps (129.8 ps), whose mean of 147.1 ps is 4.1 ps under the mean of the two gates at zero error. The pump's part follows the square root of the pulse, so this moves rj_pump_ps by about 1.5 % (0.242 to 0.238 ps).
+
+**CPU time over the share.** With the calibration and a three-offset detector deck added, the bench took 20.09 CPU-minutes at tt on commit 0245761, with the machine's load average near 8.4: kick runs 6.19, delay points 6.10, detector 2.65, .noise 1.54, calibration 1.50, capacitance 1.26 and pump 0.84. Three cuts followed. The detector deck keeps only the -10 and +10 ps pairs, which are all the gain needs, and stops at 22 ns, about 1 ns after the timed gates close. The .noise deck drops the three buffer copies whose probes (ckb rising, g falling, gb rising) no figure read, which took it from 92 s to 39 s. The kicks start one cycle after the first reference edge instead of two, which shortens both kick runs by 16 ns of 98. On commit 58c45af the bench then read rj_ps 16.668 ps (line 5.612 against 5.603 ps, buffer 0.306 against 0.265 ps, the rest unchanged) in 17.85 CPU-minutes, still over the share of 17. The load average stayed between 7.4 and 8.4, and the three delay points alone varied from 116 to 147 s in that run. Not done: one VIC feeding both pumps of the detector deck, which would save about 0.6 CPU-minutes of the detector's 1.96.
+
+**Test margins that hid three wrong expectations.** The noise tests compared picosecond and s²/Hz figures with pytest's default margin, which includes an absolute 1e-12 and so passes any two values that small. With a relative margin alone three expectations failed, and the bench's code was not at fault in any. The flicker case left out the flicker that remains in the white floor at 250 MHz (4e-5 of the figure). The slow VIC case held its noise flat up to 250 MHz, so the bands above the reference folded onto 10 kHz and read 31 % over the unfolded sum. The reference case expected every edge to pass the reference unshaped at β = 0.2, 9 % under the transfer 1 - (m/16)·H(z)·(1 - z). The cases now hold the VIC noise under 1 MHz, subtract the floor's flicker, check the reference at β = 0 exactly, and check it against that transfer at 5 MHz and β = 0.2.
