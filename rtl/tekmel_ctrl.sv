@@ -160,16 +160,27 @@ module tekmel_ctrl (
   assign vc_low_s  = low_sync[1];
 
   // Registers
-  logic       enable;
-  logic       force_band;
-  logic [1:0] forced_band;
+  // The sequencer reads each register's value after this cycle's write, so that a write
+  // and the state change that it asks for land on the same clock edge.
+  logic       enable, enable_next;
+  logic       force_band, force_band_next;
+  logic [1:0] forced_band, forced_band_next;
   logic [7:0] lock_count;
   logic [7:0] timeout;
-  logic       force_gain;
-  logic [3:0] forced_gain;
-  logic       restart;
+  logic       force_gain, force_gain_next;
+  logic [3:0] forced_gain, forced_gain_next;
+  logic       write_control, write_band, write_gain, restart;
 
-  assign restart = reg_wr && reg_addr == ADDR_CONTROL && reg_wdata[1];
+  assign write_control = reg_wr && reg_addr == ADDR_CONTROL;
+  assign write_band    = reg_wr && reg_addr == ADDR_BAND;
+  assign write_gain    = reg_wr && reg_addr == ADDR_GAIN;
+  assign restart       = write_control && reg_wdata[1];
+
+  assign enable_next      = write_control ? reg_wdata[0]   : enable;
+  assign force_band_next  = write_band    ? reg_wdata[7]   : force_band;
+  assign forced_band_next = write_band    ? reg_wdata[1:0] : forced_band;
+  assign force_gain_next  = write_gain    ? reg_wdata[7]   : force_gain;
+  assign forced_gain_next = write_gain    ? reg_wdata[3:0] : forced_gain;
 
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) begin
@@ -180,21 +191,14 @@ module tekmel_ctrl (
       timeout     <= TIMEOUT_RESET;
       force_gain  <= 1'b0;
       forced_gain <= CAL_CODE;
-    end else if (reg_wr) begin
-      case (reg_addr)
-        ADDR_CONTROL:    enable <= reg_wdata[0];
-        ADDR_BAND: begin
-          force_band  <= reg_wdata[7];
-          forced_band <= reg_wdata[1:0];
-        end
-        ADDR_LOCK_COUNT: lock_count <= reg_wdata;
-        ADDR_TIMEOUT:    timeout <= reg_wdata;
-        ADDR_GAIN: begin
-          force_gain  <= reg_wdata[7];
-          forced_gain <= reg_wdata[3:0];
-        end
-        default: ;
-      endcase
+    end else begin
+      enable      <= enable_next;
+      force_band  <= force_band_next;
+      forced_band <= forced_band_next;
+      force_gain  <= force_gain_next;
+      forced_gain <= forced_gain_next;
+      if (reg_wr && reg_addr == ADDR_LOCK_COUNT) lock_count <= reg_wdata;
+      if (reg_wr && reg_addr == ADDR_TIMEOUT)    timeout <= reg_wdata;
     end
 
   // Sequencer state
@@ -205,14 +209,14 @@ module tekmel_ctrl (
   logic [7:0] in_window;
   logic [2:0] outside;
 
-  assign first_band = force_band ? forced_band : 2'd3;
+  assign first_band = force_band_next ? forced_band_next : 2'd3;
 
   // Calibrate the gain before each search, unless the code is forced
   state_t search_start;
 
   always_comb
-    if (force_gain) search_start = PRECHARGE;
-    else            search_start = CAL_PRECHARGE;
+    if (force_gain_next) search_start = PRECHARGE;
+    else                 search_start = CAL_PRECHARGE;
 
   // Count the calibration from the cycle in which vc_high falls to the one in which vc_low rises
   logic [7:0] cal_count, cal_value, measured;
@@ -315,6 +319,14 @@ module tekmel_ctrl (
       else if (outside != 3'd7)      outside <= outside + 3'd1;
     end
 
+  // Compare the band and code in use with the registers after this cycle's write
+  logic [3:0] gain_set;
+  logic       band_changed, gain_changed;
+
+  assign gain_set     = force_gain_next ? forced_gain_next : code_next;
+  assign band_changed = force_band_next && forced_band_next != band;
+  assign gain_changed = gain_set != gain;
+
   // Choose the next state
   always_comb begin
     state_next  = state;
@@ -324,7 +336,7 @@ module tekmel_ctrl (
 
     case (state)
       OFF: begin
-        if (enable) begin
+        if (enable_next) begin
           state_next  = BIAS;
           cycles_next = 8'd0;
         end
@@ -368,7 +380,7 @@ module tekmel_ctrl (
         if (lock_seen) begin
           state_next = LOCKED;
         end else if (low_seen) begin
-          if (force_band || band == 2'd0) begin
+          if (force_band_next || band == 2'd0) begin
             state_next = FAIL;
           end else begin
             state_next  = PRECHARGE;
@@ -380,25 +392,36 @@ module tekmel_ctrl (
         end
       end
 
+      // Leave lock only through the gate wait, so fclk_en closes before any other control
+      // moves. A write that changes the band, the code, the enable or the restart is taken
+      // as a loss.
       LOCKED: begin
-        if (loss_window || loss_count) begin
+        if (!enable_next || restart || band_changed || gain_changed || loss_window ||
+            loss_count) begin
           state_next  = GATE;
           cycles_next = 8'd0;
-          if (loss_window && vc_low_s) resume_next = RESUME_SLOWER;
-          else                         resume_next = RESUME_FIRST;
+          if (!enable_next)                                 resume_next = RESUME_OFF;
+          else if (restart || band_changed || gain_changed) resume_next = RESUME_FIRST;
+          else if (loss_window && vc_low_s)                 resume_next = RESUME_SLOWER;
+          else                                              resume_next = RESUME_FIRST;
         end
       end
 
+      // Apply disable and restart before the exit reads the resume choice, so that the
+      // last cycle of the wait takes them like any other
       GATE: begin
+        if (!enable_next) resume_next = RESUME_OFF;
+        else if (restart) resume_next = RESUME_FIRST;
+
         if (cycles == GATE_CYCLES - 8'd1) begin
           cycles_next = 8'd0;
-          if (resume == RESUME_OFF) begin
+          if (resume_next == RESUME_OFF) begin
             state_next = OFF;
-          end else if (resume == RESUME_SLOWER && (force_band || band == 2'd0)) begin
+          end else if (resume_next == RESUME_SLOWER && (force_band_next || band == 2'd0)) begin
             state_next = FAIL;
           end else begin
             state_next = search_start;
-            band_next  = resume == RESUME_SLOWER ? band - 2'd1 : first_band;
+            band_next  = resume_next == RESUME_SLOWER ? band - 2'd1 : first_band;
           end
         end
       end
@@ -406,25 +429,11 @@ module tekmel_ctrl (
       default: ;
     endcase
 
-    // Leave lock only through the gate wait, so fclk_en closes before pre or trim moves
-    if (!enable) begin
-      if (state == LOCKED || state == GATE) begin
-        if (state == LOCKED) begin
-          state_next  = GATE;
-          cycles_next = 8'd0;
-        end
-        resume_next = RESUME_OFF;
-      end else begin
+    // Apply disable and restart at once outside lock and the gate wait, where fclk_en is low
+    if (state != LOCKED && state != GATE) begin
+      if (!enable_next) begin
         state_next = OFF;
-      end
-    end else if (restart) begin
-      if (state == LOCKED || state == GATE) begin
-        if (state == LOCKED) begin
-          state_next  = GATE;
-          cycles_next = 8'd0;
-        end
-        resume_next = RESUME_FIRST;
-      end else if (state != OFF && state != BIAS) begin
+      end else if (restart && state != OFF && state != BIAS) begin
         state_next  = search_start;
         band_next   = first_band;
         cycles_next = 8'd0;
@@ -466,9 +475,11 @@ module tekmel_ctrl (
       gcal     <= state_next == CAL_FALL || state_next == CAL_COUNT;
       lock     <= state_next == LOCKED;
       cal_fail <= state_next == FAIL;
-      if (force_gain)          gain <= forced_gain;
-      else if (in_calibration) gain <= CAL_CODE;
-      else                     gain <= code_next;
+
+      // Hold the calibration code through the calibration and the code in use through the
+      // gate wait. A code forced meanwhile lands when either ends.
+      if (in_calibration)          gain <= CAL_CODE;
+      else if (state_next != GATE) gain <= gain_set;
     end
 
   // Read back

@@ -23,6 +23,7 @@ FORCE = 0x80
 PRECHARGE_CYCLES = 4
 OUTPUTS = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "gcal", "gain", "lock", "cal_fail",
            "reg_rdata")
+GATED = ("trim", "gain", "pre", "gcal", "bias_en")
 
 # Loop dynamics figures at 62.5 MHz in band 3: Icp and loop capacitance at each corner
 CORNER_ICP_A = {"tt": 20.4e-6, "slow": 17.8e-6, "fast": 24.8e-6}
@@ -76,6 +77,7 @@ class Harness:
         self.samples = []
         self.violations = []
         self.writes = []
+        self.triggers = []
         self.read_addr = ADDR_STATUS
         self.events = []
         self.order = 0
@@ -90,6 +92,15 @@ class Harness:
     # Stimulus
     def write(self, addr, data):
         self.writes.append((addr, data))
+
+    def idle(self, cycles=1):
+        """Cycles without a write between queued writes"""
+        self.writes.extend([None] * cycles)
+
+    def write_when(self, condition, writes):
+        """Queue writes, None for an idle cycle, from the cycle of the first sample that meets
+        condition on"""
+        self.triggers.append((condition, list(writes)))
 
     async def read(self, addr):
         """Register value, one cycle after its address"""
@@ -141,6 +152,7 @@ class Harness:
 
         sample = self._read(edge)
         self._check(sample)
+        self._fire(sample)
         self._drive_registers()
 
         # Advance the model by one cycle with the controls just registered
@@ -198,7 +210,8 @@ class Harness:
         return sample
 
     def _check(self, sample):
-        """Outputs known, and fclk_en low for two cycles before pre rises or trim moves"""
+        """Outputs known, and fclk_en low for two cycles before trim, gain, pre, gcal or
+        bias_en moves"""
         unknown = [name for name in OUTPUTS if getattr(sample, name) is None]
         if unknown:
             self.violations.append(f"cycle {sample.n}: unknown {', '.join(unknown)}")
@@ -207,20 +220,28 @@ class Harness:
             self.violations.append(f"cycle {sample.n}: pre and fclk_en both high")
         if sample.gcal and (sample.pre or sample.run or sample.fclk_en):
             self.violations.append(f"cycle {sample.n}: gcal high with pre, run or fclk_en")
-        if sample.gcal and sample.gain != calibration.CAL_CODE and self.forced_gain is None:
+        if sample.gcal and sample.gain != calibration.CAL_CODE:
             self.violations.append(f"cycle {sample.n}: gcal high at gain {sample.gain}")
         if len(self.samples) < 3:
             return
         before, earlier = self.samples[-2], self.samples[-3]
-        moved = (sample.pre and not before.pre) or sample.trim != before.trim
+        moved = [name for name in GATED if getattr(sample, name) != getattr(before, name)]
         if moved and (before.fclk_en or earlier.fclk_en):
-            self.violations.append(f"cycle {sample.n}: pre or trim moved within two cycles "
-                                   f"of fclk_en")
+            self.violations.append(f"cycle {sample.n}: {', '.join(moved)} moved within two "
+                                   f"cycles of fclk_en")
+
+    def _fire(self, sample):
+        for trigger in list(self.triggers):
+            condition, writes = trigger
+            if condition(sample):
+                self.writes[:0] = writes
+                self.triggers.remove(trigger)
 
     def _drive_registers(self):
         dut = self.dut
-        if self.writes:
-            addr, data = self.writes.pop(0)
+        entry = self.writes.pop(0) if self.writes else None
+        if entry is not None:
+            addr, data = entry
             dut.reg_addr.value = addr
             dut.reg_wdata.value = data
             dut.reg_wr.value = 1
@@ -377,6 +398,29 @@ def assert_fails(harness, band=None):
 def assert_held(harness, cycles):
     tail = harness.samples[-cycles:]
     assert all(s.lock == 1 and s.fclk_en == 1 for s in tail), f"lock not held over the last {cycles} cycles"
+
+
+def first_move(harness, start):
+    """First sample from start on in which trim, gain, pre, gcal or bias_en differs from the
+    cycle before"""
+    samples = harness.samples
+    for n in range(max(start, 1), len(samples)):
+        if any(getattr(samples[n], name) != getattr(samples[n - 1], name) for name in GATED):
+            return samples[n]
+    return None
+
+
+def assert_gate_wait(harness, start):
+    """fclk_en falls after start and the other controls hold for two more cycles; the samples
+    where fclk_en fell and where the controls moved"""
+    closed = harness.first(lambda s: s.fclk_en == 0, start)
+    assert closed is not None, "fclk_en never fell"
+    moved = first_move(harness, closed.n)
+    assert moved is not None, "no control moved after fclk_en fell"
+    assert moved.n - closed.n == 2, \
+        f"{', '.join(name for name in GATED if getattr(moved, name) != getattr(harness.samples[moved.n - 1], name))} " \
+        f"moved {moved.n - closed.n} cycles after fclk_en fell"
+    return closed, moved
 
 
 @cocotb.test()
@@ -874,3 +918,221 @@ async def reference_step(dut):
         "the code moved before the new calibration"
     assert_held(harness, 300)
     assert_clean(harness)
+
+
+async def run_until(harness, condition, limit):
+    """Run cycle by cycle until a sample meets condition; that sample"""
+    for _ in range(limit):
+        await harness.run(1)
+        if condition(harness.samples[-1]):
+            return harness.samples[-1]
+    raise AssertionError(f"condition not met within {limit} cycles")
+
+
+@cocotb.test()
+async def gain_during_calibration(dut):
+    """40 MHz, Gain forced to 15 ten cycles after gcal rises: the calibration runs at code 8 to
+    its end, and the forced code drives gain only after gcal falls"""
+    period = 25000
+    count, code, fail = tekmel_model.calibrate(PARAMS, 1e12 / period)
+    harness = Harness(dut, period)
+    harness.read_addr = ADDR_COUNT
+    await harness.start()
+    gcal = await run_until(harness, lambda s: s.gcal == 1, 200)
+    await harness.run(9)
+    harness.write(ADDR_GAIN, FORCE | 15)
+    written = len(harness.samples)
+    after = await run_until(harness, lambda s: s.gcal == 0, 200)
+    await harness.run(2)
+    measured = harness.samples[-1].reg_rdata
+    await harness.run(800)
+    report(dut, harness, "gain_during_calibration")
+    dut._log.info("count %d (model %s, code %s), written %d cycles after gcal rose", measured,
+                  count, code, written - gcal.n)
+
+    assert not fail, "the model fails the calibration"
+    assert all(s.gcal for s in harness.samples[gcal.n:written + 1]), "gcal fell before the write"
+    held = harness.samples[gcal.n:after.n]
+    assert all(s.gain == calibration.CAL_CODE for s in held), "gain left code 8 while gcal was high"
+    assert abs(measured - count) <= 1, f"count {measured}, model {count}"
+    assert after.gain == 15, f"gain {after.gain} as gcal fell, forced 15"
+    assert harness.first(lambda s: s.cal_fail == 1, gcal.n) is None, "cal_fail after the calibration"
+    trial = harness.first(lambda s: s.run == 1, after.n)
+    assert trial is not None and trial.gain == 15, "no trial at the forced code"
+    assert len(calibrations(harness)) == 1, f"{len(calibrations(harness))} calibrations"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def band_locked(dut):
+    """Locked at 62.5 MHz: forcing the locked band keeps lock; forcing another band closes
+    fclk_en two cycles before trim moves, then calibrates and searches the forced band only"""
+    period = 16000
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.run(700)
+    locked = assert_locks(harness)
+    band = locked.trim
+
+    harness.write(ADDR_BAND, FORCE | band)
+    await harness.run(100)
+    assert_held(harness, 100)
+    assert harness.lock_rises() == 1, "lock dropped for a write of the locked band"
+
+    other = band - 1 if band > 0 else band + 1
+    harness.write(ADDR_BAND, FORCE | other)
+    written = len(harness.samples)
+    await harness.run(600)
+    report(dut, harness, f"band_locked {band} to {other}")
+
+    closed, moved = assert_gate_wait(harness, written)
+    assert closed.n - written <= 1, f"fclk_en fell {closed.n - written} cycles after the write"
+    assert moved.trim == other and moved.pre, f"moved to band {moved.trim}, pre {moved.pre}"
+    again = [s for s in calibrations(harness) if s.n > closed.n]
+    assert len(again) == 1, f"{len(again)} calibrations after the write"
+    assert set(trials(harness)[1:]) == {other}, f"trials in bands {trials(harness)}"
+    vc = PARAMS.lock_vc(other, period * 1e-12)
+    if vc is not None and PARAMS.v_lo < vc < PARAMS.v_hi:
+        relock = harness.first(lambda s: s.lock == 1, moved.n)
+        assert relock is not None and relock.trim == other, "did not lock in the forced band"
+    else:
+        assert harness.first(lambda s: s.cal_fail == 1, moved.n) is not None, \
+            f"no cal_fail in band {other}, which does not hold the reference"
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def gain_locked(dut):
+    """Locked at 62.5 MHz: forcing the code in use keeps lock; forcing another code, and then
+    clearing the force, each closes fclk_en two cycles before gain moves, and the loop locks
+    again at the forced and then the calibrated code"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(700)
+    locked = assert_locks(harness)
+    code = locked.gain
+
+    harness.write(ADDR_GAIN, FORCE | code)
+    await harness.run(100)
+    assert_held(harness, 100)
+    assert harness.lock_rises() == 1, "lock dropped for a write of the code in use"
+
+    forced = code - 2
+    harness.write(ADDR_GAIN, FORCE | forced)
+    written = len(harness.samples)
+    await harness.run(600)
+    closed, moved = assert_gate_wait(harness, written)
+    assert closed.n - written <= 1, f"fclk_en fell {closed.n - written} cycles after the write"
+    assert moved.gain == forced and moved.pre, f"moved to code {moved.gain}, pre {moved.pre}"
+    assert not [s for s in calibrations(harness) if s.n > closed.n], "calibrated with the code forced"
+    relock = harness.first(lambda s: s.lock == 1, moved.n)
+    assert relock is not None and relock.gain == forced, "did not lock at the forced code"
+    assert_held(harness, 200)
+
+    harness.write(ADDR_GAIN, 0x00)
+    cleared = len(harness.samples)
+    await harness.run(600)
+    report(dut, harness, f"gain_locked {code} to {forced} and back")
+    closed, moved = assert_gate_wait(harness, cleared)
+    assert moved.gain == calibration.CAL_CODE and moved.pre, "no calibration precharge after the clear"
+    assert len([s for s in calibrations(harness) if s.n > closed.n]) == 1, "no calibration after the clear"
+    relock = harness.first(lambda s: s.lock == 1, moved.n)
+    assert relock is not None and abs(relock.gain - code) <= 1, \
+        f"locked again at code {relock and relock.gain}, calibrated {code} before"
+    assert_held(harness, 200)
+    assert_clean(harness)
+
+
+@cocotb.test()
+async def restart_locked(dut):
+    """Restart written while locked at 62.5 MHz: fclk_en closes two cycles before the
+    calibration precharge, and the loop locks again from band 3"""
+    harness = Harness(dut, 16000)
+    await harness.start()
+    await harness.run(700)
+    assert_locks(harness)
+
+    harness.write(ADDR_CONTROL, 0x03)
+    written = len(harness.samples)
+    await harness.run(700)
+    report(dut, harness, "restart_locked")
+
+    closed, moved = assert_gate_wait(harness, written)
+    assert closed.n - written <= 1, f"fclk_en fell {closed.n - written} cycles after the write"
+    assert moved.pre and moved.trim == 3 and moved.gain == calibration.CAL_CODE, \
+        "no calibration precharge in band 3 after the restart"
+    assert harness.lock_rises() == 2, f"lock rose {harness.lock_rises()} times"
+    assert_held(harness, 200)
+    assert_clean(harness)
+
+
+async def lose_lock(harness, slot, writes):
+    """Lock at 62.5 MHz, stop fmon until the count loses lock, and put writes into gate wait
+    cycle slot (0 or 1); the sample where fclk_en fell"""
+    await harness.start()
+    await harness.run(700)
+    assert_locks(harness)
+    harness.write_when(lambda s: s.n > 0 and s.fclk_en == 0 and harness.samples[s.n - 1].fclk_en,
+                       [None] * slot + list(writes))
+    harness.fmon_muted = True
+    muted = len(harness.samples)
+    closed = await run_until(harness, lambda s: s.fclk_en == 0, 40)
+    harness.fmon_muted = False
+    return muted, closed
+
+
+@cocotb.test()
+async def disable_gate_wait(dut):
+    """Enable cleared in each cycle of the gate wait after a loss: bias_en falls two cycles
+    after fclk_en with no precharge, and enable set again wakes the loop up"""
+    for slot in range(2):
+        harness = Harness(dut, 16000)
+        _, closed = await lose_lock(harness, slot, [(ADDR_CONTROL, 0x00)])
+        await harness.run(20)
+        harness.write(ADDR_CONTROL, 0x01)
+        await harness.run(500)
+        report(dut, harness, f"disable_gate_wait cycle {slot}")
+
+        closed, moved = assert_gate_wait(harness, closed.n)
+        assert moved.bias_en == 0 and not moved.pre, \
+            f"gate wait cycle {slot}: bias_en {moved.bias_en}, pre {moved.pre} after the wait"
+        off = harness.samples[moved.n:moved.n + 18]
+        assert all(s.bias_en == 0 and not s.pre and not s.gcal for s in off), \
+            f"gate wait cycle {slot}: the loop ran while disabled"
+        assert harness.lock_rises() == 2, f"gate wait cycle {slot}: lock rose {harness.lock_rises()} times"
+        assert_clean(harness)
+
+
+@cocotb.test()
+async def restart_gate_wait(dut):
+    """Restart in each cycle of the gate wait after a loss through vc_low: the search starts
+    again from band 3 with a calibration, not at the next slower band"""
+    for slot in range(2):
+        harness = Harness(dut, 16000)
+        await harness.start()
+        await harness.run(700)
+        locked = assert_locks(harness)
+        band = locked.trim
+        assert band > 0, "locked in band 0, nothing slower to resume at"
+        lost = band_delay(band, PARAMS.v_lo - PARAMS.track_v - PARAMS.hyst_v)
+        held = band_delay(band - 1, PARAMS.v_lo)
+        harness.write_when(lambda s: s.n > locked.n and s.fclk_en == 0,
+                           [None] * slot + [(ADDR_CONTROL, 0x03)])
+        harness.set_period(period_ps(0.5 * (lost + held)))
+        step = len(harness.samples)
+        await harness.run(1500)
+        report(dut, harness, f"restart_gate_wait cycle {slot}")
+
+        closed, moved = assert_gate_wait(harness, step)
+        assert harness.samples[closed.n - 1].vc_low or harness.samples[closed.n - 2].vc_low, \
+            "lost without vc_low"
+        assert moved.pre and moved.trim == 3 and moved.gain == calibration.CAL_CODE, \
+            f"gate wait cycle {slot}: precharge in band {moved.trim} at code {moved.gain}, " \
+            f"expected a calibration in band 3"
+        assert harness.first(lambda s: s.cal_fail == 1, closed.n) is None, \
+            f"gate wait cycle {slot}: cal_fail after the restart"
+        relock = harness.first(lambda s: s.lock == 1, moved.n)
+        assert relock is not None and relock.trim == band - 1, \
+            f"gate wait cycle {slot}: did not lock again in band {band - 1}"
+        assert_held(harness, 300)
+        assert_clean(harness)
