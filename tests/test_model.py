@@ -417,9 +417,9 @@ def test_sequencer_count_matches_calibrate():
             controls = seq.step(cycle)
             if seq.state == "pre":
                 break
-        print(f"{f_ref / 1e6:.1f} MHz: sequencer count {seq.cal_count} code {seq.code}, "
+        print(f"{f_ref / 1e6:.1f} MHz: sequencer count {seq.measured} code {seq.code}, "
               f"calibrate {expected}")
-        assert (seq.cal_count, seq.code) == expected[:2] and not expected[2]
+        assert (seq.measured, seq.code) == expected[:2] and not expected[2]
 
 
 def test_sequencer_recalibrates_after_a_loss():

@@ -1136,3 +1136,192 @@ async def restart_gate_wait(dut):
             f"gate wait cycle {slot}: did not lock again in band {band - 1}"
         assert_held(harness, 300)
         assert_clean(harness)
+
+
+class ScriptedLoop:
+    """Comparator outputs and fmon edge counts that follow the controls, with random trials,
+    calibration counts, glitches and losses"""
+
+    def __init__(self, rng):
+        self.rng = rng
+        self.plan = None
+        self.cycle = 0
+
+    def next(self, controls, lock_count):
+        """vc_high, vc_low and the number of fmon edges of one cycle"""
+        rng = self.rng
+        if not controls.bias_en:
+            self.plan = None
+            return bool(rng.integers(2)), bool(rng.integers(2)), 8
+        if controls.pre:
+            self.plan = None
+            return True, False, 16
+        if controls.gcal:
+            if self.plan is None or self.plan[0] != "calibration":
+                high = int(rng.integers(1, 12)) if rng.random() < 0.95 else 260
+                count = int(rng.choice([int(rng.integers(8, 70)), 0, 1]))
+                self.plan = ("calibration", high, count)
+                self.cycle = 0
+            _, high, count = self.plan
+            self.cycle += 1
+            if self.cycle <= high:
+                return True, False, 0
+            if self.cycle <= high + count:
+                return False, False, 0
+            return False, True, 0
+        if controls.run:
+            if self.plan is None or self.plan[0] != "trial":
+                kind = str(rng.choice(["lock", "lock", "lock", "low", "low", "high", "late_high",
+                                       "harmonic"]))
+                when = int(rng.integers(0, 90))
+
+                # Let vc_low reach the sequencer near the cycle in which the lock count does
+                if kind == "low" and rng.random() < 0.5:
+                    when = max(lock_count, 14) + int(rng.integers(-1, 2))
+                self.plan = ("trial", kind, when)
+                self.cycle = 0
+            _, kind, when = self.plan
+            self.cycle += 1
+            edges = 4 if kind in ("harmonic", "late_high") else 8
+            glitch = rng.random()
+            if glitch < 0.01:
+                edges = int(rng.choice([0, 7, 9, 16]))
+            if kind == "low" and self.cycle > when:
+                return False, True, edges
+            if kind == "high" and self.cycle <= 64 + when % 8:
+                return True, False, edges
+            if kind == "late_high" and self.cycle > 62 + when % 8:
+                return True, False, edges
+            if glitch > 0.995:
+                return False, bool(rng.integers(2)), edges
+            if controls.lock and rng.random() < 0.004:
+                self.plan = ("trial", str(rng.choice(["low", "high"])), self.cycle)
+            return False, False, edges
+        self.plan = None
+        return bool(rng.integers(2)), bool(rng.integers(2)), 8
+
+
+def random_write(rng):
+    """One register write of the kinds that the sequencer acts on"""
+    addr = int(rng.choice([ADDR_CONTROL, ADDR_CONTROL, ADDR_BAND, ADDR_GAIN, ADDR_LOCK_COUNT,
+                           ADDR_TIMEOUT]))
+    if addr == ADDR_CONTROL:
+        data = int(rng.choice([0x00, 0x01, 0x03, 0x03]))
+    elif addr == ADDR_BAND:
+        data = int(rng.choice([0x00, FORCE])) | int(rng.integers(4))
+    elif addr == ADDR_GAIN:
+        data = int(rng.choice([0x00, FORCE])) | int(rng.integers(16))
+    elif addr == ADDR_LOCK_COUNT:
+        data = int(rng.integers(8, 48))
+    else:
+        data = int(rng.integers(48, 200))
+    return addr, data
+
+
+@cocotb.test()
+async def model_sequencer(dut):
+    """The model's sequencer against the logic, every output in every cycle, on scripted
+    comparator outputs, fmon edge counts and random register writes"""
+    import numpy as np
+
+    from model import sequencer
+
+    period = 16000
+    cycles = 30000
+    rng = np.random.default_rng(7)
+    loop = ScriptedLoop(rng)
+    seq = sequencer.Sequencer()
+    names = ("bias_en", "pre", "run", "track", "fclk_en", "trim", "gcal", "gain", "lock",
+             "cal_fail")
+
+    # Hold reset for three cycles, then release it half a cycle before edge 0
+    dut.rst_n.value = 0
+    dut.ref_clk.value = 0
+    dut.fmon.value = 0
+    dut.vc_high.value = 0
+    dut.vc_low.value = 0
+    dut.reg_wr.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    for _ in range(3):
+        dut.ref_clk.value = 1
+        await Timer(period // 2, unit="ps")
+        dut.ref_clk.value = 0
+        await Timer(period // 2, unit="ps")
+    dut.ref_clk.value = 1
+    await Timer(period // 2, unit="ps")
+    dut.ref_clk.value = 0
+    dut.rst_n.value = 1
+    await Timer(period // 2, unit="ps")
+
+    seen = {"lock": 0, "loss": 0, "cal_fail": 0, "calibration": 0, "writes": 0, "gate": 0,
+            "gate_writes": 0}
+    expected = dataclasses.replace(seq.controls)
+    previous = expected
+    disabled_for = 0
+    for k in range(cycles):
+        dut.ref_clk.value = 1
+        await Timer(1, unit="ps")
+        got = {name: level(getattr(dut, name)) for name in names}
+        want = {name: int(getattr(expected, name)) for name in names}
+        assert got == want, (f"cycle {k}, state {seq.state}: logic "
+                             f"{ {n: got[n] for n in names if got[n] != want[n]} }, model "
+                             f"{ {n: want[n] for n in names if got[n] != want[n]} }")
+        seen["lock"] += expected.lock and not previous.lock
+        seen["loss"] += previous.fclk_en and not expected.fclk_en
+        seen["cal_fail"] += expected.cal_fail and not previous.cal_fail
+        seen["calibration"] += expected.gcal and not previous.gcal
+        seen["gate"] += seq.state == "gate"
+
+        # Drive this cycle's comparator, write and fmon edges
+        high, low, edges = loop.next(expected, seq.lock_count)
+        dut.vc_high.value = int(high)
+        dut.vc_low.value = int(low)
+        write = None
+        if disabled_for:
+            disabled_for -= 1
+            if not disabled_for:
+                write = (ADDR_CONTROL, 0x01)
+        elif seq.state == "gate" and rng.random() < 0.3:
+            write = (ADDR_CONTROL, int(rng.choice([0x00, 0x03]))) if rng.random() < 0.8 \
+                else random_write(rng)
+            if write == (ADDR_CONTROL, 0x00):
+                disabled_for = int(rng.integers(1, 60))
+            seen["gate_writes"] += 1
+        elif rng.random() < 1 / 120:
+            write = random_write(rng)
+            if write == (ADDR_CONTROL, 0x00):
+                disabled_for = int(rng.integers(1, 60))
+        elif expected.cal_fail and rng.random() < 0.05:
+            write = (ADDR_CONTROL, 0x03)
+        if write is not None:
+            dut.reg_addr.value, dut.reg_wdata.value = write
+            dut.reg_wr.value = 1
+            seq.write(*write)
+            seen["writes"] += 1
+        else:
+            dut.reg_wr.value = 0
+
+        # Walk the fmon pulses and the falling ref_clk edge in time order
+        spacing = period // (edges + 1)
+        events = [(period // 2, dut.ref_clk, 0)]
+        for j in range(edges):
+            rise = (j + 1) * spacing - spacing // 2
+            events += [(rise, dut.fmon, 1), (rise + spacing // 2, dut.fmon, 0)]
+        now = 1
+        for t, handle, value in sorted(events, key=lambda event: event[0]):
+            if t > now:
+                await Timer(t - now, unit="ps")
+                now = t
+            handle.value = value
+        await Timer(period - now, unit="ps")
+
+        previous = expected
+        expected = seq.step(tekmel_model.Cycle(vc=0.0, vc_high=high, vc_low=low, error_s=0.0,
+                                               out_rise_s=[0.0] * edges))
+
+    dut._log.info("model_sequencer: %d cycles in step, %s", cycles, seen)
+    assert seen["lock"] >= 20 and seen["loss"] >= 15 and seen["cal_fail"] >= 10, f"coverage {seen}"
+    assert seen["calibration"] >= 20 and seen["writes"] >= 100 and seen["gate"] >= 30, \
+        f"coverage {seen}"
+    assert seen["gate_writes"] >= 10, f"coverage {seen}"
