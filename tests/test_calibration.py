@@ -1,9 +1,11 @@
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
 from model import calibration as cal
+from model import tekmel_model as tm
 
 
 def test_factor_steps_ten_percent_about_the_calibration_code():
@@ -92,3 +94,73 @@ def test_count_is_the_cycles_between_the_synchronised_crossings(t_high, t_low):
 def test_fall_time_out_fits_the_logic():
     assert 0 < cal.FALL_CYCLES + 1 < 255
     assert cal.thresholds()[-1] < 255
+
+
+# Calibration over the range at the ladder's ends
+OFFSET_V = 0.010
+SINK_ERROR = 0.02
+
+# Corner spread of the count from the model bench's run: 18 at fast against 22 at tt
+# (40 MHz), 43 at slow against 35 at tt (62.5 MHz)
+CORNER_SINK = {"fast": 22 / 18, "slow": 35 / 43}
+NEAR_END_MHZ = {"fast": [40.0, 40.25, 40.5, 41.0, 42.0, 44.0],
+                "slow": [62.5, 62.25, 62.0, 61.5, 60.0, 58.0]}
+
+
+def worst_params(params, corner, offset_v, sink_error):
+    """The parameters with the sink scaled to the corner and off by sink_error, and each
+    comparator's trip point moved by offset_v, positive narrowing the window"""
+    moved = dataclasses.replace(params, v_hi=params.v_hi - offset_v, v_lo=params.v_lo + offset_v)
+    moved.cal_sink_a = np.asarray(params.cal_sink_a) * CORNER_SINK[corner] * (1 + sink_error)
+    return moved
+
+
+def sweep_failures(params, corner):
+    """Counts of every reference near the corner's end, with both offsets and sink errors,
+    and the references that fail"""
+    counts, failed = [], []
+    for offset in (OFFSET_V, -OFFSET_V):
+        for error in (SINK_ERROR, -SINK_ERROR):
+            moved = worst_params(params, corner, offset, error)
+            for f_mhz in NEAR_END_MHZ[corner]:
+                count, code, fail = tm.calibrate(moved, f_mhz * 1e6)
+                counts.append(count)
+                if fail:
+                    failed.append((f_mhz, offset, error, count))
+    return counts, failed
+
+
+@pytest.mark.parametrize("corner", ["fast", "slow"])
+def test_no_reference_in_range_fails_at_the_ladders_ends(corner):
+    counts, failed = sweep_failures(tm.nominal(), corner)
+    edges = cal.thresholds()
+    print(f"{corner}: counts {min(c for c in counts if c is not None)} to "
+          f"{max(c for c in counts if c is not None)}, ladder {edges[0]} to {edges[-1] - 1}, "
+          f"failures {failed}")
+    assert not failed
+
+
+def test_the_sweep_finds_a_count_off_the_ladder():
+    params = tm.nominal()
+    strong = worst_params(params, "fast", 0.0, 0.0)
+    strong.cal_sink_a = np.asarray(strong.cal_sink_a) * 1.3
+    _, failed = sweep_failures(strong, "fast")
+    assert failed and all(count < cal.thresholds()[0] for _, _, _, count in failed)
+    assert {f_mhz for f_mhz, *_ in failed} >= {40.0}
+
+    weak = worst_params(params, "slow", 0.0, 0.0)
+    weak.cal_sink_a = np.asarray(weak.cal_sink_a) / 1.6
+    _, failed = sweep_failures(weak, "slow")
+    assert failed and all(count == cal.thresholds()[-1] for _, _, _, count in failed)
+
+
+def test_offsets_narrow_and_widen_the_window():
+    params = tm.nominal()
+    narrow = worst_params(params, "fast", OFFSET_V, 0.0)
+    wide = worst_params(params, "fast", -OFFSET_V, 0.0)
+    assert narrow.v_hi - narrow.v_lo == pytest.approx(params.v_hi - params.v_lo - 0.02)
+    assert wide.v_hi - wide.v_lo == pytest.approx(params.v_hi - params.v_lo + 0.02)
+    assert tm.calibrate(narrow, 40e6)[0] < tm.calibrate(wide, 40e6)[0]
+    stronger = worst_params(params, "fast", 0.0, SINK_ERROR)
+    weaker = worst_params(params, "fast", 0.0, -SINK_ERROR)
+    assert np.asarray(stronger.cal_sink_a)[0] > np.asarray(weaker.cal_sink_a)[0]
