@@ -1255,7 +1255,7 @@ async def model_sequencer(dut):
     await Timer(period // 2, unit="ps")
 
     seen = {"lock": 0, "loss": 0, "cal_fail": 0, "calibration": 0, "writes": 0, "gate": 0,
-            "gate_writes": 0}
+            "gate_writes": 0, "gate_to_fail": 0}
     expected = dataclasses.replace(seq.controls)
     previous = expected
     disabled_for = 0
@@ -1272,6 +1272,8 @@ async def model_sequencer(dut):
         seen["cal_fail"] += expected.cal_fail and not previous.cal_fail
         seen["calibration"] += expected.gcal and not previous.gcal
         seen["gate"] += seq.state == "gate"
+        at_fail = seq.state == "gate" and seq.resume == "slower" and (seq.force_band or seq.band == 0)
+        seen["gate_to_fail"] += at_fail
 
         # Drive this cycle's comparator, write and fmon edges
         high, low, edges = loop.next(expected, seq.lock_count)
@@ -1282,6 +1284,9 @@ async def model_sequencer(dut):
             disabled_for -= 1
             if not disabled_for:
                 write = (ADDR_CONTROL, 0x01)
+        elif at_fail and rng.random() < 0.5:
+            write = (ADDR_CONTROL, 0x03)
+            seen["gate_writes"] += 1
         elif seq.state == "gate" and rng.random() < 0.3:
             write = (ADDR_CONTROL, int(rng.choice([0x00, 0x03]))) if rng.random() < 0.8 \
                 else random_write(rng)
@@ -1324,4 +1329,4 @@ async def model_sequencer(dut):
     assert seen["lock"] >= 20 and seen["loss"] >= 15 and seen["cal_fail"] >= 10, f"coverage {seen}"
     assert seen["calibration"] >= 20 and seen["writes"] >= 100 and seen["gate"] >= 30, \
         f"coverage {seen}"
-    assert seen["gate_writes"] >= 10, f"coverage {seen}"
+    assert seen["gate_writes"] >= 10 and seen["gate_to_fail"] >= 4, f"coverage {seen}"

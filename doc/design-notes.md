@@ -384,3 +384,11 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+
+## Register writes and the model's sequencer
+
+**Writes that moved controls with the gate open.** The logic applied a forced code at once, also while gcal was high, so the calibration ran with the sink scaled by the forced code. On the previous RTL the new case gain_during_calibration (40 MHz, Gain 0x8F ten cycles after gcal rose) saw gain leave code 8 while gcal was high. A forced band or code written while locked either moved gain with fclk_en high or was held back silently until the next search, and band_locked and gain_locked failed there. The gate wait chose its next state before the disable and restart overrides, so a disable in its last cycle gave one cycle of precharge with bias_en still high (disable_gate_wait), and a restart after a loss through vc_low was lost and the search went on one band slower (restart_gate_wait). Five of the six new cases failed on that RTL. The sequencer now reads the registers after the cycle's write, takes a write that changes the band, the code, the enable or the restart while locked as a loss, holds gain through the gate wait and at code 8 while calibrating, and lets the gate wait pick its exit after the overrides. A disable now also takes effect in the cycle of its write instead of one cycle later.
+
+**Model sequencer rules.** The model's sequencer tested vc_low before the lock count, counted the current cycle as in the window, summed the edge count over a sliding 16 cycles, failed on vc_high in any trial cycle from 64, saw the comparators one cycle sooner than the logic and had no reset synchroniser. `model/sequencer.py` is now a copy of the RTL's sequencer and registers. The logic bench's model_sequencer case compares both over 30,000 cycles of scripted comparator outputs, fmon edge counts and random writes. The first version of the case never brought vc_low and the lock count into the same cycle, and seldom wrote restart in the gate wait after a loss through vc_low in a forced band, so copies of the model with the vc_low test first, or with the slower resume read before the overrides, passed it. Trials whose vc_low arrives within one cycle of the lock cycle, and restarts in half of those gate wait cycles, now cover both. The case then failed on every copy tried: the vc_low test first, the current cycle counted, vc_high tested from cycle 64 on, a shifted window, one reset cycle more, the gate exit chosen before the overrides (off or slower resume), and a restart lost in the gate wait's last cycle.
+
+**Calibration at the ends of the ladder.** `tests/test_calibration.py` scales the typical calibration sink by the model bench's spread of the count (18 at fast against 22 at tt at 40 MHz, 43 at slow against 35 at tt at 62.5 MHz), moves each comparator's trip point by 10 mV either way and the sink by 2 % either way, and calibrates at six references near each end of the range. The counts run from 15 to 22 at the fast end and from 33 to 47 at the slow end, inside the ladder's 14 to 63, so no reference fails. The low end keeps one count of margin only. The spread is taken from the model bench's recorded counts, not from corner parameter files, which the repository does not hold.

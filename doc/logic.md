@@ -26,7 +26,7 @@ The control logic, `tekmel_ctrl` in `rtl/tekmel_ctrl.sv`, wakes the loop up, cal
 
 After reset the sequencer raises bias_en and waits 40 cycles for the bias to settle. It then calibrates the loop gain (below) and starts a trial in band 3, or in the forced band when the force bit is set. A trial precharges vc to VDD for 4 cycles and then raises run, so the PFD sees the feedback edge first. The loop lengthens the delay from its minimum towards one reference period.
 
-Lock is declared when vc has been inside the window for 32 consecutive cycles and the last Gray advance (below) is 16 ± 1. The sequencer then raises track and fclk_en together. A locked loop is lost after 4 consecutive cycles outside the tracking window, or after one window whose Gray advance is not 16 ± 1.
+Lock is declared in a trial cycle that follows 32 consecutive cycles inside the window, as the synchronised comparators show them, while the Gray advance (below) of the last finished window is 16 ± 1. The lock test comes before the vc_low test, so a vc_low that arrives in the cycle of lock is left to the loss rules. The sequencer then raises track and fclk_en together. A locked loop is lost after 4 consecutive cycles outside the tracking window, or at the end of a window whose Gray advance is not 16 ± 1.
 
 A trial fails in these ways:
 
@@ -38,7 +38,22 @@ A trial fails in these ways:
 
 The time-out catches a reference faster than every band, where the PFD pairs the feedback edge with the reference edge after next and vc settles inside the window at two periods. The Gray advance is then 8, and lock is never declared. vc_low is ignored in the first two trial cycles because the synchroniser still holds samples from the precharge.
 
-On a loss of lock fclk_en falls first, and pre and trim stay where they are for two more cycles while the retimed gate in the output buffer closes. A precharge would otherwise drive a clock far above 500 MHz into the fabric. After the wait the gain is calibrated again, because the reference may have moved. The search then resumes at the next slower band after a loss through vc_low, and at the first band after a loss through vc_high or the count. Clearing the enable bit or writing restart while locked takes the same two-cycle wait. A restart calibrates before its search too. cal_fail holds until a restart, a disable or a reset.
+On a loss of lock fclk_en falls first, and trim, gain, pre, gcal and bias_en stay where they are for two more cycles while the retimed gate in the output buffer closes. A precharge would otherwise drive a clock far above 500 MHz into the fabric, and a band between one and two periods of delay would reach the spine with the gate open. After the wait the gain is calibrated again, because the reference may have moved. The search then resumes at the next slower band after a loss through vc_low, and at the first band after a loss through vc_high or the count. A restart calibrates before its search too. cal_fail holds until a restart, a disable or a reset.
+
+## Register writes while the loop runs
+
+The sequencer acts on a write in the cycle in which it is made, so the state changes at the same clock edge as the register. While fclk_en is high, a write that changes the band, the gain code, the enable or the restart is taken as a loss of lock. fclk_en falls at that edge, the two-cycle gate wait follows, and only then do the other controls move.
+
+| Write | Outside lock and the gate wait | While locked (fclk_en high) | During the gate wait |
+|---|---|---|---|
+| Control, enable 0 | bias_en falls at once and the sequencer idles | Gate wait, then bias_en falls | bias_en falls when the wait ends, in either cycle of the wait |
+| Control, restart 1 | New search from its calibration, except when off or in the bias wait | Gate wait, then a new search | The wait ends in a new search, in either cycle of the wait |
+| Band, force set with a band other than trim | Used from the next trial | Gate wait, then a new search in the forced band | Used when the wait ends |
+| Band, force cleared or the locked band forced | Used from the next trial | Lock held | Used when the wait ends |
+| Gain, a code other than the one in use | Drives gain in the next cycle, or at the end of a calibration | Gate wait, then a search at the new code | Drives gain when the wait ends |
+| Gain, the code in use | No change | Lock held | No change |
+
+A new search after a Gain write calibrates first unless the force bit is set. Clearing the force bit while locked therefore recalibrates, and clearing it outside lock returns gain to the last calibrated code. A disable or restart in the last cycle of the gate wait is applied as in the first, because the wait picks its next state after the register writes. A write of enable 0 together with restart 1 is a disable.
 
 | State (status code) | bias_en | pre | run | track | fclk_en | gcal | lock | cal_fail |
 |---|---|---|---|---|---|---|---|---|
@@ -53,7 +68,7 @@ On a loss of lock fclk_en falls first, and pre and trim stay where they are for 
 | Calibration, waiting for vc_high to fall (8) | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 | Calibration count (9) | 1 | 0 | 0 | 0 | 0 | 1 | 0 | 0 |
 
-trim holds the band in every state and changes only on entry to a precharge. gain is 8 from the calibration precharge to the end of the count, the calibrated code otherwise, and the forced code whenever the force bit is set.
+trim holds the band in every state and changes only on entry to a precharge. gain is 8 from the calibration precharge to the end of the count, whatever the Gain register holds, because the calibration sink scales with the code. Outside the calibration gain is the forced code when the force bit is set and the calibrated code otherwise, and it holds its value through the gate wait.
 
 ## Gain calibration
 
@@ -70,7 +85,7 @@ The count N is the number of cycles from the cycle in which the synchronised vc_
 
 The thresholds, the calibration code, the time-out and the ladder's ends are generated into the RTL by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `tests/test_logic_lint.py` checks that the RTL holds the table that `model/calibration.py` gives and that every count in the ladder maps to the same code.
 
-With the force bit of the Gain register set, the calibration is skipped and the forced code drives gain at once. The count and the calibrated code keep their last values.
+With the force bit of the Gain register set, a search starts without the calibration, and the count and the calibrated code keep their last values. A code forced during a calibration does not stop it. gain stays at 8 until gcal falls and then takes the forced code, and the count and the calibrated code are stored as usual.
 
 ## Edge count
 
@@ -91,7 +106,7 @@ The count is restarted at every trial and is read during trials, lock and the ga
 | 6 | Gain | [3:0] code, 7 force | 0x08 | R/W | Writes set the forced code and the force bit. Reads give the force bit and the code on gain[3:0] |
 | 7 | Count | [7:0] | 0 | R | Count N of the last calibration, 0 from its precharge until it ends |
 
-A new lock count, time-out or forced band takes effect from the next trial. A forced code takes effect in the next cycle. Writes are ignored for two cycles after reset while the reset synchroniser releases.
+A new lock count or time-out takes effect in the next cycle, and a forced band or code as the table of register writes above sets out. Writes at the first two ref_clk edges after rst_n rises are ignored while the reset synchroniser releases.
 
 ## Clocks and constraints
 
@@ -103,7 +118,7 @@ The logic has two clocks, ref_clk and fmon, which are asynchronous to each other
 
 `python3 -m tekmel.logic_bench` runs the Icarus reset test and then the cocotb cases, and prints `failures`, `cases` and `reset_unknowns`. It works in `$SIGNOFF_DIR` when that is set and in `build/logic` otherwise, and exits non-zero when a simulator is missing, a simulation ends abnormally or a case has no result. It needs Icarus Verilog and cocotb.
 
-The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track, trim, gcal and gain, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. Every case also checks that no output is unknown after reset, that the bias wait lasts 40 cycles, that pre never rises and trim never moves within two cycles of fclk_en being high, and that gcal is never high together with pre, run or fclk_en or at a code other than 8.
+The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track, trim, gcal and gain, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. Every case also checks that no output is unknown after reset, that the bias wait lasts 40 cycles, that trim, gain, pre, gcal and bias_en hold while fclk_en is high and for two cycles after it falls, and that gcal is never high together with pre, run or fclk_en or at a code other than 8, forced code or not.
 
 | Case | Reference | Expected |
 |---|---|---|
@@ -124,6 +139,13 @@ The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop 
 | calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | Four-cycle precharge at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
 | calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 64, stays under 14, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
 | reference_step | 62.5 MHz, then 40 MHz while locked | Loss, pre two cycles after fclk_en falls, a new calibration after that precharge, a lower code within one of the model's, lock again |
+| gain_during_calibration | 40 MHz, Gain forced to 15 ten cycles after gcal rises | gain at 8 while gcal is high, the Count register within one of the model's, code 15 from the cycle in which gcal falls, no cal_fail, a trial at code 15 |
+| band_locked | 62.5 MHz, the locked band forced, then another band forced | Lock held for the first write. For the second, fclk_en falls in the cycle after the write and trim moves two cycles later with pre, a calibration, trials in the forced band only, lock there or cal_fail where it cannot hold the reference |
+| gain_locked | 62.5 MHz, the code in use forced, then the code less 2, then the force cleared | Lock held for the first write. For the others, gain moves two cycles after fclk_en falls, no calibration at the forced code, a calibration after the clear, lock again at each code |
+| restart_locked | 62.5 MHz, restart written while locked | Calibration precharge in band 3 two cycles after fclk_en falls, lock again |
+| disable_gate_wait | 62.5 MHz, fmon stopped until lock is lost, enable cleared in gate wait cycle 0, and in a second run in cycle 1 | bias_en falls two cycles after fclk_en with no precharge, a full wake-up and lock after enable is set again |
+| restart_gate_wait | 62.5 MHz, then a period beyond the locked band's tracking window, restart written in gate wait cycle 0, and in a second run in cycle 1 | Loss through vc_low, a calibration in band 3 two cycles after fclk_en falls instead of a trial one band slower, no cal_fail, lock in the next slower band |
+| model_sequencer | Scripted comparator outputs and fmon edge counts that follow the controls, with random register writes, 30,000 cycles | Every control of `model/sequencer.py` equal to the logic's in every cycle, with at least 20 locks, 15 losses, 10 cal_fail, 20 calibrations, 100 writes, 10 writes in the gate wait and 4 gate wait cycles after a loss through vc_low in a forced band or band 0 |
 
 The slow and fast parameters of calibration_corners are scaled from the typical ones, not simulated. The pump currents and the calibration sink are scaled by the corner's Icp and the loop capacitance by its C from the loop figures at 62.5 MHz in band 3 (17.8, 20.4 and 24.8 µA, 3.48, 3.17 and 2.86 pF), and the line stays at typical. With the estimated typical parameters the counts are 34 and 22 at tt, 42 and 27 at slow, and 25 and 16 at fast (62.5 and 40 MHz), which give codes 9 and 4, 11 and 7, and 6 and 1 (N0 = 31).
 
@@ -133,7 +155,25 @@ The typical line is faster at VDD than any reference in the range, so it never p
 
 The reset test (`tests/logic/reset_tb.sv`) covers all 22 output bits. It asserts rst_n between clock edges with fmon, vc_high, vc_low, reg_wdata and reg_addr unknown and reg_wr low. It checks every output bit before the first clock edge, under reset, and for 44 cycles after release (the bias wait and the calibration precharge, during which the comparators are ignored), then repeats the reset once the unknown comparator outputs have reached the sequencer. `reset_unknowns` counts the output bits that were unknown at any check.
 
-The fault `tests/faults/logic_gate_wait.patch` shortens the gate wait to one cycle. The cases disable_locked, loss_count, loss_window and reference_step fail on it.
+## Model of the sequencer
+
+`model/sequencer.py` copies the sequencer cycle for cycle, so that the model's lock times are the logic's. Its cycle 0 starts at the first ref_clk edge after rst_n rises, and `step()` takes the loop's cycle and returns the controls that the logic registers at the edge that ends it. It keeps the logic's rules in these points:
+
+| Rule | Logic |
+|---|---|
+| Reset | The synchronised reset rises after the second edge, so cycle 0 is spent in reset and bias_en rises in cycle 2. fmon's own synchroniser takes its first two edges |
+| Synchronisers | vc_high, vc_low and the Gray count reach the sequencer two cycles after the cycle in which they change |
+| In-window count | Counts the in-range cycles before the current one, and restarts at trial entry and at every cycle outside the window |
+| Lock against vc_low | The lock count and the last window's advance are tested before vc_low in each trial cycle |
+| Edge count | Fixed windows of 16 cycles from trial entry, the advance of the last finished window used for lock, and a loss at the end of a window whose advance is not 16 ± 1 |
+| vc_high | Fails a trial only when it is still set in trial cycle 64 |
+| Writes | Taken in the cycle of the write, as the table of register writes sets out |
+
+`tests/test_sequencer.py` holds one test for each rule, and the logic bench's model_sequencer case compares the two over 30,000 cycles.
+
+## Fault
+
+The fault `tests/faults/logic_gate_wait.patch` shortens the gate wait to one cycle. The cases disable_locked, loss_count, loss_window, reference_step, band_locked, gain_locked, restart_locked, disable_gate_wait, restart_gate_wait and model_sequencer fail on it.
 
 ## Results
 
@@ -142,7 +182,7 @@ The last run of `python3 -m tekmel.logic_bench` gave these figures.
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 17 |
+| cases | 24 |
 | reset_unknowns | 0 |
 
-`make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 978 cells).
+`make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 965 cells).
