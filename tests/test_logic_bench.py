@@ -58,7 +58,9 @@ def test_case_names():
     names = logic_bench.case_names()
     assert len(names) >= 6
     assert {"second_harmonic", "too_fast", "too_slow", "loss_window", "calibration_corners",
-            "calibration_beyond", "reference_step"} <= set(names)
+            "calibration_beyond", "reference_step", "gain_during_calibration", "band_locked",
+            "gain_locked", "restart_locked", "disable_gate_wait", "restart_gate_wait",
+            "model_sequencer"} <= set(names)
 
 
 def test_reset_test_on_the_logic(tmp_path):

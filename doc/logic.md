@@ -118,7 +118,7 @@ The logic has two clocks, ref_clk and fmon, which are asynchronous to each other
 
 `python3 -m tekmel.logic_bench` runs the Icarus reset test and then the cocotb cases, and prints `failures`, `cases` and `reset_unknowns`. It works in `$SIGNOFF_DIR` when that is set and in `build/logic` otherwise, and exits non-zero when a simulator is missing, a simulation ends abnormally or a case has no result. It needs Icarus Verilog and cocotb.
 
-The cases in `tests/logic/ctrl_cases.py` close the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track, trim, gcal and gain, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. Every case also checks that no output is unknown after reset, that the bias wait lasts 40 cycles, that trim, gain, pre, gcal and bias_en hold while fclk_en is high and for two cycles after it falls, and that gcal is never high together with pre, run or fclk_en or at a code other than 8, forced code or not.
+Every case in `tests/logic/ctrl_cases.py` but model_sequencer closes the loop around the sampled loop model with its typical parameters (`model/nominal_tt.json`). Each reference cycle the bench reads pre, run, track, trim, gcal and gain, advances the model by one period, drives vc_high and vc_low from the model's comparator, and builds fmon from the model's output edges. The comparator outputs are driven unknown while bias_en is low. These cases also check that no output is unknown after reset, that the bias wait lasts 40 cycles, that trim, gain, pre, gcal and bias_en hold while fclk_en is high and for two cycles after it falls, and that gcal is never high together with pre, run or fclk_en or at a code other than 8, forced code or not.
 
 | Case | Reference | Expected |
 |---|---|---|
