@@ -393,3 +393,12 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **CPU time over the share.** With the calibration and a three-offset detector deck added, the bench took 20.09 CPU-minutes at tt on commit 0245761, with the machine's load average near 8.4: kick runs 6.19, delay points 6.10, detector 2.65, .noise 1.54, calibration 1.50, capacitance 1.26 and pump 0.84. Three cuts followed. The detector deck keeps only the -10 and +10 ps pairs, which are all the gain needs, and stops at 22 ns, about 1 ns after the timed gates close. The .noise deck drops the three buffer copies whose probes (ckb rising, g falling, gb rising) no figure read, which took it from 92 s to 39 s. The kicks start one cycle after the first reference edge instead of two, which shortens both kick runs by 16 ns of 98. On commit 58c45af the bench then read rj_ps 16.668 ps (line 5.612 against 5.603 ps, buffer 0.306 against 0.265 ps, the rest unchanged) in 17.85 CPU-minutes, still over the share of 17. The load average stayed between 7.4 and 8.4, and the three delay points alone varied from 116 to 147 s in that run. Not done: one VIC feeding both pumps of the detector deck, which would save about 0.6 CPU-minutes of the detector's 1.96.
 
 **Test margins that hid three wrong expectations.** The noise tests compared picosecond and s²/Hz figures with pytest's default margin, which includes an absolute 1e-12 and so passes any two values that small. With a relative margin alone three expectations failed, and the bench's code was not at fault in any. The flicker case left out the flicker that remains in the white floor at 250 MHz (4e-5 of the figure). The slow VIC case held its noise flat up to 250 MHz, so the bands above the reference folded onto 10 kHz and read 31 % over the unfolded sum. The reference case expected every edge to pass the reference unshaped at β = 0.2, 9 % under the transfer 1 - (m/16)·H(z)·(1 - z). The cases now hold the VIC noise under 1 MHz, subtract the floor's flicker, check the reference at β = 0 exactly, and check it against that transfer at 5 MHz and β = 0.2.
+
+
+## Register writes and the model's sequencer
+
+**Writes that moved controls with the gate open.** The logic applied a forced code at once, also while gcal was high, so the calibration ran with the sink scaled by the forced code. On the previous RTL the new case gain_during_calibration (40 MHz, Gain 0x8F ten cycles after gcal rose) saw gain leave code 8 while gcal was high. A forced band or code written while locked either moved gain with fclk_en high or was held back silently until the next search, and band_locked and gain_locked failed there. The gate wait chose its next state before the disable and restart overrides, so a disable in its last cycle gave one cycle of precharge with bias_en still high (disable_gate_wait), and a restart after a loss through vc_low was lost and the search went on one band slower (restart_gate_wait). Five of the six new cases failed on that RTL. The sequencer now reads the registers after the cycle's write, takes a write that changes the band, the code, the enable or the restart while locked as a loss, holds gain through the gate wait and at code 8 while calibrating, and lets the gate wait pick its exit after the overrides. A disable now also takes effect in the cycle of its write instead of one cycle later.
+
+**Model sequencer rules.** The model's sequencer tested vc_low before the lock count, counted the current cycle as in the window, summed the edge count over a sliding 16 cycles, failed on vc_high in any trial cycle from 64, saw the comparators one cycle sooner than the logic and had no reset synchroniser. `model/sequencer.py` is now a copy of the RTL's sequencer and registers. The logic bench's model_sequencer case compares both over 30,000 cycles of scripted comparator outputs, fmon edge counts and random writes. The first version of the case never brought vc_low and the lock count into the same cycle, and seldom wrote restart in the gate wait after a loss through vc_low in a forced band, so copies of the model with the vc_low test first, or with the slower resume read before the overrides, passed it. Trials whose vc_low arrives within one cycle of the lock cycle, and restarts in half of those gate wait cycles, now cover both. The case then failed on every copy tried: the vc_low test first, the current cycle counted, vc_high tested from cycle 64 on, a shifted window, one reset cycle more, the gate exit chosen before the overrides (off or slower resume), and a restart lost in the gate wait's last cycle.
+
+**Calibration at the ends of the ladder.** `tests/test_calibration.py` scales the typical calibration sink by the model bench's spread of the count (18 at fast against 22 at tt at 40 MHz, 43 at slow against 35 at tt at 62.5 MHz), moves each comparator's trip point by 10 mV either way and the sink by 2 % either way, and calibrates at six references near each end of the range. The counts run from 15 to 22 at the fast end and from 33 to 47 at the slow end, inside the ladder's 14 to 63, so no reference fails. The low end keeps one count of margin only. The spread is taken from the model bench's recorded counts, not from corner parameter files, which the repository does not hold.
