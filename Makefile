@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch mismatch-samples ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -50,13 +50,9 @@ noise-plot:
 skew:
 	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
 
-# Run the mismatch bench's search and figure once, without mismatch
+# Run the mismatch bench once at one corner on the schematics, without mismatch
 mismatch:
 	$(PYTHON) -m tekmel.mismatch_bench --corner $(CORNER)
-
-# Run the mismatch bench over its 20 samples, outside CI
-mismatch-samples: layout
-	signoff sim sweeps/mismatch.toml mismatch --samples 20 -j 2
 
 # Draw the combiner, and its picture for the documents
 layout:

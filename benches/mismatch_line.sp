@@ -4,8 +4,8 @@ Tekmel mismatch line, combiner and output buffer at a held vc
 .option method=trap noopiter
 
 * The line, its bias and the combiner with the output buffer and spine, and no
-* loop: vc is held through 10 ohm and searched from outside. The PFD and the
-* pump stand in as their input stages on tap 0, tap 16 and icp_ref.
+* loop: vc is held through 10 ohm and set from outside. The PFD and the pump
+* stand in as their input stages on tap 0, tap 16 and icp_ref.
 
 * Supply and reference behind its source impedance
 vsupply vdd 0 {vdd}
@@ -86,10 +86,16 @@ cw_fbc fbc 0 2.4f
 
 .tran {max_step} {stop} 0 {max_step}
 
+* Sweep the held vc over the window for the cells' bias of this band
+.dc vvc {vc_low} {vc_high} {vc_step}
+
 .control
 set filetype=binary
-save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(ck) v(far)
+save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(ck) v(far) v(vbn) v(vbp)
 run
+setplot tran1
 write mismatch_line.raw
+setplot dc1
+write mismatch_bias.raw v(vbn) v(vbp)
 .endc
 .end

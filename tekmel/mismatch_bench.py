@@ -4,7 +4,6 @@ import argparse
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,20 +15,21 @@ PS = 1e-12
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "mismatch_line.sp"
 RAW = "mismatch_line.raw"
+BIAS_RAW = "mismatch_bias.raw"
 REFERENCES = (62.5e6, 40e6)
 TAPS = 17
 EDGES = 8
 FIRST_EDGE = 2e-9
-WORKERS = 2
 
-# Time the delay and the output cycle on the third reference edge, as the loop
-# bench times its delay points. At tt in band 3 the delay of the second edge read
-# within 0.4 ps of the third, but the last period of the second cycle 6 ps off.
+# Time the delay and the output cycle on the third reference edge. In a tt run
+# of band 3 at V_lo the delay of the second edge read within 0.2 ps of the
+# third, but tap 0 was still 7 ps off the period there, and the second cycle's
+# corrected spread read 14.0 ps against 11.8 ps on the third.
 TIMED_EDGE = 3
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
 # the reference by three cells, and the combiner, buffer and spine add about 1.2 ns
-# at tt at 62.5 MHz. The first edge comes 2 ns in, after the operating point.
+# at tt at 62.5 MHz. A run that stops too early has no closing edge and fails.
 STOP_PERIODS = 0.25
 STOP_MARGIN = 2e-9
 
@@ -37,26 +37,33 @@ STOP_MARGIN = 2e-9
 # jitter. A 40 ps step moved single periods by up to 4 ps at tt.
 STEPS_PER_OUTPUT_CYCLE = 100
 
-# Gain codes of the loop bench's calibration at tt. The code scales only the VIC's
-# Icp branch, which feeds the pump and not the line, so its 1.8 CPU-minute run is
-# not repeated here.
-GAIN_CODES = {62.5e6: 10, 40e6: 5}
+# Probe a band at V_lo on the second edge at a 100 ps step, for its delay
+# alone. At tt in band 3 the second edge read 16.0129 ns at that step against
+# 16.0121 ns at 20 ps, for 57 % of the CPU time a ns. A probe stops once a line
+# of 1.5 periods would have passed the edge; a band that slow at V_lo fails it.
+PROBE_EDGE = 2
+PROBE_STEP = 100e-12
+PROBE_DELAY_PERIODS = 1.5
 
-# Search vc on a count of runs. Lock is accepted within 3 ps of the period, and
-# the rest is taken out of the periods as the loop bench takes out its decay.
-RUNS = 6
-LOCK_TOLERANCE = 3 * PS
-LOCK_LIMIT = 10 * PS
+# Sweep vc over the window in 4 mV steps for the cells' bias; the aim
+# interpolates between the points
+BIAS_STEP = 4e-3
 
-# Decide a band from the typical model only when its delay at V_lo misses the
-# period, or passes it, by more than this share. The search runs a band at V_lo
-# otherwise. At tt the model's bands are 14 % and more from the period, except
-# band 3 at 62.5 MHz, which is 3 % long in the model and 0.7 % short in this bench.
-DECIDED_SHARE = 0.08
+# Hold the gain code at the calibration's starting code. The code only selects
+# which Icp copy sources icp_ref into the pump's reference diode, and the line
+# takes its current from the band legs, so it cannot move the line's periods.
+GAIN_CODE = loop.GAIN_MIDDLE
 
-# Start each search at the band, lock point and slope of log delay that this bench
-# found at tt without mismatch. The model's lock points were 280 to 300 ps off.
-START = {62.5e6: (2, 0.4825, -2.07), 40e6: (1, 0.4052, -2.80)}
+# Trust the correction for a residual of up to a quarter of a cell delay. The
+# printed bound grows with the residual; a timed run further off fails the bench.
+NEAR_SHARE = 1 / 64
+
+# Take a band as short at the longer period from a run at the shorter one only
+# when it misses the longer period by 10 %. A reference change moves the
+# running delay far less than a quiet line's first edge differs from a running
+# line (6.8 % in the first cut). The rule only saves a run: a band inside the
+# margin is run at its own reference.
+SHORT_MARGIN = 0.10
 
 
 # Figure
@@ -65,7 +72,8 @@ def cycle_periods(rises, output, edge):
 
     Output rise j of the cycle is the first output rise after its firing tap 2j,
     and the cycle ends on the first output rise after the next tap 0 rise. Also
-    returns the phase error t(tap 16) - t(next tap 0) of that edge.
+    returns the phase error t(tap 16) - t(next tap 0) of that edge and the rises
+    of the even taps.
     """
     if len(rises) != TAPS:
         raise ValueError(f"need the rises of {TAPS} taps, have {len(rises)}")
@@ -94,23 +102,53 @@ def cycle_periods(rises, output, edge):
     if np.any(latency >= period / EDGES) or np.any(np.diff(out) <= 0):
         raise ValueError(f"output rises lie {latency.min() / PS:.0f} to {latency.max() / PS:.0f} ps"
                          f" after their taps, an output period is {period / EDGES / PS:.0f} ps")
-    return np.diff(out), float(fired[-1] - following)
+    return np.diff(out), float(fired[-1] - following), fired
 
 
-def locked_periods(periods, error):
-    """Periods as a line of exactly one reference period would give them
-
-    The line's extra delay stretches each cell pair by an eighth of it and
-    shortens the period that closes the cycle by the other seven eighths.
-    """
+def _checked_cycle(periods, evens, error):
     periods = np.asarray(periods, dtype=float)
+    evens = np.asarray(evens, dtype=float)
     if periods.shape != (EDGES,) or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise ValueError(f"need {EDGES} positive periods, have {periods}")
+    if evens.shape != (EDGES + 1,) or not np.all(np.isfinite(evens)) or np.any(np.diff(evens) <= 0):
+        raise ValueError(f"need {EDGES + 1} rising even-tap times, have {evens}")
     if not np.isfinite(error):
         raise ValueError(f"phase error {error} is not finite")
-    corrected = periods - error / EDGES
-    corrected[-1] += error
+    return periods, evens, float(error)
+
+
+def locked_periods(periods, evens, error):
+    """Periods as the line would give them with its delay moved onto the period
+
+    The loop would move vc until tap 16 meets the next tap 0. To first order
+    every cell's delay then scales by the same factor (D - e)/D, so each tap
+    moves by its own delay from tap 0 times e/D, and tap 0 and the reference
+    stay. The period that closes the cycle on the next tap 0 takes up the rest.
+    """
+    periods, evens, error = _checked_cycle(periods, evens, error)
+    pairs = np.diff(evens)
+    delay = evens[-1] - evens[0]
+    corrected = periods.copy()
+    corrected[:-1] -= pairs[:-1] * error / delay
+    corrected[-1] += (delay - pairs[-1]) * error / delay
     return corrected
+
+
+def correction_bound_ps(periods, evens, error):
+    """Bound of the error that the correction can leave in the spread, in ps
+
+    Two terms are left out. The cells need not share the change in proportion
+    to their delays: an even share of e/8 a pair differs from it by e times the
+    pairs' spread over D. The exiting edge's kicks also move by e against the
+    entering edge: a kick pattern of spread S that changes over no less than one
+    cell delay moves by at most S·|e| over that delay.
+    """
+    periods, evens, error = _checked_cycle(periods, evens, error)
+    pairs = np.diff(evens)
+    delay = evens[-1] - evens[0]
+    sharing = abs(error) * float(np.ptp(pairs)) / delay
+    kicks = spread_ps(locked_periods(periods, evens, error)) * PS * abs(error) / (delay / (TAPS - 1))
+    return (sharing + kicks) / PS
 
 
 def spread_ps(periods):
@@ -119,6 +157,13 @@ def spread_ps(periods):
     if periods.size != EDGES or not np.all(np.isfinite(periods)):
         raise ValueError(f"need {EDGES} finite periods, have {periods}")
     return float(np.ptp(periods)) / PS
+
+
+def worse(figures):
+    """Spread and bound of the reference with the larger spread"""
+    figures = [(float(spread), float(bound)) for spread, bound in figures]
+    spread = measure.worst([spread for spread, _ in figures])
+    return next(figure for figure in figures if figure[0] == spread)
 
 
 def trace_edges(path, vdd):
@@ -133,41 +178,92 @@ def trace_edges(path, vdd):
     return rises, measure.crossings(data["time"], data["v(far)"], half, "rise")
 
 
-def run_figures(path, vdd, edge=TIMED_EDGE, limit=LOCK_LIMIT):
+def finished_delays(rises, count):
+    """Tap 0 to tap 16 delay of each of the first count edges that reached tap 16"""
+    tap0 = measure._checked_edges(rises[0], "tap 0 rises")
+    delays = []
+    for start in tap0[:count]:
+        try:
+            delays.append(bias_path.follow_edge(rises, start)[-1] - start)
+        except ValueError:
+            break
+    return np.array(delays)
+
+
+def run_figures(path, vdd, edge=TIMED_EDGE, limit=None):
     """Delays up to the timed edge, its phase error, and the cycle's raw and locked periods
 
-    A line far from lock has no clean output cycle, because the last latch is
-    still set when the next cycle begins, so its periods are None.
+    A run whose timed edge never reached tap 16 gives the delays it has and no
+    error. A run further than limit from lock gives no periods, because its
+    output cycle is not trusted.
     """
     rises, output = trace_edges(path, vdd)
-    delays = bias_path.edge_delays(rises, edge)
+    delays = finished_delays(rises, edge)
     tap0 = rises[0]
-    if tap0.size <= edge:
-        raise ValueError(f"tap 0 rose {tap0.size} times, edge {edge + 1} needed")
+    if delays.size < edge or tap0.size <= edge:
+        return delays, None, None, None, None
     error = float(tap0[edge - 1] + delays[-1] - tap0[edge])
-    if abs(error) > limit:
-        return delays, error, None, None
-    periods, error = cycle_periods(rises, output, edge)
-    return delays, error, periods, locked_periods(periods, error)
+    if limit is not None and abs(error) > limit:
+        return delays, error, None, None, None
+    periods, error, evens = cycle_periods(rises, output, edge)
+    return delays, error, periods, locked_periods(periods, evens, error), evens
 
 
-# Search
+def bias_curve(path):
+    """vc of the sweep and the cells' vbn at each, vbn rising with vc"""
+    data = rawfile.read(path)
+    sweeps = [name for name in data if name.endswith("-sweep)")]
+    if len(sweeps) != 1 or "v(vbn)" not in data:
+        raise ValueError(f"{path}: need one sweep and v(vbn), have {', '.join(data)}")
+    vc = np.asarray(data[sweeps[0]], dtype=float)
+    vbn = np.asarray(data["v(vbn)"], dtype=float)
+    if vc.size < 2 or not np.all(np.isfinite(vbn)) or np.any(np.diff(vc) <= 0):
+        raise ValueError(f"{path}: no usable sweep of vc")
+    if np.any(np.diff(vbn) <= 0):
+        raise ValueError(f"{path}: vbn does not rise with vc")
+    return vc, vbn
+
+
+def aim_vc(slow, fast, target, vc, vbn):
+    """vc at which a band's line should take the target delay
+
+    slow and fast are (vbn, delay) of two runs on either side of the target.
+    The line's delay follows the cells' bias whichever band sets it, so the
+    log of the delay is taken as straight in vbn between them, and the band's
+    own sweep turns that vbn into vc.
+    """
+    (vbn_slow, slow_delay), (vbn_fast, fast_delay) = slow, fast
+    if not fast_delay < target <= slow_delay:
+        raise ValueError(f"{fast_delay * 1e9:.4f} and {slow_delay * 1e9:.4f} ns do not bracket"
+                         f" {target * 1e9:.4f} ns")
+    if vbn_fast <= vbn_slow:
+        raise ValueError(f"the faster run has the lower vbn ({vbn_fast:.4f} against {vbn_slow:.4f} V)")
+    share = (np.log(target) - np.log(slow_delay)) / (np.log(fast_delay) - np.log(slow_delay))
+    wanted = vbn_slow + share * (vbn_fast - vbn_slow)
+    if not vbn[0] <= wanted <= vbn[-1]:
+        raise ValueError(f"vbn {wanted:.4f} V lies outside the band's {vbn[0]:.4f} to {vbn[-1]:.4f} V")
+    return float(np.interp(wanted, vbn, vc))
+
+
+# Runs
 @dataclass
 class Run:
+    f_ref: float
     band: int
     vc: float
+    vbn: float
     delay: float
     error: float
     periods: np.ndarray
     locked: np.ndarray
-    drift: float
+    evens: np.ndarray
 
 
 @dataclass
 class Reference:
     f_ref: float
-    code: int
     band: int = None
+    kept: Run = None
     runs: list = field(default_factory=list)
 
     @property
@@ -179,132 +275,120 @@ class Reference:
         return f"{self.f_ref / 1e6:g} MHz"
 
     @property
-    def best(self):
-        own = [run for run in self.runs if run.band == self.band]
-        return min(own, key=lambda run: abs(run.error))
+    def tag(self):
+        return f"{self.f_ref / 1e6:g}".replace(".", "p")
 
 
 def window(vdd):
     return tuple(share * vdd for share in loop.WINDOW)
 
 
-def first_band(period, vdd, corner):
-    """Fastest band that the typical model does not rule out, and whether it surely holds the period"""
-    from model import tekmel_model
-
-    params = tekmel_model.nominal()
-    low, _ = window(vdd)
-    for band in range(3, 0, -1):
-        delay = params.band_delay(band, low)
-        if corner == "tt" and delay < (1 - DECIDED_SHARE) * period:
-            print(f"band {band} skipped: the typical model gives {delay * 1e9:.2f} ns at V_lo"
-                  f" against {period * 1e9:.2f} ns", flush=True)
-            continue
-        return band, corner == "tt" and delay > (1 + DECIDED_SHARE) * period
-    return 0, False
-
-
-def guess(f_ref, band, vdd):
-    """Start of a band's search: this bench's typical lock point, else the model's"""
-    from model import tekmel_model
-
-    low, high = window(vdd)
-    if f_ref in START and START[f_ref][0] == band:
-        return float(np.clip(START[f_ref][1], low, high)), START[f_ref][2]
-    params = tekmel_model.nominal()
-    vc = params.lock_vc(band, 1 / f_ref)
-    vc = low if vc is None else float(np.clip(vc, low, high))
-    return vc, float(params.delay_slope(band, vc) / params.band_delay(band, vc))
-
-
-def values(setup, reference, band, vc):
-    """Deck parameters, with the stop time stretched for a line that the model finds slow"""
-    from model import tekmel_model
-
+def values(setup, reference, band, vc, probe):
     period = reference.period
-    longer = max(0.0, 1.1 * tekmel_model.nominal().band_delay(band, vc) - period)
-    stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN + longer
-    step = period / EDGES / STEPS_PER_OUTPUT_CYCLE
+    low, high = window(setup.vdd)
+    if probe:
+        stop = FIRST_EDGE + (PROBE_EDGE - 1 + PROBE_DELAY_PERIODS) * period + STOP_MARGIN
+        step = PROBE_STEP
+    else:
+        stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN
+        step = period / EDGES / STEPS_PER_OUTPUT_CYCLE
     result = {"vdd": setup.vdd, "period": period, "first_edge": FIRST_EDGE, "vc": vc,
-              "max_step": step, "stop": stop}
+              "max_step": step, "stop": stop, "vc_low": low, "vc_high": high, "vc_step": BIAS_STEP}
     result.update(loop.trim_levels(band, setup.vdd))
-    result.update(dict(loop.gain_levels(reference.code, setup.vdd)))
+    result.update(dict(loop.gain_levels(GAIN_CODE, setup.vdd)))
     return result
 
 
-def simulate(setup, reference, band, vc):
-    """One running line at a held vc, with its figures"""
-    name = f"f{reference.f_ref / 1e6:g}_b{band}_{vc * 1e3:.3f}mv"
-    folder, _ = loop.spice(setup, name, DECK, values(setup, reference, band, vc), reference.label)
+def simulate(setup, reference, band, vc, probe=False):
+    """One running line at a held vc, with its figures and the band's bias sweep
+
+    A probe gives the delay of its edge alone; a timed run also gives the
+    output cycle when it is near lock.
+    """
+    kind = "probe" if probe else "timed"
+    name = f"f{reference.f_ref / 1e6:g}_b{band}_{vc * 1e3:.3f}mv_{kind}"
+    folder, _ = loop.spice(setup, name, DECK, values(setup, reference, band, vc, probe),
+                           f"{reference.label} {kind} runs")
+    where = f"{reference.label}, band {band}, vc {vc:.5f} V, {kind}"
+    edge = PROBE_EDGE if probe else TIMED_EDGE
     try:
-        delays, error, periods, locked = run_figures(folder / RAW, setup.vdd)
-    except ValueError as error:
-        raise RuntimeError(f"{reference.label}, band {band}, vc {vc:.5f} V: {error}") from None
-    run = Run(band, vc, float(delays[-1]), error, periods, locked, float(delays[-1] - delays[-2]))
+        if probe:
+            delays = finished_delays(trace_edges(folder / RAW, setup.vdd)[0], edge)
+            error = periods = locked = evens = None
+        else:
+            delays, error, periods, locked, evens = run_figures(
+                folder / RAW, setup.vdd, limit=NEAR_SHARE * reference.period)
+        sweep_vc, sweep_vbn = bias_curve(folder / BIAS_RAW)
+    except ValueError as problem:
+        raise RuntimeError(f"{where}: {problem}") from None
+    if delays.size < edge:
+        raise RuntimeError(f"{where}: edge {edge} had not reached tap 16 when the run stopped")
+    vbn = float(np.interp(vc, sweep_vc, sweep_vbn))
+    run = Run(reference.f_ref, band, vc, vbn, float(delays[-1]), error, periods, locked, evens)
     reference.runs.append(run)
-    spread = "" if locked is None else f", spread {spread_ps(locked):.2f} ps"
-    print(f"{reference.label}, band {band}, vc {vc:.5f} V: delay {run.delay * 1e9:.4f} ns"
-          f" ({run.drift / PS:+.1f} ps on the edge before), error {error / PS:+.1f} ps{spread}",
-          flush=True)
-    return run
+    text = f"{where}: vbn {vbn:.4f} V, delay {run.delay * 1e9:.4f} ns on edge {delays.size}"
+    if error is not None:
+        text += f", error {error / PS:+.1f} ps"
+    if locked is not None:
+        text += f", spread {spread_ps(locked):.2f} ps"
+    print(text, flush=True)
+    return run, (sweep_vc, sweep_vbn)
 
 
-def next_vc(runs, target, low, high, slope):
-    """vc for the target delay, from the two runs nearest to it, or one run and the slope"""
-    if len(runs) == 1:
-        vc = runs[0].vc + (np.log(target) - np.log(runs[0].delay)) / slope
-    else:
-        near = sorted(runs, key=lambda run: abs(run.delay - target))[:2]
-        (v0, d0), (v1, d1) = [(run.vc, run.delay) for run in near]
-        if v0 == v1 or d0 == d1:
-            raise RuntimeError(f"two runs at {v0:.5f} and {v1:.5f} V give no slope")
-        rate = (np.log(d1) - np.log(d0)) / (v1 - v0)
-        vc = v0 + (np.log(target) - np.log(d0)) / rate
-    return float(np.clip(vc, low, high))
+def shown_short(runs, band, period):
+    """Whether a run of the band at another reference misses this period by the margin"""
+    return any(run.band == band and run.delay < (1 - SHORT_MARGIN) * period for run in runs)
 
 
-def search(setup, reference):
-    """Band as the logic's search picks it, then vc for lock, on a count of runs
+def locate(setup, reference, earlier):
+    """Band as the logic's search picks it, then one timed run near lock
 
-    The first band is tried at V_lo, where the logic's search fails it, unless
-    the typical model holds the period there by a wide margin. A slower band
-    starts at its guessed lock point, and fails in turn only if its own search
-    ends at V_lo with the line still short of the period.
+    The bands are probed at V_lo from the fastest, as the logic tries them,
+    and the first whose line is at least the period there is taken. vc is then
+    aimed from the two runs of this sample nearest the period on either side,
+    through the cells' bias.
     """
     period = reference.period
     low, high = window(setup.vdd)
-    band, holds = first_band(period, setup.vdd, setup.corner)
-    vc, slope = guess(reference.f_ref, band, setup.vdd)
-    if not holds:
-        vc = low
+    near = NEAR_SHARE * period
+
+    # Step down from band 3 at V_lo
+    band = 3
     while True:
-        if len(reference.runs) >= RUNS:
-            break
-        run = simulate(setup, reference, band, vc)
-        if abs(run.error) <= LOCK_TOLERANCE:
-            break
-
-        # Step to the next slower band when this one is short of the period at V_lo
-        if run.delay < period and run.vc <= low:
-            if band == 0:
-                raise RuntimeError(f"{reference.label}: band 0 is faster than the period at V_lo")
+        if band < 0:
+            raise RuntimeError(f"{reference.label}: band 0 is faster than the period at V_lo")
+        if shown_short([run for run in earlier if run.vc == low], band, period):
+            print(f"{reference.label}: band {band} skipped, short of the period at V_lo"
+                  f" at a shorter period", flush=True)
             band -= 1
-            vc, slope = guess(reference.f_ref, band, setup.vdd)
             continue
-
-        # Aim at the period from this band's runs
-        own = [other for other in reference.runs if other.band == band]
-        vc = next_vc(own, period, low, high, slope)
-        if any(abs(other.vc - vc) < 1e-6 for other in own):
-            if vc >= high:
-                raise RuntimeError(f"{reference.label}: band {band} is slower than the period at V_hi")
-            break
+        run, sweep = simulate(setup, reference, band, low, probe=True)
+        if run.delay < period:
+            band -= 1
+            continue
+        break
     reference.band = band
 
-    best = reference.best
-    if abs(best.error) > LOCK_LIMIT:
-        raise RuntimeError(f"{reference.label}: lock missed by {best.error / PS:+.1f} ps after"
-                           f" {len(reference.runs)} runs")
+    # Bracket the period with the sample's runs, and aim
+    every = earlier + reference.runs
+    fast = [other for other in every if other.delay < period]
+    if not fast:
+        other, _ = simulate(setup, reference, band, high, probe=True)
+        if other.delay >= period:
+            raise RuntimeError(f"{reference.label}: band {band} is slower than the period at V_hi")
+        fast = [other]
+    slow = min([other for other in every if other.delay >= period], key=lambda other: other.delay)
+    fast = max(fast, key=lambda other: other.delay)
+    try:
+        vc = aim_vc((slow.vbn, slow.delay), (fast.vbn, fast.delay), period, *sweep)
+    except ValueError as problem:
+        raise RuntimeError(f"{reference.label}, band {band}: {problem}") from None
+    run, _ = simulate(setup, reference, band, vc)
+    if run.locked is None:
+        missed = "no timed edge" if run.error is None else f"{run.error / PS:+.1f} ps"
+        raise RuntimeError(f"{reference.label}: the aimed run at {vc:.5f} V is {missed} off lock,"
+                           f" more than the {near / PS:.0f} ps that the correction is trusted for")
+    reference.kept = run
     return reference
 
 
@@ -340,31 +424,38 @@ def main():
     print(f"mismatch bench at {setup.corner}, {setup.vdd} V, seed {seed}, in {setup.folder}", flush=True)
     started = time.time()
 
-    # Search both references side by side
-    references = [Reference(f_ref, GAIN_CODES[f_ref]) for f_ref in REFERENCES]
+    # Locate each reference in turn, the shorter period first
+    references = [Reference(f_ref) for f_ref in sorted(REFERENCES, reverse=True)]
+    earlier = []
     try:
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            list(pool.map(lambda reference: search(setup, reference), references))
+        for reference in references:
+            locate(setup, reference, earlier)
+            earlier += reference.runs
     except (RuntimeError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
     # Report each reference, then the worse
-    spreads = []
+    figures = []
     for reference in references:
-        best = reference.best
-        tag = f"{reference.f_ref / 1e6:g}".replace(".", "p")
-        spread = spread_ps(best.locked)
-        spreads.append(spread)
-        periods = ", ".join(f"{p / PS:.1f}" for p in best.locked)
-        print(f"{reference.label}: band {reference.band}, code {reference.code}, vc {best.vc:.5f} V,"
+        kept = reference.kept
+        spread = spread_ps(kept.locked)
+        bound = correction_bound_ps(kept.periods, kept.evens, kept.error)
+        figures.append((spread, bound))
+        periods = ", ".join(f"{p / PS:.1f}" for p in kept.locked)
+        print(f"{reference.label}: band {reference.band}, code {GAIN_CODE}, vc {kept.vc:.5f} V,"
               f" {len(reference.runs)} runs, periods {periods} ps", flush=True)
+        tag = reference.tag
         print(f"band_{tag}mhz = {reference.band}")
-        print(f"vc_{tag}mhz_v = {best.vc:.5f}")
-        print(f"lock_error_{tag}mhz_ps = {best.error / PS:.3f}")
-        print(f"dj_raw_{tag}mhz_ps = {spread_ps(best.periods):.3f}")
+        print(f"runs_{tag}mhz = {len(reference.runs)}")
+        print(f"vc_{tag}mhz_v = {kept.vc:.5f}")
+        print(f"lock_error_{tag}mhz_ps = {kept.error / PS:.3f}")
+        print(f"dj_raw_{tag}mhz_ps = {spread_ps(kept.periods):.3f}")
         print(f"dj_{tag}mhz_ps = {spread:.3f}")
-    print(f"dj_pp_ps = {measure.worst(spreads):.3f}")
+        print(f"dj_bound_{tag}mhz_ps = {bound:.3f}")
+    spread, bound = worse(figures)
+    print(f"dj_pp_ps = {spread:.3f}")
+    print(f"dj_pp_bound_ps = {bound:.3f}")
     bench.print_cpu(setup.cpu)
     print(f"mismatch bench done in {time.time() - started:.0f} s", flush=True)
     return 0

@@ -10,7 +10,8 @@ import pytest
 
 from tekmel import measure, mismatch_bench, rawfile
 from tekmel.mismatch_bench import (
-    EDGES, Run, cycle_periods, locked_periods, next_vc, run_figures, spread_ps,
+    EDGES, aim_vc, bias_curve, correction_bound_ps, cycle_periods, locked_periods, run_figures,
+    spread_ps, worse,
 )
 
 PS = 1e-12
@@ -20,7 +21,7 @@ CASES = Path(__file__).parent / "cases"
 # The test trace: 16 ns reference, tap 0 at 20 ns, a line 40 ps longer than the
 # period spread evenly over the cell pairs, pair 3 longer by 12 ps and pair 5
 # shorter by 8 ps, and output edge 2 late by 3 ps
-TRACE_PERIODS_PS = np.array([0, 3, -3, 12, 0, -8, 0, -4]) + 2000
+TRACE_PAIRS_PS = np.array([2005, 2005, 2005, 2017, 2005, 1997, 2005, 2001], dtype=float)
 TRACE_RAW_PS = np.array([5, 8, 2, 17, 5, -3, 5, -39]) + 2000
 
 
@@ -42,15 +43,16 @@ def line(pairs_ps, start=3e-9, cycles=2, latency=1.2e-9, skew_ps=None):
 
 def test_even_line_gives_equal_periods():
     rises, output = line(np.full(EDGES, T_REF / EDGES / PS))
-    periods, error = cycle_periods(rises, output, 1)
+    periods, error, evens = cycle_periods(rises, output, 1)
     print(f"periods {periods / PS} ps, error {error / PS:.3f} ps")
     assert np.allclose(periods, T_REF / EDGES, rtol=0, atol=1e-3 * PS)
     assert error == pytest.approx(0.0, abs=1e-3 * PS)
+    assert evens[-1] - evens[0] == pytest.approx(T_REF, abs=1e-3 * PS)
 
 
 def test_long_line_gives_a_positive_error_and_a_short_last_period():
     rises, output = line(np.full(EDGES, 2005.0))
-    periods, error = cycle_periods(rises, output, 1)
+    periods, error, _ = cycle_periods(rises, output, 1)
     assert error == pytest.approx(40 * PS, abs=1e-3 * PS)
     assert periods[0] == pytest.approx(2005 * PS, abs=1e-3 * PS)
     assert periods[-1] == pytest.approx(1965 * PS, abs=1e-3 * PS)
@@ -58,7 +60,7 @@ def test_long_line_gives_a_positive_error_and_a_short_last_period():
 
 def test_a_late_output_edge_moves_two_periods():
     rises, output = line(np.full(EDGES, 2000.0), skew_ps=[0, 0, 3, 0, 0, 0, 0, 0])
-    periods, _ = cycle_periods(rises, output, 1)
+    periods, _, _ = cycle_periods(rises, output, 1)
     assert periods[1] == pytest.approx(2003 * PS, abs=1e-3 * PS)
     assert periods[2] == pytest.approx(1997 * PS, abs=1e-3 * PS)
 
@@ -66,8 +68,8 @@ def test_a_late_output_edge_moves_two_periods():
 def test_the_second_cycle_is_timed_on_edge_two():
     rises, output = line(np.full(EDGES, 2000.0), cycles=3)
     output[EDGES + 1] += 6 * PS
-    first, _ = cycle_periods(rises, output, 1)
-    second, _ = cycle_periods(rises, output, 2)
+    first, _, _ = cycle_periods(rises, output, 1)
+    second, _, _ = cycle_periods(rises, output, 2)
     assert first[0] == pytest.approx(2000 * PS, abs=1e-3 * PS)
     assert second[0] == pytest.approx(2006 * PS, abs=1e-3 * PS)
     assert second[1] == pytest.approx(1994 * PS, abs=1e-3 * PS)
@@ -97,24 +99,47 @@ def test_a_single_tap_0_edge_fails():
         cycle_periods(rises, output, 1)
 
 
-# locked_periods and spread_ps
+# locked_periods: a locked line with an uneven pattern, stretched by 1 %, must
+# come back to the locked line's periods
 
-def test_correction_takes_out_an_even_extra_delay():
-    periods = np.append(np.full(7, 2005.0), 1965.0) * PS
-    corrected = locked_periods(periods, 40 * PS)
-    print(f"corrected {corrected / PS} ps")
-    assert np.allclose(corrected, 2000 * PS, rtol=0, atol=1e-6 * PS)
-    assert spread_ps(corrected) == pytest.approx(0.0, abs=1e-6)
+LOCKED_PAIRS_PS = np.array([2100, 1950, 2030, 1920, 2000, 2060, 1990, 1950], dtype=float)
+STRETCH = 1.01
 
 
-def test_correction_with_the_wrong_sign_doubles_the_error():
-    periods = np.append(np.full(7, 2005.0), 1965.0) * PS
-    assert spread_ps(locked_periods(periods, -40 * PS)) == pytest.approx(80.0, abs=1e-6)
+def stretched():
+    rises, output = line(LOCKED_PAIRS_PS * STRETCH)
+    periods, error, evens = cycle_periods(rises, output, 1)
+    locked_rises, locked_output = line(LOCKED_PAIRS_PS)
+    locked, _, _ = cycle_periods(locked_rises, locked_output, 1)
+    return periods, error, evens, locked
+
+
+def test_correction_restores_a_stretched_line():
+    periods, error, evens, locked = stretched()
+    corrected = locked_periods(periods, evens, error)
+    print(f"error {error / PS:.2f} ps, raw {periods / PS} ps, corrected {corrected / PS} ps")
+    assert error == pytest.approx(0.01 * T_REF, abs=1e-3 * PS)
+    assert np.allclose(corrected, locked, rtol=0, atol=1e-3 * PS)
+    assert spread_ps(corrected) == pytest.approx(180.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, -1.0, 0.0])
+def test_correction_scaled_wrongly_misses(scale):
+    periods, error, evens, locked = stretched()
+    wrong = locked_periods(periods, evens, scale * error)
+    assert np.max(np.abs(wrong - locked)) > 100 * PS
 
 
 def test_correction_keeps_the_cycle():
-    periods = TRACE_RAW_PS * PS
-    assert np.sum(locked_periods(periods, 40 * PS)) == pytest.approx(np.sum(periods), abs=1e-6 * PS)
+    periods, error, evens, _ = stretched()
+    assert np.sum(locked_periods(periods, evens, error)) == pytest.approx(np.sum(periods), abs=1e-6 * PS)
+
+
+def test_correction_of_an_even_line_is_an_even_shift():
+    evens = 3e-9 + np.arange(EDGES + 1) * 2005 * PS
+    periods = np.append(np.full(7, 2005.0), 1965.0) * PS
+    corrected = locked_periods(periods, evens, 40 * PS)
+    assert np.allclose(corrected, 2000 * PS, rtol=0, atol=1e-6 * PS)
 
 
 @pytest.mark.parametrize("periods", [
@@ -124,37 +149,99 @@ def test_correction_keeps_the_cycle():
 ])
 def test_bad_periods_fail(periods):
     with pytest.raises(ValueError):
-        locked_periods(periods, 0.0)
+        locked_periods(periods, 3e-9 + np.arange(EDGES + 1) * 2 * 1e-9, 0.0)
+
+
+@pytest.mark.parametrize("evens", [
+    np.arange(EDGES) * 2e-9,
+    np.arange(EDGES + 1)[::-1] * 2e-9,
+    np.append(np.arange(EDGES) * 2e-9, np.nan),
+])
+def test_bad_even_taps_fail(evens):
+    with pytest.raises(ValueError):
+        locked_periods(np.full(EDGES, 2000.0) * PS, evens, 0.0)
+
+
+def test_a_missing_error_fails():
+    with pytest.raises(ValueError):
+        locked_periods(np.full(EDGES, 2000.0) * PS, np.arange(EDGES + 1) * 2e-9, float("nan"))
+
+
+# correction_bound_ps
+
+def test_bound_known_answer():
+    # Even pairs of 2005 ps, so no sharing term; corrected periods spread by 20 ps,
+    # so the kick term is 20 ps * 40 ps / (16040 ps / 16)
+    evens = 3e-9 + np.arange(EDGES + 1) * 2005 * PS
+    periods = (np.append(np.full(7, 2005.0), 1965.0) + [0, 10, -10, 0, 0, 0, 0, 0]) * PS
+    bound = correction_bound_ps(periods, evens, 40 * PS)
+    assert bound == pytest.approx(20 * 40 / (16040 / 16), rel=1e-9)
+
+
+def test_bound_of_uneven_pairs():
+    periods, error, evens, locked = stretched()
+    pairs = np.diff(evens)
+    sharing = error * np.ptp(pairs) / (evens[-1] - evens[0])
+    kicks = spread_ps(locked) * PS * error / ((evens[-1] - evens[0]) / 16)
+    assert correction_bound_ps(periods, evens, error) == pytest.approx((sharing + kicks) / PS, rel=1e-6)
+    assert correction_bound_ps(periods, evens, -error) > 0
+
+
+def test_bound_at_lock_is_zero():
+    evens = 3e-9 + np.arange(EDGES + 1) * 2000 * PS
+    assert correction_bound_ps(np.full(EDGES, 2000.0) * PS, evens, 0.0) == 0.0
 
 
 def test_spread_known_answer():
-    assert spread_ps(TRACE_PERIODS_PS * PS) == pytest.approx(20.0, abs=1e-6)
+    assert spread_ps((np.array([0, 3, -3, 12, 0, -8, 0, -4]) + 2000) * PS) == pytest.approx(20.0, abs=1e-6)
 
 
 # worse of the two references
 
-@pytest.mark.parametrize("spreads", [(31.5, 44.0), (44.0, 31.5)])
-def test_the_worse_reference_is_taken_in_either_order(spreads):
-    assert measure.worst(spreads) == pytest.approx(44.0)
+@pytest.mark.parametrize("figures", [[(31.5, 1.2), (44.0, 3.4)], [(44.0, 3.4), (31.5, 1.2)]])
+def test_the_worse_reference_is_taken_in_either_order(figures):
+    assert worse(figures) == (44.0, 3.4)
+
+
+@pytest.mark.parametrize("figures", [[], [(31.5, 1.2), (float("nan"), 0.0)]])
+def test_worse_of_nothing_or_nan_fails(figures):
+    with pytest.raises(ValueError):
+        worse(figures)
 
 
 # figures from a trace
 
+def trace_locked():
+    """Locked periods of the test trace, worked out from its pairs and skew"""
+    delay = TRACE_PAIRS_PS.sum()
+    error = delay - 16000
+    locked = TRACE_RAW_PS.astype(float).copy()
+    locked[:-1] -= TRACE_PAIRS_PS[:-1] * error / delay
+    locked[-1] += (delay - TRACE_PAIRS_PS[-1]) * error / delay
+    return locked
+
+
 def test_trace_known_answer():
-    delays, error, periods, locked = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=50 * PS)
+    delays, error, periods, locked, evens = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=50 * PS)
     print(f"raw {periods / PS} ps, locked {locked / PS} ps, error {error / PS:.3f} ps")
     assert delays[-1] == pytest.approx(T_REF + 40 * PS, abs=0.01 * PS)
     assert error == pytest.approx(40 * PS, abs=0.01 * PS)
+    assert np.allclose(np.diff(evens) / PS, TRACE_PAIRS_PS, rtol=0, atol=0.01)
     assert np.allclose(periods / PS, TRACE_RAW_PS, rtol=0, atol=0.01)
-    assert np.allclose(locked / PS, TRACE_PERIODS_PS, rtol=0, atol=0.01)
-    assert spread_ps(locked) == pytest.approx(20.0, abs=0.01)
+    assert np.allclose(locked / PS, trace_locked(), rtol=0, atol=0.01)
+    assert spread_ps(locked) == pytest.approx(np.ptp(trace_locked()), abs=0.01)
     assert spread_ps(periods) == pytest.approx(56.0, abs=0.01)
 
 
 def test_trace_far_from_lock_gives_no_periods():
-    delays, error, periods, locked = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=30 * PS)
+    delays, error, periods, locked, evens = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=1, limit=30 * PS)
     assert error == pytest.approx(40 * PS, abs=0.01 * PS)
-    assert periods is None and locked is None
+    assert periods is None and locked is None and evens is None
+
+
+def test_trace_without_the_timed_edge_gives_only_delays():
+    delays, error, periods, locked, evens = run_figures(CASES / "mismatch_trace.txt", 1.2, edge=5)
+    assert delays.size >= 1 and error is None and periods is None
 
 
 def test_trace_with_a_lost_output_edge_fails():
@@ -177,28 +264,63 @@ def test_missing_trace_fails():
         run_figures(CASES / "no_such_trace.txt", 1.2, edge=1)
 
 
-# vc search
+# bias sweep and aim
 
-def run_at(vc, delay):
-    return Run(3, vc, delay, delay - T_REF, np.zeros(EDGES), np.zeros(EDGES), 0.0)
-
-
-def test_search_lands_on_a_log_linear_law():
-    # delay = 16.5 ns * exp(-3 (vc - 0.4)), so 16 ns lies at 0.4 + ln(16.5/16)/3
-    law = lambda vc: 16.5e-9 * np.exp(-3 * (vc - 0.4))
-    runs = [run_at(0.40, law(0.40)), run_at(0.45, law(0.45))]
-    vc = next_vc(runs, T_REF, 0.384, 0.552, slope=-1.0)
-    assert vc == pytest.approx(0.4 + np.log(16.5 / 16) / 3, abs=1e-9)
+def test_bias_sweep_known_answer():
+    vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
+    assert vc[0] == pytest.approx(0.384) and vc[-1] == pytest.approx(0.552)
+    assert np.allclose(vbn, 0.30 + 0.5 * (vc - 0.384), rtol=0, atol=1e-12)
 
 
-def test_search_takes_the_slope_for_its_first_step():
-    vc = next_vc([run_at(0.384, 16.2e-9)], T_REF, 0.384, 0.552, slope=-2.5)
-    assert vc == pytest.approx(0.384 + np.log(16.2 / 16) / 2.5, abs=1e-9)
+def test_garbled_bias_sweep_fails():
+    with pytest.raises(rawfile.RawFileError, match="unreadable number"):
+        bias_curve(CASES / "mismatch_bias_garbled.txt")
 
 
-def test_search_stays_inside_the_window():
-    vc = next_vc([run_at(0.384, 30e-9)], T_REF, 0.384, 0.552, slope=-2.5)
-    assert vc == pytest.approx(0.552)
+def test_bias_falling_with_vc_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        bias_curve(CASES / "mismatch_bias_falling.txt")
+
+
+def test_bias_sweep_of_a_trace_fails():
+    with pytest.raises(ValueError, match="one sweep"):
+        bias_curve(CASES / "mismatch_trace.txt")
+
+
+def test_missing_bias_sweep_fails():
+    with pytest.raises(FileNotFoundError):
+        bias_curve(CASES / "no_such_sweep.txt")
+
+
+def test_aim_known_answer():
+    # log delay straight in vbn: 20 ns at 0.30 V, 16 ns at 0.34 V, so 18 ns at
+    # 0.30 + 0.04 ln(20/18)/ln(20/16), and vc = 0.384 + (vbn - 0.30) / 0.5
+    vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
+    wanted = 0.30 + 0.04 * np.log(20 / 18) / np.log(20 / 16)
+    aimed = aim_vc((0.30, 20e-9), (0.34, 16e-9), 18e-9, vc, vbn)
+    assert aimed == pytest.approx(0.384 + (wanted - 0.30) / 0.5, abs=1e-9)
+
+
+def test_aim_at_a_bracket_end():
+    vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
+    assert aim_vc((0.32, 18e-9), (0.34, 16e-9), 18e-9, vc, vbn) == pytest.approx(0.384 + 0.02 / 0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("slow, fast, target", [
+    ((0.30, 20e-9), (0.34, 16e-9), 21e-9),
+    ((0.30, 20e-9), (0.34, 16e-9), 15e-9),
+    ((0.34, 20e-9), (0.30, 16e-9), 18e-9),
+])
+def test_aim_without_a_bracket_fails(slow, fast, target):
+    vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
+    with pytest.raises(ValueError):
+        aim_vc(slow, fast, target, vc, vbn)
+
+
+def test_aim_outside_the_band_fails():
+    vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
+    with pytest.raises(ValueError, match="outside the band"):
+        aim_vc((0.36, 20e-9), (0.40, 16e-9), 17e-9, vc, vbn)
 
 
 # exit status of the bench
