@@ -355,24 +355,36 @@ The bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on co
 
 ## Mismatch bench
 
-`python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks. `signoff/tekmel.toml` does not list it, because 20 samples at 9 to 11 CPU-minutes each would add about 200 CPU-minutes to CI for a row that missed in every sample run. `sweeps/mismatch.toml` lists it with the same cells, and `make mismatch-samples` runs it there once for each of the 20 samples at tt, each with its own `SIGNOFF_SEED`; the row holds only if every sample holds. Run by hand with `make mismatch` it uses the schematics without mismatch.
+`python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods of a running line with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks, and prints the worse of the two as dj_pp_ps. `signoff/tekmel.toml` lists it with the cells bias, vic, delay_cell, combiner and outbuf, and the row jitter_mismatch runs it once for each of its 20 samples at tt, each with its own `SIGNOFF_SEED`. The row holds only if every sample holds. Run by hand (`make mismatch CORNER=slow`) the bench uses the schematics without mismatch at the corner given, and its 40 MHz figure is then the line's own pattern.
 
-`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is searched from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Each run stops once the output edge after the fourth tap 0 rise is out, and takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz). The two references run side by side.
+`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is set from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Every run also sweeps vc over the window (0.32 to 0.46·VDD) at DC in 4 mV steps and saves the cells' vbn. The runs of a sample go one at a time.
 
-The band follows the logic's search. A band that the typical model puts more than 8 % short of the period at V_lo (0.32·VDD) is skipped, and one that it puts more than 8 % long is taken without a run. Otherwise the band is run at V_lo, and the next slower band is taken when the line is short of the period there. vc is then searched in the window (0.32 to 0.46·VDD) from the lock point that the bench found at tt without mismatch, first with a fixed slope of log delay and then by secants through the two runs nearest to the period. The search stops when tap 16 of the third edge lands within 3 ps of the fourth tap 0 rise, or after six runs in all, and a residual of more than 10 ps fails the bench. The gain code is the loop bench's calibration code at tt (10 at 62.5 MHz, 5 at 40 MHz), because the code scales only the pump's share of the VIC.
+Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode.
 
-The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual delay error e is taken out as the loop bench takes out its decay: e/8 from each of the first seven periods and 7e/8 added to the last.
-
-Each search took three runs a reference in samples 1 to 6, about 100 s of CPU a run, so the bench took 9.1 to 11.1 CPU-minutes a sample against its share of 5. The typical run without mismatch took two runs a reference and 6.0 CPU-minutes, and 13.8 CPU-minutes before the searches started from the typical lock points.
+The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz) and stops once the output edge after the fourth tap 0 rise is out. The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
 
 | Figure | Meaning |
 |---|---|
-| dj_pp_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps |
+| dj_pp_ps, dj_pp_bound_ps | The larger of dj_62p5mhz_ps and dj_40mhz_ps, and the bound of that figure |
 | dj_62p5mhz_ps, dj_40mhz_ps | Peak-to-peak spread of the eight corrected periods at that reference |
-| dj_raw_62p5mhz_ps, dj_raw_40mhz_ps | The same before the correction |
-| band_62p5mhz, band_40mhz, vc_62p5mhz_v, vc_40mhz_v | Band and vc of the run that was kept |
-| lock_error_62p5mhz_ps, lock_error_40mhz_ps | e of that run, t(tap 16) - t(next tap 0) |
+| dj_bound_62p5mhz_ps, dj_bound_40mhz_ps | Bound of the correction's error in that spread |
+| dj_raw_62p5mhz_ps, dj_raw_40mhz_ps | The same spread before the correction |
+| band_62p5mhz, band_40mhz, vc_62p5mhz_v, vc_40mhz_v | Band and vc of the timed run |
+| lock_error_62p5mhz_ps, lock_error_40mhz_ps | e of the timed run |
+| runs_62p5mhz, runs_40mhz | Probes and the timed run at that reference |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
+
+The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 3`, on the bench of commit 0cc5eba with the extracted combiner, one ngspice run at a time beside other benches. With `--samples 3` sign-off ran samples 1 to 3 at tt alone, with seeds 1 to 3. dj_pp_ps came from 40 MHz in band 1 in every sample.
+
+| Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed) | cpu_minutes |
+|---|---|---|---|---|---|
+| 0 (no mismatch) | 2, +99.1 ps, 14.79 ps (1.55) | 1, +94.7 ps, 36.70 ps (2.35) | 36.70 | 5 | 8.91 |
+| 1 | 2, +42.1 ps, 47.15 ps (2.14) | 1, +1.6 ps, 77.39 ps (0.09) | 77.39 | 5 | 7.92 |
+| 2 | 3, -21.0 ps, 53.17 ps (1.18) | 1, +130.7 ps, 95.33 ps (8.33) | 95.33 | 6 | 9.86 |
+| 3 | 2, +59.8 ps, 54.15 ps (3.43) | 1, +49.8 ps, 102.59 ps (3.46) | 102.59 | 5 | 9.26 |
+
+The bench before this one, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3. A sample now takes 7.9 to 9.9 CPU-minutes against its share of 4: a timed run alone takes 2.0 to 2.8 CPU-minutes, and each probe 1.0 to 1.6 (`doc/design-notes.md`, Mismatch bench without a search).
+
 The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast, against 4.03, 2.97 and 5.53 % unpatched (`doc/design-notes.md`, Ripple bench and circuit fault).
 
 ## Ripple bench

@@ -384,3 +384,11 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+
+## Mismatch bench without a search
+
+**One timed run a reference.** The bench used to search vc for each reference from typed-in lock points, with the gain codes of the loop bench's tt calibration, and took three full runs a reference (9.1 to 11.1 CPU-minutes a sample). It now probes the bands at V_lo as the logic does, aims vc once, and scales the timed run's periods for the residual e (README, Mismatch bench). The aim takes the log of the delay as straight in the cells' vbn between the two runs of the sample nearest to the period, and the deck's DC sweep of vc turns that vbn into vc. In samples 0 to 3 at tt the aimed runs landed +99.1, +42.1, -21.0 and +59.8 ps from lock at 62.5 MHz and +94.7, +1.6, +130.7 and +49.8 ps at 40 MHz, all within 0.62 % of the period, from brackets that spanned 20 to 40 % of the delay. The widest misses came from brackets across two bands, whose running lines need not share one delay for one vbn exactly.
+
+**Check of the correction.** Sample 1 was run twice with different residuals. A first version kept the 40 MHz band 1 run at V_lo, 44.1 ps from lock, and read 77.23 ps (bound 2.33 ps), and the aimed run 1.6 ps from lock read 77.39 ps. At 62.5 MHz the two runs, 46.7 and 42.1 ps from lock, read 47.48 and 47.15 ps. Both differences lie inside the printed bounds. On the aimed runs of samples 1 and 2 the even shift of e/8 a pair that the bench used before gives spreads 0.05 to 0.39 ps away from the proportional scaling.
+
+**Cost still over the share.** A timed run takes 2.0 to 2.8 CPU-minutes at either reference with the other benches running beside it, so two timed runs alone take more than the 4 CPU-minutes of a sample's share. Each probe adds 1.0 to 1.6 CPU-minutes, and a sample needed three or four of them. Samples 0 to 3 took 7.9 to 9.9 CPU-minutes. Not fixed. A sample could lose most of its probes if all four bands were swept at DC in the first run, so that a band whose vbn at V_lo lies beyond a run already known to be short or long needs no probe of its own.
