@@ -39,7 +39,7 @@ STEPS_PER_OUTPUT_CYCLE = 100
 
 # Probe a band at V_lo on the second edge at a 100 ps step, for its delay
 # alone. At tt in band 3 the second edge read 16.0129 ns at that step against
-# 16.0121 ns at 20 ps, for 57 % of the CPU time a ns. A probe stops once a line
+# 16.0121 ns at 20 ps, for 64 % of the CPU time a ns. A probe stops once a line
 # of 1.5 periods would have passed the edge; a band that slow at V_lo fails it.
 PROBE_EDGE = 2
 PROBE_STEP = 100e-12
@@ -51,7 +51,8 @@ BIAS_STEP = 4e-3
 
 # Hold the gain code at the calibration's starting code. The code only selects
 # which Icp copy sources icp_ref into the pump's reference diode, and the line
-# takes its current from the band legs, so it cannot move the line's periods.
+# takes its current from the band legs, so it leaves the line's bias unchanged.
+# The copies' gate load on the masters was not run against the figure.
 GAIN_CODE = loop.GAIN_MIDDLE
 
 # Trust the correction for a residual of up to a quarter of a cell delay. The
