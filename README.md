@@ -385,6 +385,8 @@ The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner t
 
 The bench before this one, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3. A sample now takes 7.9 to 9.9 CPU-minutes against its share of 4: a timed run alone takes 2.0 to 2.8 CPU-minutes, and each probe 1.0 to 1.6 (`doc/design-notes.md`, Mismatch bench without a search).
 
+Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
+
 The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast, against 4.03, 2.97 and 5.53 % unpatched (`doc/design-notes.md`, Ripple bench and circuit fault).
 
 ## Ripple bench

@@ -392,3 +392,5 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Check of the correction.** Sample 1 was run twice with different residuals. A first version kept the 40 MHz band 1 run at V_lo, 44.1 ps from lock, and read 77.23 ps (bound 2.33 ps), and the aimed run 1.6 ps from lock read 77.39 ps. At 62.5 MHz the two runs, 46.7 and 42.1 ps from lock, read 47.48 and 47.15 ps. Both differences lie inside the printed bounds. On the aimed runs of samples 1 and 2 the even shift of e/8 a pair that the bench used before gives spreads 0.05 to 0.39 ps away from the proportional scaling.
 
 **Cost still over the share.** A timed run takes 2.0 to 2.8 CPU-minutes at either reference with the other benches running beside it, so two timed runs alone take more than the 4 CPU-minutes of a sample's share. Each probe adds 1.0 to 1.6 CPU-minutes, and a sample needed three or four of them. Samples 0 to 3 took 7.9 to 9.9 CPU-minutes. Not fixed. A sample could lose most of its probes if all four bands were swept at DC in the first run, so that a band whose vbn at V_lo lies beyond a run already known to be short or long needs no probe of its own.
+
+**Pattern at the corners.** Without mismatch the 40 MHz pattern reads 29.3 ps at slow, 36.7 ps at tt and 45.6 ps at fast, against its budget of 25 ps at every corner, so the line misses it before any mismatch. Not fixed. The fast run's aim landed 214.8 ps from lock, from a bracket of band 2 at V_lo (21.57 ns) and band 1 at V_lo (28.63 ns), and its bound reads 6.5 ps.
