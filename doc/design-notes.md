@@ -402,3 +402,14 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Model sequencer rules.** The model's sequencer tested vc_low before the lock count, counted the current cycle as in the window, summed the edge count over a sliding 16 cycles, failed on vc_high in any trial cycle from 64, saw the comparators one cycle sooner than the logic and had no reset synchroniser. `model/sequencer.py` is now a copy of the RTL's sequencer and registers. The logic bench's model_sequencer case compares both over 30,000 cycles of scripted comparator outputs, fmon edge counts and random writes. The first version of the case never brought vc_low and the lock count into the same cycle, and seldom wrote restart in the gate wait after a loss through vc_low in a forced band, so copies of the model with the vc_low test first, or with the slower resume read before the overrides, passed it. Trials whose vc_low arrives within one cycle of the lock cycle, and restarts in half of those gate wait cycles, now cover both. The case then failed on every copy tried: the vc_low test first, the current cycle counted, vc_high tested from cycle 64 on, a shifted window, one reset cycle more, the gate exit chosen before the overrides (off or slower resume), and a restart lost in the gate wait's last cycle.
 
 **Calibration at the ends of the ladder.** `tests/test_calibration.py` scales the typical calibration sink by the model bench's spread of the count (18 at fast against 22 at tt at 40 MHz, 43 at slow against 35 at tt at 62.5 MHz), moves each comparator's trip point by 10 mV either way and the sink by 2 % either way, and calibrates at six references near each end of the range. The counts run from 15 to 22 at the fast end and from 33 to 47 at the slow end, inside the ladder's 14 to 63, so no reference fails. The low end keeps one count of margin only. The spread is taken from the model bench's recorded counts, not from corner parameter files, which the repository does not hold.
+
+
+## Mismatch bench without a search
+
+**One timed run a reference.** The bench used to search vc for each reference from typed-in lock points, with the gain codes of the loop bench's tt calibration, and took three full runs a reference (9.1 to 11.1 CPU-minutes a sample). It now probes the bands at V_lo as the logic does, aims vc once, and scales the timed run's periods for the residual e (README, Mismatch bench). The aim takes the log of the delay as straight in the cells' vbn between the two runs of the sample nearest to the period, and the deck's DC sweep of vc turns that vbn into vc. In samples 0 to 3 at tt the aimed runs landed +99.1, +42.1, -21.0 and +59.8 ps from lock at 62.5 MHz and +94.7, +1.6, +130.7 and +49.8 ps at 40 MHz, all within 0.62 % of the period, from brackets that spanned 20 to 40 % of the delay. The widest misses came from brackets across two bands, whose running lines need not share one delay for one vbn exactly.
+
+**Check of the correction.** Sample 1 was run twice with different residuals. A first version kept the 40 MHz band 1 run at V_lo, 44.1 ps from lock, and read 77.23 ps (bound 2.33 ps), and the aimed run 1.6 ps from lock read 77.39 ps. At 62.5 MHz the two runs, 46.7 and 42.1 ps from lock, read 47.48 and 47.15 ps. Both differences lie inside the printed bounds. On the aimed runs of samples 1 and 2 the even shift of e/8 a pair that the bench used before gives spreads 0.05 to 0.39 ps away from the proportional scaling.
+
+**Cost still over the share.** A timed run takes 2.0 to 2.8 CPU-minutes at either reference with the other benches running beside it, so two timed runs alone take more than the 4 CPU-minutes of a sample's share. Each probe adds 1.0 to 1.6 CPU-minutes, and a sample needed three or four of them. Samples 0 to 3 took 7.9 to 9.9 CPU-minutes. Not fixed. A sample could lose most of its probes if all four bands were swept at DC in the first run, so that a band whose vbn at V_lo lies beyond a run already known to be short or long needs no probe of its own.
+
+**Pattern at the corners.** Without mismatch the 40 MHz pattern reads 29.3 ps at slow, 36.7 ps at tt and 45.6 ps at fast, against its budget of 25 ps at every corner, so the line misses it before any mismatch. Not fixed. The fast run's aim landed 214.8 ps from lock, from a bracket of band 2 at V_lo (21.57 ns) and band 1 at V_lo (28.63 ns), and its bound reads 6.5 ps.
