@@ -8,34 +8,35 @@ vdd vdd 0 {vdd}
 ibias vdd nbias 5u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* copy the VIC's ladder and vref capacitor
-xrl1 vdd lad3 0 rppd w=0.5u l=48u
-xrl2 lad3 vref 0 rppd w=0.5u l=48u
-xrl3 vref v0 0 rppd w=0.5u l=48u
-xrl4 v0 0 0 rppd w=0.5u l=48u
-xcref vref 0 cap_cmim w=26u l=26u
+* copy the VIC's two driver references and their capacitors
+xrn1 vdd vref_n 0 rppd w=0.5u l=96u m=5
+xrn2 vref_n 0 0 rppd w=0.5u l=96u m=5
+xcrn vref_n 0 cap_cmim w=58u l=58u
+xrp1 vdd vref_p 0 rppd w=0.5u l=96u m=5
+xrp2 vref_p 0 0 rppd w=0.5u l=96u m=5
+xcrp vref_p 0 cap_cmim w=58u l=58u
 
 * feed each driver its leg current through a leg-sized copy
-ilegn pgate 0 45u
-xpd pgate pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=2 ad=3.2p as=3.2p pd=20.2u ps=20.2u
-xpc dn pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=2 ad=3.2p as=3.2p pd=20.2u ps=20.2u
+ilegn pgate 0 225u
+xpd pgate pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=10 ad=3.2p as=3.2p pd=20.2u ps=20.2u
+xpc dn pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=10 ad=3.2p as=3.2p pd=20.2u ps=20.2u
 
 * hang the unused band legs' drains on dn
-xpoff0 dn vdd vdd vdd sg13_lv_pmos w=5u l=0.26u m=2 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xpoff1 dn vdd vdd vdd sg13_lv_pmos w=6.06u l=0.26u m=2 ad=2.06p as=2.06p pd=12.8u ps=12.8u
-xpoff2 dn vdd vdd vdd sg13_lv_pmos w=7.53u l=0.26u m=2 ad=2.56p as=2.56p pd=15.74u ps=15.74u
-ilegp vdd ngate 45u
-xnd ngate ngate 0 0 sg13_lv_nmos w=4.12u l=1u ad=1.4p as=1.4p pd=9.2u ps=9.2u
-xnc dp ngate 0 0 sg13_lv_nmos w=4.12u l=1u ad=1.4p as=1.4p pd=9.2u ps=9.2u
+xpoff0 dn vdd vdd vdd sg13_lv_pmos w=5u l=0.26u m=10 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xpoff1 dn vdd vdd vdd sg13_lv_pmos w=6.06u l=0.26u m=10 ad=2.06p as=2.06p pd=12.8u ps=12.8u
+xpoff2 dn vdd vdd vdd sg13_lv_pmos w=7.53u l=0.26u m=10 ad=2.56p as=2.56p pd=15.74u ps=15.74u
+ilegp vdd ngate 225u
+xnd ngate ngate 0 0 sg13_lv_nmos w=4.12u l=1u m=5 ad=1.4p as=1.4p pd=9.2u ps=9.2u
+xnc dp ngate 0 0 sg13_lv_nmos w=4.12u l=1u m=5 ad=1.4p as=1.4p pd=9.2u ps=9.2u
 
 * hang the unused band legs' drains on dp
-xnoff0 dp 0 0 0 sg13_lv_nmos w=2.18u l=1u ad=0.74p as=0.74p pd=5.04u ps=5.04u
-xnoff1 dp 0 0 0 sg13_lv_nmos w=2.66u l=1u ad=0.9p as=0.9p pd=6u ps=6u
-xnoff2 dp 0 0 0 sg13_lv_nmos w=3.3u l=1u ad=1.12p as=1.12p pd=7.28u ps=7.28u
+xnoff0 dp 0 0 0 sg13_lv_nmos w=2.18u l=1u m=5 ad=0.74p as=0.74p pd=5.04u ps=5.04u
+xnoff1 dp 0 0 0 sg13_lv_nmos w=2.66u l=1u m=5 ad=0.9p as=0.9p pd=6u ps=6u
+xnoff2 dp 0 0 0 sg13_lv_nmos w=3.3u l=1u m=5 ad=1.12p as=1.12p pd=7.28u ps=7.28u
 
 * drivers, each loop broken at its master's gate
-xdrn dn vref vbn sensen nbias vdd 0 vic_drive_n
-xdrp dp vref vbp sensep nbias vdd 0 vic_drive_p
+xdrn dn vref_n vbn sensen nbias vdd 0 vic_drive_n
+xdrp dp vref_p vbp sensep nbias vdd 0 vic_drive_p
 lbrn vbn sensen 1e9
 cbrn sensen injn 1
 vinjn injn 0 dc 0 ac 1
@@ -62,7 +63,7 @@ let fc_p = vector(3)
 let level = 0
 
 * leg currents from band 0 at vc = 0 to band 3 at VDD
-foreach ileg 20u 45u 130u
+foreach ileg 100u 225u 650u
   alter ilegn dc = $ileg
   alter ilegp dc = $ileg
   op

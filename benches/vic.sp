@@ -43,15 +43,15 @@ xsp sp_meas vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u
 
 * measure R_u on a replica of its geometry
 vru ru_top 0 0.5
-xru ru_top 0 0 rppd w=1u l=75.4u
+xru ru_top 0 0 rppd w=1u l=75.4u m=5
 
 * read I_u from replicas of R_u and R_f held at the VIC's own resistor nodes
 esl sl_copy 0 xvic.sl 0 1
 vsl sl_copy sl_rep 0
-xrurep sl_rep 0 0 rppd w=1u l=75.4u
+xrurep sl_rep 0 0 rppd w=1u l=75.4u m=5
 esf sf_copy 0 xvic.sf 0 1
 vsf sf_copy sf_rep 0
-xrfrep sf_rep 0 0 rppd w=0.5u l=213u
+xrfrep sf_rep 0 0 rppd w=0.5u l=213u m=5
 
 .control
 op
@@ -105,6 +105,23 @@ foreach b 0 1 2 3
   meas dc ic_lo find icell at=$vlo
   meas dc ic_hi find icell at=$vhi
   meas dc icp_lo find icellp at=$vlo
+  * V0 and each driver's error at vc = VDD, where a railed line passes the
+  * master's shortfall through R_D into its reference
+  let v0 = v(xvic.v0)
+  meas dc v0_lo find v0 at=$vlo
+  let last = length(v0) - 1
+  let x = 1e3*(v0[last] - v0_lo)
+  echo "v0_rise_vdd_mv_b$b = $&x"
+  let dn_err = v(xvic.dn) - v(xvic.vref_n)
+  let dp_err = v(xvic.dp) - v(xvic.vref_p)
+  let x = 1e3*dn_err[last]
+  echo "dn_error_vdd_mv_b$b = $&x"
+  let x = 1e3*dp_err[last]
+  echo "dp_error_vdd_mv_b$b = $&x"
+  let x = v(vbn)[last]
+  echo "vbn_vdd_b$b = $&x"
+  let x = v(vbp)[last]
+  echo "vbp_vdd_b$b = $&x"
   if $b = 0
     let x = icp_lo_a*1e6
     echo "icp_lo_ua = $&x"
