@@ -384,3 +384,14 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+## VIC noise scaling
+
+**Five times the current in the noise-setting branches.** Every branch whose relative current noise reaches the cells runs at five times its former current at the same VSG and poles: ML and MF with their diodes xdl and xdf (ten 2u/0.26u units each), the transconductors xtl, xt0 (m=10) and xtf (m=5), the sum copies and the sum diode, R_u and R_f (five strips each, R_u 3.89 kΩ at tt), the band legs (five copies of each leg's `width=`, so that the value keeps its meaning a copy), and in each driver the master (m=10), R_D (five strips, 2.06 kΩ) and the error amplifier's tail, pair and diodes. The drivers' output devices keep their count, so their mirror ratio falls from gain to gain/5 and the loop gain, gm_pair·ratio·gm_master·R_D, stays where it was. The Icp copies keep their widths against masters five times wider, so k at code 8 fell from 0.81 to 0.162 and Icp is unchanged at every code. The op-amps run at twice their current (40 µA tails, two units in each pair and load) with 2 pF output capacitors, which keeps loop L's crossover and halves their input noise power.
+
+**Leg switches as a noise source.** A .noise run of the VIC with ngspice's per-device summary (band 2, code 10, vc 0.4896 V, tt, 2.4 to 250 MHz) ranked the band leg's transmission gates first: xln2.xtlp and xtln gave 34 % of the noise power on vbn and xlp2.xtn 19 % of that on vbp. Their channel noise sits on the copies' gates below the gate node's pole, so it does not fall when the copies grow. Twenty units of each switch took them to about 7 % and 4 %. The summary's labels are shifted by one inside each device in this ngspice, so only each device's sum of terms was used; those sums add up to the total.
+
+**Driver loop gain lost to a soft reference.** With R_D at a fifth, the shared 24.5 kΩ vref took most of the master's signal current into the output resistance of the master and legs instead of through R_D, and the driver bench read 7 to 10 dB less loop gain (crossover 17.8 to 45 MHz against 25 to 54 MHz). Each driver now has its own divider at VDD/2, two 9.8 kΩ strips and 5 pF, which stands to R_D as the old reference did, and the crossover came back to 25 to 57 MHz at tt.
+
+**V0 during precharge.** A line driver whose line rails at vc = VDD passes the master's shortfall through R_D into its reference. With one reference shared with V0, a larger starving NMOS at slow in band 3 would have lifted V0 during every precharge. The drivers' references are now separate from the V0 ladder. At slow with today's starving devices neither driver rails at vc = VDD (vbn 0.76 V, dn 19.9 mV above vref_n in band 3), and `benches/vic.sp` reads V0 unmoved there (v0_rise_vdd_mv_b3 under 1 µV). A railed case was not simulated, because the larger starving device is not in this netlist.
+
+**Mirror lengths kept at 0.26 µm.** The masters, legs and sum copies keep the minimum length. In the diagnostic run the density on vbn was nearly flat from 2.4 to 30 MHz, and its rise towards 2.4 MHz, taken as flicker noise, carries about a tenth of the power. The sixteen Icp copies are tuned to ML's 2u/0.26u unit at tt, slow and fast, so a longer ML would have needed them retuned at three corners for that small gain.
