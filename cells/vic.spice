@@ -385,8 +385,8 @@ xrd d vref vss rppd w=0.5u l=20u m=5
 * on d. In the first cut, a fifth of everything on d, 15 kohm left 43 degrees
 * of margin at fast with 130 uA of leg current.
 xamp d vref line nbias vdd vss vic_drive_amp gain=20
-* 500 uA each way, 78 to 81 MHz of crossover and 56 degrees at fast (benches/driver.sp);
-* the gain of 24 that R_D would allow put the mirror poles nearer and left 47 degrees
+* 500 uA each way, 86 MHz of crossover and 67 degrees at fast with 650 uA of leg
+* current (benches/driver.sp); in the first cut a gain of 24 left 47 degrees
 xdec line vss cap_cmim w=230u l=230u
 * 80 pF of decoupling, four times the first 20 pF: the kicks spread the tap pairs by 65 ps at 20 pF and 25 ps here (tt)
 * The resting starving devices hang their gate capacitance on the line through
@@ -402,7 +402,7 @@ xmr d sense vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=10 ad=4.56p as=6.36p pd=25.52
 xrd d vref vss rppd w=0.5u l=20u m=5
 * R_D about 2 kohm, as on vbn
 xamp d vref line nbias vdd vss vic_drive_amp gain=14
-* 350 uA each way, 77 MHz of crossover and 57 degrees at fast; 17 left 49 degrees
+* 350 uA each way, 79 MHz of crossover and 67 degrees at fast; 17 left 49 degrees in the first cut
 xdec line vdd cap_cmim w=180u l=180u
 * 48 pF of decoupling to vdd, where the starving PMOS sources sit, four times the first 12 pF
 .ends vic_drive_p
