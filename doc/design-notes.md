@@ -392,6 +392,6 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Driver loop gain lost to a soft reference.** With R_D at a fifth, the shared 24.5 kΩ vref took most of the master's signal current into the output resistance of the master and legs instead of through R_D, and the driver bench read 7 to 10 dB less loop gain (crossover 17.8 to 45 MHz against 25 to 54 MHz). Each driver now has its own divider at VDD/2, two 9.8 kΩ strips and 5 pF, which stands to R_D as the old reference did, and the crossover came back to 25 to 57 MHz at tt.
 
-**V0 during precharge.** A line driver whose line rails at vc = VDD passes the master's shortfall through R_D into its reference. With one reference shared with V0, a larger starving NMOS at slow in band 3 would have lifted V0 during every precharge. The drivers' references are now separate from the V0 ladder. At slow with today's starving devices neither driver rails at vc = VDD (vbn 0.76 V, dn 19.9 mV above vref_n in band 3), and `benches/vic.sp` reads V0 unmoved there (v0_rise_vdd_mv_b3 under 1 µV). To see a railed case, copies of the netlist before and after this change were run with the vbn driver's master units at 6u/6u, as the larger starving NMOS would have them, under the head of `benches/vic.sp` at slow in band 3 with vc swept to VDD. Both drivers' lines rail from vc near 0.99 V (vbn 1.04 to 1.05 V at VDD). With the shared reference V0 rose from 0.302 to 0.416 V. With the separate references V0 held 0.285 V from vc = 0 to VDD while vref_n rose from 0.584 to 0.850 V, and vref_n settles back with 4.9 kΩ and 5 pF, about 25 ns, once vc falls. Note that the shared reference also held V0 17 mV high at vc = 0, from the drivers' offset currents through R_D.
+**V0 during precharge.** A line driver whose line rails at vc = VDD passes the master's shortfall through R_D into its reference. With one reference shared with V0, a larger starving NMOS at slow in band 3 would have lifted V0 during every precharge. The drivers' references are now separate from the V0 ladder. At slow with today's starving devices neither driver rails at vc = VDD (vbn 0.76 V, dn 19.9 mV above vref_n in band 3), and `benches/vic.sp` reads V0 unmoved there (v0_rise_vdd_mv_b3 under 1 µV). To see a railed case, copies of the netlist before and after this change were run with the vbn driver's master units at 6u/6u, as the larger starving NMOS would have them, under the head of `benches/vic.sp` at slow in band 3 with vc swept to VDD. Both drivers' lines rail from vc near 0.99 V (vbn 1.04 to 1.05 V at VDD). With the shared reference V0 rose from 0.302 to 0.416 V. With the separate references V0 held 0.285 V from vc = 0 to VDD while vref_n rose from 0.584 to 0.850 V, and vref_n settles back with 4.9 kΩ and 5 pF, about 25 ns, once vc falls. In that copy the shared reference also held V0 17 mV high at vc = 0, from the drivers' offset currents through R_D. With today's masters that offset lifted V0 by 4.7 mV at tt and 1.3 mV at slow at V_lo in band 3, and the cell current at V_lo in band 3 now reads 22.77 µA against 22.62 µA at tt and 19.85 against 19.76 µA at slow on the NMOS read-out device of `benches/vic.sp`, and 26.38 against 26.35 µA at tt on the PMOS one.
 
 **Mirror lengths kept at 0.26 µm.** The masters, legs and sum copies keep the minimum length. In the diagnostic run the density on vbn was nearly flat from 2.4 to 30 MHz, and its rise towards 2.4 MHz, taken as flicker noise, carries about a tenth of the power. The sixteen Icp copies are tuned to ML's 2u/0.26u unit at tt, slow and fast, so a longer ML would have needed them retuned at three corners for that small gain.
