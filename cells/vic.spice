@@ -33,8 +33,8 @@ xcmid mid vss cap_cmim w=26u l=26u
 * R_D into its reference. On a reference shared with V0 that lifted V0 during
 * every precharge, so each R_D now has its own divider and V0 sees none of it.
 xrn1 vdd vref_n vss rppd w=0.5u l=96u m=5
-* Two 9.8 kohm segments, 61 uA. The 4.9 kohm source stands to the fifth of R_D
-* as the shared vref's 24.5 kohm did to the first R_D. A softer reference
+* Two 9.8 kohm segments, 61 uA. The 4.9 kohm source stands to R_D as the
+* shared vref's 24.5 kohm did to the 10 kohm R_D. A softer reference
 * takes the master's current away from R_D into the drains' output resistance
 * and cost 7 to 10 dB of the driver's loop gain.
 xrn2 vref_n vss vss rppd w=0.5u l=96u m=5
@@ -56,8 +56,8 @@ xbp pb pb vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * branch L forces the larger of vc and V0 across R_u
 xml sl gate_l vdd vdd sg13_lv_pmos w=2u l=0.26u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* ten 2u/0.26u units, VSG near 0.55 V at 140 uA. Five times the first cut's
-* current at the same VSG cuts the branch's relative noise by the square root of 5.
+* ten 2u/0.26u units, VSG near 0.55 V at 140 uA. Two units set the random
+* jitter, and five times their current cuts the relative noise by the root of 5.
 xru sl vss vss rppd w=1u l=75.4u m=5
 * R_u 3.9 kohm, five 19.4 kohm strips
 
@@ -227,8 +227,8 @@ Cw_gbl3 gbl3 vss 1.2f
 xtail tail pb vdd vdd sg13_lv_pmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * eight pbias units, 40 uA
 xinp dio inp tail vdd sg13_lv_pmos w=6u l=0.26u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* Weak inversion for a low VSG. Two units at twice the first cut's current halve
-* the input noise power, which set a fifth of the noise on vbn once the branches
+* Weak inversion for a low VSG. Two units at 20 uA halve the input noise power
+* of one unit at 10 uA, which set a fifth of the noise on vbn once the branches
 * were scaled. Pelgrom 3.1 um2, sigma Vt 1.2 mV.
 xinn out inn tail vdd sg13_lv_pmos w=6u l=0.26u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * as xinp
@@ -382,11 +382,11 @@ xmr d sense vss vss sg13_lv_nmos w=12u l=3u ng=4 m=10 ad=2.28p as=3.18p pd=13.52
 * ten copies of the cells' starving NMOS, so each cell carries a tenth of the leg current
 xrd d vref vss rppd w=0.5u l=20u m=5
 * R_D about 2 kohm, five 10 kohm strips. The four legs' drains put about 300 fF
-* on d. In the first cut, a fifth of everything on d, 15 kohm left 43 degrees
-* of margin at fast with 130 uA of leg current.
+* on d. With a fifth of everything on d, 15 kohm once left 43 degrees of margin
+* at fast with 130 uA of leg current.
 xamp d vref line nbias vdd vss vic_drive_amp gain=20
 * 500 uA each way, 86 MHz of crossover and 67 degrees at fast with 650 uA of leg
-* current (benches/driver.sp); in the first cut a gain of 24 left 47 degrees
+* current (benches/driver.sp); with one-unit diodes a gain of 24 left 47 degrees
 xdec line vss cap_cmim w=230u l=230u
 * 80 pF of decoupling, four times the first 20 pF: the kicks spread the tap pairs by 65 ps at 20 pF and 25 ps here (tt)
 * The resting starving devices hang their gate capacitance on the line through
@@ -402,7 +402,7 @@ xmr d sense vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=10 ad=4.56p as=6.36p pd=25.52
 xrd d vref vss rppd w=0.5u l=20u m=5
 * R_D about 2 kohm, as on vbn
 xamp d vref line nbias vdd vss vic_drive_amp gain=14
-* 350 uA each way, 79 MHz of crossover and 67 degrees at fast; 17 left 49 degrees in the first cut
+* 350 uA each way, 79 MHz of crossover and 67 degrees at fast; 17 with one-unit diodes left 49 degrees
 xdec line vdd cap_cmim w=180u l=180u
 * 48 pF of decoupling to vdd, where the starving PMOS sources sit, four times the first 12 pF
 .ends vic_drive_p
