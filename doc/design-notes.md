@@ -395,3 +395,7 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **V0 during precharge.** A line driver whose line rails at vc = VDD passes the master's shortfall through R_D into its reference. With one reference shared with V0, a larger starving NMOS at slow in band 3 would have lifted V0 during every precharge. The drivers' references are now separate from the V0 ladder. At slow with today's starving devices neither driver rails at vc = VDD (vbn 0.76 V, dn 19.9 mV above vref_n in band 3), and `benches/vic.sp` reads V0 unmoved there (v0_rise_vdd_mv_b3 under 1 µV). To see a railed case, copies of the netlist before and after this change were run with the vbn driver's master units at 6u/6u, as the larger starving NMOS would have them, under the head of `benches/vic.sp` at slow in band 3 with vc swept to VDD. Both drivers' lines rail from vc near 0.99 V (vbn 1.04 to 1.05 V at VDD). With the shared reference V0 rose from 0.302 to 0.416 V. With the separate references V0 held 0.285 V from vc = 0 to VDD while vref_n rose from 0.584 to 0.850 V, and vref_n settles back with 4.9 kΩ and 5 pF, about 25 ns, once vc falls. In that copy the shared reference also held V0 17 mV high at vc = 0, from the drivers' offset currents through R_D. With today's masters that offset lifted V0 by 4.7 mV at tt and 1.3 mV at slow at V_lo in band 3, and the cell current at V_lo in band 3 now reads 22.77 µA against 22.62 µA at tt and 19.85 against 19.76 µA at slow on the NMOS read-out device of `benches/vic.sp`, and 26.38 against 26.35 µA at tt on the PMOS one.
 
 **Mirror lengths kept at 0.26 µm.** The masters, legs and sum copies keep the minimum length. In the diagnostic run the density on vbn was nearly flat from 2.4 to 30 MHz, and its rise towards 2.4 MHz, taken as flicker noise, carries about a tenth of the power. The sixteen Icp copies are tuned to ML's 2u/0.26u unit at tt, slow and fast, so a longer ML would have needed them retuned at three corners for that small gain.
+
+**Step response after the scaling.** The VIC bench's 10 mV step in band 2 reads, before and after the scaling, at tt: I_u (through the code 8 copy) t63 2.09 and 2.12 ns, 2 % settling 7.3 and 7.4 ns, overshoot 18.8 and 10.9 %; the NMOS cell current t63 6.1 and 5.6 ns, settling 15.6 and 9.8 ns, overshoot 8.6 and 0.7 %. At slow, I_u t63 3.43 and 3.52 ns and the NMOS cell current t63 10.7 and 10.6 ns, but the cell current's 2 % settling grew from 19.9 to 33.9 ns (PMOS 19.7 to 29.8 ns) on a small slow tail. At fast after the scaling, I_u t63 is 1.43 ns with 19.7 % overshoot, and the cell current's t63 3.7 ns with 0.3 % overshoot. The tail at slow does not come from the references' 25 ns time constant, because 1 pF references gave 36.2 ns. Its cause was not found. The "before" figures come from the same step deck on the netlist before the scaling.
+
+**Icp and the gain codes after the scaling.** `benches/vic.sp` reads Icp at V_lo at code 8 as 18.26 µA at tt, 15.40 µA at slow and 21.41 µA at fast, k at code 8 as 0.162 to 0.163, and the worst of the sixteen code factors 0.10, 0.32 and 0.48 % from 1.1^(g - 8) at tt, slow and fast, as before the scaling. G_u·R_u reads 0.989 and 0.986 at V_lo and V_hi at tt, 0.980 and 0.977 at slow and 0.990 and 0.991 at fast. At tt the supply current of the VIC, the bias and the idle line in band 2 at code 10 rose from 1.19 to 2.61 mA, about 1.7 mW at 1.2 V. The loop bench, which gives the power row, was not run.
