@@ -396,6 +396,6 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Mirror lengths kept at 0.26 µm.** The masters, legs and sum copies keep the minimum length. In the diagnostic run the density on vbn was nearly flat from 2.4 to 30 MHz, and its rise towards 2.4 MHz, taken as flicker noise, carries about a tenth of the power. The sixteen Icp copies are tuned to ML's 2u/0.26u unit at tt, slow and fast, so a longer ML would have needed them retuned at three corners for that small gain.
 
-**Step response after the scaling.** The VIC bench's 10 mV step in band 2 reads, before and after the scaling, at tt: I_u (through the code 8 copy) t63 2.09 and 2.12 ns, 2 % settling 7.3 and 7.4 ns, overshoot 18.8 and 10.9 %; the NMOS cell current t63 6.1 and 5.6 ns, settling 15.6 and 9.8 ns, overshoot 8.6 and 0.7 %. At slow, I_u t63 3.43 and 3.52 ns and the NMOS cell current t63 10.7 and 10.6 ns, but the cell current's 2 % settling grew from 19.9 to 33.9 ns (PMOS 19.7 to 29.8 ns) on a small slow tail. At fast after the scaling, I_u t63 is 1.43 ns with 19.7 % overshoot, and the cell current's t63 3.7 ns with 0.3 % overshoot. The tail at slow does not come from the references' 25 ns time constant, because 1 pF references gave 36.2 ns. Its cause was not found. The "before" figures come from the same step deck on the netlist before the scaling.
+**Step response after the scaling.** The VIC bench's 10 mV step in band 2 reads, before and after the scaling, at tt: I_u (through the code 8 copy) t63 2.09 and 2.13 ns, 2 % settling 7.3 and 7.1 ns, overshoot 18.8 and 10.1 %; the NMOS cell current t63 6.1 and 5.8 ns and overshoot 8.6 and 0.3 %, but its 2 % settling grew from 15.6 to 23.8 ns (PMOS 14.3 to 21.7 ns) on a small slow tail. At slow, I_u t63 reads 3.43 and 3.52 ns and the NMOS cell current t63 10.7 and 10.6 ns, and its settling grew from 19.9 to 33.9 ns (PMOS 19.7 to 29.8 ns). At fast after the scaling, I_u t63 is 1.43 ns with 19.7 % overshoot, and the cell current's t63 3.7 ns with 0.3 % overshoot. The tail came with the drivers' separate references: the same scaling on the shared 24.5 kΩ vref settled in 9.8 ns at tt, and 1 pF in place of 5 pF on the separate references gave 36.2 ns at slow. Its cause was not found. The "before" figures come from the same step deck on the netlist before the scaling.
 
-**Icp and the gain codes after the scaling.** `benches/vic.sp` reads Icp at V_lo at code 8 as 18.26 µA at tt, 15.40 µA at slow and 21.41 µA at fast, k at code 8 as 0.162 to 0.163, and the worst of the sixteen code factors 0.10, 0.32 and 0.48 % from 1.1^(g - 8) at tt, slow and fast, as before the scaling. G_u·R_u reads 0.989 and 0.986 at V_lo and V_hi at tt, 0.980 and 0.977 at slow and 0.990 and 0.991 at fast. At tt the supply current of the VIC, the bias and the idle line in band 2 at code 10 rose from 1.19 to 2.61 mA, about 1.7 mW at 1.2 V. The loop bench, which gives the power row, was not run.
+**Icp and the gain codes after the scaling.** `benches/vic.sp` reads Icp at V_lo at code 8 as 18.10 µA at tt, 15.40 µA at slow and 21.41 µA at fast, k at code 8 as 0.162 to 0.163, and the worst of the sixteen code factors 0.10, 0.32 and 0.48 % from 1.1^(g - 8) at tt, slow and fast, as before the scaling. G_u·R_u reads 0.987 and 0.985 at V_lo and V_hi at tt, 0.980 and 0.977 at slow and 0.990 and 0.991 at fast. At tt the supply current of the VIC, the bias and the idle line in band 2 at code 10 rose from 1.19 to 2.61 mA, about 1.7 mW at 1.2 V. The loop bench, which gives the power row, was not run.
