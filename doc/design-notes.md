@@ -413,3 +413,19 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Cost still over the share.** A timed run takes 2.0 to 2.8 CPU-minutes at either reference with the other benches running beside it, so two timed runs alone take more than the 4 CPU-minutes of a sample's share. Each probe adds 1.0 to 1.6 CPU-minutes, and a sample needed three or four of them. Samples 0 to 3 took 7.9 to 9.9 CPU-minutes. Not fixed. A sample could lose most of its probes if all four bands were swept at DC in the first run, so that a band whose vbn at V_lo lies beyond a run already known to be short or long needs no probe of its own.
 
 **Pattern at the corners.** Without mismatch the 40 MHz pattern reads 29.3 ps at slow, 36.7 ps at tt and 45.6 ps at fast, against its budget of 25 ps at every corner, so the line misses it before any mismatch. Not fixed. The fast run's aim landed 214.8 ps from lock, from a bracket of band 2 at V_lo (21.57 ns) and band 1 at V_lo (28.63 ns), and its bound reads 6.5 ps.
+
+## VIC noise scaling
+
+**Five times the current in the noise-setting branches.** Every branch whose relative current noise reaches the cells runs at five times its former current at the same VSG and poles: ML and MF with their diodes xdl and xdf (ten 2u/0.26u units each), the transconductors xtl, xt0 (m=10) and xtf (m=5), the sum copies and the sum diode, R_u and R_f (five strips each, R_u 3.89 kΩ at tt), the band legs (five copies of each leg's `width=`, so that the value keeps its meaning a copy), and in each driver the master (m=10), R_D (five strips, 2.06 kΩ) and the error amplifier's tail, pair and diodes. The drivers' output devices keep their count, so their mirror ratio falls from gain to gain/5 and the loop gain, gm_pair·ratio·gm_master·R_D, stays where it was. The Icp copies keep their widths against masters five times wider, so k at code 8 fell from 0.81 to 0.162 and Icp is unchanged at every code. The op-amps run at twice their current (40 µA tails, two units in each pair and load) with 2 pF output capacitors, which keeps loop L's crossover and halves their input noise power.
+
+**Leg switches as a noise source.** A .noise run of the VIC with ngspice's per-device summary (band 2, code 10, vc 0.4896 V, tt, 2.4 to 250 MHz) ranked the band leg's transmission gates first: xln2.xtlp and xtln gave 34 % of the noise power on vbn and xlp2.xtn 19 % of that on vbp. Their channel noise sits on the copies' gates below the gate node's pole, so it does not fall when the copies grow. Twenty units of each switch took them to about 7 % and 4 %. The summary's labels are shifted by one inside each device in this ngspice, so only each device's sum of terms was used; those sums add up to the total.
+
+**Driver loop gain lost to a soft reference.** With R_D at a fifth, the shared 24.5 kΩ vref took most of the master's signal current into the output resistance of the master and legs instead of through R_D, and the driver bench read 7 to 10 dB less loop gain (crossover 17.8 to 45 MHz against 25 to 54 MHz). Each driver now has its own divider at VDD/2, two 9.8 kΩ strips and 5 pF, which stands to R_D as the old reference did, and the crossover came back to 25 to 57 MHz at tt.
+
+**V0 during precharge.** A line driver whose line rails at vc = VDD passes the master's shortfall through R_D into its reference. With one reference shared with V0, a larger starving NMOS at slow in band 3 would have lifted V0 during every precharge. The drivers' references are now separate from the V0 ladder. At slow with today's starving devices neither driver rails at vc = VDD (vbn 0.76 V, dn 19.9 mV above vref_n in band 3), and `benches/vic.sp` reads V0 unmoved there (v0_rise_vdd_mv_b3 under 1 µV). To see a railed case, copies of the netlist before and after this change were run with the vbn driver's master units at 6u/6u, as the larger starving NMOS would have them, under the head of `benches/vic.sp` at slow in band 3 with vc swept to VDD. Both drivers' lines rail from vc near 0.99 V (vbn 1.04 to 1.05 V at VDD). With the shared reference V0 rose from 0.302 to 0.416 V. With the separate references V0 held 0.285 V from vc = 0 to VDD while vref_n rose from 0.584 to 0.850 V, and vref_n settles back with 4.9 kΩ and 5 pF, about 25 ns, once vc falls. In that copy the shared reference also held V0 17 mV high at vc = 0, from the drivers' offset currents through R_D. With today's masters that offset lifted V0 by 4.7 mV at tt and 1.3 mV at slow at V_lo in band 3, and the cell current at V_lo in band 3 now reads 22.77 µA against 22.62 µA at tt and 19.85 against 19.76 µA at slow on the NMOS read-out device of `benches/vic.sp`, and 26.38 against 26.35 µA at tt on the PMOS one.
+
+**Mirror lengths kept at 0.26 µm.** The masters, legs and sum copies keep the minimum length. In the diagnostic run the density on vbn was nearly flat from 2.4 to 30 MHz, and its rise towards 2.4 MHz, taken as flicker noise, carries about a tenth of the power. The sixteen Icp copies are tuned to ML's 2u/0.26u unit at tt, slow and fast, so a longer ML would have needed them retuned at three corners for that small gain.
+
+**Step response after the scaling.** The VIC bench's 10 mV step in band 2 reads, before and after the scaling, at tt: I_u (through the code 8 copy) t63 2.09 and 2.13 ns, 2 % settling 7.3 and 7.1 ns, overshoot 18.8 and 10.1 %; the NMOS cell current t63 6.1 and 5.8 ns and overshoot 8.6 and 0.3 %, but its 2 % settling grew from 15.6 to 23.8 ns (PMOS 14.3 to 21.7 ns) on a small slow tail. At slow, I_u t63 reads 3.43 and 3.52 ns and the NMOS cell current t63 10.7 and 10.6 ns, and its settling grew from 19.9 to 33.9 ns (PMOS 19.7 to 29.8 ns). At fast after the scaling, I_u t63 is 1.43 ns with 19.7 % overshoot, and the cell current's t63 3.7 ns with 0.3 % overshoot. The tail came with the drivers' separate references: the same scaling on the shared 24.5 kΩ vref settled in 9.8 ns at tt, and 1 pF in place of 5 pF on the separate references gave 36.2 ns at slow. Its cause was not found. The "before" figures come from the same step deck on the netlist before the scaling.
+
+**Icp and the gain codes after the scaling.** `benches/vic.sp` reads Icp at V_lo at code 8 as 18.10 µA at tt, 15.40 µA at slow and 21.41 µA at fast, k at code 8 as 0.162 to 0.163, and the worst of the sixteen code factors 0.10, 0.32 and 0.48 % from 1.1^(g - 8) at tt, slow and fast, as before the scaling. G_u·R_u reads 0.987 and 0.985 at V_lo and V_hi at tt, 0.980 and 0.977 at slow and 0.990 and 0.991 at fast. At tt the supply current of the VIC, the bias and the idle line in band 2 at code 10 rose from 1.19 to 2.61 mA, about 1.7 mW at 1.2 V. The loop bench, which gives the power row, was not run.
