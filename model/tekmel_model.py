@@ -636,6 +636,39 @@ def bandwidth_hz(beta, f_ref, lag=None):
     return 0.5 * (low + high) * f_ref / (2 * math.pi)
 
 
+def _stable(beta, weights):
+    """True when every closed-loop pole lies inside the unit circle"""
+    # z^K (z - 1) + beta sum w_i z^(K - i), highest power first
+    poly = np.zeros(len(weights) + 1)
+    poly[0] = 1.0
+    poly[1] = -1.0
+    poly[1:] += beta * np.asarray(weights, dtype=float)
+    return bool(np.max(np.abs(np.roots(poly))) < 1.0)
+
+
+def peaking_db(beta, lag=None, points=20000):
+    """Largest gain of beta L(z) / (z - 1 + beta L(z)) in dB, infinite for an unstable loop
+
+    The gain is 0 dB at zero frequency, so a loop without peaking reads 0.
+    """
+    if not beta > 0 or not math.isfinite(beta):
+        raise ValueError(f"beta {beta!r} must be positive and finite")
+    weights = np.array([1.0]) if lag is None else lag_weights(lag)
+    if not np.all(np.isfinite(weights)):
+        raise ValueError(f"lag shares {lag!r} are not finite")
+    if not _stable(beta, weights):
+        return math.inf
+
+    # Search a coarse grid, then a fine one around its largest point
+    grid = np.linspace(0.0, math.pi, points)
+    gain = _transfer(grid, beta, weights)
+    k = int(np.argmax(gain))
+    step = grid[1] - grid[0]
+    fine = np.linspace(max(grid[k] - step, 0.0), min(grid[k] + step, math.pi), 401)
+    largest = max(float(gain[k]), float(np.max(_transfer(fine, beta, weights))))
+    return max(20 * math.log10(largest), 0.0)
+
+
 def loop_beta(params, band, f_ref, pump="mean", code=calibration.CAL_CODE):
     """beta = G Icp |dD/dvc| / C at the band's lock point, or None if the band cannot reach it
 
@@ -662,6 +695,27 @@ def step_response(params, band, f_ref, e0_s, cycles, code=calibration.CAL_CODE):
     loop = Loop(params, f_ref, vc, 0.0)
     return np.array([loop.cycle(pre=False, run=True, track=True, trim=band, gain=code).error_s
                      for _ in range(cycles)])
+
+
+# The loop bench's start: a delay error of -0.3 ns, fitted over cycles 5 to 39
+START_ERROR_S = -0.3e-9
+START_CYCLES = 40
+FIT_FIRST = 5
+
+
+def start_fit(params, band, f_ref, code=calibration.CAL_CODE, e0_s=START_ERROR_S,
+              cycles=START_CYCLES):
+    """The loop bench's single-exponential fit of a start run in the model, and its errors
+
+    The model carries the parameters' own bias-path lag, so the fit's residual shows
+    what the lag leaves that one exponential cannot follow.
+    """
+    if not params.lag:
+        raise ParamsError("the parameters carry no bias-path lag")
+    e = step_response(params, band, f_ref, e0_s, cycles, code)
+    if not np.all(np.isfinite(e)):
+        raise ValueError("the start gave an error that is not finite")
+    return measure.fit_decay(e, first=FIT_FIRST, last=cycles - 1), e
 
 
 def step_error_pct(e_model, e_transistor, s_transistor, threshold=20 * PS):

@@ -1077,16 +1077,60 @@ def bandwidths(params, count=10, calibrated=True):
             if vc is None or not low < vc < high:
                 continue
             beta_high, _ = tekmel_model.loop_beta(params, band, f_ref, pump="max", **extra)
+            peaking = max(tekmel_model.peaking_db(beta, params.lag)
+                          for beta in (beta_low, beta_high))
             found.append((f_ref, band, vc,
                           tekmel_model.bandwidth_hz(beta_low, f_ref, params.lag),
                           tekmel_model.bandwidth_hz(beta_high, f_ref, params.lag),
-                          beta_low, beta_high, code))
+                          beta_low, beta_high, code, peaking))
     if not found:
         raise RuntimeError("no band holds any reference inside the window")
     covered = {f for f, *_ in found}
     if len(covered) < count:
         print(f"{count - len(covered)} of {count} references have no band inside the window",
               flush=True)
+    return found
+
+
+def worst(cases, name):
+    """The case with the largest first value
+
+    An unstable loop reads an infinite peaking, which stays a figure, but a value
+    that is not a number stops the bench.
+    """
+    cases = list(cases)
+    if not cases:
+        raise RuntimeError(f"no case gives {name}")
+    for case in cases:
+        if math.isnan(case[0]) or case[0] == -math.inf:
+            raise RuntimeError(f"{name} reads {case[0]} at {case[1:]}")
+    return max(cases, key=lambda case: case[0])
+
+
+def start_residuals(params, calibrated=True):
+    """Fit residual of the loop bench's start in every band that holds 62.5 or 40 MHz
+
+    Each reference runs at the code that the calibration picks for it, so the
+    start sees the measured lag at the corner's own loop gain.
+    """
+    low, high = params.v_lo - params.track_v, params.v_hi + params.track_v
+    found = []
+    for f_ref in (F_HIGH, F_LOW):
+        code = calibration.CAL_CODE
+        if calibrated:
+            _, code, fail = tekmel_model.calibrate(params, f_ref)
+            if fail:
+                raise RuntimeError(f"the calibration fails at {f_ref / 1e6:.2f} MHz")
+        bands = [band for band in range(tekmel_model.BANDS)
+                 if (vc := params.lock_vc(band, 1 / f_ref)) is not None and low < vc < high]
+        if not bands:
+            raise RuntimeError(f"no band holds {f_ref / 1e6:.1f} MHz inside the window")
+        for band in bands:
+            fit, _ = tekmel_model.start_fit(params, band, f_ref, code)
+            print(f"start of {tekmel_model.START_ERROR_S * 1e9:.1f} ns at {f_ref / 1e6:.1f} MHz "
+                  f"in band {band}, code {code}: fit residual {fit.rms / PS:.3f} ps, beta "
+                  f"{fit.beta:.3f}, s {fit.s / PS:.2f} ps", flush=True)
+            found.append((fit.rms / PS, f_ref, band, code))
     return found
 
 
@@ -1143,6 +1187,13 @@ def model_figures(params, calibrated=True):
           f"code {low[7]}, beta {low[5]:.3f}", flush=True)
     print(f"highest bandwidth at {high[0] / 1e6:.2f} MHz in band {high[1]}, vc {high[2]:.3f} V, "
           f"code {high[7]}, beta {high[6]:.3f}", flush=True)
+    peak = worst(((item[8], item[0], item[1], item[7]) for item in found), "peaking_db")
+    print(f"largest peaking {peak[0]:.3f} dB at {peak[1] / 1e6:.2f} MHz in band {peak[2]}, "
+          f"code {peak[3]}, lag shares "
+          f"{', '.join(f'{100 * x:.1f} %' for x in params.lag)}", flush=True)
+    residual = worst(start_residuals(params, calibrated), "fit_residual_ps")
+    print(f"largest fit residual {residual[0]:.3f} ps at {residual[1] / 1e6:.1f} MHz in band "
+          f"{residual[2]}, code {residual[3]}", flush=True)
     starts = run_starts(params)
     outcomes = [s.outcome for *_, s in starts]
     return {
@@ -1154,6 +1205,8 @@ def model_figures(params, calibrated=True):
         "starts": len(starts),
         "bw_min_mhz": low[3] / 1e6,
         "bw_max_mhz": high[4] / 1e6,
+        "peaking_db": peak[0],
+        "fit_residual_ps": residual[0],
         "beta_min": low[5],
         "beta_max": high[6],
         **{f"cal_{name}_{end}": value
