@@ -1,7 +1,7 @@
 Tekmel running line for the model bench, one band, vc in levels
-* The VIC drives the line, which carries the combiner's tap buffers and the
-* disarmed detector on tap 0 and tap 16. The pump takes the VIC's icp_ref and
-* stays idle. model_line.inc holds the band, the
+* The VIC drives the line, which carries a copy of the combiner's tap loads and
+* the disarmed detector on tap 0 and tap 16. The pump takes the VIC's icp_ref and
+* stays idle. model_line.inc holds the band, the tap loads, the
 * vc levels, the reference edges and the run length, and is written by
 * python3 -m tekmel.model_bench.
 .include header.spice
@@ -23,10 +23,9 @@ rsource src ref 100
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 vbn vbp vdd 0 delay_line
 
-* The combiner, the line's next stage, as sign-off gives it (from its layout,
-* so its tap loads are the drawn ones). ck is left unloaded.
-xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
-+ tap14 tap15 tap16 ck vdd 0 combiner
+* The combiner's tap loads come in model_line.inc, copied from the combiner
+* that the bench is given (the drawn one under sign-off): each tap's buffer,
+* its wires and the gates that it drives, without the latches and the tree.
 
 * Detector on tap 0 and tap 16, held in reset
 xpfd tap0 tap16 0 up upb dn dnb vdd 0 pfd

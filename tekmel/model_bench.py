@@ -160,6 +160,13 @@ class Setup:
         self.corner = corner
         self.workers = WORKERS
         self.calibrated = True
+        self._tap_loads = None
+
+    def tap_loads(self):
+        """Load copy of every tap from the combiner among the leaves, made once"""
+        if self._tap_loads is None:
+            self._tap_loads = tap_load_lines(self.leaves)
+        return self._tap_loads
 
     def views(self):
         """Header and netlist includes that every deck of benches/ reads"""
@@ -225,6 +232,157 @@ def gain_bits(code, vdd):
     return [(f"gain{bit}", vdd if code >> bit & 1 else 0.0) for bit in (3, 2, 1, 0)]
 
 
+# Tap loads of the combiner
+# The line deck carries a copy of what each tap drives in the combiner netlist that
+# the bench is given: the two stages of the tap buffer, every capacitor on their
+# nets with its far end taken as ground, and the gates that the buffer's output
+# drives, their other terminals on their bulk rail. The latches and the tree stay
+# out, so the copy follows any resizing without a size written here.
+LOAD_STAGES = 2
+COMBINER = "combiner"
+
+
+def netlist_lines(path, seen=None):
+    """Lines of a netlist and of every file it includes, continuations joined, comments dropped"""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.exists():
+        raise RuntimeError(f"netlist {path} is missing")
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = raw.split(";")[0].split("$ ")[0].rstrip()
+        stripped = text.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        words = stripped.split()
+        if words[0].lower() == ".include":
+            name = words[1].strip("'\"")
+            lines += netlist_lines(path.parent / name, seen)
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def subcircuits(lines):
+    """Ports and body lines of every subcircuit"""
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def flat_elements(cells, name, nets=None, prefix=""):
+    """Kit devices and two-terminal elements of a subcircuit with its instances expanded
+
+    Each element is (kind, name, nets, rest), with nets renamed to the top level.
+    """
+    ports, body = cells[name]
+    nets = nets or {port: port for port in ports}
+
+    def outer(net):
+        net = net.lower()
+        return nets[net] if net in nets else f"{prefix}{net}"
+
+    elements = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            model = plain[-1].lower()
+            pins = plain[:-1]
+            rest = [model] + [w for w in words[1:] if "=" in w]
+            if model in cells:
+                inner_ports = cells[model][0]
+                if len(inner_ports) != len(pins):
+                    raise RuntimeError(f"{words[0]} has {len(pins)} pins, {model} {len(inner_ports)}")
+                mapping = {port: outer(pin) for port, pin in zip(inner_ports, pins)}
+                elements += flat_elements(cells, model, mapping, f"{prefix}{words[0].lower()}.")
+            else:
+                elements.append(("x", prefix + words[0].lower(), [outer(p) for p in pins], rest))
+        elif kind in "cr":
+            elements.append((kind, prefix + words[0].lower(), [outer(words[1]), outer(words[2])],
+                             words[3:]))
+        else:
+            raise RuntimeError(f"{name}: no load copy for element {words[0]}")
+    return elements
+
+
+def mos(element):
+    kind, _, nets, rest = element
+    return kind == "x" and len(nets) == 4 and ("nmos" in rest[0] or "pmos" in rest[0])
+
+
+def tap_load_lines(netlist):
+    """SPICE lines of a load copy for every tap, from the combiner in the netlist"""
+    cells = subcircuits(netlist_lines(netlist))
+    if COMBINER not in cells:
+        raise RuntimeError(f"{netlist} holds no {COMBINER} subcircuit")
+    ports = cells[COMBINER][0]
+    taps = [port for port in ports if re.fullmatch(r"tap\d+", port)]
+    if len(taps) != 17 or "vdd" not in ports or "vss" not in ports:
+        raise RuntimeError(f"the {COMBINER} ports {ports} lack tap0 to tap16, vdd or vss")
+    elements = flat_elements(cells, COMBINER)
+    for element in elements:
+        if element[0] == "x" and not mos(element) and set(element[2]) & set(taps):
+            raise RuntimeError(f"no load copy for {element[1]} on a tap")
+    rails = {"vdd": "vdd", "vss": "0"}
+
+    lines = []
+    for tap in taps:
+        def local(net, tap=tap):
+            if net in rails:
+                return rails[net]
+            if net == tap:
+                return tap
+            return f"l{tap[3:]}_" + re.sub(r"[^a-z0-9_]", "_", net)
+
+        # Follow the buffer's stages from the tap
+        nets, devices, front = {tap}, [], {tap}
+        for _ in range(LOAD_STAGES):
+            stage = [e for e in elements if mos(e) and e[2][1] in front and e not in devices]
+            devices += stage
+            front = {net for e in stage for net in (e[2][0], e[2][2])
+                     if net not in rails and net not in nets}
+            nets |= front
+        if len(devices) < 2 * LOAD_STAGES:
+            raise RuntimeError(f"{tap} drives {len(devices)} devices in the {COMBINER}")
+        gates = [e for e in elements if mos(e) and e[2][1] in nets and e not in devices]
+        if any(set(e[2]) & set(taps) - {tap} for e in devices):
+            raise RuntimeError(f"the buffer of {tap} reaches another tap")
+
+        lines.append(f"* load copy of {tap}")
+        for kind, name, pins, rest in devices:
+            mapped = [local(net) for net in pins]
+            lines.append(f"x{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+        for kind, name, pins, rest in gates:
+            bulk = local(pins[3]) if pins[3] in rails else "0"
+            mapped = [bulk, local(pins[1]), bulk, bulk]
+            lines.append(f"x{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+        for kind, name, pins, rest in elements:
+            if kind != "c" or not set(pins) & nets:
+                continue
+            mapped = [local(net) if net in nets or net in rails else "0" for net in pins]
+            if mapped[0] != mapped[1]:
+                lines.append(f"c{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+    return lines
+
+
 # Running line: levels, reference edges and the bias-path step
 def band_period(band):
     """Reference period at a band's window centre, from its gain against band 3's"""
@@ -284,7 +442,7 @@ def reference_source(vdd, sources, periods):
     return f"vsource src 0 {pwl(edges)}"
 
 
-def line_include(vdd, band, lag=False):
+def line_include(vdd, band, lag=False, loads=()):
     levels, _, sources, periods, stop, lag_at = line_schedule(vdd, band, lag)
 
     # vc steps between levels in 50 ps
@@ -295,11 +453,12 @@ def line_include(vdd, band, lag=False):
     lines += logic("trim1", vdd if band >= 2 else 0.0) + logic("trim0", vdd if band % 2 else 0.0)
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
+    lines += list(loads)
     step = round(band_period(band) / STEPS_PER_CYCLE / 1e-12) * 1e-12
     return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
 
-def top_include(vdd):
+def top_include(vdd, loads=()):
     levels, bands, sources, periods, stop = top_schedule(vdd)
 
     # Trim bits step with each band, behind the logic's resistance
@@ -313,6 +472,7 @@ def top_include(vdd):
                   f"c{name} {name} 0 {LOGIC_LOAD}"]
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
+    lines += list(loads)
     step = round(band_period(tekmel_model.BANDS - 1) * TOP_SHARE / STEPS_PER_CYCLE / 1e-12) * 1e-12
     return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
@@ -714,8 +874,9 @@ def need(figures, name, deck):
 def line_run(setup, band):
     """Delays of every level of one band, and the bias-path step in band 3"""
     lag = band == LAG_BAND
-    folder, _ = run_bench(setup, "model_line.sp", line_include(setup.vdd, band, lag),
-                         name=f"line_b{band}")
+    folder, _ = run_bench(setup, "model_line.sp",
+                          line_include(setup.vdd, band, lag, setup.tap_loads()),
+                          name=f"line_b{band}")
     levels, curve, sources, _, stop, lag_at = line_schedule(setup.vdd, band, lag)
     data = rawfile.read(folder / "line.raw")
     half = setup.vdd / 2
@@ -734,7 +895,8 @@ def line_run(setup, band):
 
 def top_run(setup):
     """Delay of every band at VDD"""
-    folder, _ = run_bench(setup, "model_line.sp", top_include(setup.vdd), name="line_top")
+    folder, _ = run_bench(setup, "model_line.sp", top_include(setup.vdd, setup.tap_loads()),
+                          name="line_top")
     levels, bands, sources, _, stop = top_schedule(setup.vdd)
     data = rawfile.read(folder / "line.raw")
     half = setup.vdd / 2

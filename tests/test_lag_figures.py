@@ -141,3 +141,105 @@ def test_bandwidth_rows_carry_peaking_at_the_larger_beta():
     params.lag = geometric(0.36)
     for f_ref, band, vc, _, _, beta_low, beta_high, code, peaking in mb.bandwidths(params):
         assert peaking == pytest.approx(tm.peaking_db(max(beta_low, beta_high), params.lag))
+
+
+# Tap load copy
+BUFFER = """.subckt buffer a y vdd vss
+XMN m a vss vss sg13_lv_nmos w=1u l=1u ; input
+XMP m a vdd vdd sg13_lv_pmos w=2u l=0.3u
+XON y m vss vss sg13_lv_nmos w=1u l=0.13u
+XOP y m vdd vdd sg13_lv_pmos w=2u l=0.13u
+Cm m vss 1f
+.ends buffer
+.subckt gate a b y vdd vss
+XNA y a x vss sg13_lv_nmos w=2u l=0.5u
+XNB x b vss vss sg13_lv_nmos w=3u l=0.5u
+XPA y a vdd vdd sg13_lv_pmos w=1u l=0.5u
+XPB y b vdd vdd sg13_lv_pmos w=4u l=0.13u
+.ends gate
+"""
+
+
+def combiner_text(taps=17, extra=""):
+    ports = " ".join(f"tap{k}" for k in range(taps))
+    lines = [BUFFER, f".subckt combiner {ports}", "+ ck vdd vss"]
+    for k in range(taps):
+        lines.append(f"Xb{k} tap{k} b{k} vdd vss buffer")
+        lines.append(f"Cw{k} tap{k} vss {k + 1}f")
+    for k in range(taps - 1):
+        lines.append(f"Xg{k} b{k} b{k + 1} s{k} vdd vss gate")
+        lines.append(f"Cs{k} s{k} b{k} 0.5f")
+    lines.append("Ccouple tap3 tap4 0.2f")
+    lines.append(extra)
+    lines.append(".ends combiner")
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(tmp_path, text):
+    (tmp_path / "combiner.spice").write_text(text)
+    top = tmp_path / "leaves.spice"
+    top.write_text(".include combiner.spice\n")
+    return top
+
+
+def copy_of(lines, tap):
+    start = lines.index(f"* load copy of tap{tap}")
+    rest = lines[start + 1:]
+    end = next((k for k, line in enumerate(rest) if line.startswith("* load copy")), len(rest))
+    return rest[:end]
+
+
+def test_tap_load_copy_holds_the_buffer_its_wires_and_the_gates_it_drives(tmp_path):
+    lines = mb.tap_load_lines(write_netlist(tmp_path, combiner_text()))
+    assert sum(line.startswith("* load copy") for line in lines) == 17
+    copy = copy_of(lines, 4)
+    for line in copy:
+        print(line)
+    devices = [line.split() for line in copy if line.startswith("x")]
+    assert len(devices) == 4 + 4
+    buffer = [d for d in devices if "_xb4_" in d[0]]
+    assert [d[1:5] for d in buffer] == [["l4_xb4_m", "tap4", "0", "0"],
+                                        ["l4_xb4_m", "tap4", "vdd", "vdd"],
+                                        ["l4_b4", "l4_xb4_m", "0", "0"],
+                                        ["l4_b4", "l4_xb4_m", "vdd", "vdd"]]
+    assert "w=2u" in buffer[1] and "l=0.3u" in buffer[1]
+
+    # b4 is input b of gate 3 and input a of gate 4, each device on its own rail
+    gates = {d[0].split("_", 1)[1]: d[1:5] for d in devices if d not in buffer}
+    assert gates == {"xg3_xnb": ["0", "l4_b4", "0", "0"], "xg3_xpb": ["vdd", "l4_b4", "vdd", "vdd"],
+                     "xg4_xna": ["0", "l4_b4", "0", "0"], "xg4_xpa": ["vdd", "l4_b4", "vdd", "vdd"]}
+
+    # Wires: the tap's own, the inner node's, the gate output's and the neighbour tap's to ground
+    caps = sorted(" ".join(line.split()[1:]) for line in copy if line.startswith("c"))
+    assert caps == ["0 l4_b4 0.5f", "0 tap4 0.2f", "l4_xb4_m 0 1f", "tap4 0 5f"]
+
+
+def test_tap_load_copy_reads_a_flat_netlist(tmp_path):
+    ports = " ".join(f"tap{k}" for k in range(17))
+    body = []
+    for k in range(17):
+        body += [f"X{4 * k} m{k} tap{k} vss vss sg13_lv_nmos w=1u l=1u",
+                 f"X{4 * k + 1} m{k} tap{k} vdd vdd sg13_lv_pmos w=2u l=0.3u",
+                 f"X{4 * k + 2} b{k} m{k} vss vss sg13_lv_nmos w=1u l=0.13u",
+                 f"X{4 * k + 3} b{k} m{k} vdd vdd sg13_lv_pmos w=2u l=0.13u",
+                 f"Cw{k} b{k} vss 3f"]
+    text = f".subckt combiner {ports} ck vdd vss\n" + "\n".join(body) + "\n.ends combiner\n"
+    lines = mb.tap_load_lines(write_netlist(tmp_path, text))
+    copy = copy_of(lines, 16)
+    assert [line.split()[1:5] for line in copy if line.startswith("x")][2] == \
+        ["l16_b16", "l16_m16", "0", "0"]
+    assert [line.split()[1:] for line in copy if line.startswith("c")] == [["l16_b16", "0", "3f"]]
+
+
+def test_tap_load_copy_refuses_a_missing_or_broken_combiner(tmp_path):
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(tmp_path / "none.spice")
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(write_netlist(tmp_path, BUFFER))
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(write_netlist(tmp_path, combiner_text(taps=16)))
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(write_netlist(tmp_path, combiner_text(extra="Xr tap5 vss rppd w=1u l=2u")))
+    broken = combiner_text().replace("Xb7 tap7 b7 vdd vss buffer", "")
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(write_netlist(tmp_path, broken))

@@ -449,7 +449,7 @@ def test_starts_cover_the_range_ends_and_the_slow_edges():
 def test_bandwidths_take_the_worst_pump_side():
     params = tm.nominal()
     found = mb.bandwidths(params, calibrated=False)
-    for f_ref, band, vc, bw_low, bw_high, beta_low, beta_high, code in found:
+    for f_ref, band, vc, bw_low, bw_high, beta_low, beta_high, code, _ in found:
         assert bw_low <= bw_high and beta_low <= beta_high
         assert params.v_lo - params.track_v < vc < params.v_hi + params.track_v
         assert code == 8
