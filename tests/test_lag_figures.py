@@ -138,7 +138,7 @@ def test_start_residuals_take_the_calibrated_code_at_both_ends():
 
 def test_bandwidth_rows_carry_peaking_at_the_larger_beta():
     params = tm.nominal()
-    params.lag = geometric(0.36)
+    params.lag = [0.36, 0.8, 0.95]
     for f_ref, band, vc, _, _, beta_low, beta_high, code, peaking in mb.bandwidths(params):
         assert peaking == pytest.approx(tm.peaking_db(max(beta_low, beta_high), params.lag))
 

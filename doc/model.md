@@ -38,6 +38,8 @@ The calibration fields of `Params` are optional, so a parameter file without the
 | `Loop(params, f_ref, vc0, phase0_s, seed)` | The loop. `phase0_s` shifts the edges already in the line at the start, and `seed` sets the comparator's power-up state inside its hysteresis |
 | `Loop.cycle(pre, run, track, trim, gcal=0, gain=8)` | One reference period at a gain code, with the calibration sink on while gcal is high. Returns `vc`, `vc_high`, `vc_low`, `error_s` (t(tap 16) - t(next tap 0)), `out_rise_s` (relative to this period's tap 0 edge) and `delay_s` |
 | `bandwidth_hz(beta, f_ref, lag)` | Exact 3 dB point of beta·L(z)/(z - 1 + beta·L(z)), with L = 1 when no lag is given |
+| `peaking_db(beta, lag)` | Largest gain of the same transfer in dB, 0 without peaking and infinite for an unstable loop |
+| `start_fit(params, band, f_ref, code=8, e0_s=-0.3e-9, cycles=40)` | The loop bench's start run in the model, fitted with `measure.fit_decay` over cycles 5 to 39. Returns the fit and the errors |
 | `calibrate(params, f_ref)` | Count, code and failure of the gain calibration, as above |
 | `loop_beta(params, band, f_ref, pump="mean", code=8)` | β = G·Icp·\|dD/dvc\|/C at the band's lock point, with Icp at the code |
 | `step_response(params, band, f_ref, e0_s, cycles, code=8)` | Phase errors of a start e0 from lock at a gain code, armed as the loop bench arms the transistor loop |
@@ -53,7 +55,7 @@ The calibration fields of `Params` are optional, so a parameter file without the
 
 | Deck | What it gives |
 |---|---|
-| `benches/model_line.sp`, one run a band | D_b(vc) on a running line driven by the VIC, with the combiner's tap buffers and the disarmed detector on tap 0 and tap 16. vc takes three levels (0.50, 0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
+| `benches/model_line.sp`, one run a band | D_b(vc) on a running line driven by the VIC, with a copy of the combiner's tap loads and the disarmed detector on tap 0 and tap 16. vc takes three levels (0.50, 0.39 and 0.28·VDD), three edges a level, on a reference that is low for 60 % of its period. In band 3 the same run steps vc by 10 mV at 62.5 MHz for the bias path's shares, taken against the edges just before the step |
 | `benches/model_line.sp`, run `line_top` | The delay at VDD in band 3 and then band 1, four and five edges |
 | `benches/model_bias.sp` | vbn and vbp against vc in every band (DC). Each band's levels are joined by interpolating the log of the delay against vbn - vbp, which keeps the slope through the knee and near VDD. Bands 0 and 2 have no VDD level of their own and take the VDD levels of bands 3 and 1 above their own levels, placed on their own sweep by vbn - vbp |
 | `benches/model_pump.sp` | Icp_up, Icp_dn and the calibration sink (gcal high, code 8) against vc, each pump fed by its own VIC (DC) |
@@ -62,7 +64,7 @@ The calibration fields of `Params` are optional, so a parameter file without the
 | `benches/model_pfd.sp` | One detector and pump, edge pairs -200 to +200 ps apart in turn: the UP less DN gate width at each error and the widths at zero error, taken as the reset pulse |
 | `benches/model_window.sp` | Trip points, hysteresis and the track widening, with slow ramps |
 
-Each deck reads a small `.inc` file that the script writes into the deck's run folder, so you can rerun it there with `ngspice -b`. The DC decks find their operating points by source stepping alone, because both kinds of gmin stepping fail on the VIC and pump at the window centre after about 30 s, and a gain bit's jump in the gain sweep needs a new operating point each time. A DC deck that fails that way is run once more with gmin stepping, and a transient that stops on a time step too small is run once more with gear integration. The line and detector transients use the KLU solver. Every run is a transistor simulation of the corner, with nothing kept from an earlier run. A failed measure, an edge lost in the line, a zero calibration sink or a delay that rises with vc stops the bench with a non-zero exit. At most two simulator processes run side by side, and the bench prints `cpu_minutes` as it ends.
+Each deck reads a small `.inc` file that the script writes into the deck's run folder, so you can rerun it there with `ngspice -b`. The line deck's tap loads are copied into that file from the combiner among the leaves (the drawn one under sign-off). Each tap gets its buffer's two stages, every capacitor on their nets with its far end taken as ground, and the gates that the buffer's output drives, with their other terminals on their bulk rail. The latches and the merge tree are left out, so the copy follows the combiner's sizes and costs a small part of its simulation time. The DC decks find their operating points by source stepping alone, because both kinds of gmin stepping fail on the VIC and pump at the window centre after about 30 s, and a gain bit's jump in the gain sweep needs a new operating point each time. A DC deck that fails that way is run once more with gmin stepping, and a transient that stops on a time step too small is run once more with gear integration. The line and detector transients use the KLU solver. Every run is a transistor simulation of the corner, with nothing kept from an earlier run. A failed measure, an edge lost in the line, a zero calibration sink or a delay that rises with vc stops the bench with a non-zero exit. At most two simulator processes run side by side, and the bench prints `cpu_minutes` as it ends.
 
 The model part then prints the rows below.
 
@@ -71,6 +73,10 @@ The model part then prints the rows below.
 | `lock_time_us` | Worst lock time from wake-up over 200 fixed-seed starts, band search included. A start that never locks counts as 1,200 reference periods |
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
 | `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
+| `peaking_db` | Largest gain of the closed-loop transfer with the measured lag over the same references, bands and both pump sides. The plan holds it to 0.5 dB |
+| `fit_residual_ps` | rms residual of the loop bench's fit (e_n = s + A·(1 - β)^n over cycles 5 to 39) of a -0.3 ns start run in the model with the measured lag, at 62.5 and 40 MHz in every band that holds the reference inside the window, the worse of all. The plan holds it to 1 ps |
+
+The two lag figures replace a fixed share for the first edge. A sampled loop whose correction reaches a share s on the first edge and 1 - (1 - s)^k by edge k has no peaking at s ≥ 0.5 up to β = 0.34, and 0.07, 0.34, 0.61 and 1.1 dB at s = 0.36 for β = 0.25, 0.30, 0.34 and 0.41. Peaking alone misses what a slow bias path does to the lock rule. At β = 0.19 and s = 0.36 there is no peaking, yet the start leaves 4.4 ps rms around the fit and a false static error of 3.1 ps. `tests/test_lag_figures.py` checks these answers.
 
 The bandwidth rows take β at the code that `calibrate()` picks for each reference, so they show the spread that remains after calibration. The bench also prints the calibration's count and code at 62.5 MHz (`cal_count_high`, `cal_code_high`) and at 40 MHz (`cal_count_low`, `cal_code_low`). `--uncalibrated` models every reference at code 8 instead, for comparison.
 
