@@ -384,3 +384,26 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+
+## Lag figures and the model bench's line load
+
+**Lag judged by its effect on the loop.** The bias path's first-edge budget of 75 % was set for an uncalibrated β up to 0.5 and is replaced by two figures that the model bench prints at every corner. `peaking_db` is the largest gain of β·L(z)/(z - 1 + β·L(z)) over every reference from 40 to 62.5 MHz, every band whose lock point lies inside the window and both pump sides, with L(z) built from the shares that the line run measures after its 10 mV step and β at the code that the model's calibration picks. An unstable loop reads infinite peaking. `fit_residual_ps` runs the loop bench's -0.3 ns start through the model with the same lag at the 62.5 and 40 MHz codes, in every band that holds the reference inside the window, fits it with `measure.fit_decay` over cycles 5 to 39 as the loop bench does, and prints the largest rms residual. With a lag that reaches 1 - (1 - s)^k by edge k the model gives 0.07, 0.34, 0.61 and 1.12 dB at s = 0.36 for β = 0.25, 0.30, 0.34 and 0.41, under 0.002 dB at s = 0.5 up to β = 0.34, and 4.37 ps of residual with a false static error of 3.07 ps at β = 0.19 and s = 0.36. `tests/test_lag_figures.py` holds these cases.
+
+At tt (`signoff sim signoff/tekmel.toml model --corner tt`, drawn combiner, `--workers 1`) the line run measured 263.9 ps of delay change for 10 mV, with 73.7 % of it on the first edge and 97.3 % on the second. Peaking is 0 dB everywhere, and the worst residual is 0.110 ps (62.5 MHz, band 3, code 9), against 0.5 dB and 1 ps. The same figures on the parameters of the run before the deck change below read 0 dB and 0.107 ps, with 75.8 % and 99.8 %. Slow was not run.
+
+**Line deck without the combiner.** `benches/model_line.sp` carried the whole extracted combiner on the taps, and at tt its five line runs took 1038 of the bench's 1212 s of simulator time. The deck now carries a copy of each tap's load, which the bench takes from the combiner netlist that it is given: the tap buffer's two stages, every capacitor on their nets with the far end grounded, and the set and reset gates that the buffer drives, with their other terminals on their bulk rail. The latches and the merge tree no longer run. At tt the line runs fell to 664 s and the bench from 22.5 to 15.8 CPU-minutes, still over its share of 12. The model part in Python takes about 1 CPU-minute of that.
+
+The copy lengthens the delays slightly, because switching neighbours' coupling counts as ground.
+
+| Band | vc (V) | Whole combiner (ns) | Tap load copy (ns) | Change |
+|---|---|---|---|---|
+| 3 | 0.600 | 10.4910 | 10.5068 | +0.15 % |
+| 3 | 0.468 | 13.1239 | 13.1497 | +0.20 % |
+| 3 | 0.336 | 18.1359 | 18.1487 | +0.07 % |
+| 2 | 0.468 | 16.5989 | 16.6246 | +0.15 % |
+| 1 | 0.600 | 16.1331 | 16.1728 | +0.25 % |
+| 1 | 0.336 | 30.9079 | 30.8898 | -0.06 % |
+| 0 | 0.336 | 39.5946 | 39.5971 | +0.01 % |
+| 3 | 1.200 | 5.1282 | 5.1273 | -0.02 % |
+
+The model's figures at tt moved as follows: bw_min_mhz from 1.787 to 1.798, bw_max_mhz from 2.757 to 2.759, lock_time_us 4.825 and false_locks 0 both times, calibration codes 9 and 4 both times. The model-row fault (`tests/faults/window_ladder_width.patch`) was checked by running the window deck at tt with the patched ladder and modelling both parameter sets with its thresholds (`--params`): bw_max_mhz reads 4.045 with the whole combiner and 4.097 with the copy, both over the 4 MHz limit, so the fault is still caught. A full bench run under the fault was not made.
