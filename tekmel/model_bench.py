@@ -338,9 +338,14 @@ def tap_load_lines(netlist):
     if len(taps) != 17 or "vdd" not in ports or "vss" not in ports:
         raise RuntimeError(f"the {COMBINER} ports {ports} lack tap0 to tap16, vdd or vss")
     elements = flat_elements(cells, COMBINER)
+    # Refuse a tap that reaches anything but a gate or a capacitor
     for element in elements:
         if element[0] == "x" and not mos(element) and set(element[2]) & set(taps):
             raise RuntimeError(f"no load copy for {element[1]} on a tap")
+        if mos(element) and {element[2][0], element[2][2]} & set(taps):
+            raise RuntimeError(f"{element[1]} has its channel on a tap")
+        if element[0] == "r" and set(element[2]) & set(taps):
+            raise RuntimeError(f"no load copy for resistor {element[1]} on a tap")
     rails = {"vdd": "vdd", "vss": "0"}
 
     lines = []

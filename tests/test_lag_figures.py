@@ -240,6 +240,9 @@ def test_tap_load_copy_refuses_a_missing_or_broken_combiner(tmp_path):
         mb.tap_load_lines(write_netlist(tmp_path, combiner_text(taps=16)))
     with pytest.raises(RuntimeError):
         mb.tap_load_lines(write_netlist(tmp_path, combiner_text(extra="Xr tap5 vss rppd w=1u l=2u")))
+    with pytest.raises(RuntimeError):
+        mb.tap_load_lines(write_netlist(tmp_path, combiner_text(
+            extra="Xpass tap5 b6 b5 vss sg13_lv_nmos w=1u l=0.13u")))
     broken = combiner_text().replace("Xb7 tap7 b7 vdd vss buffer", "")
     with pytest.raises(RuntimeError):
         mb.tap_load_lines(write_netlist(tmp_path, broken))

@@ -391,7 +391,7 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 At tt (`signoff sim signoff/tekmel.toml model --corner tt`, drawn combiner, `--workers 1`) the line run measured 263.9 ps of delay change for 10 mV, with 73.7 % of it on the first edge and 97.3 % on the second. Peaking is 0 dB everywhere, and the worst residual is 0.110 ps (62.5 MHz, band 3, code 9), against 0.5 dB and 1 ps. The same figures on the parameters of the run before the deck change below read 0 dB and 0.107 ps, with 75.8 % and 99.8 %. Slow was not run.
 
-**Line deck without the combiner.** `benches/model_line.sp` carried the whole extracted combiner on the taps, and at tt its five line runs took 1038 of the bench's 1212 s of simulator time. The deck now carries a copy of each tap's load, which the bench takes from the combiner netlist that it is given: the tap buffer's two stages, every capacitor on their nets with the far end grounded, and the set and reset gates that the buffer drives, with their other terminals on their bulk rail. The latches and the merge tree no longer run. At tt the line runs fell to 664 s and the bench from 22.5 to 15.8 CPU-minutes, still over its share of 12. The model part in Python takes about 1 CPU-minute of that.
+**Line deck without the combiner.** `benches/model_line.sp` carried the whole extracted combiner on the taps, and at tt its five line runs took 1117 of the bench's 1285 s of simulator time. The deck now carries a copy of each tap's load, which the bench takes from the combiner netlist that it is given: the tap buffer's two stages, every capacitor on their nets with the far end grounded, and the set and reset gates that the buffer drives, with their other terminals on their bulk rail. The latches and the merge tree no longer run. At tt the line runs fell to 664 of 858 s and the bench from 22.5 to 15.8 CPU-minutes, still over its share of 12. The line runs now take fewer time points (2926 against 4004 in band 0), but each point still costs about 44 ms, most of it in the VIC (413 devices) and the detector held in reset (112), which the deck keeps because they set the bias and load tap 0 and tap 16. The model part in Python takes about 1.5 CPU-minutes.
 
 The copy lengthens the delays slightly, because switching neighbours' coupling counts as ground.
 
