@@ -389,7 +389,7 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Lag judged by its effect on the loop.** The bias path's first-edge budget of 75 % was set for an uncalibrated β up to 0.5 and is replaced by two figures that the model bench prints at every corner. `peaking_db` is the largest gain of β·L(z)/(z - 1 + β·L(z)) over every reference from 40 to 62.5 MHz, every band whose lock point lies inside the window and both pump sides, with L(z) built from the shares that the line run measures after its 10 mV step and β at the code that the model's calibration picks. An unstable loop reads infinite peaking. `fit_residual_ps` runs the loop bench's -0.3 ns start through the model with the same lag at the 62.5 and 40 MHz codes, in every band that holds the reference inside the window, fits it with `measure.fit_decay` over cycles 5 to 39 as the loop bench does, and prints the largest rms residual. With a lag that reaches 1 - (1 - s)^k by edge k the model gives 0.07, 0.34, 0.61 and 1.12 dB at s = 0.36 for β = 0.25, 0.30, 0.34 and 0.41, under 0.002 dB at s = 0.5 up to β = 0.34, and 4.37 ps of residual with a false static error of 3.07 ps at β = 0.19 and s = 0.36. `tests/test_lag_figures.py` holds these cases.
 
-At tt (`signoff sim signoff/tekmel.toml model --corner tt`, drawn combiner, `--workers 1`) the line run measured 263.9 ps of delay change for 10 mV, with 73.7 % of it on the first edge and 97.3 % on the second. Peaking is 0 dB everywhere, and the worst residual is 0.110 ps (62.5 MHz, band 3, code 9), against 0.5 dB and 1 ps. The same figures on the parameters of the run before the deck change below read 0 dB and 0.107 ps, with 75.8 % and 99.8 %. Slow was not run.
+At tt (`signoff sim signoff/tekmel.toml model --corner tt`, drawn combiner, `--workers 1`) the line run measured 263.9 ps of delay change for 10 mV, with 73.7 % of it on the first edge and 97.3 % on the second. Peaking is 0 dB everywhere, and the worst residual is 0.110 ps (62.5 MHz, band 3, code 9), against 0.5 dB and 1 ps. The same figures on the parameters of the run before the deck change below read 0 dB and 0.107 ps, with 75.8 % and 99.8 %. At fast the line run measured 282.0 ps for 10 mV with 87.8 % on the first edge and 99.5 % on the second, and the bench read 0 dB and 0.033 ps (62.5 MHz, band 3, code 7). Slow was not run on these circuits, and it is the corner where the first calibrated design's lag was slowest (36.3 % on the first edge).
 
 **Line deck without the combiner.** `benches/model_line.sp` carried the whole extracted combiner on the taps, and at tt its five line runs took 1117 of the bench's 1285 s of simulator time. The deck now carries a copy of each tap's load, which the bench takes from the combiner netlist that it is given: the tap buffer's two stages, every capacitor on their nets with the far end grounded, and the set and reset gates that the buffer drives, with their other terminals on their bulk rail. The latches and the merge tree no longer run. At tt the line runs fell to 664 of 858 s and the bench from 22.5 to 15.8 CPU-minutes, still over its share of 12. The line runs now take fewer time points (2926 against 4004 in band 0), but each point still costs about 44 ms, most of it in the VIC (413 devices) and the detector held in reset (112), which the deck keeps because they set the bias and load tap 0 and tap 16. The model part in Python takes about 1.5 CPU-minutes.
 
@@ -406,4 +406,16 @@ The copy lengthens the delays slightly, because switching neighbours' coupling c
 | 0 | 0.336 | 39.5946 | 39.5971 | +0.01 % |
 | 3 | 1.200 | 5.1282 | 5.1273 | -0.02 % |
 
-The model's figures at tt moved as follows: bw_min_mhz from 1.787 to 1.798, bw_max_mhz from 2.757 to 2.759, lock_time_us 4.825 and false_locks 0 both times, calibration codes 9 and 4 both times. The model-row fault (`tests/faults/window_ladder_width.patch`) was checked by running the window deck at tt with the patched ladder and modelling both parameter sets with its thresholds (`--params`): bw_max_mhz reads 4.045 with the whole combiner and 4.097 with the copy, both over the 4 MHz limit, so the fault is still caught. A full bench run under the fault was not made.
+The model's figures at tt moved as follows: bw_min_mhz from 1.787 to 1.798, bw_max_mhz from 2.757 to 2.759, lock_time_us 4.825 and false_locks 0 both times, calibration codes 9 and 4 both times. The model-row fault (`tests/faults/window_ladder_width.patch`) was checked by running the window deck at tt with the patched ladder and modelling both parameter sets with its thresholds (`--params`): bw_max_mhz reads 4.045 with the whole combiner and 4.097 with the copy, both over the 4 MHz limit, so the fault is still caught. At fast the same check reads 4.571 MHz with the copy (3.274 MHz without the fault). A full bench run under the fault was not made.
+
+| Figure | tt, whole combiner | tt, tap load copy | fast, tap load copy |
+|---|---|---|---|
+| cpu_minutes | 22.48 | 15.80 | 18.50 |
+| lock_time_us | 4.825 | 4.825 | 4.585 |
+| false_locks | 0 | 0 | 0 |
+| bw_min_mhz | 1.787 | 1.798 | 1.978 |
+| bw_max_mhz | 2.757 | 2.759 | 3.274 |
+| peaking_db | 0 | 0 | 0 |
+| fit_residual_ps | 0.107 | 0.110 | 0.033 |
+
+Every run was `signoff sim signoff/tekmel.toml model` with the bench at `--workers 1`, on a machine shared with other simulations (load average about 6 to 7 on 8 cores). The whole-combiner figures for peaking_db and fit_residual_ps come from the model part run on that run's saved parameters with `--params`.
