@@ -418,4 +418,15 @@ The model's figures at tt moved as follows: bw_min_mhz from 1.787 to 1.798, bw_m
 | peaking_db | 0 | 0 | 0 |
 | fit_residual_ps | 0.107 | 0.110 | 0.033 |
 
+At fast the whole-combiner deck was run for bands 3, 0 and 1 and then stopped, so it gives no bench figures. Its line runs took 417, 290 and 410 s of simulator time against 265, 155 and 129 s with the copy, and the delays agree within 0.18 %.
+
+| Band | vc (V) | Whole combiner, fast (ns) | Tap load copy, fast (ns) | Change |
+|---|---|---|---|---|
+| 3 | 0.630 | 10.0226 | 10.0405 | +0.18 % |
+| 3 | 0.491 | 12.9866 | 12.9889 | +0.02 % |
+| 3 | 0.353 | 18.7772 | 18.7834 | +0.03 % |
+| 0 | 0.491 | 29.1473 | 29.1540 | +0.02 % |
+| 0 | 0.353 | 41.9301 | 41.9177 | -0.03 % |
+| 1 | 0.353 | 33.2269 | 33.1866 | -0.12 % |
+
 Every run was `signoff sim signoff/tekmel.toml model` with the bench at `--workers 1`, on a machine shared with other simulations (load average about 6 to 7 on 8 cores). The whole-combiner figures for peaking_db and fit_residual_ps come from the model part run on that run's saved parameters with `--params`.
