@@ -160,6 +160,13 @@ class Setup:
         self.corner = corner
         self.workers = WORKERS
         self.calibrated = True
+        self._tap_loads = None
+
+    def tap_loads(self):
+        """Load copy of every tap from the combiner among the leaves, made once"""
+        if self._tap_loads is None:
+            self._tap_loads = tap_load_lines(self.leaves)
+        return self._tap_loads
 
     def views(self):
         """Header and netlist includes that every deck of benches/ reads"""
@@ -225,6 +232,162 @@ def gain_bits(code, vdd):
     return [(f"gain{bit}", vdd if code >> bit & 1 else 0.0) for bit in (3, 2, 1, 0)]
 
 
+# Tap loads of the combiner
+# The line deck carries a copy of what each tap drives in the combiner netlist that
+# the bench is given: the two stages of the tap buffer, every capacitor on their
+# nets with its far end taken as ground, and the gates that the buffer's output
+# drives, their other terminals on their bulk rail. The latches and the tree stay
+# out, so the copy follows any resizing without a size written here.
+LOAD_STAGES = 2
+COMBINER = "combiner"
+
+
+def netlist_lines(path, seen=None):
+    """Lines of a netlist and of every file it includes, continuations joined, comments dropped"""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.exists():
+        raise RuntimeError(f"netlist {path} is missing")
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = raw.split(";")[0].split("$ ")[0].rstrip()
+        stripped = text.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+            continue
+        words = stripped.split()
+        if words[0].lower() == ".include":
+            name = words[1].strip("'\"")
+            lines += netlist_lines(path.parent / name, seen)
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def subcircuits(lines):
+    """Ports and body lines of every subcircuit"""
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    return found
+
+
+def flat_elements(cells, name, nets=None, prefix=""):
+    """Kit devices and two-terminal elements of a subcircuit with its instances expanded
+
+    Each element is (kind, name, nets, rest), with nets renamed to the top level.
+    """
+    ports, body = cells[name]
+    nets = nets or {port: port for port in ports}
+
+    def outer(net):
+        net = net.lower()
+        return nets[net] if net in nets else f"{prefix}{net}"
+
+    elements = []
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        if kind == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            model = plain[-1].lower()
+            pins = plain[:-1]
+            rest = [model] + [w for w in words[1:] if "=" in w]
+            if model in cells:
+                inner_ports = cells[model][0]
+                if len(inner_ports) != len(pins):
+                    raise RuntimeError(f"{words[0]} has {len(pins)} pins, {model} {len(inner_ports)}")
+                mapping = {port: outer(pin) for port, pin in zip(inner_ports, pins)}
+                elements += flat_elements(cells, model, mapping, f"{prefix}{words[0].lower()}.")
+            else:
+                elements.append(("x", prefix + words[0].lower(), [outer(p) for p in pins], rest))
+        elif kind in "cr":
+            elements.append((kind, prefix + words[0].lower(), [outer(words[1]), outer(words[2])],
+                             words[3:]))
+        else:
+            raise RuntimeError(f"{name}: no load copy for element {words[0]}")
+    return elements
+
+
+def mos(element):
+    kind, _, nets, rest = element
+    return kind == "x" and len(nets) == 4 and ("nmos" in rest[0] or "pmos" in rest[0])
+
+
+def tap_load_lines(netlist):
+    """SPICE lines of a load copy for every tap, from the combiner in the netlist"""
+    cells = subcircuits(netlist_lines(netlist))
+    if COMBINER not in cells:
+        raise RuntimeError(f"{netlist} holds no {COMBINER} subcircuit")
+    ports = cells[COMBINER][0]
+    taps = [port for port in ports if re.fullmatch(r"tap\d+", port)]
+    if len(taps) != 17 or "vdd" not in ports or "vss" not in ports:
+        raise RuntimeError(f"the {COMBINER} ports {ports} lack tap0 to tap16, vdd or vss")
+    elements = flat_elements(cells, COMBINER)
+    # Refuse a tap that reaches anything but a gate or a capacitor
+    for element in elements:
+        if element[0] == "x" and not mos(element) and set(element[2]) & set(taps):
+            raise RuntimeError(f"no load copy for {element[1]} on a tap")
+        if mos(element) and {element[2][0], element[2][2]} & set(taps):
+            raise RuntimeError(f"{element[1]} has its channel on a tap")
+        if element[0] == "r" and set(element[2]) & set(taps):
+            raise RuntimeError(f"no load copy for resistor {element[1]} on a tap")
+    rails = {"vdd": "vdd", "vss": "0"}
+
+    lines = []
+    for tap in taps:
+        def local(net, tap=tap):
+            if net in rails:
+                return rails[net]
+            if net == tap:
+                return tap
+            return f"l{tap[3:]}_" + re.sub(r"[^a-z0-9_]", "_", net)
+
+        # Follow the buffer's stages from the tap
+        nets, devices, front = {tap}, [], {tap}
+        for _ in range(LOAD_STAGES):
+            stage = [e for e in elements if mos(e) and e[2][1] in front and e not in devices]
+            devices += stage
+            front = {net for e in stage for net in (e[2][0], e[2][2])
+                     if net not in rails and net not in nets}
+            nets |= front
+        if len(devices) < 2 * LOAD_STAGES:
+            raise RuntimeError(f"{tap} drives {len(devices)} devices in the {COMBINER}")
+        gates = [e for e in elements if mos(e) and e[2][1] in nets and e not in devices]
+        if any(set(e[2]) & set(taps) - {tap} for e in devices):
+            raise RuntimeError(f"the buffer of {tap} reaches another tap")
+
+        lines.append(f"* load copy of {tap}")
+        for kind, name, pins, rest in devices:
+            mapped = [local(net) for net in pins]
+            lines.append(f"x{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+        for kind, name, pins, rest in gates:
+            bulk = local(pins[3]) if pins[3] in rails else "0"
+            mapped = [bulk, local(pins[1]), bulk, bulk]
+            lines.append(f"x{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+        for kind, name, pins, rest in elements:
+            if kind != "c" or not set(pins) & nets:
+                continue
+            mapped = [local(net) if net in nets or net in rails else "0" for net in pins]
+            if mapped[0] != mapped[1]:
+                lines.append(f"c{tap}_{name.replace('.', '_')} {' '.join(mapped)} {' '.join(rest)}")
+    return lines
+
+
 # Running line: levels, reference edges and the bias-path step
 def band_period(band):
     """Reference period at a band's window centre, from its gain against band 3's"""
@@ -284,7 +447,7 @@ def reference_source(vdd, sources, periods):
     return f"vsource src 0 {pwl(edges)}"
 
 
-def line_include(vdd, band, lag=False):
+def line_include(vdd, band, lag=False, loads=()):
     levels, _, sources, periods, stop, lag_at = line_schedule(vdd, band, lag)
 
     # vc steps between levels in 50 ps
@@ -295,11 +458,12 @@ def line_include(vdd, band, lag=False):
     lines += logic("trim1", vdd if band >= 2 else 0.0) + logic("trim0", vdd if band % 2 else 0.0)
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
+    lines += list(loads)
     step = round(band_period(band) / STEPS_PER_CYCLE / 1e-12) * 1e-12
     return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
 
-def top_include(vdd):
+def top_include(vdd, loads=()):
     levels, bands, sources, periods, stop = top_schedule(vdd)
 
     # Trim bits step with each band, behind the logic's resistance
@@ -313,6 +477,7 @@ def top_include(vdd):
                   f"c{name} {name} 0 {LOGIC_LOAD}"]
     for name, value in gain_bits(calibration.CAL_CODE, vdd):
         lines += logic(name, value)
+    lines += list(loads)
     step = round(band_period(tekmel_model.BANDS - 1) * TOP_SHARE / STEPS_PER_CYCLE / 1e-12) * 1e-12
     return include_text({"vdd": vdd, "tstep": step, "tstop": stop}, lines, klu=True)
 
@@ -714,8 +879,9 @@ def need(figures, name, deck):
 def line_run(setup, band):
     """Delays of every level of one band, and the bias-path step in band 3"""
     lag = band == LAG_BAND
-    folder, _ = run_bench(setup, "model_line.sp", line_include(setup.vdd, band, lag),
-                         name=f"line_b{band}")
+    folder, _ = run_bench(setup, "model_line.sp",
+                          line_include(setup.vdd, band, lag, setup.tap_loads()),
+                          name=f"line_b{band}")
     levels, curve, sources, _, stop, lag_at = line_schedule(setup.vdd, band, lag)
     data = rawfile.read(folder / "line.raw")
     half = setup.vdd / 2
@@ -734,7 +900,8 @@ def line_run(setup, band):
 
 def top_run(setup):
     """Delay of every band at VDD"""
-    folder, _ = run_bench(setup, "model_line.sp", top_include(setup.vdd), name="line_top")
+    folder, _ = run_bench(setup, "model_line.sp", top_include(setup.vdd, setup.tap_loads()),
+                          name="line_top")
     levels, bands, sources, _, stop = top_schedule(setup.vdd)
     data = rawfile.read(folder / "line.raw")
     half = setup.vdd / 2
@@ -1077,16 +1244,60 @@ def bandwidths(params, count=10, calibrated=True):
             if vc is None or not low < vc < high:
                 continue
             beta_high, _ = tekmel_model.loop_beta(params, band, f_ref, pump="max", **extra)
+            peaking = max(tekmel_model.peaking_db(beta, params.lag)
+                          for beta in (beta_low, beta_high))
             found.append((f_ref, band, vc,
                           tekmel_model.bandwidth_hz(beta_low, f_ref, params.lag),
                           tekmel_model.bandwidth_hz(beta_high, f_ref, params.lag),
-                          beta_low, beta_high, code))
+                          beta_low, beta_high, code, peaking))
     if not found:
         raise RuntimeError("no band holds any reference inside the window")
     covered = {f for f, *_ in found}
     if len(covered) < count:
         print(f"{count - len(covered)} of {count} references have no band inside the window",
               flush=True)
+    return found
+
+
+def worst(cases, name):
+    """The case with the largest first value
+
+    An unstable loop reads an infinite peaking, which stays a figure, but a value
+    that is not a number stops the bench.
+    """
+    cases = list(cases)
+    if not cases:
+        raise RuntimeError(f"no case gives {name}")
+    for case in cases:
+        if math.isnan(case[0]) or case[0] == -math.inf:
+            raise RuntimeError(f"{name} reads {case[0]} at {case[1:]}")
+    return max(cases, key=lambda case: case[0])
+
+
+def start_residuals(params, calibrated=True):
+    """Fit residual of the loop bench's start in every band that holds 62.5 or 40 MHz
+
+    Each reference runs at the code that the calibration picks for it, so the
+    start sees the measured lag at the corner's own loop gain.
+    """
+    low, high = params.v_lo - params.track_v, params.v_hi + params.track_v
+    found = []
+    for f_ref in (F_HIGH, F_LOW):
+        code = calibration.CAL_CODE
+        if calibrated:
+            _, code, fail = tekmel_model.calibrate(params, f_ref)
+            if fail:
+                raise RuntimeError(f"the calibration fails at {f_ref / 1e6:.2f} MHz")
+        bands = [band for band in range(tekmel_model.BANDS)
+                 if (vc := params.lock_vc(band, 1 / f_ref)) is not None and low < vc < high]
+        if not bands:
+            raise RuntimeError(f"no band holds {f_ref / 1e6:.1f} MHz inside the window")
+        for band in bands:
+            fit, _ = tekmel_model.start_fit(params, band, f_ref, code)
+            print(f"start of {tekmel_model.START_ERROR_S * 1e9:.1f} ns at {f_ref / 1e6:.1f} MHz "
+                  f"in band {band}, code {code}: fit residual {fit.rms / PS:.3f} ps, beta "
+                  f"{fit.beta:.3f}, s {fit.s / PS:.2f} ps", flush=True)
+            found.append((fit.rms / PS, f_ref, band, code))
     return found
 
 
@@ -1143,6 +1354,13 @@ def model_figures(params, calibrated=True):
           f"code {low[7]}, beta {low[5]:.3f}", flush=True)
     print(f"highest bandwidth at {high[0] / 1e6:.2f} MHz in band {high[1]}, vc {high[2]:.3f} V, "
           f"code {high[7]}, beta {high[6]:.3f}", flush=True)
+    peak = worst(((item[8], item[0], item[1], item[7]) for item in found), "peaking_db")
+    print(f"largest peaking {peak[0]:.3f} dB at {peak[1] / 1e6:.2f} MHz in band {peak[2]}, "
+          f"code {peak[3]}, lag shares "
+          f"{', '.join(f'{100 * x:.1f} %' for x in params.lag)}", flush=True)
+    residual = worst(start_residuals(params, calibrated), "fit_residual_ps")
+    print(f"largest fit residual {residual[0]:.3f} ps at {residual[1] / 1e6:.1f} MHz in band "
+          f"{residual[2]}, code {residual[3]}", flush=True)
     starts = run_starts(params)
     outcomes = [s.outcome for *_, s in starts]
     return {
@@ -1154,6 +1372,8 @@ def model_figures(params, calibrated=True):
         "starts": len(starts),
         "bw_min_mhz": low[3] / 1e6,
         "bw_max_mhz": high[4] / 1e6,
+        "peaking_db": peak[0],
+        "fit_residual_ps": residual[0],
         "beta_min": low[5],
         "beta_max": high[6],
         **{f"cal_{name}_{end}": value
