@@ -30,6 +30,11 @@ F_REF = 62.5e6
 CYCLES = 30
 DELAY_ERROR = -0.3e-9
 
+# Shares of the first error that the fitted decay must carry with its sign,
+# and that s may keep, for the loop to have removed its start
+START_CARRIED = 2 / 3
+START_LEFT = 0.1
+
 # Let the line run four edges before it counts. At tt in band 3 the running
 # delay settled within 1 ps of the ninth edge's by the third edge, at every vc
 # from V_lo to V_hi.
@@ -605,7 +610,24 @@ def figures_of(data, vdd):
 
     settled = tap0[CYCLES - 10:CYCLES + 1]
     result["power_mw"] = measure.power_mw(t, data["i(vsupply)"], vdd, settled[0], settled[-1])
+
+    # Hold lock to a loop that corrected its start. A loop that never corrects fits
+    # a constant with no decay, so a dead pump or an unarmed PFD would read locked.
+    first = float(result["errors_ps"][0])
+    result["start_removed"] = int(removed_start(first, result["amplitude_ps"], result["s_ps"]))
+    result["locked"] = int(result["locked"] and result["start_removed"])
     return result
+
+
+def removed_start(first_error, amplitude, s):
+    """True when the fitted decay carries two thirds of the first error and s under a tenth"""
+    values = np.array([first_error, amplitude, s], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"first error {first_error}, amplitude {amplitude} and s {s} must be finite")
+    if first_error == 0:
+        raise ValueError("the first error is zero, so the loop had no start to remove")
+    carried = amplitude / first_error
+    return bool(carried >= START_CARRIED and abs(s) < START_LEFT * abs(first_error))
 
 
 # Model
@@ -716,7 +738,7 @@ def main():
     print(f"vc_preset_v = {preset:.4f}")
     print(f"delay_slope_ns_per_v = {slope * 1e9:.3f}")
     for key in ("locked", "spe_ps", "dj_pp_ps", "dj_raw_ps", "power_mw", "spur_dbc",
-                "beta", "residual_ps", "tail30_ps"):
+                "beta", "residual_ps", "tail30_ps", "amplitude_ps", "start_removed"):
         if key in result:
             print(f"{key} = {result[key]:.6g}")
 

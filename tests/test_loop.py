@@ -595,12 +595,16 @@ def test_beta_of_the_first_locked_loop():
 
 
 # Loop figures
-def traces(far_drops_edge):
-    """Saved traces of an ideal locked loop, with the far end's edges taken from a list"""
+def decaying(n):
+    return -300e-12 * 0.75 ** n
+
+
+def traces(far_drops_edge, errors=decaying):
+    """Saved traces of a loop whose cycle n after the arm has the error errors(n)"""
     step = 5e-12
     t = np.arange(0, loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES + 2) * PERIOD, step)
     tap0 = loop.FIRST_EDGE + 1e-9 + PERIOD * np.arange(loop.WARMUP + loop.CYCLES + 2)
-    error = -300e-12 * 0.75 ** np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None)
+    error = errors(np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None).astype(float))
 
     def square(rises, width):
         # Linear 40 ps edges, so that interpolated crossings are exact
@@ -627,6 +631,66 @@ def test_figures_come_from_the_far_end():
     dropped = loop.figures_of(traces(True), 1.2)
     print(f"far end missing an edge: locked {dropped['locked']}")
     assert dropped["locked"] == 0
+
+
+# Lock needs the start removed
+def test_a_loop_that_never_corrects_is_not_locked():
+    stuck = loop.figures_of(traces(False, lambda n: np.full(n.size, -300e-12)), 1.2)
+    print(f"constant error: locked {stuck['locked']}, A {stuck['amplitude_ps']:.1f} ps, "
+          f"spe {stuck['spe_ps']:.1f} ps, residual {stuck['residual_ps']:.2f} ps")
+    assert stuck["residual_ps"] < 2 and abs(stuck["tail30_ps"]) < 1
+    assert stuck["start_removed"] == 0
+    assert stuck["locked"] == 0
+
+
+def test_a_decaying_loop_is_locked():
+    figures = loop.figures_of(traces(False), 1.2)
+    print(f"decay: A {figures['amplitude_ps']:.1f} ps, s {figures['s_ps']:.2f} ps")
+    assert figures["amplitude_ps"] == pytest.approx(-300, abs=1)
+    assert figures["start_removed"] == 1
+    assert figures["locked"] == 1
+
+
+def test_a_decay_of_the_wrong_sign_is_not_locked():
+    # The first cycle starts 300 ps short, every later one lies on a decay from +300 ps
+    def overshoot(n):
+        return np.where(n == 0, -300e-12, 300e-12 * 0.75 ** n)
+
+    figures = loop.figures_of(traces(False, overshoot), 1.2)
+    print(f"wrong sign: A {figures['amplitude_ps']:.1f} ps, s {figures['s_ps']:.2f} ps")
+    assert figures["amplitude_ps"] == pytest.approx(300, abs=1)
+    assert abs(figures["s_ps"]) < 1
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("share, locked", [(0.66, 0), (0.67, 1)])
+def test_lock_needs_two_thirds_of_the_first_error(share, locked):
+    # Cycles 1 on lie on a decay that extrapolates to the share of the -300 ps start
+    def partial(n):
+        return np.where(n == 0, -300e-12, -2e-12 - share * 300e-12 * 0.75 ** n)
+
+    figures = loop.figures_of(traces(False, partial), 1.2)
+    print(f"share {share}: A {figures['amplitude_ps']:.1f} ps, locked {figures['locked']}")
+    assert figures["amplitude_ps"] == pytest.approx(-share * 300, abs=0.5)
+    assert figures["locked"] == locked
+
+
+@pytest.mark.parametrize("first, amplitude, s, removed", [
+    (-300, -200.1, 0, True), (-300, -199.9, 0, False),
+    (-300, -290, -29.9, True), (-300, -290, -30.1, False), (-300, -290, 30.1, False),
+    (300, 290, 5, True), (300, -290, 5, False), (-300, 290, 5, False),
+    (-300, 0, -300, False),
+])
+def test_removed_start_rule(first, amplitude, s, removed):
+    assert loop.removed_start(first, amplitude, s) == removed
+
+
+@pytest.mark.parametrize("first, amplitude, s", [
+    (0, -290, 0), (-300, float("nan"), 0), (-300, -290, float("inf")),
+])
+def test_removed_start_without_a_start_fails(first, amplitude, s):
+    with pytest.raises(ValueError):
+        loop.removed_start(first, amplitude, s)
 
 
 # Model agreement
