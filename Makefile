@@ -32,9 +32,13 @@ tables:
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	$(PYTHON) -m tekmel.bench benches/$*.sp --corner $(CORNER)
 
-# Run the range and bias-path benches at one corner
+# Run the range, pulse-width and bias-path benches at one corner
 range:
 	$(PYTHON) -m tekmel.range_bench --corner $(CORNER)
+
+.PHONY: range-pulse
+range-pulse:
+	$(PYTHON) -m tekmel.range_bench --pulses --corner $(CORNER)
 
 bias-path:
 	$(PYTHON) -m tekmel.bias_path --corner $(CORNER)

@@ -400,20 +400,28 @@ def measure_pulses(runner, setup, band, vc, delay, pulses):
     return band
 
 
-def sweep(setup, workers=WORKERS):
-    """Trip points, every band at four values of vc, then the pulse widths, side by side"""
+def sweep(setup, workers=WORKERS, pulses_only=False):
+    """Trip points and every band at four values of vc, side by side
+
+    With pulses_only, every band at V_lo' alone, each from its own quiet edge,
+    and then the pulse widths there.
+    """
     runner = Runner()
-    points = {(band, name): Point(band, name) for band in BANDS for name in QUIET_STOP}
-    pulses = {(band, phase): Pulse(band, phase) for band in BANDS for phase in REFERENCE_PHASES}
-    for band in BANDS:
-        points[band, "vdd"].vc = setup.vdd
-        points[band, "zero"].vc = 0.0
+    names = ("lo",) if pulses_only else tuple(QUIET_STOP)
+    points = {(band, name): Point(band, name) for band in BANDS for name in names}
+    pulses = {}
+    if pulses_only:
+        pulses = {(band, phase): Pulse(band, phase) for band in BANDS for phase in REFERENCE_PHASES}
+    else:
+        for band in BANDS:
+            points[band, "vdd"].vc = setup.vdd
+            points[band, "zero"].vc = 0.0
 
     pool = ThreadPoolExecutor(max_workers=workers)
     pending = {}
 
     # Guess the window points of bands 0 to 2 once the next faster band has settled there
-    waiting = set(GUESSED)
+    waiting = set() if pulses_only else set(GUESSED)
 
     def release():
         for band, name in sorted(waiting, reverse=True):
@@ -429,7 +437,7 @@ def sweep(setup, workers=WORKERS):
         plan = next_run(point)
         if plan is not None:
             pending[pool.submit(measure_point, runner, setup, point, *plan)] = point
-        elif point.name == "lo":
+        elif pulses:
             job = pool.submit(measure_pulses, runner, setup, point.band, point.vc,
                               point.runs[-1].delay, pulses)
             pending[job] = "pulses"
@@ -440,7 +448,8 @@ def sweep(setup, workers=WORKERS):
         pending[pool.submit(measure_trips, runner, setup)] = None
         for name in ("zero", "vdd"):
             for band in BANDS:
-                submit(points[band, name])
+                if (band, name) in points:
+                    submit(points[band, name])
         while pending:
             done, _ = wait(pending, return_when=FIRST_COMPLETED)
             for future in done:
@@ -459,6 +468,8 @@ def sweep(setup, workers=WORKERS):
                 print(f"worst trip points {low:.4f} V and {high:.4f} V", flush=True)
                 for name, vc in (("lo", low), ("hi", high)):
                     for band in BANDS:
+                        if (band, name) not in points:
+                            continue
                         points[band, name].vc = vc
                         if (band, name) not in waiting:
                             submit(points[band, name])
@@ -478,11 +489,8 @@ def sweep(setup, workers=WORKERS):
 
 
 
-def report(setup, trips, points, pulses):
+def report_trips(trips):
     low, high = trips.worst()
-    delays = {key: point.runs[-1].delay for key, point in points.items()}
-    figures = range_figures(delays)
-
     print(f"v_lo_rise_v = {trips.lo_rise:.5f}")
     print(f"v_lo_fall_v = {trips.lo_fall:.5f}")
     print(f"v_hi_rise_v = {trips.hi_rise:.5f}")
@@ -491,6 +499,9 @@ def report(setup, trips, points, pulses):
     print(f"hysteresis_hi_mv = {trips.hi_hysteresis * 1e3:.3f}")
     print(f"v_lo_worst_v = {low:.5f}")
     print(f"v_hi_worst_v = {high:.5f}")
+
+
+def report_points(points):
     for (band, name), point in sorted(points.items()):
         last = point.runs[-1]
         print(f"d_b{band}_{name}_ns = {last.delay * 1e9:.4f}")
@@ -498,18 +509,35 @@ def report(setup, trips, points, pulses):
     drift = max(abs(point.runs[-1].drift) for point in points.values())
     print(f"last_edge_change_ps = {drift * 1e12:.2f}")
 
-    # Pulse widths, and a plain line for every pulse lost in the line
+
+def report(setup, trips, points):
+    """Range figures from the delays of every band at its four points"""
+    figures = range_figures({key: point.runs[-1].delay for key, point in points.items()})
+    report_trips(trips)
+    report_points(points)
+    for key in ("fout_low_mhz", "fout_high_mhz", "overlap_pct", "start_min_ratio",
+                "start_max_ratio"):
+        print(f"{key} = {figures[key]:.6g}")
+    return figures
+
+
+def report_pulses(setup, trips, points, pulses):
+    """Every pulse width, and the narrowest, with a plain line for each pulse lost in the line"""
+    missing = sorted(set((band, phase) for band in BANDS for phase in REFERENCE_PHASES) - set(pulses))
+    if missing:
+        raise ValueError(f"no pulse width for {missing}")
+    report_trips(trips)
+    report_points(points)
     for (band, phase), pulse in sorted(pulses.items()):
+        if not pulse.period > 0 or not 0 <= pulse.width < float("inf"):
+            raise ValueError(f"{pulse.label}: period {pulse.period!r} and width {pulse.width!r}")
         print(f"pulse_b{band}_{phase}_pct = {pulse.pct:.4g}")
     for pulse in pulses.values():
         if pulse.lost:
             print(f"pulse lost: {pulse.label} at {pulse.period * 1e9:.3f} ns, {pulse.lost}")
-    figures["pulse_min_pct"] = min(pulse.pct for pulse in pulses.values())
-
-    for key in ("fout_low_mhz", "fout_high_mhz", "overlap_pct", "start_min_ratio",
-                "start_max_ratio", "pulse_min_pct"):
-        print(f"{key} = {figures[key]:.6g}")
-    return figures
+    narrowest = min(pulse.pct for pulse in pulses.values())
+    print(f"pulse_min_pct = {narrowest:.6g}")
+    return {"pulse_min_pct": narrowest}
 
 
 def main():
@@ -517,6 +545,8 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(bench.CORNERS))
     parser.add_argument("--out", default=None)
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--pulses", action="store_true",
+                        help="time every band at V_lo' alone and print the pulse widths there")
     args = parser.parse_args()
     if not 1 <= args.workers <= WORKERS:
         parser.error(f"--workers must be 1 to {WORKERS}")
@@ -525,14 +555,19 @@ def main():
     if "SIGNOFF_DIR" in os.environ:
         setup = setup_from_signoff()
     else:
-        setup = standalone(args.corner, args.out or ROOT / "build" / "range" / args.corner)
-    print(f"range bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
+        name = "range_pulse" if args.pulses else "range"
+        setup = standalone(args.corner, args.out or ROOT / "build" / name / args.corner)
+    kind = "pulse widths" if args.pulses else "range"
+    print(f"{kind} bench at {setup.corner}, {setup.vdd} V, in {setup.folder}", flush=True)
 
     started = time.time()
-    trips, points, pulses = sweep(setup, args.workers)
-    report(setup, trips, points, pulses)
+    trips, points, pulses = sweep(setup, args.workers, pulses_only=args.pulses)
+    if args.pulses:
+        report_pulses(setup, trips, points, pulses)
+    else:
+        report(setup, trips, points)
     print(f"cpu_minutes = {bench.cpu_minutes():.3f}")
-    print(f"range bench done in {time.time() - started:.0f} s", flush=True)
+    print(f"{kind} bench done in {time.time() - started:.0f} s", flush=True)
     return 0
 
 

@@ -575,8 +575,8 @@ def printed_figures(text):
 
 
 def test_report_prints_every_row_as_a_figure(capsys):
-    widths = [7, 6, 7.5, 7.2, 7.1, 6.8, 7.3, 7.4]
-    range_bench.report(bench_setup(), *report_inputs(widths))
+    trips, points, _ = report_inputs([7] * 8)
+    range_bench.report(bench_setup(), trips, points)
     figures = printed_figures(capsys.readouterr().out)
     print(figures)
     assert figures["fout_low_mhz"] == pytest.approx(266.667, abs=1e-3)
@@ -586,19 +586,44 @@ def test_report_prints_every_row_as_a_figure(capsys):
     assert figures["start_max_ratio"] == pytest.approx(1.75, abs=1e-5)
     assert figures["v_lo_worst_v"] == pytest.approx(0.405)
     assert figures["d_b2_lo_ns"] == pytest.approx(19)
+    assert not any(name.startswith("pulse") for name in figures)
+
+
+def test_report_without_every_point_fails(capsys):
+    trips, points, _ = report_inputs([7] * 8)
+    del points[1, "hi"]
+    with pytest.raises(ValueError, match="band 1 at hi"):
+        range_bench.report(bench_setup(), trips, points)
+
+
+def lo_points(points):
+    return {key: point for key, point in points.items() if key[1] == "lo"}
+
+
+def test_pulse_report_prints_every_width(capsys):
+    widths = [7, 6, 7.5, 7.2, 7.1, 6.8, 7.3, 7.4]
+    trips, points, pulses = report_inputs(widths)
+    range_bench.report_pulses(bench_setup(), trips, lo_points(points), pulses)
+    figures = printed_figures(capsys.readouterr().out)
+    print(figures)
     assert figures["pulse_min_pct"] == pytest.approx(30)
     assert figures["pulse_b0_low_pct"] == pytest.approx(30)
+    assert figures["pulse_b2_high_pct"] == pytest.approx(35.5)
+    assert figures["d_b2_lo_ns"] == pytest.approx(19)
+    assert "d_b2_hi_ns" not in figures and "overlap_pct" not in figures
 
 
-def test_report_takes_the_narrowest_pulse_in_both_orders(capsys):
+def test_pulse_report_takes_the_narrowest_pulse_in_both_orders(capsys):
     for widths in ([7, 7, 7, 7, 7, 7, 5, 6], [7, 7, 7, 7, 7, 7, 6, 5]):
-        range_bench.report(bench_setup(), *report_inputs(widths))
+        trips, points, pulses = report_inputs(widths)
+        range_bench.report_pulses(bench_setup(), trips, lo_points(points), pulses)
         figures = printed_figures(capsys.readouterr().out)
         assert figures["pulse_min_pct"] == pytest.approx(25)
 
 
-def test_report_prints_a_lost_pulse_as_zero_with_its_band(capsys):
-    range_bench.report(bench_setup(), *report_inputs([7, 7, 0, 7, 7, 7, 7, 7]))
+def test_pulse_report_prints_a_lost_pulse_as_zero_with_its_band(capsys):
+    trips, points, pulses = report_inputs([7, 7, 0, 7, 7, 7, 7, 7])
+    range_bench.report_pulses(bench_setup(), trips, lo_points(points), pulses)
     text = capsys.readouterr().out
     figures = printed_figures(text)
     assert figures["pulse_min_pct"] == 0
@@ -606,6 +631,17 @@ def test_report_prints_a_lost_pulse_as_zero_with_its_band(capsys):
     lost = [line for line in text.splitlines() if line.startswith("pulse lost: ")]
     print(lost)
     assert len(lost) == 1 and "band 1, reference high" in lost[0]
+
+
+def test_pulse_report_without_every_width_fails(capsys):
+    trips, points, pulses = report_inputs([7] * 8)
+    del pulses[3, "low"]
+    with pytest.raises(ValueError, match="no pulse width"):
+        range_bench.report_pulses(bench_setup(), trips, lo_points(points), pulses)
+    trips, points, pulses = report_inputs([7] * 8)
+    pulses[2, "high"].width = float("nan")
+    with pytest.raises(ValueError, match="band 2, reference high"):
+        range_bench.report_pulses(bench_setup(), trips, lo_points(points), pulses)
 
 
 def test_missing_signoff_netlist_fails(tmp_path, monkeypatch):
@@ -630,3 +666,59 @@ def test_settled_point_needs_a_timed_run_near_its_period():
     assert range_bench.settled(point) is None
     point.runs.append(range_bench.Run(22.5e-9, timed, 22.4e-9, 1e-12))
     assert range_bench.settled(point) == pytest.approx(22.4e-9)
+
+
+def fake_runs(monkeypatch):
+    """Stand-ins for the ngspice runs of a sweep, each logged as it is asked for"""
+    delays = plain_bands()
+    asked = []
+
+    def trips(runner, setup):
+        asked.append(("trips",))
+        return TripPoints(lo_rise=0.390, lo_fall=0.380, hi_rise=0.560, hi_fall=0.548)
+
+    def point(runner, setup, point, period, edges):
+        asked.append(("point", point.band, point.name, period))
+        delay = delays[point.band, point.name]
+        if period is None:
+            point.runs.append(range_bench.Run(None, 1, 0.95 * delay, float("nan")))
+        else:
+            point.runs.append(range_bench.Run(period, edges, delay, 1e-12))
+        return point
+
+    def pulse(runner, setup, band, vc, delay, pulses):
+        asked.append(("pulse", band, vc, delay))
+        for phase in range_bench.REFERENCE_PHASES:
+            pulses[band, phase].period = delay
+            pulses[band, phase].width = 0.3 * delay
+        return band
+
+    monkeypatch.setattr(range_bench, "measure_trips", trips)
+    monkeypatch.setattr(range_bench, "measure_point", point)
+    monkeypatch.setattr(range_bench, "measure_pulses", pulse)
+    return asked, delays
+
+
+def test_range_sweep_runs_no_pulse(monkeypatch):
+    asked, delays = fake_runs(monkeypatch)
+    trips, points, pulses = range_bench.sweep(bench_setup(), workers=1)
+    print(asked)
+    assert pulses == {}
+    assert not [run for run in asked if run[0] == "pulse"]
+    assert sorted(points) == sorted((b, n) for b in range(4) for n in ("vdd", "hi", "lo", "zero"))
+    assert all(range_bench.settled(point) == delays[key] for key, point in points.items())
+
+
+def test_pulse_sweep_times_v_lo_alone_then_each_band_once(monkeypatch):
+    asked, delays = fake_runs(monkeypatch)
+    trips, points, pulses = range_bench.sweep(bench_setup(), workers=1, pulses_only=True)
+    print(asked)
+    low, _ = trips.worst()
+    assert sorted(points) == [(b, "lo") for b in range(4)]
+    assert {run[2] for run in asked if run[0] == "point"} == {"lo"}
+    quiet = [run for run in asked if run[0] == "point" and run[3] is None]
+    assert sorted(run[1] for run in quiet) == [0, 1, 2, 3]
+    pulse_runs = sorted(run for run in asked if run[0] == "pulse")
+    assert pulse_runs == [("pulse", b, pytest.approx(low), pytest.approx(delays[b, "lo"]))
+                          for b in range(4)]
+    assert sorted(pulses) == sorted((b, p) for b in range(4) for p in ("high", "low"))
