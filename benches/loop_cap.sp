@@ -59,7 +59,8 @@ chigh vc_high 0 5f
 clow vc_low 0 5f
 
 .ic v(vc)={vc_start}
-.tran 50p 100n 0 50p
+* Stop just past the second reading, because nothing after it is read
+.tran 50p 71n 0 50p
 
 .control
 run

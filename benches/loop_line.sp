@@ -83,12 +83,38 @@ rspine fclk far 50
 cfar far 0 1p
 cmon fmon 0 5f
 
+.csparam half={vdd/2}
+.csparam rises={halt_rises}
 .tran {max_step} {stop} 0 {max_step}
 
+* With rises set, halt on the step where tap 16 rises for that count's time, because
+* every later step only costs time. Tap 16 starts low, the reference high. A run whose
+* edges never all arrive ends at stop as before.
 .control
 set filetype=binary
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16)
+if rises > 0
+  stop when v(tap16) > $&half
+end
 run
+let count = 1
+while count < rises
+  let level = v(tap16)[length(v(tap16)) - 1]
+  if level < half
+    break
+  end
+  delete all
+  stop when v(tap16) < $&half
+  resume
+  let level = v(tap16)[length(v(tap16)) - 1]
+  if level > half
+    break
+  end
+  delete all
+  stop when v(tap16) > $&half
+  resume
+  let count = count + 1
+end
 write line.raw
 .endc
 .end

@@ -55,6 +55,11 @@ LOGIC_EDGE = 100e-12
 # a 20 ps step.
 LINE_STEP = 40e-12
 
+# Stop the loop half a period after the reference edge of the last counted tap 0
+# edge. The spine's first rise of that cycle, the last edge that the figures read,
+# comes about 4 ns after that reference edge at 62.5 MHz.
+LOOP_TAIL = 0.5
+
 # Run the loop at a 20 ps step. At tt from one preset it read spe_ps 9.35 ps and
 # dj_pp_ps 31.39 ps against 9.52 and 31.33 ps at 10 ps, every error within
 # 0.63 ps, for 58 % of the CPU time.
@@ -222,9 +227,12 @@ def spice(setup, name, deck, values, part, measures_may_fail=False):
 
 
 # Running line
-def line_values(setup, band, vc, stop, code, step_at=0.0, step_v=0.0, max_step=LINE_STEP):
+def line_values(setup, band, vc, stop, code, step_at=0.0, step_v=0.0, max_step=LINE_STEP,
+                halt_rises=0):
+    """Parameters of loop_line.sp; with halt_rises the run ends on that rise of tap 16"""
     values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "vc": vc,
-              "step_at": step_at, "step_v": step_v, "max_step": max_step, "stop": stop}
+              "step_at": step_at, "step_v": step_v, "max_step": max_step, "stop": stop,
+              "halt_rises": halt_rises}
     values.update(trim_levels(band, setup.vdd))
     values.update(gain_levels(code, setup.vdd))
     return values
@@ -274,7 +282,8 @@ def delays(setup, points, stop, edge, code):
     def one(point):
         band, vc = point
         name = f"delay_b{band}_{vc * 1e3:.1f}mv_e{edge}"
-        return line_rises(setup, name, line_values(setup, band, vc, stop, code), "delay points")
+        values = line_values(setup, band, vc, stop, code, halt_rises=edge)
+        return line_rises(setup, name, values, "delay points")
 
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
         rises = list(pool.map(one, points))
@@ -321,11 +330,13 @@ def choose_preset(setup, period, code=GAIN_MIDDLE):
     edge = DELAY_EDGE
     stop = FIRST_EDGE + (DELAY_EDGE - 1 + MAX_DELAY_PERIODS) * period
     for band in range(3, -1, -1):
-        values = delays(setup, [(band, vc) for vc in ends], stop=stop, edge=edge, code=code)
-        if values[1] >= values[0]:
-            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
+        # Time V_hi only in a band whose slowest delay reaches the period
+        values = delays(setup, [(band, ends[0])], stop=stop, edge=edge, code=code)
         if values[0] < period:
             continue
+        values += delays(setup, [(band, ends[1])], stop=stop, edge=edge, code=code)
+        if values[1] >= values[0]:
+            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
         if values[1] > period:
             raise RuntimeError(f"{period * 1e9:.2f} ns falls between band {band} and band {band + 1}")
 
@@ -533,6 +544,7 @@ def lag_runs(setup, band, lock, code):
     count = bias_path.STEP_EDGE + LAG_FINAL_EDGES[1] + 1
     values = bias_path.deck_values(setup, band, lock, bias_path.step_time(), code,
                                    final_edges=LAG_FINAL_EDGES)
+    values["halt_rises"] = count
     stepped = bias_path.simulate(setup, "lag_step", values, part="bias path")
     shares, change = bias_path.settled_step_shares(bias_path.edge_delays(stepped, count),
                                                    bias_path.STEP_EDGE, final_edges=LAG_FINAL_EDGES)
@@ -584,7 +596,7 @@ def arm_time():
 def loop_values(setup, band, preset, code, max_step=MAX_STEP):
     values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "arm": arm_time(),
               "preset": preset, "max_step": max_step,
-              "stop": FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF}
+              "stop": FIRST_EDGE + (WARMUP + CYCLES + LOOP_TAIL) / F_REF}
     values.update(trim_levels(band, setup.vdd))
     values.update(gain_levels(code, setup.vdd))
     return values
@@ -695,10 +707,15 @@ def main():
                         help="gain code to run at, skipping the calibration run")
     parser.add_argument("--f-ref", type=float, default=F_REF,
                         help="reference frequency in Hz, 40e6 to 62.5e6")
+    parser.add_argument("--workers", type=int, default=NGSPICE_AT_ONCE,
+                        help="ngspice runs at once, 1 or 2")
     args = parser.parse_args()
     if not 40e6 <= args.f_ref <= 62.5e6:
         parser.error("--f-ref must lie in 40e6 to 62.5e6")
+    if not 1 <= args.workers <= NGSPICE_AT_ONCE:
+        parser.error(f"--workers must lie in 1 to {NGSPICE_AT_ONCE}")
     set_reference(args.f_ref)
+    set_workers(args.workers)
     if args.gain is not None and not 0 <= args.gain < calibration.CODES:
         parser.error(f"--gain must lie in 0 to {calibration.CODES - 1}")
 
@@ -770,6 +787,12 @@ def main():
     # Report the cost
     bench.print_cpu(setup.cpu)
     return 0
+
+
+def set_workers(count):
+    """Run at most this many decks of this bench at once"""
+    global NGSPICE_AT_ONCE
+    NGSPICE_AT_ONCE = count
 
 
 def set_reference(f_ref):

@@ -47,6 +47,40 @@ def test_run_rises_between_warmup_edges():
     assert values["stop"] > loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES) * PERIOD
 
 
+def test_line_deck_halts_on_the_rise_asked_for():
+    assert loop.line_values(setup(), 2, 0.5, 60e-9, 8)["halt_rises"] == 0
+    assert loop.line_values(setup(), 2, 0.5, 60e-9, 8, halt_rises=3)["halt_rises"] == 3
+    deck = (loop.BENCHES / "loop_line.sp").read_text()
+    assert ".csparam rises={halt_rises}" in deck
+    assert "stop when v(tap16) > $&half" in deck
+
+
+def test_delay_points_halt_on_the_timed_edge(monkeypatch):
+    asked = []
+
+    def rises(here, name, values, part):
+        asked.append(values)
+        start = loop.FIRST_EDGE + 2.5e-9 + PERIOD * np.arange(loop.DELAY_EDGE)
+        return [start + tap * 1e-9 for tap in range(loop.TAPS)]
+
+    monkeypatch.setattr(loop, "line_rises", rises)
+    result = loop.delays(setup(), [(3, 0.384), (3, 0.552)], 80e-9, loop.DELAY_EDGE, 8)
+    assert result == pytest.approx([16e-9, 16e-9])
+    assert [values["halt_rises"] for values in asked] == [loop.DELAY_EDGE] * 2
+
+
+def test_loop_figures_need_nothing_after_the_stop():
+    stop = loop.loop_values(setup(), 2, 0.5, 8)["stop"]
+    full = traces(False)
+    kept = full["time"] <= stop
+    cut = {name: trace[kept] for name, trace in full.items()}
+    print(f"stop {stop * 1e9:.1f} ns, traces to {full['time'][-1] * 1e9:.1f} ns")
+    assert cut["time"][-1] < full["time"][-1] - PERIOD
+    whole, short = loop.figures_of(full, 1.2), loop.figures_of(cut, 1.2)
+    for key in ("locked", "spe_ps", "dj_pp_ps", "dj_raw_ps", "power_mw", "spur_dbc", "residual_ps"):
+        assert short[key] == pytest.approx(whole[key]), key
+
+
 def test_step_is_held_off_in_a_plain_line():
     values = loop.line_values(setup(), 2, 0.4321, 150e-9, 8)
     assert values["vc"] == pytest.approx(0.4321)
@@ -351,7 +385,10 @@ def test_search_steps_down_from_band_3(monkeypatch):
     print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
     assert band == 2
     assert {b for b, _ in asked} == {3, 2}
-    assert len(asked) == 4 + 2
+
+    # Band 3 is ruled out at V_lo, so its V_hi is never timed
+    assert asked[0] == (3, pytest.approx(0.32 * 1.2))
+    assert [b for b, _ in asked] == [3, 2, 2, 2, 2]
     assert lock == pytest.approx(0.468 + 0.3e-9 / 20e-9, abs=1e-6)
     assert preset > lock
     assert slope == pytest.approx(-20e-9)
@@ -395,10 +432,12 @@ def test_search_fails_below_every_band(monkeypatch):
         loop.choose_preset(setup(), 16e-9, 8)
 
 
-def test_search_refuses_a_rising_band(monkeypatch):
+@pytest.mark.parametrize("centre, message", [(16e-9, "no band"), (18e-9, "not falling")])
+def test_search_refuses_a_rising_band(monkeypatch, centre, message):
+    # A rising line below the period at V_lo is passed over, one above it is refused
     monkeypatch.setattr(loop, "delays", lambda here, points, stop, edge, code: [
-        16e-9 + 20e-9 * (vc - 0.468) for _, vc in points])
-    with pytest.raises(RuntimeError, match="not falling"):
+        centre + 20e-9 * (vc - 0.468) for _, vc in points])
+    with pytest.raises(RuntimeError, match=message):
         loop.choose_preset(setup(), 16e-9, 8)
 
 
