@@ -79,7 +79,11 @@ DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
 # Time the detector on its first pair after arming, at a 10 ps step. At tt every
 # width read within 0.2 ps of the second pair's at 5 ps, for 37 % of the CPU time.
 DETECTOR_STEP = 10e-12
-DETECTOR_STOP = 24e-9
+
+# Stop 2 ns after that pair's reference edge starts to rise. Its widest pulse, the
+# 200 ps offset and the reset, is over about 1 ns after it, and a width that the
+# run cuts off fails its measure and the bench.
+DETECTOR_STOP = 22e-9
 DETECTOR_TIMED_AFTER = 14e-9
 GAIN_SPAN = 10e-12
 
