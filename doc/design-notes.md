@@ -384,3 +384,15 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+## Lock rule and the cost of the loop and range benches
+
+**A loop that never corrects read locked.** A constant phase error fits the loop bench's decay exactly with A = 0, so a dead pump, a detector that never arms or a stuck vc gave locked 1 with spe_ps near 300 ps, and only the static phase error row caught it. locked now also needs the loop to have removed its start: the fitted A must carry at least two thirds of the first error with its sign (A/e_0 ≥ 2/3), and |s| must be under a tenth of |e_0|. The bench prints amplitude_ps and start_removed beside locked. The unit tests in `tests/test_loop.py` run the bench's own figure code on made-up traces: a constant error reads locked 0 although its residual and tail pass, a decay from -300 ps reads 1, a decay of the wrong sign reads 0, and decays that extrapolate to 0.66 and 0.67 of the first error read 0 and 1.
+
+**Pulse widths apart from the range rows.** The range bench's pulse runs fed only pulse_min_pct, which has no row, yet they ran again under the range fault, which judges band_overlap alone. They now run in their own bench, `range_pulse` (`python3 -m tekmel.range_bench --pulses`, `make range-pulse`). It times every band at V_lo' from its own quiet edge, with the same period tolerance as the range bench, and then runs the same pulse deck as before. The range bench and its fault run no pulse. Both were run once at tt with `signoff sim` on the extracted combiner, with `--workers 1` added to the bench commands for the run alone and the machine's load average between 6 and 8.
+
+| Bench at tt | CPU-minutes | Runs | Parts (CPU-minutes) |
+|---|---|---|---|
+| range | 12.23 | 27 | trip points 0.10, quiet edges 2.90, timed runs 9.22 |
+| range_pulse | 8.66 | 13 | trip points 0.12, quiet edges 1.62, timed runs 2.39, pulse runs 4.52 |
+
+The range figures equal those of the last clean-clone run: fout_low_mhz 248.785, fout_high_mhz 687.134, overlap_pct 4.031, start_min_ratio 0.3346 and start_max_ratio 1.777. pulse_min_pct read 30.16 % (30.2 % before), from band 0's short high phase. The V_lo' delays of the pulse bench came within 0.01 % of the range bench's (band 2 19.226 against 19.228 ns), because the quiet edge at V_lo' lands within the 5 % tolerance and one timed run settles it. Under the same load the old range bench would have taken its points' 12.2 CPU-minutes plus the 4.5 of the pulse runs, about 16.7. So at each corner the range bench and its fault are each about 4.5 CPU-minutes shorter, and the three runs (range, range_pulse and the fault) cost about what the old bench and its fault did. The range bench is at about its share of 12 at tt, and its fault, at about 12, is still far over the fault's share of 5. The fault itself was not rerun, since the runs that give band_overlap are unchanged.
