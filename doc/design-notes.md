@@ -396,3 +396,13 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 | range_pulse | 8.66 | 13 | trip points 0.12, quiet edges 1.62, timed runs 2.39, pulse runs 4.52 |
 
 The range figures equal those of the last clean-clone run: fout_low_mhz 248.785, fout_high_mhz 687.134, overlap_pct 4.031, start_min_ratio 0.3346 and start_max_ratio 1.777. pulse_min_pct read 30.16 % (30.2 % before), from band 0's short high phase. The V_lo' delays of the pulse bench came within 0.01 % of the range bench's (band 2 19.226 against 19.228 ns), because the quiet edge at V_lo' lands within the 5 % tolerance and one timed run settles it. Under the same load the old range bench would have taken its points' 12.2 CPU-minutes plus the 4.5 of the pulse runs, about 16.7. So at each corner the range bench and its fault are each about 4.5 CPU-minutes shorter, and the three runs (range, range_pulse and the fault) cost about what the old bench and its fault did. The range bench is at about its share of 12 at tt, and its fault, at about 12, is still far over the fault's share of 5. The fault itself was not rerun, since the runs that give band_overlap are unchanged.
+
+**Loop bench runs cut to what the figures read.** Every change below stops a run at an edge or cycle that a figure already needs, so no figure moves:
+
+- A delay point halts on the step where tap 16 rises for the third time, the timed edge, instead of running to 2.5 periods after it (`benches/loop_line.sp`, halt_rises). On the schematic at tt a band 3 point at V_lo' read the same 16.014 ns in 93 s of CPU against 134 s for the full run.
+- The search times V_hi only in a band whose V_lo delay reaches the period. At tt on the extracted combiner band 3 reads 15.886 ns at V_lo, so its V_hi run is gone.
+- The bias-path step halts on its eleventh rise of tap 16, the last counted edge.
+- The loop transient stops half a period after the reference edge of its last counted tap 0 edge instead of 1.5 periods, 34.5 instead of 35.5 periods in all. The spine's first rise of that cycle is the last edge that the figures read.
+- The capacitance run stops at 71 ns, just past its second reading at 70 ns, instead of 100 ns. The detector run stops at 22 ns instead of 24 ns, 2 ns after its timed pair's reference edge starts to rise.
+
+The bench was run once at tt with `signoff sim` on the extracted combiner, with `--workers 1` and the load average at 6 to 8. It read locked 1, spe_ps 0.424, dj_pp_ps 13.97, spur_dbc -48.76 dBc, power_mw 4.179, step_error_pct 3.30 and cal_count 36 (code 10, band 2), the clean-clone run's figures to the digits that the README gives, with amplitude_ps -497 against a first error of -305 ps (start_removed 1). It took 48.40 CPU-minutes: loop transient 23.79, delay points 8.82 (five halted runs of 100 to 113 s), detector 7.30, bias path 4.86, calibration 1.91, pump 0.88 and capacitance 0.83. The clean-clone run, with every bench side by side, also read 48.4. The old code was not rerun under the same load, so the saving is estimated from the runs. The halted delay points save about 30 % of their runs and the skipped V_hi one run, together about 4 CPU-minutes, and the shorter loop, capacitance, detector and bias-path runs about 1.5 more. The bench stays well over its share of 35. The loop transient alone takes 24, and the detector with its seven VICs 7. Starting the calibration below VDD, which spends 0.9 of its 1.5 µs coming down to V_hi, and a shorter warm-up would change what the figures see, so they were not tried.
