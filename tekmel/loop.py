@@ -30,6 +30,11 @@ F_REF = 62.5e6
 CYCLES = 30
 DELAY_ERROR = -0.3e-9
 
+# Shares of the first error that the fitted decay must carry with its sign,
+# and that s may keep, for the loop to have removed its start
+START_CARRIED = 2 / 3
+START_LEFT = 0.1
+
 # Let the line run four edges before it counts. At tt in band 3 the running
 # delay settled within 1 ps of the ninth edge's by the third edge, at every vc
 # from V_lo to V_hi.
@@ -50,6 +55,11 @@ LOGIC_EDGE = 100e-12
 # a 20 ps step.
 LINE_STEP = 40e-12
 
+# Stop the loop half a period after the reference edge of the last counted tap 0
+# edge. The spine's first rise of that cycle, the last edge that the figures read,
+# comes about 4 ns after that reference edge at 62.5 MHz.
+LOOP_TAIL = 0.5
+
 # Run the loop at a 20 ps step. At tt from one preset it read spe_ps 9.35 ps and
 # dj_pp_ps 31.39 ps against 9.52 and 31.33 ps at 10 ps, every error within
 # 0.63 ps, for 58 % of the CPU time.
@@ -69,7 +79,11 @@ DETECTOR_OFFSETS_PS = (-200, -50, -10, 0, 10, 50, 200)
 # Time the detector on its first pair after arming, at a 10 ps step. At tt every
 # width read within 0.2 ps of the second pair's at 5 ps, for 37 % of the CPU time.
 DETECTOR_STEP = 10e-12
-DETECTOR_STOP = 24e-9
+
+# Stop 2 ns after that pair's reference edge starts to rise. Its widest pulse, the
+# 200 ps offset and the reset, is over about 1 ns after it, and a width that the
+# run cuts off fails its measure and the bench.
+DETECTOR_STOP = 22e-9
 DETECTOR_TIMED_AFTER = 14e-9
 GAIN_SPAN = 10e-12
 
@@ -217,9 +231,12 @@ def spice(setup, name, deck, values, part, measures_may_fail=False):
 
 
 # Running line
-def line_values(setup, band, vc, stop, code, step_at=0.0, step_v=0.0, max_step=LINE_STEP):
+def line_values(setup, band, vc, stop, code, step_at=0.0, step_v=0.0, max_step=LINE_STEP,
+                halt_rises=0):
+    """Parameters of loop_line.sp; with halt_rises the run ends on that rise of tap 16"""
     values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "vc": vc,
-              "step_at": step_at, "step_v": step_v, "max_step": max_step, "stop": stop}
+              "step_at": step_at, "step_v": step_v, "max_step": max_step, "stop": stop,
+              "halt_rises": halt_rises}
     values.update(trim_levels(band, setup.vdd))
     values.update(gain_levels(code, setup.vdd))
     return values
@@ -269,7 +286,8 @@ def delays(setup, points, stop, edge, code):
     def one(point):
         band, vc = point
         name = f"delay_b{band}_{vc * 1e3:.1f}mv_e{edge}"
-        return line_rises(setup, name, line_values(setup, band, vc, stop, code), "delay points")
+        values = line_values(setup, band, vc, stop, code, halt_rises=edge)
+        return line_rises(setup, name, values, "delay points")
 
     with ThreadPoolExecutor(max_workers=NGSPICE_AT_ONCE) as pool:
         rises = list(pool.map(one, points))
@@ -316,11 +334,13 @@ def choose_preset(setup, period, code=GAIN_MIDDLE):
     edge = DELAY_EDGE
     stop = FIRST_EDGE + (DELAY_EDGE - 1 + MAX_DELAY_PERIODS) * period
     for band in range(3, -1, -1):
-        values = delays(setup, [(band, vc) for vc in ends], stop=stop, edge=edge, code=code)
-        if values[1] >= values[0]:
-            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
+        # Time V_hi only in a band whose slowest delay reaches the period
+        values = delays(setup, [(band, ends[0])], stop=stop, edge=edge, code=code)
         if values[0] < period:
             continue
+        values += delays(setup, [(band, ends[1])], stop=stop, edge=edge, code=code)
+        if values[1] >= values[0]:
+            raise RuntimeError(f"delay of band {band} is not falling with vc: {values}")
         if values[1] > period:
             raise RuntimeError(f"{period * 1e9:.2f} ns falls between band {band} and band {band + 1}")
 
@@ -528,6 +548,7 @@ def lag_runs(setup, band, lock, code):
     count = bias_path.STEP_EDGE + LAG_FINAL_EDGES[1] + 1
     values = bias_path.deck_values(setup, band, lock, bias_path.step_time(), code,
                                    final_edges=LAG_FINAL_EDGES)
+    values["halt_rises"] = count
     stepped = bias_path.simulate(setup, "lag_step", values, part="bias path")
     shares, change = bias_path.settled_step_shares(bias_path.edge_delays(stepped, count),
                                                    bias_path.STEP_EDGE, final_edges=LAG_FINAL_EDGES)
@@ -579,7 +600,7 @@ def arm_time():
 def loop_values(setup, band, preset, code, max_step=MAX_STEP):
     values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE, "arm": arm_time(),
               "preset": preset, "max_step": max_step,
-              "stop": FIRST_EDGE + (WARMUP + CYCLES + 1.5) / F_REF}
+              "stop": FIRST_EDGE + (WARMUP + CYCLES + LOOP_TAIL) / F_REF}
     values.update(trim_levels(band, setup.vdd))
     values.update(gain_levels(code, setup.vdd))
     return values
@@ -605,7 +626,24 @@ def figures_of(data, vdd):
 
     settled = tap0[CYCLES - 10:CYCLES + 1]
     result["power_mw"] = measure.power_mw(t, data["i(vsupply)"], vdd, settled[0], settled[-1])
+
+    # Hold lock to a loop that corrected its start. A loop that never corrects fits
+    # a constant with no decay, so a dead pump or an unarmed PFD would read locked.
+    first = float(result["errors_ps"][0])
+    result["start_removed"] = int(removed_start(first, result["amplitude_ps"], result["s_ps"]))
+    result["locked"] = int(result["locked"] and result["start_removed"])
     return result
+
+
+def removed_start(first_error, amplitude, s):
+    """True when the fitted decay carries two thirds of the first error and s under a tenth"""
+    values = np.array([first_error, amplitude, s], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"first error {first_error}, amplitude {amplitude} and s {s} must be finite")
+    if first_error == 0:
+        raise ValueError("the first error is zero, so the loop had no start to remove")
+    carried = amplitude / first_error
+    return bool(carried >= START_CARRIED and abs(s) < START_LEFT * abs(first_error))
 
 
 # Model
@@ -673,10 +711,15 @@ def main():
                         help="gain code to run at, skipping the calibration run")
     parser.add_argument("--f-ref", type=float, default=F_REF,
                         help="reference frequency in Hz, 40e6 to 62.5e6")
+    parser.add_argument("--workers", type=int, default=NGSPICE_AT_ONCE,
+                        help="ngspice runs at once, 1 or 2")
     args = parser.parse_args()
     if not 40e6 <= args.f_ref <= 62.5e6:
         parser.error("--f-ref must lie in 40e6 to 62.5e6")
+    if not 1 <= args.workers <= NGSPICE_AT_ONCE:
+        parser.error(f"--workers must lie in 1 to {NGSPICE_AT_ONCE}")
     set_reference(args.f_ref)
+    set_workers(args.workers)
     if args.gain is not None and not 0 <= args.gain < calibration.CODES:
         parser.error(f"--gain must lie in 0 to {calibration.CODES - 1}")
 
@@ -716,7 +759,7 @@ def main():
     print(f"vc_preset_v = {preset:.4f}")
     print(f"delay_slope_ns_per_v = {slope * 1e9:.3f}")
     for key in ("locked", "spe_ps", "dj_pp_ps", "dj_raw_ps", "power_mw", "spur_dbc",
-                "beta", "residual_ps", "tail30_ps"):
+                "beta", "residual_ps", "tail30_ps", "amplitude_ps", "start_removed"):
         if key in result:
             print(f"{key} = {result[key]:.6g}")
 
@@ -748,6 +791,12 @@ def main():
     # Report the cost
     bench.print_cpu(setup.cpu)
     return 0
+
+
+def set_workers(count):
+    """Run at most this many decks of this bench at once"""
+    global NGSPICE_AT_ONCE
+    NGSPICE_AT_ONCE = count
 
 
 def set_reference(f_ref):

@@ -47,6 +47,40 @@ def test_run_rises_between_warmup_edges():
     assert values["stop"] > loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES) * PERIOD
 
 
+def test_line_deck_halts_on_the_rise_asked_for():
+    assert loop.line_values(setup(), 2, 0.5, 60e-9, 8)["halt_rises"] == 0
+    assert loop.line_values(setup(), 2, 0.5, 60e-9, 8, halt_rises=3)["halt_rises"] == 3
+    deck = (loop.BENCHES / "loop_line.sp").read_text()
+    assert ".csparam rises={halt_rises}" in deck
+    assert "stop when v(tap16) > $&half" in deck
+
+
+def test_delay_points_halt_on_the_timed_edge(monkeypatch):
+    asked = []
+
+    def rises(here, name, values, part):
+        asked.append(values)
+        start = loop.FIRST_EDGE + 2.5e-9 + PERIOD * np.arange(loop.DELAY_EDGE)
+        return [start + tap * 1e-9 for tap in range(loop.TAPS)]
+
+    monkeypatch.setattr(loop, "line_rises", rises)
+    result = loop.delays(setup(), [(3, 0.384), (3, 0.552)], 80e-9, loop.DELAY_EDGE, 8)
+    assert result == pytest.approx([16e-9, 16e-9])
+    assert [values["halt_rises"] for values in asked] == [loop.DELAY_EDGE] * 2
+
+
+def test_loop_figures_need_nothing_after_the_stop():
+    stop = loop.loop_values(setup(), 2, 0.5, 8)["stop"]
+    full = traces(False)
+    kept = full["time"] <= stop
+    cut = {name: trace[kept] for name, trace in full.items()}
+    print(f"stop {stop * 1e9:.1f} ns, traces to {full['time'][-1] * 1e9:.1f} ns")
+    assert cut["time"][-1] < full["time"][-1] - PERIOD
+    whole, short = loop.figures_of(full, 1.2), loop.figures_of(cut, 1.2)
+    for key in ("locked", "spe_ps", "dj_pp_ps", "dj_raw_ps", "power_mw", "spur_dbc", "residual_ps"):
+        assert short[key] == pytest.approx(whole[key]), key
+
+
 def test_step_is_held_off_in_a_plain_line():
     values = loop.line_values(setup(), 2, 0.4321, 150e-9, 8)
     assert values["vc"] == pytest.approx(0.4321)
@@ -351,7 +385,10 @@ def test_search_steps_down_from_band_3(monkeypatch):
     print(f"band {band}, lock {lock:.4f} V, preset {preset:.4f} V")
     assert band == 2
     assert {b for b, _ in asked} == {3, 2}
-    assert len(asked) == 4 + 2
+
+    # Band 3 is ruled out at V_lo, so its V_hi is never timed
+    assert asked[0] == (3, pytest.approx(0.32 * 1.2))
+    assert [b for b, _ in asked] == [3, 2, 2, 2, 2]
     assert lock == pytest.approx(0.468 + 0.3e-9 / 20e-9, abs=1e-6)
     assert preset > lock
     assert slope == pytest.approx(-20e-9)
@@ -395,10 +432,12 @@ def test_search_fails_below_every_band(monkeypatch):
         loop.choose_preset(setup(), 16e-9, 8)
 
 
-def test_search_refuses_a_rising_band(monkeypatch):
+@pytest.mark.parametrize("centre, message", [(16e-9, "no band"), (18e-9, "not falling")])
+def test_search_refuses_a_rising_band(monkeypatch, centre, message):
+    # A rising line below the period at V_lo is passed over, one above it is refused
     monkeypatch.setattr(loop, "delays", lambda here, points, stop, edge, code: [
-        16e-9 + 20e-9 * (vc - 0.468) for _, vc in points])
-    with pytest.raises(RuntimeError, match="not falling"):
+        centre + 20e-9 * (vc - 0.468) for _, vc in points])
+    with pytest.raises(RuntimeError, match=message):
         loop.choose_preset(setup(), 16e-9, 8)
 
 
@@ -595,12 +634,16 @@ def test_beta_of_the_first_locked_loop():
 
 
 # Loop figures
-def traces(far_drops_edge):
-    """Saved traces of an ideal locked loop, with the far end's edges taken from a list"""
+def decaying(n):
+    return -300e-12 * 0.75 ** n
+
+
+def traces(far_drops_edge, errors=decaying):
+    """Saved traces of a loop whose cycle n after the arm has the error errors(n)"""
     step = 5e-12
     t = np.arange(0, loop.FIRST_EDGE + (loop.WARMUP + loop.CYCLES + 2) * PERIOD, step)
     tap0 = loop.FIRST_EDGE + 1e-9 + PERIOD * np.arange(loop.WARMUP + loop.CYCLES + 2)
-    error = -300e-12 * 0.75 ** np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None)
+    error = errors(np.clip(np.arange(tap0.size) - loop.WARMUP, 0, None).astype(float))
 
     def square(rises, width):
         # Linear 40 ps edges, so that interpolated crossings are exact
@@ -627,6 +670,66 @@ def test_figures_come_from_the_far_end():
     dropped = loop.figures_of(traces(True), 1.2)
     print(f"far end missing an edge: locked {dropped['locked']}")
     assert dropped["locked"] == 0
+
+
+# Lock needs the start removed
+def test_a_loop_that_never_corrects_is_not_locked():
+    stuck = loop.figures_of(traces(False, lambda n: np.full(n.size, -300e-12)), 1.2)
+    print(f"constant error: locked {stuck['locked']}, A {stuck['amplitude_ps']:.1f} ps, "
+          f"spe {stuck['spe_ps']:.1f} ps, residual {stuck['residual_ps']:.2f} ps")
+    assert stuck["residual_ps"] < 2 and abs(stuck["tail30_ps"]) < 1
+    assert stuck["start_removed"] == 0
+    assert stuck["locked"] == 0
+
+
+def test_a_decaying_loop_is_locked():
+    figures = loop.figures_of(traces(False), 1.2)
+    print(f"decay: A {figures['amplitude_ps']:.1f} ps, s {figures['s_ps']:.2f} ps")
+    assert figures["amplitude_ps"] == pytest.approx(-300, abs=1)
+    assert figures["start_removed"] == 1
+    assert figures["locked"] == 1
+
+
+def test_a_decay_of_the_wrong_sign_is_not_locked():
+    # The first cycle starts 300 ps short, every later one lies on a decay from +300 ps
+    def overshoot(n):
+        return np.where(n == 0, -300e-12, 300e-12 * 0.75 ** n)
+
+    figures = loop.figures_of(traces(False, overshoot), 1.2)
+    print(f"wrong sign: A {figures['amplitude_ps']:.1f} ps, s {figures['s_ps']:.2f} ps")
+    assert figures["amplitude_ps"] == pytest.approx(300, abs=1)
+    assert abs(figures["s_ps"]) < 1
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("share, locked", [(0.66, 0), (0.67, 1)])
+def test_lock_needs_two_thirds_of_the_first_error(share, locked):
+    # Cycles 1 on lie on a decay that extrapolates to the share of the -300 ps start
+    def partial(n):
+        return np.where(n == 0, -300e-12, -2e-12 - share * 300e-12 * 0.75 ** n)
+
+    figures = loop.figures_of(traces(False, partial), 1.2)
+    print(f"share {share}: A {figures['amplitude_ps']:.1f} ps, locked {figures['locked']}")
+    assert figures["amplitude_ps"] == pytest.approx(-share * 300, abs=0.5)
+    assert figures["locked"] == locked
+
+
+@pytest.mark.parametrize("first, amplitude, s, removed", [
+    (-300, -200.1, 0, True), (-300, -199.9, 0, False),
+    (-300, -290, -29.9, True), (-300, -290, -30.1, False), (-300, -290, 30.1, False),
+    (300, 290, 5, True), (300, -290, 5, False), (-300, 290, 5, False),
+    (-300, 0, -300, False),
+])
+def test_removed_start_rule(first, amplitude, s, removed):
+    assert loop.removed_start(first, amplitude, s) == removed
+
+
+@pytest.mark.parametrize("first, amplitude, s", [
+    (0, -290, 0), (-300, float("nan"), 0), (-300, -290, float("inf")),
+])
+def test_removed_start_without_a_start_fails(first, amplitude, s):
+    with pytest.raises(ValueError):
+        loop.removed_start(first, amplitude, s)
 
 
 # Model agreement
