@@ -22,12 +22,9 @@ BENCHES = ROOT / "benches"
 LEAVES = ["bias", "vic", "delay_cell", "combiner", "pfd", "cp", "window", "outbuf"]
 F_REF = 62.5e6
 
-# Count 30 cycles after the warm-up. At slow a 300 ps start error decays under
-# 1 ps by cycle 20 at beta 0.25, so the last ten cycles, which give the jitter,
-# spur and power, are settled there too. The first 30 cycles of a 40-cycle run
-# at tt gave spe_ps and dj_pp_ps within 0.06 ps, spur_dbc within 0.2 dB and
-# step_error_pct within 0.02 of the whole run's; 25 cycles moved the spur by 1 dB.
-CYCLES = 30
+# Count 40 cycles after the warm-up, as the specification runs the loop, and fit
+# cycles 5 to 39. The last ten cycles give the jitter, spur and power.
+CYCLES = 40
 DELAY_ERROR = -0.3e-9
 
 # Shares of the first error that the fitted decay must carry with its sign,
