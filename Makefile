@@ -58,6 +58,10 @@ mismatch:
 mismatch-samples: layout
 	signoff sim sweeps/mismatch.toml mismatch --samples 20 -j 2
 
+# Split one delay cell's delay sigma by device, from the kit's mismatch models
+cell-mismatch:
+	PYTHONPATH=. $(PYTHON) tools/cell_mismatch.py --corner $(CORNER)
+
 # Draw the combiner, and its picture for the documents
 layout:
 	$(PYTHON) layout/combiner.py --out build/gds/combiner.gds
