@@ -2,9 +2,9 @@ Delay line at a fixed starving current with its real tap loads
 .include header.spice
 .include cells.spice
 
-* Starve at 25 uA, 1.33 times the first cut's 19 uA like the band legs. At 19 uA the cells
-* without gate resistors need about 22 ns for the line, and the timed edge was lost before tap 16.
-.param ib=25u period=16n tline=28n
+* Starve at 65 uA, 2.6 times the 25 uA that the cell with the 2u/0.26u switching pair
+* needed, as the band legs are. The larger switching pair loads every tap.
+.param ib=65u period=16n tline=28n
 .csparam per={period}
 .csparam flight={tline}
 vdd vdd 0 {vdd}
@@ -15,10 +15,10 @@ rref src ref 200
 
 * bias the starving devices from four diodes at four times the cell current
 ibn vdd vbn {4*ib}
-xbn vbn vbn 0 0 sg13_lv_nmos w=12u l=3u ng=4 m=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+xbn vbn vbn 0 0 sg13_lv_nmos w=28u l=5u ng=8 m=4 ad=5.32p as=6.37p pd=31.04u ps=38.64u
 cbn vbn 0 20p
 ibp vbp 0 {4*ib}
-xbp vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+xbp vbp vbp vdd vdd sg13_lv_pmos w=48u l=2.5u ng=8 m=4 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 cbp vbp vdd 10p
 
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd 0 delay_line

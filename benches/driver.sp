@@ -16,22 +16,22 @@ xrl4 v0 0 0 rppd w=0.5u l=48u
 xcref vref 0 cap_cmim w=26u l=26u
 
 * feed each driver its leg current through a leg-sized copy
-ilegn pgate 0 45u
-xpd pgate pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=2 ad=3.2p as=3.2p pd=20.2u ps=20.2u
-xpc dn pgate vdd vdd sg13_lv_pmos w=9.4u l=0.26u m=2 ad=3.2p as=3.2p pd=20.2u ps=20.2u
+ilegn pgate 0 57u
+xpd pgate pgate vdd vdd sg13_lv_pmos w=11.99u l=0.26u m=2 ad=4.08p as=4.08p pd=24.66u ps=24.66u
+xpc dn pgate vdd vdd sg13_lv_pmos w=11.99u l=0.26u m=2 ad=4.08p as=4.08p pd=24.66u ps=24.66u
 
 * hang the unused band legs' drains on dn
-xpoff0 dn vdd vdd vdd sg13_lv_pmos w=5u l=0.26u m=2 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xpoff1 dn vdd vdd vdd sg13_lv_pmos w=6.06u l=0.26u m=2 ad=2.06p as=2.06p pd=12.8u ps=12.8u
-xpoff2 dn vdd vdd vdd sg13_lv_pmos w=7.53u l=0.26u m=2 ad=2.56p as=2.56p pd=15.74u ps=15.74u
-ilegp vdd ngate 45u
-xnd ngate ngate 0 0 sg13_lv_nmos w=4.12u l=1u ad=1.4p as=1.4p pd=9.2u ps=9.2u
-xnc dp ngate 0 0 sg13_lv_nmos w=4.12u l=1u ad=1.4p as=1.4p pd=9.2u ps=9.2u
+xpoff0 dn vdd vdd vdd sg13_lv_pmos w=6.38u l=0.26u m=2 ad=2.17p as=2.17p pd=13.44u ps=13.44u
+xpoff1 dn vdd vdd vdd sg13_lv_pmos w=7.73u l=0.26u m=2 ad=2.63p as=2.63p pd=16.14u ps=16.14u
+xpoff2 dn vdd vdd vdd sg13_lv_pmos w=9.6u l=0.26u m=2 ad=3.26p as=3.26p pd=19.88u ps=19.88u
+ilegp vdd ngate 57u
+xnd ngate ngate 0 0 sg13_lv_nmos w=5.25u l=1u ad=1.79p as=1.79p pd=11.18u ps=11.18u
+xnc dp ngate 0 0 sg13_lv_nmos w=5.25u l=1u ad=1.79p as=1.79p pd=11.18u ps=11.18u
 
 * hang the unused band legs' drains on dp
-xnoff0 dp 0 0 0 sg13_lv_nmos w=2.18u l=1u ad=0.74p as=0.74p pd=5.04u ps=5.04u
-xnoff1 dp 0 0 0 sg13_lv_nmos w=2.66u l=1u ad=0.9p as=0.9p pd=6u ps=6u
-xnoff2 dp 0 0 0 sg13_lv_nmos w=3.3u l=1u ad=1.12p as=1.12p pd=7.28u ps=7.28u
+xnoff0 dp 0 0 0 sg13_lv_nmos w=2.78u l=1u ad=0.945p as=0.945p pd=6.24u ps=6.24u
+xnoff1 dp 0 0 0 sg13_lv_nmos w=3.39u l=1u ad=1.15p as=1.15p pd=7.46u ps=7.46u
+xnoff2 dp 0 0 0 sg13_lv_nmos w=4.21u l=1u ad=1.43p as=1.43p pd=9.1u ps=9.1u
 
 * drivers, each loop broken at its master's gate
 xdrn dn vref vbn sensen nbias vdd 0 vic_drive_n
@@ -50,7 +50,7 @@ cwdn dn 0 12f
 cwdp dp 0 12f
 * Start each operating point near the driven state. With the loops broken for AC the
 * transient start that ngspice falls back on leaves both lines at the rail.
-.nodeset v(vbn)=0.4 v(sensen)=0.4 v(vbp)=0.65 v(sensep)=0.65
+.nodeset v(vbn)=0.4 v(sensen)=0.4 v(vbp)=0.65 v(sensep)=0.65 v(dn)=0.6 v(dp)=0.6
 xline vdd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vbn vbp vdd 0 delay_line
 
 .control
@@ -62,7 +62,7 @@ let fc_p = vector(3)
 let level = 0
 
 * leg currents from band 0 at vc = 0 to band 3 at VDD
-foreach ileg 20u 45u 130u
+foreach ileg 26u 57u 166u
   alter ilegn dc = $ileg
   alter ilegp dc = $ileg
   op

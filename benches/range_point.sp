@@ -6,11 +6,11 @@ Tekmel range point, VIC and line with the combiner's load at one band and vc
 .include range_point.spice
 .option method=trap noopiter
 
-* Find the operating point by source stepping alone. In bands 0 and 1 at low vc
-* at fast both gmin steppings failed first, which took 34 s of CPU before source
-* stepping found the point in 8 s. Where gmin stepping works, source stepping
-* lands within 0.02 mV of it.
-.option gminsteps=0
+* Find the operating point by gmin stepping, then by source stepping. In bands 0
+* and 1 at low vc at fast both gmin steppings failed first, which took 34 s of CPU
+* before source stepping found the point in 8 s. With the 8 um starving NMOS
+* source stepping alone failed at band 2 and 0 V at tt, where gmin stepping found
+* the point in 9 s.
 
 * Solve with KLU, which took 9 % less CPU on a timed run at VDD and moved the
 * delay by 2 fs.

@@ -2,9 +2,9 @@
 
 * Floorplan
 * Two shaping cells, the seventeen cells and the dummy cells 18 and 19 stand in
-* one row at a 16 um pitch, each with its dummy inverters beside it. A tap runs
-* 16 um to the next cell and its dummy, so every tap and every shaping or dummy
-* output wire is 18 um. The combiner taps the same wires from outside the line,
+* one row at an 18 um pitch, each with its dummy inverters beside it. A tap runs
+* 18 um to the next cell and its dummy, so every tap and every shaping or dummy
+* output wire is 20 um. The combiner taps the same wires from outside the line,
 * and the load copies for the shaping and dummy outputs sit under those cells.
 
 .subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vbn vbp vdd vss
@@ -113,26 +113,26 @@ xlpre2 pre2 vdd vss delay_line_tap
 xldummy dummy_out vdd vss delay_line_tap
 
 * wire loads
-Cw_tap0 tap0 vss 3.6f
-Cw_tap1 tap1 vss 3.6f
-Cw_tap2 tap2 vss 3.6f
-Cw_tap3 tap3 vss 3.6f
-Cw_tap4 tap4 vss 3.6f
-Cw_tap5 tap5 vss 3.6f
-Cw_tap6 tap6 vss 3.6f
-Cw_tap7 tap7 vss 3.6f
-Cw_tap8 tap8 vss 3.6f
-Cw_tap9 tap9 vss 3.6f
-Cw_tap10 tap10 vss 3.6f
-Cw_tap11 tap11 vss 3.6f
-Cw_tap12 tap12 vss 3.6f
-Cw_tap13 tap13 vss 3.6f
-Cw_tap14 tap14 vss 3.6f
-Cw_tap15 tap15 vss 3.6f
-Cw_tap16 tap16 vss 3.6f
-Cw_pre1 pre1 vss 3.6f
-Cw_pre2 pre2 vss 3.6f
-Cw_dummy_out dummy_out vss 3.6f
+Cw_tap0 tap0 vss 4f
+Cw_tap1 tap1 vss 4f
+Cw_tap2 tap2 vss 4f
+Cw_tap3 tap3 vss 4f
+Cw_tap4 tap4 vss 4f
+Cw_tap5 tap5 vss 4f
+Cw_tap6 tap6 vss 4f
+Cw_tap7 tap7 vss 4f
+Cw_tap8 tap8 vss 4f
+Cw_tap9 tap9 vss 4f
+Cw_tap10 tap10 vss 4f
+Cw_tap11 tap11 vss 4f
+Cw_tap12 tap12 vss 4f
+Cw_tap13 tap13 vss 4f
+Cw_tap14 tap14 vss 4f
+Cw_tap15 tap15 vss 4f
+Cw_tap16 tap16 vss 4f
+Cw_pre1 pre1 vss 4f
+Cw_pre2 pre2 vss 4f
+Cw_dummy_out dummy_out vss 4f
 Cw_dummy_end dummy_end vss 0.4f
 Cw_dd1 dd1 vss 0.2f
 Cw_dd2 dd2 vss 0.2f

@@ -143,23 +143,23 @@ xdec trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss vic_decode
 * resistors the combiner's load on the leading edge shrinks the reference
 * pulse by about 0.37 ns for every ns of line delay, so band 3 must hold
 * 62.5 MHz with its V_lo point no slower than about 17.5 ns.
-xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=5u
+xln0 dn sel0 selb0 gate_l gate_f vdd vss vic_leg_p width=6.38u
 * m_b 0.55, band 0
-xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=6.06u
+xln1 dn sel1 selb1 gate_l gate_f vdd vss vic_leg_p width=7.73u
 * m_b 0.66
-xln2 dn sel2 selb2 gate_l gate_f vdd vss vic_leg_p width=7.53u
+xln2 dn sel2 selb2 gate_l gate_f vdd vss vic_leg_p width=9.60u
 * m_b 0.812, 1.5 % above 0.80, which left band 3 and band 2 only 1.3 % of overlap at slow
-xln3 dn sel3 selb3 gate_l gate_f vdd vss vic_leg_p width=9.4u
+xln3 dn sel3 selb3 gate_l gate_f vdd vss vic_leg_p width=11.99u
 * m_b 1.01, band 3
 
 * vbp band legs, NMOS copies of the sum diode out of the vbp driver
-xlp0 dp sel0 selb0 nsum vss vic_leg_n width=2.18u
+xlp0 dp sel0 selb0 nsum vss vic_leg_n width=2.78u
 * m_b 0.55, band 0
-xlp1 dp sel1 selb1 nsum vss vic_leg_n width=2.66u
+xlp1 dp sel1 selb1 nsum vss vic_leg_n width=3.39u
 * m_b 0.66
-xlp2 dp sel2 selb2 nsum vss vic_leg_n width=3.30u
+xlp2 dp sel2 selb2 nsum vss vic_leg_n width=4.21u
 * m_b 0.812
-xlp3 dp sel3 selb3 nsum vss vic_leg_n width=4.12u
+xlp3 dp sel3 selb3 nsum vss vic_leg_n width=5.25u
 * m_b 1.01, band 3
 
 * line drivers, side by side
@@ -346,8 +346,10 @@ Cw_nb nb vss 2f
 * sense is the master's gate, tied to line in the VIC, so that the driver bench
 * can break the loop there.
 .subckt vic_drive_n d vref line sense nbias vdd vss
-xmr d sense vss vss sg13_lv_nmos w=12u l=3u ng=4 m=2 ad=2.28p as=3.18p pd=13.52u ps=20.12u
-* two copies of the cells' starving NMOS, so each cell carries half the leg current
+xmr d sense vss vss sg13_lv_nmos w=14u l=5u ng=4 m=2 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+* Each copy is four of the eight fingers of the cells' starving NMOS, so each cell carries
+* the leg current. Whole copies would need band legs above 12 um, where one finger of the
+* kit's PMOS carries less current than a narrower one.
 xrd d vref vss rppd w=0.5u l=20u
 * R_D about 10 kohm. The four legs' drains put about 60 fF on d, and at 15 kohm
 * that pole left 43 degrees of margin at fast with 130 uA of leg current.
@@ -364,8 +366,8 @@ xdec line vss cap_cmim w=230u l=230u
 
 * vbp driver
 .subckt vic_drive_p d vref line sense nbias vdd vss
-xmr d sense vdd vdd sg13_lv_pmos w=24u l=2u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u ps=38.12u
-* two copies of the cells' starving PMOS
+xmr d sense vdd vdd sg13_lv_pmos w=24u l=2.5u ng=4 m=2 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+* Each copy is four of the eight fingers of the cells' starving PMOS
 xrd d vref vss rppd w=0.5u l=20u
 * R_D about 10 kohm, as on vbn
 xamp d vref line nbias vdd vss vic_drive_amp gain=14
