@@ -384,3 +384,25 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Second circuit fault.** `tests/faults/vic_band_leg_width.patch` gives band 2's vbn leg (xln2) band 1's width of 6.06 µm in place of 7.53 µm, as a line copied from the one above would, and leaves its vbp leg at 3.30 µm. Band 2's cells then pull down with about 0.66 of I_u and pull up with 0.812, so band 2 stays between band 1 and band 3 and the range bench still reads every band, but the gap below band 3 opens. The fault is aimed at the band_overlap row of the range bench. With the patch applied to a copy of commit 3308cff, whose circuits are those of this commit, `signoff sim signoff/tekmel.toml range` read overlap_pct -16.98 % at tt, -17.03 % at slow and -14.86 % at fast, each under the 2 % limit, and start_max_ratio also rose to 1.955, 1.959 and 2.023, which misses start_max_delay at fast. The same runs on an unpatched copy read overlap_pct 4.03, 2.97 and 5.53 % and start_max_ratio 1.777, 1.750 and 1.761, and met every range row. These runs used `--workers 1` in the copy's bench command, to keep to two ngspice runs at once beside the ripple bench. A swap of two whole bands' legs was not used, because it would reverse the bands' order, and the range bench's check that each band is faster than the one below it would then stop the bench with an error instead of a figure.
 
 **Model bench after the drawing.** The first clean-clone run with the drawn combiner stopped the model bench at every corner: `benches/model_line.sp` hung the schematic's `combiner_tap` subcircuit on each tap, and the extracted combiner is one flat subcircuit with no such part. The deck now carries the whole combiner as sign-off gives it, with ck unloaded, and loses its estimated tap wires. One band's run at tt took 213 s of CPU on the new deck.
+
+## Delay cell sized for matching
+
+**Cell delay σ by device.** `make cell-mismatch` (`tools/cell_mismatch.py` with `benches/cell_mismatch.sp`) times eight chains of cells on the kit's mismatch sections at tt. One master copy of each starving device, fed with the cell current ib, biases all chains, and only the middle cell of each chain (xdut) draws mismatch. It draws it on one device at a time and then on all four, through the kit's mm_ok switch. The deck times xdut together with the cell after it (n1 to n3), so that xdut's own trip point and the ramp it hands on both count, and gives the σ as a share of one cell delay. The falling figure is the pair's time after a falling n1 (xdut's output rises), the rising figure the one after a rising n1. Each figure rests on 32 samples, so it is good to about ±13 %. The seed is set with `setseed 1` in the deck, because with `.option seed` every `reset` draws the same sample again.
+
+**First cell: the switching pair and the starving NMOS.** With the pair at 2u/0.26u and the NMOS starving device at 12u/3u, an 8-sample first pass at 16 µA (1.65 ns a cell) read 0.9 % of a cell for the starving PMOS, 0.6 to 0.7 % for each switching device and 0.6 to 1.4 % for the starving NMOS, with the tap loads' own mismatch still on. The tap loads were then copied without mismatch. A second pass with the pair at 6u/0.8u (PMOS) and 4u/1.2u (NMOS), nine times the gate area, and the starving devices at 48u/2.5u and 28u/5u read, at 42 µA and 1.56 to 1.62 ns a cell: starving PMOS 0.07 %, switching PMOS 0.28 %, switching NMOS 0.35 % and starving NMOS 0.42 % (each its worse edge), and all four together 0.38 % falling and 0.56 % rising.
+
+**Long starving NMOS flattens the delay law.** A starving NMOS of 32u/8u cut its own share to 0.06 %, but the line then ran at nearly the same delay over a wide range of current. At 30, 60 and 120 µA a cell took 1.33, 1.02 and 0.91 ns, and the range bench read band 3 at 16.15 ns at V_lo' and 15.33 ns at V_hi', a window of 5 % against the 20 to 25 % band steps. The resting starving device sits in triode with its drain near the rail, so its large channel charge hangs on sn (or sp) and the switching device's first charge sharing moves the output further than the starving current does. The 28u/5u NMOS keeps the law near 1/I (1.9 to 2.5 ns, 1.0 ns and 0.6 ns at 30, 60 and 120 µA with the 8u/0.6u pair), and the range bench's first edge through band 3 took 15.66 ns at V_lo' and 12.09 ns at V_hi'.
+
+**Short, wide switching pair.** Beside the 8 µm starving NMOS, the 4u/1.2u and 6u/0.8u pair left 1.02 and 0.91 ns a cell at 60 and 120 µA, and an 8u/0.6u pair of the same gate area 0.60 and 0.50 ns. The pair is now 8u/0.6u on both sides. Its Monte Carlo share went the wrong way, though: with the 28u/5u starving NMOS at 41 µA (1.52 ns falling and 1.61 ns rising), the cell reads starving PMOS 0.14 %, switching PMOS 0.24 %, switching NMOS 0.64 % and starving NMOS 0.55 % (each its worse edge), and all four together 0.53 % falling and 0.77 % rising. That is worse than the 4u/1.2u pair's 0.38 and 0.56 %, and both miss the 0.3 % budget. Not fixed. The switching NMOS is the first device to grow, in length rather than in width, once the starving NMOS is long enough to set the edge without the charge sharing described above.
+
+**Wide PMOS fingers carry less current.** The band legs carry their width in one finger. At 0.635 V of gate and 0.6 V of drain, a 0.26 µm kit PMOS carried 11.3 µA at 2 µm, 53.5 µA at 10 µm and 63.9 µA at 12 µm, but 78.4 µA at 16 µm, 63.4 µA at 20 µm and 40.7 µA at 24 µm. Legs scaled 2.6 times for the larger cell current (up to 24.4 µm) therefore gave band 3 less cell current than band 0. The drivers' masters are now each four of the eight fingers of the cell's starving device, so each cell carries the whole leg current, and the legs are 1.275 times their former widths, 11.99 µm at most.
+
+**Source stepping fails with the larger cell.** With the 8 µm starving NMOS, `benches/range_point.sp` could not find the operating point of band 2 at 0 V at tt by source stepping alone, while gmin stepping found it in 9 s. The deck now lets ngspice try gmin stepping before source stepping.
+
+**Drivers slower with the larger line.** The larger starving gates load each line, and each master carries less current per unit of gate, so the drivers' crossover fell. With 80 and 48 pF of decoupling, benches/driver.sp read the least phase margin, vbn and vbp, as 70.5 and 74.2° at tt (crossover 20.4 and 21.4 MHz), 62.3 and 68.7° at fast, 59.3 and 65.3° at fast_wcs, 79.2 and 79.8° at slow (11.6 and 13.6 MHz), 79.8 and 80.2° at fast_hot and 80.9 and 81.7° at slow_bcs (commit e4046f5). The first 2.6 times wider legs with whole-copy masters had left 38.8° at fast_wcs, which 118 and 66 pF of decoupling had raised to 51°. The lower crossover slows the bias path, which already misses its first-edge budget, and was not measured on the loop. At slow_cold it read 67.3 and 72.5° (crossover 22.6 and 22.1 MHz). On the earlier sizes the bench's operating point there once came out with a loop gain of -73 dB on vbn at the band 0 leg current and once did not finish in four minutes. The nodeset now also puts 0.6 V on dn and dp. Whether the driver has a second operating point was not checked.
+
+**Reference pulse lost in band 0 and band 3.** On the range bench at tt (commit e4046f5), a 40 % reference pulse of either sign is lost before tap 16 in band 0 at 25 ns and in band 3 at 15.0 ns, and in bands 1 and 2 a high pulse leaves tap 16 at 21.6 and 13.9 % of the period while a low one grows to 59.1 and 67.6 %. The cell's rising edge is slower than its falling edge at low current (2.53 against 1.90 ns at 30 µA in the law run above, equal within 3 % at 60 and 120 µA), so every pulse of one sign shrinks. The pulse row of the delay line (0.1 ns per ns of delay) is therefore missed. Not fixed. benches/pulse.sp was not run on this design.
+
+**Range with the new cell.** The range bench (`python3 -m tekmel.range_bench --workers 1`, commit e4046f5) read at tt fout_low 231.6 MHz, fout_high 712.1 MHz, overlap 6.80 %, start_min_ratio 0.463 and start_max_ratio 1.922, and at slow 263.0 MHz, 584.7 MHz, 1.22 %, 0.664 and 1.960, so band_overlap is missed at slow. At fast the transient of band 3 at V_lo' (second run) stopped at 21.3 ns on a time step too small, so fast has no figures. The band weights were set once, from the ratio of cell currents at equal delay (2.55 against the 2u/0.26u cell), and not tuned further.
+
+**Not run on this design.** benches/pulse.sp, benches/delay_line.sp (tap 0 against tap 16), the running line's period spread at 40 MHz without mismatch (`make mismatch`), the line's power and the loop were not run on commit e4046f5, so the kick pattern, the tap match and the power budget of the larger cell are not known.
