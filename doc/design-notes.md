@@ -405,4 +405,6 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Range with the new cell.** The range bench (`python3 -m tekmel.range_bench --workers 1`, commit e4046f5) read at tt fout_low 231.6 MHz, fout_high 712.1 MHz, overlap 6.80 %, start_min_ratio 0.463 and start_max_ratio 1.922, and at slow 263.0 MHz, 584.7 MHz, 1.22 %, 0.664 and 1.960, so band_overlap is missed at slow. At fast the transient of band 3 at V_lo' (second run) stopped at 21.3 ns on a time step too small, so fast has no figures. The band weights were set once, from the ratio of cell currents at equal delay (2.55 against the 2u/0.26u cell), and not tuned further.
 
-**Not run on this design.** benches/pulse.sp, benches/delay_line.sp (tap 0 against tap 16), the running line's period spread at 40 MHz without mismatch (`make mismatch`), the line's power and the loop were not run on commit e4046f5, so the kick pattern, the tap match and the power budget of the larger cell are not known.
+**Tap match.** `python3 -m tekmel.bench benches/delay_line.sp` at tt (65 µA, commit e4046f5) read a 14.42 ns line, cell 1 at 1456.2 ps and cell 17 at 1453.0 ps, so tap_match_ps is -3.18 ps, just over the 3 ps budget, and the eight periods of the timed edge spread by 38.3 ps. Not fixed.
+
+**Not run on this design.** benches/pulse.sp, the running line's period spread at 40 MHz without mismatch (`make mismatch`), the line's power and the loop were not run on commit e4046f5, so the kick pattern, the tap match and the power budget of the larger cell are not known.
