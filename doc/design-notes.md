@@ -407,4 +407,4 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Tap match.** `python3 -m tekmel.bench benches/delay_line.sp` at tt (65 µA, commit e4046f5) read a 14.42 ns line, cell 1 at 1456.2 ps and cell 17 at 1453.0 ps, so tap_match_ps is -3.18 ps, just over the 3 ps budget, and the eight periods of the timed edge spread by 38.3 ps. Not fixed.
 
-**Not run on this design.** benches/pulse.sp was started at tt and stopped after 8 minutes without a figure. The running line's period spread at 40 MHz without mismatch (`make mismatch`), the line's power and the loop were not run on commit e4046f5, so the kick pattern, the tap match and the power budget of the larger cell are not known.
+**Not run on this design.** benches/pulse.sp was started at tt and stopped after 8 minutes without a figure. The running line's period spread at 40 MHz without mismatch (`make mismatch`), the line's power and the loop were not run on commit e4046f5, so the kick pattern and the power of the larger cell are not known.
