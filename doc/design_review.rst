@@ -42,7 +42,7 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - Serious
      - Cell delay sigma at most 0.5 % and combiner input sigma Vt at most 2 mV, sized from the
        kit's mismatch coefficients.
-     - Pelgrom figures beside the devices. Planned: the mismatch bench.
+     - The mismatch bench, 20 samples at tt in sign-off. The row is missed (see M1).
    * - R5
      - Just above a band's slow edge, lock toggles for ever between band 3 and the right band.
      - Serious
@@ -112,7 +112,8 @@ A cover marked *planned* does not exist yet, and its part stands in ``signoff/pe
      - Serious
      - Run the mismatch bench at 40 and 62.5 MHz in the band that the search selects and print
        the worst; set the cell and path sigma budgets from the 40 MHz case.
-     - Planned: the mismatch bench (pending row ``mismatch_40mhz``).
+     - The mismatch bench at 40 and 62.5 MHz in sign-off; 40 MHz reads the worse in every
+       sample run (pending rows ``jitter_mismatch`` and ``mismatch_40mhz``).
 
 The first transistor loop rang instead of locking. Its netlists were read, and the path from vc
 to the delay was simulated on a running line. The plan was then changed and reviewed once more.
@@ -162,8 +163,8 @@ changed plan, and the rows that follow them record changes to the plan made in t
        the period sigma is 12 to 13 ps against 11.
      - Serious
      - Cell delay sigma at most 0.4 % at 40 MHz with the switching pair included.
-     - Pelgrom figures beside the devices of ``cells/delay_cell.spice``. Planned: the
-       mismatch bench at 40 and 62.5 MHz.
+     - The cell Monte Carlo deck and the mismatch bench at 40 and 62.5 MHz. The cell misses
+       the budget (M1).
    * - F6
      - Range and β figures were taken on a single edge through a quiet line, 6.8 % faster than
        a running line.
@@ -204,7 +205,7 @@ changed plan, and the rows that follow them record changes to the plan made in t
        only 11 % of the time.
      - Serious
      - Cell sigma 0.4 % and rising-path sigma 4 ps.
-     - Planned: the mismatch bench.
+     - The mismatch bench in sign-off. The row is missed (M1).
    * - B5
      - The first-cut floor current and the I^-1.3 law break start_max_delay at slow (2.27
        periods, band ratio 2.01).
@@ -296,7 +297,7 @@ plan.
        the mismatch row passes in only about 40 % of sample sets at 40 MHz.
      - Serious
      - About four times the gate area on the tap inputs with equal tap loads.
-     - Planned: the mismatch bench at 40 MHz with the line's own tap edges.
+     - The mismatch bench at 40 MHz with the line's own tap edges.
    * - L5
      - The bias-line drivers were never checked for stability with their final decoupling,
        the cell current overshoots a small vc step by 45 to 51 % at fast_wcs, and three
@@ -356,4 +357,120 @@ plan.
        baseline.
      - Moderate
      - One ripple period from a settled preset, with the baseline from the cycles before it.
-     - Planned: the ripple bench.
+     - The ripple bench (``make ripple``), 224.5 ps added at tt, missed (stretch).
+   * - M1
+     - Six mismatch samples read 60.9 to 109.9 ps at 40 MHz in band 1. The starving NMOS runs
+       at gm/ID about 12, not 25, with 0.8 % of current σ, and the 2u/0.26u switching NMOS
+       moves the next crossing by about 14 ps through its threshold.
+     - Serious
+     - Each device's share taken from a Monte Carlo of the kit's mismatch models at the
+       cell's operating point; the switching pair and the starving devices re-sized (N1, N2).
+     - The mismatch bench in ``signoff/tekmel.toml`` with the row's 20 samples at tt, and the cell Monte Carlo deck. The row stays open with its attempts in ``doc/attempts/jitter_mismatch.md``.
+   * - M2
+     - The VIC's current noise on vbn and vbp sets 15.7 of the 16.7 ps of random jitter.
+     - Serious
+     - The VIC's noise-setting branches scaled about five times in current at the same poles,
+       with longer mirror devices, against a budget of 7 ps for the VIC.
+     - The noise bench's figure for each source (``rj_vic_ps``), and attempt 2 in ``doc/attempts/random_jitter.md``.
+   * - M3
+     - The noise bench typed in the gain code, the detector gain and the reset pulse from other
+       runs, so a changed capacitor or detector left its figure unmoved.
+     - Serious
+     - The noise bench calibrates and measures the detector at its own corner.
+     - The noise bench's printed cal_count, gain_code, detector_gain and reset_pulse_ps, and ``tests/test_noise_bench.py``.
+   * - M4
+     - A loop that never corrects fits a constant with A = 0 and read locked.
+     - Serious
+     - locked also needs the fitted decay to carry at least two thirds of the first error with
+       its sign, and |s| under a tenth of it.
+     - ``tests/test_loop.py`` (a constant error reads locked 0, a decay of the wrong sign reads 0, A at 0.66 and 0.67 of the first error), and the loop bench's start_removed.
+   * - M5
+     - A forced gain written during a calibration scaled the sink at once and ended in
+       cal_fail. A disable or restart in the gate wait's last cycle was half applied.
+     - Serious
+     - The code stays at the calibration code while gcal is high, and the gate wait's next
+       state is chosen after the register overrides.
+     - Logic bench cases ``gain_during_calibration``, ``disable_gate_wait`` and ``restart_gate_wait`` (each in both cycles of the gate wait).
+   * - M6
+     - The model's sequencer tested vc_low before the lock count, lost lock on a sliding
+       count and failed on vc_high at any cycle from 64. Its typical parameters were the
+       first estimate.
+     - Serious
+     - The model's sequencer copies the RTL's rules cycle for cycle, and the typical parameters
+       come from the model bench at tt.
+     - ``tests/test_sequencer.py``, the logic bench's case ``model_sequencer`` (RTL against the model's sequencer for 30,000 cycles), ``tests/test_calibration.py``, and ``model/nominal_tt.json`` from the model bench at tt.
+   * - M7
+     - 20 mV of 1 MHz ripple added 224.5 ps of jitter, about 0.9 % of delay for each % of VDD.
+     - Serious
+     - A share of the loop capacitor returned to vdd, so that vc follows VDD above the loop
+       bandwidth (N4).
+     - Not built yet: the supply bench and the share of the loop capacitor returned to vdd. The ripple row stays in ``signoff/pending``.
+   * - M8
+     - The fixed first-edge share of 75 % failed at slow (36.3 %) while the loop there fitted
+       within 0.59 ps.
+     - Moderate
+     - The lag is judged in the model with the measured lag and the calibrated codes, by
+       peaking_db and fit_residual_ps.
+     - The model bench's peaking_db and fit_residual_ps, and ``tests/test_lag_figures.py``.
+   * - M9
+     - The datasheet gave jitter_mismatch and the ripple row as not measured while figures
+       existed, and left out the 40 MHz jitter, the conditions and the area.
+     - Moderate
+     - Every row shows its last recorded figure, run and verdict, with its conditions.
+     - Not mended yet. The project row ``datasheet`` in ``signoff/pending``.
+   * - M10
+     - The loop at 40 MHz at fast read 41.9 ps of deterministic jitter against 35.
+     - Serious
+     - The line's pattern without mismatch held to 25 ps at 40 MHz at every corner, and the
+       40 MHz loop recorded at tt, slow and fast.
+     - The loop bench at 40 MHz at tt, slow and fast, recorded in the README, and the mismatch bench's pattern without mismatch. The project row ``loop_40mhz`` in ``signoff/pending`` while any misses.
+   * - N1
+     - The matching fix started from gm/ID 25 for the starving NMOS, so the planned sizes left
+       a period σ of about 19 ps against 11.
+     - Serious
+     - Each device's share from the kit's Monte Carlo, about ten times the switching pair's
+       gate area and four times the starving devices' at gm/ID 6 to 8.
+     - As M1.
+   * - N2
+     - The mismatch budget gave the whole 60 ps to the random part, although each sample also
+       reads the kick pattern.
+     - Serious
+     - Pattern at most 25 ps and period σ at most 7.5 ps at 40 MHz.
+     - The mismatch bench, which prints each sample's figure and the pattern without mismatch (sample 0).
+   * - N3
+     - At slow, β = 0.19 and a first-edge share of 0.36 show no peaking, yet the loop bench's
+       fit of a 0.3 ns start leaves 4.4 ps rms.
+     - Serious
+     - fit_residual_ps of the model's 0.3 ns start at the 62.5 and 40 MHz codes, held to
+       1 ps, and no bias-line filter.
+     - The model bench's fit_residual_ps at the 62.5 and 40 MHz codes at every corner.
+   * - N4
+     - An additive supply term from the ladder shrinks the in-window current ratio to 1.04 and
+       opens gaps between bands.
+     - Serious
+     - vc follows VDD through a share of the loop capacitor returned to vdd.
+     - Not built yet: the supply bench and the range bench with the split loop capacitor.
+   * - N5
+     - Forcing band 2 while locked in band 3 at 62.5 MHz put about 21 ns of delay on the
+       spine with fclk enabled.
+     - Serious
+     - Every write that changes band, code, enable or restart while fclk_en is high goes
+       through the loss sequence.
+     - Logic bench cases ``band_locked``, ``gain_locked``, ``restart_locked`` and ``disable_locked``, and the bench's every-cycle check that trim, gain, pre, gcal and bias_en hold while fclk_en is high and for two cycles after it falls.
+   * - N6
+     - Halving the VIC's 15.7 ps leaves 7.85 ps against its 7, and the op-amps' share was left
+       out.
+     - Minor
+     - About five times the current, the op-amps' transconductors included.
+     - The noise bench's VIC figure, 6.05 ps at tt against 7.
+   * - N7
+     - A larger starving NMOS can rail the vbn driver at vc = VDD, and the master's shortfall
+       then moves V0 through R_D and the shared vref.
+     - Minor
+     - Each line driver takes its reference from its own VDD/2 divider, apart from the ladder that sets V0.
+     - ``benches/vic.sp`` prints V0's rise and each driver's error at vc = VDD in every band. At slow in band 3 with a 6u/6u master V0 held 0.285 V, against 0.302 to 0.416 V on the shared reference.
+   * - N8
+     - The ripple bench was counted both inside and outside CI's time.
+     - Minor
+     - The ripple bench is a make target whose result is recorded.
+     - The Bench cost table of the README, and ``make ripple``.

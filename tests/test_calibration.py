@@ -163,4 +163,4 @@ def test_offsets_narrow_and_widen_the_window():
     assert tm.calibrate(narrow, 40e6)[0] < tm.calibrate(wide, 40e6)[0]
     stronger = worst_params(params, "fast", 0.0, SINK_ERROR)
     weaker = worst_params(params, "fast", 0.0, -SINK_ERROR)
-    assert np.asarray(stronger.cal_sink_a)[0] > np.asarray(weaker.cal_sink_a)[0]
+    assert np.max(stronger.cal_sink_a) > np.max(weaker.cal_sink_a)

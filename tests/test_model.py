@@ -506,8 +506,8 @@ def test_near_lock_takes_a_sink_and_ratios():
     assert params.icp(0.45, 9)[0] == pytest.approx(16.5e-6)
 
 
-def test_nominal_parameters_carry_estimated_calibration_fields():
+def test_nominal_parameters_come_from_the_model_bench():
     params = tm.nominal()
-    assert "estimated" in params.header and "calibration" in params.header
+    assert "model_bench" in params.header and "tt" in params.header
     count, code, fail = tm.calibrate(params, 62.5e6)
     assert not fail and cal.thresholds()[0] <= count < cal.thresholds()[-1]
