@@ -10,3 +10,5 @@ The random_jitter row holds the estimate of the noise bench (`python3 -m tekmel.
 Attempt 1 comes from `signoff sim signoff/tekmel.toml noise --corner tt` on commit 32f34a4, whose circuits are those of commit 3308cff. No second design was run with it. The directions that the parts point to are a lower noise density from the VIC's copies and masters (longer and wider devices, so a lower gm for the same current and less flicker noise) and a bias-line filter whose corner lies below the loop's bandwidth, which the bias path's first-edge budget limits.
 
 Attempt 2 comes from `signoff sim signoff/tekmel.toml noise --corner tt` on commit df75a48, with the combiner from its layout. The search picked band 2 and the runs sat at vc = 0.4862 V, with Icp 28.19 µA, 4.451 pF on vc, β 0.214 and a loop bandwidth of 2.40 MHz (28.45 µA, 0.216 and 2.43 MHz in attempt 1). The row is met at 8.26 ps against 12 ps, and the VIC's part is inside its 7 ps budget. The bench took 18.1 CPU-minutes. A diagnostic .noise run of the VIC with ngspice's per-device summary at attempt 1's point (band 2, code 10, vc 0.4896 V, 2.4 to 250 MHz) reads 70.8 µV rms on vbn and 84.9 µV on vbp against 194.3 and 213.8 µV in attempt 1. ML now sets a fifth of the noise on vbn and the sum copy xsuml a sixth of that on vbp, ahead of the band leg's copies, its switches and the drivers' masters.
+
+On main, with the noise bench that calibrates and measures its detector at its own corner (commit 8922b48, `signoff sim signoff/tekmel.toml noise --corner tt`), the same design reads 8.32 ps: VIC 6.05, line 5.65, reference 0.70, pump 0.23 and buffer 0.23 ps, at code 10 (count 36), detector gain 1.022 and a 147.1 ps reset pulse, in 15.0 CPU-minutes.
