@@ -84,18 +84,24 @@ cw_fbb fbb 0 0.6f
 cw_refc refc 0 2.4f
 cw_fbc fbc 0 2.4f
 
-.tran {max_step} {stop} 0 {max_step}
-
-* Sweep the held vc over the window for the cells' bias of this band
-.dc vvc {vc_low} {vc_high} {vc_step}
+* Run the line, the bias sweep or both, as the bench asks
+.csparam line_step = {line_step}
+.csparam line_stop = {line_stop}
+.csparam sweep_low = {sweep_low}
+.csparam sweep_high = {sweep_high}
+.csparam sweep_step = {sweep_step}
 
 .control
 set filetype=binary
-save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(ck) v(far) v(vbn) v(vbp)
-run
-setplot tran1
-write mismatch_line.raw
-setplot dc1
-write mismatch_bias.raw v(vbn) v(vbp)
+if line_stop > 0
+  save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13) v(tap14) v(tap15) v(tap16) v(ck) v(far) v(vbn) v(vbp)
+  tran $&line_step $&line_stop 0 $&line_step
+  write mismatch_line.raw
+end
+if sweep_step > 0
+  save v(vbn) v(vbp)
+  dc vvc $&sweep_low $&sweep_high $&sweep_step
+  write mismatch_bias.raw v(vbn) v(vbp)
+end
 .endc
 .end

@@ -21,11 +21,13 @@ TAPS = 17
 EDGES = 8
 FIRST_EDGE = 2e-9
 
-# Time the delay and the output cycle on the third reference edge. In a tt run
-# of band 3 at V_lo the delay of the second edge read within 0.2 ps of the
-# third, but tap 0 was still 7 ps off the period there, and the second cycle's
-# corrected spread read 14.0 ps against 11.8 ps on the third.
-TIMED_EDGE = 3
+# Time the delay and the output cycle on the first reference edge that enters
+# at least WARM_UP after the first one: the third at 62.5 MHz, the second at
+# 40 MHz. In a tt run of band 3 at V_lo and 62.5 MHz the second cycle's
+# corrected spread read 14.0 ps against 11.8 ps on the third, with tap 0 still
+# 7 ps off the period. At 40 MHz in band 1 the second cycle read 36.84 ps
+# against 36.70 and 36.80 ps on the third and fourth.
+WARM_UP = 25e-9
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
 # the reference by three cells, and the combiner, buffer and spine add about 1.2 ns
@@ -34,7 +36,8 @@ STOP_PERIODS = 0.25
 STOP_MARGIN = 2e-9
 
 # Take 100 steps an output cycle, 20 ps at 62.5 MHz, as the loop bench does for its
-# jitter. A 40 ps step moved single periods by up to 4 ps at tt.
+# jitter. A 40 ps step moved single periods by up to 4 ps at tt, and at 40 MHz
+# in band 1 a 62.5 ps step read 33.06 ps against 36.70 ps on the same cycle.
 STEPS_PER_OUTPUT_CYCLE = 100
 
 # Probe a band at V_lo on the second edge at a 100 ps step, for its delay
@@ -45,8 +48,9 @@ PROBE_EDGE = 2
 PROBE_STEP = 100e-12
 PROBE_DELAY_PERIODS = 1.5
 
-# Sweep vc over the window in 4 mV steps for the cells' bias; the aim
-# interpolates between the points
+# Sweep vc over the window in 4 mV steps for the cells' bias, once a band that
+# is aimed in; the aim interpolates between the points. A sweep takes about
+# 10 CPU-seconds, so the line runs read their own vbn at t = 0 instead.
 BIAS_STEP = 4e-3
 
 # Hold the gain code at the calibration's starting code. The code only selects
@@ -191,7 +195,7 @@ def finished_delays(rises, count):
     return np.array(delays)
 
 
-def run_figures(path, vdd, edge=TIMED_EDGE, limit=None):
+def run_figures(path, vdd, edge, limit=None):
     """Delays up to the timed edge, its phase error, and the cycle's raw and locked periods
 
     A run whose timed edge never reached tap 16 gives the delays it has and no
@@ -208,6 +212,24 @@ def run_figures(path, vdd, edge=TIMED_EDGE, limit=None):
         return delays, error, None, None, None
     periods, error, evens = cycle_periods(rises, output, edge)
     return delays, error, periods, locked_periods(periods, evens, error), evens
+
+
+def timed_edge(period):
+    """First reference edge, from 1, that enters WARM_UP or more after the first"""
+    if not period > 0:
+        raise ValueError(f"period {period} is not positive")
+    return 1 + int(np.ceil(WARM_UP / period - 1e-9))
+
+
+def start_bias(path):
+    """vbn of a line run at its operating point, before the first edge"""
+    data = rawfile.read(path)
+    if "time" not in data or "v(vbn)" not in data:
+        raise ValueError(f"{path}: need time and v(vbn), have {', '.join(data)}")
+    time0, vbn = float(data["time"][0]), float(data["v(vbn)"][0])
+    if time0 != 0 or not np.isfinite(vbn):
+        raise ValueError(f"{path}: first point at {time0:.3g} s has vbn {vbn}")
+    return vbn
 
 
 def bias_curve(path):
@@ -284,47 +306,62 @@ def window(vdd):
     return tuple(share * vdd for share in loop.WINDOW)
 
 
-def values(setup, reference, band, vc, probe):
-    period = reference.period
+def values(setup, period, band, vc, kind):
+    """Deck parameters of a probe, a timed run or a bias sweep"""
     low, high = window(setup.vdd)
-    if probe:
+    step = stop = 0.0
+    if kind == "probe":
         stop = FIRST_EDGE + (PROBE_EDGE - 1 + PROBE_DELAY_PERIODS) * period + STOP_MARGIN
         step = PROBE_STEP
-    else:
-        stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN
+    elif kind == "timed":
+        stop = FIRST_EDGE + (timed_edge(period) + STOP_PERIODS) * period + STOP_MARGIN
         step = period / EDGES / STEPS_PER_OUTPUT_CYCLE
+    elif kind != "sweep":
+        raise ValueError(f"no run of kind {kind}")
     result = {"vdd": setup.vdd, "period": period, "first_edge": FIRST_EDGE, "vc": vc,
-              "max_step": step, "stop": stop, "vc_low": low, "vc_high": high, "vc_step": BIAS_STEP}
+              "line_step": step, "line_stop": stop, "sweep_low": low, "sweep_high": high,
+              "sweep_step": BIAS_STEP if kind == "sweep" else 0.0}
     result.update(loop.trim_levels(band, setup.vdd))
     result.update(dict(loop.gain_levels(GAIN_CODE, setup.vdd)))
     return result
 
 
+def sweep(setup, band):
+    """The band's vbn over the window, from a bias sweep alone"""
+    folder, _ = loop.spice(setup, f"b{band}_sweep", DECK, values(setup, 1 / REFERENCES[0], band, 0.0, "sweep"),
+                           "bias sweeps")
+    try:
+        curve = bias_curve(folder / BIAS_RAW)
+    except ValueError as problem:
+        raise RuntimeError(f"band {band} bias sweep: {problem}") from None
+    print(f"band {band}: vbn {curve[1][0]:.4f} to {curve[1][-1]:.4f} V over the window", flush=True)
+    return curve
+
+
 def simulate(setup, reference, band, vc, probe=False):
-    """One running line at a held vc, with its figures and the band's bias sweep
+    """One running line at a held vc, with its figures and its vbn before the first edge
 
     A probe gives the delay of its edge alone; a timed run also gives the
     output cycle when it is near lock.
     """
     kind = "probe" if probe else "timed"
     name = f"f{reference.f_ref / 1e6:g}_b{band}_{vc * 1e3:.3f}mv_{kind}"
-    folder, _ = loop.spice(setup, name, DECK, values(setup, reference, band, vc, probe),
+    folder, _ = loop.spice(setup, name, DECK, values(setup, reference.period, band, vc, kind),
                            f"{reference.label} {kind} runs")
     where = f"{reference.label}, band {band}, vc {vc:.5f} V, {kind}"
-    edge = PROBE_EDGE if probe else TIMED_EDGE
+    edge = PROBE_EDGE if probe else timed_edge(reference.period)
     try:
         if probe:
             delays = finished_delays(trace_edges(folder / RAW, setup.vdd)[0], edge)
             error = periods = locked = evens = None
         else:
             delays, error, periods, locked, evens = run_figures(
-                folder / RAW, setup.vdd, limit=NEAR_SHARE * reference.period)
-        sweep_vc, sweep_vbn = bias_curve(folder / BIAS_RAW)
+                folder / RAW, setup.vdd, edge, limit=NEAR_SHARE * reference.period)
+        vbn = start_bias(folder / RAW)
     except ValueError as problem:
         raise RuntimeError(f"{where}: {problem}") from None
     if delays.size < edge:
         raise RuntimeError(f"{where}: edge {edge} had not reached tap 16 when the run stopped")
-    vbn = float(np.interp(vc, sweep_vc, sweep_vbn))
     run = Run(reference.f_ref, band, vc, vbn, float(delays[-1]), error, periods, locked, evens)
     reference.runs.append(run)
     text = f"{where}: vbn {vbn:.4f} V, delay {run.delay * 1e9:.4f} ns on edge {delays.size}"
@@ -333,7 +370,7 @@ def simulate(setup, reference, band, vc, probe=False):
     if locked is not None:
         text += f", spread {spread_ps(locked):.2f} ps"
     print(text, flush=True)
-    return run, (sweep_vc, sweep_vbn)
+    return run
 
 
 def shown_short(runs, band, period):
@@ -341,13 +378,14 @@ def shown_short(runs, band, period):
     return any(run.band == band and run.delay < (1 - SHORT_MARGIN) * period for run in runs)
 
 
-def locate(setup, reference, earlier):
+def locate(setup, reference, earlier, sweeps):
     """Band as the logic's search picks it, then one timed run near lock
 
     The bands are probed at V_lo from the fastest, as the logic tries them,
     and the first whose line is at least the period there is taken. vc is then
     aimed from the two runs of this sample nearest the period on either side,
-    through the cells' bias.
+    through the cells' bias. sweeps holds the bias sweep of every band
+    already aimed in, and gains the band's own.
     """
     period = reference.period
     low, high = window(setup.vdd)
@@ -363,7 +401,7 @@ def locate(setup, reference, earlier):
                   f" at a shorter period", flush=True)
             band -= 1
             continue
-        run, sweep = simulate(setup, reference, band, low, probe=True)
+        run = simulate(setup, reference, band, low, probe=True)
         if run.delay < period:
             band -= 1
             continue
@@ -374,17 +412,19 @@ def locate(setup, reference, earlier):
     every = earlier + reference.runs
     fast = [other for other in every if other.delay < period]
     if not fast:
-        other, _ = simulate(setup, reference, band, high, probe=True)
+        other = simulate(setup, reference, band, high, probe=True)
         if other.delay >= period:
             raise RuntimeError(f"{reference.label}: band {band} is slower than the period at V_hi")
         fast = [other]
     slow = min([other for other in every if other.delay >= period], key=lambda other: other.delay)
     fast = max(fast, key=lambda other: other.delay)
+    if band not in sweeps:
+        sweeps[band] = sweep(setup, band)
     try:
-        vc = aim_vc((slow.vbn, slow.delay), (fast.vbn, fast.delay), period, *sweep)
+        vc = aim_vc((slow.vbn, slow.delay), (fast.vbn, fast.delay), period, *sweeps[band])
     except ValueError as problem:
         raise RuntimeError(f"{reference.label}, band {band}: {problem}") from None
-    run, _ = simulate(setup, reference, band, vc)
+    run = simulate(setup, reference, band, vc)
     if run.locked is None:
         missed = "no timed edge" if run.error is None else f"{run.error / PS:+.1f} ps"
         raise RuntimeError(f"{reference.label}: the aimed run at {vc:.5f} V is {missed} off lock,"
@@ -428,9 +468,10 @@ def main():
     # Locate each reference in turn, the shorter period first
     references = [Reference(f_ref) for f_ref in sorted(REFERENCES, reverse=True)]
     earlier = []
+    sweeps = {}
     try:
         for reference in references:
-            locate(setup, reference, earlier)
+            locate(setup, reference, earlier, sweeps)
             earlier += reference.runs
     except (RuntimeError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)

@@ -11,7 +11,7 @@ import pytest
 from tekmel import measure, mismatch_bench, rawfile
 from tekmel.mismatch_bench import (
     EDGES, aim_vc, bias_curve, correction_bound_ps, cycle_periods, locked_periods, run_figures,
-    spread_ps, worse,
+    spread_ps, start_bias, timed_edge, worse,
 )
 
 PS = 1e-12
@@ -321,6 +321,77 @@ def test_aim_outside_the_band_fails():
     vc, vbn = bias_curve(CASES / "mismatch_bias.txt")
     with pytest.raises(ValueError, match="outside the band"):
         aim_vc((0.36, 20e-9), (0.40, 16e-9), 17e-9, vc, vbn)
+
+
+# timed edge and run parameters
+
+@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 2), (12.5e-9, 3), (8e-9, 5)])
+def test_timed_edge_known_answer(period, edge):
+    assert timed_edge(period) == edge
+
+
+@pytest.mark.parametrize("period", [0.0, -16e-9, float("nan")])
+def test_timed_edge_of_a_bad_period_fails(period):
+    with pytest.raises(ValueError):
+        timed_edge(period)
+
+
+class Plain:
+    vdd = 1.2
+
+
+def test_probe_runs_the_line_alone():
+    values = mismatch_bench.values(Plain(), 16e-9, 3, 0.384, "probe")
+    assert values["sweep_step"] == 0
+    assert values["line_step"] == pytest.approx(100e-12)
+    assert values["line_stop"] == pytest.approx(2e-9 + 2.5 * 16e-9 + 2e-9)
+    assert (values["trim1"], values["trim0"]) == (1.2, 1.2)
+
+
+@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 2)])
+def test_timed_run_stops_after_its_cycle(period, edge):
+    values = mismatch_bench.values(Plain(), period, 1, 0.4, "timed")
+    assert values["sweep_step"] == 0
+    assert values["line_step"] == pytest.approx(period / 800)
+    assert values["line_stop"] == pytest.approx(2e-9 + (edge + 0.25) * period + 2e-9)
+
+
+def test_sweep_runs_the_bias_alone():
+    values = mismatch_bench.values(Plain(), 16e-9, 2, 0.0, "sweep")
+    assert values["line_stop"] == 0
+    assert (values["sweep_low"], values["sweep_high"], values["sweep_step"]) == pytest.approx((0.384, 0.552, 0.004))
+    assert (values["trim1"], values["trim0"]) == (1.2, 0)
+
+
+def test_unknown_run_kind_fails():
+    with pytest.raises(ValueError):
+        mismatch_bench.values(Plain(), 16e-9, 2, 0.4, "search")
+
+
+# vbn of a line run at its operating point
+
+def test_start_bias_known_answer():
+    assert start_bias(CASES / "mismatch_start.txt") == pytest.approx(0.3712, abs=1e-12)
+
+
+def test_start_bias_without_the_operating_point_fails():
+    with pytest.raises(ValueError, match="first point"):
+        start_bias(CASES / "mismatch_start_late.txt")
+
+
+def test_start_bias_of_a_trace_without_vbn_fails():
+    with pytest.raises(ValueError, match=r"v\(vbn\)"):
+        start_bias(CASES / "mismatch_trace.txt")
+
+
+def test_garbled_start_bias_fails():
+    with pytest.raises(rawfile.RawFileError, match="unreadable number"):
+        start_bias(CASES / "mismatch_start_garbled.txt")
+
+
+def test_missing_start_bias_fails():
+    with pytest.raises(FileNotFoundError):
+        start_bias(CASES / "no_such_run.txt")
 
 
 # exit status of the bench
