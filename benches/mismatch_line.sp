@@ -20,7 +20,8 @@ rhold vc_hold vc 10
 vbias_en bias_en_drv 0 {vdd}
 rbias_en bias_en_drv bias_en 2k
 cbias_en bias_en 0 2f
-vfclk_en fclk_en_drv 0 {vdd}
+* fclk_en is low in a probe, as while the logic searches
+vfclk_en fclk_en_drv 0 {fclk_en}
 rfclk_en fclk_en_drv fclk_en 2k
 cfclk_en fclk_en 0 2f
 vpre pre_drv 0 0

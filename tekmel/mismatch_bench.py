@@ -44,6 +44,8 @@ STEPS_PER_OUTPUT_CYCLE = 100
 # alone. At tt in band 3 the second edge read 16.0129 ns at that step against
 # 16.0121 ns at 20 ps, for 64 % of the CPU time a ns. A probe stops once a line
 # of 1.5 periods would have passed the edge; a band that slow at V_lo fails it.
+# A probe holds fclk_en low, as the logic does while it searches, so that the
+# spine stays quiet: at tt band 3 then read 6.8 ps longer for 35 % less CPU.
 PROBE_EDGE = 2
 PROBE_STEP = 100e-12
 PROBE_DELAY_PERIODS = 1.5
@@ -320,7 +322,8 @@ def values(setup, period, band, vc, kind):
         raise ValueError(f"no run of kind {kind}")
     result = {"vdd": setup.vdd, "period": period, "first_edge": FIRST_EDGE, "vc": vc,
               "line_step": step, "line_stop": stop, "sweep_low": low, "sweep_high": high,
-              "sweep_step": BIAS_STEP if kind == "sweep" else 0.0}
+              "sweep_step": BIAS_STEP if kind == "sweep" else 0.0,
+              "fclk_en": 0.0 if kind == "probe" else setup.vdd}
     result.update(loop.trim_levels(band, setup.vdd))
     result.update(dict(loop.gain_levels(GAIN_CODE, setup.vdd)))
     return result

@@ -346,6 +346,7 @@ def test_probe_runs_the_line_alone():
     assert values["line_step"] == pytest.approx(100e-12)
     assert values["line_stop"] == pytest.approx(2e-9 + 2.5 * 16e-9 + 2e-9)
     assert (values["trim1"], values["trim0"]) == (1.2, 1.2)
+    assert values["fclk_en"] == 0
 
 
 @pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 2)])
@@ -354,6 +355,7 @@ def test_timed_run_stops_after_its_cycle(period, edge):
     assert values["sweep_step"] == 0
     assert values["line_step"] == pytest.approx(period / 800)
     assert values["line_stop"] == pytest.approx(2e-9 + (edge + 0.25) * period + 2e-9)
+    assert values["fclk_en"] == 1.2
 
 
 def test_sweep_runs_the_bias_alone():
