@@ -22,12 +22,12 @@ EDGES = 8
 FIRST_EDGE = 2e-9
 
 # Time the delay and the output cycle on the first reference edge that enters
-# at least WARM_UP after the first one: the third at 62.5 MHz, the second at
-# 40 MHz. In a tt run of band 3 at V_lo and 62.5 MHz the second cycle's
-# corrected spread read 14.0 ps against 11.8 ps on the third, with tap 0 still
-# 7 ps off the period. At 40 MHz in band 1 the second cycle read 36.84 ps
-# against 36.70 and 36.80 ps on the third and fourth.
-WARM_UP = 25e-9
+# at least WARM_UP after the first one, the second at 62.5 and at 40 MHz. At tt
+# the second cycle's corrected spread read within 0.21 ps of the third: 12.53
+# against 12.32 ps in band 3 at V_lo and 14.68 against 14.79 ps in band 2 at
+# 62.5 MHz, 36.84 against 36.70 ps in band 1 at 40 MHz. Tap 0 was still 7 to
+# 12 ps off the period on the second edge, which the corrected figure carries.
+WARM_UP = 16e-9
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
 # the reference by three cells, and the combiner, buffer and spine add about 1.2 ns

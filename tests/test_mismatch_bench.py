@@ -325,7 +325,7 @@ def test_aim_outside_the_band_fails():
 
 # timed edge and run parameters
 
-@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 2), (12.5e-9, 3), (8e-9, 5)])
+@pytest.mark.parametrize("period, edge", [(16e-9, 2), (25e-9, 2), (12.5e-9, 3), (5e-9, 5)])
 def test_timed_edge_known_answer(period, edge):
     assert timed_edge(period) == edge
 
@@ -349,7 +349,7 @@ def test_probe_runs_the_line_alone():
     assert values["fclk_en"] == 0
 
 
-@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 2)])
+@pytest.mark.parametrize("period, edge", [(16e-9, 2), (25e-9, 2), (12.5e-9, 3)])
 def test_timed_run_stops_after_its_cycle(period, edge):
     values = mismatch_bench.values(Plain(), period, 1, 0.4, "timed")
     assert values["sweep_step"] == 0

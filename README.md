@@ -370,11 +370,11 @@ The run of commit 58c45af took 17.85 CPU-minutes against the bench's share of 17
 
 `python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods of a running line with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks, and prints the worse of the two as dj_pp_ps. `signoff/tekmel.toml` lists it with the cells bias, vic, delay_cell, combiner and outbuf, and the row jitter_mismatch runs it once for each of its 20 samples at tt, each with its own `SIGNOFF_SEED`. The row holds only if every sample holds. Run by hand (`make mismatch CORNER=slow`) the bench uses the schematics without mismatch at the corner given, and its 40 MHz figure is then the line's own pattern.
 
-`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is set from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Every run also sweeps vc over the window (0.32 to 0.46·VDD) at DC in 4 mV steps and saves the cells' vbn. The runs of a sample go one at a time.
+`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is set from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. The deck runs either the line or a DC sweep of vc over the window (0.32 to 0.46·VDD) in 4 mV steps, which saves the cells' vbn. A line run reads its own vbn at its operating point, and the sweep runs once for each band that vc is aimed in. The runs of a sample go one at a time.
 
-Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode and leaves the line's bias unchanged. The copies' gate load on the VIC's masters was not run against the figure.
+Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. It holds fclk_en low, as the logic does while it searches, so the output gate stays closed and the spine is quiet. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode and leaves the line's bias unchanged. The copies' gate load on the VIC's masters was not run against the figure.
 
-The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz) and stops once the output edge after the fourth tap 0 rise is out. The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
+The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz), with fclk_en high. The timed cycle starts on the tap 0 rise of the first reference edge that comes 16 ns or more after the first one, which is the second edge at both references, and the run stops once the output edge after the next tap 0 rise is out. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
 
 | Figure | Meaning |
 |---|---|
