@@ -432,3 +432,78 @@ def test_main_fails_without_a_trace(monkeypatch, tmp_path):
 
 def test_main_fails_without_the_netlist(monkeypatch, tmp_path):
     assert signoff_run(monkeypatch, tmp_path, "exit 0", netlist=False) != 0
+
+
+# band search and bias sweeps, with stand-in runs
+
+# V_lo delays of a line like tt's: band 3 short of 16 ns, band 2 long of it and
+# short of 25 ns, band 1 long of 25 ns
+LOW_DELAYS = {3: 15.88e-9, 2: 20.04e-9, 1: 26.55e-9, 0: 34.0e-9}
+LOW_VBN = {3: 0.396, 2: 0.375, 1: 0.356, 0: 0.338}
+
+
+def stand_in(monkeypatch, low_delays=LOW_DELAYS):
+    runs, sweeps = [], []
+
+    def simulate(setup, reference, band, vc, probe=False):
+        low = mismatch_bench.window(setup.vdd)[0]
+        if probe:
+            assert vc == pytest.approx(low)
+            run = mismatch_bench.Run(reference.f_ref, band, vc, LOW_VBN[band], low_delays[band],
+                                     None, None, None, None)
+        else:
+            periods = np.full(EDGES, reference.period / EDGES)
+            evens = np.arange(EDGES + 1) * reference.period / EDGES
+            run = mismatch_bench.Run(reference.f_ref, band, vc, LOW_VBN[band] + 0.01, reference.period,
+                                     0.0, periods, periods, evens)
+        reference.runs.append(run)
+        runs.append((reference.label, band, "probe" if probe else "timed"))
+        return run
+
+    def sweep(setup, band):
+        sweeps.append(band)
+        vc = np.linspace(0.384, 0.552, 43)
+        return vc, LOW_VBN[band] + 0.2 * (vc - 0.384)
+
+    monkeypatch.setattr(mismatch_bench, "simulate", simulate)
+    monkeypatch.setattr(mismatch_bench, "sweep", sweep)
+    return runs, sweeps
+
+
+def locate_both(sweeps_done=None):
+    sweeps_done = {} if sweeps_done is None else sweeps_done
+    earlier = []
+    references = [mismatch_bench.Reference(f) for f in (62.5e6, 40e6)]
+    for reference in references:
+        mismatch_bench.locate(Plain(), reference, earlier, sweeps_done)
+        earlier += reference.runs
+    return references
+
+
+def test_search_picks_the_bands_and_sweeps_each_once(monkeypatch):
+    runs, sweeps = stand_in(monkeypatch)
+    fast, slow = locate_both()
+    print(runs)
+    assert (fast.band, slow.band) == (2, 1)
+    assert sweeps == [2, 1]
+    assert runs == [("62.5 MHz", 3, "probe"), ("62.5 MHz", 2, "probe"), ("62.5 MHz", 2, "timed"),
+                    ("40 MHz", 1, "probe"), ("40 MHz", 1, "timed")]
+
+
+def test_a_band_taken_at_both_references_is_swept_once(monkeypatch):
+    delays = {**LOW_DELAYS, 2: 26.0e-9}
+    runs, sweeps = stand_in(monkeypatch, delays)
+    fast, slow = locate_both()
+    assert (fast.band, slow.band) == (2, 2)
+    assert sweeps == [2]
+
+
+def test_a_failed_sweep_fails_the_search(monkeypatch):
+    stand_in(monkeypatch)
+
+    def broken(setup, band):
+        raise RuntimeError(f"band {band} bias sweep: no usable sweep of vc")
+
+    monkeypatch.setattr(mismatch_bench, "sweep", broken)
+    with pytest.raises(RuntimeError, match="bias sweep"):
+        locate_both()
