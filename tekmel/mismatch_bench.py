@@ -21,13 +21,13 @@ TAPS = 17
 EDGES = 8
 FIRST_EDGE = 2e-9
 
-# Time the delay and the output cycle on the first reference edge that enters
-# at least WARM_UP after the first one, the second at 62.5 and at 40 MHz. At tt
-# the second cycle's corrected spread read within 0.21 ps of the third: 12.53
-# against 12.32 ps in band 3 at V_lo and 14.68 against 14.79 ps in band 2 at
-# 62.5 MHz, 36.84 against 36.70 ps in band 1 at 40 MHz. Tap 0 was still 7 to
-# 12 ps off the period on the second edge, which the corrected figure carries.
-WARM_UP = 16e-9
+# Time the delay and the output cycle on the third reference edge. Without
+# mismatch at tt the second cycle's corrected spread read within 0.21 ps of the
+# third at both references, but with mismatch it read 44.22 ps at 62.5 MHz and
+# 76.28 ps at 40 MHz in sample 1, against 47.15 and 77.39 ps on the third, more
+# than the correction's bounds. Tap 0 was still 7 to 12 ps off the period on
+# the second edge.
+TIMED_EDGE = 3
 
 # Stop once the output edge that follows the next tap 0 edge is out: tap 0 trails
 # the reference by three cells, and the combiner, buffer and spine add about 1.2 ns
@@ -216,13 +216,6 @@ def run_figures(path, vdd, edge, limit=None):
     return delays, error, periods, locked_periods(periods, evens, error), evens
 
 
-def timed_edge(period):
-    """First reference edge, from 1, that enters WARM_UP or more after the first"""
-    if not period > 0:
-        raise ValueError(f"period {period} is not positive")
-    return 1 + int(np.ceil(WARM_UP / period - 1e-9))
-
-
 def start_bias(path):
     """vbn of a line run at its operating point, before the first edge"""
     data = rawfile.read(path)
@@ -316,7 +309,7 @@ def values(setup, period, band, vc, kind):
         stop = FIRST_EDGE + (PROBE_EDGE - 1 + PROBE_DELAY_PERIODS) * period + STOP_MARGIN
         step = PROBE_STEP
     elif kind == "timed":
-        stop = FIRST_EDGE + (timed_edge(period) + STOP_PERIODS) * period + STOP_MARGIN
+        stop = FIRST_EDGE + (TIMED_EDGE + STOP_PERIODS) * period + STOP_MARGIN
         step = period / EDGES / STEPS_PER_OUTPUT_CYCLE
     elif kind != "sweep":
         raise ValueError(f"no run of kind {kind}")
@@ -352,7 +345,7 @@ def simulate(setup, reference, band, vc, probe=False):
     folder, _ = loop.spice(setup, name, DECK, values(setup, reference.period, band, vc, kind),
                            f"{reference.label} {kind} runs")
     where = f"{reference.label}, band {band}, vc {vc:.5f} V, {kind}"
-    edge = PROBE_EDGE if probe else timed_edge(reference.period)
+    edge = PROBE_EDGE if probe else TIMED_EDGE
     try:
         if probe:
             delays = finished_delays(trace_edges(folder / RAW, setup.vdd)[0], edge)

@@ -11,7 +11,7 @@ import pytest
 from tekmel import measure, mismatch_bench, rawfile
 from tekmel.mismatch_bench import (
     EDGES, aim_vc, bias_curve, correction_bound_ps, cycle_periods, locked_periods, run_figures,
-    spread_ps, start_bias, timed_edge, worse,
+    spread_ps, start_bias, worse,
 )
 
 PS = 1e-12
@@ -323,18 +323,7 @@ def test_aim_outside_the_band_fails():
         aim_vc((0.36, 20e-9), (0.40, 16e-9), 17e-9, vc, vbn)
 
 
-# timed edge and run parameters
-
-@pytest.mark.parametrize("period, edge", [(16e-9, 2), (25e-9, 2), (12.5e-9, 3), (5e-9, 5)])
-def test_timed_edge_known_answer(period, edge):
-    assert timed_edge(period) == edge
-
-
-@pytest.mark.parametrize("period", [0.0, -16e-9, float("nan")])
-def test_timed_edge_of_a_bad_period_fails(period):
-    with pytest.raises(ValueError):
-        timed_edge(period)
-
+# run parameters
 
 class Plain:
     vdd = 1.2
@@ -349,7 +338,7 @@ def test_probe_runs_the_line_alone():
     assert values["fclk_en"] == 0
 
 
-@pytest.mark.parametrize("period, edge", [(16e-9, 2), (25e-9, 2), (12.5e-9, 3)])
+@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 3)])
 def test_timed_run_stops_after_its_cycle(period, edge):
     values = mismatch_bench.values(Plain(), period, 1, 0.4, "timed")
     assert values["sweep_step"] == 0

@@ -374,7 +374,7 @@ The run of commit 58c45af took 17.85 CPU-minutes against the bench's share of 17
 
 Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. It holds fclk_en low, as the logic does while it searches, so the output gate stays closed and the spine is quiet. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode and leaves the line's bias unchanged. The copies' gate load on the VIC's masters was not run against the figure.
 
-The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz), with fclk_en high. The timed cycle starts on the tap 0 rise of the first reference edge that comes 16 ns or more after the first one, which is the second edge at both references, and the run stops once the output edge after the next tap 0 rise is out. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
+The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz), with fclk_en high. The run stops once the output edge after the fourth tap 0 rise is out, and the timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
 
 | Figure | Meaning |
 |---|---|

@@ -413,3 +413,19 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 **Cost still over the share.** A timed run takes 2.0 to 2.8 CPU-minutes at either reference with the other benches running beside it, so two timed runs alone take more than the 4 CPU-minutes of a sample's share. Each probe adds 1.0 to 1.6 CPU-minutes, and a sample needed three or four of them. Samples 0 to 3 took 7.9 to 9.9 CPU-minutes. Not fixed. A sample could lose most of its probes if all four bands were swept at DC in the first run, so that a band whose vbn at V_lo lies beyond a run already known to be short or long needs no probe of its own.
 
 **Pattern at the corners.** Without mismatch the 40 MHz pattern reads 29.3 ps at slow, 36.7 ps at tt and 45.6 ps at fast, against its budget of 25 ps at every corner, so the line misses it before any mismatch. Not fixed. The fast run's aim landed 214.8 ps from lock, from a bracket of band 2 at V_lo (21.57 ns) and band 1 at V_lo (28.63 ns), and its bound reads 6.5 ps.
+
+## Mismatch bench cost per sample
+
+**Bias sweep once a band.** Every line run also swept vc over the window at DC, about 10 CPU-seconds a run and five runs a sample. `benches/mismatch_line.sp` now runs the line or the sweep, as `.csparam` values in its control section select. A line run reads its vbn at its operating point (band 3 at V_lo at tt read 0.3960 V, as the sweep did), and the sweep runs once for each band that vc is aimed in.
+
+**Probes with the output gate closed.** A probe holds fclk_en low, as the logic does while it searches, so the spine stays quiet and the run takes fewer steps. At tt band 3 at V_lo read 15.8892 ns on its second edge in 36 CPU-seconds, against 15.8824 ns in 55 s with the gate open. A 200 ps step read 15.8879 ns and saved no CPU, so the probe keeps 100 ps.
+
+**Warm-up of one period.** The timed cycle moved from the third reference edge to the second. Runs at tt without mismatch, each timed on its second, third and fourth cycles, read the corrected spreads below. The figure moves by 0.21 ps at most against bounds of 1.4 to 2.4 ps, although tap 0 was still 7 to 12 ps off the period on the second edge. The first version of the bench had read 14.0 against 11.8 ps for band 3 at V_lo, on the circuits of that time. The change cuts 16 ns of 56 ns at 62.5 MHz and 25 ns of 85 ns at 40 MHz.
+
+| Run | Cycle 2 | Cycle 3 | Cycle 4 |
+|---|---|---|---|
+| 62.5 MHz, band 3, vc 0.384 V (e -119 ps) | 12.53 ps | 12.32 ps | not run |
+| 62.5 MHz, band 2, vc 0.47956 V (e +99 ps) | 14.68 ps | 14.79 ps | 14.77 ps |
+| 40 MHz, band 1, vc 0.40389 V (e +95 ps) | 36.84 ps | 36.70 ps | 36.80 ps |
+
+**Time step kept.** At 40 MHz in band 1 a 62.5 ps step (50 an output cycle) read 25.27 and 33.06 ps on cycles 2 and 3 against 36.84 and 36.70 ps at 31 ps, for about 20 % less CPU a ns, so the timed run keeps 100 steps an output cycle.
