@@ -420,12 +420,16 @@ At the four crossings only `benches/cp_lock.sp` was run. The detector holds no k
 
 **Probes with the output gate closed.** A probe holds fclk_en low, as the logic does while it searches, so the spine stays quiet and the run takes fewer steps. At tt band 3 at V_lo read 15.8892 ns on its second edge in 36 CPU-seconds, against 15.8824 ns in 55 s with the gate open. A 200 ps step read 15.8879 ns and saved no CPU, so the probe keeps 100 ps.
 
-**Warm-up of one period.** The timed cycle moved from the third reference edge to the second. Runs at tt without mismatch, each timed on its second, third and fourth cycles, read the corrected spreads below. The figure moves by 0.21 ps at most against bounds of 1.4 to 2.4 ps, although tap 0 was still 7 to 12 ps off the period on the second edge. The first version of the bench had read 14.0 against 11.8 ps for band 3 at V_lo, on the circuits of that time. The change cuts 16 ns of 56 ns at 62.5 MHz and 25 ns of 85 ns at 40 MHz.
+**Warm-up kept at two cycles.** Timing the second cycle instead of the third would cut 16 ns of 56 ns from the 62.5 MHz timed run and 25 ns of 85 ns from the 40 MHz one. Without mismatch it holds: runs at tt timed on their second, third and fourth cycles read the corrected spreads below, within 0.21 ps of each other against bounds of 1.4 to 2.4 ps, although tap 0 was still 7 to 12 ps off the period on the second edge.
 
-| Run | Cycle 2 | Cycle 3 | Cycle 4 |
+| Run (tt, no mismatch) | Cycle 2 | Cycle 3 | Cycle 4 |
 |---|---|---|---|
 | 62.5 MHz, band 3, vc 0.384 V (e -119 ps) | 12.53 ps | 12.32 ps | not run |
 | 62.5 MHz, band 2, vc 0.47956 V (e +99 ps) | 14.68 ps | 14.79 ps | 14.77 ps |
 | 40 MHz, band 1, vc 0.40389 V (e +95 ps) | 36.84 ps | 36.70 ps | 36.80 ps |
 
-**Time step kept.** At 40 MHz in band 1 a 62.5 ps step (50 an output cycle) read 25.27 and 33.06 ps on cycles 2 and 3 against 36.84 and 36.70 ps at 31 ps, for about 20 % less CPU a ns, so the timed run keeps 100 steps an output cycle.
+With mismatch it does not. The bench timed on the second cycle (`signoff sim`, bench of commit 2c7d789) read 44.22 ps at 62.5 MHz and 76.28 ps at 40 MHz in sample 1 (bounds 1.53 and 0.98 ps), against 47.15 and 77.39 ps on the third cycle, and 51.52 ps at 62.5 MHz in sample 2 against 53.17 ps. Those differences exceed the printed bounds, so the timed cycle stays on the third edge. That bench took 4.93, 5.08 and 6.75 CPU-minutes for samples 0, 1 and 2.
+
+**Time step kept.** At 40 MHz in band 1 a 62.5 ps step (50 an output cycle) read 25.27 and 33.06 ps on cycles 2 and 3 against 36.84 and 36.70 ps at 31 ps, for about 20 % less CPU a ns, so the timed run keeps 100 steps an output cycle. A finer step than 100 an output cycle was not run, so the figure's convergence in the step is not known.
+
+**Probes still needed.** Every band decision comes from a probe of that band at V_lo. A band's vbn at V_lo from a DC sweep of all four bands would not replace them, because the line's delay follows vbn across bands only to about 1.4 % (band 3 at 0.3960 V read 15.88 ns where band 2 at 0.3953 V read 16.10 ns), and the decisions came within 0.75 % of the period in sample 0 (band 3 at 62.5 MHz) and 0.2 % in sample 1 (band 1 at 40 MHz). A sample therefore still takes three or four probes.
