@@ -324,8 +324,8 @@ def values(setup, period, band, vc, kind):
 
 def sweep(setup, band):
     """The band's vbn over the window, from a bias sweep alone"""
-    folder, _ = loop.spice(setup, f"b{band}_sweep", DECK, values(setup, 1 / REFERENCES[0], band, 0.0, "sweep"),
-                           "bias sweeps")
+    parameters = values(setup, 1 / REFERENCES[0], band, 0.0, "sweep")
+    folder, _ = loop.spice(setup, f"b{band}_sweep", DECK, parameters, "bias sweeps")
     try:
         curve = bias_curve(folder / BIAS_RAW)
     except ValueError as problem:
