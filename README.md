@@ -387,14 +387,15 @@ The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MH
 | runs_62p5mhz, runs_40mhz | Probes and the timed run at that reference |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
-The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 2 -j 1` (samples 1 and 2, seeds 1 and 2, of which sample 2 had not finished when this table was written), on the bench of commit a5b92e1 with the extracted combiner, one ngspice run at a time beside other benches, with the machine's load average near 8. dj_pp_ps came from 40 MHz in band 1 in every sample.
+The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 2 -j 1` (samples 1 and 2, seeds 1 and 2), on the bench of commit a5b92e1 with the extracted combiner, one ngspice run at a time beside other benches, with the machine's load average near 8. dj_pp_ps came from 40 MHz in band 1 in every sample.
 
 | Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed + sweeps) | cpu_minutes |
 |---|---|---|---|---|---|
 | 0 (no mismatch) | 2, +92.9 ps, 14.48 ps (1.42) | 1, +92.4 ps, 36.69 ps (2.29) | 36.69 | 3 + 2 + 2 | 6.78 |
 | 1 | 2, +41.0 ps, 47.21 ps (2.08) | 1, -5.8 ps, 77.02 ps (0.31) | 77.02 | 3 + 2 + 2 | 7.14 |
+| 2 | 3, -24.4 ps, 53.02 ps (1.36) | 1, +124.3 ps, 94.50 ps (7.86) | 94.50 | 4 + 2 + 2 | 8.74 |
 
-The bench of commit 0cc5eba, which swept the bias in every run and probed with the output gate open, read the figures below. In sample 0 the two benches' dj_pp_ps differ by 0.01 ps. In sample 1 they differ by 0.37 ps, more than the present bench's bound of 0.31 ps but within the sum of the two benches' bounds (0.31 and 0.09 ps). Their aimed runs at 40 MHz landed 5.8 ps short of lock and 1.6 ps past it.
+The bench of commit 0cc5eba, which swept the bias in every run and probed with the output gate open, read the figures below. In sample 0 the two benches' dj_pp_ps differ by 0.01 ps. In sample 1 they differ by 0.37 ps, more than the present bench's bound of 0.31 ps but within the sum of the two benches' bounds (0.31 and 0.09 ps). Their aimed runs at 40 MHz landed 5.8 ps short of lock and 1.6 ps past it. In sample 2 they differ by 0.83 ps, within either bound.
 
 | Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed) | cpu_minutes |
 |---|---|---|---|---|---|
@@ -403,7 +404,7 @@ The bench of commit 0cc5eba, which swept the bias in every run and probed with t
 | 2 | 3, -21.0 ps, 53.17 ps (1.18) | 1, +130.7 ps, 95.33 ps (8.33) | 95.33 | 6 | 9.86 |
 | 3 | 2, +59.8 ps, 54.15 ps (3.43) | 1, +49.8 ps, 102.59 ps (3.46) | 102.59 | 5 | 9.26 |
 
-A sample took 6.78 and 7.14 CPU-minutes in samples 0 and 1, against 8.91 and 7.92 on the bench of commit 0cc5eba and a share of 4, with the machine's load average near 8 in both runs. The probes took 2.2 and 2.7 CPU-minutes of that (3.8 and 3.5 before) and the two bias sweeps 0.36 and 0.34. The two timed runs, 4.2 CPU-minutes in both samples, now take most of a sample, because their two cycles of warm-up and their 100 steps an output cycle are what the figure needs (`doc/design-notes.md`, Mismatch bench cost per sample). The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
+A sample took 6.78, 7.14 and 8.74 CPU-minutes in samples 0 to 2, against 8.91, 7.92 and 9.86 on the bench of commit 0cc5eba and a share of 4, with the machine's load average near 8 in every run. The probes took 2.2, 2.7 and 3.8 CPU-minutes of that (3.8, 3.5 and 5.5 before, each with its own bias sweep), with four probes in sample 2, and the two bias sweeps 0.34 to 0.37. The two timed runs, 4.2 to 4.6 CPU-minutes, now take most of a sample, because their two cycles of warm-up and their 100 steps an output cycle are what the figure needs (`doc/design-notes.md`, Mismatch bench cost per sample). The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
 
 Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
 

@@ -434,4 +434,4 @@ With mismatch it does not. The bench timed on the second cycle (`signoff sim`, b
 
 **Probes still needed.** Every band decision comes from a probe of that band at V_lo. A band's vbn at V_lo from a DC sweep of all four bands would not replace them, because the line's delay follows vbn across bands only to about 1.4 % (band 3 at 0.3960 V read 15.88 ns where band 2 at 0.3953 V read 16.10 ns), and the decisions came within 0.75 % of the period in sample 0 (band 3 at 62.5 MHz) and 0.2 % in sample 1 (band 1 at 40 MHz). A sample therefore still takes three or four probes.
 
-**Result.** On the bench of commit a5b92e1 (`signoff sim` at tt, load average near 8) sample 0 read dj_pp_ps 36.69 ps (bound 2.29 ps) against 36.70 ps before, and sample 1 read 77.02 ps (bound 0.31 ps) against 77.39 ps (bound 0.09 ps), with 62.5 MHz at 14.48 and 47.21 ps against 14.79 and 47.15 ps. The two samples took 6.78 and 7.14 CPU-minutes against 8.91 and 7.92 before. The probes took 2.2 and 2.7 CPU-minutes (3.8 and 3.5 before), the sweeps 0.35 and the two timed runs 4.2. The share of 4 CPU-minutes a sample is still not met. Not fixed.
+**Result.** On the bench of commit a5b92e1 (`signoff sim` at tt, load average near 8) sample 0 read dj_pp_ps 36.69 ps (bound 2.29 ps) against 36.70 ps before, and sample 1 read 77.02 ps (bound 0.31 ps) against 77.39 ps (bound 0.09 ps), with 62.5 MHz at 14.48 and 47.21 ps against 14.79 and 47.15 ps. Sample 2 read 94.50 ps (bound 7.86 ps) against 95.33 ps. The three samples took 6.78, 7.14 and 8.74 CPU-minutes against 8.91, 7.92 and 9.86 before. The probes took 2.2, 2.7 and 3.8 CPU-minutes (3.8, 3.5 and 5.5 before, each with its own bias sweep), the sweeps about 0.35 and the two timed runs 4.2 to 4.6. The share of 4 CPU-minutes a sample is still not met. Not fixed.
