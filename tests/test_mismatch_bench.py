@@ -11,7 +11,7 @@ import pytest
 from tekmel import measure, mismatch_bench, rawfile
 from tekmel.mismatch_bench import (
     EDGES, aim_vc, bias_curve, correction_bound_ps, cycle_periods, locked_periods, run_figures,
-    spread_ps, worse,
+    spread_ps, start_bias, worse,
 )
 
 PS = 1e-12
@@ -323,6 +323,68 @@ def test_aim_outside_the_band_fails():
         aim_vc((0.36, 20e-9), (0.40, 16e-9), 17e-9, vc, vbn)
 
 
+# run parameters
+
+class Plain:
+    vdd = 1.2
+
+
+def test_probe_runs_the_line_alone():
+    values = mismatch_bench.values(Plain(), 16e-9, 3, 0.384, "probe")
+    assert values["sweep_step"] == 0
+    assert values["line_step"] == pytest.approx(100e-12)
+    assert values["line_stop"] == pytest.approx(2e-9 + 2.5 * 16e-9 + 2e-9)
+    assert (values["trim1"], values["trim0"]) == (1.2, 1.2)
+    assert values["fclk_en"] == 0
+
+
+@pytest.mark.parametrize("period, edge", [(16e-9, 3), (25e-9, 3)])
+def test_timed_run_stops_after_its_cycle(period, edge):
+    values = mismatch_bench.values(Plain(), period, 1, 0.4, "timed")
+    assert values["sweep_step"] == 0
+    assert values["line_step"] == pytest.approx(period / 800)
+    assert values["line_stop"] == pytest.approx(2e-9 + (edge + 0.25) * period + 2e-9)
+    assert values["fclk_en"] == 1.2
+
+
+def test_sweep_runs_the_bias_alone():
+    values = mismatch_bench.values(Plain(), 16e-9, 2, 0.0, "sweep")
+    assert values["line_stop"] == 0
+    assert (values["sweep_low"], values["sweep_high"], values["sweep_step"]) == pytest.approx((0.384, 0.552, 0.004))
+    assert (values["trim1"], values["trim0"]) == (1.2, 0)
+
+
+def test_unknown_run_kind_fails():
+    with pytest.raises(ValueError):
+        mismatch_bench.values(Plain(), 16e-9, 2, 0.4, "search")
+
+
+# vbn of a line run at its operating point
+
+def test_start_bias_known_answer():
+    assert start_bias(CASES / "mismatch_start.txt") == pytest.approx(0.3712, abs=1e-12)
+
+
+def test_start_bias_without_the_operating_point_fails():
+    with pytest.raises(ValueError, match="first point"):
+        start_bias(CASES / "mismatch_start_late.txt")
+
+
+def test_start_bias_of_a_trace_without_vbn_fails():
+    with pytest.raises(ValueError, match=r"v\(vbn\)"):
+        start_bias(CASES / "mismatch_trace.txt")
+
+
+def test_garbled_start_bias_fails():
+    with pytest.raises(rawfile.RawFileError, match="unreadable number"):
+        start_bias(CASES / "mismatch_start_garbled.txt")
+
+
+def test_missing_start_bias_fails():
+    with pytest.raises(FileNotFoundError):
+        start_bias(CASES / "no_such_run.txt")
+
+
 # exit status of the bench
 
 def signoff_run(monkeypatch, tmp_path, body, netlist=True):
@@ -359,3 +421,78 @@ def test_main_fails_without_a_trace(monkeypatch, tmp_path):
 
 def test_main_fails_without_the_netlist(monkeypatch, tmp_path):
     assert signoff_run(monkeypatch, tmp_path, "exit 0", netlist=False) != 0
+
+
+# band search and bias sweeps, with stand-in runs
+
+# V_lo delays of a line like tt's: band 3 short of 16 ns, band 2 long of it and
+# short of 25 ns, band 1 long of 25 ns
+LOW_DELAYS = {3: 15.88e-9, 2: 20.04e-9, 1: 26.55e-9, 0: 34.0e-9}
+LOW_VBN = {3: 0.396, 2: 0.375, 1: 0.356, 0: 0.338}
+
+
+def stand_in(monkeypatch, low_delays=LOW_DELAYS):
+    runs, sweeps = [], []
+
+    def simulate(setup, reference, band, vc, probe=False):
+        low = mismatch_bench.window(setup.vdd)[0]
+        if probe:
+            assert vc == pytest.approx(low)
+            run = mismatch_bench.Run(reference.f_ref, band, vc, LOW_VBN[band], low_delays[band],
+                                     None, None, None, None)
+        else:
+            periods = np.full(EDGES, reference.period / EDGES)
+            evens = np.arange(EDGES + 1) * reference.period / EDGES
+            run = mismatch_bench.Run(reference.f_ref, band, vc, LOW_VBN[band] + 0.01, reference.period,
+                                     0.0, periods, periods, evens)
+        reference.runs.append(run)
+        runs.append((reference.label, band, "probe" if probe else "timed"))
+        return run
+
+    def sweep(setup, band):
+        sweeps.append(band)
+        vc = np.linspace(0.384, 0.552, 43)
+        return vc, LOW_VBN[band] + 0.2 * (vc - 0.384)
+
+    monkeypatch.setattr(mismatch_bench, "simulate", simulate)
+    monkeypatch.setattr(mismatch_bench, "sweep", sweep)
+    return runs, sweeps
+
+
+def locate_both(sweeps_done=None):
+    sweeps_done = {} if sweeps_done is None else sweeps_done
+    earlier = []
+    references = [mismatch_bench.Reference(f) for f in (62.5e6, 40e6)]
+    for reference in references:
+        mismatch_bench.locate(Plain(), reference, earlier, sweeps_done)
+        earlier += reference.runs
+    return references
+
+
+def test_search_picks_the_bands_and_sweeps_each_once(monkeypatch):
+    runs, sweeps = stand_in(monkeypatch)
+    fast, slow = locate_both()
+    print(runs)
+    assert (fast.band, slow.band) == (2, 1)
+    assert sweeps == [2, 1]
+    assert runs == [("62.5 MHz", 3, "probe"), ("62.5 MHz", 2, "probe"), ("62.5 MHz", 2, "timed"),
+                    ("40 MHz", 1, "probe"), ("40 MHz", 1, "timed")]
+
+
+def test_a_band_taken_at_both_references_is_swept_once(monkeypatch):
+    delays = {**LOW_DELAYS, 2: 26.0e-9}
+    runs, sweeps = stand_in(monkeypatch, delays)
+    fast, slow = locate_both()
+    assert (fast.band, slow.band) == (2, 2)
+    assert sweeps == [2]
+
+
+def test_a_failed_sweep_fails_the_search(monkeypatch):
+    stand_in(monkeypatch)
+
+    def broken(setup, band):
+        raise RuntimeError(f"band {band} bias sweep: no usable sweep of vc")
+
+    monkeypatch.setattr(mismatch_bench, "sweep", broken)
+    with pytest.raises(RuntimeError, match="bias sweep"):
+        locate_both()

@@ -370,11 +370,11 @@ The run of commit 58c45af took 17.85 CPU-minutes against the bench's share of 17
 
 `python3 -m tekmel.mismatch_bench` (`make mismatch`) measures the spread of the eight output periods of a running line with the kit's mismatch models, at 62.5 and 40 MHz in the bands that the logic's search picks, and prints the worse of the two as dj_pp_ps. `signoff/tekmel.toml` lists it with the cells bias, vic, delay_cell, combiner and outbuf, and the row jitter_mismatch runs it once for each of its 20 samples at tt, each with its own `SIGNOFF_SEED`. The row holds only if every sample holds. Run by hand (`make mismatch CORNER=slow`) the bench uses the schematics without mismatch at the corner given, and its 40 MHz figure is then the line's own pattern.
 
-`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is set from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. Every run also sweeps vc over the window (0.32 to 0.46·VDD) at DC in 4 mV steps and saves the cells' vbn. The runs of a sample go one at a time.
+`benches/mismatch_line.sp` holds the bias, the VIC, the line with vc held through 10 Ω, the combiner, and the output buffer driving the spine's π of 1 pF, 50 Ω and 1 pF. Tap 0 and tap 16 carry the PFD's input and clock inverters, icp_ref the pump's reference diode, and the logic's outputs reach their pins through 2 kΩ. The loop, the pump and the window comparator are left out, because vc is set from outside. The reference, with 150 ps edges behind 100 Ω, starts 2 ns in. The deck runs either the line or a DC sweep of vc over the window (0.32 to 0.46·VDD) in 4 mV steps, which saves the cells' vbn. A line run reads its own vbn at its operating point, and the sweep runs once for each band that vc is aimed in. The runs of a sample go one at a time.
 
-Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode and leaves the line's bias unchanged. The copies' gate load on the VIC's masters was not run against the figure.
+Each reference is located from the sample's own runs. The bands are probed at V_lo from band 3 down, as the logic tries them, and the first band whose tap 0 to tap 16 delay is at least the period there is taken. A probe times the second edge at a 100 ps step and stops once a line of 1.5 periods would have passed it. It holds fclk_en low, as the logic does while it searches, so the output gate stays closed and the spine is quiet. At 40 MHz a band is skipped without a probe when its 62.5 MHz probe missed 25 ns by more than 10 %. vc is then aimed once. The two runs of the sample nearest to the period on either side, usually the taken band and the next faster band at V_lo, give the log of the delay against vbn, which is taken as straight between them, because the line's delay follows the cells' bias whichever band sets it. The taken band's own DC sweep turns the vbn for the period into vc. When no run of the sample is faster than the period, the taken band is probed at V_hi first. The gain code is held at 8, the calibration's starting code, because the code only selects which Icp copy feeds the pump's reference diode and leaves the line's bias unchanged. The copies' gate load on the VIC's masters was not run against the figure.
 
-The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz) and stops once the output edge after the fourth tap 0 rise is out. The timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
+The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MHz, 31 ps at 40 MHz), with fclk_en high. The run stops once the output edge after the fourth tap 0 rise is out, and the timed cycle starts at the third tap 0 rise. Output edge j is the first rise at the spine's far end after tap 2j, and the cycle closes on the first rise after the next tap 0 rise. The residual e = t(tap 16) - t(next tap 0) is taken out as the loop would take it out by moving vc. To first order every cell's delay then scales by (D - e)/D, with D the tap 0 to tap 16 delay, so output edge j moves by (t(tap 2j) - t(tap 0))·e/D, and the period that closes on the next tap 0 takes up the rest. The bound printed beside each figure adds the two terms that this leaves out: |e| times the spread of the eight pair delays over D, for cells that do not share the change in proportion to their delays, and the corrected spread times |e| over one cell delay, for the exiting edge's kicks moving by e against the entering edge. A timed run more than a quarter of a cell delay from lock (T/64) fails the bench.
 
 | Figure | Meaning |
 |---|---|
@@ -387,7 +387,15 @@ The timed run at the aimed vc takes 100 steps an output period (20 ps at 62.5 MH
 | runs_62p5mhz, runs_40mhz | Probes and the timed run at that reference |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
-The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 3`, on the bench of commit 0cc5eba with the extracted combiner, one ngspice run at a time beside other benches. With `--samples 3` sign-off ran samples 1 to 3 at tt alone, with seeds 1 to 3. dj_pp_ps came from 40 MHz in band 1 in every sample.
+The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 2 -j 1` (samples 1 and 2, seeds 1 and 2), on the bench of commit a5b92e1 with the extracted combiner, one ngspice run at a time beside other benches, with the machine's load average near 8. dj_pp_ps came from 40 MHz in band 1 in every sample.
+
+| Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed + sweeps) | cpu_minutes |
+|---|---|---|---|---|---|
+| 0 (no mismatch) | 2, +92.9 ps, 14.48 ps (1.42) | 1, +92.4 ps, 36.69 ps (2.29) | 36.69 | 3 + 2 + 2 | 6.78 |
+| 1 | 2, +41.0 ps, 47.21 ps (2.08) | 1, -5.8 ps, 77.02 ps (0.31) | 77.02 | 3 + 2 + 2 | 7.14 |
+| 2 | 3, -24.4 ps, 53.02 ps (1.36) | 1, +124.3 ps, 94.50 ps (7.86) | 94.50 | 4 + 2 + 2 | 8.74 |
+
+The bench of commit 0cc5eba, which swept the bias in every run and probed with the output gate open, read the figures below. In sample 0 the two benches' dj_pp_ps differ by 0.01 ps. In sample 1 they differ by 0.37 ps, more than the present bench's bound of 0.31 ps but within the sum of the two benches' bounds (0.31 and 0.09 ps). Their aimed runs at 40 MHz landed 5.8 ps short of lock and 1.6 ps past it. In sample 2 they differ by 0.83 ps, within either bound.
 
 | Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed) | cpu_minutes |
 |---|---|---|---|---|---|
@@ -396,7 +404,7 @@ The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner t
 | 2 | 3, -21.0 ps, 53.17 ps (1.18) | 1, +130.7 ps, 95.33 ps (8.33) | 95.33 | 6 | 9.86 |
 | 3 | 2, +59.8 ps, 54.15 ps (3.43) | 1, +49.8 ps, 102.59 ps (3.46) | 102.59 | 5 | 9.26 |
 
-The bench before this one, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3. A sample now takes 7.9 to 9.9 CPU-minutes against its share of 4: a timed run alone takes 2.0 to 2.8 CPU-minutes, and each probe 1.0 to 1.6 (`doc/design-notes.md`, Mismatch bench without a search).
+A sample took 6.78, 7.14 and 8.74 CPU-minutes in samples 0 to 2, against 8.91, 7.92 and 9.86 on the bench of commit 0cc5eba and a share of 4, with the machine's load average near 8 in every run. The probes took 2.2, 2.7 and 3.8 CPU-minutes of that (3.8, 3.5 and 5.5 before, each with its own bias sweep), with four probes in sample 2, and the two bias sweeps 0.34 to 0.37. The two timed runs, 4.2 to 4.6 CPU-minutes, now take most of a sample, because their two cycles of warm-up and their 100 steps an output cycle are what the figure needs (`doc/design-notes.md`, Mismatch bench cost per sample). The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
 
 Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
 

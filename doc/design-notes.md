@@ -499,3 +499,25 @@ The range figures equal those of the last clean-clone run: fout_low_mhz 248.785,
 - The capacitance run stops at 71 ns, just past its second reading at 70 ns, instead of 100 ns. The detector run stops at 22 ns instead of 24 ns, 2 ns after its timed pair's reference edge starts to rise.
 
 The bench was run once at tt with `signoff sim` on the extracted combiner, with `--workers 1` and the load average at 6 to 8. It read locked 1, spe_ps 0.424, dj_pp_ps 13.97, spur_dbc -48.76 dBc, power_mw 4.179, step_error_pct 3.30 and cal_count 36 (code 10, band 2), the clean-clone run's figures to the digits that the README gives, with amplitude_ps -497 against a first error of -305 ps (start_removed 1). It took 48.40 CPU-minutes: loop transient 23.79, delay points 8.82 (five halted runs of 100 to 113 s), detector 7.30, bias path 4.86, calibration 1.91, pump 0.88 and capacitance 0.83. The clean-clone run, with every bench side by side, also read 48.4. The old code was not rerun under the same load, so the saving is estimated from the runs. The halted delay points save about 30 % of their runs and the skipped V_hi one run, together about 4 CPU-minutes, and the shorter loop, capacitance, detector and bias-path runs about 1.5 more. The bench stays well over its share of 35. The loop transient alone takes 24, and the detector with its seven VICs 7. Starting the calibration below VDD, which spends 0.9 of its 1.5 µs coming down to V_hi, and a shorter warm-up would change what the figures see, so they were not tried.
+
+## Mismatch bench cost per sample
+
+**Bias sweep once a band.** Every line run also swept vc over the window at DC, about 10 CPU-seconds a run and five runs a sample. `benches/mismatch_line.sp` now runs the line or the sweep, as `.csparam` values in its control section select. A line run reads its vbn at its operating point (band 3 at V_lo at tt read 0.3960 V, as the sweep did), and the sweep runs once for each band that vc is aimed in.
+
+**Probes with the output gate closed.** A probe holds fclk_en low, as the logic does while it searches, so the spine stays quiet and the run takes fewer steps. At tt band 3 at V_lo read 15.8892 ns on its second edge in 36 CPU-seconds, against 15.8824 ns in 55 s with the gate open. A 200 ps step read 15.8879 ns and saved no CPU, so the probe keeps 100 ps.
+
+**Warm-up kept at two cycles.** Timing the second cycle instead of the third would cut 16 ns of 56 ns from the 62.5 MHz timed run and 25 ns of 85 ns from the 40 MHz one. Without mismatch it holds: runs at tt timed on their second, third and fourth cycles read the corrected spreads below, within 0.21 ps of each other against bounds of 1.4 to 2.4 ps, although tap 0 was still 7 to 12 ps off the period on the second edge.
+
+| Run (tt, no mismatch) | Cycle 2 | Cycle 3 | Cycle 4 |
+|---|---|---|---|
+| 62.5 MHz, band 3, vc 0.384 V (e -119 ps) | 12.53 ps | 12.32 ps | not run |
+| 62.5 MHz, band 2, vc 0.47956 V (e +99 ps) | 14.68 ps | 14.79 ps | 14.77 ps |
+| 40 MHz, band 1, vc 0.40389 V (e +95 ps) | 36.84 ps | 36.70 ps | 36.80 ps |
+
+With mismatch it does not. The bench timed on the second cycle (`signoff sim`, bench of commit 2c7d789) read 44.22 ps at 62.5 MHz and 76.28 ps at 40 MHz in sample 1 (bounds 1.53 and 0.98 ps), against 47.15 and 77.39 ps on the third cycle, and 51.52 ps at 62.5 MHz in sample 2 against 53.17 ps. Those differences exceed the printed bounds, so the timed cycle stays on the third edge. That bench took 4.93, 5.08 and 6.75 CPU-minutes for samples 0, 1 and 2.
+
+**Time step kept.** At 40 MHz in band 1 a 62.5 ps step (50 an output cycle) read 25.27 and 33.06 ps on cycles 2 and 3 against 36.84 and 36.70 ps at 31 ps, for about 20 % less CPU a ns, so the timed run keeps 100 steps an output cycle. A finer step than 100 an output cycle was not run, so the figure's convergence in the step is not known.
+
+**Probes still needed.** Every band decision comes from a probe of that band at V_lo. A band's vbn at V_lo from a DC sweep of all four bands would not replace them, because the line's delay follows vbn across bands only to about 1.4 % (band 3 at 0.3960 V read 15.88 ns where band 2 at 0.3953 V read 16.10 ns), and the decisions came within 0.75 % of the period in sample 0 (band 3 at 62.5 MHz) and 0.2 % in sample 1 (band 1 at 40 MHz). A sample therefore still takes three or four probes.
+
+**Result.** On the bench of commit a5b92e1 (`signoff sim` at tt, load average near 8) sample 0 read dj_pp_ps 36.69 ps (bound 2.29 ps) against 36.70 ps before, and sample 1 read 77.02 ps (bound 0.31 ps) against 77.39 ps (bound 0.09 ps), with 62.5 MHz at 14.48 and 47.21 ps against 14.79 and 47.15 ps. Sample 2 read 94.50 ps (bound 7.86 ps) against 95.33 ps. The three samples took 6.78, 7.14 and 8.74 CPU-minutes against 8.91, 7.92 and 9.86 before. The probes took 2.2, 2.7 and 3.8 CPU-minutes (3.8, 3.5 and 5.5 before, each with its own bias sweep), the sweeps about 0.35 and the two timed runs 4.2 to 4.6. The share of 4 CPU-minutes a sample is still not met. Not fixed.
