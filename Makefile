@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -57,6 +57,10 @@ skew:
 # Run the mismatch bench once at one corner on the schematics, without mismatch
 mismatch:
 	$(PYTHON) -m tekmel.mismatch_bench --corner $(CORNER)
+
+# Split one delay cell's delay sigma by device, from the kit's mismatch models
+cell-mismatch:
+	PYTHONPATH=. $(PYTHON) tools/cell_mismatch.py --corner $(CORNER)
 
 # Draw the combiner, and its picture for the documents
 layout:

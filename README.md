@@ -123,6 +123,7 @@ Other targets:
 | `make bias-path CORNER=tt` | The bias-path bench |
 | `make range CORNER=tt` | The range bench |
 | `make mismatch CORNER=tt` | The mismatch bench, once, without mismatch |
+| `make cell-mismatch CORNER=tt` | One delay cell's delay σ by device, by Monte Carlo |
 | `make ripple` | The ripple bench at tt, in `build/ripple/tt` |
 | `make model CORNER=tt` | The model bench. `make nominal` saves its typical parameters to `model/nominal_tt.json` |
 | `make logic`, `make lint` | The logic bench, and Verilator's lint with Yosys's synthesis of the logic |
@@ -401,6 +402,21 @@ The bench before this one, which searched vc, read 36.4 ps without mismatch and 
 Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
 
 The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives band 2's vbn leg in the VIC band 1's width, and sign-off expects the band_overlap row to fail on it. The patched copy read overlap_pct -16.98, -17.03 and -14.86 % at tt, slow and fast, against 4.03, 2.97 and 5.53 % unpatched (`doc/design-notes.md`, Ripple bench and circuit fault).
+
+### Cell mismatch
+
+`tools/cell_mismatch.py` (`make cell-mismatch`) splits one delay cell's delay σ by device. It copies the cell of `cells/delay_cell.spice` with each MOS device's mismatch on its own switch (the kit's mm_ok) and runs `benches/cell_mismatch.sp` on the kit's mismatch sections. The deck holds eight chains of six cells, every output loaded with a copy of the line's tap load, all biased from one master copy of each starving device fed with the cell current ib. Only the middle cell of each chain (xdut) draws mismatch, first on one device at a time and then on all four, 32 samples each. The σ is that of the time from n1 to n3, which holds xdut's own edge and the ramp it hands on, as a share of one cell delay.
+
+The tool first finds ib on the same deck without mismatch: it runs 20 and 60 µA and then steps on a power law of delay against current until the mean of the falling and rising cell delays is within 0.2 % of 1.5625 ns (40 MHz over 16 cells). It then times the cell at 1.5 and 2 times ib and passes a 40 % high and a 40 % low pulse through 17 cells at ib (`benches/cell_pulse.sp`). `--no-monte-carlo` stops there, and `--cell` takes another cell file.
+
+| Figure | Meaning |
+|---|---|
+| ib_ua | Cell current that gives 1.5625 ns a cell without mismatch |
+| delay_ratio_1_5x, delay_ratio_2x | Cell delay at ib over the delay at 1.5 and 2 times ib |
+| pulse_high_tap0_pct, pulse_high_tap16_pct | High phase of a 40 % pulse at tap 0 and tap 16, in % of 25 ns |
+| pulse_low_tap0_pct, pulse_low_tap16_pct | The same for a 40 % low phase |
+| cell_fall_ps, cell_rise_ps | Cell delays of the Monte Carlo deck without mismatch |
+| sigma_fall_pct_DEVICE, sigma_rise_pct_DEVICE | σ after a falling and a rising n1, with mismatch on stp, swp, swn, stn or all four |
 
 ## Ripple bench
 
