@@ -4,11 +4,10 @@ Delay cell mismatch at the 40 MHz operating point
 .include cell_mc.spice
 
 * Operating point
-* operating.spice holds ib and mc_runs. The tool first runs the deck with
-* mc_runs=0 to find the ib that gives 1.5625 ns a cell (40 MHz) at the corner.
-* The masters and every cell but xdut carry no mismatch.
+* operating.spice holds ib, mc_runs and period. The tool first runs the deck
+* with mc_runs=0 to find the ib that gives 1.5625 ns a cell (40 MHz) at the
+* corner. The masters and every cell but xdut carry no mismatch.
 .include operating.spice
-.param period=40n
 .param on_stp=0 on_swp=0 on_swn=0 on_stn=0
 .option method=trap noopiter
 .csparam per={period}

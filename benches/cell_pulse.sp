@@ -5,8 +5,7 @@ Reference pulse through 17 delay cells
 .include operating.spice
 .include pulse.spice
 
-* duty from pulse.spice; 25 ns is 16 cells at ib
-.param period=25n
+* ib and period from operating.spice, duty from pulse.spice
 .option method=trap noopiter
 .csparam per={period}
 .csparam duty={duty}

@@ -113,4 +113,4 @@ def test_cell_delay_from_figures():
 
 def test_current_goes_to_the_deck(tmp_path):
     cell_mismatch.write_current(tmp_path, 17.3867e-6)
-    assert (tmp_path / "operating.spice").read_text() == ".param ib=1.73867e-05 mc_runs=0\n"
+    assert (tmp_path / "operating.spice").read_text() == ".param ib=1.73867e-05 mc_runs=0 period=4e-08\n"

@@ -121,8 +121,8 @@ def find_current(delay_at, target=TARGET_CELL, first=FIRST_CURRENTS, tolerance=0
     raise ValueError(f"no current within {tolerance:.1%} of {target * 1e9:.4g} ns after {len(points)} runs")
 
 
-def write_current(folder, current, runs=0):
-    Path(folder, "operating.spice").write_text(f".param ib={current:.6g} mc_runs={runs}\n")
+def write_current(folder, current, runs=0, period=40e-9):
+    Path(folder, "operating.spice").write_text(f".param ib={current:.6g} mc_runs={runs} period={period:.6g}\n")
 
 
 def main():
@@ -131,6 +131,7 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--deck", default=DECK, type=Path)
     parser.add_argument("--cell", default=CELL, type=Path)
+    parser.add_argument("--period", default=40e-9, type=float, help="reference period of the deck in seconds")
     parser.add_argument("--no-monte-carlo", action="store_true", help="stop after the current, delay law and pulse")
     args = parser.parse_args()
 
@@ -144,7 +145,7 @@ def main():
 
     # Find the 40 MHz cell current on the deck without mismatch
     def delay_at(current):
-        write_current(folder, current)
+        write_current(folder, current, period=args.period)
         delay = cell_delay(bench.run_deck(args.deck, folder)[0])
         print(f"  {current * 1e6:.3f} uA: {delay * 1e9:.4f} ns a cell", flush=True)
         return delay
@@ -156,9 +157,8 @@ def main():
     for name, factor in (("1_5x", 1.5), ("2x", 2)):
         ratio = delay / delay_at(current * factor)
         print(f"delay_ratio_{name} = {ratio:.4g}")
-    write_current(folder, current)
-
     # Pass a 40 % high and a 40 % low pulse through 17 cells at 40 MHz
+    write_current(folder, current, period=16 * TARGET_CELL)
     for phase, duty in (("high", 0.4), ("low", 0.6)):
         (folder / "pulse.spice").write_text(f".param duty={duty}\n")
         pulse = bench.run_deck(PULSE_DECK, folder)[0]
@@ -170,7 +170,7 @@ def main():
     if args.no_monte_carlo:
         return
 
-    write_current(folder, current, runs=4)
+    write_current(folder, current, runs=4, period=args.period)
     figures, _ = bench.run_deck(args.deck, folder)
     if not figures:
         sys.exit("cell_mismatch printed no figure")

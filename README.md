@@ -407,7 +407,7 @@ The range bench's circuit fault, `tests/faults/vic_band_leg_width.patch`, gives 
 
 `tools/cell_mismatch.py` (`make cell-mismatch`) splits one delay cell's delay σ by device. It copies the cell of `cells/delay_cell.spice` with each MOS device's mismatch on its own switch (the kit's mm_ok) and runs `benches/cell_mismatch.sp` on the kit's mismatch sections. The deck holds eight chains of six cells, every output loaded with a copy of the line's tap load, all biased from one master copy of each starving device fed with the cell current ib. Only the middle cell of each chain (xdut) draws mismatch, first on one device at a time and then on all four, 32 samples each. The σ is that of the time from n1 to n3, which holds xdut's own edge and the ramp it hands on, as a share of one cell delay.
 
-The tool first finds ib on the same deck without mismatch: it runs 20 and 60 µA and then steps on a power law of delay against current until the mean of the falling and rising cell delays is within 0.2 % of 1.5625 ns (40 MHz over 16 cells). It then times the cell at 1.5 and 2 times ib and passes a 40 % high and a 40 % low pulse through 17 cells at ib (`benches/cell_pulse.sp`). `--no-monte-carlo` stops there, and `--cell` takes another cell file.
+The deck runs at a reference period of 40 ns unless `--period` gives another, so that a cell sees its edges 20 ns apart. The tool first finds ib on the same deck without mismatch: it runs 20 and 60 µA and then steps on a power law of delay against current until the mean of the falling and rising cell delays is within 0.2 % of 1.5625 ns (40 MHz over 16 cells). It then times the cell at 1.5 and 2 times ib and passes a 40 % high and a 40 % low pulse through 17 cells at ib (`benches/cell_pulse.sp`). `--no-monte-carlo` stops there, and `--cell` takes another cell file.
 
 | Figure | Meaning |
 |---|---|
