@@ -499,3 +499,39 @@ The range figures equal those of the last clean-clone run: fout_low_mhz 248.785,
 - The capacitance run stops at 71 ns, just past its second reading at 70 ns, instead of 100 ns. The detector run stops at 22 ns instead of 24 ns, 2 ns after its timed pair's reference edge starts to rise.
 
 The bench was run once at tt with `signoff sim` on the extracted combiner, with `--workers 1` and the load average at 6 to 8. It read locked 1, spe_ps 0.424, dj_pp_ps 13.97, spur_dbc -48.76 dBc, power_mw 4.179, step_error_pct 3.30 and cal_count 36 (code 10, band 2), the clean-clone run's figures to the digits that the README gives, with amplitude_ps -497 against a first error of -305 ps (start_removed 1). It took 48.40 CPU-minutes: loop transient 23.79, delay points 8.82 (five halted runs of 100 to 113 s), detector 7.30, bias path 4.86, calibration 1.91, pump 0.88 and capacitance 0.83. The clean-clone run, with every bench side by side, also read 48.4. The old code was not rerun under the same load, so the saving is estimated from the runs. The halted delay points save about 30 % of their runs and the skipped V_hi one run, together about 4 CPU-minutes, and the shorter loop, capacitance, detector and bias-path runs about 1.5 more. The bench stays well over its share of 35. The loop transient alone takes 24, and the detector with its seven VICs 7. Starting the calibration below VDD, which spends 0.9 of its 1.5 µs coming down to V_hi, and a shorter warm-up would change what the figures see, so they were not tried.
+
+## Delay cell matching, third sizing
+
+**Cell current typed into the Monte Carlo deck.** `benches/cell_mismatch.sp` carried ib = 41 µA, the current that gave 1.5625 ns a cell for one cell size, so any other cell ran at a wrong delay and its σ, taken as a share of that delay, was not at 40 MHz. `tools/cell_mismatch.py` now runs the deck without mismatch at 20 and 60 µA, steps on a power law of delay against current until the mean cell delay is within 0.2 % of 1.5625 ns, and prints ib_ua. It then times the cell at 1.5 and 2 times ib and passes a 40 % pulse of either sign through 17 cells (`benches/cell_pulse.sp`). A cell whose delay rises with current, does not move, or never reaches the target stops the tool, and so does a lost pulse. The deck's period went from 20 to 40 ns so that a cell of up to about 4 ns still gives both edges in the search. On the present cell (`make cell-mismatch CORNER=tt`, commit b6ece08) the tool read:
+
+| Figure | Present cell | Attempt 3 cell |
+|---|---|---|
+| ib_ua | 16.91 | 48.03 |
+| delay_ratio_1_5x, delay_ratio_2x | 1.599, 2.113 | 1.703, 2.033 |
+| 40 % high pulse at tap 0, tap 16 | 36.71 %, 35.62 % | 32.03 %, lost |
+| 40 % low pulse at tap 0, tap 16 | 43.16 %, 42.80 % | not run |
+| cell_fall_ps, cell_rise_ps | 1563.3, 1561.7 | 1530.6, 1588.7 |
+| σ falling, rising: starving PMOS | 0.28, 0.00 % | 0.14, 0.00 % |
+| switching PMOS | 0.32, 0.64 % | 0.19, 0.24 % |
+| switching NMOS | 1.34, 0.25 % | 0.80, 0.18 % |
+| starving NMOS | 0.03, 1.16 % | 0.00, 0.43 % |
+| all four | 1.05, 1.67 % | 0.68, 0.64 % |
+
+**Third sizing.** The kit draws each device's threshold with 3.9 mV·µm (NMOS) and 2.2 mV·µm (PMOS) over the root of its gate area, and its length and width with 2 nm and 4 nm of σ that do not shrink with area. Six sizings were timed first without mismatch on a one-chain copy of the deck, not kept, with the starving PMOS at 48u/2.5u throughout:
+
+| Switching PMOS | Switching NMOS | Starving NMOS | ib (µA) | Delay ratio at 1.5 and 2 times ib |
+|---|---|---|---|---|
+| 8u/0.8u | 8u/1.2u | 10u/8u | 131.7 | 1.13, 1.21 |
+| 8u/0.8u | 8u/1.2u | 12u/5u | 112.4 | 1.18, 1.28 |
+| 8u/0.6u | 12u/0.6u | 10u/7u | 62.5 | 1.31, 1.51 |
+| 8u/0.6u | 8u/0.6u | 12u/5u | 50.9 | 1.43, 1.73 |
+| 8u/0.6u | 12u/0.8u | 28u/5u | 68.9 | 1.44, 1.76 |
+| 8u/0.6u | 12u/0.8u | 40u/7u | 50.7 | 1.75, 2.07 |
+
+A narrower starving NMOS at 5 to 8 µm has less channel charge, but at its higher overdrive it stays in triode through much of the edge, and the delay then hardly follows the current. The two rows with a 1.2 µm switching NMOS and a 0.8 µm switching PMOS need two to three times the current of the last row, and their delay hardly follows it. The last row keeps the 1/I law and is the cell of commit e7e16da. Its Monte Carlo ran on the deck that the tool had prepared at ib 48.03 µA, after the tool stopped on the lost pulse.
+
+**Switching NMOS worse with more area.** The 12u/0.8u switching NMOS read 0.80 %, above the 0.64 % of attempt 2's 8u/0.6u, although its threshold σ is 1.26 mV against 1.78 mV. After a falling input the output starts to rise only once this device stops carrying the pull-up current, so its threshold sets the edge. A wider device turns off lower on the falling input, where the incoming ramp is slower because the previous cell's starving NMOS has left saturation, so each mV costs more time. This cause was not measured. The narrow 4u/1.2u of attempt 2 read 0.35 % at 4.8 µm².
+
+**Pulse lost.** With the attempt 3 cell a 40 % high pulse shrinks to 32.03 % of 25 ns in the two cells ahead of tap 0 and is gone before tap 16, so the pulse row of the line is missed. The cause was not found. Not fixed.
+
+**Not run.** The line bench, the range, the pulse bench and the loop were not run on the attempt 3 cell, because its σ misses 0.35 %. The drivers, the band legs and the line's wires were not resized for it, so on this branch every bench with the whole line runs the new cell at the present leg currents.
