@@ -16,4 +16,4 @@ Attempt 2 comes from `benches/cell_mismatch.sp` at commit e4046f5, the cell's de
 
 Attempt 3 comes from `tools/cell_mismatch.py` (`make cell-mismatch`, tool of commit b6ece08), which now finds the cell current on its own deck without mismatch. On the present cell it read ib 16.91 µA and, by device (falling and rising), starving PMOS 0.28 and 0.00 %, switching PMOS 0.32 and 0.64 %, switching NMOS 1.34 and 0.25 % and starving NMOS 0.03 and 1.16 %. The attempt 3 cell is that of commit e7e16da. The tool found its current and delay law and then stopped on the lost pulse, so its Monte Carlo was run on the deck the tool had prepared, with the same ib. The delay ratios and the pulse come from the tool's own runs. The line bench, the range and the loop were not run, because the cell misses 0.35 %.
 
-The three attempts give the following scaling. The starving NMOS follows its gate area as Pelgrom predicts: 1.16 % at 36 µm², 0.55 % at 140 µm² and 0.43 % at 280 µm², about area to the power -0.49. The switching NMOS does not follow area alone. It read 1.34 % at 0.52 µm² (2u/0.26u), 0.64 % and 0.35 % at 4.8 µm² (8u/0.6u and 4u/1.2u) and 0.80 % at 9.6 µm² (12u/0.8u), so the narrow, long device did best and every wider one trips further down the incoming ramp. Taking σ as area to the power -0.5 for every device, a 0.3 % cell needs about five times attempt 3's gate area on every device, for example a switching NMOS near 25 µm² at the shape of 4u/1.2u (about 9u/2.7u, whose length adds fixed delay) and a starving NMOS near 1400 µm². The cell current grows with the node's capacitance, which the switching gates set once they pass the tap load (from 16.9 µA at 1.04 µm² of switching gate to 48 µA at 14.4 µm²), so ib would rise to roughly 240 µA, about fourteen times the present cell. Each line node would then carry about 0.6 pF against 44 fF today, and charging the line's 20 nodes once a period takes about 1.1 mW at 62.5 MHz. With the drivers' masters at ten cell copies, the two drivers' legs draw 20 ib, 0.34 mA today and about 4.8 mA (5.8 mW) at the 40 MHz current of such a cell, more at 62.5 MHz. Beside the loop's present 4.18 mW that reaches the 12 mW power row, so the masters would have to become fractional copies, whose own mismatch then adds to the cell's. The combiner's tap load (about 2.8 µm² of gate) would shrink from about three times a node's switching gate today to a few per cent, so the taps and the untapped cells load alike. The starving gates on vbn would grow from 36 to about 1400 µm² a cell, forty times the cells' present gate area on that line, so the drivers' compensation and the bias path would have to be redone. The band windows hold only while the delay keeps following the current: attempt 3 keeps 1.70 and 2.03 at 1.5 and 2 times ib (present cell 1.60 and 2.11), while the longer switches and narrower starving NMOS tried in attempt 3 fell to 1.13 to 1.44 at 1.5 times ib, which would narrow every band's window in proportion.
+The three attempts give the following scaling. The starving NMOS follows its gate area as Pelgrom predicts: 1.16 % at 36 µm², 0.55 % at 140 µm² and 0.43 % at 280 µm², about area to the power -0.49 (attempt 2's figures come from the earlier deck with ib typed in as 41 µA, where the tool now finds 41.73 µA for that cell). The switching NMOS does not follow area alone. It read 1.34 % at 0.52 µm² (2u/0.26u), 0.64 % and 0.35 % at 4.8 µm² (8u/0.6u and 4u/1.2u) and 0.80 % at 9.6 µm² (12u/0.8u), so the narrow, long device did best and every wider one trips further down the incoming ramp. Taking σ as area to the power -0.5 for every device, a 0.3 % cell needs about five times attempt 3's gate area on every device, for example a switching NMOS near 25 µm² at the shape of 4u/1.2u (about 9u/2.7u, whose length adds fixed delay) and a starving NMOS near 1400 µm². The cell current grows with the node's capacitance, which the switching gates set once they pass the tap load (from 16.9 µA at 1.04 µm² of switching gate to 48 µA at 14.4 µm²), so ib would rise to roughly 240 µA, about fourteen times the present cell. Each line node would then carry about 0.6 pF against 44 fF today, and charging the line's 20 nodes once a period takes about 1.1 mW at 62.5 MHz. With the drivers' masters at ten cell copies, the two drivers' legs draw 20 ib, 0.34 mA today and about 4.8 mA (5.8 mW) at the 40 MHz current of such a cell, more at 62.5 MHz. Beside the loop's present 4.18 mW that reaches the 12 mW power row, so the masters would have to become fractional copies, whose own mismatch then adds to the cell's. The combiner's tap load (about 2.8 µm² of gate) would shrink from about three times a node's switching gate today to a few per cent, so the taps and the untapped cells load alike. The starving gates on vbn would grow from 36 to about 1400 µm² a cell, forty times the cells' present gate area on that line, so the drivers' compensation and the bias path would have to be redone. The band windows hold only while the delay keeps following the current: attempt 3 keeps 1.70 and 2.03 at 1.5 and 2 times ib (present cell 1.60 and 2.11), while the longer switches and narrower starving NMOS tried in attempt 3 fell to 1.13 to 1.44 at 1.5 times ib, which would narrow every band's window in proportion.
