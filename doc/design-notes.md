@@ -521,3 +521,39 @@ With mismatch it does not. The bench timed on the second cycle (`signoff sim`, b
 **Probes still needed.** Every band decision comes from a probe of that band at V_lo. A band's vbn at V_lo from a DC sweep of all four bands would not replace them, because the line's delay follows vbn across bands only to about 1.4 % (band 3 at 0.3960 V read 15.88 ns where band 2 at 0.3953 V read 16.10 ns), and the decisions came within 0.75 % of the period in sample 0 (band 3 at 62.5 MHz) and 0.2 % in sample 1 (band 1 at 40 MHz). A sample therefore still takes three or four probes.
 
 **Result.** On the bench of commit a5b92e1 (`signoff sim` at tt, load average near 8) sample 0 read dj_pp_ps 36.69 ps (bound 2.29 ps) against 36.70 ps before, and sample 1 read 77.02 ps (bound 0.31 ps) against 77.39 ps (bound 0.09 ps), with 62.5 MHz at 14.48 and 47.21 ps against 14.79 and 47.15 ps. Sample 2 read 94.50 ps (bound 7.86 ps) against 95.33 ps. The three samples took 6.78, 7.14 and 8.74 CPU-minutes against 8.91, 7.92 and 9.86 before. The probes took 2.2, 2.7 and 3.8 CPU-minutes (3.8, 3.5 and 5.5 before, each with its own bias sweep), the sweeps about 0.35 and the two timed runs 4.2 to 4.6. The share of 4 CPU-minutes a sample is still not met. Not fixed.
+
+## Delay cell matching, third sizing
+
+**Cell current typed into the Monte Carlo deck.** `benches/cell_mismatch.sp` carried ib = 41 µA, the current that gave 1.5625 ns a cell for one cell size, so any other cell ran at a wrong delay and its σ, taken as a share of that delay, was not at 40 MHz. `tools/cell_mismatch.py` now runs the deck without mismatch at 20 and 60 µA, steps on a power law of delay against current until the mean cell delay is within 0.2 % of 1.5625 ns, and prints ib_ua. It then times the cell at 1.5 and 2 times ib and passes a 40 % pulse of either sign through 17 cells (`benches/cell_pulse.sp`). A cell whose delay rises with current, does not move, or never reaches the target stops the tool, and so does a lost pulse. The deck's period went from 20 to 40 ns so that a cell of up to about 4 ns still gives both edges in the search. On the present cell (`make cell-mismatch CORNER=tt`, commit b6ece08) the tool read:
+
+| Figure | Present cell | Attempt 3 cell |
+|---|---|---|
+| ib_ua | 16.91 | 48.03 |
+| delay_ratio_1_5x, delay_ratio_2x | 1.599, 2.113 | 1.703, 2.033 |
+| 40 % high pulse at tap 0, tap 16 | 36.71 %, 35.62 % | 32.03 %, lost |
+| 40 % low pulse at tap 0, tap 16 | 43.16 %, 42.80 % | not run |
+| cell_fall_ps, cell_rise_ps | 1563.3, 1561.7 | 1530.6, 1588.7 |
+| σ falling, rising: starving PMOS | 0.28, 0.00 % | 0.14, 0.00 % |
+| switching PMOS | 0.32, 0.64 % | 0.19, 0.24 % |
+| switching NMOS | 1.34, 0.25 % | 0.80, 0.18 % |
+| starving NMOS | 0.03, 1.16 % | 0.00, 0.43 % |
+| all four | 1.05, 1.67 % | 0.68, 0.64 % |
+
+**Third sizing.** The kit draws each device's threshold with 3.9 mV·µm (NMOS) and 2.2 mV·µm (PMOS) over the root of its gate area, and its length and width with 2 nm and 4 nm of σ that do not shrink with area. Six sizings were timed first without mismatch on a one-chain copy of the deck, not kept, with the starving PMOS at 48u/2.5u throughout:
+
+| Switching PMOS | Switching NMOS | Starving NMOS | ib (µA) | Delay ratio at 1.5 and 2 times ib |
+|---|---|---|---|---|
+| 8u/0.8u | 8u/1.2u | 10u/8u | 131.7 | 1.13, 1.21 |
+| 8u/0.8u | 8u/1.2u | 12u/5u | 112.4 | 1.18, 1.28 |
+| 8u/0.6u | 12u/0.6u | 10u/7u | 62.5 | 1.31, 1.51 |
+| 8u/0.6u | 8u/0.6u | 12u/5u | 50.9 | 1.43, 1.73 |
+| 8u/0.6u | 12u/0.8u | 28u/5u | 68.9 | 1.44, 1.76 |
+| 8u/0.6u | 12u/0.8u | 40u/7u | 50.7 | 1.75, 2.07 |
+
+A narrower starving NMOS at 5 to 8 µm has less channel charge, but at its higher overdrive it stays in triode through much of the edge, and the delay then hardly follows the current. The two rows with a 1.2 µm switching NMOS and a 0.8 µm switching PMOS need two to three times the current of the last row, and their delay hardly follows it. The last row keeps the 1/I law and is the cell of commit e7e16da. Its Monte Carlo ran on the deck that the tool had prepared at ib 48.03 µA, after the tool stopped on the lost pulse.
+
+**Switching NMOS worse with more area.** The 12u/0.8u switching NMOS read 0.80 %, above the 0.64 % of attempt 2's 8u/0.6u, although its threshold σ is 1.26 mV against 1.78 mV. After a falling input the output starts to rise only once this device stops carrying the pull-up current, so its threshold sets the edge. A wider device turns off lower on the falling input, where the incoming ramp is slower because the previous cell's starving NMOS has left saturation, so each mV costs more time. This cause was not measured. The narrow 4u/1.2u of attempt 2 read 0.35 % at 4.8 µm².
+
+**Pulse lost.** With the attempt 3 cell a 40 % high pulse shrinks to 32.03 % of 25 ns in the two cells ahead of tap 0 and is gone before tap 16, so the pulse row of the line is missed. It is lost with the bias lines' capacitors 100 times larger too (31.80 % at tap 0), so the cell itself holds the memory. In that run the pulse's leading edge took 1.74 ns a cell from tap 0 to tap 8, while the trailing edge took 1.30, 1.16, 0.92 and 0.54 ns a cell for each pair of cells as it closed on the leading one. The edges are split in two. Driven by the reference's 150 ps edge, the first cell's output fell from 1.2 V to 0.59 V within 0.3 ns, as its charge spread onto sn, and then crept down at about 0.13 V/ns (0.38 V at 4 ns, 0.17 V at 5.5 ns), so the next cell switched 3.4 ns later. sn carries the drains of the 40u/7u starving NMOS and the 12u switching NMOS, and how much charge it takes depends on how far it has settled since the last edge. The same slow tail is the likely reason for the switching NMOS's larger share above. Not fixed. These three runs used copies of `benches/cell_pulse.sp`, with the capacitors enlarged or more probes, not kept. The tool on attempt 2's cell (taken from its commit e4046f5, `--cell`, `--no-monte-carlo`) read ib 41.73 µA, delay ratios 1.607 and 2.087, and a high pulse of 33.86 % at tap 0 and 17.11 % at tap 16 (low pulse 45.22 and 39.95 %), so that cell shrinks the pulse in the same way, more slowly.
+
+**Not run.** The line bench, the range, the pulse bench and the loop were not run on the attempt 3 cell, because its σ misses 0.35 %. The drivers, the band legs and the line's wires were not resized for it, so on this branch every bench with the whole line runs the new cell at the present leg currents.
