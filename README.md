@@ -51,15 +51,17 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 | False locks (`model.false_locks`) | 0 | 0 of 200 starts at each corner | as above | model |
 | Bandwidth low (`model.bw_min_mhz`) | ≥ 1 MHz | 1.79 (tt), 1.70 (slow), 1.97 (fast) | as above | model |
 | Bandwidth high (`model.bw_max_mhz`) | ≤ 4 MHz | 2.76 (tt), 2.46 (slow), 3.23 (fast) | as above | model |
-| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 17 cases | logic | RTL against the model's typical parameters |
+| Logic bench (`logic.failures`, `logic.cases`) | 0, ≥ 6 | 0 failures in 24 cases | `make logic`, commit 8922b48 | RTL against the model's typical parameters |
 | Reset test (`logic.reset_unknowns`) | 0 | 0 | logic | RTL |
-| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **60.9 to 109.9 ps** over samples 1 to 6 (worst at 40 MHz in band 1), 36.4 ps without mismatch; 62.5 MHz alone 24.8 to 59.1 ps. Samples 7 to 20 not run | `signoff sim` of the mismatch bench with `--samples 6` while it was listed in `signoff/tekmel.toml` (branch commits 1b6481b to 55140ea), tt | extracted combiner, schematic line |
-| Random jitter (`noise.rj_ps`) | ≤ 12 ps | 16.67 (estimate, missed) | noise, tt | schematic, extracted combiner |
+| Mismatch jitter (`mismatch.dj_pp_ps`) | ≤ 60 ps, each of 20 samples | **77.0, 94.5 and 102.6 ps** in samples 1 to 3 (missed, worst at 40 MHz in band 1), 36.7 ps without mismatch; three recorded attempts in `doc/attempts/jitter_mismatch.md` | `signoff sim ... mismatch --samples 2` (commit a5b92e1) and `--samples 3` (commit 0cc5eba), tt | schematic line, extracted combiner |
+| Random jitter (`noise.rj_ps`) | ≤ 12 ps | 8.32 (estimate): VIC 6.05, line 5.65, reference 0.70, pump 0.23, buffer 0.23 | `signoff sim ... noise --corner tt`, commit 8922b48 | schematic, extracted combiner |
 | Added jitter under supply ripple (`ripple.dj_added_ps`, stretch) | ≤ 25 ps | 224.5, missed (13.95 before the ripple, 238.5 during it) | `make ripple`, tt, commit 4dc2bbb | schematic |
 | Logic setup and hold slack (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | ≥ 0 ns | 0.68 ns and 0.12 ns, the worst of the slow and fast libraries | flow | stock OpenROAD flow, extracted layout, 5 % derate |
 | Logic routing (`flow.route_violations`) | 0 | 0 | flow | stock OpenROAD flow |
 
 Every figure in the table except the mismatch and ripple rows comes from the clean-clone run of `.ci/run` on commit 6af6095, which ran `signoff run` on `signoff/combiner.toml` and `signoff/tekmel.toml`. The mismatch row comes from the runs given under Mismatch bench, and the ripple row from one run of `make ripple`. The fitted residual of the loop was 0.45 ps rms at tt, 0.59 ps at slow and 0.68 ps at fast, and the fitted β over the large-signal part of the response was 0.30, 0.23 and 0.32 against the small-signal 0.21, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The loop at slow was also run on its own on the extracted combiner (`signoff sim`, snapshot of commit de947ea, the same circuits) and printed the same figures.
+
+The runs on the scaled VIC (commit 8922b48, `signoff sim` of one bench at one corner, extracted combiner) read as follows. The loop at tt locked in band 2 at code 10 (count 36, model 35) with spe_ps 0.15 ps, dj_pp_ps 14.85 ps, power_mw 5.87 mW, spur_dbc -49.2 dBc and step_error_pct 3.01 %, in 45.6 CPU-minutes. At slow it locked in band 3 at code 12 (count 44, model 43) with spe_ps 3.49 ps, dj_pp_ps 9.91 ps, spur_dbc -51.1 dBc and step_error_pct 5.99 %, in 45.7 CPU-minutes. The range at slow read fout_low 260.2 MHz, fout_high 647.5 MHz, overlap 2.96 %, start_min 0.467 and start_max 1.744, in 10.0 CPU-minutes. The model bench at tt (`make nominal`, schematic combiner) read lock_time 4.90 µs, 0 false locks, bandwidth 1.95 to 2.85 MHz, peaking_db 0 and fit_residual_ps 0.11. The loop bench at 40 MHz (`make loop-40mhz`, schematic combiner, commit 8922b48) locked in band 1 at every corner: at tt code 5, spe_ps 2.11, dj_pp_ps 29.59, spur_dbc -49.4, power_mw 4.63, step_error_pct 7.95; at slow code 7, 3.84, 22.49, -49.0, 4.18, 7.29; at fast code 3, 0.56, **35.69** (missed against 35), -51.7, 5.26, 4.12, each in 65 to 68 CPU-minutes. The miss at fast stands in `signoff/pending` as loop_40mhz.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. In the same run the model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.54 MHz at fast and 4.05 MHz at tt (3.67 MHz at slow), and the range fault (`tests/faults/vic_band_leg_width.patch`) took band_overlap to -17.0, -17.0 and -14.9 % at tt, slow and fast, so sign-off counted both as caught, and the logic fault was caught too.
 
