@@ -61,7 +61,7 @@ The closed transistor loop locks at tt, slow and fast with its gain set by the c
 
 Every figure in the table except the rows that name another run comes from the clean-clone run of `.ci/run` on commit 6af6095, before the VIC was scaled for noise; the runs on the present design are given below the table, which ran `signoff run` on `signoff/combiner.toml` and `signoff/tekmel.toml`. The mismatch row comes from the runs given under Mismatch bench, and the ripple row from one run of `make ripple`. The fitted residual of the loop was 0.45 ps rms at tt, 0.59 ps at slow and 0.68 ps at fast, and the fitted β over the large-signal part of the response was 0.30, 0.23 and 0.32 against the small-signal 0.21, 0.17 and 0.24 (`doc/design-notes.md`, Calibrated loop). The loop at slow was also run on its own on the extracted combiner (`signoff sim`, snapshot of commit de947ea, the same circuits) and printed the same figures.
 
-The runs on the scaled VIC (commit 8922b48, `signoff sim` of one bench at one corner, extracted combiner) read as follows. The loop at tt locked in band 2 at code 10 (count 36, model 35) with spe_ps 0.15 ps, dj_pp_ps 14.85 ps, power_mw 5.87 mW, spur_dbc -49.2 dBc and step_error_pct 3.01 %, in 45.6 CPU-minutes. At slow it locked in band 3 at code 12 (count 44, model 43) with spe_ps 3.49 ps, dj_pp_ps 9.91 ps, spur_dbc -51.1 dBc and step_error_pct 5.99 %, in 45.7 CPU-minutes. The range at slow read fout_low 260.2 MHz, fout_high 647.5 MHz, overlap 2.96 %, start_min 0.467 and start_max 1.744, in 10.0 CPU-minutes. The model bench at tt (`make nominal`, schematic combiner) read lock_time 4.90 µs, 0 false locks, bandwidth 1.95 to 2.85 MHz, peaking_db 0 and fit_residual_ps 0.11. The loop bench at 40 MHz (`make loop-40mhz`, schematic combiner, commit 8922b48) locked in band 1 at every corner: at tt code 5, spe_ps 2.11, dj_pp_ps 29.59, spur_dbc -49.4, power_mw 4.63, step_error_pct 7.95; at slow code 7, 3.84, 22.49, -49.0, 4.18, 7.29; at fast code 3, 0.56, **35.69** (missed against 35), -51.7, 5.26, 4.12, each in 65 to 68 CPU-minutes. The miss at fast stands in `signoff/pending` as loop_40mhz.
+The runs on the scaled VIC (commit 8922b48, `signoff sim` of one bench at one corner, extracted combiner) read as follows. The loop at tt locked in band 2 at code 10 (count 36, model 35) with spe_ps 0.15 ps, dj_pp_ps 14.85 ps, power_mw 5.87 mW, spur_dbc -49.2 dBc and step_error_pct 3.01 %, in 45.6 CPU-minutes. At slow it locked in band 3 at code 12 (count 44, model 43) with spe_ps 3.49 ps, dj_pp_ps 9.91 ps, spur_dbc -51.1 dBc and step_error_pct 5.99 %, in 45.7 CPU-minutes. The range at slow read fout_low 260.2 MHz, fout_high 647.5 MHz, overlap 2.96 %, start_min 0.467 and start_max 1.744, in 10.0 CPU-minutes. The range at tt read 251.7/690.8 MHz, overlap 4.05 %, start 0.336/1.811, and at fast 233.4/716.2 MHz, overlap 5.59 %, start 0.262/1.831. The model at fast read lock_time 4.53 µs, 0 false locks and bandwidth 1.97 to 3.38 MHz. The model bench at tt (`make nominal`, schematic combiner) read lock_time 4.90 µs, 0 false locks, bandwidth 1.95 to 2.85 MHz, peaking_db 0 and fit_residual_ps 0.11. The loop bench at 40 MHz (`make loop-40mhz`, schematic combiner, commit 8922b48) locked in band 1 at every corner: at tt code 5, spe_ps 2.11, dj_pp_ps 29.59, spur_dbc -49.4, power_mw 4.63, step_error_pct 7.95; at slow code 7, 3.84, 22.49, -49.0, 4.18, 7.29; at fast code 3, 0.56, **35.69** (missed against 35), -51.7, 5.26, 4.12, each in 65 to 68 CPU-minutes. The miss at fast stands in `signoff/pending` as loop_40mhz.
 
 The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`. In the same run the model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.54 MHz at fast and 4.05 MHz at tt (3.67 MHz at slow), and the range fault (`tests/faults/vic_band_leg_width.patch`) took band_overlap to -17.0, -17.0 and -14.9 % at tt, slow and fast, so sign-off counted both as caught, and the logic fault was caught too.
 
