@@ -1,6 +1,7 @@
 """Tuning curves of the delay path"""
 
 import argparse
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -80,22 +81,35 @@ def parse(log):
     return np.array(rows)
 
 
+def commit():
+    """Short hash of the checked-out design, marked when the tree has changes"""
+    def git(*words):
+        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True,
+                              text=True, check=True).stdout.strip()
+    head = git("rev-parse", "--short", "HEAD")
+    return head + ("+changes" if git("status", "--porcelain", "--untracked-files=no") else "")
+
+
 def main():
     parser = argparse.ArgumentParser(description="delay against vc in every band at three corners")
     parser.add_argument("--out", default=str(ROOT / "build" / "tuning"))
     parser.add_argument("--png", default=str(ROOT / "doc" / "img" / "tuning.png"))
     parser.add_argument("--corners", nargs="+", default=list(STYLES), choices=list(STYLES))
+    parser.add_argument("--workers", type=int, default=2, choices=(1, 2, 3),
+                        help="ngspice runs at once")
     args = parser.parse_args()
+    run = commit()
+    print(f"tuning sweep on commit {run}", flush=True)
 
     # Sweep the corners side by side
-    with ThreadPoolExecutor(max_workers=len(args.corners)) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         tables = dict(zip(args.corners, pool.map(lambda c: run_corner(c, args.out), args.corners)))
 
     # Plot delay against vc, one colour a band and one line style a corner
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, rows in tables.items():
         np.savetxt(Path(args.out) / f"tuning_{corner}.txt", rows, fmt="%.6g",
-                   header="band vc_v delay_s")
+                   header=f"vic_line tuning sweep, {corner}, commit {run}\nband vc_v delay_s")
         for band in range(BANDS):
             mine = rows[rows[:, 0] == band]
             axes.plot(mine[:, 1], mine[:, 2] * 1e9, STYLES[corner], color=f"C{band}",
@@ -104,7 +118,9 @@ def main():
         axes.axhline(period, color="grey", linewidth=0.5)
     axes.set_xlabel("vc (V)")
     axes.set_ylabel("tap 0 to tap 16 delay (ns)")
-    axes.set_title("First edge through a quiet line: tt solid, slow dashed, fast dotted", fontsize=9)
+    names = {"tt": "tt solid", "slow": "slow dashed", "fast": "fast dotted"}
+    axes.set_title("First edge through a quiet line, vic_line bench, commit "
+                   f"{run}\n" + ", ".join(names[corner] for corner in tables), fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
