@@ -47,8 +47,10 @@ bias-path:
 noise:
 	$(PYTHON) -m tekmel.noise_bench --corner $(CORNER)
 
+# NOISE_RUN names the run for the title, such as "noise bench, tt, commit 95dc957"
+NOISE_RUN ?=
 noise-plot:
-	$(PYTHON) tools/plot_noise.py build/noise/tt/noise_spectra.csv --out doc/img/noise_tt.png
+	$(PYTHON) tools/plot_noise.py build/noise/tt/noise_spectra.csv --out doc/img/noise_tt.png --run "$(NOISE_RUN)"
 
 # Run the combiner skew bench at one corner
 skew:

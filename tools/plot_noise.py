@@ -36,11 +36,14 @@ def main():
     parser.add_argument("spectra", help="noise_spectra.csv from a noise bench run")
     parser.add_argument("--f-out", type=float, default=500e6)
     parser.add_argument("--f-ref", type=float, default=62.5e6)
-    parser.add_argument("--title", default="Phase noise estimate at 500 MHz by source, tt")
+    parser.add_argument("--run", required=True,
+                        help="bench, corner and commit of the run, such as 'noise bench, tt, commit 95dc957'")
     parser.add_argument("--out", default="doc/img/noise_tt.png")
     args = parser.parse_args()
 
     # Read the run
+    if not args.run.strip():
+        parser.error("--run must name the bench, corner and commit of the spectra")
     print(f"reading {args.spectra}")
     f, densities = read_spectra(args.spectra)
     total = sum(densities[name] for name in SOURCES)
@@ -57,7 +60,8 @@ def main():
     axis.axvline(args.f_ref / 2, color="grey", linestyle=":", label="Half the reference rate")
     axis.set_xlabel("Offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
-    axis.set_title(args.title)
+    axis.set_title(f"Phase noise estimate at {args.f_out / 1e6:g} MHz by source\n{args.run.strip()}",
+                   fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower left", fontsize="small")
     figure.tight_layout()
