@@ -85,10 +85,12 @@ tuning:
 lock-plot:
 	$(PYTHON) tools/plot_lock.py build/loop/tt
 
-# Write doc/datasheet.md from the last sign-off run, which RUN must name
+# Write doc/datasheet.md from the last sign-off run, which RUN must name, and the
+# README's results table; RECORDS_ONLY=1 takes every figure from that table
 RUN ?=
+RECORDS_ONLY ?=
 datasheet:
-	$(PYTHON) tools/datasheet.py --run "$(RUN)"
+	$(PYTHON) tools/datasheet.py $(if $(RECORDS_ONLY),--records-only,--run "$(RUN)")
 
 # Run the logic bench and check the RTL
 logic:
