@@ -209,10 +209,23 @@ def test_header_names_the_runs_and_the_command(tmp_path):
 
 
 def test_records_only(tmp_path):
+    status, text = generate(tmp_path, readme="readme_complete.md", runs=[], extra=["--records-only"])
+    assert status == 0
+    head = "\n".join(text.splitlines()[:3])
+    print(head)
+    assert "because no sign-off run was read" in head and "make datasheet RECORDS_ONLY=1" in head
+    assert cells(line_of(text, "tekmel.lock_time"))[2:] == [
+        "4.525", "4.875", "5.375", "µs", "≤ 10 µs", "met", "schematic", "62.5 MHz", "tt, slow, fast",
+        "record run, commit 9999999"]
+    assert len(lines_of(text, "tekmel.deterministic_jitter")) == 2
+
+
+def test_records_only_needs_a_record_for_every_row(tmp_path, capsys):
     status, text = generate(tmp_path, readme="readme.md", runs=[], extra=["--records-only"])
-    print(text[:600])
-    assert status != 0
-    assert text == ""
+    error = capsys.readouterr().err
+    print(error)
+    assert status != 0 and text == ""
+    assert "no run was read and it has no line of its own" in error
 
 
 def test_only_existing_plots_are_shown(tmp_path):
@@ -248,7 +261,7 @@ def test_bad_input_fails(tmp_path, case, capsys):
 @pytest.mark.parametrize("readme, message", [
     ("readme_old_header.md", "no table with the header"),
     ("readme_no_40mhz.md", "needs a line at a 40 MHz reference"),
-    ("readme_no_ripple.md", "ripple_jitter_stretch has no figure"),
+    ("readme_no_ripple.md", "ripple_jitter_stretch has no figure in the run"),
     ("readme_garbled_figure.md", "does not begin with a number"),
     ("absent.md", "cannot read"),
 ])

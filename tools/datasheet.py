@@ -464,10 +464,9 @@ def build_rows(name, configuration, spec_dir, run, records, pending):
         else:
             lines += [record_line(record, spec, corner_names) for record in mine]
         if not lines:
-            where = f"the run {run!r}" if spec_dir else "no run"
             note = f" (lines naming other figures too: {'; '.join(record['Row'] for record in shared)})" if shared else ""
-            raise DatasheetError(f"{name}.{spec['name']} has no figure in {where} and no line of its own "
-                                 f"in the results table{note}")
+            source = f"no figure in the run {run!r} and " if spec_dir else "no run was read and it has "
+            raise DatasheetError(f"{name}.{spec['name']} has {source}no line of its own in the results table{note}")
 
         # Demand the records that the run cannot give
         wanted = REQUIRED_REFERENCES.get(spec["name"])
