@@ -198,7 +198,8 @@ def test_pins_and_registers(tmp_path):
 
 def test_open_items_from_pending(tmp_path):
     _, text = generate(tmp_path)
-    assert "| `loop_40mhz` | the loop at 40 MHz reads 35.69 ps at fast against 35 ps |" in text
+    assert "| `tekmel:spec:jitter_mismatch` | missed with three recorded attempts |" in text
+    assert "each with its reason there: `loop_40mhz`." in text
 
 
 def test_header_names_the_runs_and_the_command(tmp_path):
@@ -213,7 +214,7 @@ def test_records_only(tmp_path):
     assert status == 0
     head = "\n".join(text.splitlines()[:3])
     print(head)
-    assert "because no sign-off run was read" in head and "make datasheet RECORDS_ONLY=1" in head
+    assert "because no sign-off run was read" in head and "--records-only" in head
     assert cells(line_of(text, "tekmel.lock_time"))[2:] == [
         "4.525", "4.875", "5.375", "µs", "≤ 10 µs", "met", "schematic", "62.5 MHz", "tt, slow, fast",
         "record run, commit 9999999"]
