@@ -557,3 +557,114 @@ A narrower starving NMOS at 5 to 8 µm has less channel charge, but at its highe
 **Pulse lost.** With the attempt 3 cell a 40 % high pulse shrinks to 32.03 % of 25 ns in the two cells ahead of tap 0 and is gone before tap 16, so the pulse row of the line is missed. It is lost with the bias lines' capacitors 100 times larger too (31.80 % at tap 0), so the cell itself holds the memory. In that run the pulse's leading edge took 1.74 ns a cell from tap 0 to tap 8, while the trailing edge took 1.30, 1.16, 0.92 and 0.54 ns a cell for each pair of cells as it closed on the leading one. The edges are split in two. Driven by the reference's 150 ps edge, the first cell's output fell from 1.2 V to 0.59 V within 0.3 ns, as its charge spread onto sn, and then crept down at about 0.13 V/ns (0.38 V at 4 ns, 0.17 V at 5.5 ns), so the next cell switched 3.4 ns later. sn carries the drains of the 40u/7u starving NMOS and the 12u switching NMOS, and how much charge it takes depends on how far it has settled since the last edge. The same slow tail is the likely reason for the switching NMOS's larger share above. Not fixed. These three runs used copies of `benches/cell_pulse.sp`, with the capacitors enlarged or more probes, not kept. The tool on attempt 2's cell (taken from its commit e4046f5, `--cell`, `--no-monte-carlo`) read ib 41.73 µA, delay ratios 1.607 and 2.087, and a high pulse of 33.86 % at tap 0 and 17.11 % at tap 16 (low pulse 45.22 and 39.95 %), so that cell shrinks the pulse in the same way, more slowly. Its Monte Carlo on the same deck at that ib (run by hand after the tool stopped) read, falling and rising, starving PMOS 0.15 and 0.00 %, switching PMOS 0.14 and 0.24 %, switching NMOS 0.62 and 0.14 %, starving NMOS 0.00 and 0.53 %, and all four 0.52 and 0.75 %, within the ±13 % of 32 samples of the earlier deck's 0.53 and 0.77 %.
 
 **Not run.** The line bench, the range, the pulse bench and the loop were not run on the attempt 3 cell, because its σ misses 0.35 %. The drivers, the band legs and the line's wires were not resized for it, so on this branch every bench with the whole line runs the new cell at the present leg currents.
+
+## Clean-clone run on commit 6af6095
+
+The run of `.ci/run` in a clean clone on commit 6af6095 took 70 minutes (4190 s) on 8 cores with nothing else running: 39 minutes for the tekmel benches, 29 minutes for its three faults, and the set-up, unit tests and the combiner's sign-off before them. It passed 512 unit tests and ended SIGNOFF PASS for `signoff/combiner.toml` and SIGNOFF OPEN for `signoff/tekmel.toml`, with every failing item listed in `signoff/pending`. The README's results table takes its figures from this run, except the rows that name another run.
+
+The fitted residual of the loop was 0.45 ps rms at tt, 0.59 ps at slow and 0.68 ps at fast. The fitted β over the large-signal part of the response was 0.30, 0.23 and 0.32, against the small-signal 0.21, 0.17 and 0.24 (Calibrated loop, above). The loop at slow was also run alone on the extracted combiner (`signoff sim`, snapshot of commit de947ea, the same circuits) and printed the same figures.
+
+The model bench took its bandwidths at the code that its own calibration picks at each reference, from the pump's calibration sink and the sixteen code factors measured at that corner. Its calibration counts at 62.5 and 40 MHz were 35 and 22 at tt, 43 and 28 at slow, and 29 and 18 at fast, for codes 9 and 4, 11 and 7, and 7 and 2. The three attempts that brought bandwidth_high within its limit are in `doc/attempts/bandwidth.md`.
+
+Every fault was caught. The model-row fault (`tests/faults/window_ladder_width.patch`) lifted bw_max_mhz to 4.54 MHz at fast, 4.05 MHz at tt and 3.67 MHz at slow. The range fault (`tests/faults/vic_band_leg_width.patch`) took band_overlap to -16.98, -17.03 and -14.86 % at tt, slow and fast, against 4.03, 2.97 and 5.53 % unpatched. The logic fault failed the logic bench.
+
+The model bench took 15.6 to 32.0 CPU-minutes a corner, against 11.6 to 13.2 in the run before, because its line deck now carries the whole extracted combiner (Combiner layout, above).
+
+## Runs on the scaled VIC
+
+After the clean-clone run the VIC was scaled for noise (VIC noise scaling, above). The benches below were run on commit 8922b48 with `signoff sim`, one bench at one corner, on the extracted combiner, unless a row says otherwise. They are not a sign-off run, and the loop at fast and the model at tt and slow with the extracted combiner were not run.
+
+| Bench, corner | Figures | CPU-minutes |
+|---|---|---|
+| loop, tt | locked in band 2 at code 10 (count 36, model 35); spe_ps 0.15 ps, dj_pp_ps 14.85 ps, power_mw 5.87 mW, spur_dbc -49.2 dBc, step_error_pct 3.01 % | 45.6 |
+| loop, slow | locked in band 3 at code 12 (count 44, model 43); spe_ps 3.49 ps, dj_pp_ps 9.91 ps, spur_dbc -51.1 dBc, step_error_pct 5.99 % | 45.7 |
+| range, slow | fout_low 260.2 MHz, fout_high 647.5 MHz, overlap 2.96 %, start_min 0.467, start_max 1.744 | 10.0 |
+| range, tt | 251.7 and 690.8 MHz, overlap 4.05 %, start 0.336 and 1.811 | 12.2 |
+| range, fast | 233.4 and 716.2 MHz, overlap 5.59 %, start 0.262 and 1.831 | |
+| model, fast | lock_time 4.53 µs, 0 false locks, bandwidth 1.97 to 3.38 MHz | 18.5 |
+| model, tt (`make nominal`, schematic combiner) | lock_time 4.90 µs, 0 false locks, bandwidth 1.95 to 2.85 MHz, peaking_db 0, fit_residual_ps 0.11 | |
+| noise, tt | rj_ps 8.32 ps (VIC 6.05, line 5.65, reference 0.70, pump 0.23, buffer 0.23) | 15.0 |
+
+The loop bench at 40 MHz (`make loop-40mhz`, schematic combiner) locked in band 1 at every corner, in 65 to 68 CPU-minutes a corner.
+
+| Corner | Code | spe_ps | dj_pp_ps | spur_dbc | power_mw | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 5 | 2.11 | 29.59 | -49.4 | 4.63 | 7.95 |
+| slow | 7 | 3.84 | 22.49 | -49.0 | 4.18 | 7.29 |
+| fast | 3 | 0.56 | **35.69** | -51.7 | 5.26 | 4.12 |
+
+dj_pp_ps at fast misses the 35 ps limit, and the miss stands in `signoff/pending` as loop_40mhz. The line's own kick pattern at 40 MHz is over its 25 ps budget at every corner (Mismatch bench runs, below), so the margin there is small.
+
+An earlier run of the loop bench at 40 MHz at tt (commit ab7ea2a, schematic combiner) calibrated to count 23 and code 5 and locked in band 1 with spe_ps 0.41 ps, dj_pp_ps 33.3 ps, spur_dbc -52.6 dBc, power_mw 3.15 mW and step_error_pct 6.36 %, with beta_small 0.239 and a fitted β of 0.38, in 75.7 CPU-minutes. Before the DN driver re-tune (commit 9c8e5a8) the same run read spe_ps 10.0 ps and dj_pp_ps 43.9 ps.
+
+## Bias-path designs compared
+
+The bias-path bench gives the shares of a 10 mV vc step's final delay change that the first two edges after the step carry, and the spread of the eight tap-pair delays. The budgets are at least 75 % on the first edge, at least 97 % on the second and at most 8 ps of spread. No design meets all three. The present design (driven lines, 10 kΩ drivers, combiner tap buffers) meets the second-edge budget at every corner and misses the first-edge budget at every corner, most at slow, where its 10 kΩ drivers cross over at about 14 MHz.
+
+| Design | Corner | first_edge_pct | second_edge_pct | pair_spread_ps | running_delay_ns | Budget |
+|---|---|---|---|---|---|---|
+| Driven lines with 10 kΩ drivers, combiner tap buffers and code 10 (the design), band 3, lock point 0.392 V | tt | 61.5 | 99.9 | not printed | | at least 75, at least 97, at most 8 |
+| As above, code 12, lock point 0.383 V | slow | 36.3 | 103.5 | not printed | | |
+| As above, code 7, lock point 0.419 V | fast | 73.6 | 99.6 | not printed | | |
+| Driven lines, 80 pF and 48 pF, 15 kΩ drivers (earlier design), band 3, lock point 0.4232 V | tt | 69.1 | 98.7 | 24.7 | 15.98 | |
+| Driven lines, as above, band 3, lock point 0.4157 V | slow | 45.4 | 102.6 | 24.7 | 15.99 | |
+| Driven lines, as above, band 3, lock point 0.4475 V | fast | 77.0 | 100.2 | 34.2 | 15.98 | |
+| Driven lines, 40 pF and 24 pF (not kept), band 3, lock point 0.4232 V | tt | 66.8 | 99.2 | 41.0 | 15.98 | |
+| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4157 V | slow | 44.0 | 101.5 | 35.4 | 16.00 | |
+| Driven lines, 40 pF and 24 pF (not kept), lock point 0.4475 V | fast | 76.1 | 99.9 | 53.9 | 15.98 | |
+| Driven lines, 20 pF and 12 pF (not kept), band 3, vc 0.423 V | tt | 69.8 | 99.3 | 65.0 | 15.99 | |
+| First cut with gate resistors (not kept), band 2, vc 0.468 V | tt | 5.3 | 33.9 | 15.6 | 18.14 | |
+| First cut with gate resistors, band 3, lock point 0.421 V | tt | 3.0 | 32.7 | | | |
+| First cut, band 3, lock point 0.492 V | slow | 1.3 | 21.8 | | | |
+| First cut, band 2, lock point 0.484 V | fast | 6.2 | 41.3 | | | |
+| Stiff lines (not kept), band 1, vc 0.498 V | tt | 77.7 | 94.3 | 68.7 | 16.36 | |
+| Steered cells (not kept), band 2, vc 0.405 V | tt | 77.8 | 109.8 | 18.5 | 16.33 | |
+| Steered cells (not kept), band 3, vc 0.515 V | slow | 57.4 | 99.1 | 15.9 | 17.01 | |
+| Steered cells (not kept), band 0, vc 0.535 V | fast | 79.2 | 107.1 | 34.1 | 15.36 | |
+
+All rows are schematic. The rows of the present design come from the loop bench's own step run at the lock point (40 ps maximum step, one run against the three settled edges before the step) in the clean-clone run on commit b90941d, which prints no spread or running delay. The bias-path bench was not run on its own with this design. The rows of the earlier design come from the loop bench's runs of this deck at the lock point (20 ps maximum step), one run a corner on commit 4fca341, and the 40 pF rows from commit c557881. The 20 pF row is attempt 6 of `doc/attempts/bias_path_driven.md`. The first first-cut row is one run of this bench at a vc near the lock point, with the line still slowing by about 10 ps an edge, and the other first-cut rows come from the step run inside the loop bench (20 ps step) in the clean-clone run on commit 2d1132b. The stiff-line and steered rows are the runs of `doc/attempts/bias_path_stiff.md` and `doc/attempts/bias_path_steered.md`, whose spreads were taken from the run folders after a fault in the bench's print, mended since. The stiff lines were run only at tt.
+
+## Noise bench runs
+
+The noise bench was run with `signoff sim signoff/tekmel.toml noise --corner tt` on commit 58c45af, one ngspice run at a time (`--workers 1` for that run only), with the extracted combiner. Its own calibration counted 36 and set code 10, the code that had been typed in before. The search picked band 2, because band 3 read 15.89 ns at V_lo, and the runs sat at vc = 0.4896 V, where the line read 15.77 ns against the 16 ns period (lock at 0.4840 V). That design missed the limit, and the VIC's noise on the bias lines above the loop's bandwidth set the estimate, and the VIC was then scaled for noise (VIC noise scaling, above). The second column is the earlier bench with typed-in inputs.
+
+| Figure | tt, own inputs (58c45af) | tt, typed-in inputs (32f34a4) |
+|---|---|---|
+| rj_ps | 16.67 ps (limit 12 ps) | 16.67 ps |
+| rj_vic_ps | 15.68 ps | 15.68 ps |
+| rj_line_ps | 5.61 ps | 5.60 ps |
+| rj_reference_ps | 0.70 ps | 0.70 ps |
+| rj_buffer_ps | 0.31 ps | 0.27 ps |
+| rj_pump_ps | 0.24 ps | 0.23 ps |
+| cal_count, gain_code | 36, 10 | not run, 10 |
+| detector_gain, reset_pulse_ps | 1.0218, 147.1 ps | 1.025, 140 ps (flop pulse of `benches/pfd.sp`) |
+| delay_slope_ns_per_v, icp_ua, loop_cap_pf | -32.88 ns/V, 28.45 µA, 4.445 pF | -32.88 ns/V, 28.45 µA, 4.445 pF |
+| beta, bw_mhz | 0.2151, 2.42 MHz | 0.216, 2.43 MHz |
+| cpu_minutes | 17.85 (delay points 6.41, kick runs 5.11, detector 1.96, calibration 1.57, capacitance 1.25, pump 0.90, .noise 0.64) | 11.76 (delay points 5.19, kick runs 4.20, .noise 0.94, capacitance 0.81, pump 0.60) |
+
+The run of commit 58c45af took 17.85 CPU-minutes against the bench's share of 17, with the machine's load average between 7.4 and 8.4. The runs that both columns share read 14.31 CPU-minutes against 11.76, although the .noise deck and the kick runs had been cut in between. The buffer's part moved from 0.27 to 0.31 ps with the kicks one cycle earlier, which is within the numerical noise of its shifts.
+
+## Mismatch bench runs
+
+The figures below come from `signoff sim signoff/tekmel.toml mismatch --corner tt` with `--samples 0` (no mismatch) and `--samples 2 -j 1` (samples 1 and 2, seeds 1 and 2), on the bench of commit a5b92e1 with the extracted combiner, one ngspice run at a time beside other benches, with the machine's load average near 8. dj_pp_ps came from 40 MHz in band 1 in every sample.
+
+| Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed + sweeps) | cpu_minutes |
+|---|---|---|---|---|---|
+| 0 (no mismatch) | 2, +92.9 ps, 14.48 ps (1.42) | 1, +92.4 ps, 36.69 ps (2.29) | 36.69 | 3 + 2 + 2 | 6.78 |
+| 1 | 2, +41.0 ps, 47.21 ps (2.08) | 1, -5.8 ps, 77.02 ps (0.31) | 77.02 | 3 + 2 + 2 | 7.14 |
+| 2 | 3, -24.4 ps, 53.02 ps (1.36) | 1, +124.3 ps, 94.50 ps (7.86) | 94.50 | 4 + 2 + 2 | 8.74 |
+
+The bench of commit 0cc5eba, which swept the bias in every run and probed with the output gate open, read the figures below. In sample 0 the two benches' dj_pp_ps differ by 0.01 ps. In sample 1 they differ by 0.37 ps, more than the present bench's bound of 0.31 ps but within the sum of the two benches' bounds (0.31 and 0.09 ps). Their aimed runs at 40 MHz landed 5.8 ps short of lock and 1.6 ps past it. In sample 2 they differ by 0.83 ps, within either bound.
+
+| Sample | 62.5 MHz: band, e, spread (bound) | 40 MHz: band, e, spread (bound) | dj_pp_ps | Runs (probes + timed) | cpu_minutes |
+|---|---|---|---|---|---|
+| 0 (no mismatch) | 2, +99.1 ps, 14.79 ps (1.55) | 1, +94.7 ps, 36.70 ps (2.35) | 36.70 | 5 | 8.91 |
+| 1 | 2, +42.1 ps, 47.15 ps (2.14) | 1, +1.6 ps, 77.39 ps (0.09) | 77.39 | 5 | 7.92 |
+| 2 | 3, -21.0 ps, 53.17 ps (1.18) | 1, +130.7 ps, 95.33 ps (8.33) | 95.33 | 6 | 9.86 |
+| 3 | 2, +59.8 ps, 54.15 ps (3.43) | 1, +49.8 ps, 102.59 ps (3.46) | 102.59 | 5 | 9.26 |
+
+A sample took 6.78, 7.14 and 8.74 CPU-minutes in samples 0 to 2, against 8.91, 7.92 and 9.86 on the bench of commit 0cc5eba and a share of 4, with the machine's load average near 8 in every run. The probes took 2.2, 2.7 and 3.8 CPU-minutes of that (3.8, 3.5 and 5.5 before, each with its own bias sweep), with four probes in sample 2, and the two bias sweeps 0.34 to 0.37. The two timed runs, 4.2 to 4.6 CPU-minutes, now take most of a sample, because their two cycles of warm-up and their 100 steps an output cycle are what the figure needs (Mismatch bench cost per sample, above). The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
+
+Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
+
+The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
