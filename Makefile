@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -9,7 +9,7 @@
 *   ncore and pcore 25 um (core to output branches), nsrc 10 um, kick 12 um
 *   en_b 30 um (runs to all enable clamps)
 
-* Sizes come from ngspice sweeps of the kit devices, since no gm/ID tables exist yet.
+* gm/ID and delay tables of the kit devices are in tables/, and make tables regenerates them in build/tables.
 * The output diodes sit in their own branches so the 0.5 pF of consumer gates
 * stays outside the core loop, which settles slowly when loaded.
 
@@ -47,7 +47,6 @@ XMPI en_b bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u p
 XMNC1 ncore en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * core node, small load
 XMPC1 pcore bias_en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* core node, small load
 XMNC2 nbias en_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pulls nbias and its 0.5 pF load to 0 within a few ns
 XMPC2 pbias bias_en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u

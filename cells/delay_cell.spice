@@ -14,7 +14,7 @@
 xstp sp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 * Pelgrom: 48 um2, sigma Vt 0.32 mV, about 0.3 % of current at gm/ID 9.5 and 20 uA (tables/, L=2u rows)
 * Both starving gates sit straight on the driven lines. A series gate resistor
-* turned each cell's own kick into a memory of the edges before it and killed
+* would turn each cell's own kick into a memory of the edges before it and kill
 * the reference pulse at low current.
 
 * switching pair

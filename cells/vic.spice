@@ -22,16 +22,14 @@ xrl1 vdd lad3 vss rppd w=0.5u l=48u
 xrl2 lad3 mid vss rppd w=0.5u l=48u
 * ladder segment
 xrl3 mid v0 vss rppd w=0.5u l=48u
-* ladder segment
 xrl4 v0 vss vss rppd w=0.5u l=48u
-* ladder segment
 xcmid mid vss cap_cmim w=26u l=26u
 * 1 pF
 
 * One reference at 0.5 VDD for each driver
 * A driver whose line has railed at vc = VDD passes the master's shortfall through
-* R_D into its reference. On a reference shared with V0 that lifted V0 during
-* every precharge, so each R_D now has its own divider and V0 sees none of it.
+* R_D into its reference. Each R_D has its own divider, so V0 does not lift
+* during precharge.
 xrn1 vdd vref_n vss rppd w=0.5u l=96u m=5
 * Two 9.8 kohm segments, 61 uA. The 4.9 kohm source stands to R_D as the
 * shared vref's 24.5 kohm did to the 10 kohm R_D. A softer reference
@@ -92,8 +90,8 @@ xdf gate_f gate_f vdd vdd sg13_lv_pmos w=2u l=0.26u m=10 ad=0.68p as=0.68p pd=4.
 
 * Compensate at the first-stage outputs
 * Each capacitor sets the dominant pole of its loop at a node that carries no
-* signal current, so the loop has no doublet. The first cut's Miller capacitors
-* to the resistor nodes made one near 6 MHz and a 63 % overshoot of I_u.
+* signal current, so the loop has no doublet. Miller capacitors to the resistor
+* nodes make one near 6 MHz and overshoot I_u by 63 %.
 xccl comp_l vss cap_cmim w=36.8u l=36.8u
 * 2 pF against the op-amp's doubled gm, loop L near 60 MHz; half of that
 * capacitance overshot a small step by 46 %
@@ -109,8 +107,7 @@ xccf comp_f vss cap_cmim w=36.8u l=36.8u
 * sweep-tuned at tt, slow and fast to take out the narrow-width and drain
 * voltage errors (up to 1.8 %) of the plain 1.1^(g - 8) widths. Code 8 is
 * k = 0.162 of I_u, so that code 10 gives beta 0.245 at tt and 62.5 MHz with
-* G = 1, 35.5 ns/V and 3.48 pF on vc. The copies kept their widths when the
-* masters went from two units to ten, so Icp stayed where it was at every code.
+* G = 1, 35.5 ns/V and 3.48 pF on vc.
 xdecg3 gain3 gain2 gsh0 gsh1 gsh2 gsh3 gbh0 gbh1 gbh2 gbh3 vdd vss vic_decode
 xdecg1 gain1 gain0 gsl0 gsl1 gsl2 gsl3 gbl0 gbl1 gbl2 gbl3 vdd vss vic_decode
 xg0 icp_ref gbh0 gbl0 gate_l gate_f vdd vss vic_gain_copy width=1.446u fingers=1
@@ -164,7 +161,7 @@ xdec trim1 trim0 sel0 sel1 sel2 sel3 selb0 selb1 selb2 selb3 vdd vss vic_decode
 * width. The PMOS copies are 8 um times m_b against the 20 um of ML, 14 %
 * wider because they read low at their smaller VSD, and the NMOS copies 4 um
 * times m_b against the 10 um of the sum diode.
-* The weights are 1.33 times the first cut's band currents. Without gate
+* Without gate
 * resistors the combiner's load on the leading edge shrinks the reference
 * pulse by about 0.37 ns for every ns of line delay, so band 3 must hold
 * 62.5 MHz with its V_lo point no slower than about 17.5 ns.
@@ -228,8 +225,8 @@ xtail tail pb vdd vdd sg13_lv_pmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8
 * eight pbias units, 40 uA
 xinp dio inp tail vdd sg13_lv_pmos w=6u l=0.26u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * Weak inversion for a low VSG. Two units at 20 uA halve the input noise power
-* of one unit at 10 uA, which set a fifth of the noise on vbn once the branches
-* were scaled. Pelgrom 3.1 um2, sigma Vt 1.2 mV.
+* of one unit at 10 uA, which sets a fifth of the noise on vbn.
+* Pelgrom 3.1 um2, sigma Vt 1.2 mV.
 xinn out inn tail vdd sg13_lv_pmos w=6u l=0.26u m=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * as xinp
 xld dio dio vss vss sg13_lv_nmos w=2u l=1u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -254,13 +251,10 @@ xtln gate_l sel gl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 xtlp gate_l selb gl vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * transmission gate
 xtfn gate_f sel gf vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* transmission gate
 xtfp gate_f selb gf vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* transmission gate
 xoffl gl sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * holds an unused copy off
 xofff gf sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* holds an unused copy off
 Cw_gl gl vss 1.2f
 Cw_gf gf vss 1.2f
 Cw_sel sel vss 1f
@@ -295,14 +289,12 @@ Cw_selb3 selb3 vss 1.2f
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * minimum logic
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum logic
 .ends vic_inv
 
 .subckt vic_nor a b y vdd vss
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * minimum logic
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* minimum logic
 xpa x a vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * stacked pair, twice the inverter width
 xpb y b x vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -322,13 +314,10 @@ xtln gate_l sel gl vss sg13_lv_nmos w=0.5u l=0.13u m=20 ad=0.17p as=0.17p pd=1.6
 xtlp gate_l selb gl vdd sg13_lv_pmos w=1u l=0.13u m=20 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * transmission gate
 xtfn gate_f sel gf vss sg13_lv_nmos w=0.5u l=0.13u m=20 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* transmission gate
 xtfp gate_f selb gf vdd sg13_lv_pmos w=1u l=0.13u m=20 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* transmission gate
 xoffl gl sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * holds an unused leg off
 xofff gf sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* holds an unused leg off
 Cw_gl gl vss 1.2f
 Cw_gf gf vss 1.2f
 .ends vic_leg_p
@@ -351,9 +340,9 @@ Cw_gn gn vss 1.2f
 xtail tail nbias vss vss sg13_lv_nmos w=2u l=2u m=50 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * fifty nbias units, 250 uA
 xina pa inp tail vss sg13_lv_nmos w=4u l=0.26u m=5 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* Five units against the fifth of R_D, so the pair's noise stays as small a
-* share of the leg current as before; its gate is still small against the legs'
-* drains on the master's drain.
+* Five units against the fifth of R_D keep the pair's noise a small share of
+* the leg current, and its gate stays small against the legs' drains on the
+* master's drain.
 xinb pb inn tail vss sg13_lv_nmos w=4u l=0.26u m=5 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * matches xina
 xda pa pa vdd vdd sg13_lv_pmos w=4u l=0.26u m=5 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -8,7 +8,7 @@
 *   ladder taps 15 um each, thresholds 25 um, tail gate 30 um, pbtail node 10 um
 *   tail 10 um, internal comparator nets 8 um, first inverter input 6 um, outputs 15 um to the edge
 
-* Sizes come from ngspice sweeps of the kit devices, since no gm/ID tables exist yet.
+* gm/ID and delay tables of the kit devices are in tables/, and make tables regenerates them in build/tables.
 * Pelgrom sigma Vt is 0.49 mV for each input device and 2.1 to 2.3 mV for each load,
 * which counts less by the lower gm of the loads. Twelve kit mismatch samples at tt
 * gave 1.8 mV (high) and 1.4 mV (low) sigma of threshold error, ladder included.

@@ -83,9 +83,13 @@ The count N is the number of cycles from the cycle in which the synchronised vc_
 | At the last threshold (64) without vc_low | Code 15, N stored as 64, cal_fail at once |
 | vc_high not fallen by the 250th reference edge after gcal rose | Code unchanged, N stored as 0, cal_fail 252 cycles after gcal rose |
 
+Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor, and a longer count asks for a higher code. N0 = 31 is the count at code 8 that gives the loop its target gain, β = 0.19 at typical and 62.5 MHz, and the ladder then runs from 14 to 63. The logic calibrates at wake-up once the 40-cycle bias wait is over, again after every loss of lock once the two-cycle gate wait is over, and before the search that a restart begins.
+
 The thresholds, the calibration code, the time-out and the ladder's ends are generated into the RTL by `python3 tools/gain_table.py` from `model/calibration.py`, between the lines that say so. Run it again whenever N0 or the ladder changes. `tests/test_logic_lint.py` checks that the RTL holds the table that `model/calibration.py` gives and that every count in the ladder maps to the same code.
 
 With the force bit of the Gain register set, a search starts without the calibration, and the count and the calibrated code keep their last values. A code forced during a calibration does not stop it. gain stays at 8 until gcal falls and then takes the forced code, and the count and the calibrated code are stored as usual.
+
+The transistor benches calibrate as the logic does. The loop bench and the noise bench take a count from the calibration path in band 3 at code 8 (`benches/cal.sp`) and run at the code of that count, and the loop bench also prints the count that the model gives on its own lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
 
 ## Edge count
 

@@ -72,7 +72,7 @@ The model part then prints the rows below.
 |---|---|
 | `lock_time_us` | Worst lock time from wake-up over 200 fixed-seed starts, band search included. A start that never locks counts as 1,200 reference periods |
 | `false_locks` | Starts that do not end locked on the fundamental: harmonic locks, calibration failures and starts that never lock (each also printed alone) |
-| `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·|dD/dvc|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
+| `bw_min_mhz`, `bw_max_mhz` | Exact 3 dB points over references from 40 to 62.5 MHz and every band whose lock point lies inside the tracking window, with the bias-path lag. β = G·Icp·\|dD/dvc\|/C, with G the detector's small-signal gain (the width slope across the errors either side of zero). The smaller pump side gives the minimum and the larger the maximum |
 | `peaking_db` | Largest gain of the closed-loop transfer with the measured lag over the same references, bands and both pump sides. The plan holds it to 0.5 dB |
 | `fit_residual_ps` | rms residual of the loop bench's fit (e_n = s + A·(1 - β)^n over cycles 5 to 39) of a -0.3 ns start run in the model with the measured lag, at 62.5 and 40 MHz in every band that holds the reference inside the window, the worse of all. The plan holds it to 1 ps |
 
