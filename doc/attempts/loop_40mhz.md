@@ -13,7 +13,7 @@ Over one reference cycle vbp swings 1.30 mV peak to peak and vbn 0.64 mV. vbp si
 | Attempt | Change | dj_40mhz_ps slow | tt | fast |
 |---|---|---|---|---|
 | Present | none | 26.39 | 31.98 | 32.27 |
-| 1 | 17 pF more cap_cmim from vbp to vdd (106.3 um square equivalent), in the line's netlist | see below | 30.54 | 28.13 |
+| 1 | 17 pF more cap_cmim from vbp to vdd (106.3 um square equivalent), in the line's netlist | 24.72 | 30.54 | 28.13 |
 
 Attempt 1 fills the room that the floorplan leaves beside vbp's 180 um square (10 um more width and 50 um more height, about 11300 um2), which brings vbp from 48 to 65 pF. At fast it takes 4.1 ps off the spread, and the periods keep the same four-period shape (3116.8, 3132.7, 3138.2, 3117.6, 3117.9, 3131.3, 3138.1, 3110.1 ps, bound 4.58 ps), so a third more capacitance on vbp removes about an eighth of the spread. At tt the attempt reads 30.54 ps (bound 2.36 ps) against 31.98 ps (bound 2.42 ps) on the present design, 1.4 ps less. At 62.5 MHz it reads 13.24 and 18.94 ps at tt and fast against 14.19 and 20.92 ps. At slow it reads 24.72 ps (bound 0.10 ps) against 26.39 ps (bound 0.13 ps), and at 62.5 MHz 11.14 against 11.52 ps. The 25 ps budget is met at slow only and still missed at fast and tt, and the floorplan has no room for more.
 
