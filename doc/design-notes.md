@@ -668,3 +668,7 @@ A sample took 6.78, 7.14 and 8.74 CPU-minutes in samples 0 to 2, against 8.91, 7
 Without mismatch at slow and fast (`signoff sim signoff/tekmel.toml mismatch --corner slow --samples 0`, and the same at fast), the line's pattern at 40 MHz reads 29.34 ps (bound 0.31 ps) at slow and 45.57 ps (bound 6.53 ps, e = +214.8 ps) at fast, against 36.70 ps at tt and the 25 ps that the plan gives it. At 62.5 MHz it reads 12.85 ps at slow and 24.14 ps at fast. Both corners locked 62.5 MHz in band 3 and 40 MHz in band 1, and took 8.99 and 10.44 CPU-minutes.
 
 The bench before these, which searched vc, read 36.4 ps without mismatch and 76.3, 93.6 and 102.3 ps in samples 1 to 3.
+
+## Line kicks at 40 MHz
+
+**Pattern at half the reference period.** With the line running at 40 MHz in band 1 near lock, the eight output periods are short at the start and end of each half reference cycle and long in its middle (3116, 3135, 3138, 3115, 3119, 3133, 3140 and 3108 ps at fast, 32.3 ps of spread). The shaping and dummy cells of each edge switch while the other edge is at tap 0 or tap 8, so the bias lines see twice the switching rate there. vbp swings 1.30 mV peak to peak at fast against 0.64 mV on vbn, because it has the smaller capacitor and the weaker driver. Adding the 17 pF that the floorplan still has room for on vbp took the spread from 32.3 to 28.1 ps at fast and from 32.0 to 30.5 ps at tt, short of the 25 ps budget, and it was not kept (doc/attempts/loop_40mhz.md). Not fixed.
