@@ -49,7 +49,8 @@ cgain0 gain0 0 2f
 * Count path, as in cells/tekmel_core.spice, with the loop capacitor's size read from it
 xvic vc trim1 trim0 gain3 gain2 gain1 gain0 nbias vbn vbp icp_ref vdd 0 vic
 xcp 0 vdd 0 vdd pre gcal icp_ref pbias vc vdd 0 cp
-xcloop vc 0 cap_cmim w={loop_cap_w} l={loop_cap_l}
+xcloop_vss vc 0 cap_cmim w={loop_cap_vss_w} l={loop_cap_vss_l}
+xcloop_vdd vc vdd cap_cmim w={loop_cap_vdd_w} l={loop_cap_vdd_l}
 xwin vc track nbias vc_high vc_low vdd 0 window
 xbias bias_en nbias pbias vdd 0 bias
 

@@ -31,11 +31,16 @@ xbuf ck fclk_en pre bias_en fclk fmon vdd vss outbuf
 xpfd tap0 tap16 run up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pre gcal icp_ref pbias vc vdd vss cp
 
-* Loop capacitor, 53.25 um square of MIM for 4.26 pF (3.84 pF at bcs)
+* Loop capacitor, 4.26 pF of MIM in all (3.84 pF at bcs), as one 53.25 um square had
 * Grown with N0 from 3.30 pF by 31/24, so that the calibrated Icp keeps its value
 * and beta falls. The calibrated Icp at a 40 MHz reference then stays above 10 uA
 * at V_lo at fast, with half a code step and 20 mV of window offsets against it.
-xcloop vc vss cap_cmim w=53.25u l=53.25u
+* Split between the rails, so that above the loop bandwidth vc moves by 0.4 of a
+* supply step while the charge holds and the vc term of I_u follows VDD.
+xcloop_vss vc vss cap_cmim w=41.24u l=41.24u
+* 2.56 pF, 0.6 of the total
+xcloop_vdd vc vdd cap_cmim w=33.66u l=33.66u
+* 1.70 pF, 0.4 of the total, near vc/VDD at the tt lock point (0.484 V in band 2)
 
 * Window comparator and bias
 xwin vc track nbias vc_high vc_low vdd vss window

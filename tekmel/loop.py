@@ -376,20 +376,24 @@ def release_time():
 
 
 def loop_capacitor(netlist=ROOT / "cells" / "tekmel_core.spice"):
-    """Width and length in metres of the core's loop capacitor, xcloop"""
-    found = re.findall(r"^xcloop\s+vc\s+vss\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$",
-                       Path(netlist).read_text(), flags=re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise ValueError(f"{netlist} must hold exactly one xcloop line of cap_cmim, found {len(found)}")
-    return tuple(float(size) * 1e-6 for size in found[0])
+    """Width and length in metres of the core's two loop capacitors, by the rail each returns to"""
+    text = Path(netlist).read_text()
+    sizes = {}
+    for rail in ("vss", "vdd"):
+        found = re.findall(rf"^xcloop_{rail}\s+vc\s+{rail}\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$",
+                           text, flags=re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise ValueError(f"{netlist} must hold exactly one xcloop_{rail} line of cap_cmim, found {len(found)}")
+        sizes[rail] = tuple(float(size) * 1e-6 for size in found[0])
+    return sizes
 
 
 def cal_values(setup):
-    width, length = loop_capacitor()
     values = {"vdd": setup.vdd, "period": 1 / F_REF, "first_edge": FIRST_EDGE,
               "release": release_time(), "max_step": CAL_STEP,
-              "stop": release_time() + CAL_LIMIT_CYCLES / F_REF,
-              "loop_cap_w": width, "loop_cap_l": length}
+              "stop": release_time() + CAL_LIMIT_CYCLES / F_REF}
+    for rail, (width, length) in loop_capacitor().items():
+        values.update({f"loop_cap_{rail}_w": width, f"loop_cap_{rail}_l": length})
     values.update(trim_levels(CAL_BAND, setup.vdd))
     values.update(gain_levels(calibration.CAL_CODE, setup.vdd))
     return values

@@ -152,17 +152,18 @@ def core_line(name):
 
 def test_calibration_deck_holds_the_count_path_of_the_core():
     lines = [line.split() for line in deck_lines("cal.sp")]
-    for name in ("xvic", "xcp", "xcloop", "xwin", "xbias"):
+    for name in ("xvic", "xcp", "xcloop_vss", "xcloop_vdd", "xwin", "xbias"):
         found = [words for words in lines if words[0] == name]
         assert len(found) == 1, name
         if name == "xcp":
             # The PFD is held reset: UP and DN off, their complements high
             assert found[0][1:5] == ["0", "vdd", "0", "vdd"]
             assert found[0][5:] == core_line(name)[5:]
-        elif name == "xcloop":
+        elif name.startswith("xcloop"):
             # The size comes from the core through the deck's parameters
-            assert found[0][1:4] == ["vc", "0", "cap_cmim"]
-            assert found[0][4:] == ["w={loop_cap_w}", "l={loop_cap_l}"]
+            rail = name.split("_")[1]
+            assert found[0][1:4] == ["vc", core_line(name)[2], "cap_cmim"]
+            assert found[0][4:] == [f"w={{loop_cap_{rail}_w}}", f"l={{loop_cap_{rail}_l}}"]
         else:
             assert found[0] == core_line(name), name
     models = {words[-1] for words in lines if words[0].startswith("x")}
@@ -544,14 +545,27 @@ def test_calibration_run_lasts_past_the_ladder():
 
 def test_calibration_takes_the_core_loop_capacitor(tmp_path):
     values = loop.cal_values(setup())
-    assert values["loop_cap_w"] == pytest.approx(53.25e-6) and values["loop_cap_l"] == pytest.approx(53.25e-6)
+    assert values["loop_cap_vss_w"] == pytest.approx(41.24e-6) and values["loop_cap_vss_l"] == pytest.approx(41.24e-6)
+    assert values["loop_cap_vdd_w"] == pytest.approx(33.66e-6) and values["loop_cap_vdd_l"] == pytest.approx(33.66e-6)
     core = tmp_path / "core.spice"
-    core.write_text("xcloop vc vss cap_cmim w=40u l=20u\n")
-    assert loop.loop_capacitor(core) == pytest.approx((40e-6, 20e-6))
+    core.write_text("xcloop_vdd vc vdd cap_cmim w=30u l=10u\nxcloop_vss vc vss cap_cmim w=40u l=20u\n")
+    sizes = loop.loop_capacitor(core)
+    assert sizes["vss"] == pytest.approx((40e-6, 20e-6)) and sizes["vdd"] == pytest.approx((30e-6, 10e-6))
 
 
-@pytest.mark.parametrize("text", ["", "xcloop vc vss cap_cmim w=40u\n",
-                                  "xcloop vc vss cap_cmim w=40u l=40u\nxcloop vc vss cap_cmim w=40u l=40u\n"])
+def test_core_loop_capacitor_keeps_its_total():
+    # Area at 1.5 fF/um2 and edge at 0.04 fF/um, as the kit's cmim_core
+    sizes = loop.loop_capacitor().values()
+    total = sum(1.5e-3 * w * l + 40e-12 * 2 * (w + l) for w, l in sizes)
+    whole = 1.5e-3 * 53.25e-6 ** 2 + 40e-12 * 4 * 53.25e-6
+    assert total == pytest.approx(whole, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "xcloop_vss vc vss cap_cmim w=40u l=40u\n",
+                                  "xcloop_vss vc vss cap_cmim w=40u\nxcloop_vdd vc vdd cap_cmim w=40u l=40u\n",
+                                  "xcloop_vss vc vdd cap_cmim w=40u l=40u\nxcloop_vdd vc vdd cap_cmim w=40u l=40u\n",
+                                  "xcloop_vss vc vss cap_cmim w=40u l=40u\nxcloop_vss vc vss cap_cmim w=40u l=40u\n"
+                                  "xcloop_vdd vc vdd cap_cmim w=40u l=40u\n"])
 def test_loop_capacitor_missing_or_doubled_fails(tmp_path, text):
     core = tmp_path / "core.spice"
     core.write_text(text)
