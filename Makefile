@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple supply layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -49,6 +49,10 @@ noise:
 
 noise-plot:
 	$(PYTHON) tools/plot_noise.py build/noise/tt/noise_spectra.csv --out doc/img/noise_tt.png
+
+# Step the supply by 20 mV each way under a running line at its lock point
+supply:
+	$(PYTHON) -m tekmel.supply_bench --corner $(CORNER)
 
 # Run the combiner skew bench at one corner
 skew:
