@@ -84,8 +84,12 @@ nominal:
 tuning:
 	$(PYTHON) tools/plot_tuning.py
 
+# Draw the lock transient of one loop run; LOCK_SOURCE names its bench, corner and commit
+LOCK_RUN ?= build/sim-loop-tt/spec/loop/tt
+LOCK_SOURCE ?=
 lock-plot:
-	$(PYTHON) tools/plot_lock.py build/loop/tt
+	@test -n "$(LOCK_SOURCE)" || { echo "LOCK_SOURCE must name the run's bench, corner and commit"; exit 1; }
+	$(PYTHON) tools/plot_lock.py $(LOCK_RUN) --source "$(LOCK_SOURCE)"
 
 # Write doc/datasheet.md from the last sign-off run, which RUN must name
 RUN ?=

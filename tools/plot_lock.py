@@ -18,7 +18,9 @@ def main():
     parser = argparse.ArgumentParser(description="plot a loop run's phase error and vc")
     parser.add_argument("run", help="run folder of the loop bench, or its loop folder holding loop.raw")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--title", default="Loop at tt, 62.5 MHz, schematic")
+    parser.add_argument("--title", default="Loop at 62.5 MHz")
+    parser.add_argument("--source", required=True,
+                        help="the run drawn: bench, corner and commit, printed under the title")
     parser.add_argument("--out", default="doc/img/lock_tt.png")
     args = parser.parse_args()
 
@@ -50,7 +52,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vc (mV)")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle(args.title, fontsize=10)
+    figure.suptitle(f"{args.title}\n{args.source}", fontsize=9)
     figure.tight_layout()
 
     # Write a small PNG
