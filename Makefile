@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple supply layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -53,6 +53,10 @@ NOISE_RUN ?=
 noise-plot:
 	$(PYTHON) tools/plot_noise.py build/noise/tt/noise_spectra.csv --out doc/img/noise_tt.png --run "$(NOISE_RUN)"
 
+# Step the supply by 20 mV each way under a running line at its lock point
+supply:
+	$(PYTHON) -m tekmel.supply_bench --corner $(CORNER)
+
 # Run the combiner skew bench at one corner
 skew:
 	$(PYTHON) -m tekmel.skew_bench --corner $(CORNER)
@@ -83,8 +87,12 @@ nominal:
 tuning:
 	$(PYTHON) tools/plot_tuning.py
 
+# Draw the lock transient of one loop run; LOCK_SOURCE names its bench, corner and commit
+LOCK_RUN ?= build/sim-loop-tt/spec/loop/tt
+LOCK_SOURCE ?=
 lock-plot:
-	$(PYTHON) tools/plot_lock.py build/loop/tt
+	@test -n "$(LOCK_SOURCE)" || { echo "LOCK_SOURCE must name the run's bench, corner and commit"; exit 1; }
+	$(PYTHON) tools/plot_lock.py $(LOCK_RUN) --source "$(LOCK_SOURCE)"
 
 # Write doc/datasheet.md from the last sign-off run, which RUN must name, and the
 # README's results table; RECORDS_ONLY=1 takes every figure from that table
