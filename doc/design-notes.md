@@ -557,3 +557,9 @@ A narrower starving NMOS at 5 to 8 µm has less channel charge, but at its highe
 **Pulse lost.** With the attempt 3 cell a 40 % high pulse shrinks to 32.03 % of 25 ns in the two cells ahead of tap 0 and is gone before tap 16, so the pulse row of the line is missed. It is lost with the bias lines' capacitors 100 times larger too (31.80 % at tap 0), so the cell itself holds the memory. In that run the pulse's leading edge took 1.74 ns a cell from tap 0 to tap 8, while the trailing edge took 1.30, 1.16, 0.92 and 0.54 ns a cell for each pair of cells as it closed on the leading one. The edges are split in two. Driven by the reference's 150 ps edge, the first cell's output fell from 1.2 V to 0.59 V within 0.3 ns, as its charge spread onto sn, and then crept down at about 0.13 V/ns (0.38 V at 4 ns, 0.17 V at 5.5 ns), so the next cell switched 3.4 ns later. sn carries the drains of the 40u/7u starving NMOS and the 12u switching NMOS, and how much charge it takes depends on how far it has settled since the last edge. The same slow tail is the likely reason for the switching NMOS's larger share above. Not fixed. These three runs used copies of `benches/cell_pulse.sp`, with the capacitors enlarged or more probes, not kept. The tool on attempt 2's cell (taken from its commit e4046f5, `--cell`, `--no-monte-carlo`) read ib 41.73 µA, delay ratios 1.607 and 2.087, and a high pulse of 33.86 % at tap 0 and 17.11 % at tap 16 (low pulse 45.22 and 39.95 %), so that cell shrinks the pulse in the same way, more slowly. Its Monte Carlo on the same deck at that ib (run by hand after the tool stopped) read, falling and rising, starving PMOS 0.15 and 0.00 %, switching PMOS 0.14 and 0.24 %, switching NMOS 0.62 and 0.14 %, starving NMOS 0.00 and 0.53 %, and all four 0.52 and 0.75 %, within the ±13 % of 32 samples of the earlier deck's 0.53 and 0.77 %.
 
 **Not run.** The line bench, the range, the pulse bench and the loop were not run on the attempt 3 cell, because its σ misses 0.35 %. The drivers, the band legs and the line's wires were not resized for it, so on this branch every bench with the whole line runs the new cell at the present leg currents.
+
+## Loop capacitor split between the rails
+
+**The line's delay follows VDD.** The supply bench (`make supply`) on the design with the whole loop capacitor to vss (commit 95dc957, schematic views, tt) found band 2 with the lock point at 0.4848 V and a running delay of 15.956 ns. With vc held on its capacitor the delay rose by 363 ps for +20 mV and fell by 331 ps for -20 mV, so delay_per_vdd read 1.37 (up) and 1.25 (down) % of delay for each % of VDD, against 0.1. The bench took 18.2 CPU-minutes (5.9 for the band search, 12.3 for the three stepped runs), over the 3 CPU-minutes that the plan gives it.
+
+**Split and what was run on it.** The loop capacitor is now 2.56 pF to vss and 1.70 pF to vdd (0.4 of the total, near vc/VDD at the tt lock point), with the same 4.26 pF in all, and the calibration deck carries both halves. The loop bench at tt on the split (`signoff sim ... loop --corner tt`, commit b43b764, extracted combiner) locked in band 2 at code 10 (count 36) with spe_ps 0.149, dj_pp_ps 14.84, power_mw 5.87, spur_dbc -49.2 and step_error_pct 3.01, the figures of the design before the split, in 38.2 CPU-minutes. Not run on the split: the supply bench at any corner, the ripple bench, and the lock plot, so the share x = 0.4 has not been checked against the 0.1 %/% aim.
