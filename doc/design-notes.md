@@ -672,3 +672,9 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 ## Line kicks at 40 MHz
 
 **Pattern at half the reference period.** With the line running at 40 MHz in band 1 near lock, the eight output periods are short at the start and end of each half reference cycle and long in its middle (3116, 3135, 3138, 3115, 3119, 3133, 3140 and 3108 ps at fast, 32.3 ps of spread). The shaping and dummy cells of each edge switch while the other edge is at tap 0 or tap 8, so the bias lines see twice the switching rate there. vbp swings 1.30 mV peak to peak at fast against 0.64 mV on vbn, because it has the smaller capacitor and the weaker driver. Adding the 17 pF that the floorplan still has room for on vbp took the spread from 32.3 to 28.1 ps at fast and from 32.0 to 30.5 ps at tt, short of the 25 ps budget, and it was not kept (doc/attempts/loop_40mhz.md). Not fixed.
+
+## Loop capacitor split between the rails
+
+**The line's delay follows VDD.** The supply bench (`make supply`) on the design with the whole loop capacitor to vss (commit 95dc957, schematic views, tt) found band 2 with the lock point at 0.4848 V and a running delay of 15.956 ns. With vc held on its capacitor the delay rose by 363 ps for +20 mV and fell by 331 ps for -20 mV, so delay_per_vdd read 1.37 (up) and 1.25 (down) % of delay for each % of VDD, against 0.1. The bench took 18.2 CPU-minutes (5.9 for the band search, 12.3 for the three stepped runs), over the 3 CPU-minutes that the plan gives it.
+
+**Split and what was run on it.** The loop capacitor is now 2.56 pF to vss and 1.70 pF to vdd (0.4 of the total, near vc/VDD at the tt lock point), with the same 4.26 pF in all, and the calibration deck carries both halves. The loop bench at tt on the split (`signoff sim ... loop --corner tt`, commit b43b764, extracted combiner) locked in band 2 at code 10 (count 36) with spe_ps 0.149, dj_pp_ps 14.84, power_mw 5.87, spur_dbc -49.2 and step_error_pct 3.01, the figures of the design before the split, in 38.2 CPU-minutes. Not run on the split: the supply bench at any corner, the ripple bench, and the lock plot, so the share x = 0.4 has not been checked against the 0.1 %/% aim.
