@@ -145,3 +145,14 @@ Wall-clock seconds of each run on one core, with the machine shared by other job
 | `benches/combiner.sp` | 141 | 158 | 188 | 157 |
 | `benches/window.sp` | 49 | 47 | 48 | 52 |
 | `benches/outbuf.sp` | 168 | 150 | 196 | 161 |
+
+## Detector gain and the whole pump bench on commit 95dc957
+
+`benches/pfd.sp` was run at slow_cold and fast_hot. The detector holds no kit resistor or capacitor, so slow_bcs and fast_wcs give the figures of slow and fast in the Detector and pump section above, and were not run.
+
+| Corner | Chord gains | Gain within ±10 ps | Reset pulse UP / DN |
+|---|---|---|---|
+| slow_cold | 0.996 to 1.029 | 1.005 | 192.0 / 189.9 ps |
+| fast_hot | 0.996 to 1.031 | 1.029 | 135.5 / 133.8 ps |
+
+The whole `benches/cp.sp` was run at tt and slow. It reads a net switch charge at lock of -8.5 aC at 10 µA and **-25.6 aC** at 20 µA at tt, and -3.0 aC and +1.8 aC at slow, so the 20 µA case still misses 20 aC at tt. The up and down currents match within 0.65 % (tt) and 0.61 % (slow) over the window, leakage stays at or below 0.010 nA (tt) and 0.223 nA (slow), and the calibration sink holds 0.994 to 0.998 of Icp/16 in its sweep. The bench was not run at fast or at any crossing, and no cell was changed.
