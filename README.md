@@ -48,7 +48,8 @@ The table gives the last recorded figure of every specification row and of the r
 | Jitter peaking (`model.peaking_db`) |  | 0 (tt) | model | 62.5 and 40 MHz codes | make nominal, commit 8922b48 |
 | Mismatch jitter (`jitter_mismatch`) | ≤ 60 ps, each of 20 samples | 77.0, 94.5 and 102.6 ps in samples 1 to 3 (missed) | schematic line, extracted combiner | 40 and 62.5 MHz, worst at 40 MHz in band 1, tt | signoff sim mismatch --samples 2 (commit a5b92e1) and --samples 3 (commit 0cc5eba) |
 | Random jitter (`random_jitter`) | ≤ 12 ps | 8.32 (tt) | schematic, extracted combiner | 62.5 MHz, 10 kHz to 250 MHz, estimate | signoff sim noise, tt, commit 8922b48 |
-| Ripple (`ripple_jitter_stretch`) | ≤ 25 ps | 224.5 (tt) | schematic | 62.5 MHz, 20 mV of 1 MHz supply ripple | make ripple, tt, commit 4dc2bbb |
+| Ripple (`ripple_jitter_stretch`) | ≤ 25 ps | 47.7 (tt) (missed) | schematic | 62.5 MHz, band 2, 20 mV of 1 MHz supply ripple | make ripple, tt, commit 06831ae |
+| Supply sensitivity (`supply.delay_per_vdd`, project) | 0.1 % a % | 0.39 (tt), -0.24 (slow), 0.55 (fast) | schematic | lock band, loop capacitor's charge held, ±20 mV | make supply, commit 06831ae |
 | Logic bench failures (`logic_bench`) | 0 | 0 | RTL | tt | make logic, commit 8922b48 |
 | Logic bench cases (`logic_cases`) | ≥ 6 | 24 | RTL | tt | make logic, commit 8922b48 |
 | Reset test (`logic_reset`) | 0 | 0 | RTL | tt | clean-clone CI (.ci/run), commit 6af6095 |
@@ -72,13 +73,9 @@ The CPU-minutes of each bench and fault in CI 6af6095 follow. Every bench and co
 | model | 12 | 19.7 | 15.6 | 32.0 |
 | range | 12 | 12.2 | 10.6 | 14.5 |
 | noise | 15 | 15.0 | | |
-| logic | | not printed | | |
-| flow | | not printed | | |
 | skew (`signoff/combiner.toml`) | 3 | not printed, 88 s for the three corners side by side | | |
 | model under `window_ladder_width.patch` | 12 | 22.2 | 18.2 | 36.4 |
 | range under `vic_band_leg_width.patch` | 5 | 15.3 | 13.1 | 17.3 |
-| logic under `logic_gate_wait.patch` | | not printed | | |
-| layout under `latch_set_reset_crossed.patch` | | not printed | | |
 | mismatch, range_pulse | | not in that run | | |
 
 ## Getting started
@@ -100,7 +97,7 @@ CI runs `.ci/run`, which calls `make test`.
 | `make model`, `make nominal` | The model bench at `CORNER`, or at tt with its parameters saved to `model/nominal_tt.json` |
 | `make noise`, `make noise-plot` | The random jitter estimate at `CORNER`, and its phase-noise plot |
 | `make mismatch`, `make cell-mismatch` | The mismatch bench once without mismatch, and one delay cell's σ by device |
-| `make ripple` | The loop under supply ripple at tt, 57.5 CPU-minutes, too long for sign-off |
+| `make ripple`, `make supply` | The loop under supply ripple at tt (55 CPU-minutes, too long for sign-off), and delay_per_vdd at `CORNER` |
 | `make skew`, `make layout`, `make layout-plot` | The combiner skew bench, `build/gds/combiner.gds`, and its picture |
 | `make logic`, `make lint`, `make flow` | The logic bench, lint and synthesis, and the OpenROAD flow |
 | `make bench-NAME` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
@@ -134,8 +131,6 @@ The project is judged by `signoff`, a tool that the project needs and does not c
 
 The netlists split the buses into scalar ports. Band b = 2·trim1 + trim0, and band 3 is the fastest. The gain code g = 8·gain3 + 4·gain2 + 2·gain1 + gain0 selects one of sixteen copies in the VIC's Icp branch, so that Icp(g) = Icp(8)·1.1^(g - 8). While gcal is high the pump's calibration sink pulls vc down at Icp/16. `doc/logic.md` describes the registers and the gain calibration.
 
-nbias and pbias set about 5 µA in an sg13_lv_nmos of w=2u l=2u and an sg13_lv_pmos of w=4u l=2u. The VIC knee is V0 = 0.25·VDD and the window thresholds are V_lo = 0.32·VDD and V_hi = 0.46·VDD, each moved out by 40 mV while track is high. The output buffer holds fclk low while bias_en is low or pre is high.
-
 ## Folders
 
 | Folder | Contents |
@@ -155,12 +150,7 @@ nbias and pbias set about 5 µA in an sg13_lv_nmos of w=2u l=2u and an sg13_lv_p
 
 ## Adding a block and its bench
 
-1. Write the block as one subcircuit in `cells/NAME.spice` on sg13_lv devices, rppd resistors and cap_cmim capacitors, with junction areas and wire capacitors. Give the reason for each size in a comment line under the device.
-2. Write its bench, `benches/NAME.sp`, which drives the block through a real source impedance with real edges and loads it with its next stage. It prints each figure as `name = number`, and a failed measure must fail it. Add `NAME` to `BLOCKS` in the Makefile to get `make bench-NAME`.
-3. Place the block in `cells/tekmel_core.spice`, with a behavioural view in `behav/`.
-4. List the block as a `[[cell]]` in `signoff/tekmel.toml` and in the `cell` list of every bench that simulates it. A new sign-off bench gets a `[[bench]]` entry.
-5. Test every new measurement in `tests/` (a known answer, unequal values in both orders, a garbled input), and describe the bench in `doc/benches.md`.
-6. Run the block bench at tt, slow, fast and the four crossings, and record it in `doc/crossings.md`.
+Write the block as one subcircuit in `cells/NAME.spice` (sg13_lv devices, rppd, cap_cmim, junction areas, a sizing reason under each device) and its bench as `benches/NAME.sp`, which prints each figure as `name = number` and fails on a failed measure. Add it to `BLOCKS` in the Makefile, to `cells/tekmel_core.spice` with a view in `behav/`, and as a `[[cell]]` of `signoff/tekmel.toml`. Test each new measurement in `tests/`, describe the bench in `doc/benches.md`, and record its crossings in `doc/crossings.md`.
 
 ## Packages
 

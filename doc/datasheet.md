@@ -138,7 +138,7 @@ Every row of both sign-off configurations is listed with its limit. Min and Max 
 | `tekmel.bandwidth_high` | Highest closed-loop bandwidth over bands and reference range (model) | 2.46 | 2.76 | 3.23 | MHz | ≤ 4 MHz | met | model | 40 to 62.5 MHz, every band | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.jitter_mismatch` | Deterministic jitter under mismatch (delay line and combiner bench) | 77 |  | 102.6 | ps | ≤ 60 ps | missed | schematic line, extracted combiner | 40 and 62.5 MHz, worst at 40 MHz in band 1, tt | tt | signoff sim mismatch --samples 2 (commit a5b92e1) and --samples 3 (commit 0cc5eba) |
 | `tekmel.random_jitter` | Random jitter, 10 kHz to 250 MHz, estimated from .noise and delay-cell sensitivity | 8.32 | 8.32 | 8.32 | ps | ≤ 12 ps | met | schematic, extracted combiner | 62.5 MHz, 10 kHz to 250 MHz, estimate | tt | signoff sim noise, tt, commit 8922b48 |
-| `tekmel.ripple_jitter_stretch` | Added deterministic jitter for 20 mV of 1 MHz supply ripple (transistor loop) | 224.5 | 224.5 | 224.5 | ps | ≤ 25 ps | missed (stretch) | schematic | 62.5 MHz, 20 mV of 1 MHz supply ripple | tt | make ripple, tt, commit 4dc2bbb |
+| `tekmel.ripple_jitter_stretch` | Added deterministic jitter for 20 mV of 1 MHz supply ripple (transistor loop) | 47.7 | 47.7 | 47.7 | ps | ≤ 25 ps | missed (stretch) | schematic | 62.5 MHz, band 2, 20 mV of 1 MHz supply ripple | tt | make ripple, tt, commit 06831ae |
 | `tekmel.logic_bench` | Failed cases of the self-checking logic bench against the loop model | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | make logic, commit 8922b48 |
 | `tekmel.logic_cases` | Cases run by the logic bench, calibration failure among them | 24 | 24 | 24 |  | ≥ 6 | met | RTL | tt | tt | make logic, commit 8922b48 |
 | `tekmel.logic_reset` | Outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | clean-clone CI (.ci/run), commit 6af6095 |
@@ -155,7 +155,7 @@ These rows stand open in `signoff/pending`, each with its reason as recorded the
 |---|---|
 | `tekmel:spec:jitter_mismatch` | missed with three recorded attempts (doc/attempts/jitter_mismatch.md): the present line reads 77.0, 94.5 and 102.6 ps in samples 1 to 3 at tt against 60 ps, each at 40 MHz in band 1, and 36.7 ps without mismatch; by the cell Monte Carlo the present cell has 1.05 % (falling) and 1.67 % (rising) of delay sigma against the 0.3 % of the budget, and the two re-sized cells read 0.53/0.77 % and 0.68/0.64 % but lost the 40 % reference pulse in the line and missed band_overlap at slow, so neither was taken |
 
-`signoff/pending` also holds the project's own open items, each with its reason there: `mismatch`, `mismatch_40mhz`, `ripple`, `bench_cost`, `pump_net_charge`, `crossings`, `datasheet`, `loop_40mhz`.
+`signoff/pending` also holds the project's own open items, each with its reason there: `mismatch`, `mismatch_40mhz`, `ripple`, `bench_cost`, `pump_net_charge`, `crossings`, `loop_40mhz`.
 
 ## Plots
 
