@@ -187,6 +187,13 @@ def test_area_current_peaking_and_lock_time(tmp_path):
     assert key_figure(text, "Temperature")[1] == "−40 to 125 °C"
 
 
+def test_supply_current_keeps_the_power_figure_digits():
+    assert datasheet.significant_digits(5.87) == 3
+    assert datasheet.significant_digits(4.0788) == 5
+    assert datasheet.significant_digits(0.0587) == 3
+    assert f"{5.87 / 1.2:.{datasheet.significant_digits(5.87)}g}" == "4.89"
+
+
 def test_pins_and_registers(tmp_path):
     _, text = generate(tmp_path)
     assert "| gain3 to gain0 | digital | input | 0 V or VDD |" in text

@@ -598,6 +598,13 @@ def number(value):
     return "" if value is None else f"{value:.5g}".replace("-", "−")
 
 
+def significant_digits(value):
+    """Significant digits of a figure as it was typed into a record"""
+    mantissa = repr(float(value)).lower().split("e")[0]
+    digits = mantissa.replace("-", "").replace(".", "").lstrip("0")
+    return max(len(digits), 1)
+
+
 def unit_text(unit):
     return {"us": "µs"}.get(unit, unit)
 
@@ -664,6 +671,9 @@ def key_figures(rows, corners, area, records, core):
         raise DatasheetError("the power row has no figure at tt, so the supply current is unknown")
     milliwatts = at_typical[0]["typical"]
 
+    # Give the current no more digits than the recorded power
+    milliamps = float(f"{milliwatts / typical['vdd']:.{significant_digits(milliwatts)}g}")
+
     # Worsts over every line
     lock = worst_line(find_row(rows, "lock_time"))
     jitter_row = find_row(rows, "deterministic_jitter")
@@ -685,7 +695,7 @@ def key_figures(rows, corners, area, records, core):
         f"| Supply | {typical['vdd']:g} V ± {round(100 * (max(vdds) - typical['vdd']) / typical['vdd']):g} % ({min(vdds):g} to {max(vdds):g} V) | | corners |",
         f"| Temperature | {number(min(temps))} to {number(max(temps))} °C | | corners |",
         f"| Core area | {number(square_um / 1e6)} mm² ({number(width)} µm × {number(height)} µm) | floorplan sketch; only the combiner is drawn | `{core}` |",
-        f"| Supply current | {number(milliwatts / typical['vdd'])} mA | tt, {typical['vdd']:g} V, 500 MHz out | power over VDD, {at_typical[0]['run']} |",
+        f"| Supply current | {number(milliamps)} mA | tt, {typical['vdd']:g} V, 500 MHz out | power over VDD, {at_typical[0]['run']} |",
         f"| Power | {number(milliwatts)} mW | tt, 500 MHz out | {at_typical[0]['run']} |",
         f"| Lock time, worst | {number(lock['worst'])} µs | {lock['conditions']}; {', '.join(lock['corners'])} | {lock['run']} |",
         f"| Loop bandwidth | {number(low['worst'])} to {number(high['worst'])} MHz | every corner, band and reference | {low['run']} |",

@@ -38,7 +38,7 @@ The table gives the last recorded figure of every specification row and of the r
 | Static phase error (`static_phase_error`) | ≤ 15 ps | 0.42 (tt), 3.47 (slow), 1.25 (fast) | schematic, extracted combiner | 62.5 MHz, band 2 at tt, band 3 at slow and fast | clean-clone CI (.ci/run), commit 6af6095 |
 | Deterministic jitter (`deterministic_jitter`) | ≤ 35 ps | 14.0 (tt), 10.4 (slow), 24.2 (fast) | schematic, extracted combiner | 62.5 MHz, band 2 at tt, band 3 at slow and fast | clean-clone CI (.ci/run), commit 6af6095 |
 | Deterministic jitter at 40 MHz (`deterministic_jitter`) | ≤ 35 ps | 29.59 (tt), 22.49 (slow), 35.69 (fast) | schematic | 40 MHz reference, band 1, codes 5, 7 and 3 | make loop-40mhz, commit 8922b48 |
-| Power (`power`) | ≤ 12 mW | 4.18 (tt) | schematic, extracted combiner | 62.5 MHz, 500 MHz out | clean-clone CI (.ci/run), commit 6af6095 |
+| Power (`power`) | ≤ 12 mW | 5.87 (tt) | schematic, extracted combiner | 62.5 MHz, 500 MHz out | loop bench at tt, commit b43b764 |
 | Reference spur (`reference_spur`, `reference_spur_stretch`) | ≤ -30 dBc, stretch -35 dBc | -51.1 (slow) | schematic, extracted combiner | 62.5 MHz, band 3 | clean-clone CI (.ci/run), commit 6af6095 |
 | Model agreement (`model_agreement`) | ≤ 20 % | 3.30 (tt), 6.48 (slow), 3.89 (fast) | model against schematic, extracted combiner | 62.5 MHz | clean-clone CI (.ci/run), commit 6af6095 |
 | Lock time (`lock_time`) | ≤ 10 µs | 4.83 (tt), 5.30 (slow), 4.48 (fast) | model | 40 to 62.5 MHz, 200 starts | clean-clone CI (.ci/run), commit 6af6095 |

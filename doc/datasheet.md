@@ -32,8 +32,8 @@ Tekmel is the fabric clock IP of a network-on-chip router die in IHP SG13G2 at 1
 | Supply | 1.2 V ± 5 % (1.14 to 1.26 V) | | corners |
 | Temperature | −40 to 125 °C | | corners |
 | Core area | 0.1505 mm² (430 µm × 350 µm) | floorplan sketch; only the combiner is drawn | `cells/tekmel_core.spice` |
-| Supply current | 3.4833 mA | tt, 1.2 V, 500 MHz out | power over VDD, clean-clone CI (.ci/run), commit 6af6095 |
-| Power | 4.18 mW | tt, 500 MHz out | clean-clone CI (.ci/run), commit 6af6095 |
+| Supply current | 4.89 mA | tt, 1.2 V, 500 MHz out | power over VDD, loop bench at tt, commit b43b764 |
+| Power | 5.87 mW | tt, 500 MHz out | loop bench at tt, commit b43b764 |
 | Lock time, worst | 5.3 µs | 40 to 62.5 MHz, 200 starts; tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | Loop bandwidth | 1.7 to 3.23 MHz | every corner, band and reference | clean-clone CI (.ci/run), commit 6af6095 |
 | Jitter peaking | 0 dB | 62.5 and 40 MHz codes | make nominal, commit 8922b48 |
@@ -128,7 +128,7 @@ Every row of both sign-off configurations is listed with its limit. Min and Max 
 | `tekmel.static_phase_error` | Static phase error, magnitude, with no trim for it (transistor loop) | 0.42 | 0.42 | 3.47 | ps | ≤ 15 ps | met | schematic, extracted combiner | 62.5 MHz, band 2 at tt, band 3 at slow and fast | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.deterministic_jitter` | Peak-to-peak spread of the eight output periods of each settled cycle (transistor loop) | 10.4 | 14 | 24.2 | ps | ≤ 35 ps | met | schematic, extracted combiner | 62.5 MHz, band 2 at tt, band 3 at slow and fast | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.deterministic_jitter` | Peak-to-peak spread of the eight output periods of each settled cycle (transistor loop) | 22.49 | 29.59 | 35.69 | ps | ≤ 35 ps | missed | schematic | 40 MHz reference, band 1, codes 5, 7 and 3 | tt, slow, fast | make loop-40mhz, commit 8922b48 |
-| `tekmel.power` | Supply power of the whole IP at 500 MHz (transistor loop) | 4.18 | 4.18 | 4.18 | mW | ≤ 12 mW | met | schematic, extracted combiner | 62.5 MHz, 500 MHz out | tt | clean-clone CI (.ci/run), commit 6af6095 |
+| `tekmel.power` | Supply power of the whole IP at 500 MHz (transistor loop) | 5.87 | 5.87 | 5.87 | mW | ≤ 12 mW | met | schematic, extracted combiner | 62.5 MHz, 500 MHz out | tt | loop bench at tt, commit b43b764 |
 | `tekmel.reference_spur` | Reference spur at 62.5 MHz offset from the settled edges, with the combiner as drawn once it is drawn | −51.1 |  | −51.1 | dBc | ≤ −30 dBc | met | schematic, extracted combiner | 62.5 MHz, band 3 | slow | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.reference_spur_stretch` | Reference spur, stretch goal | −51.1 |  | −51.1 | dBc | ≤ −35 dBc | met (stretch) | schematic, extracted combiner | 62.5 MHz, band 3 | slow | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.model_agreement` | Largest difference between model and transistor phase-step response, over the initial step | 3.3 | 3.3 | 6.48 | % | ≤ 20 % | met | model against schematic, extracted combiner | 62.5 MHz | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
