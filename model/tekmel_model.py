@@ -19,6 +19,12 @@ NOMINAL = Path(__file__).resolve().parent / "nominal_tt.json"
 # Longest stretch over which a pump current is taken as constant
 PUMP_STEP_S = 0.5e-9
 
+# The window comparator's four output transitions, each with its own delay
+TRANSITIONS = ("high_rise", "high_fall", "low_rise", "low_fall")
+
+# A precharge curve must start within this of 0 V
+PRECHARGE_START_V = 0.010
+
 
 class ParamsError(ValueError):
     pass
@@ -113,6 +119,9 @@ class Params:
     detector_width_s: list = None
     cal_sink_a: np.ndarray = None
     gain_ratio: list = None
+    precharge_t_s: list = None
+    precharge_vc: list = None
+    comparator_delay_s: dict = None
     header: str = ""
     extra: dict = field(default_factory=dict)
 
@@ -153,6 +162,7 @@ class Params:
         self.lag = lag
         self._check_detector()
         self._check_calibration()
+        self._check_precharge()
 
     def _check_calibration(self):
         """Calibration sink on the pump's vc grid, and the gain code's Icp ratios
@@ -178,6 +188,90 @@ class Params:
         if np.any(np.diff(ratio) <= 0):
             raise ParamsError("gain_ratio must rise with the code")
         self.gain_ratio = ratio
+
+    def _check_precharge(self):
+        """Precharge curve from 0 V and the comparator's output delays, both or neither
+
+        Without them the loop refuses a cycle with pre high, and the comparator
+        switches without delay.
+        """
+        given = [self.precharge_t_s is not None, self.precharge_vc is not None,
+                 self.comparator_delay_s is not None]
+        if not any(given):
+            return
+        if not all(given):
+            raise ParamsError("precharge_t_s, precharge_vc and comparator_delay_s come together")
+        t = np.asarray(self.precharge_t_s, dtype=float)
+        vc = np.asarray(self.precharge_vc, dtype=float)
+        if t.ndim != 1 or t.size < 2 or t.shape != vc.shape:
+            raise ParamsError("precharge: times and vc must be two or more matching points")
+        if not np.all(np.isfinite(t)) or not np.all(np.isfinite(vc)):
+            raise ParamsError("precharge: holds a value that is not finite")
+        if t[0] != 0 or np.any(np.diff(t) <= 0):
+            raise ParamsError("precharge: times must start at 0 s and rise strictly")
+        if abs(vc[0]) > PRECHARGE_START_V:
+            raise ParamsError(f"precharge: starts at {vc[0]:.4f} V, not from 0 V")
+        if np.any(np.diff(vc) <= 0):
+            raise ParamsError("precharge: vc must rise strictly")
+        if not self.v_hi < vc[-1] <= self.vdd:
+            raise ParamsError(f"precharge: ends at {vc[-1]:.4f} V, not between V_hi and VDD")
+        delays = self.comparator_delay_s
+        if not isinstance(delays, dict) or set(delays) != set(TRANSITIONS):
+            raise ParamsError(f"comparator_delay_s must give exactly {', '.join(TRANSITIONS)}")
+        delays = {name: float(delays[name]) for name in TRANSITIONS}
+        if not all(math.isfinite(d) and 0 <= d < 1e-6 for d in delays.values()):
+            raise ParamsError(f"comparator delays must lie in 0 to 1 us: {delays}")
+        self.precharge_t_s, self.precharge_vc, self.comparator_delay_s = t, vc, delays
+
+    def has_precharge(self):
+        return self.precharge_t_s is not None
+
+    def comparator_delay(self, transition):
+        """Delay of one comparator transition, 0 without measured delays"""
+        if self.comparator_delay_s is None:
+            return 0.0
+        return self.comparator_delay_s[transition]
+
+    def precharged(self, vc, seconds):
+        """vc after a precharge of this many seconds from vc, along the measured curve
+
+        The curve's time at vc is advanced by the duration and the curve read
+        there. Beyond its last point vc approaches VDD exponentially at the last
+        segment's slope, as the switch's RC charge does; holding the last value
+        would leave vc a few millivolts short of VDD however long pre stays high.
+        """
+        if not self.has_precharge():
+            raise ParamsError("the parameters carry no precharge curve, so the loop cannot "
+                              "precharge; an instant precharge to VDD would hide the "
+                              "calibration's race with vc_high")
+        return self._precharge_level(self._precharge_time(vc) + seconds)
+
+    def _precharge_tail(self):
+        """Last point of the curve, its gap to VDD and the tail's rate"""
+        t, vc = self.precharge_t_s, self.precharge_vc
+        gap = self.vdd - vc[-1]
+        slope = (vc[-1] - vc[-2]) / (t[-1] - t[-2])
+        return t[-1], gap, slope / gap if gap > 0 else math.inf
+
+    def _precharge_time(self, vc):
+        """Time along the precharge curve at which it reaches vc"""
+        t, curve = self.precharge_t_s, self.precharge_vc
+        if vc <= curve[-1]:
+            return float(np.interp(vc, curve, t))
+        t_end, gap, rate = self._precharge_tail()
+        if vc >= self.vdd:
+            return math.inf
+        return t_end + math.log(gap / (self.vdd - vc)) / rate
+
+    def _precharge_level(self, time):
+        """vc on the precharge curve at a time from its start"""
+        t, curve = self.precharge_t_s, self.precharge_vc
+        if time <= t[-1]:
+            return float(np.interp(time, t, curve))
+        t_end, gap, rate = self._precharge_tail()
+        if math.isinf(time) or gap <= 0:
+            return self.vdd
+        return self.vdd - gap * math.exp(-rate * (time - t_end))
 
     def _check_detector(self):
         """Pump-gate width difference (UP less DN) against phase error, or None for an ideal PFD"""
@@ -283,6 +377,9 @@ class Params:
             "detector_width_s": None if self.detector_width_s is None else self.detector_width_s.tolist(),
             "cal_sink_a": self.cal_sink_a.tolist(),
             "gain_ratio": self.gain_ratio,
+            "precharge_t_s": None if self.precharge_t_s is None else self.precharge_t_s.tolist(),
+            "precharge_vc": None if self.precharge_vc is None else self.precharge_vc.tolist(),
+            "comparator_delay_s": self.comparator_delay_s,
             "extra": self.extra,
         }
 
@@ -296,7 +393,7 @@ class Params:
         known = {"header", "delay", "icp_vc", "icp_up", "icp_dn", "leak_a", "cap_f", "reset_s",
                  "v_lo", "v_hi", "hyst_v", "track_v", "v0", "vdd", "lag", "extra"}
         optional = {"header", "extra", "detector_error_s", "detector_width_s", "cal_sink_a",
-                    "gain_ratio"}
+                    "gain_ratio", "precharge_t_s", "precharge_vc", "comparator_delay_s"}
         known |= optional
         unknown = set(data) - known
         missing = known - set(data) - optional
@@ -336,6 +433,41 @@ class Cycle:
     delay_s: float = 0.0
 
 
+def crossing(t0, v0, t1, v1, level):
+    """Time at which a straight stretch from (t0, v0) to (t1, v1) passes level"""
+    if v1 == v0:
+        return t0
+    return min(max(t0 + (t1 - t0) * (level - v0) / (v1 - v0), t0), t1)
+
+
+class DelayedOutput:
+    """One comparator output behind its delays
+
+    state follows vc through the trip points at once; the output takes a new
+    state only once that state has held for longer than the transition's delay
+    (rise_s to high, fall_s to low), so a shorter excursion leaves it unchanged.
+    """
+
+    def __init__(self, state, rise_s, fall_s):
+        self.state = self.out = bool(state)
+        self.since = -math.inf
+        self.rise_s = rise_s
+        self.fall_s = fall_s
+
+    def settle(self, t):
+        """The output at time t"""
+        delay = self.rise_s if self.state else self.fall_s
+        if self.out != self.state and t - self.since > delay:
+            self.out = self.state
+        return self.out
+
+    def set(self, state, t):
+        """A new state from time t"""
+        if state != self.state:
+            self.settle(t)
+            self.state, self.since = state, t
+
+
 class Loop:
     """Sampled loop, one step a reference period, with tap 0 taken as the reference edge"""
 
@@ -349,6 +481,7 @@ class Loop:
         self.time = 0.0
         self.n = 0
         self.gcal = False
+        self.pre = False
         self.code = calibration.CAL_CODE
 
         # PFD state
@@ -365,39 +498,82 @@ class Loop:
         self.edges = []
         self.arrivals = []
 
-        # Comparator latches power up either way inside the hysteresis
-        self.high = bool(self.rng.integers(2))
-        self.low = bool(self.rng.integers(2))
-        self._compare(track=False)
+        # Comparator latches power up either way inside the hysteresis, settled
+        p = params
+        self.track = False
+        self.comparator_high = DelayedOutput(bool(self.rng.integers(2)),
+                                             p.comparator_delay("high_rise"),
+                                             p.comparator_delay("high_fall"))
+        self.comparator_low = DelayedOutput(bool(self.rng.integers(2)),
+                                            p.comparator_delay("low_rise"),
+                                            p.comparator_delay("low_fall"))
+        self._compare(self.time)
+        for output in (self.comparator_high, self.comparator_low):
+            output.out = output.state
 
     # Window comparator
+    # Each output's state follows vc through its trip points with the hysteresis,
+    # and the output takes a new state once it has held for longer than that
+    # transition's delay (DelayedOutput). vc is followed as straight stretches in
+    # time: the pump's steps, the precharge curve's steps and the detector's
+    # charge jumps, so every crossing keeps its time inside the period.
+    @property
+    def high(self):
+        return self.comparator_high.out
+
+    @property
+    def low(self):
+        return self.comparator_low.out
+
     def thresholds(self, track):
         widen = self.p.track_v if track else 0.0
         return self.p.v_lo - widen, self.p.v_hi + widen
 
-    def _compare(self, track):
-        low, high = self.thresholds(track)
-        hyst = self.p.hyst_v
-        if self.vc > high:
-            self.high = True
-        elif self.vc < high - hyst:
-            self.high = False
-        if self.vc < low - hyst:
-            self.low = True
-        elif self.vc > low:
-            self.low = False
+    def _compare(self, t):
+        """The states at vc as it stands, at time t (a period's start, when track may move)"""
+        self._follow(t, self.vc, t, self.vc)
 
-    # Charge pump and leakage
+    def _follow(self, t0, v0, t1, v1):
+        """The states along a straight stretch of vc from (t0, v0) to (t1, v1)"""
+        low, high = self.thresholds(self.track)
+        hyst = self.p.hyst_v
+
+        # vc_high is set above V_hi and cleared below V_hi less the hysteresis
+        out = self.comparator_high
+        if not out.state and v1 > high:
+            out.set(True, crossing(t0, v0, t1, v1, high))
+        elif out.state and v1 < high - hyst:
+            out.set(False, crossing(t0, v0, t1, v1, high - hyst))
+
+        # vc_low is set below V_lo less the hysteresis and cleared above V_lo
+        out = self.comparator_low
+        if not out.state and v1 < low - hyst:
+            out.set(True, crossing(t0, v0, t1, v1, low - hyst))
+        elif out.state and v1 > low:
+            out.set(False, crossing(t0, v0, t1, v1, low))
+
+    def _move_vc(self, t0, t1, vc):
+        """Take vc to a new value over t0 to t1, following the comparator along the way"""
+        v0 = self.vc
+        self.vc = min(max(vc, 0.0), self.p.vdd)
+        self._follow(t0, v0, t1, self.vc)
+
+    # Charge pump and leakage, or the precharge while pre is high
     def _pump(self, t_from, t_to):
         p = self.p
         t = t_from
         while t < t_to:
             step = min(PUMP_STEP_S, t_to - t)
-            i_up, i_dn = p.icp(self.vc, self.code)
-            current = p.leak_a + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
-            if self.gcal:
-                current -= p.cal_sink(self.vc, self.code)
-            self.vc = min(max(self.vc + current * step / p.cap_f, 0.0), p.vdd)
+            if self.pre:
+                # The precharge switch alone moves vc, along the measured curve
+                after = p.precharged(self.vc, step)
+            else:
+                i_up, i_dn = p.icp(self.vc, self.code)
+                current = p.leak_a + (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
+                if self.gcal:
+                    current -= p.cal_sink(self.vc, self.code)
+                after = self.vc + current * step / p.cap_f
+            self._move_vc(t, t + step, after)
             t += step
 
     # Phase detector
@@ -429,11 +605,13 @@ class Loop:
         detector gives more near zero, so the surplus comes from the leading pump.
         """
         self.reset_end = t + self.p.reset_s
+        if self.pre:
+            return
         error = self.t_dn - self.t_up
         surplus = self.p.detector_width(error) - error
         i_up, i_dn = self.p.icp(self.vc, self.code)
         charge = i_up * surplus if surplus > 0 else i_dn * surplus
-        self.vc = min(max(self.vc + charge / self.p.cap_f, 0.0), self.p.vdd)
+        self._move_vc(t, t, self.vc + charge / self.p.cap_f)
 
     def _launch(self, band, t_edge):
         """Delay of the edge that entered the line at t_edge, through the bias-path lag"""
@@ -457,11 +635,21 @@ class Loop:
                 heapq.heappush(self.arrivals, t_edge + delay)
 
     def cycle(self, pre, run, track, trim, gcal=0, gain=calibration.CAL_CODE):
+        """One reference period under the logic's controls
+
+        While pre is high vc follows the measured precharge curve from its present
+        value (Params.precharged) and the pump, sink and leakage are left out. The
+        comparator's outputs are those at the period's end, each behind its delay.
+        """
         band = int(trim)
         if not 0 <= band < BANDS:
             raise ValueError(f"trim {trim!r} is not a band")
         self.code = self.p._code(gain)
         self.gcal = bool(gcal)
+        self.pre = bool(pre)
+        if self.pre and not self.p.has_precharge():
+            raise ParamsError("pre is high, but the parameters carry no precharge curve")
+        self.track = bool(track)
         if self.n == 0:
             self._fill_line(band)
         start = self.time
@@ -477,8 +665,9 @@ class Loop:
             self.shot = False
             self.up = self.dn = False
             self.reset_end = None
-        if pre:
-            self.vc = self.p.vdd
+
+        # The thresholds take this period's track from its start
+        self._compare(start)
 
         # Walk the events of the period in time order
         t = start
@@ -497,8 +686,7 @@ class Loop:
             t_next = max(min(candidates), t)
             if t_next >= end:
                 break
-            if not pre:
-                self._pump(t, t_next)
+            self._pump(t, t_next)
             t = t_next
             if self.reset_end is not None and t >= self.reset_end:
                 self.up = self.dn = False
@@ -506,14 +694,12 @@ class Loop:
             while self.arrivals and self.arrivals[0] <= t:
                 heapq.heappop(self.arrivals)
                 self._fb_edge(t)
-        if not pre:
-            self._pump(t, end)
-        else:
-            self.vc = self.p.vdd
+        self._pump(t, end)
 
-        # Output edges and comparator at the end of the period
+        # Output edges, and the comparator's outputs as they stand at the period's end
         rises = self._output_rises(start, end)
-        self._compare(track)
+        self.comparator_high.settle(end)
+        self.comparator_low.settle(end)
         self.time = end
         self.n += 1
         return Cycle(vc=self.vc, vc_high=self.high, vc_low=self.low,
@@ -545,16 +731,20 @@ def calibrate(params, f_ref, max_cycles=None):
     """Calibration count, gain code and failure at one reference, as the logic runs it
 
     vc starts at VDD when pre falls and gcal rises, and falls at the calibration sink
-    (and the leakage) over C, integrated in the Loop's own steps. The count is taken from
-    the falling trip points with calibration.count_cycles. A vc_high that never falls
-    within calibration.FALL_CYCLES gives (None, None, True), and a count that reaches the
-    ladder's end before vc_low rises gives that end and the top code, failed.
+    (and the leakage) over C, integrated in the Loop's own steps. vc_high falls and
+    vc_low rises a comparator delay after vc crosses their falling trip points,
+    and the count is taken from those times with calibration.count_cycles. A
+    vc_high that has not fallen by calibration.FALL_CYCLES gives (None, None, True),
+    and a count that reaches the ladder's end before vc_low rises gives that end
+    and the top code, failed.
     """
     if not f_ref > 0:
         raise ValueError(f"f_ref {f_ref!r} must be positive")
     period = 1.0 / f_ref
     high_trip = params.v_hi - params.hyst_v
     low_trip = params.v_lo - params.hyst_v
+    high_delay = params.comparator_delay("high_fall")
+    low_delay = params.comparator_delay("low_rise")
     top = calibration.thresholds()[-1]
     if max_cycles is None:
         max_cycles = calibration.FALL_CYCLES + top + 2
@@ -570,11 +760,11 @@ def calibrate(params, f_ref, max_cycles=None):
             after = min(max(vc + current * step / params.cap_f, 0.0), params.vdd)
             for trip in (high_trip, low_trip):
                 if vc >= trip > after:
-                    crossing = start + t + step * (vc - trip) / (vc - after)
+                    crossed = start + t + step * (vc - trip) / (vc - after)
                     if trip == high_trip and t_high is None:
-                        t_high = crossing
+                        t_high = crossed + high_delay
                     elif trip == low_trip and t_low is None:
-                        t_low = crossing
+                        t_low = crossed + low_delay
             vc = after
             t += step
 
@@ -582,15 +772,18 @@ def calibrate(params, f_ref, max_cycles=None):
         edge = n + 1
         if t_low is not None:
             break
-        if t_high is None and edge >= calibration.FALL_CYCLES:
+        if edge >= calibration.FALL_CYCLES and (t_high is None or t_high >= edge * period):
             return None, None, True
         if t_high is not None and edge - math.ceil(t_high / period) >= top - 1:
             return top, calibration.CODES - 1, True
     else:
         return None, None, True
 
-    edges = period * np.arange(1, max_cycles + 2)
+    # vc_low may rise a delay after the loop has stopped, so the edges run on past it
+    edges = period * np.arange(1, math.ceil(t_low / period) + 2)
     count = calibration.count_cycles(t_high, t_low, edges)
+    if count >= top:
+        return top, calibration.CODES - 1, True
     code, fail = calibration.gain_code(count)
     return count, code, fail
 

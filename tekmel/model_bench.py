@@ -29,6 +29,7 @@ FIRST_EDGE = 4e-9
 LOGIC_OHMS = 2000
 LOGIC_LOAD = "2f"
 EDGE = 150e-12
+LOGIC_EDGE = 100e-12
 
 # Cap the time step at a hundredth of the band's period. At a fiftieth the
 # first-cut line stopped on a time step too small at the reference input.
@@ -118,6 +119,31 @@ TRACK_V = 0.040
 # Window ramps: 11 uV/ns keeps a 50 ns comparator delay under 1 mV of trip error
 RAMP_TIME = 10e-6
 RAMP_STEP = 10e-9
+
+# Precharge and comparator delays: pre rises at PRE_AT through the logic's drive
+# and holds for PRECHARGE_TIME, long enough at every corner to bring vc from 0 V to
+# within a few millivolts of VDD, then gcal rises and vc falls under the
+# calibration sink in band 3 at code 8, as in benches/cal.sp. The descent from
+# VDD to V_lo takes about 3 us; the run stops at vc_low's rise or at the limit.
+PRE_AT = 2e-9
+PRECHARGE_TIME = 300e-9
+DESCENT_LIMIT = 8e-6
+PRECHARGE_BAND = 3
+
+# A step cap of 1 ns moved the four output delays by 0.3 ns at most against 0.25 ns
+# at tt and slow, and took a quarter of the CPU time (13 s against 43 to 52 s)
+PRECHARGE_STEP = 1e-9
+
+# The curve is kept on a 1 ns grid (0.05 mV of interpolation error on the RC
+# charge) up to 1 mV short of VDD, and must come within 20 mV of it before pre falls
+CURVE_STEP = 1e-9
+CURVE_GAP = 1e-3
+CURVE_SHORT = 20e-3
+CURVE_START_V = 0.005
+
+# Periods at which the bench prints the curve, as the logic's 4-cycle precharge at 62.5 MHz
+PRINT_PERIOD = 16e-9
+PRINT_PERIODS = 4
 
 # DC sweeps, and the small-signal frequency of the capacitance
 SWEEP_POINTS = 48
@@ -712,6 +738,112 @@ def window_include(vdd):
                         [f"vvc vc 0 {pwl(points)}"])
 
 
+def precharge_include(vdd):
+    """pre from PRE_AT to the release, then gcal; the loop capacitor as the core has it"""
+    release = PRE_AT + PRECHARGE_TIME
+    edge = LOGIC_EDGE
+    lines = [f"vpre pre_drv 0 {pwl([(0.0, 0.0), (PRE_AT, 0.0), (PRE_AT + edge, vdd), (release, vdd), (release + edge, 0.0)])}",
+             f"rpre pre_drv pre {LOGIC_OHMS}", f"cpre pre 0 {LOGIC_LOAD}",
+             f"vgcal gcal_drv 0 {pwl([(0.0, 0.0), (release, 0.0), (release + edge, vdd)])}",
+             f"rgcal gcal_drv gcal {LOGIC_OHMS}", f"cgcal gcal 0 {LOGIC_LOAD}"]
+    for name, value in (("track", 0.0), ("bias_en", vdd),
+                        ("trim1", vdd if PRECHARGE_BAND >= 2 else 0.0),
+                        ("trim0", vdd if PRECHARGE_BAND % 2 else 0.0)):
+        lines += logic(name, value)
+    for name, value in gain_bits(calibration.CAL_CODE, vdd):
+        lines += logic(name, value)
+    values = {"vdd": vdd, "half": vdd / 2, "tstep": PRECHARGE_STEP,
+              "tstop": release + DESCENT_LIMIT, "tmax": PRECHARGE_STEP}
+    for rail, (width, length) in loop.loop_capacitor().items():
+        values[f"loop_cap_{rail}_w"] = width
+        values[f"loop_cap_{rail}_l"] = length
+    return include_text(values, lines)
+
+
+def precharge_events(data, vdd):
+    """pre's rise and fall, and each comparator output's first crossing of VDD/2 on
+    the precharge (vc_high's rise, vc_low's fall) and on the descent (vc_high's fall,
+    vc_low's rise); a crossing that is missing stops the bench"""
+    half = vdd / 2
+    t = data["time"]
+    found = {}
+    for name, trace, edge in (("pre_rise", "v(pre)", "rise"), ("release", "v(pre)", "fall")):
+        times = measure.crossings(t, data[trace], half, edge)
+        if times.size == 0:
+            raise RuntimeError(f"precharge run: pre never {'rose' if edge == 'rise' else 'fell'}")
+        found[name] = float(times[0])
+    if found["release"] <= found["pre_rise"]:
+        raise RuntimeError("precharge run: pre fell before it rose")
+    for name, trace, edge, descent in (("high_rise", "v(vc_high)", "rise", False),
+                                       ("low_fall", "v(vc_low)", "fall", False),
+                                       ("high_fall", "v(vc_high)", "fall", True),
+                                       ("low_rise", "v(vc_low)", "rise", True)):
+        times = measure.crossings(t, data[trace], half, edge)
+        lower, upper = (found["release"], math.inf) if descent else (found["pre_rise"], found["release"])
+        times = times[(times > lower) & (times < upper)]
+        if times.size == 0:
+            phase = "on the descent under the calibration sink" if descent else "on the precharge"
+            past = {"rise": "rose", "fall": "fell"}[edge]
+            raise RuntimeError(f"precharge run: {trace[2:-1]} never {past} {phase}")
+        found[name] = float(times[0])
+    return found
+
+
+def precharge_curve(data, events, vdd):
+    """vc against time from pre's rise on a CURVE_STEP grid, until vc is within CURVE_GAP
+    of VDD or pre falls; points where the simulator's noise stalls vc are dropped so the
+    curve rises strictly"""
+    start, release = events["pre_rise"], events["release"]
+    grid = start + np.arange(0.0, release - start, CURVE_STEP)
+    vc = np.interp(grid, data["time"], data["v(vc)"])
+    if abs(vc[0]) > CURVE_START_V:
+        raise RuntimeError(f"precharge run: vc is {vc[0] * 1e3:.1f} mV as pre rises, not 0 V")
+    if vc.max() < vdd - CURVE_SHORT:
+        raise RuntimeError(f"precharge run: vc reached only {vc.max():.4f} V of {vdd} V before "
+                           f"pre fell; lengthen PRECHARGE_TIME")
+    near = np.flatnonzero(vc >= vdd - CURVE_GAP)
+    if near.size:
+        grid, vc = grid[:near[0] + 1], vc[:near[0] + 1]
+    keep = [0]
+    for k in range(1, vc.size):
+        if vc[k] > vc[keep[-1]]:
+            keep.append(k)
+    return grid[keep] - start, vc[keep]
+
+
+def comparator_delays(data, events, trips):
+    """Each output's crossing less the time vc crossed its static trip point
+
+    trips gives the model's trip point of each transition: V_hi for vc_high's rise,
+    V_hi less the hysteresis for its fall, V_lo less the hysteresis for vc_low's
+    rise and V_lo for its fall. The rises of vc_high and falls of vc_low are taken
+    on the precharge, the others on the descent under the calibration sink.
+    """
+    t, vc = data["time"], data["v(vc)"]
+    delays = {}
+    for name, vc_edge, descent in (("high_rise", "rise", False), ("low_fall", "rise", False),
+                                   ("high_fall", "fall", True), ("low_rise", "fall", True)):
+        lower, upper = ((events["release"], math.inf) if descent
+                        else (events["pre_rise"], events["release"]))
+        times = measure.crossings(t, vc, trips[name], vc_edge)
+        times = times[(times > lower) & (times < upper)]
+        if times.size == 0:
+            raise RuntimeError(f"precharge run: vc never crossed {trips[name]:.4f} V "
+                               f"({name.replace('_', ' ')} trip point)")
+        delay = events[name] - float(times[0])
+        if delay < 0:
+            raise RuntimeError(f"precharge run: the {name.replace('_', ' ')} came "
+                               f"{-delay * 1e9:.2f} ns before vc crossed its trip point "
+                               f"{trips[name]:.4f} V")
+        delays[name] = delay
+    return delays
+
+
+def model_trips(v_lo, v_hi, hyst):
+    """The model's trip point of each comparator transition"""
+    return {"high_rise": v_hi, "high_fall": v_hi - hyst, "low_rise": v_lo - hyst, "low_fall": v_lo}
+
+
 def pair_times():
     """Reference edge of each pair, the untimed ones first"""
     count = UNTIMED_PAIRS + len(DETECTOR_OFFSETS_PS)
@@ -950,6 +1082,20 @@ def window_run(setup):
     return figures
 
 
+def precharge_run(setup):
+    """Traces of the precharge and descent, and the outputs' crossings"""
+    folder, _ = run_bench(setup, "model_precharge.sp", precharge_include(setup.vdd))
+    data = rawfile.read(folder / "precharge.raw")
+    events = precharge_events(data, setup.vdd)
+    after = [float(np.interp(events["pre_rise"] + k * PRINT_PERIOD, data["time"], data["v(vc)"]))
+             for k in range(1, PRINT_PERIODS + 1)]
+    print(f"precharge from 0 V: vc {', '.join(f'{v:.3f}' for v in after)} V after 1 to "
+          f"{PRINT_PERIODS} periods of {PRINT_PERIOD * 1e9:.0f} ns; vc_high rose "
+          f"{(events['high_rise'] - events['pre_rise']) * 1e9:.1f} ns and vc_low fell "
+          f"{(events['low_fall'] - events['pre_rise']) * 1e9:.1f} ns after pre", flush=True)
+    return data, events
+
+
 def measure_corner(setup):
     """Every block figure of the corner, two ngspice processes at most
 
@@ -961,7 +1107,8 @@ def measure_corner(setup):
         jobs.update({f"line{band}": pool.submit(line_run, setup, band) for band in LINE_LEVELS})
         jobs["top"] = pool.submit(top_run, setup)
         for name, run in (("bias", bias_run), ("gain", gain_run), ("pfd", pfd_run),
-                          ("node", node_run), ("window", window_run)):
+                          ("node", node_run), ("window", window_run),
+                          ("precharge", precharge_run)):
             jobs[name] = pool.submit(run, setup)
 
         # Stop at the first failure rather than after every run
@@ -1028,6 +1175,12 @@ def build_params(setup, runs, header, calibrated=True):
                   + (v_lo - need(window, "v_lo_fall", "window")))
     track = 0.5 * ((need(window, "v_hi_track", "window") - v_hi)
                    + (v_lo - need(window, "v_lo_track", "window")))
+    hyst = max(hyst, 0.0)
+
+    # Precharge from 0 V, and the output delays against the model's own trip points
+    trace, events = runs["precharge"]
+    precharge_t, precharge_vc = precharge_curve(trace, events, vdd)
+    delays = comparator_delays(trace, events, model_trips(v_lo, v_hi, hyst))
 
     _, lag = runs[f"line{LAG_BAND}"]
     shares, offset, change = lag
@@ -1044,9 +1197,10 @@ def build_params(setup, runs, header, calibrated=True):
     }
     return tekmel_model.Params(
         delay=delay, icp_vc=icp_vc, icp_up=icp_up, icp_dn=icp_dn, leak_a=leak_a, cap_f=cap,
-        reset_s=0.5 * (reset_up + reset_dn), v_lo=v_lo, v_hi=v_hi, hyst_v=max(hyst, 0.0),
+        reset_s=0.5 * (reset_up + reset_dn), v_lo=v_lo, v_hi=v_hi, hyst_v=hyst,
         track_v=max(track, 0.0), v0=KNEE * vdd, vdd=vdd, lag=lag_list,
-        detector_error_s=errors, detector_width_s=widths, header=header, extra=extra,
+        detector_error_s=errors, detector_width_s=widths, precharge_t_s=precharge_t,
+        precharge_vc=precharge_vc, comparator_delay_s=delays, header=header, extra=extra,
         **calibration_fields)
 
 
@@ -1415,6 +1569,13 @@ def report_params(params):
         "lag_first_pct": 100 * params.lag[0],
         "lag_second_pct": 100 * params.lag[1] if len(params.lag) > 1 else 100.0,
     }
+    if params.has_precharge():
+        for k in range(1, PRINT_PERIODS + 1):
+            lines[f"precharge_{k}x{PRINT_PERIOD * 1e9:.0f}ns_v"] = params.precharged(0.0, k * PRINT_PERIOD)
+        lines["high_rise_after_pre_ns"] = 1e9 * (params._precharge_time(params.v_hi)
+                                                 + params.comparator_delay("high_rise"))
+        for name in tekmel_model.TRANSITIONS:
+            lines[f"{name}_ns"] = params.comparator_delay(name) * 1e9
     for key, value in lines.items():
         print(f"{key} = {value:.6g}")
 

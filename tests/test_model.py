@@ -27,6 +27,23 @@ def linear_params(slope=-12.5e-9, at_vdd=10e-9, icp=15e-6, cap=3e-12, lag=(1.0,)
                      v0=0.3, vdd=VDD, lag=list(lag), header="test")
 
 
+# A precharge that is an exponential of known time constant, on a fine grid
+TAU = 20e-9
+NO_DELAY = dict.fromkeys(tm.TRANSITIONS, 0.0)
+
+
+def exponential_curve(tau=TAU, end=8, step=0.05e-9):
+    t = np.arange(0.0, end * tau, step)
+    return t, VDD * (1 - np.exp(-t / tau))
+
+
+def with_precharge(params, tau=TAU, end=8, **delays):
+    params.precharge_t_s, params.precharge_vc = exponential_curve(tau, end)
+    params.comparator_delay_s = dict(NO_DELAY, **delays)
+    params.check()
+    return params
+
+
 def run(loop, cycles, band, run_high=True, pre=False, track=False):
     return [loop.cycle(pre=pre, run=run_high, track=track, trim=band) for _ in range(cycles)]
 
@@ -126,12 +143,110 @@ def test_late_start_swallows_the_wrong_edge():
 
 
 def test_precharge_and_window_comparator():
-    params = linear_params()
+    params = with_precharge(linear_params())
     loop = tm.Loop(params, 1 / 20e-9, 0.1, 0.0)
     first = loop.cycle(pre=False, run=False, track=False, trim=1)
     assert first.vc_low and not first.vc_high
-    charged = loop.cycle(pre=True, run=False, track=False, trim=1)
-    assert charged.vc == VDD and charged.vc_high and not charged.vc_low
+    charged = run(loop, 4, band=1, run_high=False, pre=True)[-1]
+    start = -TAU * math.log(1 - 0.1 / VDD)
+    assert charged.vc == pytest.approx(VDD * (1 - math.exp(-(start + 80e-9) / TAU)), abs=2e-6)
+    assert charged.vc_high and not charged.vc_low
+
+
+@pytest.mark.parametrize("vc0", [0.0, VDD * (1 - math.exp(-1))])
+def test_precharge_follows_the_curve_from_the_present_vc(vc0):
+    params = with_precharge(linear_params())
+    period = 16e-9
+    loop = tm.Loop(params, 1 / period, vc0, 0.0)
+    start = -TAU * math.log(1 - vc0 / VDD)
+    for n in range(1, 6):
+        cycle = loop.cycle(pre=True, run=False, track=False, trim=3)
+        expected = VDD * (1 - math.exp(-(start + n * period) / TAU))
+        print(f"period {n}: vc {cycle.vc:.6f} V, expected {expected:.6f} V")
+        assert cycle.vc == pytest.approx(expected, abs=2e-6)
+
+
+def test_precharge_beyond_the_curve_approaches_vdd_at_the_last_slope():
+    # The curve stops at 3 tau; six periods of one tau must reach VDD (1 - e^-6)
+    params = with_precharge(linear_params(), end=3)
+    loop = tm.Loop(params, 1 / TAU, 0.0, 0.0)
+    cycles = run(loop, 6, band=3, run_high=False, pre=True)
+    vc = [c.vc for c in cycles]
+    print(f"vc {np.round(vc, 6)} V, curve ends at {params.precharge_vc[-1]:.6f} V")
+    assert vc[-1] > params.precharge_vc[-1] and all(v < VDD for v in vc)
+    assert vc[-1] == pytest.approx(VDD * (1 - math.exp(-6)), abs=20e-6)
+    assert tm.Loop(params, 1 / TAU, VDD, 0.0).cycle(True, False, False, 3).vc == VDD
+
+
+def test_loop_without_a_precharge_curve_refuses_pre():
+    params = linear_params()
+    assert not params.has_precharge()
+    loop = tm.Loop(params, 1 / 20e-9, 0.1, 0.0)
+    loop.cycle(pre=False, run=True, track=False, trim=1)
+    with pytest.raises(tm.ParamsError, match="precharge"):
+        loop.cycle(pre=True, run=False, track=False, trim=1)
+    with pytest.raises(tm.ParamsError):
+        params.precharged(0.3, 16e-9)
+
+
+def first_high(params, period=16e-9, cycles=6):
+    """Index of the first precharge period from 0 V at whose end vc_high reads high"""
+    loop = tm.Loop(params, 1 / period, 0.0, 0.0)
+    highs = [loop.cycle(pre=True, run=False, track=False, trim=3).vc_high for _ in range(cycles)]
+    return highs.index(True)
+
+
+def test_comparator_delay_moves_vc_high_by_one_period_at_a_boundary():
+    params = with_precharge(linear_params())
+    period = 16e-9
+    crossed = -TAU * math.log(1 - params.v_hi / VDD)
+    left = period - crossed
+    assert 0 < left < period
+    print(f"vc crosses V_hi {crossed * 1e9:.3f} ns into the first period")
+    assert first_high(params) == 0
+    for extra_periods in range(3):
+        for side, expected in ((-0.1e-9, extra_periods), (0.1e-9, extra_periods + 1)):
+            params.comparator_delay_s = dict(NO_DELAY, high_rise=left + extra_periods * period + side)
+            params.check()
+            assert first_high(params) == expected, (extra_periods, side)
+
+
+def test_swapped_rise_and_fall_delays_differ():
+    fast_rise = with_precharge(linear_params(), high_rise=2e-9, high_fall=30e-9)
+    slow_rise = with_precharge(linear_params(), high_rise=30e-9, high_fall=2e-9)
+    print(f"vc_high first high in period {first_high(fast_rise)} and {first_high(slow_rise)}")
+    assert (first_high(fast_rise), first_high(slow_rise)) == (0, 2)
+
+    # The calibration counts from vc_high's fall to vc_low's rise, so the delays of
+    # those two transitions move the count, and their twins do not
+    plain = tm.calibrate(sink_params(1.0e-6), 62.5e6)[0]
+    late_low = tm.calibrate(with_precharge(sink_params(1.0e-6), low_rise=40e-9), 62.5e6)[0]
+    twin = tm.calibrate(with_precharge(sink_params(1.0e-6), low_fall=40e-9), 62.5e6)[0]
+    print(f"count {plain}, {late_low} with vc_low's rise 40 ns late, {twin} with its fall")
+    assert late_low in (plain + 2, plain + 3) and twin == plain
+
+
+def test_delayed_output_passes_only_a_state_that_holds_past_its_delay():
+    output = tm.DelayedOutput(False, rise_s=10e-9, fall_s=4e-9)
+    output.set(True, 0.0)
+    assert not output.settle(9.999e-9) and output.settle(10.001e-9)
+
+    # An excursion shorter than the delay never reaches the output
+    output.set(False, 20e-9)
+    output.set(True, 23e-9)
+    assert output.settle(40e-9)
+    output.set(False, 50e-9)
+    assert output.settle(53.999e-9) and not output.settle(54.001e-9)
+
+
+def test_comparator_keeps_its_hysteresis_with_delays():
+    params = with_precharge(linear_params(), high_rise=5e-9, high_fall=5e-9, low_rise=5e-9,
+                            low_fall=5e-9)
+    loop = tm.Loop(params, 1 / 20e-9, 0.60, 0.0)
+    assert loop.cycle(pre=False, run=False, track=False, trim=1).vc_high
+    for vc, high in ((0.555, True), (0.545, False), (0.555, False), (0.565, True)):
+        loop.vc = vc
+        assert loop.cycle(pre=False, run=False, track=False, trim=1).vc_high == high, vc
 
 
 def test_hysteresis_holds_the_comparator():
@@ -388,8 +503,8 @@ def test_leakage_slows_the_calibration_with_its_sign():
 
 
 def test_loop_falls_at_the_sink_while_gcal_is_high():
-    params = sink_params(1.0e-6)
-    loop = tm.Loop(params, 62.5e6, 0.3, 0.0)
+    params = with_precharge(sink_params(1.0e-6))
+    loop = tm.Loop(params, 62.5e6, VDD, 0.0)
     loop.cycle(pre=True, run=False, track=False, trim=3)
     assert loop.vc == VDD
     first = loop.cycle(pre=False, run=False, track=False, trim=3, gcal=1)
@@ -401,25 +516,53 @@ def test_loop_falls_at_the_sink_while_gcal_is_high():
     assert held.vc == second.vc
 
 
-def test_sequencer_count_matches_calibrate():
+def sequencer_calibration(params, f_ref, vc0):
+    """Count and code of the sequencer's first calibration through the loop model"""
     from model import sequencer
 
+    loop = tm.Loop(params, f_ref, vc0, 0.0)
+    seq = sequencer.Sequencer()
+    controls = seq.controls
+    for _ in range(600):
+        cycle = loop.cycle(controls.pre, controls.run, controls.track, controls.trim,
+                           gcal=controls.gcal, gain=controls.gain)
+        controls = seq.step(cycle)
+        if seq.state in ("pre", "cal_fail"):
+            break
+    return seq.measured, seq.code
+
+
+def test_sequencer_count_matches_calibrate():
+    # From VDD the precharge holds vc there, so the descent is calibrate()'s own; from
+    # lower the precharge ends below VDD, which moves the crossings against the edges
+    params = tm.nominal()
     for f_ref in (40e6, 50e6, 62.5e6):
-        params = tm.nominal()
         expected = tm.calibrate(params, f_ref)
-        loop = tm.Loop(params, f_ref, 0.3, 0.0)
-        seq = sequencer.Sequencer()
-        controls = seq.controls
-        seq._set_controls()
-        for _ in range(600):
-            cycle = loop.cycle(controls.pre, controls.run, controls.track, controls.trim,
-                               gcal=controls.gcal, gain=controls.gain)
-            controls = seq.step(cycle)
-            if seq.state == "pre":
-                break
-        print(f"{f_ref / 1e6:.1f} MHz: sequencer count {seq.measured} code {seq.code}, "
+        from_vdd = sequencer_calibration(params, f_ref, params.vdd)
+        from_low = sequencer_calibration(params, f_ref, 0.3)
+        print(f"{f_ref / 1e6:.1f} MHz: sequencer {from_vdd} from VDD, {from_low} from 0.3 V, "
               f"calibrate {expected}")
-        assert (seq.measured, seq.code) == expected[:2] and not expected[2]
+        assert from_vdd == expected[:2] and not expected[2]
+        assert abs(from_low[0] - expected[0]) <= 1
+
+
+def test_sequencer_count_matches_calibrate_with_the_tests_own_delays():
+    params = with_precharge(sink_params(1.0e-6), high_fall=30e-9, low_rise=45e-9)
+    for f_ref in (40e6, 62.5e6):
+        expected = tm.calibrate(params, f_ref)
+        found = sequencer_calibration(params, f_ref, VDD)
+        print(f"{f_ref / 1e6:.1f} MHz: sequencer {found}, calibrate {expected}")
+        assert found == expected[:2] and not expected[2]
+
+
+def test_calibration_delay_of_a_period_adds_one_count():
+    period = 1 / 62.5e6
+    plain = tm.calibrate(with_precharge(sink_params(1.0e-6)), 62.5e6)[0]
+    both = tm.calibrate(with_precharge(sink_params(1.0e-6), high_fall=period, low_rise=period),
+                        62.5e6)[0]
+    later = tm.calibrate(with_precharge(sink_params(1.0e-6), low_rise=period), 62.5e6)[0]
+    print(f"count {plain}, {both} with both delays of a period, {later} with vc_low's alone")
+    assert both == plain and later == plain + 1
 
 
 def test_sequencer_recalibrates_after_a_loss():
@@ -444,7 +587,7 @@ def test_forced_gain_skips_the_calibration():
     from model import sequencer
 
     params = tm.nominal()
-    start = sequencer.wake_up(params, 62.5e6, 0.3, 0.0)
+    start = sequencer.wake_up(params, 62.5e6, params.vdd, 0.0)
     forced = sequencer.Sequencer(forced_gain=5)
     forced._set_controls()
     assert forced.controls.gain == 5
@@ -511,3 +654,67 @@ def test_nominal_parameters_come_from_the_model_bench():
     assert "model_bench" in params.header and "tt" in params.header
     count, code, fail = tm.calibrate(params, 62.5e6)
     assert not fail and cal.thresholds()[0] <= count < cal.thresholds()[-1]
+
+
+def garble(params, field, value):
+    if field in ("precharge_t_s", "precharge_vc"):
+        setattr(params, field, value(np.asarray(getattr(params, field))))
+    else:
+        params.comparator_delay_s = value(dict(params.comparator_delay_s))
+    return params
+
+
+@pytest.mark.parametrize("field, value", [
+    ("precharge_vc", lambda v: v[::-1]),
+    ("precharge_vc", lambda v: np.concatenate([v[:10], v[9:-1]])),
+    ("precharge_vc", lambda v: v + 0.1),
+    ("precharge_vc", lambda v: v * 0.4),
+    ("precharge_vc", lambda v: v * 1.1),
+    ("precharge_vc", lambda v: v[:-1]),
+    ("precharge_vc", lambda v: np.where(np.arange(v.size) == 5, np.nan, v)),
+    ("precharge_t_s", lambda t: t + 1e-9),
+    ("precharge_t_s", lambda t: t[::-1]),
+    ("precharge_t_s", lambda t: None),
+    ("precharge_vc", lambda v: None),
+    ("comparator_delay_s", lambda d: dict(d, high_rise=-1e-9)),
+    ("comparator_delay_s", lambda d: dict(d, low_fall=float("nan"))),
+    ("comparator_delay_s", lambda d: {k: x for k, x in d.items() if k != "low_rise"}),
+    ("comparator_delay_s", lambda d: dict(d, track_rise=1e-9)),
+    ("comparator_delay_s", lambda d: None),
+])
+def test_garbled_or_missing_precharge_fields_fail(field, value):
+    params = garble(with_precharge(linear_params()), field, value)
+    with pytest.raises(tm.ParamsError):
+        params.check()
+
+
+def test_precharge_fields_round_trip_and_old_files_load_without_them(tmp_path):
+    params = with_precharge(linear_params(), high_rise=20e-9, low_rise=48e-9)
+    path = tmp_path / "params.json"
+    params.save(path)
+    again = tm.Params.load(path)
+    assert again.comparator_delay_s == params.comparator_delay_s
+    assert again.precharged(0.0, 16e-9) == params.precharged(0.0, 16e-9)
+
+    data = params.to_json()
+    for key in ("precharge_t_s", "precharge_vc", "comparator_delay_s"):
+        del data[key]
+    old = tm.Params.from_json(data)
+    assert not old.has_precharge() and old.comparator_delay("high_rise") == 0.0
+    with pytest.raises(tm.ParamsError):
+        tm.Loop(old, 62.5e6, 0.0, 0.0).cycle(pre=True, run=False, track=False, trim=3)
+
+
+@pytest.mark.parametrize("name", ["params_precharge_falling.json",
+                                  "params_precharge_without_delays.json"])
+def test_garbled_precharge_file_fails(name):
+    with pytest.raises(tm.ParamsError, match="precharge"):
+        tm.Params.load(CASES / name)
+
+
+def test_nominal_parameters_carry_a_precharge_from_0_v():
+    params = tm.nominal()
+    assert params.has_precharge()
+    assert params.precharge_t_s[0] == 0 and abs(params.precharge_vc[0]) < 5e-3
+    assert params.v_hi < params.precharge_vc[-1] <= params.vdd
+    assert all(params.comparator_delay(name) > 0 for name in tm.TRANSITIONS)

@@ -1,5 +1,6 @@
 """Model bench measurements and starts"""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -615,3 +616,125 @@ def test_a_failed_deck_is_retried_once_with_the_right_change():
     retry = mb.retried_include(dc, "Warning: source stepping failed")
     assert mb.SOURCE_STEPPING not in retry[1] and ".param vdd=1.2" in retry[1]
     assert mb.retried_include(retry[1], "Warning: source stepping failed") is None
+
+
+# Precharge run
+TRIPS = mb.model_trips(v_lo=0.39, v_hi=0.55, hyst=0.012)
+OUTPUT_DELAYS = {"high_rise": 15.6e-9, "low_fall": 13.4e-9, "high_fall": 43.1e-9,
+                 "low_rise": 48.0e-9}
+
+
+def precharge_trace(vdd=1.2, tau=25e-9, pre_at=2e-9, release=302e-9, slope=-0.3e6,
+                    delays=OUTPUT_DELAYS, stop=None, step=0.25e-9, ramp=1e-9):
+    """vc from 0 V by an exponential precharge, then a straight descent, and the two
+    outputs that follow their trip points behind the given delays"""
+    v_release = vdd * (1 - math.exp(-(release - pre_at) / tau))
+    at_low = release + (TRIPS["low_rise"] - v_release) / slope
+    stop = at_low + 200e-9 if stop is None else stop
+    t = np.arange(0.0, stop, step)
+    rising = vdd * (1 - np.exp(-np.maximum(t - pre_at, 0.0) / tau))
+    vc = np.where(t < release, rising, v_release + slope * (t - release))
+
+    def up(v):
+        return pre_at - tau * math.log(1 - v / vdd)
+
+    def down(v):
+        return release + (v - v_release) / slope
+
+    def step_at(event, rise=True):
+        level = np.clip((t - event) / ramp + 0.5, 0.0, 1.0)
+        return vdd * (level if rise else 1 - level)
+
+    high = step_at(up(TRIPS["high_rise"]) + delays["high_rise"]) \
+        * (1 - step_at(down(TRIPS["high_fall"]) + delays["high_fall"]) / vdd)
+    low = step_at(up(TRIPS["low_fall"]) + delays["low_fall"], rise=False) \
+        + step_at(down(TRIPS["low_rise"]) + delays["low_rise"])
+    pre = step_at(pre_at) * (1 - step_at(release) / vdd)
+    return {"time": t, "v(vc)": vc, "v(vc_high)": high, "v(vc_low)": low, "v(pre)": pre}
+
+
+def test_precharge_run_gives_the_curve_and_the_delays():
+    vdd, tau = 1.2, 25e-9
+    data = precharge_trace(vdd, tau)
+    events = mb.precharge_events(data, vdd)
+    assert events["pre_rise"] == pytest.approx(2e-9, abs=1e-12)
+    assert events["release"] == pytest.approx(302e-9, abs=1e-12)
+    delays = mb.comparator_delays(data, events, TRIPS)
+    print({name: round(d / NS, 4) for name, d in delays.items()})
+    for name, delay in OUTPUT_DELAYS.items():
+        assert delays[name] == pytest.approx(delay, abs=5 * PS), name
+
+    t, vc = mb.precharge_curve(data, events, vdd)
+    assert t[0] == 0 and abs(vc[0]) < 1e-3
+    assert np.all(np.diff(t) > 0) and np.all(np.diff(vc) > 0)
+    assert vc[-1] >= vdd - mb.CURVE_GAP > vc[-2]
+    law = vdd * (1 - np.exp(-t / tau))
+    assert np.max(np.abs(vc - law)) < 0.1e-3
+
+
+def test_precharge_curve_drops_a_stall_so_it_rises_strictly():
+    vdd = 1.2
+    data = precharge_trace(vdd)
+    events = mb.precharge_events(data, vdd)
+    t = data["time"]
+    stalled = (t > 40e-9) & (t < 43e-9)
+    data["v(vc)"] = np.where(stalled, np.interp(40e-9, t, data["v(vc)"]), data["v(vc)"])
+    times, vc = mb.precharge_curve(data, events, vdd)
+    assert np.all(np.diff(vc) > 0)
+    assert times.size < mb.precharge_curve(precharge_trace(vdd), events, vdd)[0].size
+
+
+@pytest.mark.parametrize("cut, message", [
+    ("low_rise", "vc_low never rose on the descent"),
+    ("high_fall", "vc_high never fell on the descent"),
+])
+def test_precharge_run_without_a_crossing_fails(cut, message):
+    vdd = 1.2
+    full = precharge_trace(vdd)
+    events = mb.precharge_events(full, vdd)
+    data = precharge_trace(vdd, stop=events[cut] - 5e-9)
+    with pytest.raises(RuntimeError, match=message):
+        mb.precharge_events(data, vdd)
+
+
+def test_precharge_run_without_the_rise_of_vc_high_fails():
+    vdd = 1.2
+    data = precharge_trace(vdd)
+    data["v(vc_high)"] = np.zeros_like(data["time"])
+    with pytest.raises(RuntimeError, match="vc_high never rose on the precharge"):
+        mb.precharge_events(data, vdd)
+
+
+def test_an_output_ahead_of_its_trip_point_fails():
+    vdd = 1.2
+    data = precharge_trace(vdd)
+    events = mb.precharge_events(data, vdd)
+    late = dict(TRIPS, high_rise=TRIPS["high_rise"] + 0.5)
+    with pytest.raises(RuntimeError, match="before vc crossed"):
+        mb.comparator_delays(data, events, late)
+    beyond = dict(TRIPS, low_rise=-0.1)
+    with pytest.raises(RuntimeError, match="never crossed"):
+        mb.comparator_delays(data, events, beyond)
+
+
+@pytest.mark.parametrize("tau, offset, message", [(150e-9, 0.0, "lengthen PRECHARGE_TIME"),
+                                                  (25e-9, 0.02, "not 0 V")])
+def test_a_short_precharge_or_one_not_from_0_v_fails(tau, offset, message):
+    vdd = 1.2
+    data = precharge_trace(vdd, tau=tau)
+    data["v(vc)"] = data["v(vc)"] + offset
+    events = mb.precharge_events(data, vdd)
+    with pytest.raises(RuntimeError, match=message):
+        mb.precharge_curve(data, events, vdd)
+
+
+def test_precharge_include_drives_pre_then_gcal_and_reads_the_loop_capacitor():
+    from tekmel import loop
+
+    text = mb.precharge_include(1.14)
+    release = mb.PRE_AT + mb.PRECHARGE_TIME
+    assert f"{release:.6e} 1.14" in text and f"{release + mb.LOGIC_EDGE:.6e} 0" in text
+    assert "rgcal gcal_drv gcal 2000" in text
+    for rail, (width, length) in loop.loop_capacitor().items():
+        assert f".param loop_cap_{rail}_w={width:.6g}" in text
+    assert ".csparam half=0.57" in text
