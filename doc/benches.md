@@ -193,7 +193,7 @@ The counted cycles start at the first tap 0 edge after run rises, as in the loop
 
 ## Model bench
 
-`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on seven plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration. The DC decks go straight to source stepping for their operating points, and one that fails is run once more with gmin stepping.
+`python3 -m tekmel.model_bench --corner tt` (`make model`, sign-off bench `model`) measures one corner's blocks on eight plain decks of `benches/` and then runs the model. Each deck reads `header.spice`, `cells.spice` and an include named after it (`model_line.inc` for `model_line.sp`), which the bench writes beside it in a separate folder. The pump runs first and alone, so that a missing calibration sink stops the bench before the long runs start, and the other runs follow, two side by side at most. A transient that stops on a collapsed time step is run once more with gear integration. The DC decks go straight to source stepping for their operating points, and one that fails is run once more with gmin stepping.
 
 | Deck | What it gives |
 |---|---|
@@ -204,8 +204,9 @@ The counted cycles start at the first tap 0 edge after run rises, as in the loop
 | `benches/model_node.sp` | Leakage of vc in the idle core (DC) and the capacitance on vc (AC at 1 MHz) |
 | `benches/model_pfd.sp` | UP less DN gate width of one detector and pump for pairs of edges -200 to +200 ps apart, and the reset pulse |
 | `benches/model_window.sp` | Trip points, hysteresis and the track widening on slow ramps |
+| `benches/model_precharge.sp` | vc against time from 0 V with pre raised through the logic's drive, on the path of `benches/cal.sp` (both loop capacitors read from `cells/tekmel_core.spice`, PFD held reset, band 3, code 8), then a descent under the calibration sink until vc_low rises. Gives the precharge curve and the comparator's four output delays against the trip points of `model_window.sp`: vc_high's rise and vc_low's fall on the precharge, vc_high's fall and vc_low's rise on the descent. A missing crossing stops the bench (`doc/model.md`, Precharge and comparator delays) |
 
-The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap_pf, leak_na, reset_ps, v_lo_v, v_hi_v, hyst_mv, track_mv, lag_first_pct, lag_second_pct) and saves them as `params.json` in its folder. The model part then prints these figures.
+The bench prints the measured parameters (icp_up_vlo_ua, icp_dn_vlo_ua, loop_cap_pf, leak_na, reset_ps, v_lo_v, v_hi_v, hyst_mv, track_mv, lag_first_pct, lag_second_pct, precharge_1x16ns_v to precharge_4x16ns_v, high_rise_after_pre_ns, high_rise_ns, high_fall_ns, low_rise_ns, low_fall_ns) and saves them as `params.json` in its folder. The model part then prints these figures.
 
 | Figure | Meaning |
 |---|---|

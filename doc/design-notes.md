@@ -678,3 +678,26 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 **The line's delay follows VDD.** The supply bench (`make supply`) on the design with the whole loop capacitor to vss (commit 95dc957, schematic views, tt) found band 2 with the lock point at 0.4848 V and a running delay of 15.956 ns. With vc held on its capacitor the delay rose by 363 ps for +20 mV and fell by 331 ps for -20 mV, so delay_per_vdd read 1.37 (up) and 1.25 (down) % of delay for each % of VDD, against 0.1. The bench took 18.2 CPU-minutes (5.9 for the band search, 12.3 for the three stepped runs), over the 3 CPU-minutes that the plan gives it.
 
 **Split and what was run on it.** The loop capacitor is now 2.56 pF to vss and 1.70 pF to vdd (0.4 of the total, near vc/VDD at the tt lock point), with the same 4.26 pF in all, and the calibration deck carries both halves. The loop bench at tt on the split (`signoff sim ... loop --corner tt`, commit b43b764, extracted combiner) locked in band 2 at code 10 (count 36) with spe_ps 0.149, dj_pp_ps 14.84, power_mw 5.87, spur_dbc -49.2 and step_error_pct 3.01, the figures of the design before the split, in 38.2 CPU-minutes. Not run on the split: the supply bench at any corner, the ripple bench, and the lock plot, so the share x = 0.4 has not been checked against the 0.1 %/% aim.
+
+## Precharge against the synchronised vc_high
+
+**Instant precharge in the model.** At slow (ss, 1.14 V, 125 °C, wcs) and 62.5 MHz a wake-up from vc = 0 V ends in cal_fail. The pump's 1 µm precharge switch lifts the 4.26 pF only to 0.784 V in the logic's four precharge cycles, and vc_high rises 60.8 ns after pre. The first calibration cycle reads vc_high as the synchroniser took it at the third precharge edge, 48 ns after pre rose, sees it low, takes it as fallen and counts from the top of the precharge to 64, code 15 and cal_fail. The loop model hid this, because `Loop.cycle()` set vc to VDD at once while pre was high and its window comparator, read at each period's end, had no delay. The model bench now measures the precharge curve and the comparator's four delays on `benches/model_precharge.sp`, and the model follows them (`doc/model.md`, Precharge and comparator delays). A parameter set without the curve refuses a cycle with pre high.
+
+**The fault at slow.** `python3 -m tekmel.model_bench --corner slow --out build/model/slow` on commit 1b16e45, with the present sequencer (`model/sequencer.py`, the copy of `rtl/tekmel_ctrl.sv`), read false_locks 8, cal_fails 8, harmonic_locks 0, no_locks 0 and lock_time_us 22.21, which is the 1,200 periods that a failed start counts. The bench of commit 38f1258, just before, read false_locks 0 and lock_time_us 5.375 on the same block figures. The other figures did not move: bw_min_mhz 1.70, bw_max_mhz 2.46, peaking_db 0, fit_residual_ps 0.139, counts 44 and 28 (codes 12 and 7) at 62.5 and 40 MHz. The failed starts, each in band 3 at code 15 with no trial, were:
+
+| Start | Reference | vc0 | Thresholds |
+|---|---|---|---|
+| 11 | 62.500 MHz | 0.122 V | -10/+10 mV |
+| 44 | 62.067 MHz | 0.073 V | random |
+| 53 | 54.029 MHz | 0.050 V | random |
+| 56 | 60.639 MHz | 0.120 V | random |
+| 62 | 59.184 MHz | 0.099 V | random |
+| 103 | 57.292 MHz | 0.067 V | random |
+| 176 | 56.506 MHz | 0.054 V | random |
+| 188 | 61.171 MHz | 0.046 V | random |
+
+`sequencer.wake_up` on the saved slow parameters from vc0 = 0 V locked at 40 MHz (band 1, code 7, 5.45 µs) and ended in cal_fail at 50, 55 and 62.5 MHz (code 15, no trial). A start fails when vc_high, the curve's time to V_hi plus its 19.5 ns delay, comes after three periods: below 9 mV of vc0 at 50 MHz, 93 mV at 56 MHz and 165 mV at 62.5 MHz, and at no vc0 below 49.8 MHz. About 4 % of starts uniform over 40 to 62.5 MHz and 0 V to VDD fall there, which is the 8 of 200 above. An earlier estimate of 2 of 200 with a model of the same kind was not reproduced. The logic is not changed here.
+
+**At tt.** `make nominal` on commit 1b16e45 read false_locks 0, lock_time_us 5.10 (4.90 on the bench of commit 38f1258) and the same bandwidths, counts and codes. Its parameters equal that earlier bench's in every field but the three new ones. Against the `model/nominal_tt.json` that was checked in, leak_a (21.65 to 21.19 pA), cap_f (4.4539 to 4.4546 pF) and the low end of the leakage range moved, and the earlier bench reads the new values too, so they moved before commit 38f1258. The logic bench on the new nominal parameters (`make logic`, commit 1b16e45) read failures 0, cases 24 and reset_unknowns 0. At tt vc_high rises 42.1 ns after pre from 0 V, inside the 48 ns.
+
+**Cost.** The model bench took 6.17 CPU-minutes at tt and 5.79 at slow on commit 1b16e45, against 6.64 and 5.69 on commit 38f1258, with up to two other benches running beside it on the 8 cores. The precharge deck took 11 to 13 s of analysis. A step cap of 0.25 ns took 43 to 52 s and moved the four delays by 0.3 ns at most, so the deck runs at 1 ns. The model part alone (`--params`) went from 0.28 to 0.31 CPU-minutes at slow.
