@@ -1,12 +1,13 @@
 # Tekmel
 
 CORNER ?= tt
+F_REF ?= 62.5e6
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 BLOCKS = bias vic delay_line vic_line combiner pfd cp window outbuf
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple supply layout layout-plot datasheet $(addprefix bench-,$(BLOCKS))
+.PHONY: setup main loop loop-40mhz loop-behavioural tables unit signoff test clean logic lint flow range bias-path model nominal tuning lock-plot noise noise-plot skew mismatch cell-mismatch ripple supply layout layout-plot datasheet wake $(addprefix bench-,$(BLOCKS))
 
 # Run the closed loop at one corner
 main: setup loop
@@ -24,6 +25,10 @@ loop-behavioural:
 # Run the closed loop with 20 mV of 1 MHz ripple on the supply, at typical alone
 ripple:
 	$(PYTHON) -m tekmel.ripple_bench --corner tt
+
+# Wake the count path up under the co-simulated control logic, from 0 V and from a loss
+wake:
+	$(PYTHON) -m tekmel.wake_bench --corner $(CORNER) --f-ref $(F_REF)
 
 # Regenerate the device tables
 tables:

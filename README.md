@@ -100,6 +100,7 @@ CI runs `.ci/run`, which calls `make test`.
 | `make ripple`, `make supply` | The loop under supply ripple at tt (55 CPU-minutes, too long for sign-off), and delay_per_vdd at `CORNER` |
 | `make skew`, `make layout`, `make layout-plot` | The combiner skew bench, `build/gds/combiner.gds`, and its picture |
 | `make logic`, `make lint`, `make flow` | The logic bench, lint and synthesis, and the OpenROAD flow |
+| `make wake` | The wake-up calibration on transistors under the co-simulated logic, at `CORNER` and `F_REF` |
 | `make bench-NAME` | One block bench of `benches/` (bias, vic, delay_line, vic_line, combiner, pfd, cp, window, outbuf) |
 | `make tables` | The gm/ID and delay tables, written to `build/tables` (the committed copies are in `tables/`) |
 | `make tuning`, `make lock-plot` | The tuning curves and the lock plot in `doc/img/` |

@@ -13,6 +13,7 @@ Every bench is a Python module of `tekmel/` that copies plain ngspice decks of `
 | `python3 -m tekmel.skew_bench` | `--corner`, `--out` |
 | `python3 -m tekmel.mismatch_bench` | `--corner`, `--out`. By hand it runs without mismatch, on the schematics |
 | `python3 -m tekmel.logic_bench` | None. It works in `build/logic` |
+| `python3 -m tekmel.wake_bench` | `--corner`, `--out`, `--f-ref HZ` (40e6 to 62.5e6, 62.5e6 by default) |
 | `python3 -m tekmel.flow` | None. It works in `build/flow` and runs OpenROAD on 2 threads |
 | `python3 -m tekmel.bench benches/DECK.sp` | `--corner`, `--out`. This runs any block deck, among them `benches/driver.sp` and `benches/pulse.sp`, which have no make target |
 
@@ -221,6 +222,27 @@ Sign-off runs the model bench at every corner and holds its figures to the lock 
 ## Logic bench
 
 `python3 -m tekmel.logic_bench` (`make logic`, sign-off bench `logic`) runs the Icarus reset test and then 17 cocotb cases (`tests/logic/ctrl_cases.py`), which close the loop around the sampled model with its typical parameters (`model/nominal_tt.json`). The cases are exact_lock, lock_40mhz, registers, disable_locked, second_harmonic, band_edge, band_below_edge, forced_high, forced_low, above_band3, too_fast, too_slow, loss_count, loss_window, calibration_corners, calibration_beyond and reference_step, and `doc/logic.md` gives what each expects. The bench prints failures, cases and reset_unknowns. Its fault, `tests/faults/logic_gate_wait.patch`, shortens the gate wait to one cycle, and sign-off expects the logic bench to fail on it.
+
+## Wake-up bench
+
+`python3 -m tekmel.wake_bench --corner slow` (`make wake CORNER=slow`, and `F_REF=40e6` for another reference) runs the gain calibration on transistors under the shipped control logic, from the moment the logic leaves reset. The deck, `benches/cal_wake.sp`, holds the count path of `benches/cal.sp` as the core connects it: the bias, the VIC, the pump with its precharge switch and calibration sink, both loop capacitors sized from `cells/tekmel_core.spice`, the window comparator and the core's wiring loads. The PFD is held reset, so the pump's switch gates sit at its reset levels.
+
+`rtl/tekmel_ctrl.sv` runs unchanged in Icarus inside ngspice, through the d_cosim code model with `simulation="ivlng"`. The bench compiles it with a wrapper, `benches/cal_wake_ctrl.sv`, into the run folder. The wrapper sets the time unit, ties fmon low, holds reg_addr at 7 so that reg_rdata reads the Count register, and splits the buses into scalar ports. The reference comes from a pulse source with 150 ps edges behind 100 Ω and reaches the logic through an adc_bridge, as rst_n does, which is released three cycles into the run. Every logic output that drives an analog pin (bias_en, pre, run, track, gcal, trim1, trim0 and gain3 to gain0) passes through a dac_bridge and a kit sg13g2_buf_1 into 2 fF of wire. vc_high and vc_low each drive a kit sg13g2_inv_1 and 5 fF, and reach the logic through an adc_bridge. The logic's outputs change 0.1 ns after the reference rise, which stands for the flops' clock-to-output time. The kit's standard cells are included from `$PDK_ROOT` at run time.
+
+The bench runs two starts side by side, each in its own folder. The zero start holds vc at 0 V (.ic), a wake-up from a discharged capacitor. The loss start holds vc 20 mV under the comparator's tracking low trip point, where vc_low rises as vc falls with track high. This is where the calibration after a loss of lock through vc_low begins. The bench takes that trip point from `benches/window.sp`, which it runs at the same corner beside the zero start. A run ends when run rises (a trial begins) or cal_fail rises, and then one reference rise and half a period more, because the Count register is read out one cycle after it is stored. The limit is 380 cycles, which covers the reset, the bias wait, the precharge, the logic's 250-cycle wait for vc_high to fall and the top count of 64 with 16 cycles to spare. A run that reaches it fails the bench, as does a missing edge, a final logic level more than a tenth of the supply from either rail, or a trace that stops before the readout. The maximum step is 0.25 ns, as in the calibration run of the loop bench.
+
+| Figure | Meaning |
+|---|---|
+| low_trip_track_v, loss_vc0_v | Tracking low trip point (v_lo_fall_track of the window bench) and the loss start 20 mV under it |
+| START_cal_fail, START_trial | 1 when cal_fail or run rose (START is zero or loss) |
+| START_gain_code | Code on gain3 to gain0 at the end |
+| START_count | Count register at the end |
+| START_precharge_cycles | Reference rises while pre was high in the calibration precharge |
+| START_vc_pre_v, START_vc_release_v | vc when pre rose and when it fell |
+| START_high_after_pre_ns | Time from the rise of pre to the rise of vc_high |
+| cpu_minutes | CPU time of the bench and of every ngspice run |
+
+Times are taken where the buffered pins cross half the supply. The bench also runs under `signoff sim` as a command bench with the cells bias, vic, cp and window, but `signoff/tekmel.toml` does not list it. `doc/design-notes.md` (Wake-up calibration bench) gives its figures and cost.
 
 ## Combiner skew bench
 
