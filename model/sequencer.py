@@ -8,6 +8,7 @@ from model import calibration
 SYNC_STAGES = 2
 BIAS_WAIT = 40
 PRECHARGE = 4
+PRECHARGE_LIMIT = 32
 GATE_WAIT = 2
 HIGH_CYCLE = 64
 LOSS_CYCLES = 4
@@ -184,6 +185,8 @@ class Sequencer:
         lock_seen = self.in_window >= self.lock_count and advance_good
         low_seen = low and self.count >= SYNC_STAGES
         high_expired = high and self.count == HIGH_CYCLE - 1
+        charged = self.count >= PRECHARGE - 1 and high
+        charge_expired = self.count == PRECHARGE_LIMIT - 1 and not high
         trial_expired = self.count + 1 >= self.timeout
         loss_window = not in_range and self.outside == LOSS_CYCLES - 1
         loss_count = window_done and not window_good
@@ -214,8 +217,10 @@ class Sequencer:
             if self.count == BIAS_WAIT - 1:
                 state_next, band, count = search_start, first_band, 0
         elif state == "cal_pre":
-            if self.count == PRECHARGE - 1:
+            if charged:
                 state_next, count = "cal_fall", 0
+            elif charge_expired:
+                state_next = "cal_fail"
         elif state in ("cal_fall", "cal_count"):
             if cal_done:
                 state_next, count = ("cal_fail" if cal_below else "pre"), 0
@@ -224,8 +229,10 @@ class Sequencer:
             elif state == "cal_fall" and not high:
                 state_next = "cal_count"
         elif state == "pre":
-            if self.count == PRECHARGE - 1:
+            if charged:
                 state_next, count = "trial", 0
+            elif charge_expired:
+                state_next = "cal_fail"
         elif state == "trial":
             # The lock count is tested before vc_low, as the logic does
             if lock_seen:

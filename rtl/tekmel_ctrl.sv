@@ -24,6 +24,7 @@ module tekmel_ctrl (
 
   localparam logic [7:0] BIAS_CYCLES      = 8'd40;
   localparam logic [7:0] PRECHARGE_CYCLES = 8'd4;
+  localparam logic [7:0] PRECHARGE_LIMIT  = 8'd32;
   localparam logic [7:0] GATE_CYCLES      = 8'd2;
   localparam logic [7:0] HIGH_CYCLES      = 8'd64;
   localparam logic [7:0] SYNC_STAGES      = 8'd2;
@@ -293,6 +294,14 @@ module tekmel_ctrl (
       end
     end
 
+  // End a precharge once the synchronised vc_high shows vc above V_hi
+  // From a discharged capacitor at the slow corner vc_high rises after the third
+  // precharge edge, so a fixed length could start the count before vc reached V_hi.
+  logic charged, charge_expired;
+
+  assign charged        = cycles >= PRECHARGE_CYCLES - 8'd1 && vc_high_s;
+  assign charge_expired = cycles == PRECHARGE_LIMIT - 8'd1 && !vc_high_s;
+
   // Lock and loss conditions
   logic in_range, advance_good, window_good, lock_seen, low_seen, loss_window, loss_count;
   logic high_expired, trial_expired;
@@ -351,9 +360,11 @@ module tekmel_ctrl (
       end
 
       CAL_PRECHARGE: begin
-        if (cycles == PRECHARGE_CYCLES - 8'd1) begin
+        if (charged) begin
           state_next  = CAL_FALL;
           cycles_next = 8'd0;
+        end else if (charge_expired) begin
+          state_next = FAIL;
         end
       end
 
@@ -370,9 +381,11 @@ module tekmel_ctrl (
       end
 
       PRECHARGE: begin
-        if (cycles == PRECHARGE_CYCLES - 8'd1) begin
+        if (charged) begin
           state_next  = TRIAL;
           cycles_next = 8'd0;
+        end else if (charge_expired) begin
+          state_next = FAIL;
         end
       end
 

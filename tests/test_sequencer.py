@@ -14,19 +14,26 @@ LOW = (False, True)
 BIASED = 2
 TRIAL = BIASED + sq.BIAS_WAIT + sq.PRECHARGE
 
+# The precharge's vc_high reaches the sequencer in the first two trial cycles, so the
+# in-window count starts two cycles into the trial
+IN_WINDOW_FROM = TRIAL + sq.SYNC_STAGES
+LOCKED_AT = IN_WINDOW_FROM + sq.LOCK_COUNT + 1
 
-def drive(seq, cycles, comparator=lambda k: IN_RANGE, edges=lambda k: 8, writes=None):
+
+def drive(seq, cycles, comparator=lambda k: IN_RANGE, edges=lambda k: 8, writes=None,
+          precharge_high=True):
     """Controls of every cycle, [0] the ones before the first step
 
     comparator(k) and edges(k) give the comparator outputs at the end of cycle k and its
-    fmon edges; writes maps a cycle to the register write made in it.
+    fmon edges. With precharge_high, a precharge lifts vc above V_hi within each of its
+    cycles whatever comparator gives. writes maps a cycle to the register write made in it.
     """
     writes = writes or {}
     controls = [sq.replace(seq.controls)]
     for k in range(cycles):
         if k in writes:
             seq.write(*writes[k])
-        high, low = comparator(k)
+        high, low = HIGH if precharge_high and controls[-1].pre else comparator(k)
         controls.append(seq.step(Cycle(vc=0.0, vc_high=high, vc_low=low, error_s=0.0,
                                        out_rise_s=[0.0] * edges(k))))
     return controls
@@ -95,7 +102,7 @@ def test_lock_counts_the_cycles_before_this_one():
     _, controls = locked_run(TRIAL + 60)
     locked = first(controls, lambda c: c.lock)
     print(f"trial from cycle {TRIAL}, lock from cycle {locked}")
-    assert locked == TRIAL + sq.LOCK_COUNT + 1
+    assert locked == LOCKED_AT
     assert controls[locked].fclk_en and controls[locked].track
 
 
@@ -106,7 +113,7 @@ def test_lock_waits_for_the_first_window():
 
 def test_lock_count_is_tested_before_vc_low():
     # vc_low reaches the sequencer in the cycle in which the count reaches 32
-    seen = TRIAL + sq.LOCK_COUNT
+    seen = IN_WINDOW_FROM + sq.LOCK_COUNT
     _, controls = locked_run(TRIAL + 40, comparator=lambda k: LOW if k >= seen - 2 else IN_RANGE)
     assert first(controls, lambda c: c.lock) == seen + 1
     assert not any(c.pre for c in controls[TRIAL:seen + 2])
@@ -148,7 +155,7 @@ def test_edge_count_windows_are_fixed():
     # cycles later as a Gray step of 0
     straddling = {TRIAL + 45, TRIAL + 46}
     _, controls = locked_run(TRIAL + 120, edges=lambda k: 0 if k in straddling else 8)
-    assert rises(controls, "lock") == [TRIAL + sq.LOCK_COUNT + 1]
+    assert rises(controls, "lock") == [LOCKED_AT]
     assert all(c.lock for c in controls[TRIAL + 40:])
 
     inside = {TRIAL + 50, TRIAL + 52}
@@ -177,7 +184,7 @@ def test_loss_after_four_cycles_outside_resumes_one_band_slower():
 def test_three_cycles_outside_keep_lock():
     outside = set(range(TRIAL + 60, TRIAL + 63))
     _, controls = locked_run(TRIAL + 90, comparator=lambda k: LOW if k in outside else IN_RANGE)
-    assert rises(controls, "lock") == [TRIAL + sq.LOCK_COUNT + 1]
+    assert rises(controls, "lock") == [LOCKED_AT]
     assert controls[-1].lock
 
 
@@ -247,8 +254,72 @@ def test_forced_code_written_during_the_calibration_lands_when_it_ends():
     assert not any(c.cal_fail for c in controls)
 
 
+# Precharge length
+def slow_precharge_run(high_from, count=22, cycles=200):
+    """A wake-up calibration in which vc_high rises only at the end of precharge cycle
+    high_from, falls 6 cycles after gcal rises, and vc_low rises count cycles later"""
+    seq = sq.Sequencer()
+    marks = {}
+
+    def comparator(k):
+        now = controls[k]
+        if now.pre:
+            start = marks.setdefault("pre", k)
+            return HIGH if k - start >= high_from else IN_RANGE
+        if not now.gcal:
+            return IN_RANGE
+        start = marks.setdefault("gcal", k)
+        if k - start < 6:
+            return HIGH
+        return IN_RANGE if k - start < 6 + count else LOW
+
+    controls = [sq.replace(seq.controls)]
+    for k in range(cycles):
+        high, low = comparator(k)
+        controls.append(seq.step(Cycle(vc=0.0, vc_high=high, vc_low=low, error_s=0.0,
+                                       out_rise_s=[0.0] * 8)))
+    return seq, controls
+
+
+@pytest.mark.parametrize("high_from, length", [(0, 4), (1, 4), (2, 5), (3, 6), (9, 12)])
+def test_precharge_lasts_until_vc_high_is_seen(high_from, length):
+    seq, controls = slow_precharge_run(high_from)
+    start = first(controls, lambda c: c.pre)
+    gcal = rises(controls, "gcal")
+    print(f"vc_high from precharge cycle {high_from}: pre from {start}, gcal from {gcal}, "
+          f"count {seq.measured}")
+    assert start == BIASED + sq.BIAS_WAIT
+    assert gcal == [start + length]
+    assert all(c.pre and not c.gcal for c in controls[start:gcal[0]])
+    assert seq.measured == 22 and seq.code == calibration.gain_code(22)[0]
+    assert not any(c.cal_fail for c in controls)
+
+
+def test_precharge_without_vc_high_fails():
+    seq, controls = slow_precharge_run(high_from=1000)
+    start = first(controls, lambda c: c.pre)
+    failed = first(controls, lambda c: c.cal_fail)
+    print(f"pre from {start}, cal_fail from {failed}")
+    assert failed == start + sq.PRECHARGE_LIMIT
+    assert not any(c.gcal or c.run for c in controls)
+    assert seq.measured == 0
+
+
+def test_trial_precharge_waits_for_vc_high():
+    # Forced code: the trial's precharge sees vc_high at the end of its sixth cycle
+    def comparator(k):
+        return HIGH if k >= BIASED + sq.BIAS_WAIT + 5 else IN_RANGE
+
+    seq = sq.Sequencer(forced_gain=calibration.CAL_CODE)
+    controls = drive(seq, TRIAL + 20, comparator=comparator, precharge_high=False)
+    start = first(controls, lambda c: c.pre)
+    trial = first(controls, lambda c: c.run)
+    assert start == BIASED + sq.BIAS_WAIT
+    assert trial == start + 5 + sq.SYNC_STAGES + 1
+    assert all(c.pre for c in controls[start:trial])
+
+
 # Register writes while locked and in the gate wait
-LOCKED_AT = TRIAL + sq.LOCK_COUNT + 1
 WRITTEN = LOCKED_AT + 20
 
 

@@ -1154,8 +1154,15 @@ class ScriptedLoop:
             self.plan = None
             return bool(rng.integers(2)), bool(rng.integers(2)), 8
         if controls.pre:
-            self.plan = None
-            return True, False, 16
+            # Let vc_high come late in some precharges, and never in a few
+            if self.plan is None or self.plan[0] != "precharge":
+                late = rng.random()
+                high_from = 0 if late < 0.8 else int(rng.integers(1, 9)) if late < 0.98 else 1000
+                self.plan = ("precharge", high_from)
+                self.cycle = 0
+            _, high_from = self.plan
+            self.cycle += 1
+            return self.cycle > high_from, False, 16
         if controls.gcal:
             if self.plan is None or self.plan[0] != "calibration":
                 high = int(rng.integers(1, 12)) if rng.random() < 0.95 else 260
@@ -1255,7 +1262,7 @@ async def model_sequencer(dut):
     await Timer(period // 2, unit="ps")
 
     seen = {"lock": 0, "loss": 0, "cal_fail": 0, "calibration": 0, "writes": 0, "gate": 0,
-            "gate_writes": 0, "gate_to_fail": 0}
+            "gate_writes": 0, "gate_to_fail": 0, "long_precharge": 0, "precharge_fail": 0}
     expected = dataclasses.replace(seq.controls)
     previous = expected
     disabled_for = 0
@@ -1272,6 +1279,8 @@ async def model_sequencer(dut):
         seen["cal_fail"] += expected.cal_fail and not previous.cal_fail
         seen["calibration"] += expected.gcal and not previous.gcal
         seen["gate"] += seq.state == "gate"
+        seen["long_precharge"] += seq.state in ("pre", "cal_pre") and seq.count == sequencer.PRECHARGE
+        seen["precharge_fail"] += (expected.cal_fail and not previous.cal_fail and previous.pre)
         at_fail = seq.state == "gate" and seq.resume == "slower" and (seq.force_band or seq.band == 0)
         seen["gate_to_fail"] += at_fail
 
@@ -1330,3 +1339,4 @@ async def model_sequencer(dut):
     assert seen["calibration"] >= 20 and seen["writes"] >= 100 and seen["gate"] >= 30, \
         f"coverage {seen}"
     assert seen["gate_writes"] >= 10 and seen["gate_to_fail"] >= 4, f"coverage {seen}"
+    assert seen["long_precharge"] >= 10 and seen["precharge_fail"] >= 1, f"coverage {seen}"
