@@ -479,3 +479,8 @@ plan.
      - Minor
      - The ripple bench is a make target whose result is recorded.
      - The Bench cost table of the README, and ``make ripple``.
+   * - N9
+     - From vc = 0 V at slow, vc_high arrives after the four-cycle precharge and the count ends in cal_fail.
+     - Serious
+     - Precharge until the synchronised vc_high is seen, 4 to 32 cycles.
+     - ``make wake``, logic and model benches.

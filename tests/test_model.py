@@ -430,7 +430,10 @@ def test_sequencer_recalibrates_after_a_loss():
     seq.advances.extend([1] * sequencer.COUNT_CYCLES)
     seq._set_controls()
     low = tm.Cycle(vc=0.3, vc_high=False, vc_low=True, error_s=0.0, out_rise_s=[0] * 8)
-    states = [seq.step(low) for _ in range(12)]
+    high = tm.Cycle(vc=1.0, vc_high=True, vc_low=False, error_s=0.0, out_rise_s=[0] * 8)
+    states = []
+    for _ in range(16):
+        states.append(seq.step(high if states and states[-1].pre else low))
     gated = next(n for n, c in enumerate(states) if not c.fclk_en)
     charged = next(n for n, c in enumerate(states) if c.pre)
     print(f"fclk_en low from cycle {gated}, calibration precharge from cycle {charged}")

@@ -188,6 +188,8 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **exact_lock lost its divider alignment.** The bench places fmon's edges on exact eighths of the period once the loop first settles, and takes the divider's phase at that moment. With the calibration ahead of the trial, vc passed the lock point while gcal pulled it down, the alignment was taken there, and the precharge that followed moved the divider, so only 6 wraps landed on the reference edge. The alignment is now taken only while run is high.
 
+**Calibration counted from a discharged capacitor.** The calibration precharge lasted exactly 4 cycles. From vc = 0 V at the slow corner the precharge switch lifts the 4.26 pF loop capacitor to only 0.785 V in that time at 62.5 MHz, and vc_high rises 60.4 ns after pre (66.9 ns at ss, 1.14 V, −40 °C). The first calibration cycle read the synchroniser's sample from the third precharge edge, 48 ns after pre, took that low as vc_high having fallen, and counted from the top of the precharge to 64, so the logic set code 15 and cal_fail and no clock came. The model hid it because it set vc to VDD at once under pre and its comparator had no delay. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it.
+
 ## Output buffer clear
 
 **fclk stayed enabled with ck stopped high.** The enable flops had no reset and were clocked only by ck. On the bench's stopped-ck case (ck held high after its seventh rise, fclk_en falling 3 ns later and pre 32 ns after that) the first cell held fclk high through the whole wait and then passed the 900 MHz ck that the precharged line gives, with one new rising edge after pre and 1091 mV on fclk after it should have fallen (tt). On the power-up case with the flops preset enabled, one pulse reached the spine while bias_en was still low. Fixed by a clear that needs no ck: clr is high while bias_en is low or pre is high, the master's forward inverter became a NAND with clrb and the slave's output inverter a NOR with clr, so both latches hold a 0 through their own keepers whatever state ck leaves the pass gates in. The NAND's series NMOS and the NOR's series PMOS are twice the old inverter widths, so the flop's own delays stay close. The ck input inverter is unchanged, so the combiner sees the same load. At every corner and crossing the stopped-ck case now shows no rising edge after pre and fclk at most 0.07 mV after its fall, which comes 453 to 822 ps after pre crosses mid-rail, and neither power-up case shows a pulse before the retimed enable.

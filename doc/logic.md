@@ -24,7 +24,9 @@ The control logic, `tekmel_ctrl` in `rtl/tekmel_ctrl.sv`, wakes the loop up, cal
 
 ## Sequence
 
-After reset the sequencer raises bias_en and waits 40 cycles for the bias to settle. It then calibrates the loop gain (below) and starts a trial in band 3, or in the forced band when the force bit is set. A trial precharges vc to VDD for 4 cycles and then raises run, so the PFD sees the feedback edge first. The loop lengthens the delay from its minimum towards one reference period.
+After reset the sequencer raises bias_en and waits 40 cycles for the bias to settle. It then calibrates the loop gain (below) and starts a trial in band 3, or in the forced band when the force bit is set. A trial precharges vc towards VDD and then raises run, so the PFD sees the feedback edge first. The loop lengthens the delay from its minimum towards one reference period.
+
+Every precharge, the calibration's included, holds pre for at least 4 cycles and until the synchronised vc_high shows vc above V_hi. The precharge switch needs more than 4 cycles at 62.5 MHz to lift a discharged loop capacitor past V_hi at the slow corner, and the wait keeps the calibration and the trial from starting below V_hi. A precharge that has not seen vc_high by its 32nd cycle ends in cal_fail.
 
 Lock is declared in a trial cycle that follows 32 consecutive cycles inside the window, as the synchronised comparators show them, while the Gray advance (below) of the last finished window is 16 ± 1. The lock test comes before the vc_low test, so a vc_low that arrives in the cycle of lock is left to the loss rules. The sequencer then raises track and fclk_en together. A locked loop is lost after 4 consecutive cycles outside the tracking window, or at the end of a window whose Gray advance is not 16 ± 1.
 
@@ -72,7 +74,7 @@ trim holds the band in every state and changes only on entry to a precharge. gai
 
 ## Gain calibration
 
-The calibration measures Icp·T/C with the loop's own pump, capacitor and window comparator, and sets the gain code that scales Icp. The gain code stays at 8 throughout the calibration. The sequencer first precharges vc to VDD for 4 cycles with run low, so the PFD stays reset, in the band that the search will start with. It then releases pre and raises gcal, which turns on the pump's calibration sink, a 1/16 copy of the DN sink. vc falls through V_hi and then V_lo.
+The calibration measures Icp·T/C with the loop's own pump, capacitor and window comparator, and sets the gain code that scales Icp. The gain code stays at 8 throughout the calibration. The sequencer first precharges vc with run low, so the PFD stays reset, in the band that the search will start with. The precharge ends once the synchronised vc_high is set, after 4 cycles at the least, so vc is above V_hi when the count begins whatever it started from. It then releases pre and raises gcal, which turns on the pump's calibration sink, a 1/16 copy of the DN sink. vc falls through V_hi and then V_lo.
 
 The count N is the number of cycles from the cycle in which the synchronised vc_high falls to the one in which the synchronised vc_low rises. Both comparator outputs pass through the same two flops, so N is the number of reference edges after vc_high falls up to and including the edge at which vc_low rises, as `count_cycles` in `model/calibration.py` defines it. The sequencer then drops gcal, stores N, and picks the code from the thresholds of `calibration.thresholds(N0)`:
 
@@ -82,6 +84,7 @@ The count N is the number of cycles from the cycle in which the synchronised vc_
 | From threshold g up to threshold g + 1 less one | Code g, then the band search |
 | At the last threshold (64) without vc_low | Code 15, N stored as 64, cal_fail at once |
 | vc_high not fallen by the 250th reference edge after gcal rose | Code unchanged, N stored as 0, cal_fail 252 cycles after gcal rose |
+| vc_high not seen by the 32nd precharge cycle | Code unchanged, N stored as 0, cal_fail with no gcal |
 
 Code g takes the counts from ceil(N0·1.1^(g - 8.5)) up to one less than the threshold of code g + 1, so every code covers half a step either side of its own factor, and a longer count asks for a higher code. N0 = 31 is the count at code 8 that gives the loop its target gain, β = 0.19 at typical and 62.5 MHz, and the ladder then runs from 14 to 63. The logic calibrates at wake-up once the 40-cycle bias wait is over, again after every loss of lock once the two-cycle gate wait is over, and before the search that a restart begins.
 
@@ -140,7 +143,7 @@ Every case in `tests/logic/ctrl_cases.py` but model_sequencer closes the loop ar
 | too_slow | slower than band 0 holds | Trials in bands 3, 2, 1 and 0, then cal_fail; a restart clears it and fails again |
 | loss_count | 62.5 MHz, fmon stopped for 40 cycles after lock | Loss, pre two cycles after fclk_en falls, new search from band 3, lock again |
 | loss_window | 62.5 MHz, then a period beyond the locked band's tracking window | Loss through vc_low, pre two cycles after fclk_en falls, lock in the next slower band |
-| calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | Four-cycle precharge at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
+| calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | A precharge of at least four cycles at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
 | calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 64, stays under 14, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
 | reference_step | 62.5 MHz, then 40 MHz while locked | Loss, pre two cycles after fclk_en falls, a new calibration after that precharge, a lower code within one of the model's, lock again |
 | gain_during_calibration | 40 MHz, Gain forced to 15 ten cycles after gcal rises | gain at 8 while gcal is high, the Count register within one of the model's, code 15 from the cycle in which gcal falls, no cal_fail, a trial at code 15 |
@@ -149,7 +152,7 @@ Every case in `tests/logic/ctrl_cases.py` but model_sequencer closes the loop ar
 | restart_locked | 62.5 MHz, restart written while locked | Calibration precharge in band 3 two cycles after fclk_en falls, lock again |
 | disable_gate_wait | 62.5 MHz, fmon stopped until lock is lost, enable cleared in gate wait cycle 0, and in a second run in cycle 1 | bias_en falls two cycles after fclk_en with no precharge, a full wake-up and lock after enable is set again |
 | restart_gate_wait | 62.5 MHz, then a period beyond the locked band's tracking window, restart written in gate wait cycle 0, and in a second run in cycle 1 | Loss through vc_low, a calibration in band 3 two cycles after fclk_en falls instead of a trial one band slower, no cal_fail, lock in the next slower band |
-| model_sequencer | Scripted comparator outputs and fmon edge counts that follow the controls, with random register writes, 30,000 cycles | Every control of `model/sequencer.py` equal to the logic's in every cycle, with at least 20 locks, 15 losses, 10 cal_fail, 20 calibrations, 100 writes, 10 writes in the gate wait and 4 gate wait cycles after a loss through vc_low in a forced band or band 0 |
+| model_sequencer | Scripted comparator outputs and fmon edge counts that follow the controls, vc_high late in a fifth of the precharges and never in a few, with random register writes, 30,000 cycles | Every control of `model/sequencer.py` equal to the logic's in every cycle, with at least 20 locks, 15 losses, 10 cal_fail, 20 calibrations, 100 writes, 10 writes in the gate wait, 4 gate wait cycles after a loss through vc_low in a forced band or band 0, 10 precharges longer than 4 cycles and 1 precharge that ends in cal_fail |
 
 The slow and fast parameters of calibration_corners are scaled from the typical ones, not simulated. The pump currents and the calibration sink are scaled by the corner's Icp and the loop capacitance by its C from the loop figures at 62.5 MHz in band 3 (17.8, 20.4 and 24.8 µA, 3.48, 3.17 and 2.86 pF), and the line stays at typical. With the estimated typical parameters the counts are 34 and 22 at tt, 42 and 27 at slow, and 25 and 16 at fast (62.5 and 40 MHz), which give codes 9 and 4, 11 and 7, and 6 and 1 (N0 = 31).
 
@@ -157,7 +160,7 @@ above_band3, too_fast and too_slow use references outside the range, where the c
 
 The typical line is faster at VDD than any reference in the range, so it never pairs across two periods. too_fast therefore adds a fixed delay to every band of the typical parameters, as the slow corner does, until band 3 at VDD is slower than the reference.
 
-The reset test (`tests/logic/reset_tb.sv`) covers all 22 output bits. It asserts rst_n between clock edges with fmon, vc_high, vc_low, reg_wdata and reg_addr unknown and reg_wr low. It checks every output bit before the first clock edge, under reset, and for 44 cycles after release (the bias wait and the calibration precharge, during which the comparators are ignored), then repeats the reset once the unknown comparator outputs have reached the sequencer. `reset_unknowns` counts the output bits that were unknown at any check.
+The reset test (`tests/logic/reset_tb.sv`) covers all 22 output bits. It asserts rst_n between clock edges with fmon, vc_high, vc_low, reg_wdata and reg_addr unknown and reg_wr low. It checks every output bit before the first clock edge, under reset, and for 44 cycles after release (the bias wait and the first cycles of the calibration precharge, during which the comparators are ignored), then repeats the reset once the unknown comparator outputs have reached the sequencer. `reset_unknowns` counts the output bits that were unknown at any check.
 
 ## Model of the sequencer
 
@@ -171,6 +174,7 @@ The reset test (`tests/logic/reset_tb.sv`) covers all 22 output bits. It asserts
 | Lock against vc_low | The lock count and the last window's advance are tested before vc_low in each trial cycle |
 | Edge count | Fixed windows of 16 cycles from trial entry, the advance of the last finished window used for lock, and a loss at the end of a window whose advance is not 16 ± 1 |
 | vc_high | Fails a trial only when it is still set in trial cycle 64 |
+| Precharge | Ends in the first cycle from the fourth on in which the synchronised vc_high is set, and in cal_fail in cycle 32 without it |
 | Writes | Taken in the cycle of the write, as the table of register writes sets out |
 
 `tests/test_sequencer.py` holds one test for each rule, and the logic bench's model_sequencer case compares the two over 30,000 cycles.
@@ -189,4 +193,4 @@ The last run of `python3 -m tekmel.logic_bench` gave these figures.
 | cases | 24 |
 | reset_unknowns | 0 |
 
-`make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 965 cells).
+`make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 974 cells).
