@@ -886,6 +886,71 @@ async def calibration_beyond(dut):
         assert_clean(harness)
 
 
+# vc_high's rise after pre rises from vc = 0 V on transistors at 62.5 MHz, in ns
+DISCHARGED_HIGH_NS = {"slow": 60.4, "slow_cold": 66.9}
+
+
+def discharged_params(corner):
+    """The slow parameters of calibration_corners with the precharge curve stretched in time,
+    so that vc_high rises as late after pre from 0 V as on transistors at the corner"""
+    params = corner_params("slow")
+    rise = params.comparator_delay("high_rise")
+    stretch = (DISCHARGED_HIGH_NS[corner] * 1e-9 - rise) / params._precharge_time(params.v_hi)
+    data = params.to_json()
+    data["precharge_t_s"] = [stretch * t for t in data["precharge_t_s"]]
+    data["header"] += f", precharge x{stretch:.3f} in time for {corner}"
+    return tekmel_model.Params.from_json(data)
+
+
+@cocotb.test()
+async def wake_discharged(dut):
+    """Wake-up from vc = 0 V at 62.5 MHz with the precharge as slow as at the slow corners:
+    the precharge outlasts four cycles, the count is the model's, the loop locks, and after a
+    loss through vc_low the next calibration and lock follow"""
+    for corner in ("slow", "slow_cold"):
+        params = discharged_params(corner)
+        harness = Harness(dut, 16000, params=params, vc0=0.0)
+        gcal, after = await calibrate_once(harness)
+        charged = harness.first(lambda s: s.pre == 1, harness.release_cycle)
+        harness.read_addr = ADDR_COUNT
+        await harness.run(2)
+        measured = harness.samples[-1].reg_rdata
+        count, code, fail = tekmel_model.calibrate(params, 62.5e6)
+        dut._log.info("%s: precharge of %d cycles, vc %.3f V as gcal rose, count %d (model %s, "
+                      "code %s); %s", corner, gcal.n - charged.n,
+                      harness.samples[gcal.n - 1].vc, measured, count, code, params.header)
+        await harness.run(1000)
+        report(dut, harness, f"wake_discharged {corner}")
+
+        assert not fail, f"the model fails the calibration at {corner}"
+        assert abs(measured - count) <= 1, f"count {measured}, model {count}"
+        check_calibration(harness, gcal, after, count)
+        assert harness.samples[gcal.n - 1].vc > params.v_hi, "the calibration began below V_hi"
+        assert gcal.n - charged.n > PRECHARGE_CYCLES, \
+            f"vc_high came within {gcal.n - charged.n} precharge cycles, so the case tests nothing"
+        locked = assert_locks(harness)
+        assert locked.trim > 0, "locked in band 0, nothing slower to resume at"
+
+        # Lose lock through vc_low, as loss_window does, and calibrate from there
+        band = locked.trim
+        lost = band_delay(band, params.v_lo - params.track_v - params.hyst_v, params)
+        held = band_delay(band - 1, params.v_lo, params)
+        harness.set_period(period_ps(0.5 * (lost + held)))
+        step = len(harness.samples)
+        await harness.run(1500)
+        report(dut, harness, f"wake_discharged {corner} after the loss")
+
+        again = [s for s in calibrations(harness) if s.n > step]
+        assert len(again) == 1, f"{len(again)} calibrations after the loss"
+        assert harness.samples[again[0].n - 1].vc > params.v_hi, \
+            "the calibration after the loss began below V_hi"
+        assert harness.first(lambda s: s.cal_fail == 1, harness.release_cycle) is None, "cal_fail"
+        relock = harness.first(lambda s: s.lock == 1, again[0].n)
+        assert relock is not None and relock.trim == band - 1, "did not lock in the slower band"
+        assert_held(harness, 300)
+        assert_clean(harness)
+
+
 @cocotb.test()
 async def reference_step(dut):
     """Locked at 62.5 MHz, the reference steps to 40 MHz: loss, fclk_en closes first, a new

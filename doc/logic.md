@@ -145,6 +145,7 @@ Every case in `tests/logic/ctrl_cases.py` but model_sequencer closes the loop ar
 | loss_window | 62.5 MHz, then a period beyond the locked band's tracking window | Loss through vc_low, pre two cycles after fclk_en falls, lock in the next slower band |
 | calibration_corners | 62.5 and 40 MHz with tt, slow and fast parameters | A precharge of at least four cycles at code 8 before gcal, the Count register within one of the model's `calibrate()`, the code of that count, the model's code when the counts agree, lock at that code, codes ordered slow > tt > fast and lower at 40 MHz |
 | calibration_beyond | 62.5 MHz with the sink at 0.4, 4 and 0 times its typical value | cal_fail before any trial: the count stops at 64, stays under 14, or vc_high times out 252 cycles after gcal rose with the Count register at 0 |
+| wake_discharged | 62.5 MHz from vc = 0 V with the slow parameters of calibration_corners and the precharge stretched in time until vc_high rises 60.4 ns (slow) and 66.9 ns (ss, 1.14 V, −40 °C) after pre, as on transistors, then a period beyond the locked band's tracking window | A precharge longer than four cycles that ends above V_hi, the Count register within one of the model's, lock within 10 µs, then a loss through vc_low, one calibration from above V_hi, no cal_fail, and lock in the next slower band |
 | reference_step | 62.5 MHz, then 40 MHz while locked | Loss, pre two cycles after fclk_en falls, a new calibration after that precharge, a lower code within one of the model's, lock again |
 | gain_during_calibration | 40 MHz, Gain forced to 15 ten cycles after gcal rises | gain at 8 while gcal is high, the Count register within one of the model's, code 15 from the cycle in which gcal falls, no cal_fail, a trial at code 15 |
 | band_locked | 62.5 MHz, the locked band forced, then another band forced | Lock held for the first write. For the second, fclk_en falls in the cycle after the write and trim moves two cycles later with pre, a calibration, trials in the forced band only, lock there or cal_fail where it cannot hold the reference |
@@ -190,7 +191,7 @@ The last run of `python3 -m tekmel.logic_bench` gave these figures.
 | Figure | Value |
 |---|---|
 | failures | 0 |
-| cases | 24 |
+| cases | 25 |
 | reset_unknowns | 0 |
 
 `make lint` is clean: Verilator `--lint-only -Wall` prints no warning, and Yosys `read_slang` and `synth` report no problem (153 flops on ref_clk and fmon together, 974 cells).
