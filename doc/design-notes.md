@@ -188,8 +188,6 @@ Each entry is a failure met while designing, with its cause and the fix.
 
 **exact_lock lost its divider alignment.** The bench places fmon's edges on exact eighths of the period once the loop first settles, and takes the divider's phase at that moment. With the calibration ahead of the trial, vc passed the lock point while gcal pulled it down, the alignment was taken there, and the precharge that followed moved the divider, so only 6 wraps landed on the reference edge. The alignment is now taken only while run is high.
 
-**Calibration counted from a discharged capacitor.** The calibration precharge lasted exactly 4 cycles. From vc = 0 V at the slow corner the precharge switch lifts the 4.26 pF loop capacitor to only 0.785 V in that time at 62.5 MHz, and vc_high rises 60.4 ns after pre (66.9 ns at ss, 1.14 V, −40 °C). The first calibration cycle read the synchroniser's sample from the third precharge edge, 48 ns after pre, took that low as vc_high having fallen, and counted from the top of the precharge to 64, so the logic set code 15 and cal_fail and no clock came. The model hid it because it set vc to VDD at once under pre and its comparator had no delay. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it.
-
 ## Output buffer clear
 
 **fclk stayed enabled with ck stopped high.** The enable flops had no reset and were clocked only by ck. On the bench's stopped-ck case (ck held high after its seventh rise, fclk_en falling 3 ns later and pre 32 ns after that) the first cell held fclk high through the whole wait and then passed the 900 MHz ck that the precharged line gives, with one new rising edge after pre and 1091 mV on fclk after it should have fallen (tt). On the power-up case with the flops preset enabled, one pulse reached the spine while bias_en was still low. Fixed by a clear that needs no ck: clr is high while bias_en is low or pre is high, the master's forward inverter became a NAND with clrb and the slave's output inverter a NOR with clr, so both latches hold a 0 through their own keepers whatever state ck leaves the pass gates in. The NAND's series NMOS and the NOR's series PMOS are twice the old inverter widths, so the flop's own delays stay close. The ck input inverter is unchanged, so the combiner sees the same load. At every corner and crossing the stopped-ck case now shows no rising edge after pre and fclk at most 0.07 mV after its fall, which comes 453 to 822 ps after pre crosses mid-rail, and neither power-up case shows a pulse before the retimed enable.
@@ -685,7 +683,7 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 
 **Instant precharge in the model.** At slow (ss, 1.14 V, 125 °C, wcs) and 62.5 MHz a wake-up from vc = 0 V ends in cal_fail. The pump's 1 µm precharge switch lifts the 4.26 pF only to 0.784 V in the logic's four precharge cycles, and vc_high rises 60.8 ns after pre. The first calibration cycle reads vc_high as the synchroniser took it at the third precharge edge, 48 ns after pre rose, sees it low, takes it as fallen and counts from the top of the precharge to 64, code 15 and cal_fail. The loop model hid this, because `Loop.cycle()` set vc to VDD at once while pre was high and its window comparator, read at each period's end, had no delay. The model bench now measures the precharge curve and the comparator's four delays on `benches/model_precharge.sp`, and the model follows them (`doc/model.md`, Precharge and comparator delays). A parameter set without the curve refuses a cycle with pre high.
 
-**The fault at slow.** `python3 -m tekmel.model_bench --corner slow --out build/model/slow` on commit 1b16e45, with the present sequencer (`model/sequencer.py`, the copy of `rtl/tekmel_ctrl.sv`), read false_locks 8, cal_fails 8, harmonic_locks 0, no_locks 0 and lock_time_us 22.21, which is the 1,200 periods that a failed start counts. The bench of commit 38f1258, just before, read false_locks 0 and lock_time_us 5.375 on the same block figures. The other figures did not move: bw_min_mhz 1.70, bw_max_mhz 2.46, peaking_db 0, fit_residual_ps 0.139, counts 44 and 28 (codes 12 and 7) at 62.5 and 40 MHz. The failed starts, each in band 3 at code 15 with no trial, were:
+**The fault at slow.** `python3 -m tekmel.model_bench --corner slow --out build/model/slow` on commit 1b16e45, with the sequencer of that commit (`model/sequencer.py`, the copy of `rtl/tekmel_ctrl.sv`), read false_locks 8, cal_fails 8, harmonic_locks 0, no_locks 0 and lock_time_us 22.21, which is the 1,200 periods that a failed start counts. The bench of commit 38f1258, just before, read false_locks 0 and lock_time_us 5.375 on the same block figures. The other figures did not move: bw_min_mhz 1.70, bw_max_mhz 2.46, peaking_db 0, fit_residual_ps 0.139, counts 44 and 28 (codes 12 and 7) at 62.5 and 40 MHz. The failed starts, each in band 3 at code 15 with no trial, were:
 
 | Start | Reference | vc0 | Thresholds |
 |---|---|---|---|
@@ -698,8 +696,10 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 | 176 | 56.506 MHz | 0.054 V | random |
 | 188 | 61.171 MHz | 0.046 V | random |
 
-`sequencer.wake_up` on the saved slow parameters from vc0 = 0 V locked at 40 MHz (band 1, code 7, 5.45 µs) and ended in cal_fail at 50, 55 and 62.5 MHz (code 15, no trial). A start fails when vc_high, the curve's time to V_hi plus its 19.5 ns delay, comes after three periods: below 9 mV of vc0 at 50 MHz, 93 mV at 56 MHz and 165 mV at 62.5 MHz, and at no vc0 below 49.8 MHz. About 4 % of starts uniform over 40 to 62.5 MHz and 0 V to VDD fall there, which is the 8 of 200 above. An earlier estimate of 2 of 200 with a model of the same kind was not reproduced. The logic is not changed here.
+`sequencer.wake_up` on the saved slow parameters from vc0 = 0 V locked at 40 MHz (band 1, code 7, 5.45 µs) and ended in cal_fail at 50, 55 and 62.5 MHz (code 15, no trial). A start fails when vc_high, the curve's time to V_hi plus its 19.5 ns delay, comes after three periods: below 9 mV of vc0 at 50 MHz, 93 mV at 56 MHz and 165 mV at 62.5 MHz, and at no vc0 below 49.8 MHz. About 4 % of starts uniform over 40 to 62.5 MHz and 0 V to VDD fall there, which is the 8 of 200 above.
 
 **At tt.** `make nominal` on commit 1b16e45 read false_locks 0, lock_time_us 5.10 (4.90 on the bench of commit 38f1258) and the same bandwidths, counts and codes. Its parameters equal that earlier bench's in every field but the three new ones. Against the `model/nominal_tt.json` that was checked in, leak_a (21.65 to 21.19 pA), cap_f (4.4539 to 4.4546 pF) and the low end of the leakage range moved, and the earlier bench reads the new values too, so they moved before commit 38f1258. The logic bench on the new nominal parameters (`make logic`, commit 1b16e45) read failures 0, cases 24 and reset_unknowns 0. At tt vc_high rises 42.1 ns after pre from 0 V, inside the 48 ns.
 
 **Cost.** The model bench took 6.17 CPU-minutes at tt and 5.79 at slow on commit 1b16e45, against 6.64 and 5.69 on commit 38f1258, with up to two other benches running beside it on the 8 cores. The precharge deck took 11 to 13 s of analysis. A step cap of 0.25 ns took 43 to 52 s and moved the four delays by 0.3 ns at most, so the deck runs at 1 ns. The model part alone (`--params`) went from 0.28 to 0.31 CPU-minutes at slow.
+
+**The fix.** The precharge lasted exactly 4 cycles, shorter than the switch needs from a discharged capacitor at slow. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it (`rtl/tekmel_ctrl.sv`, copied in `model/sequencer.py`). The model bench at slow on commit e7af60f with the fix read false_locks 0, cal_fails 0 and lock_time_us 5.60, with the same bandwidths, counts and codes, in 5.42 CPU-minutes. The same bench with `model/sequencer.py` of commit 38f1258 put back read false_locks 8 again (5.30 CPU-minutes), so the 8 starts come from the sequencer's rule alone. The logic bench's wake_discharged case reads count 64 against the model's 45 on the old RTL and 45 on the new one, where the precharge lasts 6 cycles (slow) and 7 (ss, 1.14 V, −40 °C).

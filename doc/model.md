@@ -16,7 +16,7 @@ The output rises at every even tap and falls at the next odd tap. Pulses that ov
 
 `calibrate(params, f_ref)` runs the logic's gain calibration on one parameter set and returns the count, the code and whether it failed. vc starts at VDD when pre falls and gcal rises, and falls under C·dvc/dt = leak_a - I_cal(vc), where I_cal is the calibration sink at code 8 (`cal_sink_a`). The integration uses the loop's own steps of 0.5 ns at most within each reference period. vc_high falls the comparator's high_fall delay after vc crosses V_hi less the hysteresis, and vc_low rises the low_rise delay after vc crosses V_lo less the hysteresis (no delay for parameters without measured delays). The count is `calibration.count_cycles` of those two times on the reference edges, and the code is `calibration.gain_code` of the count. The time-outs are the logic's own. If vc_high has not fallen by the 250th edge (`calibration.FALL_CYCLES`) the result is (None, None, True), and a count that reaches the ladder's end (64 for N0 = 31) before vc_low rises gives (64, 15, True).
 
-For a constant sink I_cal = Icp/16 and no leakage the count is 16·C·(V_hi - V_lo)/(Icp·T) within one, and `tests/test_model.py` checks that, that twice the sink halves the count, and that the code follows. The sequencer (`model/sequencer.py`) runs the same calibration through the loop model at wake-up and after every loss of lock. From vc = VDD the precharge holds vc there, and its count equals that of `calibrate()`. From a lower vc the four precharge cycles end below VDD, the crossings fall at other times against the reference edges, and the count may differ by one (at tt, 35 or 36 at 62.5 MHz against `calibrate()`'s 35).
+For a constant sink I_cal = Icp/16 and no leakage the count is 16·C·(V_hi - V_lo)/(Icp·T) within one, and `tests/test_model.py` checks that, that twice the sink halves the count, and that the code follows. The sequencer (`model/sequencer.py`) runs the same calibration through the loop model at wake-up and after every loss of lock. From vc = VDD the precharge holds vc there, and its count equals that of `calibrate()`. From a lower vc the precharge ends below VDD, once vc_high has been seen, so the crossings fall at other times against the reference edges and the count may differ by one (at tt, 35 or 36 at 62.5 MHz against `calibrate()`'s 35).
 
 The calibration fields of `Params` are optional, so a parameter file without them still loads.
 
@@ -29,7 +29,7 @@ The calibration fields of `Params` are optional, so a parameter file without the
 
 ## Precharge and comparator delays
 
-The fields below come together: a `Params` holds all three or none. Without them `Loop.cycle` refuses a cycle with pre high (ParamsError), because an instant precharge to VDD hides the calibration's race with vc_high (below), and the comparator switches without delay. The loop bench's lock-point parameters (`near_lock`, `tekmel/loop.py` `model_params`) and `model/estimate_nominal.py` carry none and never precharge. `check()` refuses a curve whose times do not start at 0 s and rise strictly, whose vc does not rise strictly, starts more than 10 mV from 0 V or ends outside V_hi to VDD, mismatched or non-finite points, and delays that are not exactly the four named, finite, and from 0 to 1 µs.
+The fields below come together: a `Params` holds all three or none. Without them `Loop.cycle` refuses a cycle with pre high (ParamsError), because an instant precharge to VDD would hide how long the logic's precharge must wait for vc_high, and the comparator switches without delay. The loop bench's lock-point parameters (`near_lock`, `tekmel/loop.py` `model_params`) and `model/estimate_nominal.py` carry none and never precharge. `check()` refuses a curve whose times do not start at 0 s and rise strictly, whose vc does not rise strictly, starts more than 10 mV from 0 V or ends outside V_hi to VDD, mismatched or non-finite points, and delays that are not exactly the four named, finite, and from 0 to 1 µs.
 
 | Field | Unit | Meaning |
 |---|---|---|
@@ -50,7 +50,6 @@ To build parameters for another corner from the typical ones, as a logic bench m
 
 These come from the model bench on commit 1b16e45. The rise of vc_high and the fall of vc_low are taken on the precharge, where vc rises at about 10 mV/ns through the window, and the other two on the descent under the calibration sink, at about 0.3 mV/ns, which is why they are three times longer. In a trial vc moves at neither rate, so the delays there are an estimate.
 
-At slow the logic's four-cycle calibration precharge races vc_high. The first cycle of the calibration reads vc_high as the two synchroniser flops took it at the third precharge edge (48 ns after pre rose at 62.5 MHz). From vc = 0 V vc_high rises only 60.8 ns after pre, so the logic takes the low sample for a vc_high that has fallen, counts from the top of the precharge, and reaches 64, code 15 and cal_fail. In the model this happens when vc starts below 9 mV at 50 MHz, 93 mV at 56 MHz and 165 mV at 62.5 MHz (`doc/design-notes.md`, Precharge against the synchronised vc_high).
 
 ## Interface
 
