@@ -32,12 +32,12 @@ NGSPICE_AT_ONCE = 2
 # period after each fall of the source
 RELEASE_CYCLES = 3
 
-# Allow the reset synchroniser and the step out of Off, the bias wait, the precharge,
+# Allow the reset synchroniser and the step out of Off, the bias wait, the longest precharge,
 # the logic's whole wait for vc_high to fall and the ladder's top count, and then 16
 # cycles more. The logic ends every calibration by then, so a run that reaches this
 # limit has lost its way.
 LIMIT_CYCLES = (RELEASE_CYCLES + sequencer.SYNC_STAGES + 1 + sequencer.BIAS_WAIT
-                + sequencer.PRECHARGE + calibration.FALL_CYCLES + calibration.thresholds()[-1] + 16)
+                + sequencer.PRECHARGE_LIMIT + calibration.FALL_CYCLES + calibration.thresholds()[-1] + 16)
 
 # Start the loss case 20 mV under the tracking low trip point, where vc_low rises as vc falls
 LOSS_MARGIN = 20e-3

@@ -41,8 +41,8 @@ The table gives the last recorded figure of every specification row and of the r
 | Power (`power`) | ≤ 12 mW | 5.87 (tt) | schematic, extracted combiner | 62.5 MHz, 500 MHz out | loop bench at tt, commit b43b764 |
 | Reference spur (`reference_spur`, `reference_spur_stretch`) | ≤ -30 dBc, stretch -35 dBc | -51.1 (slow) | schematic, extracted combiner | 62.5 MHz, band 3 | clean-clone CI (.ci/run), commit 6af6095 |
 | Model agreement (`model_agreement`) | ≤ 20 % | 3.30 (tt), 6.48 (slow), 3.89 (fast) | model against schematic, extracted combiner | 62.5 MHz | clean-clone CI (.ci/run), commit 6af6095 |
-| Lock time (`lock_time`) | ≤ 10 µs | 4.83 (tt), 5.30 (slow), 4.48 (fast) | model | 40 to 62.5 MHz, 200 starts | clean-clone CI (.ci/run), commit 6af6095 |
-| False locks (`false_locks`) | 0 | 0 (tt), 0 (slow), 0 (fast) | model | 200 starts | clean-clone CI (.ci/run), commit 6af6095 |
+| Lock time (`lock_time`) | ≤ 10 µs | 5.10 (tt), 5.60 (slow), 4.70 (fast) | model | 40 to 62.5 MHz, 200 starts from vc on 0 V to VDD | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
+| False locks (`false_locks`) | 0 | 0 (tt), 0 (slow), 0 (fast) | model | 200 starts from vc on 0 V to VDD | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
 | Bandwidth low (`bandwidth_low`) | ≥ 1 MHz | 1.79 (tt), 1.70 (slow), 1.97 (fast) | model | 40 to 62.5 MHz, every band | clean-clone CI (.ci/run), commit 6af6095 |
 | Bandwidth high (`bandwidth_high`) | ≤ 4 MHz | 2.76 (tt), 2.46 (slow), 3.23 (fast) | model | 40 to 62.5 MHz, every band | clean-clone CI (.ci/run), commit 6af6095 |
 | Jitter peaking (`model.peaking_db`) |  | 0 (tt) | model | 62.5 and 40 MHz codes | make nominal, commit 8922b48 |
@@ -50,12 +50,12 @@ The table gives the last recorded figure of every specification row and of the r
 | Random jitter (`random_jitter`) | ≤ 12 ps | 8.32 (tt) | schematic, extracted combiner | 62.5 MHz, 10 kHz to 250 MHz, estimate | signoff sim noise, tt, commit 8922b48 |
 | Ripple (`ripple_jitter_stretch`) | ≤ 25 ps | 47.7 (tt) (missed) | schematic | 62.5 MHz, band 2, 20 mV of 1 MHz supply ripple | make ripple, tt, commit 06831ae |
 | Supply sensitivity (`supply.delay_per_vdd`, project) | 0.1 % a % | 0.39 (tt), -0.24 (slow), 0.55 (fast) | schematic | lock band, loop capacitor's charge held, ±20 mV | make supply, commit 06831ae |
-| Logic bench failures (`logic_bench`) | 0 | 0 | RTL | tt | make logic, commit 8922b48 |
-| Logic bench cases (`logic_cases`) | ≥ 6 | 24 | RTL | tt | make logic, commit 8922b48 |
-| Reset test (`logic_reset`) | 0 | 0 | RTL | tt | clean-clone CI (.ci/run), commit 6af6095 |
-| Setup slack (`flow_setup_slack`) | ≥ 0 ns | 0.68 | stock OpenROAD flow | slow and fast libraries | clean-clone CI (.ci/run), commit 6af6095 |
-| Hold slack (`flow_hold_slack`) | ≥ 0 ns | 0.12 | stock OpenROAD flow | slow and fast libraries | clean-clone CI (.ci/run), commit 6af6095 |
-| Routing (`flow_route`) | 0 | 0 | stock OpenROAD flow | routed logic | clean-clone CI (.ci/run), commit 6af6095 |
+| Logic bench failures (`logic_bench`) | 0 | 0 | RTL | tt | make logic, commit e7af60f |
+| Logic bench cases (`logic_cases`) | ≥ 6 | 25 | RTL | tt | make logic, commit e7af60f |
+| Reset test (`logic_reset`) | 0 | 0 | RTL | tt | make logic, commit e7af60f |
+| Setup slack (`flow_setup_slack`) | ≥ 0 ns | 0.66 | stock OpenROAD flow | slow and fast libraries | make flow, commit 42598e6 |
+| Hold slack (`flow_hold_slack`) | ≥ 0 ns | 0.12 | stock OpenROAD flow | slow and fast libraries | make flow, commit 42598e6 |
+| Routing (`flow_route`) | 0 | 0 | stock OpenROAD flow | routed logic | make flow, commit 42598e6 |
 | Combiner skew (`combiner_skew`) | ≤ 5 ps | 2.23 (tt), 3.42 (slow), 1.44 (fast) | extracted combiner | seventeen taps driven with equal edges | signoff run signoff/combiner.toml, commit 6af6095 |
 | Pulse at tap 0 (`range.pulse_min_pct`, project) | none | 30.2 (tt), 17.4 (slow), 33.4 (fast) | schematic, extracted combiner | 40 % phase at tap 0, % of the period | clean-clone CI (.ci/run), commit 6af6095 |
 | Small-signal loop gain (`loop.beta_small`, project) | none | 0.208 (tt), 0.166 (slow), 0.235 (fast) | schematic, extracted combiner | 62.5 MHz | clean-clone CI (.ci/run), commit 6af6095 |

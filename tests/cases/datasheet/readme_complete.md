@@ -34,6 +34,8 @@ Tekmel multiplies its reference by 8 in an edge-combining delay loop.
 | Recorded model_agreement (`model_agreement`) | | 5.454 (tt), 6.795 (slow), 5.102 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
 | Recorded lock_time (`lock_time`) | | 4.875 (tt), 5.375 (slow), 4.525 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
 | Recorded false_locks (`false_locks`) | | 0 (tt), 0 (slow), 0 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
+| Recorded wake_calibration (`wake_calibration`) | | 0 (tt), 0 (slow), 0 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
+| Recorded loss_calibration (`loss_calibration`) | | 0 (tt), 0 (slow), 0 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
 | Recorded bandwidth_low (`bandwidth_low`) | | 1.76302 (tt), 1.50154 (slow), 1.8779 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
 | Recorded bandwidth_high (`bandwidth_high`) | | 2.60248 (tt), 2.39814 (slow), 3.29309 (fast) | schematic | 62.5 MHz | record run, commit 9999999 |
 | Recorded logic_bench (`logic_bench`) | | 0 (tt) | schematic | 62.5 MHz | record run, commit 9999999 |

@@ -26,3 +26,5 @@
 | Worst setup slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-route violations of the logic (stock OpenROAD flow) | at most 0 |  |  |  |  |  | not measured |
+| cal_fail after a wake-up from vc = 0 V at 62.5 MHz (transistor count path, shipped logic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| cal_fail in the calibration that follows a loss of lock through vc_low, at 62.5 MHz (transistor count path, shipped logic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
