@@ -43,6 +43,8 @@ The table gives the last recorded figure of every specification row and of the r
 | Model agreement (`model_agreement`) | ≤ 20 % | 3.30 (tt), 6.48 (slow), 3.89 (fast) | model against schematic, extracted combiner | 62.5 MHz | clean-clone CI (.ci/run), commit 6af6095 |
 | Lock time (`lock_time`) | ≤ 10 µs | 5.10 (tt), 5.60 (slow), 4.70 (fast) | model | 40 to 62.5 MHz, 200 starts from vc on 0 V to VDD | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
 | False locks (`false_locks`) | 0 | 0 (tt), 0 (slow), 0 (fast) | model | 200 starts from vc on 0 V to VDD | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
+| Wake-up calibration (`wake_calibration`) | 0 | 0 (tt), 0 (slow), 0 (fast) | schematic count path, RTL in Icarus | 62.5 MHz from vc = 0 V, counts 36, 44 and 29 | make wake, commit e1669bc |
+| Calibration after a loss (`loss_calibration`) | 0 | 0 (tt), 0 (slow), 0 (fast) | schematic count path, RTL in Icarus | 62.5 MHz from 20 mV under the tracking V_lo, counts 36, 44 and 28 | make wake, commit e1669bc |
 | Bandwidth low (`bandwidth_low`) | ≥ 1 MHz | 1.79 (tt), 1.70 (slow), 1.97 (fast) | model | 40 to 62.5 MHz, every band | clean-clone CI (.ci/run), commit 6af6095 |
 | Bandwidth high (`bandwidth_high`) | ≤ 4 MHz | 2.76 (tt), 2.46 (slow), 3.23 (fast) | model | 40 to 62.5 MHz, every band | clean-clone CI (.ci/run), commit 6af6095 |
 | Jitter peaking (`model.peaking_db`) |  | 0 (tt) | model | 62.5 and 40 MHz codes | make nominal, commit 8922b48 |

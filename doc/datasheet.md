@@ -34,7 +34,7 @@ Tekmel is the fabric clock IP of a network-on-chip router die in IHP SG13G2 at 1
 | Core area | 0.1505 mm² (430 µm × 350 µm) | floorplan sketch; only the combiner is drawn | `cells/tekmel_core.spice` |
 | Supply current | 4.89 mA | tt, 1.2 V, 500 MHz out | power over VDD, loop bench at tt, commit b43b764 |
 | Power | 5.87 mW | tt, 500 MHz out | loop bench at tt, commit b43b764 |
-| Lock time, worst | 5.3 µs | 40 to 62.5 MHz, 200 starts; tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
+| Lock time, worst | 5.6 µs | 40 to 62.5 MHz, 200 starts from vc on 0 V to VDD; tt, slow, fast | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
 | Loop bandwidth | 1.7 to 3.23 MHz | every corner, band and reference | clean-clone CI (.ci/run), commit 6af6095 |
 | Jitter peaking | 0 dB | 62.5 and 40 MHz codes | make nominal, commit 8922b48 |
 | Deterministic jitter, worst | 35.69 ps peak to peak (missed) | 40 MHz reference, band 1, codes 5, 7 and 3; tt, slow, fast | make loop-40mhz, commit 8922b48 |
@@ -118,6 +118,8 @@ Every row of both sign-off configurations is listed with its limit. Min and Max 
 
 | Row | Description | Min | Typ | Max | Unit | Limit | Status | View | Conditions | Corners | Run |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| `tekmel.wake_calibration` | cal_fail after a wake-up from vc = 0 V at 62.5 MHz (transistor count path, shipped logic) | 0 | 0 | 0 |  | ≤ 0 | met | schematic count path, RTL in Icarus | 62.5 MHz from vc = 0 V, counts 36, 44 and 29 | tt, slow, fast | make wake, commit e1669bc |
+| `tekmel.loss_calibration` | cal_fail in the calibration that follows a loss of lock through vc_low, at 62.5 MHz (transistor count path, shipped logic) | 0 | 0 | 0 |  | ≤ 0 | met | schematic count path, RTL in Icarus | 62.5 MHz from 20 mV under the tracking V_lo, counts 36, 44 and 28 | tt, slow, fast | make wake, commit e1669bc |
 | `tekmel.output_range_low` | Lowest output frequency that some band locks with the control voltage inside the window | 230.8 | 248.8 | 257.6 | MHz | ≤ 320 MHz | met | schematic, extracted combiner | every band, 40 to 62.5 MHz | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.output_range_high` | Highest output frequency that some band locks with the control voltage inside the window | 645.8 | 687.1 | 710 | MHz | ≥ 500 MHz | met | schematic, extracted combiner | every band, 40 to 62.5 MHz | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.band_overlap` | Smallest overlap of adjacent bands' lockable ranges | 2.97 | 4.03 | 5.53 | % | ≥ 2 % | met | schematic, extracted combiner | every band | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
@@ -132,19 +134,19 @@ Every row of both sign-off configurations is listed with its limit. Min and Max 
 | `tekmel.reference_spur` | Reference spur at 62.5 MHz offset from the settled edges, with the combiner as drawn once it is drawn | −51.1 |  | −51.1 | dBc | ≤ −30 dBc | met | schematic, extracted combiner | 62.5 MHz, band 3 | slow | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.reference_spur_stretch` | Reference spur, stretch goal | −51.1 |  | −51.1 | dBc | ≤ −35 dBc | met (stretch) | schematic, extracted combiner | 62.5 MHz, band 3 | slow | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.model_agreement` | Largest difference between model and transistor phase-step response, over the initial step | 3.3 | 3.3 | 6.48 | % | ≤ 20 % | met | model against schematic, extracted combiner | 62.5 MHz | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
-| `tekmel.lock_time` | Lock time from wake-up, band search included, worst of 200 fixed-seed starts (model) | 4.48 | 4.83 | 5.3 | µs | ≤ 10 µs | met | model | 40 to 62.5 MHz, 200 starts | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
-| `tekmel.false_locks` | Harmonic or stuck locks in 200 fixed-seed starts from random control voltage and phase (model) | 0 | 0 | 0 |  | ≤ 0 | met | model | 200 starts | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
+| `tekmel.lock_time` | Lock time from wake-up, band search included, worst of 200 fixed-seed starts (model) | 4.7 | 5.1 | 5.6 | µs | ≤ 10 µs | met | model | 40 to 62.5 MHz, 200 starts from vc on 0 V to VDD | tt, slow, fast | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
+| `tekmel.false_locks` | Harmonic or stuck locks in 200 fixed-seed starts from random control voltage and phase (model) | 0 | 0 | 0 |  | ≤ 0 | met | model | 200 starts from vc on 0 V to VDD | tt, slow, fast | make model, commit e7af60f (slow) and dfcd47e (tt, fast) |
 | `tekmel.bandwidth_low` | Lowest closed-loop bandwidth over bands and reference range (model) | 1.7 | 1.79 | 1.97 | MHz | ≥ 1 MHz | met | model | 40 to 62.5 MHz, every band | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.bandwidth_high` | Highest closed-loop bandwidth over bands and reference range (model) | 2.46 | 2.76 | 3.23 | MHz | ≤ 4 MHz | met | model | 40 to 62.5 MHz, every band | tt, slow, fast | clean-clone CI (.ci/run), commit 6af6095 |
 | `tekmel.jitter_mismatch` | Deterministic jitter under mismatch (delay line and combiner bench) | 77 |  | 102.6 | ps | ≤ 60 ps | missed | schematic line, extracted combiner | 40 and 62.5 MHz, worst at 40 MHz in band 1, tt | tt | signoff sim mismatch --samples 2 (commit a5b92e1) and --samples 3 (commit 0cc5eba) |
 | `tekmel.random_jitter` | Random jitter, 10 kHz to 250 MHz, estimated from .noise and delay-cell sensitivity | 8.32 | 8.32 | 8.32 | ps | ≤ 12 ps | met | schematic, extracted combiner | 62.5 MHz, 10 kHz to 250 MHz, estimate | tt | signoff sim noise, tt, commit 8922b48 |
 | `tekmel.ripple_jitter_stretch` | Added deterministic jitter for 20 mV of 1 MHz supply ripple (transistor loop) | 47.7 | 47.7 | 47.7 | ps | ≤ 25 ps | missed (stretch) | schematic | 62.5 MHz, band 2, 20 mV of 1 MHz supply ripple | tt | make ripple, tt, commit 06831ae |
-| `tekmel.logic_bench` | Failed cases of the self-checking logic bench against the loop model | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | make logic, commit 8922b48 |
-| `tekmel.logic_cases` | Cases run by the logic bench, calibration failure among them | 24 | 24 | 24 |  | ≥ 6 | met | RTL | tt | tt | make logic, commit 8922b48 |
-| `tekmel.logic_reset` | Outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | clean-clone CI (.ci/run), commit 6af6095 |
-| `tekmel.flow_setup_slack` | Worst setup slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | 0.68 |  | 0.68 | ns | ≥ 0 ns | met | stock OpenROAD flow | slow and fast libraries |  | clean-clone CI (.ci/run), commit 6af6095 |
-| `tekmel.flow_hold_slack` | Worst hold slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | 0.12 |  | 0.12 | ns | ≥ 0 ns | met | stock OpenROAD flow | slow and fast libraries |  | clean-clone CI (.ci/run), commit 6af6095 |
-| `tekmel.flow_route` | Detailed-route violations of the logic (stock OpenROAD flow) | 0 |  | 0 |  | ≤ 0 | met | stock OpenROAD flow | routed logic |  | clean-clone CI (.ci/run), commit 6af6095 |
+| `tekmel.logic_bench` | Failed cases of the self-checking logic bench against the loop model | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | make logic, commit e7af60f |
+| `tekmel.logic_cases` | Cases run by the logic bench, calibration failure among them | 25 | 25 | 25 |  | ≥ 6 | met | RTL | tt | tt | make logic, commit e7af60f |
+| `tekmel.logic_reset` | Outputs unknown after reset in the Icarus reset test | 0 | 0 | 0 |  | ≤ 0 | met | RTL | tt | tt | make logic, commit e7af60f |
+| `tekmel.flow_setup_slack` | Worst setup slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | 0.66 |  | 0.66 | ns | ≥ 0 ns | met | stock OpenROAD flow | slow and fast libraries |  | make flow, commit 42598e6 |
+| `tekmel.flow_hold_slack` | Worst hold slack at slow and fast corners, 5 % derate (stock OpenROAD flow) | 0.12 |  | 0.12 | ns | ≥ 0 ns | met | stock OpenROAD flow | slow and fast libraries |  | make flow, commit 42598e6 |
+| `tekmel.flow_route` | Detailed-route violations of the logic (stock OpenROAD flow) | 0 |  | 0 |  | ≤ 0 | met | stock OpenROAD flow | routed logic |  | make flow, commit 42598e6 |
 | `combiner.combiner_skew` | Spread of the eight rising edges of ck from the extracted combiner, its seventeen taps driven with equal real edges and ck loaded by the output buffer | 1.44 | 2.23 | 3.42 | ps | ≤ 5 ps | met | extracted combiner | seventeen taps driven with equal edges | tt, slow, fast | signoff run signoff/combiner.toml, commit 6af6095 |
 
 ## Open items
