@@ -3,6 +3,12 @@ Tekmel wake-up calibration: the control logic co-simulated with the count path f
 .include cal_wake_params.spice
 .option method=trap noopiter
 
+* Shunt every node to ground through 1 Tohm. With vc held at exactly 0 V and the bias off,
+* the operating point failed at slow_cold (-40 C), where some node is left with too little
+* leakage to be defined. 1 Tohm draws 1 pA from vc at 1 V and moves it by about 2 uV over
+* the longest run.
+.option rshunt=1e12
+
 * The count path of benches/cal.sp, driven by rtl/tekmel_ctrl.sv in Icarus instead of
 * fixed sources. vc starts at vc0 and the logic leaves reset a few cycles in.
 vsupply vdd 0 {vdd}

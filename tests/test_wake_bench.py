@@ -133,6 +133,7 @@ def test_limit_covers_the_logic_own_time_outs():
     assert "stop when v(run) > $&half" in deck
     assert "stop when v(cal_fail) > $&half" in deck
     assert ".ic v(vc)={vc0}" in deck
+    assert ".option rshunt=1e12" in deck
 
 
 def test_wrapper_compiles_with_the_shipped_rtl(tmp_path):
