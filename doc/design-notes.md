@@ -678,3 +678,28 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 **The line's delay follows VDD.** The supply bench (`make supply`) on the design with the whole loop capacitor to vss (commit 95dc957, schematic views, tt) found band 2 with the lock point at 0.4848 V and a running delay of 15.956 ns. With vc held on its capacitor the delay rose by 363 ps for +20 mV and fell by 331 ps for -20 mV, so delay_per_vdd read 1.37 (up) and 1.25 (down) % of delay for each % of VDD, against 0.1. The bench took 18.2 CPU-minutes (5.9 for the band search, 12.3 for the three stepped runs), over the 3 CPU-minutes that the plan gives it.
 
 **Split and what was run on it.** The loop capacitor is now 2.56 pF to vss and 1.70 pF to vdd (0.4 of the total, near vc/VDD at the tt lock point), with the same 4.26 pF in all, and the calibration deck carries both halves. The loop bench at tt on the split (`signoff sim ... loop --corner tt`, commit b43b764, extracted combiner) locked in band 2 at code 10 (count 36) with spe_ps 0.149, dj_pp_ps 14.84, power_mw 5.87, spur_dbc -49.2 and step_error_pct 3.01, the figures of the design before the split, in 38.2 CPU-minutes. Not run on the split: the supply bench at any corner, the ripple bench, and the lock plot, so the share x = 0.4 has not been checked against the 0.1 %/% aim.
+
+## Wake-up calibration bench
+
+**Operating point from 0 V at slow_cold.** The first run of `benches/cal_wake.sp` from vc = 0 V at slow_cold (commit 40eb343) stopped in its operating point, after gmin and source stepping had failed, while the run from 0.30 V converged and a held vc of 1 mV converged too. gmin 1e-14, more gmin steps and reltol 1e-4 did not help. The deck now shunts every node to ground through 1 TΩ (`.option rshunt=1e12`), which converged. At slow the figures moved by 0.4 mV (vc_release_v) and 1.6 ps (high_after_pre_ns) at most, and every count and code stayed the same.
+
+**Calibration from a discharged capacitor.** `python3 -m tekmel.wake_bench` ran on commit 1aa3f9d with schematic views, at slow, slow_cold, tt and fast at 62.5 MHz and at slow at 40 MHz, one corner at a time with two ngspice runs at once. Each run co-simulates the RTL of that commit in Icarus. The zero start holds vc at 0 V and the loss start 20 mV under the tracking low trip point (low_trip_track_v 0.3212 V at slow and slow_cold, 0.3383 V at tt and 0.3562 V at fast). The table gives every figure that the bench printed.
+
+| Corner | MHz | Start, vc0 | cal_fail | gain_code | count | precharge_cycles | vc_pre_v | vc_release_v | high_after_pre_ns | trial |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow | 62.5 | zero, 0 V | 1 | 15 | 64 | 4 | 0.0239 | 0.8018 | 59.07 | 0 |
+| slow | 62.5 | loss, 0.3012 V | 0 | 12 | 44 | 4 | 0.3148 | 0.9711 | 36.76 | 1 |
+| slow_cold | 62.5 | zero, 0 V | 1 | 15 | 64 | 4 | 0.0133 | 0.8349 | 65.94 | 0 |
+| slow_cold | 62.5 | loss, 0.3012 V | 0 | 12 | 44 | 4 | 0.3133 | 1.0014 | 43.85 | 1 |
+| tt | 62.5 | zero, 0 V | 0 | 9 | 35 | 4 | 0.0189 | 1.0814 | 41.16 | 1 |
+| tt | 62.5 | loss, 0.3183 V | 0 | 10 | 36 | 4 | 0.3325 | 1.1464 | 26.47 | 1 |
+| fast | 62.5 | zero, 0 V | 0 | 7 | 29 | 4 | 0.0179 | 1.2456 | 27.94 | 1 |
+| fast | 62.5 | loss, 0.3362 V | 0 | 7 | 28 | 4 | 0.3509 | 1.2537 | 18.69 | 1 |
+| slow | 40 | zero, 0 V | 0 | 7 | 28 | 4 | 0.0248 | 1.0365 | 59.00 | 1 |
+| slow | 40 | loss, 0.3012 V | 0 | 7 | 28 | 4 | 0.3148 | 1.0943 | 36.74 | 1 |
+
+At slow and slow_cold the zero start ends in cal_fail with count 64 and code 15. The pump's 1 µm precharge switch lifts vc only to 0.80 and 0.83 V in the four precharge cycles, and vc_high rises 59.1 and 65.9 ns after pre. The logic's first calibration cycle reads vc_high as it was sampled at the third precharge rise, 47.7 ns after pre rose, sees it low and counts from the top of the precharge. The count therefore includes the descent from 0.80 V to V_hi and reaches 64 before vc_low rises. At tt, fast and at 40 MHz vc_high rises before that sample (41.2 and 27.9 ns against 47.8 ns, and 59.0 ns against 74.7 ns at 40 MHz), and the count runs from the fall of vc_high as intended. In every run that ended in a trial, the count on the comparator crossings of the trace (`count_cycles` in `model/calibration.py`) equals the Count register. The loss start at slow_cold clears the sample by 4 ns only (43.8 ns against 47.8 ns). Not fixed in the RTL of commit 1aa3f9d.
+
+Note that vc is not held at its start through the 40-cycle bias wait. It rises by 13 to 25 mV from 0 V and by about 14 mV from the loss start before pre rises. The cause was not traced. At tt the zero start counted 35 (code 9) against 36 (code 10) from the loss start and from `benches/cal.sp`. Both counts are those of the trace's own crossings, so the difference is where the crossings fall between reference rises, and it was not run further.
+
+The bench took 3.38 (slow), 3.46 (slow_cold), 3.72 (tt) and 4.19 (fast) CPU-minutes at 62.5 MHz, and 4.28 at slow at 40 MHz, with other benches running on the machine. The zero and loss runs took 72 to 125 s each and the window run 14 to 18 s. Under `signoff sim` with a copy of `signoff/tekmel.toml` that adds the bench with the cells bias, vic, cp and window (kept out of the repository), the bench of commit 1aa3f9d ran at slow and printed the figures of its standalone run to every digit in 2.99 CPU-minutes.
