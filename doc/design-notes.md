@@ -702,4 +702,31 @@ The bench before these, which searched vc, read 36.4 ps without mismatch and 76.
 
 **Cost.** The model bench took 6.17 CPU-minutes at tt and 5.79 at slow on commit 1b16e45, against 6.64 and 5.69 on commit 38f1258, with up to two other benches running beside it on the 8 cores. The precharge deck took 11 to 13 s of analysis. A step cap of 0.25 ns took 43 to 52 s and moved the four delays by 0.3 ns at most, so the deck runs at 1 ns. The model part alone (`--params`) went from 0.28 to 0.31 CPU-minutes at slow.
 
+## Wake-up calibration bench
+
+**Operating point from 0 V at slow_cold.** The first run of `benches/cal_wake.sp` from vc = 0 V at slow_cold (commit 40eb343) stopped in its operating point, after gmin and source stepping had failed, while the run from 0.30 V converged and a held vc of 1 mV converged too. gmin 1e-14, more gmin steps and reltol 1e-4 did not help. The deck now shunts every node to ground through 1 TΩ (`.option rshunt=1e12`), which converged. At slow the figures moved by 0.4 mV (vc_release_v) and 1.6 ps (high_after_pre_ns) at most, and every count and code stayed the same.
+
+**Calibration from a discharged capacitor.** `python3 -m tekmel.wake_bench` ran on commit 1aa3f9d with schematic views, at slow, slow_cold, tt and fast at 62.5 MHz and at slow at 40 MHz, one corner at a time with two ngspice runs at once. Each run co-simulates the RTL of that commit in Icarus. The zero start holds vc at 0 V and the loss start 20 mV under the tracking low trip point (low_trip_track_v 0.3212 V at slow and slow_cold, 0.3383 V at tt and 0.3562 V at fast). The table gives every figure that the bench printed.
+
+| Corner | MHz | Start, vc0 | cal_fail | gain_code | count | precharge_cycles | vc_pre_v | vc_release_v | high_after_pre_ns | trial |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow | 62.5 | zero, 0 V | 1 | 15 | 64 | 4 | 0.0239 | 0.8018 | 59.07 | 0 |
+| slow | 62.5 | loss, 0.3012 V | 0 | 12 | 44 | 4 | 0.3148 | 0.9711 | 36.76 | 1 |
+| slow_cold | 62.5 | zero, 0 V | 1 | 15 | 64 | 4 | 0.0133 | 0.8349 | 65.94 | 0 |
+| slow_cold | 62.5 | loss, 0.3012 V | 0 | 12 | 44 | 4 | 0.3133 | 1.0014 | 43.85 | 1 |
+| tt | 62.5 | zero, 0 V | 0 | 9 | 35 | 4 | 0.0189 | 1.0814 | 41.16 | 1 |
+| tt | 62.5 | loss, 0.3183 V | 0 | 10 | 36 | 4 | 0.3325 | 1.1464 | 26.47 | 1 |
+| fast | 62.5 | zero, 0 V | 0 | 7 | 29 | 4 | 0.0179 | 1.2456 | 27.94 | 1 |
+| fast | 62.5 | loss, 0.3362 V | 0 | 7 | 28 | 4 | 0.3509 | 1.2537 | 18.69 | 1 |
+| slow | 40 | zero, 0 V | 0 | 7 | 28 | 4 | 0.0248 | 1.0365 | 59.00 | 1 |
+| slow | 40 | loss, 0.3012 V | 0 | 7 | 28 | 4 | 0.3148 | 1.0943 | 36.74 | 1 |
+
+At slow and slow_cold the zero start ends in cal_fail with count 64 and code 15. The pump's 1 µm precharge switch lifts vc only to 0.80 and 0.83 V in the four precharge cycles, and vc_high rises 59.1 and 65.9 ns after pre. The logic's first calibration cycle reads vc_high as it was sampled at the third precharge rise, 47.7 ns after pre rose, sees it low and counts from the top of the precharge. The count therefore includes the descent from 0.80 V to V_hi and reaches 64 before vc_low rises. At tt, fast and at 40 MHz vc_high rises before that sample (41.2 and 27.9 ns against 47.8 ns, and 59.0 ns against 74.7 ns at 40 MHz), and the count runs from the fall of vc_high as intended. In every run that ended in a trial, the count on the comparator crossings of the trace (`count_cycles` in `model/calibration.py`) equals the Count register. The loss start at slow_cold clears the sample by 4 ns only (43.8 ns against 47.8 ns). Not fixed in the RTL of commit 1aa3f9d.
+
+Note that vc is not held at its start through the 40-cycle bias wait. It rises by 13 to 25 mV from 0 V and by about 14 mV from the loss start before pre rises. The cause was not traced. At tt the zero start counted 35 (code 9) against 36 (code 10) from the loss start and from `benches/cal.sp`. Both counts are those of the trace's own crossings, so the difference is where the crossings fall between reference rises, and it was not run further.
+
+The bench took 3.38 (slow), 3.46 (slow_cold), 3.72 (tt) and 4.19 (fast) CPU-minutes at 62.5 MHz, and 4.28 at slow at 40 MHz, with other benches running on the machine. The zero and loss runs took 72 to 125 s each and the window run 14 to 18 s. Under `signoff sim` with the cells bias, vic, cp and window, the bench of commit 1aa3f9d ran at slow and printed the figures of its standalone run to every digit in 2.99 CPU-minutes.
+
+## Precharge that waits for vc_high
+
 **The fix.** The precharge lasted exactly 4 cycles, shorter than the switch needs from a discharged capacitor at slow. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it (`rtl/tekmel_ctrl.sv`, copied in `model/sequencer.py`). The model bench at slow on commit e7af60f with the fix read false_locks 0, cal_fails 0 and lock_time_us 5.60, with the same bandwidths, counts and codes, in 5.42 CPU-minutes. The same bench with `model/sequencer.py` of commit 38f1258 put back read false_locks 8 again (5.30 CPU-minutes), so the 8 starts come from the sequencer's rule alone. The logic bench's wake_discharged case reads count 64 against the model's 45 on the old RTL and 45 on the new one, where the precharge lasts 6 cycles (slow) and 7 (ss, 1.14 V, −40 °C).
