@@ -243,7 +243,7 @@ The bench runs two starts side by side, each in its own folder. The zero start h
 | START_high_after_pre_ns | Time from the rise of pre to the rise of vc_high |
 | cpu_minutes | CPU time of the bench and of every ngspice run |
 
-Times are taken where the buffered pins cross half the supply. The bench also runs under `signoff sim` as a command bench with the cells bias, vic, cp and window, but `signoff/tekmel.toml` does not list it. `doc/design-notes.md` (Wake-up calibration bench) gives its figures and cost.
+Times are taken where the buffered pins cross half the supply. In `signoff/tekmel.toml` it is the command bench `wake` with the cells bias, vic, cp and window, and its rows `wake_calibration` and `loss_calibration` hold zero_cal_fail and loss_cal_fail at 0 at every corner. `doc/design-notes.md` (Wake-up calibration bench) gives its figures and cost.
 
 ## Combiner skew bench
 

@@ -729,4 +729,4 @@ The bench took 3.38 (slow), 3.46 (slow_cold), 3.72 (tt) and 4.19 (fast) CPU-minu
 
 ## Precharge that waits for vc_high
 
-**The fix.** The precharge lasted exactly 4 cycles, shorter than the switch needs from a discharged capacitor at slow. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it (`rtl/tekmel_ctrl.sv`, copied in `model/sequencer.py`). The model bench at slow on commit e7af60f with the fix read false_locks 0, cal_fails 0 and lock_time_us 5.60, with the same bandwidths, counts and codes, in 5.42 CPU-minutes. The same bench with `model/sequencer.py` of commit 38f1258 put back read false_locks 8 again (5.30 CPU-minutes), so the 8 starts come from the sequencer's rule alone. The logic bench's wake_discharged case reads count 64 against the model's 45 on the old RTL and 45 on the new one, where the precharge lasts 6 cycles (slow) and 7 (ss, 1.14 V, −40 °C).
+**The fix.** The precharge lasted exactly 4 cycles, shorter than the switch needs from a discharged capacitor at slow. Every precharge now lasts at least 4 cycles and until the synchronised vc_high is set, and ends in cal_fail after 32 cycles without it (`rtl/tekmel_ctrl.sv`, copied in `model/sequencer.py`). The model bench at slow on commit e7af60f with the fix read false_locks 0, cal_fails 0 and lock_time_us 5.60, with the same bandwidths, counts and codes, in 5.42 CPU-minutes. The same bench with `model/sequencer.py` of commit 38f1258 put back read false_locks 8 again (5.30 CPU-minutes), so the 8 starts come from the sequencer's rule alone. The logic bench's wake_discharged case reads count 64 against the model's 45 on the old RTL and 45 on the new one, where the precharge lasts 6 cycles (slow) and 7 (ss, 1.14 V, −40 °C). `make wake` on the fixed RTL (commit e1669bc at slow, tt and fast, commit 5b6fd69 with the 1 TΩ shunt at slow_cold) read zero_cal_fail 0 and loss_cal_fail 0 everywhere. From 0 V the precharge took 6 cycles at slow (vc 1.02 V as pre fell, count 44, code 12), 7 at slow_cold (1.10 V, count 44, code 12), 5 at tt (1.15 V, count 36, code 10) and 4 at fast (1.25 V, count 29, code 7). From the loss start it took 5, 5, 4 and 4 cycles with the same codes. Each run ended in a trial.
