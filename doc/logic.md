@@ -92,7 +92,7 @@ The thresholds, the calibration code, the time-out and the ladder's ends are gen
 
 With the force bit of the Gain register set, a search starts without the calibration, and the count and the calibrated code keep their last values. A code forced during a calibration does not stop it. gain stays at 8 until gcal falls and then takes the forced code, and the count and the calibrated code are stored as usual.
 
-The transistor benches calibrate as the logic does. The loop bench and the noise bench take a count from the calibration path in band 3 at code 8 (`benches/cal.sp`) and run at the code of that count, and the loop bench also prints the count that the model gives on its own lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
+The transistor benches calibrate as the logic does. The wake bench (`make wake`, sign-off bench `wake`) runs `rtl/tekmel_ctrl.sv` itself in Icarus on the transistor count path, from vc = 0 V and from 20 mV under the tracking V_lo. The loop bench and the noise bench take a count from the calibration path in band 3 at code 8 (`benches/cal.sp`) and run at the code of that count, and the loop bench also prints the count that the model gives on its own lock-point figures. In the model bench each start calibrates through the loop model at wake-up and after every loss (`model/sequencer.py`), and the bandwidth rows take, at each reference, the code that `calibrate()` in `model/tekmel_model.py` picks.
 
 ## Edge count
 
