@@ -244,7 +244,7 @@ class Params:
             raise ParamsError("the parameters carry no precharge curve, so the loop cannot "
                               "precharge; an instant precharge to VDD would hide the "
                               "calibration's race with vc_high")
-        return self._precharge_level(self._precharge_time(vc) + seconds)
+        return self._precharge_level(self.precharge_time(vc) + seconds)
 
     def _precharge_tail(self):
         """Last point of the curve, its gap to VDD and the tail's rate"""
@@ -253,8 +253,10 @@ class Params:
         slope = (vc[-1] - vc[-2]) / (t[-1] - t[-2])
         return t[-1], gap, slope / gap if gap > 0 else math.inf
 
-    def _precharge_time(self, vc):
+    def precharge_time(self, vc):
         """Time along the precharge curve at which it reaches vc"""
+        if not self.has_precharge():
+            raise ParamsError("the parameters carry no precharge curve")
         t, curve = self.precharge_t_s, self.precharge_vc
         if vc <= curve[-1]:
             return float(np.interp(vc, curve, t))

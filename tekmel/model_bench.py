@@ -1572,7 +1572,7 @@ def report_params(params):
     if params.has_precharge():
         for k in range(1, PRINT_PERIODS + 1):
             lines[f"precharge_{k}x{PRINT_PERIOD * 1e9:.0f}ns_v"] = params.precharged(0.0, k * PRINT_PERIOD)
-        lines["high_rise_after_pre_ns"] = 1e9 * (params._precharge_time(params.v_hi)
+        lines["high_rise_after_pre_ns"] = 1e9 * (params.precharge_time(params.v_hi)
                                                  + params.comparator_delay("high_rise"))
         for name in tekmel_model.TRANSITIONS:
             lines[f"{name}_ns"] = params.comparator_delay(name) * 1e9

@@ -187,6 +187,8 @@ def test_loop_without_a_precharge_curve_refuses_pre():
         loop.cycle(pre=True, run=False, track=False, trim=1)
     with pytest.raises(tm.ParamsError):
         params.precharged(0.3, 16e-9)
+    with pytest.raises(tm.ParamsError):
+        params.precharge_time(0.3)
 
 
 def first_high(params, period=16e-9, cycles=6):

@@ -189,16 +189,19 @@ def test_three_cycles_outside_keep_lock():
 
 
 # Calibration
-def calibration_run(high_cycles, count, cycles=200, writes=None):
-    """A calibration in which vc_high falls after high_cycles of gcal and vc_low rises count
-    cycles later"""
+def calibration_run(high_cycles, count, cycles=200, writes=None, high_from=0):
+    """A calibration in which vc_high rises at the end of precharge cycle high_from, falls
+    after high_cycles of gcal, and vc_low rises count cycles later"""
     seq = sq.Sequencer()
     script = {}
 
     def comparator(k):
-        gcal = controls_seen[k].gcal
-        if not gcal:
-            return HIGH if controls_seen[k].pre or k < TRIAL else IN_RANGE
+        now = controls_seen[k]
+        if now.pre:
+            start = script.setdefault("pre", k)
+            return HIGH if k - start >= high_from else IN_RANGE
+        if not now.gcal:
+            return HIGH if k < TRIAL else IN_RANGE
         start = script.setdefault("start", k)
         if k - start < high_cycles:
             return HIGH
@@ -255,35 +258,9 @@ def test_forced_code_written_during_the_calibration_lands_when_it_ends():
 
 
 # Precharge length
-def slow_precharge_run(high_from, count=22, cycles=200):
-    """A wake-up calibration in which vc_high rises only at the end of precharge cycle
-    high_from, falls 6 cycles after gcal rises, and vc_low rises count cycles later"""
-    seq = sq.Sequencer()
-    marks = {}
-
-    def comparator(k):
-        now = controls[k]
-        if now.pre:
-            start = marks.setdefault("pre", k)
-            return HIGH if k - start >= high_from else IN_RANGE
-        if not now.gcal:
-            return IN_RANGE
-        start = marks.setdefault("gcal", k)
-        if k - start < 6:
-            return HIGH
-        return IN_RANGE if k - start < 6 + count else LOW
-
-    controls = [sq.replace(seq.controls)]
-    for k in range(cycles):
-        high, low = comparator(k)
-        controls.append(seq.step(Cycle(vc=0.0, vc_high=high, vc_low=low, error_s=0.0,
-                                       out_rise_s=[0.0] * 8)))
-    return seq, controls
-
-
 @pytest.mark.parametrize("high_from, length", [(0, 4), (1, 4), (2, 5), (3, 6), (9, 12)])
 def test_precharge_lasts_until_vc_high_is_seen(high_from, length):
-    seq, controls = slow_precharge_run(high_from)
+    seq, controls = calibration_run(6, 22, high_from=high_from)
     start = first(controls, lambda c: c.pre)
     gcal = rises(controls, "gcal")
     print(f"vc_high from precharge cycle {high_from}: pre from {start}, gcal from {gcal}, "
@@ -296,7 +273,7 @@ def test_precharge_lasts_until_vc_high_is_seen(high_from, length):
 
 
 def test_precharge_without_vc_high_fails():
-    seq, controls = slow_precharge_run(high_from=1000)
+    seq, controls = calibration_run(6, 22, high_from=1000)
     start = first(controls, lambda c: c.pre)
     failed = first(controls, lambda c: c.cal_fail)
     print(f"pre from {start}, cal_fail from {failed}")

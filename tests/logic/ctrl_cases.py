@@ -895,7 +895,7 @@ def discharged_params(corner):
     so that vc_high rises as late after pre from 0 V as on transistors at the corner"""
     params = corner_params("slow")
     rise = params.comparator_delay("high_rise")
-    stretch = (DISCHARGED_HIGH_NS[corner] * 1e-9 - rise) / params._precharge_time(params.v_hi)
+    stretch = (DISCHARGED_HIGH_NS[corner] * 1e-9 - rise) / params.precharge_time(params.v_hi)
     data = params.to_json()
     data["precharge_t_s"] = [stretch * t for t in data["precharge_t_s"]]
     data["header"] += f", precharge x{stretch:.3f} in time for {corner}"

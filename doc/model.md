@@ -58,7 +58,7 @@ These come from the model bench on commit 1b16e45. The rise of vc_high and the f
 | `Params` | One corner's parameters, with `load`, `save` and a check on every field |
 | `Params.icp(vc, code=8)` | UP and DN pump currents at a gain code |
 | `Params.cal_sink(vc, code=8)` | Calibration sink current at a gain code |
-| `Params.precharged(vc, seconds)` | vc after a precharge of that length from vc, as above; ParamsError without a curve |
+| `Params.precharged(vc, seconds)`, `Params.precharge_time(vc)` | vc after a precharge of that length from vc, as above, and the curve's time at vc; ParamsError without a curve |
 | `Params.comparator_delay(name)`, `Params.has_precharge()` | One transition's delay (0 without measured delays), and whether the precharge fields are there |
 | `nominal()` | The typical-corner parameters in `model/nominal_tt.json`, for benches without a corner |
 | `Loop(params, f_ref, vc0, phase0_s, seed)` | The loop. `phase0_s` shifts the edges already in the line at the start, and `seed` sets the comparator's power-up state inside its hysteresis |
